@@ -1,0 +1,59 @@
+# misty-lock: make targets, one per job and one per bench at one corner.
+#   make run        the main job: the transistor loop at tt, M = 10, printing its figures (through signoff sim)
+#   make test       CI's job: signoff run signoff/pll.toml, prints signoff/pending, fails unless the verdict is
+#                   SIGNOFF PASS or SIGNOFF OPEN (only SIGNOFF PASS is signed off)
+#   make loop       the loop bench at CORNER and MDIV through signoff sim
+#   make behav-loop the loop closed on the behavioural twins (behav/), tt, M = 10, plain deck
+#   make loop-dev   benches/loop.py outside sign-off at CORNER, MDIV (TWINS=vco,vtoi or all takes twins)
+#   make pump-stop  pfd + cp with the reference stopped: pump current off within 2 ns (the design review, D7)
+#   make osc div pfd cp bias clkbuf   the block design decks at CORNER (tools/dev-sim)
+CORNER ?= tt
+MDIV ?= 10
+TWINS ?=
+PYTHON ?= python3
+CONFIG = signoff/pll.toml
+
+.PHONY: setup run test loop behav-loop loop-dev pump-stop osc div pfd cp bias clkbuf dev-headers plots clean
+
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check scipy matplotlib
+
+run: setup
+	signoff sim $(CONFIG) loop --corner tt --at mdiv=10
+
+test: setup
+	bash tools/ci-test
+
+loop:
+	signoff sim $(CONFIG) loop --corner $(CORNER) --at mdiv=$(MDIV)
+
+dev-headers:
+	$(PYTHON) tools/dev-headers.py
+
+loop-dev: dev-headers
+	$(PYTHON) benches/loop.py --corner $(CORNER) --mdiv $(MDIV) $(if $(TWINS),--twins $(TWINS))
+
+behav-loop: dev-headers
+	DEV_CELLDIR=$(CURDIR)/behav tools/dev-sim tt benches/behav_loop.sp
+
+pump-stop: dev-headers
+	tools/dev-sim $(CORNER) benches/pump_stop.sp
+
+osc: dev-headers
+	tools/dev-sim $(CORNER) benches/osc_dev.sp
+div: dev-headers
+	tools/dev-sim $(CORNER) benches/div_dev.sp
+pfd: dev-headers
+	tools/dev-sim $(CORNER) benches/pfd_dev.sp
+cp: dev-headers
+	tools/dev-sim $(CORNER) benches/cp_dev.sp
+bias: dev-headers
+	tools/dev-sim $(CORNER) benches/bias_dev.sp
+clkbuf: dev-headers
+	tools/dev-sim $(CORNER) benches/clkbuf_dev.sp
+
+plots: setup
+	$(PYTHON) tools/plots.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,11 @@
+* bias twin: iref sources 20 uA x VDD / 1.8 V (Iu ~ VDD / R); vforce is the selected ladder tap
+* (sel 00 and 11: 0.5 VDD, 01: 0.3 VDD, 10: 0.7 VDD) through 50 Ohm. en low: all off.
+.subckt bias en sel1 sel0 iref vforce VDD VSS
+.param lv = 0.5
+Biref VDD iref I = 20u * v(VDD,VSS) / 1.8 * 0.5 * (1 + tanh((v(en,VSS) - 0.9) / 0.05))
+Rclamp iref VSS 1e9
+Bf vf VSS V = v(VDD,VSS) * 0.5 * (1 + tanh((v(en,VSS) - 0.9) / 0.05)) *
++ (0.5 + 0.2 * 0.5 * (1 + tanh((v(sel1,VSS) - 0.9) / 0.05)) * 0.5 * (1 - tanh((v(sel0,VSS) - 0.9) / 0.05))
++      - 0.2 * 0.5 * (1 - tanh((v(sel1,VSS) - 0.9) / 0.05)) * 0.5 * (1 + tanh((v(sel0,VSS) - 0.9) / 0.05)))
+Rf vf vforce 50
+.ends bias

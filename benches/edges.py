@@ -1,0 +1,133 @@
+"""Edge times and the loop's figures from an ngspice raw file.
+
+Frequency is taken per reference cycle (N output periods between divided edges), never per period, so the
+reference spur's FM is not read as error (the design review, finding D8). The spur comes from the output's
+edge times over whole reference cycles: the phase modulation at fref, as a sideband, 20 log10(beta / 2).
+"""
+import numpy as np
+
+
+def read_raw(path):
+    """ngspice raw file (binary or ascii, real) -> {name: array}."""
+    blob = path.read_bytes()
+    head_end = blob.find(b"Binary:\n")
+    ascii_mode = head_end < 0
+    if ascii_mode:
+        head_end = blob.find(b"Values:\n")
+        if head_end < 0:
+            raise ValueError(f"{path}: neither Binary: nor Values: found")
+    header = blob[:head_end].decode("latin-1").splitlines()
+    nvars = npts = None
+    names = []
+    in_vars = False
+    for line in header:
+        if line.startswith("No. Variables:"):
+            nvars = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            npts = int(line.split(":")[1])
+        elif line.startswith("Flags:") and "complex" in line:
+            raise ValueError(f"{path}: complex data")
+        elif line.startswith("Variables:"):
+            in_vars = True
+        elif in_vars and line.strip():
+            names.append(line.split()[1].lower())
+    if nvars is None or npts is None or len(names) != nvars:
+        raise ValueError(f"{path}: unreadable header")
+    if ascii_mode:
+        raise ValueError(f"{path}: ascii raw files are not read; write binary")
+    data = np.frombuffer(blob[head_end + 8:head_end + 8 + 8 * nvars * npts], dtype="<f8")
+    if data.size != nvars * npts:
+        raise ValueError(f"{path}: {data.size} values, {nvars * npts} expected (cut short?)")
+    data = data.reshape(npts, nvars)
+    return {name: data[:, k].copy() for k, name in enumerate(names)}
+
+
+def rising(t, v, level):
+    """Times where v crosses level upwards, by linear interpolation."""
+    above = v >= level
+    k = np.nonzero(~above[:-1] & above[1:])[0]
+    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def get(data, name):
+    for key in (name, f"v({name})"):
+        if key in data:
+            return data[key]
+    raise KeyError(name)
+
+
+def per_cycle(data, vdd, n, fref):
+    """Reference-cycle series: divided-edge times, frequency over each cycle, phase error against ref."""
+    t = data["time"]
+    td = rising(t, get(data, "fdiv"), vdd / 2)
+    tr = rising(t, get(data, "ref"), vdd / 2)
+    f_cyc = n / np.diff(td) if len(td) > 1 else np.array([])
+    # phase error: each divided edge against the nearest reference edge
+    err = np.array([x - tr[np.argmin(abs(tr - x))] for x in td]) if len(tr) else np.array([])
+    return td, f_cyc, err
+
+
+def loop_figures(data, vdd, n, fref, t_avg):
+    t = data["time"]
+    t_end = t[-1]
+    f_target = n * fref
+    td, f_cyc, err = per_cycle(data, vdd, n, fref)
+    fig = {}
+    # last whole reference cycles spanning at least t_avg: divided edges in [t_end - t_avg - 1 cycle, t_end]
+    sel = td >= t_end - t_avg - 1.0 / fref
+    tw = td[sel]
+    if len(tw) < int(t_avg * fref) + 1:
+        # no divided edges (no lock, no oscillation): the figures miss by construction
+        fig.update(lock_error_ppm=1e6, lock_error_ps=1e4, ref_spur_dbc=0.0, cycles_in_window=len(tw))
+    else:
+        f_mean = n * (len(tw) - 1) / (tw[-1] - tw[0])
+        fig["lock_error_ppm"] = abs(f_mean / f_target - 1) * 1e6
+        fig["lock_error_ps"] = float(np.max(np.abs(err[sel]))) * 1e12
+        fig["lock_phase_mean_ps"] = float(np.mean(err[sel])) * 1e12
+        # spur: output rising edges over the same whole reference cycles
+        to = rising(t, get(data, "clk_out"), vdd / 2)
+        to = to[(to >= tw[0]) & (to < tw[-1])]
+        fig["ref_spur_dbc"] = spur_dbc(to, fref)
+        # the spur's FM seen per period against per cycle (finding D8)
+        if len(to) > 2:
+            f_per = 1 / np.diff(to)
+            fig["fm_per_period_ppm"] = float(np.max(np.abs(f_per / f_mean - 1))) * 1e6
+        fig["cycles_in_window"] = len(tw) - 1
+        # supply power over the same whole cycles
+        i = get(data, "i(vdd)")
+        k = (t >= tw[0]) & (t <= tw[-1])
+        fig["power_mw"] = float(-np.trapezoid(i[k], t[k]) / (t[k][-1] - t[k][0]) * vdd * 1e3)
+    # settling (informative; the lock rows judge the last 1 us): the divided edge after which the phase
+    # error stays under 100 ps. Per-cycle frequency is left out here: one time step of edge jitter
+    # (20 ps) over a 20 ns cycle is already 1000 ppm
+    if len(err):
+        idx = np.nonzero(np.abs(err) > 100e-12)[0]
+        fig["settle_us"] = float(td[min(idx[-1] + 1, len(td) - 1)] * 1e6) if len(idx) else float(td[0] * 1e6)
+    vctrl = get(data, "vctrl")
+    fig["vctrl_end_v"] = float(np.mean(vctrl[t >= t_end - t_avg]))
+    return fig
+
+
+def spur_dbc(to, fref):
+    """Phase modulation at fref from edge times over whole reference cycles, as a sideband in dBc."""
+    if len(to) < 10:
+        return 0.0
+    k = np.arange(len(to))
+    a, b = np.polyfit(k, to, 1)          # mean period a
+    phi = 2 * np.pi * (to - (a * k + b)) / a
+    # component at fref, sampled at the edge times
+    w = 2 * np.pi * fref * to
+    c = np.sum(phi * np.exp(-1j * w)) * 2 / len(phi)
+    beta = abs(c)
+    return float(20 * np.log10(max(beta / 2, 1e-12)))
+
+
+def write_trace(path, data, vdd, n, fref):
+    td, f_cyc, err = per_cycle(data, vdd, n, fref)
+    t = data["time"]
+    vc = np.interp(td[1:], t, get(data, "vctrl")) if len(td) > 1 else []
+    with open(path, "w") as out:
+        out.write("# generated by benches/loop.py: divided edge time (s), frequency over the cycle (Hz), "
+                  "phase error against ref (s), vctrl (V)\n")
+        for k in range(len(f_cyc)):
+            out.write(f"{td[k + 1]:.6e},{f_cyc[k]:.6e},{err[k + 1]:.4e},{vc[k]:.5f}\n")

@@ -1,0 +1,47 @@
+misty-lock: pfd + cp with the reference stopped, pump current off within 2 ns (the design review, D7)
+* cells: pfd cp bias
+* The loop locked: ref and fdiv at 50 MHz in phase, arm high, clr low, pump code 32 (64 uA), the pump's
+* output held at 0.9 V by a source that reads its current. The reference's last edge is at 180 ns; at the
+* divided edge of 200 ns no reference edge comes, DN stays high, and the late guard (fdiv delayed 1.5 ns
+* samples DN) sets late, which the pump ORs with hold inside the cell. Printed: the time from that divided
+* edge to the pump current's last passage through 10% of Icp (pump_off_ns), the largest current 2 ns after
+* the edge (i_after_2ns_ua), and the charge the guard lets through (guard_charge_fc).
+Vdd VDD 0 {vdd}
+Vhi hi 0 {vdd}
+Vlo lo 0 0
+Vrefp refp 0 pulse(0 {vdd} 20n 100p 100p 9.9n 20n)
+Bref ref 0 V = v(refp) * (time < 190e-9 ? 1 : 0)
+Vfdiv fdiv 0 pulse(0 {vdd} 20n 100p 100p 9.9n 20n)
+* pfd: ref fdiv rst arm clr up upb dn dnb win late
+Xpfd ref fdiv lo hi lo up upb dn dnb win late VDD 0 pfd
+* bias: en sel1 sel0 iref vforce
+Xbias hi lo lo iref vforce VDD 0 bias
+* cp: up upb dn dnb hold late code5..code0 iref out
+Xcp up upb dn dnb lo late hi lo lo lo lo lo iref out VDD 0 cp
+Vout out 0 0.9
+Cw_up up 0 10f
+Cw_upb upb 0 10f
+Cw_dn dn 0 10f
+Cw_dnb dnb 0 10f
+Cw_late late 0 10f
+Cw_iref iref 0 10f
+.option method=trap
+.tran 5p 260n 0 5p
+.control
+run
+let ia = abs(i(vout))
+meas tran ipk max ia from=200n to=210n
+let thr = 0.1 * ipk
+meas tran toff when ia=thr fall=last
+meas tran imax2 max ia from=202n to=250n
+meas tran q integ i(vout) from=199n to=215n
+let pump_off_ns = (toff - 200n) * 1e9
+let i_after_2ns_ua = imax2 * 1e6
+let guard_charge_fc = abs(q) * 1e15
+let icp_ua = ipk * 1e6
+echo "pump_off_ns = $&pump_off_ns"
+echo "i_after_2ns_ua = $&i_after_2ns_ua"
+echo "guard_charge_fc = $&guard_charge_fc"
+echo "icp_peak_ua = $&icp_ua"
+.endc
+.end
