@@ -6,7 +6,8 @@
 #   make behav-loop the loop closed on the behavioural twins (behav/), tt, M = 10, plain deck
 #   make loop-dev   benches/loop.py outside sign-off at CORNER, MDIV (TWINS=vco,vtoi or all takes twins)
 #   make pump-stop  pfd + cp with the reference stopped: pump current off within 2 ns (the design review, D7)
-#   make osc div pfd cp bias clkbuf   the block design decks at CORNER (tools/dev-sim)
+#   make osc        the oscillator bench (16 bands over the control window) at CORNER through signoff sim
+#   make div pfd cp bias clkbuf   the block design decks at CORNER (tools/dev-sim)
 CORNER ?= tt
 MDIV ?= 10
 TWINS ?=
@@ -39,8 +40,8 @@ behav-loop: dev-headers
 pump-stop: dev-headers
 	tools/dev-sim $(CORNER) benches/pump_stop.sp
 
-osc: dev-headers
-	tools/dev-sim $(CORNER) benches/osc_dev.sp
+osc:
+	signoff sim $(CONFIG) osc --corner $(CORNER)
 div: dev-headers
 	tools/dev-sim $(CORNER) benches/div_dev.sp
 pfd: dev-headers

@@ -73,12 +73,14 @@ def loop_figures(data, vdd, n, fref, t_avg):
     f_target = n * fref
     td, f_cyc, err = per_cycle(data, vdd, n, fref)
     fig = {}
-    # last whole reference cycles spanning at least t_avg: divided edges in [t_end - t_avg - 1 cycle, t_end]
-    sel = td >= t_end - t_avg - 1.0 / fref
+    # the last K = t_avg x fref whole reference cycles: the last K + 1 divided edges
+    k_cyc = int(round(t_avg * fref))
+    sel = np.zeros(len(td), bool)
+    sel[-(k_cyc + 1):] = True
     tw = td[sel]
-    if len(tw) < int(t_avg * fref) + 1:
-        # no divided edges (no lock, no oscillation): the figures miss by construction
-        fig.update(lock_error_ppm=1e6, lock_error_ps=1e4, ref_spur_dbc=0.0, cycles_in_window=len(tw))
+    if len(td) < k_cyc + 1 or tw[-1] < t_end - 2.0 / fref:
+        # too few divided edges, or none lately (no lock, no oscillation): the figures miss by construction
+        fig.update(lock_error_ppm=1e6, lock_error_ps=1e4, ref_spur_dbc=0.0, cycles_in_window=max(len(tw) - 1, 0))
     else:
         f_mean = n * (len(tw) - 1) / (tw[-1] - tw[0])
         fig["lock_error_ppm"] = abs(f_mean / f_target - 1) * 1e6

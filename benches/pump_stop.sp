@@ -12,8 +12,10 @@ Vlo lo 0 0
 Vrefp refp 0 pulse(0 {vdd} 20n 100p 100p 9.9n 20n)
 Bref ref 0 V = v(refp) * (time < 190e-9 ? 1 : 0)
 Vfdiv fdiv 0 pulse(0 {vdd} 20n 100p 100p 9.9n 20n)
+* clr high for the first 30 ns, as the logic holds it while disabled (late has no power-on reset)
+Vclr clr 0 pwl(0 {vdd} 30n {vdd} 30.1n 0)
 * pfd: ref fdiv rst arm clr up upb dn dnb win late
-Xpfd ref fdiv lo hi lo up upb dn dnb win late VDD 0 pfd
+Xpfd ref fdiv lo hi clr up upb dn dnb win late VDD 0 pfd
 * bias: en sel1 sel0 iref vforce
 Xbias hi lo lo iref vforce VDD 0 bias
 * cp: up upb dn dnb hold late code5..code0 iref out

@@ -1,0 +1,229 @@
+* pfd: tri-state phase-frequency detector of misty-lock, with lock window and late guard.
+* Ports: ref (reference, from refbuf), fdiv (divided clock), rst (high: both flops held reset,
+* pfd_rst from the logic), arm (high: the late guard may set), clr (high: clears late),
+* up/upb and dn/dnb (complementary pairs to the current-steering pump, about 20 fF each),
+* win (level: high when the ref and fdiv rising edges are within about 300 ps, to the logic),
+* late (high: a DN still high 1.5 ns after an fdiv edge with arm high; stays until clr), VDD, VSS.
+* Structure (the plan (architecture), Blocks, pfd; the design review, findings D6 and D7):
+*  - two static transmission-gate flops with D = VDD on the rising edges of ref and fdiv, reset
+*    by rr = (qu AND qd) OR rst through two NAND gates (about 210 ps at tt from the later flop
+*    output to rr, against the dead zone); the release waits for nq delayed by two inverters, so the
+*    reset pulse always outlasts the reset of the flops' masters;
+*  - each output split into a true path (two inverters) and a complement path (an always-on
+*    transmission gate and one inverter) whose outputs are tied by a weak cross-coupled pair, so
+*    each pair crosses near mid-supply at the same time;
+*  - win: ref delayed 300 ps samples fdiv, fdiv delayed 300 ps samples ref; win = AND of both;
+*  - late guard: fdiv delayed 1.5 ns clocks a flop whose D = late OR (arm AND DN); clr resets it;
+*    late powers up in either state, so the logic holds clr high while disabled.
+* The 300 ps and 1.5 ns delays are res_high_po x cap_mim_m3_1 stages between inverters. They still
+* spread about 1.8x from fs/ff to ss/sf (R and C move together with the corner, R rises with
+* temperature, and the receivers' trip points move): the window edge and the guard are set to the
+* best compromise at tt; the per-corner figures and what they miss are in the notes (pfd).
+* win and late are levels for the logic; win is the AND of two flops, so it can glitch for one
+* flop delay when the two update at different edges: the logic synchronises it.
+
+.subckt pfd ref fdiv rst arm clr up upb dn dnb win late VDD VSS
+
+* ---------------------------------------------------------------------------------------------
+* pfd_dffr: static rising-edge D flop with asynchronous active-high reset (r, and its complement
+* rb). Master (transparent while ck is low): a -> b = NAND(a, rb); slave (transparent while ck is
+* high): b -> c -> q = NOR(c, r). Reset forces the master to hold 0 (b = 1), so a reset released
+* while ck is still high keeps q low until the next rising edge. Static: holds any time.
+* c (the slave node, = not q once settled) is brought out for the late guard's fast output.
+.subckt pfd_dffr d ck r rb q qb c VDD VSS
+XMckp ckb ck VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ local clock inverter, min logic P (2x N for mobility)
+XMckn ckb ck VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min N; four TG gates load ckb
+XMt1n a ckb d VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ input TG (on, ck low), min: drives one NAND gate
+XMt1p a ck d VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ input TG P half, min width
+XMbpa b a VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND pull-up, min logic P
+XMbpr b rb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND pull-up on reset, min logic P
+XMbna b a m1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND stack, 2x min so the stack equals one min N
+XMbnr m1 rb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND stack, 2x min
+XMfap fa b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master keeper, weak: only holds a through TG2 while ck is high
+XMfan fa b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master keeper, min N
+XMt2n a ck fa VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper TG (on, ck high), min
+XMt2p a ckb fa VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper TG P half, min
+XMt3n c ck b VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master-to-slave TG (on, ck high), min: drives one NOR gate
+XMt3p c ckb b VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master-to-slave TG P half, min
+XMqpc m2 c VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ NOR P stack, 2x min logic P: q rises as fast as from an inverter
+XMqpr q r m2 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ NOR P stack, 2x min logic P
+XMqnc q c VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR pull-down, min
+XMqnr q r VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NOR pull-down on reset, 2x min: the reset edge sets the pulse end
+XMqbp qb q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slave keeper and qb output, min logic P
+XMqbn qb q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper, min N
+XMt4n c ckb qb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper TG (on, ck low), min
+XMt4p c ck qb VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave keeper TG P half, min
+Cw_ckb ckb VSS 4f $ fanout 4 TG gates
+Cw_a a VSS 1f $ fanout 1 (NAND)
+Cw_m1 m1 VSS 1f $ stack node
+Cw_b b VSS 2f $ fanout 2 (keeper inverter, TG3)
+Cw_fa fa VSS 1f $ fanout 1 (TG2)
+Cw_c c VSS 1f $ fanout 1 (NOR)
+Cw_m2 m2 VSS 1f $ stack node
+.ends pfd_dffr
+* ---------------------------------------------------------------------------------------------
+
+* --- rst: its complement for the reset gate ---
+XMrsp rstb rst VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ min logic P; rst is a slow logic level
+XMrsn rstb rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min N
+
+* --- the two phase flops, D = VDD ---
+XFu VDD ref rr rrb qu qub cu VDD VSS pfd_dffr
+XFd VDD fdiv rr rrb qd qdb cd VDD VSS pfd_dffr
+
+* --- reset path: nq = NAND(qu, qd); rr = NAND3(nq, nqd, rstb) = (qu AND qd) OR rst, set by the
+* falling nq (two gates and the rr load: the 150 to 250 ps delay) and released only when nqd, nq
+* delayed by two inverters, has risen too: the reset pulse outlasts the masters' reset (rrb) ---
+XMnqpu nq qu VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND pull-up, min logic P (nq rises at the end of the reset: not critical)
+XMnqpd nq qd VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND pull-up, min logic P
+XMnqnu nq qu m3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND stack 2x min: with the reset NAND sets the 150 to 250 ps reset delay
+XMnqnd m3 qd VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND stack 2x min
+XMe1p ne1 nq VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ release delay, first inverter, min logic P
+XMe1n ne1 nq VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min N
+XMe2p nqd ne1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ release delay, second inverter; L 2x min for about 60 ps more
+XMe2n nqd ne1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 2x min
+XMrrp1 rr nq VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ reset NAND3 pull-up (the reset edge), 2x logic P: rr loads two NOR gates and the rrb inverter
+XMrrp3 rr nqd VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND3 pull-up from the delayed nq, min logic P (nqd falls after nq: never the first)
+XMrrp2 rr rstb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND3 pull-up from rst, a slow level: min logic P
+XMrrn1 rr nq m4 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND3 stack 2x min (rr falls when the flops are already low)
+XMrrn3 m4 nqd m8 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND3 stack 2x min
+XMrrn2 m8 rstb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND3 stack 2x min
+XMrbp rrb rr VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ complement for the master NANDs; 2x so the masters are reset well inside the rr pulse
+XMrbn rrb rr VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x min N, pairs with Mrbp
+XMbalp qbal qu VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ load balance on qu: the same gate load as the late guard's AOI puts on qd, so qu and qd rise together
+XMbaln qbal qu VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ load balance N, as Maon2
+
+* --- up/upb: true path qu -> u1 -> up; complement path qu -> TG -> u2 -> upb ---
+XMu1p u1 qu VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pre-driver, min logic P
+XMu1n u1 qu VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pre-driver, min N
+XMutn u2 VDD qu VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always-on TG: matches the pre-driver's delay in the complement path
+XMutp u2 VSS qu VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ always-on TG P half, as the pre-driver P
+XMuop up u1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ output driver for about 20 fF with 40 ps edges
+XMuon up u1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ output driver N, half the P
+XMubp upb u2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ complement driver, equal to the true one
+XMubn upb u2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ complement driver N
+XMuxp1 up upb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak cross-coupled pair, L 2x min: pulls the crossing together, too weak to fight the drivers
+XMuxn1 up upb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak cross-coupled pair N
+XMuxp2 upb up VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak cross-coupled pair P
+XMuxn2 upb up VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak cross-coupled pair N
+
+* --- dn/dnb: the same from qd ---
+XMv1p v1 qd VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pre-driver, min logic P
+XMv1n v1 qd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pre-driver, min N
+XMvtn v2 VDD qd VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always-on TG, matches the pre-driver's delay
+XMvtp v2 VSS qd VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ always-on TG P half
+XMdop dn v1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ output driver for about 20 fF
+XMdon dn v1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ output driver N
+XMdbp dnb v2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ complement driver
+XMdbn dnb v2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ complement driver N
+XMdxp1 dn dnb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak cross-coupled pair
+XMdxn1 dn dnb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak cross-coupled pair
+XMdxp2 dnb dn VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak cross-coupled pair
+XMdxn2 dnb dn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak cross-coupled pair
+
+* --- input inverters shared by the delay lines (one min gate on each input) ---
+XMrip ri ref VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the 300 ps RC line: 2x so the line, not the gate, sets the delay
+XMrin ri ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x min N
+XMfip fi fdiv VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the 300 ps line: equal to Mrip so both 300 ps lines match
+XMfin fi fdiv VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x min N
+XMgip gi fdiv VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ own driver of the 1.5 ns line, so fi carries only the 300 ps line like ri
+XMgin gi fdiv VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x min N
+
+* --- ref delayed 300 ps: ri -> Rw -> rw1 (MIM) -> rd (rising with ref, two inversions) ---
+XRwr ri rw1 VSS sky130_fd_pr__res_high_po w=0.35 l=32 $ about 30 kOhm: with Cwr 0.69 RC about 270 ps; less the flop set-up, a window edge near 300 ps at tt (corners in the notes)
+XCwr rw1 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ minimum MIM, 9 fF
+XMrdp rd rw1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ receiver of the RC edge and clock driver of the window flop, min logic P
+XMrdn rd rw1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min N
+* --- fdiv delayed 300 ps: the same line from fi -> Rwf -> fw1 -> fd ---
+XRwf fi fw1 VSS sky130_fd_pr__res_high_po w=0.35 l=32 $ equal to Rwr: both window sides match
+XCwf fw1 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ equal to Cwr
+XMfdp fd fw1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ receiver and clock driver of the window flop, min logic P
+XMfdn fd fw1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min N
+
+* --- window flops and win = AND(wa, wb) ---
+XFwa fdiv rd VSS VDD wa wab cwa VDD VSS pfd_dffr
+XFwb ref fd VSS VDD wb wbb cwb VDD VSS pfd_dffr
+XMwnpa wn wa VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND pull-up, min logic P
+XMwnpb wn wb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND pull-up, min logic P
+XMwnna wn wa m5 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND stack 2x min
+XMwnnb m5 wb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND stack 2x min
+XMwip win wn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ win driver: a slow level into a synchroniser, min logic P is enough
+XMwin win wn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min N
+
+* --- fdiv delayed 1.5 ns: gi -> Rl1 -> fl1 (MIM) -> fl2 -> Rl2 -> fl3 (MIM) -> fl4 -> fl (rising with fdiv) ---
+XRl1 gi fl1 VSS sky130_fd_pr__res_high_po w=0.35 l=14 $ about 14 kOhm with a 4 x 4 um MIM: about 0.5 ns; fdiv to the guard clock about 1.3 ns at tt (the ss and ff trade-off is in the notes)
+XCl1 fl1 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 4 x 4 um, 34 fF: a short resistor, little area
+XMfl2p fl2 fl1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the second RC stage: 2x so the gate adds little
+XMfl2n fl2 fl1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x min N
+XRl2 fl2 fl3 VSS sky130_fd_pr__res_high_po w=0.35 l=14 $ second stage equal to the first: a falling and a rising RC edge, so a skewed trip point cancels
+XCl2 fl3 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ equal to Cl1
+XMfl4p fl4 fl3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ receiver, min logic P
+XMfl4n fl4 fl3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ receiver, min N
+XMflp fl fl4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock driver of the late flop, min logic P
+XMfln fl fl4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min N
+
+* --- late guard: ld = late OR (arm AND qd), sampled on fl; clr resets ---
+XMaop1 m6 arm VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ AOI21 P: (arm || qd) in series with lq; arm is a slow level: min
+XMaop2 m6 qd VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ AOI21 P on qd, 2x logic P for the series stack: the falling DN must reach the late flop fast (load balanced by Mbalp on qu)
+XMaop3 ay lq m6 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ AOI21 P in series with Maop2, 2x logic P
+XMaon1 ay arm m7 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ AOI21 N: arm AND qd, 2x min for the stack
+XMaon2 m7 qd VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ AOI21 N stack
+XMaon3 ay lq VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ AOI21 N from lq, min
+XMldp ld ay VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ ld = not ay, min logic P
+XMldn ld ay VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min N
+XMclp clrb clr VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clr complement, min logic P
+XMcln clrb clr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min N
+XFl ld fl clr clrb lq lqb lc VDD VSS pfd_dffr
+XMlop late lc VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ late = not c, straight from the slave node (two gates fewer than from q): about 20 fF to the pump and logic, 2x logic P
+XMlon late lqb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x min N
+
+* --- wire loads (floorplan: a 40 x 25 um cell; 1 fF per fanout on local nets) ---
+Cw_rstb rstb VSS 1f $ fanout 1
+Cw_qu qu VSS 5f $ fanout 4 (reset NAND, pre-driver, TG, balance load) + keeper
+Cw_qub qub VSS 1f $ flop keeper only
+Cw_qd qd VSS 5f $ fanout 4 (reset NAND, pre-driver, TG, AOI) + keeper
+Cw_qdb qdb VSS 1f $ flop keeper only
+Cw_nq nq VSS 2f $ fanout 2 (reset NAND3, delay inverter)
+Cw_ne1 ne1 VSS 1f $ fanout 1
+Cw_nqd nqd VSS 1f $ fanout 1
+Cw_m8 m8 VSS 1f $ stack node
+Cw_m3 m3 VSS 1f $ stack node
+Cw_qbal qbal VSS 1f $ dummy output, local stub
+Cw_rr rr VSS 4f $ fanout 3 (two flops' NOR, rrb inverter), across the cell
+Cw_m4 m4 VSS 1f $ stack node
+Cw_rrb rrb VSS 2f $ fanout 2 (two flops' NAND)
+Cw_u1 u1 VSS 1f $ fanout 1
+Cw_u2 u2 VSS 1f $ fanout 1
+Cw_v1 v1 VSS 1f $ fanout 1
+Cw_v2 v2 VSS 1f $ fanout 1
+Cw_ri ri VSS 1f $ route to Rwr
+Cw_fi fi VSS 1f $ route to Rwf
+Cw_gi gi VSS 1f $ route to Rl1
+Cw_rw1 rw1 VSS 1f $ fanout 1
+Cw_rd rd VSS 2f $ flop clock (inverter + TG gates)
+Cw_fw1 fw1 VSS 1f $ fanout 1
+Cw_fd fd VSS 2f $ flop clock
+Cw_wa wa VSS 1f $ fanout 1
+Cw_wab wab VSS 1f $ keeper only
+Cw_wb wb VSS 1f $ fanout 1
+Cw_wbb wbb VSS 1f $ keeper only
+Cw_wn wn VSS 1f $ fanout 1
+Cw_m5 m5 VSS 1f $ stack node
+Cw_fl1 fl1 VSS 1f $ fanout 1
+Cw_fl2 fl2 VSS 1f $ route to Rl2
+Cw_fl3 fl3 VSS 1f $ fanout 1
+Cw_fl4 fl4 VSS 1f $ fanout 1
+Cw_fl fl VSS 2f $ flop clock
+Cw_m6 m6 VSS 1f $ stack node
+Cw_m7 m7 VSS 1f $ stack node
+Cw_ay ay VSS 1f $ fanout 1
+Cw_ld ld VSS 1f $ fanout 1
+Cw_clrb clrb VSS 1f $ fanout 1
+Cw_lq lq VSS 2f $ fanout 1 (AOI) + keeper
+Cw_lqb lqb VSS 1f $ keeper TG only
+Cw_lc lc VSS 1f $ fanout 1 (late driver)
+Cw_cu cu VSS 0.5f $ slave node stub, unused here
+Cw_cd cd VSS 0.5f $ slave node stub, unused here
+Cw_cwa cwa VSS 0.5f $ slave node stub, unused here
+Cw_cwb cwb VSS 0.5f $ slave node stub, unused here
+.ends pfd

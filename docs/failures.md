@@ -1,0 +1,184 @@
+# Design failures
+
+One short note per design failure met on the way: what failed, its cause, its fix. Grouped by block;
+the runs named are design runs (`tools/dev-sim`, `benches/loop.py`) at the corner given.
+
+## Oscillator: vco and vtoi
+
+- F1. First cut (starving devices L 0.5, mirror x14, inverters 10/0.35 and 4/0.3, 8 fixed MIM units a
+  node): band 0 ran 0.58 to 0.69 GHz at tt and band 15 ran too slowly to time (under 0.5 GHz); vctrl moved the
+  frequency only 1.10:1 for a 1.44:1 change of current. Cause: two long-L PMOS in series could not carry
+  the current, so the ring was limited by its devices, not by the starving current; too much fixed MIM.
+  Fix: starving devices at the short L of their diodes (0.35/0.3) and 2 to 4 times wider (small Vdsat),
+  inverters 30/10, fixed MIM down to one unit (the inverter gates make most of the 150 fF node).
+- F2. vtoi input NMOS: nfet_01v8_lvt at L 0.5 to 1 has Vt about 0.55 V (tt) and conducts a few uA at
+  vctrl 0.54 V, so Kv would vanish at the bottom of the window (worse at sf, -40 C). Cause: threshold
+  near the window's lower edge. Fix: 40/0.15, Vgs about 0.4 V at a few uA, and R1 large against 1/gm there.
+- F3. Coverage at ff: with a 32 uA floor, band 15 at 0.5 V ran 1.02 GHz at ff (limit 0.88). Cause:
+  the ff/ss spread of the whole band plan is about 1.8:1 (R and C both low, cold, 1.89 V), more than the
+  band ratio (about 1.9) times the window's ratio at ss could hold. Fix: floor to 21 uA (Rf 39 -> 60
+  kOhm), which stretches each band downwards, and one fixed MIM unit instead of two (band ratio up).
+- F4. Deck: at sf (cold, floor current only) the bias lines (about 1.5 pF of starving gates on pbias)
+  had not settled 22 ns after power-up: bands 4 and 9 read 14 to 16% low at the window's bottom. Fix:
+  45 ns of settling (checked at sf band 4: 0.885 GHz at 30 ns, 0.896 at 45 ns, 0.896 at 70 ns).
+- F5. Kv bends over: without the knee, Kv at tt fell 2:1 from the bottom to the top of the window.
+  Cause: as the starving current rises the ring nears its unstarved ceiling (about 2.5 GHz tt, 1.75 GHz
+  ss in band 0), set by the inverters' gate load, which the 8% step rule keeps at 150 fF or more a node
+  for a 9.2 fF unit. With an earlier, softer knee (and mirror 36) the same ring deviated 34% at tt; the
+  final knee gives 21%, not +-15%. Open.
+- F6. Deck mechanics (ngspice): vectors made with `let` before a transient are not seen after it, and
+  a vector named like a node (vh) was read as the node; summary figures came out as garbage and failed
+  measures left placeholder values in the table. Fix: results kept in the const plot, VDD/2 passed as a
+  shell variable, the table zeroed first and failed points counted and made to fail every summary figure.
+- F7. Band steps at sf: with one fixed MIM unit a node the largest mid-window step at sf (cap high,
+  -40 C) was 8.67%, against 6.86% at ss. Cause: at sf the node's effective capacitance is lower (cold,
+  slow NMOS), so one unit is a larger share. Fix: two fixed units (mid-window 8.00% at sf, ss band 0
+  down from 1.425 to 1.326 GHz). At the window's bottom sf steps still reach 10.4%: open.
+
+## Divider: div2, div23
+
+1. **Reset to all zeros put the first edge at a fixed 8 pq cycles for every M.** The first cut reset
+   both flip-flops of every cell to 0; after rst fell the first fdiv edge came 15 to 16 ck periods
+   later for M = 9, 10 and 11 (tt), 2 to 6 ck periods before the next reference edge, so a realignment
+   would start 2 to 6 ns off. Cause: the all-zero state is not a state of the running chain just after
+   an output edge. Fix: a bit-level model of the chain over all 64 reset states showed that a = 0,
+   b = 1 in every cell gives the first edge at exactly M pq edges for M = 9, 10, 11; flip-flop B was
+   made settable (master NOR with rst, slave NAND with rstb). Now 9 / 10 / 11 pq edges at all five
+   corners.
+2. **Odd-M periods alternating by +-6.7 ps (tt) with the first-cut prescaler** (figures in this item
+   from first-cut runs of the deck, before items 1 and 7). Cause: the
+   state-dependent ck load of the counting div2 on pq (see above). Fix: the prescaler's output
+   inverter made 1.5 times stronger (3/1.5 um) and the register narrowed by a quarter: +-3.7 ps at tt,
+   prescaler fmax 5.3 -> 5.0 GHz at tt, 4.2 -> 3.8 GHz at ss, ck input 8.4 -> 5.9 fF, power 350 -> 339 uW.
+3. **Bench: every measure failed after the second analysis.** Vectors made with `let` belong to the
+   plot of the analysis that made them, so VDD/2 and M were gone after the next `tran`. Fix: recompute
+   them after each run; carry values across runs in shell variables (`set`).
+4. **Bench: the modulus parameter vanished from the dev headers.** The deck took M from the header's
+   `mdiv`, which the regenerated headers no longer define (`Undefined parameter [mdiv]`). Fix: the deck
+   sets M itself (`.param mdev`, then `alter` of the p sources for 9, 10, 11 in one run).
+5. **Bench: the fmax search took about 16 s a step.** `alterparam` plus `reset` re-reads the models at
+   each step. Fix: `alter @vck[pulse]` changes the clock without a re-read, and the search goes in
+   0.4 GHz then 0.1 GHz steps.
+6. **Bench: the ck drive read as 1.7 uW.** The average power of an ideal source into a gate is near zero
+   (the charge comes back); fix: report the switched capacitance (charge over 2 VDD a cycle) and
+   C VDD^2 f from it.
+7. **Bench: at sf the first fdiv edge came after M - 1 pq edges.** rst fell (50%) at 5.025 ns, 0.1 ns
+   after a pq rising edge; the 2/3 cells see fi through two inverters, so they took that edge as the
+   first after release, while the bench counted from rst's 50% point. Cause: a release inside the edge's
+   window, not a fault of the cells; it is the asynchronous-release uncertainty noted above. Fix: the
+   bench releases rst 0.6 of a ck period after a ck rising edge, clear of the pq edges at every corner.
+
+## Phase detector and reference buffer: pfd, refbuf
+
+1. **Bench too slow.** Ten pfd copies (one per offset) at a 5 ps maximum step reached 16 ns in
+   4 minutes, and the run was terminated.
+   - Cause: about 2000 BSIM4 devices at a step forced well below what the edges need.
+   - Fix: one copy whose fdiv offset changes every two cycles (PWL), a 100 ps maximum step (200
+     steps a cycle), with the edges refined by the truncation-error control. One corner now runs
+     in about 50 s.
+2. **The window flops were clocked on the wrong edge.** The 300 ps lines had three inversions
+   (input inverter, RC receiver, clock driver), so the window flops clocked on falling edges.
+   - Fix: two inversions; the RC receiver is the clock driver.
+3. **Control-block measures failed.** In `.control`, `{vdd}` is not visible and `( a, b )` is not
+   a vector literal.
+   - Fix: `v(vdda)[0]` and `compose`.
+4. **late high from t = 0 with arm low.**
+   - Cause: the operating point put the late flop in its set state, and nothing cleared it until
+     clr.
+   - Fix: the bench holds clr with rst at start. The logic must hold clr while disabled; this is
+     noted in the cell header and above.
+5. **Reset path too long: 457 ps at tt, 530 ps pulses.** The path was a NAND, an inverter, an RC
+   stage (12 kOhm, 9 fF), another inverter and the reset NAND, and every gate cost about 80 to
+   120 ps with its wire loads.
+   - Fix: NAND to NAND, with no inverters and in the end no RC.
+6. **Double pulses once the reset got short.** With the RC gone, rr fell before the masters had
+   been reset through rrb. The flops set again after reset: 13 to 56 ps slivers at ss, and widths
+   read from the wrong pulse.
+   - Cause: the same race as the kit flops' need for a delay in their reset (known traps,
+     Circuits).
+   - Fix: rr = NAND3(nq, nq delayed by two inverters, rstb), a fast set and a delayed release.
+7. **False late at tt in the -400 ps cycle** when the guard was shortened to 1.16 ns with a
+   minimum-size AOI. DN fell at 0.96 ns and the AOI output at 1.175 ns, which was 10 ps after the
+   late-flop clock.
+   - Fix: AOI P devices 2x, and the guard at 1.31 ns at tt. It still fails at fs (above).
+8. **30 ps static offset between qu and qd.**
+   - Cause: the AOI's gate load on qd only.
+   - Fix: a balance inverter of the same size on qu; now 2 to 6 ps.
+9. **34 ps asymmetry in the window.**
+   - Cause: fi drove both the 300 ps line and the 1.5 ns line.
+   - Fix: the 1.5 ns line has its own input inverter (gi).
+10. **RC delay lines do not follow the corners less than gates do.** The assumption behind them
+    was wrong: R and C are both high at ss and sf and both low at ff and fs, res_high_po has a
+    positive temperature coefficient (+0.5e-3/K, hot at ss), and the receivers' trip points move at
+    sf and fs. The lines spread 1.8 to 2.3x. This is not fixed: see the win and late items above.
+11. **Hysteresis comment was wrong.** The refbuf comment claimed about +-0.1 V of hysteresis; the
+    measured width is 0.45 V at tt (0.35 to 0.60 V over the corners).
+    - Fix: the comment now gives the measured figures. With 200 ps edges the wide hysteresis costs
+      only delay (199 ps rise at tt), and the duty stays at 50.0 to 50.2%.
+
+## Charge pump and bias: cp, bias
+
+1. **V-to-I stuck at 14 uA (tt).** The first Iu stage was an NMOS follower (gate from the OTA, source on RI)
+   under a PMOS diode. Cause: the PMOS-input OTA's output cannot rise above its tail node (about t3 + Vsg, 1.2
+   to 1.3 V), and the follower needed t3 + Vgs + body effect, more than that. The narrow PMOS diode also
+   pushed the follower into triode. Fix: the OTA drives the gate of a PMOS (MP) that sources Iu into RI
+   directly, and PO copies it on the same gate. The gate then sits at 0.4 to 0.8 V, inside the OTA's range.
+2. **MP too narrow (W/L 2).** Its Vsg of 1.5 V put the OTA output at 0.1 to 0.4 V, near its floor: vs was 6 to
+   23 mV short of t3. Fix: W = 32 um, L = 2 um. vs is now within 2 to 7 mV of t3 at every corner; the
+   remaining error is the 5-transistor OTA's systematic offset.
+3. **First cp_dev deck did not run.** Cause: vectors and `$&` values defined in one plot are lost after
+   `reset` and a new analysis, and `alterparam` loops left the sweep limits undefined. Fix: one DC sweep over
+   parallel copies (one bias + cp per case) with a normalised sweep variable, so all figures come from one
+   plot.
+4. **gmin = 1e-15 to read pA leakage.** The DC sweep fell into gmin stepping at every point and did not finish
+   in 5 min. Fix: the default gmin. The leakage reading then has a floor of about 1 pA, which is far below the
+   25 pA limit.
+5. **Up current fell 3% at the top of the window; code-63 mismatch 3.95% (tt).** Cause: the 4 um lvt up
+   switch dropped 150 mV at 64 uA, and the PMOS mirror kept 0.27 V, so at out = VDD - 0.5 V the cascode had
+   about 70 mV and was in triode. Fix: switches W 12 um, PMOS mirror unit W 2 -> 3 um, PMOS cascode L 0.5 -> 1
+   um. Worst at tt is now 1.5%.
+6. **vforce static error +-6 mV (tt).** Cause: channel-length modulation in the x6 output mirrors of the
+   vforce buffer (L = 1 um), while one input pair is cut off at each end. Fix: L = 2 um on all its mirror
+   devices; the error is now +4 / -3 mV.
+7. **Iup 1.2 uA high at fs (125 C); mismatch 5.03% at code 16.** Cause: the lvt PMOS units of the bits that
+   are off leak at Vsg = 0 (the lvt PMOS threshold is about 0.15 V at fs, 125 C). Fix: a standard-Vt PMOS
+   supply switch per bit, W/L 2 / 0.5 per unit (at L = 0.15 um these leaked 0.38 uA themselves), and an
+   always-on copy of it over the PMOS reference. Code-0 leakage is now 4.8 nA, and the worst mismatch at fs
+   is 2.6%.
+8. **Hold leakage 80 pA at fs near out = VDD - 0.5 V.** Cause: in hold, su sits above out by the drop of the
+   conducting dump switch, and the off lvt out switch leaks in subthreshold with that voltage across it.
+   A standard-Vt out switch was tried: it removed the subthreshold leak but added 69 pA of drain-junction
+   leakage at every out. Fix: keep the lvt out switch and make the dump switch twice as wide (24 um), halving
+   su - out. Worst now 11.7 pA at fs.
+9. **3.5 uA drawn with en low at fs.** Cause: the lvt mirror gates of the vforce buffer float to about 0.3 V
+   (NMOS) and VDD - 0.07 V (PMOS) with no bias, and the x6 output copies conduct. Fix: four minimum pull
+   devices on en and enb hold those gates at their rails. 2.5 uA remains at fs (0.8 uA bias, 1.7 uA pump):
+   it is open, see "What was not run".
+
+## Output buffer: clkbuf
+
+1. First cut (three inversions, Cc 5 x 5 um, Rf 100 kOhm, I1 0.5 / 1.5 um, equal fanouts): 220 ps delay
+   and 150 ps edges at I1's output. Cause: I1 too small for I2 plus Rf's end. Fix: I1 1.2 um NMOS and a
+   7 x 7 um Cc (10 x I1's gate) so the full ck edge reaches I1.
+2. Three inversions with equal fanouts (P/N 3): 48.5% at sf, 51.7% at fs (1.0 GHz). Cause: with an odd
+   count one stage's rise/fall imbalance is not cancelled (I1's was 17 ps at sf). Fix: the odd/even delay
+   rule above (even stages slow).
+3. Best three-inversion chain by that rule (grid over sizes and P/N): 49.55 to 50.43% with ff the outlier,
+   49.40 to 50.59% with 100 ps input edges. Cause: too few stages to balance the corners' different
+   load-dependent skews. Fix: five inversions (I1 + four), 49.82 to 50.24% on the same grid.
+4. Mismatch at the smallest sizes that met the corners (I2 1.0 / 2.6 um, I5 10 / 26 um): sigma 0.32% at ss,
+   0.28% at sf (10 seeds, 60 copies each). Cause: Vt mismatch of the small stages that see slow edges.
+   Fix: I2..I5 1.5 times wider (I1 kept, for the load on ck): 0.25% and 0.23%, for 0.2 mW more.
+5. Rf three times longer (180 kOhm, to lower the small-signal corner): duty 49.0% at ss and sf. Likely cause
+   (not isolated): its 6 fF of poly capacitance loads I1's output and breaks the odd/even delay balance. Kept 60 kOhm; the
+   small-signal corner stays at 0.2 GHz.
+6. Finding D9's premise does not hold: "its threshold mismatch moves no edge". Under a rail-to-rail drive the
+   self-bias loop holds the mean of `ac` at the mean of `s1`, that is duty x VDD, not at I1's trip point.
+   Test (tt, scratch copies of the cell): changing I1's PMOS from 3.12 to 4.5 um (or 2.0 um) moved the duty
+   by +1.16 (-1.76) points AC-coupled and +1.17 (-1.81) points with `in` wired straight to I1: the same. An
+   offset dV at I1 moves the duty by about dV / (s T / 2 + VDD), s the slope at `ac`; the steep edge at `ac`
+   is what keeps it small. What the AC coupling does give is independence of ck's DC level. For the lead:
+   the review table should not count on the self-bias for threshold rejection.
+7. With `in` stopped, I1 settles at its trip point and every stage sits mid-rail: 0.33 mW at tt, 2.47 mW at
+   ff, and `out` undefined. Cause: self-bias with no enable. Open: the plan's port list has no enable; a
+   park switch (e.g. an `en` that pulls `ac` low and cuts I1) would fix it and is for the lead to decide.
