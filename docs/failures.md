@@ -34,6 +34,42 @@ the runs named are design runs (`tools/dev-sim`, `benches/loop.py`) at the corne
   -40 C) was 8.67%, against 6.86% at ss. Cause: at sf the node's effective capacitance is lower (cold,
   slow NMOS), so one unit is a larger share. Fix: two fixed units (mid-window 8.00% at sf, ss band 0
   down from 1.425 to 1.326 GHz). At the window's bottom sf steps still reach 10.4%: open.
+- F8. Oscillator gain 3.75 times the budget: the first cut (vtoi R1 15 kOhm, floor 21 uA, strong knee)
+  gave Kv/f about 0.75 /V at the tt lock points (budget: 0.20 /V at least, with g = Icp Kv / N = 800 A Hz/V
+  reached at pump codes 23 to 40). The gain trim then picked code 11 (22 uA), and the transistor loop,
+  started 30 mV off its lock point, settled far too slowly: the phase error's tail (area C2 x 30 mV / Icp,
+  C2 = 50 pF) decayed from about 3 ns with the filter zero's 0.6 us and was still over 100 ps after 2 us
+  (`benches/loop.py --corner tt --mdiv 9`). Cause: most of vtoi's current came from the vctrl branch (about
+  25 of 47 uA at 0.9 V, 38 to 79 uA/V), so I(vctrl) changed 3:1 over the window. Fix: the floor carries most
+  of the current (Rf 60 -> 41 kOhm, about 28 uA at tt), R1 15 -> 47 kOhm (about 21 uA/V), knee device
+  0.6/2 -> 0.42/6: Kv/f 0.32 to 0.34 /V at the tt lock points (`benches/osc.sp`, tt), so Icp = 800 N / Kv is 47
+  to 50 uA: codes about 23 to 25 at tt instead of 11.
+- F9. Lower gain against coverage. With Kv/f about 0.3 /V (R1 47 kOhm, Rf 34 kOhm, knee 0.42/3; scratch
+  runs of the osc deck's points) band 15 at 0.5 V ran 0.97 GHz at ff (spec 0.9) and band 0 at VDD - 0.5 V
+  1.18 GHz at ss (plan 1.30), while sf (1.60 GHz) and fs (0.80 GHz) had room. Cause: with a small window
+  ratio the bank and the corners must cover alone, and both spread: the floor current is (VDD - Vgs)/Rf,
+  and the current at 0.5 V (mostly floor) was
+  1.64 times larger at ff than at ss (supply and res_high_po); the 2 x 2 um MIM unit spreads 7.35 to
+  11.7 fF between cap low and high (perimeter term 0.03 to 0.35 fF/um), so the bank ratio at mid-window is
+  1.77 at ff and 1.57 at fs against 2.37 at sf, where the 8% step rule binds. Partial fix: floor lowered
+  until ff band 15 at 0.5 V met 0.88 GHz (0.876, Rf 41 kOhm) and the knee kept, weak, to widen the window at the
+  top (ss band 0 at VDD - 0.5 V 1.12 GHz, over the spec's 1.1, under the plan's 1.30). Open: the plan's
+  schematic margins at ss need the band plan re-budgeted (see the notes, Unmet).
+- F10. A faster ring did not help coverage: inverter NMOS L 0.3 -> 0.15 with three fixed MIM units a node
+  (scratch) raised ss band 0 at the top to 1.40 GHz but ff band 15 at 0.5 V to 1.19 GHz: the ratio of the
+  two, which the plan's margins need at 1.48 (1.30 / 0.88) or more, fell from 1.22 to 1.18, since at cap low the extra MIM weighs
+  less. Not kept; the vco is unchanged.
+- F11. A regular-Vt floor device (nfet_01v8 4/1, Rf 28 kOhm), meant to make the floor rise with
+  temperature (ss hot, ff cold), raised ff's floor against tt (1.37 times, against 1.31 with lvt): its
+  process shift outweighs the cold shift. Not kept.
+- F12. Deck mechanics: a scratch deck that skipped points with `continue` inside nested `while` loops in
+  .control stalled (four points in ten minutes; each point alone takes 3.5 s). Fix: a flat list of
+  (band, control) pairs with no `continue`.
+- F13. Band steps and Kv flatness at sf with the lower-gain cut: 8.78% at mid-window (9.60% at 0.5 V) and
+  21.0% (`benches/osc.sp`, sf), against 8.00% and 10.4% on the first cut. Likely cause: with less current
+  the sf ring is less limited by its inverters, so f follows 1/C (steps) more closely, and the knee's
+  share of the slope grows at the cold corner. Not fixed: one more fixed MIM unit a node would cost the
+  ss top, which has 1.8% left over the spec's 1.1 GHz. Open, with F7 and F9.
 
 ## Divider: div2, div23
 
@@ -182,3 +218,28 @@ the runs named are design runs (`tools/dev-sim`, `benches/loop.py`) at the corne
 7. With `in` stopped, I1 settles at its trip point and every stage sits mid-rail: 0.33 mW at tt, 2.47 mW at
    ff, and `out` undefined. Cause: self-bias with no enable. Open: the plan's port list has no enable; a
    park switch (e.g. an `en` that pulls `ac` low and cuts I1) would fix it and is for the lead to decide.
+
+## Loop and benches
+
+- L1. The whole transistor loop, started 30 mV off its lock point, was still 101 to 105 ps off the
+  reference after 3 us at tt (M = 9, 10, 11; docs/runs.md, run 3). Cause: the first-cut oscillator's
+  Kv/f of about 0.75 /V, 3.75 times the plan's budget, made the trim pick code 11 (22 uA); the phase
+  error's tail has an area of C2 x 30 mV / Icp and decays with the filter zero's time constant R2 C2 =
+  0.6 us, so a small pump current leaves a large, slow tail (and the 30 mV start is 3.75 times the
+  frequency step the plan assumed). Fix: a V-to-I with less gain, so the trim picks codes near 30
+  (docs/failures.md, Oscillator).
+- L2. Loop bench: on a 2 us run the figures came out as the bench's "no lock" values although the loop
+  had locked. Cause: the 1 us window was chosen by time and had to hold 51 divided edges; with the first
+  edge 60 ns after the start it held 50. Fix: the window is the last 50 whole reference cycles (51
+  divided edges), and a run counts as unlocked only when it has fewer edges or none in its last two
+  reference cycles.
+- L3. Loop bench, first runs: every oscillator point failed ("out of interval"). Cause: 45 ns from
+  power-up was too short for the slow bands (and the bias lines at sf need about 45 ns to settle). Fix:
+  105 ns a point, frequency timed over 20 periods after 60 ns.
+- L4. Pump-stop deck (D7): the pump gave no current at all. Cause: the pfd's late flop has no power-on
+  reset and came up set, so the pump was held from the start. Fix: clr high for the first 30 ns, as the
+  logic will hold it while the PLL is disabled (docs/logic.md).
+- L5. Loop bench speed: 0.3 us of the whole transistor loop took 232 s (580 MOSFETs, about 4 Newton
+  iterations a step, 15 ms a step with three runs sharing the machine), so 6 us at 15 runs would not fit
+  CI's time. Fix: device bypass (27% faster on the same time points) and 3 us simulated, which is still
+  within the review's "at most 6 us" (finding D10).

@@ -1,0 +1,66 @@
+# Record of design runs
+
+Runs made while building the first cut, in the order they were made, each with its command and what it
+printed. They are design runs, outside sign-off (its own figures are in `build/signoff/pll/spec/values.csv`
+after `make test`, and the README's results table names which is which). Raw files and logs stay in
+`build/`, which is not committed.
+
+## 1. The loop on the behavioural twins (issue step 2)
+
+`make behav-loop` (`benches/behav_loop.sp` through `tools/dev-sim tt` with every cell taken from `behav/`):
+tt, M = 10, band 6 and code 32 (what the loop bench's rule picked on the twin oscillator:
+`benches/loop.py --corner tt --mdiv 10 --twins all`), vctrl started at 0.96 V, 30 mV above the twin's lock
+point, 6 us simulated at 20 ps steps, trap.
+
+| figure | value |
+|---|---|
+| frequency over 50 reference cycles from 4.96 us | 0.999998 GHz |
+| lock error | 1.8 ppm |
+| divided edge against the reference at 4.96 us | 5.9 ps |
+| vctrl, mean over 5 to 6 us | 0.9296 V |
+
+The same twins through the loop bench (`benches/loop.py --corner tt --mdiv 10 --twins all`, 6 us, the
+bench's figures over the last 1 us): 0.03 ppm, largest phase error 10.5 ps, mean 4.6 ps, band 6, code 32.
+The twins' XSPICE bridges put up to one time step (20 ps) of jitter on each edge, which is what the
+largest phase error shows.
+
+## 2. Swapping blocks into the twin loop
+
+`benches/loop.py --corner tt --mdiv 10 --twins <all but the block> --tsim 2e-6`: one block pair in
+transistors at a time, the other eight cells as twins, 2 us simulated (shortened for design speed; the
+loop bench runs 3 us). Figures over the last 1 us by the loop bench's own code, recomputed from each run's
+raw file after the bench's window selection was corrected (it had counted edges in a time window and
+missed a cycle on a 2 us run).
+
+| transistors | band, code | lock error (ppm) | largest phase error (ps) | mean phase error (ps) | settled below 100 ps at (us) |
+|---|---|---|---|---|---|
+| pfd, refbuf | 6, 32 | 115 | 95 | -17 | 0.98 |
+| div2, div23 (divider) | 6, 32 | 120 | 139 | -56 | 1.14 |
+| cp, bias | 6, 32 | 219 | 162 | 85 | 1.98 |
+| clkbuf, lpf | 6, 32 | 147 | 159 | -63 | 1.24 |
+| vco, vtoi (first cut) | 10, 11 | 531 | 19960 (a cycle slip) | 161 | not settled |
+
+Each run with a transistor block besides the oscillator pulled in and stayed within about 160 ps after
+1.3 us (2 us for cp and bias), with the twins' 20 ps edge jitter on top; none was run long enough to show
+the lock rows' 100 ppm and 100 ps with margin. The first-cut oscillator did not settle in 2 us: see run 3.
+
+## 3. The whole transistor loop, first-cut oscillator (Kv/f about 0.75 /V)
+
+`benches/loop.py --corner tt --mdiv M` (every cell in transistors, 3 us, 50 steps a cycle, trap, bypass),
+eight simulations sharing the eight cores:
+
+| M | band, code | lock error (ppm) | largest phase error (ps) | mean phase error (ps) | spur (dBc) | power (mW) | wall time (s) |
+|---|---|---|---|---|---|---|---|
+| 9 | 13, 11 | 61 | 105 | -70 | -66.1 | 4.92 | 1708 |
+| 10 | 10, 11 | 43 | 103 | -74 | -67.9 | 5.08 | 1786 |
+| 11 | 7, 11 | 57 | 101 | -65 | -72.9 | 5.15 | 1949 |
+
+The phase error decays from about -2.8 ns with a 0.6 us time constant, the filter zero's R2 C2, and is
+still about 45 ps off at 3 us: the `lock_ps` row misses at every M. Cause and fix: docs/failures.md,
+"Loop and benches" and "Oscillator: vco and vtoi".
+
+## 4. The pump stops when the reference does (the design review, D7)
+
+`make pump-stop` at tt (`benches/pump_stop.sp`: pfd + bias + cp, code 32, ref stopped after 180 ns with
+arm high): the pump current falls through 10% of Icp 1.94 ns after the divided edge that found no
+reference edge, 0.08 uA remains 2 ns after it, and the guard lets 88 fC through (1.7 mV on 52 pF).
