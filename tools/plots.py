@@ -2,12 +2,14 @@
 """Make the small PNG plots of docs/img from design runs (generated files; this script is their generator).
 
   lock_tt_m10.png   the transistor loop's lock transient at tt, M = 10: frequency per reference cycle, phase
-                    error of the divided edge against the reference, and vctrl; from
-                    build/dev/loop_tt_m10/loop_trace.csv (written by `make loop-dev CORNER=tt MDIV=10`)
-  tuning_tt.png     the ring's tuning curves at tt, every band over the control window; from
-                    build/signoff/pll.sim.osc/spec/osc/tt/run.log (written by `make osc CORNER=tt`),
+                    error of the divided edge against the reference, and vctrl; from the loop bench's
+                    loop_trace.csv of the sign-off run (`make test`: build/signoff/pll/spec/loop/tt_mdiv_10/)
+                    or, failing that, of `make loop` (build/signoff/pll.sim.loop/...)
+  tuning_tt.png     the ring's tuning curves at tt, every band over the control window; from the osc bench's
+                    run.log of the sign-off run (build/signoff/pll/spec/osc/tt/) or of `make osc CORNER=tt`,
                     lines 'f_b<band>_v<k>_ghz = F' at vctrl 0.5, 0.3, 0.4, 0.5, 0.6, 0.7 VDD and VDD - 0.5
-A plot whose run is missing is not drawn, and the script says so and exits non-zero.
+A plot whose run is missing is not drawn, and the script says so and exits non-zero. ROOT (default: this
+checkout) names another checkout whose build/ holds the runs, such as a clean clone that ran CI.
 """
 import re
 import sys
@@ -18,12 +20,20 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-root = Path(__file__).resolve().parent.parent
-out = root / "docs" / "img"
+import os
+here = Path(__file__).resolve().parent.parent
+root = Path(os.environ.get("ROOT", here))
+out = here / "docs" / "img"
 out.mkdir(parents=True, exist_ok=True)
 missing = []
 
-trace = root / "build" / "dev" / "loop_tt_m10" / "loop_trace.csv"
+def first(*paths):
+    return next((p for p in paths if p.exists()), paths[0])
+
+
+trace = first(root / "build/signoff/pll/spec/loop/tt_mdiv_10/loop_bench/loop_trace.csv",
+              root / "build/signoff/pll.sim.loop/spec/loop/tt_mdiv_10/loop_bench/loop_trace.csv")
+run = "signoff run" if "pll/spec" in str(trace) else "signoff sim loop"
 if trace.exists():
     d = np.loadtxt(trace, delimiter=",", comments="#", ndmin=2)
     t, f, e, v = d[:, 0] * 1e6, d[:, 1], d[:, 2] * 1e12, d[:, 3]
@@ -37,13 +47,14 @@ if trace.exists():
     ax[2].plot(t, v, lw=0.8)
     ax[2].set_ylabel("vctrl (V)")
     ax[2].set_xlabel("time (us)")
-    fig.suptitle("Transistor loop, tt, M = 10 (make loop-dev CORNER=tt MDIV=10)", fontsize=9)
+    fig.suptitle(f"Transistor loop, tt, M = 10 (loop bench, {run})", fontsize=9)
     fig.tight_layout()
     fig.savefig(out / "lock_tt_m10.png", dpi=80)
 else:
     missing.append(str(trace))
 
-osc = root / "build" / "signoff" / "pll.sim.osc" / "spec" / "osc" / "tt" / "run.log"
+osc = first(root / "build/signoff/pll/spec/osc/tt/run.log", root / "build/signoff/pll.sim.osc/spec/osc/tt/run.log")
+orun = "signoff run" if "pll/spec" in str(osc) else "signoff sim osc"
 vdd = 1.8
 vk = [0.5, 0.3 * vdd, 0.4 * vdd, 0.5 * vdd, 0.6 * vdd, 0.7 * vdd, vdd - 0.5]
 rows = []
@@ -59,7 +70,7 @@ if rows:
     ax.set_xlabel("vctrl (V)")
     ax.set_ylabel("frequency (GHz)")
     ax.legend(title="band", fontsize=7)
-    ax.set_title("Ring tuning curves, tt (make osc CORNER=tt)", fontsize=9)
+    ax.set_title(f"Ring tuning curves, tt (osc bench, {orun})", fontsize=9)
     fig.tight_layout()
     fig.savefig(out / "tuning_tt.png", dpi=80)
 else:

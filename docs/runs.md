@@ -64,3 +64,18 @@ still about 45 ps off at 3 us: the `lock_ps` row misses at every M. Cause and fi
 `make pump-stop` at tt (`benches/pump_stop.sp`: pfd + bias + cp, code 32, ref stopped after 180 ns with
 arm high): the pump current falls through 10% of Icp 1.94 ns after the divided edge that found no
 reference edge, 0.08 uA remains 2 ns after it, and the guard lets 88 fC through (1.7 mV on 52 pF).
+
+## 5. The whole transistor loop, second-cut oscillator (Kv/f about 0.33 /V)
+
+CI's sign-off run (`bash .ci/run` on a clean clone: `signoff run signoff/pll.toml`, the loop bench at
+every corner and M, 3 us, eight simulations sharing the eight cores). At tt:
+
+| M | band, code | Icp up / down (uA) | lock error (ppm) | largest phase error (ps) | mean phase error (ps) | settled below 100 ps at (us) | spur (dBc) | power (mW) | wall time (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| 9 | 9, 24 | 48.2 / 48.0 | 15.9 | 22.7 | 17.0 | 1.16 | -70.4 | 4.62 | 2742 |
+| 10 | 6, 25 | 50.3 / 50.0 | 32.8 | 52.4 | 38.1 | 1.30 | -63.4 | 4.73 | 2988 |
+| 11 | 4, 25 | 50.3 / 50.0 | 0.4 | 50.3 | 47.4 | 1.12 | -66.2 | 4.89 | 3194 |
+
+At M = 10 the bench measured Kv = 336 MHz/V at the predicted lock point of 0.840 V (the loop ended at
+0.829 V), g = Icp Kv / N = 842 A Hz/V, and the filter at the corner: R2 11.99 kOhm, R3 17.95 kOhm, C1
+2.00 pF, C2 50.0 pF, C3 0.157 pF of MIM. The other corners' figures are in the README's results table.
