@@ -243,3 +243,7 @@ the runs named are design runs (`tools/dev-sim`, `benches/loop.py`) at the corne
   iterations a step, 15 ms a step with three runs sharing the machine), so 6 us at 15 runs would not fit
   CI's time. Fix: device bypass (27% faster on the same time points) and 3 us simulated, which is still
   within the review's "at most 6 us" (finding D10).
+- L6. Loop bench at sf, M = 11 (CI's sign-off run): ngspice stopped 0.2 ps into the transient with
+  "timestep too small", so that run printed no figure. Cause: the run starts with uic, every node at 0 V
+  and the supply at once at 1.71 V, with the filter nodes set by .ic; at -40 C with the sf devices that
+  hard start did not converge. Fix to make: ramp VDD and en from 0 as the osc bench does (not yet run).
