@@ -29,6 +29,24 @@ for r in rows:
         tag += " (stretch)"
     lines.append(f"| {r['row']} | {r['where']} | {v:.4g} | {r['unit']} | {lim} | {tag} |")
     seen.add(r["row"])
+# rows that values.csv leaves out because one of their runs gave no figure: each run's own lines
+for log in sorted((values.parent / "loop").glob("*/command.log")):
+    where = log.parent.name.replace("_mdiv_", " mdiv=")
+    text = log.read_text()
+    for name in ("lock_ppm", "lock_ps", "ref_spur"):
+        if name in seen:
+            continue
+        fig = specs[name]["figure"].split(".", 1)[1]
+        got = [l.split("=", 1)[1].strip() for l in text.splitlines() if l.startswith(fig + " =")]
+        s = specs[name]
+        if not got:
+            lines.append(f"| {name} | {where} | no figure: the run failed ({text.strip().splitlines()[-1][:60]}) | | | missed |")
+            continue
+        v = float(got[-1])
+        ok = ("min" not in s or v >= s["min"]) and ("max" not in s or v <= s["max"])
+        lim = f"max {s['max']}" if "max" in s else f"min {s['min']}"
+        lines.append(f"| {name} | {where} | {v:.4g} | {s['unit']} | {lim} | {'met' if ok else 'missed'} |")
+seen |= {"lock_ppm", "lock_ps", "ref_spur"} if list((values.parent / "loop").glob("*/command.log")) else set()
 missing = [n for n in specs if n not in seen]
 if missing:
     lines += ["", "Not measured in that run (their benches or the model are not built yet; see signoff/pending): "

@@ -57,8 +57,53 @@ Figures of `signoff run signoff/pll.toml (make test in .ci/run, clean clone of c
 | band_overlap | sf | 58.24 | % | min 20 | met |
 | band_overlap | fs | 78.81 | % | min 20 | met |
 | power | tt mdiv=10 | 4.731 | mW | max 14 | met |
+| lock_ppm | ff mdiv=10 | 1.21 | ppm | max 100 | met |
+| lock_ps | ff mdiv=10 | 19.7 | ps | max 100 | met |
+| ref_spur | ff mdiv=10 | -73.8 | dBc | max -32 | met |
+| lock_ppm | ff mdiv=11 | 10.14 | ppm | max 100 | met |
+| lock_ps | ff mdiv=11 | 19.93 | ps | max 100 | met |
+| ref_spur | ff mdiv=11 | -67.65 | dBc | max -32 | met |
+| lock_ppm | ff mdiv=9 | 20.19 | ppm | max 100 | met |
+| lock_ps | ff mdiv=9 | 92.77 | ps | max 100 | met |
+| ref_spur | ff mdiv=9 | -67.02 | dBc | max -32 | met |
+| lock_ppm | fs mdiv=10 | 25.76 | ppm | max 100 | met |
+| lock_ps | fs mdiv=10 | 19.94 | ps | max 100 | met |
+| ref_spur | fs mdiv=10 | -74.41 | dBc | max -32 | met |
+| lock_ppm | fs mdiv=11 | 22.58 | ppm | max 100 | met |
+| lock_ps | fs mdiv=11 | 48.71 | ps | max 100 | met |
+| ref_spur | fs mdiv=11 | -68.72 | dBc | max -32 | met |
+| lock_ppm | fs mdiv=9 | 0.6828 | ppm | max 100 | met |
+| lock_ps | fs mdiv=9 | 18.52 | ps | max 100 | met |
+| ref_spur | fs mdiv=9 | -65.53 | dBc | max -32 | met |
+| lock_ppm | sf mdiv=10 | 32.13 | ppm | max 100 | met |
+| lock_ps | sf mdiv=10 | 45.25 | ps | max 100 | met |
+| ref_spur | sf mdiv=10 | -68.43 | dBc | max -32 | met |
+| lock_ppm | sf mdiv=11 | no figure: the run failed (loop: simulation failed: loop: ngspice exit 1; doAnalyses: T) | | | missed |
+| lock_ps | sf mdiv=11 | no figure: the run failed (loop: simulation failed: loop: ngspice exit 1; doAnalyses: T) | | | missed |
+| ref_spur | sf mdiv=11 | no figure: the run failed (loop: simulation failed: loop: ngspice exit 1; doAnalyses: T) | | | missed |
+| lock_ppm | sf mdiv=9 | 17.33 | ppm | max 100 | met |
+| lock_ps | sf mdiv=9 | 43.35 | ps | max 100 | met |
+| ref_spur | sf mdiv=9 | -60.43 | dBc | max -32 | met |
+| lock_ppm | ss mdiv=10 | 51.27 | ppm | max 100 | met |
+| lock_ps | ss mdiv=10 | 101 | ps | max 100 | missed |
+| ref_spur | ss mdiv=10 | -71.83 | dBc | max -32 | met |
+| lock_ppm | ss mdiv=11 | 0.4653 | ppm | max 100 | met |
+| lock_ps | ss mdiv=11 | 94.98 | ps | max 100 | met |
+| ref_spur | ss mdiv=11 | -60.26 | dBc | max -32 | met |
+| lock_ppm | ss mdiv=9 | 45.26 | ppm | max 100 | met |
+| lock_ps | ss mdiv=9 | 99.62 | ps | max 100 | met |
+| ref_spur | ss mdiv=9 | -69.57 | dBc | max -32 | met |
+| lock_ppm | tt mdiv=10 | 32.83 | ppm | max 100 | met |
+| lock_ps | tt mdiv=10 | 52.38 | ps | max 100 | met |
+| ref_spur | tt mdiv=10 | -63.43 | dBc | max -32 | met |
+| lock_ppm | tt mdiv=11 | 0.4142 | ppm | max 100 | met |
+| lock_ps | tt mdiv=11 | 50.32 | ps | max 100 | met |
+| ref_spur | tt mdiv=11 | -66.25 | dBc | max -32 | met |
+| lock_ppm | tt mdiv=9 | 15.87 | ppm | max 100 | met |
+| lock_ps | tt mdiv=9 | 22.73 | ps | max 100 | met |
+| ref_spur | tt mdiv=9 | -70.37 | dBc | max -32 | met |
 
-Not measured in that run (their benches or the model are not built yet; see signoff/pending): loop_bw, peaking, cold_start, relock, pump_match, jitter, jitter_stretch, warm_start, lock_ppm, lock_ps, ref_spur, ref_spur_stretch, model_phase_step, model_freq_step, duty, logic_verilator, logic_icarus, flow_setup, flow_hold, flow_drc, flow_lvs.
+Not measured in that run (their benches or the model are not built yet; see signoff/pending): loop_bw, peaking, cold_start, relock, pump_match, jitter, jitter_stretch, warm_start, ref_spur_stretch, model_phase_step, model_freq_step, duty, logic_verilator, logic_icarus, flow_setup, flow_hold, flow_drc, flow_lvs.
 <!-- end of results -->
 
 ## Set-up and use
