@@ -18,19 +18,23 @@ specs = {s["name"]: s for s in limits["spec"]}
 rows = list(csv.DictReader(values.open()))
 lines = [f"Figures of `{run}`, read from its `spec/values.csv` by `tools/results-table.py`; schematic as drawn.",
          "", "| row | where | figure | unit | limit | |", "|---|---|---|---|---|---|"]
+
+
+def judged(spec, v):
+    """(limit text, met or missed) of one figure against its row."""
+    lim = " and ".join(f"{k} {spec[k]}" for k in ("min", "max") if k in spec)
+    ok = ("min" not in spec or v >= spec["min"]) and ("max" not in spec or v <= spec["max"])
+    return lim, ("met" if ok else "missed") + (" (stretch)" if spec.get("stretch") else "")
+
+
 seen = set()
 for r in rows:
-    s = specs.get(r["row"], {})
-    lim = " and ".join(x for x in (f"min {s['min']}" if "min" in s else "", f"max {s['max']}" if "max" in s else "") if x)
-    v = float(r["value"])
-    ok = ("min" not in s or v >= s["min"]) and ("max" not in s or v <= s["max"])
-    tag = "met" if ok else "missed"
-    if s.get("stretch"):
-        tag += " (stretch)"
-    lines.append(f"| {r['row']} | {r['where']} | {v:.4g} | {r['unit']} | {lim} | {tag} |")
+    lim, tag = judged(specs.get(r["row"], {}), float(r["value"]))
+    lines.append(f"| {r['row']} | {r['where']} | {float(r['value']):.4g} | {r['unit']} | {lim} | {tag} |")
     seen.add(r["row"])
 # rows that values.csv leaves out because one of their runs gave no figure: each run's own lines
-for log in sorted((values.parent / "loop").glob("*/command.log")):
+loop_logs = sorted((values.parent / "loop").glob("*/command.log"))
+for log in loop_logs:
     where = log.parent.name.replace("_mdiv_", " mdiv=")
     text = log.read_text()
     for name in ("lock_ppm", "lock_ps", "ref_spur"):
@@ -38,15 +42,13 @@ for log in sorted((values.parent / "loop").glob("*/command.log")):
             continue
         fig = specs[name]["figure"].split(".", 1)[1]
         got = [l.split("=", 1)[1].strip() for l in text.splitlines() if l.startswith(fig + " =")]
-        s = specs[name]
         if not got:
             lines.append(f"| {name} | {where} | no figure: the run failed ({text.strip().splitlines()[-1][:60]}) | | | missed |")
             continue
-        v = float(got[-1])
-        ok = ("min" not in s or v >= s["min"]) and ("max" not in s or v <= s["max"])
-        lim = f"max {s['max']}" if "max" in s else f"min {s['min']}"
-        lines.append(f"| {name} | {where} | {v:.4g} | {s['unit']} | {lim} | {'met' if ok else 'missed'} |")
-seen |= {"lock_ppm", "lock_ps", "ref_spur"} if list((values.parent / "loop").glob("*/command.log")) else set()
+        lim, tag = judged(specs[name], float(got[-1]))
+        lines.append(f"| {name} | {where} | {float(got[-1]):.4g} | {specs[name]['unit']} | {lim} | {tag} |")
+if loop_logs:
+    seen |= {"lock_ppm", "lock_ps", "ref_spur"}
 missing = [n for n in specs if n not in seen]
 if missing:
     lines += ["", "Not measured in that run (their benches or the model are not built yet; see signoff/pending): "
