@@ -8,13 +8,15 @@
 #   make pump-stop  pfd + cp with the reference stopped: pump current off within 2 ns (the design review, D7)
 #   make osc        the oscillator bench (16 bands over the control window) at CORNER through signoff sim
 #   make div pfd cp bias clkbuf   the block design decks at CORNER (tools/dev-sim)
+#   make logic      the logic bench (tb/) under Verilator and Icarus, with the rule agreement
+#   make synth      Yosys read_slang + synth of rtl/: fails on any warning, latch or multiple driver
 CORNER ?= tt
 MDIV ?= 10
 TWINS ?=
 PYTHON ?= python3
 CONFIG = signoff/pll.toml
 
-.PHONY: setup run test loop behav-loop loop-dev pump-stop osc div pfd cp bias clkbuf dev-headers plots clean
+.PHONY: logic synth setup run test loop behav-loop loop-dev pump-stop osc div pfd cp bias clkbuf dev-headers plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check scipy matplotlib
@@ -52,6 +54,11 @@ bias: dev-headers
 	tools/dev-sim $(CORNER) benches/bias_dev.sp
 clkbuf: dev-headers
 	tools/dev-sim $(CORNER) benches/clkbuf_dev.sp
+
+logic:
+	bash benches/logic.sh
+synth:
+	bash benches/logic.sh synth
 
 plots: setup
 	$(PYTHON) tools/plots.py

@@ -14,8 +14,12 @@ TAPS = (0.30, 0.50, 0.70)   # vlo, vmid, vhi as shares of VDD (bias ladder taps)
 # K = 800 x 0.4 x W x 1.8 V / (4 fref 2 uA) = 92.16, independent of VDD (Iu ~ VDD / R).
 K_TRIM = 92
 CODE_MIN, CODE_MAX = 8, 63
-MARGIN = 0.10        # the target count must lie inside the trim counts by 10% of D
-MAX_STEPS = 2        # band steps and retrims before the rule gives up and keeps the last band
+MARGIN_PCT = 10      # the target count must lie inside the trim counts by 10% of D (integer percent)
+MARGIN = MARGIN_PCT / 100
+MAX_STEPS = 2        # band steps and retrims before the rule gives up and keeps the last trimmed band
+# The rule is the RTL's (rtl/pll_cal.sv), decision for decision: integer comparisons only (a float
+# 0.1 x D misjudges the margin's boundary: 0.1 x 30 > 3), round half up, and no band step after the
+# last retrim. The logic bench's rule-agreement case runs this function on the RTL's own counts.
 
 
 def count(f, w):
@@ -44,19 +48,22 @@ def calibrate(n, f_mid, f_trim):
         log.append(f"nb{band}:{c0},{band + 1}:{c1}")
         if abs(c1 - target(n, W_FINE)) < abs(c0 - target(n, W_FINE)):
             band += 1
-    for _ in range(MAX_STEPS + 1):
+    for step in range(MAX_STEPS + 1):
         f_lo, f_hi = f_trim(band)
         c_lo, c_hi = count(f_lo, W_FINE), count(f_hi, W_FINE)
         d = c_hi - c_lo
         t = target(n, W_FINE)
         log.append(f"trim b{band}:{c_lo}..{c_hi}")
-        if d > 0 and c_lo + MARGIN * d <= t <= c_hi - MARGIN * d:
-            break
-        if d > 0 and t < c_lo + MARGIN * d and band < 15:
+        lo_m, hi_m = 100 * c_lo + MARGIN_PCT * d, 100 * c_hi - MARGIN_PCT * d
+        valid = d > 0 and lo_m <= 100 * t <= hi_m
+        if valid or step == MAX_STEPS:
+            break           # passed, or no step left: keep the last trimmed band
+        if d > 0 and 100 * t < lo_m and band < 15:
             band += 1       # too fast even at vlo: one band slower
-        elif d > 0 and t > c_hi - MARGIN * d and band > 0:
+        elif d > 0 and 100 * t > hi_m and band > 0:
             band -= 1       # too slow even at vhi: one band faster
         else:
             break
-    code = min(CODE_MAX, max(CODE_MIN, round(K_TRIM * n / d))) if d > 0 else CODE_MAX
-    return {"band": band, "code": code, "d": d, "log": " ".join(log)}
+    # round half up, integers only: floor((2 K N + D) / (2 D))
+    code = min(CODE_MAX, max(CODE_MIN, (2 * K_TRIM * n + d) // (2 * d))) if d > 0 else CODE_MAX
+    return {"band": band, "code": code, "d": d, "valid": valid, "log": " ".join(log)}

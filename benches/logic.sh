@@ -1,0 +1,102 @@
+#!/usr/bin/env bash
+# The logic command bench: builds the logic bench (tb/tb_pll_logic.sv on rtl/) under Verilator and
+# under Icarus from a clean build folder, runs each, runs the rule-agreement check (tb/rule_check.py:
+# benches/rule.py on each simulator's own window counts), and prints exactly two figure lines:
+#   verilator_failures = N
+#   icarus_failures = N
+# N is the failing cases of the bench plus the rule-agreement case. Every other line starts with '#'
+# (the case lines, prefixed by the simulator). Exits non-zero if a simulator cannot build or run, or
+# if a run does not reach its closing line: a crash is never a zero.
+#   bash benches/logic.sh            both simulators
+#   bash benches/logic.sh synth      the Yosys check only: read_slang, synth, no latch or multiple driver
+set -u
+root=$(cd "$(dirname "$0")/.." && pwd)
+out=${LOGIC_BUILD:-$root/build/logic/bench}
+export TMPDIR=/tmp
+RTL="pll_pkg pll_sync pll_rst_sync pll_return_sync pll_gray_cnt pll_fcnt_dom pll_cal pll_seq pll_regs pll_logic"
+SRC=""
+for m in $RTL; do SRC="$SRC $root/rtl/$m.sv"; done
+TB="$root/tb/tb_pll_logic.sv"
+status=0
+
+synth() {
+  local d="$out/yosys"
+  mkdir -p "$d"
+  if ! timeout 600 yosys -p "read_slang $SRC --top pll_logic; synth -top pll_logic; check -assert; stat" \
+      > "$d/synth.log" 2>&1; then
+    echo "# yosys: synthesis failed (log $d/synth.log)" >&2
+    return 1
+  fi
+  # an inferred latch, a net with more than one driver, or any Yosys warning fails the check (ABC's own
+  # notes, prefixed "ABC:", are not Yosys warnings); slang must report 0 warnings
+  local bad
+  bad=$(grep -Ei "^warning|latch inferred|_DLATCH|dlatch|multiple conflicting drivers|driven by multiple" "$d/synth.log" \
+        | grep -v "Executing PROC_DLATCH" || true)
+  grep -q "Build succeeded: 0 errors, 0 warnings" "$d/synth.log" || bad="$bad slang reported warnings"
+  if [ -n "$bad" ]; then
+    echo "# yosys: warnings or latches:" >&2
+    echo "$bad" | sed 's/^/#   /' >&2
+    return 1
+  fi
+  echo "# yosys: read_slang + synth -top pll_logic: no warning, no latch, no multiple driver; $(grep -E '^ +[0-9]+ +cells$' "$d/synth.log" | tail -1 | awk '{print $1}') cells"
+  return 0
+}
+
+# run_sim NAME: build and run under one simulator; prints NAME_failures = N, or returns non-zero
+run_sim() {
+  local sim=$1 d="$out/$1" log fails rule
+  mkdir -p "$d"
+  log="$d/run.log"
+  if [ "$sim" = verilator ]; then
+    if ! (cd "$d" && timeout 900 verilator --binary --timing -j 2 -Wno-fatal -Wno-TIMESCALEMOD -Wno-WIDTHEXPAND \
+          -Wno-WIDTHTRUNC -Wno-ZERODLY -I"$root/rtl" -I"$root/tests/cases" --top-module tb_pll_logic \
+          -Mdir obj $SRC "$TB") > "$d/build.log" 2>&1; then
+      echo "# verilator: build failed (log $d/build.log)" >&2
+      return 1
+    fi
+    (cd "$d" && timeout 900 ./obj/Vtb_pll_logic) > "$log" 2>&1
+  else
+    if ! (cd "$d" && timeout 900 iverilog -g2012 -I"$root/tests/cases" -s tb_pll_logic -o tb.vvp $SRC "$TB") \
+          > "$d/build.log" 2>&1; then
+      echo "# icarus: build failed (log $d/build.log)" >&2
+      return 1
+    fi
+    (cd "$d" && timeout 900 vvp -n tb.vvp) > "$log" 2>&1
+  fi
+  local rc=$?
+  grep -E "^(PASS|MISS) " "$log" | sed "s/^/# $sim: /"
+  fails=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$log" | tail -1)
+  if [ $rc -ne 0 ] || [ -z "$fails" ] || ! grep -Eq "^[0-9]+ passed, [0-9]+ failed$" "$log"; then
+    echo "# $sim: the run crashed or did not finish (exit $rc, log $log)" >&2
+    tail -5 "$log" | sed 's/^/#   /' >&2
+    return 1
+  fi
+  if ! python3 "$root/tb/rule_check.py" "$d/cal_log.txt" > "$d/rule.log" 2>&1; then
+    echo "# $sim: the rule-agreement check failed to run (log $d/rule.log)" >&2
+    return 1
+  fi
+  grep -E "^(PASS|MISS) " "$d/rule.log" | sed "s/^/# $sim: /"
+  rule=$(sed -n 's/^rule_failures = \([0-9][0-9]*\)$/\1/p' "$d/rule.log" | tail -1)
+  if [ -z "$rule" ]; then
+    echo "# $sim: the rule-agreement check printed no result" >&2
+    return 1
+  fi
+  echo "# $sim: $(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$log" | tail -1) in the bench; rule agreement $([ "$rule" = 0 ] && echo passed || echo failed)"
+  echo "${sim}_failures = $((fails + rule))"
+}
+
+rm -rf "$out"
+mkdir -p "$out"
+if [ "${1:-}" = synth ]; then
+  synth || exit 1
+  exit 0
+fi
+for tool in verilator iverilog vvp python3; do
+  command -v $tool > /dev/null || { echo "# $tool not found" >&2; exit 1; }
+done
+for sim in verilator icarus; do
+  t0=$(date +%s)
+  run_sim $sim || status=1
+  echo "# $sim: $(( $(date +%s) - t0 )) s wall"
+done
+exit $status

@@ -1,0 +1,293 @@
+// pll_cal: band search and gain trim (the plan (architecture), Logic: Counting, Band search, Gain
+// trim; the rule is the one of benches/rule.py, which the loop bench applies).
+// Counts: the ref domain samples both Gray counts of the fcnt domain through synchronisers; a window
+// of W reference cycles counts the fcnt edges of both polarities, in half-counts of fcnt (ck/4), and
+// the target is N W / 4. The sample at a window's start and at its end pass through the same
+// synchroniser, so its latency cancels.
+// Search: vctrl forced to vmid; four bits from band 0 (fastest), W_COARSE for bits 3..1 and W_FINE for
+// bit 0; a trial band is kept when its count is at or above the target. Then one neighbour check at
+// W_FINE: of band and band + 1 the one counting closer to the target is kept (band + 1 only when
+// strictly closer); the count of the bit-0 trial is reused, so one more window is counted.
+// Trim: vlo then vhi, W_FINE each; D = c_hi - c_lo; pass when D > 0 and
+// c_lo + MARGIN_PCT% D <= target <= c_hi - MARGIN_PCT% D (integers, no rounding); otherwise the band
+// steps one (slower if the target lies below, faster if above) and is trimmed again, at most
+// MAX_BAND_STEPS times, after which the last trimmed band is kept with valid low.
+// Code = round half up (K_TRIM N / D) = floor((2 K N + D) / (2 D)), clamped to CODE_MIN..CODE_MAX;
+// CODE_MAX when D <= 0. The quotient is found over 6 cycles by successive approximation.
+// Missing reference edges short of a confirmed loss: a missing edge makes one logic cycle two
+// reference periods long while fcnt counts on (one edge in the vhi window moves the code by about
+// 8%). Each cycle's count (about 2 N fref / (8 fref) = N / 4 half-counts, 4.5 to 5.5) is compared with
+// the smaller of the two before it, dref: a cycle counting 2 dref - 1 or more held a missing edge, and
+// the window it falls in is counted again (at most MISS_RETRY times, then its count is used). The
+// per-cycle counts are the very differences that make up the window's count, so the check covers
+// the window exactly. It is off while dref < MISS_DREF_MIN (ring under 0.8 GHz). A confirmed loss
+// aborts the calibration instead (pll_seq, R3).
+module pll_cal
+  import pll_pkg::*;
+(
+  input  logic             clk,          // ref
+  input  logic             rst_n,
+  input  logic             start,        // begin a calibration (restarts one in progress)
+  input  logic             trim_only,    // with start: no search, trim band_in, no band steps
+  input  logic [3:0]       band_in,
+  input  logic             abort,        // stop; band and code keep their values
+  input  logic [4:0]       n,            // N = 2 M
+  input  logic [CNT_W-1:0] gray_p,       // fcnt domain, asynchronous
+  input  logic [CNT_W-1:0] gray_n,
+  output logic [3:0]       band,         // band in use (the trial band while searching)
+  output logic [5:0]       code,         // trimmed pump code
+  output logic [1:0]       sel,          // forced level: 0 vlo, 1 vmid, 2 vhi
+  output logic             busy,
+  output logic             done,         // one cycle: calibration finished, band and code final
+  output logic             valid,        // at done: the margin check passed
+  // window report, registered with win_stb (read by the logic bench; nothing in the design uses it)
+  output logic             win_stb,      // one cycle at each window's end
+  output logic [CNT_W:0]   win_cnt,      // the window's count, half-counts of fcnt
+  output logic [1:0]       win_sel,      // level of the window
+  output logic [3:0]       win_band,     // band of the window
+  output logic             win_fine      // W_FINE (1) or W_COARSE (0)
+);
+  localparam logic [1:0] VLO = 2'd0, VMID = 2'd1, VHI = 2'd2;
+  typedef enum logic [2:0] {S_B3, S_B2, S_B1, S_B0, S_NB, S_LO, S_HI} stage_t;
+  typedef enum logic [1:0] {P_IDLE, P_WAIT, P_WIN, P_DIV} phase_t;
+
+  stage_t stage;
+  phase_t phase;
+  logic [6:0]       tmr;
+  logic [3:0]       acc;        // search result so far
+  logic             b0_kept;    // the bit-0 trial was kept
+  logic [CNT_W:0]   c_last;     // count of the bit-0 trial (W_FINE)
+  logic [CNT_W:0]   c_lo;
+  logic [1:0]       steps;
+  logic             t_only;
+  logic [CNT_W-1:0] sp, sn;     // binary counts at the window's start
+  logic [CNT_W-1:0] gp_s, gn_s, bp, bn;
+  logic [CNT_W:0]   cnt;
+  logic [CNT_W-1:0] tot, tot_d, dlt;   // both counts, last cycle's, one cycle's count
+  logic [5:0]       dcy, d1, d2, dref;
+  logic             longc, bad;
+  logic [1:0]       retry;
+  logic signed [12:0] d_q;      // D of the last trim
+  logic [12:0]      num;        // 2 K N + D
+  logic [12:0]      den2;       // 2 D
+  logic [5:0]       q;
+  logic [2:0]       bit_i;
+
+  // --- counts ---
+  pll_sync #(.WIDTH(CNT_W)) u_sp (.clk(clk), .rst_n(rst_n), .d(gray_p), .q(gp_s));
+  pll_sync #(.WIDTH(CNT_W)) u_sn (.clk(clk), .rst_n(rst_n), .d(gray_n), .q(gn_s));
+
+  function automatic logic [CNT_W-1:0] g2b(input logic [CNT_W-1:0] g);
+    logic [CNT_W-1:0] b;
+    b[CNT_W-1] = g[CNT_W-1];
+    for (int i = CNT_W - 2; i >= 0; i--) b[i] = b[i+1] ^ g[i];
+    return b;
+  endfunction
+
+  assign bp  = g2b(gp_s);
+  assign bn  = g2b(gn_s);
+  assign cnt = {1'b0, bp - sp} + {1'b0, bn - sn};
+
+  // --- missing reference edges: a cycle that counts twice what the cycles before it did ---
+  assign tot   = bp + bn;
+  assign dlt   = tot - tot_d;
+  assign dcy   = (dlt > CNT_W'(63)) ? 6'd63 : dlt[5:0];
+  assign dref  = (d1 < d2) ? d1 : d2;
+  assign longc = (dref >= 6'(MISS_DREF_MIN)) && ({1'b0, dcy} >= {dref, 1'b0} - 7'd1);
+
+  // --- decisions at a window's end (combinational on this cycle's count) ---
+  logic             fine;
+  logic [CNT_W:0]   tgt;        // N W / 4
+  logic             ge_tgt;
+  logic [3:0]       acc_nx;
+  logic [CNT_W:0]   c0, c1;     // neighbour check: counts of acc and acc + 1
+  logic [CNT_W:0]   e0, e1;
+  logic signed [12:0] d_nx;
+  logic signed [20:0] lo_m, hi_m, t_m, md;
+  logic             pass, too_fast, too_slow;
+
+  assign fine   = (stage == S_B0) || (stage == S_NB) || (stage == S_LO) || (stage == S_HI);
+  assign tgt    = fine ? {2'b0, n, 4'b0} : {4'b0, n, 2'b0};
+  assign ge_tgt = (cnt >= tgt);
+  assign acc_nx = ge_tgt ? band : acc;
+
+  assign c0 = b0_kept ? c_last : cnt;
+  assign c1 = b0_kept ? cnt : c_last;
+  assign e0 = (c0 >= tgt) ? c0 - tgt : tgt - c0;
+  assign e1 = (c1 >= tgt) ? c1 - tgt : tgt - c1;
+
+  assign d_nx     = $signed({2'b0, cnt}) - $signed({2'b0, c_lo});
+  assign md       = 21'(MARGIN_PCT * d_nx);
+  assign lo_m     = 100 * $signed({10'b0, c_lo}) + md;
+  assign hi_m     = 100 * $signed({10'b0, cnt}) - md;
+  assign t_m      = 100 * $signed({10'b0, tgt});
+  assign pass     = (d_nx > 0) && (lo_m <= t_m) && (t_m <= hi_m);
+  assign too_fast = (d_nx > 0) && (t_m < lo_m);   // even vlo counts above the target: go slower
+  assign too_slow = (d_nx > 0) && (t_m > hi_m);   // even vhi counts below the target: go faster
+
+  logic [18:0] trial_prod;
+  logic [5:0]  q_try;
+  assign q_try      = q | (6'd1 << bit_i);
+  assign trial_prod = q_try * den2;
+  logic        take;
+  logic [5:0]  q_nx;
+  assign take = (d_q > 0) && (trial_prod <= 19'(num));
+  assign q_nx = take ? q_try : q;
+
+  assign busy     = (phase != P_IDLE);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      stage   <= S_B3;
+      phase   <= P_IDLE;
+      tmr     <= '0;
+      acc     <= '0;
+      b0_kept <= 1'b0;
+      c_last  <= '0;
+      c_lo    <= '0;
+      steps   <= '0;
+      t_only  <= 1'b0;
+      sp      <= '0;
+      sn      <= '0;
+      band    <= '0;
+      code    <= '0;
+      sel     <= VMID;
+      done    <= 1'b0;
+      valid   <= 1'b0;
+      win_stb <= 1'b0;
+      tot_d   <= '0;
+      d1      <= '0;
+      d2      <= '0;
+      bad     <= 1'b0;
+      retry   <= '0;
+      win_cnt <= '0;
+      win_sel <= VMID;
+      win_band <= '0;
+      win_fine <= 1'b0;
+      d_q     <= '0;
+      num     <= '0;
+      den2    <= '0;
+      q       <= '0;
+      bit_i   <= '0;
+    end else begin
+      done    <= 1'b0;
+      win_stb <= 1'b0;
+      tot_d   <= tot;
+      d1      <= dcy;
+      d2      <= d1;
+      if (start) begin
+        retry  <= '0;
+        steps  <= '0;
+        t_only <= trim_only;
+        valid  <= 1'b0;
+        if (trim_only) begin
+          stage <= S_LO;
+          band  <= band_in;
+          sel   <= VLO;
+        end else begin
+          stage <= S_B3;
+          acc   <= 4'd0;
+          band  <= 4'b1000;
+          sel   <= VMID;
+        end
+        begin phase <= P_WAIT; tmr <= 7'(SETTLE_CYC - 1); end
+      end else if (abort) begin
+        phase <= P_IDLE;
+        sel   <= VMID;
+      end else begin
+        case (phase)
+          P_IDLE: sel <= VMID;
+          P_WAIT: begin
+            if (tmr == '0) begin
+              phase <= P_WIN;
+              tmr   <= fine ? 7'(W_FINE - 1) : 7'(W_COARSE - 1);
+              sp    <= bp;
+              sn    <= bn;
+              bad   <= 1'b0;
+            end else tmr <= tmr - 1'b1;
+          end
+          P_WIN: begin
+            if (longc) bad <= 1'b1;
+            if (tmr != '0) tmr <= tmr - 1'b1;
+            else if ((bad || longc) && retry != 2'(MISS_RETRY)) begin
+              retry <= retry + 2'd1;                // a reference edge went missing: count again
+              phase <= P_WAIT;
+              tmr   <= 7'(WIN_GAP_CYC - 1);
+            end else begin
+              retry    <= '0;
+              win_stb  <= 1'b1;
+              win_cnt  <= cnt;
+              win_sel  <= sel;
+              win_band <= band;
+              win_fine <= fine;
+              case (stage)
+                S_B3, S_B2, S_B1: begin
+                  acc  <= acc_nx;
+                  band <= acc_nx | (4'b1000 >> (stage + 3'd1));
+                  stage <= stage_t'(stage + 3'd1);
+                  begin phase <= P_WAIT; tmr <= 7'(WIN_GAP_CYC - 1); end
+                end
+                S_B0: begin
+                  acc     <= acc_nx;
+                  b0_kept <= ge_tgt;
+                  c_last  <= cnt;
+                  if (acc_nx == 4'd15) begin        // no slower neighbour: trim band 15
+                    band  <= acc_nx;
+                    stage <= S_LO;
+                    sel   <= VLO;
+                    begin phase <= P_WAIT; tmr <= 7'(SETTLE_CYC - 1); end
+                  end else begin                    // count the neighbour not yet counted
+                    band  <= ge_tgt ? acc_nx + 4'd1 : acc_nx;
+                    stage <= S_NB;
+                    begin phase <= P_WAIT; tmr <= 7'(WIN_GAP_CYC - 1); end
+                  end
+                end
+                S_NB: begin
+                  band  <= (e1 < e0) ? acc + 4'd1 : acc;
+                  stage <= S_LO;
+                  sel   <= VLO;
+                  begin phase <= P_WAIT; tmr <= 7'(SETTLE_CYC - 1); end
+                end
+                S_LO: begin
+                  c_lo  <= cnt;
+                  stage <= S_HI;
+                  sel   <= VHI;
+                  begin phase <= P_WAIT; tmr <= 7'(SETTLE_CYC - 1); end
+                end
+                default: begin                      // S_HI
+                  d_q <= d_nx;
+                  if (!pass && !t_only && steps < 2'(MAX_BAND_STEPS) &&
+                      ((too_fast && band != 4'd15) || (too_slow && band != 4'd0))) begin
+                    band  <= too_fast ? band + 4'd1 : band - 4'd1;
+                    steps <= steps + 2'd1;
+                    stage <= S_LO;
+                    sel   <= VLO;
+                    begin phase <= P_WAIT; tmr <= 7'(SETTLE_CYC - 1); end
+                  end else begin
+                    valid <= pass;
+                    sel   <= VMID;
+                    phase <= P_DIV;
+                    num   <= 13'(2 * K_TRIM) * {8'b0, n} + 13'(d_nx);
+                    den2  <= 13'(d_nx) << 1;
+                    q     <= '0;
+                    bit_i <= 3'd5;
+                  end
+                end
+              endcase
+            end
+          end
+          default: begin                            // P_DIV: one quotient bit a cycle
+            q <= q_nx;
+            if (bit_i == 3'd0) begin
+              if (d_q <= 0)                code <= 6'(CODE_MAX);
+              else if (q_nx < 6'(CODE_MIN)) code <= 6'(CODE_MIN);
+              else                         code <= q_nx;   // 6 bits: at most 63 = CODE_MAX
+              phase <= P_IDLE;
+              done  <= 1'b1;
+            end else bit_i <= bit_i - 3'd1;
+          end
+        endcase
+      end
+    end
+  end
+endmodule

@@ -1,0 +1,122 @@
+// pll_logic: the logic of misty-lock (the plan (architecture), Logic; docs/logic.md), top level.
+// Two clock domains: ref (sequencer, search, trim, lock detection, registers) and fcnt (Gray counters
+// on both edges, the reference-loss monitor). Every crossing goes through pll_sync, pll_rst_sync or
+// pll_return_sync. Port names follow the pins of top/pll.spice, except where SystemVerilog reserves
+// the word: ref_clk is `ref`, frc is `force`, frcb is `forceb`.
+module pll_logic
+  import pll_pkg::*;
+(
+  input  logic        ref_clk,    // reference, 50 MHz (pin ref)
+  input  logic        fcnt,       // ck / 8 from the divider
+  input  logic        win,        // pfd lock window: high while the edges lie within 300 ps
+  input  logic        late,       // pfd late guard
+  input  logic        enable,     // low: everything off and cleared (asynchronous)
+  input  logic        standby,    // high: analog off, band and code kept
+  // register port (ref domain)
+  input  logic        rst_n,      // power-on reset of the register block, active low
+  input  logic        reg_we,
+  input  logic [1:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
+  output logic [15:0] reg_rdata,
+  // to the analog blocks (top/pll.spice)
+  output logic        en,
+  output logic [3:0]  band,
+  output logic [5:0]  code,
+  output logic        hold,
+  output logic        frc,        // pin force
+  output logic        frcb,       // pin forceb
+  output logic [1:0]  sel,        // 0 vlo 0.30 VDD, 1 vmid 0.50 VDD, 2 vhi 0.70 VDD
+  output logic        p2,
+  output logic        p1,
+  output logic        p0,         // M = 8 + 4 p2 + 2 p1 + p0
+  output logic        div_rst,
+  output logic        pfd_rst,
+  output logic        arm,
+  output logic        clr,
+  // status pins
+  output logic        lock,
+  output logic        ref_lost    // confirmed reference loss, straight from the fcnt monitor (R1)
+);
+  logic             rst_r_n;
+  logic             ref_tog;
+  logic [CNT_W-1:0] gray_p, gray_n;
+  logic             lost_f, lost_r;
+  logic             standby_s, win_s, late_s;
+  logic [2:0]       msel, m_app;
+  logic             band_ovr, pump_ovr;
+  logic [3:0]       band_reg, band_cal;
+  logic [5:0]       pump_reg, code_cal;
+  logic             wr_m, wr_band, sticky_clr;
+  logic             cal_start, cal_trim_only, cal_abort, cal_busy, cal_done, cal_valid;
+  logic             rst_pd, codes_valid, cal_done_st, sticky_lol;
+  logic [3:0]       state;
+  logic             win_stb, win_fine;
+  logic [CNT_W:0]   win_cnt;
+  logic [1:0]       win_sel;
+  logic [3:0]       win_band;
+
+  // --- ref domain reset and the reference toggle for the monitor ---
+  pll_rst_sync u_rst (.clk(ref_clk), .arst_n(enable), .rst_n(rst_r_n));
+
+  always_ff @(posedge ref_clk or negedge rst_r_n) begin
+    if (!rst_r_n) ref_tog <= 1'b0;
+    else          ref_tog <= ~ref_tog;
+  end
+
+  // --- fcnt domain ---
+  pll_fcnt_dom u_fcnt (
+    .fcnt(fcnt), .enable(enable), .ref_tog(ref_tog),
+    .gray_p(gray_p), .gray_n(gray_n), .lost_f(lost_f)
+  );
+
+  // --- into the ref domain ---
+  pll_sync #(.WIDTH(3), .RST_VAL(3'b000)) u_in (
+    .clk(ref_clk), .rst_n(rst_r_n), .d({standby, win, late}), .q({standby_s, win_s, late_s})
+  );
+  pll_return_sync u_ret (.clk(ref_clk), .rst_n(rst_r_n), .lost_f(lost_f), .lost_r(lost_r));
+
+  // --- registers ---
+  pll_regs u_regs (
+    .clk(ref_clk), .rst_n(rst_n), .we(reg_we), .addr(reg_addr), .wdata(reg_wdata), .rdata(reg_rdata),
+    .lost_r(lost_r), .lock(lock), .cal_done_st(cal_done_st), .codes_valid(codes_valid),
+    .sticky_lol(sticky_lol), .state(state), .band_now(band_cal), .code_trim(code_cal),
+    .msel(msel), .band_ovr(band_ovr), .pump_ovr(pump_ovr), .band_reg(band_reg), .pump_reg(pump_reg),
+    .wr_m(wr_m), .wr_band(wr_band), .sticky_clr(sticky_clr)
+  );
+
+  // M reaches the divider one cycle after the write, when arm has already dropped (D6)
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) m_app <= 3'd2;
+    else        m_app <= msel;
+  end
+
+  // --- search and trim ---
+  pll_cal u_cal (
+    .clk(ref_clk), .rst_n(rst_r_n), .start(cal_start), .trim_only(cal_trim_only),
+    .band_in(wr_band ? reg_wdata[3:0] : band_reg), .abort(cal_abort),
+    .n({1'b0, 4'd8 + {1'b0, m_app}} << 1),
+    .gray_p(gray_p), .gray_n(gray_n),
+    .band(band_cal), .code(code_cal), .sel(sel), .busy(cal_busy), .done(cal_done), .valid(cal_valid),
+    .win_stb(win_stb), .win_cnt(win_cnt), .win_sel(win_sel), .win_band(win_band), .win_fine(win_fine)
+  );
+
+  // --- sequencer, lock detection (a CTRL write's own BAND_OVR decides the calibration it starts) ---
+  pll_seq u_seq (
+    .clk(ref_clk), .rst_n(rst_r_n), .lost_f(lost_f), .lost_r(lost_r),
+    .standby_s(standby_s), .win_s(win_s), .late_s(late_s),
+    .wr_m(wr_m), .wr_band(wr_band), .band_ovr(wr_m ? reg_wdata[3] : band_ovr), .sticky_clr(sticky_clr),
+    .cal_done(cal_done), .cal_valid(cal_valid),
+    .cal_start(cal_start), .cal_trim_only(cal_trim_only), .cal_abort(cal_abort),
+    .en(en), .hold(hold), .frc(frc), .frcb(frcb), .rst_pd(rst_pd), .clr(clr), .lock(lock),
+    .codes_valid(codes_valid), .cal_done_st(cal_done_st), .sticky_lol(sticky_lol), .state_o(state)
+  );
+
+  // --- pins ---
+  assign band     = band_cal;
+  assign code     = pump_ovr ? pump_reg : code_cal;
+  assign {p2, p1, p0} = m_app;
+  assign div_rst  = rst_pd;
+  assign pfd_rst  = rst_pd;
+  assign arm      = lock;
+  assign ref_lost = lost_f;
+endmodule

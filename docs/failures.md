@@ -247,3 +247,40 @@ the runs named are design runs (`tools/dev-sim`, `benches/loop.py`) at the corne
   "timestep too small", so that run printed no figure. Cause: the run starts with uic, every node at 0 V
   and the supply at once at 1.71 V, with the filter nodes set by .ic; at -40 C with the sf devices that
   hard start did not converge. Fix to make: ramp VDD and en from 0 as the osc bench does (not yet run).
+
+## Logic: rtl/, tb/
+
+- Flops with an asynchronous set and reset refused by Yosys. The return synchroniser and the sticky
+  bit were written with both `negedge rst_n` and `posedge lost_f` as asynchronous inputs; read_slang
+  stopped with "multiple asynchronous loads unsupported". Cause: two asynchronous controls on one flop.
+  Fix: one asynchronous input each (lost_f, which must act with no ref edge); the enable reset clears
+  them synchronously on the next ref edge, which runs while enable is low.
+- The first cold start read X under Icarus (band x, code x, no lock in 30 us), not under Verilator.
+  Cause: the bench declared `enable = 0` at time 0, so no falling edge ever reached the fcnt domain's
+  asynchronous reset, and the fcnt clock only starts after enable rises: the Gray counters and the loss
+  monitor were never reset in simulation. Fix: the bench drives enable and the register reset from X to
+  0 at 1 ns, as at power-up; the RTL is unchanged (in silicon the reset is a level).
+- A write of CTRL that cleared BAND_OVR still skipped the band search. Cause: the sequencer took
+  BAND_OVR from the register, whose new value lands on the same edge as the write, so the restart used
+  the old one. Fix: a CTRL write's own data decides the calibration it starts; the register case now
+  requires that the search ran.
+- rule.py and the integer RTL would disagree. rule.py compared the target with c_lo + 0.1 D in floating
+  point (0.1 x 30 = 3.0000000000000004), rounded K N / D half to even (`round`: 34.5 -> 34), and after its
+  last retrim stepped the band once more (three steps, the last band never trimmed). Fix: rule.py and the
+  RTL both use integers (100 c_lo + 10 D <= 100 t), round half up (floor((2 K N + D) / (2 D))) and keep the
+  last trimmed band; the bench's rule-agreement case runs rule.py on every calibration's own counts.
+- Missing reference edges short of a confirmed loss corrupted the trim. One missing edge in the vhi
+  window at M = 10 gave code 23 against 25 without it (the trim aims at 24.4): the window lasted one
+  reference period longer while fcnt counted on. A first fix flagged a gap of MISS_FCNT = 3 fcnt cycles
+  with no reference edge; it caught the single missing edges but also recounted windows that had no gap
+  at M = 11 (trim 396 cycles against 175). Cause: at tt the calibration runs the ring from about 0.67
+  GHz (band 15, vlo) to 1.53 GHz (band 0, vhi), so fcnt gives about 1.7 to 3.8 cycles a reference period and no fixed count of fcnt cycles separates one missing
+  edge from normal spacing. Fix: the ref domain compares each cycle's count (the differences that make
+  up the window's count) with the smaller of the two before it; 2 dref - 1 or more marks a missing edge
+  and the window is counted again (at most 3 times). The bench's gap cases (one edge in the vhi and in
+  the bit-3 window, two in the vhi window) now end within 1 of the code the trim aims at.
+- Bench expectations, corrected before any commit. The band-step fallback case at ring x1.02 expected
+  a step, but there the target lies on the margin's edge and the count decides (0 steps, valid): it is
+  now the at-margin case, and a case stepping to a faster band was added beside the slower one. The R2
+  drift case read the lock flag before it had fallen and reported 0 timeouts: it now waits for the loss
+  of lock first.

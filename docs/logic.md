@@ -1,50 +1,170 @@
-# The logic, as it will be built (`rtl/`, SystemVerilog, sky130_fd_sc_hd)
+# The logic (`rtl/`, SystemVerilog, sky130_fd_sc_hd)
 
-Not built yet: this page is the description the RTL will be written to. It is the plan (architecture),
-Logic, with the rules that the second review's cases R1 to R4 added (the review table, docs/review.md).
-Until the RTL exists, the loop bench applies the calibration rule of `benches/rule.py` to counts made from
-the measured ring frequencies, and drives the other logic outputs as constants.
+The plan (architecture), Logic, as built, with the rules the second review's cases R1 to R4 added (the
+review table, docs/review.md). Synthesisable SystemVerilog, one module a file; every window, timeout and
+threshold is a `localparam int` of `rtl/pll_pkg.sv` (one a line, plain integers: the model's sequencer
+twin parses them). Figures below come from `bash benches/logic.sh` (Verilator 5.046 and Icarus 13; the
+behavioural ring runs on the oscillator bench's tt table) and `bash benches/logic.sh synth` (Yosys 0.69,
+read_slang).
 
-## Clock domains and inputs
-`ref` (sequencer, search, trim, lock detect, registers) and `fcnt` (two Gray counters, one on each edge of
-fcnt = ck/8, so counts resolve ck/4; the reference-loss monitor). Enable, standby, `win` and `late` are
-synchronised into `ref`.
+| file | what it is |
+|---|---|
+| `rtl/pll_pkg.sv` | the parameters |
+| `rtl/pll_logic.sv` | top level: the two domains, the crossings, the pins |
+| `rtl/pll_seq.sv` | start-up sequencer, lock and loss-of-lock detection, late-guard handling, lock timeout, codes-valid bit |
+| `rtl/pll_cal.sv` | counting, band search and gain trim (the rule of `benches/rule.py`) |
+| `rtl/pll_fcnt_dom.sv` | the fcnt domain: two Gray counters and the reference-loss monitor |
+| `rtl/pll_regs.sv` | the register block |
+| `rtl/pll_gray_cnt.sv`, `rtl/pll_sync.sv`, `rtl/pll_rst_sync.sv`, `rtl/pll_return_sync.sv` | Gray counter, synchroniser, reset synchroniser, loss-return synchroniser |
 
-## Sequencer
-off -> bias and ring start (1 us) -> band search -> gain trim -> closed loop -> locked.
-- Enable low clears everything, the codes-valid bit included.
-- Standby powers the analog blocks down and keeps band and pump codes. Standby exit skips search and trim
-  only when the codes-valid bit is set (R4); it then forces vmid and closes the loop. If not locked within
-  8 us it falls back to a full calibration.
-- Codes-valid bit (R4): cleared on any write of M or BAND and when a calibration starts; set when a
-  calibration completes (band search and trim both finished and the trim's margin check passed).
-- Lock timeout (R2): every closed-loop state (after calibration, after standby exit, after relock) has a
-  timeout; a loop that is not locked when it expires, or that stays out of lock for longer than it, starts
-  a full calibration. The timeout counts reference cycles, so a missing reference does not run it out; a
-  confirmed reference loss is handled as below.
+## Pins
+Outputs are the logic inputs of `top/pll.spice`: `en`, `band[3:0]`, `code[5:0]`, `hold`, `force`, `forceb`,
+`sel[1:0]` (0 vlo 0.30 VDD, 1 vmid 0.50 VDD, 2 vhi 0.70 VDD), `p2 p1 p0` (M = 8 + 4 p2 + 2 p1 + p0),
+`div_rst`, `pfd_rst`, `arm`, `clr`; and the pins `lock` and `ref_lost`. Inputs: `ref`, `fcnt`, `win`,
+`late`, `enable`, `standby` and the register port (`rst_n`, `reg_we`, `reg_addr[1:0]`, `reg_wdata[15:0]`,
+`reg_rdata[15:0]`). SystemVerilog reserves three of the netlist's names: `ref` is the port `ref_clk`,
+`force` is `frc` and `forceb` is `frcb`. Every output is a flop, so no pin glitches; `div_rst` and
+`pfd_rst` are one flop, and `arm` is the lock flag.
 
-## Counting, band search, gain trim
-As the plan: windows of W reference cycles (W = 16 for the first three search bits, 64 for the last bit,
-the neighbour check and each trim level); target N x W / 4 half-counts; code = round(K x N / D) clamped to
-8..63, K = 92; step one band and retrim if the target is not between the trim counts with 10% margin.
-- Reference loss during calibration (R3): a loss that the `fcnt` monitor confirms during band search or
-  gain trim aborts it; once edges return (synchronised, 3 cycles), calibration restarts from the band
-  search. A window in which a loss was confirmed is never used.
+## Clock domains and crossings
+- `ref` (50 MHz): sequencer, search, trim, lock detection, registers.
+- `fcnt` (ck / 8): a Gray counter on each edge, so their sum counts ck / 4 (the design review, D4); the
+  reference-loss monitor.
+- `enable` resets both domains asynchronously and is released through a two-flop reset synchroniser in
+  each. `standby`, `win` and `late` enter the ref domain through two-flop synchronisers; both Gray counts
+  through two-flop synchronisers (one bit changes an edge, so a sample is the old or the new count).
+- The ref domain toggles `ref_tog` on every edge; the monitor synchronises it into fcnt. The monitor's
+  confirmed loss `lost_f` (a flop) acts in the ref domain without a ref edge: it clears the lock flag
+  (and `arm`) and sets `hold` and the sticky bit asynchronously, and sets the three stages of the
+  return synchroniser, which release `lost_r` three ref edges after the monitor sees edges again.
+
+## Sequencer (`pll_seq`)
+| state | en | force, sel | hold | div_rst, pfd_rst | arm | clr | leaves to |
+|---|---|---|---|---|---|---|---|
+| OFF (enable low) | 0 | 0 | 1 | 1 | 0 | 1 | START, or STBY with standby high |
+| START | 1 | 1, vmid | 1 | 1 | 0 | 1 | after START_CYC: CAL, or CLOSE when codes are valid at a standby exit |
+| CAL | 1 | 1, from pll_cal | 1 | 1 | 0 | 1 | CLOSE when the calibration is done |
+| CLOSE | 1 | 1, vmid | 1 | 1 | 0 | 1 | after SETTLE_CYC: ACQ (div_rst released on a ref edge) |
+| ACQ | 1 | 0 | 0 | 0 | 0 | 1 | LOCK after LOCK_CYC cycles of win; CAL (full) after LOCK_TIMEOUT_CYC cycles without (R2) |
+| LOCK | 1 | 0 | 0 | 0 | 1 | 0 | ACQ after UNLOCK_CYC cycles without win; REALIGN on a late (D6) |
+| REALIGN | 1 | 0 | 1 | 1 | 0 | 1 | ACQ after REALIGN_CYC |
+| LOST | 1 | 0 | 1 | 1 | 0 | 1 | when lost_r falls: REALIGN (from a closed-loop state), START (from START), CAL from the band search (from CAL: R3) |
+| STBY | 0 | 0 | 1 | 1 | 0 | 1 | START when standby falls; warm (to CLOSE) only with codes valid (R4) |
+
+Priorities, each ref cycle: enable low (asynchronous) > standby > a loss seen (`lost_r`) > a register
+write of M or BAND > the state's own step. Enable low clears everything in both domains, the codes-valid
+bit and the calibrated band and code included; the register block has its own power-on reset (`rst_n`),
+so M and the overrides survive it. Standby keeps band and code. The codes-valid bit is cleared on any
+write of M or BAND and when a calibration starts, and set when one completes with the trim's margin
+check passed (R4). The lock timeout counts ref cycles, so a missing reference does not run it out.
+
+## Counting, band search, gain trim (`pll_cal`)
+The rule is `benches/rule.py`'s, decision for decision (the bench's rule-agreement case checks it on
+every calibration the bench runs):
+- A window of W ref cycles counts the fcnt edges of both polarities: the difference of the synchronised
+  Gray counts at its start and its end (the synchroniser's latency cancels). The target is N W / 4.
+- Search, vctrl forced to vmid: from band 0 (fastest), bits 3 to 1 with W_COARSE = 16 and bit 0 with
+  W_FINE = 64; a trial band is kept when its count is at or above the target. Then one neighbour check at
+  W_FINE: band + 1 replaces band only when it counts strictly closer to the target; the bit-0 trial's
+  count is reused, so the search counts five windows (none after band 15).
+- Trim: vlo then vhi, W_FINE each; D = c_hi - c_lo. It passes when D > 0 and
+  100 c_lo + MARGIN_PCT D <= 100 target <= 100 c_hi - MARGIN_PCT D (integers). Otherwise the band steps one
+  (slower when the target lies below the vlo count, faster when above the vhi count) and is trimmed
+  again, at most MAX_BAND_STEPS = 2 times; then the last trimmed band is kept, with codes-valid low.
+- Code = floor((2 K N + D) / (2 D)) (K N / D rounded half up), clamped to 8..63; 63 when D <= 0. Six
+  cycles of successive approximation find it.
+- Missing reference edges short of a confirmed loss: a missing edge makes one logic cycle two reference
+  periods long while fcnt counts on; one missing edge in the vhi window moved the code from 25 to 23 at
+  M = 10 before this check (docs/failures.md). Each cycle's count (N / 4 half-counts, 4.5 to 5.5 at the
+  target) is compared with the smaller of the two cycles' before it (dref); a cycle counting 2 dref - 1
+  or more held a missing edge, and the window it falls in is counted again (at most MISS_RETRY = 3 times,
+  then its count is used). The check is off while dref < MISS_DREF_MIN = 4 (ring under 0.8 GHz). A loss
+  the monitor confirms aborts the calibration, which restarts from the band search once edges return (R3).
+- Trim-only: a write of BAND (or every calibration with CTRL.BAND_OVR) trims the BAND register's band
+  without search and without band steps.
+
+Where the rule changed `benches/rule.py`: its margin check compared a float 0.1 D (0.1 x 30 > 3), it
+rounded half to even (`round`), and after its last retrim it still stepped the band (three steps, the
+last band untrimmed). The RTL uses integers, rounds half up and keeps the last trimmed band; rule.py now
+does the same, with `calibrate(n, f_mid, f_trim)`, `TAPS` and `W_FINE` as they were, and returns `valid`.
+
+### Cycle counts (ref cycles of 20 ns; bench run at tt)
+| phase | cycles | as the parameters give it |
+|---|---|---|
+| start | 50 | START_CYC |
+| band search | 208 | SETTLE_CYC + W_COARSE + 2 (WIN_GAP_CYC + W_COARSE) + 2 (WIN_GAP_CYC + W_FINE) = 20 + 16 + 38 + 134 |
+| gain trim | 175 | 2 (SETTLE_CYC + W_FINE) + 6 (quotient) + 1; each band step adds 2 (SETTLE_CYC + W_FINE) = 168 |
+| close | 20 | SETTLE_CYC |
+| acquire to the lock flag | 93 (M = 9), 103 (M = 10), 101 (M = 11) | the bench's behavioural loop (first order, 0.2 us) plus LOCK_CYC = 64; not a figure of the transistor loop |
+| total, enable to lock | 546, 556, 554 (10.98, 11.18, 11.14 us) | the model bench's twin gives `cold_start` |
+
+A window counted again for a missing edge adds WIN_GAP_CYC + W. WIN_GAP_CYC = 3 (band change to window
+start: the two-flop count synchroniser plus one cycle) is a parameter the plan did not name; the twin
+must read it too. Standby exit with valid codes (warm): 50 + 20 + acquire, 3.52 us in the bench.
 
 ## Lock and reference loss
-- Lock: `win` high for 64 consecutive reference cycles; loss of lock after 4 cycles with `win` low. `arm`
-  rises only when locked; loss of lock drops `arm` and clears `late`.
-- The pfd's late guard stops the pump within 2 ns of a missing edge. The `fcnt` monitor confirms a loss
-  after 8 fcnt cycles with no reference edge; a `late` it does not confirm is cleared with a realignment.
-- Lock flag on reference loss (R1): the monitor's confirmed loss clears the lock flag asynchronously (it
-  needs no `ref` edge), and sets the sticky loss-of-lock bit; the flag rises again only after a new
-  64-cycle lock count once edges return. `ref_lost` is brought out as a pin as well as a STATUS bit, since
-  the register port is clocked by `ref`.
-- When edges return: div_rst and pfd_rst held for one cycle and released on a reference edge; `arm` stays
-  low until lock is declared again.
+- Lock: win high for LOCK_CYC = 64 consecutive ref cycles; loss of lock after UNLOCK_CYC = 4 cycles with
+  win low. `arm` is the lock flag; `clr` is high in every state but LOCK, so leaving LOCK clears `late`.
+- The monitor confirms a loss after LOSS_FCNT = 8 fcnt cycles with no reference edge seen (83 to 87 ns
+  after the last edge in the bench at M = 10); `ref_lost` is the monitor's flop. A `late` seen in LOCK
+  with no loss confirmed (one or two missing edges at M = 10) realigns: div_rst and pfd_rst high for
+  REALIGN_CYC = 1 cycle, released on a ref edge, then ACQ with arm low (D6).
+- After a confirmed loss (R1): the lock flag is low within the confirmation time, stays low while the
+  reference is gone, and rises only after a new 64-cycle count once edges return; `lost_r` falls three
+  ref edges after the monitor sees edges, the logic realigns, and arm stays low until lock.
+- A write of M or BAND drops arm at its own edge and changes p2 p1 p0 one cycle later (20 ns in the
+  bench), then restarts search and trim (M) or the trim (BAND) (D6). Writes are not taken while `lost_r`
+  is high.
 
-## Registers
-A synchronous write/read port in the `ref` domain: CTRL (M, overrides), BAND, PUMP (override and
-read-back), STATUS (locked, ref_lost, cal_done, codes_valid, sticky loss of lock). A write of M restarts
-search and trim; a write of BAND restarts the trim; both drop `arm` first and clear codes-valid. Writes
-while the reference is missing are not taken.
+## Registers (`pll_regs`, ref domain; read data registered one cycle)
+| addr | name | bits |
+|---|---|---|
+| 0 | CTRL (rw) | [2:0] MSEL = M - 8 (reset 2: M = 10), [3] BAND_OVR, [4] PUMP_OVR. Any write is a write of M. |
+| 1 | BAND | write [3:0]: band to trim (restarts the trim on it); read [3:0] the register, [7:4] band in use |
+| 2 | PUMP | write [5:0]: code used while PUMP_OVR; read [5:0] the register, [13:8] the trimmed code |
+| 3 | STATUS | read [0] locked, [1] ref_lost, [2] cal_done, [3] codes_valid, [4] sticky loss of lock, [11:8] sequencer state; write 1 to [4] clears the sticky bit |
+
+The sticky bit is set by a loss of lock from LOCK (win or late) and by any confirmed reference loss.
+
+## The bench (`tb/`, `benches/logic.sh`)
+`tb/tb_pll_logic.sv` runs under Verilator (`--binary --timing`) and Icarus (`-g2012`). Its behavioural
+ring turns band and vctrl into fcnt edges from `tests/cases/osc_tt.svh` (generated by
+`tests/cases/gen_osc_tt.py` from `signoff sim signoff/pll.toml osc --corner tt`); vctrl settles to the
+forced tap (60 ns) or, with the loop closed, to the band's lock point (0.2 us); win rises when frequency
+error is under 0.05% and phase error under 0.3 ns; a missing edge with arm high sets late. It prints one
+line per case, the failures and 'N passed, N failed'; every calibration's windows go to `cal_log.txt`,
+and `tb/rule_check.py` runs `benches/rule.py` on them (the rule-agreement case). `bash benches/logic.sh`
+builds both from a clean `build/logic/bench` and prints `verilator_failures = N` and
+`icarus_failures = N` (bench misses plus the rule-agreement case); a simulator that cannot build or run,
+or a run that does not reach its closing line, makes it exit non-zero. `bash benches/logic.sh synth` is
+the Yosys check: `read_slang`, `synth -top pll_logic`, `check -assert`; any Yosys warning, latch or
+multiple driver fails it.
+
+Cases (53 with the rule agreement): cold start at M = 9, 10, 11 with each phase's cycles; D4: 33
+calibrations at each M (ring x0.95 to x1.05, three count phases), the band-step fallback to a slower and
+to a faster band on a bent tuning curve and a target at the margin's edge; D6: M 10 -> 9 while locked,
+one and two missing edges, a 20 us loss at 8 return phases; R1: 20 us and for good; R2: a 20% ring drift
+while locked and a loop that cannot lock; R3: 12 missing edges in the vhi window; one and two missing
+edges in the vhi window and one in the bit-3 window; R4: M written in standby, standby during the trim;
+standby in OFF, START, search, trim, CLOSE, ACQ, LOCK and during a reference loss; enable low in
+standby, START, search, trim, CLOSE, ACQ, LOCK and during a loss; writes of M and BAND while locked;
+every register's read and write, the overrides, the sticky bit and a write at the first edge after a
+loss; the rule agreement (155 full calibrations, N = 18, 20, 22, bands 3 to 11, two with a band step).
+
+Last run (`bash benches/logic.sh`): Verilator 52 passed, 0 failed, rule agreement passed,
+`verilator_failures = 0`, about 60 s wall (most of it the C++ build); Icarus the same lines,
+`icarus_failures = 0`, about 40 s wall. The planted fault `tests/faults/logic_lock_flag_not_cleared.patch`
+(applied to a copy) makes both R1 cases miss: `verilator_failures = 2`, `icarus_failures = 2`.
+
+Synthesis (`bash benches/logic.sh synth`): no warning, latch or multiple driver; 2732 generic Yosys cells
+before any mapping to sky130_fd_sc_hd (the flow step maps and times it).
+
+## Not covered, or left open
+- Standby entered during REALIGN (one cycle) is not a bench case; it takes the same priority path as
+  every other state.
+- Synchroniser metastability is not simulated. In hardware a sampled count can slip by one half-count,
+  which the missing-edge check tolerates only when a cycle counts well above its neighbours; a false
+  recount costs one window and is bounded by MISS_RETRY.
+- The missing-edge check is off below 0.8 GHz (MISS_DREF_MIN): a gap in a window of a band that slow
+  goes unseen unless the monitor confirms it.
+- The acquire time and every analog figure here come from the behavioural loop, not from transistors.
