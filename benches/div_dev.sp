@@ -1,23 +1,43 @@
-misty-lock divider development bench: division ratio, ck-to-fdiv delay, power, prescaler fmax
+misty-lock divider development bench: division ratio, first edge after reset, delay, power, margins, hold
 * cells: div2 div23
 * top: divider
 * The divider (top/divider.spice) driven by an ideal clock with 50 ps edges. M = 8 + 4 p2 + 2 p1 + p0 is
 * set by the parameter mdev (the netlist's start value) and, in the control block, by altering the p
-* sources for M = 9, 10, 11 in turn. rst is high until 5.316 ns (50%), 0.6 of a period after a ck rising
-* edge at 1.1 GHz: away from the pq edges (ck rise + 0.1 to 0.2 ns) and the 2/3 cells' internal clock,
-* where a release would make the count depend on that edge.
-* Run 1, for each M, ck at 1.1 GHz: fdiv rising edges 1 to 6; ck periods between successive ones
-* (ratio_mM: mean of the 2nd to 5th, expected 2M; ratio_min_mM, ratio_max_mM over those four;
-* ratio_first_mM the first, which starts from the reset state), ck periods from rst falling to the
-* first fdiv rising edge and the pq rising edges up to the one that clocks it (rst_to_fdiv_pq_mM,
-* expected M: the reset state is the state just after an fdiv edge), and the delay from the ck rising
-* edge that starts it to fdiv's rising edge (through the prescaler's pq edge that clocks the first cell).
+* sources. rst is high from the start and falls (50%) at trel, placed in the middle of a half period of
+* the prescaler's output pq: trel = (6th ck rising edge, 50%) + dp + 0.5 ck period, with dp the ck-to-pq
+* delay (0.15 ns assumed for the first run, then the value measured in it), so the release is half a ck
+* period clear of the pq edges whichever phase the prescaler started in (it has no reset).
+* Run 1, ck at 1.1, 0.9 and 1.4 GHz, M = 9, 10, 11: fdiv rising edges after trel (6 at 1.1 GHz, 4 at the
+* others); ck periods between successive ones (ratio_fF_mM: mean from the 2nd period on, expected 2M;
+* ratio_min/max over those; ratio_first the first, from the reset state), ck periods from trel to the
+* first fdiv rising edge, and the pq rising edges from trel up to the one that clocks it (rst_to_fdiv_pq,
+* expected M: the reset state is the state just after an fdiv edge); pq's level at trel (1 = high); the
+* delay from the ck rising edge to pq's and to fdiv's rising edge; fcnt's period in ck periods; fdiv's
+* highest level while it is low (fdiv_low_max, a glitch check).
+* Hold (in run 1 at 0.9 GHz, M = 11, and run 5): the last cell's register outputs (a, bn in x1.xd2) float
+* while its fi (fo1) is low, the longest at the lowest clock; they are sampled 20 ps before each rising
+* edge of fo1 reaches 10% of VDD (the end of a low phase, before the edge couples in): hold_hi_min is
+* the lowest sample of those that hold a high level, hold_lo_max the highest of those that hold a low
+* level (vdd/2 splits them).
+* Run 1b, ck at 1.1 GHz, M = 9, 10, 11: the release one ck period later, in the other half of pq: pq
+* edges and ck periods from it to the first fdiv edge, and the first period.
 * Run 2, M = 10, ck at 1.0 GHz: supply power of the whole divider with fcnt over three fdiv periods, and
 * the ck input's switched capacitance (charge the ideal ck source moves, both edges, over 2 VDD a
 * cycle), whose C VDD^2 f the ring's buffer pays in the loop (ck_drive_uw).
-* Run 3: ck stepped up from 1.1 GHz by 0.4 GHz to the first failure, then by 0.1 GHz from the last
-* pass; the prescaler "divides" while its output pq has exactly one rising edge per two ck periods over
-* 20 ck periods and swings past 10% and 90% of VDD; fmax_presc_ghz is the last pass.
+* Run 3: prescaler fmax: ck stepped up from 1.1 GHz by 0.4 GHz to the first failure, then by 0.1 GHz from
+* the last pass; the prescaler "divides" while pq has exactly one rising edge per two ck periods over 20
+* ck periods and swings past 10% and 90% of VDD; fmax_presc_ghz is the last pass.
+* Run 4: the whole divider's fmax for M = 9, 10, 11: ck stepped up from 1.4 GHz by 0.4 GHz to the first
+* failure, then by 0.1 GHz from the last pass; a pass is: the first three periods (the first from the
+* reset state) each within 0.02 ck periods of 2M; fmax_div_mM_ghz is the last pass. Each step also
+* prints the pq edges from trel to the first fdiv edge (M when the release, half a ck period before a pq
+* edge, is still early enough for that edge; M + 1 when it comes too late for it).
+* Run 5: hold at a slow clock, ck at 0.1 GHz, M = 11 (the last cell's fi low for about 100 ns): ratio and
+* the hold samples as in run 1.
+* Run 6: the release's setup time, ck at 1.1 GHz, M = 10: rst released (50%) 500 to 0 ps before a pq
+* rising edge (five pq periods after the first one after run 1b's last release; the prescaler starts
+* alike in every run at one clock), and the first fdiv rising edge measured from that pq edge in ck periods:
+* 2(M - 1) plus the pq-to-fdiv delay when that edge counts, 2M plus it when the next one is the first.
 * A failed measure prints -1 (the figure is then a failure, never a pass).
 .param fck = 1.1e9
 .param mdev = 10
@@ -27,7 +47,7 @@ misty-lock divider development bench: division ratio, ck-to-fdiv delay, power, p
 .param p2v = {floor(mb/4) - 2*floor(mb/8)}
 Vdd vdd 0 {vdd}
 Vck ck 0 pulse(0 {vdd} 0.2n 50p 50p {0.5/fck - 50p} {1/fck})
-Vrst rst 0 pwl(0 {vdd} 5.291n {vdd} 5.341n 0)
+Vrst rst 0 pulse({vdd} 0 5.291n 50p 50p 1 2)
 Vp0 p0 0 {p0v*vdd}
 Vp1 p1 0 {p1v*vdd}
 Vp2 p2 0 {p2v*vdd}
@@ -39,50 +59,64 @@ Cl_fcnt fcnt 0 10f
 .control
 set noaskquit
 * Vectors belong to the plot of the analysis that made them: what a later run needs is recomputed
-* after it (vd, vh, f) or kept in a shell variable (fpass, fnow). The clock is changed with alter.
-* ---------------- run 1: ratio and delay at 1.1 GHz, M = 9, 10, 11
+* after it or kept in a shell variable (set). The clock and the release are changed with alter.
 op
 let vd = v(vdd)
 set vds = $&vd
+set dps = 0.15e-9
+* ---------------- run 1: ratio, first edge after reset and delay at 1.1, 0.9 and 1.4 GHz, M = 9, 10, 11
+foreach fm 1100 900 1400
 foreach mm 9 10 11
+let f = $fm*1e6
 let mb = $mm - 8
-let b0 = mb - 2*floor(mb/2)
-let b1 = floor(mb/2) - 2*floor(mb/4)
-let b2 = floor(mb/4) - 2*floor(mb/8)
-let v0 = b0*$vds
-let v1 = b1*$vds
-let v2 = b2*$vds
+let v0 = (mb - 2*floor(mb/2))*$vds
+let v1 = (floor(mb/2) - 2*floor(mb/4))*$vds
+let v2 = (floor(mb/4) - 2*floor(mb/8))*$vds
 alter vp0 dc = $&v0
 alter vp1 dc = $&v1
 alter vp2 dc = $&v2
-let f = 1.1e9
+let pw = 0.5/f - 50e-12
+let per = 1/f
+alter @vck[pulse] = [ 0 $vds 0.2e-9 50e-12 50e-12 $&pw $&per ]
+let trel = 0.225e-9 + 5/f + $dps + 0.5/f
+let trd = trel - 25e-12
+alter @vrst[pulse] = [ $vds 0 $&trd 50e-12 50e-12 1 2 ]
+set trels = $&trel
+let nedg = 4
+if $fm = 1100
+  let nedg = 6
+end
+set nes = $&nedg
 let tstep = 1/f/50
-let tstop = 5e-9 + 180/f
+let tstop = trel + (2*$mm*nedg + 6)/f
 tran $&tstep $&tstop 0 $&tstep
-let f = 1.1e9
+let f = $fm*1e6
+let trel = $trels
+let nedg = $nes
 let vd = v(vdd)[0]
 let vh = 0.5*vd
 let m = floor(v(p0)[0]/vd + 2*v(p1)[0]/vd + 4*v(p2)[0]/vd + 8.5)
-let tf = vector(6)
+let tf = vector(nedg)
 let k = 1
-while k <= 6
+while k <= nedg
   let tx = -1
-  meas tran tx when v(fdiv)=$&vh rise=$&k td=5.316e-9
+  meas tran tx when v(fdiv)=$&vh rise=$&k td=$&trel
   let tf[k-1] = tx
   let k = k + 1
 end
-let rat = vector(5)
+let rat = vector(nedg - 1)
 let k = 0
-while k < 5
+while k < nedg - 1
   let rat[k] = (tf[k+1] - tf[k])*f
   let k = k + 1
 end
-let ratio = mean(rat[1,4])
 let ratio_first = rat[0]
+let ratio = 0
 let ratio_min = rat[1]
 let ratio_max = rat[1]
-let k = 2
-while k < 5
+let k = 1
+while k < nedg - 1
+  let ratio = ratio + rat[k]/(nedg - 2)
   if rat[k] < ratio_min
     let ratio_min = rat[k]
   end
@@ -91,24 +125,24 @@ while k < 5
   end
   let k = k + 1
 end
-if tf[5] < 0
+if tf[nedg - 1] < 0
   let ratio = -1
   let ratio_min = -1
   let ratio_max = -1
   let ratio_first = -1
 end
-* ck periods from rst falling (50% at 5.316 ns) to the first fdiv rising edge
-let rst_to_fdiv_ck = (tf[0] - 5.316e-9)*f
+* ck periods from the release to the first fdiv rising edge
+let rst_to_fdiv_ck = (tf[0] - trel)*f
 if tf[0] < 0
   let rst_to_fdiv_ck = -1
 end
-* pq rising edges from rst falling up to the one that clocks the first fdiv rising edge
+* pq rising edges from the release up to the one that clocks the first fdiv rising edge
 let npq = 0
 let tx = 0
 while tx < tf[0]
   let tx = 1
   let kk = npq + 1
-  meas tran tx when v(x1.pq)=$&vh rise=$&kk td=5.316e-9
+  meas tran tx when v(x1.pq)=$&vh rise=$&kk td=$&trel
   if tx < tf[0]
     let npq = npq + 1
   end
@@ -119,6 +153,9 @@ end
 if tf[0] < 0
   let npq = -1
 end
+let pqr = -1
+meas tran pqr find v(x1.pq) at=$&trel
+let pq_high_at_rst = floor(pqr/vd + 0.5)
 * the pq rising edge that clocks the first cell: the last one before fdiv's second rising edge
 let tpq = -1
 let k = 1
@@ -128,7 +165,7 @@ while tx < tf[1]
   let tx = 1
   meas tran tx when v(x1.pq)=$&vh rise=$&k
   let k = k + 1
-  if k > 200
+  if k > 400
     let tpq = -1
     break
   end
@@ -144,6 +181,25 @@ end
 if tf[1] < 0
   let delay_fdiv_ps = -1
 end
+if delay_presc_ps > 0
+  let dpn = delay_presc_ps*1e-12
+  set dps = $&dpn
+end
+* fdiv's highest level while low, between its 2nd fall and 2nd rise (0.2 ns clear of both edges): a
+* glitch of the first cell's bn (section 3.2.2) would show here
+let tlo1 = -1
+let tlo2 = -1
+let fdiv_low_max = -1
+meas tran tlo1 when v(fdiv)=$&vh fall=2 td=$&trel
+let tlo1 = tlo1 + 0.2e-9
+let tlo2 = tf[1] - 0.2e-9
+meas tran fdiv_low_max max v(fdiv) from=$&tlo1 to=$&tlo2
+if tf[1] < 0
+  let fdiv_low_max = -1
+end
+if tlo1 < 0
+  let fdiv_low_max = -1
+end
 * fcnt: ck periods per fcnt period, over 4 fcnt periods
 let t1 = -1
 let t2 = -1
@@ -156,16 +212,136 @@ end
 if t2 < 0
   let fcnt_ratio = -1
 end
-echo "m_set_m$mm = $&m"
-echo "ratio_m$mm = $&ratio"
-echo "ratio_min_m$mm = $&ratio_min"
-echo "ratio_max_m$mm = $&ratio_max"
-echo "ratio_first_m$mm = $&ratio_first"
-echo "rst_to_fdiv_ck_m$mm = $&rst_to_fdiv_ck"
-echo "rst_to_fdiv_pq_m$mm = $&npq"
-echo "delay_presc_ps_m$mm = $&delay_presc_ps"
-echo "delay_fdiv_ps_m$mm = $&delay_fdiv_ps"
-echo "fcnt_ratio_m$mm = $&fcnt_ratio"
+echo "m_set_f{$fm}_m{$mm} = $&m"
+echo "ratio_f{$fm}_m{$mm} = $&ratio"
+echo "ratio_min_f{$fm}_m{$mm} = $&ratio_min"
+echo "ratio_max_f{$fm}_m{$mm} = $&ratio_max"
+echo "ratio_first_f{$fm}_m{$mm} = $&ratio_first"
+echo "rst_to_fdiv_ck_f{$fm}_m{$mm} = $&rst_to_fdiv_ck"
+echo "rst_to_fdiv_pq_f{$fm}_m{$mm} = $&npq"
+echo "pq_high_at_rst_f{$fm}_m{$mm} = $&pq_high_at_rst"
+echo "delay_presc_ps_f{$fm}_m{$mm} = $&delay_presc_ps"
+echo "delay_fdiv_ps_f{$fm}_m{$mm} = $&delay_fdiv_ps"
+echo "fcnt_ratio_f{$fm}_m{$mm} = $&fcnt_ratio"
+echo "fdiv_low_max_f{$fm}_m{$mm} = $&fdiv_low_max"
+* hold of the last cell's floating outputs, at the lowest clock of run 1
+if $fm = 900
+  if $mm = 11
+    let vl = 0.1*vd
+    let hi_min = vd
+    let lo_max = 0
+    let nfo = 0
+    let k = 1
+    let tx = 0
+    while tx >= 0
+      let tx = -1
+      meas tran tx when v(x1.fo1)=$&vl rise=$&k td=$&trel
+      if tx > 0
+        let ts = tx - 20e-12
+        let va = 0
+        let vb = 0
+        meas tran va find v(x1.xd2.a) at=$&ts
+        meas tran vb find v(x1.xd2.bn) at=$&ts
+        if va > vh
+          if va < hi_min
+            let hi_min = va
+          end
+        else
+          if va > lo_max
+            let lo_max = va
+          end
+        end
+        if vb > vh
+          if vb < hi_min
+            let hi_min = vb
+          end
+        else
+          if vb > lo_max
+            let lo_max = vb
+          end
+        end
+        let nfo = nfo + 1
+      end
+      let k = k + 1
+      if k > 200
+        break
+      end
+    end
+    if nfo < 4
+      let hi_min = -1
+      let lo_max = -1
+    end
+    echo "hold_samples_f900_m11 = $&nfo"
+    echo "hold_hi_min_f900_m11 = $&hi_min"
+    echo "hold_lo_max_f900_m11 = $&lo_max"
+  end
+end
+end
+end
+* ---------------- run 1b: the release one ck period later (the other half of pq), 1.1 GHz, M = 9, 10, 11:
+* pq edges from the release to the first fdiv edge (expected M whichever half of pq rst falls in)
+foreach mm 9 10 11
+let f = 1.1e9
+let mb = $mm - 8
+let v0 = (mb - 2*floor(mb/2))*$vds
+let v1 = (floor(mb/2) - 2*floor(mb/4))*$vds
+let v2 = (floor(mb/4) - 2*floor(mb/8))*$vds
+alter vp0 dc = $&v0
+alter vp1 dc = $&v1
+alter vp2 dc = $&v2
+let pw = 0.5/f - 50e-12
+let per = 1/f
+alter @vck[pulse] = [ 0 $vds 0.2e-9 50e-12 50e-12 $&pw $&per ]
+let trel = 0.225e-9 + 6/f + $dps + 0.5/f
+let trd = trel - 25e-12
+alter @vrst[pulse] = [ $vds 0 $&trd 50e-12 50e-12 1 2 ]
+set trels = $&trel
+let tstep = 1/f/50
+let tstop = trel + (4*$mm + 6)/f
+tran $&tstep $&tstop 0 $&tstep
+let f = 1.1e9
+let trel = $trels
+let vd = v(vdd)[0]
+let vh = 0.5*vd
+let t1 = -1
+let t2 = -1
+meas tran t1 when v(fdiv)=$&vh rise=1 td=$&trel
+meas tran t2 when v(fdiv)=$&vh rise=2 td=$&trel
+let ratio_first = (t2 - t1)*f
+let rst_to_fdiv_ck = (t1 - trel)*f
+if t1 < 0
+  let rst_to_fdiv_ck = -1
+end
+if t2 < 0
+  let ratio_first = -1
+end
+let npq = 0
+let tx = 0
+while tx < t1
+  let tx = 1
+  let kk = npq + 1
+  meas tran tx when v(x1.pq)=$&vh rise=$&kk td=$&trel
+  if tx < t1
+    let npq = npq + 1
+  end
+  if npq > 100
+    break
+  end
+end
+if t1 < 0
+  let npq = -1
+end
+let pqr = -1
+meas tran pqr find v(x1.pq) at=$&trel
+let pq_high_at_rst = floor(pqr/vd + 0.5)
+let tpq1 = -1
+meas tran tpq1 when v(x1.pq)=$&vh rise=1 td=$&trel
+let tpq1 = tpq1 + 10/f
+set tpqs = $&tpq1
+echo "ratio_first_late_rst_m{$mm} = $&ratio_first"
+echo "rst_to_fdiv_ck_late_rst_m{$mm} = $&rst_to_fdiv_ck"
+echo "rst_to_fdiv_pq_late_rst_m{$mm} = $&npq"
+echo "pq_high_at_late_rst_m{$mm} = $&pq_high_at_rst"
 end
 * ---------------- run 2: power at 1.0 GHz, M = 10, over three fdiv periods
 let v1 = $vds
@@ -176,8 +352,11 @@ let f = 1.0e9
 let pw = 0.5/f - 50e-12
 let per = 1/f
 alter @vck[pulse] = [ 0 $vds 0.2e-9 50e-12 50e-12 $&pw $&per ]
+let trel = 0.225e-9 + 5/f + $dps + 0.5/f
+let trd = trel - 25e-12
+alter @vrst[pulse] = [ $vds 0 $&trd 50e-12 50e-12 1 2 ]
 let tstep = 1/f/50
-let tstop = 5e-9 + 140/f
+let tstop = trel + 140/f
 tran $&tstep $&tstop 0 $&tstep
 let f = 1.0e9
 let vd = v(vdd)[0]
@@ -269,5 +448,198 @@ while f < 8.05e9
 end
 let fmax_presc_ghz = $fpass/1e9
 echo "fmax_presc_ghz = $&fmax_presc_ghz"
+* ---------------- run 4: the divider's fmax for M = 9, 10, 11 (from rst release to three periods)
+foreach mm 9 10 11
+let mb = $mm - 8
+let v0 = (mb - 2*floor(mb/2))*$vds
+let v1 = (floor(mb/2) - 2*floor(mb/4))*$vds
+let v2 = (floor(mb/4) - 2*floor(mb/8))*$vds
+alter vp0 dc = $&v0
+alter vp1 dc = $&v1
+alter vp2 dc = $&v2
+set fpass = -1
+set fnow = 1.4e9
+set fstep = 0.4e9
+let f = 1.4e9
+while f < 8.05e9
+  let pw = 0.5/f - 50e-12
+  let per = 1/f
+  alter @vck[pulse] = [ 0 $vds 0.2e-9 50e-12 50e-12 $&pw $&per ]
+  let trel = 0.225e-9 + 5/f + $dps + 0.5/f
+  let trd = trel - 25e-12
+  alter @vrst[pulse] = [ $vds 0 $&trd 50e-12 50e-12 1 2 ]
+  set trels = $&trel
+  let tstep = 1/f/50
+  let tstop = trel + (8*$mm + 6)/f
+  tran $&tstep $&tstop 0 $&tstep
+  let f = $fnow
+  let trel = $trels
+  let vd = v(vdd)[0]
+  let vh = 0.5*vd
+  let tf = vector(4)
+  let k = 1
+  while k <= 4
+    let tx = -1
+    meas tran tx when v(fdiv)=$&vh rise=$&k td=$&trel
+    let tf[k-1] = tx
+    let k = k + 1
+  end
+  let ok = 1
+  let k = 0
+  while k < 4
+    if tf[k] < 0
+      let ok = 0
+    end
+    let k = k + 1
+  end
+  let k = 0
+  while k < 3
+    if abs((tf[k+1] - tf[k])*f - 2*$mm) > 0.02
+      let ok = 0
+    end
+    let k = k + 1
+  end
+  let npq = 0
+  let tx = 0
+  while tx < tf[0]
+    let tx = 1
+    let kk = npq + 1
+    meas tran tx when v(x1.pq)=$&vh rise=$&kk td=$&trel
+    if tx < tf[0]
+      let npq = npq + 1
+    end
+    if npq > 100
+      break
+    end
+  end
+  let r1 = (tf[1] - tf[0])*f
+  echo "div_step m=$mm f_ghz=$&f ok=$&ok npq=$&npq ratio1=$&r1"
+  if ok = 1
+    set fpass = $fnow
+    let f = f + $fstep
+  else
+    if $fpass < 0
+      break
+    end
+    if $fstep < 0.2e9
+      break
+    end
+    set fstep = 0.1e9
+    let f = $fpass + 0.1e9
+  end
+  set fnow = $&f
+end
+let fmax_div = $fpass/1e9
+echo "fmax_div_m{$mm}_ghz = $&fmax_div"
+end
+* ---------------- run 5: hold at 0.1 GHz, M = 11
+let v1 = $vds
+alter vp0 dc = $&v1
+alter vp1 dc = $&v1
+alter vp2 dc = 0
+let f = 0.1e9
+let pw = 0.5/f - 50e-12
+let per = 1/f
+alter @vck[pulse] = [ 0 $vds 0.2e-9 50e-12 50e-12 $&pw $&per ]
+let trel = 0.225e-9 + 5/f + $dps + 0.5/f
+let trd = trel - 25e-12
+alter @vrst[pulse] = [ $vds 0 $&trd 50e-12 50e-12 1 2 ]
+set trels = $&trel
+let tstep = 1/f/50
+let tstop = trel + 72/f
+tran $&tstep $&tstop 0 $&tstep
+let f = 0.1e9
+let trel = $trels
+let vd = v(vdd)[0]
+let vh = 0.5*vd
+let t1 = -1
+let t2 = -1
+let t3 = -1
+meas tran t1 when v(fdiv)=$&vh rise=1 td=$&trel
+meas tran t2 when v(fdiv)=$&vh rise=2 td=$&trel
+meas tran t3 when v(fdiv)=$&vh rise=3 td=$&trel
+let ratio_slow = (t3 - t2)*f
+if t3 < 0
+  let ratio_slow = -1
+end
+let vl = 0.1*vd
+let hi_min = vd
+let lo_max = 0
+let nfo = 0
+let k = 1
+let tx = 0
+while tx >= 0
+  let tx = -1
+  meas tran tx when v(x1.fo1)=$&vl rise=$&k td=$&trel
+  if tx > 0
+    let ts = tx - 20e-12
+    let va = 0
+    let vb = 0
+    meas tran va find v(x1.xd2.a) at=$&ts
+    meas tran vb find v(x1.xd2.bn) at=$&ts
+    if va > vh
+      if va < hi_min
+        let hi_min = va
+      end
+    else
+      if va > lo_max
+        let lo_max = va
+      end
+    end
+    if vb > vh
+      if vb < hi_min
+        let hi_min = vb
+      end
+    else
+      if vb > lo_max
+        let lo_max = vb
+      end
+    end
+    let nfo = nfo + 1
+  end
+  let k = k + 1
+  if k > 200
+    break
+  end
+end
+if nfo < 4
+  let hi_min = -1
+  let lo_max = -1
+end
+echo "ratio_f100_m11 = $&ratio_slow"
+echo "hold_samples_f100_m11 = $&nfo"
+echo "hold_hi_min_f100_m11 = $&hi_min"
+echo "hold_lo_max_f100_m11 = $&lo_max"
+* ---------------- run 6: the release's setup time before a pq rising edge, 1.1 GHz, M = 10
+let v1 = $vds
+alter vp0 dc = 0
+alter vp1 dc = $&v1
+alter vp2 dc = 0
+let f = 1.1e9
+let pw = 0.5/f - 50e-12
+let per = 1/f
+alter @vck[pulse] = [ 0 $vds 0.2e-9 50e-12 50e-12 $&pw $&per ]
+foreach dl 500 400 300 250 200 150 100 50 0
+let f = 1.1e9
+let trel = $tpqs - $dl*1e-12
+let trd = trel - 25e-12
+alter @vrst[pulse] = [ $vds 0 $&trd 50e-12 50e-12 1 2 ]
+set trels = $&trel
+let tstep = 1/f/50
+let tstop = $tpqs + 26/f
+tran $&tstep $&tstop 0 $&tstep
+let f = 1.1e9
+let trel = $trels
+let vd = v(vdd)[0]
+let vh = 0.5*vd
+let t1 = -1
+meas tran t1 when v(fdiv)=$&vh rise=1 td=$&trel
+let tpq = $tpqs
+let first_ck = (t1 - tpq)*f
+if t1 < 0
+  let first_ck = -1
+end
+echo "rst_setup_{$dl}ps_first_ck = $&first_ck"
+end
 .endc
 .end

@@ -11,14 +11,33 @@ Ports as built (then VDD VSS):
   applications" (P. Lucchi), section 3.2.2: three inversions (MP2-MP1-MN1 onto g3, MP3-MN3-MN2 onto d3,
   MP4-MN4-MN5 onto qb), qb fed back to the input, one inverter qb -> q. The evaluate stack MN3-MN2
   (1.5/1.5 um) is twice MN4-MN5 (0.75/0.75 um), the section's rule against the output glitch.
-- `div23`: `fi mi p rst fo mo`. Static CMOS: two master-slave flip-flops on fi (transmission gates,
-  clocked feedback), a = fo's state, b = mo's state:
-  `a+ = NOT(a OR (p AND b))`, `b+ = mi AND a`. b samples mi at the fi edge where fo falls, the middle
-  of mi's window, one fi period after mi moved, so the chain has a whole fi period of timing slack at
-  every cell; b is high for one fi period per chain cycle and, with p = 1, holds fo low one more fi cycle
-  (divide by 3). Three cells give M = 8 + 4 p2 + 2 p1 + p0, as in the 2/3 chain of "A 17.5-to-20.94GHz
-  and 35-to-41.88GHz PLL in 65nm CMOS for Wireless HD Applications" (ISSCC 2010, paper 13.5).
-  Outputs fo and mo go through two inverters each (2/1 um last stage).
+- `div23`: `fi mi p rst fo mo`. Two positive-edge TSPC registers on fi (the thesis's three-stage
+  register), a = fo's state, b = mo's state, the next-state logic merged into each register's first
+  stage: `a+ = NOT(a OR (p AND b))`, `b+ = mi AND a` (the function of the static cell it replaced, the
+  design review, finding C2). b samples mi at the fi edge where a falls, the middle of mi's window, one
+  fi period after mi moved, so the chain has a whole fi period of timing slack at every cell; b is high
+  for one fi period per chain cycle and, with p = 1, holds a low one more fi cycle (divide by 3). Three
+  cells give M = 8 + 4 p2 + 2 p1 + p0, as in the 2/3 chain of "A 17.5-to-20.94GHz and 35-to-41.88GHz
+  PLL in 65nm CMOS for Wireless HD Applications" (ISSCC 2010, paper 13.5).
+  - Register A: stage 1 `ga = NOT(a OR (p AND mo))` (pull-up of four PMOS in series: a, p|mo, the reset
+    cut, fi next to ga), stage 2 `da` (precharged while fi is low), stage 3 `a`, which floats while fi
+    is low. Register B: stage 1 `gb = NOT(mi AND a)`, stage 2 `db`, stage 3 `bn = NOT b`. The two
+    evaluate stacks share their fi foot (3 um).
+  - `fo = NOT(da)` (2/1 um inverter): high while fi is high in the period where a has just risen, a
+    pulse as wide as fi's high half whose rising edge is a's. Only rising edges clock the next cell, so
+    the chain counts as before; the later cells evaluate in fi's high half and hold for the rest of
+    their period. `mo = NOT(bn)` (2/1 um inverter), static; it is also b in A's first stage.
+  - Glitch (section 3.2.2): only bn can glitch (held high while db is precharged and gb high); B's
+    evaluate stack (1.5 um, foot 3 um) is twice its stage-3 stack (0.75/0.75 um). fdiv's highest level
+    while low (run 1) is 0.019 V or less at every corner run.
+  - Reset: rst pulls a and bn low directly (the later cells' fi stops in reset, a = 0), pulls ga and gb
+    low and cuts both stage-1 pull-ups (one PMOS each, below the logic devices so that a release puts no
+    charge onto a: failure 10), so the first cell, whose fi runs on, evaluates nothing in reset and no
+    device fights the reset.
+  - 33 MOSFETs against the static cell's 66: two registers of 9, 6 for the merged logic, 4 in the two
+    output inverters, 6 for reset, less the one shared foot. The design review's "about 25" matches the
+    registers with their logic (24 here); the outputs must be static to drive the 10 fF routes, the PFD and the
+    next cell's clock, and the reset must work with fi stopped and with fi running.
 - `divider`: `ck p2 p1 p0 rst fdiv fcnt`. div2 prescaler ck -> pq; div23 cells d0 (p0), d1 (p1),
   d2 (p2, mi tied to VDD); fdiv = d0's mo; fcnt = pq -> div2 -> div2. 10 fF on every net between cells
   (1 fF on d2's unused fo).
@@ -28,60 +47,118 @@ Interface facts for the PFD and the logic:
 - fdiv is high for one pq period (two ck periods) once every 2M ck periods; its rising edge is the one
   to use.
 - rst sets every 2/3 cell to the state just after an output edge (a = 0, b = 1): **fdiv is high while
-  rst is high**. After rst falls, fdiv falls on the first pq rising edge and rises on the M-th, exactly
-  as in every later cycle. Released on a reference edge, the first divided edge comes one reference
-  period later within about one ck period (the prescaler's phase is not reset: its port list is ck q).
-- rst is asynchronous to pq: released from just before a pq rising edge to 0.1 ns or more after it
-  (the 2/3 cells see fi through two inverters), that edge may or may not count: one pq period (two ck
-  periods) of uncertainty on the first edge, on top of the prescaler's one ck period (failure 7).
+  rst is high**. After rst falls, fdiv falls on the first pq rising edge after the release and rises on
+  the M-th, exactly as in every later cycle, whichever half of pq rst falls in (runs 1 and 1b: M pq edges
+  at every corner, in both halves). Released on a reference edge, the first divided edge comes one
+  reference period later less 0.3 to 1.4 ck periods at the bench's two release points (1.1 GHz, every
+  corner; the prescaler's phase is not reset: its port list is ck q).
+- rst is asynchronous to pq. The release has a setup time before a pq rising edge (run 6, 1.1 GHz,
+  M = 10): released 200 ps or more before it (ss, sf), 150 ps (tt, fs, ff), that edge counts; 150 ps or
+  less (ss, sf), 100 ps or less (tt, fs, ff), the next one is the first (releases between those 50 ps steps
+  were not run). Over a uniform release phase the first fdiv edge comes 2M - 2 + s + d to
+  2M + s + d ck periods after the release (s the setup time, d the pq-to-fdiv delay: about 0.3 ck
+  periods together at tt, 1.1 GHz): one pq period (two ck periods) of spread, as before.
+- fo is now a pulse (fi's high half), not a square wave; only the chain uses it (d2's fo is a stub).
 
 ## Measured (benches/div_dev.sp, `tools/dev-sim CORNER benches/div_dev.sp`)
 
 Ideal ck with 50 ps edges; M set by altering the p sources for 9, 10, 11 in turn; 10 fF on fdiv and on
-fcnt. rst falls (50%) at 5.316 ns, 0.6 of a period after a ck rising edge at 1.1 GHz, away from the pq
-edges. Figures, all from one run of the deck at each corner (build/dev/div_dev_CORNER/run.log):
+fcnt. rst falls (50%) half a ck period before a pq edge (the 6th ck rising edge plus the measured
+ck-to-pq delay plus half a period), clear of both pq edges; the prescaler starts in the same phase in
+every run at one corner and clock (at 1.1 GHz pq was low at the release at tt, ss, fs, ff and high at
+sf; the deck prints it), and run 1b releases one ck period later, in the other half of pq. Figures,
+all from one run of the deck at each corner (build/dev/div_dev_CORNER/run.log with `make div CORNER=...`; these runs: build/div/dev_CORNER/run.log),
+on the 33-MOSFET cell; in brackets the static cell's figures from the previous notes (the previous
+deck's power, prescaler fmax and delay at 1.1 GHz, M = 10, defined as here).
 
-- ratio: ck periods between successive fdiv rising edges at 1.1 GHz, mean of the 2nd to 5th (min and
-  max of those four in the next column);
-- rst to first fdiv: pq rising edges from rst falling up to the one that clocks fdiv's first rising
-  edge (in brackets: ck periods from rst falling to that fdiv edge);
-- delay: from the ck rising edge (50%) that makes the pq edge clocking the first 2/3 cell, to pq's
-  rising edge and to fdiv's rising edge (50%), at 1.1 GHz, M = 10 (M = 9 and 11 within 1 ps);
-- power: average supply power at 1.0 GHz, M = 10, over three fdiv periods, whole divider with fcnt;
-- ck_cin: charge the ideal ck source moves per cycle over 2 VDD (the ring's buffer pays
-  C VDD^2 f for it: 19 uW at tt; not in the power column);
-- prescaler fmax: pq still has one rising edge per two ck periods over 20 ck periods and swings past
-  10% and 90% of VDD (0.4 GHz steps from 1.1 GHz, then 0.1 GHz steps from the last pass).
+Division and reset (run 1 at 1.1 ; 0.9 ; 1.4 GHz; run 1b):
 
-| corner | ratio M=9/10/11 | min..max at M=9, M=11 | rst to first fdiv, pq edges (ck periods) | delay ck->pq / ck->fdiv (ps) | fcnt ratio | power at 1.0 GHz (uW) | ck_cin (fF) | prescaler fmax (GHz) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 18/20/22 | 17.9959..18.0041, 21.9959..22.0041 | 9/10/11 (17.13/19.12/21.13) | 144 / 658 | 8/8/8 | 339 | 5.9 | 5 |
-| ss | 18/20/22 | 17.9947..18.0054, 21.9946..22.0054 | 9/10/11 (17.36/19.36/21.36) | 191 / 871 | 8/8/8 | 315 | 5.8 | 3.8 |
-| sf | 18/20/22 | 17.9960..18.0040, 21.9960..22.0040 | 9/10/11 (18.22/20.23/22.22) | 153 / 751 | 8/8/8 | 293 | 5.6 | 4.2 |
-| fs | 18/20/22 | 17.9956..18.0044, 21.9956..22.0044 | 9/10/11 (17.11/19.10/21.11) | 146 / 640 | 8/8/8 | 404 | 6.2 | 4.9 |
-| ff | 18/20/22 | 17.9965..18.0035, 21.9965..22.0035 | 9/10/11 (16.96/18.97/20.96) | 112 / 515 | 8/8/8 | 369 | 5.9 | 5.8 |
+- ratio: ck periods between successive fdiv rising edges after the first, mean (6 edges at 1.1 GHz,
+  4 at 0.9 and 1.4 GHz); min..max over those periods at 1.1 GHz, M = 9 and 11;
+- first: the first period, from the reset state;
+- rst to first fdiv: pq rising edges from the release up to the one that clocks fdiv's first rising
+  edge, and in brackets ck periods from the release to that edge, at 1.1 GHz, released in pq's low half
+  and in its high half.
 
-Against the brief: the ratio is 2M for M = 9, 10, 11 at all five corners (tt, ss, ff, sf, fs); the
-prescaler divides up to 5.0 GHz at tt and 3.8 GHz at ss (aim: 1.5 GHz at ss); power 339 uW at tt, 1.0 GHz (budget 1.5 mW);
-delay from a ck edge to fdiv's rising edge 658 ps at tt, 515 to 871 ps over the corners.
+| corner | ratio M=9/10/11 (1.1 ; 0.9 ; 1.4 GHz) | min..max M=9, M=11 (1.1 GHz) | first period (1.1 ; 0.9 ; 1.4 GHz) | rst to first fdiv, release in pq low | release in pq high |
+|---|---|---|---|---|---|
+| tt | 18/20/22 ; 18/20/22 ; 18/20/22 | 17.9966..18.0034, 21.9966..22.0034 | 17.9966/20/21.9966 ; 17.997/20/21.997 ; 17.9957/20/21.9957 | 9/10/11 (16.65/18.64/20.64) | 9/10/11 (17.64/19.64/21.64) |
+| ss | 18/20/22 ; 18/20/22 ; 18/20/22 | 17.9956..18.0044, 21.9956..22.0044 | 17.9956/20/21.9956 ; 17.9965/20/21.9965 ; 17.9947/20/21.9947 | 9/10/11 (16.75/18.68/20.69) | 9/10/11 (17.68/19.69/21.68) |
+| sf | 18/20/22 ; 18/20/22 ; 18/20/22 | 17.9965..18.0035, 21.9965..22.0035 | 18.0035/20/22.0035 ; 18.0029/20/22.0029 ; 18.0045/20/22.0045 | 9/10/11 (16.65/18.65/20.65) | 9/10/11 (17.67/19.65/21.65) |
+| fs | 18/20/22 ; 18/20/22 ; 18/20/22 | 17.9966..18.0034, 21.9966..22.0034 | 17.9966/20/21.9966 ; 17.9971/20/21.9971 ; 17.9957/20/21.9957 | 9/10/11 (16.65/18.64/20.64) | 9/10/11 (17.63/19.64/21.63) |
+| ff | 18/20/22 ; 18/20/22 ; 18/20/22 | 17.9969..18.0031, 21.9969..22.0031 | 18.0031/20/22.0031 ; 17.998/20/21.998 ; 18.0035/20/22.0035 | 9/10/11 (16.58/18.61/20.60) | 9/10/11 (17.60/19.60/21.60) |
 
-rst to first fdiv: M pq edges at every corner run, as designed; in ck periods it is 2M - 0.6 to
-2M - 1.0 (tt, ss, fs, ff) or 2M + 0.2 (sf, whose prescaler started in the other phase): the one-ck
-uncertainty the unreset prescaler leaves.
+Timing, power and margins (runs 1 to 4):
 
-Ratio at odd M: successive fdiv periods alternate by +-0.004 ck periods (+-3.7 ps at 1.1 GHz, tt;
-+-4.9 ps at ss); M = 10 is exact. Cause: the counting div2 on pq loads it with a capacitance that
-depends on its state, and at odd M successive fdiv edges meet the counting chain in alternate states
-(checked on the first cut: with the counting div2 removed, the periods at M = 9 were 18.0000 at tt). In
-the loop this is a phase modulation at fref/2 of about 0.2 to 0.3 fC a cycle (45 to 80 uA x 3.7 ps),
-an order below the 1 to 10 fC that the design review, checked points, puts at -80 to -60 dBc: a
-sub-reference spur estimated well below -80 dBc (an estimate, not simulated).
+- delay: from the ck rising edge (50%) that makes the pq edge clocking the first 2/3 cell to pq's and
+  to fdiv's rising edge, 1.1 GHz, M = 10 (M = 9, 11 and the other clocks within 2 ps);
+- fcnt: ck periods per fcnt period over four, lowest..highest over all runs of run 1;
+- fdiv low: fdiv's highest level between its 2nd fall and 2nd rise (0.2 ns clear of both), highest over
+  run 1 (V);
+- power: supply power of the whole divider (prescaler, 2/3 chain, counting div2s) at 1.0 GHz, M = 10,
+  over three fdiv periods;
+- ck_cin: the ck input's switched capacitance (the ring's buffer pays C VDD^2 f: 19 uW at tt);
+- prescaler fmax: pq still has one rising edge per two ck periods and swings past 10% and 90% of VDD;
+- divider fmax: the highest ck (0.4 GHz steps from 1.4 GHz, then 0.1 GHz) at which the first three
+  periods after the release, the first from the reset state, are each 2M within 0.02 ck periods.
 
-Not done: the divider's own noise (its 1.5 ps share of the jitter budget) and mismatch; the 2/3 chain's
-own highest frequency (only the prescaler's was searched; the chain ran at ck/2 = 0.55 GHz); a rst
-released near a pq edge (seen once, see failure 7, not characterised); the dynamic nodes' hold at the
-lowest clock (the counting div2 at 0.225 GHz input with 0.9 GHz ck, 125 C) beyond fcnt dividing by 8
-at 1.1 GHz at every corner run; supply power at other corners than tt is in the table but was not
-asked for.
+| corner | delay ck->pq / ck->fdiv (ps) | fcnt | fdiv low (V) | power at 1.0 GHz (uW) | ck_cin (fF) | prescaler fmax (GHz) | divider fmax M=9/10/11 (GHz) |
+|---|---|---|---|---|---|---|---|
+| tt | 160 / 284 (658) | 7.9980..8.0000 | 0.012 | 262 (339) | 5.9 | 4.5 (5) | 4.3/4.6/4.5 |
+| ss | 212 / 377 (871) | 7.9976..8.0000 | 0.013 | 244 (315) | 5.8 | 3.4 (3.8) | 3.4/3.5/3.4 |
+| sf | 173 / 311 (751) | 8.0000..8.0013 | 0.008 | 223 (293) | 5.6 | 4 (4.2) | 3.4/3.9/3.5 |
+| fs | 162 / 285 (640) | 7.9979..8.0000 | 0.019 | 312 (404) | 6.2 | 4.5 (4.9) | 4.5/4.5/4.5 |
+| ff | 126 / 222 (515) | 8.0000..8.0010 | 0.011 | 283 (369) | 5.9 | 5.4 (5.8) | 5.2/5.5/5.3 |
+
+Hold and release (run 1 at 0.9 GHz, runs 5 and 6):
+
+- held levels: the last cell's a and bn, which float while its fi (fo1) is low, sampled 20 ps before
+  each fo1 rising edge reaches 10% of VDD: lowest of the high samples / highest of the low samples (V),
+  at 0.9 GHz (the lowest ring frequency) and at 0.1 GHz (the last cell's fi low for about 0.1 us), M = 11;
+  the ratio at 0.1 GHz;
+- release setup: rst released 500, 400, 300, 250, 200, 150, 100, 50, 0 ps before a pq rising edge at
+  1.1 GHz, M = 10: the largest step at which that edge still counts and the next one at which it does
+  not.
+
+| corner | held high / low at 0.9 GHz (V) | ratio at 0.1 GHz, M = 11 | held high / low at 0.1 GHz (V) | release setup |
+|---|---|---|---|---|
+| tt | 1.800 / 0.001 | 21.9999 | 1.800 / 0.005 | counts at 150 ps, not at 100 ps |
+| ss | 1.710 / 0.001 | 22.0006 | 1.710 / 0.058 | counts at 200 ps, not at 150 ps |
+| sf | 1.710 / 0.007 | 21.9996 | 1.710 / 0.004 | counts at 200 ps, not at 150 ps |
+| fs | 1.890 / 0.142 | 22.0009 | 0.950 / 0.761 | counts at 150 ps, not at 100 ps |
+| ff | 1.890 / 0.006 | 22.0001 | 1.890 / 0.008 | counts at 150 ps, not at 100 ps |
+
+Against the brief: the ratio is 2M for M = 9, 10, 11 at 0.9, 1.1 and 1.4 GHz at every corner run, the
+first period from the reset state included, and fdiv's first edge comes M pq edges after the release in
+either half of pq. Margin: the divider divides correctly up to 3.4 GHz at ss and sf (3.1 times the
+highest ring frequency; at ss the prescaler's own fmax, 3.4 GHz, is the same), 4.3 GHz at tt, 4.5 GHz at
+fs, 5.2 GHz at ff (lowest over M). Hold: at fs (125 C, 1.89 V) and 0.9 GHz the last cell's floating outputs keep 1.89 V and 0.14 V; at 0.1 GHz the divider
+still divides by 22 there, with the held levels down to 0.95 V and up to 0.76 V (leakage over about
+0.1 us), so the limit is well below the ring's range. Power at 1.0 GHz, tt: 262 uW against 339 uW.
+
+Changes against the static cell, same deck (previous notes): delay ck to fdiv 658 -> 284 ps at tt (the
+first cell's mo now follows pq through stage 3 and one inverter, without the fi buffers and the slave
+latch); power 339 -> 262 uW at tt (-23%); prescaler fmax 5.0 -> 4.5 GHz at tt, 3.8 -> 3.4 GHz at ss,
+since pq now drives the first cell's clocked devices directly (about 10 um of gate, against a 1.5 um
+inverter before); ck_cin unchanged (5.9 fF at tt). Odd-M alternation of successive periods +-0.0034 ck
+periods at tt, 1.1 GHz (+-3.1 ps; +-0.0041 before), +-0.0044 at ss; fcnt's period now moves by up to
+0.0024 ck periods (2 ps) at odd M, as pq's load depends on the first cell's state.
+
+FET count (MOSFETs in cells, `grep -c sky130_fd_pr__` over the instances): div23 66 -> 33; the divider
+(one prescaler div2, three div23, two counting div2) 231 -> 132; the whole PLL (top/pll.spice, the
+transistor loop): 99 MOSFETs fewer, 600 -> 501 (-16.5%) with the other cells as they stood when this
+was written.
+
+Standby (not a row of this deck; an operating point of the divider alone with rst high, ck held, M =
+10, build/div/stby): with ck held low, as the ring parks it, the divider draws 0.09 uA at tt (0.10 uA with
+the static cell), 2.0 uA at fs (3.1), 126 uA at ff (134); the ff figure is the prescaler div2's floating
+nodes (pq settles at 0.77 V), with either 2/3 cell, against the plan's 50 uA at ff. With ck held high
+(not the parked state): 58 uA at tt with either cell, 123 uA at fs (124), 119 uA at ff (88: the first cell's da floats in
+reset while fi is high).
+
+Not done: the divider's own noise (its 1.5 ps share of the jitter budget) and mismatch; a release
+between the 50 ps steps of run 6 (the partial levels there are not characterised); the hold of the
+counting div2 and prescaler (not changed here). Wall time of one deck run at one corner: 12 to 18
+minutes on the shared machine (11 to 18 minutes of CPU), most of it in run 4.
 
 Design failures of this block are in docs/failures.md.
