@@ -1,16 +1,18 @@
 misty-lock: pfd + cp with the reference stopped, pump current off within 2 ns (the design review, D7)
 * cells: pfd cp bias
 * The loop locked: ref and fdiv at 50 MHz in phase, arm high, clr low, pump code 32 (64 uA), the pump's
-* output held at 0.9 V by a source that reads its current. The reference's last edge is at 180 ns; at the
-* divided edge of 200 ns no reference edge comes, DN stays high, and the late guard (fdiv delayed 1.5 ns
-* samples DN) sets late, which the pump ORs with hold inside the cell. Printed: the time from that divided
-* edge to the pump current's last passage through 10% of Icp (pump_off_ns), the largest current 2 ns after
-* the edge (i_after_2ns_ua), and the charge the guard lets through (guard_charge_fc).
+* output held at 0.9 V by a source that reads its current. The reference's last edge is at 60 ns (two locked
+* cycles after clr falls at 30 ns; the run starts from its operating point, so nothing else needs settling); at
+* the divided edge of 80 ns no reference edge comes, DN stays high, and the late guard (fdiv delayed about 1.2 ns
+* samples DN while no reference edge has come) sets late, which the pump ORs with hold inside the cell.
+* Printed: the time from that divided edge to the pump current's last passage through 10% of its peak
+* (pump_off_ns), the largest current from 2 ns after the edge to the end (i_after_2ns_ua), and the charge
+* the guard lets through (guard_charge_fc).
 Vdd VDD 0 {vdd}
 Vhi hi 0 {vdd}
 Vlo lo 0 0
 Vrefp refp 0 pulse(0 {vdd} 20n 100p 100p 9.9n 20n)
-Bref ref 0 V = v(refp) * (time < 190e-9 ? 1 : 0)
+Bref ref 0 V = v(refp) * (time < 70e-9 ? 1 : 0)
 Vfdiv fdiv 0 pulse(0 {vdd} 20n 100p 100p 9.9n 20n)
 * clr high for the first 30 ns, as the logic holds it while disabled (late has no power-on reset)
 Vclr clr 0 pwl(0 {vdd} 30n {vdd} 30.1n 0)
@@ -28,16 +30,16 @@ Cw_dnb dnb 0 10f
 Cw_late late 0 10f
 Cw_iref iref 0 10f
 .option method=trap
-.tran 5p 260n 0 5p
+.tran 5p 140n 0 5p
 .control
 run
 let ia = abs(i(vout))
-meas tran ipk max ia from=200n to=210n
+meas tran ipk max ia from=80n to=90n
 let thr = 0.1 * ipk
 meas tran toff when ia=thr fall=last
-meas tran imax2 max ia from=202n to=250n
-meas tran q integ i(vout) from=199n to=215n
-let pump_off_ns = (toff - 200n) * 1e9
+meas tran imax2 max ia from=82n to=140n
+meas tran q integ i(vout) from=79n to=95n
+let pump_off_ns = (toff - 80n) * 1e9
 let i_after_2ns_ua = imax2 * 1e6
 let guard_charge_fc = abs(q) * 1e15
 let icp_ua = ipk * 1e6

@@ -15,9 +15,14 @@
 *     units), so each PMOS bit also has a standard-Vt supply switch; the reference has an always-on copy.
 *   - Each side's current flows through a pair of steering switches, to out or to the dump node; the
 *     dump node is held at out by a unity-gain rail-to-rail buffer (complementary input pairs,
-*     current-mirror output, gain B = 6), so the cascode drains see no step when the current steers.
+*     current-mirror output, gain B = 6), and the two switches of each pair are equal, so the cascode
+*     drains see no step when the current steers (an unequal up pair cost a 52 ps static phase offset
+*     at ss, finding C3).
 *   - pump enable ph = not(hold or late); up_eff = nor(upb, not ph), upb_eff = nand(up, ph) and the
-*     same for dn: one gate from each input to each switch, so the pairs stay complementary.
+*     same for dn: one gate from each input to each switch, so the pairs stay complementary; the stop
+*     path (late -> ph -> pb -> switches) is sized for the 2 ns stop of finding D7.
+*   - Standby (finding C7): with iref = 0 (the bias cell's en low) a sleep level read from iref turns off
+*     two standard-Vt headers over the PMOS units, the PMOS reference and the dump buffer's PMOS side.
 .subckt cp up upb dn dnb hold late code5 code4 code3 code2 code1 code0 iref out VDD VSS
 
 * ---------------- reference (iref, 20 uA = 10 units) ----------------
@@ -26,24 +31,39 @@ XNCr iref iref nr VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8
 * PMOS-side reference: an NMOS copy of 20 uA pulls from the PMOS reference stack.
 XN2m n2 iref VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 $ copy of the reference unit: 20 uA for the PMOS reference
 XN2c pref iref n2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 $ its cascode, as the reference cascode
-XPDs prs VSS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 $ always-on copy of the bit switches (W/L 4 per unit, about 3 mV at 2 uA), so the reference sees the same source drop as the outputs
+XPDs prs VSS vu VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 $ always-on copy of the bit switches (W/L 4 per unit, about 3 mV at 2 uA), so the reference sees the same source drop as the outputs
 XPDr pr pref prs VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=10 $ PMOS reference mirror: 10 units, lvt so the stack leaves headroom at 1.71 V; W/L 1.5 at 2 uA (Vov about 0.25 V); L = 2 um for matching
 XPCr pref pref pr VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=10 $ PMOS reference cascode: W/L 16 so it leaves about 0.25 V on the mirror; L = 1 um for output resistance; its drain is the PMOS gate line
 
+* ---------------- standby: no iref, no supply to the PMOS side ----------------
+* The cell has no enable port: it reads standby from iref itself. XKn, a copy of two reference units, pulls slp
+* low while iref flows; with the bias cell's en low (iref = 0) XKp pulls it high. Buffered, it turns off the
+* headers XHs (every PMOS unit and the PMOS reference) and XHb (the dump buffer's PMOS side): their lvt devices
+* leak at Vsg = 0 at fs, 125 C (2.4 uA through the buffer's x6 mirrors without the headers). The reference and
+* the units sit under the same header, so its drop does not move their match.
+XKn slp iref VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ two reference units: 4 uA while iref flows, off at iref = 0
+XKp slp VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, well under 1 uA at every corner, so XKn wins by 4x or more while running
+XKi1n slpb slp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ buffer, min N; L 0.5 against off leakage (slp is a slow level)
+XKi1p slpb slp VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the NMOS for a mid-rail trip
+XKi2n sleep slpb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the headers' gates (about 1.5 pF: a slow level, so 2x min is enough)
+XKi2p sleep slpb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x the NMOS
+XHs vu sleep VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=18 $ header of the PMOS units and reference, standard Vt, L 0.5 to leak little when off (as the bit switches): W 180 um, about 3 mV at the largest current (code 63 + reference, 180 uA at ff)
+XHb vb sleep VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=12 $ header of the dump buffer's PMOS side (its own, so the buffer's output current does not move the units' source), L 0.5, W 120 um
+
 * ---------------- code decoding: gate lines per bit ----------------
 * Inverters for the code bits (minimum logic, static inputs).
-XIc0n c0b code0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static code inverter, minimum size
-XIc0p c0b code0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the NMOS for a mid-rail trip
-XIc1n c1b code1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static code inverter, minimum size
-XIc1p c1b code1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the NMOS for a mid-rail trip
-XIc2n c2b code2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static code inverter, minimum size
-XIc2p c2b code2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the NMOS for a mid-rail trip
-XIc3n c3b code3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static code inverter, minimum size
-XIc3p c3b code3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the NMOS for a mid-rail trip
-XIc4n c4b code4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static code inverter, minimum size
-XIc4p c4b code4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the NMOS for a mid-rail trip
-XIc5n c5b code5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static code inverter, minimum size
-XIc5p c5b code5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the NMOS for a mid-rail trip
+XIc0n c0b code0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static code inverter, minimum size; L 0.5: a static level, and the short device leaked 83 nA off at fs, 125 C
+XIc0p c0b code0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the NMOS for a mid-rail trip; L 0.5: a static level, and the short device leaked 83 nA off at fs, 125 C
+XIc1n c1b code1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static code inverter, minimum size; L 0.5: a static level, and the short device leaked 83 nA off at fs, 125 C
+XIc1p c1b code1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the NMOS for a mid-rail trip; L 0.5: a static level, and the short device leaked 83 nA off at fs, 125 C
+XIc2n c2b code2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static code inverter, minimum size; L 0.5: a static level, and the short device leaked 83 nA off at fs, 125 C
+XIc2p c2b code2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the NMOS for a mid-rail trip; L 0.5: a static level, and the short device leaked 83 nA off at fs, 125 C
+XIc3n c3b code3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static code inverter, minimum size; L 0.5: a static level, and the short device leaked 83 nA off at fs, 125 C
+XIc3p c3b code3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the NMOS for a mid-rail trip; L 0.5: a static level, and the short device leaked 83 nA off at fs, 125 C
+XIc4n c4b code4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static code inverter, minimum size; L 0.5: a static level, and the short device leaked 83 nA off at fs, 125 C
+XIc4p c4b code4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the NMOS for a mid-rail trip; L 0.5: a static level, and the short device leaked 83 nA off at fs, 125 C
+XIc5n c5b code5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static code inverter, minimum size; L 0.5: a static level, and the short device leaked 83 nA off at fs, 125 C
+XIc5p c5b code5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the NMOS for a mid-rail trip; L 0.5: a static level, and the short device leaked 83 nA off at fs, 125 C
 * NMOS gate line gnK = iref when codeK else VSS; PMOS gate line gpK = pref when codeK else VDD.
 * The pass devices carry no DC current (gates only): minimum sizes; the pull devices hold an off line at the rail.
 XGn0a gn0 code0 iref VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass iref to bit 0's line: gate-only load, minimum
@@ -86,32 +106,32 @@ XDm5 dm5 gn5 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=
 XDc5 sd gn5 dm5 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32 $ bit 5 cascodes
 
 * ---------------- UP current: units out of node su ----------------
-XUs0 us0 c0b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 $ bit 0 supply switch, W/L 2/0.5 per unit: a standard-Vt PMOS, long enough to leak little at Vsg = 0, blocks the lvt units' leakage when the bit is off (1.2 uA at fs, 125 C)
+XUs0 us0 c0b vu VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 $ bit 0 supply switch, W/L 2/0.5 per unit: a standard-Vt PMOS, long enough to leak little at Vsg = 0, blocks the lvt units' leakage when the bit is off (1.2 uA at fs, 125 C)
 XUm0 um0 gp0 us0 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1 $ bit 0: 1 PMOS unit, same as the PMOS reference unit
 XUc0 su gp0 um0 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1 $ its cascode, same as the PMOS reference cascode
-XUs1 us1 c1b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ bit 1 supply switch, W/L 2/0.5 per unit: a standard-Vt PMOS, long enough to leak little at Vsg = 0, blocks the lvt units' leakage when the bit is off (1.2 uA at fs, 125 C)
+XUs1 us1 c1b vu VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ bit 1 supply switch, W/L 2/0.5 per unit: a standard-Vt PMOS, long enough to leak little at Vsg = 0, blocks the lvt units' leakage when the bit is off (1.2 uA at fs, 125 C)
 XUm1 um1 gp1 us1 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 $ bit 1: 2 units
 XUc1 su gp1 um1 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2 $ bit 1 cascodes
-XUs2 us2 c2b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 $ bit 2 supply switch, W/L 2/0.5 per unit: a standard-Vt PMOS, long enough to leak little at Vsg = 0, blocks the lvt units' leakage when the bit is off (1.2 uA at fs, 125 C)
+XUs2 us2 c2b vu VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 $ bit 2 supply switch, W/L 2/0.5 per unit: a standard-Vt PMOS, long enough to leak little at Vsg = 0, blocks the lvt units' leakage when the bit is off (1.2 uA at fs, 125 C)
 XUm2 um2 gp2 us2 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4 $ bit 2: 4 units
 XUc2 su gp2 um2 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4 $ bit 2 cascodes
-XUs3 us3 c3b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 $ bit 3 supply switch, W/L 2/0.5 per unit: a standard-Vt PMOS, long enough to leak little at Vsg = 0, blocks the lvt units' leakage when the bit is off (1.2 uA at fs, 125 C)
+XUs3 us3 c3b vu VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 $ bit 3 supply switch, W/L 2/0.5 per unit: a standard-Vt PMOS, long enough to leak little at Vsg = 0, blocks the lvt units' leakage when the bit is off (1.2 uA at fs, 125 C)
 XUm3 um3 gp3 us3 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=8 $ bit 3: 8 units
 XUc3 su gp3 um3 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=8 $ bit 3 cascodes
-XUs4 us4 c4b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 $ bit 4 supply switch, W/L 2/0.5 per unit: a standard-Vt PMOS, long enough to leak little at Vsg = 0, blocks the lvt units' leakage when the bit is off (1.2 uA at fs, 125 C)
+XUs4 us4 c4b vu VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 $ bit 4 supply switch, W/L 2/0.5 per unit: a standard-Vt PMOS, long enough to leak little at Vsg = 0, blocks the lvt units' leakage when the bit is off (1.2 uA at fs, 125 C)
 XUm4 um4 gp4 us4 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=16 $ bit 4: 16 units
 XUc4 su gp4 um4 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=16 $ bit 4 cascodes
-XUs5 us5 c5b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=32 $ bit 5 supply switch, W/L 2/0.5 per unit: a standard-Vt PMOS, long enough to leak little at Vsg = 0, blocks the lvt units' leakage when the bit is off (1.2 uA at fs, 125 C)
+XUs5 us5 c5b vu VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=32 $ bit 5 supply switch, W/L 2/0.5 per unit: a standard-Vt PMOS, long enough to leak little at Vsg = 0, blocks the lvt units' leakage when the bit is off (1.2 uA at fs, 125 C)
 XUm5 um5 gp5 us5 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=32 $ bit 5: 32 units
 XUc5 su gp5 um5 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=32 $ bit 5 cascodes
 
 * ---------------- pump enable and switch drive ----------------
-XEn1 ph hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR(hold, late): parallel NMOS, minimum
-XEn2 ph late VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR(hold, late): parallel NMOS, minimum
+XEn1 ph hold VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ NOR(hold, late) parallel NMOS, 4x min: ph falls fast when late rises (the pump must stop within 2 ns of a missing reference edge, finding D7)
+XEn2 ph late VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ NOR(hold, late) parallel NMOS, as XEn1: late to ph is the first gate of the stop path
 XEp1 eh hold VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ NOR series PMOS: 2 x 2 x min so the stack is as strong as one 0.84 um PMOS
 XEp2 ph late eh VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ NOR series PMOS, as XEp1
-XEin pb ph VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pb = hold or late; drives two NOR gates (4 gates), 2x min
-XEip pb ph VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x the NMOS for a mid-rail trip
+XEin pb ph VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ pb = hold or late; drives two NOR gates (8 um of gate): 4x min so pb rises fast on a stop
+XEip pb ph VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ 2x the NMOS for a mid-rail trip; pb rising turns the output switches off (the stop path)
 * up_eff = NOR(upb, pb): drives the up dump switch (PMOS, on when low).
 XAu1 upe upb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NOR pull-down; 2x min: drives a 4 um switch gate in about 50 ps
 XAu2 upe pb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NOR pull-down, as XAu1
@@ -135,7 +155,7 @@ XBd4 dnbe ph VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 p
 
 * ---------------- steering switches ----------------
 XSuo out upbe su VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ up to out: lvt (minimum L 0.35) for a low Vsg at out = 0.5 V; W = 12 keeps its drop near 50 mV at 64 uA, so the cascode stays saturated at out = VDD - 0.5 V (a standard-Vt switch here leaked 69 pA of drain junction at fs, 125 C)
-XSud dump upe su VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ up to dump: twice XSuo, so in hold su sits only half as far above out and the off XSuo leaks less (the step on su when steering, under 30 mV on about 15 fF, is under 0.5 fC)
+XSud dump upe su VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ up to dump: equal to XSuo, so su sits at the same drop above dump as above out and does not step when the current steers (a 2x switch here stepped su by 28 mV and cost 2.9 fC a cycle at ss: a 52 ps static phase offset)
 XSdo out dne sd VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dn from out: 126 uA with under 50 mV at out = 0.5 V; small for leakage and injection on out
 XSdd dump dnbe sd VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dn from dump: equal to XSdo
 
@@ -144,21 +164,21 @@ XSdd dump dnbe sd VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XBnt bsn iref VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6 $ NMOS pair tail: 6 reference units = 12 uA
 XBn1 ba1 out bsn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ + input (out); lvt in weak inversion so the pair works down to out of about 0.6 V
 XBn2 ba2 dump bsn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ - input (dump, unity feedback), equal to XBn1
-XBa1 ba1 ba1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode load; lvt keeps the pair's drains high enough for out = VDD - 0.5 V; L = 1 for mirror accuracy
-XBa2 ba2 ba2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode load, equal to XBa1
-XBpx bnx ba2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 copy of the - side current, to be turned into a sink
+XBa1 ba1 ba1 vb VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode load; lvt keeps the pair's drains high enough for out = VDD - 0.5 V; L = 1 for mirror accuracy
+XBa2 ba2 ba2 vb VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode load, equal to XBa1
+XBpx bnx ba2 vb VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 copy of the - side current, to be turned into a sink
 XBnx bnx bnx VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode for that copy; lvt matches the other NMOS diodes
 * PMOS pair (covers out below about 1.2 V), tail 12 uA (6 PMOS units).
-XBpt bsp pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=6 $ PMOS pair tail: 6 PMOS reference units = 12 uA
+XBpt bsp pref vb VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=6 $ PMOS pair tail: 6 PMOS reference units = 12 uA
 XBp1 bb1 out bsp VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ + input (out); lvt, W/L 16 (weak inversion) so the pair works up to VDD - 0.5 V at sf
 XBp2 bb2 dump bsp VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ - input, equal to XBp1
 XBb1 bb1 bb1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode load; lvt so the pair's drains stay low for out = 0.5 V
 XBb2 bb2 bb2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode load, equal to XBb1
 XBny bpy bb2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 copy of the - side current, to be turned into a source
-XBpy bpy bpy VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for that copy, as XBa1
+XBpy bpy bpy vb VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for that copy, as XBa1
 * Output stage: B = 6 copies; sources up to 6 x 12 uA per active pair (up to 144 uA with both on).
-XBo1 dump ba1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 $ source, 6 x the + side of the NMOS pair
-XBo2 dump bpy VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 $ source, 6 x the - side of the PMOS pair
+XBo1 dump ba1 vb VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 $ source, 6 x the + side of the NMOS pair
+XBo2 dump bpy vb VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 $ source, 6 x the - side of the PMOS pair
 XBo3 dump bnx VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6 $ sink, 6 x the - side of the NMOS pair
 XBo4 dump bb1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6 $ sink, 6 x the + side of the PMOS pair
 * Dump reservoir: sets the buffer's dominant pole (unity gain near 40 MHz, mirror poles above 200 MHz) and
@@ -171,6 +191,11 @@ Cw_nr nr VSS 1f $ local
 Cw_n2 n2 VSS 1f $ local
 Cw_pref pref VSS 20f $ PMOS gate line: 67 + 67 gates, 6 pass devices, a 60 um bus
 Cw_pr pr VSS 1f $ local
+Cw_vu vu VSS 20f $ header output: the PMOS units' supply bus, 60 um
+Cw_slp slp VSS 1f $ local
+Cw_slpb slpb VSS 1f $ local
+Cw_sleep sleep VSS 10f $ to the two headers, 40 um
+Cw_vb vb VSS 10f $ the buffer's supply bus, 30 um
 Cw_prs prs VSS 1f $ local
 Cw_us0 us0 VSS 1f $ local source node of bit 0's units
 Cw_us1 us1 VSS 1f $ local source node of bit 1's units

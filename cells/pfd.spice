@@ -3,7 +3,7 @@
 * pfd_rst from the logic), arm (high: the late guard may set), clr (high: clears late),
 * up/upb and dn/dnb (complementary pairs to the current-steering pump, about 20 fF each),
 * win (level: high when the ref and fdiv rising edges are within about 300 ps, to the logic),
-* late (high: a DN still high 1.5 ns after an fdiv edge with arm high; stays until clr), VDD, VSS.
+* late (high: no reference edge within about 1.2 ns of an fdiv edge, with arm high; stays until clr), VDD, VSS.
 * Structure (the plan (architecture), Blocks, pfd; the design review, findings D6 and D7):
 *  - two static transmission-gate flops with D = VDD on the rising edges of ref and fdiv, reset
 *    by rr = (qu AND qd) OR rst through two NAND gates (about 210 ps at tt from the later flop
@@ -13,12 +13,12 @@
 *    transmission gate and one inverter) whose outputs are tied by a weak cross-coupled pair, so
 *    each pair crosses near mid-supply at the same time;
 *  - win: ref delayed 300 ps samples fdiv, fdiv delayed 300 ps samples ref; win = AND of both;
-*  - late guard: fdiv delayed 1.5 ns clocks a flop whose D = late OR (arm AND DN); clr resets it;
-*    late powers up in either state, so the logic holds clr high while disabled.
-* The 300 ps and 1.5 ns delays are res_high_po x cap_mim_m3_1 stages between inverters. They still
-* spread about 1.8x from fs/ff to ss/sf (R and C move together with the corner, R rises with
-* temperature, and the receivers' trip points move): the window edge and the guard are set to the
-* best compromise at tt; the per-corner figures and what they miss are in the notes (pfd).
+*  - late guard: fdiv delayed about 1.2 ns clocks a flop whose D = late OR (arm AND qd AND NOT(qu AND qd)),
+*    i.e. DN high and no reference edge yet; clr resets it; late powers up in either state, so the logic
+*    holds clr high while disabled.
+* The 300 ps delays are res_high_po x cap_mim_m3_1 stages between inverters; they spread about 1.8x
+* from fs/ff to ss/sf (R and C move together with the corner). The guard's 1.2 ns uses res_high_po into
+* MOS gate capacitors, which spreads about 1.3x. The per-corner figures are in the notes (pfd).
 * win and late are levels for the logic; win is the AND of two flops, so it can glitch for one
 * flop delay when the two update at different edges: the logic synchronises it.
 
@@ -76,8 +76,8 @@ XFd VDD fdiv rr rrb qd qdb cd VDD VSS pfd_dffr
 * delayed by two inverters, has risen too: the reset pulse outlasts the masters' reset (rrb) ---
 XMnqpu nq qu VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND pull-up, min logic P (nq rises at the end of the reset: not critical)
 XMnqpd nq qd VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND pull-up, min logic P
-XMnqnu nq qu m3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND stack 2x min: with the reset NAND sets the 150 to 250 ps reset delay
-XMnqnd m3 qd VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND stack 2x min
+XMnqnu nq qu m3 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ NAND stack 3x min: with the reset NAND sets the 150 to 250 ps reset delay; 3x as nq also drives the guard NAND3
+XMnqnd m3 qd VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ NAND stack 3x min
 XMe1p ne1 nq VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ release delay, first inverter, min logic P
 XMe1n ne1 nq VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min N
 XMe2p nqd ne1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ release delay, second inverter; L 2x min for about 60 ps more
@@ -90,8 +90,8 @@ XMrrn3 m4 nqd m8 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 XMrrn2 m8 rstb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND3 stack 2x min
 XMrbp rrb rr VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ complement for the master NANDs; 2x so the masters are reset well inside the rr pulse
 XMrbn rrb rr VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x min N, pairs with Mrbp
-XMbalp qbal qu VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ load balance on qu: the same gate load as the late guard's AOI puts on qd, so qu and qd rise together
-XMbaln qbal qu VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ load balance N, as Maon2
+XMbalp qbal qu VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ load balance on qu: the same gate load as the late guard's NAND3 puts on qd, so qu and qd rise and fall together
+XMbaln qbal qu VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ load balance N, as Mgn1
 
 * --- up/upb: true path qu -> u1 -> up; complement path qu -> TG -> u2 -> upb ---
 XMu1p u1 qu VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pre-driver, min logic P
@@ -150,27 +150,36 @@ XMwnnb m5 wb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 XMwip win wn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ win driver: a slow level into a synchroniser, min logic P is enough
 XMwin win wn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min N
 
-* --- fdiv delayed 1.5 ns: gi -> Rl1 -> fl1 (MIM) -> fl2 -> Rl2 -> fl3 (MIM) -> fl4 -> fl (rising with fdiv) ---
-XRl1 gi fl1 VSS sky130_fd_pr__res_high_po w=0.35 l=14 $ about 14 kOhm with a 4 x 4 um MIM: about 0.5 ns; fdiv to the guard clock about 1.3 ns at tt (the ss and ff trade-off is in the notes)
-XCl1 fl1 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 4 x 4 um, 34 fF: a short resistor, little area
+* --- fdiv delayed about 1.2 ns: gi -> Rl1 -> fl1 (MOS gates) -> fl2 -> Rl2 -> fl3 (MOS gates) -> fl4 -> fl (rising with fdiv) ---
+XRl1 gi fl1 VSS sky130_fd_pr__res_high_po w=0.35 l=5.6 $ about 6 kOhm into about 60 fF of MOS gate: fdiv to the guard clock 1.25 ns at ss; MOS gate capacitance spreads a few % over the corners, so the RC spreads 1.3x (1.9x on MIM); the length sets the stop at ss against the guard threshold at fs (notes)
+XCl1n VSS fl1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate capacitor to VSS, about 30 fF in inversion: thin oxide spreads a few % over the corners
+XCl1p VDD fl1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate capacitor to VDD, about 30 fF: covers the upper half of the swing, where the NMOS one is depleted
 XMfl2p fl2 fl1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the second RC stage: 2x so the gate adds little
 XMfl2n fl2 fl1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x min N
-XRl2 fl2 fl3 VSS sky130_fd_pr__res_high_po w=0.35 l=14 $ second stage equal to the first: a falling and a rising RC edge, so a skewed trip point cancels
-XCl2 fl3 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ equal to Cl1
+XRl2 fl2 fl3 VSS sky130_fd_pr__res_high_po w=0.35 l=5.6 $ second stage equal to the first: a falling and a rising RC edge, so a skewed trip point cancels
+XCl2n VSS fl3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to XCl1n
+XCl2p VDD fl3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to XCl1p
 XMfl4p fl4 fl3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ receiver, min logic P
 XMfl4n fl4 fl3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ receiver, min N
 XMflp fl fl4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock driver of the late flop, min logic P
 XMfln fl fl4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min N
 
-* --- late guard: ld = late OR (arm AND qd), sampled on fl; clr resets ---
-XMaop1 m6 arm VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ AOI21 P: (arm || qd) in series with lq; arm is a slow level: min
-XMaop2 m6 qd VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ AOI21 P on qd, 2x logic P for the series stack: the falling DN must reach the late flop fast (load balanced by Mbalp on qu)
-XMaop3 ay lq m6 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ AOI21 P in series with Maop2, 2x logic P
-XMaon1 ay arm m7 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ AOI21 N: arm AND qd, 2x min for the stack
-XMaon2 m7 qd VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ AOI21 N stack
-XMaon3 ay lq VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ AOI21 N from lq, min
-XMldp ld ay VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ ld = not ay, min logic P
-XMldn ld ay VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min N
+* --- late guard: ld = late OR (arm AND qd AND nq) = NAND(gx, lqb) with gx = NAND3(arm, qd, nq), sampled on fl;
+* clr resets. qd AND nq (nq = NAND(qu, qd)) = DN high while no reference edge has set qu: the guard reads whether
+* the reference edge came, not whether the reset ended, so the reset path (150 to 300 ps) and DN's fall are out
+* of its timing. The critical edge, nq falling, reaches ld through one parallel PMOS (gx rises) and one NMOS
+* stack (ld falls). At the reset qu and qd fall together (balanced loads) and nq rises a NAND delay after the
+* first, so qd AND nq can only glitch at the reset's end, after the guard's own threshold. ---
+XMgp1 gx arm VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND3 P on arm, a slow level: min logic P
+XMgp2 gx qd VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND3 P on qd, min logic P (load balanced by Mbalp on qu)
+XMgp3 gx nq VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND3 P on nq: the critical edge (gx rises when the reference edge has come), min logic P
+XMgn1 gx qd m7 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ NAND3 N stack, 3x min for the three-stack
+XMgn2 m7 nq m9 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ NAND3 N stack
+XMgn3 m9 arm VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ NAND3 N stack, arm (a level) at the rail end
+XMlp1 ld gx VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND2 P, min logic P (ld rises early in the DN pulse: not critical)
+XMlp2 ld lqb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND2 P on lqb: holds ld high once late is set
+XMln1 ld gx m6 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND2 N stack, 2x min; gx at the output end so ld falls as soon as gx rises
+XMln2 m6 lqb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND2 N stack, lqb (a level) at the rail end
 XMclp clrb clr VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clr complement, min logic P
 XMcln clrb clr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min N
 XFl ld fl clr clrb lq lqb lc VDD VSS pfd_dffr
@@ -183,7 +192,7 @@ Cw_qu qu VSS 5f $ fanout 4 (reset NAND, pre-driver, TG, balance load) + keeper
 Cw_qub qub VSS 1f $ flop keeper only
 Cw_qd qd VSS 5f $ fanout 4 (reset NAND, pre-driver, TG, AOI) + keeper
 Cw_qdb qdb VSS 1f $ flop keeper only
-Cw_nq nq VSS 2f $ fanout 2 (reset NAND3, delay inverter)
+Cw_nq nq VSS 3f $ fanout 3 (reset NAND3, delay inverter, guard NAND3)
 Cw_ne1 ne1 VSS 1f $ fanout 1
 Cw_nqd nqd VSS 1f $ fanout 1
 Cw_m8 m8 VSS 1f $ stack node
@@ -216,11 +225,12 @@ Cw_fl4 fl4 VSS 1f $ fanout 1
 Cw_fl fl VSS 2f $ flop clock
 Cw_m6 m6 VSS 1f $ stack node
 Cw_m7 m7 VSS 1f $ stack node
-Cw_ay ay VSS 1f $ fanout 1
+Cw_m9 m9 VSS 1f $ stack node
+Cw_gx gx VSS 1f $ fanout 1
 Cw_ld ld VSS 1f $ fanout 1
 Cw_clrb clrb VSS 1f $ fanout 1
 Cw_lq lq VSS 2f $ fanout 1 (AOI) + keeper
-Cw_lqb lqb VSS 1f $ keeper TG only
+Cw_lqb lqb VSS 2f $ keeper TG, late driver, guard NAND2
 Cw_lc lc VSS 1f $ fanout 1 (late driver)
 Cw_cu cu VSS 0.5f $ slave node stub, unused here
 Cw_cd cd VSS 0.5f $ slave node stub, unused here

@@ -33,9 +33,22 @@ steers its whole current through a switch pair, to `out` or to `dump`. A rail-to
 holds `dump` at `out`: NMOS and PMOS lvt pairs with 12 uA tails, output gain 6, and a 4 pF MIM reservoir
 that sets its dominant pole. The pump enable ph = NOR(hold, late) is formed in the cell. Then
 up_eff = NOR(upb, NOT ph) and upb_eff = NAND(up, ph), and the same for dn, so one gate stands between each
-PFD output and its switch and the pairs stay complementary.
+PFD output and its switch and the pairs stay complementary. The up output and dump switches are equal
+(12 um), as the dn pair is, so the cascodes' common drain (su, sd) does not step when the current steers
+(the design review, finding C3; failure notes). The stop path (late to ph to pb to the switches) has a 4x
+NOR pull-down and a 4x pb inverter (finding D7).
+
+**Standby (finding C7).** The cell has no enable port, so it reads standby from iref. XKn, a copy of two
+reference units, holds the node slp low while iref flows; with iref = 0 a weak PMOS pulls slp high. slp,
+buffered, turns off two standard-Vt headers (L = 0.5 um): XHs feeds every PMOS unit and the PMOS reference,
+and XHb feeds the dump buffer's PMOS side. The reference and the units sit under the same header, so its drop
+(7.5 mV at ss, code 63) does not move their match. The static inverters (code bits, the sleep buffer) have
+L = 0.5 um, because at fs, 125 C, a minimum-length one leaks 83 nA through its off device.
 
 ## Measured
+
+The cp_dev and bias_dev tables below are from the first cut and were not run again on this issue's cells.
+What issue 6 changed in cp, and what was measured on the new cells, is in the next section.
 
 cp_dev: one bias + cp pair per case, all outputs forced together over the control window 0.5 V to
 VDD - 0.5 V (26 points), with up or dn held high. Mismatch is (Iup - Idn) / mean at each point; the worst
@@ -78,19 +91,46 @@ Reading the tables:
 - Power at tt: 0.83 mW for bias + pump at code 32, inside the 1.0 mW budget (the plan (architecture),
   Budgets). At ff and fs it is 1.06 to 1.09 mW, because Iu ~ VDD / R is higher there. The budget is counted
   at tt only.
-- Hold leakage stays under the 25 pA that the 10 mV droop allows over 20 us on 52 pF. At fs it rises only in
-  the top few percent of the window, at code 63. It does not include the filter's force switches (the lpf
-  cell).
+- Hold leakage budget (the design review, finding C9): 10 mV of droop over 20 us on the filter's 52 pF allows
+  I = C dV / t = 52 pF x 10 mV / 20 us = 26 nA. The pump's measured hold leakage is far below that: 11.7 pA
+  at fs with the first cut's 24 um dump switch (the table), and 77 pA at fs, code 63, with the equal 12 um
+  switches of this issue (scratch op sweep over the window, up or dn held, hold or late high: the off output
+  switch now sits twice as far below su). The filter's force switches add 24 to 30 pA at fs (lpf notes).
+  That is about 0.1 nA in all, some 250 times under the budget. (An earlier version of this note gave the
+  budget as 25 pA. That was wrong by a factor of 1000.)
 - vforce settles within 5 mV in 0.4 us at every corner. The least margin is at sf on the vlo -> vhi step
   (2.3 mV), where the cold NMOS pair and the 1.71 V supply leave the output stage the least current.
 - The static errors of vforce are a few mV. They are nearly equal and opposite at vlo and vhi, so the trim's
   span 0.4 VDD reads about 1% short (see the bias_dev table). The trim can take that into account.
 
+## Issue 6 changes (the design review, findings C3, D7, C7, C9)
+
+- **Equal up switches (C3).** XSud was 24 um, twice XSuo, so su stepped 28 mV each time UP steered to out
+  (op at ss, code 26, out 0.855 V). That cost 2.9 fC a cycle and a +52 ps static phase offset at ss
+  (`benches/pfdcp.py --corner ss --code 26`, the pfd notes). Both are now 12 um. Hold leakage at fs, code 63
+  (scratch op sweep over the window, up or dn held, hold or late high): 77 pA, up from 11 pA, because the
+  off XSuo now sits twice as far below su. It is still some 300 times under the 26 nA budget.
+- **Stop path (D7).** The NOR(hold, late) pull-downs are 1.68 um (they were 0.42 um), and the pb inverter is
+  1.68 / 3.36 um (it was 0.84 / 1.68 um). From late to the pump current through 10% took 0.49 ns at ss; it
+  now takes about 0.28 ns (`make pump-stop`, ss; the pfd notes give the stop time at each corner).
+- **Standby headers (C7).** See How they work. Scratch op decks, with the static currents on the new cells
+  against the first cut, at code 63 and out = 0.5 V and VDD - 0.5 V:
+  - the up current moved by 0.13% at most (ss: 100.53 to 100.46 uA at VDD - 0.5 V; fs: 148.52 to 148.33 uA);
+  - the dn current did not move;
+  - the header drops are 7.5 mV (units) and 13 mV (buffer) at ss;
+  - slp sits at 24 to 54 mV while iref flows, at every corner.
+  The cp_dev mismatch figures were not rerun.
+- **Standby current, cp alone, iref = 0** (bias en low; scratch op deck; cp on its own supply; code 63, out at
+  VDD / 2): 0.15 uA at fs (125 C, 1.89 V) with hold high, 0.43 uA with hold low; 0.26 nA at ff (0.64 nA
+  with hold low). It was 2.43 uA at fs before.
+
 ## What was run
 
 `tools/dev-sim C benches/cp_dev.sp` and `tools/dev-sim C benches/bias_dev.sp` for C = tt, ss, ff, sf, fs, on
-the final cells. cp_dev takes about 6 min per corner on the shared machine. Scratch op decks (not committed)
-were used for the diagnoses in the failure notes.
+the first cut's cells. cp_dev takes about 6 min per corner on the shared machine. Scratch op decks (not
+committed) were used for the diagnoses in the failure notes. Issue 6 ran `benches/pfdcp.py` and `make
+pump-stop` at the five corners, on the new cells (the pfd notes), and scratch op decks for the standby,
+static-current and leakage figures of the previous section.
 
 ## What was not run
 
@@ -99,12 +139,12 @@ were used for the diagnoses in the failure notes.
   switches: the spur comes from the transistor loop run, which is not this task.
 - The bias + lpf bench of finding D5 with the real filter and its force switches. bias_dev uses a plain MIM
   load of 52 pF at vforce.
-- The leakage of the "en low" row is not fixed at fs. At fs, 125 C, an op with separate supplies (scratch
-  deck, not committed) splits the 2.5 uA into 0.8 uA in the bias and 1.7 uA in the pump. In both, lvt
-  PMOS tails and diodes leak at Vsg = 0, and in the pump the dump buffer's x6 output mirrors multiply that
-  leakage. The cp has no enable port, so nothing in it turns off except through the missing iref. The
-  fixes not yet made: standard-Vt series switches on en over the lvt tails in the bias, and a pull-down of
-  the dump buffer's mirror gates when iref is absent. At tt, ff and sf the off current is 0.4 to 3 nA, and
-  82 nA at ss.
+- cp_dev on the new cells (pump_match with the headers' drop). The scratch op decks show the up current at
+  code 63 within 0.13% of the first cut's.
+- Standby: the "en low" row above is from the first cut. With the headers, cp alone draws **0.15 uA at fs with
+  hold high, and 0.26 nA at ff** (previous section). What is left at fs is the off leakage of the
+  minimum-length switch-drive gates (NOR and NAND, about 70 nA each), which must stay fast. The bias cell
+  draws 0.79 uA at fs with en low (scratch op deck; the bias cell is not this issue's work here). A bench that
+  prints the whole PLL's standby current is not built here.
 
 Design failures of this block are in docs/failures.md.
