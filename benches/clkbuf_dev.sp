@@ -1,6 +1,7 @@
 clkbuf_dev: output buffer clkbuf into 150 fF, ideal input with 60 ps edges at 1.0 and 1.1 GHz
 * cells: clkbuf
-* Six copies of clkbuf, each with its own supply (power is per copy) and its own 150 fF load:
+* Six copies of clkbuf, each with its own supply (power is per copy), en tied to that supply (running),
+* and its own 150 fF load:
 *   f10: 1.0 GHz, input duty 50%
 *   f11: 1.1 GHz, input duty 50%
 *   f10d48: 1.0 GHz, input duty 48%
@@ -21,32 +22,32 @@ Vvr vr 0 {vdd}
 .param per_f10=1.000000e-09
 Vdd_f10 vdd_f10 0 {vdd}
 Vin_f10 in_f10 0 pulse(0 {vdd} 1n {tedge} {tedge} {0.5*per_f10-tedge} {per_f10})
-Xbuf_f10 in_f10 out_f10 vdd_f10 0 clkbuf
+Xbuf_f10 in_f10 vdd_f10 out_f10 vdd_f10 0 clkbuf
 Cload_f10 out_f10 0 150f
 .param per_f11=9.090909e-10
 Vdd_f11 vdd_f11 0 {vdd}
 Vin_f11 in_f11 0 pulse(0 {vdd} 1n {tedge} {tedge} {0.5*per_f11-tedge} {per_f11})
-Xbuf_f11 in_f11 out_f11 vdd_f11 0 clkbuf
+Xbuf_f11 in_f11 vdd_f11 out_f11 vdd_f11 0 clkbuf
 Cload_f11 out_f11 0 150f
 .param per_f10d48=1.000000e-09
 Vdd_f10d48 vdd_f10d48 0 {vdd}
 Vin_f10d48 in_f10d48 0 pulse(0 {vdd} 1n {tedge} {tedge} {0.48*per_f10d48-tedge} {per_f10d48})
-Xbuf_f10d48 in_f10d48 out_f10d48 vdd_f10d48 0 clkbuf
+Xbuf_f10d48 in_f10d48 vdd_f10d48 out_f10d48 vdd_f10d48 0 clkbuf
 Cload_f10d48 out_f10d48 0 150f
 .param per_f10d52=1.000000e-09
 Vdd_f10d52 vdd_f10d52 0 {vdd}
 Vin_f10d52 in_f10d52 0 pulse(0 {vdd} 1n {tedge} {tedge} {0.52*per_f10d52-tedge} {per_f10d52})
-Xbuf_f10d52 in_f10d52 out_f10d52 vdd_f10d52 0 clkbuf
+Xbuf_f10d52 in_f10d52 vdd_f10d52 out_f10d52 vdd_f10d52 0 clkbuf
 Cload_f10d52 out_f10d52 0 150f
 .param per_f11d48=9.090909e-10
 Vdd_f11d48 vdd_f11d48 0 {vdd}
 Vin_f11d48 in_f11d48 0 pulse(0 {vdd} 1n {tedge} {tedge} {0.48*per_f11d48-tedge} {per_f11d48})
-Xbuf_f11d48 in_f11d48 out_f11d48 vdd_f11d48 0 clkbuf
+Xbuf_f11d48 in_f11d48 vdd_f11d48 out_f11d48 vdd_f11d48 0 clkbuf
 Cload_f11d48 out_f11d48 0 150f
 .param per_f11d52=9.090909e-10
 Vdd_f11d52 vdd_f11d52 0 {vdd}
 Vin_f11d52 in_f11d52 0 pulse(0 {vdd} 1n {tedge} {tedge} {0.52*per_f11d52-tedge} {per_f11d52})
-Xbuf_f11d52 in_f11d52 out_f11d52 vdd_f11d52 0 clkbuf
+Xbuf_f11d52 in_f11d52 vdd_f11d52 out_f11d52 vdd_f11d52 0 clkbuf
 Cload_f11d52 out_f11d52 0 150f
 
 .option method=trap

@@ -1,8 +1,8 @@
 * vco: three-stage current-starved ring with a 4-bit binary-weighted MIM bank on each node and
 * its first buffer (misty-lock).
 * Ports: nbias, pbias (starving gate biases from vtoi), band3 band2 band1 band0 (band code, 0 fastest:
-*        all switches off; 15 slowest), en (high: run; low: ring held, no current), ck (buffered ring
-*        node n1, rail to rail, drives about 25 fF), VDD, VSS.
+*        all switches off; 15 slowest), en (high: run; low: ring held, no current, ck parked low), ck
+*        (buffered ring node n1, rail to rail, drives about 25 fF), VDD, VSS.
 * Ring: stage i inverts n(i-1) into n(i); PMOS and NMOS starving devices mirror the same vtoi current
 * (32 x its unit diodes), so rise and fall slew alike (the design review, finding D9).
 .subckt vco nbias pbias band3 band2 band1 band0 en ck VDD VSS
@@ -77,16 +77,27 @@ XMs33 s33 band3 VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 p
 * ^ bit 3: 8 MIM unit(s) of 2 x 2 um (the minimum) and a switch of 8 x 0.6 um: Ron x C about 15 ps against 300 ps edges; off, its junction (about 0.5 fF a unit) leaves little of the unit on the node
 * start and stop
 XMpu n1 en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* ^ en low: holds n1 (and so ck) at VDD while the starving devices are off; minimum size, little load on n1
-* first buffer: two inverters from n1; the first small (load on the ring), the second for 25 fF
-XMb1p nb n1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ^ first buffer PMOS: about 2.4 x the NMOS for a mid-rail trip point (duty)
-XMb1n nb n1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* ^ first buffer NMOS: small, about 4 fF of gate on the ring node
-XMb2p ck nb VDD VDD sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
-* ^ second buffer PMOS: edges about 50 ps into 25 fF plus its own drains
-XMb2n ck nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ^ second buffer NMOS: same ratio as the first
+* ^ en low: holds n1 at VDD while the starving devices are off (ck is parked low by the first buffer); minimum size, little load on n1
+* first buffer: nb = NAND(n1, en), then ck = not nb; balanced with clkbuf on the real ck edges (the design
+* review, finding C5; duty bench at the five corners, docs/notes/clkbuf.md). n1's edges are slow (about
+* 300 ps), so the first stage's trip point sets ck's duty, and it moves with the N/P skew of the corner (high
+* at sf, low at fs). The second inverter, driven by nb's slower edges, moves its edges the other way at a
+* skewed corner, so a large second stage on a small first one cancels much of the first's skew.
+* en low (standby, finding C7): the footer cuts the first stage's pull-down and XMb1q lifts nb, so ck parks
+* LOW with no current: the divider's TSPC prescaler draws about 58 uA at tt with ck held high (a dynamic node
+* floats to mid-rail) and 0.1 uA with ck held low.
+XMb1p nb n1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+* ^ first stage PMOS: with the NMOS stack a trip point a little under mid-rail, where ck's duty centres over the corners
+XMb1n nb n1 xb VSS sky130_fd_pr__nfet_01v8 w=1.04 l=0.15 ad=0.3016 as=0.3016 pd=2.66 ps=2.66
+* ^ first stage NMOS: with the PMOS 2.84 um of gate on n1, as the first cut's buffer (about 4 fF), so the ring's tuning is unchanged
+XMb1e xb en VSS VSS sky130_fd_pr__nfet_01v8 w=3.12 l=0.15 ad=0.9048 as=0.9048 pd=6.82 ps=6.82
+* ^ park footer: three times XMb1n, so the stack keeps most of its pull-down; gate on en only, no load on n1
+XMb1q nb en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ^ park pull-up of nb: minimum, it holds a static level only (about 0.5 fF on nb)
+XMb2p ck nb VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78
+* ^ second stage PMOS: twice the first cut's 4.8 um; its gate slows nb just enough to cancel the first stage's skew at sf (4.8 um left ck at sf 1.7 points under fs; 14.4 um put it 1.4 points over at 1.1 GHz) and it drives ck's 25 fF with fast edges
+XMb2n ck nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ^ second stage NMOS: P/N 2.4, as the first cut
 * wire loads (floorplan estimate)
 Cw_n1 n1 VSS 12f
 * ^ ring node: route about 4 fF, MIM bottom plates of 17 units about 6 fF, switch-side routing 2 fF
@@ -112,5 +123,8 @@ Cw_s30 s30 VSS 1f
 Cw_s31 s31 VSS 1f
 Cw_s32 s32 VSS 1f
 Cw_s33 s33 VSS 1f
-Cw_nb nb VSS 1f
+Cw_nb nb VSS 2f
+* ^ nb: the second stage's 13.6 um of gate in three fingers and their route
+Cw_xb xb VSS 1f
+* ^ xb: between the first stage's NMOS and its footer, abutted
 .ends vco

@@ -30,7 +30,9 @@ nfet_01v8_lvt 10/0.3, NMOS starving nfet_01v8_lvt 60/0.3. On each node two fixed
 a binary bank of 1, 2, 4, 8 units (2 x 2 um, written with m) with one nfet_01v8 switch per bit (0.6 um
 a unit, L 0.15) to VSS; band code 0 = all switches off = fastest. Most of the fixed node capacitance is
 the inverter gates (about 150 fF a node in band 0). A PMOS 0.42/0.15 holds n1 at VDD when en is low.
-First buffer: two inverters from n1 (0.84/2 then 2/4.8, L 0.15) into ck. Wire loads: 12 fF on each
+First buffer (issue 6, C5 and C7; docs/notes/clkbuf.md): nb = NAND(n1, en) (PMOS 1.8, NMOS 1.04 over a
+3.12 um footer on en, a 0.42 um pull-up on en), then ck = not nb (9.6/4, L 0.15), balanced with clkbuf on the
+real ck edges at sf and fs; en low parks ck low. (The first cut had two inverters, 0.84/2 then 2/4.8.) Wire loads: 12 fF on each
 ring node (route, bottom plates of 17 MIM units, switch-side routing), 3 fF and 2 fF on the starving
 drains, 1 fF on each switch net and on the buffer's middle node.
 
@@ -131,7 +133,7 @@ path are unchanged, the knee device is smaller):
   29.6 to 34.9 fF over vctrl 0.5 to 1.3 V, well under the 100 fF allowed inside the filter's 0.2 pF C3.
 - en (transient, band 10, vctrl 0.9 V; en high from power-up, low from 40 to 70 ns, high again): with
   en low, supply current of vco + vtoi 0.45 uA tt, 1.09 uA ss, 0.16 uA ff, 0.25 uA sf, 6.3 uA fs (hot
-  leakage); ck held at VDD. After en rises the first ck edge came within 8.7 (ff) to 14.7 ns (sf); with
+  leakage); ck held at VDD by the first cut's buffer (the buffer of issue 6 parks ck low). After en rises the first ck edge came within 8.7 (ff) to 14.7 ns (sf); with
   less current now, the start may be slower.
 
 Rerun on the second cut: start from power-up, every one of the 112 points at each corner starts from VDD
