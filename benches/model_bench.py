@@ -1,0 +1,434 @@
+#!/usr/bin/env python3
+"""The model bench: the blocks measured on the transistors at one corner, the phase-domain model fitted from
+them, and the specification's model rows for M = 9, 10 and 11 (the plan (architecture), Model and Benches).
+
+Under sign-off it is the command bench `model` (benches/loop.py model calls main()), with every block in
+`cell`; it reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD and $SIGNOFF_CORNER as the
+loop bench does. Outside sign-off: `python3 benches/model_bench.py --corner tt` takes
+build/dev/header_CORNER.spice and cells/ (design runs; `--d4` adds the design review's D4 sweep).
+
+Measured at the corner, on the transistors (benches/blocks.py, benches/leak.py, benches/pfdcp.py,
+benches/noise.py):
+  1. the ring (vtoi + vco with the loop's ck load) at the bands the logic's rule visits for each M, at the
+     forced levels vlo, vmid, vhi (counts for band search and gain trim), and at v_lock -+ 25 mV of each
+     M's predicted lock point (Kv there);
+  2. pump up, down and held current and the force switches' leakage over the control window 0.5 V to
+     VDD - 0.5 V at each M's code; the late guard's stop time (one deck);
+  3. the pfd + cp charge against phase error at M = 10's code and lock point;
+  4. the filter's devices alone, and vtoi's input capacitance (part of C3);
+  5. noise: vtoi and the ring's stacks (.noise), the pump (.noise), refbuf's edge jitter, the ring's ISF.
+The model (model/): the rule's band and D from the measured counts, the code from the RTL's K_TRIM, then
+bandwidth, peaking and phase margin (model/freq.py), cold start, relock and warm start (the sequencer twin
+over the event-driven time-domain model), pump match over the window, and jitter by source (model/noise.py).
+
+Printed figures, once for each M (signoff judges every printed value of a row's name): bw_mhz peaking_db
+cold_start_us relock_us cp_mismatch_pct jitter_ps warm_start_us; and, not judged, pm_deg,
+bw_mhz_trim_lo/_hi, peaking_db_trim_lo/_hi (trim x0.8 and x1.25, the design review D1), jitter_<source>_ps,
+the leakage the relock used (C9) and the twin's cycle counts. A simulation that fails exits non-zero.
+"""
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(ROOT))
+import rule  # noqa: E402
+from blocks import SimulationFailed, deck_head, OscSession, osc_points, filter_values  # noqa: E402
+import leak  # noqa: E402
+import pfdcp  # noqa: E402
+import noise as noise_bench  # noqa: E402
+from model import freq, noise, sequencer  # noqa: E402
+from model.params import LoopParams  # noqa: E402
+
+CELLS = ["refbuf", "pfd", "cp", "lpf", "vtoi", "bias", "vco", "clkbuf", "div2", "div23"]
+VDD_OF = {"tt": 1.8, "ss": 1.71, "ff": 1.89, "sf": 1.71, "fs": 1.89}
+MDIVS = (9, 10, 11)
+FREF = 50e6
+DV_KV = 0.025            # Kv from points v_lock -+ 25 mV
+PHASES_PS = (-120, -40, 0, 40, 120)   # the charge curve's points (beyond them Q grows with i_up or i_dn)
+C_ROUTE_VCTRL = 10e-15   # the vctrl route at the level above (top/pll.spice, Cw_vctrl)
+GAP_S = 20e-6            # reference loss of the relock row
+RETURN_PHASES = 8
+
+
+class _Need(Exception):
+    """The rule asked for a ring frequency not measured yet."""
+
+
+def ring_by_rule(osc, vdd, ns, pkg, phase=0.0):
+    """The rule's calibration for every N in ns, with the ring measured only where the rule looks: each
+    round measures every point that some N's calibration needs next, in the ring's ngspice session (osc,
+    a blocks.OscSession: the models are read once). Returns (cals, cache, rounds) with cache
+    {(band, v): f}."""
+    levels = [round(t * vdd, 5) for t in rule.TAPS]
+    v_lo, v_mid, v_hi = levels
+    cache = {}
+    rounds = 0
+    while True:
+        need = set()
+
+        def get(b, v):
+            if (b, v) not in cache:
+                need.add((b, v))
+            return cache.get((b, v))
+
+        def f_mid(b):
+            f = get(b, v_mid)
+            if f is None:
+                raise _Need()
+            return f
+
+        def f_trim(b):
+            lo, hi = get(b, v_lo), get(b, v_hi)
+            if lo is None or hi is None:
+                raise _Need()
+            return lo, hi
+
+        cals = {}
+        for n in ns:
+            try:
+                cals[n] = sequencer.calibrate(pkg, n, f_mid, f_trim, phase)
+            except _Need:
+                pass
+        if not need:
+            return cals, cache, rounds
+        for b, v in sorted(need):
+            cache[(b, v)] = osc.freq(b, v)
+        rounds += 1
+
+
+def band_curve(cache, band):
+    pts = sorted((v, f) for (b, v), f in cache.items() if b == band)
+    return np.array([p[0] for p in pts]), np.array([p[1] for p in pts])
+
+
+def predict_lock(v, f, f_target):
+    """v where the measured curve (sorted by v) meets f_target: a quadratic through the points nearest it
+    (the curve bends little), clipped to a margin outside the measured span."""
+    k = np.argsort(np.abs(f - f_target))[:3]
+    c = np.polyfit(v[k], f[k] - f_target, min(2, len(k) - 1))
+    roots = np.roots(c)
+    roots = roots[np.isreal(roots)].real
+    if len(roots) == 0:
+        return float(np.interp(f_target, f, v))
+    return float(roots[np.argmin(np.abs(roots - v[k[0]]))])
+
+
+def measure(corner, header, netlist, run_dir, vdd, mdivs=MDIVS, with_noise=True):
+    """Every block measurement of the bench for the given M; returns a dict of what the model takes.
+    The charge curve is taken at the middle M's code and lock point (M = 10 for the bench)."""
+    netlist_text = Path(netlist).read_text()
+    head = deck_head("misty-lock model bench", header, netlist)
+    pkg = sequencer.read_pkg()
+    ns = [2 * m for m in mdivs]
+    n_ref = ns[len(ns) // 2]
+    wall = {}
+    t = time.time()
+    osc = OscSession(run_dir / "ring", head, vdd)
+    try:
+        cals, cache, rounds = ring_by_rule(osc, vdd, ns, pkg)
+        # Kv at each M's predicted lock point: v_lock -+ DV_KV
+        pred = {}
+        for n in ns:
+            v, f = band_curve(cache, cals[n]["band"])
+            pred[n] = predict_lock(v, f, n * FREF)
+            for pt in ((cals[n]["band"], round(pred[n] - DV_KV, 5)), (cals[n]["band"], round(pred[n] + DV_KV, 5))):
+                if pt not in cache:
+                    cache[pt] = osc.freq(*pt)
+    finally:
+        osc.close()
+    wall["ring"] = time.time() - t
+    lock = {}
+    for n in ns:
+        b = cals[n]["band"]
+        v, f = band_curve(cache, b)
+        lo, hi = round(pred[n] - DV_KV, 5), round(pred[n] + DV_KV, 5)
+        kv = (cache[(b, hi)] - cache[(b, lo)]) / (hi - lo)
+        v_lock = float(np.interp(n * FREF, f, v)) if np.all(np.diff(f) > 0) else pred[n]
+        lock[n] = dict(band=b, v_curve=v, f_curve=f, v_lock=v_lock, kv=kv,
+                       in_span=bool(f.min() <= n * FREF <= f.max()))
+    # pump, leakage, guard, vtoi's input capacitance
+    t = time.time()
+    codes = sorted({sequencer.code_of(pkg, n, cals[n]["d"]) for n in ns})
+    v_win = np.linspace(0.5, vdd - 0.5, 9)
+    pw = leak.pump_window(run_dir / "pump", head, vdd, codes, v_win, lock[n_ref]["v_lock"],
+                          sequencer.code_of(pkg, n_ref, cals[n_ref]["d"]))
+    wall["pump"] = time.time() - t
+    t = time.time()
+    fv = filter_values(run_dir / "filter", header, netlist_text)
+    wall["filter"] = time.time() - t
+    # pfd + cp charge against phase at M = 10
+    t = time.time()
+    code_ref = sequencer.code_of(pkg, n_ref, cals[n_ref]["d"])
+    sweep = pfdcp.charge_sweep(run_dir / "charge", head, vdd, code_ref, lock[n_ref]["v_lock"],
+                               [p * 1e-12 for p in PHASES_PS])
+    wall["charge"] = time.time() - t
+    # noise, at each M's lock point
+    t = time.time()
+    nz = {}
+    for n in (ns if with_noise else []):
+        L = lock[n]
+        code = sequencer.code_of(pkg, n, cals[n]["d"])
+        rs = noise_bench.ring_sources(run_dir / f"ring_sources_{n}", head, vdd, L["v_lock"])
+        pn = noise_bench.pump_noise(run_dir / f"pump_noise_{n}", head, vdd, code, L["v_lock"])
+        ri = noise_bench.ring_isf(run_dir / f"isf_{n}", head, netlist_text, vdd, L["band"], L["v_lock"], n * FREF)
+        nz[n] = dict(rs=rs, pn=pn, ri=ri)
+    rb = noise_bench.refbuf_jitter(run_dir / "refbuf", head, vdd) if with_noise else None
+    wall["noise"] = time.time() - t
+    temp_c = noise_bench.header_temp(Path(header).read_text())
+    return dict(pkg=pkg, cals=cals, cache=cache, rounds=rounds, lock=lock, codes=codes, v_win=v_win, pw=pw,
+                fv=fv, sweep=sweep, code_ref=code_ref, n_ref=n_ref, nz=nz, rb=rb, temp_c=temp_c, wall=wall,
+                head=head)
+
+
+def loop_params(corner, header, netlist, run_dir, vdd, mdiv):
+    """The fitted LoopParams of one M without the noise benches: for the loop bench's comparison rows
+    (model.timedomain.simulate with the loop run's stimulus)."""
+    meas = measure(corner, header, netlist, run_dir, vdd, mdivs=(mdiv,), with_noise=False)
+    return params_for(corner, vdd, 2 * mdiv, meas), meas
+
+
+def params_for(corner, vdd, n, meas):
+    """The fitted LoopParams of one M from the measurements."""
+    pkg, cal, L, pw, fv = meas["pkg"], meas["cals"][n], meas["lock"][n], meas["pw"], meas["fv"]
+    code = sequencer.code_of(pkg, n, cal["d"])
+    v_win = meas["v_win"]
+    up, dn = np.array(pw["up"][code]), np.array(pw["dn"][code])
+    leak_w = np.array(pw["off"][code]) + np.array(pw["sw"])
+    i_up = float(np.interp(L["v_lock"], v_win, up))
+    i_dn = float(np.interp(L["v_lock"], v_win, dn))
+    c_in = float(np.interp(L["v_lock"], v_win, pw["cg"]))
+    # the charge curve at the middle M's code, scaled to this M's pump current (its phase offset kept)
+    v_ref = meas["lock"][meas.get("n_ref", 20)]["v_lock"]
+    c_ref = meas["code_ref"]
+    i_ref = 0.5 * (np.interp(v_ref, v_win, pw["up"][c_ref]) + np.interp(v_ref, v_win, pw["dn"][c_ref]))
+    scale = 0.5 * (i_up + i_dn) / i_ref
+    qx = np.array([p["phase_s"] for p in meas["sweep"]])
+    qy = np.array([p["charge_C"] for p in meas["sweep"]]) * scale
+    fig = pfdcp.figures(meas["sweep"], i_ref)
+    off = fig["offset_ps"] * 1e-12 if fig["offset_ps"] is not None else float("nan")
+    gain = fig["gain_c_per_s"] * scale if fig["gain_c_per_s"] is not None else float("nan")
+    vl, vm, vh = (t * vdd for t in rule.TAPS)
+    return LoopParams(corner=corner, n=n, fref=FREF, vdd=vdd, band=L["band"], code=code,
+                      v_curve=L["v_curve"], f_curve=L["f_curve"], v_lock=L["v_lock"], kv=L["kv"],
+                      i_up=i_up, i_dn=i_dn, i_leak=float(np.interp(L["v_lock"], v_win, leak_w)),
+                      v_win=v_win, i_up_win=up, i_dn_win=dn, i_leak_win=leak_w,
+                      q_phase=qx, q_charge=qy, q_offset_s=off, q_gain=gain, t_guard=pw["t_guard"],
+                      r2=fv["XR2"], r3=fv["XR3"], c1=fv["XC1"], c2=fv["XC2"],
+                      c3=fv["XC3"] + c_in + C_ROUTE_VCTRL, vlo=vl, vmid=vm, vhi=vh,
+                      extra=dict(c_in=c_in, reset_ps=fig["reset_ps"]))
+
+
+def us(x):
+    return f"{x * 1e6:.3f}" if x is not None else "nan"
+
+
+def report(corner, vdd, meas, out=print):
+    pkg = meas["pkg"]
+    out(f"# model bench: corner {corner}, VDD {vdd} V, T {meas['temp_c']} C")
+    diffs = sequencer.rule_differences(pkg)
+    out(f"rule_rtl_differences = {len(diffs)}")
+    for name, rv, pv in diffs:
+        out(f"# benches/rule.py and rtl/pll_pkg.sv differ: {name} {rv} against {pv}; the model's code uses the RTL's")
+    out(f"ring_rounds = {meas['rounds']}")
+    fv = meas["fv"]
+    for k in ("XR2", "XR3"):
+        out(f"lpf_{k.lower()}_kohm = {fv[k] / 1e3:.4f}")
+    for k in ("XC1", "XC2", "XC3"):
+        out(f"lpf_{k.lower()}_pf = {fv[k] * 1e12:.4f}")
+    out(f"guard_stop_ns = {meas['pw']['t_guard'] * 1e9:.3f}")
+    out(f"guard_charge_fc = {meas['pw']['q_guard'] * 1e15:.2f}")
+    fig = pfdcp.figures(meas["sweep"])
+    out(f"pfdcp_offset_ps = {fig['offset_ps']:.2f}" if fig["offset_ps"] is not None else "# pfdcp: no zero crossing")
+    out(f"pfdcp_reset_ps = {fig['reset_ps']:.1f}")
+    rb = meas["rb"]
+    failed = False
+    for m in MDIVS:
+        n = 2 * m
+        p = params_for(corner, vdd, n, meas)
+        cal = meas["cals"][n]
+        L = meas["lock"][n]
+        out(f"# M = {m}, N = {n}, target {n * FREF / 1e9:.3f} GHz: {cal['log']}")
+        if not L["in_span"]:
+            out(f"# band {p.band}'s measured points do not reach the target; the lock point is extrapolated")
+        out(f"band_m{m} = {p.band}")
+        out(f"code_m{m} = {p.code}")
+        out(f"rule_code_m{m} = {cal['code']}")
+        out(f"trim_d_halfcounts_m{m} = {cal['d']}")
+        out(f"vctrl_lock_v_m{m} = {p.v_lock:.4f}")
+        out(f"kv_mhz_per_v_m{m} = {p.kv / 1e6:.2f}")
+        out(f"icp_up_ua_m{m} = {p.i_up * 1e6:.3f}")
+        out(f"icp_dn_ua_m{m} = {p.i_dn * 1e6:.3f}")
+        fvals = p.filter_values
+        cl = freq.closed_loop(p.icp, p.kv, n, **fvals)
+        lo = freq.closed_loop(0.8 * p.icp, p.kv, n, **fvals)
+        hi = freq.closed_loop(1.25 * p.icp, p.kv, n, **fvals)
+        out(f"bw_mhz = {cl['bw_hz'] / 1e6:.4f}")
+        out(f"peaking_db = {cl['peaking_db']:.4f}")
+        out(f"pm_deg = {cl['pm_deg']:.2f}")
+        out(f"loop_gain_a_hz_per_v_m{m} = {p.icp * p.kv / n:.1f}")
+        out(f"bw_mhz_trim_lo = {lo['bw_hz'] / 1e6:.4f}")
+        out(f"bw_mhz_trim_hi = {hi['bw_hz'] / 1e6:.4f}")
+        out(f"peaking_db_trim_lo = {lo['peaking_db']:.4f}")
+        out(f"peaking_db_trim_hi = {hi['peaking_db']:.4f}")
+        # pump match over the window at this M's code
+        up, dn = p.i_up_win, p.i_dn_win
+        mism = np.abs(up - dn) / (0.5 * (up + dn)) * 100
+        k = int(np.argmax(mism))
+        out(f"cp_mismatch_pct = {mism[k]:.3f}")
+        out(f"# worst pump mismatch at {p.v_win[k]:.3f} V: up {up[k] * 1e6:.3f} uA, dn {dn[k] * 1e6:.3f} uA")
+        # cold start: the twin's windows, then acquisition
+        c = cal["cycles"]
+        out(f"# twin cycles M = {m}: start {c['start']}, search {c['search']}, trim {c['trim']}, close {c['close']} "
+            f"({cal['windows']['coarse']} coarse and {cal['windows']['fine']} fine search windows, "
+            f"{cal['windows']['trim_rounds']} trim rounds)")
+        out(f"twin_cal_cycles_m{m} = {c['start'] + c['search'] + c['trim'] + c['close']}")
+        cs = sequencer.cold_start(p, pkg, cal)
+        a = cs["acquire"]
+        out(f"# cold start M = {m}: closed at {us(cs['t_close'])} us; from there settled {us(a['settle'])} us, "
+            f"lock flag {us(a['flag'])} us (worst ring phase at release {a['frac']})")
+        if cs["total"] is None:
+            out(f"# cold start M = {m}: not locked within the run or after the lock timeout; the figure is the run's end")
+            out("cold_start_us = 99")
+        else:
+            out(f"cold_start_us = {cs['total'] * 1e6:.3f}")
+        # relock
+        rl = sequencer.relock(p, pkg, gap_s=GAP_S, phases=RETURN_PHASES)
+        w = rl["worst"]
+        out(f"relock_leak_na_m{m} = {p.i_leak * 1e9:.5f}")
+        out(f"relock_guard_fc_m{m} = {-p.i_dn * p.t_guard * 1e15:.2f}")
+        out(f"relock_droop_mv_m{m} = {max(r['droop_v'] for r in rl['rows']) * 1e3:.3f}")
+        out("# relock M = {}: per return phase (us): {}".format(
+            m, " ".join(us(r["done"]) for r in rl["rows"])))
+        out(f"relock_us = {w['done'] * 1e6:.3f}" if w["done"] is not None else "relock_us = 99")
+        # warm start
+        ws = sequencer.warm_start(p, pkg)
+        out(f"warm_start_us = {ws['total'] * 1e6:.3f}" if ws["total"] is not None else "warm_start_us = 99")
+        # jitter by source at this M's lock point
+        nzm = meas["nz"][n]
+        t_on = p.extra["reset_ps"] * 1e-12
+        src = noise.block_sources(nzm["rs"], nzm["pn"], rb, nzm["ri"], t_on, FREF)
+        loop = dict(icp=p.icp, kv=p.kv, n=n, fref=FREF, temp_c=meas["temp_c"], **fvals)
+        jit = noise.jitter_by_source(loop, src)
+        for name, v in jit.items():
+            if name != "total":
+                out(f"jitter_{name}_ps = {v:.3f}")
+        out(f"jitter_ps = {jit['total']:.3f}")
+    return failed
+
+
+def d4_sweep(corner, run_dir, head, vdd, meas, out=print):
+    """The design review's D4: the twin over count phase and the target's place between bands. Every band
+    at vlo, vmid and vhi is measured (a design run, not in CI); the target's place moves by scaling the
+    ring's frequencies by s (as a process shift would) over one band step; each count phase of 8. Printed:
+    histograms of bandwidth, peaking and lock vctrl over all cases and M."""
+    pkg = meas["pkg"]
+    levels = [round(t * vdd, 5) for t in rule.TAPS]
+    pts = [(b, v) for b in range(16) for v in levels]
+    pts_new = [q for q in pts if q not in meas["cache"]]
+    full = dict(meas["cache"])
+    for q, f in zip(pts_new, osc_points(run_dir / "d4", head, vdd, pts_new)):
+        full[q] = f
+    v_win = meas["v_win"]
+    iu = {c: 0.5 * (np.array(meas["pw"]["up"][c]) + np.array(meas["pw"]["dn"][c])) / c for c in meas["codes"]}
+    unit = float(np.mean([np.interp(vdd / 2, v_win, x) for x in iu.values()]))   # A per code step
+    fv = meas["fv"]
+    c_in = float(np.mean(meas["pw"]["cg"]))
+    filt = dict(r2=fv["XR2"], r3=fv["XR3"], c1=fv["XC1"], c2=fv["XC2"], c3=fv["XC3"] + c_in + C_ROUTE_VCTRL)
+    rows = []
+    scales = np.linspace(0.94, 1.06, 13)
+    for s in scales:
+        for ph in np.arange(8) / 8:
+            for m in MDIVS:
+                n = 2 * m
+
+                def fm(b):
+                    return s * full[(b, levels[1])]
+
+                def ft(b):
+                    return s * full[(b, levels[0])], s * full[(b, levels[2])]
+
+                cal = sequencer.calibrate(pkg, n, fm, ft, ph)
+                code = sequencer.code_of(pkg, n, cal["d"])
+                b = cal["band"]
+                v = np.array(levels)
+                f = s * np.array([full[(b, x)] for x in levels])
+                c = np.polyfit(v, f, 2)
+                roots = np.roots(c - np.array([0, 0, n * FREF]))
+                roots = roots[np.isreal(roots)].real
+                v_lock = float(roots[np.argmin(np.abs(roots - vdd / 2))]) if len(roots) else float("nan")
+                kv = float(np.polyval(np.polyder(c), v_lock))
+                cl = freq.closed_loop(code * unit, kv, n, **filt)
+                rows.append((s, ph, m, b, code, v_lock, cl["bw_hz"] / 1e6, cl["peaking_db"]))
+    arr = np.array(rows)
+    out(f"# D4 sweep at {corner}: {len(rows)} cases (13 ring scales 0.94..1.06 x 8 count phases x 3 M)")
+    for name, col, edges in (("bw_mhz", 6, np.arange(1.0, 4.01, 0.25)), ("peaking_db", 7, np.arange(0.6, 2.21, 0.1)),
+                             ("vctrl_lock_v", 5, np.arange(0.3, vdd - 0.29, 0.1))):
+        h, e = np.histogram(arr[:, col], bins=edges)
+        out(f"d4_{name}_min = {arr[:, col].min():.4f}")
+        out(f"d4_{name}_max = {arr[:, col].max():.4f}")
+        out(f"# D4 histogram of {name}: " + ", ".join(f"{e[i]:.2f}..{e[i + 1]:.2f}: {h[i]}" for i in range(len(h)) if h[i]))
+    out_win = np.sum((arr[:, 5] < 0.5) | (arr[:, 5] > vdd - 0.5))
+    out(f"d4_lock_outside_window_cases = {int(out_win)}")
+    out(f"d4_bw_outside_limits_cases = {int(np.sum((arr[:, 6] < 1.5) | (arr[:, 6] > 3.5)))}")
+    out(f"d4_peaking_over_2db_cases = {int(np.sum(arr[:, 7] > 2))}")
+    return arr
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    ap.add_argument("--dir", default=None, help="dev only: run folder")
+    ap.add_argument("--d4", action="store_true", help="dev only: the design review's D4 sweep (not in CI)")
+    a, _ = ap.parse_known_args()
+    t_start = time.time()
+    if "SIGNOFF_HEADER" in os.environ:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        run_dir = Path(os.environ["SIGNOFF_DIR"]) / "model_bench"
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        corner = os.environ.get("SIGNOFF_CORNER", a.corner)
+        if a.d4 or a.dir:
+            sys.exit("model: --d4 and --dir are for design work only, never under sign-off")
+    else:
+        corner = a.corner
+        header = ROOT / "build" / "dev" / f"header_{corner}.spice"
+        if not header.exists():
+            sys.exit(f"model: no {header} (make dev-headers)")
+        vdd = VDD_OF[corner]
+        run_dir = Path(a.dir).resolve() if a.dir else ROOT / "build" / "model" / f"bench_{corner}"
+        run_dir.mkdir(parents=True, exist_ok=True)
+        netlist = run_dir / "cells.spice"
+        netlist.write_text("".join((ROOT / "cells" / f"{c}.spice").read_text() for c in CELLS))
+        print(f"# dev run: corner {corner}, header {header}, cells/")
+    run_dir.mkdir(parents=True, exist_ok=True)
+    try:
+        meas = measure(corner, header, netlist, run_dir, vdd)
+    except SimulationFailed as error:
+        print(f"model: simulation failed: {error}", file=sys.stderr)
+        sys.exit(1)
+    except sequencer.PackageError as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
+    t_model = time.time()
+    report(corner, vdd, meas)
+    for k, v in meas["wall"].items():
+        print(f"wall_{k}_s = {v:.1f}")
+    print(f"wall_model_s = {time.time() - t_model:.1f}")
+    print(f"sim_wall_s = {time.time() - t_start:.1f}")
+    if a.d4:
+        try:
+            d4_sweep(corner, run_dir, meas["head"], vdd, meas)
+        except SimulationFailed as error:
+            print(f"model: D4 sweep: simulation failed: {error}", file=sys.stderr)
+            sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

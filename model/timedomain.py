@@ -1,0 +1,304 @@
+"""Event-driven time-domain model of the loop (the plan (architecture), Model: time domain).
+
+The loop as events and exact pieces between them:
+
+    PFD        tri-state: a reference edge sets UP, a divided edge sets DN, both set -> reset to neither.
+               A second edge of the same input while its flag is set changes nothing (cycle slip).
+    pump       i = +i_up while UP, -i_dn while DN (measured at the pump output voltage v1 over the control
+               window); at each reset a charge impulse q_c(d) = Q(d) - i d is added to C1, where Q(d) is
+               the measured pfd + cp charge per comparison at phase error d = t_div - t_ref (positive: the
+               reference leads) and i d the ideal part already delivered; q_c holds the reset overlap, the
+               up/down mismatch during it and the pfd's offset. Outside the measured span q_c keeps its end
+               value, so Q(d) continues with slope i_up or i_dn.
+    leakage    the held pump's and the force switches' measured leakage i_leak(v1) flows into the filter
+               at all times (hold_droop=False leaves it out).
+    filter     x = [v1 (cpo), v2 (nz), v3 (vctrl)], dx/dt = A x + B i with i constant between events,
+               advanced exactly (model/lpf.py, FilterStepper: modal form of the matrix exponential).
+    ring       phase theta in ring cycles, d theta / dt = f(v3(t)) from the band's measured f(v); between
+               events v3(t) is evaluated in closed form on a grid of at most H = 0.25 ns and theta is its
+               trapezoidal integral (the error is second order in H / 3.6 ns, the fastest filter pole).
+    divider    a divided edge each time theta passes a multiple of N; frequency is taken per reference
+               cycle, N ring periods between divided edges, never per period (the design review, D8).
+    late guard during a reference gap: when DN has been high for t_guard (measured: the time from a divided
+               edge with no reference edge to the pump's stop) the pump is held until the logic realigns;
+               the guard charge is i_dn t_guard.
+    realign    after the gap the logic holds div_rst and pfd_rst and releases them on the reference edge
+               realign_cyc cycles after the first returning edge (RETURN_SYNC + REALIGN_CYC of the logic):
+               the PFD starts empty and the divider counts N ring cycles from the ring's next rising edge.
+"""
+import math
+
+import numpy as np
+
+from . import lpf
+
+H_GRID = 0.25e-9        # largest interval of the ring-phase quadrature (s)
+
+
+class Loop:
+    """The loop's state and its event engine. Use simulate() unless a sequence needs the state itself."""
+
+    def __init__(self, p, x0, t, hold_droop=True):
+        self.p = p
+        self.fs = lpf.FilterStepper(p.r2, p.r3, p.c1, p.c2, p.c3)
+        self.x = np.array(x0, dtype=float)
+        self.t = float(t)
+        self.theta = 0.0            # ring phase, cycles
+        self.theta_next = None      # ring phase of the next divided edge (None: a forced edge is pending)
+        self.t_forced = None        # time of a forced divided edge (start, realignment)
+        self.state = 0              # +1 UP, -1 DN, 0 neither
+        self.t_set = None           # when the present UP or DN was set
+        self.held = False           # late guard latched or pfd held: no pump current
+        self.guard_at = None        # time when the late guard stops a DN pulse (during a gap)
+        self.leak_scale = 1.0 if hold_droop is True else 0.0
+        self.leak_fixed = None if isinstance(hold_droop, bool) else float(hold_droop)
+        self.t_div, self.v_div = [], []
+
+    # ------------------------------------------------------------------ pieces
+    def current(self):
+        v1 = self.x[0]
+        i_up, i_dn, i_leak = self.p.pump(v1)
+        leak = self.leak_fixed if self.leak_fixed is not None else self.leak_scale * i_leak
+        if self.held or self.state == 0:
+            return leak
+        return leak + (i_up if self.state > 0 else -i_dn)
+
+    def _trajectory(self, i, taus):
+        """Filter states at offsets taus (array) from now, constant current i: x(tau) = V [exp(lam tau) z0
+        + phi(lam, tau) Bm i] (the same modal form as lpf.FilterStepper.step)."""
+        fs = self.fs
+        z0 = fs.vinv @ self.x
+        lt = np.outer(taus, fs.lam)
+        e = np.exp(lt)
+        small = np.abs(lt) < 1e-9
+        lam = np.where(np.abs(fs.lam) < 1e-300, 1.0, fs.lam)
+        phi = np.where(small, taus[:, None] * (1 + lt / 2), (e - 1) / lam)
+        z = e * z0 + phi * (fs.bm * i)
+        return z @ fs.v.T
+
+    def advance(self, t_stop):
+        """Integrate to t_stop at the present current; stop early at a divided edge. Returns the time of the
+        divided edge if one came (the state is then at that edge), else None."""
+        t_span = t_stop - self.t
+        if t_span <= 0:
+            return None
+        i = self.current()
+        if self.t_forced is not None:
+            if self.t_forced <= t_stop:
+                self.x = self.fs.step(self.x, i, self.t_forced - self.t)
+                self.t = self.t_forced
+                self.t_forced = None
+                self.theta, self.theta_next = 0.0, float(self.p.n)
+                return self.t
+            self.x = self.fs.step(self.x, i, t_span)
+            self.t = t_stop
+            return None
+        n_pts = max(2, int(math.ceil(t_span / H_GRID)) + 1)
+        taus = np.linspace(0.0, t_span, n_pts)
+        xs = self._trajectory(i, taus)
+        f = self.p.f_of_v(xs[:, 2])
+        theta = self.theta + np.concatenate(([0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(taus))))
+        if theta[-1] >= self.theta_next:
+            k = int(np.searchsorted(theta, self.theta_next))
+            frac = (self.theta_next - theta[k - 1]) / (theta[k] - theta[k - 1])
+            tau = taus[k - 1] + frac * (taus[k] - taus[k - 1])
+            self.x = self.fs.step(self.x, i, tau)
+            self.t += tau
+            self.theta = self.theta_next
+            self.theta_next += self.p.n
+            return self.t
+        self.x = self.fs.step(self.x, i, t_span)
+        self.t = t_stop
+        self.theta = theta[-1]
+        return None
+
+    def _reset(self, t_ref, t_div):
+        """Both flags set: reset, and add the charge correction of this comparison to C1."""
+        d = t_div - t_ref
+        i_up, i_dn, _ = self.p.pump(self.x[0])
+        ideal = i_up * d if d > 0 else i_dn * d
+        q = self.p.charge(d) - ideal
+        self.x = self.x + np.array([q / self.p.c1, 0.0, 0.0])
+        self.state, self.t_set = 0, None
+
+    def ref_edge(self, t):
+        if self.held:
+            return
+        if self.state == 0:
+            self.state, self.t_set = 1, t
+        elif self.state < 0:
+            self._reset(t, self.t_set)
+        self.guard_at = None
+
+    def div_edge(self, t, guard_armed=False):
+        self.t_div.append(t)
+        self.v_div.append(float(self.x[2]))
+        if self.held:
+            return
+        if self.state == 0:
+            self.state, self.t_set = -1, t
+            if guard_armed:
+                self.guard_at = t + self.p.t_guard
+        elif self.state > 0:
+            self._reset(self.t_set, t)
+
+    def realign(self, t):
+        """div_rst and pfd_rst released at t: the PFD empty, the guard cleared, and the divider counting N
+        ring cycles from the ring's next rising edge."""
+        self.held = False
+        self.state, self.t_set, self.guard_at = 0, None, None
+        self.t_forced = None
+        self.theta_next = math.ceil(self.theta) + self.p.n
+
+    def run(self, ref_edges, t_end, gap=None, realign_at=None, arm=(None, None)):
+        """Process reference edges (sorted array) and divided edges up to t_end. gap = (t_from, t_to) and
+        realign_at (the release after the gap) as simulate's; arm = (t_on, t_off): the late guard is armed
+        for divided edges in [t_on, t_off) (None: never)."""
+        refs = [r for r in ref_edges if r >= self.t and r <= t_end]
+        k = 0
+        while True:
+            candidates = [t_end, self.t + 1.5 / self.p.fref]     # a bounded quadrature grid
+            if k < len(refs):
+                candidates.append(refs[k])
+            if self.guard_at is not None:
+                candidates.append(self.guard_at)
+            if realign_at is not None and realign_at > self.t:
+                candidates.append(realign_at)
+            t_next = min(candidates)
+            td = self.advance(t_next)
+            if td is not None:
+                armed = arm[0] is not None and arm[0] <= td < (arm[1] if arm[1] is not None else math.inf)
+                self.div_edge(td, guard_armed=armed)
+                continue
+            if self.guard_at is not None and self.t >= self.guard_at:
+                self.held, self.guard_at = True, None
+                self.state, self.t_set = 0, None
+            if realign_at is not None and self.t >= realign_at and realign_at > 0:
+                self.realign(self.t)
+                realign_at = -1.0
+                if k < len(refs) and refs[k] <= self.t:
+                    k += 1          # the reference edge of the release is not compared
+                continue
+            if k < len(refs) and self.t >= refs[k]:
+                if gap is not None and realign_at is not None and realign_at > 0 and refs[k] >= gap[1]:
+                    # returned edges before the release: pfd_rst and div_rst are held by the logic
+                    self.held, self.state, self.t_set, self.guard_at = True, 0, None, None
+                else:
+                    self.ref_edge(refs[k])
+                k += 1
+                continue
+            if self.t >= t_end:
+                return
+
+
+def reference_edges(fref, t0, t_end, ref_steps=(), ref_gap=None):
+    """Reference edge times: t0 + k / fref; each (time_s, step_s) of ref_steps delays every edge at or after
+    time_s by step_s (they add up); with ref_gap = (t_from, t_to) the edges in [t_from, t_to) are missing
+    and the returning edges are t_to + k / fref (the caller sets the return phase by t_to)."""
+    tref = 1.0 / fref
+    nom = t0 + tref * np.arange(0, int(math.ceil((t_end - t0) * fref)) + 2)
+    edges = nom.copy()
+    for ts, step in ref_steps:
+        edges = edges + np.where(nom >= ts, step, 0.0)
+    if ref_gap is not None:
+        t_from, t_to = ref_gap
+        before = edges[edges < t_from]
+        after = t_to + tref * np.arange(0, int(math.ceil((t_end - t_to) * fref)) + 2)
+        edges = np.concatenate((before, after))
+    return edges[edges <= t_end + tref]
+
+
+def simulate(p, t_end, v0, t0=0.0, phase0_s=0.0, ref_steps=(), ref_gap=None, hold_droop=True,
+             realign_cyc=4, x0=None, arm_from=None):
+    """Run the loop from a given start and return its divided-edge series.
+
+      p           model.params.LoopParams of the corner and M
+      t_end       end of the run (s, absolute time)
+      v0          the start: every filter capacitor (C1, C2, C3) at v0 volts (x0 = [v1, v2, v3] overrides)
+      t0          time of the first reference edge; later edges every 1 / fref
+      phase0_s    the first divided edge comes at t0 + phase0_s (negative: before the reference edge); the
+                  PFD compares the two; the run starts at min(t0, t0 + phase0_s) with the PFD empty
+      ref_steps   [(time_s, step_s)]: every reference edge at or after time_s is delayed by step_s
+      ref_gap     (t_from, t_to): no reference edges in [t_from, t_to); the returning edges are t_to + k / fref.
+                  A divided edge in the gap finds no reference: DN runs for the measured guard time, then
+                  the late guard holds the pump, and the filter droops with the measured leakage; the logic
+                  releases div_rst and pfd_rst on the reference edge at t_to + realign_cyc / fref.
+      hold_droop  True: the measured leakage flows into the filter at all times; False: none; a number: that
+                  current (A) instead
+      realign_cyc reference cycles from the first returning edge to the release (RETURN_SYNC + REALIGN_CYC)
+      x0          [v1, v2, v3] start voltages of C1, C2, C3 instead of v0 on all three
+      arm_from    the logic's `arm` (the late guard enabled) rises at this time (s) and stays up until a
+                  realignment drops it; default: with ref_gap, armed from the start (the loop was locked
+                  before the loss); without, never armed
+
+    Returns dict(
+      t_div   array of divided edge times (s), the forced first one included
+      err_s   each divided edge minus the nearest reference edge (s); positive: the divided edge is late
+      f_cyc   N / (t_div[k + 1] - t_div[k]) (Hz): the output frequency over each reference cycle; nan across
+              a realignment
+      vctrl   vctrl (V) at each divided edge
+      ref     the reference edge times used (s))
+    """
+    if ref_gap is not None and not np.isfinite(p.t_guard):
+        raise ValueError("simulate: a reference gap needs the measured late-guard time (p.t_guard)")
+    start = min(t0, t0 + phase0_s)
+    x = np.full(3, float(v0)) if x0 is None else np.asarray(x0, dtype=float)
+    loop = Loop(p, x, start, hold_droop)
+    loop.t_forced = t0 + phase0_s
+    refs = reference_edges(p.fref, t0, t_end, ref_steps, ref_gap)
+    realign_at = None
+    if ref_gap is not None:
+        realign_at = ref_gap[1] + realign_cyc / p.fref
+    if arm_from is None and ref_gap is not None:
+        arm_from = start
+    loop.run(refs, t_end, gap=ref_gap, realign_at=realign_at, arm=(arm_from, realign_at))
+    td = np.array(loop.t_div)
+    vd = np.array(loop.v_div)
+    err = nearest_error(td, refs)
+    f_cyc = p.n / np.diff(td) if len(td) > 1 else np.array([])
+    if realign_at is not None and len(td) > 1:
+        across = (td[:-1] < realign_at) & (td[1:] >= realign_at)
+        f_cyc = np.where(across, np.nan, f_cyc)
+    return dict(t_div=td, err_s=err, f_cyc=f_cyc, vctrl=vd, ref=refs)
+
+
+def nearest_error(td, refs):
+    """Each divided edge minus the nearest reference edge (s)."""
+    if len(td) == 0 or len(refs) == 0:
+        return np.full(len(td), np.nan)
+    k = np.clip(np.searchsorted(refs, td), 1, len(refs) - 1)
+    prev, nxt = refs[k - 1], refs[k]
+    return np.where(np.abs(td - prev) <= np.abs(td - nxt), td - prev, td - nxt)
+
+
+def settle_time(res, f_target, t_from, ppm=100.0, ps=100.0):
+    """The first divided edge after t_from from which every later one is within ps of its reference edge and
+    every later reference cycle within ppm of f_target; None if the run does not end settled (the last
+    microsecond of the run must be settled for the answer to count)."""
+    td, err, fc = res["t_div"], res["err_s"], res["f_cyc"]
+    sel = td >= t_from
+    if sel.sum() < 3:
+        return None
+    ok_e = np.abs(err) <= ps * 1e-12
+    ok_f = np.concatenate((np.abs(fc / f_target - 1) <= ppm * 1e-6, [True]))
+    ok_f = np.where(np.isnan(np.concatenate((fc, [0.0]))), False, ok_f)
+    ok = ok_e & ok_f & sel
+    bad = np.nonzero(sel & ~ok)[0]
+    first_ok = (bad[-1] + 1) if len(bad) else int(np.nonzero(sel)[0][0])
+    if first_ok >= len(td) or td[-1] - td[first_ok] < 1e-6:
+        return None
+    return float(td[first_ok])
+
+
+def lock_flag_time(res, t_from, lock_cyc, sync_cyc, fref, win_s=300e-12):
+    """When the lock flag rises: |phase error| under win_s (the pfd's win) at lock_cyc consecutive divided
+    edges after t_from, then sync_cyc reference cycles through the synchroniser. None if it never does."""
+    td, err = res["t_div"], res["err_s"]
+    run = 0
+    for t, e in zip(td, err):
+        if t < t_from:
+            continue
+        run = run + 1 if abs(e) < win_s else 0
+        if run >= lock_cyc:
+            return float(t + sync_cyc / fref)
+    return None

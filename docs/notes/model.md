@@ -1,0 +1,336 @@
+# Model notes: the phase-domain model
+
+The model (`model/`, NumPy and SciPy) follows the plan (architecture), Model. Its frequency-domain and
+noise parts are `model/lpf.py`, `model/freq.py`, `model/noise.py`, `model/isf.py` with the noise benches in
+`benches/noise.py`; the time-domain model, the sequencer twin and the model bench are described in their
+own sections. Checks: `python3 -m pytest tests/test_model.py`.
+
+## Loop filter (`model/lpf.py`)
+
+The passive third-order filter of the plan (architecture), Blocks, and the design review, finding D1:
+C1 at cpo, R2 + C2 from cpo to ground, R3 from cpo to vctrl, C3 at vctrl (vtoi's gate and the vctrl route
+included). The whole filter, C3 loading C1:
+
+    Y1(s) = s C1 + s C2 / (1 + s R2 C2) + s C3 / (1 + s R3 C3),   Vctrl / V1 = 1 / (1 + s R3 C3)
+    Z(s)  = (1 + s R2 C2) / (s (a0 + a1 s + a2 s^2)),  a0 = C1 + C2 + C3,
+            a1 = R2 C2 (C1 + C3) + R3 C3 (C1 + C2),  a2 = R2 R3 C1 C2 C3
+
+State space on the three capacitor voltages (Kirchhoff's current law at cpo, nz, vctrl), input the pump
+current, output vctrl. Between PFD events the current is constant, so the step is exact:
+x(t + T) = exp(A T) x + [integral of exp(A s) ds] B i, from the matrix exponential of [[A, B], [0, 0]] T
+(`discretize`, `step`), or from the eigen-decomposition of A (`FilterStepper`: an RC network has real
+eigenvalues, one of them 0, the integrator), which the time-domain model uses for many interval lengths.
+The tests check Z three ways (admittances, polynomial, C (sI - A)^-1 B), the two steps against each other,
+charge conservation (the stored charge grows by exactly i T), and that two half steps make one step.
+
+## Loop gain, bandwidth, peaking, phase margin (`model/freq.py`)
+
+Phase in cycles, Kv in Hz/V, Icp in A per cycle of phase error: G(s) = Icp Kv Z(s) / (N s), H = N G / (1 + G).
+`closed_loop(icp, kv, n, r2, r3, c1, c2, c3)` returns bw_hz (the -3 dB frequency of |H / N|), peaking_db
+(max 20 log10 |H / N|, 0 if it never exceeds 1), pm_deg (180 + arg G at |G| = 1) and fc_hz. With the plan's
+nominal (g = Icp Kv / N = 800 A Hz/V, R2 12 kOhm, C1 2 pF, C2 50 pF, R3 18 kOhm, C3 0.2 pF) it gives
+2.21 MHz, 1.19 dB, 64.8 deg; over R +-12.5% (Icp tracking 1/R), C +-11%, trim x0.8 to x1.25:
+1.75 to 2.85 MHz, at most 1.64 dB, at least 61.2 deg (`tests/test_model.py`, the plan's 1.76 to 2.86 MHz,
+<= 1.64 dB, >= 61 deg).
+
+## Noise sources (`benches/noise.py`)
+
+Each function writes one deck and runs ngspice once (blocks.ngspice); .noise runs on the default solver
+(the known traps: KLU breaks .noise). All at the loop's lock point (band, pump code and vctrl found by the
+logic's rule, as the loop bench does).
+
+- `ring_sources`: vtoi at vctrl with three copies of a ring stage's conducting half (starving device and
+  its inverter device, on, drain at VDD/2) on pbias and nbias, and one more pair whose gates come from
+  ideal sources at vtoi's own op voltages. The first output is one stage's Ip + In; its noise less the
+  copies' own ((S_p + S_n) / 3) is vtoi's, referred to vctrl through the gain from vctrl. The second pair
+  gives each side's own current noise S_p(f), S_n(f): the node noise of the ring while that side conducts.
+  Also vtoi's input capacitance (an .ac point), which joins C3.
+- `pump_noise`: bias + cp with UP and DN both on (the PFD's reset overlap at lock), out held at the lock
+  vctrl: the output current noise.
+- `refbuf_jitter`: the reference buffer driven as in the loop (50 Ohm, 250 ps ramps, 30 fF). The static
+  rising trip from an upward dc sweep; the input slope there and the delay to out from a transient;
+  .noise with the input 5 mV under the trip (rising branch held by .nodeset), input-referred through the
+  Schmitt node, integrated up to 1 / (2 delay) and divided by the slope. An estimate: it depends on how
+  close to the trip the op sits (0.33 ps per edge at 5 mV, 0.52 ps at 20 mV, tt).
+- `ring_isf`: vtoi + vco with the loop's ck load (the oscillator bench's `osc_body`), the vco's ring
+  nodes brought out as ports; 32 charge kicks of 2 fC on n1, one every 2 + 1/32 periods, so they fall at
+  phases spread over the period; two transients in one deck (kicks at amplitude 0 with the same
+  breakpoints, then on), from power-up with 60 ns to settle (the period is settled to 0.02% by 45 ns at
+  tt), trap, 200 steps a ring cycle, KLU. The change of the delay between the two runs' rising n1
+  crossings across each kick is its phase shift. At tt: 1 fC and 2 fC kicks, 20 or 32 kicks, and 2 or 3
+  periods between kicks give Gamma_rms / qmax within 0.5%. The conducting side is split at n3's measured
+  VDD/2 crossings on a fine periodic interpolation of g; splitting per kick instead moved the per-side
+  dc terms by up to 25% between kick sets (one kick's share at the window's edge), the fine split by 2 to
+  4%.
+
+## Ring phase noise (`model/isf.py`)
+
+g(x) = dphi / q = Gamma(x) / qmax (rad/C), measured, so no node capacitance or swing is assumed. Each side's
+noise acts only while it conducts (alpha_p = 1 while n3, stage 1's input, is under VDD/2), so per side
+g_side = g alpha_side and, per node (Hajimiri and Lee, "A general theory of phase noise in electrical
+oscillators", IEEE JSSC 1998; L = S_phi / 2):
+
+    S_phi(f) = sum over sides [ g_dc^2 S_i(f) + (g_rms^2 - g_dc^2) S_i,white ] / (2 pi f)^2,  x 3 stages
+
+with S_i(f) the side's current noise at the offset (flicker included) and S_i,white its value at the ring
+frequency. The per-side dc terms are what turn the starving devices' flicker into phase.
+
+## Phase noise at the output and jitter (`model/noise.py`)
+
+    ring             S_ring |1 / (1 + G)|^2
+    vtoi, filter R   (Kv / f)^2 S_v |1 / (1 + G)|^2, S_v at vctrl (filter resistors: 4 k T R at the corner's
+                     temperature and their measured values, through the filter with the pump open)
+    pump + bias      (2 pi / Icp)^2 S_cp N^2 |G / (1 + G)|^2, S_cp = d^2 S_i(f) + (d - d^2) S_i,white with
+                     d = t_on fref (the PFD's overlap from the pfd notes; white taken at 100 MHz)
+    reference buffer (2 pi fref sigma_t)^2 (2 / fref) N^2 |G / (1 + G)|^2 up to fref / 2
+
+`jitter_by_source(loop, src)` integrates each from 10 kHz to 25 MHz: sigma = sqrt(integral) / (2 pi f_out).
+Not modelled yet: the PFD's own noise, the divider, the output buffer (clkbuf), supply noise.
+
+## Results (design runs)
+
+`python3 benches/noise.py --corner CORNER --mdiv 10` (dev header; cells/ as they stood at 16:00 UTC for tt
+and 16:05 UTC for ss), then `python3 tools/plot_jitter.py --corner CORNER` (docs/img/jitter_tt.png,
+docs/img/jitter_ss.png). The loop's figures use the filter as measured at the corner and C3 with vtoi's
+measured input.
+
+| figure | tt (27 C, 1.80 V) | ss (125 C, 1.71 V) |
+|---|---|---|
+| band, code, vctrl at lock | 6, 25, 0.839 V | 1, 33, 0.946 V |
+| Kv, Icp, g = Icp Kv / N | 335 MHz/V, 50.1 uA, 841 A Hz/V | 260 MHz/V, 53.1 uA, 691 A Hz/V |
+| R2, R3 (measured) | 11.99, 17.95 kOhm | 14.23, 21.32 kOhm |
+| C1, C2, C3 (C3 with vtoi's 37 fF and the 10 fF route) | 2.00, 50.0, 0.204 pF | 2.25, 55.8, 0.225 pF |
+| bandwidth, peaking, phase margin | 2.34 MHz, 1.15 dB, 64.5 deg | 2.32 MHz, 0.98 dB, 62.6 deg |
+| Gamma_rms / qmax, Gamma_dc / qmax | 4.21, 0.10 rad/pC | 5.14, 0.09 rad/pC |
+| per side dc: PMOS, NMOS | 0.96, -0.86 rad/pC | 0.89, -0.80 rad/pC |
+| free-running ring L at 100 kHz, 1 MHz, 10 MHz | -76.4, -99.2, -119.6 dBc/Hz | -76.1, -97.4, -117.6 dBc/Hz |
+| reference buffer: trip, delay, jitter per edge | 1.087 V, 216 ps, 0.33 ps | 1.040 V, 266 ps, 0.21 ps |
+| jitter: ring | 2.83 ps | 3.67 ps |
+| jitter: V to I | **11.50 ps** | **10.10 ps** |
+| jitter: filter R2, R3 | 0.76, 1.04 ps | 0.75, 1.06 ps |
+| jitter: pump + bias (PFD overlap 216, 302 ps from the pfd notes) | 0.35 ps | 0.42 ps |
+| jitter: reference buffer | 0.12 ps | 0.07 ps |
+| total (rss of the above) | **11.92 ps** | **10.83 ps** |
+
+The plan's budget (architecture, Budgets: jitter) is ring 6, V to I 4, pump + pfd + refbuf 4, filter R 2,
+divider 1.5, buffer 1 ps (8.9 ps rss). The V-to-I is about three times its budget and sets the total, which
+is 0.08 ps under the 12 ps limit at tt before the divider, the buffer and the PFD are added (with their
+budgets, 1.5 and 1 ps, the total would be about 12.1 ps), and over the 10 ps stretch. A per-device
+breakdown of the ring_sources deck at tt (ngspice's noise contributions at 1 MHz): vtoi's PMOS diode XMPd
+49%, its NMOS diode XMNd 24%, its PMOS copy XMPm 22%, the resistors R1 and Rf 4% together. The low-gain
+V-to-I (most of the current from the floor branch, 21 uA/V of signal) refers the mirrors' noise current
+through a small transconductance.
+
+Wall time at tt (machine shared, load about 8 to 10): ring_sources 0.5 s, pump_noise 3.2 s,
+refbuf_jitter 1.4 s, ring_isf 47 s (two 127 ns transients); the lock-point search of the design run
+(osc_points) 243 s, which the model bench shares with its own benches.
+
+## Time domain (`model/timedomain.py`)
+
+An event-driven model of the loop, fitted at the corner (model/params.py, LoopParams: every number from a
+block bench of the model bench).
+
+- PFD: tri-state. A reference edge sets UP, a divided edge sets DN, both set reset to neither; a second edge
+  of an input whose flag is still set changes nothing (cycle slip).
+- Pump: +i_up while UP, -i_dn while DN, each at the pump output's voltage from the window measurement. At
+  each reset a charge impulse q_c(d) = Q(d) - i d goes onto C1, where Q(d) is the measured pfd + cp charge
+  per comparison at phase error d (positive: the reference leads) and i d the ideal part already delivered:
+  q_c carries the reset overlap, the up/down mismatch during it and the pfd's offset. Outside the measured
+  span q_c keeps its end value, so Q grows with i_up or i_dn there.
+- Leakage: the held pump's plus the force switches' measured current flows into the filter at all times.
+- Filter: x = [v(cpo), v(nz), v(vctrl)], dx/dt = A x + B i with the current constant between events, stepped
+  exactly (model/lpf.py, FilterStepper); between events vctrl(t) is evaluated in the same closed form on a
+  grid of at most 0.25 ns for the ring's phase.
+- Ring: phase in cycles, d theta / dt = f(vctrl) from the chosen band's measured points (linear between
+  them, continued with the end slopes); the ring runs at the output frequency.
+- Divider: a divided edge each time theta passes a multiple of N. Frequency is taken per reference cycle,
+  N periods between divided edges (the design review, D8).
+- Late guard: with `arm` up, a divided edge that finds no reference edge lets DN run for the measured guard
+  time, then the pump is held until the logic realigns.
+- Realignment after a reference gap: div_rst and pfd_rst released on the reference edge RETURN_SYNC +
+  REALIGN_CYC cycles after the first returning edge; the PFD starts empty and the divider counts N ring
+  cycles from the ring's next rising edge.
+
+The loop bench's interface (the comparison rows take the model's response from it):
+
+    simulate(p, t_end, v0, t0=0.0, phase0_s=0.0, ref_steps=(), ref_gap=None, hold_droop=True,
+             realign_cyc=4, x0=None, arm_from=None)
+      -> dict(t_div, err_s, f_cyc, vctrl, ref)
+
+- p: LoopParams of the corner and M; t_end: the run's end (s, absolute time).
+- v0: every filter capacitor starts at v0 (x0 = [v(cpo), v(nz), v(vctrl)] overrides).
+- t0: the first reference edge; later ones every 1 / fref. phase0_s: the first divided edge comes at
+  t0 + phase0_s (negative: before the reference edge) and the PFD compares the two; the run starts at the
+  earlier of the two with the PFD empty.
+- ref_steps: [(time_s, step_s)]; every reference edge at or after time_s is delayed by step_s (they add up).
+- ref_gap = (t_from, t_to): no reference edges in [t_from, t_to); the returning edges are t_to + k / fref.
+  The late guard is armed from the start (the loop was locked) until the realignment, realign_cyc cycles
+  after t_to. arm_from sets when `arm` rises otherwise (default: never, without a gap).
+- hold_droop: True, the measured leakage flows; False, none; a number, that current (A) instead.
+- Returns t_div (divided edge times, s), err_s (each divided edge minus the nearest reference edge, s;
+  positive: the divided edge is late), f_cyc (N / (t_div[k + 1] - t_div[k]), Hz; nan across a
+  realignment), vctrl (V at each divided edge), ref (the reference edges used).
+
+settle_time(res, f_target, t_from) gives the first divided edge from which every later one is within 100 ps
+and every later cycle within 100 ppm (at least 1 us of the run settled after it, else None);
+lock_flag_time(res, t_from, LOCK_CYC, SYNC_STAGES, fref) the lock flag's rise (win: |error| under 300 ps).
+
+## Sequencer twin (`model/sequencer.py`)
+
+Reads every window, timeout and threshold from rtl/pll_pkg.sv (`localparam int NAME = VALUE;`; a missing
+name stops the bench). Band and D are benches/rule.py's calibrate (the loop bench's rule) on counts made
+from the measured ring frequencies; the code is the RTL's K_TRIM N / D rounded half up and clamped, with
+K_TRIM read from the package, and the bench prints the rule's own code beside it and the number of
+constants where rule.py and the package differ (`rule_rtl_differences`). Cycles, in reference cycles:
+
+| phase | cycles |
+|---|---|
+| start | START_CYC |
+| search | SETTLE_CYC + W_COARSE + 2 (WIN_GAP_CYC + W_COARSE) + (WIN_GAP_CYC + W_FINE) for each new fine window (the last bit and one neighbour) |
+| trim | 2 (SETTLE_CYC + W_FINE) for each trim round, + 7 (the RTL's quotient and code load) |
+| close | SETTLE_CYC at vmid; then the loop acquires from every capacitor at vmid |
+| lock flag | win high at LOCK_CYC consecutive divided edges + SYNC_STAGES |
+
+With one trim round these are the logic's own counts (docs/logic.md, Cycle counts): 50, 208, 175 and 20,
+453 cycles (9.06 us) before the loop closes; the model bench prints the twin's counts for each M and
+corner. Cold start: those cycles, then acquisition from vmid, the worst of four ring phases at the
+release. Warm start: START_CYC, SETTLE_CYC at vmid, acquisition, lock flag. Relock: locked at the lock
+point, 20 us without reference, the returning edges at 8 phases spread over one reference cycle, measured
+from the first returning edge to the later of settled and the lock flag.
+
+## The model bench (`benches/model_bench.py`)
+
+A command bench with every block in `cell` (under sign-off `python3 benches/loop.py model`, which calls
+`model_bench.main()`; it reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD and
+$SIGNOFF_CORNER as the loop bench does). Design runs: `python3 benches/model_bench.py --corner CORNER`
+(build/dev/header_CORNER.spice, cells/). Per corner it measures on the transistors:
+
+- the ring (`blocks.osc_points`: vtoi + vco with the loop's ck load) only where the rule looks: the three
+  calibrations (M = 9, 10, 11) advance in step, and each round measures in one deck every point some M
+  needs next (6 or 7 decks, about 20 points); then each M's band at its predicted lock point -+ 25 mV (Kv
+  there, and two more points of the band's curve for the time domain);
+- bias + cp at each M's code over the window 0.5 V to VDD - 0.5 V (9 points): up, down, and held current;
+  the lpf's force switches' off current with vforce at vmid; vtoi's input capacitance (part of C3)
+  (`benches/leak.py`, one deck of operating points and one AC point each);
+- the late guard's stop time: pfd + cp + bias, one comparison, then a divided edge with no reference edge
+  (`benches/leak.py`, a deck of its own, 5 ps steps);
+- the pfd + cp charge against phase error (`benches/pfdcp.py`) at -120, -40, 0, 40 and 120 ps, at M = 10's
+  code and lock point, scaled to each M's pump current;
+- the filter's devices alone (`blocks.filter_values`);
+- noise at each M's lock point (`benches/noise.py`: ring_sources, pump_noise, ring_isf; refbuf_jitter once),
+  with the PFD's overlap taken from the charge sweep's reset width.
+
+Then for each M it prints (judged: bw_mhz peaking_db cold_start_us relock_us cp_mismatch_pct jitter_ps
+warm_start_us; the rest informative): band, code (the RTL's K_TRIM) and the rule's own code, D, lock
+vctrl, Kv, up and down current, bw, peaking and phase margin after the trim and at trim x0.8 and x1.25
+(`bw_mhz_trim_lo/_hi`, `peaking_db_trim_lo/_hi`: the design review, D1), pump mismatch (worst
+|Iup - Idn| / mean over the window at that M's code), the twin's cycle counts, cold start (worst of four
+ring phases at the release), relock (worst of 8 return phases) with the leakage it used, the guard charge
+and the droop over the gap (C9), warm start, and jitter by source. A simulation that fails, or a missing
+name in rtl/pll_pkg.sv, exits non-zero; a loop that never settles prints 99 us for its row.
+
+For the loop bench's comparison rows, `model_bench.loop_params(corner, header, netlist, run_dir, vdd,
+mdiv)` measures one M without the noise benches and returns (LoopParams, measurements) for `simulate`.
+
+### Results (design runs, dev headers, cells/ as they stood between 16:22 and 16:52 UTC)
+
+`python3 benches/model_bench.py --corner tt` (16:43, the final code), `... --corner ss` (16:22),
+`... --corner fs` (16:33); the D4 sweep below from `... --corner tt --d4` (16:22):
+
+| figure | tt M=9 | tt M=10 | tt M=11 | ss M=9 | ss M=10 | ss M=11 | fs M=9 | fs M=10 | fs M=11 |
+|---|---|---|---|---|---|---|---|---|---|
+| band | 9 | 6 | 4 | 2 | 1 | 0 | 12 | 8 | 5 |
+| code | 24 | 25 | 25 | 31 | 33 | 36 | 30 | 31 | 32 |
+| vctrl_lock_v | 0.9221 | 0.8394 | 0.8453 | 0.7881 | 0.9452 | 1.1259 | 0.9374 | 0.9053 | 0.8720 |
+| kv_mhz_per_v | 313.36 | 336.14 | 353.40 | 256.32 | 260.90 | 250.80 | 233.60 | 256.08 | 277.00 |
+| bw_mhz | 2.3255 | 2.3417 | 2.2310 | 2.3920 | 2.3251 | 2.2033 | 2.2980 | 2.3450 | 2.3824 |
+| peaking_db | 1.1567 | 1.1519 | 1.1867 | 0.9657 | 0.9810 | 1.0112 | 1.3374 | 1.3201 | 1.3067 |
+| pm_deg | 64.55 | 64.52 | 64.72 | 62.35 | 62.62 | 63.09 | 65.15 | 65.14 | 65.12 |
+| bw_mhz_trim_lo | 1.8373 | 1.8497 | 1.7652 | 1.8845 | 1.8309 | 1.7343 | 1.8342 | 1.8697 | 1.8979 |
+| bw_mhz_trim_hi | 2.9546 | 2.9751 | 2.8345 | 3.0071 | 2.9279 | 2.7824 | 2.9093 | 2.9708 | 3.0195 |
+| peaking_db_trim_lo | 1.3419 | 1.3362 | 1.3775 | 1.1088 | 1.1281 | 1.1658 | 1.5550 | 1.5347 | 1.5191 |
+| peaking_db_trim_hi | 1.0037 | 0.9999 | 1.0280 | 0.8641 | 0.8729 | 0.8927 | 1.1529 | 1.1383 | 1.1272 |
+| cp_mismatch_pct | 1.422 | 1.413 | 1.413 | 1.693 | 1.681 | 1.664 | 2.541 | 2.537 | 2.533 |
+| cold_start_us | 10.920 | 11.460 | 11.420 | 11.800 | 11.860 | 12.540 | 10.460 | 11.060 | 11.240 |
+| relock_us | 1.520 | 1.500 | 1.500 | 1.520 | 1.520 | 1.520 | 1.500 | 1.500 | 1.480 |
+| relock leakage at the lock point (nA) | -0.00018 | 0.00049 | 0.00044 | 0.02077 | 0.01951 | 0.01808 | 0.02029 | 0.02055 | 0.02082 |
+| droop over the 20 us gap (mV) | 1.366 | 1.423 | 1.423 | 2.236 | 2.382 | 2.600 | 2.185 | 2.258 | 2.330 |
+| warm_start_us | 3.260 | 3.800 | 3.760 | 4.140 | 4.200 | 4.880 | 2.800 | 3.400 | 3.580 |
+| jitter_ps | 11.985 | 11.932 | 11.719 | 12.196 | 10.837 | 9.500 | 7.885 | 7.803 | 7.723 |
+
+At ff and sf (`python3 benches/model_bench.py --corner ff` and `--corner sf`, 16:53, the final code):
+
+| figure | ff M=9 | ff M=10 | ff M=11 | sf M=9 | sf M=10 | sf M=11 |
+|---|---|---|---|---|---|---|
+| band | 15 | 15 | 13 | 5 | 4 | 3 |
+| code | 18 | 20 | 22 | 23 | 25 | 27 |
+| vctrl_lock_v | 0.5827 | 0.8731 | 0.9685 | 0.7581 | 0.8768 | 0.9159 |
+| kv_mhz_per_v | 304.04 | 376.20 | 406.60 | 317.34 | 351.56 | 366.20 |
+| bw_mhz | 1.7629 | 2.1682 | 2.3437 | 2.1331 | 2.3230 | 2.3779 |
+| peaking_db | 1.6786 | 1.4551 | 1.3817 | 1.0738 | 1.0214 | 1.0077 |
+| pm_deg | 64.29 | 65.08 | 65.16 | 63.83 | 63.22 | 63.03 |
+| bw_mhz_trim_lo | 1.4353 | 1.7430 | 1.8757 | 1.6803 | 1.8286 | 1.8718 |
+| bw_mhz_trim_hi | 2.1945 | 2.7304 | 2.9617 | 2.7043 | 2.9358 | 3.0019 |
+| peaking_db_trim_lo | 1.9505 | 1.6921 | 1.6067 | 1.2422 | 1.1783 | 1.1615 |
+| peaking_db_trim_hi | 1.4435 | 1.2523 | 1.1901 | 0.9386 | 0.8999 | 0.8904 |
+| cp_mismatch_pct | 1.479 | 1.456 | 1.436 | 2.097 | 2.107 | 2.118 |
+| cold_start_us | 10.340 | 9.960 | 10.880 | 12.020 | 10.960 | 11.560 |
+| relock_us | 1.540 | 1.520 | 1.500 | 1.520 | 1.520 | 1.500 |
+| relock leakage at the lock point (nA) | 0.00296 | 0.00058 | -0.00019 | 0.00078 | -0.00017 | -0.00049 |
+| droop over the 20 us gap (mV) | 1.157 | 1.289 | 1.418 | 1.127 | 1.226 | 1.324 |
+| warm_start_us | 4.020 | 3.640 | 3.220 | 4.360 | 3.300 | 3.900 |
+| jitter_ps | 15.732 | 11.995 | 10.745 | 16.575 | 14.583 | 13.435 |
+
+At ff, M = 9 and 10 both take band 15, the slowest; M = 9's target (288 half-counts) lies under band 15's
+trim margin (286..376, D = 90), no slower band exists, and the loop locks at 0.583 V, 83 mV over the
+window's bottom (C8's margin): bandwidth 1.76 MHz, and 1.44 MHz with the trim at x0.8 (not a row; the
+design review D1's spread). The jitter row is held at tt and ss only; at ff and sf the total is 10.7 to
+16.6 ps.
+
+The guard stops the pump 1.49 ns (tt), 2.63 ns (ss) and 1.44 ns (fs) after the missing edge (47, 102 and
+66 fC at M = 10's code); the pfd's offset is +4.7 ps at tt, -4.7 ps at ss, -2.4 ps at fs, its reset
+overlap 200, 300 and 208 ps (the cells changed between runs: the guard was 1.94 ns at tt at 16:22).
+
+Against the limits: bandwidth (1.5 to 3.5 MHz), peaking (under 2 dB), cold start (15 us), relock (3 us)
+and pump match (5%) are met at all five corners and every M (ff and sf in the table below); with the trim
+off by x0.8 and x1.25 too, except ff, M = 9 at x0.8 (1.44 MHz).
+Jitter: 12.20 ps at ss, M = 9, misses the 12 ps limit (and every tt and ss figure the 10 ps stretch);
+the V-to-I sets it (the frequency-domain section above, and vtoi's finding). Warm start (stretch, 3 us)
+is met only at fs, M = 9 (of the five corners): START_CYC (1 us) and SETTLE_CYC (0.4 us) leave 1.6 us for acquisition from vmid
+and the 64-cycle lock count (1.28 us + 2).
+
+At ss, M = 11 the rule keeps band 0 with the target above its trim margin (the trim counts 301..357
+against 352 with D = 56), and the lock point is 1.126 V, 84 mV under the window's top: the coverage
+margin of the design review, C8.
+
+Relock is set by the lock count: the flag rises 64 + 2 cycles (1.32 us) after the phase error falls under
+300 ps, which the realigned loop reaches within a few cycles of the release. The droop over 20 us is
+mostly the guard's charge (DN for the measured stop time);
+the leakage (held pump and force switches) is under 1 pA at tt and about 20 pA at ss and fs.
+
+Wall time of the bench at one corner (the machine shared, load 7 to 9): 500 s at tt, 527 s at ss,
+485 s at fs (`sim_wall_s`; the tt run with `--d4` took 537 s before the sweep and 878 s with it). Its
+parts at tt: ring 181 s (6 decks), pump and guard 62 s, charge curve 45 s, noise 185 s (the three ISF
+transients most of it), model 27 s (relock: 8 phases x 3 M of a 28 us event run). Alone the machine
+runs a deck about 2.2 to 2.5 times faster (the known traps), which would put the bench near 4 minutes: an
+estimate, not a run alone.
+
+### D4 sweep (design run, `--d4`, tt)
+
+`python3 benches/model_bench.py --corner tt --d4` measures every band at vlo, vmid and vhi (48 points, 35
+of them not already measured) and runs the twin 312 times: the ring's frequencies scaled by 0.94 to 1.06 in
+13 steps (the target's place between bands, as a process shift would move it) x 8 count phases (where the
+window's edges fall against the counted clock: counts floor(f W / (4 fref) + phase)) x M = 9, 10, 11. For
+each case: the rule's band and D, the RTL's code, Kv at the lock point from a quadratic through the band's
+three points, the pump's measured current per code step, and the filter as measured.
+
+| figure over the 312 cases | min | max | histogram |
+|---|---|---|---|
+| bandwidth | 2.131 MHz | 2.308 MHz | 2.00..2.25: 238, 2.25..2.50: 74 |
+| peaking | 1.162 dB | 1.221 dB | 1.10..1.20: 232, 1.20..1.30: 80 |
+| lock vctrl | 0.812 V | 0.981 V | 0.80..0.90: 160, 0.90..1.00: 152 |
+
+No case locks outside the control window, none leaves 1.5 to 3.5 MHz, none peaks over 2 dB: at tt the
+counting (ck/4 on W = 64, D about 70 half-counts) and the band choice keep the bandwidth within +-4% of
+the middle of its spread, well inside what the trim's x0.8 to x1.25 moves it (1.77 to 2.98 MHz at tt). Only tt was swept (about 6 minutes of
+extra ring points with the machine loaded); the corners' D4 is not run.
