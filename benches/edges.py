@@ -67,24 +67,25 @@ def per_cycle(data, vdd, n, fref):
     return td, f_cyc, err
 
 
-def loop_figures(data, vdd, n, fref, t_avg):
+def loop_figures(data, vdd, n, fref, t_from, t_to):
+    """The loop rows' figures over the whole reference cycles whose divided edges lie in [t_from, t_to]:
+    frequency per reference cycle (finding D8), the largest and the mean phase error, the spur, the
+    supply power; and the settling (informative)."""
     t = data["time"]
-    t_end = t[-1]
     f_target = n * fref
     td, f_cyc, err = per_cycle(data, vdd, n, fref)
     fig = {}
-    # the last K = t_avg x fref whole reference cycles: the last K + 1 divided edges
-    k_cyc = int(round(t_avg * fref))
-    sel = np.zeros(len(td), bool)
-    sel[-(k_cyc + 1):] = True
+    sel = (td >= t_from) & (td <= t_to)
     tw = td[sel]
-    if len(td) < k_cyc + 1 or tw[-1] < t_end - 2.0 / fref:
-        # too few divided edges, or none lately (no lock, no oscillation): the figures miss by construction
+    k_cyc = int(round((t_to - t_from) * fref))
+    if len(tw) < k_cyc:
+        # too few divided edges in the window (no lock, no oscillation): the figures miss by construction
         fig.update(lock_error_ppm=1e6, lock_error_ps=1e4, ref_spur_dbc=0.0, cycles_in_window=max(len(tw) - 1, 0))
     else:
         f_mean = n * (len(tw) - 1) / (tw[-1] - tw[0])
         fig["lock_error_ppm"] = abs(f_mean / f_target - 1) * 1e6
         fig["lock_error_ps"] = float(np.max(np.abs(err[sel]))) * 1e12
+        # the static phase offset, beside the largest error (the review of the first cut, C3)
         fig["lock_phase_mean_ps"] = float(np.mean(err[sel])) * 1e12
         # spur: output rising edges over the same whole reference cycles
         to = rising(t, get(data, "clk_out"), vdd / 2)
@@ -99,14 +100,14 @@ def loop_figures(data, vdd, n, fref, t_avg):
         i = get(data, "i(vdd)")
         k = (t >= tw[0]) & (t <= tw[-1])
         fig["power_mw"] = float(-np.trapezoid(i[k], t[k]) / (t[k][-1] - t[k][0]) * vdd * 1e3)
-    # settling (informative; the lock rows judge the last 1 us): the divided edge after which the phase
-    # error stays under 100 ps. Per-cycle frequency is left out here: one time step of edge jitter
-    # (20 ps) over a 20 ns cycle is already 1000 ppm
-    if len(err):
-        idx = np.nonzero(np.abs(err) > 100e-12)[0]
-        fig["settle_us"] = float(td[min(idx[-1] + 1, len(td) - 1)] * 1e6) if len(idx) else float(td[0] * 1e6)
-    vctrl = get(data, "vctrl")
-    fig["vctrl_end_v"] = float(np.mean(vctrl[t >= t_end - t_avg]))
+        fig["vctrl_window_v"] = float(np.mean(get(data, "vctrl")[k]))
+    # settling (informative): the divided edge after which the phase error stays under 100 ps, before
+    # the window's end. Per-cycle frequency is left out here: one time step of edge jitter (20 ps) over a
+    # 20 ns cycle is already 1000 ppm
+    before = td <= t_to
+    if before.sum():
+        idx = np.nonzero(np.abs(err[before]) > 100e-12)[0]
+        fig["settle_us"] = float(td[min(idx[-1] + 1, before.sum() - 1)] * 1e6) if len(idx) else float(td[0] * 1e6)
     return fig
 
 

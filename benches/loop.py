@@ -1,25 +1,36 @@
 #!/usr/bin/env python3
-"""The loop bench: the transistor PLL closed at one corner and one M.
+"""The model bench and the loop bench: one script, two benches (the plan (architecture), Benches).
 
-Under sign-off (command bench `loop`) it reads $SIGNOFF_HEADER (the corner's models and parameters) and
-$SIGNOFF_NETLIST (every leaf cell), and works in $SIGNOFF_DIR. Steps, as the plan (architecture), Benches:
-  1. oscillator: vtoi + vco with the loop's own ck load (clkbuf into 150 fF, the prescaler, wire), the
-     frequency of every band at vmid, and of the chosen band at vlo, vhi and across the control window;
-  2. pump: bias + cp at the chosen code, up and down current at the predicted lock point;
+    python3 benches/loop.py model   the model bench: block benches at the corner, the phase-domain model
+                                    fitted from them, the model rows (benches/model_bench.py)
+    python3 benches/loop.py loop    the loop bench, below
+
+Under sign-off (command benches `model` and `loop`) it reads $SIGNOFF_HEADER (the corner's models and
+parameters) and $SIGNOFF_NETLIST (every leaf cell), and works in $SIGNOFF_DIR. The loop bench:
+  1. oscillator: vtoi + vco with the loop's own ck load (clkbuf into 150 fF, the prescaler, wire), kept
+     loaded in one ngspice session, so that only the points the logic's rule visits are measured (band
+     search at vmid, trim at vlo and vhi), then the chosen band across the control window; and the ring at
+     the predicted lock point at the loop's time step against a 5 ps step (the review of the first cut, C10);
+  2. pump: bias + cp at the chosen code, up and down current and the held leakage at the lock point;
   3. filter: every res_high_po and cap_mim_m3_1 of the lpf cell, read from the netlist and measured alone;
-  4. band and pump code by the logic's own rule (rule.py), which the RTL will replace and nothing else;
-  5. the whole loop at M = $SIGNOFF_MDIV, vctrl started 30 mV above the predicted lock point, 6 us at
-     50 time steps a ring cycle, trap;
-and prints the figures of the loop rows. A simulation that fails exits non-zero; a loop that does not
-lock still prints its figures, which then miss.
+  4. band and pump code by the logic's own rule (rule.py, which the RTL's calibration agrees with);
+  5. the whole loop at M = $SIGNOFF_MDIV, one run of T_SIM = 2.0 us (at most 2.2 us: C2), trap, 50 time steps a ring
+     cycle, KLU, no device bypass (C10), VDD and en ramped from 0 (C4), carrying:
+       - the frequency step: vctrl starts V_OFFSET above the predicted lock point;
+       - the lock window: the T_WIN = 0.5 us of whole reference cycles before the phase step, for the lock
+         rows, the spur and the power;
+       - a reference phase step of T_PHASE = 200 ps (the reference arrives later, so fdiv leads: the late
+         guard's side) at T_STEP = 1.55 us;
+     with `arm` and `clr` driven as the logic drives them (C6): arm rises after `win` has been high for 64
+     reference cycles and falls after 4 cycles with win low; clr is its complement;
+  6. the model (model/) runs the same stimulus from the same start, for the two comparison rows.
+A simulation that fails exits non-zero; a loop that does not lock still prints its figures, which then miss.
 
-Outside sign-off (design work): `benches/loop.py --corner tt --mdiv 10 [--twins vco,vtoi|all]` takes the
-header from build/dev/header_CORNER.spice and the cells from cells/ (or behav/ for the named twins).
+Outside sign-off (design work): `benches/loop.py loop --corner tt --mdiv 10 [--twins vco,vtoi|all]` takes
+the header from build/dev/header_CORNER.spice and the cells from cells/ (or behav/ for the named twins).
 """
 import argparse
 import os
-import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -28,281 +39,247 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import rule  # noqa: E402
+from blocks import SimulationFailed, ngspice, deck_head, OscSession, bits  # noqa: E402
 import edges  # noqa: E402
+import model_bench  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["refbuf", "pfd", "cp", "lpf", "vtoi", "bias", "vco", "clkbuf", "div2", "div23"]
+VDD_BY_CORNER = {"tt": 1.8, "ss": 1.71, "ff": 1.89, "sf": 1.71, "fs": 1.89}
 FREF = 50e6
-T_SIM = 3e-6          # at most 6 us simulated (the design review, finding D10); 3 us holds the lock and
-                      # the 1 us window with room, and keeps 15 runs inside CI's budget (README, results)
-T_AVG = 1e-6          # figures over the last 1 us of whole reference cycles (finding D8)
-V_OFFSET = 0.030      # vctrl starts 30 mV off the predicted lock point
+T_SIM = 2.0e-6        # one run carries the frequency step, the lock window and the phase step (C2)
+T_RAMP = 5e-9         # VDD, en and the logic's high levels ramp from 0 (C4)
+T_REF0 = 20e-9        # first reference rising edge
+T_REL = 40.1e-9       # div_rst and pfd_rst released 100 ps after the reference edge at 40 ns
+T_STEP = 1.55e-6      # the reference phase step: after arm has risen (about 1.4 us at tt)
+T_PHASE = 200e-12     # its size: the reference edges after T_STEP arrive 200 ps later
+T_WIN = 0.5e-6        # the lock window: whole reference cycles before the phase step (finding D8)
+V_OFFSET = 0.008      # vctrl starts 8 mV above the predicted lock point: the frequency step
+LOCK_CYC, UNLOCK_CYC = 64, 4   # the logic's lock count and loss-of-lock count (docs/logic.md)
+STEP_C10 = 5e-12      # the reference step for the ring's accuracy check (C10)
+K_START = 4           # the model comparison starts at this divided edge after the release
 
 
-class SimulationFailed(Exception):
-    pass
+def reference_pwl(vdd, t_end):
+    """50 MHz through 50 ohm, 200 ps edges (10 to 90%: 250 ps ramps), duty 50%; first rising edge at
+    T_REF0; the edges after T_STEP are T_PHASE late."""
+    pts = [(0.0, 0.0)]
+    t = T_REF0
+    while t < t_end:
+        shift = T_PHASE if t > T_STEP else 0.0
+        for edge, (v_from, v_to) in ((t + shift, (0, vdd)), (t + 0.5 / FREF + shift, (vdd, 0))):
+            pts += [(edge - 125e-12, v_from), (edge + 125e-12, v_to)]
+        t += 1 / FREF
+    return " ".join(f"{a:.6g} {b:.4g}" for a, b in pts if a <= t_end)
 
 
-def ngspice(run_dir, name, deck, raw=False):
-    """Run one deck in its own folder on one thread; return the log text. Raises on any ngspice error."""
-    run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / ".spiceinit").write_text("set num_threads=1\n")
-    (run_dir / f"{name}.sp").write_text(deck)
-    argv = ["ngspice", "-b"] + (["-r", f"{name}.raw"] if raw else []) + [f"{name}.sp"]
-    proc = subprocess.run(argv, cwd=run_dir, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                          stdin=subprocess.DEVNULL, text=True)
-    log = proc.stdout
-    (run_dir / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines()
-           if re.search(r"\berror\b|simulation interrupted|singular matrix|timestep too small", line, re.I)
-           and "warning" not in line.lower()]
-    if proc.returncode != 0 or bad:
-        raise SimulationFailed(f"{name}: ngspice exit {proc.returncode}; " + "; ".join(bad[:3]))
-    return log
+def lock_detector(vdd):
+    """The logic's lock detector as the bench drives it (docs/logic.md, Lock): win high for LOCK_CYC
+    reference cycles raises arm, win low for UNLOCK_CYC cycles drops it; clr = not arm. Two timers on
+    1 pF: tlock charges while win is high and reaches 1 V after LOCK_CYC cycles, and is drained in about
+    2 ns while win is low (a glitch of win shorter than 0.1 ns costs under 5%); tloss is its mirror image
+    over UNLOCK_CYC cycles. An RS state on 1 pF (1 ns) holds arm between them. Behavioural sources only:
+    they load no circuit node and draw nothing from VDD."""
+    h = f"{vdd / 2:.4g}"
+    win = f"0.5*(1+tanh((v(win)-{h})/0.05))"
+    return [
+        f"Btl 0 tlock i = {1e-12 / (LOCK_CYC / FREF):.6g}*{win}*0.5*(1-tanh((v(tlock)-1.5)/0.05))"
+        f" - 5e-4*(1-{win})*v(tlock)",
+        "Ctl tlock 0 1p",
+        f"Bto 0 tloss i = {1e-12 / (UNLOCK_CYC / FREF):.6g}*(1-{win})*0.5*(1-tanh((v(tloss)-1.5)/0.05))"
+        f" - 5e-4*{win}*v(tloss)",
+        "Cto tloss 0 1p",
+        f"Bq 0 armq i = 1e-3*(0.5*(1+tanh((v(tlock)-1)/0.02))*({vdd}-v(armq))"
+        f" - 0.5*(1+tanh((v(tloss)-1)/0.02))*v(armq))",
+        "Cq armq 0 1p",
+        f"Barm arm 0 v = {vdd}*0.5*(1+tanh((v(armq)-{h})/0.05))",
+        f"Bclr clr 0 v = {vdd} - v(arm)",
+    ]
 
 
-def deck_head(title, header, netlist, tops=()):
-    lines = [title, f".include {header}", f".include {netlist}"]
-    lines += [f".include {ROOT / 'top' / (t + '.spice')}" for t in tops]
-    return "\n".join(lines) + "\n"
-
-
-def bits(value, width, prefix):
-    return {f"{prefix}{i}": (value >> i) & 1 for i in range(width)}
-
-
-def sources(levels, vdd):
-    """Logic levels as voltage sources on their own supply, so the loop's power excludes them."""
-    return "".join(f"V{n} {n} 0 {vdd if v else 0}\n" for n, v in levels.items())
-
-
-# ---------------------------------------------------------------- 1. oscillator
-def osc_points(run_dir, head, vdd, points):
-    """Frequency of ck (Hz) for each (band, vctrl), from one deck with one transient per point."""
-    body = [f"Vdd VDD 0 {vdd}", f"Ven en 0 {vdd}", "Vc vctrl 0 0.9",
-            "Vb3 band3 0 0", "Vb2 band2 0 0", "Vb1 band1 0 0", "Vb0 band0 0 0",
-            "Xvtoi vctrl en nbias pbias VDD 0 vtoi",
-            "Xvco nbias pbias band3 band2 band1 band0 en ck VDD 0 vco",
-            "Xbuf ck clk_out VDD 0 clkbuf", "Cload clk_out 0 150f",
-            "Xpre ck q VDD 0 div2",
-            "Cw_ck ck 0 10f", "Cw_nb nbias 0 10f", "Cw_pb pbias 0 10f", "Cw_q q 0 10f",
-            ".option method=trap", ".control"]
-    step = 1 / 1.5e9 / 50
-    for k, (band, vc) in enumerate(points):
-        b = bits(band, 4, "band")
-        body += [f"alter vb{i} dc = {vdd if b[f'band{i}'] else 0}" for i in range(4)]
-        body += [f"alter vc dc = {vc:.5f}",
-                 f"tran {step:.4g} 105n 0 {step:.4g} uic",
-                 # 60 ns for the bias lines to settle from power-up (the ring's notes: 45 ns at sf)
-                 "meas tran ta when v(ck)={0} rise=1 td=60n".format(vdd / 2),
-                 "meas tran tb when v(ck)={0} rise=21 td=60n".format(vdd / 2),
-                 "let f = 20/(tb-ta)",
-                 f"echo \"osc_point {k} {band} {vc:.5f} $&f\"",
-                 "destroy all"]
-    body += [".endc", ".end"]
-    log = ngspice(run_dir, "osc", head + "\n".join(body) + "\n")
-    found = {}
-    for m in re.finditer(r"^osc_point (\d+) (\d+) (\S+) (\S+)", log, re.M):
-        found[int(m.group(1))] = float(m.group(4))
-    if len(found) != len(points):
-        raise SimulationFailed(f"osc: {len(points) - len(found)} of {len(points)} points gave no frequency")
-    return [found[k] for k in range(len(points))]
-
-
-# ---------------------------------------------------------------- 2. pump
-def pump_current(run_dir, head, vdd, code, vout):
-    lev = bits(code, 6, "code")
-    body = [f"Vdd VDD 0 {vdd}", sources({"en": 1, "sel1": 0, "sel0": 0, "hold": 0, "late": 0, **lev}, vdd),
-            "Xbias en sel1 sel0 iref vforce VDD 0 bias",
-            "Xcp up upb dn dnb hold late code5 code4 code3 code2 code1 code0 iref out VDD 0 cp",
-            "Cw_iref iref 0 10f", "Cw_vf vforce 0 10f",
-            f"Vout out 0 {vout:.4f}",
-            f"Vup up 0 {vdd}", "Vupb upb 0 0", "Vdn dn 0 0", f"Vdnb dnb 0 {vdd}",
-            ".control",
-            "op", "let iup = i(vout)", "echo \"pump_up $&iup\"",
-            "alter vup dc = 0", f"alter vupb dc = {vdd}", f"alter vdn dc = {vdd}", "alter vdnb dc = 0",
-            "op", "let idn = -i(vout)", "echo \"pump_dn $&idn\"",
-            "alter vdn dc = 0", f"alter vdnb dc = {vdd}", f"alter vup dc = {vdd}", "alter vupb dc = 0",
-            f"alter vhold dc = {vdd}",
-            "op", "let ioff = i(vout)", "echo \"pump_off $&ioff\"",
-            ".endc", ".end"]
-    log = ngspice(run_dir, "pump", head + "\n".join(body) + "\n")
-    got = dict(re.findall(r"^pump_(up|dn|off) (\S+)", log, re.M))
-    if len(got) != 3:
-        raise SimulationFailed("pump: a current was not printed")
-    return float(got["up"]), float(got["dn"]), float(got["off"])
-
-
-# ---------------------------------------------------------------- 3. filter
-def filter_values(run_dir, header, netlist_text):
-    """Each res_high_po and cap_mim_m3_1 of the lpf subcircuit, measured alone at the corner."""
-    m = re.search(r"^\.subckt\s+lpf\b.*?^\.ends", netlist_text, re.M | re.S | re.I)
-    if not m:
-        raise SimulationFailed("filter: no lpf subcircuit in the netlist")
-    devs = []
-    for line in m.group(0).splitlines():
-        w = line.split()
-        if w and w[0][0] in "xX" and ("res_high_po" in line or "cap_mim_m3_1" in line):
-            model = next(t for t in w if t.startswith("sky130_fd_pr__"))
-            params = " ".join(w[w.index(model) + 1:])
-            devs.append((w[0], model, params))
-        elif w and w[0][0] in "rRcC" and len(w) >= 4 and not w[0].lower().startswith("cw_"):
-            # a twin's ideal element (wire loads, Cw_*, are not the filter's)
-            devs.append((w[0], "res" if w[0][0] in "rR" else "cap", w[3]))
-    if not devs:
-        raise SimulationFailed("filter: the lpf subcircuit holds no resistor or capacitor")
-    body = [f"* filter devices of lpf, each alone"]
-    for k, (name, model, params) in enumerate(devs):
-        src = f"V{k} a{k} 0 dc 1" if "res" in model else f"V{k} a{k} 0 dc 0 ac 1"
-        if model == "res":
-            dev = f"R{k} a{k} 0 {params}"
-        elif model == "cap":
-            dev = f"C{k} a{k} 0 {params}"
-        elif "res" in model:
-            dev = f"X{k} a{k} 0 0 {model} {params}"
-        else:
-            dev = f"X{k} a{k} 0 {model} {params}"
-        body += [src, dev]
-    body += [".control", "op"]
-    body += [f"let v{k} = 1/abs(i(v{k}))\necho \"fdev {n} $&v{k}\"" for k, (n, mo, p) in enumerate(devs) if "res" in mo]
-    body += ["ac lin 1 1meg 1meg"]
-    body += [f"let v{k} = abs(imag(i(v{k})))/(2*pi*1e6)\necho \"fdev {n} $&v{k}\""
-             for k, (n, mo, p) in enumerate(devs) if "cap" in mo]
-    body += [".endc", ".end"]
-    text = deck_head("filter devices", header, "/dev/null") + "\n".join(body) + "\n"
-    log = ngspice(run_dir, "filter", text)
-    vals = {m.group(1).upper(): float(m.group(2)) for m in re.finditer(r"^fdev (\S+) (\S+)", log, re.M)}
-    if len(vals) != len(devs):
-        raise SimulationFailed("filter: a device gave no value")
-    return vals
-
-
-# ---------------------------------------------------------------- 5. the whole loop
 def loop_run(run_dir, head, vdd, mdiv, band, code, v0, t_sim=T_SIM, options=""):
     n = 2 * mdiv
-    f_out = n * FREF
-    step = 1 / f_out / 50
+    step = 1 / (n * FREF) / 50
     p = mdiv - 8
-    lev = {"en": 1, "hold": 0, "force": 0, "forceb": 1, "sel1": 0, "sel0": 0, "arm": 0, "clr": 1,
+    lev = {"en": 1, "hold": 0, "force": 0, "forceb": 1, "sel1": 0, "sel0": 0,
            "p2": (p >> 2) & 1, "p1": (p >> 1) & 1, "p0": p & 1, **bits(band, 4, "band"), **bits(code, 6, "code")}
-    t_rel = 40.1e-9    # div_rst and pfd_rst released 100 ps after the reference edge at 40 ns
-    body = [f"Vdd VDD 0 {vdd}", sources(lev, vdd),
-            f"Vrst div_rst 0 pwl(0 {vdd} {t_rel:.4g} {vdd} {t_rel + 50e-12:.4g} 0)",
-            "Epr pfd_rst 0 div_rst 0 1",
-            # 50 MHz reference through 50 Ohm, 200 ps edges (10 to 90%: 250 ps ramps); first edge at 0
-            f"Vsrc src 0 pulse(0 {vdd} -125p 250p 250p 9.75n 20n)",
-            "Rsrc src ref_in 50",
-            "Xpll ref_in clk_out en band3 band2 band1 band0 code5 code4 code3 code2 code1 code0",
-            "+ hold force forceb sel1 sel0 p2 p1 p0 div_rst pfd_rst arm clr ref fdiv fcnt win late vctrl VDD 0 pll",
-            "Cload clk_out 0 150f",
-            f".ic v(vctrl)={v0:.4f} v(xpll.cpo)={v0:.4f} v(xpll.xlpf.nz)={v0:.4f}",
-            # device bypass: a device whose terminal voltages did not move is not evaluated again
-            # (27% faster on this deck, same time points)
-            ".option method=trap bypass=1" + (f" {options}" if options else ""),
-            ".save v(clk_out) v(fdiv) v(ref) v(vctrl) i(vdd)",
-            f".tran {step:.4g} {t_sim:.4g} 0 {step:.4g} uic",
-            ".end"]
+    ramp = f"pwl(0 0 {T_RAMP:.4g} {vdd})"
+    body = [f"Vdd VDD 0 {ramp}"]
+    # the logic's levels on their own sources (the loop's power excludes them), high ones ramped with VDD
+    body += [f"V{k} {k} 0 {ramp if v else 0}" for k, v in lev.items()]
+    body += [f"Vrst div_rst 0 pwl(0 0 {T_RAMP:.4g} {vdd} {T_REL:.4g} {vdd} {T_REL + 50e-12:.4g} 0)",
+             "Epr pfd_rst 0 div_rst 0 1",
+             f"Vsrc src 0 pwl({reference_pwl(vdd, t_sim)})",
+             "Rsrc src ref_in 50",
+             "Xpll ref_in clk_out en band3 band2 band1 band0 code5 code4 code3 code2 code1 code0",
+             "+ hold force forceb sel1 sel0 p2 p1 p0 div_rst pfd_rst arm clr ref fdiv fcnt win late vctrl VDD 0 pll",
+             "Cload clk_out 0 150f"]
+    body += lock_detector(vdd)
+    body += [f".ic v(vctrl)={v0:.4f} v(xpll.cpo)={v0:.4f} v(xpll.xlpf.nz)={v0:.4f}",
+             # no device bypass (C10); KLU on the transient (about 18% faster, same results)
+             ".option method=trap bypass=0 klu" + (f" {options}" if options else ""),
+             ".save v(clk_out) v(fdiv) v(ref) v(vctrl) i(vdd) v(arm) v(late) v(win) v(xpll.cpo) v(xpll.xlpf.nz)",
+             f".tran {step:.4g} {t_sim:.4g} 0 {step:.4g} uic",
+             ".end"]
     ngspice(run_dir, "loop", head + "\n".join(body) + "\n", raw=True)
     return edges.read_raw(run_dir / "loop.raw")
 
 
-def main():
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+def setup(a):
+    """Header, netlist, run folder and VDD, under sign-off or for a design run."""
+    if "SIGNOFF_HEADER" in os.environ:
+        if a.twins or a.tsim != T_SIM or a.options:
+            sys.exit("loop: twins, --tsim and --options are for design work only, never under sign-off")
+        return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                Path(os.environ["SIGNOFF_DIR"]) / "loop_bench", float(os.environ["SIGNOFF_VDD"]))
+    header = ROOT / "build" / "dev" / f"header_{a.corner}.spice"
+    if not header.exists():
+        sys.exit(f"loop: no {header} (make dev-headers)")
+    twins = set(CELLS) if a.twins == "all" else set(t for t in a.twins.split(",") if t)
+    run_dir = Path(a.dir).resolve() if a.dir else ROOT / "build" / "dev" / f"loop_{a.corner}_m{a.mdiv}"
+    run_dir.mkdir(parents=True, exist_ok=True)
+    netlist = run_dir / "cells.spice"
+    netlist.write_text("".join((ROOT / ("behav" if c in twins else "cells") / f"{c}.spice").read_text()
+                               for c in CELLS))
+    print(f"# dev run: corner {a.corner}, twins: {sorted(twins) or 'none'}")
+    return header, netlist, run_dir, VDD_BY_CORNER[a.corner]
+
+
+def compare_with_model(data, vdd, p):
+    """The model (model/timedomain.py) from the transistor run's own state, with the same phase step: the
+    largest difference of frequency per reference cycle over the frequency step's response, and of the
+    phase error's response to the phase step, each as a share of its step (%).
+
+    The comparison starts at the K_START-th divided edge after the divider's release: the first
+    comparisons after power-up run on a pump whose bias is still settling (at tt, M = 10 the first DN pulse
+    took vctrl down 21 mV where the model's charge curve gives about 12), which is the bench's start-up, not
+    the loop. The model starts from the transistor run's state at that edge: the three filter capacitors'
+    voltages (cpo, nz, vctrl) and the divided edge's phase against the reference. The frequency step is
+    the ring's frequency there, f(vctrl) of the measured band, less the target."""
+    from model import timedomain
+    n = p.n
+    td, f_cyc, err = edges.per_cycle(data, vdd, n, FREF)
+    t = data["time"]
+    after = np.nonzero(td > T_REL + 0.5 / FREF)[0]
+    if len(after) < K_START + 10:
+        raise SimulationFailed("model comparison: too few divided edges after the reset")
+    k0 = after[K_START]
+    x0 = [float(np.interp(td[k0], t, edges.get(data, name))) for name in ("xpll.cpo", "xpll.xlpf.nz", "vctrl")]
+    res = timedomain.simulate(p, t_end=float(t[-1]), v0=x0[2], x0=x0, t0=float(td[k0] - err[k0]),
+                              phase0_s=float(err[k0]), ref_steps=[(T_STEP, T_PHASE)])
+    mt, mf, me = np.asarray(res["t_div"]), np.asarray(res["f_cyc"]), np.asarray(res["err_s"])
+    out = {"model_start_us": float(td[k0] * 1e6), "model_vctrl_start_v": x0[2]}
+    f_step = abs(float(p.f_of_v(x0[2])) - p.f_target)
+    out["freq_step_hz"] = f_step
+    # frequency step: the output frequency per reference cycle from the start to the phase step
+    sel = (td[1:] > td[k0]) & (td[1:] < T_STEP)
+    msel = np.isfinite(mf)
+    if sel.sum() < 10 or msel.sum() < 10:
+        out["_missing_freq"] = "too few reference cycles before the phase step in one of the two runs"
+    else:
+        m_at = np.interp(td[1:][sel], mt[1:][msel], mf[msel])
+        out["freq_step_error_pct"] = float(np.max(np.abs(f_cyc[sel] - m_at)) / f_step * 100)
+    # phase step: each response against its own mean over the 10 cycles before the step
+    pre_t = (td > T_STEP - 10 / FREF) & (td < T_STEP)
+    post_t = td > T_STEP
+    pre_m = (mt > T_STEP - 10 / FREF) & (mt < T_STEP)
+    if pre_t.sum() < 5 or pre_m.sum() < 5 or post_t.sum() < 5:
+        out["_missing_phase"] = "too few divided edges around the phase step in one of the two runs"
+    else:
+        r_t = err[post_t] - np.mean(err[pre_t])
+        r_m = np.interp(td[post_t], mt, me) - np.mean(me[pre_m])
+        out["phase_step_error_pct"] = float(np.max(np.abs(r_t - r_m)) / T_PHASE * 100)
+        out["model_phase_offset_ps"] = float(np.mean(me[pre_m]) * 1e12)
+    return out
+
+
+def main_loop(argv):
+    ap = argparse.ArgumentParser(prog="loop.py loop", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    ap.add_argument("--mdiv", type=int, default=int(os.environ.get("SIGNOFF_MDIV", "10")))
+    # signoff passes a row's `at` value as a number, possibly with a decimal point ("10.0"): C1
+    ap.add_argument("--mdiv", type=lambda s: int(round(float(s))), default=os.environ.get("SIGNOFF_MDIV", "10"))
     ap.add_argument("--twins", default="", help="dev only: cells taken from behav/ (comma list or 'all')")
     ap.add_argument("--dir", default=None, help="dev only: run folder")
     ap.add_argument("--tsim", type=float, default=T_SIM, help="dev only: simulated time of the loop run")
     ap.add_argument("--options", default="", help="dev only: more .option words for the loop run")
-    a = ap.parse_args()
+    a = ap.parse_args(argv)
     t_start = time.time()
-
-    if "SIGNOFF_HEADER" in os.environ:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        run_dir = Path(os.environ["SIGNOFF_DIR"]) / "loop_bench"
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        if a.twins or a.tsim != T_SIM or a.options:
-            sys.exit("loop: twins, --tsim and --options are for design work only, never under sign-off")
-    else:
-        header = ROOT / "build" / "dev" / f"header_{a.corner}.spice"
-        if not header.exists():
-            sys.exit(f"loop: no {header} (make dev-headers)")
-        vdd = {"tt": 1.8, "ss": 1.71, "ff": 1.89, "sf": 1.71, "fs": 1.89}[a.corner]
-        twins = set(CELLS) if a.twins == "all" else set(t for t in a.twins.split(",") if t)
-        run_dir = Path(a.dir).resolve() if a.dir else ROOT / "build" / "dev" / f"loop_{a.corner}_m{a.mdiv}"
-        run_dir.mkdir(parents=True, exist_ok=True)
-        netlist = run_dir / "cells.spice"
-        netlist.write_text("".join((ROOT / ("behav" if c in twins else "cells") / f"{c}.spice").read_text()
-                                   for c in CELLS))
-        print(f"# dev run: corner {a.corner}, twins: {sorted(twins) or 'none'}")
-    netlist_text = netlist.read_text()
+    header, netlist, run_dir, vdd = setup(a)
     mdiv, n = a.mdiv, 2 * a.mdiv
     f_target = n * FREF
     head = deck_head("misty-lock loop bench", header, netlist)
+    osc = None
     try:
-        # 1. oscillator: every band at vmid, the counts the band search sees
-        v_lo, v_mid, v_hi = rule.TAPS[0] * vdd, rule.TAPS[1] * vdd, rule.TAPS[2] * vdd
-        f_mid = osc_points(run_dir, head, vdd, [(b, v_mid) for b in range(16)])
-        # 4a. band search and gain trim by the logic's rule, on counts from the measured frequencies
-        curves = {b: {v_mid: f_mid[b]} for b in range(16)}
-
-        def measure(band, v):
-            if v not in curves[band]:
-                curves[band][v] = osc_points(run_dir, head, vdd, [(band, v)])[0]
-            return curves[band][v]
-
-        cal = rule.calibrate(n, lambda b: measure(b, v_mid), lambda b: (measure(b, v_lo), measure(b, v_hi)))
-        band, code = cal["band"], cal["code"]
-        # the chosen band across the control window, for the predicted lock point and Kv
-        window = [round(x, 4) for x in np.arange(0.5, vdd - 0.5 + 1e-9, 0.1)]
-        fw = osc_points(run_dir, head, vdd, [(band, v) for v in window])
-        vw = np.array(window)
-        fw = np.array(fw)
-        if not (fw.min() <= f_target <= fw.max()):
-            v_lock = float(vw[np.argmin(abs(fw - f_target))])
-            print(f"# target {f_target/1e9:.3f} GHz outside band {band}'s window curve "
-                  f"{fw.min()/1e9:.3f} to {fw.max()/1e9:.3f} GHz")
-        else:
-            order = np.argsort(fw)
-            v_lock = float(np.interp(f_target, fw[order], vw[order]))
-        kv = float(np.interp(v_lock, vw[1:] - 0.05, np.diff(fw) / 0.1))
-        # 2. pump at its code, at the lock point
-        i_up, i_dn, i_off = pump_current(run_dir, head, vdd, code, v_lock)
-        # 3. filter
-        fv = filter_values(run_dir, header, netlist_text)
-        # 5. the whole loop
+        # 1 to 4: the ring where the logic's rule looks (band search and trim at the forced levels), Kv at the
+        # predicted lock point, the pump over the window with its leakage, the filter, the pfd + cp charge:
+        # the model bench's own measurement, without its noise benches, for this M
+        p, meas = model_bench.loop_params(a.corner, header, netlist, run_dir / "blocks", vdd, mdiv)
+        band, code, v_lock, kv = p.band, p.code, p.v_lock, p.kv
+        # C10: the ring at the lock point at the loop's own time step against a 5 ps step, no bypass
+        osc = OscSession(run_dir / "osc", head, vdd)
+        f_bench = osc.freq(band, v_lock, 1 / f_target / 50)
+        f_fine = osc.freq(band, v_lock, STEP_C10)
+        osc.close()
         v0 = v_lock + V_OFFSET
         data = loop_run(run_dir, deck_head("misty-lock loop", header, netlist, ("divider", "pll")),
                         vdd, mdiv, band, code, v0, a.tsim, a.options)
+        cmp = compare_with_model(data, vdd, p)
     except SimulationFailed as error:
+        if osc is not None:
+            osc.close()
         print(f"loop: simulation failed: {error}", file=sys.stderr)
         sys.exit(1)
 
-    fig = edges.loop_figures(data, vdd, n, FREF, T_AVG)
-    g = 0.5 * (i_up + i_dn) * kv / n
+    t = data["time"]
+    arm = edges.get(data, "arm")
+    late = edges.get(data, "late")
+    armed = np.nonzero(arm > vdd / 2)[0]
+    t_arm = float(t[armed[0]]) if len(armed) else float("nan")
+    # C6: once armed (and clr released, 5 ns after arm), late must stay low through the phase step
+    late_after = late[(t > t_arm + 5e-9)] if len(armed) else np.array([])
+    fig = edges.loop_figures(data, vdd, n, FREF, T_STEP - T_WIN, T_STEP)
+    cal = meas["cals"][n]
     print(f"# corner {a.corner}, M = {mdiv}, N = {n}, target {f_target/1e9:.3f} GHz")
-    print(f"# band search counts (W={rule.W_FINE}) band {band}: {cal['log']}")
+    print(f"# band search and trim (rule.py): {cal['log']}")
     print(f"band = {band}")
     print(f"code = {code}")
     print(f"trim_d_halfcounts = {cal['d']}")
-    print(f"f_band_vmid_ghz = {f_mid[band]/1e9:.4f}")
-    print(f"f_band_vlo_ghz = {curves[band][v_lo]/1e9:.4f}")
-    print(f"f_band_vhi_ghz = {curves[band][v_hi]/1e9:.4f}")
+    print(f"osc_points_measured = {len(meas['cache'])}")
     print(f"vctrl_lock_pred_v = {v_lock:.4f}")
     print(f"kv_mhz_per_v = {kv/1e6:.2f}")
-    print(f"icp_up_ua = {i_up*1e6:.3f}")
-    print(f"icp_dn_ua = {i_dn*1e6:.3f}")
-    print(f"icp_hold_leak_na = {i_off*1e9:.4f}")
-    print(f"loop_gain_a_hz_per_v = {g:.1f}")
-    for name, val in sorted(fv.items()):
+    print(f"ring_step_error_pct = {(f_bench / f_fine - 1) * 100:.4f}")
+    print(f"icp_up_ua = {p.i_up*1e6:.3f}")
+    print(f"icp_dn_ua = {p.i_dn*1e6:.3f}")
+    print(f"icp_hold_leak_na = {p.i_leak*1e9:.4f}")
+    print(f"loop_gain_a_hz_per_v = {p.icp * kv / n:.1f}")
+    for name, val in sorted(meas["fv"].items()):
         unit, scale = ("kohm", 1e-3) if name.upper().lstrip("X").startswith("R") else ("pf", 1e12)
         print(f"lpf_{name.lower()}_{unit} = {val*scale:.4f}")
     print(f"vctrl_start_v = {v0:.4f}")
+    print(f"arm_rise_us = {t_arm*1e6:.4f}")
+    print(f"late_set_after_arm = {int(late_after.size > 0 and late_after.max() > vdd / 2)}")
+    print(f"arm_at_phase_step = {int(np.interp(T_STEP, t, arm) > vdd / 2)}")
     for k, v in fig.items():
         print(f"{k} = {v:.6g}")
+    if "vctrl_window_v" in fig:
+        print(f"vctrl_window_minus_pred_mv = {(fig['vctrl_window_v'] - v_lock) * 1e3:.2f}")
+    for k, v in cmp.items():
+        # a comparison that could not be made prints no figure (its row then misses) and says why
+        print(f"# no model comparison: {v}" if k.startswith("_") else f"{k} = {v:.6g}")
     print(f"sim_wall_s = {time.time() - t_start:.1f}")
     edges.write_trace(run_dir / "loop_trace.csv", data, vdd, n, FREF)
+
+
+def main():
+    if len(sys.argv) < 2 or sys.argv[1] not in ("model", "loop"):
+        sys.exit("usage: benches/loop.py model|loop [options] (see the module's docstring)")
+    if sys.argv[1] == "model":
+        import model_bench
+        sys.argv = [f"{sys.argv[0]} model"] + sys.argv[2:]
+        model_bench.main()
+    else:
+        main_loop(sys.argv[2:])
 
 
 if __name__ == "__main__":

@@ -16,8 +16,17 @@ values, run = Path(sys.argv[1]), sys.argv[2]
 limits = tomllib.loads((root / "signoff" / "pll.limits.toml").read_text())
 specs = {s["name"]: s for s in limits["spec"]}
 rows = list(csv.DictReader(values.open()))
-lines = [f"Figures of `{run}`, read from its `spec/values.csv` by `tools/results-table.py`; schematic as drawn.",
-         "", "| row | where | figure | unit | limit | |", "|---|---|---|---|---|---|"]
+lines = [f"Figures of `{run}`, read from its `spec/values.csv` by `tools/results-table.py`. Source: "
+         "`model` is the phase-domain model fitted at the corner from the transistor block benches; "
+         "`schematic` is a transistor simulation of the schematic as drawn (diffusion and wire loads, "
+         "not extracted); `RTL` is the logic bench.",
+         "", "| row | where | figure | unit | limit | | source |", "|---|---|---|---|---|---|---|"]
+SOURCE = {"model": "model", "loop": "schematic", "osc": "schematic", "duty": "schematic",
+          "logic": "RTL", "flow": "flow"}
+
+
+def source(spec):
+    return SOURCE.get(spec.get("figure", "?.").split(".", 1)[0], "?")
 
 
 def judged(spec, v):
@@ -30,7 +39,8 @@ def judged(spec, v):
 seen = set()
 for r in rows:
     lim, tag = judged(specs.get(r["row"], {}), float(r["value"]))
-    lines.append(f"| {r['row']} | {r['where']} | {float(r['value']):.4g} | {r['unit']} | {lim} | {tag} |")
+    lines.append(f"| {r['row']} | {r['where']} | {float(r['value']):.4g} | {r['unit']} | {lim} | {tag} | "
+                 f"{source(specs.get(r['row'], {}))} |")
     seen.add(r["row"])
 # rows that values.csv leaves out because one of their runs gave no figure: each run's own lines
 loop_logs = sorted((values.parent / "loop").glob("*/command.log"))
@@ -43,10 +53,12 @@ for log in loop_logs:
         fig = specs[name]["figure"].split(".", 1)[1]
         got = [l.split("=", 1)[1].strip() for l in text.splitlines() if l.startswith(fig + " =")]
         if not got:
-            lines.append(f"| {name} | {where} | no figure: the run failed ({text.strip().splitlines()[-1][:60]}) | | | missed |")
+            lines.append(f"| {name} | {where} | no figure: the run failed ({text.strip().splitlines()[-1][:60]}) | | | missed | "
+                         f"{source(specs[name])} |")
             continue
         lim, tag = judged(specs[name], float(got[-1]))
-        lines.append(f"| {name} | {where} | {float(got[-1]):.4g} | {specs[name]['unit']} | {lim} | {tag} |")
+        lines.append(f"| {name} | {where} | {float(got[-1]):.4g} | {specs[name]['unit']} | {lim} | {tag} | "
+                     f"{source(specs[name])} |")
 if loop_logs:
     seen |= {"lock_ppm", "lock_ps", "ref_spur"}
 missing = [n for n in specs if n not in seen]

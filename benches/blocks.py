@@ -1,0 +1,221 @@
+"""Block benches shared by the model bench and the loop bench (one script, benches/loop.py).
+
+Each function writes one plain ngspice deck into its own folder, runs it on one thread and returns what the
+deck printed. A deck that fails raises SimulationFailed, and the bench exits non-zero.
+  ngspice         run a deck, check its log for errors
+  deck_head       title + the corner's header + the netlist (+ levels above from top/)
+  osc_points      vtoi + vco with the loop's ck load: frequency at (band, vctrl) points
+  OscSession      the same circuit kept loaded (ngspice pipe mode): only the points a search visits
+  pump_current    bias + cp at a code: up, down and held current into a node at a given voltage
+  filter_values   each res_high_po and cap_mim_m3_1 of the lpf cell, measured alone at the corner
+"""
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class SimulationFailed(Exception):
+    pass
+
+
+def ngspice(run_dir, name, deck, raw=False):
+    """Run one deck in its own folder on one thread; return the log text. Raises on any ngspice error."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / ".spiceinit").write_text("set num_threads=1\n")
+    (run_dir / f"{name}.sp").write_text(deck)
+    argv = ["ngspice", "-b"] + (["-r", f"{name}.raw"] if raw else []) + [f"{name}.sp"]
+    proc = subprocess.run(argv, cwd=run_dir, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          stdin=subprocess.DEVNULL, text=True)
+    log = proc.stdout
+    (run_dir / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if re.search(r"\berror\b|simulation interrupted|singular matrix|timestep too small", line, re.I)
+           and "warning" not in line.lower()]
+    if proc.returncode != 0 or bad:
+        raise SimulationFailed(f"{name}: ngspice exit {proc.returncode}; " + "; ".join(bad[:3]))
+    return log
+
+
+def deck_head(title, header, netlist, tops=()):
+    lines = [title, f".include {header}", f".include {netlist}"]
+    lines += [f".include {ROOT / 'top' / (t + '.spice')}" for t in tops]
+    return "\n".join(lines) + "\n"
+
+
+def bits(value, width, prefix):
+    return {f"{prefix}{i}": (value >> i) & 1 for i in range(width)}
+
+
+def sources(levels, vdd):
+    """Logic levels as voltage sources on their own supply, so the loop's power excludes them."""
+    return "".join(f"V{n} {n} 0 {vdd if v else 0}\n" for n, v in levels.items())
+
+
+# ---------------------------------------------------------------- 1. oscillator
+OSC_STEP = 1 / 1.5e9 / 50     # 50 steps a cycle up to 1.5 GHz
+
+
+def osc_body(vdd):
+    """vtoi + vco with the loop's own ck load: clkbuf into 150 fF, the prescaler, 10 fF wires."""
+    return [f"Vdd VDD 0 {vdd}", f"Ven en 0 {vdd}", "Vc vctrl 0 0.9",
+            "Vb3 band3 0 0", "Vb2 band2 0 0", "Vb1 band1 0 0", "Vb0 band0 0 0",
+            "Xvtoi vctrl en nbias pbias VDD 0 vtoi",
+            "Xvco nbias pbias band3 band2 band1 band0 en ck VDD 0 vco",
+            "Xbuf ck en clk_out VDD 0 clkbuf", "Cload clk_out 0 150f",
+            "Xpre ck q VDD 0 div2",
+            "Cw_ck ck 0 10f", "Cw_nb nbias 0 10f", "Cw_pb pbias 0 10f", "Cw_q q 0 10f",
+            # no device bypass: it runs the ring fast (the review of the first cut, C10)
+            ".option method=trap bypass=0"]
+
+
+def osc_point_commands(k, band, vc, vdd, step=OSC_STEP):
+    """ngspice commands for one point: its own transient from power-up, 20 periods timed after 60 ns."""
+    b = bits(band, 4, "band")
+    lines = [f"alter vb{i} dc = {vdd if b[f'band{i}'] else 0}" for i in range(4)]
+    lines += [f"alter vc dc = {vc:.5f}",
+              f"tran {step:.4g} 105n 0 {step:.4g} uic",
+              # 60 ns for the bias lines to settle from power-up (the ring's notes: 45 ns at sf)
+              "meas tran ta when v(ck)={0} rise=1 td=60n".format(vdd / 2),
+              "meas tran tb when v(ck)={0} rise=21 td=60n".format(vdd / 2),
+              "let f = 20/(tb-ta)",
+              f"echo \"osc_point {k} {band} {vc:.5f} $&f\"",
+              "destroy all"]
+    return lines
+
+
+def osc_points(run_dir, head, vdd, points):
+    """Frequency of ck (Hz) for each (band, vctrl), from one deck with one transient per point."""
+    body = osc_body(vdd) + [".control"]
+    for k, (band, vc) in enumerate(points):
+        body += osc_point_commands(k, band, vc, vdd)
+    body += [".endc", ".end"]
+    log = ngspice(run_dir, "osc", head + "\n".join(body) + "\n")
+    found = {}
+    for m in re.finditer(r"^osc_point (\d+) (\d+) (\S+) (\S+)", log, re.M):
+        found[int(m.group(1))] = float(m.group(4))
+    if len(found) != len(points):
+        raise SimulationFailed(f"osc: {len(points) - len(found)} of {len(points)} points gave no frequency")
+    return [found[k] for k in range(len(points))]
+
+
+class OscSession:
+    """The osc_points circuit loaded once into ngspice's pipe mode, so that a search (the logic's band
+    search and trim) measures only the points it visits and pays the models' reading once. Each point is
+    still its own transient from power-up, as in osc_points; points are remembered, never measured twice.
+    Everything ngspice prints goes to RUN_DIR/osc_session.log; any error raises SimulationFailed."""
+
+    def __init__(self, run_dir, head, vdd):
+        run_dir.mkdir(parents=True, exist_ok=True)
+        (run_dir / ".spiceinit").write_text("set num_threads=1\n")
+        (run_dir / "osc_session.sp").write_text(head + "\n".join(osc_body(vdd) + [".end"]) + "\n")
+        self.vdd, self.k, self.known = vdd, 0, {}
+        self.log = open(run_dir / "osc_session.log", "w")
+        self.proc = subprocess.Popen(["ngspice", "-p", "osc_session.sp"], cwd=run_dir, text=True, bufsize=1,
+                                     stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self._run([], "loaded")
+
+    def _run(self, lines, marker):
+        self.proc.stdin.write("\n".join(lines + [f"echo {marker}"]) + "\n")
+        self.proc.stdin.flush()
+        out = []
+        while True:
+            line = self.proc.stdout.readline()
+            if not line:
+                raise SimulationFailed(f"osc session: ngspice ended early (see osc_session.log)")
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            out.append(line)
+        bad = [x for x in out if re.search(r"\berror\b|simulation interrupted|singular matrix|timestep too small",
+                                           x, re.I) and "warning" not in x.lower()]
+        if bad:
+            raise SimulationFailed("osc session: " + "; ".join(b.strip() for b in bad[:3]))
+        return "".join(out)
+
+    def freq(self, band, vc, step=OSC_STEP):
+        key = (band, round(vc, 5), step)
+        if key not in self.known:
+            self.k += 1
+            text = self._run(osc_point_commands(self.k, band, vc, self.vdd, step), f"point_done_{self.k}")
+            m = re.search(rf"^osc_point {self.k} \S+ \S+ (\S+)", text, re.M)
+            if not m:
+                raise SimulationFailed(f"osc session: band {band} at {vc:.4f} V gave no frequency")
+            self.known[key] = float(m.group(1))
+        return self.known[key]
+
+    def close(self):
+        if self.proc.poll() is None:
+            self.proc.stdin.write("quit\n")
+            self.proc.stdin.flush()
+            self.proc.wait(timeout=60)
+        self.log.close()
+
+
+# ---------------------------------------------------------------- 2. pump
+def pump_current(run_dir, head, vdd, code, vout):
+    lev = bits(code, 6, "code")
+    body = [f"Vdd VDD 0 {vdd}", sources({"en": 1, "sel1": 0, "sel0": 0, "hold": 0, "late": 0, **lev}, vdd),
+            "Xbias en sel1 sel0 iref vforce VDD 0 bias",
+            "Xcp up upb dn dnb hold late code5 code4 code3 code2 code1 code0 iref out VDD 0 cp",
+            "Cw_iref iref 0 10f", "Cw_vf vforce 0 10f",
+            f"Vout out 0 {vout:.4f}",
+            f"Vup up 0 {vdd}", "Vupb upb 0 0", "Vdn dn 0 0", f"Vdnb dnb 0 {vdd}",
+            ".control",
+            "op", "let iup = i(vout)", "echo \"pump_up $&iup\"",
+            "alter vup dc = 0", f"alter vupb dc = {vdd}", f"alter vdn dc = {vdd}", "alter vdnb dc = 0",
+            "op", "let idn = -i(vout)", "echo \"pump_dn $&idn\"",
+            "alter vdn dc = 0", f"alter vdnb dc = {vdd}", f"alter vup dc = {vdd}", "alter vupb dc = 0",
+            f"alter vhold dc = {vdd}",
+            "op", "let ioff = i(vout)", "echo \"pump_off $&ioff\"",
+            ".endc", ".end"]
+    log = ngspice(run_dir, "pump", head + "\n".join(body) + "\n")
+    got = dict(re.findall(r"^pump_(up|dn|off) (\S+)", log, re.M))
+    if len(got) != 3:
+        raise SimulationFailed("pump: a current was not printed")
+    return float(got["up"]), float(got["dn"]), float(got["off"])
+
+
+# ---------------------------------------------------------------- 3. filter
+def filter_values(run_dir, header, netlist_text):
+    """Each res_high_po and cap_mim_m3_1 of the lpf subcircuit, measured alone at the corner."""
+    m = re.search(r"^\.subckt\s+lpf\b.*?^\.ends", netlist_text, re.M | re.S | re.I)
+    if not m:
+        raise SimulationFailed("filter: no lpf subcircuit in the netlist")
+    devs = []
+    for line in m.group(0).splitlines():
+        w = line.split()
+        if w and w[0][0] in "xX" and ("res_high_po" in line or "cap_mim_m3_1" in line):
+            model = next(t for t in w if t.startswith("sky130_fd_pr__"))
+            params = " ".join(w[w.index(model) + 1:])
+            devs.append((w[0], model, params))
+        elif w and w[0][0] in "rRcC" and len(w) >= 4 and not w[0].lower().startswith("cw_"):
+            # a twin's ideal element (wire loads, Cw_*, are not the filter's)
+            devs.append((w[0], "res" if w[0][0] in "rR" else "cap", w[3]))
+    if not devs:
+        raise SimulationFailed("filter: the lpf subcircuit holds no resistor or capacitor")
+    body = [f"* filter devices of lpf, each alone"]
+    for k, (name, model, params) in enumerate(devs):
+        src = f"V{k} a{k} 0 dc 1" if "res" in model else f"V{k} a{k} 0 dc 0 ac 1"
+        if model == "res":
+            dev = f"R{k} a{k} 0 {params}"
+        elif model == "cap":
+            dev = f"C{k} a{k} 0 {params}"
+        elif "res" in model:
+            dev = f"X{k} a{k} 0 0 {model} {params}"
+        else:
+            dev = f"X{k} a{k} 0 {model} {params}"
+        body += [src, dev]
+    body += [".control", "op"]
+    body += [f"let v{k} = 1/abs(i(v{k}))\necho \"fdev {n} $&v{k}\"" for k, (n, mo, p) in enumerate(devs) if "res" in mo]
+    body += ["ac lin 1 1meg 1meg"]
+    body += [f"let v{k} = abs(imag(i(v{k})))/(2*pi*1e6)\necho \"fdev {n} $&v{k}\""
+             for k, (n, mo, p) in enumerate(devs) if "cap" in mo]
+    body += [".endc", ".end"]
+    text = deck_head("filter devices", header, "/dev/null") + "\n".join(body) + "\n"
+    log = ngspice(run_dir, "filter", text)
+    vals = {m.group(1).upper(): float(m.group(2)) for m in re.finditer(r"^fdev (\S+) (\S+)", log, re.M)}
+    if len(vals) != len(devs):
+        raise SimulationFailed("filter: a device gave no value")
+    return vals

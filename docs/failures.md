@@ -104,6 +104,38 @@ the runs named are design runs (`tools/dev-sim`, `benches/loop.py`) at the corne
    window, not a fault of the cells; it is the asynchronous-release uncertainty noted above. Fix: the
    bench releases rst 0.6 of a ck period after a ck rising edge, clear of the pq edges at every corner.
 
+Div23 on TSPC registers (issue 6; the review of the first cut, C2):
+
+8. First TSPC cut: a release of rst while fi was high counted the edge before it. The first cut
+   (30 MOSFETs) reset only the register outputs (a = 0, bn = 0) and cut their stage-3 pull-ups; its
+   stage 1 and 2 kept evaluating in the first cell, whose fi (pq) runs during reset. Its tt run of the
+   old deck divided correctly (18 / 20 / 22, 9 / 10 / 11 pq edges), but that release fell while pq was
+   low; read through the circuit, a release while fi is high lets stage 3 take the value evaluated at
+   that fi edge at once, so the first fdiv edge would come one pq period early for half of the release
+   phases. Cause: the reset did not stop evaluation. Fix: rst also pulls ga and gb low and cuts both
+   stage-1 pull-ups (one shared PMOS, two NMOS: 32 MOSFETs), so nothing is evaluated in reset and
+   stage 1 cannot raise ga or gb before fi falls; the bench now releases rst in both halves of pq
+   (run 1 and run 1b).
+9. Bench: every measure of the new deck failed at first. The deck named a vector `ne`, which is
+   ngspice's not-equal operator (`let tstop = trel + (2*9*ne + 6)/f`: syntax error, no tstop, no
+   transient). Fix: renamed `nedg`.
+10. A release of rst lifted the later cells' held a to 0.38 V (tt). The second cut (32 MOSFETs) cut
+   both stage-1 pull-ups with one PMOS at their VDD end. In reset its shared node discharged into the
+   grounded ga through MPA1 (gate a, on with a = 0); at the release it rose to VDD and coupled through
+   MPA1's channel onto a, which floats in the later cells until their first fi edge: 0.38 V on a held 0
+   in the last cell at 0.9 GHz (the bench's hold sample; seen in a transient of a, xd2). Cause: a reset
+   device above a device gated by a floating node. Fix: one reset PMOS per register, below the logic
+   pair and above the fi device (MPRA, MPRB; 33 MOSFETs), so the nodes under a's gate stay at VDD in
+   reset: the same sample reads 0.001 V.
+11. Bench: the divider's fmax at ss read 1.6 GHz at M = 10 with a pass that also required M pq edges
+   from the release to the first fdiv edge (the 32-MOSFET cut); the periods were right (20.000 ck
+   periods) up to the highest step tried, 1.8 GHz. Cause: the bench releases rst half a ck period before
+   a pq edge, 0.29 ns at 1.7 GHz, shorter than that cut's stage 1 needed after the release to raise ga
+   (four PMOS in series, the shared reset PMOS among them): that edge was not counted and the first fdiv
+   edge came one pq period later. That is the release's setup time, not a division failure (the
+   33-MOSFET cell's: 150 to 200 ps at ss, 1.1 GHz, run 6). Fix: the fmax pass is the three periods (the first from the reset state); the pq
+   edge count is printed at each step, and the setup time is reported with the release figures.
+
 ## Phase detector and reference buffer: pfd, refbuf
 
 1. **Bench too slow.** Ten pfd copies (one per offset) at a 5 ps maximum step reached 16 ns in
@@ -168,7 +200,7 @@ the runs named are design runs (`tools/dev-sim`, `benches/loop.py`) at the corne
    plot.
 4. **gmin = 1e-15 to read pA leakage.** The DC sweep fell into gmin stepping at every point and did not finish
    in 5 min. Fix: the default gmin. The leakage reading then has a floor of about 1 pA, which is far below the
-   25 pA limit.
+   hold budget (26 nA: 10 mV over 20 us on 52 pF; the review of the first cut, C9).
 5. **Up current fell 3% at the top of the window; code-63 mismatch 3.95% (tt).** Cause: the 4 um lvt up
    switch dropped 150 mV at 64 uA, and the PMOS mirror kept 0.27 V, so at out = VDD - 0.5 V the cascode had
    about 70 mV and was in triode. Fix: switches W 12 um, PMOS mirror unit W 2 -> 3 um, PMOS cascode L 0.5 -> 1
@@ -190,6 +222,71 @@ the runs named are design runs (`tools/dev-sim`, `benches/loop.py`) at the corne
    (NMOS) and VDD - 0.07 V (PMOS) with no bias, and the x6 output copies conduct. Fix: four minimum pull
    devices on en and enb hold those gates at their rails. 2.5 uA remains at fs (0.8 uA bias, 1.7 uA pump):
    it is open, see "What was not run".
+
+Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
+
+1. Static phase offset at ss (C3). The loop settled about +72 ps off at ss. The charge curve
+   (`benches/pfdcp.py --corner ss --code 26`, out held at 0.855 V) gave -2.88 fC per cycle at zero phase
+   error and its zero crossing at +51.6 ps, while UP and DN at the pfd differed by only 5 ps (300 / 305 ps).
+   - Cause: cp's up dump switch (XSud) was twice the width of the up output switch (XSuo). So the up
+     side's source node su sat 28 mV lower when the current went to dump than when it went to out
+     (op at ss, code 26: su 0.886 V against 0.914 V). su carries the drains of all 63 PMOS cascodes
+     (about 0.5 pF), so every UP pulse first recharged su from the pump current and delivered less charge
+     to out. The DN side has equal switches and no such step.
+   - Fix: XSud equal to XSuo (12 um). The charge at zero phase became +0.04 fC and the zero crossing
+     -0.6 ps at ss (same command, 7 points). The off XSuo now sits twice as far below su in hold, so the
+     hold leakage at fs, code 63, rose from 11 pA to 77 pA (op sweep over the window), still far under
+     the 26 nA budget.
+2. Charge-curve bench too slow. The first deck ran three cycles per phase point at a 10 ps maximum
+   step: 17 s a point, 6 minutes for 21 points. A 50 ps maximum step ran in 6 s a point but moved the
+   charge by up to 1.5 fC.
+   - Cause: the whole cycle was stepped at the step that only the edges need.
+   - Fix: one transient with one cycle per point and a breakpoint grid: 10 ps steps from 0.1 ns before
+     each cycle's earlier edge to 1.6 ns after the later one, 100 ps elsewhere. It agrees with a 5 ps run
+     to 0.005 fC at ss, and 21 points ran in 138 s on the shared machine (load 7 to 9).
+3. Pump stop 2.64 ns at ss (D7). `benches/pump_stop.sp` at ss, after fix 1: pump_off_ns = 2.636.
+   - Cause: the guard delay (res_high_po on MIM) spread 1.9x over the corners (fdiv to the guard clock:
+     949 ps at ff, 1800 ps at ss), so ss sat at the top of the spread. In cp the stop path was slow:
+     a minimum NMOS pulled ph down and a 1.68 um PMOS raised pb into four gates (0.49 ns from late to the
+     pump off at ss).
+   - Fix: the guard's RC stages use res_high_po into MOS gate capacitors (NMOS and PMOS, 2 x 2 um). The
+     thin oxide spreads only a few %, so the RC product spreads 1.3x instead of 1.9x (op and ac scratch
+     deck of single devices at the five corners). The stop path in cp has 4x NMOS in the NOR and a 4x
+     pb inverter (0.28 ns from late to pump off at ss). With fix 4, `make pump-stop` gave 1.49, 1.88,
+     1.20, 1.68 and 1.44 ns at tt, ss, ff, sf and fs.
+4. Guard set on a 400 ps fdiv lead at fs (C6). The guard sampled DN itself, so its threshold was
+   G - (reference to flop + reset path + DN's fall + gate + set-up). That is 520 to 890 ps of logic that
+   spreads 1.7x between ff and ss, and the stop limit leaves G no room for it at ss.
+   - Fix: the guard samples qd AND nq (DN high while no reference edge has set qu), so the reset path and
+     DN's fall leave its timing.
+   - Two failed tries on the way:
+     - qd AND qub: at ss it set on a 500 ps lead. At the reset qd fell after qub had risen, and the
+       glitch reached the sampling edge.
+     - qd AND nqd (nq delayed two inverters): at ss it set on a 400 ps lead. The delayed nq and a
+       two-PMOS-stack AOI put 500 ps between qu rising and ld falling.
+   - Final form: gx = NAND3(arm, qd, nq) and ld = NAND2(gx, lqb). The critical edge passes one parallel
+     PMOS and one NMOS stack, and the nq pull-down is 1.5x wider for its added load. The smallest fdiv
+     lead that sets late (`benches/pfdcp.py --guard`) is now 525, 625, 450, 575 and 500 ps at tt, ss, ff,
+     sf and fs.
+5. MOS capacitors wired as drains. The first MOS-capacitor guard line had gate and drain swapped (the
+   line on a drain), and the guard set at every lead. Fix: gate on the line; source, drain and body on the
+   rail.
+6. Standby current of cp (C7). With bias en low (iref = 0) cp drew 2.43 uA at fs (125 C, 1.89 V), code
+   63, hold high (scratch op deck).
+   - Cause: the enabled bits' supply switches stay on, so their lvt PMOS units and the buffer's lvt PMOS
+     tail leak at Vsg = 0, and the buffer's x6 output mirrors multiply that leakage. After a header
+     fixed that, 0.73 uA remained: each minimum-length static inverter (the code inverters) leaked
+     83 nA through its off device.
+   - Fix: a sleep level read from iref (two reference units against a weak pull-up). It drives two
+     standard-Vt L = 0.5 um headers, one over the PMOS units and reference and one over the dump
+     buffer's PMOS side. The static inverters get L = 0.5 um. Result: 0.15 uA at fs and 0.26 nA at ff.
+7. Guard deck stopped: "timestep too small". The scratch guard deck (pfd alone, fdiv leads in 25 ps
+   steps, 10 ps maximum step) stopped at all five corners at the falling corner of fdiv's PWL of the
+   375 ps cycle, with or without KLU. ngspice blamed the branch of a source that does not move there.
+   - Cause: not found. A Bsource that gated ref by time failed the same way at 69.6 ns.
+   - Fix: ref as a PWL, and fdiv's corners moved 1.3 ps off the 25 ps grid (leads unchanged). The run then
+     went through at every corner. As a precaution, `benches/pfdcp.py` leaves out any point of its
+     breakpoint grid that falls within 1 ps of a source corner.
 
 ## Output buffer: clkbuf
 
@@ -218,6 +315,37 @@ the runs named are design runs (`tools/dev-sim`, `benches/loop.py`) at the corne
 7. With `in` stopped, I1 settles at its trip point and every stage sits mid-rail: 0.33 mW at tt, 2.47 mW at
    ff, and `out` undefined. Cause: self-bias with no enable. Open: the plan's port list has no enable; a
    park switch (e.g. an `en` that pulls `ac` low and cuts I1) would fix it and is for the lead to decide.
+
+8. Park of the first try (I1 and I2 as NANDs with en, ac parked at VDD, ck held high by the ring): the whole
+   PLL drew 58 uA in standby at tt (benches/standby.sp). Cause: not the buffer; the divider's TSPC
+   prescaler, with ck held high, has a dynamic node that the operating point puts near mid-rail (div2 alone:
+   19 uA at tt with ck high, 0.03 uA with ck low). Fix: the ring's first buffer parks ck LOW (nb = NAND(n1,
+   en)), and clkbuf parks ac at VSS to match (I1 = NOR(ac, not en)), so the first rising ck edge at restart
+   takes ac to about VDD and never outside the rails.
+9. The park header in series with I1's PMOS (twice its width, I1 kept at 1.2 / 3.12 um) moved the pin's
+   duty by -1.3 to -1.8 points at every corner (duty bench, five corners). Cause: I1's P/N sets the
+   chain's offset (note 6: the self-bias does not cancel it), and the header weakens the pull-up. Fix: I1's
+   PMOS 3.9 um with a 7.8 um header (4.2 um left the means of 30 mismatch samples 0.35 points high).
+10. Duty at the pin balanced on the first buffer alone (P/N of its first inverter, no change to its second):
+    ck spanned 47.6 to 49.8% over the corners with the first cut's buffer; lowering the trip point to centre
+    it moved fs and ff more than sf (A: 49.1 to 50.7% at the pin, ff 48.6). Cause: the first inverter reads
+    n1's slow edges at a trip point that moves with the corner's N/P skew. Fix: a larger second inverter
+    (nb's slower edges move ck's edges the other way at a skewed corner): at twice the first cut's width
+    the pin spans 49.29 to 50.74% without mismatch (five corners, 0.9 and 1.1 GHz, final cells); at three
+    times sf went over (ck 51.5% at 1.1 GHz, pin 49.2%).
+11. Mismatch at sf (8 seeds, copies of the deck with MC_MM_SWITCH=1; second stage then 14.4 / 6 um): ck's
+    duty has a sigma of about 1.5%, the pin's about 1.0%, with the first buffer at 2.84 um of gate on n1. A diagnostic copy with the first
+    stage four times wider cut ck's sigma only to about 1.05%, and the same seeds stayed the extremes in
+    both: about 1% sigma of ck's duty comes from the ring's N/P current balance (the vtoi mirror diodes,
+    1.875 x 0.3 and 5 x 0.35 um; 5 mV on pbias moves ck's duty 0.6 points at sf), not from the buffers.
+    Not fixed here: the first stage cannot grow without slowing the ring (C8's thin coverage margin), and
+    vtoi is not this helper's cell. With the final cells the row is met at all five corners (30 samples:
+    48.42 to 52.12%), but sf's pin sigma is 0.7% against 0.45 to 0.55% elsewhere; the lead decides whether
+    vtoi's diodes grow (the ring's duty budget).
+12. Standby at ff: 126 to 133 uA, all of it in the divider (the prescaler div2 79 uA, the fcnt div2s 17 and
+    29 uA with ck parked low; 0.1 uA at tt). Cause: the TSPC div2 keeps a dynamic node in either clock
+    level, and at ff the operating point puts it near mid-rail, so its next stage conducts. Not the
+    buffer's; open for the divider (a static hold in standby, e.g. div_rst acting on the div2 cells too).
 
 ## Loop and benches
 
@@ -284,3 +412,75 @@ the runs named are design runs (`tools/dev-sim`, `benches/loop.py`) at the corne
   now the at-margin case, and a case stepping to a faster band was added beside the slower one. The R2
   drift case read the lock flag before it had fallen and reported 0 timeouts: it now waits for the loss
   of lock first.
+
+## Model: frequency domain and noise (benches/noise.py, model/noise.py, model/isf.py)
+
+- refbuf trip taken from the transient. `refbuf_jitter` first read the trip level as v(in) when the
+  Schmitt node s crossed VDD/2 during the 250 ps input ramp: it read 1.80 V (tt), because s lags the input
+  by the stage's delay and the input had already reached the rail. Fix: the static rising trip from an
+  upward dc sweep (1.087 V at tt), then the transient only for the slope at that level and the delay.
+- refbuf noise op on the wrong branch. `.noise` at the input 20 mV under the trip landed on the
+  falling branch (out high): inside the hysteresis the op has two solutions. Fix: `.nodeset` of out low
+  and s high (the rising branch).
+- refbuf noise referred through out. With the op below the trip, out sits at the rail and the gain
+  from the input to out is about zero, so the input-referred noise came out at 2.5 V rms. Fix: refer the
+  noise through the Schmitt node s (gain finite there); the figure still depends on how close to the trip
+  the op sits (0.52 ps per edge at 20 mV, 0.33 ps at 5 mV, tt): the bench uses 5 mV and calls it an
+  estimate. The source is 0.1 ps of 12 at the output.
+- vtoi's share at high frequency. vtoi's noise is taken as the noise of ring-stack copies fed by vtoi
+  less the copies' own noise (copies on ideal gates). Above about 1 GHz pbias's capacitance filters vtoi's
+  noise below the copies' own and the difference went negative (the copies also couple back through their
+  gates). Fix: the difference must be clearly positive (over 10% of the total) up to 100 MHz or the bench
+  fails; above that it is floored at 1e-3 of the copies' own (outside the 25 MHz jitter band).
+- Finding, not fixed here (vtoi is not the model's block): the V-to-I's noise sets the jitter. At tt,
+  M = 10 (`python3 benches/noise.py --corner tt`) vtoi's noise referred to vctrl is about 190 nV/rtHz at
+  1 MHz (the thermal noise of a 2 MOhm resistor), and gives 11.5 ps of the 11.9 ps total against a budget
+  of 4 ps. Cause: the low-gain V-to-I (failure F8's fix: the floor branch carries most of the current,
+  Isig only about 21 uA/V) refers every device noise current of the diodes, the mirrors and Rf through
+  that small transconductance: what moves the ring is the absolute noise of the starving current
+  (32 x the diodes' and copies' noise current), against a signal of only 32 x 21 uA/V. Possible fixes for
+  vtoi's owner: lower gm / I in the PMOS diode, its copy and the NMOS diode (longer L, more overdrive) or
+  source degeneration of these mirrors, and a quieter floor branch (more degeneration, or its gate from a
+  filtered level instead of VDD).
+- Finding for vtoi's owner: two instances named alike. cells/vtoi.spice has `XMPd` (the PMOS diode)
+  and `XMpd` (the nbias pull-down); SPICE names are case-insensitive. ngspice keeps them apart only
+  because the kit's devices are subcircuits whose inner names carry the model name
+  (`m.xvtoi.xmpd.msky130_fd_pr__pfet_01v8_lvt` and `...nfet_01v8`); LVS and other tools may not.
+- vtoi's noise by device (the ring_sources deck at tt, ngspice's noise contributions at 1 MHz): PMOS
+  diode XMPd 49%, NMOS diode XMNd 24%, PMOS copy XMPm 22%, R1 and Rf 4% together.
+- ISF transient started from the bias op to save time. To cut the 60 ns settling of each ISF run,
+  pbias and nbias were started at their op voltages (.ic) with 20 ns of settling: the ring started in an
+  irregular mode (periods 1.1 to 1.8 ns for the first 10 ns) and the first kick, landing on a node near
+  VDD/2 while the ring had not settled, added a crossing: the two runs drifted apart and the bench failed.
+  Fix: none kept; the ISF runs settle 60 ns from power-up as the oscillator bench does (57 s at tt).
+
+## Model: time domain, sequencer twin and model bench (model/timedomain.py, model/sequencer.py, benches/model_bench.py, benches/leak.py)
+
+- Late guard armed only inside the gap. The first relock run lost vctrl to 0.16 V in 2 us: the divided
+  edge just before the gap (at 1.99999 us, the gap from 2.0 us) set DN with the guard unarmed, and no
+  reference edge ever reset it, so DN ran through the whole gap. Cause: the model armed the guard by the
+  gap's window instead of by the logic's `arm`, which is up whenever the loop is locked. Fix: simulate()
+  takes arm_from; with a gap the guard is armed from the start (locked) until the realignment drops `arm`.
+- Ring-phase grid to the next known event. Each interval's quadrature grid (0.25 ns) ran to the next
+  reference edge; in a 20 us gap that is the returning edge, so each divided edge built an 80 000-point
+  grid: 19 s a relock phase. Fix: every interval bounded at 1.5 reference cycles (0.6 s a phase).
+- ngspice: values of several .op runs in one echo. `echo "$&iup $&idn"` after three `op` commands
+  failed ("&iup: no such variable"): each `op` makes a new plot and the earlier vectors are out of scope.
+  Fix: echo each value right after its `op`.
+- Guard deck too slow. The guard time (benches/pump_stop.sp's stimulus, 110 ns at 5 ps) in the same
+  deck as the window's operating points made that deck 392 s with the machine loaded (the transient also
+  carried the static pump, filter and vtoi). Fix: the guard in a deck of its own with pfd + cp + bias only,
+  one comparison then the missing edge, 30 ns at 5 ps: both decks 62 s at tt, machine loaded.
+- The charge curve costs 40 s a point. benches/pfdcp.py's 21-point sweep took 845 s at tt with the
+  machine loaded (12.4 min of CPU): too much for a bench that must stay near 6 minutes. Fix: the model bench
+  takes 5 points (-120, -40, 0, 40, 120 ps) at the middle M's code and lock point and scales the charge to
+  each M's pump current; beyond the points the charge grows with i_up or i_dn (UP or DN alone). The pfd's
+  offset and reset overlap are what the curve carries; the ideal part is Icp times the pulse width.
+- Twin's cycle counts off the RTL's by 3. The twin first gave 456 cycles to the loop's close at tt
+  (search 211, trim 174, close 21) against the logic bench's 453 (208, 175, 20). Cause: the twin put
+  WIN_GAP_CYC before the first coarse window (the RTL sets the first band while the level settles), left
+  out the trim's quotient and code load (7 cycles) and added REALIGN_CYC to the close. Fix: the twin's
+  formulas follow docs/logic.md's cycle counts; 453 at tt, ss and fs.
+- Code rounded half to even. The twin's code_of used Python's round(); the RTL (and rule.py since the
+  logic's change) rounds half up in integers. Fix: floor((2 K_TRIM N + D) / (2 D)). No run so far had
+  K_TRIM N / D at an exact half, so no printed code changed.

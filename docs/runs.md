@@ -79,3 +79,22 @@ every corner and M, 3 us, eight simulations sharing the eight cores). At tt:
 At M = 10 the bench measured Kv = 336 MHz/V at the predicted lock point of 0.840 V (the loop ended at
 0.829 V), g = Icp Kv / N = 842 A Hz/V, and the filter at the corner: R2 11.99 kOhm, R3 17.95 kOhm, C1
 2.00 pF, C2 50.0 pF, C3 0.157 pF of MIM. The other corners' figures are in the README's results table.
+
+## 6. Runs at once: where signoff's `-j` peaks (the review of the first cut, C2)
+
+`build/jtest/run.sh K` (a scratch script, not committed): K copies at once of the same loop deck (tt, M =
+10, band 6, code 25, 40 ns simulated, trap, 20 ps steps, KLU, no bypass; the models' reading is about 14 s
+of each run), each copy in its own folder on one thread, on this session's 8-core machine with nothing
+else running:
+
+| copies at once | wall time of each copy (s) | runs per minute |
+|---|---|---|
+| 1 | 41.3 | 1.45 |
+| 3 | 44.1 to 56.3 | 3.2 |
+| 4 | 48.0 to 56.2 | 4.3 |
+| 5 | 56.8 to 58.5 | 5.1 |
+| 6 | 56.6 to 57.7 | 6.2 |
+| 8 | 56.8 to 58.4 | 8.2 |
+
+Throughput still rises at eight copies (each copy 1.4 times slower than alone, against the 2.2 to 2.5 of
+the first cut's record), so `make test` runs `signoff run -j $(nproc)`.
