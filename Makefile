@@ -41,7 +41,7 @@ dev-headers:
 	$(PYTHON) tools/dev-headers.py
 
 loop-dev: dev-headers
-	$(PYTHON) benches/loop.py --corner $(CORNER) --mdiv $(MDIV) $(if $(TWINS),--twins $(TWINS))
+	$(PYTHON) benches/loop.py loop --corner $(CORNER) --mdiv $(MDIV) $(if $(TWINS),--twins $(TWINS))
 
 behav-loop: dev-headers
 	DEV_CELLDIR=$(CURDIR)/behav tools/dev-sim tt benches/behav_loop.sp

@@ -15,6 +15,9 @@ root = Path(__file__).resolve().parent.parent
 values, run = Path(sys.argv[1]), sys.argv[2]
 limits = tomllib.loads((root / "signoff" / "pll.limits.toml").read_text())
 specs = {s["name"]: s for s in limits["spec"]}
+# the project's own rows (signoff/pll.toml: the standby budget of the plan), marked as such
+project = tomllib.loads((root / "signoff" / "pll.toml").read_text()).get("spec", [])
+specs.update({s["name"]: dict(s, project=True) for s in project})
 rows = list(csv.DictReader(values.open()))
 lines = [f"Figures of `{run}`, read from its `spec/values.csv` by `tools/results-table.py`. Source: "
          "`model` is the phase-domain model fitted at the corner from the transistor block benches; "
@@ -22,11 +25,12 @@ lines = [f"Figures of `{run}`, read from its `spec/values.csv` by `tools/results
          "not extracted); `RTL` is the logic bench.",
          "", "| row | where | figure | unit | limit | | source |", "|---|---|---|---|---|---|---|"]
 SOURCE = {"model": "model", "loop": "schematic", "osc": "schematic", "duty": "schematic",
-          "logic": "RTL", "flow": "flow"}
+          "standby": "schematic", "logic": "RTL", "flow": "flow"}
 
 
 def source(spec):
-    return SOURCE.get(spec.get("figure", "?.").split(".", 1)[0], "?")
+    src = SOURCE.get(spec.get("figure", "?.").split(".", 1)[0], "?")
+    return src + (" (project row)" if spec.get("project") else "")
 
 
 def judged(spec, v):
@@ -61,7 +65,7 @@ for log in loop_logs:
                      f"{source(specs[name])} |")
 if loop_logs:
     seen |= {"lock_ppm", "lock_ps", "ref_spur"}
-missing = [n for n in specs if n not in seen]
+missing = [n for n in specs if n not in seen and not specs[n].get("project")]
 if missing:
     lines += ["", "Not measured in that run (their benches or the model are not built yet; see signoff/pending): "
               + ", ".join(missing) + "."]

@@ -374,7 +374,20 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
 - L6. Loop bench at sf, M = 11 (CI's sign-off run): ngspice stopped 0.2 ps into the transient with
   "timestep too small", so that run printed no figure. Cause: the run starts with uic, every node at 0 V
   and the supply at once at 1.71 V, with the filter nodes set by .ic; at -40 C with the sf devices that
-  hard start did not converge. Fix to make: ramp VDD and en from 0 as the osc bench does (not yet run).
+  hard start did not converge. Fix (issue 6, the review of the first cut, C4): VDD, en and the logic's high
+  levels ramp from 0 in 5 ns, as the osc bench does; the run at sf, M = 11 is in CI's sign-off run.
+
+- L7. Model comparison of the frequency step read 117% at tt, M = 10 (this issue's loop bench on the first-cut
+  cells, docs/runs.md run 7). Cause: the first PFD comparison after the divider's release (fdiv 547 ps
+  early) left vctrl 16 mV under its start at the next divided edge in the transistor run (21 mV at its
+  lowest) and 7.5 mV under it in the model, which integrates the measured charge curve: 60 ns after power-up the pump's bias lines are still settling, so the first pulse
+  is not the settled pump's. Fix: the comparison starts at the fourth divided edge after the release, from
+  the transistor run's own filter state there (cpo, nz and vctrl saved in the raw file) and phase; the
+  frequency step is the ring's frequency at that vctrl less the target. The phase-step comparison, which
+  measures each response against its own mean before the step, read 8.7% on the same run.
+- L8. Design runs of the loop bench read the cells and the levels above from the working tree while other
+  work changed them: one run stopped at its start on a port added to clkbuf ('too many parameters'). Fix:
+  design runs of the whole loop run on a copy of the tree taken at their start.
 
 ## Logic: rtl/, tb/
 

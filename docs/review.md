@@ -1,33 +1,51 @@
 # Review table
 
-One row per finding of the design review of the plan (D1 to D10), and one per case of the second review
-(R1 to R4). Each names the test or run that shows it and its status: done (with the run), or the part of
-the work that will do it. Runs are named by their command; figures come from the run named.
+One row per finding of the design review of the plan (D1 to D10), one per case of the second review (R1 to
+R4), and one per finding of the review of the first cut (C1 to C10). Each names the test or run that shows
+it and its status: done (with the run), open (on signoff/pending, with its reason), or the step of the order
+of work that will do it. Runs are named by their command; figures come from the run named. "CI's sign-off
+run" is `bash .ci/run` on a clean clone of this session's main (`make test`: `signoff run signoff/pll.toml`);
+its figures are in the README's results table.
 
 ## The design review (findings D1 to D10)
 
 | id | finding, in short | test or run that shows it | status |
 |---|---|---|---|
-| D1 | the first filter peaks 2.2 dB at best; amended to C1 2 pF, C2 50 pF, R2 12 kOhm, R3 18 kOhm, C3 0.2 pF | the filter values in the netlist (`cells/lpf.spice`) and as measured at the corner by the loop bench (`lpf_*` lines of `make loop`); bandwidth, peaking and phase margin at every corner and M, and at trim x0.8 and x1.25, from the model bench | values: done (see README, results); model bench: to do with the model (order of work, step 2), pending |
+| D1 | the first filter peaks 2.2 dB at best; amended to C1 2 pF, C2 50 pF, R2 12 kOhm, R3 18 kOhm, C3 0.2 pF | the filter measured at the corner (`lpf_*` lines of the loop and model benches); the model bench's bandwidth, peaking and phase margin at every corner and M, and at trim x0.8 and x1.25 (`bw_mhz_trim_lo/_hi`, `peaking_db_trim_lo/_hi`); `tests/test_model.py` (the plan's nominal: 2.21 MHz, 1.19 dB, 64.8 deg; spread 1.75 to 2.85 MHz, at most 1.64 dB, at least 61.2 deg) | done: rows loop_bw and peaking in CI's sign-off run (README, results); design runs of the model bench at the five corners: 1.76 to 2.39 MHz, at most 1.68 dB after trim; at trim x0.8 and x1.25 1.44 (ff, M = 9, x0.8) to 3.02 MHz, at most 1.95 dB (docs/notes/model.md) |
 | D2 | a schematic with token wire loads runs fast; the drawn ring may run at 0.45 to 0.8 of it | every MOSFET with ad, as, pd, ps and every net with its wire load in `cells/*.spice` and `top/*.spice`; osc bench on the schematic at ss, sf, ff, fs | netlists: done (`tools/check-cells.py` in `make test`); osc bench on the schematic: see README, results; the plan's margins are not met at ss and only just at ff (pending `d2-coverage-margins`); extraction: the layout step |
-| D3 | band steps grow at cap high; Kv/f must be at least 0.20 /V | osc bench: worst overlap among bands 0 to 3 at ss and sf | osc bench (`make osc CORNER=sf`): overlap at least 58% at every corner, Kv/f at least 0.214 /V at 1.71 V; the largest step at sf is 8.78% (pending `d3-band-steps-sf`); docs/notes/vco.md |
-| D4 | coarse counting makes the trim and search wrong | the model's sequencer twin swept over count phase, corner, M and target place; logic bench case of the band-step fallback | to do with the model and the logic (pending); the rule itself is in `benches/rule.py`, used by the loop bench |
-| D5 | forcing 52 pF from the ladder is too slow | bias + lpf bench at ss, vmid -> vlo -> vhi, residual at each window start under 5 mV | first cut: `make bias CORNER=ss` (the bias design deck, docs/notes/cp.md); as a signed-off bench: pending |
-| D6 | the late guard latches on events that are no loss | logic bench cases (M 10 -> 9, one and two missing edges, 20 us loss with 8 return phases); model relock at fs | to do with the logic and the model (pending) |
-| D7 | no path from the 300 ps window and the late guard to where they act | pfd + cp deck with the reference stopped: pump current zero within 2 ns (`make pump-stop`); logic bench: lock flag from `win` | deck, tt: the pump current falls through 10% of Icp 1.94 ns after the divided edge that found no reference edge, 0.08 uA left after 2 ns, 88 fC let through (docs/runs.md, run 4); at ss and sf the guard alone takes 2.12 ns (docs/notes/pfd.md), so the 2 ns holds at tt only: pending `d7-late-guard-at-ss-sf`; logic bench: pending |
+| D3 | band steps grow at cap high; Kv/f must be at least 0.20 /V | osc bench: worst overlap among bands 0 to 3 at ss and sf | osc bench (`make osc CORNER=sf`): overlap at least 58% at every corner, Kv/f at least 0.214 /V at 1.71 V; the largest step at sf is 8.78% (pending `d3-band-steps-sf`; the review of the first cut, C8, turns the step budget into an overlap budget at the layout step); docs/notes/vco.md |
+| D4 | coarse counting makes the trim and search wrong | the model's sequencer twin swept over count phase and the target's place between bands (`make model-dev MODEL_ARGS=--d4`); logic bench cases of search and trim over count phase, and of the band-step fallback | logic bench (`bash benches/logic.sh`): 99 calibrations over ring x0.95 to x1.05 and three count phases, all valid, code within 0.971 to 1.027 of its aim, band steps to a slower and to a faster band; the model's D4 sweep at tt: 312 cases, bandwidth 2.13 to 2.31 MHz, peaking 1.16 to 1.22 dB, lock vctrl 0.81 to 0.98 V (docs/notes/model.md); the sweep at the other corners: not run |
+| D5 | forcing 52 pF from the ladder is too slow | bias + lpf bench at ss, vmid -> vlo -> vhi, residual at each window start under 5 mV | first cut: `make bias CORNER=ss` (the bias design deck, docs/notes/cp.md); as a signed-off bench: not built (the model's cold start takes the plan's 0.4 us a forced level) |
+| D6 | the late guard latches on events that are no loss | logic bench cases (M 10 -> 9, one and two missing edges, 20 us loss with 8 return phases); model relock at fs | done: the logic bench's D6 cases end locked under Verilator and Icarus; the model's relock at fs 1.48 to 1.50 us with the measured leakage and guard charge (model bench, row relock) |
+| D7 | no path from the 300 ps window and the late guard to where they act | pfd + cp deck with the reference stopped: pump current zero within 2 ns (`make pump-stop`); logic bench: lock flag from `win` | done: `make pump-stop CORNER=X` on the issue 6 cells: the pump stops 1.49, 1.88, 1.20, 1.68 and 1.44 ns after the missing edge at tt, ss, ff, sf and fs (docs/notes/pfd.md); the logic bench's cold starts raise the lock flag from `win` |
 | D8 | frequency per period reads the spur's FM as error | loop bench at tt, M = 10: frequency per reference cycle (N periods between divided edges) for `lock_error_ppm`; `fm_per_period_ppm` printed beside the spur for comparison with 2 x 10^(spur/20) | done in `benches/edges.py`. CI's sign-off run at tt, M = 10: per cycle 32.8 ppm over the last 1 us; per period the largest deviation is 2755 ppm, against 2 x 10^(-63.4/20) x fref = 34 kHz (34 ppm) for the spur's FM: per period at 50 time steps a cycle the edge times' interpolation (about 1 ps against a 1 ns period) is most of the spread, so the per-period figure is no measure of the spur and would fail `lock_ppm` on a locked loop, which is the finding |
-| D9 | duty terms add past the limit | duty deck at sf and fs, 1.1 GHz, 30 samples | clkbuf design deck (`make clkbuf`, docs/notes/clkbuf.md); the duty bench: pending |
-| D10 | transistor-loop runs could push CI past its limit | the loop bench at tt, M = 11 timed; `.ci/run` wall time | the loop bench at tt, M = 11 in CI's sign-off run: 3194 s wall with eight simulations sharing the eight cores (3 us simulated, 167,000 steps); 15 runs in two waves of eight make the loop bench about 100 minutes, over the plan's 75 and inside CI's 120 (pending `d10-ci-budget`); a 2-core machine could not run it in time. The `.ci/run` wall time is in the closing note |
+| D9 | duty terms add past the limit | duty deck at sf and fs, 1.1 GHz, 30 samples | done: the duty bench (`benches/duty.sp`, row duty) at every corner, 0.9 and 1.1 GHz, 30 mismatch samples (C5) |
+| D10 | transistor-loop runs could push CI past its limit | each bench's time alone and CI's budget (docs/runs.md); `.ci/run` wall time | see C2 |
 
 ## The second review (cases 1 to 4, read from the plan; nothing simulated by the reviewer)
 
-Each case below held for the plan as written; none is built yet, because the logic is the next step of the
-order of work. The rule each needs is written into the logic's description (`docs/logic.md`) and the case
-stands on the pending list until the logic bench shows it.
+Each case below held for the plan as written. The rule each needs is in the logic (`rtl/`, described in
+`docs/logic.md`), and the logic bench (`bash benches/logic.sh`, rows logic_verilator and logic_icarus) has
+a case for each.
 
 | id | case, in short | rule taken into the plan | test that will show it | status |
 |---|---|---|---|---|
-| R1 | with the reference stopped, the lock flag (clocked by `ref`) stays high while the ring drifts; STATUS is read through a `ref`-clocked port | the `fcnt` monitor's confirmed loss clears the lock flag asynchronously; the flag rises again only after a new 64-cycle lock count; `ref_lost` is a pin | logic bench: locked, reference stopped 20 us and for good: the flag falls within the monitor's confirmation time, and rises only after 64 cycles once edges return | not built yet (pending `review-r1-lock-flag-on-reference-loss`) |
-| R2 | temperature drift after calibration pushes vctrl out of the window, and nothing recalibrates | every closed-loop state has a lock timeout that starts a full calibration; the osc bench budgets drift: codes found at one temperature extreme keep vctrl inside the window at the other | osc bench at the same process and supply, -40 C and 125 C; logic bench: loss of lock for longer than the timeout restarts calibration | not built yet (pending `review-r2-temperature-drift-recalibration`) |
-| R3 | a reference gap during the trim lengthens the window while fcnt counts on: a wrong code passes the 10% check | a loss that the `fcnt` monitor confirms during search or trim restarts calibration from the band search once edges return | logic bench: M = 10, 12 missing reference edges in the vhi window: calibration restarts and the final code equals the gap-free one | not built yet (pending `review-r3-reference-gap-during-calibration`) |
-| R4 | standby exit reuses codes that a write of M or an interrupted calibration made stale | a codes-valid bit: cleared on any write of M or BAND and when calibration starts, set when it completes; standby exit skips calibration only when it is set | logic bench: lock at M = 10, standby, write M = 11, exit: full calibration runs; standby during trim, exit: full calibration runs | not built yet (pending `review-r4-stale-codes-at-standby-exit`) |
+| R1 | with the reference stopped, the lock flag (clocked by `ref`) stays high while the ring drifts; STATUS is read through a `ref`-clocked port | the `fcnt` monitor's confirmed loss clears the lock flag asynchronously; the flag rises again only after a new 64-cycle lock count; `ref_lost` is a pin | logic bench: locked, reference stopped 20 us and for good: the flag falls within the monitor's confirmation time, and rises only after 64 cycles once edges return | done: `r1_reference_stopped_20us`, `r1_reference_stopped_for_good` (the flag falls 83 to 87 ns after the last edge, rises 1.67 us after the return); planted fault `logic_lock_flag_not_cleared` |
+| R2 | temperature drift after calibration pushes vctrl out of the window, and nothing recalibrates | every closed-loop state has a lock timeout that starts a full calibration; the osc bench budgets drift: codes found at one temperature extreme keep vctrl inside the window at the other | osc bench at the same process and supply, -40 C and 125 C; logic bench: loss of lock for longer than the timeout restarts calibration | logic: done (`r2_drift_recalibrates`, `r2_no_lock_timeout`); the osc bench's drift budget: open (pending `review-r2-temperature-drift-recalibration`, with the layout step) |
+| R3 | a reference gap during the trim lengthens the window while fcnt counts on: a wrong code passes the 10% check | a loss that the `fcnt` monitor confirms during search or trim restarts calibration from the band search once edges return | logic bench: M = 10, 12 missing reference edges in the vhi window: calibration restarts and the final code equals the gap-free one | done: `r3_gap_in_vhi_window` (the search restarts; final band 6, code 25, as without the gap); windows with one or two missing edges short of a confirmed loss are counted again (`gap_*` cases) |
+| R4 | standby exit reuses codes that a write of M or an interrupted calibration made stale | a codes-valid bit: cleared on any write of M or BAND and when calibration starts, set when it completes; standby exit skips calibration only when it is set | logic bench: lock at M = 10, standby, write M = 11, exit: full calibration runs; standby during trim, exit: full calibration runs | done: `r4_write_m_in_standby`, `r4_standby_during_trim` (a full calibration runs in both) |
+
+## The review of the first cut (findings C1 to C10)
+
+| id | finding, in short | test or run that shows it | status |
+|---|---|---|---|
+| C1 | `make run` stopped at once: SIGNOFF_MDIV arrives as `10.0` | the README's two commands on a clean clone | fixed (`benches/loop.py` reads the value as a number); what the two commands printed is in the closing note of issue 6 |
+| C2 | CI took 105 min with 4 of 22 rows | `.ci/run`'s wall time on a clean clone; each bench's time (docs/runs.md) | one loop run of 2.0 us carries the frequency step, the lock window and the phase step; KLU and no bypass; signoff's `-j` at the machine's cores (4 to 8 copies measured, docs/runs.md run 6); the loop bench measures only the bands its rule visits; the 2/3 cell on TSPC registers (66 to 33 MOSFETs, the loop 600 to 501). CI's wall time: docs/runs.md, "CI's budget" |
+| C3 | ss settles +72 ps off | the loop bench at ss (`lock_phase_mean_ps` beside `lock_error_ps`); the pfd + cp charge against phase error at every corner (`make pfdcp CORNER=X`) | cause: cp's up dump switch twice the output switch (the shared cascode node stepped 28 mV on each UP pulse); fixed with equal switches: the charge curve's zero crossing -1.5, +4.1, +1.8, -5.5, -9.4 ps at tt, ss, ff, sf, fs (arm low; -3.6 to +1.9 ps armed at tt, ss, ff, -9.6 and -12.3 at sf, fs) (docs/notes/pfd.md); the loop at every corner: CI's sign-off run |
+| C4 | the loop run at sf, M = 11 stopped at its start | the loop bench at sf, M = 11 | VDD, en and the logic's high levels ramp from 0 in 5 ns; the run at sf, M = 11 in CI's sign-off run |
+| C5 | duty 51.9% at sf before mismatch | the duty bench: vco + clkbuf + 150 fF, 30 samples, every corner, 0.9 and 1.1 GHz | done: first buffer (a NAND with en, then a larger second stage) and clkbuf balanced together on the real ck edges; without mismatch 49.29 to 50.74% at the five corners; with 30 samples 48.42 to 52.12% (design runs, `make duty CORNER=X`, docs/notes/clkbuf.md); CI's sign-off run: row duty |
+| C6 | the late guard never armed in the loop bench; it set at fs on a 400 ps fdiv lead | the loop bench drives `arm` and `clr` as the logic does (arm after 64 cycles of `win`), then a 200 ps phase step with arm high: `late_set_after_arm`; `make pfdcp PFDCP_ARGS=--guard` | the guard now samples DN with no reference edge: it sets at a fdiv lead of 525, 625, 450, 575, 500 ps or more at tt, ss, ff, sf, fs (docs/notes/pfd.md); the loop bench's `late_set_after_arm` and `arm_at_phase_step` at every corner and M: CI's sign-off run |
+| C7 | standby: clkbuf idles mid-rail, cp and bias draw current with en low | the standby bench (`benches/standby.sp`: the whole PLL, en low, codes kept), project rows standby_current_tt, standby_current_leaky, standby_clk_out | clkbuf parks its output low with no crowbar current, the ring's first buffer parks ck low, cp sleeps with no reference current (0.15 uA at fs); the whole PLL: 8.0 uA at tt, 20.7 uA at fs (met), 136 uA at ff, all in the divider's TSPC div2 cells (open: pending `pll:spec:standby_current_leaky`); clk_out at 0 V |
+| C8 | coverage leaves little for extraction and drift | osc bench at every corner on the schematic and the extraction | with the layout step (issue 7); pending `d2-coverage-margins` |
+| C9 | the hold-leakage budget in the cp notes was 1000 times too small | docs/notes/cp.md; the model's relock with the leakage it used (`relock_leak_na_m*`) | done: budget 26 nA (10 mV over 20 us on 52 pF); the pump's hold leakage 77 pA at fs on the issue 6 cells, the force switches 24 to 30 pA; the relock row prints the leakage and droop it used |
+| C10 | device bypass ran the ring 0.74% fast | the loop bench's ring at the lock point at its own step against 5 ps, no bypass (`ring_step_error_pct`); the loop's vctrl against the prediction (`vctrl_window_minus_pred_mv`) | bypass off and KLU on in every transient that gives a figure; at tt, M = 10 (design run): -0.126% at the bench's 20 ps step, vctrl 2.7 mV over the prediction; every corner and M: CI's sign-off run |

@@ -98,3 +98,29 @@ else running:
 
 Throughput still rises at eight copies (each copy 1.4 times slower than alone, against the 2.2 to 2.5 of
 the first cut's record), so `make test` runs `signoff run -j $(nproc)`.
+
+## 7. The issue 6 loop bench on the first-cut cells (tt, M = 10)
+
+`python3 benches/loop.py loop --corner tt --mdiv 10` on a copy of the cells of commit 22a43b9 (the first cut
+as landed) with this issue's loop bench (then 2.2 us, the phase step at 1.6 us), KLU, no bypass, the
+machine loaded by seven other simulations (load 8 to 10): 2296 s wall in all.
+
+| figure | value |
+|---|---|
+| band, code | 6, 25 |
+| ring at the lock point, 20 ps step against 5 ps (C10) | -0.126% |
+| vctrl over the lock window against the prediction | +2.7 mV |
+| `win` high from | about 0.13 us |
+| `arm` rises (64 cycles of `win`, C6) | 1.364 us |
+| `late` after arm, through the 200 ps phase step | never set |
+| lock error, window before the step | 1.6 ppm, largest phase error 36.3 ps, mean +34.7 ps |
+| spur, power | -80.8 dBc, 4.73 mW |
+| settled under 100 ps | 0.18 us |
+
+The loop settles within 0.2 us of an 8 mV start, so the run was cut to 2.0 us with the step at 1.55 us
+(the lock window 1.05 to 1.55 us). The static +35 ps is the offset of C3 at tt (cp's unequal up switches,
+fixed in this issue: docs/notes/pfd.md). In the same run the first comparison after the release left vctrl
+16 mV under its start at the next divided edge, against 7.5 mV in the model started from the same state
+(the pump's bias still settling 60 ns after power-up): the model comparison starts 4 divided edges after
+the release, from the transistor run's filter state there (benches/loop.py, compare_with_model;
+docs/failures.md L7).
