@@ -30,6 +30,7 @@ Outside sign-off (design work): `benches/loop.py loop --corner tt --mdiv 10 [--t
 the header from build/dev/header_CORNER.spice and the cells from cells/ (or behav/ for the named twins).
 """
 import argparse
+import dataclasses
 import os
 import sys
 import time
@@ -51,6 +52,7 @@ T_SIM = 2.0e-6        # one run carries the frequency step, the lock window and 
 T_RAMP = 5e-9         # VDD, en and the logic's high levels ramp from 0 (C4)
 T_REF0 = 20e-9        # first reference rising edge
 T_REL = 40.1e-9       # div_rst and pfd_rst released 100 ps after the reference edge at 40 ns
+T_HOLD0, T_HOLD1 = 30e-9, 36e-9   # the bench's precharge of the filter fades out over these times
 T_STEP = 1.55e-6      # the reference phase step: after arm has risen (about 1.4 us at tt)
 T_PHASE = 200e-12     # its size: the reference edges after T_STEP arrive 200 ps later
 T_WIN = 0.5e-6        # the lock window: whole reference cycles before the phase step (finding D8)
@@ -115,6 +117,14 @@ def loop_run(run_dir, head, vdd, mdiv, band, code, v0, t_sim=T_SIM, options=""):
              "+ hold force forceb sel1 sel0 p2 p1 p0 div_rst pfd_rst arm clr ref fdiv fcnt win late vctrl VDD 0 pll",
              "Cload clk_out 0 150f"]
     body += lock_detector(vdd)
+    # the filter starts at v0 and is held there while the supply comes up: during the ramp the force
+    # switches' PMOS (gate forceb, still near 0 V) and their junctions to a well still at 0 V drain the
+    # filter (at ss, M = 11 cpo fell 350 mV and C2 50 mV in the first 2 ns: docs/failures.md, L9). The
+    # bench's own precharge, 10 mS to v0 on each of the three capacitor nodes, fades out linearly from
+    # T_HOLD0 to T_HOLD1, before the divider's release; it is no circuit of the PLL and draws nothing from VDD.
+    hold = f"1e-2*max(0, min(1, ({T_HOLD1:.4g} - time)/{T_HOLD1 - T_HOLD0:.4g}))"
+    body += [f"Bpre{k} {node} 0 i = (v({node}) - {v0:.4f})*{hold}"
+             for k, node in enumerate(("xpll.cpo", "xpll.xlpf.nz", "vctrl"))]
     body += [f".ic v(vctrl)={v0:.4f} v(xpll.cpo)={v0:.4f} v(xpll.xlpf.nz)={v0:.4f}",
              # no device bypass (C10); KLU on the transient (about 18% faster, same results)
              ".option method=trap bypass=0 klu" + (f" {options}" if options else ""),
@@ -145,17 +155,22 @@ def setup(a):
     return header, netlist, run_dir, VDD_BY_CORNER[a.corner]
 
 
-def compare_with_model(data, vdd, p):
+def compare_with_model(data, vdd, p, f_step, step_ratio):
     """The model (model/timedomain.py) from the transistor run's own state, with the same phase step: the
     largest difference of frequency per reference cycle over the frequency step's response, and of the
     phase error's response to the phase step, each as a share of its step (%).
 
+    f_step is the bench's frequency step: the ring's frequency at the start (V_OFFSET over the predicted
+    lock point) less the target. step_ratio is the ring's frequency at the loop deck's own time step over
+    its frequency at the osc step the tuning curve was measured at (both at the lock point): the loop deck
+    runs the ring that much slower (C10), and the model's curve is scaled by it, so that the model runs the
+    ring the deck simulates.
+
     The comparison starts at the K_START-th divided edge after the divider's release: the first
-    comparisons after power-up run on a pump whose bias is still settling (at tt, M = 10 the first DN pulse
-    took vctrl down 21 mV where the model's charge curve gives about 12), which is the bench's start-up, not
-    the loop. The model starts from the transistor run's state at that edge: the three filter capacitors'
-    voltages (cpo, nz, vctrl) and the divided edge's phase against the reference. The frequency step is
-    the ring's frequency there, f(vctrl) of the measured band, less the target."""
+    comparisons after power-up run on a pump and a ring whose bias lines are still settling, which is the
+    bench's start-up, not the loop (docs/failures.md, L7). The model starts from the transistor run's
+    state at that edge: the three filter capacitors' voltages (cpo, nz, vctrl) and the divided edge's phase
+    against the reference."""
     from model import timedomain
     n = p.n
     td, f_cyc, err = edges.per_cycle(data, vdd, n, FREF)
@@ -165,12 +180,12 @@ def compare_with_model(data, vdd, p):
         raise SimulationFailed("model comparison: too few divided edges after the reset")
     k0 = after[K_START]
     x0 = [float(np.interp(td[k0], t, edges.get(data, name))) for name in ("xpll.cpo", "xpll.xlpf.nz", "vctrl")]
+    p = dataclasses.replace(p, f_curve=np.asarray(p.f_curve) * step_ratio)
     res = timedomain.simulate(p, t_end=float(t[-1]), v0=x0[2], x0=x0, t0=float(td[k0] - err[k0]),
                               phase0_s=float(err[k0]), ref_steps=[(T_STEP, T_PHASE)])
     mt, mf, me = np.asarray(res["t_div"]), np.asarray(res["f_cyc"]), np.asarray(res["err_s"])
-    out = {"model_start_us": float(td[k0] * 1e6), "model_vctrl_start_v": x0[2]}
-    f_step = abs(float(p.f_of_v(x0[2])) - p.f_target)
-    out["freq_step_hz"] = f_step
+    out = {"model_start_us": float(td[k0] * 1e6), "model_vctrl_start_v": x0[2], "freq_step_hz": f_step,
+           "model_ring_scale": step_ratio}
     # frequency step: the output frequency per reference cycle from the start to the phase step
     sel = (td[1:] > td[k0]) & (td[1:] < T_STEP)
     msel = np.isfinite(mf)
@@ -220,11 +235,13 @@ def main_loop(argv):
         osc = OscSession(run_dir / "osc", head, vdd)
         f_bench = osc.freq(band, v_lock, 1 / f_target / 50)
         f_fine = osc.freq(band, v_lock, STEP_C10)
+        f_osc = osc.freq(band, v_lock)
         osc.close()
         v0 = v_lock + V_OFFSET
         data = loop_run(run_dir, deck_head("misty-lock loop", header, netlist, ("divider", "pll")),
                         vdd, mdiv, band, code, v0, a.tsim, a.options)
-        cmp = compare_with_model(data, vdd, p)
+        f_step = abs(float(p.f_of_v(v_lock + V_OFFSET)) - f_target)
+        cmp = compare_with_model(data, vdd, p, f_step, f_bench / f_osc)
     except SimulationFailed as error:
         if osc is not None:
             osc.close()

@@ -389,6 +389,16 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
   work changed them: one run stopped at its start on a port added to clkbuf ('too many parameters'). Fix:
   design runs of the whole loop run on a copy of the tree taken at their start.
 
+- L9. Loop bench at ss, M = 11 (the rehearsal of CI's sign-off run on this issue's cells): lock error 170 ppm and
+  largest phase error 135 ps in the window, the loop still settling; `arm` rose at 1.90 us, after the phase
+  step. Cause: while VDD ramped from 0 (C4), the lpf's PMOS force switches (gate forceb, still near 0 V)
+  and their junctions to a well still at 0 V drained the filter that .ic had set: cpo fell 350 mV and C2's
+  node 50 mV within 2 ns, so the loop started 2 ns out of phase and settled on R2 C2's 0.6 us tail. The
+  chip never powers up with a charged filter; the start is the bench's. Fix: the bench holds the three
+  capacitor nodes at the start voltage through 10 mS while the supply comes up, fading out from 30 to
+  36 ns, before the divider's release at 40 ns (a 60 ns check at ss, M = 11: all three nodes within
+  0.3 mV of the start at 36 ns).
+
 ## Logic: rtl/, tb/
 
 - Flops with an asynchronous set and reset refused by Yosys. The return synchroniser and the sticky
