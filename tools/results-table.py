@@ -30,6 +30,8 @@ SOURCE = {"model": "model", "loop": "schematic", "osc": "schematic", "duty": "sc
 
 def source(spec):
     src = SOURCE.get(spec.get("figure", "?.").split(".", 1)[0], "?")
+    if spec.get("figure", "").endswith("step_error_pct"):
+        src = "schematic against model"
     return src + (" (project row)" if spec.get("project") else "")
 
 
@@ -41,11 +43,28 @@ def judged(spec, v):
 
 
 seen = set()
+# one line per row and corner (and M): a corner's several values (the model rows' M = 9, 10, 11, in that
+# order; the duty bench's 30 mismatch samples at two frequencies) are shown as their range and count
+groups = {}
 for r in rows:
-    lim, tag = judged(specs.get(r["row"], {}), float(r["value"]))
-    lines.append(f"| {r['row']} | {r['where']} | {float(r['value']):.4g} | {r['unit']} | {lim} | {tag} | "
-                 f"{source(specs.get(r['row'], {}))} |")
-    seen.add(r["row"])
+    where = r["where"].split(" sample ")[0]
+    groups.setdefault((r["row"], where), []).append(r)
+for (row, where), rs in groups.items():
+    spec = specs.get(row, {})
+    vals = [float(r["value"]) for r in rs]
+    tags = [judged(spec, v)[1] for v in vals]
+    lim = judged(spec, vals[0])[0]
+    missed = sum(1 for x in tags if x.startswith("missed"))
+    if len(vals) == 1:
+        fig, tag = f"{vals[0]:.4g}", tags[0]
+    else:
+        label = "M = 9, 10, 11: " if len(vals) == 3 and spec.get("figure", "").startswith("model.") else ""
+        shown = ", ".join(f"{v:.4g}" for v in vals) if len(vals) <= 3 else f"{min(vals):.4g} to {max(vals):.4g}"
+        fig = f"{label}{shown} ({len(vals)} values)"
+        stretch = " (stretch)" if spec.get("stretch") else ""
+        tag = (f"missed {missed} of {len(vals)}" if missed else "met") + stretch
+    lines.append(f"| {row} | {where} | {fig} | {rs[0]['unit']} | {lim} | {tag} | {source(spec)} |")
+    seen.add(row)
 # rows that values.csv leaves out because one of their runs gave no figure: each run's own lines
 loop_logs = sorted((values.parent / "loop").glob("*/command.log"))
 for log in loop_logs:

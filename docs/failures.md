@@ -399,6 +399,15 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
   36 ns, before the divider's release at 40 ns (a 60 ns check at ss, M = 11: all three nodes within
   0.3 mV of the start at 36 ns).
 
+- L10. Loop bench at sf, M = 9, 10, 11 (CI's sign-off run of this issue): the loop does not pull in (at
+  M = 10 fdiv 1.78 ns late at 1.0 us and drifting later, vctrl flat at 0.874 V, 1.8 mV under the predicted
+  lock point; `win` never high). Seen: during each UP pulse, with the reference leading, cpo falls (0.8742
+  to 0.8728 V) instead of rising, so the pump gives no net UP charge; the static pump deck of the same run
+  measured 42.2 uA up and 42.6 uA down at sf, and the pfd + cp charge bench (an ideal 50 ps edge pair at
+  VDD/2) gave a normal curve at sf. The previous cut's cells pulled in at sf, M = 9 and 10. Cause not
+  isolated yet: this issue's pump changes (the sleep headers read from iref, the equal up switches) in the
+  loop at -40 C are the first suspects. Open (pending lock_ppm, lock_ps, model rows at sf); attempt 1.
+
 ## Logic: rtl/, tb/
 
 - Flops with an asynchronous set and reset refused by Yosys. The return synchroniser and the sticky

@@ -124,3 +124,29 @@ fixed in this issue: docs/notes/pfd.md). In the same run the first comparison af
 (the pump's bias still settling 60 ns after power-up): the model comparison starts 4 divided edges after
 the release, from the transistor run's filter state there (benches/loop.py, compare_with_model;
 docs/failures.md L7).
+
+## 8. CI's sign-off run of this issue: each bench's time, and CI's budget (the review of the first cut, C2)
+
+`bash .ci/run` (CI=true, empty HOME) on a clean clone of commit 711a23f with the shared folder beside it,
+started 17:58:40 on this session's 8-core machine; for its first 40 minutes a ninth job ran beside it (`make
+run` on another clean clone, the README's main job). `signoff run -j 8`. The spec check took 4766 s (79.4
+min); the planted faults ran after it, one fault at a time. Times of each bench (sim_wall_s printed by the
+command benches; eight runs sharing the eight cores unless said):
+
+| bench | runs in CI | time of one run | what sets it |
+|---|---|---|---|
+| osc | 5 (one a corner) | about 6 min | 16 bands x 7 points, each a transient from power-up |
+| model | 5 | 469 to 505 s | ring where the rule looks (about 200 s), pump and guard (60 s), charge (40 s), noise and ISF (140 s) |
+| loop | 15 (5 corners x M = 9, 10, 11) | 1738 to 2311 s | the 2.0 us loop deck (501 MOSFETs) after the model bench's block benches without noise (about 250 s) |
+| duty | 150 (30 samples x 5 corners) | about 15 s alone (the models' reading is 9 to 14 s of it) | two search and two measuring transients |
+| standby | 5 | 27 s | one 80 ns transient of the whole PLL |
+| logic | 1 (no corners) | about 2 min | Verilator's C++ build (60 to 85 s) and Icarus (40 s) |
+| faults | logic x 2, model_trim_half (5 model runs), pump_up_strong (5 model runs) | one fault after another | a model-bench fault about 8.5 min |
+
+The loop bench sets the budget: 15 runs of about 33 minutes on 8 cores make two waves, about 70 minutes,
+with the osc and model benches (about 8 minutes) before them and the duty, standby and logic benches in
+the second wave's free core. The spec check took 79.4 minutes and the faults about 21 more, 101 minutes
+in all (the ninth job included). Without the pump fault (built, caught, and left out of the list:
+signoff/pending) the faults take about 12.5 minutes, so CI is about 92 minutes on this machine, over the
+plan's 90 (pending d10-ci-budget). What would take it under: a faster model bench (the fault reruns it at
+five corners), and a loop deck with fewer MOSFETs (cp and bias are 184 of its 501).
