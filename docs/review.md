@@ -40,7 +40,7 @@ a case for each.
 | id | finding, in short | test or run that shows it | status |
 |---|---|---|---|
 | C1 | `make run` stopped at once: SIGNOFF_MDIV arrives as `10.0` | the README's two commands on a clean clone | fixed (`benches/loop.py` reads the value as a number); what the two commands printed is in the closing note of issue 6 |
-| C2 | CI took 105 min with 4 of 22 rows | `.ci/run`'s wall time on a clean clone; each bench's time (docs/runs.md) | one loop run of 2.0 us carries the frequency step, the lock window and the phase step; KLU and no bypass; signoff's `-j` at the machine's cores (4 to 8 copies measured, docs/runs.md run 6); the loop bench measures only the bands its rule visits; the 2/3 cell on TSPC registers (66 to 33 MOSFETs, the loop 600 to 501). CI's sign-off run on a clean clone: 101 min with every row measured (spec check 79.4 min, faults about 21), about 92 without the pump fault, which is left out of the list: over the plan's 90, open (pending `d10-ci-budget`; docs/runs.md run 8) |
+| C2 | CI took 105 min with 4 of 22 rows | `.ci/run`'s wall time on a clean clone; each bench's time (docs/runs.md) | one loop run of 2.0 us carries the frequency step, the lock window and the phase step; KLU and no bypass; signoff's `-j` at the machine's cores (4 to 8 copies measured, docs/runs.md run 6); the loop bench measures only the bands its rule visits; the 2/3 cell on TSPC registers (66 to 33 MOSFETs, the loop 600 to 501). CI's sign-off run on a clean clone: 102.6 min with every row measured (spec check 79.4 min, faults 23), about 94 without the pump fault, which is left out of the list: over the plan's 90, open (pending `d10-ci-budget`; docs/runs.md run 8) |
 | C3 | ss settles +72 ps off | the loop bench at ss (`lock_phase_mean_ps` beside `lock_error_ps`); the pfd + cp charge against phase error at every corner (`make pfdcp CORNER=X`) | cause: cp's up dump switch twice the output switch (the shared cascode node stepped 28 mV on each UP pulse); fixed with equal switches: the charge curve's zero crossing -1.5, +4.1, +1.8, -5.5, -9.4 ps at tt, ss, ff, sf, fs (arm low; -3.6 to +1.9 ps armed at tt, ss, ff, -9.6 and -12.3 at sf, fs) (docs/notes/pfd.md); CI's sign-off run: ss, M = 10 45.1 ps (mean -35.6 ps) against 101.0 before, lock_ps at most 47.6 ps at tt, ss, ff and fs; at sf the loop does not pull in (docs/failures.md L10; pending) |
 | C4 | the loop run at sf, M = 11 stopped at its start | the loop bench at sf, M = 11 | VDD, en and the logic's high levels ramp from 0 in 5 ns, the filter held at its start meanwhile (docs/failures.md L9); CI's sign-off run: the run at sf, M = 11 starts and prints its figures, but the loop does not pull in at sf (L10; pending lock_ppm, lock_ps) |
 | C5 | duty 51.9% at sf before mismatch | the duty bench: vco + clkbuf + 150 fF, 30 samples, every corner, 0.9 and 1.1 GHz | done: first buffer (a NAND with en, then a larger second stage) and clkbuf balanced together on the real ck edges; without mismatch 49.29 to 50.74% at the five corners (design runs, docs/notes/clkbuf.md); CI's sign-off run, 30 samples at 0.9 and 1.1 GHz at every corner: 48.42 to 52.12%, met |

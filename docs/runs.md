@@ -145,8 +145,11 @@ command benches; eight runs sharing the eight cores unless said):
 
 The loop bench sets the budget: 15 runs of about 33 minutes on 8 cores make two waves, about 70 minutes,
 with the osc and model benches (about 8 minutes) before them and the duty, standby and logic benches in
-the second wave's free core. The spec check took 79.4 minutes and the faults about 21 more, 101 minutes
-in all (the ninth job included). Without the pump fault (built, caught, and left out of the list:
-signoff/pending) the faults take about 12.5 minutes, so CI is about 92 minutes on this machine, over the
-plan's 90 (pending d10-ci-budget). What would take it under: a faster model bench (the fault reruns it at
+the second wave's free core. The spec check took 79.4 minutes and the faults 23 more (1380 s: 4 of 4
+caught), 102.6 minutes from the start of `.ci/run` to its end (the ninth job included). Without the pump
+fault (built, caught in that run, and left out of the list: signoff/pending) the faults take about 14.5
+minutes, so CI is about 94 minutes on this machine, over the plan's 90 (pending d10-ci-budget). That run's
+verdict was SIGNOFF FAIL, for one row only: ref_spur stood on signoff/pending and was met everywhere (a
+pending row under which nothing fails fails the run); the row is removed, and every other failure of that
+run is on signoff/pending. What would take it under: a faster model bench (the fault reruns it at
 five corners), and a loop deck with fewer MOSFETs (cp and bias are 184 of its 501).
