@@ -403,11 +403,13 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
   M = 10 fdiv 1.78 ns late at 1.0 us and drifting later, vctrl flat at 0.874 V, 1.8 mV under the predicted
   lock point; `win` never high). Seen: during each UP pulse, with the reference leading, cpo falls (0.8742
   to 0.8728 V) instead of rising, so the pump gives no net UP charge; the static pump deck of the same run
-  measured 42.2 uA up and 42.6 uA down at sf, and the pfd + cp charge bench (an ideal 50 ps edge pair at
-  VDD/2) gave a normal curve at sf. The previous cut's cells pulled in at sf, M = 9 and 10. Cause not
-  isolated yet: this issue's pump changes (the sleep headers read from iref, the equal up switches) in the
-  loop at -40 C are the first suspects. Open (pending lock_ppm, lock_ps, model rows at sf); attempt 1.
-
+  measured 42.2 uA up and 42.6 uA down at sf. A 220 ns copy of that run's deck with the pump's inner nodes
+  saved (scratch, sf, M = 10) shows why: the dump node that cp's unity-gain buffer should hold at vctrl
+  sits far under it (sd 0.16 V at 40 ns, 0.53 V at 120 ns, 0.73 V at 200 ns against cpo 0.87 V), and the
+  up side's shared source node su at 0.82 V, so each UP pulse first recharges su from cpo. The previous
+  cut's cells pulled in at sf, M = 9 and 10. Cause to confirm: the dump buffer at -40 C and 1.71 V, slow to
+  start and then offset, most likely through this issue's header on its PMOS side (sleep, C7). Open
+  (pending lock_ppm, lock_ps and the model rows at sf); attempt 1.
 ## Logic: rtl/, tb/
 
 - Flops with an asynchronous set and reset refused by Yosys. The return synchroniser and the sticky
