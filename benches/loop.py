@@ -45,9 +45,7 @@ import edges  # noqa: E402
 import model_bench  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["refbuf", "pfd", "cp", "lpf", "vtoi", "bias", "vco", "clkbuf", "div2", "div23"]
-VDD_BY_CORNER = {"tt": 1.8, "ss": 1.71, "ff": 1.89, "sf": 1.71, "fs": 1.89}
-FREF = 50e6
+CELLS, VDD_BY_CORNER, FREF = model_bench.CELLS, model_bench.VDD_OF, model_bench.FREF   # one list, one table
 T_SIM = 2.0e-6        # one run carries the frequency step, the lock window and the phase step (C2)
 T_RAMP = 5e-9         # VDD, en and the logic's high levels ramp from 0 (C4)
 T_REF0 = 20e-9        # first reference rising edge
