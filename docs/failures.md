@@ -407,9 +407,42 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
   saved (scratch, sf, M = 10) shows why: the dump node that cp's unity-gain buffer should hold at vctrl
   sits far under it (sd 0.16 V at 40 ns, 0.53 V at 120 ns, 0.73 V at 200 ns against cpo 0.87 V), and the
   up side's shared source node su at 0.82 V, so each UP pulse first recharges su from cpo. The previous
-  cut's cells pulled in at sf, M = 9 and 10. Cause to confirm: the dump buffer at -40 C and 1.71 V, slow to
-  start and then offset, most likely through this issue's header on its PMOS side (sleep, C7). Open
-  (pending lock_ppm, lock_ps and the model rows at sf); attempt 1.
+  cut's cells pulled in at sf, M = 9 and 10. First guess (attempt 1): the dump buffer, through this issue's
+  header on its PMOS side. Wrong: sd is the DN side's node, a switch drop under dump, not dump itself.
+  Cause (attempt 2, a transient of bias + cp alone at sf from power-up, out held at 0.874 V, code 25, up and
+  dn pulsed as in the loop): the PMOS bits' gate lines. Each was passed to pref by a PMOS alone; pref is
+  0.78 V at sf (fast PMOS, -40 C) and a PMOS with its body at VDD cannot pull a line below about 0.94 to
+  1.06 V there, so the lines of the bits that were on sat 0.15 to 0.27 V over pref, the up units nearly off,
+  su 10 mV over dump and the up current a tenth of its value; the buffer then held dump 44 mV under out at
+  full output. The operating point (the pump bench's .op) finds the other solution, the lines at pref, which
+  hid it; a transient of the same circuit started from that operating point stays there. Fix: each PMOS
+  line's pass is a transmission gate (an NMOS added beside the PMOS, gate on the code bit); the same
+  transient then holds dump within 4 mV of out at every corner (out = 0.9 V, code 25, at 400 ns: tt 0.3,
+  ss 0.5, ff 0.2, sf 2.9, fs 3.8 mV). The NMOS lines need
+  no change (gn equal to iref within 0.5 mV at every corner in the same runs). A pump without gate-line
+  switching on the PMOS side (the supply switches alone turning bits off, 18 MOSFETs fewer) was tried too: it
+  works, but loads pref with every unit's gate, and pref then took 300 ns from power-up at sf. Loop bench at
+  sf, M = 10 with the fix (design run on a copy of the tree, `benches/loop.py loop --corner sf --mdiv 10`,
+  1570 s): locks, 20.5 ppm, 33.5 ps (mean -25.5 ps), spur -73.3 dBc, arm at 1.485 us, late never set, phase
+  step comparison 7.7%. Still seen there: vctrl falls 47 mV in the first 60 ns after the release, because
+  the pump's PMOS side is not biased yet (the cell stays asleep until about 55 ns at sf, while iref comes up,
+  and pref then slews 0.9 V on about 7 pF with 20 uA, 150 ns more); the product's start wait (50 reference
+  cycles) covers it, the bench's release at 40 ns does not (the frequency-step comparison at sf, L11).
+- L11. Model comparison of the frequency step over 20% at tt, M = 11 (29.1%), ss (20.8, 26.1, 67.0%) and sf
+  (CI's sign-off run of this issue), attempt 3 (after L7's two). Offline, with the model fitted again on the
+  same corner's cells and the CI run's raw files of ss and tt, M = 11 (design check, not a bench): the
+  stimulus the loop answers is not the 8 mV frequency step. At the first comparison the divided edge leads
+  the reference by 1.56 ns at ss, M = 11 (the TSPC divider's first edge after its release comes early), and
+  the loop's acquisition of that phase moves the frequency by up to 16 MHz, ten times the step (1.4 MHz);
+  the model follows it within about 1 MHz, which is 60 to 90% of the step. Second, at odd M the divided
+  edges alternate by a few ps cycle to cycle (the 2/3 cells' two counting paths), so the frequency per
+  reference cycle taken from the divided edges alternates by +-0.2 MHz once settled: +-15% of the step at
+  ss, M = 11, with no frequency error in the ring. Fix of the second: the bench takes the transistor's
+  frequency per reference cycle from clk_out (N output periods from each divided edge; its settled
+  difference to the model falls to +-1%); tt, M = 11 offline: 34.8% from the divided edges, 26.6% from
+  clk_out (with the same step). The first is the product's own start (the logic also releases the divider
+  on a reference edge); the bench keeps it. Open: the model's large-signal acquisition (the pump's charge
+  curve is measured over +-120 ps, the start is 1.5 ns) and sf's start (L10).
 ## Logic: rtl/, tb/
 
 - Flops with an asynchronous set and reset refused by Yosys. The return synchroniser and the sticky
