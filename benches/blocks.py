@@ -11,6 +11,7 @@ deck printed. A deck that fails raises SimulationFailed, and the bench exits non
 """
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -151,6 +152,44 @@ class OscSession:
             self.proc.stdin.flush()
             self.proc.wait(timeout=60)
         self.log.close()
+
+
+class OscPool:
+    """K OscSessions at once, each in its own folder (RUN_DIR/s0, s1, ...) with the models read once each.
+    freqs(points) spreads a list of points over the sessions and measures them at the same time (one thread
+    a session, each ngspice on one thread). Each point is its own transient from power-up, so a point gives
+    the same frequency in any session: the pool only shortens the wall time."""
+
+    def __init__(self, run_dir, head, vdd, k):
+        with ThreadPoolExecutor(max_workers=k) as pool:
+            futs = [pool.submit(OscSession, run_dir / f"s{i}", head, vdd) for i in range(k)]
+            self.sessions = []
+            errors = []
+            for f in futs:
+                try:
+                    self.sessions.append(f.result())
+                except SimulationFailed as error:
+                    errors.append(error)
+        if errors:
+            self.close()
+            raise errors[0]
+
+    def freqs(self, points, step=OSC_STEP):
+        points = list(points)
+        k = len(self.sessions)
+
+        def work(i):
+            return [(pt, self.sessions[i].freq(pt[0], pt[1], step)) for pt in points[i::k]]
+        with ThreadPoolExecutor(max_workers=k) as pool:
+            got = dict(x for f in [pool.submit(work, i) for i in range(k)] for x in f.result())
+        return [got[pt] for pt in points]
+
+    def freq(self, band, vc, step=OSC_STEP):
+        return self.freqs([(band, vc)], step)[0]
+
+    def close(self):
+        for s in self.sessions:
+            s.close()
 
 
 # ---------------------------------------------------------------- 2. pump

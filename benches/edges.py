@@ -67,6 +67,20 @@ def per_cycle(data, vdd, n, fref):
     return td, f_cyc, err
 
 
+def out_per_cycle(data, vdd, td, n):
+    """The output's frequency over each reference cycle: N periods of clk_out from its first rising edge at or
+    after each divided edge (nan where the run ends first). Unlike n / diff(td) it holds none of the
+    divider's own edge-delay changes (at odd M the divided edges alternate by a few ps, the cell's two
+    counting paths), only the ring's frequency averaged over the cycle."""
+    to = rising(data["time"], get(data, "clk_out"), vdd / 2)
+    f = np.full(max(len(td) - 1, 0), np.nan)
+    for i in range(len(td) - 1):
+        j = int(np.searchsorted(to, td[i]))
+        if j + n < len(to):
+            f[i] = n / (to[j + n] - to[j])
+    return f
+
+
 def loop_figures(data, vdd, n, fref, t_from, t_to):
     """The loop rows' figures over the whole reference cycles whose divided edges lie in [t_from, t_to]:
     frequency per reference cycle (finding D8), the largest and the mean phase error, the spur, the

@@ -1,19 +1,21 @@
 """Pump and hold measurements of the model bench, in two decks (the plan (architecture), Model; the design
 review, C9 and D7):
 
-    pump_window(run_dir, head, vdd, codes, volts, v_guard, code_guard) -> dict
+    pump_window(run_dir, head, vdd, codes, volts) -> dict
       up[code][k], dn[code][k]   pump up and down current (A, both positive) with the output held at volts[k]
       off[code][k]               the held pump's current into the filter (A, signed; hold high)
       sw[k]                      the lpf force switches' off current into the filter with every capacitor
                                  node at volts[k] and vforce at vmid (A, signed; force low)
       cg[k]                      vtoi's input capacitance at vctrl = volts[k] (F), from a 1 MHz AC run
+
+    guard_stop(run_dir, head, vdd, v_guard, code_guard) -> (t_guard, q_guard)
       t_guard                    the time from a divided edge with no reference edge to the pump's stop
                                  (last passage of |i| through 10% of Icp), arm high, code code_guard, the
                                  output held at v_guard (s)
       q_guard                    the charge the guard let through (C, negative: DN)
 
-bias + cp + lpf + vtoi at operating points (.op per voltage and code, alter between them); then, in a deck
-of its own, pfd + cp + bias in one transient (5 ps steps, as benches/pump_stop.sp): ref and fdiv at 50 MHz in
+pump_window: bias + cp + lpf + vtoi at operating points (.op per voltage and code, alter between them).
+guard_stop, a deck of its own: pfd + cp + bias in one transient (5 ps steps, as benches/pump_stop.sp): ref and fdiv at 50 MHz in
 phase, one comparison at 2 ns, then the divided edge at 22 ns finds no reference edge; clr high for 1 ns.
 A deck that fails raises blocks.SimulationFailed.
 """
@@ -22,7 +24,7 @@ import re
 from blocks import SimulationFailed, ngspice, bits
 
 
-def pump_window(run_dir, head, vdd, codes, volts, v_guard, code_guard):
+def pump_window(run_dir, head, vdd, codes, volts):
     codes = list(codes)
     volts = [float(v) for v in volts]
     lev = {"en": 1, "sel1": 0, "sel0": 1, "hold": 0, "late": 0, "force": 0, "forceb": 1,
@@ -60,6 +62,25 @@ def pump_window(run_dir, head, vdd, codes, volts, v_guard, code_guard):
                  "let cg = abs(imag(i(vg))) / (2 * pi * 1e6)", f"echo \"cg {k} $&cg\""]
     body += [".endc", ".end"]
     log = ngspice(run_dir, "pumpleak", head + "\n".join(body) + "\n")
+    out = {"up": {}, "dn": {}, "off": {}, "sw": [None] * len(volts), "cg": [None] * len(volts)}
+    for c in codes:
+        for d in ("up", "dn", "off"):
+            out[d][c] = [None] * len(volts)
+    for m in re.finditer(r"^pw (\d+) (\d+) (up|dn|off|sw) (\S+)", log, re.M):
+        c, k, what = int(m.group(1)), int(m.group(2)), m.group(3)
+        if what == "sw":
+            out["sw"][k] = float(m.group(4))
+        else:
+            out[what][c][k] = float(m.group(4))
+    for m in re.finditer(r"^cg (\d+) (\S+)", log, re.M):
+        out["cg"][int(m.group(1))] = float(m.group(2))
+    missing = [(d, c) for d in ("up", "dn", "off") for c in codes if None in out[d][c]]
+    if missing or None in out["sw"] or None in out["cg"]:
+        raise SimulationFailed(f"pumpleak: values missing ({missing[:3]})")
+    return out
+
+
+def guard_stop(run_dir, head, vdd, v_guard, code_guard):
     glev = {"en": 1, "arm": 1, **{f"g{i}": (code_guard >> i) & 1 for i in range(6)}}
     gbody = [f"Vdd VDD 0 {vdd}", "".join(f"V{k} {k} 0 {vdd if v else 0}\n" for k, v in glev.items()).rstrip("\n"),
              # guard: pfd + cp + bias, the reference stopped after its edge at 2 ns
@@ -83,24 +104,11 @@ def pump_window(run_dir, head, vdd, codes, volts, v_guard, code_guard):
              "let tg = toff - 22n",
              "echo \"guard $&tg $&q $&ipk\"",
              ".endc", ".end"]
-    log += ngspice(run_dir, "guard", head + "\n".join(gbody) + "\n")
-    out = {"up": {}, "dn": {}, "off": {}, "sw": [None] * len(volts), "cg": [None] * len(volts)}
-    for c in codes:
-        for d in ("up", "dn", "off"):
-            out[d][c] = [None] * len(volts)
-    for m in re.finditer(r"^pw (\d+) (\d+) (up|dn|off|sw) (\S+)", log, re.M):
-        c, k, what = int(m.group(1)), int(m.group(2)), m.group(3)
-        if what == "sw":
-            out["sw"][k] = float(m.group(4))
-        else:
-            out[what][c][k] = float(m.group(4))
-    for m in re.finditer(r"^cg (\d+) (\S+)", log, re.M):
-        out["cg"][int(m.group(1))] = float(m.group(2))
+    log = ngspice(run_dir, "guard", head + "\n".join(gbody) + "\n")
     g = re.search(r"^guard (\S+) (\S+) (\S+)", log, re.M)
-    missing = [(d, c) for d in ("up", "dn", "off") for c in codes if None in out[d][c]]
-    if missing or None in out["sw"] or None in out["cg"] or not g:
-        raise SimulationFailed(f"pumpleak: values missing ({missing[:3]}, guard {'found' if g else 'missing'})")
-    out["t_guard"], out["q_guard"] = float(g.group(1)), float(g.group(2))
-    if not (0 < out["t_guard"] < 20e-9):
-        raise SimulationFailed(f"pumpleak: guard time {out['t_guard']} s is not a pump stop")
-    return out
+    if not g:
+        raise SimulationFailed("guard: no stop time printed")
+    t_guard, q_guard = float(g.group(1)), float(g.group(2))
+    if not (0 < t_guard < 20e-9):
+        raise SimulationFailed(f"guard: guard time {t_guard} s is not a pump stop")
+    return t_guard, q_guard

@@ -48,7 +48,7 @@ run_sim() {
   mkdir -p "$d"
   log="$d/run.log"
   if [ "$sim" = verilator ]; then
-    if ! (cd "$d" && timeout 900 verilator --binary --timing -j 2 -Wno-fatal -Wno-TIMESCALEMOD -Wno-WIDTHEXPAND \
+    if ! (cd "$d" && timeout 900 verilator --binary --timing -j "$jobs" -Wno-fatal -Wno-TIMESCALEMOD -Wno-WIDTHEXPAND \
           -Wno-WIDTHTRUNC -Wno-ZERODLY -I"$root/rtl" -I"$root/tests/cases" --top-module tb_pll_logic \
           -Mdir obj $SRC "$TB") > "$d/build.log" 2>&1; then
       echo "# verilator: build failed (log $d/build.log)" >&2
@@ -94,9 +94,21 @@ fi
 for tool in verilator iverilog vvp python3; do
   command -v $tool > /dev/null || { echo "# $tool not found" >&2; exit 1; }
 done
+# The two simulators run at once (each in its own folder); their lines are printed in a fixed order after
+# both have ended. Verilator compiles its C++ with one job a core: under sign-off the planted logic faults
+# run this bench alone, one fault at a time (docs/runs.md, CI's budget).
+jobs=$(nproc 2>/dev/null || echo 2)
+pids=""
 for sim in verilator icarus; do
-  t0=$(date +%s)
-  run_sim $sim || status=1
-  echo "# $sim: $(( $(date +%s) - t0 )) s wall"
+  ( t0=$(date +%s); run_sim $sim; rc=$?; echo "# $sim: $(( $(date +%s) - t0 )) s wall"; exit $rc ) \
+      > "$out/$sim.out" 2> "$out/$sim.err" &
+  pids="$pids $!"
+done
+for pid in $pids; do
+  wait $pid || status=1
+done
+for sim in verilator icarus; do
+  cat "$out/$sim.out"
+  cat "$out/$sim.err" >&2
 done
 exit $status

@@ -156,7 +156,9 @@ def setup(a):
 def compare_with_model(data, vdd, p, f_step, step_ratio):
     """The model (model/timedomain.py) from the transistor run's own state, with the same phase step: the
     largest difference of frequency per reference cycle over the frequency step's response, and of the
-    phase error's response to the phase step, each as a share of its step (%).
+    phase error's response to the phase step, each as a share of its step (%). The transistor run's
+    frequency per reference cycle is the output's (clk_out, N periods from each divided edge), the model's
+    is its ring's over the same cycle.
 
     f_step is the bench's frequency step: the ring's frequency at the start (V_OFFSET over the predicted
     lock point) less the target. step_ratio is the ring's frequency at the loop deck's own time step over
@@ -185,13 +187,17 @@ def compare_with_model(data, vdd, p, f_step, step_ratio):
     out = {"model_start_us": float(td[k0] * 1e6), "model_vctrl_start_v": x0[2], "freq_step_hz": f_step,
            "model_ring_scale": step_ratio}
     # frequency step: the output frequency per reference cycle from the start to the phase step
-    sel = (td[1:] > td[k0]) & (td[1:] < T_STEP)
+    # (the transistor's from clk_out, N output periods a cycle: edges.out_per_cycle; docs/failures.md, L7)
+    f_out = edges.out_per_cycle(data, vdd, td, n)
+    sel = (td[1:] > td[k0]) & (td[1:] < T_STEP) & np.isfinite(f_out)
     msel = np.isfinite(mf)
     if sel.sum() < 10 or msel.sum() < 10:
         out["_missing_freq"] = "too few reference cycles before the phase step in one of the two runs"
     else:
         m_at = np.interp(td[1:][sel], mt[1:][msel], mf[msel])
-        out["freq_step_error_pct"] = float(np.max(np.abs(f_cyc[sel] - m_at)) / f_step * 100)
+        out["freq_step_error_pct"] = float(np.max(np.abs(f_out[sel] - m_at)) / f_step * 100)
+        # the same with the divided edges' frequency (n / diff(td)), as the first two attempts took it
+        out["freq_step_error_fdiv_pct"] = float(np.max(np.abs(f_cyc[sel] - m_at)) / f_step * 100)
     # phase step: each response against its own mean over the 10 cycles before the step
     pre_t = (td > T_STEP - 10 / FREF) & (td < T_STEP)
     post_t = td > T_STEP

@@ -30,6 +30,7 @@ import argparse
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -39,7 +40,7 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT))
 import rule  # noqa: E402
-from blocks import SimulationFailed, deck_head, OscSession, osc_points, filter_values  # noqa: E402
+from blocks import SimulationFailed, deck_head, OscPool, osc_points, filter_values  # noqa: E402
 import leak  # noqa: E402
 import pfdcp  # noqa: E402
 import noise as noise_bench  # noqa: E402
@@ -55,6 +56,11 @@ PHASES_PS = (-120, -40, 0, 40, 120)   # the charge curve's points (beyond them Q
 C_ROUTE_VCTRL = 10e-15   # the vctrl route at the level above (top/pll.spice, Cw_vctrl)
 GAP_S = 20e-6            # reference loss of the relock row
 RETURN_PHASES = 8
+# Block benches run at once after the ring (run_at_once): four, so that the five corners' model benches share
+# the eight cores when the planted model fault reruns them alone (docs/runs.md, CI's budget)
+BLOCK_JOBS = int(os.environ.get("MODEL_BLOCK_JOBS", "4"))
+# ring points of one round of the rule measured at once (blocks.OscPool): as many as a round usually holds
+RING_JOBS = int(os.environ.get("MODEL_RING_JOBS", "3"))
 
 
 class _Need(Exception):
@@ -63,8 +69,8 @@ class _Need(Exception):
 
 def ring_by_rule(osc, vdd, ns, pkg, phase=0.0):
     """The rule's calibration for every N in ns, with the ring measured only where the rule looks: each
-    round measures every point that some N's calibration needs next, in the ring's ngspice session (osc,
-    a blocks.OscSession: the models are read once). Returns (cals, cache, rounds) with cache
+    round measures every point that some N's calibration needs next, at once in the ring's ngspice sessions
+    (osc, a blocks.OscPool: the models are read once a session). Returns (cals, cache, rounds) with cache
     {(band, v): f}."""
     levels = [round(t * vdd, 5) for t in rule.TAPS]
     v_lo, v_mid, v_hi = levels
@@ -98,8 +104,9 @@ def ring_by_rule(osc, vdd, ns, pkg, phase=0.0):
                 pass
         if not need:
             return cals, cache, rounds
-        for b, v in sorted(need):
-            cache[(b, v)] = osc.freq(b, v)
+        pts = sorted(need)
+        for pt, f in zip(pts, osc.freqs(pts)):
+            cache[pt] = f
         rounds += 1
 
 
@@ -120,7 +127,20 @@ def predict_lock(v, f, f_target):
     return float(roots[np.argmin(np.abs(roots - v[k[0]]))])
 
 
-def measure(corner, header, netlist, run_dir, vdd, mdivs=MDIVS, with_noise=True):
+def run_at_once(tasks, wall):
+    """Run each task (a function that runs its own ngspice deck in its own folder) in a pool of BLOCK_JOBS
+    threads; return {name: result}; record each task's wall time in wall; re-raise the first failure."""
+    def timed(name, fn):
+        t = time.time()
+        r = fn()
+        wall[name] = time.time() - t
+        return r
+    with ThreadPoolExecutor(max_workers=BLOCK_JOBS) as pool:
+        futs = {name: pool.submit(timed, name, fn) for name, fn in tasks.items()}
+        return {name: f.result() for name, f in futs.items()}
+
+
+def measure(corner, header, netlist, run_dir, vdd, mdivs=MDIVS, with_noise=True, with_guard=True):
     """Every block measurement of the bench for the given M; returns a dict of what the model takes.
     The charge curve is taken at the middle M's code and lock point (M = 10 for the bench)."""
     netlist_text = Path(netlist).read_text()
@@ -130,17 +150,21 @@ def measure(corner, header, netlist, run_dir, vdd, mdivs=MDIVS, with_noise=True)
     n_ref = ns[len(ns) // 2]
     wall = {}
     t = time.time()
-    osc = OscSession(run_dir / "ring", head, vdd)
+    # one M's rounds hold at most two points (trim at vlo and vhi, Kv at -+ DV_KV)
+    osc = OscPool(run_dir / "ring", head, vdd, min(RING_JOBS, 2 * len(ns)))
     try:
         cals, cache, rounds = ring_by_rule(osc, vdd, ns, pkg)
         # Kv at each M's predicted lock point: v_lock -+ DV_KV
         pred = {}
+        kv_pts = []
         for n in ns:
             v, f = band_curve(cache, cals[n]["band"])
             pred[n] = predict_lock(v, f, n * FREF)
             for pt in ((cals[n]["band"], round(pred[n] - DV_KV, 5)), (cals[n]["band"], round(pred[n] + DV_KV, 5))):
-                if pt not in cache:
-                    cache[pt] = osc.freq(*pt)
+                if pt not in cache and pt not in kv_pts:
+                    kv_pts.append(pt)
+        for pt, f in zip(kv_pts, osc.freqs(kv_pts)):
+            cache[pt] = f
     finally:
         osc.close()
     wall["ring"] = time.time() - t
@@ -153,34 +177,41 @@ def measure(corner, header, netlist, run_dir, vdd, mdivs=MDIVS, with_noise=True)
         v_lock = float(np.interp(n * FREF, f, v)) if np.all(np.diff(f) > 0) else pred[n]
         lock[n] = dict(band=b, v_curve=v, f_curve=f, v_lock=v_lock, kv=kv,
                        in_span=bool(f.min() <= n * FREF <= f.max()))
-    # pump, leakage, guard, vtoi's input capacitance
-    t = time.time()
+    # The block benches after the ring are independent of each other: they run at once, each its own ngspice
+    # process on one thread in its own folder (BLOCK_JOBS at a time), and a failure of any raises.
     codes = sorted({sequencer.code_of(pkg, n, cals[n]["d"]) for n in ns})
     v_win = np.linspace(0.5, vdd - 0.5, 9)
-    pw = leak.pump_window(run_dir / "pump", head, vdd, codes, v_win, lock[n_ref]["v_lock"],
-                          sequencer.code_of(pkg, n_ref, cals[n_ref]["d"]))
-    wall["pump"] = time.time() - t
-    t = time.time()
-    fv = filter_values(run_dir / "filter", header, netlist_text)
-    wall["filter"] = time.time() - t
-    # pfd + cp charge against phase at M = 10
-    t = time.time()
     code_ref = sequencer.code_of(pkg, n_ref, cals[n_ref]["d"])
-    sweep = pfdcp.charge_sweep(run_dir / "charge", head, vdd, code_ref, lock[n_ref]["v_lock"],
-                               [p * 1e-12 for p in PHASES_PS])
-    wall["charge"] = time.time() - t
-    # noise, at each M's lock point
-    t = time.time()
-    nz = {}
+    v_ref = lock[n_ref]["v_lock"]
+    tasks = {
+        # pump, leakage, vtoi's input capacitance over the window at each M's code
+        "pump": lambda: leak.pump_window(run_dir / "pump", head, vdd, codes, v_win),
+        "filter": lambda: filter_values(run_dir / "filter", header, netlist_text),
+        # pfd + cp charge against phase at the middle M's code and lock point
+        "charge": lambda: pfdcp.charge_sweep(run_dir / "charge", head, vdd, code_ref, v_ref,
+                                             [p * 1e-12 for p in PHASES_PS]),
+    }
+    if with_guard:
+        # the late guard's stop (relock's guard charge)
+        tasks["guard"] = lambda: leak.guard_stop(run_dir / "guard", head, vdd, v_ref, code_ref)
     for n in (ns if with_noise else []):
         L = lock[n]
         code = sequencer.code_of(pkg, n, cals[n]["d"])
-        rs = noise_bench.ring_sources(run_dir / f"ring_sources_{n}", head, vdd, L["v_lock"])
-        pn = noise_bench.pump_noise(run_dir / f"pump_noise_{n}", head, vdd, code, L["v_lock"])
-        ri = noise_bench.ring_isf(run_dir / f"isf_{n}", head, netlist_text, vdd, L["band"], L["v_lock"], n * FREF)
-        nz[n] = dict(rs=rs, pn=pn, ri=ri)
-    rb = noise_bench.refbuf_jitter(run_dir / "refbuf", head, vdd) if with_noise else None
-    wall["noise"] = time.time() - t
+        tasks[f"ring_sources_{n}"] = (lambda L=L, n=n: noise_bench.ring_sources(
+            run_dir / f"ring_sources_{n}", head, vdd, L["v_lock"]))
+        tasks[f"pump_noise_{n}"] = (lambda L=L, n=n, code=code: noise_bench.pump_noise(
+            run_dir / f"pump_noise_{n}", head, vdd, code, L["v_lock"]))
+        tasks[f"isf_{n}"] = (lambda L=L, n=n: noise_bench.ring_isf(
+            run_dir / f"isf_{n}", head, netlist_text, vdd, L["band"], L["v_lock"], n * FREF))
+    if with_noise:
+        tasks["refbuf"] = lambda: noise_bench.refbuf_jitter(run_dir / "refbuf", head, vdd)
+    got = run_at_once(tasks, wall)
+    pw = got["pump"]
+    pw["t_guard"], pw["q_guard"] = got["guard"] if with_guard else (float("nan"), float("nan"))
+    fv, sweep = got["filter"], got["charge"]
+    nz = {n: dict(rs=got[f"ring_sources_{n}"], pn=got[f"pump_noise_{n}"], ri=got[f"isf_{n}"])
+          for n in (ns if with_noise else [])}
+    rb = got.get("refbuf")
     temp_c = noise_bench.header_temp(Path(header).read_text())
     return dict(pkg=pkg, cals=cals, cache=cache, rounds=rounds, lock=lock, codes=codes, v_win=v_win, pw=pw,
                 fv=fv, sweep=sweep, code_ref=code_ref, n_ref=n_ref, nz=nz, rb=rb, temp_c=temp_c, wall=wall,
@@ -190,7 +221,7 @@ def measure(corner, header, netlist, run_dir, vdd, mdivs=MDIVS, with_noise=True)
 def loop_params(corner, header, netlist, run_dir, vdd, mdiv):
     """The fitted LoopParams of one M without the noise benches: for the loop bench's comparison rows
     (model.timedomain.simulate with the loop run's stimulus)."""
-    meas = measure(corner, header, netlist, run_dir, vdd, mdivs=(mdiv,), with_noise=False)
+    meas = measure(corner, header, netlist, run_dir, vdd, mdivs=(mdiv,), with_noise=False, with_guard=False)
     return params_for(corner, vdd, 2 * mdiv, meas), meas
 
 
