@@ -17,9 +17,11 @@ XR2 cpo nz VSS sky130_fd_pr__res_high_po w=0.69 l=24.35
 XC2 nz VSS sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 * R3: 18 kOhm third-pole resistor; w = 0.69 um as R2; l = 37.0 um gives 18.0 kOhm at tt, 27 C.
 XR3 cpo vctrl VSS sky130_fd_pr__res_high_po w=0.69 l=37.0
-* C3: 0.2 pF less vtoi's gate (30 to 35 fF, the oscillator's notes) and the 10 fF vctrl route of the level
-* above: 8.7 x 8.7 um gives 0.157 pF at tt, 0.200 pF in all.
-XC3 vctrl VSS sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
+* C3: 0.2 pF less vtoi's gate and the 10 fF vctrl route of the level above. vtoi scaled by 4 (its noise) put
+* about 147 fF on vctrl at tt (37 fF before; ac at 1 MHz, 0.9 V), 110 fF more, so this device shrank by as
+* much and the total, the third pole and the loop's bandwidth, peaking and margin stay as they were:
+* 4.65 x 4.65 um gives 0.046 pF at tt (8.7 x 8.7 um, 0.157 pF, before), about 0.203 pF in all.
+XC3 vctrl VSS sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
 * Force switches (transmission gates, gates on force / forceb):
 * on nz (50 pF): Ron about 0.5 kOhm so tau = 25 ns, settled to 5 mV in 0.4 us with the buffer's own settling.
 XSN2 nz force vforce VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

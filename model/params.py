@@ -102,7 +102,7 @@ class LoopParams:
 
 
 TAPS = (0.30, 0.50, 0.70)      # the bias ladder's forced levels as shares of VDD (the plan (architecture), Blocks)
-C_VTOI_NOTE = 35e-15           # vtoi's gate on vctrl when not measured: cells/lpf.spice, C3 (the oscillator's notes)
+C_VTOI_NOTE = 147e-15          # vtoi's gate on vctrl when not measured (scaled vtoi, k = 4: cells/lpf.spice, C3)
 C_ROUTE_VCTRL = 10e-15         # the vctrl route at the level above (top/pll.spice, Cw_vctrl)
 
 

@@ -70,6 +70,36 @@ the runs named are design runs (`tools/dev-sim`, `benches/loop.py`) at the corne
   the sf ring is less limited by its inverters, so f follows 1/C (steps) more closely, and the knee's
   share of the slope grows at the cold corner. Not fixed: one more fixed MIM unit a node would cost the
   ss top, which has 1.8% left over the spec's 1.1 GHz. Open, with F7 and F9.
+- F14. The V-to-I's noise set the jitter (the model notes, Results): at k = 1 vtoi gave 11.59 of the 11.99
+  ps total at tt and 11.44 of 12.20 ps at ss (M = 9; `signoff sim signoff/pll.toml model --corner tt|ss`),
+  over the 12 ps limit at ss and three times the plan's 4 ps. Cause: the ring's starving devices are 32 x
+  the diodes' unit, so they copy the noise current of the diodes and the PMOS copy (95% of vtoi's noise at 1
+  MHz, tt) with a gain of 32 on top of the 36 uA signal. Fix: vtoi scaled by k = 4 (every device of the
+  three branches, both diodes, the copy and the series enable switches m = 4 of its unit, each resistor m =
+  4 units): every node voltage and the ring's current stay, the gain from the diodes to the ring falls to 8
+  and the relative noise power 4 x. Same benches after: vtoi 5.78 ps at tt and 5.69 ps at ss (M = 9), totals
+  6.53 and 7.08 ps (all M: 6.47 to 6.56 tt, 5.64 to 7.08 ss); loop bandwidth within 0.5%, peaking within
+  0.01 dB, phase margin within 0.3 deg of before, cold start the same, relock the same or 0.02 us shorter.
+  After, at the other corners (the k = 1 cut was not run there with the present cells): jitter 5.72 to 8.24
+  ps at ff, 7.40 to 8.98 ps at sf (vtoi 7.97 ps at M = 9), 4.49 to 4.55 ps at fs, and loop_bw, peaking,
+  cold_start, relock and pump_match met there. The osc bench at the five corners: band edges within 0.15%
+  and Kv/f at mid-window within 0.6% (ss band 0 top 1.12125 -> 1.12135 GHz; ff band 15 at 0.5 V 0.87564 ->
+  0.87614 GHz). The duty bench at sf, 30 samples: the pin's sigma 0.70 -> 0.53 points at 1.1 GHz and 0.73 ->
+  0.60 at 0.9 GHz, ck's 1.40 -> 1.03 and 1.29 -> 0.97; all values 48.48 to 50.97 -> 48.15 to 51.31% (limit
+  47 to 53), the pin's mean at 1.1 GHz 0.21 points lower although ck's rose 0.13 (the bench's search now
+  reads Kv/f 0.39 /V after its vctrl step, 0.31 before, most likely as the bias lines settle faster, and
+  picks other control voltages; not analysed further). Costs: vtoi's supply 0.128 -> 0.513 mW at 0.9 V, tt
+  (+0.39 mW); its gate on vctrl 37 -> 147 fF (ac, 1 MHz, 0.9 V, tt), so the filter's C3 device shrank from
+  8.7 to 4.65 um square to keep C3's total at 0.204 pF at tt (0.209 pF at ss against 0.225: the MOS gate
+  does not follow the cap corner). Standby (`signoff sim signoff/pll.toml standby --corner X`): +18 nA at
+  tt, the same at ff, 20.67 -> 35.66 uA at fs (limit 50): the PMOS copy XMPm, off with its gate and source
+  at VDD and its drain on the clamped nbias, passes about 5 uA a unit at fs, 125 C (a design deck of vtoi
+  alone: 20.1 uA of its 22.0 uA off current at k = 4). An NMOS switch on en in series with its drain cut
+  that to 5 nA in the same deck but left the copy 0.3 to 0.6% short at W = 10 um x 4 (the ring's NMOS side,
+  and the ss top with it, would move): not done. k stops near 5 here: vtoi's gate (37 fF a unit) and the 10
+  fF route must stay under C3's 0.204 pF. Units (m), not W x 4: one 20 um diode would fall in another model
+  bin than the 5 um unit and move the 32:1 ratio the tuning was set on. The nbias clamp XMpd, the same SPICE
+  name as the PMOS diode XMPd, is now XMnc.
 
 ## Divider: div2, div23
 
@@ -509,10 +539,13 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
   vtoi's owner: lower gm / I in the PMOS diode, its copy and the NMOS diode (longer L, more overdrive) or
   source degeneration of these mirrors, and a quieter floor branch (more degeneration, or its gate from a
   filtered level instead of VDD).
+  Addressed by scaling vtoi by 4 (Oscillator, F14): 5.76 ps from vtoi at tt, M = 10 (`signoff sim
+  signoff/pll.toml model --corner tt`).
 - Finding for vtoi's owner: two instances named alike. cells/vtoi.spice has `XMPd` (the PMOS diode)
   and `XMpd` (the nbias pull-down); SPICE names are case-insensitive. ngspice keeps them apart only
   because the kit's devices are subcircuits whose inner names carry the model name
   (`m.xvtoi.xmpd.msky130_fd_pr__pfet_01v8_lvt` and `...nfet_01v8`); LVS and other tools may not.
+  Fixed: the clamp is XMnc (Oscillator, F14).
 - vtoi's noise by device (the ring_sources deck at tt, ngspice's noise contributions at 1 MHz): PMOS
   diode XMPd 49%, NMOS diode XMNd 24%, PMOS copy XMPm 22%, R1 and Rf 4% together.
 - ISF transient started from the bias op to save time. To cut the 60 ns settling of each ISF run,

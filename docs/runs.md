@@ -153,3 +153,27 @@ verdict was SIGNOFF FAIL, for one row only: ref_spur stood on signoff/pending an
 pending row under which nothing fails fails the run); the row is removed, and every other failure of that
 run is on signoff/pending. What would take it under: a faster model bench (the fault reruns it at
 five corners), and a loop deck with fewer MOSFETs (cp and bias are 184 of its 501).
+
+CI of the submission that followed (stop of commit 481631e, run by CI itself, not here): passed in 5868 s
+(97.8 min) with three faults listed, as its record reports; the per-bench times of that run were not
+available here.
+
+## 9. Attempt 3 at CI's budget (D10, C2): the benches' own wall time
+
+Where the time of a bench is wall time on a free core that the bench did not use (the planted faults run
+alone, one at a time, and the model bench's five corners then use five of the eight cores), the bench now
+uses more than one process:
+- model bench: after the ring, the block benches (pump, filter, charge, late guard and the noise benches of
+  each M) run at once, four ngspice processes, each on one thread in its own folder (`run_at_once` in
+  benches/model_bench.py); the ring points of one round of the logic's rule run in up to three ngspice
+  sessions at once (`blocks.OscPool`; each point is its own transient from power-up, so a point gives the
+  same frequency in any session). At tt, design run `python3 benches/model_bench.py --corner tt` with the
+  helpers' runs sharing the machine (load 5 to 7): sequential blocks (the CI bench) 469 to 505 s in CI; with
+  the blocks at once 348 s (ring 185 s); with the ring's rounds at once too 191 s (ring 52 s). Every figure
+  of the two runs is the same, digit for digit (the outputs compared with `diff`, wall lines left out).
+- loop bench: the same measurement without the late guard, which only the relock row uses (about 41 s of a
+  run); tt, M = 11, 0.3 us design run: ring 51 s and blocks 45 s (CI's run at tt, M = 10: 125 s and 115 s).
+- logic bench: Verilator and Icarus at once, Verilator's C++ build with one job a core: 46 s (about 2 min
+  before), both 52 cases and the rule agreement passing.
+In the spec check every core is busy, so these change little there; they shorten the faults, which ran
+14.5 minutes (three faults) in run 8. CI's time on a clean clone after these changes: section 10.

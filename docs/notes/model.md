@@ -89,37 +89,47 @@ Not modelled yet: the PFD's own noise, the divider, the output buffer (clkbuf), 
 
 ## Results (design runs)
 
-`python3 benches/noise.py --corner CORNER --mdiv 10` (dev header; cells/ as they stood at 16:00 UTC for tt
-and 16:05 UTC for ss), then `python3 tools/plot_jitter.py --corner CORNER` (docs/img/jitter_tt.png,
-docs/img/jitter_ss.png). The loop's figures use the filter as measured at the corner and C3 with vtoi's
-measured input.
+`python3 benches/noise.py --corner CORNER --mdiv 10` (dev header), then `python3 tools/plot_jitter.py --corner
+CORNER` (docs/img/jitter_tt.png, docs/img/jitter_ss.png). The loop's figures use the filter as measured at the
+corner and C3 with vtoi's measured input. Two cuts of vtoi: k = 1 (cells/ as they stood at 16:00 UTC for tt
+and 16:05 UTC for ss) and k = 4 (vtoi scaled by 4 and the filter's C3 device shrunk to keep C3's total:
+cells/vtoi.spice, cells/lpf.spice as they stood at 22:02 UTC for both corners; these runs also made the two
+plots).
 
-| figure | tt (27 C, 1.80 V) | ss (125 C, 1.71 V) |
-|---|---|---|
-| band, code, vctrl at lock | 6, 25, 0.839 V | 1, 33, 0.946 V |
-| Kv, Icp, g = Icp Kv / N | 335 MHz/V, 50.1 uA, 841 A Hz/V | 260 MHz/V, 53.1 uA, 691 A Hz/V |
-| R2, R3 (measured) | 11.99, 17.95 kOhm | 14.23, 21.32 kOhm |
-| C1, C2, C3 (C3 with vtoi's 37 fF and the 10 fF route) | 2.00, 50.0, 0.204 pF | 2.25, 55.8, 0.225 pF |
-| bandwidth, peaking, phase margin | 2.34 MHz, 1.15 dB, 64.5 deg | 2.32 MHz, 0.98 dB, 62.6 deg |
-| Gamma_rms / qmax, Gamma_dc / qmax | 4.21, 0.10 rad/pC | 5.14, 0.09 rad/pC |
-| per side dc: PMOS, NMOS | 0.96, -0.86 rad/pC | 0.89, -0.80 rad/pC |
-| free-running ring L at 100 kHz, 1 MHz, 10 MHz | -76.4, -99.2, -119.6 dBc/Hz | -76.1, -97.4, -117.6 dBc/Hz |
-| reference buffer: trip, delay, jitter per edge | 1.087 V, 216 ps, 0.33 ps | 1.040 V, 266 ps, 0.21 ps |
-| jitter: ring | 2.83 ps | 3.67 ps |
-| jitter: V to I | **11.50 ps** | **10.10 ps** |
-| jitter: filter R2, R3 | 0.76, 1.04 ps | 0.75, 1.06 ps |
-| jitter: pump + bias (PFD overlap 216, 302 ps from the pfd notes) | 0.35 ps | 0.42 ps |
-| jitter: reference buffer | 0.12 ps | 0.07 ps |
-| total (rss of the above) | **11.92 ps** | **10.83 ps** |
+| figure | tt, k = 1 | tt, k = 4 | ss, k = 1 | ss, k = 4 |
+|---|---|---|---|---|
+| band, code, vctrl at lock | 6, 25, 0.839 V | 6, 25, 0.840 V | 1, 33, 0.946 V | 1, 33, 0.946 V |
+| Kv, Icp, g = Icp Kv / N | 335 MHz/V, 50.1 uA, 841 A Hz/V | 335 MHz/V, 50.1 uA, 840 A Hz/V | 260 MHz/V, 53.1 uA, 691 A Hz/V | 261 MHz/V, 53.1 uA, 691 A Hz/V |
+| R2, R3 (measured) | 11.99, 17.95 kOhm | 11.99, 17.95 kOhm | 14.23, 21.32 kOhm | 14.23, 21.32 kOhm |
+| C3 device, vtoi's input (C3: both and the 10 fF route) | 0.157 pF, 37 fF | 0.046 pF, 148 fF | 0.178 pF, 36 fF | 0.053 pF, 146 fF |
+| C1, C2, C3 | 2.00, 50.0, 0.204 pF | 2.00, 50.0, 0.204 pF | 2.25, 55.8, 0.225 pF | 2.25, 55.8, 0.209 pF |
+| bandwidth, peaking, phase margin | 2.34 MHz, 1.15 dB, 64.5 deg | 2.33 MHz, 1.16 dB, 64.5 deg | 2.32 MHz, 0.98 dB, 62.6 deg | 2.32 MHz, 0.98 dB, 62.9 deg |
+| Gamma_rms / qmax, Gamma_dc / qmax | 4.21, 0.10 rad/pC | 4.23, 0.09 rad/pC | 5.14, 0.09 rad/pC | 5.15, 0.11 rad/pC |
+| per side dc: PMOS, NMOS | 0.96, -0.86 rad/pC | 0.98, -0.89 rad/pC | 0.89, -0.80 rad/pC | 1.16, -1.06 rad/pC |
+| free-running ring L at 100 kHz, 1 MHz, 10 MHz | -76.4, -99.2, -119.6 dBc/Hz | -76.2, -99.2, -119.5 dBc/Hz | -76.1, -97.4, -117.6 dBc/Hz | -75.2, -97.4, -117.6 dBc/Hz |
+| reference buffer: trip, delay, jitter per edge | 1.087 V, 216 ps, 0.33 ps | 1.087 V, 216 ps, 0.33 ps | 1.040 V, 266 ps, 0.21 ps | 1.040 V, 266 ps, 0.21 ps |
+| jitter: ring | 2.83 ps | 2.86 ps | 3.67 ps | 3.69 ps |
+| jitter: V to I | **11.50 ps** | **5.74 ps** | **10.10 ps** | **5.02 ps** |
+| jitter: filter R2, R3 | 0.76, 1.04 ps | 0.76, 1.04 ps | 0.75, 1.06 ps | 0.75, 1.06 ps |
+| jitter: pump + bias (PFD overlap 216, 302 ps from the pfd notes) | 0.35 ps | 0.35 ps | 0.42 ps | 0.42 ps |
+| jitter: reference buffer | 0.12 ps | 0.12 ps | 0.07 ps | 0.07 ps |
+| total (rss of the above) | **11.92 ps** | **6.55 ps** | **10.83 ps** | **6.38 ps** |
 
 The plan's budget (architecture, Budgets: jitter) is ring 6, V to I 4, pump + pfd + refbuf 4, filter R 2,
-divider 1.5, buffer 1 ps (8.9 ps rss). The V-to-I is about three times its budget and sets the total, which
-is 0.08 ps under the 12 ps limit at tt before the divider, the buffer and the PFD are added (with their
-budgets, 1.5 and 1 ps, the total would be about 12.1 ps), and over the 10 ps stretch. A per-device
-breakdown of the ring_sources deck at tt (ngspice's noise contributions at 1 MHz): vtoi's PMOS diode XMPd
-49%, its NMOS diode XMNd 24%, its PMOS copy XMPm 22%, the resistors R1 and Rf 4% together. The low-gain
-V-to-I (most of the current from the floor branch, 21 uA/V of signal) refers the mirrors' noise current
-through a small transconductance.
+divider 1.5, buffer 1 ps (8.9 ps rss). At k = 1 the V-to-I was about three times its budget and set the
+total, 0.08 ps under the 12 ps limit at tt before the divider, the buffer and the PFD were added, and over
+the 10 ps stretch. A per-device breakdown of the ring_sources deck at tt, k = 1 (ngspice's noise
+contributions at 1 MHz): vtoi's PMOS diode XMPd 49%, its NMOS diode XMNd 24%, its PMOS copy XMPm 22%, the
+resistors R1 and Rf 4% together; at k = 4 the shares stay (the same deck of the k = 4 run at tt, 1 MHz: XMPd
+49%, XMNd 24%, XMPm 22%, Rf 2%, R1 2%, the knee device 1%). The low-gain V-to-I (most of the current from the floor branch, 21 uA/V of
+signal a unit) refers the mirrors' noise current through a small transconductance, and the ring copied the
+diodes' noise with a gain of 32. At k = 4 every device of vtoi is four units (the same node voltages, four
+times the current, a gain of 8 from the diodes to the ring), so vtoi's noise power at vctrl falls 4 x and
+its jitter halves: 5.74 ps at tt and 5.02 ps at ss, still over its 4 ps budget, and the totals are 6.55 and
+6.38 ps, under the 10 ps stretch with room for the divider's and the buffer's budgets (about 6.8 ps at tt
+with them). C3's total stays at tt; at ss it is 7% lower than at k = 1, since vtoi's gate (146 fF) does not
+follow the cap corner as the MIM it replaced did (the loop's bandwidth and peaking move by 0.5% at most).
+The model bench's figures for M = 9, 10 and 11 at both cuts: the failures notes, Oscillator F14.
 
 Wall time at tt (machine shared, load about 8 to 10): ring_sources 0.5 s, pump_noise 3.2 s,
 refbuf_jitter 1.4 s, ring_isf 47 s (two 127 ns transients); the lock-point search of the design run

@@ -24,6 +24,14 @@ carries most of the current, so I(vctrl) changes only about 1.6:1 over the windo
   a little in the upper half of the window where the ring's f(I) bends over.
 Per branch at tt (`p_vtoi_v*_mw` / 2 VDD): 28.5 uA at 0.5 V, 35.7 uA at 0.9 V, 45.1 uA at 1.3 V.
 en low opens series switches in all three branches, clamps pbias to VDD and nbias to VSS.
+Third cut (vtoi's noise; the failures notes, Oscillator F14): every device of the three branches, both
+diodes, the copy and the series switches is m = 4 of the unit above (resistors m = 4 units), so the node
+voltages and the ring's current stay and the ring's starving devices are 8 x the diodes. The currents and
+vtoi's power quoted in this note are the unit's (k = 1); at k = 4 they are four times as much: per branch
+at tt 114, 143 and 180 uA at 0.5, 0.9 and 1.3 V (`signoff sim signoff/pll.toml osc --corner tt`,
+`p_vtoi_v*_mw` / 2 VDD). The same bench at the five corners gave band edges within 0.15% of the k = 1
+cut's (ss band 0 at VDD - 0.5 V 1.121 GHz, ff band 15 at 0.5 V 0.876 GHz) and Kv/f at mid-window within
+0.6%. vtoi's gate on vctrl is about 147 fF (37 fF at k = 1; ac at 1 MHz, 0.9 V, tt).
 
 **vco.** Unchanged in the second cut (failure F10). Three starved stages: PMOS starving pfet_01v8_lvt 160/0.35, inverter pfet_01v8_lvt 30/0.35 and
 nfet_01v8_lvt 10/0.3, NMOS starving nfet_01v8_lvt 60/0.3. On each node two fixed MIM units (2 x 2 um) and
