@@ -65,7 +65,7 @@ def osc_body(vdd):
             "Xvtoi vctrl en nbias pbias VDD 0 vtoi",
             "Xvco nbias pbias band3 band2 band1 band0 en ck VDD 0 vco",
             "Xbuf ck en clk_out VDD 0 clkbuf", "Cload clk_out 0 150f",
-            "Xpre ck q VDD 0 div2",
+            "Xpre ck en q VDD 0 div2",
             "Cw_ck ck 0 10f", "Cw_nb nbias 0 10f", "Cw_pb pbias 0 10f", "Cw_q q 0 10f",
             # no device bypass: it runs the ring fast (the review of the first cut, C10)
             ".option method=trap bypass=0"]

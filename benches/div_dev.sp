@@ -51,7 +51,8 @@ Vrst rst 0 pulse({vdd} 0 5.291n 50p 50p 1 2)
 Vp0 p0 0 {p0v*vdd}
 Vp1 p1 0 {p1v*vdd}
 Vp2 p2 0 {p2v*vdd}
-X1 ck p2 p1 p0 rst fdiv fcnt vdd 0 divider
+* en tied high (running): the div2 cells' standby hold (MPH) is off, as in the loop
+X1 ck p2 p1 p0 rst vdd fdiv fcnt vdd 0 divider
 * between-block loads of the divider's outputs (the PFD's and the logic's side)
 Cl_fdiv fdiv 0 10f
 Cl_fcnt fcnt 0 10f

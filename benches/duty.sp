@@ -36,7 +36,7 @@ Xvco nbias pbias band3 band2 band1 band0 en ck VDD 0 vco
 * clkbuf on its own supply (same ramp), so its power is read alone
 Xbuf ck en clk_out VDDO 0 clkbuf
 Cload clk_out 0 150f
-Xpre ck q VDD 0 div2
+Xpre ck en q VDD 0 div2
 Cw_q q 0 10f
 Cw_ck ck 0 10f
 Cw_nb nbias 0 10f

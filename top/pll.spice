@@ -16,7 +16,7 @@ Xbias en sel1 sel0 iref vforce VDD VSS bias
 Xvtoi vctrl en nbias pbias VDD VSS vtoi
 Xvco nbias pbias band3 band2 band1 band0 en ck VDD VSS vco
 Xclkbuf ck en clk_out VDD VSS clkbuf
-Xdiv ck p2 p1 p0 div_rst fdiv fcnt VDD VSS divider
+Xdiv ck p2 p1 p0 div_rst en fdiv fcnt VDD VSS divider
 Cw_ref ref VSS 10f
 Cw_up up VSS 10f
 Cw_upb upb VSS 10f

@@ -7,10 +7,12 @@ Cells `cells/div2.spice`, `cells/div23.spice`, the level above `top/divider.spic
 
 Ports as built (then VDD VSS):
 
-- `div2`: `ck q`. TSPC divide-by-two after the thesis "Frequency generation for mm-Wave and satellite
+- `div2`: `ck en q`. TSPC divide-by-two after the thesis "Frequency generation for mm-Wave and satellite
   applications" (P. Lucchi), section 3.2.2: three inversions (MP2-MP1-MN1 onto g3, MP3-MN3-MN2 onto d3,
   MP4-MN4-MN5 onto qb), qb fed back to the input, one inverter qb -> q. The evaluate stack MN3-MN2
   (1.5/1.5 um) is twice MN4-MN5 (0.75/0.75 um), the section's rule against the output glitch.
+  Standby hold: one PMOS (MPH, 0.42/0.15 um) from VDD to qb with its gate on en, the PLL's enable; see
+  "Standby hold" below.
 - `div23`: `fi mi p rst fo mo`. Two positive-edge TSPC registers on fi (the thesis's three-stage
   register), a = fo's state, b = mo's state, the next-state logic merged into each register's first
   stage: `a+ = NOT(a OR (p AND b))`, `b+ = mi AND a` (the function of the static cell it replaced, the
@@ -38,7 +40,7 @@ Ports as built (then VDD VSS):
     output inverters, 6 for reset, less the one shared foot. The design review's "about 25" matches the
     registers with their logic (24 here); the outputs must be static to drive the 10 fF routes, the PFD and the
     next cell's clock, and the reset must work with fi stopped and with fi running.
-- `divider`: `ck p2 p1 p0 rst fdiv fcnt`. div2 prescaler ck -> pq; div23 cells d0 (p0), d1 (p1),
+- `divider`: `ck p2 p1 p0 rst en fdiv fcnt` (en goes to the three div2 only). div2 prescaler ck -> pq; div23 cells d0 (p0), d1 (p1),
   d2 (p2, mi tied to VDD); fdiv = d0's mo; fcnt = pq -> div2 -> div2. 10 fF on every net between cells
   (1 fF on d2's unused fo).
 
@@ -51,7 +53,8 @@ Interface facts for the PFD and the logic:
   the M-th, exactly as in every later cycle, whichever half of pq rst falls in (runs 1 and 1b: M pq edges
   at every corner, in both halves). Released on a reference edge, the first divided edge comes one
   reference period later less 0.3 to 1.4 ck periods at the bench's two release points (1.1 GHz, every
-  corner; the prescaler's phase is not reset: its port list is ck q).
+  corner; the prescaler's phase is not reset: rst does not reach the div2 cells, and en, which holds
+  them in standby, is high long before the release).
 - rst is asynchronous to pq. The release has a setup time before a pq rising edge (run 6, 1.1 GHz,
   M = 10): released 200 ps or more before it (ss, sf), 150 ps (tt, fs, ff), that edge counts; 150 ps or
   less (ss, sf), 100 ps or less (tt, fs, ff), the next one is the first (releases between those 50 ps steps
@@ -149,12 +152,87 @@ FET count (MOSFETs in cells, `grep -c sky130_fd_pr__` over the instances): div23
 transistor loop): 99 MOSFETs fewer, 600 -> 501 (-16.5%) with the other cells as they stood when this
 was written.
 
-Standby (not a row of this deck; an operating point of the divider alone with rst high, ck held, M =
-10, build/div/stby): with ck held low, as the ring parks it, the divider draws 0.09 uA at tt (0.10 uA with
+Standby before the hold below (not a row of this deck; an operating point of the divider alone with rst
+high, ck held, M = 10, build/div/stby): with ck held low, as the ring parks it, the divider draws 0.09 uA at tt (0.10 uA with
 the static cell), 2.0 uA at fs (3.1), 126 uA at ff (134); the ff figure is the prescaler div2's floating
 nodes (pq settles at 0.77 V), with either 2/3 cell, against the plan's 50 uA at ff. With ck held high
 (not the parked state): 58 uA at tt with either cell, 123 uA at fs (124), 119 uA at ff (88: the first cell's da floats in
 reset while fi is high).
+
+## Standby hold (en)
+
+The problem: in standby the ring parks ck low (docs/notes/clkbuf.md, Standby), and each div2's qb, the
+register's stage-3 output, floats while ck is low (MP4 off with d3 precharged, MN5 off). At ff (-40 C,
+1.89 V) it leaked to mid-rail (prescaler qb 0.89 V, pq 0.77 V; the fcnt div2s' d3 and qb part-way too), so
+stage 1 and the output inverter conducted: 126 uA with the reference stopped, 133 uA with it running
+(docs/failures.md, clkbuf 12).
+
+The fix: one PMOS a div2, MPH (0.42/0.15 um, the kit's minimum width, the least drain on qb), from VDD to
+qb with its gate on en, the PLL's enable, which is low exactly when the ring is stopped (the logic's OFF and
+STBY states; docs/logic.md, Sequencer). With en low and ck low: qb = VDD (MPH; MN5 is off, so nothing
+fights it), g3 = 0 (MN1), d3 = VDD (MP3), q = 0. So the next div2's ck (pq, c4) and the first div23's fi
+park low as well, and every gate node of the divider is driven to a rail: the div23 cells, with fi low and
+rst high, hold a, bn, ga, gb low (the reset devices) and da, db high (precharge), fo low and mo high. en
+reaches the divider as a new port (`divider ... rst en fdiv fcnt`; top/pll.spice passes its own en) and
+the div2 as `div2 ck en q`. en rather than rst: rst (div_rst) is high in START, CAL and CLOSE while the
+ring runs and the calibration counts fcnt, so a hold on rst would stop fcnt and fight the running
+register; en is high in all of those. With ck held high instead of parked (not a state the ring leaves)
+MPH would fight MN4-MN5.
+
+What changes in operation: en is high, MPH is off and adds its drain (about 0.3 fF, an estimate) to qb; the loop bench
+ramps en with VDD, so MPH never conducts there. Leaving standby the div2 cells start from qb = 1, q = 0: the
+first ck rising edge raises pq, c4 and fcnt (before, they started from wherever the floating nodes had
+drifted). The 2/3 chain's reset and release are untouched, and the prescaler's phase at the release
+still is whatever the ring's start left (the first fdiv edge after the release moved by 0.002 to 0.003
+ck periods in runs 1 and 1b at tt, ss, sf and fs; at ff, 0.9 GHz the prescaler's start phase in the bench
+came out the other way, so the release fell in pq's other half and the first edge came one ck period
+earlier, still after M pq edges, as run 1b covers). FET count: div2 11 -> 12, the divider 132 -> 135, the whole PLL 507 ->
+510.
+
+Standby bench (`tools/dev-sim CORNER benches/standby.sp`, run folders under a folder with the `top` link;
+before = the tree without MPH), uA with the reference stopped / running, standby_ua, clk_out_v:
+
+| corner | before: stopped / running (uA) | after: stopped / running (uA) | standby_ua before -> after | clk_out_v after (V) |
+|---|---|---|---|---|
+| tt | 0.115 / 8.03 | 0.027 / 6.96 | 8.03 -> 6.96 | 2.0e-7 |
+| ss | 0.500 / 7.41 | 0.498 / 7.41 | 7.41 -> 7.41 | 4.5e-6 |
+| sf | 19.2 / 25.7 | 0.0033 / 6.88 | 25.7 -> 6.88 | 1.6e-10 |
+| fs | 13.00 / 20.67 | 13.00 / 20.67 | 20.67 -> 20.67 | 9.7e-5 |
+| ff | 125.8 / 132.8 | 0.0055 / 8.06 | 132.8 -> 8.06 | 2.8e-8 |
+
+Under sign-off (`signoff sim signoff/pll.toml standby --corner X`, after): tt 6.96 uA (the same as
+tools/dev-sim), ff 7.49 uA. The table's runs had the V-to-I as it stood before its 4x scaling (cells/vtoi.spice,
+k = 4); with it (the same deck, tools/dev-sim, the hold in): tt 7.09, ss 7.81, sf 7.00, fs 35.77 (27.99 with
+the reference stopped), ff 7.59 uA. The fs rise, 15.1 uA, is the scaled V-to-I's leakage at 125 C: the tree
+with the 4x V-to-I and without the hold reads the same 35.77 uA at fs (and 132.9 uA at ff). The sf figure before the hold depends on where the floating nodes drift (16.7 uA
+in the buffer's notes, 25.7 uA here). What remains: with the reference stopped, leakage only (0.003 to 0.5
+uA, and 13.0 uA at fs, 125 C, spread over the blocks: docs/notes/clkbuf.md, Standby); with it running, about
+6.9 to 7.7 uA more, the 50 MHz reference switching the reference buffer and the pfd's input path. The
+divider's own nodes in standby at ff (a copy of the deck printing them at 39 ns): every div2 qb 1.89 V,
+g3 and q below 1 uV, d3 1.89 V; every div23 a, bn, ga, gb below 0.1 uV, da, db 1.89 V.
+
+The div bench after the hold (`tools/dev-sim CORNER benches/div_dev.sp`, en tied high), against the same
+deck on the tree without it (one run each at each corner): every ratio 2M, every first fdiv edge after M pq
+edges in both halves of pq, fcnt 8 and the release setup the same as before at every corner;
+
+| corner | delay ck->pq / ck->fdiv, 1.1 GHz, M = 10 (ps) | power at 1.0 GHz (uW) | ck_cin (fF) | prescaler fmax (GHz) | divider fmax M=9/10/11 (GHz) | held high / low, 0.1 GHz (V) |
+|---|---|---|---|---|---|---|
+| tt | 160.2 / 284.4 -> 162.0 / 286.2 | 261.5 -> 262.2 | 5.91 -> 5.93 | 4.5 -> 4.4 | 4.3/4.6/4.5 -> 4.3/4.6/4.5 | 1.800 / 0.005, unchanged |
+| ss | 211.7 / 377.3 -> 214.5 / 380.2 | 244.0 -> 244.7 | 5.80 -> 5.80 | 3.4 -> 3.4 | 3.4/3.5/3.4 -> 3.4/3.4/3.4 | 1.710 / 0.058, unchanged |
+| sf | 172.9 / 311.4 -> 174.8 / 313.3 | 223.0 -> 223.6 | 5.60 -> 5.63 | 4.0 -> 3.9 | 3.4/3.9/3.5 -> 3.4/3.9/3.5 | 1.710 / 0.004 -> 1.710 / 0.008 |
+| fs | 161.8 / 285.5 -> 163.6 / 287.3 | 311.9 -> 312.7 | 6.18 -> 6.18 | 4.5 -> 4.4 | 4.5/4.5/4.5 -> 4.5/4.5/4.5 | 0.950 / 0.761, unchanged |
+| ff | 126.5 / 222.5 -> 125.7 / 221.0 | 282.7 -> 282.9 | 5.91 -> 5.90 | 5.4 -> 5.4 | 5.2/5.5/5.3 -> 5.2/5.5/5.3 | 1.890 / 0.008, unchanged |
+
+MPH's drain on qb costs about 2 ps (1%) of ck-to-pq delay (at ff 0.8 ps less) and 0.1 GHz of prescaler
+fmax at tt, sf and fs (one 0.1 GHz step of run 3);
+at ss the divider's fmax at M = 10 drops from 3.5 to 3.4 GHz, where the prescaler's own fmax (3.4 GHz,
+pq's swing) already was: still 3.1 times the ring's 1.1 GHz, against the aim of 1.5 GHz at ss.
+
+Leaving and entering standby (a scratch deck of the divider alone, ck 1.1 GHz gated by en, M = 10, tt and
+ff): in standby the divider draws 0.006 uA (tt) and 0.001 uA (ff); after en rises and ck starts, pq, c4 and
+fcnt rise on the first ck rising edge (0.19 / 0.39 / 0.56 ck periods after it at tt), the release gives the
+first fdiv edge 18.68 ck periods later at tt (18.61 at ff) and then 20 ck periods; with en low again the
+prescaler's qb returns to VDD and pq and fcnt stay low.
 
 Not done: the divider's own noise (its 1.5 ps share of the jitter budget) and mismatch; a release
 between the 50 ps steps of run 6 (the partial levels there are not characterised); the hold of the
