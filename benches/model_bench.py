@@ -57,7 +57,7 @@ C_ROUTE_VCTRL = 10e-15   # the vctrl route at the level above (top/pll.spice, Cw
 GAP_S = 20e-6            # reference loss of the relock row
 RETURN_PHASES = 8
 # Block benches run at once after the ring (run_at_once): four, so that the five corners' model benches share
-# the eight cores when the planted model fault reruns them alone (docs/runs.md, CI's budget)
+# the eight cores when the planted model fault reruns them after the spec check (docs/runs.md, CI's budget)
 BLOCK_JOBS = int(os.environ.get("MODEL_BLOCK_JOBS", "4"))
 # ring points of one round of the rule measured at once (blocks.OscPool): as many as a round usually holds
 RING_JOBS = int(os.environ.get("MODEL_RING_JOBS", "3"))

@@ -11,7 +11,7 @@ its figures are in the README's results table.
 
 | id | finding, in short | test or run that shows it | status |
 |---|---|---|---|
-| D1 | the first filter peaks 2.2 dB at best; amended to C1 2 pF, C2 50 pF, R2 12 kOhm, R3 18 kOhm, C3 0.2 pF | the filter measured at the corner (`lpf_*` lines of the loop and model benches); the model bench's bandwidth, peaking and phase margin at every corner and M, and at trim x0.8 and x1.25 (`bw_mhz_trim_lo/_hi`, `peaking_db_trim_lo/_hi`); `tests/test_model.py` (the plan's nominal: 2.21 MHz, 1.19 dB, 64.8 deg; spread 1.75 to 2.85 MHz, at most 1.64 dB, at least 61.2 deg) | done: CI's sign-off run, loop_bw 1.76 to 2.39 MHz and peaking at most 1.68 dB at every corner and M (README, results); design runs of the model bench at the five corners: 1.76 to 2.39 MHz, at most 1.68 dB after trim; at trim x0.8 and x1.25 1.44 (ff, M = 9, x0.8) to 3.02 MHz, at most 1.95 dB (docs/notes/model.md) |
+| D1 | the first filter peaks 2.2 dB at best; amended to C1 2 pF, C2 50 pF, R2 12 kOhm, R3 18 kOhm, C3 0.2 pF | the filter measured at the corner (`lpf_*` lines of the loop and model benches); the model bench's bandwidth, peaking and phase margin at every corner and M, and at trim x0.8 and x1.25 (`bw_mhz_trim_lo/_hi`, `peaking_db_trim_lo/_hi`); `tests/test_model.py` (the plan's nominal: 2.21 MHz, 1.19 dB, 64.8 deg; spread 1.75 to 2.85 MHz, at most 1.64 dB, at least 61.2 deg) | done: CI's sign-off run of this session (3959609), loop_bw 1.76 to 2.40 MHz and peaking at most 1.69 dB at every corner and M (README, results), with C3's device reduced so that C3 with the four-times V-to-I's gate stays 0.204 pF at tt (docs/failures.md F14); earlier design runs of the model bench at the five corners: 1.76 to 2.39 MHz, at most 1.68 dB after trim; at trim x0.8 and x1.25 1.44 (ff, M = 9, x0.8) to 3.02 MHz, at most 1.95 dB (docs/notes/model.md) |
 | D2 | a schematic with token wire loads runs fast; the drawn ring may run at 0.45 to 0.8 of it | every MOSFET with ad, as, pd, ps and every net with its wire load in `cells/*.spice` and `top/*.spice`; osc bench on the schematic at ss, sf, ff, fs | netlists: done (`tools/check-cells.py` in `make test`); osc bench on the schematic: see README, results; the plan's margins are not met at ss and only just at ff (pending `d2-coverage-margins`); extraction: the layout step |
 | D3 | band steps grow at cap high; Kv/f must be at least 0.20 /V | osc bench: worst overlap among bands 0 to 3 at ss and sf | osc bench (`make osc CORNER=sf`): overlap at least 58% at every corner, Kv/f at least 0.214 /V at 1.71 V; the largest step at sf is 8.78% (pending `d3-band-steps-sf`; the review of the first cut, C8, turns the step budget into an overlap budget at the layout step); docs/notes/vco.md |
 | D4 | coarse counting makes the trim and search wrong | the model's sequencer twin swept over count phase and the target's place between bands (`make model-dev MODEL_ARGS=--d4`); logic bench cases of search and trim over count phase, and of the band-step fallback | logic bench (`bash benches/logic.sh`): 99 calibrations over ring x0.95 to x1.05 and three count phases, all valid, code within 0.971 to 1.027 of its aim, band steps to a slower and to a faster band; the model's D4 sweep at tt: 312 cases, bandwidth 2.13 to 2.31 MHz, peaking 1.16 to 1.22 dB, lock vctrl 0.81 to 0.98 V (docs/notes/model.md); the sweep at the other corners: not run |
@@ -40,12 +40,12 @@ a case for each.
 | id | finding, in short | test or run that shows it | status |
 |---|---|---|---|
 | C1 | `make run` stopped at once: SIGNOFF_MDIV arrives as `10.0` | the README's two commands on a clean clone | fixed (`benches/loop.py` reads the value as a number); what the two commands printed is in the closing note of issue 6 |
-| C2 | CI took 105 min with 4 of 22 rows | `.ci/run`'s wall time on a clean clone; each bench's time (docs/runs.md) | one loop run of 2.0 us carries the frequency step, the lock window and the phase step; KLU and no bypass; signoff's `-j` at the machine's cores (4 to 8 copies measured, docs/runs.md run 6); the loop bench measures only the bands its rule visits; the 2/3 cell on TSPC registers (66 to 33 MOSFETs, the loop 600 to 501). CI's sign-off run on a clean clone: 102.6 min with every row measured (spec check 79.4 min, faults 23), about 94 without the pump fault, which is left out of the list: over the plan's 90, open (pending `d10-ci-budget`; docs/runs.md run 8) |
-| C3 | ss settles +72 ps off | the loop bench at ss (`lock_phase_mean_ps` beside `lock_error_ps`); the pfd + cp charge against phase error at every corner (`make pfdcp CORNER=X`) | cause: cp's up dump switch twice the output switch (the shared cascode node stepped 28 mV on each UP pulse); fixed with equal switches: the charge curve's zero crossing -1.5, +4.1, +1.8, -5.5, -9.4 ps at tt, ss, ff, sf, fs (arm low; -3.6 to +1.9 ps armed at tt, ss, ff, -9.6 and -12.3 at sf, fs) (docs/notes/pfd.md); CI's sign-off run: ss, M = 10 45.1 ps (mean -35.6 ps) against 101.0 before, lock_ps at most 47.6 ps at tt, ss, ff and fs; at sf the loop does not pull in (docs/failures.md L10; pending) |
-| C4 | the loop run at sf, M = 11 stopped at its start | the loop bench at sf, M = 11 | VDD, en and the logic's high levels ramp from 0 in 5 ns, the filter held at its start meanwhile (docs/failures.md L9); CI's sign-off run: the run at sf, M = 11 starts and prints its figures, but the loop does not pull in at sf (L10; pending lock_ppm, lock_ps) |
+| C2 | CI took 105 min with 4 of 22 rows | `.ci/run`'s wall time on a clean clone; each bench's time (docs/runs.md) | one loop run of 2.0 us carries the frequency step, the lock window and the phase step; KLU and no bypass; signoff's `-j` at the machine's cores (4 to 8 copies measured, docs/runs.md run 6); the loop bench measures only the bands its rule visits; the 2/3 cell on TSPC registers (66 to 33 MOSFETs); the model bench's block benches and ring rounds at once, the logic bench's two simulators at once (docs/runs.md run 9). CI's sign-off runs on clean clones, every row measured: 102.6 min (run 8, four faults), 97.8 min (CI of the next submission, three faults), 97.3 min (this session's, clean clone of 3959609: spec check 86.8 min, faults 10.4 min against 14.5; the loop decks ran 10 to 20% longer than in run 8 with the same cost alone, docs/runs.md run 10): over the plan's 90 after three attempts, open (pending `d10-ci-budget`) |
+| C3 | ss settles +72 ps off | the loop bench at ss (`lock_phase_mean_ps` beside `lock_error_ps`); the pfd + cp charge against phase error at every corner (`make pfdcp CORNER=X`) | cause: cp's up dump switch twice the output switch (the shared cascode node stepped 28 mV on each UP pulse); fixed with equal switches: the charge curve's zero crossing -1.5, +4.1, +1.8, -5.5, -9.4 ps at tt, ss, ff, sf, fs (arm low; -3.6 to +1.9 ps armed at tt, ss, ff, -9.6 and -12.3 at sf, fs) (docs/notes/pfd.md); CI's sign-off run of 711a23f: ss, M = 10 45.1 ps (mean -35.6 ps) against 101.0 before; this session's (3959609): lock_ps 2.5 to 52.0 ps at every corner and M (the mean phase -33.9 to +41.8 ps; ss, M = 10 11.0 ps) |
+| C4 | the loop run at sf, M = 11 stopped at its start | the loop bench at sf, M = 9, 10, 11 | VDD, en and the logic's high levels ramp from 0 in 5 ns, the filter held at its start meanwhile (docs/failures.md L9); the loop then did not pull in at sf: cp's PMOS bit gate lines, passed to pref by a PMOS alone, stayed 0.15 to 0.27 V over pref from power-up and the up units were nearly off (L10); each PMOS line now passes through a transmission gate. CI's sign-off run of this session (clean clone of 3959609): sf, M = 9, 10, 11 lock, 6.0, 13.3 and 1.0 ppm, 20.1, 36.3 and 42.7 ps; the phase-step comparison 2.7 to 4.5% there |
 | C5 | duty 51.9% at sf before mismatch | the duty bench: vco + clkbuf + 150 fF, 30 samples, every corner, 0.9 and 1.1 GHz | done: first buffer (a NAND with en, then a larger second stage) and clkbuf balanced together on the real ck edges; without mismatch 49.29 to 50.74% at the five corners (design runs, docs/notes/clkbuf.md); CI's sign-off run, 30 samples at 0.9 and 1.1 GHz at every corner: 48.42 to 52.12%, met |
-| C6 | the late guard never armed in the loop bench; it set at fs on a 400 ps fdiv lead | the loop bench drives `arm` and `clr` as the logic does (arm after 64 cycles of `win`), then a 200 ps phase step with arm high: `late_set_after_arm`; `make pfdcp PFDCP_ARGS=--guard` | the guard now samples DN with no reference edge: it sets at a fdiv lead of 525, 625, 450, 575, 500 ps or more at tt, ss, ff, sf, fs (docs/notes/pfd.md); CI's sign-off run: at tt, ss, ff and fs (12 runs) arm rose at 1.30 to 1.46 us, before the 1.55 us phase step, and `late` never set after it; at sf the loop does not pull in and arm never rose, so the guard was not exercised there (L10) |
-| C7 | standby: clkbuf idles mid-rail, cp and bias draw current with en low | the standby bench (`benches/standby.sp`: the whole PLL, en low, codes kept), project rows standby_current_tt, standby_current_leaky, standby_clk_out | clkbuf parks its output low with no crowbar current, the ring's first buffer parks ck low, cp sleeps with no reference current (0.15 uA at fs); CI's sign-off run (standby bench): the whole PLL 8.03 uA at tt, 20.7 uA at fs (met), 135.7 uA at ff, all in the divider's TSPC div2 cells (open: pending `pll:spec:standby_current_leaky`); clk_out at most 0.1 mV at every corner |
+| C6 | the late guard never armed in the loop bench; it set at fs on a 400 ps fdiv lead | the loop bench drives `arm` and `clr` as the logic does (arm after 64 cycles of `win`), then a 200 ps phase step with arm high: `late_set_after_arm`; `make pfdcp PFDCP_ARGS=--guard` | the guard now samples DN with no reference edge: it sets at a fdiv lead of 525, 625, 450, 575, 500 ps or more at tt, ss, ff, sf, fs (docs/notes/pfd.md); CI's sign-off run of this session (3959609): in all 15 runs arm rose at 1.30 to 1.46 us, before the 1.55 us phase step, and `late` never set after it (sf included, now that the loop pulls in there: L10) |
+| C7 | standby: clkbuf idles mid-rail, cp and bias draw current with en low | the standby bench (`benches/standby.sp`: the whole PLL, en low, codes kept), project rows standby_current_tt, standby_current_leaky, standby_clk_out | done: clkbuf parks its output low with no crowbar current, the ring's first buffer parks ck low, cp sleeps with no reference current (0.15 uA at fs), and each TSPC div2 holds its dynamic node at VDD while en is low (one PMOS a cell), so every clock of the divider parks low (the divider drew 126 uA at ff before: docs/notes/divider.md); CI's sign-off run of this session (clean clone of 3959609, standby bench): the whole PLL 6.98 uA at tt, 7.49 uA at ff, 35.7 uA at fs (the V-to-I, four times larger this session, leaks more at 125 C), all met; clk_out at most 0.1 mV at every corner |
 | C8 | coverage leaves little for extraction and drift | osc bench at every corner on the schematic and the extraction | with the layout step (issue 7); pending `d2-coverage-margins` |
 | C9 | the hold-leakage budget in the cp notes was 1000 times too small | docs/notes/cp.md; the model's relock with the leakage it used (`relock_leak_na_m*`) | done: budget 26 nA (10 mV over 20 us on 52 pF); the pump's hold leakage 77 pA at fs on the issue 6 cells, the force switches 24 to 30 pA; the relock row prints the leakage and droop it used |
-| C10 | device bypass ran the ring 0.74% fast | the loop bench's ring at the lock point at its own step against 5 ps, no bypass (`ring_step_error_pct`); the loop's vctrl against the prediction (`vctrl_window_minus_pred_mv`) | bypass off and KLU on in every transient that gives a figure; CI's sign-off run: the ring at the loop's step -0.084 to -0.136% against 5 ps at the 15 lock points (within 0.15%), vctrl in the lock window -4.0 to +4.0 mV from the prediction; the model comparison takes the ring the deck simulates (L7) |
+| C10 | device bypass ran the ring 0.74% fast | the loop bench's ring at the lock point at its own step against 5 ps, no bypass (`ring_step_error_pct`); the loop's vctrl against the prediction (`vctrl_window_minus_pred_mv`) | bypass off and KLU on in every transient that gives a figure; CI's sign-off run of this session (3959609): the ring at the loop's step -0.085 to -0.141% against 5 ps at the 15 lock points (within 0.15%), vctrl in the lock window 1.2 to 3.3 mV over the prediction; the model comparison takes the ring the deck simulates (L7) |

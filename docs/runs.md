@@ -160,9 +160,9 @@ available here.
 
 ## 9. Attempt 3 at CI's budget (D10, C2): the benches' own wall time
 
-Where the time of a bench is wall time on a free core that the bench did not use (the planted faults run
-alone, one at a time, and the model bench's five corners then use five of the eight cores), the bench now
-uses more than one process:
+Where the time of a bench is wall time on cores that no other job uses (after the spec check only the
+planted faults run, and the model fault's five corners then leave cores free), the bench now uses more than
+one process:
 - model bench: after the ring, the block benches (pump, filter, charge, late guard and the noise benches of
   each M) run at once, four ngspice processes, each on one thread in its own folder (`run_at_once` in
   benches/model_bench.py); the ring points of one round of the logic's rule run in up to three ngspice
@@ -177,3 +177,25 @@ uses more than one process:
   before), both 52 cases and the rule agreement passing.
 In the spec check every core is busy, so these change little there; they shorten the faults, which ran
 14.5 minutes (three faults) in run 8. CI's time on a clean clone after these changes: section 10.
+
+## 10. CI's sign-off run of this session (attempt 3 at the budget)
+
+`bash .ci/run` (CI=true, empty HOME, nothing else running) on a clean clone of commit 3959609 with the
+shared folder beside it, started 23:21 (2026-12-20) on this session's 8-core machine: `ci wall time: 5839 s`
+(97.3 min), verdict `open, every failure is on signoff/pending`, exit 0. Spec check 5205 s (86.8 min), faults
+624 s (10.4 min; 3 of 3 caught, against 14.5 min for the same three in run 8; the three started together
+at 00:48: the two logic faults ended at 00:50, the trim fault at 00:58). Times in that run:
+| bench | runs | time of one run | note |
+|---|---|---|---|
+| osc | 5 | about 10.6 min (tt: 23:21 to 23:32) | in the first wave with the five model benches and their threads |
+| model | 5 | 286 to 334 s | 469 to 505 s in run 8 (blocks and ring rounds at once, run 9) |
+| loop | 15 | 1691 to 2582 s | decks 25 to 39 min (run 8: 24 to 34 min); block benches before the deck 132 to 237 s (run 8: 178 to 260 s) |
+| duty | 150 | about 15 s | |
+| standby | 5 | about 36 s | |
+| logic | 1 | Verilator 115 s, Icarus 49 s, at once | under the second wave's load |
+The loop decks ran 10 to 20% longer than in run 8. The cells' changes of this session do not explain it:
+the first 300 ns of the tt, M = 10 deck of each run (run 8's deck and this run's, taken from the two runs'
+folders and cut to 300 ns), run side by side on an otherwise idle machine, took 292 s (run 8's cells) and
+286 s (this session's). What the block benches' threads cost the loop decks beside them in the first wave
+was not measured. So CI stays over the plan's 90 minutes after three attempts, by 7.3 minutes, inside the
+issue's 100 (pending `d10-ci-budget`).

@@ -123,6 +123,17 @@ Reading the tables:
 - **Standby current, cp alone, iref = 0** (bias en low; scratch op deck; cp on its own supply; code 63, out at
   VDD / 2): 0.15 uA at fs (125 C, 1.89 V) with hold high, 0.43 uA with hold low; 0.26 nA at ff (0.64 nA
   with hold low). It was 2.43 uA at fs before.
+- **PMOS gate lines through transmission gates (the loop at sf; docs/failures.md L10).** Each PMOS bit's
+  gate line was passed to pref by a PMOS alone. pref is 0.78 V at sf, and a PMOS whose body is at VDD
+  cannot bring a line that low: from power-up the on bits' lines stayed at 0.94 to 1.06 V, the up units
+  were nearly off, and the loop did not pull in at sf. The operating point finds the other solution (lines
+  at pref), so the pump bench's .op currents hid it. Each PMOS line now has an NMOS beside its PMOS pass
+  (gate on the code bit), six MOSFETs more. A transient of bias + cp from power-up (out held at 0.9 V, code
+  25, up and dn pulsed as in the loop, 400 ns; scratch deck at each corner) holds dump within 0.2 to 3.8 mV
+  of out; the NMOS lines sit within 0.5 mV of iref at every corner. At sf the PMOS side needs about 200 ns
+  from power-up: the cell sleeps until iref is up (about 55 ns) and pref then slews 0.9 V on about 7 pF
+  with the PMOS reference's 20 uA. The logic's start wait (50 reference cycles) covers it; the loop bench,
+  which closes the loop 40 ns after power-up, sees vctrl fall about 47 mV at its start at sf.
 
 ## What was run
 
