@@ -70,8 +70,8 @@ def per_cycle(data, vdd, n, fref):
 def out_per_cycle(data, vdd, td, n):
     """The output's frequency over each reference cycle: N periods of clk_out from its first rising edge at or
     after each divided edge (nan where the run ends first). Unlike n / diff(td) it holds none of the
-    divider's own edge-delay changes (at odd M the divided edges alternate by a few ps, the cell's two
-    counting paths), only the ring's frequency averaged over the cycle."""
+    divider's own edge-delay changes (at odd M the divided edges alternate by a few ps from cycle to cycle),
+    only the ring's frequency averaged over the cycle."""
     to = rising(data["time"], get(data, "clk_out"), vdd / 2)
     f = np.full(max(len(td) - 1, 0), np.nan)
     for i in range(len(td) - 1):

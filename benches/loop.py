@@ -187,7 +187,7 @@ def compare_with_model(data, vdd, p, f_step, step_ratio):
     out = {"model_start_us": float(td[k0] * 1e6), "model_vctrl_start_v": x0[2], "freq_step_hz": f_step,
            "model_ring_scale": step_ratio}
     # frequency step: the output frequency per reference cycle from the start to the phase step
-    # (the transistor's from clk_out, N output periods a cycle: edges.out_per_cycle; docs/failures.md, L7)
+    # (the transistor's from clk_out, N output periods a cycle: edges.out_per_cycle; docs/failures.md, L11)
     f_out = edges.out_per_cycle(data, vdd, td, n)
     sel = (td[1:] > td[k0]) & (td[1:] < T_STEP) & np.isfinite(f_out)
     msel = np.isfinite(mf)

@@ -66,8 +66,9 @@ XIc5n c5b code5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218
 XIc5p c5b code5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the NMOS for a mid-rail trip; L 0.5: a static level, and the short device leaked 83 nA off at fs, 125 C
 * NMOS gate line gnK = iref when codeK else VSS; PMOS gate line gpK = pref when codeK else VDD.
 * The pass devices carry no DC current (gates only): minimum sizes; the pull devices hold an off line at the rail.
-* A PMOS line is passed by a transmission gate (pref is 0.78 V at sf and 1.39 V at fs: neither a PMOS nor an NMOS
-* alone passes both; the operating point hides it, a transient from power-up does not: failures L10).  An NMOS
+* A PMOS line is passed by a transmission gate: pref is 0.78 V at sf, which a PMOS alone does not pass (failures
+* L10: the operating point hides it, a transient from power-up does not), and 1.39 V at fs, close to an NMOS's
+* gate level less its threshold (an NMOS alone was not simulated).  An NMOS
 * line needs only its NMOS pass (iref 0.72 to 0.78 V at every corner).
 XGn0a gn0 code0 iref VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass iref to bit 0's line: gate-only load, minimum
 XGn0b gn0 c0b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold bit 0's line at VSS when off, minimum

@@ -465,7 +465,7 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
   the reference by 1.56 ns at ss, M = 11 (the TSPC divider's first edge after its release comes early), and
   the loop's acquisition of that phase moves the frequency by up to 16 MHz, ten times the step (1.4 MHz);
   the model follows it within about 1 MHz, which is 60 to 90% of the step. Second, at odd M the divided
-  edges alternate by a few ps cycle to cycle (the 2/3 cells' two counting paths), so the frequency per
+  edges alternate by a few ps cycle to cycle (cause in the divider not traced), so the frequency per
   reference cycle taken from the divided edges alternates by +-0.2 MHz once settled: +-15% of the step at
   ss, M = 11, with no frequency error in the ring. Fix of the second: the bench takes the transistor's
   frequency per reference cycle from clk_out (N output periods from each divided edge; its settled
