@@ -17,13 +17,20 @@
 #   make noise-dev  the noise benches and the jitter by source at CORNER, MDIV (design run), and its plot
 #   make logic      the logic bench (tb/) under Verilator and Icarus, with the rule agreement
 #   make synth      Yosys read_slang + synth of rtl/: fails on any warning, latch or multiple driver
+#   make drift      the drawn ring's drift with temperature after calibration (the second review, R2): the osc
+#                   bench on its extraction at -40 and 125 C at each corner's process and supply (ten runs,
+#                   DRIFT_JOBS at once), then tools/drift.py
+#   make movement   the ring on its schematic with the floorplan wire loads (benches/vco_floorplan_loads.spice)
+#                   through the osc bench at the five corners (DRIFT_JOBS at once), then the movement table
+#                   against the extraction's osc runs of `make test` (tools/movement.py)
+#   make layout     the ring's layout (layout/vco.tcl, Magic in batch): writes build/gds/vco.gds
 CORNER ?= tt
 MDIV ?= 10
 TWINS ?=
 PYTHON ?= python3
 CONFIG = signoff/pll.toml
 
-.PHONY: model model-dev duty standby pfdcp test-model noise-dev logic synth setup run test loop behav-loop loop-dev pump-stop osc div pfd cp bias clkbuf dev-headers plots clean
+.PHONY: layout drift movement model model-dev duty standby pfdcp test-model noise-dev logic synth setup run test loop behav-loop loop-dev pump-stop osc div pfd cp bias clkbuf dev-headers plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check scipy matplotlib pytest
@@ -83,6 +90,36 @@ logic:
 	bash benches/logic.sh
 synth:
 	bash benches/logic.sh synth
+
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	mkdir -p build && rm -f build/gds/vco.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco.tcl </dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@! grep -q "^DRC: " build/layout.log || echo "layout: Magic's own DRC lists errors in build/layout.log"
+	test -s build/gds/vco.gds
+	@echo "layout: wrote build/gds/vco.gds (log build/layout.log)"
+
+DRIFT_JOBS ?= 5
+drift: dev-headers layout
+	signoff extract signoff/vco.toml vco
+	rm -rf build/drift && mkdir -p build/drift/cells
+	cp cells/vtoi.spice build/drift/cells/ && cp build/extracted/vco.spice build/drift/cells/vco.spice
+	for c in tt ss ff sf fs; do \
+	  sed 's/^\.temp .*/.temp -40/' build/dev/header_$$c.spice > build/dev/header_$${c}_m40.spice; \
+	  sed 's/^\.temp .*/.temp 125/' build/dev/header_$$c.spice > build/dev/header_$${c}_125.spice; \
+	done
+	for c in tt ss ff sf fs; do for t in m40 125; do echo $${c}_$$t; done; done | \
+	  DEV_CELLDIR=$(CURDIR)/build/drift/cells xargs -P $(DRIFT_JOBS) -I{} tools/dev-sim {} benches/osc.sp $(CURDIR)/build/drift/osc_{} > build/drift/runs.log
+	$(PYTHON) tools/drift.py build/drift
+
+movement: dev-headers
+	rm -rf build/movement && mkdir -p build/movement/cells
+	cp cells/vtoi.spice build/movement/cells/
+	sed '/^\.ends vco/e cat benches/vco_floorplan_loads.spice' cells/vco.spice > build/movement/cells/vco.spice
+	for c in tt ss ff sf fs; do echo $$c; done | \
+	  DEV_CELLDIR=$(CURDIR)/build/movement/cells xargs -P $(DRIFT_JOBS) -I{} tools/dev-sim {} benches/osc.sp $(CURDIR)/build/movement/osc_{} > build/movement/runs.log
+	$(PYTHON) tools/movement.py build/movement/osc_{corner}/run.log build/signoff/pll/spec/osc/{corner}/run.log \
+	  --label-schematic "schematic, floorplan loads" --label-extracted "extracted"
 
 plots: setup
 	$(PYTHON) tools/plots.py

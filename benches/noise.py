@@ -66,12 +66,31 @@ def header_temp(header_text):
 
 
 # ---------------------------------------------------------------- vtoi and the ring's starving stacks
-STACK_P = ("XPs{k} sp{k} {g} VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 ad=46.4 as=46.4 pd=320.6 ps=320.6{m}\n"
-           "XPi{k} dp{k} 0 sp{k} VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58{m}\n"
-           "Vmp{k} dp{k} mid 0")
-STACK_N = ("XNs{k} sn{k} {g} 0 0 sky130_fd_pr__nfet_01v8_lvt w=60 l=0.3 ad=17.4 as=17.4 pd=120.6 ps=120.6{m}\n"
-           "XNi{k} dn{k} VDD sn{k} 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58{m}\n"
-           "Vmn{k} mid dn{k} 0")
+def _ring_device(name, mult):
+    """Model and size words of one ring device of stage 1 in the schematic (cells/vco.spice), so the stack
+    copies below follow the cell as drawn, with its own m times mult; a missing line fails the bench."""
+    text = (ROOT / "cells" / "vco.spice").read_text()
+    m = re.search(rf"^{name}\s+\S+\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__\S+(?:\s+\w+=\S+)+)\s*$", text, re.M)
+    if not m:
+        raise SimulationFailed(f"ring_sources: no device {name} in cells/vco.spice")
+    words = m.group(1).split()
+    own = [w for w in words if w.lower().startswith("m=")]
+    k = int(own[0].split("=")[1]) if own else 1
+    return " ".join(w for w in words if w not in own) + f" m={k * mult}"
+
+
+def stack_p(k, g, mult):
+    """One stage's PMOS half (starving device over the inverter's PMOS), drain held by Vmp<k> at mid."""
+    return (f"XPs{k} sp{k} {g} VDD VDD {_ring_device('XMps1', mult)}\n"
+            f"XPi{k} dp{k} 0 sp{k} VDD {_ring_device('XMpi1', mult)}\n"
+            f"Vmp{k} dp{k} mid 0")
+
+
+def stack_n(k, g, mult):
+    """One stage's NMOS half (inverter's NMOS over the starving device), drain held by Vmn<k> at mid."""
+    return (f"XNs{k} sn{k} {g} 0 0 {_ring_device('XMns1', mult)}\n"
+            f"XNi{k} dn{k} VDD sn{k} 0 {_ring_device('XMni1', mult)}\n"
+            f"Vmn{k} mid dn{k} 0")
 
 
 def ring_sources(run_dir, head, vdd, vctrl):
@@ -88,10 +107,10 @@ def ring_sources(run_dir, head, vdd, vctrl):
     body = [f"Vdd VDD 0 {vdd}", f"Ven en 0 {vdd}", f"Vc vctrl 0 dc {vctrl:.5f} ac 1",
             "Xvtoi vctrl en nbias pbias VDD 0 vtoi",
             "Cw_nb nbias 0 10f", "Cw_pb pbias 0 10f", f"Vmid mid 0 {vdd / 2}",
-            STACK_P.format(k="a", g="pbias", m=" m=3"), STACK_N.format(k="a", g="nbias", m=" m=3"),
+            stack_p("a", "pbias", 3), stack_n("a", "nbias", 3),
             "Bsa sa 0 V = (i(vmpa) + i(vmna)) / 3",
             "Vgp gp 0 1.0", "Vgn gn 0 0.7",
-            STACK_P.format(k="b", g="gp", m=""), STACK_N.format(k="b", g="gn", m=""),
+            stack_p("b", "gp", 1), stack_n("b", "gn", 1),
             "Bsp sp 0 V = i(vmpb)", "Bsn sn 0 V = i(vmnb)",
             ".control",
             "op",

@@ -395,9 +395,27 @@ module tb_pll_logic;
                      npts, nvalid, bmin, bmax, nsteps, worst_ratio, nrec, bad));
   endtask
 
+  // The ring scale that puts a band's frequency at vmid (the table's 0.5 VDD point) at M = 10's target
+  // times (1 + rel): with rel > 0 the slowest band still over the target, with rel < 0 the fastest band
+  // under it. The D4 cases below build their geometry from the tuning table this way, so they keep
+  // testing the same place against a band whatever the ring's table.
+  function automatic real d4_scale(input real rel);
+    real tgt, best;
+    int b;
+    tgt = 1.0;
+    best = -1.0;
+    for (b = 0; b < 16; b++) begin
+      if (rel > 0.0 && osc_f[b][3] >= tgt && (best < 0.0 || osc_f[b][3] < best)) best = osc_f[b][3];
+      if (rel <= 0.0 && osc_f[b][3] < tgt && (best < 0.0 || osc_f[b][3] > best)) best = osc_f[b][3];
+    end
+    return tgt * (1.0 + rel) / best;
+  endfunction
+
   // D4: the band-step fallback, on a bent tuning curve (gain below or above vmid cut to a fifth), so
   // that the band the search finds fails the trim's margin check; dir +1: a step to a slower band is
-  // expected, -1: to a faster one, 0: the target lies at the margin's edge (a step or none)
+  // expected, -1: to a faster one, 0: the target lies at the margin's edge (a step or none). The scale
+  // comes from d4_scale: the search's band 2% over the target (slower), 1% under it (faster), 0.04% under
+  // it (at the margin), as the first tuning table placed them.
   task automatic case_d4_fallback(input real scale, input real kvlo, input real kvhi, input int dir);
     bit ok, step_ok;
     real vs;
@@ -413,7 +431,7 @@ module tb_pll_logic;
     kind = "at_margin";
     if (dir > 0) kind = "slower";
     if (dir < 0) kind = "faster";
-    report($sformatf("d4_band_step_%s_x%0.2f", kind, scale),
+    report($sformatf("d4_band_step_%s", kind),
            ok && step_ok && dut.codes_valid && vs > 0.30 * OSC_VDD && vs < 0.70 * OSC_VDD,
            $sformatf("M=10, ring x%0.2f, gain x%0.1f below and x%0.1f above vmid: search band %0d, %0d band step(s), band %0d, valid %0d, lock point %0.3f V",
                      scale, kvlo, kvhi, b_search, dut.u_cal.steps, band, dut.codes_valid, vs));
@@ -855,9 +873,9 @@ module tb_pll_logic;
     #100;
     for (int m = 9; m <= 11; m++) case_cold(m);
     for (int m = 9; m <= 11; m++) case_d4(m);
-    case_d4_fallback(1.00, 0.2, 1.0, 1);
-    case_d4_fallback(1.01, 1.0, 0.2, -1);
-    case_d4_fallback(1.02, 0.2, 1.0, 0);
+    case_d4_fallback(d4_scale(0.02), 0.2, 1.0, 1);
+    case_d4_fallback(d4_scale(-0.0102), 1.0, 0.2, -1);
+    case_d4_fallback(d4_scale(-0.0004), 0.2, 1.0, 0);
     case_d6_m_change();
     case_d6_missing(1);
     case_d6_missing(2);

@@ -7,11 +7,14 @@ For every leaf cell in cells/ and every level above in top/:
     reason for its size (on its line, or on the comment lines right above it);
   - every other device is the kit's res_high_po or cap_mim_m3_1, or a floorplan parasitic named Cw_* (wire
     load) or Cbp_* (a MIM bottom plate);
-  - every internal net (not a port, not a supply) carries a wire load Cw_<net>.
+  - every internal net (not a port, not a supply) carries a wire load Cw_<net>;
+  - a drawn cell (one with a layout key among signoff/pll.toml's [[cell]] entries) carries no wire load and
+    no other ideal element: its extraction carries the real wire loads, and LVS refuses ideal elements.
 Prints one line per problem and a closing 'N passed, N failed' line over the files; exits non-zero on any.
 """
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 root = Path(__file__).resolve().parent.parent
@@ -44,7 +47,13 @@ def logical_lines(text):
     return out
 
 
-def check(path, leaf):
+def drawn_cells():
+    """Cells with a layout key in the PLL's sign-off configuration (the blocks that are drawn)."""
+    conf = tomllib.loads((root / "signoff" / "pll.toml").read_text())
+    return {c["name"] for c in conf.get("cell", []) if c.get("layout")}
+
+
+def check(path, leaf, drawn=False):
     problems = []
     lines = logical_lines(path.read_text())
     subs = [l for l, c in lines if l.lower().startswith(".subckt")]
@@ -105,27 +114,30 @@ def check(path, leaf):
                     problems.append(f"{path}: {words[0]} calls {callee}, another cell, inside a leaf cell")
                 for n in plain[:-1]:
                     nets[n] = nets.get(n, 0) + 1
+        elif kind == "C" and drawn:
+            problems.append(f"{path}: {words[0]} is an ideal element in a drawn cell (its extraction carries the wire loads)")
         elif kind == "C" and words[0].lower().startswith(("cw_", "cbp_")):
             loads.add(words[1])     # wire load, or a MIM bottom plate's parasitic (floorplan estimates)
         else:
             problems.append(f"{path}: {words[0]} is an ideal element that is not a wire load (Cw_*)")
     for sub, (sports, nets, loads) in scopes.items():
         for n in nets:
-            if n not in sports and n not in ("VDD", "VSS", "0") and n not in loads:
+            if n not in sports and n not in ("VDD", "VSS", "0") and n not in loads and not drawn:
                 problems.append(f"{path}: net {n} of {sub} has no wire load Cw_{n}")
     return problems
 
 
 def main():
-    files = [(root / "cells" / f"{c}.spice", True) for c in LEAVES]
-    files += [(p, False) for p in sorted((root / "top").glob("*.spice"))]
+    drawn = drawn_cells()
+    files = [(root / "cells" / f"{c}.spice", True, c in drawn) for c in LEAVES]
+    files += [(p, False, False) for p in sorted((root / "top").glob("*.spice"))]
     passed = failed = 0
-    for path, leaf in files:
+    for path, leaf, is_drawn in files:
         if not path.exists():
             print(f"{path}: missing")
             failed += 1
             continue
-        problems = check(path, leaf)
+        problems = check(path, leaf, is_drawn)
         for p in problems:
             print(p)
         passed += not problems

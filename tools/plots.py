@@ -5,7 +5,8 @@
                     error of the divided edge against the reference, and vctrl; from the loop bench's
                     loop_trace.csv of the sign-off run (`make test`: build/signoff/pll/spec/loop/tt_mdiv_10/)
                     or, failing that, of `make loop` (build/signoff/pll.sim.loop/...)
-  tuning_tt.png     the ring's tuning curves at tt, every band over the control window; from the osc bench's
+  tuning_tt.png     the extracted ring's tuning curves at tt (the osc bench simulates the drawn vco's
+                    extraction), every band over the control window; from the osc bench's
                     run.log of the sign-off run (build/signoff/pll/spec/osc/tt/) or of `make osc CORNER=tt`,
                     lines 'f_b<band>_v<k>_ghz = F' at vctrl 0.5, 0.3, 0.4, 0.5, 0.6, 0.7 VDD and VDD - 0.5
 A plot whose run is missing is not drawn, and the script says so and exits non-zero. ROOT (default: this
@@ -70,7 +71,7 @@ if rows:
     ax.set_xlabel("vctrl (V)")
     ax.set_ylabel("frequency (GHz)")
     ax.legend(title="band", fontsize=7)
-    ax.set_title(f"Ring tuning curves, tt (osc bench, {orun})", fontsize=9)
+    ax.set_title(f"Extracted ring's tuning curves, tt (osc bench, {orun})", fontsize=9)
     fig.tight_layout()
     fig.savefig(out / "tuning_tt.png", dpi=80)
 else:

@@ -19,19 +19,25 @@ specs = {s["name"]: s for s in limits["spec"]}
 project = tomllib.loads((root / "signoff" / "pll.toml").read_text()).get("spec", [])
 specs.update({s["name"]: dict(s, project=True) for s in project})
 rows = list(csv.DictReader(values.open()))
+# drawn blocks: a layout key among signoff/pll.toml's [[cell]] entries; every bench that holds one simulates
+# its extraction (the transistor benches osc, duty, standby and loop all hold vco)
+drawn = sorted(c["name"] for c in tomllib.loads((root / "signoff" / "pll.toml").read_text()).get("cell", [])
+               if c.get("layout"))
+TRANSISTOR = "schematic" + (f", {' '.join(drawn)} extracted" if drawn else "")
 lines = [f"Figures of `{run}`, read from its `spec/values.csv` by `tools/results-table.py`. Source: "
          "`model` is the phase-domain model fitted at the corner from the transistor block benches; "
-         "`schematic` is a transistor simulation of the schematic as drawn (diffusion and wire loads, "
-         "not extracted); `RTL` is the logic bench.",
+         "`schematic` is a transistor simulation of the schematics as drawn (diffusion and wire loads)"
+         + (f", with the drawn {', '.join(drawn)} as its capacitance-only extraction (`{TRANSISTOR}`)"
+            if drawn else ", not extracted") + "; `RTL` is the logic bench.",
          "", "| row | where | figure | unit | limit | | source |", "|---|---|---|---|---|---|---|"]
-SOURCE = {"model": "model", "loop": "schematic", "osc": "schematic", "duty": "schematic",
-          "standby": "schematic", "logic": "RTL", "flow": "flow"}
+SOURCE = {"model": "model", "loop": TRANSISTOR, "osc": TRANSISTOR, "duty": TRANSISTOR,
+          "standby": TRANSISTOR, "logic": "RTL", "flow": "flow"}
 
 
 def source(spec):
     src = SOURCE.get(spec.get("figure", "?.").split(".", 1)[0], "?")
     if spec.get("figure", "").endswith("step_error_pct"):
-        src = "schematic against model"
+        src = f"{TRANSISTOR} against model"
     return src + (" (project row)" if spec.get("project") else "")
 
 

@@ -100,6 +100,48 @@ the runs named are design runs (`tools/dev-sim`, `benches/loop.py`) at the corne
   fF route must stay under C3's 0.204 pF. Units (m), not W x 4: one 20 um diode would fall in another model
   bin than the 5 um unit and move the 32:1 ratio the tuning was set on. The nbias clamp XMpd, the same SPICE
   name as the PMOS diode XMPd, is now XMnc.
+- F15. Third cut (the design review, finding C8), a larger bank unit alone: no fixed MIM units, the bank's
+  unit 2.4 to 2.5 um square, inverter NMOS 10 um, 32 to 35 starving units (a scratch deck of bands 0, 1, 2,
+  7, 8 and 15 at 0.5 V, 0.5 VDD and VDD - 0.5 V, at ss, ff and sf) reached ss band 0 at VDD - 0.5 V 1.24 to
+  1.29 GHz and ff band 15 at 0.5 V 0.76 to 0.79 GHz, but the worst overlap at sf fell to 21 to 28% (bands 0
+  and 1; target 40). Cause: at sf (slow NMOS, fast PMOS, cap high, -40 C) band 0 ran 1.46 to 1.79 GHz with a
+  span of only 16 to 17% while the step from band 0 to band 1 was 12.8 to 13.4%, close to the unit's full
+  share of the node; a wider inverter NMOS widened that span, so the slow NMOS edge is the likely limit (not
+  analysed further). Fix: inverter NMOS 10 -> 16 um: the same scratch deck gave 41.7% at sf with ss band 0
+  at the top and ff band 15 at the bottom almost unchanged (1.293 -> 1.298 GHz, 0.787 -> 0.786 GHz).
+- F16. Third cut, other ways that did not pay (same scratch deck): both inverters 33% wider (40/13.3 um)
+  slowed ss band 0 at the top from 1.293 to 1.165 GHz (gate load); the PMOS alone wider (40/10 um) slowed
+  it to 1.140 GHz and left the sf overlap at 27%; 27% more starving current (44.8 units) with the wider
+  inverters lowered the ratio of ss band 0 at the top to ff band 15 at the bottom from 1.58 to 1.47 (ss band
+  0 near its ceiling while ff band 15 follows the current); an inverter NMOS of 22 um raised the overlap but
+  slowed ss band 0 at the top by 4.8%. Not kept.
+- F17. The third cut with 36 starving units met the band plan on the schematic with its floorplan wire
+  loads (ss band 0 at VDD - 0.5 V 1.316 GHz), but its drawn and extracted ring reached only 1.121 GHz there
+  (`signoff sim signoff/pll.toml osc --corner ss` with the vco's layout key, on a scratch copy), 1.9% over
+  band_high's 1.1 GHz: the same thin margin as the second cut (C8). Cause: the extraction put 49 to 53 fF
+  of wiring on each ring node against the 12 fF estimate (the ring channel's VSS shield tracks, the banks'
+  metal 4 bars, the inverters' gates contacted at both ends; docs/notes/vco_layout.md), and 35 fF on each
+  starving drain against 3 fF; the extracted ring ran at 0.85 of the schematic at band 0's top (tt 0.847,
+  ss 0.852). Fix, the band plan re-budgeted from the measured movement: 44 starving units (PMOS 220 um,
+  NMOS 82.5 um): extracted, ss band 0 at the top 1.260 GHz, ff band 15 at 0.5 V 0.845 GHz (limit 0.9), sf
+  overlap 50.1% (the same bench at ss and ff on a scratch copy, at tt, sf and fs on this tree). The ring's
+  share of power grows by about a fifth.
+- F18. Duty after the third cut: with the 16 um inverter NMOS and the extracted ring, the duty bench
+  (`signoff sim signoff/pll.toml duty --samples 30`, with the vco's layout key) gave 50.79 to 53.17% at fs,
+  2 of 60 values over the 53% limit (the second cut's schematic: 48.16 to 52.13% over the five corners).
+  Cause: the first buffer was balanced on the second cut's n1 edges (C5); the wider inverter NMOS and the
+  extraction's load change them, and fs moved up. Attempts, each at fs and sf with 30 samples (first stage
+  PMOS XMb1p / second stage PMOS XMb2p, um): 2.0 / 9.6 and 2.2 / 9.6 raised the duty (fs up to 53.86 and
+  54.45%: a wider first-stage PMOS raises the trip point of nb, but ck's high time grew; the direction was
+  guessed wrong); 1.6 / 9.6 and 1.5 / 9.6 lowered fs and sf alike (sf 46.97 and 45.84% at the bottom); 1.6
+  and 1.7 / 12 lowered sf more than fs (sf down to 45.11%); 1.6 / 7.2 put fs at 53.36%. 1.7 / 8.4 gave fs
+  50.85 to 52.91%, sf 48.65 to 51.50% (1.6 / 8.4 and 1.65 / 8.4 left sf at 47.66 and 47.54%), then tt 50.34
+  to 52.56%, ff 49.58 to 52.32% and ss 50.65 to 53.08% (one value over): the duty sat high at every corner
+  but sf. The second stage's NMOS XMb2n moves all corners alike: 4.8 um (from 4) raised ss to 51.40 to
+  54.26% and sf to 49.10 to 52.32%; 3.2 um lowered ss to 49.23 to 51.93% and sf to 47.51 to 50.65%. Fix:
+  XMb1p 1.7, XMb2p 8.4, XMb2n 3.2 um; tt, ff and fs were not run on this last size before CI's sign-off
+  run, which runs the row at the five corners (its figures: README). The ring's N/P mismatch sets about 1%
+  of sigma (the clkbuf notes). (1.5 um for XMb1p did not pass the layout's DRC as drawn; not pursued.)
 
 ## Divider: div2, div23
 
@@ -509,6 +551,13 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
   now the at-margin case, and a case stepping to a faster band was added beside the slower one. The R2
   drift case read the lock flag before it had fallen and reported 0 timeouts: it now waits for the loss
   of lock first.
+- The D4 band-step cases after the drawn ring's tuning table (tests/cases/osc_tt.svh from the extracted
+  ring at tt): the slower and faster cases, run with fixed ring scales (x1.00, x1.01) that the first table
+  had put 2% over and 1% under a band's frequency at vmid, no longer stepped (MISS in both simulators):
+  with the new table those scales put the target on the other side of the band. Fix: the cases take their
+  scale from the table (d4_scale in tb/tb_pll_logic.sv: the search's band 2% over, 1% under and 0.04%
+  under the target, as the first table placed them), so they test the same place whatever the ring; the
+  case names lost their scale suffix. Both simulators pass the three cases.
 
 ## Model: frequency domain and noise (benches/noise.py, model/noise.py, model/isf.py)
 
@@ -584,3 +633,36 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
 - Code rounded half to even. The twin's code_of used Python's round(); the RTL (and rule.py since the
   logic's change) rounds half up in integers. Fix: floor((2 K_TRIM N + D) / (2 D)). No run so far had
   K_TRIM N / D at an exact half, so no printed code changed.
+
+## Layout: vco (layout/vco.tcl)
+
+Failures met while drawing the ring (`make layout`, then `signoff run signoff/vco.toml --only drc,lvs,pex`).
+- V1. Metal 1 and mcon errors (met1.1, met1.2, mcon.1, mcon.2) at the corners of every tap ring. Cause: the
+  generator's ring with metal 1 on all four sides (viagl, viagr, viagt, viagb) overlaps its mcon arrays at
+  the corners. Fix: metal 1 on the left and right sides only; the straps and ties take those sides.
+- V2. Via on a source/drain strip 0.07 um from the gate bar (met1.2) on the 0.42 um PMOS. Cause: with
+  poly contacts on one side only, the generator shifts the device off its cell's origin (by 0.18 um
+  there), and the script placed its vias from the origin. Fix: the script reads each cell's diffusion
+  box and places from the device's own centre.
+- V3. capm.11 (MIM within 1.34 um of unrelated metal 3): the bank's bottom-plate lead ran under the MIM,
+  and the VSS trunk stood 0.8 um from the first plate. Fix: the lead leaves along the plate's right edge
+  (1.34 um from the MIM) and the bank keeps 1.34 um from other metal 3.
+- V4. LVS: band3 shorted to VSS. Cause: the column's width did not count the switch gates' lanes, so
+  bit 3's gate lane landed on the next stage's VSS trunk. Fix: the column ends past its last lane.
+- V5. LVS: 18 MIM groups in the layout against 12 in the schematic, with a two-column bit. Cause: the
+  generator's columns (nx > 1) do not share their bottom plates. Fix: an m4 bar joins the columns'
+  bottom-plate spines beyond the plates.
+- V6. capm.11 and capm.8 (via2 within 1 um of a MIM): switch gate lanes in m3 beside the taller bits.
+  Fix: the band gates' lanes in m1 (static nets), which passes under the bias channels.
+- V7. nwell.2a (n-well spacing 0.27 um) once each stage had its own n-well: the buffer's well stood next
+  to stage 1's. Fix: the two wells joined.
+- V8. Ring-node wiring, on the second cut's sizes (2 x 2 um MIM units). The first floorplan (banks under
+  the NMOS row, an m4 riser of about 45 um up to the ring channel) extracted 44 fF of wiring on n2 and n3
+  and ran fmax 1.454 GHz at tt in the osc bench (the schematic with its wire loads: 1.546 GHz). Magic
+  extraction of variants of a layout with the banks there put about 10 fF to ground on the riser alone.
+  Fix: the banks beside the NMOS and PMOS rows, their m4 bars along the ring channel (no riser), which
+  also narrowed each stage and shortened the ring tracks: 38.8 fF on n2, fmax 1.507 GHz at tt.
+- V9. Ring nodes coupled to each other. On the band plan's third cut, with the inverters' gates contacted
+  on both ends, each stage's input lane ran beside its output lane for the whole height of XMni and XMpi,
+  0.4 um apart: 3.7 fF between each pair of ring nodes in the extraction. Fix: the lanes 1.6 um apart,
+  2.7 fF a pair.

@@ -199,3 +199,22 @@ folders and cut to 300 ns), run side by side on an otherwise idle machine, took 
 286 s (this session's). What the block benches' threads cost the loop decks beside them in the first wave
 was not measured. So CI stays over the plan's 90 minutes after three attempts, by 7.3 minutes, inside the
 issue's 100 (pending `d10-ci-budget`).
+
+## 11. The drawn ring (issue 7): layout, extraction and the band plan re-budgeted
+
+Design runs of this issue, on the machine shared with two helpers (times are wall times under that load):
+| run | command | time | note |
+|---|---|---|---|
+| layout | `make layout` (Magic in batch) | about 3 s | writes build/gds/vco.gds |
+| drc, lvs, pex | `signoff run signoff/vco.toml --only drc,lvs,pex` | about 25 s | vco.area_um2 12230, vco.wiring_fF 759.6 on the final sizes |
+| osc, schematic with floorplan loads | `tools/dev-sim CORNER benches/osc.sp` | 5 to 9 min | the band helper's third-cut runs (36 starving units) |
+| osc, extracted | `signoff sim signoff/pll.toml osc --corner X` with the vco's layout key | 8.7 to 10 min | 112 transients a corner; the extraction adds 91 devices' worth of wiring capacitors |
+| duty, extracted | `signoff sim -j 2 ... duty --samples 30` | about 5 min at -j 2, 8 min at -j 1 | F18's attempts, fs and sf |
+| model, extracted | `signoff sim signoff/pll.toml model --corner sf` | about 5.5 min | loop_bw 2.17 to 2.33 MHz, peaking at most 1.06 dB, jitter 7.8 to 9.0 ps, code 22 at M = 9 |
+
+The band plan's steps (docs/notes/vco.md, third cut; docs/failures.md F15 to F17): the 36-unit cut met the
+plan's schematic targets (ss band 0 at VDD - 0.5 V 1.316 GHz, ff band 15 at 0.5 V 0.795 GHz, worst overlap
+40.4% at sf); its extraction ran at 0.847 of it at tt's fmax and reached 1.121 GHz at ss (`signoff sim
+signoff/pll.toml osc --corner ss` on a scratch copy with the layout key); 44 starving units, extracted: tt
+1.693 / 0.607 GHz (fmax / fmin), ss 1.260 / 0.447, ff 2.257 / 0.845, sf 1.606 / 0.451 (overlap 50.1%), fs
+1.616 / 0.746 (the ss and ff runs on a scratch copy with the same cells before the buffer's F18 change).

@@ -33,7 +33,7 @@ at tt 114, 143 and 180 uA at 0.5, 0.9 and 1.3 V (`signoff sim signoff/pll.toml o
 cut's (ss band 0 at VDD - 0.5 V 1.121 GHz, ff band 15 at 0.5 V 0.876 GHz) and Kv/f at mid-window within
 0.6%. vtoi's gate on vctrl is about 147 fF (37 fF at k = 1; ac at 1 MHz, 0.9 V, tt).
 
-**vco.** Unchanged in the second cut (failure F10). Three starved stages: PMOS starving pfet_01v8_lvt 160/0.35, inverter pfet_01v8_lvt 30/0.35 and
+**vco (second cut; the third cut changed the bank, the starving devices and the inverter NMOS: section "Third cut: band plan for extraction and drift (C8)").** Unchanged in the second cut (failure F10). Three starved stages: PMOS starving pfet_01v8_lvt 160/0.35, inverter pfet_01v8_lvt 30/0.35 and
 nfet_01v8_lvt 10/0.3, NMOS starving nfet_01v8_lvt 60/0.3. On each node two fixed MIM units (2 x 2 um) and
 a binary bank of 1, 2, 4, 8 units (2 x 2 um, written with m) with one nfet_01v8 switch per bit (0.6 um
 a unit, L 0.15) to VSS; band code 0 = all switches off = fastest. Most of the fixed node capacitance is
@@ -148,7 +148,7 @@ Rerun on the second cut: start from power-up, every one of the 112 points at eac
 = 0 with en tied to the ramp, and none failed to oscillate (`osc_failed_points = 0` at all five corners).
 vtoi's current per branch is in the per-corner table (from `p_vtoi_v*_mw`, both branches, / 2 VDD).
 
-## Unmet and open
+## Unmet and open (second cut)
 
 - ss band 0 at VDD - 0.5 V is 1.120 GHz: over the spec's 1.1 GHz (by 1.8%), under the plan's 1.30 GHz
   schematic margin (the first cut had 1.326). At ss, 1.1 GHz locks in band 0 at vctrl 1.129 V, 81 mV
@@ -175,5 +175,230 @@ vtoi's current per branch is in the per-corner table (from `p_vtoi_v*_mw`, both 
 - No phase-noise or ISF run; no mismatch run; the transistor loop was not rerun with this cut
   (`benches/loop.py` is the lead's run).
 - No PNG plots (matplotlib is not installed on this machine; the README's install step is the lead's).
+
+## Third cut: band plan for extraction and drift (C8)
+
+The design review, finding C8: coverage left too little for extraction (a drawn ring runs slower) and for
+drift (a loop calibrated cold that heats up). Targets on the schematic as drawn, wire loads kept, at every
+corner: worst overlap >= 40% (the limit is 20%; the plan's 8% step budget becomes this overlap budget), band
+0 at VDD - 0.5 V >= 1.30 GHz at ss and sf, band 15 at 0.5 V <= 0.80 GHz at ff and fs, Kv/f near 0.3 /V at
+the lock points and >= 0.20 /V over the window at 1.71 V, the ring kept lightly starved. vtoi is unchanged.
+
+### What changed in cells/vco.spice
+
+| device (each of the three stages) | second cut | third cut | why |
+|---|---|---|---|
+| fixed MIM XCf* | 2 units of 2 x 2 um a node | none | the bank ratio (C8) |
+| bank unit XCb* | 2 x 2 um, bits of 1, 2, 4, 8 units | 2.52 x 2.52 um (1.59 x the area), bits of 1, 2, 4, 8 units | the bank ratio: ff band 15 at 0.5 V under 0.80 GHz |
+| bank switch XMs* (nfet_01v8, L 0.15) | 0.6 um a unit | 0.95 um a unit (0.95, 1.9, 3.8, 7.6 um) | width scaled with the unit's capacitance, Ron x C as before |
+| PMOS starving XMps* | 160/0.35 (32 units of vtoi's 5 um diode unit) | 180/0.35 (36 units) | band 0 at ss |
+| NMOS starving XMns* | 60/0.3 (32 units of 1.875 um) | 67.5/0.3 (36 units) | the same current (finding D9) |
+| inverter NMOS XMni* | 10/0.3 | 16/0.3 | the overlap at sf (failures, Oscillator F15) |
+| inverter PMOS XMpi* | 30/0.35 | 30/0.35 | unchanged (wider was slower at ss, F16) |
+| first buffer XMb* | | unchanged | |
+
+Structure for the layout: per node, bits of 1, 2, 4, 8 units of one MIM size (w = l = 2.52 um, written
+with m), each bit one NMOS switch to VSS, MIM bottom plate on the switch side and top plate on the ring
+node. Bank area by the MIM alone: 15 x 6.35 = 95 um2 a node (second cut: 17 units of 4 um2, 68 um2).
+
+Wire loads (floorplan estimate, redone for the new bank): each switch net 0.5 fF of route and drain strap
+plus the metal3 bottom plate of its units to substrate, about 0.56 fF a unit (plate 2.8 x 2.8 um with
+0.14 um of metal3 around the MIM: 7.8 um2 x 12.4 aF/um2 + 11.2 um x 41 aF/um, the area and perimeter
+capacitances of metal3 in the kit's Magic tech file): 1.06, 1.62, 2.74 and 4.98 fF for bits of 1, 2, 4
+and 8 units (second cut: 1 fF each). Each ring node keeps 12 fF (route between stages about 4 fF, the
+metal4 strap over the 15 top plates about 5 fF, gate stubs about 3 fF); the starving drains keep 3 and 2
+fF. The inverter NMOS's trip point moves down (P/N 30/16 against 30/10): the first buffer's duty was
+balanced on the second cut's n1 edges (issue 6, C5) and needs the duty bench again.
+
+### How it was found
+
+A scratch deck (not in the repository: benches/osc.sp's points for bands 0, 1, 2, 7, 8 and 15 at 0.5 V,
+0.5 VDD and VDD - 0.5 V only, about 80 s a corner) at ss, ff and sf, through `tools/dev-sim CORNER
+DECK` with DEV_CELLDIR pointing at trial copies of the cell. Band 0 at VDD - 0.5 V (ss), band 15 at 0.5 V
+(ff) and the overlap of bands 0 and 1 (sf, the worst pair at every corner), GHz and %:
+
+| trial | unit um | starving units | inverter P/N um | ss band 0 top | ff band 15 bottom | sf overlap 0/1 |
+|---|---|---|---|---|---|---|
+| B | 2.5 | 35.2 | 30/10 | 1.293 | 0.787 | 21.0 |
+| D | 2.5 | 35.2 | 40/13.3 | 1.165 | 0.738 | 38.9 |
+| E | 2.5 | 44.8 | 40/13.3 | 1.344 | 0.916 | 33.8 |
+| H | 2.5 | 35.2 | 40/10 | 1.140 | not run | 27.1 |
+| I | 2.5 | 35.2 | 30/16 | 1.298 | 0.786 | 41.7 |
+| J | 2.5 | 35.2 | 30/22 | 1.236 | 0.759 | not run |
+| K | 2.5 | 36 | 30/16 | 1.316 | 0.803 | 41.3 |
+| L | 2.55 | 36 | 30/16 | 1.311 | 0.784 | 39.4 |
+| M (kept) | 2.52 | 36 | 30/16 | (full run below) | 0.795 | 40.4 |
+
+The binding pair is the ratio of ss band 0 at the top to ff band 15 at the bottom (at least 1.30 / 0.80 =
+1.625) against the overlap at sf: a larger unit raises the first and lowers the second; the inverter NMOS
+raised the sf overlap at almost no cost to the ratio (F15); more current lowered both (F16). M meets all
+three with little to spare: the margins are small (see Unmet).
+
+### Results (benches/osc.sp, third cut)
+
+Final runs: `tools/dev-sim CORNER benches/osc.sp RUNDIR` at the five corners on cells/vco.spice as it
+stands and cells/vtoi.spice unchanged. Per-band Kv/f and the operating points are computed from the deck's
+printed frequencies as in the second cut's section; the deck prints the summary figures.
+
+#### Per corner
+
+Worst overlap: the deck's overlap_pct, with the pair that sets it. vtoi's current at k = 4 (`p_vtoi_v*_mw` / 2 VDD). vco power: `p_b*_v3_mw` (ring and first buffer).
+
+| corner | fmin (band 15, 0.5 V) GHz | fmax (band 0, VDD - 0.5 V) GHz | worst overlap % | largest step at mid-window % | largest step at 0.5 V % | bank ratio b0/b15 at 0.5 VDD | Kv/f min..max /V | Kv flatness % | failed points | vtoi uA a branch at 0.5 V / 0.5 VDD / VDD - 0.5 V | vco mW, band 0 / band 7 / band 15 at 0.5 VDD |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt (1.80 V) | 0.570 | 1.762 | 63.6 (bands 0/1) | 8.25 | 9.02 | 2.38 | 0.253..0.389 | 11.4 | 0 | 114.1 / 142.6 / 180.4 | 2.81 / 2.67 / 2.57 |
+| ss (1.71 V) | 0.419 | 1.316 | 53.1 (bands 0/1) | 8.95 | 9.65 | 2.53 | 0.221..0.368 | 7.2 | 0 | 91.9 / 112.4 / 137.8 | 2.05 / 1.96 / 1.89 |
+| ff (1.89 V) | 0.795 | 2.338 | 73.0 (bands 0/1) | 7.20 | 7.92 | 2.18 | 0.260..0.391 | 13.9 | 0 | 149.0 / 189.0 / 245.0 | 3.97 / 3.79 / 3.64 |
+| sf (1.71 V) | 0.421 | 1.711 | 40.4 (bands 0/1) | 11.97 | 13.13 | 3.15 | 0.209..0.466 | 21.8 | 0 | 87.9 / 110.0 / 141.4 | 1.93 / 1.76 / 1.67 |
+| fs (1.89 V) | 0.711 | 1.663 | 73.7 (bands 1/2) | 5.40 | 5.69 | 1.87 | 0.187..0.288 | 4.9 | 0 | 146.0 / 180.7 / 223.6 | 3.79 / 3.72 / 3.65 |
+
+#### Tuning curves at tt (GHz)
+
+| band | 0.50 V | 0.54 V (0.3 VDD) | 0.72 V | 0.90 V | 1.08 V | 1.26 V (0.7 VDD) | 1.30 V | Kv/f at 0.4-0.6 VDD, /V | vco mW at 0.90 V |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 1.424 | 1.438 | 1.507 | 1.585 | 1.665 | 1.745 | 1.762 | 0.277 | 2.81 |
+| 1 | 1.306 | 1.320 | 1.388 | 1.465 | 1.544 | 1.622 | 1.639 | 0.295 | 2.79 |
+| 2 | 1.199 | 1.212 | 1.279 | 1.353 | 1.430 | 1.506 | 1.523 | 0.311 | 2.77 |
+| 3 | 1.110 | 1.123 | 1.188 | 1.260 | 1.335 | 1.409 | 1.425 | 0.324 | 2.74 |
+| 4 | 1.026 | 1.038 | 1.101 | 1.171 | 1.243 | 1.314 | 1.330 | 0.336 | 2.72 |
+| 5 | 0.959 | 0.971 | 1.031 | 1.099 | 1.168 | 1.238 | 1.253 | 0.347 | 2.70 |
+| 6 | 0.898 | 0.909 | 0.967 | 1.032 | 1.099 | 1.166 | 1.180 | 0.355 | 2.68 |
+| 7 | 0.846 | 0.857 | 0.912 | 0.975 | 1.039 | 1.104 | 1.118 | 0.363 | 2.67 |
+| 8 | 0.794 | 0.804 | 0.857 | 0.917 | 0.979 | 1.041 | 1.055 | 0.370 | 2.64 |
+| 9 | 0.752 | 0.763 | 0.814 | 0.872 | 0.931 | 0.992 | 1.005 | 0.375 | 2.63 |
+| 10 | 0.714 | 0.724 | 0.773 | 0.828 | 0.886 | 0.944 | 0.957 | 0.380 | 2.62 |
+| 11 | 0.680 | 0.690 | 0.737 | 0.791 | 0.847 | 0.903 | 0.915 | 0.385 | 2.60 |
+| 12 | 0.648 | 0.656 | 0.702 | 0.754 | 0.807 | 0.862 | 0.873 | 0.388 | 2.59 |
+| 13 | 0.620 | 0.628 | 0.673 | 0.722 | 0.774 | 0.827 | 0.838 | 0.392 | 2.58 |
+| 14 | 0.593 | 0.602 | 0.644 | 0.692 | 0.743 | 0.793 | 0.805 | 0.395 | 2.57 |
+| 15 | 0.570 | 0.578 | 0.619 | 0.666 | 0.715 | 0.764 | 0.775 | 0.398 | 2.57 |
+
+vtoi supply power at tt (`p_vtoi_v*_mw`): 0.411, 0.419, 0.462, 0.514, 0.572, 0.635, 0.650 mW at the seven control voltages (vtoi unchanged: within 1% of four times the second cut's k = 1 figures above).
+
+#### Expected operating points (band whose frequency at 0.5 VDD is nearest the target, as the search picks; vctrl interpolated)
+
+| corner | 0.9 GHz (M = 9) | 1.0 GHz (M = 10) | 1.1 GHz (M = 11) |
+|---|---|---|---|
+| tt | band 8, vctrl 0.848 V, Kv 0.333 GHz/V, Kv/f 0.37 /V | band 7, vctrl 0.970 V, Kv 0.360 GHz/V, Kv/f 0.36 /V | band 5, vctrl 0.903 V, Kv 0.387 GHz/V, Kv/f 0.35 /V |
+| ss | band 4, vctrl 0.951 V, Kv 0.272 GHz/V, Kv/f 0.30 /V | band 2, vctrl 0.773 V, Kv 0.290 GHz/V, Kv/f 0.29 /V | band 1, vctrl 0.803 V, Kv 0.296 GHz/V, Kv/f 0.27 /V |
+| ff | band 15, vctrl 0.824 V, Kv 0.370 GHz/V, Kv/f 0.41 /V | band 13, vctrl 0.900 V, Kv 0.393 GHz/V, Kv/f 0.39 /V | band 11, vctrl 0.934 V, Kv 0.420 GHz/V, Kv/f 0.38 /V |
+| sf | band 5, vctrl 0.769 V, Kv 0.344 GHz/V, Kv/f 0.38 /V | band 4, vctrl 0.816 V, Kv 0.356 GHz/V, Kv/f 0.36 /V | band 3, vctrl 0.799 V, Kv 0.369 GHz/V, Kv/f 0.34 /V |
+| fs | band 12, vctrl 0.970 V, Kv 0.246 GHz/V, Kv/f 0.27 /V | band 9, vctrl 0.944 V, Kv 0.276 GHz/V, Kv/f 0.28 /V | band 7, vctrl 0.989 V, Kv 0.286 GHz/V, Kv/f 0.26 /V |
+
+#### Targets (C8), schematic as drawn
+
+| target | tt | ss | ff | sf | fs | met |
+|---|---|---|---|---|---|---|
+| worst overlap >= 40% | 63.6 | 53.1 | 73.0 | 40.4 | 73.7 | yes; sf by 0.4 point |
+| band 0 at VDD - 0.5 V >= 1.30 GHz (ss, sf) | | 1.316 | | 1.711 | | yes; ss by 1.2% (second cut 1.120) |
+| band 15 at 0.5 V <= 0.80 GHz (ff, fs) | | | 0.795 | | 0.711 | yes; ff by 0.6% (second cut 0.876) |
+| Kv/f >= 0.20 /V over the window at 1.71 V | | 0.221 | | 0.209 | | yes (fs at 1.89 V: 0.187, as before outside this budget) |
+| Kv/f near 0.3 /V at the lock points | 0.35..0.37 | 0.27..0.30 | 0.38..0.41 | 0.34..0.38 | 0.26..0.28 | near; tt a little over the second cut's 0.32..0.34 |
+| spec: band_low <= 0.9 GHz, band_high >= 1.1 GHz, overlap >= 20% | | | | | | yes at all five |
+
+Lock points moved toward mid-window where they were near an edge: ss M = 11 locks in band 1 at 0.803 V
+(second cut: band 0 at 1.129 V, 81 mV under the top), ff M = 9 in band 15 at 0.824 V (second cut: 0.581 V).
+
+Cost: the ring's current is 12.5% higher (36 starving units against 32) and its band 0 node lighter.
+vco supply at tt, band 7 at 0.5 VDD: 2.67 mW against 2.23 mW (+0.44 mW); at the tt 1.0 GHz lock point (band
+7, vctrl 0.970 V, interpolated between `p_b7_v3_mw` and `p_b7_v4_mw`) 2.73 against 2.27 mW (+0.46 mW), so
+the loop's 5.1 mW at tt becomes about 5.6 mW against the 14 mW limit (estimate: only the osc bench was
+run). At ff (1.89 V, -40 C) the vco draws 3.64 to 3.97 mW at 0.5 VDD. Area: 15 MIM units of 6.35 um2 a node
+instead of 17 of 4 um2 (+40% of MIM area); the starving devices 12.5% wider.
+
+Pump codes follow 1/Kv (g = Icp Kv / N): Kv at the tt lock points is 0.333, 0.360, 0.387 GHz/V against the
+second cut's 0.310, 0.329, 0.355, so the trim's codes fall by about 7 to 9% at tt; the loop was not rerun.
+
+#### Unmet and open (third cut)
+
+- Margins are small: sf overlap 40.4% (target 40), ss band 0 at the top 1.316 GHz (1.30), ff band 15 at
+  0.5 V 0.795 GHz (0.80). The trials show no setting of this structure that gives all three more room at
+  once (F15, F16): the ratio of ss band 0 at the top to ff band 15 at the bottom (1.655 here, at least 1.625
+  needed) trades against the overlap at sf, where the steps follow the cap-high unit (11.97% at mid-window,
+  13.1% at 0.5 V) while band 0's span is about 20%.
+- Kv flatness at sf 21.8% and ff 13.9% (limit +-15% in the plan's trim budget; second cut 21.0 and 12.2):
+  sf still unmet (F13).
+- Kv/f at the tt lock points 0.35 to 0.37 /V, over the second cut's 0.32 to 0.34.
+- Not rerun on the third cut: duty (the inverter NMOS is wider, so n1's edges and trip point moved: the
+  duty bench at sf and fs is needed before the first buffer is trusted), standby and en start-up (the
+  starving devices are 12.5% wider: more off leakage at fs, 125 C), vctrl gate capacitance (vtoi
+  unchanged), phase noise and jitter (more current and a wider inverter NMOS: the model bench
+  is needed), the transistor loop. Every point of the osc bench started from power-up at all five corners
+  (`osc_failed_points = 0`).
+- Extraction: this is still the schematic with floorplan wire loads; the layout's extraction decides how
+  much of the margin is left.
+
+Wall time of `tools/dev-sim CORNER benches/osc.sp RUNDIR` on the third cut, two of these runs at once with
+other users' runs on the machine: tt 456 s, ss 469 s, ff 553 s, sf 488 s, fs 498 s (not timed alone).
+
+## Drift with temperature after calibration (second review, R2)
+
+The osc bench (`benches/osc.sp`, on the third cut's schematic with its floorplan wire loads, as in the runs
+above, before the drawn cell dropped them) at -40 C and 125 C at each corner's process, supply
+and res/cap (tt 1.8 V; ss 1.71 V res/cap high; ff 1.89 V res/cap low; sf 1.71 V; fs 1.89 V): ten runs.
+Headers: build/dev/header_CORNER_m40.spice and header_CORNER_125.spice are copies of
+build/dev/header_CORNER.spice (`make dev-headers`) with only the `.temp` line changed. Four of them equal
+the corner's own temperature (ss and fs are at 125 C, ff and sf at -40 C): those four runs gave frequencies
+identical to the corner runs of the section above, line for line. Commands:
+
+    tools/dev-sim CORNER_T benches/osc.sp build/hband/full/drift_CORNER_T   # T = m40, 125; folders then moved to build/drift/osc_CORNER_T
+    python3 tools/drift.py build/drift
+
+`tools/drift.py` reads the ten logs (f_b<band>_v<k>_ghz) and, for M = 9, 10, 11 (0.9, 1.0, 1.1 GHz), takes
+the band the search picks at one extreme (frequency at 0.5 VDD nearest the target) and the lock vctrl in
+that band there and at the other extreme (piecewise-linear between the bench's seven control voltages;
+outside the band's span extrapolated from its end segment and marked), both ways. Headroom is the distance
+from the calibrated lock point to the window edge it moves toward; the allowed change is the temperature
+change that uses the headroom up if vctrl moves linearly between the two extremes (165 C apart), a
+straight-line estimate from two temperatures.
+
+| corner | M | calibrated at | band | vctrl at calibration V | runs at | vctrl there V | movement mV | in window | headroom mV | allowed change C |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt (1.80 V) | 9 | -40 C | 9 | 0.913 | 125 C | 1.161 | +249 | yes | 387 | >= 165 |
+| tt (1.80 V) | 9 | 125 C | 7 | 0.815 | -40 C | 0.600 | -216 | yes | 315 | >= 165 |
+| tt (1.80 V) | 10 | -40 C | 7 | 0.874 | 125 C | 1.178 | +304 | yes | 426 | >= 165 |
+| tt (1.80 V) | 10 | 125 C | 6 | 0.995 | -40 C | 0.717 | -278 | yes | 495 | >= 165 |
+| tt (1.80 V) | 11 | -40 C | 6 | 0.957 | 125 C | 1.357 | +401 | NO (extrapolated) | 343 | 141 |
+| tt (1.80 V) | 11 | 125 C | 4 | 0.934 | -40 C | 0.571 | -363 | yes | 434 | >= 165 |
+| ss (1.71 V) | 9 | -40 C | 4 | 0.745 | 125 C | 0.951 | +206 | yes | 465 | >= 165 |
+| ss (1.71 V) | 9 | 125 C | 4 | 0.951 | -40 C | 0.745 | -206 | yes | 451 | >= 165 |
+| ss (1.71 V) | 10 | -40 C | 3 | 0.756 | 125 C | 1.035 | +279 | yes | 454 | >= 165 |
+| ss (1.71 V) | 10 | 125 C | 2 | 0.773 | -40 C | 0.326 | -446 | NO (extrapolated) | 273 | 101 |
+| ss (1.71 V) | 11 | -40 C | 2 | 0.742 | 125 C | 1.121 | +378 | yes | 468 | >= 165 |
+| ss (1.71 V) | 11 | 125 C | 1 | 0.803 | -40 C | 0.148 | -655 | NO (extrapolated) | 303 | 76 |
+| ff (1.89 V) | 9 | -40 C | 15 | 0.824 | 125 C | 1.035 | +211 | yes | 566 | >= 165 |
+| ff (1.89 V) | 9 | 125 C | 14 | 0.915 | -40 C | 0.734 | -181 | yes | 415 | >= 165 |
+| ff (1.89 V) | 10 | -40 C | 13 | 0.900 | 125 C | 1.187 | +286 | yes | 490 | >= 165 |
+| ff (1.89 V) | 10 | 125 C | 11 | 0.901 | -40 C | 0.687 | -214 | yes | 401 | >= 165 |
+| ff (1.89 V) | 11 | -40 C | 11 | 0.934 | 125 C | 1.281 | +347 | yes | 456 | >= 165 |
+| ff (1.89 V) | 11 | 125 C | 9 | 0.967 | -40 C | 0.704 | -263 | yes | 467 | >= 165 |
+| sf (1.71 V) | 9 | -40 C | 5 | 0.769 | 125 C | 0.856 | +87 | yes | 441 | >= 165 |
+| sf (1.71 V) | 9 | 125 C | 5 | 0.856 | -40 C | 0.769 | -87 | yes | 356 | >= 165 |
+| sf (1.71 V) | 10 | -40 C | 4 | 0.816 | 125 C | 0.978 | +162 | yes | 394 | >= 165 |
+| sf (1.71 V) | 10 | 125 C | 4 | 0.978 | -40 C | 0.816 | -162 | yes | 478 | >= 165 |
+| sf (1.71 V) | 11 | -40 C | 3 | 0.799 | 125 C | 1.024 | +225 | yes | 411 | >= 165 |
+| sf (1.71 V) | 11 | 125 C | 2 | 0.722 | -40 C | 0.432 | -290 | NO (extrapolated) | 222 | 126 |
+| fs (1.89 V) | 9 | -40 C | 14 | 0.970 | 125 C | 1.223 | +253 | yes | 420 | >= 165 |
+| fs (1.89 V) | 9 | 125 C | 12 | 0.970 | -40 C | 0.792 | -178 | yes | 470 | >= 165 |
+| fs (1.89 V) | 10 | -40 C | 11 | 0.944 | 125 C | 1.230 | +286 | yes | 446 | >= 165 |
+| fs (1.89 V) | 10 | 125 C | 9 | 0.944 | -40 C | 0.735 | -210 | yes | 444 | >= 165 |
+| fs (1.89 V) | 11 | -40 C | 9 | 0.970 | 125 C | 1.327 | +357 | yes | 420 | >= 165 |
+| fs (1.89 V) | 11 | 125 C | 7 | 0.989 | -40 C | 0.725 | -264 | yes | 489 | >= 165 |
+
+Worst movement: -655 mV (ss, M = 11, band 1, calibrated at 125 C, run at -40 C; extrapolated beyond the band).
+Cases whose lock point leaves the window at the other extreme: 4 of 30.
+Smallest allowed temperature change after calibration: 76 C (ss, M = 11, band 1, calibrated at 125 C).
+
+Reading: heating after calibration raises vctrl and cooling lowers it, by 87 to 378 mV over the 165 C in
+the 26 cases that stay in the window (sf moves least, about 0.5 to 1.4 mV/C; tt, ss, ff, fs 1.1 to 2.3
+mV/C). The band bottoms (0.5 V) move little with temperature and the tops much (tt band 0 at VDD - 0.5 V:
+1.944 GHz at -40 C, 1.762 at 27 C, 1.556 at 125 C; band 15 at 0.5 V: 0.570, 0.570, 0.565 GHz), so a loop
+calibrated hot and then cooled runs out of window first. Four cases leave the window: ss M = 11 calibrated
+at 125 C and cooled (band 1 runs over 1.1 GHz at 0.5 V at -40 C: the worst, -655 mV extrapolated, allowed
+change about 76 C), ss M = 10 calibrated hot and cooled (about 101 C), sf M = 11 calibrated hot and cooled
+(about 126 C) and tt M = 11 calibrated at -40 C and heated (about 141 C). Every other case stays in the
+window over the full 165 C. So after a calibration the PLL holds lock over about 76 C of change at the worst
+(ss, 1.1 GHz, cooling; straight-line estimate); beyond that the lock timeout must recalibrate. These are schematic figures: the
+drawn ring's extraction will move the band plan and with it these margins.
 
 Design failures of this block are in docs/failures.md.
