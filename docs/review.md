@@ -12,8 +12,8 @@ its figures are in the README's results table.
 | id | finding, in short | test or run that shows it | status |
 |---|---|---|---|
 | D1 | the first filter peaks 2.2 dB at best; amended to C1 2 pF, C2 50 pF, R2 12 kOhm, R3 18 kOhm, C3 0.2 pF | the filter measured at the corner (`lpf_*` lines of the loop and model benches); the model bench's bandwidth, peaking and phase margin at every corner and M, and at trim x0.8 and x1.25 (`bw_mhz_trim_lo/_hi`, `peaking_db_trim_lo/_hi`); `tests/test_model.py` (the plan's nominal: 2.21 MHz, 1.19 dB, 64.8 deg; spread 1.75 to 2.85 MHz, at most 1.64 dB, at least 61.2 deg) | done: CI's sign-off run of this session (3959609), loop_bw 1.76 to 2.40 MHz and peaking at most 1.69 dB at every corner and M (README, results), with C3's device reduced so that C3 with the four-times V-to-I's gate stays 0.204 pF at tt (docs/failures.md F14); earlier design runs of the model bench at the five corners: 1.76 to 2.39 MHz, at most 1.68 dB after trim; at trim x0.8 and x1.25 1.44 (ff, M = 9, x0.8) to 3.02 MHz, at most 1.95 dB (docs/notes/model.md) |
-| D2 | a schematic with token wire loads runs fast; the drawn ring may run at 0.45 to 0.8 of it | every MOSFET with ad, as, pd, ps and every net with its wire load in `cells/*.spice` and `top/*.spice`; osc bench on the schematic at ss, sf, ff, fs | netlists: done (`tools/check-cells.py` in `make test`); osc bench on the schematic: see README, results; the plan's margins are not met at ss and only just at ff (pending `d2-coverage-margins`); extraction: the layout step |
-| D3 | band steps grow at cap high; Kv/f must be at least 0.20 /V | osc bench: worst overlap among bands 0 to 3 at ss and sf | osc bench (`make osc CORNER=sf`): overlap at least 58% at every corner, Kv/f at least 0.214 /V at 1.71 V; the largest step at sf is 8.78% (pending `d3-band-steps-sf`; the review of the first cut, C8, turns the step budget into an overlap budget at the layout step); docs/notes/vco.md |
+| D2 | a schematic with token wire loads runs fast; the drawn ring may run at 0.45 to 0.8 of it | every MOSFET with ad, as, pd, ps and every net with its wire load in `cells/*.spice` and `top/*.spice` (a drawn cell carries none); osc bench on the schematic at ss, sf, ff, fs, and on the extraction with the movement reported | done: netlists (`tools/check-cells.py` in `make test`); the third cut met the plan's schematic margins (ss band 0 at the top 1.316 GHz, ff band 15 at the bottom 0.795 GHz; design runs, docs/notes/vco.md); the drawn ring's extraction runs at 0.80 to 0.91 of the schematic with floorplan loads (README, "The drawn ring": movement table from CI's sign-off run of 29d42e5 and `make movement`), and the band plan is budgeted on the extraction (C8) |
+| D3 | band steps grow at cap high; Kv/f must be at least 0.20 /V | osc bench: worst overlap among bands 0 to 3 at ss and sf | done as amended by C8: the plan's 8% step budget became an overlap budget (the plan, Budgets: overlap >= 40% with steps up to about 12%); the extracted ring's worst overlap is 50.1% (sf), its largest step at mid-window 10.4% (sf), Kv/f over the window at 1.71 V at least 0.209 /V (ss; fs at 1.89 V 0.160) and at the lock points 0.225 to 0.378 /V (README, movement table, CI's sign-off run of 29d42e5); docs/notes/vco.md |
 | D4 | coarse counting makes the trim and search wrong | the model's sequencer twin swept over count phase and the target's place between bands (`make model-dev MODEL_ARGS=--d4`); logic bench cases of search and trim over count phase, and of the band-step fallback | logic bench (`bash benches/logic.sh`): 99 calibrations over ring x0.95 to x1.05 and three count phases, all valid, code within 0.971 to 1.027 of its aim, band steps to a slower and to a faster band; the model's D4 sweep at tt: 312 cases, bandwidth 2.13 to 2.31 MHz, peaking 1.16 to 1.22 dB, lock vctrl 0.81 to 0.98 V (docs/notes/model.md); the sweep at the other corners: not run |
 | D5 | forcing 52 pF from the ladder is too slow | bias + lpf bench at ss, vmid -> vlo -> vhi, residual at each window start under 5 mV | first cut: `make bias CORNER=ss` (the bias design deck, docs/notes/cp.md); as a signed-off bench: not built (the model's cold start takes the plan's 0.4 us a forced level) |
 | D6 | the late guard latches on events that are no loss | logic bench cases (M 10 -> 9, one and two missing edges, 20 us loss with 8 return phases); model relock at fs | done: the logic bench's D6 cases end locked under Verilator and Icarus; the model's relock at fs 1.48 to 1.50 us with the measured leakage and guard charge (model bench, row relock) |
@@ -31,7 +31,7 @@ a case for each.
 | id | case, in short | rule taken into the plan | test that will show it | status |
 |---|---|---|---|---|
 | R1 | with the reference stopped, the lock flag (clocked by `ref`) stays high while the ring drifts; STATUS is read through a `ref`-clocked port | the `fcnt` monitor's confirmed loss clears the lock flag asynchronously; the flag rises again only after a new 64-cycle lock count; `ref_lost` is a pin | logic bench: locked, reference stopped 20 us and for good: the flag falls within the monitor's confirmation time, and rises only after 64 cycles once edges return | done: `r1_reference_stopped_20us`, `r1_reference_stopped_for_good` (the flag falls 83 to 87 ns after the last edge, rises 1.67 us after the return); planted fault `logic_lock_flag_not_cleared` |
-| R2 | temperature drift after calibration pushes vctrl out of the window, and nothing recalibrates | every closed-loop state has a lock timeout that starts a full calibration; the osc bench budgets drift: codes found at one temperature extreme keep vctrl inside the window at the other | osc bench at the same process and supply, -40 C and 125 C; logic bench: loss of lock for longer than the timeout restarts calibration | logic: done (`r2_drift_recalibrates`, `r2_no_lock_timeout`); the osc bench's drift budget: open (pending `review-r2-temperature-drift-recalibration`, with the layout step) |
+| R2 | temperature drift after calibration pushes vctrl out of the window, and nothing recalibrates | every closed-loop state has a lock timeout that starts a full calibration; the osc bench budgets drift: codes found at one temperature extreme keep vctrl inside the window at the other | osc bench at the same process and supply, -40 C and 125 C (`make drift`, on the extracted ring); logic bench: loss of lock for longer than the timeout restarts calibration | logic: done (`r2_drift_recalibrates`, `r2_no_lock_timeout`); drift budget (`make drift`, commit 29d42e5, `tools/drift.py`): vctrl moves 74 to 494 mV over 165 C, 24 of 30 cases stay in the window, the least allowed change after calibration is 136 C (README, "The drawn ring"; docs/notes/vco.md); the six cases that leave the window over the full 165 C stay open (pending `review-r2-temperature-drift-recalibration`), the lock timeout recalibrates them |
 | R3 | a reference gap during the trim lengthens the window while fcnt counts on: a wrong code passes the 10% check | a loss that the `fcnt` monitor confirms during search or trim restarts calibration from the band search once edges return | logic bench: M = 10, 12 missing reference edges in the vhi window: calibration restarts and the final code equals the gap-free one | done: `r3_gap_in_vhi_window` (the search restarts; final band 6, code 25, as without the gap); windows with one or two missing edges short of a confirmed loss are counted again (`gap_*` cases) |
 | R4 | standby exit reuses codes that a write of M or an interrupted calibration made stale | a codes-valid bit: cleared on any write of M or BAND and when calibration starts, set when it completes; standby exit skips calibration only when it is set | logic bench: lock at M = 10, standby, write M = 11, exit: full calibration runs; standby during trim, exit: full calibration runs | done: `r4_write_m_in_standby`, `r4_standby_during_trim` (a full calibration runs in both) |
 
@@ -46,6 +46,6 @@ a case for each.
 | C5 | duty 51.9% at sf before mismatch | the duty bench: vco + clkbuf + 150 fF, 30 samples, every corner, 0.9 and 1.1 GHz | done: first buffer (a NAND with en, then a larger second stage) and clkbuf balanced together on the real ck edges; without mismatch 49.29 to 50.74% at the five corners (design runs, docs/notes/clkbuf.md); CI's sign-off run, 30 samples at 0.9 and 1.1 GHz at every corner: 48.42 to 52.12%, met |
 | C6 | the late guard never armed in the loop bench; it set at fs on a 400 ps fdiv lead | the loop bench drives `arm` and `clr` as the logic does (arm after 64 cycles of `win`), then a 200 ps phase step with arm high: `late_set_after_arm`; `make pfdcp PFDCP_ARGS=--guard` | the guard now samples DN with no reference edge: it sets at a fdiv lead of 525, 625, 450, 575, 500 ps or more at tt, ss, ff, sf, fs (docs/notes/pfd.md); CI's sign-off run of this session (3959609): in all 15 runs arm rose at 1.30 to 1.46 us, before the 1.55 us phase step, and `late` never set after it (sf included, now that the loop pulls in there: L10) |
 | C7 | standby: clkbuf idles mid-rail, cp and bias draw current with en low | the standby bench (`benches/standby.sp`: the whole PLL, en low, codes kept), project rows standby_current_tt, standby_current_leaky, standby_clk_out | done: clkbuf parks its output low with no crowbar current, the ring's first buffer parks ck low, cp sleeps with no reference current (0.15 uA at fs), and each TSPC div2 holds its dynamic node at VDD while en is low (one PMOS a cell), so every clock of the divider parks low (the divider drew 126 uA at ff before: docs/notes/divider.md); CI's sign-off run of this session (clean clone of 3959609, standby bench): the whole PLL 6.98 uA at tt, 7.49 uA at ff, 35.7 uA at fs (the V-to-I, four times larger this session, leaks more at 125 C), all met; clk_out at most 0.1 mV at every corner |
-| C8 | coverage leaves little for extraction and drift | osc bench at every corner on the schematic and the extraction | with the layout step (issue 7); pending `d2-coverage-margins` |
+| C8 | coverage leaves little for extraction and drift | osc bench at every corner on the schematic and the extraction; osc bench at -40 and 125 C at each process and supply (`make drift`) | done: third cut (no fixed MIM, 2.52 um unit, inverter NMOS 16 um, 36 starving units) met the schematic targets (overlap >= 40.4%, ss top 1.316 GHz, ff bottom 0.795 GHz; design runs, docs/notes/vco.md); its extraction left 1.121 GHz at ss (F17), so the plan was re-budgeted from the measured movement: 44 starving units; CI's sign-off run of 29d42e5, extracted: band_high 1.260 GHz at ss, band_low 0.845 GHz at ff, worst overlap 50.1% (README, movement table); drift: R2 |
 | C9 | the hold-leakage budget in the cp notes was 1000 times too small | docs/notes/cp.md; the model's relock with the leakage it used (`relock_leak_na_m*`) | done: budget 26 nA (10 mV over 20 us on 52 pF); the pump's hold leakage 77 pA at fs on the issue 6 cells, the force switches 24 to 30 pA; the relock row prints the leakage and droop it used |
 | C10 | device bypass ran the ring 0.74% fast | the loop bench's ring at the lock point at its own step against 5 ps, no bypass (`ring_step_error_pct`); the loop's vctrl against the prediction (`vctrl_window_minus_pred_mv`) | bypass off and KLU on in every transient that gives a figure; CI's sign-off run of this session (3959609): the ring at the loop's step -0.085 to -0.141% against 5 ps at the 15 lock points (within 0.15%), vctrl in the lock window 1.2 to 3.3 mV over the prediction; the model comparison takes the ring the deck simulates (L7) |

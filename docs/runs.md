@@ -218,3 +218,25 @@ plan's schematic targets (ss band 0 at VDD - 0.5 V 1.316 GHz, ff band 15 at 0.5 
 signoff/pll.toml osc --corner ss` on a scratch copy with the layout key); 44 starving units, extracted: tt
 1.693 / 0.607 GHz (fmax / fmin), ss 1.260 / 0.447, ff 2.257 / 0.845, sf 1.606 / 0.451 (overlap 50.1%), fs
 1.616 / 0.746 (the ss and ff runs on a scratch copy with the same cells before the buffer's F18 change).
+
+## 12. CI's sign-off run of commit 29d42e5 (the drawn ring in every bench): over CI's time
+
+`bash .ci/run` (CI=true, empty HOME) on a clean clone of commit 29d42e5 with the shared folder beside it,
+started 05:21:51 on this session's 8-core machine. There, `make test` ran the drawn ring's sign-off
+(`signoff run -j 3 signoff/vco.toml`) beside the PLL's (`-j 8`). The ring's sign-off ended SIGNOFF PASS
+(DRC 24 s, LVS 6 s, pex 5 s, spec 1636 s, its LVS fault caught in 16 s). Of this run, read from its folders:
+| bench | runs | time of one run | note |
+|---|---|---|---|
+| osc (pll) | 5 | 25.5 to 27.7 min | 10.6 min in run 10; the extraction (about 27% slower alone, docs/notes/vco_layout.md) and the ring's own three osc runs beside them |
+| model | 5 | 10.1 to 11.6 min | 286 to 334 s in run 10 |
+| loop, first wave | 8 | 45.6 to 56.7 min | 28 to 43 min in run 10; tt, M = 10: 105130 time points against 105322, 2731 s of analysis against 2091 |
+| loop, second wave | 7 | about 45 to 56 min (from their progress) | started 06:25 to 06:42 |
+Two osc runs of the drift study (`make drift`, fs at -40 and 125 C) ran beside the second wave from 06:32
+to about 06:50 at normal priority (before that at nice 19). The loop decks' time points are those of run
+10 to 0.2%, so the decks cost more a point: the first wave ran beside eight osc runs for its first 16 to 28
+minutes, and the extraction adds 15 MOSFETs (46 against 31) and its wiring capacitors to the ring. How much
+of the 31% at tt, M = 10 is the extraction and how much the load was not measured. The run's end was
+after this session's stop (the second wave's last deck was at 0.96 of 2.0 us at 07:06): from the decks'
+progress, the whole run would take about 135 to 140 min, over CI's 120. The README's test command now runs
+the ring's sign-off first, alone (about 10 min: three osc runs at once), then the PLL's; that order was
+not run.
