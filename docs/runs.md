@@ -235,8 +235,8 @@ Two osc runs of the drift study (`make drift`, fs at -40 and 125 C) ran beside t
 to about 06:50 at normal priority (before that at nice 19). The loop decks' time points are those of run
 10 to 0.2%, so the decks cost more a point: the first wave ran beside eight osc runs for its first 16 to 28
 minutes, and the extraction adds 15 MOSFETs (46 against 31) and its wiring capacitors to the ring. How much
-of the 31% at tt, M = 10 is the extraction and how much the load was not measured. The run's end was
-after this session's stop (the second wave's last deck was at 0.96 of 2.0 us at 07:06): from the decks'
-progress, the whole run would take about 135 to 140 min, over CI's 120. The README's test command now runs
+of the 31% at tt, M = 10 is the extraction and how much the load was not measured. The PLL's spec check
+ended after 7387 s (123.1 min; 20 of 25 items passed, the five others on signoff/pending), at 07:25; its
+faults were still running at this writing, so the whole run takes over 125 min, over CI's 120. The README's test command now runs
 the ring's sign-off first, alone (about 10 min: three osc runs at once), then the PLL's; that order was
 not run.
