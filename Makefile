@@ -23,26 +23,40 @@
 #   make movement   the ring on its schematic with the floorplan wire loads (benches/vco_floorplan_loads.spice)
 #                   through the osc bench at the five corners (DRIFT_JOBS at once), then the movement table
 #                   against the extraction's osc runs of `make test` (tools/movement.py)
-#   make layout     the ring's layout (layout/vco.tcl, Magic in batch): writes build/gds/vco.gds
+#   make loop-sweep the loop bench's whole transistor run at all 15 points (M = 9, 10, 11 at five corners), its
+#                   table written into docs/runs.md with the commit (tools/loop-sweep.sh, SWEEP_JOBS at once)
+#   make crossings  each block's shortest design deck at the crossings of the specification's ranges
+#                   (tools/crossings.sh), its table into docs/runs.md
+#   make layout     the ring's layout (layout/vco.tcl, Magic in batch): rewrites build/gds/vco.gds; the targets
+#                   that simulate the ring's extraction (run, loop, osc, model, duty, standby, drift) build it
+#                   first when it is missing or older than layout/vco.tcl or the Magic rc
 CORNER ?= tt
 MDIV ?= 10
 TWINS ?=
 PYTHON ?= python3
 CONFIG = signoff/pll.toml
+GDS = build/gds/vco.gds
 
-.PHONY: layout drift movement model model-dev duty standby pfdcp test-model noise-dev logic synth setup run test loop behav-loop loop-dev pump-stop osc div pfd cp bias clkbuf dev-headers plots clean
+.PHONY: loop-sweep crossings layout drift movement model model-dev duty standby pfdcp test-model noise-dev logic synth setup run test loop behav-loop loop-dev pump-stop osc div pfd cp bias clkbuf dev-headers plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check scipy matplotlib pytest
 
-run: setup
+run: setup $(GDS)
 	signoff sim $(CONFIG) loop --corner tt --at mdiv=10
 
 test: setup
 	bash tools/ci-test
 
-loop:
+loop: $(GDS)
 	signoff sim $(CONFIG) loop --corner $(CORNER) --at mdiv=$(MDIV)
+
+SWEEP_JOBS ?= $(shell nproc)
+loop-sweep: setup $(GDS)
+	SWEEP_JOBS=$(SWEEP_JOBS) bash tools/loop-sweep.sh
+
+crossings: dev-headers $(GDS)
+	bash tools/crossings.sh
 
 dev-headers:
 	$(PYTHON) tools/dev-headers.py
@@ -56,7 +70,7 @@ behav-loop: dev-headers
 pump-stop: dev-headers
 	tools/dev-sim $(CORNER) benches/pump_stop.sp
 
-osc:
+osc: $(GDS)
 	signoff sim $(CONFIG) osc --corner $(CORNER)
 div: dev-headers
 	tools/dev-sim $(CORNER) benches/div_dev.sp
@@ -69,13 +83,13 @@ bias: dev-headers
 clkbuf: dev-headers
 	tools/dev-sim $(CORNER) benches/clkbuf_dev.sp
 
-model:
+model: $(GDS)
 	signoff sim $(CONFIG) model --corner $(CORNER)
 model-dev: dev-headers
 	$(PYTHON) benches/model_bench.py --corner $(CORNER) $(MODEL_ARGS)
-duty:
+duty: $(GDS)
 	signoff sim $(CONFIG) duty --corner $(CORNER) --samples 30
-standby:
+standby: $(GDS)
 	signoff sim $(CONFIG) standby --corner $(CORNER)
 pfdcp: dev-headers
 	$(PYTHON) benches/pfdcp.py --corner $(CORNER) $(PFDCP_ARGS)
@@ -92,15 +106,26 @@ synth:
 	bash benches/logic.sh synth
 
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout:
-	mkdir -p build && rm -f build/gds/vco.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco.tcl </dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+# The ring's GDS, remade when its script or the Magic rc changes. The script writes under its own root's
+# build/, so Magic runs a copy of it in a scratch root (build/layout-run); the GDS is then moved into place
+# whole, and a run reading build/gds/vco.gds meanwhile finds the old one, never none.
+$(GDS): layout/vco.tcl $(MAGICRC)
+	rm -rf build/layout-run && mkdir -p build/layout-run/layout build/gds
+	cp layout/vco.tcl build/layout-run/layout/vco.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) build/layout-run/layout/vco.tcl </dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@! grep -q "^DRC: " build/layout.log || echo "layout: Magic's own DRC lists errors in build/layout.log"
-	test -s build/gds/vco.gds
-	@echo "layout: wrote build/gds/vco.gds (log build/layout.log)"
+	test -s build/layout-run/build/gds/vco.gds
+	rm -rf build/layout && mv build/layout-run/build/layout build/layout
+	mv -f build/layout-run/build/gds/vco.gds $@
+	rm -rf build/layout-run
+	@echo "layout: wrote $@ (log build/layout.log)"
+
+# forced: remakes the GDS whatever its age (tools/ci-test, the layout fault's build on a copy)
+layout:
+	@$(MAKE) --no-print-directory -W layout/vco.tcl $(GDS)
 
 DRIFT_JOBS ?= 5
-drift: dev-headers layout
+drift: dev-headers $(GDS)
 	signoff extract signoff/vco.toml vco
 	rm -rf build/drift && mkdir -p build/drift/cells
 	cp cells/vtoi.spice build/drift/cells/ && cp build/extracted/vco.spice build/drift/cells/vco.spice

@@ -258,3 +258,79 @@ def filter_values(run_dir, header, netlist_text):
     if len(vals) != len(devs):
         raise SimulationFailed("filter: a device gave no value")
     return vals
+
+
+# ---------------------------------------------------------------- 4. divider release
+def divider_release(run_dir, head, vdd, mdiv, f_ck, points=16):
+    """The divider's first fdiv rising edge after div_rst falls, over the prescaler's phase at the release.
+
+    head must define the divider (deck_head with tops=("divider",)). The divider at M = mdiv on an ideal ck
+    at f_ck (50 ps edges), en high; rst pulses high for 4 ck periods and falls points + 1 times, each
+    release (8 + 2 / points) ck periods after the one before, so the releases step by 2 / points ck
+    periods through one pq period (the prescaler, which rst does not reset, runs on); after the last, at
+    the first one's phase, rst stays low. Each release's first edge is taken from fdiv's fall, which comes
+    on the first pq rising edge the chain counts (its reset state is the state just after an fdiv edge):
+    fdiv rises M - 1 pq periods after that edge, plus the pq-to-fdiv delay measured after the last release,
+    where the first edge is also measured directly (the two must agree within 0.01 ck periods;
+    benches/div_release.sp measures every point directly). One transient of about 8.1 points + 2 M + 12
+    ck periods, 51 steps a ck period, trap, KLU.
+    Returns dict(first_ck (ck periods from the release, rst at 50%, to the first fdiv rising edge, 50%, one
+    a point; the ck-to-fdiv delay included), first_ck_min, first_ck_max (over the points), delay_s (a ck
+    rising edge to fdiv's rising edge, 50% each, on the first edge after the last release), direct_ck (that
+    first edge measured directly))."""
+    import math
+    per = 1.0 / f_ck
+    cyc = (8 + 2.0 / points) * per         # even ck periods plus the step: the pq phase moves 2 / points
+    nrel = points + 1
+    mb = mdiv - 8
+    lev = {"p0": mb & 1, "p1": (mb >> 1) & 1, "p2": (mb >> 2) & 1}
+    t_stop = 13e-12 + nrel * cyc + (2 * mdiv + 4) * per
+    step = per / 51                        # 50 steps a cycle or more; at per / 50 a 1 GHz run stopped (timestep)
+    body = [f"Vdd vdd 0 {vdd}",
+            f"Vck ck 0 pulse(0 {vdd} 0.2n 50p 50p {0.5 * per - 50e-12:.6g} {per:.6g})",
+            # rst from 13 ps: clear of the ck source's breakpoints (coinciding ones stop a run)
+            f"Vrst rst 0 pulse(0 {vdd} 13p 50p 50p {4 * per:.6g} {cyc:.6g} {nrel})",
+            sources(lev, vdd).rstrip("\n"),
+            "X1 ck p2 p1 p0 rst vdd fdiv fcnt vdd 0 divider",
+            "Cl_fdiv fdiv 0 10f $ the PFD's input and route", "Cl_fcnt fcnt 0 10f $ the logic's input and route",
+            ".option method=trap klu", ".control",
+            f"tran {step:.6g} {t_stop:.6g} 0 {step:.6g}",
+            f"let vh = {vdd / 2}", f"let per = {per:.9g}"]
+    for k in range(1, nrel + 1):
+        body += ["let tr = -1", "let tf = -1", "let tp = -1",
+                 f"meas tran tr when v(rst)=$&vh fall={k}",
+                 "meas tran tf when v(fdiv)=$&vh fall=1 td=$&tr",
+                 # the pq rising edge that fdiv's fall follows (its delay is under a ck period)
+                 "let tq = tf - per",
+                 "meas tran tp when v(x1.pq)=$&vh rise=1 td=$&tq",
+                 f"echo \"divrel {k} $&tr $&tf $&tp\""]
+    body += ["let t1 = -1", "let tp1 = -1",
+             "meas tran t1 when v(fdiv)=$&vh rise=1 td=$&tr",
+             "let tq = t1 - per",
+             "meas tran tp1 when v(x1.pq)=$&vh rise=1 td=$&tq",
+             "echo \"divrel_last $&t1 $&tp1\"",
+             ".endc", ".end"]
+    log = ngspice(run_dir, "divider_release", head + "\n".join(body) + "\n")
+    rows = {int(m.group(1)): [float(m.group(i)) for i in (2, 3, 4)]
+            for m in re.finditer(r"^divrel (\d+) (\S+) (\S+) (\S+)", log, re.M)}
+    last = re.search(r"^divrel_last (\S+) (\S+)", log, re.M)
+    if len(rows) != nrel or not last:
+        raise SimulationFailed(f"divider release: {nrel - len(rows)} of {nrel} releases not measured")
+    t1, tp1 = float(last.group(1)), float(last.group(2))
+    bad = [k for k, (tr, tf, tp) in rows.items() if min(tr, tf, tp) <= 0 or not (tr < tp < tf)]
+    if bad or min(t1, tp1) <= 0 or not (tp1 < t1):
+        raise SimulationFailed(f"divider release: no fdiv edge or pq edge after release {bad or 'last'}")
+    d_pf = t1 - tp1                                 # pq rising edge to fdiv rising edge
+
+    def first(k):
+        tr, tf, tp = rows[k]
+        return (tp - tr) / per + 2 * (mdiv - 1) + d_pf / per
+
+    direct = (t1 - rows[nrel][0]) / per
+    if abs(first(nrel) - direct) > 0.01:
+        raise SimulationFailed(f"divider release: first edge {first(nrel):.4f} ck periods from fdiv's fall, "
+                               f"{direct:.4f} measured: the chain did not count M pq edges")
+    fc = [first(k) for k in range(1, points + 1)]
+    t_ck = 0.225e-9 + math.floor((t1 - 0.225e-9) / per) * per    # ck rising edges (50%): 0.225 ns + n per
+    return dict(first_ck=fc, first_ck_min=min(fc), first_ck_max=max(fc), delay_s=float(t1 - t_ck),
+                direct_ck=float(direct))

@@ -1,37 +1,27 @@
 #!/usr/bin/env python3
-"""The model bench and the loop bench: one script, two benches (the plan (architecture), Benches).
+"""The model bench and the loop bench: one script, two benches.
 
-    python3 benches/loop.py model   the model bench: block benches at the corner, the phase-domain model
-                                    fitted from them, the model rows (benches/model_bench.py)
+    python3 benches/loop.py model   the model bench (benches/model_bench.py)
     python3 benches/loop.py loop    the loop bench, below
 
-Under sign-off (command benches `model` and `loop`) it reads $SIGNOFF_HEADER (the corner's models and
-parameters) and $SIGNOFF_NETLIST (every leaf cell), and works in $SIGNOFF_DIR. The loop bench:
-  1. oscillator: vtoi + vco with the loop's own ck load (clkbuf into 150 fF, the prescaler, wire), kept
-     loaded in one ngspice session, so that only the points the logic's rule visits are measured (band
-     search at vmid, trim at vlo and vhi), then the chosen band across the control window; and the ring at
-     the predicted lock point at the loop's time step against a 5 ps step (the review of the first cut, C10);
-  2. pump: bias + cp at the chosen code, up and down current and the held leakage at the lock point;
-  3. filter: every res_high_po and cap_mim_m3_1 of the lpf cell, read from the netlist and measured alone;
-  4. band and pump code by the logic's own rule (rule.py, which the RTL's calibration agrees with);
-  5. the whole loop at M = $SIGNOFF_MDIV, one run of T_SIM = 2.0 us (at most 2.2 us: C2), trap, 50 time steps a ring
-     cycle, KLU, no device bypass (C10), VDD and en ramped from 0 (C4), carrying:
-       - the frequency step: vctrl starts V_OFFSET above the predicted lock point;
-       - the lock window: the T_WIN = 0.5 us of whole reference cycles before the phase step, for the lock
-         rows, the spur and the power;
-       - a reference phase step of T_PHASE = 200 ps (the reference arrives later, so fdiv leads: the late
-         guard's side) at T_STEP = 1.55 us;
-     with `arm` and `clr` driven as the logic drives them (C6): arm rises after `win` has been high for 64
-     reference cycles and falls after 4 cycles with win low; clr is its complement;
-  6. the model (model/) runs the same stimulus from the same start, for the two comparison rows.
-A simulation that fails exits non-zero; a loop that does not lock still prints its figures, which then miss.
+Under sign-off it reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST and works in $SIGNOFF_DIR. At every (corner, M)
+the loop bench first measures the blocks as the model bench does (ring where the logic's rule looks, pump,
+filter, charge) and takes band and code by the logic's rule. Then one of two forms:
 
-Outside sign-off (design work): `benches/loop.py loop --corner tt --mdiv 10 [--twins vco,vtoi|all]` takes
-the header from build/dev/header_CORNER.spice and the cells from cells/ (or behav/ for the named twins).
+  whole       one run of the whole transistor deck (WHOLE_M: one M a corner)
+  two-run     the other (corner, M) points: a settling run (pfd, cp, lpf, vtoi, bias and refbuf on
+              transistors, the ring and divider one fitted phase twin) and ten reference cycles of the whole
+              transistor deck started in lock (count, sign of the correction, spur)
+
+Both forms run the same stimulus: VDD and en ramped (C4), the pump's and filter's nodes held at their
+operating point until the release, the lock window, a reference phase step, then a reference frequency
+step. The model runs the same steps from the run's own state. Every figure names its run.
+Outside sign-off: `benches/loop.py loop --corner tt --mdiv 10 [--form whole|two]`.
 """
 import argparse
 import dataclasses
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -39,47 +29,72 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import rule  # noqa: E402
-from blocks import SimulationFailed, ngspice, deck_head, OscSession, bits  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import rule  # noqa: E402,F401
+from blocks import SimulationFailed, ngspice, deck_head, OscSession, bits, sources  # noqa: E402
+import blocks  # noqa: E402
 import edges  # noqa: E402
 import model_bench  # noqa: E402
+from model import timedomain  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS, VDD_BY_CORNER, FREF = model_bench.CELLS, model_bench.VDD_OF, model_bench.FREF   # one list, one table
-T_SIM = 2.0e-6        # one run carries the frequency step, the lock window and the phase step (C2)
-T_RAMP = 5e-9         # VDD, en and the logic's high levels ramp from 0 (C4)
+CELLS, VDD_BY_CORNER, FREF = model_bench.CELLS, model_bench.VDD_OF, model_bench.FREF
+# stimulus
+T_SIM = 2.2e-6        # whole and settling runs
+T_RAMP = 5e-9         # VDD, en, logic levels ramp (C4)
 T_REF0 = 20e-9        # first reference rising edge
-T_REL = 40.1e-9       # div_rst and pfd_rst released 100 ps after the reference edge at 40 ns
-T_HOLD0, T_HOLD1 = 30e-9, 36e-9   # the bench's precharge of the filter fades out over these times
-T_STEP = 1.55e-6      # the reference phase step: after arm has risen (about 1.4 us at tt)
-T_PHASE = 200e-12     # its size: the reference edges after T_STEP arrive 200 ps later
-T_WIN = 0.5e-6        # the lock window: whole reference cycles before the phase step (finding D8)
-V_OFFSET = 0.008      # vctrl starts 8 mV above the predicted lock point: the frequency step
-LOCK_CYC, UNLOCK_CYC = 64, 4   # the logic's lock count and loss-of-lock count (docs/logic.md)
-STEP_C10 = 5e-12      # the reference step for the ring's accuracy check (C10)
-K_START = 4           # the model comparison starts at this divided edge after the release
+T_REL = 40.1e-9       # div_rst and pfd_rst fall 100 ps after a reference edge
+T_HOLD0, T_HOLD1 = 30e-9, 36e-9   # operating-point hold fades out
+T_STEP = 1.55e-6      # reference phase step, after arm rises
+T_PHASE = 200e-12     # reference 200 ps later: fdiv leads
+T_FSTEP = 1.79e-6     # reference frequency step: the first edge after it (1.8002 us)
+F_STEP = 0.002        # reference period 0.2% shorter: the reference leads
+T_WIN = 0.5e-6        # lock window before the phase step
+LOCK_CYC, UNLOCK_CYC = 64, 4   # the logic's lock and loss counts
+STEP_C10 = 5e-12      # the ring's reference step (C10)
+K_START = 4           # phase comparison: from this divided edge after release
+# ten reference cycles on transistors
+TEN_CYC = 10
+TEN_PHASE = 100e-12   # fdiv starts 100 ps late
+TEN_MIN_PS = 5.0      # errors under this are not judged for sign
+# twin
+TWIN_STEP = 0.2e-9    # largest step of the settling run
+TWIN_EDGE = 70.0      # fdiv = tanh(TWIN_EDGE sin): about 100 ps edges at 50 MHz
+
+# One whole-transistor run a corner: tt at M = 10 (the power row); elsewhere the M whose lock point lies
+# nearest an end of the control window, from the model bench's calibration on the extracted ring
+# (design runs of issue 13, docs/runs.md): ss M = 9, 0.971 V (0.239 V under the top); ff M = 9, 0.681 V
+# (0.181 V over the bottom); sf M = 9, 0.778 V (0.278 V over the bottom); fs M = 10, 1.008 V (0.382 V
+# under the top).
+WHOLE_M = {"tt": 10, "ss": 9, "ff": 9, "sf": 9, "fs": 10}
 
 
-def reference_pwl(vdd, t_end):
-    """50 MHz through 50 ohm, 200 ps edges (10 to 90%: 250 ps ramps), duty 50%; first rising edge at
-    T_REF0; the edges after T_STEP are T_PHASE late."""
+def pwl(points):
+    return " ".join(f"{a:.7g} {b:.4g}" for a, b in points)
+
+
+def ref_edges_whole(t_end):
+    """Rising reference edges of the whole and settling runs: the phase step, then the frequency step (one
+    generator with the model: model/timedomain.py, reference_edges)."""
+    return timedomain.reference_edges(FREF, T_REF0, t_end, ref_steps=[(T_STEP, T_PHASE)],
+                                      period_steps=[(T_FSTEP, F_STEP)])
+
+
+def reference_pwl(vdd, rises, t_end):
+    """50 MHz through 50 ohm, 200 ps edges (250 ps ramps), duty 50%, at the given rising edges."""
     pts = [(0.0, 0.0)]
-    t = T_REF0
-    while t < t_end:
-        shift = T_PHASE if t > T_STEP else 0.0
-        for edge, (v_from, v_to) in ((t + shift, (0, vdd)), (t + 0.5 / FREF + shift, (vdd, 0))):
+    rises = [r for r in rises if r - 125e-12 > 0]
+    for k, r in enumerate(rises):
+        period = rises[k + 1] - r if k + 1 < len(rises) else (r - rises[k - 1] if k else 1 / FREF)
+        for edge, (v_from, v_to) in ((r, (0, vdd)), (r + period / 2, (vdd, 0))):
             pts += [(edge - 125e-12, v_from), (edge + 125e-12, v_to)]
-        t += 1 / FREF
-    return " ".join(f"{a:.6g} {b:.4g}" for a, b in pts if a <= t_end)
+    return pwl([p for p in pts if p[0] <= t_end])
 
 
 def lock_detector(vdd):
-    """The logic's lock detector as the bench drives it (docs/logic.md, Lock): win high for LOCK_CYC
-    reference cycles raises arm, win low for UNLOCK_CYC cycles drops it; clr = not arm. Two timers on
-    1 pF: tlock charges while win is high and reaches 1 V after LOCK_CYC cycles, and is drained in about
-    2 ns while win is low (a glitch of win shorter than 0.1 ns costs under 5%); tloss is its mirror image
-    over UNLOCK_CYC cycles. An RS state on 1 pF (1 ns) holds arm between them. Behavioural sources only:
-    they load no circuit node and draw nothing from VDD."""
+    """The logic's lock detector (docs/logic.md, Lock): win high LOCK_CYC cycles raises arm, win low
+    UNLOCK_CYC cycles drops it; clr = not arm. Two timers on 1 pF and an RS state on 1 pF; behavioural
+    sources only, on no circuit node."""
     h = f"{vdd / 2:.4g}"
     win = f"0.5*(1+tanh((v(win)-{h})/0.05))"
     return [
@@ -97,110 +112,182 @@ def lock_detector(vdd):
     ]
 
 
-def loop_run(run_dir, head, vdd, mdiv, band, code, v0, t_sim=T_SIM, options=""):
-    n = 2 * mdiv
-    step = 1 / (n * FREF) / 50
+def operating_point(run_dir, head, vdd, code, v0):
+    """Node voltages of bias + cp at the code, pump idle, output at v0 (.op): the loop deck holds these
+    nodes there until the release, as the product's start wait lets them settle (E1)."""
+    body = [f"Vdd VDD 0 {vdd}",
+            sources({"en": 1, "sel1": 0, "sel0": 0, "hold": 0, "late": 0, "up": 0, "upb": 1, "dn": 0,
+                     "dnb": 1, **bits(code, 6, "code")}, vdd),
+            "Xbias en sel1 sel0 iref vforce VDD 0 bias",
+            "Xcp up upb dn dnb hold late code5 code4 code3 code2 code1 code0 iref cpo VDD 0 cp",
+            f"Vo cpo 0 {v0:.5f}", "Cw_vf vforce 0 10f", "Rw_vf vforce 0 1e9",
+            ".control", "op", "print all", ".endc", ".end"]
+    log = ngspice(run_dir, "opbias", head + "\n".join(body) + "\n")
+    nodes = {}
+    for m in re.finditer(r"^(x(?:cp|bias)\.[\w.]+|iref)\s*=\s*([-+0-9.eE]+)", log, re.M):
+        nodes[m.group(1).lower()] = float(m.group(2))
+    if "iref" not in nodes or not any(k.startswith("xcp.") for k in nodes):
+        raise SimulationFailed("operating point: bias + cp printed no node voltages")
+    return nodes
+
+
+def hold_sources(nodes, prefix="xpll.", name="op"):
+    """10 mS to each node's start value, fading out from T_HOLD0 to T_HOLD1: the bench's own hold, no
+    circuit of the PLL, drawing nothing from VDD."""
+    hold = f"1e-2*max(0, min(1, ({T_HOLD1:.4g} - time)/{T_HOLD1 - T_HOLD0:.4g}))"
+    return [f"Bh{name}{k} {prefix}{node} 0 i = (v({prefix}{node}) - {v:.5f})*{hold}"
+            for k, (node, v) in enumerate(sorted(nodes.items()))]
+
+
+def logic_sources(vdd, mdiv, band, code, t_rel, t_pfd=None):
+    """The logic's levels on their own sources (the loop's power excludes them), high ones ramped;
+    div_rst falls at t_rel, pfd_rst at t_pfd (default with div_rst; None: held)."""
     p = mdiv - 8
     lev = {"en": 1, "hold": 0, "force": 0, "forceb": 1, "sel1": 0, "sel0": 0,
            "p2": (p >> 2) & 1, "p1": (p >> 1) & 1, "p0": p & 1, **bits(band, 4, "band"), **bits(code, 6, "code")}
     ramp = f"pwl(0 0 {T_RAMP:.4g} {vdd})"
     body = [f"Vdd VDD 0 {ramp}"]
-    # the logic's levels on their own sources (the loop's power excludes them), high ones ramped with VDD
     body += [f"V{k} {k} 0 {ramp if v else 0}" for k, v in lev.items()]
-    body += [f"Vrst div_rst 0 pwl(0 0 {T_RAMP:.4g} {vdd} {T_REL:.4g} {vdd} {T_REL + 50e-12:.4g} 0)",
-             "Epr pfd_rst 0 div_rst 0 1",
-             f"Vsrc src 0 pwl({reference_pwl(vdd, t_sim)})",
-             "Rsrc src ref_in 50",
-             "Xpll ref_in clk_out en band3 band2 band1 band0 code5 code4 code3 code2 code1 code0",
-             "+ hold force forceb sel1 sel0 p2 p1 p0 div_rst pfd_rst arm clr ref fdiv fcnt win late vctrl VDD 0 pll",
-             "Cload clk_out 0 150f"]
+    body += [f"Vrst div_rst 0 pwl(0 0 {T_RAMP:.4g} {vdd} {t_rel:.6g} {vdd} {t_rel + 50e-12:.6g} 0)"]
+    if t_pfd is None:
+        body += [f"Vprst pfd_rst 0 pwl(0 0 {T_RAMP:.4g} {vdd})"]
+    else:
+        body += [f"Vprst pfd_rst 0 pwl(0 0 {T_RAMP:.4g} {vdd} {t_pfd:.6g} {vdd} {t_pfd + 50e-12:.6g} 0)"]
+    return body
+
+
+FILTER_NODES = ("xpll.cpo", "xpll.xlpf.nz", "vctrl")
+PLL_PORTS = ("ref_in clk_out en band3 band2 band1 band0 code5 code4 code3 code2 code1 code0 hold force forceb"
+             " sel1 sel0 p2 p1 p0 div_rst pfd_rst arm clr ref fdiv fcnt win late vctrl VDD 0")
+
+
+def loop_deck(vdd, mdiv, band, code, x0, op_nodes, rises, t_end, t_rel, t_pfd, top, extra=(), saves=(),
+              tmax=None, options=""):
+    """One loop deck: the logic's sources, the reference, the PLL (top: pll or the twin), the lock
+    detector, the holds of the filter (x0: cpo, nz, vctrl) and of the pump's operating point."""
+    n = 2 * mdiv
+    step = 1 / (n * FREF) / 50
+    body = logic_sources(vdd, mdiv, band, code, t_rel, t_pfd if t_pfd is not None else t_rel)
+    body += [f"Vsrc src 0 pwl({reference_pwl(vdd, rises, t_end)})", "Rsrc src ref_in 50",
+             f"Xpll {PLL_PORTS} {top}", "Cload clk_out 0 150f"]
     body += lock_detector(vdd)
-    # the filter starts at v0 and is held there while the supply comes up: during the ramp the force
-    # switches' PMOS (gate forceb, still near 0 V) and their junctions to a well still at 0 V drain the
-    # filter (at ss, M = 11 cpo fell 350 mV and C2 50 mV in the first 2 ns: docs/failures.md, L9). The
-    # bench's own precharge, 10 mS to v0 on each of the three capacitor nodes, fades out linearly from
-    # T_HOLD0 to T_HOLD1, before the divider's release; it is no circuit of the PLL and draws nothing from VDD.
-    hold = f"1e-2*max(0, min(1, ({T_HOLD1:.4g} - time)/{T_HOLD1 - T_HOLD0:.4g}))"
-    body += [f"Bpre{k} {node} 0 i = (v({node}) - {v0:.4f})*{hold}"
-             for k, node in enumerate(("xpll.cpo", "xpll.xlpf.nz", "vctrl"))]
-    body += [f".ic v(vctrl)={v0:.4f} v(xpll.cpo)={v0:.4f} v(xpll.xlpf.nz)={v0:.4f}",
-             # no device bypass (C10); KLU on the transient (about 18% faster, same results)
+    # filter held at x0 through the ramp (L9), pump and bias at their operating point
+    filt = dict(zip(FILTER_NODES, x0))
+    body += hold_sources(filt, "", "filt") + hold_sources(op_nodes)
+    body += list(extra)
+    body += [".ic " + " ".join(f"v(xpll.{k})={v:.5f}" for k, v in filt.items()),
+             # no device bypass (C10); KLU on the transient
              ".option method=trap bypass=0 klu" + (f" {options}" if options else ""),
-             ".save v(clk_out) v(fdiv) v(ref) v(vctrl) i(vdd) v(arm) v(late) v(win) v(xpll.cpo) v(xpll.xlpf.nz)",
-             f".tran {step:.4g} {t_sim:.4g} 0 {step:.4g} uic",
-             ".end"]
-    ngspice(run_dir, "loop", head + "\n".join(body) + "\n", raw=True)
-    return edges.read_raw(run_dir / "loop.raw")
+             ".save v(clk_out) v(fdiv) v(ref) v(vctrl) i(vdd) v(arm) v(late) v(win) v(xpll.cpo) v(xpll.xlpf.nz)"
+             + "".join(f" {x}" for x in saves),
+             f".tran {step:.4g} {t_end:.4g} 0 {tmax if tmax else step:.4g} uic", ".end"]
+    return "\n".join(body) + "\n"
+
+
+def twin_subckt(p, mdiv, f_scale, t_rel, t_first, t_fedge):
+    """pll with vco, clkbuf and divider replaced by one phase twin (E3), from top/pll.spice. The twin
+    integrates the ring's phase against the reference's nominal phase (so its node stays near zero):
+    d ph / dt = f(vctrl) - N dU/dt, U the nominal reference cycle count (its slope steps at t_fedge by
+    1 / (1 - F_STEP)); fdiv = tanh of sin 2 pi (U + ph / N + phi0), gated until just before t_first.
+    f(vctrl) is the band's measured curve (p.v_curve, p.f_curve: linear between points, straight beyond),
+    scaled by f_scale (the ring at the deck's step). held at ph = 0 while div_rst is high."""
+    n = 2 * mdiv
+    text = (ROOT / "top" / "pll.spice").read_text()
+    lines = [ln for ln in text.splitlines() if not re.match(r"(?i)^x(vco|clkbuf|div)\s", ln)]
+    lines = [ln.replace(".subckt pll ", ".subckt pll_twin ").replace(".ends pll", ".ends pll_twin") for ln in lines]
+    f_pts = ",".join(f"{v:.5f},{f * f_scale:.6e}" for v, f in zip(p.v_curve, p.f_curve))
+    u_slope2 = FREF / (1 - F_STEP)
+    u_at = FREF * t_fedge
+    u_expr = f"(time<{t_fedge:.9g} ? {FREF:.6g}*time : {u_at:.9g} + {u_slope2:.9g}*(time-{t_fedge:.9g}))"
+    du_expr = f"(time<{t_fedge:.9g} ? {FREF:.6g} : {u_slope2:.9g})"
+    u_first = FREF * t_first if t_first < t_fedge else u_at + u_slope2 * (t_first - t_fedge)
+    phi0 = np.ceil(u_first) - u_first
+    run = "max(0, min(1, (VDD_RST - v(div_rst))/VDD_RST))".replace("VDD_RST", f"{p.vdd:.4g}")
+    twin = [
+        "* ring and divider: one phase twin",
+        f"Bph 0 tw_ph i = 1e-9*((pwl(v(vctrl), {f_pts}) - {n}*{du_expr})*{run} - 1e3*v(tw_ph)*(1-{run}))",
+        "Cph tw_ph 0 1n",
+        "Rph tw_ph 0 1e12",
+        f"Bdiv fdiv VSS v = {p.vdd:.4g}*0.5*(1+tanh((time-{t_first - 0.25 / FREF:.9g})/0.2n))"
+        f"*0.5*(1+tanh({TWIN_EDGE}*sin(6.283185307179586*({u_expr} + v(tw_ph)/{n} + {phi0:.9f}))))",
+        "Rtw_ck ck VSS 1e6", "Rtw_cnt fcnt VSS 1e6", "Rtw_clk clk_out VSS 1e6",
+    ]
+    i = next(k for k, ln in enumerate(lines) if ln.lower().startswith(".ends"))
+    return "\n".join(lines[:i] + twin + lines[i:]) + "\n"
 
 
 def setup(a):
-    """Header, netlist, run folder and VDD, under sign-off or for a design run."""
+    """Header, netlist, run folder and VDD, under sign-off or for a design run (the drawn ring's extraction
+    from build/extracted/vco.spice where it exists, as sign-off simulates it; --schematic for the drawing)."""
     if "SIGNOFF_HEADER" in os.environ:
-        if a.twins or a.tsim != T_SIM or a.options:
-            sys.exit("loop: twins, --tsim and --options are for design work only, never under sign-off")
+        if a.form or a.dir or a.schematic:
+            sys.exit("loop: --form, --dir and --schematic are for design work only, never under sign-off")
         return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
                 Path(os.environ["SIGNOFF_DIR"]) / "loop_bench", float(os.environ["SIGNOFF_VDD"]))
     header = ROOT / "build" / "dev" / f"header_{a.corner}.spice"
     if not header.exists():
         sys.exit(f"loop: no {header} (make dev-headers)")
-    twins = set(CELLS) if a.twins == "all" else set(t for t in a.twins.split(",") if t)
     run_dir = Path(a.dir).resolve() if a.dir else ROOT / "build" / "dev" / f"loop_{a.corner}_m{a.mdiv}"
     run_dir.mkdir(parents=True, exist_ok=True)
     netlist = run_dir / "cells.spice"
-    netlist.write_text("".join((ROOT / ("behav" if c in twins else "cells") / f"{c}.spice").read_text()
+    ext = ROOT / "build" / "extracted" / "vco.spice"
+    use_ext = ext.exists() and not a.schematic
+    netlist.write_text("".join((ext if c == "vco" and use_ext else ROOT / "cells" / f"{c}.spice").read_text()
                                for c in CELLS))
-    print(f"# dev run: corner {a.corner}, twins: {sorted(twins) or 'none'}")
+    print(f"# dev run: corner {a.corner}, vco {'extracted' if use_ext else 'schematic'}")
     return header, netlist, run_dir, VDD_BY_CORNER[a.corner]
 
 
-def compare_with_model(data, vdd, p, f_step, step_ratio):
-    """The model (model/timedomain.py) from the transistor run's own state, with the same phase step: the
-    largest difference of frequency per reference cycle over the frequency step's response, and of the
-    phase error's response to the phase step, each as a share of its step (%). The transistor run's
-    frequency per reference cycle is the output's (clk_out, N periods from each divided edge), the model's
-    is its ring's over the same cycle.
+def form_of(corner, mdiv):
+    """'whole' at WHOLE_M, else 'two'; MISTY_LOOP_FORM=whole makes every point whole (make loop-sweep)."""
+    if os.environ.get("MISTY_LOOP_FORM", "") == "whole":
+        return "whole"
+    if corner not in WHOLE_M or WHOLE_M[corner] is None:
+        raise SimulationFailed(f"no whole-run M chosen for corner {corner}")
+    return "whole" if WHOLE_M[corner] == mdiv else "two"
 
-    f_step is the bench's frequency step: the ring's frequency at the start (V_OFFSET over the predicted
-    lock point) less the target. step_ratio is the ring's frequency at the loop deck's own time step over
-    its frequency at the osc step the tuning curve was measured at (both at the lock point): the loop deck
-    runs the ring that much slower (C10), and the model's curve is scaled by it, so that the model runs the
-    ring the deck simulates.
 
-    The comparison starts at the K_START-th divided edge after the divider's release: the first
-    comparisons after power-up run on a pump and a ring whose bias lines are still settling, which is the
-    bench's start-up, not the loop (docs/failures.md, L7). The model starts from the transistor run's
-    state at that edge: the three filter capacitors' voltages (cpo, nz, vctrl) and the divided edge's phase
-    against the reference."""
-    from model import timedomain
+def filter_at(data, t):
+    return [float(np.interp(t, data["time"], edges.get(data, name))) for name in FILTER_NODES]
+
+
+def before_pulse(t_div, err):
+    """A time just before the comparison of the divided edge at t_div (its reference edge at t_div - err):
+    the filter's state there holds none of that comparison's pump pulse, which the model then adds."""
+    return min(t_div, t_div - err) - 0.2e-9
+
+
+def first_fstep_edge(rises):
+    """The first reference edge whose period is shortened (the first at or after T_FSTEP)."""
+    return float(rises[np.searchsorted(rises, T_FSTEP)])
+
+
+def compare_with_model(data, vdd, p, f_out, step_ratio, t_fedge):
+    """The model (model/timedomain.py) from the run's own state, against the run:
+      phase step: from the K_START-th divided edge after the release (the start-up before it is the
+                  bench's), the phase error's response against its mean over the 10 cycles before the
+                  step, compared up to the frequency step, as a share of T_PHASE;
+      frequency step: from the last divided edge at least half a cycle before the first shortened
+                  reference period, the output frequency over each reference cycle (f_out: clk_out's N
+                  periods in a whole run, N / the divided period in a settling run), its largest
+                  difference over the rest of the run as a share of the output's step N fref F / (1 - F).
+    step_ratio scales the model's ring to the deck's own time step (C10)."""
     n = p.n
     td, f_cyc, err = edges.per_cycle(data, vdd, n, FREF)
-    t = data["time"]
+    p = dataclasses.replace(p, f_curve=np.asarray(p.f_curve) * step_ratio)
+    out = {"model_ring_scale": step_ratio}
+    # phase step
     after = np.nonzero(td > T_REL + 0.5 / FREF)[0]
     if len(after) < K_START + 10:
         raise SimulationFailed("model comparison: too few divided edges after the reset")
     k0 = after[K_START]
-    x0 = [float(np.interp(td[k0], t, edges.get(data, name))) for name in ("xpll.cpo", "xpll.xlpf.nz", "vctrl")]
-    p = dataclasses.replace(p, f_curve=np.asarray(p.f_curve) * step_ratio)
-    res = timedomain.simulate(p, t_end=float(t[-1]), v0=x0[2], x0=x0, t0=float(td[k0] - err[k0]),
+    x0 = filter_at(data, before_pulse(td[k0], err[k0]))
+    res = timedomain.simulate(p, t_end=t_fedge, v0=x0[2], x0=x0, t0=float(td[k0] - err[k0]),
                               phase0_s=float(err[k0]), ref_steps=[(T_STEP, T_PHASE)])
-    mt, mf, me = np.asarray(res["t_div"]), np.asarray(res["f_cyc"]), np.asarray(res["err_s"])
-    out = {"model_start_us": float(td[k0] * 1e6), "model_vctrl_start_v": x0[2], "freq_step_hz": f_step,
-           "model_ring_scale": step_ratio}
-    # frequency step: the output frequency per reference cycle from the start to the phase step
-    # (the transistor's from clk_out, N output periods a cycle: edges.out_per_cycle; docs/failures.md, L11)
-    f_out = edges.out_per_cycle(data, vdd, td, n)
-    sel = (td[1:] > td[k0]) & (td[1:] < T_STEP) & np.isfinite(f_out)
-    msel = np.isfinite(mf)
-    if sel.sum() < 10 or msel.sum() < 10:
-        out["_missing_freq"] = "too few reference cycles before the phase step in one of the two runs"
-    else:
-        m_at = np.interp(td[1:][sel], mt[1:][msel], mf[msel])
-        out["freq_step_error_pct"] = float(np.max(np.abs(f_out[sel] - m_at)) / f_step * 100)
-        # the same with the divided edges' frequency (n / diff(td)), as the first two attempts took it
-        out["freq_step_error_fdiv_pct"] = float(np.max(np.abs(f_cyc[sel] - m_at)) / f_step * 100)
-    # phase step: each response against its own mean over the 10 cycles before the step
+    mt, me = np.asarray(res["t_div"]), np.asarray(res["err_s"])
+    out["model_start_us"] = float(td[k0] * 1e6)
     pre_t = (td > T_STEP - 10 / FREF) & (td < T_STEP)
-    post_t = td > T_STEP
+    post_t = (td > T_STEP) & (td < t_fedge - 1e-9)
     pre_m = (mt > T_STEP - 10 / FREF) & (mt < T_STEP)
     if pre_t.sum() < 5 or pre_m.sum() < 5 or post_t.sum() < 5:
         out["_missing_phase"] = "too few divided edges around the phase step in one of the two runs"
@@ -209,7 +296,126 @@ def compare_with_model(data, vdd, p, f_step, step_ratio):
         r_m = np.interp(td[post_t], mt, me) - np.mean(me[pre_m])
         out["phase_step_error_pct"] = float(np.max(np.abs(r_t - r_m)) / T_PHASE * 100)
         out["model_phase_offset_ps"] = float(np.mean(me[pre_m]) * 1e12)
+        out["run_phase_offset_ps"] = float(np.mean(err[pre_t]) * 1e12)
+    # frequency step
+    f_step = n * FREF * F_STEP / (1 - F_STEP)
+    out["freq_step_hz"] = f_step
+    cand = np.nonzero(td < t_fedge - 0.5 / FREF)[0]
+    if len(cand) == 0:
+        out["_missing_freq"] = "no divided edge before the frequency step"
+        return out
+    k1 = int(cand[-1])
+    x1 = filter_at(data, before_pulse(td[k1], err[k1]))
+    # the model starts at its own static phase plus the run's departure from the run's static phase (the two
+    # static phases differ by the charge curve's offset, measured with ideal edges; the phase-step
+    # comparison takes each response from its own mean in the same way)
+    shift = out.get("model_phase_offset_ps", 0.0) * 1e-12 - out.get("run_phase_offset_ps", 0.0) * 1e-12
+    out["model_fstep_phase_shift_ps"] = shift * 1e12
+    res = timedomain.simulate(p, t_end=float(data["time"][-1]), v0=x1[2], x0=x1, t0=float(td[k1] - err[k1]),
+                              phase0_s=float(err[k1]) + shift, period_steps=[(T_FSTEP, F_STEP)])
+    mt, mf = np.asarray(res["t_div"]), np.asarray(res["f_cyc"])
+    out["model_fstep_start_us"] = float(td[k1] * 1e6)
+    cyc = np.arange(len(td) - 1)
+    sel = (cyc >= k1) & np.isfinite(f_out)
+    msel = np.isfinite(mf)
+    if sel.sum() < 10 or msel.sum() < 10:
+        out["_missing_freq"] = "too few reference cycles after the frequency step in one of the two runs"
+    else:
+        m_at = np.interp(td[1:][sel], mt[1:][msel], mf[msel])
+        out["freq_step_error_pct"] = float(np.max(np.abs(f_out[sel] - m_at)) / f_step * 100)
+        # the response's size: the run's largest frequency change over the step, against the step
+        f_pre = float(np.mean(f_out[max(k1 - 5, 0):k1])) if k1 >= 1 else float("nan")
+        out["freq_step_peak_pct"] = float(np.max(np.abs(f_out[sel] - f_pre)) / f_step * 100)
     return out
+
+
+def run_whole(a, header, netlist, run_dir, vdd, p, meas, step):
+    """The whole transistor deck at this (corner, M): lock window, phase step, frequency step."""
+    n = p.n
+    rises = ref_edges_whole(T_SIM)
+    op = operating_point(run_dir / "op", deck_head("op", header, netlist), vdd, p.code, p.v_lock)
+    deck = loop_deck(vdd, a.mdiv, p.band, p.code, [p.v_lock] * 3, op, rises, T_SIM, T_REL, T_REL, "pll")
+    ngspice(run_dir, "loop", deck_head("misty-lock loop, whole", header, netlist, ("divider", "pll")) + deck,
+            raw=True)
+    data = edges.read_raw(run_dir / "loop.raw")
+    td, _, _ = edges.per_cycle(data, vdd, n, FREF)
+    f_out = edges.out_per_cycle(data, vdd, td, n)
+    cmp = compare_with_model(data, vdd, p, f_out, step["ratio"], first_fstep_edge(rises))
+    return data, cmp, len(op)
+
+
+def run_settling(a, header, netlist, run_dir, vdd, p, step, spread):
+    """The settling run: pfd, cp, lpf, vtoi, bias, refbuf on transistors; the ring and divider the twin,
+    fitted at the corner (the band's measured curve at the deck's step, the divider's first edge)."""
+    n = p.n
+    rises = ref_edges_whole(T_SIM)
+    t_fedge = first_fstep_edge(rises)
+    f0 = float(p.f_of_v(p.v_lock)) * step["ratio"]
+    # first divided edge after the release: the middle of the measured spread (its ck-to-fdiv delay included)
+    t_first = T_REL + 0.5 * (spread["first_ck_min"] + spread["first_ck_max"]) / f0
+    op = operating_point(run_dir / "op", deck_head("op", header, netlist), vdd, p.code, p.v_lock)
+    twin = twin_subckt(p, a.mdiv, step["ratio"], T_REL, t_first, t_fedge)
+    deck = loop_deck(vdd, a.mdiv, p.band, p.code, [p.v_lock] * 3, op, rises, T_SIM, T_REL, T_REL, "pll_twin",
+                     tmax=TWIN_STEP, saves=("v(xpll.tw_ph)",))
+    ngspice(run_dir, "settle", deck_head("misty-lock loop, settling (twin)", header, netlist) + twin + deck,
+            raw=True)
+    data = edges.read_raw(run_dir / "settle.raw")
+    td, f_cyc, _ = edges.per_cycle(data, vdd, n, FREF)
+    cmp = compare_with_model(data, vdd, p, f_cyc, step["ratio"], t_fedge)
+    return data, cmp, op, t_first
+
+
+def run_ten(a, header, netlist, run_dir, vdd, p, op, x0):
+    """Ten reference cycles of the whole transistor deck started in lock: the filter at x0 (the settling
+    run's, in lock before the phase step), the pump at its operating point, the reference placed so that
+    the first compared divided edge comes TEN_PHASE late. A first short run with the pfd held finds the
+    first divided edge after the release (the same deck, the reference held low)."""
+    n = p.n
+    head = deck_head("misty-lock loop, ten cycles", header, netlist, ("divider", "pll"))
+    t_pre = T_REL + 1.3 / FREF
+    rises_pre = T_REF0 + np.arange(0, 3) / FREF
+    pre = loop_deck(vdd, a.mdiv, p.band, p.code, x0, op, rises_pre, t_pre, T_REL, 1.0, "pll")
+    ngspice(run_dir / "pre", "ten_pre", head + pre, raw=True)
+    dpre = edges.read_raw(run_dir / "pre" / "ten_pre.raw")
+    tf = edges.rising(dpre["time"], edges.get(dpre, "fdiv"), vdd / 2)
+    tf = tf[tf > T_REL]
+    tr = edges.rising(dpre["time"], edges.get(dpre, "ref"), vdd / 2)
+    if len(tf) == 0 or len(tr) < 2:
+        raise SimulationFailed("ten cycles: no divided or reference edge after the release in the first run")
+    # refbuf's delay: its output's edge after the source's (ref is what the pfd compares)
+    d_ref = float(tr[1] - rises_pre[1])
+    t_ref1 = float(tf[0]) - TEN_PHASE - d_ref
+    rises = t_ref1 + np.arange(0, TEN_CYC + 2) / FREF
+    t_end = float(tf[0]) + TEN_CYC / FREF + 3e-9
+    deck = loop_deck(vdd, a.mdiv, p.band, p.code, x0, op, rises, t_end, T_REL, t_ref1 - 0.5 / FREF, "pll",
+                     saves=("v(xpll.ck)",))
+    ngspice(run_dir, "ten", head + deck, raw=True)
+    data = edges.read_raw(run_dir / "ten.raw")
+    t = data["time"]
+    td, _, err = edges.per_cycle(data, vdd, n, FREF)
+    sel = td > t_ref1 - 1e-9
+    td, err = td[sel], err[sel]
+    ck = edges.rising(t, edges.get(data, "xpll.ck"), vdd / 2)
+    counts = [int(np.sum((ck >= td[k]) & (ck < td[k + 1]))) for k in range(len(td) - 1)]
+    # net charge of each comparison: the filter's charge between mid-cycles around it
+    c1, c2, c3 = p.c1, p.c2, p.c3
+    mids = np.concatenate(([td[0] - 0.5 / FREF], td + 0.5 / FREF))
+    mids = mids[mids < t[-1]]
+    xs = np.array([filter_at(data, m) for m in mids])
+    q = (np.diff(xs[:, 0]) * c1 + np.diff(xs[:, 1]) * c2 + np.diff(xs[:, 2]) * c3)
+    k_n = min(len(q), len(err))
+    judged = [k for k in range(k_n) if abs(err[k]) * 1e12 > TEN_MIN_PS]
+    right = [k for k in judged if np.sign(q[k]) == np.sign(err[k])]
+    to = edges.rising(t, edges.get(data, "clk_out"), vdd / 2)
+    to = to[(to >= td[0]) & (to < td[-1])]
+    fig = {"tencyc_cycles": len(counts), "tencyc_count_min": min(counts) if counts else 0,
+           "tencyc_count_max": max(counts) if counts else 0,
+           "tencyc_err_first_ps": float(err[0] * 1e12), "tencyc_err_last_ps": float(err[-1] * 1e12),
+           "tencyc_sign_judged": len(judged), "tencyc_sign_right": len(right), "tencyc_refbuf_delay_ps": d_ref * 1e12,
+           "ref_spur_dbc": edges.spur_dbc(to, FREF)}
+    ok = (len(counts) >= TEN_CYC and fig["tencyc_count_min"] == n and fig["tencyc_count_max"] == n
+          and len(right) == len(judged) and len(judged) > 0 and abs(err[-1]) < abs(err[0]))
+    return fig, ok, data
 
 
 def main_loop(argv):
@@ -218,10 +424,9 @@ def main_loop(argv):
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     # signoff passes a row's `at` value as a number, possibly with a decimal point ("10.0"): C1
     ap.add_argument("--mdiv", type=lambda s: int(round(float(s))), default=os.environ.get("SIGNOFF_MDIV", "10"))
-    ap.add_argument("--twins", default="", help="dev only: cells taken from behav/ (comma list or 'all')")
+    ap.add_argument("--form", choices=("whole", "two"), default=None, help="dev only: the run's form")
     ap.add_argument("--dir", default=None, help="dev only: run folder")
-    ap.add_argument("--tsim", type=float, default=T_SIM, help="dev only: simulated time of the loop run")
-    ap.add_argument("--options", default="", help="dev only: more .option words for the loop run")
+    ap.add_argument("--schematic", action="store_true", help="dev only: the ring's schematic")
     a = ap.parse_args(argv)
     t_start = time.time()
     header, netlist, run_dir, vdd = setup(a)
@@ -229,23 +434,37 @@ def main_loop(argv):
     f_target = n * FREF
     head = deck_head("misty-lock loop bench", header, netlist)
     osc = None
+    wall = {}
     try:
-        # 1 to 4: the ring where the logic's rule looks (band search and trim at the forced levels), Kv at the
-        # predicted lock point, the pump over the window with its leakage, the filter, the pfd + cp charge:
-        # the model bench's own measurement, without its noise benches, for this M
+        form = a.form or form_of(a.corner, mdiv)
+        # the blocks as the model bench measures them, for this M (no noise)
         p, meas = model_bench.loop_params(a.corner, header, netlist, run_dir / "blocks", vdd, mdiv)
-        band, code, v_lock, kv = p.band, p.code, p.v_lock, p.kv
-        # C10: the ring at the lock point at the loop's own time step against a 5 ps step, no bypass
+        # C10: the ring at the lock point at the deck's own step, at the osc step, and at 5 ps (whole)
         osc = OscSession(run_dir / "osc", head, vdd)
-        f_bench = osc.freq(band, v_lock, 1 / f_target / 50)
-        f_fine = osc.freq(band, v_lock, STEP_C10)
-        f_osc = osc.freq(band, v_lock)
+        step = {"bench": osc.freq(p.band, p.v_lock, 1 / f_target / 50), "osc": osc.freq(p.band, p.v_lock)}
+        if form == "whole":
+            step["fine"] = osc.freq(p.band, p.v_lock, STEP_C10)
         osc.close()
-        v0 = v_lock + V_OFFSET
-        data = loop_run(run_dir, deck_head("misty-lock loop", header, netlist, ("divider", "pll")),
-                        vdd, mdiv, band, code, v0, a.tsim, a.options)
-        f_step = abs(float(p.f_of_v(v_lock + V_OFFSET)) - f_target)
-        cmp = compare_with_model(data, vdd, p, f_step, f_bench / f_osc)
+        osc = None
+        step["ratio"] = step["bench"] / step["osc"]
+        wall["blocks"] = time.time() - t_start
+        if form == "whole":
+            t = time.time()
+            data, cmp, n_op = run_whole(a, header, netlist, run_dir, vdd, p, meas, step)
+            wall["whole"] = time.time() - t
+        else:
+            spread = blocks.divider_release(run_dir / "divider", head_div(header, netlist), vdd, mdiv,
+                                            f_target)
+            t = time.time()
+            data, cmp, op, t_first = run_settling(a, header, netlist, run_dir, vdd, p, step, spread)
+            n_op = len(op)
+            wall["settling"] = time.time() - t
+            tdw, _, errw = edges.per_cycle(data, vdd, n, FREF)
+            kx = np.nonzero(tdw < T_STEP)[0][-1]
+            x_lock = filter_at(data, tdw[kx] - 0.5 / FREF)
+            t = time.time()
+            ten, ten_ok, _ = run_ten(a, header, netlist, run_dir / "ten", vdd, p, op, x_lock)
+            wall["ten"] = time.time() - t
     except SimulationFailed as error:
         if osc is not None:
             osc.close()
@@ -261,35 +480,68 @@ def main_loop(argv):
     late_after = late[(t > t_arm + 5e-9)] if len(armed) else np.array([])
     fig = edges.loop_figures(data, vdd, n, FREF, T_STEP - T_WIN, T_STEP)
     cal = meas["cals"][n]
+    src = "whole" if form == "whole" else "settling"
     print(f"# corner {a.corner}, M = {mdiv}, N = {n}, target {f_target/1e9:.3f} GHz")
+    print(f"# form: {form} ({'the whole transistor deck' if form == 'whole' else 'settling run (ring and divider one fitted twin) and ten reference cycles on the whole transistor deck'})")
     print(f"# band search and trim (rule.py): {cal['log']}")
-    print(f"band = {band}")
-    print(f"code = {code}")
+    print(f"loop_form_whole = {int(form == 'whole')}")
+    print(f"band = {p.band}")
+    print(f"code = {p.code}")
     print(f"trim_d_halfcounts = {cal['d']}")
     print(f"osc_points_measured = {len(meas['cache'])}")
-    print(f"vctrl_lock_pred_v = {v_lock:.4f}")
-    print(f"kv_mhz_per_v = {kv/1e6:.2f}")
-    print(f"ring_step_error_pct = {(f_bench / f_fine - 1) * 100:.4f}")
+    print(f"vctrl_lock_pred_v = {p.v_lock:.4f}")
+    print(f"vctrl_margin_to_window_v = {min(p.v_lock - 0.5, vdd - 0.5 - p.v_lock):.4f}")
+    print(f"kv_mhz_per_v = {p.kv/1e6:.2f}")
+    print(f"ring_deck_step_ratio = {step['ratio']:.6f}")
+    if "fine" in step:
+        print(f"ring_step_error_pct = {(step['bench'] / step['fine'] - 1) * 100:.4f}")
     print(f"icp_up_ua = {p.i_up*1e6:.3f}")
     print(f"icp_dn_ua = {p.i_dn*1e6:.3f}")
     print(f"icp_hold_leak_na = {p.i_leak*1e9:.4f}")
-    print(f"loop_gain_a_hz_per_v = {p.icp * kv / n:.1f}")
+    print(f"loop_gain_a_hz_per_v = {p.icp * p.kv / n:.1f}")
     for name, val in sorted(meas["fv"].items()):
         unit, scale = ("kohm", 1e-3) if name.upper().lstrip("X").startswith("R") else ("pf", 1e12)
         print(f"lpf_{name.lower()}_{unit} = {val*scale:.4f}")
-    print(f"vctrl_start_v = {v0:.4f}")
+    print(f"held_nodes = {n_op}")
+    print(f"vctrl_start_v = {p.v_lock:.4f}")
+    print(f"# {src} run: arm, late, the lock window, the phase and frequency steps")
     print(f"arm_rise_us = {t_arm*1e6:.4f}")
     print(f"late_set_after_arm = {int(late_after.size > 0 and late_after.max() > vdd / 2)}")
     print(f"arm_at_phase_step = {int(np.interp(T_STEP, t, arm) > vdd / 2)}")
+    lock_rows = ("lock_error_ppm", "lock_error_ps")
+    if form == "two":
+        print("# ten reference cycles on the whole transistor deck, started in lock: count, sign, spur")
+        for k, v in ten.items():
+            print(f"{k} = {v:.6g}")
+        print(f"tencyc_ok = {int(ten_ok)}")
+        if not ten_ok:
+            print("# the ten-cycle run shows a wrong count or a correction of the wrong sign: the settling "
+                  "run's lock figures do not stand, and are printed as misses")
     for k, v in fig.items():
+        if form == "two" and k in ("ref_spur_dbc", "power_mw", "fm_per_period_ppm"):
+            continue            # the twin has no clk_out; spur from the ten cycles, power from whole runs
+        if form == "two" and k in lock_rows and not ten_ok:
+            v = 1e6 if k == "lock_error_ppm" else 1e4
+        print(f"# {k}: {src} run")
         print(f"{k} = {v:.6g}")
     if "vctrl_window_v" in fig:
-        print(f"vctrl_window_minus_pred_mv = {(fig['vctrl_window_v'] - v_lock) * 1e3:.2f}")
+        print(f"vctrl_window_minus_pred_mv = {(fig['vctrl_window_v'] - p.v_lock) * 1e3:.2f}")
     for k, v in cmp.items():
         # a comparison that could not be made prints no figure (its row then misses) and says why
-        print(f"# no model comparison: {v}" if k.startswith("_") else f"{k} = {v:.6g}")
+        if k.startswith("_"):
+            print(f"# no model comparison: {v}")
+        else:
+            print(f"{k} = {v:.6g}")
+    if "phase_step_error_pct" in cmp or "freq_step_error_pct" in cmp:
+        print(f"# phase_step_error_pct, freq_step_error_pct: {src} run against the model")
+    for k, v in wall.items():
+        print(f"wall_{k}_s = {v:.1f}")
     print(f"sim_wall_s = {time.time() - t_start:.1f}")
     edges.write_trace(run_dir / "loop_trace.csv", data, vdd, n, FREF)
+
+
+def head_div(header, netlist):
+    return deck_head("misty-lock divider release", header, netlist, ("divider",))
 
 
 def main():

@@ -16,15 +16,19 @@ benches/noise.py):
      VDD - 0.5 V at each M's code; the late guard's stop time (one deck);
   3. the pfd + cp charge against phase error at M = 10's code and lock point;
   4. the filter's devices alone, and vtoi's input capacitance (part of C3);
-  5. noise: vtoi and the ring's stacks (.noise), the pump (.noise), refbuf's edge jitter, the ring's ISF.
+  5. noise: vtoi and the ring's stacks (.noise), the pump (.noise), refbuf's edge jitter, the ring's ISF;
+  6. the divider's first edge after div_rst falls, over the prescaler's phase at the release, at each M's
+     target clock (blocks.divider_release): where the start and the relock put the first divided edge.
 The model (model/): the rule's band and D from the measured counts, the code from the RTL's K_TRIM, then
 bandwidth, peaking and phase margin (model/freq.py), cold start, relock and warm start (the sequencer twin
-over the event-driven time-domain model), pump match over the window, and jitter by source (model/noise.py).
+over the event-driven time-domain model: each release at first edges every 1/16 ring period over the
+measured span, the worst reported), pump match over the window, and jitter by source (model/noise.py).
 
 Printed figures, once for each M (signoff judges every printed value of a row's name): bw_mhz peaking_db
 cold_start_us relock_us cp_mismatch_pct jitter_ps warm_start_us; and, not judged, pm_deg,
 bw_mhz_trim_lo/_hi, peaking_db_trim_lo/_hi (trim x0.8 and x1.25, the design review D1), jitter_<source>_ps,
-the leakage the relock used (C9) and the twin's cycle counts. A simulation that fails exits non-zero.
+the leakage the relock used (C9), the twin's cycle counts, C3 as the model takes it with its parts, and the
+divider's release span. A simulation that fails exits non-zero.
 """
 import argparse
 import os
@@ -40,7 +44,7 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT))
 import rule  # noqa: E402
-from blocks import SimulationFailed, deck_head, OscPool, osc_points, filter_values  # noqa: E402
+from blocks import SimulationFailed, deck_head, OscPool, osc_points, filter_values, divider_release  # noqa: E402
 import leak  # noqa: E402
 import pfdcp  # noqa: E402
 import noise as noise_bench  # noqa: E402
@@ -140,7 +144,8 @@ def run_at_once(tasks, wall):
         return {name: f.result() for name, f in futs.items()}
 
 
-def measure(corner, header, netlist, run_dir, vdd, mdivs=MDIVS, with_noise=True, with_guard=True):
+def measure(corner, header, netlist, run_dir, vdd, mdivs=MDIVS, with_noise=True, with_guard=True,
+            with_release=True):
     """Every block measurement of the bench for the given M; returns a dict of what the model takes.
     The charge curve is taken at the middle M's code and lock point (M = 10 for the bench)."""
     netlist_text = Path(netlist).read_text()
@@ -205,6 +210,12 @@ def measure(corner, header, netlist, run_dir, vdd, mdivs=MDIVS, with_noise=True,
             run_dir / f"isf_{n}", head, netlist_text, vdd, L["band"], L["v_lock"], n * FREF))
     if with_noise:
         tasks["refbuf"] = lambda: noise_bench.refbuf_jitter(run_dir / "refbuf", head, vdd)
+    if with_release:
+        # the divider's first edge after div_rst falls, at each M's target clock
+        head_div = deck_head("misty-lock model bench: divider release", header, netlist, ("divider",))
+        for n in ns:
+            tasks[f"divider_{n}"] = (lambda n=n: divider_release(run_dir / f"divider_{n}", head_div, vdd, n // 2,
+                                                                 n * FREF))
     got = run_at_once(tasks, wall)
     pw = got["pump"]
     pw["t_guard"], pw["q_guard"] = got["guard"] if with_guard else (float("nan"), float("nan"))
@@ -212,16 +223,18 @@ def measure(corner, header, netlist, run_dir, vdd, mdivs=MDIVS, with_noise=True,
     nz = {n: dict(rs=got[f"ring_sources_{n}"], pn=got[f"pump_noise_{n}"], ri=got[f"isf_{n}"])
           for n in (ns if with_noise else [])}
     rb = got.get("refbuf")
+    release = {n: dict(got[f"divider_{n}"], f_ck=n * FREF) for n in (ns if with_release else [])}
     temp_c = noise_bench.header_temp(Path(header).read_text())
     return dict(pkg=pkg, cals=cals, cache=cache, rounds=rounds, lock=lock, codes=codes, v_win=v_win, pw=pw,
                 fv=fv, sweep=sweep, code_ref=code_ref, n_ref=n_ref, nz=nz, rb=rb, temp_c=temp_c, wall=wall,
-                head=head)
+                head=head, release=release)
 
 
 def loop_params(corner, header, netlist, run_dir, vdd, mdiv):
-    """The fitted LoopParams of one M without the noise benches: for the loop bench's comparison rows
-    (model.timedomain.simulate with the loop run's stimulus)."""
-    meas = measure(corner, header, netlist, run_dir, vdd, mdivs=(mdiv,), with_noise=False, with_guard=False)
+    """The fitted LoopParams of one M without the noise benches, the guard and the divider's release: for
+    the loop bench's comparison rows (model.timedomain.simulate with the loop run's stimulus)."""
+    meas = measure(corner, header, netlist, run_dir, vdd, mdivs=(mdiv,), with_noise=False, with_guard=False,
+                   with_release=False)
     return params_for(corner, vdd, 2 * mdiv, meas), meas
 
 
@@ -253,14 +266,14 @@ def params_for(corner, vdd, n, meas):
                       q_phase=qx, q_charge=qy, q_offset_s=off, q_gain=gain, t_guard=pw["t_guard"],
                       r2=fv["XR2"], r3=fv["XR3"], c1=fv["XC1"], c2=fv["XC2"],
                       c3=fv["XC3"] + c_in + C_ROUTE_VCTRL, vlo=vl, vmid=vm, vhi=vh,
-                      extra=dict(c_in=c_in, reset_ps=fig["reset_ps"]))
+                      extra=dict(c_in=c_in, reset_ps=fig["reset_ps"]), release=meas.get("release", {}).get(n))
 
 
 def us(x):
     return f"{x * 1e6:.3f}" if x is not None else "nan"
 
 
-def report(corner, vdd, meas, out=print):
+def report(corner, vdd, meas, out=print, step=sequencer.RELEASE_STEP):
     pkg = meas["pkg"]
     out(f"# model bench: corner {corner}, VDD {vdd} V, T {meas['temp_c']} C")
     diffs = sequencer.rule_differences(pkg)
@@ -271,8 +284,10 @@ def report(corner, vdd, meas, out=print):
     fv = meas["fv"]
     for k in ("XR2", "XR3"):
         out(f"lpf_{k.lower()}_kohm = {fv[k] / 1e3:.4f}")
-    for k in ("XC1", "XC2", "XC3"):
+    for k in ("XC1", "XC2"):
         out(f"lpf_{k.lower()}_pf = {fv[k] * 1e12:.4f}")
+    # the C3 device alone; the C3 the model takes (with vtoi's gate and the route) is printed for each M
+    out(f"lpf_xc3_device_pf = {fv['XC3'] * 1e12:.4f}")
     out(f"guard_stop_ns = {meas['pw']['t_guard'] * 1e9:.3f}")
     out(f"guard_charge_fc = {meas['pw']['q_guard'] * 1e15:.2f}")
     fig = pfdcp.figures(meas["sweep"])
@@ -296,6 +311,10 @@ def report(corner, vdd, meas, out=print):
         out(f"kv_mhz_per_v_m{m} = {p.kv / 1e6:.2f}")
         out(f"icp_up_ua_m{m} = {p.i_up * 1e6:.3f}")
         out(f"icp_dn_ua_m{m} = {p.i_dn * 1e6:.3f}")
+        out(f"# C3 at M = {m}: device {fv['XC3'] * 1e12:.4f} + vtoi's gate at the lock vctrl "
+            f"{p.extra['c_in'] * 1e12:.4f} + vctrl route {C_ROUTE_VCTRL * 1e12:.4f} pF")
+        out(f"c3_pf_m{m} = {p.c3 * 1e12:.4f}")
+        out(f"c3_vtoi_gate_pf_m{m} = {p.extra['c_in'] * 1e12:.4f}")
         fvals = p.filter_values
         cl = freq.closed_loop(p.icp, p.kv, n, **fvals)
         lo = freq.closed_loop(0.8 * p.icp, p.kv, n, **fvals)
@@ -314,32 +333,50 @@ def report(corner, vdd, meas, out=print):
         k = int(np.argmax(mism))
         out(f"cp_mismatch_pct = {mism[k]:.3f}")
         out(f"# worst pump mismatch at {p.v_win[k]:.3f} V: up {up[k] * 1e6:.3f} uA, dn {dn[k] * 1e6:.3f} uA")
-        # cold start: the twin's windows, then acquisition
+        # the divider's first edge after a release (the start's close and the relock)
+        rel = p.release
+        span_lo, span_hi = sequencer.release_span(p)
+        out(f"div_first_ck_min_m{m} = {rel['first_ck_min']:.4f}")
+        out(f"div_first_ck_max_m{m} = {rel['first_ck_max']:.4f}")
+        out(f"div_delay_ps_m{m} = {rel['delay_s'] * 1e12:.1f}")
+        out(f"# divider at M = {m}, {rel['f_ck'] / 1e9:.2f} GHz: first fdiv edge {rel['first_ck_min']:.4f} to "
+            f"{rel['first_ck_max']:.4f} ck periods after div_rst falls over {len(rel['first_ck'])} release "
+            f"points; the model's span {span_lo:.4f} to {span_hi:.4f}, every {step:.4g} ring periods")
+        # cold start: the twin's windows, then acquisition (the same from vmid at the cold and the warm start)
         c = cal["cycles"]
         out(f"# twin cycles M = {m}: start {c['start']}, search {c['search']}, trim {c['trim']}, close {c['close']} "
             f"({cal['windows']['coarse']} coarse and {cal['windows']['fine']} fine search windows, "
             f"{cal['windows']['trim_rounds']} trim rounds)")
         out(f"twin_cal_cycles_m{m} = {c['start'] + c['search'] + c['trim'] + c['close']}")
-        cs = sequencer.cold_start(p, pkg, cal)
+        acq = sequencer.acquire(p, pkg, 0.0, p.vmid, step=step, jobs=BLOCK_JOBS)
+        cs = sequencer.cold_start(p, pkg, cal, acq=acq)
         a = cs["acquire"]
         out(f"# cold start M = {m}: closed at {us(cs['t_close'])} us; from there settled {us(a['settle'])} us, "
-            f"lock flag {us(a['flag'])} us (worst ring phase at release {a['frac']})")
+            f"lock flag {us(a['flag'])} us (the worst of {a['points']} first edges after the release: "
+            f"{a['first_ck']:.4f} ck periods)")
         if cs["total"] is None:
             out(f"# cold start M = {m}: not locked within the run or after the lock timeout; the figure is the run's end")
             out("cold_start_us = 99")
         else:
             out(f"cold_start_us = {cs['total'] * 1e6:.3f}")
+        out(f"acquire_us_m{m} = {us(a['done'])}")
         # relock
-        rl = sequencer.relock(p, pkg, gap_s=GAP_S, phases=RETURN_PHASES)
+        rl = sequencer.relock(p, pkg, gap_s=GAP_S, phases=RETURN_PHASES, step=step, jobs=BLOCK_JOBS)
         w = rl["worst"]
         out(f"relock_leak_na_m{m} = {p.i_leak * 1e9:.5f}")
         out(f"relock_guard_fc_m{m} = {-p.i_dn * p.t_guard * 1e15:.2f}")
         out(f"relock_droop_mv_m{m} = {max(r['droop_v'] for r in rl['rows']) * 1e3:.3f}")
-        out("# relock M = {}: per return phase (us): {}".format(
+        out("# relock M = {}: per return phase, the worst of its releases (us): {}".format(
             m, " ".join(us(r["done"]) for r in rl["rows"])))
+        out(f"# relock M = {m}: {rl['points']} cases ({RETURN_PHASES} return phases x releases on the returning "
+            f"edge {' and '.join(str(cyc + 1) for cyc in sequencer.release_cycles(pkg))} x "
+            f"{rl['points'] // (RETURN_PHASES * len(sequencer.release_cycles(pkg)))} first edges); "
+            f"{rl['continuations']} runs after a release (filter states at the releases within "
+            f"{rl['state_spread_v'] * 1e9:.1f} nV); worst: release on returning edge {w['cycles'] + 1}, "
+            f"first edge {w['first_ck']:.4f} ck periods")
         out(f"relock_us = {w['done'] * 1e6:.3f}" if w["done"] is not None else "relock_us = 99")
         # warm start
-        ws = sequencer.warm_start(p, pkg)
+        ws = sequencer.warm_start(p, pkg, acq=acq)
         out(f"warm_start_us = {ws['total'] * 1e6:.3f}" if ws["total"] is not None else "warm_start_us = 99")
         # jitter by source at this M's lock point
         nzm = meas["nz"][n]
@@ -417,6 +454,8 @@ def main():
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--dir", default=None, help="dev only: run folder")
     ap.add_argument("--d4", action="store_true", help="dev only: the design review's D4 sweep (not in CI)")
+    ap.add_argument("--release-step", type=float, default=None,
+                    help="dev only: ring periods between the first-edge points of a release (default 1/16)")
     a, _ = ap.parse_known_args()
     t_start = time.time()
     if "SIGNOFF_HEADER" in os.environ:
@@ -425,8 +464,8 @@ def main():
         run_dir = Path(os.environ["SIGNOFF_DIR"]) / "model_bench"
         vdd = float(os.environ["SIGNOFF_VDD"])
         corner = os.environ.get("SIGNOFF_CORNER", a.corner)
-        if a.d4 or a.dir:
-            sys.exit("model: --d4 and --dir are for design work only, never under sign-off")
+        if a.d4 or a.dir or a.release_step:
+            sys.exit("model: --d4, --dir and --release-step are for design work only, never under sign-off")
     else:
         corner = a.corner
         header = ROOT / "build" / "dev" / f"header_{corner}.spice"
@@ -448,7 +487,7 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)
     t_model = time.time()
-    report(corner, vdd, meas)
+    report(corner, vdd, meas, step=a.release_step or sequencer.RELEASE_STEP)
     for k, v in meas["wall"].items():
         print(f"wall_{k}_s = {v:.1f}")
     print(f"wall_model_s = {time.time() - t_model:.1f}")

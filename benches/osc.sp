@@ -1,23 +1,35 @@
 osc: vtoi + vco tuning curves, 16 bands x 7 control voltages over the window 0.5 V to VDD - 0.5 V
 * cells: vtoi vco
-* Each point is its own transient from power-up (VDD and en ramp from 0 in 2 ns: the ring must start
-* by itself), settles 45 ns (the bias lines at sf, cold and floor current only, need about 40), then times 3 periods of ck at VDD/2. Step 10 ps: 50 a cycle up to 2 GHz.
+* One transient a band from power-up (VDD and en ramp from 0 in 2 ns: the ring must start by itself),
+* in which vctrl climbs the seven points as a staircase. Point 0 settles 45 ns from power-up (the bias
+* lines at sf, cold and floor current only, need about 40); each later point starts with a 1 ns ramp of
+* vctrl and settles 25 ns (the bias lines' time constant is about 3 ns on the extracted ring: the
+* oscillator notes, one power-up a band). Each point times 3 periods of ck at VDD/2 and averages the
+* supplies over 13 ns; then the next step starts. Step 10 ps: 50 a cycle up to 2 GHz.
 * Prints f_b<band>_v<k>_ghz for vctrl = 0.5, 0.3 VDD, 0.4 VDD, 0.5 VDD, 0.6 VDD, 0.7 VDD, VDD - 0.5
 * (k = 0..6), the ring's supply power p_b<band>_v<k>_mw (vco: ring and first buffer) and vtoi's
 * p_vtoi_v<k>_mw, then the summary figures: fmin, fmax, worst adjacent overlap (share of the wider
 * band's span), largest band step at mid-window, Kv/f extremes over the window (segment slope over
 * its upper frequency), and Kv flatness from 0.3 to 0.7 VDD (largest segment slope against the chord).
-.option method=trap
-.param vc=0.9 b0=0 b1=0 b2=0 b3=0
+.option method=trap klu
+* KLU: at ss the same printed figures as Sparse, 6% faster (the run record, oscillator benches)
+.param b0=0 b1=0 b2=0 b3=0
+* staircase: point k timed over tw from t0 + k*(ts + tw) (t0 and tw are the control block's 45 and 13 ns)
+.param t0=45n tw=13n ts=25n tr=1n p={ts+tw}
+.param v0=0.5 v1={0.3*vdd} v2={0.4*vdd} v3={0.5*vdd} v4={0.6*vdd} v5={0.7*vdd} v6={vdd-0.5}
 Vdd VDD 0 PWL(0 0 2n {vdd})
 Vddb VDDB 0 PWL(0 0 2n {vdd})
 Ven en 0 PWL(0 0 2n {vdd})
-Vc vctrl 0 {vc}
+Vc vctrl 0 PWL(0 {v0} {t0+tw} {v0} {t0+tw+tr} {v1} {t0+tw+p} {v1} {t0+tw+p+tr} {v2}
++ {t0+tw+2*p} {v2} {t0+tw+2*p+tr} {v3} {t0+tw+3*p} {v3} {t0+tw+3*p+tr} {v4}
++ {t0+tw+4*p} {v4} {t0+tw+4*p+tr} {v5} {t0+tw+5*p} {v5} {t0+tw+5*p+tr} {v6})
 Vb0 band0 0 {b0*vdd}
 Vb1 band1 0 {b1*vdd}
 Vb2 band2 0 {b2*vdd}
 Vb3 band3 0 {b3*vdd}
 Vh vh 0 {vdd/2}
+* the settle time, read by the control block
+Vts tset 0 {ts}
 Xb vctrl en nbias pbias VDDB 0 vtoi
 Xo nbias pbias band3 band2 band1 band0 en ck VDD 0 vco
 * level above: ck drives the divider's TSPC input and clkbuf's AC-coupled input plus 10 fF of wire;
@@ -29,9 +41,14 @@ Cwp pbias 0 10f
 op
 let vhalf = v(vh)
 set vhs = "$&vhalf"
+let tsetv = v(tset)
+set tss = "$&tsetv"
 * results live in the const plot, which every transient's plot can see
 setplot const
 let vddv = 2*$vhs
+* point k's window: t0 + k*(ts + tw) to 13 ns later, t0 = 45 ns, tw = 13 ns
+let tsv = $tss
+let tend = 45e-9 + 7*13e-9 + 6*tsv
 let vcs = vector(7)
 let vcs[0] = 0.5
 let vcs[1] = 0.3*vddv
@@ -57,17 +74,23 @@ while k < 16
   alterparam b1 = $&bt1
   alterparam b2 = $&bt2
   alterparam b3 = $&bt3
+  reset
+* reset drops the save list
+  save v(ck) vdd#branch vddb#branch
+  tran 10p $&tend 0 10p
   let j = 0
   while j < 7
-    let vcv = vcs[j]
-    alterparam vc = $&vcv
-    reset
-    tran 10p 58n 0 10p
-    meas tran tp trig v(ck) val=$vhs td=45n rise=1 targ v(ck) val=$vhs td=45n rise=4
-    meas tran iring avg i(vdd) from=45n to=58n
-    meas tran ibias avg i(vddb) from=45n to=58n
+    let ta = 45e-9 + j*(tsv + 13e-9)
+    let tz = ta + 13e-9
+* a measure that fails keeps its old value: -1 marks it
+    let tp = -1
+    meas tran tp trig v(ck) val=$vhs td=$&ta rise=1 targ v(ck) val=$vhs td=$&ta rise=4
+    meas tran iring avg i(vdd) from=$&ta to=$&tz
+    meas tran ibias avg i(vddb) from=$&ta to=$&tz
     let idx = k*7 + j
-    let fr[idx] = 3/tp/1e9
+    if tp > 0
+      let fr[idx] = 3/tp/1e9
+    end
     let pr[idx] = -iring*2*$vhs*1000
     let pv[idx] = -ibias*2*$vhs*1000
     let fg = fr[idx]

@@ -96,8 +96,10 @@ def _phase_mean(phase, y):
 def isf_figures(isf, points=4096):
     """g (= Gamma / qmax, rad/C): rms and dc over the period, and per conducting side. With the PMOS
     conduction window measured (pmos_window: n3's falling and rising crossing phases), g is interpolated
-    (periodic, linear) on a fine grid and split at the window's exact edges; otherwise per kick."""
+    (periodic, linear) on a fine grid and split at the window's exact edges; otherwise per kick. kicks: the
+    kicks simulated; grid: the points the figures are taken on."""
     g, ph = isf["g"], isf["phase"]
+    kicks = len(g)
     if "pmos_window" in isf:
         x = np.linspace(0, 2 * np.pi, points, endpoint=False)
         g = np.interp(x, ph, g, period=2 * np.pi)
@@ -110,7 +112,7 @@ def isf_figures(isf, points=4096):
     return dict(gamma_rms=np.sqrt(_phase_mean(ph, g ** 2)), gamma_dc=_phase_mean(ph, g),
                 gamma_rms_p=np.sqrt(_phase_mean(ph, (g * ap) ** 2)), gamma_dc_p=_phase_mean(ph, g * ap),
                 gamma_rms_n=np.sqrt(_phase_mean(ph, (g * an) ** 2)), gamma_dc_n=_phase_mean(ph, g * an),
-                period=isf["period"], kicks=len(g))
+                period=isf["period"], kicks=kicks, grid=len(g))
 
 
 def ring_phase_psd(f, isf, s_p, s_n, s_p_white, s_n_white, stages=3):

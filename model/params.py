@@ -20,6 +20,11 @@ frequencies in Hz, the ring's frequency is the output frequency (N = 2 M ring pe
                           stops it (s); the guard charge is i_dn x t_guard
     r2, r3, c1, c2, c3    the filter's devices measured alone at the corner (Ohm, F)
     vlo, vmid, vhi        the bias ladder's forced levels (V): 0.30, 0.50, 0.70 VDD
+    release               the divider's first edge after div_rst falls, measured at the corner and M
+                          (benches/blocks.py, divider_release): dict(first_ck_min, first_ck_max (ck periods
+                          from the release to the first fdiv rising edge, over release points spread over
+                          one prescaler period), delay_s (steady ck to fdiv delay), f_ck (the clock, Hz));
+                          None where not measured (the start and the relock then refuse to run)
 """
 from dataclasses import dataclass, field
 
@@ -59,6 +64,7 @@ class LoopParams:
     vmid: float
     vhi: float
     extra: dict = field(default_factory=dict)
+    release: dict = None
 
     @property
     def f_target(self):

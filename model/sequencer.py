@@ -21,12 +21,20 @@ Sequence from enable, in reference cycles of 1 / FREF_HZ:
 WIN_GAP_CYC is the band change to a window's start (the counts' synchroniser and one cycle). These are the
 logic's own counts (docs/logic.md, Cycle counts: 50, 208, 175 and 20 at tt); the model bench prints the
 twin's, to be held to the logic bench's. Warm start (standby exit with valid codes): start, SETTLE_CYC at
-vmid, close, acquire, lock flag. Relock: the late guard holds the pump; after the first returning edge,
-RETURN_SYNC cycles of synchroniser and REALIGN_CYC of realignment, then acquire and lock flag.
+vmid, close, acquire, lock flag. Relock: the late guard holds the pump; div_rst and pfd_rst are released on
+the 6th or 7th returning edge (release_cycles), then acquire and lock flag.
+
+At every release (close, relock) the first divided edge comes where the divider puts it: the prescaler is
+not reset by div_rst, so it comes 2M - 2 + s + d to 2M + s + d ck periods after the release, over the
+prescaler's and the ring's phase at the release (measured at the corner: LoopParams.release). Each
+release is run at points over that span every RELEASE_STEP ring periods, ends included, and the worst is
+reported.
 """
 import contextlib
+import multiprocessing
 import re
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -40,6 +48,7 @@ NAMES = ("FREF_HZ START_CYC SETTLE_CYC W_COARSE W_FINE K_TRIM CODE_MIN CODE_MAX 
          "LOCK_CYC UNLOCK_CYC LOCK_TIMEOUT_CYC LOSS_FCNT RETURN_SYNC REALIGN_CYC WIN_GAP_CYC "
          "SYNC_STAGES").split()
 TRIM_DIVIDE_CYC = 7     # the RTL's trim quotient (6 cycles) and the code's load (1): docs/logic.md, Cycle counts
+RELEASE_STEP = 1 / 16   # ring periods between the first-edge points of a release (about 60 ps)
 
 
 class PackageError(Exception):
@@ -116,38 +125,95 @@ def code_of(pkg, n, d):
     return int(min(pkg["CODE_MAX"], max(pkg["CODE_MIN"], (2 * pkg["K_TRIM"] * n + d) // (2 * d))))
 
 
-def acquire(p, pkg, t_close, v_start, ring_fracs=(0.0, 0.25, 0.5, 0.75), t_run=12e-6, arm=False):
-    """The loop closed at t_close (a reference edge) from every capacitor at v_start: the divider counts N
-    ring cycles from the ring's next edge after t_close (ring_frac of a ring period later), the PFD compares
-    that edge with the reference edge at t_close + 1 / fref. For each ring_frac: the settle time (100 ppm,
-    100 ps, staying), the lock flag's time and their later one, all from t_close. Returns the worst."""
+def release_span(p):
+    """The first divided edge after a release, ck periods from it: the span one prescaler period (two ck
+    periods) wide that the measured points bound. The edge follows the first pq edge the chain counts, so
+    over the release's phase it takes every value of a span exactly two ck periods wide; the points
+    (LoopParams.release: first_ck_min, first_ck_max) leave where in it the release's setup edge lies
+    unresolved by one point's step, so the span is [max - 2, min + 2] (2.12 ck periods at 16 points)."""
+    if p.release is None:
+        raise ValueError("the divider's first edge after a release is not measured (LoopParams.release)")
+    lo, hi = float(p.release["first_ck_min"]), float(p.release["first_ck_max"])
+    if not (0 < lo <= hi):
+        raise ValueError(f"release span {lo}..{hi} ck periods: not a measurement")
+    return min(lo, hi - 2.0), max(hi, lo + 2.0)
+
+
+def release_points(p, step=RELEASE_STEP):
+    """release_span every `step` (ring periods), both ends included."""
+    lo, hi = release_span(p)
+    n = int(np.ceil((hi - lo) / step - 1e-9))
+    return np.linspace(lo, hi, n + 1)
+
+
+def release_cycles(pkg):
+    """Reference cycles from the first returning edge to the release of div_rst and pfd_rst (rtl/pll_seq.sv,
+    rtl/pll_return_sync.sv, rtl/pll_fcnt_dom.sv). The monitor sees the first returning edge through its
+    toggle's synchroniser (SYNC_STAGES fcnt edges) and clears lost_f one fcnt edge later: 2 to 3 fcnt
+    periods (15 to 27 ns for 0.9 to 1.1 GHz), before or after the second returning edge, whichever the
+    fcnt phase gives. lost_r falls on the RETURN_SYNC-th ref edge after that, the sequencer leaves LOST on
+    the next edge and leaves REALIGN, releasing div_rst, REALIGN_CYC edges later: the release is
+    1 + RETURN_SYNC + REALIGN_CYC cycles after the first returning edge (its 6th edge at the package's
+    counts), or one cycle more (the 7th)."""
+    c = 1 + pkg["RETURN_SYNC"] + pkg["REALIGN_CYC"]
+    return (c, c + 1)
+
+
+def _done(res, p, pkg, t_from, t_ref0):
+    """(settle, flag, done) of a run after t_from, each from t_ref0 (None where not reached)."""
+    from . import timedomain as td
+    ts = td.settle_time(res, p.f_target, t_from)
+    tf = td.lock_flag_time(res, t_from, pkg["LOCK_CYC"], pkg["SYNC_STAGES"], p.fref)
+    done = None if ts is None or tf is None else max(ts, tf) - t_ref0
+    return (None if ts is None else ts - t_ref0, None if tf is None else tf - t_ref0, done)
+
+
+def _worst(rows):
+    return max(rows, key=lambda r: np.inf if r["done"] is None else r["done"])
+
+
+def _at_once(fn, args, jobs):
+    """[fn(*a) for a in args], in `jobs` processes when jobs > 1 (the results do not depend on it)."""
+    if jobs <= 1 or len(args) < 2:
+        return [fn(*a) for a in args]
+    ctx = multiprocessing.get_context("fork")
+    with ProcessPoolExecutor(max_workers=jobs, mp_context=ctx) as pool:
+        return list(pool.map(fn, *zip(*args), chunksize=-(-len(args) // jobs)))
+
+
+def _acquire_point(p, pkg, t_close, v_start, x, t_run):
     from . import timedomain as td
     tref = 1 / p.fref
     f0 = float(p.f_of_v(v_start))
-    worst = None
-    for frac in ring_fracs:
-        phase0 = (frac + p.n) / f0 - tref
-        t0 = t_close + tref
-        res = td.simulate(p, t0 + t_run, v_start, t0=t0, phase0_s=phase0)
-        ts = td.settle_time(res, p.f_target, t0)
-        tf = td.lock_flag_time(res, t0, pkg["LOCK_CYC"], pkg["SYNC_STAGES"], p.fref)
-        done = None if ts is None or tf is None else max(ts, tf) - t_close
-        row = dict(frac=frac, settle=None if ts is None else ts - t_close,
-                   flag=None if tf is None else tf - t_close, done=done)
-        if worst is None or done is None or (worst["done"] is not None and done > worst["done"]):
-            worst = row
-            if done is None:
-                break
-    return worst
+    d, f_ck = float(p.release["delay_s"]), float(p.release["f_ck"])
+    t0 = t_close + tref
+    # the first divided edge x ck periods after the release: the delay d in seconds, the rest in ring periods
+    phase0 = t_close + d + (x - d * f_ck) / f0 - t0
+    res = td.simulate(p, t0 + t_run, v_start, t0=t0, phase0_s=phase0)
+    settle, flag, done = _done(res, p, pkg, t0, t_close)
+    return dict(first_ck=float(x), settle=settle, flag=flag, done=done)
 
 
-def cold_start(p, pkg, cal):
+def acquire(p, pkg, t_close, v_start, step=RELEASE_STEP, t_run=12e-6, jobs=1):
+    """The loop closed at t_close (a reference edge, where div_rst falls) from every capacitor at v_start:
+    the first divided edge comes x ck periods later for each x of release_points (the delay d in seconds,
+    the rest in the ring's periods at v_start), the PFD compares it with the reference edge at
+    t_close + 1 / fref. For each x: the settle time (100 ppm, 100 ps, staying), the lock flag's time and
+    their later one, all from t_close. Returns the worst, with `points` (how many x) and `rows`; jobs > 1
+    runs the points in that many processes."""
+    xs = release_points(p, step)
+    rows = _at_once(_acquire_point, [(p, pkg, t_close, v_start, float(x), t_run) for x in xs], jobs)
+    return dict(_worst(rows), points=len(rows), rows=rows)
+
+
+def cold_start(p, pkg, cal, acq=None):
     """Enable to the later of settled (100 ppm, 100 ps) and the lock flag (s); None if not reached in the run,
-    or if the lock timeout would restart the calibration first."""
+    or if the lock timeout would restart the calibration first. acq: acquire(p, pkg, 0, p.vmid) if already
+    run (the acquisition from vmid is the same at the cold and the warm start, times from the close)."""
     tref = 1 / p.fref
     c = cal["cycles"]
     t_close = (c["start"] + c["search"] + c["trim"] + c["close"]) * tref
-    acq = acquire(p, pkg, t_close, p.vmid)
+    acq = acquire(p, pkg, t_close, p.vmid) if acq is None else acq
     timeout = pkg["LOCK_TIMEOUT_CYC"] * tref
     total = None
     if acq["done"] is not None and (acq["flag"] is None or acq["flag"] <= timeout):
@@ -155,36 +221,69 @@ def cold_start(p, pkg, cal):
     return dict(total=total, t_close=t_close, acquire=acq)
 
 
-def warm_start(p, pkg):
-    """Standby exit with valid codes: START_CYC, SETTLE_CYC at vmid, close, acquire, lock flag (s)."""
+def warm_start(p, pkg, acq=None):
+    """Standby exit with valid codes: START_CYC, SETTLE_CYC at vmid, close, acquire, lock flag (s); acq as
+    cold_start's."""
     tref = 1 / p.fref
     t_close = (pkg["START_CYC"] + pkg["SETTLE_CYC"]) * tref
-    acq = acquire(p, pkg, t_close, p.vmid)
+    acq = acquire(p, pkg, t_close, p.vmid) if acq is None else acq
     total = None if acq["done"] is None else t_close + acq["done"]
     return dict(total=total, t_close=t_close, acquire=acq)
 
 
-def relock(p, pkg, gap_s=20e-6, phases=8, t_lock=2e-6, t_after=6e-6):
+def _release_point(p, pkg, rel, x, t_after):
+    from . import timedomain as td
+    t_rel = rel["realign_at"]
+    res = td.after_release(rel["loop"], rel["refs"], t_rel, x, t_rel + t_after)
+    settle, flag, done = _done(res, p, pkg, t_rel, t_rel)
+    return dict(first_ck=float(x), settle=settle, flag=flag, done=done)
+
+
+STATE_TOL_V = 1e-7      # filter states at two releases this close run on alike (30 Hz of ring at most)
+
+
+def relock(p, pkg, gap_s=20e-6, phases=8, t_lock=2e-6, t_after=6e-6, step=RELEASE_STEP, jobs=1):
     """Locked at the lock point, then gap_s without reference; the returning edges at each of `phases` return
-    phases spread over one reference cycle. From the first returning edge to the later of settled and the
-    lock flag (s), the worst phase; with the droop over the gap and the guard charge it held."""
+    phases spread over one reference cycle; the release on the returning edge of each release_cycles count;
+    after it the first divided edge at each x of release_points (ring periods: the ring is within 0.1% of
+    the target there), and t_after run from the release. From the first returning edge to the later of
+    settled and the lock flag (s): the worst over all, each return phase's worst (rows), with the droop
+    over the gap.
+
+    Shared runs: the run up to the first return is made once and branched there for each phase and count
+    (timedomain.to_releases). After a release the loop depends on its state there alone: the filter (the
+    pump was held, so only the leakage moved it between the releases), the PFD empty, the reference edges
+    every 1 / fref from the release. Releases whose filter states agree within STATE_TOL_V share one set of
+    continuations (timedomain.after_release, one for each x, jobs processes at once), timed from each
+    release; a release that differs more gets its own."""
     from . import timedomain as td
     tref = 1 / p.fref
-    realign = pkg["RETURN_SYNC"] + pkg["REALIGN_CYC"]
-    rows = []
-    for k in range(phases):
-        t_from = t_lock
-        t_to = t_lock + gap_s + k * tref / phases
-        res = td.simulate(p, t_to + t_after, p.v_lock, t0=0.0, phase0_s=0.0, ref_gap=(t_from, t_to),
-                          realign_cyc=realign)
-        t_rel = t_to + realign * tref
-        ts = td.settle_time(res, p.f_target, t_rel)
-        tf = td.lock_flag_time(res, t_rel, pkg["LOCK_CYC"], pkg["SYNC_STAGES"], p.fref)
-        before = res["vctrl"][res["t_div"] < t_from]
-        during = res["vctrl"][(res["t_div"] >= t_from) & (res["t_div"] < t_to)]
+    xs = release_points(p, step)
+    cases = [(k, t_lock + gap_s + k * tref / phases, cyc) for k in range(phases) for cyc in release_cycles(pkg)]
+    t_end = max(c[1] for c in cases) + (max(release_cycles(pkg)) + 1) * tref + t_after
+    rels = td.to_releases(p, p.v_lock, t_lock, [(t_to, cyc) for _, t_to, cyc in cases], t_end)
+    runs = []          # (filter state at the release, continuation rows timed from the release)
+    spread = 0.0
+    worst = {}
+    for (k, t_to, cyc), rel in zip(cases, rels):
+        xr = rel["loop"].x
+        known = [r for st, r in runs if np.max(np.abs(st - xr)) < STATE_TOL_V]
+        if known:
+            cont = known[0]
+            spread = max(spread, max(float(np.max(np.abs(st - xr))) for st, r in runs if r is cont))
+        else:
+            cont = _at_once(_release_point, [(p, pkg, rel, float(x), t_after) for x in xs], jobs)
+            runs.append((xr.copy(), cont))
+        lp = rel["loop"]
+        tdv, vdv = np.array(lp.t_div), np.array(lp.v_div)
+        before, during = vdv[tdv < t_lock], vdv[(tdv >= t_lock) & (tdv < t_to)]
         droop = float(before[-1] - during[-1]) if len(before) and len(during) else float("nan")
-        done = None if ts is None or tf is None else max(ts, tf) - t_to
-        rows.append(dict(phase=k, done=done, settle=None if ts is None else ts - t_to,
-                         flag=None if tf is None else tf - t_to, droop_v=droop))
-    worst = max(rows, key=lambda r: np.inf if r["done"] is None else r["done"])
-    return dict(worst=worst, rows=rows)
+        shift = rel["realign_at"] - t_to
+        for r in cont:
+            row = dict(phase=k, cycles=cyc, first_ck=r["first_ck"], droop_v=droop,
+                       **{q: None if r[q] is None else r[q] + shift for q in ("settle", "flag", "done")})
+            if k not in worst or _worst([worst[k], row]) is row:
+                worst[k] = row
+    rows = [worst[k] for k in range(phases)]
+    return dict(worst=_worst(rows), rows=rows, points=len(cases) * len(xs), continuations=len(runs) * len(xs),
+                state_spread_v=spread)

@@ -23,9 +23,13 @@ The loop as events and exact pieces between them:
                edge with no reference edge to the pump's stop) the pump is held until the logic realigns;
                the guard charge is i_dn t_guard.
     realign    after the gap the logic holds div_rst and pfd_rst and releases them on the reference edge
-               realign_cyc cycles after the first returning edge (RETURN_SYNC + REALIGN_CYC of the logic):
-               the PFD starts empty and the divider counts N ring cycles from the ring's next rising edge.
+               realign_cyc cycles after the first returning edge (the logic's count: model/sequencer.py,
+               release_cycles): the PFD starts empty and the first divided edge comes release_ring ring
+               periods after the release (the divider's measured first edge: the prescaler is not reset,
+               so it comes 2M - 2 + s + d to 2M + s + d ring periods later, benches/blocks.py,
+               divider_release).
 """
+import copy
 import math
 
 import numpy as np
@@ -53,6 +57,7 @@ class Loop:
         self.leak_scale = 1.0 if hold_droop is True else 0.0
         self.leak_fixed = None if isinstance(hold_droop, bool) else float(hold_droop)
         self.t_div, self.v_div = [], []
+        self.release_ring = None    # ring periods from a release to the first divided edge (None: N to N + 1)
 
     # ------------------------------------------------------------------ pieces
     def current(self):
@@ -143,12 +148,23 @@ class Loop:
             self._reset(self.t_set, t)
 
     def realign(self, t):
-        """div_rst and pfd_rst released at t: the PFD empty, the guard cleared, and the divider counting N
-        ring cycles from the ring's next rising edge."""
+        """div_rst and pfd_rst released at t: the PFD empty, the guard cleared, and the first divided edge
+        release_ring ring periods later (without it: N ring cycles from the ring's next rising edge, the
+        old assumption, which the divider does not meet)."""
         self.held = False
         self.state, self.t_set, self.guard_at = 0, None, None
         self.t_forced = None
-        self.theta_next = math.ceil(self.theta) + self.p.n
+        if self.release_ring is None:
+            self.theta_next = math.ceil(self.theta) + self.p.n
+        else:
+            self.theta_next = self.theta + float(self.release_ring)
+
+    def branch(self):
+        """A copy that runs on alone (the parameters and the filter stepper shared)."""
+        b = copy.copy(self)
+        b.x = self.x.copy()
+        b.t_div, b.v_div = list(self.t_div), list(self.v_div)
+        return b
 
     def run(self, ref_edges, t_end, gap=None, realign_at=None, arm=(None, None)):
         """Process reference edges (sorted array) and divided edges up to t_end. gap = (t_from, t_to) and
@@ -191,12 +207,21 @@ class Loop:
                 return
 
 
-def reference_edges(fref, t0, t_end, ref_steps=(), ref_gap=None):
-    """Reference edge times: t0 + k / fref; each (time_s, step_s) of ref_steps delays every edge at or after
-    time_s by step_s (they add up); with ref_gap = (t_from, t_to) the edges in [t_from, t_to) are missing
-    and the returning edges are t_to + k / fref (the caller sets the return phase by t_to)."""
+def reference_edges(fref, t0, t_end, ref_steps=(), ref_gap=None, period_steps=()):
+    """Reference edge times: t0 + k / fref; each (time_s, frac) of period_steps shortens every reference
+    period that starts at or after time_s by that fraction (a frequency step of fref frac / (1 - frac));
+    each (time_s, step_s) of ref_steps delays every edge at or after time_s by step_s (they add up); with
+    ref_gap = (t_from, t_to) the edges in [t_from, t_to) are missing and the returning edges are
+    t_to + k / fref (the caller sets the return phase by t_to)."""
     tref = 1.0 / fref
     nom = t0 + tref * np.arange(0, int(math.ceil((t_end - t0) * fref)) + 2)
+    for ts, frac in sorted(period_steps):
+        # periods starting at or after ts: tref (1 - frac) from the first edge at or after ts
+        k0 = int(np.searchsorted(nom, ts))
+        if k0 < len(nom):
+            n_more = int(math.ceil((t_end - nom[k0]) / (tref * (1 - frac)))) + 2
+            nom = np.concatenate((nom[:k0], nom[k0] + tref * (1 - frac) * np.arange(0, n_more)))
+            tref = tref * (1 - frac)
     edges = nom.copy()
     for ts, step in ref_steps:
         edges = edges + np.where(nom >= ts, step, 0.0)
@@ -209,7 +234,7 @@ def reference_edges(fref, t0, t_end, ref_steps=(), ref_gap=None):
 
 
 def simulate(p, t_end, v0, t0=0.0, phase0_s=0.0, ref_steps=(), ref_gap=None, hold_droop=True,
-             realign_cyc=4, x0=None, arm_from=None):
+             realign_cyc=4, x0=None, arm_from=None, period_steps=(), release_ring=None):
     """Run the loop from a given start and return its divided-edge series.
 
       p           model.params.LoopParams of the corner and M
@@ -219,13 +244,20 @@ def simulate(p, t_end, v0, t0=0.0, phase0_s=0.0, ref_steps=(), ref_gap=None, hol
       phase0_s    the first divided edge comes at t0 + phase0_s (negative: before the reference edge); the
                   PFD compares the two; the run starts at min(t0, t0 + phase0_s) with the PFD empty
       ref_steps   [(time_s, step_s)]: every reference edge at or after time_s is delayed by step_s
+      period_steps [(time_s, frac)]: every reference period from the first edge at or after time_s is
+                  shorter by frac (a reference frequency step of about frac fref)
       ref_gap     (t_from, t_to): no reference edges in [t_from, t_to); the returning edges are t_to + k / fref.
                   A divided edge in the gap finds no reference: DN runs for the measured guard time, then
                   the late guard holds the pump, and the filter droops with the measured leakage; the logic
                   releases div_rst and pfd_rst on the reference edge at t_to + realign_cyc / fref.
       hold_droop  True: the measured leakage flows into the filter at all times; False: none; a number: that
                   current (A) instead
-      realign_cyc reference cycles from the first returning edge to the release (RETURN_SYNC + REALIGN_CYC)
+      realign_cyc reference cycles from the first returning edge to the release (the logic's count:
+                  model/sequencer.py, release_cycles)
+      release_ring ring periods from the release to the first divided edge after it (the divider's measured
+                  first edge); None: N ring cycles from the ring's next rising edge (the old assumption). A
+                  sequence: the run is made once up to the release and branched there, one continuation a
+                  value, and simulate returns a list of results, one a value
       x0          [v1, v2, v3] start voltages of C1, C2, C3 instead of v0 on all three
       arm_from    the logic's `arm` (the late guard enabled) rises at this time (s) and stays up until a
                   realignment drops it; default: with ref_gap, armed from the start (the loop was locked
@@ -245,13 +277,59 @@ def simulate(p, t_end, v0, t0=0.0, phase0_s=0.0, ref_steps=(), ref_gap=None, hol
     x = np.full(3, float(v0)) if x0 is None else np.asarray(x0, dtype=float)
     loop = Loop(p, x, start, hold_droop)
     loop.t_forced = t0 + phase0_s
-    refs = reference_edges(p.fref, t0, t_end, ref_steps, ref_gap)
+    refs = reference_edges(p.fref, t0, t_end, ref_steps, ref_gap, period_steps)
     realign_at = None
     if ref_gap is not None:
+        # the release is a reference edge: the returning edge realign_cyc cycles after the first one
         realign_at = ref_gap[1] + realign_cyc / p.fref
+        realign_at = float(refs[np.argmin(np.abs(refs - realign_at))])
     if arm_from is None and ref_gap is not None:
         arm_from = start
-    loop.run(refs, t_end, gap=ref_gap, realign_at=realign_at, arm=(arm_from, realign_at))
+    if realign_at is None or release_ring is None or np.ndim(release_ring) == 0:
+        loop.release_ring = release_ring
+        loop.run(refs, t_end, gap=ref_gap, realign_at=realign_at, arm=(arm_from, realign_at))
+        return _series(p, loop, refs, realign_at)
+    # branched at the release: the run up to it once, then one continuation for each first edge
+    loop.run(refs, realign_at, gap=ref_gap, realign_at=realign_at, arm=(arm_from, realign_at))
+    return [after_release(loop, refs, realign_at, x, t_end) for x in release_ring]
+
+
+def to_releases(p, v0, t_from, returns, t_end, hold_droop=True):
+    """A loop locked from t = 0 (the first reference and divided edges together, every capacitor at v0, the
+    late guard armed) loses the reference at t_from; for each (t_to, realign_cyc) of returns the reference
+    comes back at t_to (edges t_to + k / fref up to t_end) and div_rst and pfd_rst are released realign_cyc
+    cycles later, as simulate(p, t_end, v0, ref_gap=(t_from, t_to), realign_cyc=realign_cyc) does. The run
+    up to the earliest t_to is made once and branched there. Returns, for each, dict(loop (stopped at the
+    release, the realignment made), refs, realign_at) for after_release."""
+    if not np.isfinite(p.t_guard):
+        raise ValueError("to_releases: a reference gap needs the measured late-guard time (p.t_guard)")
+    t_first = min(t for t, _ in returns)
+    loop = Loop(p, np.full(3, float(v0)), 0.0, hold_droop)
+    loop.t_forced = 0.0
+    pre = reference_edges(p.fref, 0.0, t_from)
+    loop.run(pre[pre < t_from], t_first, arm=(0.0, None))
+    out = []
+    for t_to, cyc in returns:
+        refs = reference_edges(p.fref, 0.0, t_end, ref_gap=(t_from, t_to))
+        realign_at = float(refs[np.argmin(np.abs(refs - (t_to + cyc / p.fref)))])
+        b = loop.branch()
+        b.run(refs, realign_at, gap=(t_from, t_to), realign_at=realign_at, arm=(0.0, realign_at))
+        out.append(dict(loop=b, refs=refs, realign_at=realign_at))
+    return out
+
+
+def after_release(loop, refs, realign_at, x, t_end):
+    """From a loop stopped at its release (realign_at, the realignment made): the first divided edge x ring
+    periods after it, then every N; run on the reference edges after the release up to t_end. Returns
+    simulate's result; the loop itself is left as it was."""
+    b = loop.branch()
+    b.theta_next = b.theta + float(x)
+    b.run(refs[refs > loop.t], t_end)
+    return _series(b.p, b, refs, realign_at)
+
+
+def _series(p, loop, refs, realign_at):
+    """simulate's result from a loop that has run."""
     td = np.array(loop.t_div)
     vd = np.array(loop.v_div)
     err = nearest_error(td, refs)

@@ -141,3 +141,61 @@ def test_isf_window_split():
     fig = isf.isf_figures(data)
     assert abs(fig["gamma_rms_p"] ** 2 + fig["gamma_rms_n"] ** 2 - fig["gamma_rms"] ** 2) < 1e-6 * fig["gamma_rms"] ** 2
     assert abs(fig["gamma_dc_p"] + fig["gamma_dc_n"] - fig["gamma_dc"]) < 1e-6 * 3e12
+
+
+# ---------------------------------------------------------------- the divider's first edge after a release
+from model import sequencer, timedomain  # noqa: E402
+from model.params import LoopParams  # noqa: E402
+
+
+def _loop_params(n=20, release=(18.30, 20.17)):
+    """A small made-up loop at N = 20 (the plan's nominal filter, 50 uA, 335 MHz/V, locked at 0.84 V)."""
+    v = np.linspace(0.5, 1.3, 5)
+    vw = np.linspace(0.5, 1.3, 9)
+    i = 50e-6
+    return LoopParams(corner="tt", n=n, fref=50e6, vdd=1.8, band=6, code=25, v_curve=v,
+                      f_curve=n * 50e6 + 335e6 * (v - 0.84), v_lock=0.84, kv=335e6, i_up=i, i_dn=i, i_leak=0.0,
+                      v_win=vw, i_up_win=np.full(9, i), i_dn_win=np.full(9, i), i_leak_win=np.full(9, 2e-11),
+                      q_phase=np.array([-120e-12, 0.0, 120e-12]), q_charge=np.array([-i * 120e-12, 0.0, i * 120e-12]),
+                      q_offset_s=0.0, q_gain=i, t_guard=1.5e-9, vlo=0.54, vmid=0.9, vhi=1.26,
+                      release=dict(first_ck_min=release[0], first_ck_max=release[1], delay_s=0.29e-9, f_ck=n * 50e6),
+                      **{k: v for k, v in NOMINAL.items()})
+
+
+def test_release_cycles_follow_the_package():
+    """div_rst falls on the 6th or the 7th returning edge at the package's counts (RETURN_SYNC 3,
+    REALIGN_CYC 1), as the logic bench's return cases show."""
+    assert sequencer.release_cycles(sequencer.read_pkg()) == (5, 6)
+
+
+def test_release_span_and_points():
+    """The span is one prescaler period (2 ck periods) that the points bound; the points cover it, ends included,
+    no further apart than the step."""
+    p = _loop_params()
+    lo, hi = sequencer.release_span(p)
+    assert abs(lo - (20.17 - 2)) < 1e-12 and abs(hi - (18.30 + 2)) < 1e-12
+    xs = sequencer.release_points(p)
+    assert xs[0] == lo and xs[-1] == hi and np.max(np.diff(xs)) <= sequencer.RELEASE_STEP + 1e-12
+
+
+def test_first_edge_after_a_release():
+    """After a reference gap the first divided edge comes release_ring ring periods after the release; the
+    run branched at the release gives what a whole run gives."""
+    p = _loop_params()
+    tref = 1 / p.fref
+    gap = (0.2e-6, 0.6e-6)
+    t_end = 1.2e-6
+    xs = [18.2, 19.4, 20.3]
+    branched = timedomain.simulate(p, t_end, p.v_lock, ref_gap=gap, realign_cyc=6, release_ring=xs)
+    t_rel = gap[1] + 6 * tref
+    for x, res in zip(xs, branched):
+        whole = timedomain.simulate(p, t_end, p.v_lock, ref_gap=gap, realign_cyc=6, release_ring=x)
+        assert np.array_equal(res["t_div"], whole["t_div"])
+        first = res["t_div"][res["t_div"] > t_rel][0]
+        f = float(p.f_of_v(res["vctrl"][res["t_div"] < t_rel][-1]))
+        assert abs((first - t_rel) * f - x) < 0.01
+    # the relock's shared runs: branched at the first return, then at the release
+    rel = timedomain.to_releases(p, p.v_lock, gap[0], [(gap[1] - 0.3 * tref, 5), (gap[1], 6)], t_end)[1]
+    assert rel["realign_at"] == branched[0]["ref"][np.argmin(np.abs(branched[0]["ref"] - t_rel))]
+    res = timedomain.after_release(rel["loop"], rel["refs"], rel["realign_at"], xs[0], t_end)
+    assert np.max(np.abs(res["t_div"] - branched[0]["t_div"])) < 1e-15

@@ -34,10 +34,34 @@ SOURCE = {"model": "model", "loop": TRANSISTOR, "osc": TRANSISTOR, "duty": TRANS
           "standby": TRANSISTOR, "logic": "RTL", "flow": "flow"}
 
 
-def source(spec):
+# the loop bench's two forms (benches/loop.py): each run's log says which form made its figures
+LOOP_FORM = {}
+for log in (values.parent / "loop").glob("*/command.log"):
+    for line in log.read_text().splitlines():
+        if line.startswith("loop_form_whole ="):
+            LOOP_FORM[log.parent.name] = "whole" if float(line.split("=")[1]) == 1 else "two"
+
+
+def loop_source(spec, where):
+    """The run that made a loop row's figure at one point: the whole transistor run, or (two-run form)
+    the settling run with the ring and divider twin, or the ten reference cycles on transistors."""
+    form = LOOP_FORM.get(where.replace(" ", "_").replace("=", "_"), None)
+    fig = spec.get("figure", "")
+    if form is None:
+        return f"{TRANSISTOR} (run form not found)"
+    if form == "whole":
+        run = f"whole transistor run, {TRANSISTOR}"
+    elif fig.endswith("ref_spur_dbc"):
+        run = f"ten-cycle transistor run, {TRANSISTOR}"
+    else:
+        run = "settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin"
+    return run + (" against model" if fig.endswith("step_error_pct") else "")
+
+
+def source(spec, where=""):
     src = SOURCE.get(spec.get("figure", "?.").split(".", 1)[0], "?")
-    if spec.get("figure", "").endswith("step_error_pct"):
-        src = f"{TRANSISTOR} against model"
+    if spec.get("figure", "").startswith("loop."):
+        src = loop_source(spec, where)
     return src + (" (project row)" if spec.get("project") else "")
 
 
@@ -69,7 +93,7 @@ for (row, where), rs in groups.items():
         fig = f"{label}{shown} ({len(vals)} values)"
         stretch = " (stretch)" if spec.get("stretch") else ""
         tag = (f"missed {missed} of {len(vals)}" if missed else "met") + stretch
-    lines.append(f"| {row} | {where} | {fig} | {rs[0]['unit']} | {lim} | {tag} | {source(spec)} |")
+    lines.append(f"| {row} | {where} | {fig} | {rs[0]['unit']} | {lim} | {tag} | {source(spec, where)} |")
     seen.add(row)
 # rows that values.csv leaves out because one of their runs gave no figure: each run's own lines
 loop_logs = sorted((values.parent / "loop").glob("*/command.log"))
@@ -83,11 +107,11 @@ for log in loop_logs:
         got = [l.split("=", 1)[1].strip() for l in text.splitlines() if l.startswith(fig + " =")]
         if not got:
             lines.append(f"| {name} | {where} | no figure: the run failed ({text.strip().splitlines()[-1][:60]}) | | | missed | "
-                         f"{source(specs[name])} |")
+                         f"{source(specs[name], where)} |")
             continue
         lim, tag = judged(specs[name], float(got[-1]))
         lines.append(f"| {name} | {where} | {float(got[-1]):.4g} | {specs[name]['unit']} | {lim} | {tag} | "
-                     f"{source(specs[name])} |")
+                     f"{source(specs[name], where)} |")
 if loop_logs:
     seen |= {"lock_ppm", "lock_ps", "ref_spur"}
 missing = [n for n in specs if n not in seen and not specs[n].get("project")]

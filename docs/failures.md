@@ -666,3 +666,9 @@ Failures met while drawing the ring (`make layout`, then `signoff run signoff/vc
   on both ends, each stage's input lane ran beside its output lane for the whole height of XMni and XMpi,
   0.4 um apart: 3.7 fF between each pair of ring nodes in the extraction. Fix: the lanes 1.6 um apart,
   2.7 fF a pair.
+- V10. `make run` and `make standby` on a fresh clone of commit 9f024de stopped at once: "layout of vco:
+  there is no file build/gds/vco.gds" (so does any target whose bench holds vco). Cause: the GDS is built
+  output, and only `make layout` wrote it; those targets did not ask for it. And `make layout` deleted the
+  GDS before Magic rewrote it, so a sign-off run started in those seconds found none. Fix: build/gds/vco.gds
+  is a file target of the Makefile (from layout/vco.tcl and the Magic rc) and a prerequisite of those
+  targets; Magic writes it under a scratch root and it is moved into place whole; `make layout` forces it.

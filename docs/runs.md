@@ -240,3 +240,42 @@ ended after 7387 s (123.1 min; 20 of 25 items passed, the five others on signoff
 faults were still running at this writing, so the whole run takes over 125 min, over CI's 120. The README's test command now runs
 the ring's sign-off first, alone (about 10 min: three osc runs at once), then the PLL's; that order was
 not run.
+
+## Oscillator benches, one power-up a band (issue 13)
+
+`benches/osc.sp` (the PLL's osc bench) now runs one transient a band from power-up, with vctrl stepped
+through the seven points in it (16 transients a corner, not 112; 25 ns settle after each step; KLU);
+the drawn ring's own sign-off (`signoff/vco.toml`, bench osc) runs `benches/osc_fmax.sp`, band 0 at
+VDD - 0.5 V alone. Design runs on the extracted ring (the GDS `make layout` wrote at 10:22, vtoi's
+schematic), on the machine shared with three other helpers (load average 4 to 9); "paired" runs started
+together, side by side:
+| run | command | before | after | beside it |
+|---|---|---|---|---|
+| osc (pll), tt | `signoff sim -j 1 --out build/helperA/{old,new}_tt signoff/pll.toml osc --corner tt` | 494 s | 311 s | the same bench at ss (mine), other helpers' runs |
+| osc (pll), ss | the same, `--corner ss` | 474 s | 296 s | the same bench at tt |
+| osc (pll), ff | the same, `--corner ff` | 519 s (1) | 363 s | the old deck at ff (1) |
+| osc, tt, paired (1) | old and new deck at once | 521 s CPU, 529 s wall, 1.2 GB | 320 s CPU, 324 s wall, 57 MB | each other |
+| vco sign-off, whole | `signoff run -j 2 signoff/vco.toml` | spec 1636 s in run 12 (three long osc runs beside the PLL's sign-off; not rerun alone) | 28 s (DRC 12 s, LVS 5 s, pex 5 s, spec 19 s, fault 8 s), SIGNOFF PASS | other helpers' runs |
+(1) A scratch runner in build/helperA (tools/dev-sim's deck assembly plus ngspice's `hsa` compatibility
+mode, which signoff's runs select); on the same deck it printed the same figures as `signoff sim`, all
+231 of them, at tt and ss. KLU against Sparse on the new deck at ss (the runner, side by side): 278
+against 297 s CPU, the same 231 figures. The new deck takes 30 to 40% less time at each corner and holds
+about 1/20 of the memory (the old deck kept 112 plots of every node).
+
+Figures, new deck against the old, each from `signoff sim` at the corner (ff: old deck by the runner):
+| figure | tt old / new | ss old / new | ff old / new |
+|---|---|---|---|
+| fmin_ghz | 0.607288 / 0.607288 | 0.447426 / 0.447426 | 0.84482 / 0.84482 |
+| fmax_ghz | 1.693 / 1.69286 | 1.26045 / 1.26044 | 2.25798 / 2.25795 |
+| overlap_pct | 66.0366 / 66.0707 | 56.5679 / 56.5739 | 73.7887 / 73.7549 |
+| f_b*_v* (112) | -83 to +34 ppm, 40 equal | -26 to +19 ppm, 29 equal | -189 to +239 ppm, 25 equal |
+| p_b*_mw (112) | -0.50 to +0.52%, 16 equal | -0.62 to +0.50%, 16 equal | -0.39 to +0.26%, 2 equal |
+| p_vtoi_v*_mw (7) | -189 to +102 ppm | -136 to +541 ppm | -3 to +159 ppm |
+Point 0 of each band (power-up, 45 ns) is the old transient: equal to the last digit at tt and ss; at ff
+within 8 ppm, power within 30 ppm (KLU against the old deck's Sparse; at ss the two printed the same
+figures). The other points differ by the timing's own spread (3 periods at 10 ps steps; the same point
+timed at different settle times moves by up to 56 ppm, 175 at ff) and, for power, by where the 13 ns
+window falls in the cycle; the mean difference of each control point over the 16 bands is -7 to +2 ppm at
+tt and ss, -26 to +12 at ff. The short deck's fmax_ghz is the old long deck's band-0 top point to the last
+digit: tt 1.693, ss 1.26045, ff 2.25798; the new long deck's f_b0_v6_ghz differs by -83, -8 and -13 ppm.
+Settling after a step: the oscillator notes, "Oscillator benches, one power-up a band".

@@ -239,4 +239,54 @@ between the 50 ps steps of run 6 (the partial levels there are not characterised
 counting div2 and prescaler (not changed here). Wall time of one deck run at one corner: 12 to 18
 minutes on the shared machine (11 to 18 minutes of CPU), most of it in run 4.
 
+## First edge after the release (`benches/div_release.sp`)
+
+rst (div_rst) resets the three 2/3 cells only; the prescaler must keep running while it is high, since
+fcnt (ck / 8) comes from it and the logic counts fcnt in calibration with div_rst high (rtl/pll_seq.sv:
+rst_pd, high in every state but ACQ and LOCK). So where the release falls against pq sets which pq edge
+the chain counts first, and the first fdiv edge comes 2M - 2 + s + d to 2M + s + d ck periods after the
+release. The deck measures it, and the model takes it from the same measurement at the corner
+(docs/notes/model.md, Sequencer twin).
+
+- Deck: ideal ck at each M's target (0.9, 1.0, 1.1 GHz for M = 9, 10, 11), en high; one transient per M,
+  rst high 4 ck periods and released 17 times, each (2M + 6 + 1/8) ck periods after the one before: 16
+  points 1/8 ck period apart over one pq period, and a 17th at the first one's phase (repeat). For each
+  point the first fdiv rising edge after the release (rst and fdiv at 50%) in ck periods, measured
+  directly; then the ratio (2nd to 3rd edge after the last release) and the steady ck-to-fdiv delay.
+  51 steps a ck period (at exactly 50, with KLU, a 1 GHz run stopped on a too small time step), trap, KLU.
+- Run: `tools/dev-sim CORNER benches/div_release.sp` at each corner (build/helperB/div_CORNER/run.log),
+  cells/ and top/divider.spice as they stood at 10:37 UTC; 140 to 184 s a corner on the shared machine.
+
+| corner | first edge, ck periods (min..max over 16 points) M = 9 | M = 10 | M = 11 | repeat - point 0 | ratio | delay ck->fdiv (ps) M = 9/10/11 |
+|---|---|---|---|---|---|---|
+| tt | 16.256..18.134 | 18.298..20.173 | 20.341..22.219 | 0.002 / -0.003 / 0.003 | 18.003 / 20 / 22.003 | 289 / 287 / 290 |
+| ss | 16.340..18.218 | 18.392..20.267 | 20.444..22.323 | 0.003 / -0.004 / 0.004 | 18.004 / 20 / 22.004 | 383 / 380 / 384 |
+| ff | 16.198..18.075 | 18.234..20.109 | 20.269..22.147 | 0.001 / -0.002 / 0.002 | 18.002 / 20 / 22.003 | 223 / 222 / 224 |
+| sf | 16.405..18.277 | 18.447..20.322 | 20.495..22.367 | -0.003 / 0.003 / -0.004 | 17.998 / 20 / 21.997 | 310 / 313 / 310 |
+| fs | 16.257..18.134 | 18.299..20.174 | 20.342..22.220 | 0.002 / -0.003 / 0.003 | 18.003 / 20 / 22.004 | 290 / 287 / 290 |
+
+- Each M's 16 points form one sawtooth: the first edge moves 1/8 ck period earlier from point to point and
+  jumps by 2 (the next pq edge counts) where the release passes the setup edge; the min..max width is
+  1.871 to 1.879 ck periods, the two-period span less the 1/8 step left unresolved. So the first edge
+  comes 2M - 2 + x to 2M + x ck periods after the release, x (setup plus delay, in ck periods) somewhere
+  between max - 2M and min - 2M + 2: at tt 0.13..0.26 at M = 9 (0.9 GHz) to 0.22..0.34 at M = 11
+  (ss 0.22 to 0.44, ff 0.07 to 0.27, sf 0.28 to 0.50, fs 0.13 to 0.34 over M). The first edge comes up to
+  1.87 ck periods before 2M at tt (ff 1.93, ss 1.78, sf 1.72), not 0 to 1 period after it as the model
+  had assumed.
+- At sf the prescaler starts in its other phase (as in run 1 of `div_dev.sp`), so the jump falls between
+  points 8 and 9 instead of 1 and 2; the span is the same.
+- The repeat (the 17th release, at point 0's phase 16 releases later) lands within 0.004 ck periods of
+  point 0: the measure's own spread (the time step, 20 ps).
+
+The bench function `benches/blocks.py`, `divider_release(run_dir, head, vdd, mdiv, f_ck)` (the model bench
+calls it at each corner and M; the loop bench may too), runs the same release schedule with the releases
+(8 + 1/8) ck periods apart and takes each point's first edge from fdiv's fall (on the first pq edge the
+chain counts) plus M - 1 pq periods and the pq-to-fdiv delay, checked against one direct measure. Against
+the deck (a script in build/helperB/blk calling it for every corner and M): all 240 points within 0.008
+ck periods of the deck's; 16 to 28 s a call on the shared machine (one transient of about 160 ck periods).
+
+Not done: releases closer to the setup edge than the 1/8 ck step (a partial level there is not
+characterised; the model's span covers the step: docs/notes/model.md); the logic flop's delay from the
+reference edge to div_rst's fall, which adds to the first edge in the loop.
+
 Design failures of this block are in docs/failures.md.

@@ -157,14 +157,16 @@ block bench of the model bench).
   N periods between divided edges (the design review, D8).
 - Late guard: with `arm` up, a divided edge that finds no reference edge lets DN run for the measured guard
   time, then the pump is held until the logic realigns.
-- Realignment after a reference gap: div_rst and pfd_rst released on the reference edge RETURN_SYNC +
-  REALIGN_CYC cycles after the first returning edge; the PFD starts empty and the divider counts N ring
-  cycles from the ring's next rising edge.
+- Realignment after a reference gap: div_rst and pfd_rst released on the reference edge realign_cyc cycles
+  after the first returning edge (the logic's count, below: 5 or 6); the PFD starts empty and the first
+  divided edge comes release_ring ring periods after the release (the divider's measured first edge,
+  below). Without release_ring the old rule stands (N ring cycles from the ring's next rising edge: 0 to 1
+  ring period late, which the divider does not do).
 
 The loop bench's interface (the comparison rows take the model's response from it):
 
     simulate(p, t_end, v0, t0=0.0, phase0_s=0.0, ref_steps=(), ref_gap=None, hold_droop=True,
-             realign_cyc=4, x0=None, arm_from=None)
+             realign_cyc=4, x0=None, arm_from=None, period_steps=(), release_ring=None)
       -> dict(t_div, err_s, f_cyc, vctrl, ref)
 
 - p: LoopParams of the corner and M; t_end: the run's end (s, absolute time).
@@ -177,6 +179,10 @@ The loop bench's interface (the comparison rows take the model's response from i
   The late guard is armed from the start (the loop was locked) until the realignment, realign_cyc cycles
   after t_to. arm_from sets when `arm` rises otherwise (default: never, without a gap).
 - hold_droop: True, the measured leakage flows; False, none; a number, that current (A) instead.
+- release_ring: ring periods from the release to the first divided edge; a list branches the run at the
+  release (made once up to it) and returns one result a value. `to_releases` and `after_release` split the
+  relock the same way: one run up to the first return, branched for each return phase and release count,
+  then from each release one run for each first edge.
 - Returns t_div (divided edge times, s), err_s (each divided edge minus the nearest reference edge, s;
   positive: the divided edge is late), f_cyc (N / (t_div[k + 1] - t_div[k]), Hz; nan across a
   realignment), vctrl (V at each divided edge), ref (the reference edges used).
@@ -203,10 +209,38 @@ constants where rule.py and the package differ (`rule_rtl_differences`). Cycles,
 
 With one trim round these are the logic's own counts (docs/logic.md, Cycle counts): 50, 208, 175 and 20,
 453 cycles (9.06 us) before the loop closes; the model bench prints the twin's counts for each M and
-corner. Cold start: those cycles, then acquisition from vmid, the worst of four ring phases at the
-release. Warm start: START_CYC, SETTLE_CYC at vmid, acquisition, lock flag. Relock: locked at the lock
-point, 20 us without reference, the returning edges at 8 phases spread over one reference cycle, measured
-from the first returning edge to the later of settled and the lock flag.
+corner. Cold start: those cycles, then acquisition from vmid. Warm start: START_CYC, SETTLE_CYC at vmid,
+acquisition, lock flag. The acquisition from vmid is the same run at both (times from the close), so the
+bench runs it once for each M. Relock: locked at the lock point, 20 us without reference, the returning
+edges at 8 phases spread over one reference cycle, the release on the 6th or the 7th returning edge,
+measured from the first returning edge to the later of settled and the lock flag (each release run for
+6 us).
+
+The first divided edge after a release (the close, the relock). The prescaler (div2 on ck) is not reset by
+div_rst, which resets only the three 2/3 cells: the prescaler must run while div_rst is high, since fcnt
+(ck / 8) comes from it and the logic counts fcnt in calibration with div_rst high (rtl/pll_seq.sv: rst_pd
+is high in every state but ACQ and LOCK; rtl/pll_cal.sv counts fcnt's Gray counts). So the first fdiv edge
+follows the first pq edge the chain counts after the release: 2M - 2 + s + d to 2M + s + d ck periods
+after it (s the release's setup time, d the delay; docs/notes/divider.md, First edge after the release),
+where the model had assumed N to N + 1 ring periods: up to 1.7 ring periods late instead of early. The
+model bench measures the span at the corner and each M (`blocks.divider_release`) and the twin runs each
+release at first edges every 1/16 ring period over it (`RELEASE_STEP`), the ring's phase at the release
+and the prescaler's together, and reports the worst. The span it runs is the one prescaler period (two ck
+periods) that the measured points bound, [max - 2, min + 2] ck periods (`release_span`: 16 points leave
+the setup edge unresolved by 2/16 ck period). At the cold and warm start the first edge comes at d plus
+(x - d f_ck) periods of the ring at vmid; at the relock x ring periods (the ring is within 0.1% of the
+target there).
+
+The release after a return, as the RTL counts it (rtl/pll_fcnt_dom.sv, rtl/pll_return_sync.sv,
+rtl/pll_seq.sv; `release_cycles`): the monitor sees the first returning edge through its toggle's two-flop
+synchroniser on fcnt and clears lost_f one fcnt edge later, 2 to 3 fcnt periods (15 to 27 ns at 0.9 to
+1.1 GHz) after that edge, so before or after the second returning edge as the fcnt phase falls; lost_r
+falls on the RETURN_SYNC-th ref edge after that, the sequencer enters REALIGN on the next and leaves it,
+releasing div_rst, REALIGN_CYC edges later. The release is on the 6th returning edge (5 cycles after the
+first) or the 7th (6 cycles). A scratch copy of the logic bench (tb/tb_pll_logic.sv run under Icarus, the
+20 us loss at its 8 return phases and M = 9, 10, 11, with a monitor of lost_f and div_rst) showed both:
+lost_f fell 16.5 to 25.7 ns after the first returning edge, and div_rst on the 6th returning edge when that
+was under 20 ns, else on the 7th. The twin had released 4 cycles after the first returning edge (the 5th).
 
 ## The model bench (`benches/model_bench.py`)
 
@@ -234,13 +268,19 @@ Then for each M it prints (judged: bw_mhz peaking_db cold_start_us relock_us cp_
 warm_start_us; the rest informative): band, code (the RTL's K_TRIM) and the rule's own code, D, lock
 vctrl, Kv, up and down current, bw, peaking and phase margin after the trim and at trim x0.8 and x1.25
 (`bw_mhz_trim_lo/_hi`, `peaking_db_trim_lo/_hi`: the design review, D1), pump mismatch (worst
-|Iup - Idn| / mean over the window at that M's code), the twin's cycle counts, cold start (worst of four
-ring phases at the release), relock (worst of 8 return phases) with the leakage it used, the guard charge
-and the droop over the gap (C9), warm start, and jitter by source. A simulation that fails, or a missing
-name in rtl/pll_pkg.sv, exits non-zero; a loop that never settles prints 99 us for its row.
+|Iup - Idn| / mean over the window at that M's code), C3 as the model takes it (`c3_pf_mM`: the device,
+`lpf_xc3_device_pf`, plus vtoi's gate at the lock vctrl, `c3_vtoi_gate_pf_mM`, plus the 10 fF route), the
+divider's release span (`div_first_ck_min_mM`, `div_first_ck_max_mM`, `div_delay_ps_mM`), the twin's
+cycle counts, cold start (the worst first edge over the span), the acquisition alone (`acquire_us_mM`),
+relock (the worst over 8 return phases x 2 release edges x the span) with the leakage it used, the guard
+charge and the droop over the gap (C9), warm start, and jitter by source. A simulation that fails, or a
+missing name in rtl/pll_pkg.sv, exits non-zero; a loop that never settles prints 99 us for its row.
+The twin's runs over the span go BLOCK_JOBS processes at a time (the block benches' count); the results do
+not depend on it. `--release-step` (design runs only) sets the span's step.
 
 For the loop bench's comparison rows, `model_bench.loop_params(corner, header, netlist, run_dir, vdd,
-mdiv)` measures one M without the noise benches and returns (LoopParams, measurements) for `simulate`.
+mdiv)` measures one M without the noise benches, the guard and the divider's release, and returns
+(LoopParams, measurements) for `simulate`.
 
 ### Results (design runs, dev headers, cells/ as they stood between 16:22 and 16:52 UTC)
 
@@ -324,6 +364,47 @@ parts at tt: ring 181 s (6 decks), pump and guard 62 s, charge curve 45 s, noise
 transients most of it), model 27 s (relock: 8 phases x 3 M of a 28 us event run). Alone the machine
 runs a deck about 2.2 to 2.5 times faster (the known traps), which would put the bench near 4 minutes: an
 estimate, not a run alone.
+
+### The first edge after a release (issue 13, E2): before and after, tt
+
+`MODEL_BLOCK_JOBS=2 MODEL_RING_JOBS=2 signoff sim signoff/pll.toml model --corner tt -j 1 --out DIR`, on a
+copy of the tree (build/gds/vco.gds from an earlier `make layout`: the drawn ring's extraction; the other
+cells schematics), before the change (started 10:25 UTC) and after it (started 10:51 UTC); two ngspice processes at a time
+instead of the bench's four and three (this helper's share of the machine), with other agents' runs beside
+them (load 8 to 10). Before: the first edge N to N + 1 ring periods after the release (four ring phases),
+the relock released on the 5th returning edge (8 return phases). After: the measured span, every 1/16
+ring period (35 first edges), the relock released on the 6th or 7th returning edge, 8 return phases.
+
+| figure | before M = 9 / 10 / 11 | after M = 9 / 10 / 11 |
+|---|---|---|
+| divider span (measured, ck periods) | - | 16.258..18.136 / 18.298..20.179 / 20.342..22.221 |
+| span run by the twin (ck periods) | N..N + 1 | 16.136..18.258 / 18.179..20.298 / 20.221..22.342 |
+| cold_start_us | 10.460 / 10.880 / 10.440 | 10.540 / 11.080 / 10.560 |
+| acquisition from vmid (us) | 1.400 / 1.820 / 1.380 | 1.480 / 2.020 / 1.500 |
+| warm_start_us | 2.800 / 3.220 / 2.780 | 2.880 / 3.420 / 2.900 |
+| relock_us | 1.500 / 1.500 / 1.500 | 1.580 / 1.580 / 1.560 |
+| worst first edge: cold and warm start; relock | ring phase 0.75 / 0 / 0.75 | 16.136 / 18.179 / 20.221 (the span's early end); the same, on the 7th returning edge |
+| C3 printed | 0.0461 pF (lpf_xc3_pf, the device) | 0.2031 / 0.2028 / 0.2031 pF (c3_pf_mM: 0.0461 + vtoi's gate 0.147 + 0.010) |
+| model part of the bench (wall_model_s) | 26.2 s | 35.8 s (2 processes) |
+| whole bench (sim_wall_s; real) | 296.5 s (5 min 3 s) | 337.2 s (5 min 45 s) |
+
+- Every start and relock ends 60 to 200 ns later: the first edge comes up to 1.86 ck periods before N
+  ck periods after the release (the old rule: 0 to 1 period after), and the relock's release is one or
+  two cycles later (the 6th or 7th returning edge, the 7th always the worse, by 20 ns). warm_start at M = 10 misses its 3 us stretch by more (3.42 us); the others keep their margins.
+- The worst lies at the span's early end at every M: the widened span ([max - 2, min + 2]) is the one that
+  sets it, 0.12 ck periods beyond the earliest point measured.
+- Dense enough: design runs `MODEL_BLOCK_JOBS=2 MODEL_RING_JOBS=2 python3 benches/model_bench.py --corner tt
+  --dir DIR` with the default step (1/16 ring period: 35 first edges a release) and with `--release-step
+  0.015625` (1/64: 137 first edges), dev header and cells/ (the schematic ring, so not the figures of the
+  table above), started 10:57 and 11:02 UTC: the same measurements, and every figure the same to the printed
+  digit: cold_start_us 11.360 / 11.480 / 11.140, warm_start_us 3.700 / 3.820 / 3.480, relock_us 1.580 at
+  each M, the worst first edge the same (the span's early end). The twin's part took 42.8 s and 121.0 s.
+- The relock's 16 releases a phase (8 phases x 2 edges) reach the same filter state within 0.1 nV (the
+  pump held, only the leakage moves it; 0.4 nV in the design runs), so one set of 35 runs after a release
+  serves all 560 cases (a test checks the shared runs against whole runs).
+- Time: the divider's three decks add 19 to 31 s each to the block benches' pool (about 26 s of wall here
+  with two at a time), the twin 10 s; the bench takes 41 s (14%) longer at tt. Under sign-off (four block
+  jobs) the twin's runs go four processes at a time.
 
 ### D4 sweep (design run, `--d4`, tt)
 

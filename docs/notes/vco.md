@@ -492,3 +492,40 @@ calibrated cold: straight-line estimate from two temperatures); on the 36-unit s
 least 136 C of change, and the lock timeout recalibrates beyond that (the logic bench's r2 cases).
 
 Design failures of this block are in docs/failures.md.
+
+## Oscillator benches, one power-up a band (issue 13)
+
+- `benches/osc.sp` (the PLL's osc bench): one transient a band from power-up, the ring starting by itself;
+  point 0 (vctrl = 0.5 V) timed at 45 to 58 ns as before, then vctrl steps (1 ns ramps) to each next point,
+  which settles 25 ns and is timed over 13 ns (3 periods of ck; supplies averaged). 286 ns a band against
+  7 x 58 ns; names, step (10 ps), trap and load unchanged, no bypass; KLU. Times and the comparison with
+  the old deck: the run record, "Oscillator benches, one power-up a band".
+- `benches/osc_fmax.sp` (the ring's own sign-off, bench osc): band 0 at VDD - 0.5 V alone, one power-up,
+  the old deck's transient for that point: tt 1.693, ss 1.26045, ff 2.25798 GHz.
+
+Settling after a step (scratch deck build/helperA/diag_settle.sp, not committed: the staircase with
+58 ns a point, bands 0, 8 and 15, each point timed 2 to 45 ns after its step; the extraction that
+`signoff sim` wrote, run by `tools/dev-sim CORNER` with DEV_CELLDIR, or with `hsa` as below). Worst over the 18 points of |f(s) / f(45 ns) - 1|:
+| corner | 10 ns | 15 ns | 20 ns | 25 ns | bias lines at 25 ns against 45 ns |
+|---|---|---|---|---|---|
+| ss (hsa) | 707 ppm | 131 | 43 | 43 | 13 uV (nbias), 10 uV (pbias) |
+| fs | 604 | 106 | 56 | 52 | 18, 20 uV |
+| tt | 288 | 56 | 54 | 56 | 24, 10 uV |
+| sf | 48 | 53 | 56 | 56 | 31, 5 uV |
+| ff (hsa) | 265 | 149 | 158 | 166 | 29, 20 uV |
+- From 20 ns on, what is left is the timing's own spread: settled windows differ by up to 56 ppm (steps of
+  about 0.15 ps in 3 periods at 10 ps steps). At ff one point's 45 ns reference (band 8, 0.3 VDD) reads
+  150 to 175 ppm low against every settle time from 10 to 30 ns; the other 17 stay within 102 ppm from
+  20 ns on (ff's band 0 runs at 1.8 to 2.26 GHz, 44 to 55 steps a cycle).
+- The settling has a time constant of about 3 ns (ss: 707 ppm at 10 ns, 131 at 15), which leaves about
+  25 ppm at 20 ns and under 5 ppm at 25 ns (estimates from that constant): hence 25 ns. The bias lines
+  (nbias 0.69 to 0.86 V over the corners, steps of up to 14 mV) are within 31 uV of their 45 ns value
+  from 20 ns on at every corner.
+- Power-up: one power-up at fixed vctrl (bands 0 and 15, 0.5 V and VDD - 0.5 V, ss, hsa) timed from 30 to
+  250 ns stays within 19 ppm of each run's median from 30 ns on, no trend: 45 ns to point 0 is enough.
+- `tools/dev-sim` runs ngspice without the `hsa` compatibility mode that signoff's runs select ("Note:
+  Compatibility modes selected: hs a" in their logs); on the extracted ring at ss it gave frequencies 170
+  to 430 ppm lower (band 0 at VDD - 0.5 V 1.26024 against 1.26045 GHz; band 15 at 0.5 V 0.447234 against
+  0.447426). The tt, sf and fs rows above are dev-sim runs; ss and ff ran with `hsa` (dev-sim's deck and
+  `set ngbehavior=hsa`). Design runs by dev-sim (drift, movement's schematic rows) may carry an offset of
+  that size; it was measured here only on the extracted ring at ss.
