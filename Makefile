@@ -4,7 +4,8 @@
 #                   SIGNOFF PASS or SIGNOFF OPEN (only SIGNOFF PASS is signed off)
 #   make loop       the loop bench at CORNER and MDIV through signoff sim
 #   make behav-loop the loop closed on the behavioural twins (behav/), tt, M = 10, plain deck
-#   make loop-dev   benches/loop.py outside sign-off at CORNER, MDIV (TWINS=vco,vtoi or all takes twins)
+#   make loop-dev   benches/loop.py outside sign-off at CORNER, MDIV on the extracted ring (FORM=whole or two
+#                   forces the run's form; default: the bench's choice)
 #   make pump-stop  pfd + cp with the reference stopped: pump current off within 2 ns (the design review, D7)
 #   make osc        the oscillator bench (16 bands over the control window) at CORNER through signoff sim
 #   make div pfd cp bias clkbuf   the block design decks at CORNER (tools/dev-sim)
@@ -32,7 +33,7 @@
 #                   first when it is missing or older than layout/vco.tcl or the Magic rc
 CORNER ?= tt
 MDIV ?= 10
-TWINS ?=
+FORM ?=
 PYTHON ?= python3
 CONFIG = signoff/pll.toml
 GDS = build/gds/vco.gds
@@ -61,8 +62,9 @@ crossings: dev-headers $(GDS)
 dev-headers:
 	$(PYTHON) tools/dev-headers.py
 
-loop-dev: dev-headers
-	$(PYTHON) benches/loop.py loop --corner $(CORNER) --mdiv $(MDIV) $(if $(TWINS),--twins $(TWINS))
+loop-dev: dev-headers $(GDS)
+	signoff extract signoff/vco.toml vco
+	$(PYTHON) benches/loop.py loop --corner $(CORNER) --mdiv $(MDIV) $(if $(FORM),--form $(FORM))
 
 behav-loop: dev-headers
 	DEV_CELLDIR=$(CURDIR)/behav tools/dev-sim tt benches/behav_loop.sp

@@ -56,7 +56,7 @@ K_START = 4           # phase comparison: from this divided edge after release
 # ten reference cycles on transistors
 TEN_CYC = 10
 TEN_PHASE = 100e-12   # fdiv starts 100 ps late
-TEN_MIN_PS = 5.0      # errors under this are not judged for sign
+TEN_MIN_PS = 5.0      # errors nearer the static phase are not judged for sign
 # twin
 TWIN_STEP = 0.2e-9    # largest step of the settling run
 TWIN_EDGE = 70.0      # fdiv = tanh(TWIN_EDGE sin): about 100 ps edges at 50 MHz
@@ -391,31 +391,44 @@ def run_ten(a, header, netlist, run_dir, vdd, p, op, x0):
                      saves=("v(xpll.ck)",))
     ngspice(run_dir, "ten", head + deck, raw=True)
     data = edges.read_raw(run_dir / "ten.raw")
+    fig, ok = ten_figures(data, vdd, n, (p.c1, p.c2, p.c3), t_ref1, d_ref)
+    return fig, ok, data
+
+
+def ten_figures(data, vdd, n, caps, t_ref1, d_ref):
+    """The ten cycles' figures: ck periods in each cycle, the pump's net charge of each comparison (the
+    filter's charge between the mid-cycles around it, caps = C1, C2, C3) against the error, its fitted
+    gain and static phase, the corrections of the right sign, the spur."""
     t = data["time"]
+    c1, c2, c3 = caps
     td, _, err = edges.per_cycle(data, vdd, n, FREF)
     sel = td > t_ref1 - 1e-9
     td, err = td[sel], err[sel]
     ck = edges.rising(t, edges.get(data, "xpll.ck"), vdd / 2)
     counts = [int(np.sum((ck >= td[k]) & (ck < td[k + 1]))) for k in range(len(td) - 1)]
     # net charge of each comparison: the filter's charge between mid-cycles around it
-    c1, c2, c3 = p.c1, p.c2, p.c3
     mids = np.concatenate(([td[0] - 0.5 / FREF], td + 0.5 / FREF))
     mids = mids[mids < t[-1]]
     xs = np.array([filter_at(data, m) for m in mids])
     q = (np.diff(xs[:, 0]) * c1 + np.diff(xs[:, 1]) * c2 + np.diff(xs[:, 2]) * c3)
     k_n = min(len(q), len(err))
-    judged = [k for k in range(k_n) if abs(err[k]) * 1e12 > TEN_MIN_PS]
-    right = [k for k in judged if np.sign(q[k]) == np.sign(err[k])]
+    # the pump's charge against the error, q = g (err - e0): g > 0, and e0 the deck's own static phase
+    g, b = np.polyfit(err[:k_n], q[:k_n], 1) if k_n >= 3 else (float("nan"), 0.0)
+    e0 = -b / g if g != 0 else float("nan")
+    dev = err[:k_n] - e0
+    judged = [k for k in range(k_n) if abs(dev[k]) * 1e12 > TEN_MIN_PS]
+    right = [k for k in judged if np.sign(q[k]) == np.sign(dev[k])]
     to = edges.rising(t, edges.get(data, "clk_out"), vdd / 2)
     to = to[(to >= td[0]) & (to < td[-1])]
     fig = {"tencyc_cycles": len(counts), "tencyc_count_min": min(counts) if counts else 0,
            "tencyc_count_max": max(counts) if counts else 0,
            "tencyc_err_first_ps": float(err[0] * 1e12), "tencyc_err_last_ps": float(err[-1] * 1e12),
            "tencyc_sign_judged": len(judged), "tencyc_sign_right": len(right), "tencyc_refbuf_delay_ps": d_ref * 1e12,
+           "tencyc_gain_ua": g * 1e6, "tencyc_static_phase_ps": e0 * 1e12,
            "ref_spur_dbc": edges.spur_dbc(to, FREF)}
     ok = (len(counts) >= TEN_CYC and fig["tencyc_count_min"] == n and fig["tencyc_count_max"] == n
-          and len(right) == len(judged) and len(judged) > 0 and abs(err[-1]) < abs(err[0]))
-    return fig, ok, data
+          and g > 0 and len(right) == len(judged) and len(judged) > 0 and abs(dev[-1]) < abs(dev[0]))
+    return fig, ok
 
 
 def main_loop(argv):

@@ -31,6 +31,7 @@ the leakage the relock used (C9), the twin's cycle counts, C3 as the model takes
 divider's release span. A simulation that fails exits non-zero.
 """
 import argparse
+import tomllib
 import os
 import sys
 import time
@@ -62,6 +63,10 @@ GAP_S = 20e-6            # reference loss of the relock row
 RETURN_PHASES = 8
 # Block benches run at once after the ring (run_at_once): four, so that the five corners' model benches share
 # the eight cores when the planted model fault reruns them after the spec check (docs/runs.md, CI's budget)
+# the corners of the specification's jitter rows (figure model.jitter_ps): the noise benches (about half
+# of a model run's CPU) run only there
+JITTER_CORNERS = sorted({c for row in tomllib.loads((ROOT / "signoff" / "pll.limits.toml").read_text())["spec"]
+                         if row.get("figure") == "model.jitter_ps" for c in row.get("corners", VDD_OF)})
 BLOCK_JOBS = int(os.environ.get("MODEL_BLOCK_JOBS", "4"))
 # ring points of one round of the rule measured at once (blocks.OscPool): as many as a round usually holds
 RING_JOBS = int(os.environ.get("MODEL_RING_JOBS", "3"))
@@ -378,7 +383,11 @@ def report(corner, vdd, meas, out=print, step=sequencer.RELEASE_STEP):
         # warm start
         ws = sequencer.warm_start(p, pkg, acq=acq)
         out(f"warm_start_us = {ws['total'] * 1e6:.3f}" if ws["total"] is not None else "warm_start_us = 99")
-        # jitter by source at this M's lock point
+        # jitter by source at this M's lock point (only where a row judges it)
+        if n not in meas["nz"]:
+            out(f"# jitter M = {m}: not measured at {corner}: the specification's jitter rows are at "
+                f"{', '.join(JITTER_CORNERS)} only")
+            continue
         nzm = meas["nz"][n]
         t_on = p.extra["reset_ps"] * 1e-12
         src = noise.block_sources(nzm["rs"], nzm["pn"], rb, nzm["ri"], t_on, FREF)
@@ -479,7 +488,7 @@ def main():
         print(f"# dev run: corner {corner}, header {header}, cells/")
     run_dir.mkdir(parents=True, exist_ok=True)
     try:
-        meas = measure(corner, header, netlist, run_dir, vdd)
+        meas = measure(corner, header, netlist, run_dir, vdd, with_noise=corner in JITTER_CORNERS)
     except SimulationFailed as error:
         print(f"model: simulation failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -17,6 +17,20 @@ cells/ (the leaf cells as run, vco from the extraction), decks/ (the decks as ru
 runs start, last), CORNER_DECK/ (tools/dev-sim's top.sp and run.log), manifest.txt (md5 of every file
 run), times.txt, table.md. A run that fails or a figure that is missing or not a number is a miss in the
 table, never a pass, and the exit status is 2; a block that misses a check at a crossing gives 1.
+
+The checks (the works column; "note:" marks a plan budget missed, not a failure):
+  div     every ratio 2M within 0.02 ck periods (0.9, 1.1, 1.4 GHz, M = 9 to 11, first period included), the
+          first edge after M pq edges in both halves of pq, fcnt 8, fdiv low under 0.1 VDD, 22 at 0.1 GHz
+          with the held levels on their sides of VDD/2, divider fmax 1.5 GHz or more
+  pfd     no rise in reset, the leading side's pulse wider by half the offset or more, no double pulse,
+          win high within +-100 ps; late not before the stop, not in clr, not with arm low, set after clr
+  refbuf  duty 45 to 55%, trip points inside 0.1 to 0.9 VDD with hysteresis, delays under 1 ns
+  cp      pump_match 5% or less (codes 16 to 63), hold leakage under 26 nA (10 mV in 20 us on 52 pF),
+          every code's current at least half its 2 uA units
+  bias    vforce within 5 mV 0.4 us after each step
+  stop    pump off within 2 ns of the missing edge (the design review, D7)
+  clkbuf  swing 0.95 VDD or more, settled, duty 47 to 53% on ideal edges
+  osc     every point oscillates, band_low, band_high, band_overlap; note: Kv/f under 0.20 /V
 """
 import hashlib
 import math
@@ -32,7 +46,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "crossings"
 DEV = ROOT / "build" / "dev"
-KIT = "libs.tech/combined"
 JOBS = 2  # ngspice processes at once (the machine is shared)
 
 # name: (base corner, temp C, vdd V, res, cap, what it crosses)
@@ -335,6 +348,8 @@ def osc_check(f):
         bad.append(f"band_high: fmax {get(f, 'fmax_ghz'):.3f} GHz < 1.1")
     if get(f, "overlap_pct") < 20:
         bad.append(f"band_overlap {get(f, 'overlap_pct'):.1f}% < 20")
+    if get(f, "kv_over_f_min_per_v") < 0.20:   # a budget of the plan, not a row: a note
+        bad.append(f"note: Kv/f {get(f, 'kv_over_f_min_per_v'):.3f} /V under the plan's 0.20 /V")
     figs = [("fmin / fmax", (get(f, "fmin_ghz"), get(f, "fmax_ghz")), "GHz", 3),
             ("worst overlap", get(f, "overlap_pct"), "%", 1),
             ("largest band step", get(f, "step_max_pct"), "%", 1),
@@ -378,10 +393,12 @@ def table():
                 base_vals = {k: v for k, v, *_ in fb} if fb else {}
                 figs = "; ".join(f"{k} {fmt(v, nd)} ({fmt(base_vals[k], nd) if k in base_vals else '-'}) {u}"
                                  for k, v, u, nd in fx)
-            verdict = "yes" if not bx else "**no**: " + ", ".join(bx)
+            fails = [b for b in bx if not b.startswith("note:")]
+            verdict = "yes" if not fails else "**no**: " + ", ".join(fails)
+            verdict += "".join(f"; {b}" for b in bx if b.startswith("note:"))
             if bb:
                 verdict += f"; {base} itself: " + ", ".join(bb)
-            ok = ok and not bx
+            ok = ok and not fails
             complete = complete and fx is not None and fb is not None
             rows.append(f"| {block} | {name} | {figs} | {verdict} |")
     legend = ["| crossing | process | temp (C) | vdd (V) | res, cap | what it crosses | nearest signed corner |",

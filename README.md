@@ -9,8 +9,11 @@ converter's 150 fF. Every analog block is transistors on the schematic as drawn 
 loads), and the ring with its first buffer (cell vco) is drawn (`layout/vco.tcl`, Magic from the kit's
 device generators): every bench that holds it simulates its capacitance-only extraction; the logic that calibrates and supervises the loop is synthesisable SystemVerilog (`rtl/`), checked
 in Verilator and Icarus and by Yosys; a phase-domain model (`model/`), fitted at every corner from
-transistor block benches, gives bandwidth, peaking, cold start, relock, pump match and jitter; the whole
-transistor loop runs at every corner and M. The logic's flow and the datasheet come next;
+transistor block benches, gives bandwidth, peaking, cold start, relock, pump match and jitter; the
+transistor loop runs at every corner and M: in CI as the whole transistor deck at one M a corner and, at
+the other ten points, as the specification's two runs (a settling run with the ring and divider as one
+fitted phase twin, and ten reference cycles of the whole transistor deck started in lock); `make
+loop-sweep` runs all fifteen on the whole deck. The logic's flow and the datasheet come next;
 `signoff/pending` says what is open and why.
 
 ## Block diagram
@@ -269,7 +272,7 @@ recalibrate it; at ss and sf, 164 C and more. The table is in docs/notes/vco.md.
 On a fresh machine (Debian, with the machine's ngspice, the kit in $PDK_ROOT and `signoff` on the path),
 two commands do all the set-up and the work; each installs what it needs (SciPy, matplotlib, pytest):
 
-    make run     # the main job: the transistor loop at tt, M = 10, printing its figures
+    make run     # the main job: the whole transistor loop at tt, M = 10, printing its figures
     make test    # the tests: the schematic check, the model's tests, the logic's synthesis check, the
                  # ring's layout (make layout), then signoff run signoff/vco.toml (the drawn ring: DRC,
                  # LVS, extraction and band_high on its extraction) and signoff run signoff/pll.toml
@@ -283,12 +286,19 @@ file), and `signoff run signoff/vco.toml` the drawn ring against its own locked 
 `signoff/pending`, with its reason) and fails otherwise; CI (`.ci/run`) installs what it uses and calls
 `make test`.
 
+`make run` takes about 35 minutes alone (the block benches about 3, the 2.2 us transistor deck about 32; docs/runs.md, run 14).
+Its last line, "Not a sign-off", says that it ran one bench at one corner; every figure it printed is in
+`build/signoff/pll.sim.loop/spec/loop/tt_mdiv_10.0/command.log`, and the rows it judged are listed above
+that line.
+
 Other targets: `make loop CORNER=ss MDIV=11`, `make model CORNER=ss`, `make osc CORNER=ff`, `make duty
 CORNER=sf`, `make standby CORNER=fs` (benches at one corner through `signoff sim`), `make logic` and `make
 synth` (the logic bench and the Yosys check), `make model-dev`, `make pfdcp` and `make noise-dev` (design
 runs of the model's block benches), `make behav-loop` (the loop on the twins), `make pump-stop` (the D7 deck), `make div pfd
-cp bias clkbuf CORNER=..` (block design decks through `tools/dev-sim`), `make loop-dev TWINS=vco,vtoi`
-(the loop bench with chosen twins), `make plots` (the PNGs in `docs/img`, from design runs), `make layout`
+cp bias clkbuf CORNER=..` (block design decks through `tools/dev-sim`), `make loop-dev FORM=two`
+(the loop bench outside sign-off, in a chosen form), `make loop-sweep` (the whole transistor loop at all
+fifteen points, its table into docs/runs.md), `make crossings` (each block's shortest deck at the
+crossings of the specification's ranges, its table into docs/runs.md), `make plots` (the PNGs in `docs/img`, from design runs), `make layout`
 (the ring's GDS, build/gds/vco.gds, never committed), `make drift` (the extracted ring's drift with
 temperature after calibration, the second review's R2) and `make movement` (the ring's schematic with its
 floorplan wire loads against the extraction: the movement table).

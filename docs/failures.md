@@ -515,6 +515,31 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
   clk_out (with the same step). The first is the product's own start (the logic also releases the divider
   on a reference edge); the bench keeps it. Open: the model's large-signal acquisition (the pump's charge
   curve is measured over +-120 ps, the start is 1.5 ns) and sf's start (L10).
+- L12. The frequency-step comparison's stimulus (the design review of the drawn ring, E1). Until issue 13 the
+  loop bench's "frequency step" was vctrl started 8 mV over its lock point with the reference at 50 MHz
+  throughout, and its three attempts (L7, L11) kept that stimulus: the loop answered the start's phase error
+  (the divider's first edge up to 1.9 ck periods early, docs/notes/divider.md) and, at sf, the pump's bias
+  still coming up, so the row read 5 to 123% and meant nothing at any corner (CI's runs of 3959609 and
+  29d42e5). Fix: the bench starts at the predicted lock point with the pump's and bias's nodes held at
+  their operating point until the release (119 nodes, from a .op of bias + cp at the code); after the lock
+  window and the phase step, the reference period is 0.2% shorter from the edge at 1.8002 us (a step of
+  N fref 0.2 / 99.8 at the output, the reference leading); the model (model/timedomain.py, period_steps)
+  starts from the run's filter state just before the last comparison before the step, and the error is
+  divided by that output step.
+- L13. The frequency-step comparison on the true step, first attempt: over 20% in settling runs at sf, M =
+  10 (24.8%) and near it at tt, M = 11 (15.2 to 17.3%); 7.2% on the whole transistor run at tt, M = 10
+  (docs/runs.md, run 14). Cause, from the sf, M = 10 run's own traces and the model fitted again on its
+  cells (scratch analysis in build/lead): the model's pump. The pfd + cp charge curve is measured with
+  ideal 50 ps edges at five phases (-120, -40, 0, 40, 120 ps); at sf it gives 0.72 fC at 0 and 6.05 fC at
+  40 ps (133 uA of slope, three times Icp) and 47.6 uA beyond, so the model sits at a static phase of 6 ps
+  on the steep part. In the loop, with refbuf's and the divider's own edges, the pfd's static phase is 45
+  ps and the pump's charge for the first +53 and +94 ps after the step is about nil (vctrl falls 0.2 mV),
+  then comes in bursts (+2.4 mV in one cycle at +125 ps). The model answers the step at once (its vctrl
+  +1.3 mV after one cycle) and the loop two cycles later. Mends so far: the model starts at its own static
+  phase plus the run's departure from the run's static phase (the phase-step comparison already takes
+  each response from its own mean): tt, M = 11 17.3 to 15.2%. Next: the charge curve taken with the loop's
+  own edges (ref through refbuf, fdiv from the divider) and more points around the static phase.
+
 ## Logic: rtl/, tb/
 
 - Flops with an asynchronous set and reset refused by Yosys. The return synchroniser and the sticky
@@ -633,6 +658,18 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
 - Code rounded half to even. The twin's code_of used Python's round(); the RTL (and rule.py since the
   logic's change) rounds half up in integers. Fix: floor((2 K_TRIM N + D) / (2 D)). No run so far had
   K_TRIM N / D at an exact half, so no printed code changed.
+
+- First divided edge on the wrong side, relock released a cycle or two early (the design review of the
+  drawn ring, E2). The model's start and relock put the first divided edge 0 to 1 ring period after N ring
+  cycles from the release; the divider (whose prescaler runs on through div_rst, since fcnt comes from it
+  and the logic counts fcnt with div_rst high) gives it 2M - 2 + s + d to 2M + s + d ck periods after the
+  release: up to 1.93 ck periods early at ff. The model also released the relock 4 reference cycles after
+  the first returning edge, where the logic releases div_rst on the 6th or 7th returning edge (a scratch
+  copy of the logic bench under Icarus, 8 return phases, M = 9, 10, 11). Fix: the model bench measures
+  the spread at each M (blocks.divider_release, 16 release points); cold start, warm start and relock run
+  the first edge every 1/16 ring period over it, both release edges for the relock, and report the worst:
+  at tt cold start 10.54 / 11.08 / 10.56 us (was 10.46 / 10.88 / 10.44), relock 1.58 / 1.58 / 1.56 us (was
+  1.50), warm start 2.88 / 3.42 / 2.90 us (its stretch row missed at M = 10 by more); docs/notes/model.md.
 
 ## Layout: vco (layout/vco.tcl)
 

@@ -1,7 +1,8 @@
 # Review table
 
 One row per finding of the design review of the plan (D1 to D10), one per case of the second review (R1 to
-R4), and one per finding of the review of the first cut (C1 to C10). Each names the test or run that shows
+R4), one per finding of the review of the first cut (C1 to C10), and one per finding of the review of the
+drawn ring (E1 to E5). Each names the test or run that shows
 it and its status: done (with the run), open (on signoff/pending, with its reason), or the step of the order
 of work that will do it. Runs are named by their command; figures come from the run named. "CI's sign-off
 run" is `bash .ci/run` on a clean clone of this session's main (`make test`: `signoff run signoff/pll.toml`);
@@ -49,3 +50,13 @@ a case for each.
 | C8 | coverage leaves little for extraction and drift | osc bench at every corner on the schematic and the extraction; osc bench at -40 and 125 C at each process and supply (`make drift`) | done: third cut (no fixed MIM, 2.52 um unit, inverter NMOS 16 um, 36 starving units) met the schematic targets (overlap >= 40.4%, ss top 1.316 GHz, ff bottom 0.795 GHz; design runs, docs/notes/vco.md); its extraction left 1.121 GHz at ss (F17), so the plan was re-budgeted from the measured movement: 44 starving units; CI's sign-off run of 29d42e5, extracted: band_high 1.260 GHz at ss, band_low 0.845 GHz at ff, worst overlap 50.1% (README, movement table); drift: R2 |
 | C9 | the hold-leakage budget in the cp notes was 1000 times too small | docs/notes/cp.md; the model's relock with the leakage it used (`relock_leak_na_m*`) | done: budget 26 nA (10 mV over 20 us on 52 pF); the pump's hold leakage 77 pA at fs on the issue 6 cells, the force switches 24 to 30 pA; the relock row prints the leakage and droop it used |
 | C10 | device bypass ran the ring 0.74% fast | the loop bench's ring at the lock point at its own step against 5 ps, no bypass (`ring_step_error_pct`); the loop's vctrl against the prediction (`vctrl_window_minus_pred_mv`) | bypass off and KLU on in every transient that gives a figure; CI's sign-off run of this session (3959609): the ring at the loop's step -0.085 to -0.141% against 5 ps at the 15 lock points (within 0.15%), vctrl in the lock window 1.2 to 3.3 mV over the prediction; the model comparison takes the ring the deck simulates (L7) |
+
+## The review of the drawn ring (findings E1 to E5)
+
+| id | finding, in short | test or run that shows it | status |
+|---|---|---|---|
+| E1 | the loop bench's "frequency step" was vctrl 8 mV off its lock point, with no reference step | the loop bench at every corner and M: the reference period 0.2% shorter from the edge at 1.8002 us, in lock, after the lock window and the phase step; the model (model/timedomain.py, `period_steps`) from the run's state just before the step; `freq_step_error_pct` against N fref 0.2 / 99.8 | built; the row is judged on the true step in CI's sign-off run (README, results); over 20% at some points (signoff/pending, docs/failures.md L12, L13: the model's pump charge curve, first attempt) |
+| E2 | the divider's first edge after release comes up to 1.9 ck periods early; the model put it 0 to 1 late and released the relock 4 cycles after the return | the divider's release bench (`benches/div_release.sp`, 16 release points, five corners: docs/notes/divider.md); the model bench measures the spread at each M (`div_first_ck_min/max_m*`) and reports cold start, warm start and relock as the worst over it and the ring's phase, with the logic's release on the 6th or 7th returning edge | done: the prescaler keeps running through div_rst (fcnt comes from it), so the model takes the measured spread; tt: relock 1.58 / 1.58 / 1.56 us (was 1.50), cold start up to 11.08 us (docs/failures.md, Model) |
+| E3 | CI took 95 to 123 min; the 15 whole loop runs were about 70% of it | `.ci/run` on a clean clone, each bench's time (`tools/bench-times.py`, docs/runs.md); `make loop-sweep` for the 15 whole runs | built: the whole transistor loop at one M a corner (tt M = 10, ss 9, ff 9, sf 9, fs 10: the lock point nearest a window end), a settling run on a fitted ring-and-divider twin and ten transistor cycles started in lock at the other ten; the osc bench one power-up a band (30 to 40% faster); the ring's band_high on one transient (28 s for the ring's whole sign-off); the model bench's noise benches only at the jitter rows' corners; CI's time: docs/runs.md and signoff/pending d10-ci-budget |
+| E4 | no circuit fault was listed | the faults of signoff/pll.toml in CI's sign-off run | built: pump_up_strong (pump_match, a model row) and clkbuf_header_on_en (standby_current_tt, the clock buffer's park header on en) listed beside the logic, trim and layout faults; caught: CI's sign-off run |
+| E5 | `make run` and every target that simulates the ring stopped on a fresh clone: no build/gds/vco.gds | the README's two commands on a fresh clone | done: build/gds/vco.gds is a file target and a prerequisite of those targets (docs/failures.md V10); `make run` on a fresh clone of this issue's commit: the closing note of issue 13 |

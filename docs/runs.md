@@ -241,7 +241,7 @@ faults were still running at this writing, so the whole run takes over 125 min, 
 the ring's sign-off first, alone (about 10 min: three osc runs at once), then the PLL's; that order was
 not run.
 
-## Oscillator benches, one power-up a band (issue 13)
+## 13. Oscillator benches, one power-up a band (issue 13)
 
 `benches/osc.sp` (the PLL's osc bench) now runs one transient a band from power-up, with vctrl stepped
 through the seven points in it (16 transients a corner, not 112; 25 ns settle after each step; KLU);
@@ -279,3 +279,118 @@ window falls in the cycle; the mean difference of each control point over the 16
 tt and ss, -26 to +12 at ff. The short deck's fmax_ghz is the old long deck's band-0 top point to the last
 digit: tt 1.693, ss 1.26045, ff 2.25798; the new long deck's f_b0_v6_ghz differs by -83, -8 and -13 ppm.
 Settling after a step: the oscillator notes, "Oscillator benches, one power-up a band".
+
+## 14. The loop bench's two forms (issue 13): design runs
+
+Design runs of `benches/loop.py` on the drawn ring's extraction (`signoff extract signoff/vco.toml vco`),
+the dev headers, on the machine shared with three helpers (load average 6 to 9). Scratch scripts under
+build/lead (not committed).
+
+Lock points that choose the whole run's M (the logic's rule on the extracted ring, `model_bench.ring_by_rule`
+and `predict_lock`, two ring sessions a corner; 59 to 137 s a corner):
+| corner | M = 9 | M = 10 | M = 11 | window | whole run |
+|---|---|---|---|---|---|
+| tt | band 9, 0.898 V | band 7, 0.923 V | band 5, 0.891 V | 0.5 to 1.30 V | M = 10 (the power row) |
+| ss | band 4, 0.971 V | band 2, 0.823 V | band 1, 0.919 V | 0.5 to 1.21 V | M = 9: 0.239 V under the top |
+| ff | band 15, 0.681 V | band 15, 0.972 V | band 12, 0.943 V | 0.5 to 1.39 V | M = 9: 0.181 V over the bottom |
+| sf | band 5, 0.778 V | band 4, 0.854 V | band 3, 0.860 V | 0.5 to 1.21 V | M = 9: 0.278 V over the bottom |
+| fs | band 13, 0.999 V | band 10, 1.008 V | band 7, 0.954 V | 0.5 to 1.39 V | M = 10: 0.382 V under the top |
+
+Runs of the bench (the stimulus of the final bench: 2.2 us, phase step at 1.55 us, the reference period 0.2%
+shorter from the edge at 1.8002 us; the model comparisons as in the final bench unless said):
+| run | command | wall time | figures |
+|---|---|---|---|
+| whole, tt, M = 10 | `benches/loop.py loop --corner tt --mdiv 10 --form whole` | 2105 s: blocks 168 s, deck 1938 s | 48.5 ppm, 28.7 ps, spur -61.5 dBc, 5.94 mW, phase step 4.8%, frequency step 7.2% (model started from the transistor's state at the divided edge, before the two mends below), arm 1.424 us, late never set |
+| two-run, tt, M = 11 | `... --corner tt --mdiv 11 --form two` | 617 s: blocks 129 s, settling 147 s, ten cycles 321 s | settling: 9.5 ppm, 42.2 ps, phase step 14.1%, frequency step 17.3% (15.2% with the start's static phase, below); ten cycles: 22 ck periods in each of 10 cycles, error -116 to +28 ps (the reference placed without refbuf's delay: fixed), 10 of 10 corrections of the right sign, spur -54.8 dBc |
+| two-run, sf, M = 10 | `signoff sim -j 1 signoff/pll.toml loop --corner sf --at mdiv=10` | 666 s: blocks 119 s, settling 171 s, ten cycles 352 s | settling: 5.7 ppm, 50.0 ps, phase step 9.2%, frequency step 24.8%; ten cycles: 20 ck periods a cycle, error +86.0 to +3.4 ps, 7 of 7 judged corrections right, refbuf 218 ps, spur -56.6 dBc |
+
+The twin's divided edge (settling run at tt, M = 11, 0.8 us, lock window 0.4 to 0.8 us): the cycle-to-cycle
+change of the frequency per reference cycle was 31.7 ppm with 100 ps edges (tanh(70 sin)) and 0.2 ns steps,
+20.8 ppm with 400 ps edges, 41.8 ppm with 100 ps edges and 50 ps steps, 112.6 ppm with 400 ps edges and
+0.1 ns steps (74, 73, 145 and 95 s); the static phase moved from 65 ps (100 ps edges) to 18 ps (400 ps
+edges). The bench keeps 100 ps edges, nearer the divider's own, and 0.2 ns steps.
+
+## 15. Crossings (issue 13)
+
+Each block's shortest design deck once, outside CI, at the crossings of the specification's ranges, against
+the same deck at the nearest signed corner (the one of the same process, whose header the crossing's is
+derived from). `make crossings` (`tools/crossings.sh`, which runs `tools/crossings.py`): 42 runs of
+`tools/dev-sim` through a pool of two, cells from `build/crossings/cells` (DEV_CELLDIR), run 10:26 to 12:13
+(107 min of wall time) beside other loop and sign-off runs on the machine (load 6 to 17). Every block
+works at every crossing: 32 rows of 32. The table is `tools/crossings.py --table` on these runs (exit 0);
+its notes and two labels were worded after the run, on the run's own figures and checks.
+- Headers: `build/dev/header_ss.spice` and `header_ff.spice` with .temp, vdd and the res and cap includes
+  (`continuous/parameters_res_*`, `parameters_cap_*`, `rescap/res_*__cap_*` and its `__lin`) changed.
+- Loaded: the cells of commit 9f024de (unchanged in e9a43fd); the ring from `signoff extract signoff/vco.toml
+  vco` at 10:26 (md5 911ecf1c9a0e7f083a711bc6c6e6d7b6); the osc deck as committed in e9a43fd (one power-up a
+  band; md5 861f926367875c49ea93e21abf199ed7), run last. Every file's md5: `build/crossings/manifest.txt`.
+- Decks: div (`benches/div_dev.sp`, div2 and div23 through top/divider), pfd and refbuf (`benches/pfd_dev.sp`:
+  its copy B is refbuf on a 50 MHz reference through 50 ohm with 200 ps edges, its duty and delay, so no new
+  deck), cp with bias (`benches/cp_dev.sp`), bias (`benches/bias_dev.sp`, the bias's own), the pump's stop
+  (`benches/pump_stop.sp`, pfd + bias + cp; added for D7's 2 ns, tightest at ss), clkbuf
+  (`benches/clkbuf_dev.sp`), vtoi with the extracted vco (`benches/osc.sp`).
+- Wall time of one run (two at once): div 511 to 922 s, cp 452 to 917 s (ff_rc_high: its operating point
+  needed gmin stepping), osc 423 to 526 s, stop 162 to 221 s, pfd 66 to 99 s, clkbuf 22 to 26 s, bias 8 to
+  11 s (`build/crossings/times.txt`).
+- The works column's checks are listed in `tools/crossings.py`: the deck's own pass rules and the rows
+  (pump_match, band_low, band_high, band_overlap, D7's 2 ns), with notes for a plan budget missed.
+
+| crossing | process | temp (C) | vdd (V) | res, cap | what it crosses | nearest signed corner |
+|---|---|---|---|---|---|---|
+| ss_cold | ss | -40 | 1.71 | high, high | slow and cold | ss |
+| ff_hot_lv | ff | 125 | 1.71 | low, low | fast and hot at low supply | ff |
+| ss_rc_low | ss | 125 | 1.71 | low, low | ss, res and cap low | ss |
+| ff_rc_high | ff | -40 | 1.89 | high, high | ff, res and cap high | ff |
+
+| block | crossing | key figures: crossing (nearest signed corner) | works |
+|---|---|---|---|
+| div2, div23 | ss_cold | delay ck->fdiv, 1.1 GHz, M=10 366 (380) ps; prescaler fmax 3.4 (3.4) GHz; divider fmax, worst M 3.2 (3.4) GHz; held high / low at 0.1 GHz 1.710 / 0.002 (1.710 / 0.058) V; release setup that still counts 250 (200) ps; power at 1.0 GHz 227 (245) uW | yes |
+| div2, div23 | ff_hot_lv | delay ck->fdiv, 1.1 GHz, M=10 279 (221) ps; prescaler fmax 4.6 (5.4) GHz; divider fmax, worst M 4.8 (5.2) GHz; held high / low at 0.1 GHz 0.940 / 0.693 (1.890 / 0.008) V; release setup that still counts 150 (150) ps; power at 1.0 GHz 252 (283) uW | yes |
+| div2, div23 | ss_rc_low | delay ck->fdiv, 1.1 GHz, M=10 380 (380) ps; prescaler fmax 3.4 (3.4) GHz; divider fmax, worst M 3.4 (3.4) GHz; held high / low at 0.1 GHz 1.710 / 0.058 (1.710 / 0.058) V; release setup that still counts 200 (200) ps; power at 1.0 GHz 245 (245) uW | yes |
+| div2, div23 | ff_rc_high | delay ck->fdiv, 1.1 GHz, M=10 221 (221) ps; prescaler fmax 5.4 (5.4) GHz; divider fmax, worst M 5.2 (5.2) GHz; held high / low at 0.1 GHz 1.890 / 0.008 (1.890 / 0.008) V; release setup that still counts 150 (150) ps; power at 1.0 GHz 283 (283) uW | yes |
+| pfd | ss_cold | UP / DN at zero offset 187 / 207 (282 / 291) ps; reset path 278 (273) ps; win low from offset (+ side) >400 (>400) ps; late after a missing ref edge 1615 (1602) ps; guard slack, fdiv 400 ps ahead 219 (208) ps; power 64.4 (72.8) uW | yes |
+| pfd | ff_hot_lv | UP / DN at zero offset 219 / 227 (136 / 144) ps; reset path 200 (156) ps; win low from offset (+ side) 300 (300) ps; late after a missing ref edge 1136 (1013) ps; guard slack, fdiv 400 ps ahead 60 (40) ps; power 81.0 (83.4) uW | yes |
+| pfd | ss_rc_low | UP / DN at zero offset 282 / 292 (282 / 291) ps; reset path 270 (273) ps; win low from offset (+ side) 300 (>400) ps; late after a missing ref edge 1453 (1602) ps; guard slack, fdiv 400 ps ahead 70 (208) ps; power 71.3 (72.8) uW | yes |
+| pfd | ff_rc_high | UP / DN at zero offset 137 / 145 (136 / 144) ps; reset path 157 (156) ps; win low from offset (+ side) >400 (300) ps; late after a missing ref edge 1151 (1013) ps; guard slack, fdiv 400 ps ahead 174 (40) ps; power 85.5 (83.4) uW | yes |
+| refbuf | ss_cold | delay rise / fall 228 / 277 (244 / 265) ps; duty 50.24 (50.10) %; trip rise / fall 1.11 / 0.49 (1.06 / 0.69) V; power 5.6 (6.1) uW | yes |
+| refbuf | ff_hot_lv | delay rise / fall 198 / 213 (167 / 192) ps; duty 50.07 (50.12) %; trip rise / fall 1.08 / 0.74 (1.16 / 0.66) V; power 6.7 (7.4) uW | yes |
+| refbuf | ss_rc_low | delay rise / fall 247 / 264 (244 / 265) ps; duty 50.09 (50.10) %; trip rise / fall 1.06 / 0.69 (1.06 / 0.69) V; power 5.9 (6.1) uW | yes |
+| refbuf | ff_rc_high | delay rise / fall 165 / 193 (167 / 192) ps; duty 50.14 (50.12) %; trip rise / fall 1.16 / 0.66 (1.16 / 0.66) V; power 7.7 (7.4) uW | yes |
+| cp with bias | ss_cold | iref 17.28 (16.04) uA; Iup / Idn at code 32, mid-window 55.0 / 55.2 (51.7 / 51.3) uA; cp_mismatch_pct (codes 16 to 63) 1.70 (1.80) %; hold leakage, worst 0.7 (7.1) pA; late to pump off 0.10 (0.16) ns; power, bias + cp, code 32 0.62 (0.64) mW | yes |
+| cp with bias | ff_hot_lv | iref 20.66 (24.89) uA; Iup / Idn at code 32, mid-window 66.8 / 66.1 (80.1 / 79.7) uA; cp_mismatch_pct (codes 16 to 63) 2.10 (1.50) %; hold leakage, worst 22.0 (0.9) pA; late to pump off 0.16 (0.10) ns; power, bias + cp, code 32 0.83 (1.08) mW | yes |
+| cp with bias | ss_rc_low | iref 21.34 (16.04) uA; Iup / Idn at code 32, mid-window 68.6 / 68.2 (51.7 / 51.3) uA; cp_mismatch_pct (codes 16 to 63) 1.51 (1.80) %; hold leakage, worst 7.1 (7.1) pA; late to pump off 0.16 (0.16) ns; power, bias + cp, code 32 0.82 (0.64) mW | yes |
+| cp with bias | ff_rc_high | iref 18.68 (24.89) uA; Iup / Idn at code 32, mid-window 60.3 / 59.8 (80.1 / 79.7) uA; cp_mismatch_pct (codes 16 to 63) 1.86 (1.50) %; hold leakage, worst 0.9 (0.9) pA; late to pump off 0.10 (0.10) ns; power, bias + cp, code 32 0.83 (1.08) mW | yes |
+| bias | ss_cold | iref 17.28 (16.04) uA; residual 0.4 us after the step, lo / hi 0.368 / 1.561 (0.243 / 0.461) mV; static error mid / lo / hi -0.2 / 3.4 / -3.2 (0.8 / 4.5 / -2.5) mV; supply with en low 0.3 (57.0) nA | yes |
+| bias | ff_hot_lv | iref 20.66 (24.89) uA; residual 0.4 us after the step, lo / hi 0.004 / 0.001 (0.001 / 0.003) mV; static error mid / lo / hi 1.3 / 5.0 / -2.3 (0.2 / 3.7 / -3.0) mV; supply with en low 1244.4 (0.6) nA | yes |
+| bias | ss_rc_low | iref 21.34 (16.04) uA; residual 0.4 us after the step, lo / hi 0.001 / 0.001 (0.243 / 0.461) mV; static error mid / lo / hi 1.1 / 4.8 / -2.3 (0.8 / 4.5 / -2.5) mV; supply with en low 57.0 (57.0) nA | yes |
+| bias | ff_rc_high | iref 18.68 (24.89) uA; residual 0.4 us after the step, lo / hi 0.000 / 0.009 (0.001 / 0.003) mV; static error mid / lo / hi 0.0 / 3.6 / -3.2 (0.2 / 3.7 / -3.0) mV; supply with en low 0.6 (0.6) nA | yes |
+| pfd + cp stop (D7) | ss_cold | pump off after the missing edge 1.88 (1.88) ns; largest current from 2 ns 0.16 (0.52) uA; charge let through 64 (61) fC | yes |
+| pfd + cp stop (D7) | ff_hot_lv | pump off after the missing edge 1.36 (1.20) ns; largest current from 2 ns 0.13 (0.19) uA; charge let through 57 (60) fC | yes |
+| pfd + cp stop (D7) | ss_rc_low | pump off after the missing edge 1.72 (1.88) ns; largest current from 2 ns 0.07 (0.52) uA; charge let through 70 (61) fC | yes |
+| pfd + cp stop (D7) | ff_rc_high | pump off after the missing edge 1.34 (1.20) ns; largest current from 2 ns 0.31 (0.19) uA; charge let through 54 (60) fC | yes |
+| clkbuf | ss_cold | duty at 1.0 / 1.1 GHz (50% in) 49.33 / 49.29 (49.57 / 49.53) %; 1.0 GHz, 48% / 52% in 50.34 / 48.28 (50.77 / 48.37) %; delay in rise / in fall 268 / 274 (275 / 279) ps; rise / fall 20-80% 50.6 / 39.7 (49.2 / 47.0) ps; power at 1.0 GHz 1.03 (1.07) mW | yes |
+| clkbuf | ff_hot_lv | duty at 1.0 / 1.1 GHz (50% in) 49.90 / 49.88 (49.39 / 49.34) %; 1.0 GHz, 48% / 52% in 51.33 / 48.47 (50.86 / 47.92) %; delay in rise / in fall 215 / 216 (163 / 169) ps; rise / fall 20-80% 43.0 / 41.2 (32.9 / 27.8) ps; power at 1.0 GHz 1.09 (1.26) mW | yes |
+| clkbuf | ss_rc_low | duty at 1.0 / 1.1 GHz (50% in) 49.54 / 49.51 (49.57 / 49.53) %; 1.0 GHz, 48% / 52% in 50.79 / 48.31 (50.77 / 48.37) %; delay in rise / in fall 272 / 277 (275 / 279) ps; rise / fall 20-80% 49.2 / 46.9 (49.2 / 47.0) ps; power at 1.0 GHz 1.07 (1.07) mW | yes |
+| clkbuf | ff_rc_high | duty at 1.0 / 1.1 GHz (50% in) 49.37 / 49.32 (49.39 / 49.34) %; 1.0 GHz, 48% / 52% in 50.81 / 47.92 (50.86 / 47.92) %; delay in rise / in fall 165 / 171 (163 / 169) ps; rise / fall 20-80% 32.8 / 27.7 (32.9 / 27.8) ps; power at 1.0 GHz 1.26 (1.26) mW | yes |
+| vtoi + vco (extracted) | ss_cold | fmin / fmax 0.428 / 1.479 (0.447 / 1.260) GHz; worst overlap 52.5 (56.6) %; largest band step 10.0 (8.2) %; Kv/f min / max 0.215 / 0.451 (0.209 / 0.336) /V; ring power, band 0 at 0.5 VDD 2.12 (2.30) mW | yes |
+| vtoi + vco (extracted) | ff_hot_lv | fmin / fmax 0.738 / 1.579 (0.845 / 2.258) GHz; worst overlap 64.1 (73.8) %; largest band step 5.6 (6.6) %; Kv/f min / max 0.176 / 0.266 (0.246 / 0.361) /V; ring power, band 0 at 0.5 VDD 3.25 (4.56) mW | yes; note: Kv/f 0.176 /V under the plan's 0.20 /V |
+| vtoi + vco (extracted) | ss_rc_low | fmin / fmax 0.620 / 1.363 (0.447 / 1.260) GHz; worst overlap 63.4 (56.6) %; largest band step 5.9 (8.2) %; Kv/f min / max 0.177 / 0.282 (0.209 / 0.336) /V; ring power, band 0 at 0.5 VDD 2.51 (2.30) mW | yes; note: Kv/f 0.177 /V under the plan's 0.20 /V |
+| vtoi + vco (extracted) | ff_rc_high | fmin / fmax 0.575 / 2.043 (0.845 / 2.258) GHz; worst overlap 65.8 (73.8) %; largest band step 9.7 (6.6) %; Kv/f min / max 0.252 / 0.422 (0.246 / 0.361) /V; ring power, band 0 at 0.5 VDD 4.04 (4.56) mW | yes |
+
+What moved, read from these runs:
+- Kv/f under the plan's 0.20 /V at ss_rc_low (0.177) and ff_hot_lv (0.176): band 0 only, between 0.6 and
+  0.7 VDD. At the lock points the search's rule picks (band nearest M x 100 MHz at VDD/2, from these curves;
+  not a loop run) Kv/f is 0.235 or more at every crossing and M = 9 to 11.
+- The pump's current follows iref (0.3 VDD / R): ss_rc_low 21.34 uA against ss's 16.04 (+33%), ff_rc_high
+  18.68 against ff's 24.89 (-25%); at code 32 the up current moves the same share. The trim divides by
+  iref x Kv: at the M = 10 lock point that product, against ss's, is 1.37 at ss_cold and 1.17 at ss_rc_low,
+  and against ff's 0.52 at ff_hot_lv and 0.80 at ff_rc_high; ss's is 0.46 of ff's. So every crossing asks
+  for a code inside the span ss and ff already ask for (an estimate from these figures; no loop or model
+  run at a crossing).
+- Divider at ff_hot_lv: held levels at 0.1 GHz 0.940 / 0.693 V about VDD/2 = 0.855 V (it still divides by
+  22), at 0.9 GHz 1.710 / 0.208 V; at ss_cold the release needs 250 ps of setup before a pq edge (ss: 200).
+- pfd: guard slack with fdiv 400 ps ahead 60 ps at ff_hot_lv (ff: 40) and 70 ps at ss_rc_low (ss: 208); the
+  pump's stop at ss_cold 1.88 ns, the same as ss, against 2 ns.
+- bias with en low at ff_hot_lv: 1.24 uA (125 C leakage; ff: 0.6 nA).
+- Not run at the crossings: the duty bench (ring and buffer under mismatch), standby, the model bench and the
+  loop; the filter has no deck of its own (its R and C spread is the model's +-12.5% and +-11%).
