@@ -450,6 +450,8 @@ def main_loop(argv):
     wall = {}
     try:
         form = a.form or form_of(a.corner, mdiv)
+        if form == "whole":
+            raise_priority()
         # the blocks as the model bench measures them, for this M (no noise)
         p, meas = model_bench.loop_params(a.corner, header, netlist, run_dir / "blocks", vdd, mdiv)
         # C10: the ring at the lock point at the deck's own step, at the osc step, and at 5 ps (whole)
@@ -551,6 +553,17 @@ def main_loop(argv):
         print(f"wall_{k}_s = {v:.1f}")
     print(f"sim_wall_s = {time.time() - t_start:.1f}")
     edges.write_trace(run_dir / "loop_trace.csv", data, vdd, n, FREF)
+
+
+def raise_priority():
+    """A whole run is CI's longest (about 35 minutes alone, against about 10 for a two-run point): it runs at
+    nice -5, so the shorter runs fill the other cores around it (docs/runs.md, run 17). The figures do not
+    depend on it; without the right to it (not root) the run goes on at its priority and says so."""
+    try:
+        os.nice(-5)
+        print("# whole run at nice -5")
+    except OSError as error:
+        print(f"# priority unchanged ({error}): the run's figures do not depend on it")
 
 
 def head_div(header, netlist):

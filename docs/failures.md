@@ -526,19 +526,20 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
   N fref 0.2 / 99.8 at the output, the reference leading); the model (model/timedomain.py, period_steps)
   starts from the run's filter state just before the last comparison before the step, and the error is
   divided by that output step.
-- L13. The frequency-step comparison on the true step, first attempt: over 20% in settling runs at sf, M =
-  10 (24.8%) and near it at tt, M = 11 (15.2 to 17.3%); 7.2% on the whole transistor run at tt, M = 10
-  (docs/runs.md, run 14). Cause, from the sf, M = 10 run's own traces and the model fitted again on its
-  cells (scratch analysis in build/lead): the model's pump. The pfd + cp charge curve is measured with
-  ideal 50 ps edges at five phases (-120, -40, 0, 40, 120 ps); at sf it gives 0.72 fC at 0 and 6.05 fC at
-  40 ps (133 uA of slope, three times Icp) and 47.6 uA beyond, so the model sits at a static phase of 6 ps
-  on the steep part. In the loop, with refbuf's and the divider's own edges, the pfd's static phase is 45
-  ps and the pump's charge for the first +53 and +94 ps after the step is about nil (vctrl falls 0.2 mV),
-  then comes in bursts (+2.4 mV in one cycle at +125 ps). The model answers the step at once (its vctrl
-  +1.3 mV after one cycle) and the loop two cycles later. Mends so far: the model starts at its own static
-  phase plus the run's departure from the run's static phase (the phase-step comparison already takes
-  each response from its own mean): tt, M = 11 17.3 to 15.2%. Next: the charge curve taken with the loop's
-  own edges (ref through refbuf, fdiv from the divider) and more points around the static phase.
+- L13. The frequency-step comparison on the true step, first attempt: over 20% in the settling runs at ss
+  (M = 10, 11: 34.9, 28.7%) and sf (24.8, 27.7%), 11.5 to 17.3% in the other settling runs, and 4.5 to
+  9.4% on the whole transistor runs (tt M = 10, ss M = 9); docs/runs.md runs 14 and 16. Which is wrong:
+  the settling run's twin, not the loop, and the model only in part. The whole deck (the divider's own
+  edges) sits at a static phase of -5 to -14 ps (fitted in the ten cycles) and agrees with the model within
+  10%; the settling runs (the twin's fdiv, tanh edges of about 100 ps) sit at 12 to 72 ps, and the twin's
+  edge alone moves it (400 ps edges: 47 ps lower, run 14). There the pfd + cp works on another part of its
+  charge curve: at sf the curve (ideal 50 ps edges, five phases) gives 0.72 fC at 0 and 6.05 fC at 40 ps
+  (133 uA of slope, three times Icp) and 47.6 uA beyond, and in the sf, M = 10 settling run the pump's
+  charge for the first +53 and +94 ps after the step is about nil, then comes in bursts (scratch analysis
+  in build/lead). Mends so far: the model starts at its own static phase plus the run's departure from the
+  run's static phase (tt, M = 11: 17.3 to 15.2%). Next: the twin's fdiv edge shaped as the divider's
+  (from the divider bench), checked by the settling run's static phase against the ten cycles'; then the
+  charge curve with the loop's own edges and more points around the static phase.
 
 ## Logic: rtl/, tb/
 

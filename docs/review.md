@@ -55,7 +55,7 @@ a case for each.
 
 | id | finding, in short | test or run that shows it | status |
 |---|---|---|---|
-| E1 | the loop bench's "frequency step" was vctrl 8 mV off its lock point, with no reference step | the loop bench at every corner and M: the reference period 0.2% shorter from the edge at 1.8002 us, in lock, after the lock window and the phase step; the model (model/timedomain.py, `period_steps`) from the run's state just before the step; `freq_step_error_pct` against N fref 0.2 / 99.8 | built; the row is judged on the true step in CI's sign-off run (README, results); over 20% at some points (signoff/pending, docs/failures.md L12, L13: the model's pump charge curve, first attempt) |
+| E1 | the loop bench's "frequency step" was vctrl 8 mV off its lock point, with no reference step | the loop bench at every corner and M: the reference period 0.2% shorter from the edge at 1.8002 us, in lock, after the lock window and the phase step; the model (model/timedomain.py, `period_steps`) from the run's state just before the step; `freq_step_error_pct` against N fref 0.2 / 99.8 | built; the row is judged on the true step in CI's sign-off run (README, results); over 20% in some settling runs, under 10% on the whole transistor runs (signoff/pending; docs/failures.md L12, L13: the twin's fdiv edge moves the pfd's static phase, first attempt) |
 | E2 | the divider's first edge after release comes up to 1.9 ck periods early; the model put it 0 to 1 late and released the relock 4 cycles after the return | the divider's release bench (`benches/div_release.sp`, 16 release points, five corners: docs/notes/divider.md); the model bench measures the spread at each M (`div_first_ck_min/max_m*`) and reports cold start, warm start and relock as the worst over it and the ring's phase, with the logic's release on the 6th or 7th returning edge | done: the prescaler keeps running through div_rst (fcnt comes from it), so the model takes the measured spread; tt: relock 1.58 / 1.58 / 1.56 us (was 1.50), cold start up to 11.08 us (docs/failures.md, Model) |
 | E3 | CI took 95 to 123 min; the 15 whole loop runs were about 70% of it | `.ci/run` on a clean clone, each bench's time (`tools/bench-times.py`, docs/runs.md); `make loop-sweep` for the 15 whole runs | built: the whole transistor loop at one M a corner (tt M = 10, ss 9, ff 9, sf 9, fs 10: the lock point nearest a window end), a settling run on a fitted ring-and-divider twin and ten transistor cycles started in lock at the other ten; the osc bench one power-up a band (30 to 40% faster); the ring's band_high on one transient (28 s for the ring's whole sign-off); the model bench's noise benches only at the jitter rows' corners; CI's time: docs/runs.md and signoff/pending d10-ci-budget |
 | E4 | no circuit fault was listed | the faults of signoff/pll.toml in CI's sign-off run | built: pump_up_strong (pump_match, a model row) and clkbuf_header_on_en (standby_current_tt, the clock buffer's park header on en) listed beside the logic, trim and layout faults; caught: CI's sign-off run |

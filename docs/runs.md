@@ -394,3 +394,43 @@ What moved, read from these runs:
 - bias with en low at ff_hot_lv: 1.24 uA (125 C leakage; ff: 0.6 nA).
 - Not run at the crossings: the duty bench (ring and buffer under mismatch), standby, the model bench and the
   loop; the filter has no deck of its own (its R and C spread is the model's +-12.5% and +-11%).
+
+## 16. Rehearsal of CI's sign-off run on commit e9a43fd (issue 13), stopped at 90 minutes
+
+`bash .ci/run` (CI=true, empty HOME) on a clean clone of commit e9a43fd, started 11:27, `signoff run -j 8`,
+with other work on the machine throughout: `make run` on a fresh clone (one loop run, 11:31 to 12:54), the
+crossings (two runs at once, to 12:13), two design loop runs (12:22 on). Load average 9 to 17. Stopped at
+12:57, before its faults, to start CI's run on the next commit; its figures below are each run's own lines.
+Times, from each run's command and log files (`tools/bench-times.py`):
+| bench | runs | time of one run | started |
+|---|---|---|---|
+| osc | 5 | 14.2 to 16.6 min (311 s alone at tt, run 13) | at 0 |
+| model | 5 | 10.0 to 10.4 min | at 0 to 10 min |
+| loop, two-run | 9 ended | 24 to 28 min (about 10 min alone: run 14) | 10 to 35 min |
+| loop, whole | ss M = 9 ended | about 75 min | 15 min |
+| loop, whole | tt M = 10, ff M = 9, sf M = 9 | over 76, 69 and 48 min (stopped) | 14, 20, 42 min |
+| loop, whole | fs M = 10 | started about 58 min in (the 14th loop run in sign-off's order) | |
+With one job a core, sign-off starts its runs in the order of the locked rows, so the last whole run
+started an hour in; CI's run (next section) takes two jobs a core.
+
+Figures (each run's own lines; the ten cycles' sign judged again offline on the same raw files with the
+bench's final rule, against the deck's own static phase, which the next commit prints):
+| point | form | lock ppm | lock ps | spur dBc | phase step % | freq step % | ten cycles |
+|---|---|---|---|---|---|---|---|
+| tt M = 9 | two | 41.5 | 53.0 | -66.4 | 15.8 | 12.6 | 18 ck periods each cycle, 10 of 10 right |
+| tt M = 10 | whole (`make run`, fresh clone) | 48.5 | 28.7 | -61.5 | 4.8 | 9.4 | |
+| tt M = 11 | two | 9.5 | 42.2 | -62.8 | 14.1 | 15.2 | 22, 10 of 10 |
+| ss M = 9 | whole | 30.5 | 15.5 | -69.7 | 4.5 | 8.1 | |
+| ss M = 10 | two | 95.8 | 89.6 | -60.1 | 8.7 | 34.9 | 20, 10 of 10 |
+| ss M = 11 | two | 59.6 | 65.2 | -58.3 | 13.3 | 28.7 | 22, 10 of 10 |
+| ff M = 10 | two | 23.8 (printed as a miss: the sign rule then judged against zero) | 23.7 | -61.2 | 12.7 | 11.5 | 20, 8 of 8 |
+| ff M = 11 | two | 24.3 | 24.2 | -66.6 | 11.1 | 17.3 | 22, 6 of 6 |
+| sf M = 10 | two | 5.7 | 50.0 | -56.6 | 9.2 | 24.8 | 20, 10 of 10 |
+| sf M = 11 | two | 15.1 | 49.9 | -56.6 | 9.5 | 27.7 | 22, 10 of 10 |
+| fs M = 9 | two | 23.4 | 20.9 | -78.4 | 12.7 | 12.7 | 18, 7 of 7 |
+The ten cycles' fitted gain was 81 to 93 uA a ps of error (Icp about 50 uA), and the deck's static phase
+-5 to -14 ps; the settling runs' static phase was 12 to 72 ps (the twin's edges: docs/notes/loop.md).
+Model rows (M = 9, 10, 11 at each corner): loop_bw 1.96 to 2.35 MHz, peaking at most 1.57 dB, cold start
+10.30 to 12.10 us, relock 1.56 to 1.90 us, pump match at most 2.53%, jitter 5.92 to 6.51 ps at tt and ss
+(4.1 to 9.0 ps at the others, where the next commit no longer runs the noise benches), warm start 2.84 to
+4.44 us (stretch). osc: fmin 0.4474 GHz (ss), fmax 1.2604 GHz (ss), worst overlap 50.1% (sf).
