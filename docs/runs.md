@@ -434,3 +434,35 @@ Model rows (M = 9, 10, 11 at each corner): loop_bw 1.96 to 2.35 MHz, peaking at 
 10.30 to 12.10 us, relock 1.56 to 1.90 us, pump match at most 2.53%, jitter 5.92 to 6.51 ps at tt and ss
 (4.1 to 9.0 ps at the others, where the next commit no longer runs the noise benches), warm start 2.84 to
 4.44 us (stretch). osc: fmin 0.4474 GHz (ss), fmax 1.2604 GHz (ss), worst overlap 50.1% (sf).
+
+## 17. CI's sign-off run of issue 13 (commit ec4f142)
+
+`bash .ci/run` (CI=true, empty HOME) on a clean clone of commit ec4f142 with the shared folder beside it,
+started 12:57:28 on this session's 8-core machine with nothing else running: `ci wall time: 5930 s`
+(98.8 min), verdict `open, every failure is on signoff/pending`, exit 0. `signoff run -j 16` (two jobs a core); the ring's sign-off beside it
+(SIGNOFF PASS; its spec 45 s, its LVS fault caught in 23 s). At 43 min the five whole runs' ngspice were
+reniced to -5 by hand (the next commits do it from their start, and run at -j 24: not run here; from
+43 min the whole runs went from about 0.17 to 0.19 MB of raw file a minute, and to about 0.3 once the
+short runs had ended).
+The spec check took 4911 s (81.9 min); the faults 997 s (16.6 min, 5 of 5 caught: the two logic faults, the
+trim fault, pump_up_strong, clkbuf_header_on_en).
+| bench | runs | time of one run | first start, last end (min) |
+|---|---|---|---|
+| osc | 5 | 12.6 to 14.0 min (read at 14 min; 5 min alone, run 13) | 0, 14 |
+| model | 5 | 745 to 988 s (sim_wall_s) | 0, 16.6 |
+| loop, two-run | 10 | 2197 to 2672 s (blocks, settling, ten cycles) | 0 to 24, 46 |
+| loop, whole | 5 | 3384 to 4709 s (decks 2877 to 3945 s) | 0 to 24, 81.8 |
+| duty | 150 | 0.6 to 1.3 min | about 25, 62.1 |
+| standby | 5 | 1.9 to 2.4 min | 61.1, 64.0 |
+| logic | 1 | 4.2 min | 61.0, 65.3 |
+From 62 min only the five whole runs ran (load 4 to 5, three cores idle): the spec check's end is the
+last whole run's. The whole runs' figures (the two-run points' are those of run 16, to the digit):
+| point | lock ppm | lock ps | spur dBc | power mW | phase step % | freq step % | arm us |
+|---|---|---|---|---|---|---|---|
+| tt M = 10 | 48.5 | 28.7 | -61.5 | 5.94 | 4.8 | 9.4 | 1.424 |
+| ss M = 9 | 30.5 | 15.5 | -69.7 | 4.65 | 4.5 | 8.1 | 1.304 |
+| ff M = 9 | 30.5 | 42.9 | -65.3 | 7.00 | 6.2 | 16.6 | 1.384 |
+| sf M = 9 | 19.6 | 18.6 | -67.5 | 4.17 | 5.2 | 5.0 | 1.384 |
+| fs M = 10 | 42.1 | 14.1 | -65.7 | 7.75 | 5.2 | 7.3 | 1.424 |
+`late` never set after arm. fs M = 11 (two-run): 20.5 ppm, 18.2 ps, spur -69.3 dBc, phase step 11.9%,
+frequency step 15.1%, ten cycles 7 of 7 right.
