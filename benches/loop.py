@@ -161,10 +161,10 @@ PLL_PORTS = ("ref_in clk_out en band3 band2 band1 band0 code5 code4 code3 code2 
              " sel1 sel0 p2 p1 p0 div_rst pfd_rst arm clr ref fdiv fcnt win late vctrl VDD 0")
 
 
-def loop_deck(vdd, mdiv, band, code, x0, op_nodes, rises, t_end, t_rel, t_pfd, top, extra=(), saves=(),
-              tmax=None, options=""):
+def loop_deck(vdd, mdiv, band, code, x0, op_nodes, rises, t_end, t_rel, t_pfd, top, saves=(), tmax=None):
     """One loop deck: the logic's sources, the reference, the PLL (top: pll or the twin), the lock
-    detector, the holds of the filter (x0: cpo, nz, vctrl) and of the pump's operating point."""
+    detector, the holds of the filter (x0: cpo, nz, vctrl) and of the pump's operating point. Every node
+    starts at 0 V (uic); the holds bring the filter to x0 within about 5 ns (C2 on 10 mS), during the ramp."""
     n = 2 * mdiv
     step = 1 / (n * FREF) / 50
     body = logic_sources(vdd, mdiv, band, code, t_rel, t_pfd if t_pfd is not None else t_rel)
@@ -174,17 +174,15 @@ def loop_deck(vdd, mdiv, band, code, x0, op_nodes, rises, t_end, t_rel, t_pfd, t
     # filter held at x0 through the ramp (L9), pump and bias at their operating point
     filt = dict(zip(FILTER_NODES, x0))
     body += hold_sources(filt, "", "filt") + hold_sources(op_nodes)
-    body += list(extra)
-    body += [".ic " + " ".join(f"v(xpll.{k})={v:.5f}" for k, v in filt.items()),
-             # no device bypass (C10); KLU on the transient
-             ".option method=trap bypass=0 klu" + (f" {options}" if options else ""),
+    # no device bypass (C10); KLU on the transient
+    body += [".option method=trap bypass=0 klu",
              ".save v(clk_out) v(fdiv) v(ref) v(vctrl) i(vdd) v(arm) v(late) v(win) v(xpll.cpo) v(xpll.xlpf.nz)"
              + "".join(f" {x}" for x in saves),
              f".tran {step:.4g} {t_end:.4g} 0 {tmax if tmax else step:.4g} uic", ".end"]
     return "\n".join(body) + "\n"
 
 
-def twin_subckt(p, mdiv, f_scale, t_rel, t_first, t_fedge):
+def twin_subckt(p, mdiv, f_scale, t_first, t_fedge):
     """pll with vco, clkbuf and divider replaced by one phase twin (E3), from top/pll.spice. The twin
     integrates the ring's phase against the reference's nominal phase (so its node stays near zero):
     d ph / dt = f(vctrl) - N dU/dt, U the nominal reference cycle count (its slope steps at t_fedge by
@@ -329,7 +327,7 @@ def compare_with_model(data, vdd, p, f_out, step_ratio, t_fedge):
     return out
 
 
-def run_whole(a, header, netlist, run_dir, vdd, p, meas, step):
+def run_whole(a, header, netlist, run_dir, vdd, p, step):
     """The whole transistor deck at this (corner, M): lock window, phase step, frequency step."""
     n = p.n
     rises = ref_edges_whole(T_SIM)
@@ -354,7 +352,7 @@ def run_settling(a, header, netlist, run_dir, vdd, p, step, spread):
     # first divided edge after the release: the middle of the measured spread (its ck-to-fdiv delay included)
     t_first = T_REL + 0.5 * (spread["first_ck_min"] + spread["first_ck_max"]) / f0
     op = operating_point(run_dir / "op", deck_head("op", header, netlist), vdd, p.code, p.v_lock)
-    twin = twin_subckt(p, a.mdiv, step["ratio"], T_REL, t_first, t_fedge)
+    twin = twin_subckt(p, a.mdiv, step["ratio"], t_first, t_fedge)
     deck = loop_deck(vdd, a.mdiv, p.band, p.code, [p.v_lock] * 3, op, rises, T_SIM, T_REL, T_REL, "pll_twin",
                      tmax=TWIN_STEP, saves=("v(xpll.tw_ph)",))
     ngspice(run_dir, "settle", deck_head("misty-lock loop, settling (twin)", header, netlist) + twin + deck,
@@ -465,7 +463,7 @@ def main_loop(argv):
         wall["blocks"] = time.time() - t_start
         if form == "whole":
             t = time.time()
-            data, cmp, n_op = run_whole(a, header, netlist, run_dir, vdd, p, meas, step)
+            data, cmp, n_op = run_whole(a, header, netlist, run_dir, vdd, p, step)
             wall["whole"] = time.time() - t
         else:
             spread = blocks.divider_release(run_dir / "divider", head_div(header, netlist), vdd, mdiv,

@@ -541,6 +541,13 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
   (from the divider bench), checked by the settling run's static phase against the ten cycles'; then the
   charge curve with the loop's own edges and more points around the static phase.
 
+- L14. The two-run loop bench's `.ic` named the filter's nodes with the instance twice (v(xpll.xpll.cpo), and
+  v(xpll.vctrl) for the port vctrl): ngspice warned "IC on non-existent node ... ignored" in every loop run of
+  issue 13's design runs, its rehearsal and CI's run. The filter therefore started at 0 V and reached its
+  start only through the bench's holds (10 mS, about 5 ns on C2, during the supply ramp, well before their
+  fade at 30 to 36 ns). Fix: the ignored line is taken out (the decks are otherwise the same, compared line
+  by line), so the figures of those runs stand; the deck's docstring says how the filter starts.
+
 ## Logic: rtl/, tb/
 
 - Flops with an asynchronous set and reset refused by Yosys. The return synchroniser and the sticky
