@@ -6,7 +6,8 @@
 
 Under sign-off it reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST and works in $SIGNOFF_DIR. At every (corner, M)
 the loop bench first measures the blocks as the model bench does (ring where the logic's rule looks, pump,
-filter, charge) and takes band and code by the logic's rule. Then one of two forms:
+filter, charge) and takes band and code by the logic's rule. Then one of two forms (a whole run's deck
+starts once the ring has given band, code and lock point, beside the other block benches):
 
   whole       one run of the whole transistor deck (WHOLE_M: one M a corner)
   two-run     the other (corner, M) points: a settling run (pfd, cp, lpf, vtoi, bias and refbuf on
@@ -22,8 +23,10 @@ import argparse
 import dataclasses
 import os
 import re
+import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -327,19 +330,42 @@ def compare_with_model(data, vdd, p, f_out, step_ratio, t_fedge):
     return out
 
 
-def run_whole(a, header, netlist, run_dir, vdd, p, step):
-    """The whole transistor deck at this (corner, M): lock window, phase step, frequency step."""
-    n = p.n
+def whole_deck(a, header, netlist, run_dir, vdd, band, code, v_lock):
+    """The whole transistor deck at this (corner, M): lock window, phase step, frequency step. It needs only
+    the band, code and lock point of the ring's measurement, so it runs beside the other block benches
+    (start_whole). Returns the number of held nodes and the deck's own wall time."""
+    t = time.time()
     rises = ref_edges_whole(T_SIM)
-    op = operating_point(run_dir / "op", deck_head("op", header, netlist), vdd, p.code, p.v_lock)
-    deck = loop_deck(vdd, a.mdiv, p.band, p.code, [p.v_lock] * 3, op, rises, T_SIM, T_REL, T_REL, "pll")
+    op = operating_point(run_dir / "op", deck_head("op", header, netlist), vdd, code, v_lock)
+    deck = loop_deck(vdd, a.mdiv, band, code, [v_lock] * 3, op, rises, T_SIM, T_REL, T_REL, "pll")
     ngspice(run_dir, "loop", deck_head("misty-lock loop, whole", header, netlist, ("divider", "pll")) + deck,
             raw=True)
+    return dict(n_op=len(op), band=band, code=code, v_lock=v_lock, wall=time.time() - t)
+
+
+def start_whole(a, header, netlist, run_dir, vdd, n, started):
+    """after_ring for model_bench.measure: start the whole deck on its own thread as soon as the ring has
+    given band, code and lock point (the pump, filter and charge benches and the ring's step points then
+    run beside it); started['deck'] is its future."""
+    def go(cals, lock, pkg):
+        L = lock[n]
+        code = model_bench.sequencer.code_of(pkg, n, cals[n]["d"])
+        started["pool"] = ThreadPoolExecutor(max_workers=1)
+        started["deck"] = started["pool"].submit(whole_deck, a, header, netlist, run_dir, vdd, L["band"], code,
+                                                 L["v_lock"])
+    return go
+
+
+def whole_figures(run_dir, vdd, p, step, deck):
+    """The whole run's data and its model comparison, once the deck and the blocks are done."""
+    if (deck["band"], deck["code"], round(deck["v_lock"], 9)) != (p.band, p.code, round(p.v_lock, 9)):
+        raise SimulationFailed("whole run: the deck's band, code or lock point differ from the fitted model's")
+    rises = ref_edges_whole(T_SIM)
     data = edges.read_raw(run_dir / "loop.raw")
-    td, _, _ = edges.per_cycle(data, vdd, n, FREF)
-    f_out = edges.out_per_cycle(data, vdd, td, n)
+    td, _, _ = edges.per_cycle(data, vdd, p.n, FREF)
+    f_out = edges.out_per_cycle(data, vdd, td, p.n)
     cmp = compare_with_model(data, vdd, p, f_out, step["ratio"], first_fstep_edge(rises))
-    return data, cmp, len(op)
+    return data, cmp
 
 
 def run_settling(a, header, netlist, run_dir, vdd, p, step, spread):
@@ -446,12 +472,16 @@ def main_loop(argv):
     head = deck_head("misty-lock loop bench", header, netlist)
     osc = None
     wall = {}
+    started = {}
     try:
         form = a.form or form_of(a.corner, mdiv)
         if form == "whole":
             raise_priority()
-        # the blocks as the model bench measures them, for this M (no noise)
-        p, meas = model_bench.loop_params(a.corner, header, netlist, run_dir / "blocks", vdd, mdiv)
+        # the blocks as the model bench measures them, for this M (no noise); a whole run's deck starts as
+        # soon as the ring is measured, beside the other blocks
+        p, meas = model_bench.loop_params(a.corner, header, netlist, run_dir / "blocks", vdd, mdiv,
+                                          after_ring=(start_whole(a, header, netlist, run_dir, vdd, n, started)
+                                                      if form == "whole" else None))
         # C10: the ring at the lock point at the deck's own step, at the osc step, and at 5 ps (whole)
         osc = OscSession(run_dir / "osc", head, vdd)
         step = {"bench": osc.freq(p.band, p.v_lock, 1 / f_target / 50), "osc": osc.freq(p.band, p.v_lock)}
@@ -462,9 +492,14 @@ def main_loop(argv):
         step["ratio"] = step["bench"] / step["osc"]
         wall["blocks"] = time.time() - t_start
         if form == "whole":
+            if "deck" not in started:
+                raise SimulationFailed("whole run: the deck was not started after the ring's measurement")
             t = time.time()
-            data, cmp, n_op = run_whole(a, header, netlist, run_dir, vdd, p, step)
-            wall["whole"] = time.time() - t
+            deck = started["deck"].result()
+            wall["whole_wait"] = time.time() - t
+            wall["whole"] = deck["wall"]
+            data, cmp = whole_figures(run_dir, vdd, p, step, deck)
+            n_op = deck["n_op"]
         else:
             spread = blocks.divider_release(run_dir / "divider", head_div(header, netlist), vdd, mdiv,
                                             f_target)
@@ -482,6 +517,11 @@ def main_loop(argv):
         if osc is not None:
             osc.close()
         print(f"loop: simulation failed: {error}", file=sys.stderr)
+        if "deck" in started and not started["deck"].done():
+            # the whole deck still running on its thread: end its ngspice, and this run with it
+            subprocess.run(["pkill", "-P", str(os.getpid()), "ngspice"], check=False)
+            sys.stderr.flush()
+            os._exit(1)
         sys.exit(1)
 
     t = data["time"]

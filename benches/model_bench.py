@@ -150,9 +150,11 @@ def run_at_once(tasks, wall):
 
 
 def measure(corner, header, netlist, run_dir, vdd, mdivs=MDIVS, with_noise=True, with_guard=True,
-            with_release=True):
+            with_release=True, after_ring=None):
     """Every block measurement of the bench for the given M; returns a dict of what the model takes.
-    The charge curve is taken at the middle M's code and lock point (M = 10 for the bench)."""
+    The charge curve is taken at the middle M's code and lock point (M = 10 for the bench).
+    after_ring(cals, lock, pkg), if given, is called once the ring is measured (band, code and lock point
+    known) and before the other block benches: the loop bench starts its whole transistor deck there."""
     netlist_text = Path(netlist).read_text()
     head = deck_head("misty-lock model bench", header, netlist)
     pkg = sequencer.read_pkg()
@@ -189,6 +191,8 @@ def measure(corner, header, netlist, run_dir, vdd, mdivs=MDIVS, with_noise=True,
                        in_span=bool(f.min() <= n * FREF <= f.max()))
     # The block benches after the ring are independent of each other: they run at once, each its own ngspice
     # process on one thread in its own folder (BLOCK_JOBS at a time), and a failure of any raises.
+    if after_ring is not None:
+        after_ring(cals, lock, pkg)
     codes = sorted({sequencer.code_of(pkg, n, cals[n]["d"]) for n in ns})
     v_win = np.linspace(0.5, vdd - 0.5, 9)
     code_ref = sequencer.code_of(pkg, n_ref, cals[n_ref]["d"])
@@ -235,11 +239,11 @@ def measure(corner, header, netlist, run_dir, vdd, mdivs=MDIVS, with_noise=True,
                 head=head, release=release)
 
 
-def loop_params(corner, header, netlist, run_dir, vdd, mdiv):
+def loop_params(corner, header, netlist, run_dir, vdd, mdiv, after_ring=None):
     """The fitted LoopParams of one M without the noise benches, the guard and the divider's release: for
     the loop bench's comparison rows (model.timedomain.simulate with the loop run's stimulus)."""
     meas = measure(corner, header, netlist, run_dir, vdd, mdivs=(mdiv,), with_noise=False, with_guard=False,
-                   with_release=False)
+                   with_release=False, after_ring=after_ring)
     return params_for(corner, vdd, 2 * mdiv, meas), meas
 
 
