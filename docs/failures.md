@@ -548,6 +548,13 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
   fade at 30 to 36 ns). Fix: the ignored line is taken out (the decks are otherwise the same, compared line
   by line), so the figures of those runs stand; the deck's docstring says how the filter starts.
 
+- L15. CI's sign-off at three jobs a core (commit 562e8e2, the project's CI, docs/runs.md run 18): the model
+  bench at tt had not finished after its 30 minutes, so two model rows had no figure at tt and the two
+  model-bench faults could catch nothing; CI failed at 90.2 min. Cause: sign-off's -j counts commands, and
+  each model or loop command runs its block benches up to four at a time, so 24 commands put up to about 60
+  ngspice runs on 8 cores (counted from the pools' sizes), with the whole runs at nice -5 ahead of them. Fix: two jobs a core again (the model bench
+  took at most 16.5 min there); the whole runs gain instead by starting their deck once the ring is measured.
+
 ## Logic: rtl/, tb/
 
 - Flops with an asynchronous set and reset refused by Yosys. The return synchroniser and the sticky

@@ -466,3 +466,16 @@ last whole run's. The whole runs' figures (the two-run points' are those of run 
 | fs M = 10 | 42.1 | 14.1 | -65.7 | 7.75 | 5.2 | 7.3 | 1.424 |
 `late` never set after arm. fs M = 11 (two-run): 20.5 ppm, 18.2 ps, spur -69.3 dBc, phase step 11.9%,
 frequency step 15.1%, ten cycles 7 of 7 right.
+
+## 18. The project's CI on commit 562e8e2 (attempt 2 at CI's budget): three jobs a core, refused
+
+Not run here: the project's CI on the submission of commit 562e8e2 (`issues ci`), `signoff run -j 24`, every
+whole loop run at nice -5 from its start. It failed after 5411 s (90.2 min), exit 2: the model bench at tt
+had not finished after its 30 minutes, so loop_bw and pump_match had no figure at tt (`spec` FAIL; the
+stretch rows jitter_stretch and warm_start unmeasured there), and the two model-bench faults were judged
+"fails without the fault too" (faults 3 of 5, 964 s). The ring's sign-off passed.
+Cause: with 24 runs at once (5 osc, 5 model, 14 loop) and each model or loop run measuring its block benches
+up to four at a time inside it, up to about 60 ngspice runs shared the 8 cores at the start (counted from the
+pools' sizes, not measured), the five whole runs with three times a nice-0 run's weight. In CI's run of commit
+ec4f142 (run 17, two jobs a core) it took 12.5 to 16.5 min. Attempt 3 (commit 0284b4c, next section): two
+jobs a core again, and a whole run's deck started as soon as the ring has given band, code and lock point.
