@@ -555,6 +555,18 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
   ngspice runs on 8 cores (counted from the pools' sizes), with the whole runs at nice -5 ahead of them. Fix: two jobs a core again (the model bench
   took at most 16.5 min there); the whole runs gain instead by starting their deck once the ring is measured.
 
+- L16. The frequency-step comparison on the true step, attempt 2: the settling run's twin given the divider's
+  output stage (fdiv through a copy of the first div23 cell's mo inverter, driven by the phase twin), since
+  the twin's ideal 70 to 80 ps edge was what L13 found moving the pfd's static phase. Result (docs/runs.md
+  run 20): at ss the settling run's static phase came 16 to 18 ps nearer the whole run's, its lock figures
+  nearer the whole run's (ss, M = 10: 49.0 ppm and 61.7 ps against 95.8 and 89.6) and the frequency step
+  19.2 and 23.5% (was 34.9 and 28.7); at sf the static phase went 62 and 63 ps down, past the whole run's, and the
+  comparisons got worse (frequency step 61.1 and 52.7%, phase step 30.3% at M = 11). Not kept (branch
+  twin-divider-stage). What the loop sweep (run 21) shows: the whole transistor loop meets the row at all
+  15 points (5.0 to 16.6%), so the misses are the settling run's twin's, not the loop's or the model's.
+  Next: fit the twin at the corner against the whole deck itself (its static phase from the ten-cycle run,
+  which can run first from the predicted lock point), not against the divider's edge alone.
+
 ## Logic: rtl/, tb/
 
 - Flops with an asynchronous set and reset refused by Yosys. The return synchroniser and the sticky

@@ -21,7 +21,7 @@ its figures are in the README's results table.
 | D7 | no path from the 300 ps window and the late guard to where they act | pfd + cp deck with the reference stopped: pump current zero within 2 ns (`make pump-stop`); logic bench: lock flag from `win` | done: `make pump-stop CORNER=X` on the issue 6 cells: the pump stops 1.49, 1.88, 1.20, 1.68 and 1.44 ns after the missing edge at tt, ss, ff, sf and fs (docs/notes/pfd.md); the logic bench's cold starts raise the lock flag from `win` |
 | D8 | frequency per period reads the spur's FM as error | loop bench at tt, M = 10: frequency per reference cycle (N periods between divided edges) for `lock_error_ppm`; `fm_per_period_ppm` printed beside the spur for comparison with 2 x 10^(spur/20) | done in `benches/edges.py`. CI's sign-off run at tt, M = 10: per cycle 32.8 ppm over the last 1 us; per period the largest deviation is 2755 ppm, against 2 x 10^(-63.4/20) x fref = 34 kHz (34 ppm) for the spur's FM: per period at 50 time steps a cycle the edge times' interpolation (about 1 ps against a 1 ns period) is most of the spread, so the per-period figure is no measure of the spur and would fail `lock_ppm` on a locked loop, which is the finding |
 | D9 | duty terms add past the limit | duty deck at sf and fs, 1.1 GHz, 30 samples | done: the duty bench (`benches/duty.sp`, row duty) at every corner, 0.9 and 1.1 GHz, 30 mismatch samples (C5) |
-| D10 | transistor-loop runs could push CI past its limit | each bench's time alone and CI's budget (docs/runs.md); `.ci/run` wall time | see C2: open (d10-ci-budget), 98.8 min in issue 13's CI run |
+| D10 | transistor-loop runs could push CI past its limit | each bench's time alone and CI's budget (docs/runs.md); `.ci/run` wall time | see C2: open (d10-ci-budget) after three attempts, 83.5 min in CI's run of issue 13's last commit (docs/runs.md run 19) |
 
 ## The second review (cases 1 to 4, read from the plan; nothing simulated by the reviewer)
 
@@ -41,7 +41,7 @@ a case for each.
 | id | finding, in short | test or run that shows it | status |
 |---|---|---|---|
 | C1 | `make run` stopped at once: SIGNOFF_MDIV arrives as `10.0` | the README's two commands on a clean clone | fixed (`benches/loop.py` reads the value as a number); what the two commands printed is in the closing note of issue 6 |
-| C2 | CI took 105 min with 4 of 22 rows | `.ci/run`'s wall time on a clean clone; each bench's time (docs/runs.md) | open after issue 13's CI run: 98.8 min on a clean clone of ec4f142 (spec check 81.9, faults 16.6; docs/runs.md run 17): under the issue's 100, over its 60 (signoff/pending d10-ci-budget); earlier history in docs/runs.md runs 8 to 12 |
+| C2 | CI took 105 min with 4 of 22 rows | `.ci/run`'s wall time on a clean clone; each bench's time (docs/runs.md) | open after issue 13's three attempts: 98.8 min on a clean clone of ec4f142 (run 17), 90.2 min and failed at three jobs a core (run 18, the model bench past its 30 minutes), 83.5 min on a clean clone of 0284b4c (run 19: spec check 68.0, faults 15.2): under the issue's 100, over its 60 (signoff/pending d10-ci-budget, with what is left); earlier history in docs/runs.md runs 8 to 12 |
 | C3 | ss settles +72 ps off | the loop bench at ss (`lock_phase_mean_ps` beside `lock_error_ps`); the pfd + cp charge against phase error at every corner (`make pfdcp CORNER=X`) | cause: cp's up dump switch twice the output switch (the shared cascode node stepped 28 mV on each UP pulse); fixed with equal switches: the charge curve's zero crossing -1.5, +4.1, +1.8, -5.5, -9.4 ps at tt, ss, ff, sf, fs (arm low; -3.6 to +1.9 ps armed at tt, ss, ff, -9.6 and -12.3 at sf, fs) (docs/notes/pfd.md); CI's sign-off run of 711a23f: ss, M = 10 45.1 ps (mean -35.6 ps) against 101.0 before; this session's (3959609): lock_ps 2.5 to 52.0 ps at every corner and M (the mean phase -33.9 to +41.8 ps; ss, M = 10 11.0 ps) |
 | C4 | the loop run at sf, M = 11 stopped at its start | the loop bench at sf, M = 9, 10, 11 | VDD, en and the logic's high levels ramp from 0 in 5 ns, the filter held at its start meanwhile (docs/failures.md L9); the loop then did not pull in at sf: cp's PMOS bit gate lines, passed to pref by a PMOS alone, stayed 0.15 to 0.27 V over pref from power-up and the up units were nearly off (L10); each PMOS line now passes through a transmission gate. CI's sign-off run of this session (clean clone of 3959609): sf, M = 9, 10, 11 lock, 6.0, 13.3 and 1.0 ppm, 20.1, 36.3 and 42.7 ps; the phase-step comparison 2.7 to 4.5% there |
 | C5 | duty 51.9% at sf before mismatch | the duty bench: vco + clkbuf + 150 fF, 30 samples, every corner, 0.9 and 1.1 GHz | done: first buffer (a NAND with en, then a larger second stage) and clkbuf balanced together on the real ck edges; without mismatch 49.29 to 50.74% at the five corners (design runs, docs/notes/clkbuf.md); CI's sign-off run, 30 samples at 0.9 and 1.1 GHz at every corner: 48.42 to 52.12%, met |
@@ -55,8 +55,8 @@ a case for each.
 
 | id | finding, in short | test or run that shows it | status |
 |---|---|---|---|
-| E1 | the loop bench's "frequency step" was vctrl 8 mV off its lock point, with no reference step | the loop bench at every corner and M: the reference period 0.2% shorter from the edge at 1.8002 us, in lock, after the lock window and the phase step; the model (model/timedomain.py, `period_steps`) from the run's state just before the step; `freq_step_error_pct` against N fref 0.2 / 99.8 | built; the row is judged on the true step in CI's sign-off run (README, results); over 20% in some settling runs, under 10% on the whole transistor runs (signoff/pending; docs/failures.md L12, L13: the twin's fdiv edge moves the pfd's static phase, first attempt) |
+| E1 | the loop bench's "frequency step" was vctrl 8 mV off its lock point, with no reference step | the loop bench at every corner and M: the reference period 0.2% shorter from the edge at 1.8002 us, in lock, after the lock window and the phase step; the model (model/timedomain.py, `period_steps`) from the run's state just before the step; `freq_step_error_pct` against N fref 0.2 / 99.8 | built; the row is judged on the true step in CI's sign-off run (README, results): met on the five whole transistor runs there and on all 15 of the loop sweep (5.0 to 16.6%, docs/runs.md run 21), over 20% in four settling runs, the twin's (signoff/pending; docs/failures.md L12, L13, L16: two attempts at the twin) |
 | E2 | the divider's first edge after release comes up to 1.9 ck periods early; the model put it 0 to 1 late and released the relock 4 cycles after the return | the divider's release bench (`benches/div_release.sp`, 16 release points, five corners: docs/notes/divider.md); the model bench measures the spread at each M (`div_first_ck_min/max_m*`) and reports cold start, warm start and relock as the worst over it and the ring's phase, with the logic's release on the 6th or 7th returning edge | done: the prescaler keeps running through div_rst (fcnt comes from it), so the model takes the measured spread; tt: relock 1.58 / 1.58 / 1.56 us (was 1.50), cold start up to 11.08 us (docs/failures.md, Model) |
-| E3 | CI took 95 to 123 min; the 15 whole loop runs were about 70% of it | `.ci/run` on a clean clone, each bench's time (`tools/bench-times.py`, docs/runs.md); `make loop-sweep` for the 15 whole runs | built: the whole transistor loop at one M a corner (tt M = 10, ss 9, ff 9, sf 9, fs 10: the lock point nearest a window end), a settling run on a fitted ring-and-divider twin and ten transistor cycles started in lock at the other ten; the osc bench one power-up a band (30 to 40% faster); the ring's band_high on one transient (28 s for the ring's whole sign-off); the model bench's noise benches only at the jitter rows' corners; CI's run of ec4f142: 98.8 min (docs/runs.md run 17), over the 60 aimed at: open, d10-ci-budget |
-| E4 | no circuit fault was listed | the faults of signoff/pll.toml in CI's sign-off run | built: pump_up_strong (pump_match, a model row) and clkbuf_header_on_en (standby_current_tt, the clock buffer's park header on en) listed beside the logic, trim and layout faults; caught in CI's run of ec4f142: 5 of 5 faults (docs/runs.md run 17) |
+| E3 | CI took 95 to 123 min; the 15 whole loop runs were about 70% of it | `.ci/run` on a clean clone, each bench's time (`tools/bench-times.py`, docs/runs.md); `make loop-sweep` for the 15 whole runs | built: the whole transistor loop at one M a corner (tt M = 10, ss 9, ff 9, sf 9, fs 10: the lock point nearest a window end), a settling run on a fitted ring-and-divider twin and ten transistor cycles started in lock at the other ten; the osc bench one power-up a band (30 to 40% faster); the ring's band_high on one transient (28 s for the ring's whole sign-off); the model bench's noise benches only at the jitter rows' corners; whole runs at nice -5, their deck started once the ring is measured; CI's run of 0284b4c: 83.5 min (docs/runs.md run 19; 98.8 in run 17), over the 60 aimed at after three attempts: open, d10-ci-budget; `make loop-sweep` on issue 13's final cells: all 15 whole runs, every loop row met (docs/runs.md run 21) |
+| E4 | no circuit fault was listed | the faults of signoff/pll.toml in CI's sign-off run | built: pump_up_strong (pump_match, a model row) and clkbuf_header_on_en (standby_current_tt, the clock buffer's park header on en) listed beside the logic, trim and layout faults; caught in CI's runs of ec4f142 and 0284b4c: 5 of 5 faults each (docs/runs.md runs 17 and 19; the project's CI on 562e8e2 caught 3 of 5, the model bench at tt past its time-out, run 18) |
 | E5 | `make run` and every target that simulates the ring stopped on a fresh clone: no build/gds/vco.gds | the README's two commands on a fresh clone | done: build/gds/vco.gds is a file target and a prerequisite of those targets (docs/failures.md V10); `make run` on a fresh clone of e9a43fd: its rows and "Not a sign-off" line, 83 min beside CI's rehearsal (the closing note of issue 13) |

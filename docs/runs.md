@@ -479,3 +479,94 @@ up to four at a time inside it, up to about 60 ngspice runs shared the 8 cores a
 pools' sizes, not measured), the five whole runs with three times a nice-0 run's weight. In CI's run of commit
 ec4f142 (run 17, two jobs a core) it took 12.5 to 16.5 min. Attempt 3 (commit 0284b4c, next section): two
 jobs a core again, and a whole run's deck started as soon as the ring has given band, code and lock point.
+
+## 19. CI's sign-off run of commit 0284b4c (attempt 3 at CI's budget)
+
+`bash .ci/run` (CI=true, empty HOME) on a clean clone of commit 0284b4c with the shared folder beside it,
+started 16:22 on this session's 8-core machine: `ci wall time: 5012 s` (83.5 min), verdict `open, every
+failure is on signoff/pending`, exit 0. `signoff run -j 16` (two jobs a core), every whole loop run at nice -5
+from its start and its deck started once the ring was measured; the ring's sign-off beside it (SIGNOFF PASS,
+its spec 53 s, its LVS fault caught in 29 s). Beside it: two design loop runs of the next attempt at the
+frequency step (settling runs at ss and sf, M = 10, section 20) at nice 19 from 16:27 and 16:45, which got
+little CPU until the loop's tail (about 62 min in, three cores idle) and ended after CI.
+The spec check took 4077 s (68.0 min, 20 of 25 passed; the five others on signoff/pending), the faults
+916 s (15.2 min, 5 of 5 caught). From tools/bench-times.py:
+| bench | runs | shortest (min) | longest (min) | first start (min) | last end (min) |
+|---|---|---|---|---|---|
+| osc | 5 | 23.9 | 27.3 | 0.1 | 27.3 |
+| model | 5 | 12.9 | 17.4 | 0.1 | 17.5 |
+| loop | 15 | 37.5 | 49.9 | 0.1 | 67.9 |
+| duty | 150 | 0.4 | 1.2 | 27.3 | 59.8 |
+| logic | 1 | 3.1 | 3.1 | 59.1 | 62.1 |
+| standby | 5 | 1.1 | 1.6 | 59.1 | 61.3 |
+| faults | 29 | 0.0 | 15.2 | 68.0 | 83.2 |
+The whole runs (each run's own wall lines): ring measured after 181 to 267 s, the deck 2222 to 2883 s (run
+17: blocks 507 to 763 s, then the deck 2877 to 3945 s), the run 2307 to 2990 s. The two-run points took
+2248 to 2828 s (blocks 523 to 729, settling 649 to 916, ten cycles 925 to 1299). Every figure equals run 17's
+to the last printed digit (the runs are deterministic; the change moved only when the deck starts).
+Attempts at CI's budget of 60 min (signoff/pending d10-ci-budget): 1, run 17, 98.8 min; 2, run 18, failed
+at 90.2 min; 3, this run, 83.5 min. What is left is CPU, not order: about 430 core-minutes of runs alone, estimated from the
+times alone of runs 13 and 14 (the five whole decks about 37 min each, the ten two-run points about 10, the five model runs about 5 and
+ten more for the two model-bench faults, the osc bench 5 a corner, the duty bench's 150 runs about 0.25 each),
+over 54 min on 8 cores even packed without loss.
+
+## 20. The settling run's twin with the divider's output stage (attempt 2 at the frequency-step comparison)
+
+Design runs (`benches/loop.py loop --form two`, build/dev, the extracted ring) of a trial twin whose fdiv comes
+through a copy of the first div23 cell's mo inverter (2 um / 1 um, about 2 fF of the cell's own gate load),
+driven by the phase twin as bn (docs/failures.md L16; the trial is kept on the branch twin-divider-stage,
+not on main). ss and sf at M = 10 ran beside CI's run of section 19 at nice 19, ss and sf at M = 11 beside
+the loop sweep (section 21). Against the same points in CI's run of section 19 (the twin as on main) and the
+whole transistor runs of the loop sweep:
+| point | run | lock ppm | lock ps | phase step % | freq step % | static phase ps (run / model) |
+|---|---|---|---|---|---|---|
+| ss M = 10 | settling, twin on main | 95.8 | 89.6 | 8.7 | 34.9 | 54.2 / 33.4 |
+| ss M = 10 | settling, trial twin | 49.0 | 61.7 | 11.6 | 19.2 | 36.4 / 31.8 |
+| ss M = 10 | whole (sweep) | 26.9 | 28.7 | 4.5 | 6.9 | 17.6 / 28.5 |
+| ss M = 11 | settling, twin on main | 59.6 | 65.2 | 13.3 | 28.7 | 35.3 / 24.2 |
+| ss M = 11 | settling, trial twin | 24.6 | 29.8 | 10.5 | 23.5 | 19.1 / 22.6 |
+| ss M = 11 | whole (sweep) | 20.6 | 10.9 | 5.7 | 6.9 | 1.1 / 14.0 |
+| sf M = 10 | settling, twin on main | 5.7 | 50.0 | 9.2 | 24.8 | 45.3 / 6.4 |
+| sf M = 10 | settling, trial twin | 30.0 | 24.6 | 10.4 | 61.1 | -16.7 / 5.4 |
+| sf M = 10 | whole (sweep) | 22.0 | 5.6 | 3.3 | 7.9 | -3.1 / 5.7 |
+| sf M = 11 | settling, twin on main | 15.1 | 49.9 | 9.5 | 27.7 | 45.4 / 5.5 |
+| sf M = 11 | settling, trial twin | 25.7 | 25.0 | 30.3 | 52.7 | -18.0 / 4.5 |
+| sf M = 11 | whole (sweep) | 16.2 | 13.4 | 3.9 | 8.0 | -11.0 / -0.1 |
+The static phase is the mean phase error over the ten cycles before the phase step (`run_phase_offset_ps`,
+`model_phase_offset_ps`). The trial's fdiv rose in 150 to 157 ps (20 to 80%; ss and sf, M = 10), the whole deck's in 112 to 144 ps
+(the ten-cycle runs of CI's run 17 at ss and sf, M = 10 and tt, M = 11), the twin on main's in 68 to 80 ps. The ten-cycle runs were unchanged (ss: static phase -4.6 and -12.4 ps;
+sf: -26.4 and -26.5 ps). Design run times: 2979 to 4683 s each, sharing the machine.
+Read: at both corners the whole transistor run meets both comparison rows with a wide margin; the settling
+runs miss them. The trial moved the settling run's static phase towards the whole run's at ss (by 16 and
+18 ps, still 18 ps over it) and past it at sf (by 62 and 63 ps, to 14 and 7 ps under it), and the sf comparisons got worse:
+the twin's static phase is not the whole of what the frequency-step comparison follows there. Not kept.
+
+## 21. The loop sweep (`make loop-sweep`, issue 13's final cells)
+
+`SWEEP_JOBS=8 make loop-sweep` on a clean clone of commit 20eee65 (the cells, levels, benches and model of
+commit 0284b4c, which CI's run of section 19 ran), 17:50 to 19:36. Beside it: the two design runs of
+section 20 at M = 11 (to about 18:45) and a first trial of the logic's flow (issue 14, NUM_CORES = 2 at
+nice 10, 18:05 to 18:50). The table below is tools/loop-sweep-table.py's, from the sweep's own run folders.
+All 15 whole transistor runs meet every loop row: lock at most 55.2 ppm and 42.9 ps, phase step at most 6.2%,
+frequency step at most 16.6%, spur -61.3 dBc or lower, power 4.17 to 7.88 mW, late never set after arm.
+<!-- loop-sweep: generated by tools/loop-sweep-table.py -->
+`make loop-sweep` on commit 20eee65, 2026-12-21: the whole transistor run at every point (MISTY_LOOP_FORM=whole), `signoff sim` on the drawn ring's extraction, 6311 s of wall time in all; 15 runs found in build/loop-sweep.
+
+| point | band | code | ppm | ps | mean ps | spur dBc | mW | phase step % | freq step % | arm us | late | ring step % | deck s | run s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt M = 10 | 7 | 25 | 48.5 | 28.7 | 16.7 | -61.5 | 5.94 | 4.8 | 9.4 | 1.424 | 0 | -0.099 | 2938 | 3055 |
+| tt M = 11 | 5 | 26 | 38.9 | 19.8 | 9.0 | -70.6 | 6.07 | 4.5 | 7.4 | 1.404 | 0 | -0.114 | 3236 | 3360 |
+| tt M = 9 | 9 | 24 | 26.8 | 11.5 | 2.7 | -69.8 | 5.74 | 4.0 | 10.9 | 1.324 | 0 | -0.118 | 2691 | 2807 |
+| ss M = 10 | 2 | 32 | 26.9 | 28.7 | 21.4 | -66.7 | 4.69 | 4.5 | 6.9 | 1.304 | 0 | -0.114 | 2843 | 2939 |
+| ss M = 11 | 1 | 35 | 20.6 | 10.9 | 4.0 | -70.8 | 4.91 | 5.7 | 6.9 | 1.304 | 0 | -0.115 | 2952 | 3094 |
+| ss M = 9 | 4 | 31 | 30.5 | 15.5 | 6.3 | -69.7 | 4.65 | 4.5 | 8.1 | 1.304 | 0 | -0.115 | 2453 | 2551 |
+| ff M = 10 | 15 | 21 | 24.2 | 10.3 | -4.2 | -61.3 | 7.69 | 5.7 | 9.4 | 1.344 | 0 | -0.119 | 3474 | 3598 |
+| ff M = 11 | 12 | 22 | 40.4 | 20.9 | 8.8 | -63.2 | 7.83 | 6.2 | 7.7 | 1.424 | 0 | -0.112 | 3360 | 3468 |
+| ff M = 9 | 15 | 19 | 30.5 | 42.9 | 34.4 | -65.3 | 7.00 | 6.2 | 16.6 | 1.384 | 0 | -0.122 | 3335 | 3475 |
+| sf M = 10 | 4 | 24 | 22.0 | 5.6 | 0.5 | -66.6 | 4.40 | 3.3 | 7.9 | 1.304 | 0 | -0.123 | 2809 | 2919 |
+| sf M = 11 | 3 | 25 | 16.2 | 13.4 | -7.5 | -71.6 | 4.55 | 3.9 | 8.0 | 1.305 | 0 | -0.133 | 3059 | 3178 |
+| sf M = 9 | 5 | 22 | 19.6 | 18.6 | 11.2 | -67.5 | 4.17 | 5.2 | 5.0 | 1.384 | 0 | -0.105 | 2923 | 3027 |
+| fs M = 10 | 10 | 33 | 42.1 | 14.1 | -4.2 | -65.7 | 7.75 | 5.2 | 7.3 | 1.424 | 0 | -0.118 | 2756 | 2835 |
+| fs M = 11 | 7 | 34 | 10.6 | 21.8 | -16.8 | -95.8 | 7.88 | 5.5 | 9.7 | 1.304 | 0 | -0.095 | 2732 | 2823 |
+| fs M = 9 | 13 | 33 | 55.2 | 20.0 | 3.0 | -63.5 | 7.55 | 3.8 | 9.3 | 1.704 | 0 | -0.120 | 2620 | 2742 |
+<!-- end of loop-sweep -->
