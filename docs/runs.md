@@ -488,7 +488,7 @@ failure is on signoff/pending`, exit 0. `signoff run -j 16` (two jobs a core), e
 from its start and its deck started once the ring was measured; the ring's sign-off beside it (SIGNOFF PASS,
 its spec 53 s, its LVS fault caught in 29 s). Beside it: two design loop runs of the next attempt at the
 frequency step (settling runs at ss and sf, M = 10, section 20) at nice 19 from 16:27 and 16:45, which got
-little CPU until the loop's tail (about 62 min in, three cores idle) and ended after CI.
+little CPU until the loop's tail (about 62 min in, three cores idle) and ended at about CI's end.
 The spec check took 4077 s (68.0 min, 20 of 25 passed; the five others on signoff/pending), the faults
 916 s (15.2 min, 5 of 5 caught). From tools/bench-times.py:
 | bench | runs | shortest (min) | longest (min) | first start (min) | last end (min) |
@@ -570,3 +570,13 @@ frequency step at most 16.6%, spur -61.3 dBc or lower, power 4.17 to 7.88 mW, la
 | fs M = 11 | 7 | 34 | 10.6 | 21.8 | -16.8 | -95.8 | 7.88 | 5.5 | 9.7 | 1.304 | 0 | -0.095 | 2732 | 2823 |
 | fs M = 9 | 13 | 33 | 55.2 | 20.0 | 3.0 | -63.5 | 7.55 | 3.8 | 9.3 | 1.704 | 0 | -0.120 | 2620 | 2742 |
 <!-- end of loop-sweep -->
+
+## 22. CI on commit f678506 (docs only since 0284b4c), stopped at 61 minutes
+
+`bash .ci/run` (CI=true, empty HOME) on a clean clone of commit f678506, started 19:40, with nothing else on
+the machine but a few seconds of reading. Stopped by hand at 20:41 (61 min), before its end, to leave the
+machine free at the session's stop. By then: osc 5 of 5 (29.0 to 30.0 min), model 5 of 5 (16.1 to 22.3 min),
+6 of 15 loop runs (the whole run at ss, M = 9: deck 3109 s; two-run points 3218 to 3417 s), 65 of 150 duty
+runs. Every loop figure it printed equals run 19's to the digit. Each bench ran 20 to 40% slower than in
+run 19 (ss, M = 9's deck 3109 s against 2222 s) on the same code and inputs, so the machine ran slower in this
+hour than in run 19's; not traced further. At this pace CI's run would take about 100 to 115 min.
