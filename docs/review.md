@@ -21,7 +21,7 @@ its figures are in the README's results table.
 | D7 | no path from the 300 ps window and the late guard to where they act | pfd + cp deck with the reference stopped: pump current zero within 2 ns (`make pump-stop`); logic bench: lock flag from `win` | done: `make pump-stop CORNER=X` on the issue 6 cells: the pump stops 1.49, 1.88, 1.20, 1.68 and 1.44 ns after the missing edge at tt, ss, ff, sf and fs (docs/notes/pfd.md); the logic bench's cold starts raise the lock flag from `win` |
 | D8 | frequency per period reads the spur's FM as error | loop bench at tt, M = 10: frequency per reference cycle (N periods between divided edges) for `lock_error_ppm`; `fm_per_period_ppm` printed beside the spur for comparison with 2 x 10^(spur/20) | done in `benches/edges.py`. CI's sign-off run at tt, M = 10: per cycle 32.8 ppm over the last 1 us; per period the largest deviation is 2755 ppm, against 2 x 10^(-63.4/20) x fref = 34 kHz (34 ppm) for the spur's FM: per period at 50 time steps a cycle the edge times' interpolation (about 1 ps against a 1 ns period) is most of the spread, so the per-period figure is no measure of the spur and would fail `lock_ppm` on a locked loop, which is the finding |
 | D9 | duty terms add past the limit | duty deck at sf and fs, 1.1 GHz, 30 samples | done: the duty bench (`benches/duty.sp`, row duty) at every corner, 0.9 and 1.1 GHz, 30 mismatch samples (C5) |
-| D10 | transistor-loop runs could push CI past its limit | each bench's time alone and CI's budget (docs/runs.md); `.ci/run` wall time | see C2: open (d10-ci-budget) after three attempts, 83.5 min in CI's run of issue 13's last commit (docs/runs.md run 19) |
+| D10 | transistor-loop runs could push CI past its limit | each bench's time alone and CI's budget (docs/runs.md); `.ci/run` wall time | see C2: open (d10-ci-budget) after three attempts, 83.5 min in CI's run of commit 0284b4c (docs/runs.md run 19) |
 
 ## The second review (cases 1 to 4, read from the plan; nothing simulated by the reviewer)
 

@@ -500,7 +500,8 @@ The spec check took 4077 s (68.0 min, 20 of 25 passed; the five others on signof
 | logic | 1 | 3.1 | 3.1 | 59.1 | 62.1 |
 | standby | 5 | 1.1 | 1.6 | 59.1 | 61.3 |
 | faults | 29 | 0.0 | 15.2 | 68.0 | 83.2 |
-The whole runs (each run's own wall lines): ring measured after 181 to 267 s, the deck 2222 to 2883 s (run
+The whole runs (each run's own wall lines): the blocks and the ring's step points done after 181 to 267 s,
+with the deck already running beside them since the ring's measurement; the deck 2222 to 2883 s (run
 17: blocks 507 to 763 s, then the deck 2877 to 3945 s), the run 2307 to 2990 s. The two-run points took
 2248 to 2828 s (blocks 523 to 729, settling 649 to 916, ten cycles 925 to 1299). Every figure equals run 17's
 to the last printed digit (the runs are deterministic; the change moved only when the deck starts).

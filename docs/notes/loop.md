@@ -54,7 +54,7 @@ The ten cycles:
 - The settling run's static phase is 12 to 72 ps (twin edges, 100 ps), the whole deck's -5 to -14 ps
   (fitted in the ten cycles); with 400 ps twin edges the settling run sat 47 ps lower (docs/runs.md,
   run 14). Not traced: the pfd's response to the twin's edge. It moves lock_ps in the settling runs.
-  The whole runs of the loop sweep sit at -19 to 31 ps (the ten cycles before the phase step; docs/runs.md,
+  The whole runs of the loop sweep sit at -19 to 31 ps (mean error over the ten reference cycles before the phase step; docs/runs.md,
   run 21) and meet every loop row at all 15 points, the four points where the settling run misses the
   frequency-step comparison included (6.9 to 8.0% there). A twin with the divider's own output inverter
   brought the static phase nearer at ss and past it at sf, and was not kept (docs/failures.md L16).
