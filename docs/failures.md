@@ -567,6 +567,13 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
   Next: fit the twin at the corner against the whole deck itself (its static phase from the ten-cycle run,
   which can run first from the predicted lock point), not against the divider's edge alone.
 
+- L17. The project's CI on commit e67d050 failed at 79.4 min with the spec check failed off the pending list
+  (docs/runs.md run 23); the tail that CI keeps does not name the row. Likeliest cause: the osc bench's
+  30-minute time-out, which the bench reached in run 22 (29.0 to 30.0 min) and nearly in run 19 (27.3): a
+  figure that fails on the machine's load, not the design. Fix: the osc and model benches' time-outs at 60
+  and 45 min (about twice their longest CI time; CI's wall time stays the budget), and tools/ci-test prints
+  the failed items that are not on signoff/pending last, beside the verdicts, so that CI's tail names them.
+
 ## Logic: rtl/, tb/
 
 - Flops with an asynchronous set and reset refused by Yosys. The return synchroniser and the sticky

@@ -581,3 +581,13 @@ machine free at the session's stop. By then: osc 5 of 5 (29.0 to 30.0 min), mode
 runs. Every loop figure it printed equals run 19's to the digit. Each bench ran 20 to 40% slower than in
 run 19 (ss, M = 9's deck 3109 s against 2222 s) on the same code and inputs, so the machine ran slower in this
 hour than in run 19's; not traced further. At this pace CI's run would take about 100 to 115 min.
+
+## 23. The project's CI on commit e67d050 (issue 13's submission), refused
+
+Not run here: the project's CI on the submission of commit e67d050 (code as 0284b4c), read with `issues ci`.
+It failed after 4765 s (79.4 min), exit 2: `pll: SIGNOFF FAIL ... failed: spec`, the ring's sign-off PASS,
+the faults check passed. The part of its output that CI keeps is the tail (the last duty, logic and standby
+figures and the verdicts), which does not name the row that failed. What the runs here show: the osc bench
+took 23.9 to 27.3 of its 30 minutes in run 19 and 29.0 to 30.0 in run 22, the nearest of any bench to its
+time-out (model 22.3 of 30, loop 57.0 of 90); a time-out there fails every osc row at that corner. Taken as
+the cause (docs/failures.md L17), not shown.
