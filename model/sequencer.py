@@ -11,15 +11,17 @@ Sequence from enable, in reference cycles of 1 / FREF_HZ:
     start      START_CYC                          bias and ring start
     search     SETTLE_CYC + W_COARSE + 2 (WIN_GAP_CYC + W_COARSE) + (WIN_GAP_CYC + W_FINE) for each new
                W_FINE window (the last bit, the neighbour check: a window already counted is not counted
-               again); vctrl forced to vmid, the first band set while the level settles
-    trim       2 (SETTLE_CYC + W_FINE) for each trim round (vlo, then vhi; MAX_BAND_STEPS more rounds at
-               most, one band further each), and TRIM_DIVIDE_CYC for the quotient K_TRIM N / D
+               again), and WINDOW_END_CYC for each window; vctrl forced to vmid, the first band set while
+               the level settles
+    trim       2 (SETTLE_CYC + W_FINE + WINDOW_END_CYC) for each trim round (vlo, then vhi;
+               MAX_BAND_STEPS more rounds at most, one band further each), and TRIM_DIVIDE_CYC for the
+               quotient K_TRIM N / D
     close      SETTLE_CYC at vmid; the force is released on the reference edge that ends it
     acquire    the time-domain model from vctrl = vmid on every capacitor
     lock flag  `win` (|phase error| under 300 ps) high at LOCK_CYC consecutive divided edges, then
                SYNC_STAGES cycles through win's synchroniser
 WIN_GAP_CYC is the band change to a window's start (the counts' synchroniser and one cycle). These are the
-logic's own counts (docs/logic.md, Cycle counts: 50, 208, 175 and 20 at tt); the model bench prints the
+logic's own counts (docs/logic.md, Cycle counts: 50, 218, 179 and 20 at tt); the model bench prints the
 twin's, to be held to the logic bench's. Warm start (standby exit with valid codes): start, SETTLE_CYC at
 vmid, close, acquire, lock flag. Relock: the late guard holds the pump; div_rst and pfd_rst are released on
 the 6th or 7th returning edge (release_cycles), then acquire and lock flag.
@@ -48,6 +50,7 @@ NAMES = ("FREF_HZ START_CYC SETTLE_CYC W_COARSE W_FINE K_TRIM CODE_MIN CODE_MAX 
          "LOCK_CYC UNLOCK_CYC LOCK_TIMEOUT_CYC LOSS_FCNT RETURN_SYNC REALIGN_CYC WIN_GAP_CYC "
          "SYNC_STAGES").split()
 TRIM_DIVIDE_CYC = 7     # the RTL's trim quotient (6 cycles) and the code's load (1): docs/logic.md, Cycle counts
+WINDOW_END_CYC = 2      # each window's end: its registered count, then its registered decision (rtl/pll_cal.sv)
 RELEASE_STEP = 1 / 16   # ring periods between the first-edge points of a release (about 60 ps)
 
 
@@ -110,8 +113,8 @@ def calibrate(pkg, n, f_mid, f_trim, phase=0.0):
     fine = set(mid_calls[3:])               # the last bit and the neighbour check at W_FINE
     cyc = dict(start=pkg["START_CYC"],
                search=pkg["SETTLE_CYC"] + len(coarse) * pkg["W_COARSE"] + (len(coarse) - 1) * pkg["WIN_GAP_CYC"]
-               + len(fine) * (pkg["W_FINE"] + pkg["WIN_GAP_CYC"]),
-               trim=len(trim_calls) * 2 * (pkg["SETTLE_CYC"] + pkg["W_FINE"]) + TRIM_DIVIDE_CYC,
+               + len(fine) * (pkg["W_FINE"] + pkg["WIN_GAP_CYC"]) + (len(coarse) + len(fine)) * WINDOW_END_CYC,
+               trim=len(trim_calls) * 2 * (pkg["SETTLE_CYC"] + pkg["W_FINE"] + WINDOW_END_CYC) + TRIM_DIVIDE_CYC,
                close=pkg["SETTLE_CYC"])
     return dict(cal, cycles=cyc, windows=dict(coarse=len(coarse), fine=len(fine), trim_rounds=len(trim_calls)),
                 trim_bands=list(trim_calls))

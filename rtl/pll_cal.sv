@@ -22,6 +22,11 @@
 // per-cycle counts are the very differences that make up the window's count, so the check covers
 // the window exactly. It is off while dref < MISS_DREF_MIN (ring under 0.8 GHz). A confirmed loss
 // aborts the calibration instead (pll_seq, R3).
+// Timing: the window's count and the per-cycle totals are registered each cycle (cnt_r, tot_r), so a
+// window of W cycles ends W + 1 cycles after its start, and its decision flags are registered at that
+// end (P_WIN) and acted on one cycle later (P_DEC): two cycles a window more than the count itself, so
+// that no path from the synchronisers to the band's flops is longer than one reference period at the
+// kit's slow corner (docs/logic.md, The flow).
 module pll_cal
   import pll_pkg::*;
 (
@@ -49,7 +54,7 @@ module pll_cal
 );
   localparam logic [1:0] VLO = 2'd0, VMID = 2'd1, VHI = 2'd2;
   typedef enum logic [2:0] {S_B3, S_B2, S_B1, S_B0, S_NB, S_LO, S_HI} stage_t;
-  typedef enum logic [1:0] {P_IDLE, P_WAIT, P_WIN, P_DIV} phase_t;
+  typedef enum logic [2:0] {P_IDLE, P_WAIT, P_WIN, P_DIV, P_DEC} phase_t;
 
   stage_t stage;
   phase_t phase;
@@ -62,8 +67,10 @@ module pll_cal
   logic             t_only;
   logic [CNT_W-1:0] sp, sn;     // binary counts at the window's start
   logic [CNT_W-1:0] gp_s, gn_s, bp, bn;
-  logic [CNT_W:0]   cnt;
-  logic [CNT_W-1:0] tot, tot_d, dlt;   // both counts, last cycle's, one cycle's count
+  logic [CNT_W:0]   cnt, cnt_r;      // the window's count so far, and registered
+  logic [CNT_W:0]   cnt_q;           // the ended window's count, held for its decision
+  logic             first;           // first cycle of a window: longc still judges the cycle before it
+  logic [CNT_W-1:0] tot, tot_r, tot_d, dlt;   // both counts, registered, a cycle before, one cycle's count
   logic [5:0]       dcy, d1, d2, dref;
   logic             longc, bad;
   logic [1:0]       retry;
@@ -90,40 +97,43 @@ module pll_cal
 
   // --- missing reference edges: a cycle that counts twice what the cycles before it did ---
   assign tot   = bp + bn;
-  assign dlt   = tot - tot_d;
+  assign dlt   = tot_r - tot_d;
   assign dcy   = (dlt > CNT_W'(63)) ? 6'd63 : dlt[5:0];
   assign dref  = (d1 < d2) ? d1 : d2;
   assign longc = (dref >= 6'(MISS_DREF_MIN)) && ({1'b0, dcy} >= {dref, 1'b0} - 7'd1);
 
-  // --- decisions at a window's end (combinational on this cycle's count) ---
+  // --- decision flags, on the registered count at a window's end ---
   logic             fine;
   logic [CNT_W:0]   tgt;        // N W / 4
-  logic             ge_tgt;
+  logic             ge_tgt, ge_r;
   logic [3:0]       acc_nx;
   logic [CNT_W:0]   c0, c1;     // neighbour check: counts of acc and acc + 1
   logic [CNT_W:0]   e0, e1;
-  logic signed [12:0] d_nx;
-  logic signed [20:0] lo_m, hi_m, t_m, md;
-  logic             pass, too_fast, too_slow;
+  logic             e1_lt, e1_lt_r;
+  logic signed [12:0] d_nx, d_r;
+  logic signed [20:0] x_m, y_m, md;
+  logic             pass, too_fast, too_slow, pass_r, fast_r, slow_r;
 
   assign fine   = (stage == S_B0) || (stage == S_NB) || (stage == S_LO) || (stage == S_HI);
   assign tgt    = fine ? {2'b0, n, 4'b0} : {4'b0, n, 2'b0};
-  assign ge_tgt = (cnt >= tgt);
-  assign acc_nx = ge_tgt ? band : acc;
+  assign ge_tgt = (cnt_r >= tgt);
+  assign acc_nx = ge_r ? band : acc;
 
-  assign c0 = b0_kept ? c_last : cnt;
-  assign c1 = b0_kept ? cnt : c_last;
-  assign e0 = (c0 >= tgt) ? c0 - tgt : tgt - c0;
-  assign e1 = (c1 >= tgt) ? c1 - tgt : tgt - c1;
+  assign c0    = b0_kept ? c_last : cnt_r;
+  assign c1    = b0_kept ? cnt_r : c_last;
+  assign e0    = (c0 >= tgt) ? c0 - tgt : tgt - c0;
+  assign e1    = (c1 >= tgt) ? c1 - tgt : tgt - c1;
+  assign e1_lt = (e1 < e0);
 
-  assign d_nx     = $signed({2'b0, cnt}) - $signed({2'b0, c_lo});
+  // c_lo + m D <= target <= c_hi - m D, m = MARGIN_PCT / 100, as 100 (target - c_lo) >= MARGIN_PCT D and
+  // 100 (c_hi - target) >= MARGIN_PCT D: the same integers, with shorter sums
+  assign d_nx     = $signed({2'b0, cnt_r}) - $signed({2'b0, c_lo});
   assign md       = 21'(MARGIN_PCT * d_nx);
-  assign lo_m     = 100 * $signed({10'b0, c_lo}) + md;
-  assign hi_m     = 100 * $signed({10'b0, cnt}) - md;
-  assign t_m      = 100 * $signed({10'b0, tgt});
-  assign pass     = (d_nx > 0) && (lo_m <= t_m) && (t_m <= hi_m);
-  assign too_fast = (d_nx > 0) && (t_m < lo_m);   // even vlo counts above the target: go slower
-  assign too_slow = (d_nx > 0) && (t_m > hi_m);   // even vhi counts below the target: go faster
+  assign x_m      = 100 * ($signed({10'b0, tgt}) - $signed({10'b0, c_lo}));
+  assign y_m      = 100 * ($signed({10'b0, cnt_r}) - $signed({10'b0, tgt}));
+  assign pass     = (d_nx > 0) && (x_m >= md) && (y_m >= md);
+  assign too_fast = (d_nx > 0) && (x_m < md);     // even vlo counts above the target: go slower
+  assign too_slow = (d_nx > 0) && (y_m < md);     // even vhi counts below the target: go faster
 
   logic [18:0] trial_prod;
   logic [5:0]  q_try;
@@ -155,7 +165,17 @@ module pll_cal
       done    <= 1'b0;
       valid   <= 1'b0;
       win_stb <= 1'b0;
+      tot_r   <= '0;
       tot_d   <= '0;
+      cnt_r   <= '0;
+      cnt_q   <= '0;
+      first   <= 1'b0;
+      ge_r    <= 1'b0;
+      e1_lt_r <= 1'b0;
+      d_r     <= '0;
+      pass_r  <= 1'b0;
+      fast_r  <= 1'b0;
+      slow_r  <= 1'b0;
       d1      <= '0;
       d2      <= '0;
       bad     <= 1'b0;
@@ -172,7 +192,9 @@ module pll_cal
     end else begin
       done    <= 1'b0;
       win_stb <= 1'b0;
-      tot_d   <= tot;
+      cnt_r   <= cnt;
+      tot_r   <= tot;
+      tot_d   <= tot_r;
       d1      <= dcy;
       d2      <= d1;
       if (start) begin
@@ -200,83 +222,95 @@ module pll_cal
           P_WAIT: begin
             if (tmr == '0) begin
               phase <= P_WIN;
-              tmr   <= fine ? 7'(W_FINE - 1) : 7'(W_COARSE - 1);
+              tmr   <= fine ? 7'(W_FINE) : 7'(W_COARSE);   // W cycles, and one for cnt_r
               sp    <= bp;
               sn    <= bn;
               bad   <= 1'b0;
+              first <= 1'b1;
             end else tmr <= tmr - 1'b1;
           end
           P_WIN: begin
-            if (longc) bad <= 1'b1;
+            first <= 1'b0;
+            if (longc && !first) bad <= 1'b1;
             if (tmr != '0) tmr <= tmr - 1'b1;
             else if ((bad || longc) && retry != 2'(MISS_RETRY)) begin
               retry <= retry + 2'd1;                // a reference edge went missing: count again
               phase <= P_WAIT;
               tmr   <= 7'(WIN_GAP_CYC - 1);
             end else begin
-              retry    <= '0;
-              win_stb  <= 1'b1;
-              win_cnt  <= cnt;
-              win_sel  <= sel;
-              win_band <= band;
-              win_fine <= fine;
-              case (stage)
-                S_B3, S_B2, S_B1: begin
-                  acc  <= acc_nx;
-                  band <= acc_nx | (4'b1000 >> (stage + 3'd1));
-                  stage <= stage_t'(stage + 3'd1);
-                  begin phase <= P_WAIT; tmr <= 7'(WIN_GAP_CYC - 1); end
-                end
-                S_B0: begin
-                  acc     <= acc_nx;
-                  b0_kept <= ge_tgt;
-                  c_last  <= cnt;
-                  if (acc_nx == 4'd15) begin        // no slower neighbour: trim band 15
-                    band  <= acc_nx;
-                    stage <= S_LO;
-                    sel   <= VLO;
-                    begin phase <= P_WAIT; tmr <= 7'(SETTLE_CYC - 1); end
-                  end else begin                    // count the neighbour not yet counted
-                    band  <= ge_tgt ? acc_nx + 4'd1 : acc_nx;
-                    stage <= S_NB;
-                    begin phase <= P_WAIT; tmr <= 7'(WIN_GAP_CYC - 1); end
-                  end
-                end
-                S_NB: begin
-                  band  <= (e1 < e0) ? acc + 4'd1 : acc;
+              retry   <= '0;
+              phase   <= P_DEC;
+              cnt_q   <= cnt_r;
+              ge_r    <= ge_tgt;
+              e1_lt_r <= e1_lt;
+              d_r     <= d_nx;
+              pass_r  <= pass;
+              fast_r  <= too_fast;
+              slow_r  <= too_slow;
+            end
+          end
+          P_DEC: begin
+            win_stb  <= 1'b1;
+            win_cnt  <= cnt_q;
+            win_sel  <= sel;
+            win_band <= band;
+            win_fine <= fine;
+            case (stage)
+              S_B3, S_B2, S_B1: begin
+                acc  <= acc_nx;
+                band <= acc_nx | (4'b1000 >> (stage + 3'd1));
+                stage <= stage_t'(stage + 3'd1);
+                begin phase <= P_WAIT; tmr <= 7'(WIN_GAP_CYC - 1); end
+              end
+              S_B0: begin
+                acc     <= acc_nx;
+                b0_kept <= ge_r;
+                c_last  <= cnt_q;
+                if (acc_nx == 4'd15) begin        // no slower neighbour: trim band 15
+                  band  <= acc_nx;
                   stage <= S_LO;
                   sel   <= VLO;
                   begin phase <= P_WAIT; tmr <= 7'(SETTLE_CYC - 1); end
+                end else begin                    // count the neighbour not yet counted
+                  band  <= ge_r ? acc_nx + 4'd1 : acc_nx;
+                  stage <= S_NB;
+                  begin phase <= P_WAIT; tmr <= 7'(WIN_GAP_CYC - 1); end
                 end
-                S_LO: begin
-                  c_lo  <= cnt;
-                  stage <= S_HI;
-                  sel   <= VHI;
+              end
+              S_NB: begin
+                band  <= e1_lt_r ? acc + 4'd1 : acc;
+                stage <= S_LO;
+                sel   <= VLO;
+                begin phase <= P_WAIT; tmr <= 7'(SETTLE_CYC - 1); end
+              end
+              S_LO: begin
+                c_lo  <= cnt_q;
+                stage <= S_HI;
+                sel   <= VHI;
+                begin phase <= P_WAIT; tmr <= 7'(SETTLE_CYC - 1); end
+              end
+              default: begin                      // S_HI
+                d_q <= d_r;
+                if (!pass_r && !t_only && steps < 2'(MAX_BAND_STEPS) &&
+                    ((fast_r && band != 4'd15) || (slow_r && band != 4'd0))) begin
+                  band  <= fast_r ? band + 4'd1 : band - 4'd1;
+                  steps <= steps + 2'd1;
+                  stage <= S_LO;
+                  sel   <= VLO;
                   begin phase <= P_WAIT; tmr <= 7'(SETTLE_CYC - 1); end
+                end else begin
+                  valid <= pass_r;
+                  sel   <= VMID;
+                  phase <= P_DIV;
+                  num   <= 13'(2 * K_TRIM) * {8'b0, n} + 13'(d_r);
+                  den2  <= 13'(d_r) << 1;
+                  q     <= '0;
+                  bit_i <= 3'd5;
                 end
-                default: begin                      // S_HI
-                  d_q <= d_nx;
-                  if (!pass && !t_only && steps < 2'(MAX_BAND_STEPS) &&
-                      ((too_fast && band != 4'd15) || (too_slow && band != 4'd0))) begin
-                    band  <= too_fast ? band + 4'd1 : band - 4'd1;
-                    steps <= steps + 2'd1;
-                    stage <= S_LO;
-                    sel   <= VLO;
-                    begin phase <= P_WAIT; tmr <= 7'(SETTLE_CYC - 1); end
-                  end else begin
-                    valid <= pass;
-                    sel   <= VMID;
-                    phase <= P_DIV;
-                    num   <= 13'(2 * K_TRIM) * {8'b0, n} + 13'(d_nx);
-                    den2  <= 13'(d_nx) << 1;
-                    q     <= '0;
-                    bit_i <= 3'd5;
-                  end
-                end
-              endcase
-            end
+              end
+            endcase
           end
-          default: begin                            // P_DIV: one quotient bit a cycle
+          P_DIV: begin                              // one quotient bit a cycle
             q <= q_nx;
             if (bit_i == 3'd0) begin
               if (d_q <= 0)                code <= 6'(CODE_MAX);
@@ -286,6 +320,7 @@ module pll_cal
               done  <= 1'b1;
             end else bit_i <= bit_i - 3'd1;
           end
+          default: phase <= P_IDLE;
         endcase
       end
     end

@@ -46,7 +46,7 @@ module tb_pll_logic;
   localparam int P_WIN = 2;
   wire [3:0] st    = dut.u_seq.state;
   wire [2:0] stage = dut.u_cal.stage;
-  wire [1:0] cph   = dut.u_cal.phase;
+  wire [2:0] cph   = dut.u_cal.phase;
 
   // ---------------- behavioural loop ----------------
   localparam real TREF = 20.0;        // ns

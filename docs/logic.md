@@ -92,15 +92,19 @@ does the same, with `calibrate(n, f_mid, f_trim)`, `TAPS` and `W_FINE` as they w
 | phase | cycles | as the parameters give it |
 |---|---|---|
 | start | 50 | START_CYC |
-| band search | 208 | SETTLE_CYC + W_COARSE + 2 (WIN_GAP_CYC + W_COARSE) + 2 (WIN_GAP_CYC + W_FINE) = 20 + 16 + 38 + 134 |
-| gain trim | 175 | 2 (SETTLE_CYC + W_FINE) + 6 (quotient) + 1; each band step adds 2 (SETTLE_CYC + W_FINE) = 168 |
+| band search | 218 | SETTLE_CYC + W_COARSE + 2 (WIN_GAP_CYC + W_COARSE) + 2 (WIN_GAP_CYC + W_FINE) + 5 x 2 (each window's end) = 20 + 16 + 38 + 134 + 10 |
+| gain trim | 179 | 2 (SETTLE_CYC + W_FINE + 2) + 6 (quotient) + 1; each band step adds 2 (SETTLE_CYC + W_FINE + 2) = 172 |
 | close | 20 | SETTLE_CYC |
-| acquire to the lock flag | 93 (M = 9), 103 (M = 10), 101 (M = 11) | the bench's behavioural loop (first order, 0.2 us) plus LOCK_CYC = 64; not a figure of the transistor loop |
-| total, enable to lock | 546, 556, 554 (10.98, 11.18, 11.14 us) | the model bench's twin gives `cold_start` |
+| acquire to the lock flag | 74 (M = 9), 92 (M = 10), 84 (M = 11) | the bench's behavioural loop (first order, 0.2 us) plus LOCK_CYC = 64; not a figure of the transistor loop |
+| total, enable to lock | 541, 559, 551 (10.88, 11.24, 11.08 us) | the model bench's twin gives `cold_start` |
 
-A window counted again for a missing edge adds WIN_GAP_CYC + W. WIN_GAP_CYC = 3 (band change to window
+Each window ends two cycles after its last counted cycle: its count is registered (cnt_r), then its
+decision flags (P_WIN's last cycle), and the decision is taken from them (P_DEC). Without the two
+registers the path from the count's synchroniser through the Gray decode, the count, the margin check
+and the band's multiplexer took 31.7 ns at the slow corner against the 20 ns period (The flow).
+A window counted again for a missing edge adds WIN_GAP_CYC + W + 1. WIN_GAP_CYC = 3 (band change to window
 start: the two-flop count synchroniser plus one cycle) is a parameter the plan did not name; the twin
-must read it too. Standby exit with valid codes (warm): 50 + 20 + acquire, 3.52 us in the bench.
+must read it too. Standby exit with valid codes (warm): 50 + 20 + acquire, 3.30 us in the bench.
 
 ## Lock and reference loss
 - Lock: win high for LOCK_CYC = 64 consecutive ref cycles; loss of lock after UNLOCK_CYC = 4 cycles with
