@@ -9,9 +9,13 @@
 # if a run does not reach its closing line: a crash is never a zero.
 #   bash benches/logic.sh            both simulators
 #   bash benches/logic.sh synth      the Yosys check only: read_slang, synth, no latch or multiple driver
+#   bash benches/logic.sh netlist V  the bench on the flow's netlist V (module pll_logic) with the kit's cell
+#                                    models under Icarus, the RTL beside it for the probes: netlist_failures = N
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
-out=${LOGIC_BUILD:-$root/build/logic/bench}
+# the run folder: LOGIC_BUILD, else sign-off's run folder, else build/logic/bench
+out=${LOGIC_BUILD:-${SIGNOFF_DIR:+$SIGNOFF_DIR/logic}}
+out=${out:-$root/build/logic/bench}
 export TMPDIR=/tmp
 RTL="pll_pkg pll_sync pll_rst_sync pll_return_sync pll_gray_cnt pll_fcnt_dom pll_cal pll_seq pll_regs pll_logic"
 SRC=""
@@ -55,6 +59,21 @@ run_sim() {
       return 1
     fi
     (cd "$d" && timeout 900 ./obj/Vtb_pll_logic) > "$log" 2>&1
+  elif [ "$sim" = netlist ]; then
+    # the netlist's module renamed, so that the RTL's pll_logic runs beside it; zero-delay cell models
+    local cells="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+    if ! sed -E 's/^module pll_logic ?\(/module pll_logic_gate (/' "$NETLIST" > "$d/netlist.v" || \
+       ! grep -q "^module pll_logic_gate (" "$d/netlist.v"; then
+      echo "# netlist: no module pll_logic in $NETLIST" >&2
+      return 1
+    fi
+    if ! (cd "$d" && timeout 900 iverilog -g2012 -DGATE -DFUNCTIONAL -DUNIT_DELAY= -I"$root/tests/cases" \
+          -s tb_pll_logic -o tb.vvp "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" netlist.v $SRC "$TB") \
+          > "$d/build.log" 2>&1; then
+      echo "# netlist: build failed (log $d/build.log)" >&2
+      return 1
+    fi
+    (cd "$d" && timeout 2700 vvp -n tb.vvp) > "$log" 2>&1
   else
     if ! (cd "$d" && timeout 900 iverilog -g2012 -I"$root/tests/cases" -s tb_pll_logic -o tb.vvp $SRC "$TB") \
           > "$d/build.log" 2>&1; then
@@ -89,6 +108,17 @@ rm -rf "$out"
 mkdir -p "$out"
 if [ "${1:-}" = synth ]; then
   synth || exit 1
+  exit 0
+fi
+if [ "${1:-}" = netlist ]; then
+  NETLIST=${2:-}
+  [ -s "$NETLIST" ] || { echo "# netlist: no netlist file '$NETLIST'" >&2; exit 1; }
+  for tool in iverilog vvp python3; do
+    command -v $tool > /dev/null || { echo "# $tool not found" >&2; exit 1; }
+  done
+  t0=$(date +%s)
+  run_sim netlist || exit 1
+  echo "# netlist: $(( $(date +%s) - t0 )) s wall"
   exit 0
 fi
 for tool in verilator iverilog vvp python3; do

@@ -45,6 +45,7 @@ module pll_cal
   output logic             busy,
   output logic             done,         // one cycle: calibration finished, band and code final
   output logic             valid,        // at done: the margin check passed
+  output logic             oor,          // at done: the target is out of reach (no band reaches it)
   // window report, registered with win_stb (read by the logic bench; nothing in the design uses it)
   output logic             win_stb,      // one cycle at each window's end
   output logic [CNT_W:0]   win_cnt,      // the window's count, half-counts of fcnt
@@ -164,6 +165,7 @@ module pll_cal
       sel     <= VMID;
       done    <= 1'b0;
       valid   <= 1'b0;
+      oor     <= 1'b0;
       win_stb <= 1'b0;
       tot_r   <= '0;
       tot_d   <= '0;
@@ -202,6 +204,7 @@ module pll_cal
         steps  <= '0;
         t_only <= trim_only;
         valid  <= 1'b0;
+        oor    <= 1'b0;
         if (trim_only) begin
           stage <= S_LO;
           band  <= band_in;
@@ -300,6 +303,9 @@ module pll_cal
                   begin phase <= P_WAIT; tmr <= 7'(SETTLE_CYC - 1); end
                 end else begin
                   valid <= pass_r;
+                  // out of reach: even the fastest band at vhi counts below the target, or the
+                  // slowest at vlo above it (a full calibration; a trim-only one keeps its band)
+                  oor   <= !t_only && ((slow_r && band == 4'd0) || (fast_r && band == 4'd15));
                   sel   <= VMID;
                   phase <= P_DIV;
                   num   <= 13'(2 * K_TRIM) * {8'b0, n} + 13'(d_r);

@@ -47,8 +47,8 @@ module pll_logic
   logic [3:0]       band_reg, band_cal;
   logic [5:0]       pump_reg, code_cal;
   logic             wr_m, wr_band, sticky_clr;
-  logic             cal_start, cal_trim_only, cal_abort, cal_busy, cal_done, cal_valid;
-  logic             rst_pd, codes_valid, cal_done_st, sticky_lol;
+  logic             cal_start, cal_trim_only, cal_abort, cal_busy, cal_done, cal_valid, cal_oor;
+  logic             rst_pd, codes_valid, cal_done_st, sticky_lol, no_reach;
   logic [3:0]       state;
   logic             win_stb, win_fine;
   logic [CNT_W:0]   win_cnt;
@@ -79,7 +79,7 @@ module pll_logic
   pll_regs u_regs (
     .clk(ref_clk), .rst_n(rst_n), .we(reg_we), .addr(reg_addr), .wdata(reg_wdata), .rdata(reg_rdata),
     .lost_r(lost_r), .lock(lock), .cal_done_st(cal_done_st), .codes_valid(codes_valid),
-    .sticky_lol(sticky_lol), .state(state), .band_now(band_cal), .code_trim(code_cal),
+    .sticky_lol(sticky_lol), .no_reach(no_reach), .state(state), .band_now(band_cal), .code_trim(code_cal),
     .msel(msel), .band_ovr(band_ovr), .pump_ovr(pump_ovr), .band_reg(band_reg), .pump_reg(pump_reg),
     .wr_m(wr_m), .wr_band(wr_band), .sticky_clr(sticky_clr)
   );
@@ -97,6 +97,7 @@ module pll_logic
     .n({1'b0, 4'd8 + {1'b0, m_app}} << 1),
     .gray_p(gray_p), .gray_n(gray_n),
     .band(band_cal), .code(code_cal), .sel(sel), .busy(cal_busy), .done(cal_done), .valid(cal_valid),
+    .oor(cal_oor),
     .win_stb(win_stb), .win_cnt(win_cnt), .win_sel(win_sel), .win_band(win_band), .win_fine(win_fine)
   );
 
@@ -105,10 +106,11 @@ module pll_logic
     .clk(ref_clk), .rst_n(rst_r_n), .lost_f(lost_f), .lost_r(lost_r),
     .standby_s(standby_s), .win_s(win_s), .late_s(late_s),
     .wr_m(wr_m), .wr_band(wr_band), .band_ovr(wr_m ? reg_wdata[3] : band_ovr), .sticky_clr(sticky_clr),
-    .cal_done(cal_done), .cal_valid(cal_valid),
+    .cal_done(cal_done), .cal_valid(cal_valid), .cal_oor(cal_oor),
     .cal_start(cal_start), .cal_trim_only(cal_trim_only), .cal_abort(cal_abort),
     .en(en), .hold(hold), .frc(frc), .frcb(frcb), .rst_pd(rst_pd), .clr(clr), .lock(lock),
-    .codes_valid(codes_valid), .cal_done_st(cal_done_st), .sticky_lol(sticky_lol), .state_o(state)
+    .codes_valid(codes_valid), .cal_done_st(cal_done_st), .sticky_lol(sticky_lol), .no_reach(no_reach),
+    .state_o(state)
   );
 
   // --- pins ---

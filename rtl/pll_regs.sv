@@ -7,7 +7,7 @@
 //   addr 2 PUMP   rw  [5:0] pump code override (used while PUMP_OVR).
 //                 r   [13:8] trimmed code (read-back)
 //   addr 3 STATUS r   [0] locked, [1] ref_lost, [2] cal_done, [3] codes_valid, [4] sticky loss of lock,
-//                     [11:8] sequencer state;  w  [4] write 1 to clear the sticky bit
+//                     [5] target out of reach, [11:8] sequencer state;  w  [4] write 1 to clear the sticky bit
 // Read data is registered: rdata holds the register at the address presented at the previous edge.
 // Writes while a reference loss is seen (lost_r) are not taken. The register block has its own reset
 // (rst_n, power-on), so M and the overrides survive enable low.
@@ -23,6 +23,7 @@ module pll_regs (
   input  logic        cal_done_st,
   input  logic        codes_valid,
   input  logic        sticky_lol,
+  input  logic        no_reach,
   input  logic [3:0]  state,
   input  logic [3:0]  band_now,
   input  logic [5:0]  code_trim,
@@ -68,7 +69,7 @@ module pll_regs (
         A_CTRL:  rdata <= {11'b0, pump_ovr, band_ovr, msel};
         A_BAND:  rdata <= {8'b0, band_now, band_reg};
         A_PUMP:  rdata <= {2'b0, code_trim, 2'b0, pump_reg};
-        default: rdata <= {4'b0, state, 3'b0, sticky_lol, codes_valid, cal_done_st, lost_r, lock};
+        default: rdata <= {4'b0, state, 2'b0, no_reach, sticky_lol, codes_valid, cal_done_st, lost_r, lock};
       endcase
     end
   end

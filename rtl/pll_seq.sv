@@ -8,6 +8,8 @@
 //   CLOSE --> ACQ (loop closed; LOCK_CYC cycles of win high) --> LOCK (arm high, clr low)
 //   LOCK --UNLOCK_CYC cycles of win low--> ACQ;  LOCK --late not confirmed as a loss--> REALIGN --> ACQ
 //   ACQ --LOCK_TIMEOUT_CYC cycles without lock--> CAL (full calibration)
+//   CAL --target out of reach--> NOREACH (pump held, filter forced, lock low) until a write, standby,
+//   enable low or a reference loss
 //   any --confirmed loss seen (lost_r)--> LOST --edges back--> REALIGN (closed-loop states) or CAL (R3)
 //   any --standby--> STBY (analog off, band and code kept) --exit--> START
 //   enable low: OFF at once, everything cleared (asynchronous reset).
@@ -29,6 +31,7 @@ module pll_seq
   input  logic       sticky_clr,     // STATUS write of 1 to the sticky bit
   input  logic       cal_done,
   input  logic       cal_valid,
+  input  logic       cal_oor,
   output logic       cal_start,
   output logic       cal_trim_only,
   output logic       cal_abort,
@@ -42,11 +45,12 @@ module pll_seq
   output logic       codes_valid,
   output logic       cal_done_st,
   output logic       sticky_lol,     // sticky loss of lock (and of the reference)
+  output logic       no_reach,       // calibration ended with the target out of reach
   output logic [3:0] state_o
 );
   typedef enum logic [3:0] {
     OFF = 4'd0, START = 4'd1, CAL = 4'd2, CLOSE = 4'd3, ACQ = 4'd4,
-    LOCK = 4'd5, REALIGN = 4'd6, LOST = 4'd7, STBY = 4'd8
+    LOCK = 4'd5, REALIGN = 4'd6, LOST = 4'd7, STBY = 4'd8, NOREACH = 4'd9
   } st_t;
 
   st_t        state, state_d;
@@ -61,6 +65,7 @@ module pll_seq
   logic       closed_st;
 
   assign state_o   = state;
+  assign no_reach  = (state == NOREACH);
   assign closed_st = (state == CLOSE) || (state == ACQ) || (state == LOCK) || (state == REALIGN);
 
   always_comb begin
@@ -119,10 +124,11 @@ module pll_seq
           end
         end
         CAL: if (cal_done) begin
-          state_d = CLOSE;
+          if (cal_oor) state_d = NOREACH;
+          else         state_d = CLOSE;
           tmr_d   = 9'(SETTLE_CYC - 1);
           cd_d    = 1'b1;
-          cv_d    = cal_valid;
+          cv_d    = cal_valid && !cal_oor;
         end
         CLOSE: if (tmr == '0) begin
           state_d = ACQ;
@@ -213,8 +219,8 @@ module pll_seq
       codes_valid <= cv_d;
       cal_done_st <= cd_d;
       en          <= (state_d != OFF) && (state_d != STBY);
-      frc         <= (state_d == START) || (state_d == CAL) || (state_d == CLOSE);
-      frcb        <= !((state_d == START) || (state_d == CAL) || (state_d == CLOSE));
+      frc         <= (state_d == START) || (state_d == CAL) || (state_d == CLOSE) || (state_d == NOREACH);
+      frcb        <= !((state_d == START) || (state_d == CAL) || (state_d == CLOSE) || (state_d == NOREACH));
       rst_pd      <= (state_d != ACQ) && (state_d != LOCK);
       clr         <= (state_d != LOCK);
     end

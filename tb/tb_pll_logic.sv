@@ -31,22 +31,61 @@ module tb_pll_logic;
   wire  [5:0]  code;
   wire  [1:0]  sel;
 
+`ifdef GATE
+  // the synthesised netlist drives the loop; the RTL beside it, on the same inputs, gives the probes,
+  // and every output of the two is compared at each ref edge's middle (case netlist_matches_rtl)
+  `define PROBE rtl
+  pll_logic_gate dut (
+`else
+  `define PROBE dut
   pll_logic dut (
+`endif
     .ref_clk(ref_clk), .fcnt(fcnt), .win(win), .late(late), .enable(enable), .standby(standby),
     .rst_n(rst_n), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
     .en(en), .band(band), .code(code), .hold(hold), .frc(frc), .frcb(frcb), .sel(sel),
     .p2(p2), .p1(p1), .p0(p0), .div_rst(div_rst), .pfd_rst(pfd_rst), .arm(arm), .clr(clr),
     .lock(lock), .ref_lost(ref_lost)
   );
+  wire [37:0] outs = {reg_rdata, en, band, code, hold, frc, frcb, sel, p2, p1, p0, div_rst, pfd_rst, arm,
+                      clr, lock, ref_lost};
+`ifdef GATE
+  wire  [15:0] r_rdata;
+  wire         r_en, r_hold, r_frc, r_frcb, r_p2, r_p1, r_p0, r_div_rst, r_pfd_rst, r_arm, r_clr, r_lock,
+               r_ref_lost;
+  wire  [3:0]  r_band;
+  wire  [5:0]  r_code;
+  wire  [1:0]  r_sel;
+  pll_logic rtl (
+    .ref_clk(ref_clk), .fcnt(fcnt), .win(win), .late(late), .enable(enable), .standby(standby),
+    .rst_n(rst_n), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(r_rdata),
+    .en(r_en), .band(r_band), .code(r_code), .hold(r_hold), .frc(r_frc), .frcb(r_frcb), .sel(r_sel),
+    .p2(r_p2), .p1(r_p1), .p0(r_p0), .div_rst(r_div_rst), .pfd_rst(r_pfd_rst), .arm(r_arm), .clr(r_clr),
+    .lock(r_lock), .ref_lost(r_ref_lost)
+  );
+  wire [37:0] r_outs = {r_rdata, r_en, r_band, r_code, r_hold, r_frc, r_frcb, r_sel, r_p2, r_p1, r_p0,
+                        r_div_rst, r_pfd_rst, r_arm, r_clr, r_lock, r_ref_lost};
+  int n_differ = 0, n_compared = 0;
+  real t_first_differ = 0.0;
+  always @(negedge ref_clk) begin
+    #0.1;
+    if (rst_n === 1'b1) begin
+      n_compared++;
+      if (outs !== r_outs) begin
+        if (n_differ == 0) t_first_differ = $realtime;
+        n_differ++;
+      end
+    end
+  end
+`endif
 
   // sequencer states and calibration stages (pll_seq, pll_cal)
   localparam int S_OFF = 0, S_START = 1, S_CAL = 2, S_CLOSE = 3, S_ACQ = 4, S_LOCK = 5,
                  S_REALIGN = 6, S_LOST = 7, S_STBY = 8;
   localparam int C_B3 = 0, C_NB = 4, C_LO = 5, C_HI = 6;
   localparam int P_WIN = 2;
-  wire [3:0] st    = dut.u_seq.state;
-  wire [2:0] stage = dut.u_cal.stage;
-  wire [2:0] cph   = dut.u_cal.phase;
+  wire [3:0] st    = `PROBE.u_seq.state;
+  wire [2:0] stage = `PROBE.u_cal.stage;
+  wire [2:0] cph   = `PROBE.u_cal.phase;
 
   // ---------------- behavioural loop ----------------
   localparam real TREF = 20.0;        // ns
@@ -179,20 +218,20 @@ module tb_pll_logic;
   int  n_recount = 0;                 // windows counted again for a missing reference edge
 
   always @(posedge ref_clk) begin
-    if (dut.u_seq.cal_start) begin
-      $fdisplay(fd, "start %0d", dut.u_seq.cal_trim_only);
+    if (`PROBE.u_seq.cal_start) begin
+      $fdisplay(fd, "start %0d", `PROBE.u_seq.cal_trim_only);
       cal_starts++;
-      if (dut.u_seq.cal_trim_only) trim_only_seen = 1'b1;
+      if (`PROBE.u_seq.cal_trim_only) trim_only_seen = 1'b1;
       else search_seen = 1'b1;
       if (st == S_ACQ) n_timeout++;
-    end else if (dut.u_seq.cal_abort && dut.u_cal.busy) $fdisplay(fd, "abort");
-    if (cph == P_WIN && dut.u_cal.tmr == 0 && !dut.u_seq.cal_start && !dut.u_seq.cal_abort &&
-        (dut.u_cal.bad || dut.u_cal.longc) && dut.u_cal.retry != MISS_RETRY) n_recount++;
-    if (dut.u_cal.win_stb)
-      $fdisplay(fd, "win %0d %0d %0d %0d", dut.u_cal.win_band, dut.u_cal.win_sel,
-                dut.u_cal.win_fine ? W_FINE : W_COARSE, dut.u_cal.win_cnt);
-    if (dut.u_cal.done)
-      $fdisplay(fd, "end %0d %0d %0d %0d", dut.u_cal.n, dut.u_cal.band, dut.u_cal.code, dut.u_cal.valid);
+    end else if (`PROBE.u_seq.cal_abort && `PROBE.u_cal.busy) $fdisplay(fd, "abort");
+    if (cph == P_WIN && `PROBE.u_cal.tmr == 0 && !`PROBE.u_seq.cal_start && !`PROBE.u_seq.cal_abort &&
+        (`PROBE.u_cal.bad || `PROBE.u_cal.longc) && `PROBE.u_cal.retry != MISS_RETRY) n_recount++;
+    if (`PROBE.u_cal.win_stb)
+      $fdisplay(fd, "win %0d %0d %0d %0d", `PROBE.u_cal.win_band, `PROBE.u_cal.win_sel,
+                `PROBE.u_cal.win_fine ? W_FINE : W_COARSE, `PROBE.u_cal.win_cnt);
+    if (`PROBE.u_cal.done)
+      $fdisplay(fd, "end %0d %0d %0d %0d", `PROBE.u_cal.n, `PROBE.u_cal.band, `PROBE.u_cal.code, `PROBE.u_cal.valid);
     if (counting) begin
       case (st)
         S_START: cyc_start++;
@@ -344,8 +383,8 @@ module tb_pll_logic;
     total = cyc_start + cyc_search + cyc_trim + cyc_close + cyc_acq;
     det = $sformatf("M=%0d lock %0.2f us (%0d ref cycles): start %0d, search %0d, trim %0d, close %0d, acquire %0d; band %0d code %0d (trim aims %0.1f) lock point %0.3f V, codes_valid %0d, windows counted again %0d",
                     m, t / 1000.0, total, cyc_start, cyc_search, cyc_trim, cyc_close, cyc_acq, band, code,
-                    code_ideal(band), vs, dut.codes_valid, n_recount);
-    report($sformatf("cold_start_M%0d", m), ok && dut.codes_valid && t < 15000.0 && n_recount == 0 &&
+                    code_ideal(band), vs, `PROBE.codes_valid, n_recount);
+    report($sformatf("cold_start_M%0d", m), ok && `PROBE.codes_valid && t < 15000.0 && n_recount == 0 &&
            vs > 0.30 * OSC_VDD && vs < 0.70 * OSC_VDD, det);
     if (m == 10) begin
       ref_code10 = code;
@@ -377,16 +416,16 @@ module tb_pll_logic;
         vs = vlock(band);
         ratio = code / code_ideal(band);
         if (absr(ratio - 1.0) > absr(worst_ratio - 1.0)) worst_ratio = ratio;
-        if (dut.codes_valid) nvalid++;
-        if (dut.u_cal.steps != 0) nsteps++;
+        if (`PROBE.codes_valid) nvalid++;
+        if (`PROBE.u_cal.steps != 0) nsteps++;
         if (band < bmin) bmin = band;
         if (band > bmax) bmax = band;
-        if (!(ok && dut.codes_valid && vs > 0.30 * OSC_VDD && vs < 0.70 * OSC_VDD &&
+        if (!(ok && `PROBE.codes_valid && vs > 0.30 * OSC_VDD && vs < 0.70 * OSC_VDD &&
               absr(ratio - 1.0) < 0.08)) begin
           all_ok = 1'b0;
           if (bad == "")
             bad = $sformatf("; first miss at scale %0.2f phase %0d: done %0d valid %0d band %0d lock point %0.3f V code %0d/%0.1f",
-                            fscale, p, ok, dut.codes_valid, band, vs, code, code_ideal(band));
+                            fscale, p, ok, `PROBE.codes_valid, band, vs, code, code_ideal(band));
         end
       end
     end
@@ -427,14 +466,14 @@ module tb_pll_logic;
     b_search = band;
     wait_state(S_CLOSE, 20000.0, ok);
     vs = vlock(band);
-    step_ok = (dir == 0) || (dut.u_cal.steps != 0 && band == b_search + dir);
+    step_ok = (dir == 0) || (`PROBE.u_cal.steps != 0 && band == b_search + dir);
     kind = "at_margin";
     if (dir > 0) kind = "slower";
     if (dir < 0) kind = "faster";
     report($sformatf("d4_band_step_%s", kind),
-           ok && step_ok && dut.codes_valid && vs > 0.30 * OSC_VDD && vs < 0.70 * OSC_VDD,
+           ok && step_ok && `PROBE.codes_valid && vs > 0.30 * OSC_VDD && vs < 0.70 * OSC_VDD,
            $sformatf("M=10, ring x%0.2f, gain x%0.1f below and x%0.1f above vmid: search band %0d, %0d band step(s), band %0d, valid %0d, lock point %0.3f V",
-                     scale, kvlo, kvhi, b_search, dut.u_cal.steps, band, dut.codes_valid, vs));
+                     scale, kvlo, kvhi, b_search, `PROBE.u_cal.steps, band, `PROBE.codes_valid, vs));
   endtask
 
   task automatic case_d6_m_change();
@@ -542,9 +581,9 @@ module tb_pll_logic;
       wait_lock(20000.0, ok2, t);
       t = $realtime - t_ret;
       report("r1_reference_stopped_20us", ok && t_fall >= 0.0 && t_fall <= tmax && !rose_in_loss && lost_pin && ok2 &&
-             t >= LOCK_CYC * TREF && dut.u_seq.sticky_lol,
+             t >= LOCK_CYC * TREF && `PROBE.u_seq.sticky_lol,
              $sformatf("lock flag fell %0.1f ns after the last edge (at most %0.1f; -1: not within 1 us), lock or arm high during the loss %0d, ref_lost pin high %0d; flag high %0.2f us after the return (rises at least %0.2f after it), sticky %0d",
-                       t_fall, tmax, rose_in_loss, lost_pin, t / 1000.0, LOCK_CYC * TREF / 1000.0, dut.u_seq.sticky_lol));
+                       t_fall, tmax, rose_in_loss, lost_pin, t / 1000.0, LOCK_CYC * TREF / 1000.0, `PROBE.u_seq.sticky_lol));
     end
   endtask
 
@@ -639,7 +678,7 @@ module tb_pll_logic;
     search_seen = 1'b0;
     standby = 1'b0;
     wait_lock(30000.0, ok2, t);
-    report("r4_write_m_in_standby", ok && ok2 && search_seen && mdiv() == 11 && dut.codes_valid,
+    report("r4_write_m_in_standby", ok && ok2 && search_seen && mdiv() == 11 && `PROBE.codes_valid,
            $sformatf("exit after M = 11 written: full calibration %0d, locked at M=%0d in %0.2f us", search_seen, mdiv(), t / 1000.0));
   endtask
 
@@ -653,7 +692,7 @@ module tb_pll_logic;
     search_seen = 1'b0;
     standby = 1'b0;
     wait_lock(30000.0, ok2, t);
-    report("r4_standby_during_trim", ok && ok2 && search_seen && dut.codes_valid,
+    report("r4_standby_during_trim", ok && ok2 && search_seen && `PROBE.codes_valid,
            $sformatf("exit after standby in the trim: full calibration %0d, locked in %0.2f us", search_seen, t / 1000.0));
   endtask
 
@@ -699,7 +738,7 @@ module tb_pll_logic;
     real t;
     int b0, c0;
     reach(which, ok);
-    valid_in = dut.codes_valid;
+    valid_in = `PROBE.codes_valid;
     warm_exp = valid_in;
     b0 = band;
     c0 = code;
@@ -742,7 +781,7 @@ module tb_pll_logic;
     enable = 1'b0;
     #1;
     cleared = !en && !lock && !arm && hold && !frc && frcb && div_rst && pfd_rst && clr && band == 4'd0 &&
-              code == 6'd0 && !ref_lost && !dut.codes_valid && !dut.cal_done_st;
+              code == 6'd0 && !ref_lost && !`PROBE.codes_valid && !`PROBE.cal_done_st;
     standby = 1'b0;
     ref_on = 1'b1;
     #200;
@@ -794,9 +833,9 @@ module tb_pll_logic;
     #100;
     ok = ok && !arm;
     wait_lock(30000.0, ok2, t);
-    report("write_band_while_locked", ok && ok2 && trim_only_seen && !search_seen && band == b0 && dut.codes_valid,
+    report("write_band_while_locked", ok && ok2 && trim_only_seen && !search_seen && band == b0 && `PROBE.codes_valid,
            $sformatf("BAND = %0d written: arm dropped, trim only %0d (no search %0d), codes_valid %0d, locked %0.2f us",
-                     b0, trim_only_seen, !search_seen, dut.codes_valid, t / 1000.0));
+                     b0, trim_only_seen, !search_seen, `PROBE.codes_valid, t / 1000.0));
   endtask
 
   task automatic case_registers();
@@ -825,9 +864,9 @@ module tb_pll_logic;
     reg_read(2'd1, r1);
     reg_read(2'd2, r2);
     report("reg_band_and_pump_override", ok && !search_seen && band == 4'd5 && code == 6'h2A && r1[7:4] == 4'd5 &&
-           r2[13:8] == dut.u_cal.code && r2[5:0] == 6'h2A,
+           r2[13:8] == `PROBE.u_cal.code && r2[5:0] == 6'h2A,
            $sformatf("CTRL 0x1A: no search %0d, band pin %0d, code pin 0x%0h, BAND 0x%0h, PUMP 0x%0h (trimmed %0d)",
-                     !search_seen, band, code, r1, r2, dut.u_cal.code));
+                     !search_seen, band, code, r1, r2, `PROBE.u_cal.code));
     // normal operation and read-back
     search_seen = 1'b0;
     reg_write(2'd0, 16'h0002);
@@ -860,6 +899,60 @@ module tb_pll_logic;
     report("reg_sticky_and_write_during_loss", ok2 && r0 == 16'h0002 && r3[4] && !r1[4] && r1[0],
            $sformatf("CTRL write at the first edge after a loss not taken (CTRL 0x%0h); STATUS 0x%0h, after write of 1: 0x%0h",
                      r0, r3, r1));
+  endtask
+
+  // ---------------- reset: no unknown output ----------------
+  // from the first ref edge with both resets low (50 ns) to the bench's end; Verilator has no X,
+  // so the case judges in Icarus only
+  int n_unknown_reset = 0, n_unknown_after = 0;
+  real t_first_unknown = 0.0;
+  always @(negedge ref_clk) begin
+    #0.1;
+    if ($time > 50 && $isunknown(outs)) begin
+      if (n_unknown_reset + n_unknown_after == 0) t_first_unknown = $realtime;
+      if ($time < 100) n_unknown_reset++;
+      else             n_unknown_after++;
+    end
+  end
+
+  task automatic case_reset_known();
+    report("reset_no_unknown_output", n_unknown_reset == 0 && n_unknown_after == 0,
+           $sformatf("ref cycles with an unknown output: %0d in reset (50 to 100 ns), %0d after it (first at %0.3f us)",
+                     n_unknown_reset, n_unknown_after, t_first_unknown / 1000.0));
+  endtask
+
+  // ---------------- a calibration that can't succeed ----------------
+  // the ring 10% too slow for the fastest band at the window's top, or 10% too fast for the slowest
+  // at its bottom (x0.53 and x1.81 at M = 10 on the tt table): no band reaches the target; the search ends, STATUS says so
+  // (bit 5, state 9), the pump stays held, the filter forced and the lock flag low, and no further
+  // calibration starts (60 us: over six lock timeouts' time); judged on the pins and the register port
+  task automatic case_out_of_reach(input bit slow, input string name);
+    bit ok, held;
+    real scale;
+    real t0, t_end;
+    logic [15:0] r3;
+    int polls_after;
+    scale = slow ? 0.9 * 1.0 / tab(0, OSC_VDD - 0.5) : 1.1 * 1.0 / tab(15, 0.5);
+    fresh(10, scale, 0.0, 1.0);
+    t0 = $realtime;
+    held = 1'b1;
+    ok = 1'b0;
+    t_end = -1.0;
+    polls_after = 0;
+    while ($realtime - t0 < 60000.0) begin
+      reg_read(2'd3, r3);
+      if (lock || arm || !hold || div_rst !== 1'b1) held = 1'b0;
+      if (r3[5] && r3[11:8] == 4'd9 && r3[2] && !r3[3]) begin
+        if (!ok) t_end = $realtime - t0;
+        ok = 1'b1;
+        if (!frc || frcb) held = 1'b0;
+      end else if (ok) begin
+        polls_after++;                    // left the ended state: something started again
+      end
+    end
+    report(name, ok && held && polls_after == 0,
+           $sformatf("ring x%0.2f: search ended %0d at %0.2f us (STATUS 0x%0h, band %0d), pump held and lock low throughout %0d, polls out of the ended state after it %0d, calibrations started %0d",
+                     scale, ok, t_end / 1000.0, r3, band, held, polls_after, cal_starts));
   endtask
 
   // ---------------- run ----------------
@@ -895,6 +988,14 @@ module tb_pll_logic;
     case_write_m_locked();
     case_write_band_locked();
     case_registers();
+    case_out_of_reach(1'b1, "cal_out_of_reach_slow_ring");
+    case_out_of_reach(1'b0, "cal_out_of_reach_fast_ring");
+    case_reset_known();
+`ifdef GATE
+    report("netlist_matches_rtl", n_differ == 0 && n_compared > 0,
+           $sformatf("ref cycles with an output of the netlist unlike the RTL's: %0d of %0d compared (first at %0.3f us)",
+                     n_differ, n_compared, t_first_differ / 1000.0));
+`endif
     $fclose(fd);
     $display("failures = %0d", n_fail);
     $display("%0d passed, %0d failed", n_pass, n_fail);
