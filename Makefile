@@ -28,6 +28,8 @@
 #                   table written into docs/runs.md with the commit (tools/loop-sweep.sh, SWEEP_JOBS at once)
 #   make crossings  each block's shortest design deck at the crossings of the specification's ranges
 #                   (tools/crossings.sh), its table into docs/runs.md
+#   make flow       the logic through the stock OpenROAD flow (flow/), then its timing at slow and fast, DRC,
+#                   LVS and the logic bench on its netlist (benches/flow.sh, through signoff sim)
 #   make layout     the ring's layout (layout/vco.tcl, Magic in batch): rewrites build/gds/vco.gds; the targets
 #                   that simulate the ring's extraction (run, loop, osc, model, duty, standby, drift) build it
 #                   first when it is missing or older than layout/vco.tcl or the Magic rc
@@ -38,7 +40,7 @@ PYTHON ?= python3
 CONFIG = signoff/pll.toml
 GDS = build/gds/vco.gds
 
-.PHONY: loop-sweep crossings layout drift movement model model-dev duty standby pfdcp test-model noise-dev logic synth setup run test loop behav-loop loop-dev pump-stop osc div pfd cp bias clkbuf dev-headers plots clean
+.PHONY: flow loop-sweep crossings layout drift movement model model-dev duty standby pfdcp test-model noise-dev logic synth setup run test loop behav-loop loop-dev pump-stop osc div pfd cp bias clkbuf dev-headers plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check scipy matplotlib pytest
@@ -106,6 +108,9 @@ logic:
 	bash benches/logic.sh
 synth:
 	bash benches/logic.sh synth
+
+flow:
+	signoff sim $(CONFIG) flow
 
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # The ring's GDS, remade when its script or the Magic rc changes. The script writes under its own root's

@@ -8,13 +8,15 @@ current-starved ring banded by a 4-bit MIM bank, and an inverter-chain output bu
 converter's 150 fF. Every analog block is transistors on the schematic as drawn (diffusion and wire
 loads), and the ring with its first buffer (cell vco) is drawn (`layout/vco.tcl`, Magic from the kit's
 device generators): every bench that holds it simulates its capacitance-only extraction; the logic that calibrates and supervises the loop is synthesisable SystemVerilog (`rtl/`), checked
-in Verilator and Icarus and by Yosys; a phase-domain model (`model/`), fitted at every corner from
+in Verilator and Icarus and by Yosys, and routed through the stock OpenROAD flow for sky130hd (`flow/`:
+slack at the slow and fast corners with a 5% derate, DRC, LVS by Magic and Netgen, and the logic bench on
+the routed netlist); a phase-domain model (`model/`), fitted at every corner from
 transistor block benches, gives bandwidth, peaking, cold start, relock, pump match and jitter; the
 transistor loop runs at every corner and M: in CI as the whole transistor deck at one M a corner and, at
 the other ten points, as the specification's two runs (a settling run with the ring and divider as one
 fitted phase twin, and ten reference cycles of the whole transistor deck started in lock); `make
-loop-sweep` runs all fifteen on the whole deck. The logic's flow and the datasheet come next;
-`signoff/pending` says what is open and why.
+loop-sweep` runs all fifteen on the whole deck. The datasheet comes next; `signoff/pending` says what
+is open and why.
 
 ## Block diagram
 

@@ -617,6 +617,25 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
   scale from the table (d4_scale in tb/tb_pll_logic.sv: the search's band 2% over, 1% under and 0.04%
   under the target, as the first table placed them), so they test the same place whatever the ring; the
   case names lost their scale suffix. Both simulators pass the three cases.
+- Setup at the slow corner, in the flow (issue 14): floorplan's repair_timing stayed at -8.1 ns worst
+  slack on u_cal.band's D pins after 40 min. OpenSTA on the flow's synthesised netlist (ss 100 C 1.60 V)
+  traced the path: the count's synchroniser, the Gray decode (6.0 ns), the count's two sums, the margin
+  check's products and compares, the band's multiplexer: 31.7 ns against 19.4 ns required. Fix: the
+  window's count and per-cycle totals registered every cycle, the decision flags registered at the
+  window's end and acted on one cycle later (two cycles a window, 14 cycles a cold start at tt, the
+  twin's WINDOW_END_CYC), and the margin check as 100 (target - c_lo) >= MARGIN_PCT D (shorter sums, the
+  same integers). The routed design meets 0.73 ns at slow (The flow, docs/logic.md).
+- A calibration that cannot succeed looped for ever: with no band reaching the target, pll_cal ended
+  with valid low, the sequencer closed the loop, the lock timeout ran out and a new full calibration
+  started, every 17 us or so. Fix: a full calibration whose target is out of reach (band 0 too slow at
+  vhi, or band 15 too fast at vlo) ends in NOREACH: pump held, filter forced, lock low, STATUS bit 5.
+  A trim-only calibration keeps its old path (the register cases force a band that cannot reach and
+  expect the loop closed).
+- The flow's setup fault, first cut (tests/faults/flow_setup_long_path.patch): a 16 x 16 x 16 product
+  into 48 bits stopped the flow's synthesis, its ABC step past 10 minutes twice (plain Yosys synth of
+  the same RTL: 11 s; one 16 x 16 multiply: 8 s with the flow's adder map against 1 s without). Fix:
+  three 16 x 16 multiplies in series, each taking the upper half of the one before, into a register
+  read on rdata: setup_slack_ns -21.8 ns at slow.
 
 ## Model: frequency domain and noise (benches/noise.py, model/noise.py, model/isf.py)
 

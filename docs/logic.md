@@ -43,13 +43,20 @@ Outputs are the logic inputs of `top/pll.spice`: `en`, `band[3:0]`, `code[5:0]`,
 |---|---|---|---|---|---|---|---|
 | OFF (enable low) | 0 | 0 | 1 | 1 | 0 | 1 | START, or STBY with standby high |
 | START | 1 | 1, vmid | 1 | 1 | 0 | 1 | after START_CYC: CAL, or CLOSE when codes are valid at a standby exit |
-| CAL | 1 | 1, from pll_cal | 1 | 1 | 0 | 1 | CLOSE when the calibration is done |
+| CAL | 1 | 1, from pll_cal | 1 | 1 | 0 | 1 | CLOSE when the calibration is done; NOREACH when its target is out of reach |
 | CLOSE | 1 | 1, vmid | 1 | 1 | 0 | 1 | after SETTLE_CYC: ACQ (div_rst released on a ref edge) |
 | ACQ | 1 | 0 | 0 | 0 | 0 | 1 | LOCK after LOCK_CYC cycles of win; CAL (full) after LOCK_TIMEOUT_CYC cycles without (R2) |
 | LOCK | 1 | 0 | 0 | 0 | 1 | 0 | ACQ after UNLOCK_CYC cycles without win; REALIGN on a late (D6) |
 | REALIGN | 1 | 0 | 1 | 1 | 0 | 1 | ACQ after REALIGN_CYC |
 | LOST | 1 | 0 | 1 | 1 | 0 | 1 | when lost_r falls: REALIGN (from a closed-loop state), START (from START), CAL from the band search (from CAL: R3) |
 | STBY | 0 | 0 | 1 | 1 | 0 | 1 | START when standby falls; warm (to CLOSE) only with codes valid (R4) |
+| NOREACH (9) | 1 | 1, vmid | 1 | 1 | 0 | 1 | stays; a write of M or BAND, standby, a loss or enable low leave it by the priorities below |
+
+A full calibration ends out of reach when even band 0 at vhi counts below the target, or band 15 at vlo
+above it: no band can lock there. The sequencer then stops in NOREACH with the pump held, the filter
+forced to vmid and the lock flag low, and STATUS says so (bit 5, state 9); it does not close the loop,
+so the lock timeout never runs and nothing recalibrates by itself. A trim-only calibration (BAND written
+or BAND_OVR) keeps its band and closes the loop as before.
 
 Priorities, each ref cycle: enable low (asynchronous) > standby > a loss seen (`lost_r`) > a register
 write of M or BAND > the state's own step. Enable low clears everything in both domains, the codes-valid
@@ -126,7 +133,7 @@ must read it too. Standby exit with valid codes (warm): 50 + 20 + acquire, 3.30 
 | 0 | CTRL (rw) | [2:0] MSEL = M - 8 (reset 2: M = 10), [3] BAND_OVR, [4] PUMP_OVR. Any write is a write of M. |
 | 1 | BAND | write [3:0]: band to trim (restarts the trim on it); read [3:0] the register, [7:4] band in use |
 | 2 | PUMP | write [5:0]: code used while PUMP_OVR; read [5:0] the register, [13:8] the trimmed code |
-| 3 | STATUS | read [0] locked, [1] ref_lost, [2] cal_done, [3] codes_valid, [4] sticky loss of lock, [11:8] sequencer state; write 1 to [4] clears the sticky bit |
+| 3 | STATUS | read [0] locked, [1] ref_lost, [2] cal_done, [3] codes_valid, [4] sticky loss of lock, [5] target out of reach (NOREACH), [11:8] sequencer state; write 1 to [4] clears the sticky bit |
 
 The sticky bit is set by a loss of lock from LOCK (win or late) and by any confirmed reference loss.
 
@@ -144,7 +151,7 @@ or a run that does not reach its closing line, makes it exit non-zero. `bash ben
 the Yosys check: `read_slang`, `synth -top pll_logic`, `check -assert`; any Yosys warning, latch or
 multiple driver fails it.
 
-Cases (53 with the rule agreement): cold start at M = 9, 10, 11 with each phase's cycles; D4: 33
+Cases (56 with the rule agreement; 57 on the netlist): cold start at M = 9, 10, 11 with each phase's cycles; D4: 33
 calibrations at each M (ring x0.95 to x1.05, three count phases), the band-step fallback to a slower and
 to a faster band on a bent tuning curve and a target at the margin's edge; D6: M 10 -> 9 while locked,
 one and two missing edges, a 20 us loss at 8 return phases; R1: 20 us and for good; R2: a 20% ring drift
@@ -153,15 +160,93 @@ edges in the vhi window and one in the bit-3 window; R4: M written in standby, s
 standby in OFF, START, search, trim, CLOSE, ACQ, LOCK and during a reference loss; enable low in
 standby, START, search, trim, CLOSE, ACQ, LOCK and during a loss; writes of M and BAND while locked;
 every register's read and write, the overrides, the sticky bit and a write at the first edge after a
-loss; the rule agreement (155 full calibrations, N = 18, 20, 22, bands 3 to 11, two with a band step).
+loss; a calibration that can't succeed, with the ring 10% too slow for band 0 at the window's top (x0.53)
+and 10% too fast for band 15 at its bottom (x1.81): the search ends in NOREACH within 9.04 and 7.64 us,
+the pump stays held and the lock flag low for 60 us, and no calibration starts again (judged on the pins
+and STATUS only); no output unknown from the first ref edge in reset to the bench's end (Icarus: Verilator
+has no X); the rule agreement (155 full calibrations, N = 18, 20, 22, bands 3 to 11, two with a band step).
 
-Last run (`bash benches/logic.sh`): Verilator 52 passed, 0 failed, rule agreement passed,
-`verilator_failures = 0`, about 60 s wall (most of it the C++ build); Icarus the same lines,
+On the flow's netlist (`bash benches/logic.sh netlist V`, run by the flow bench): the same bench under
+Icarus on the routed netlist with the kit's cell models (`primitives.v`, `sky130_fd_sc_hd.v`,
+FUNCTIONAL, zero delay), its module renamed `pll_logic_gate`. The RTL runs beside it on the same inputs:
+the netlist drives the behavioural loop and every pin the cases judge, and the RTL gives the probes that
+the cases read inside the design (state, stage, window counts), which synthesis renames or removes. One
+more case, netlist_matches_rtl, compares all 38 output bits of the two at the middle of every ref cycle
+after the register reset; so the probes stand for the netlist only while it passes.
+
+Last run (`bash benches/logic.sh`, commit 99833ec's RTL): Verilator 55 passed, 0 failed, rule agreement
+passed, `verilator_failures = 0`, about 60 s wall (most of it the C++ build); Icarus the same lines,
 `icarus_failures = 0`, about 40 s wall. The planted fault `tests/faults/logic_lock_flag_not_cleared.patch`
 (applied to a copy) makes both R1 cases miss: `verilator_failures = 2`, `icarus_failures = 2`.
 
-Synthesis (`bash benches/logic.sh synth`): no warning, latch or multiple driver; 2732 generic Yosys cells
-before any mapping to sky130_fd_sc_hd (the flow step maps and times it).
+Synthesis (`bash benches/logic.sh synth`): no warning, latch or multiple driver; 2751 generic Yosys cells
+before any mapping to sky130_fd_sc_hd (the flow maps and times it: The flow).
+
+## The flow (`flow/`, `benches/flow.sh`)
+We run `rtl/` through the stock OpenROAD flow for sky130hd in $FLOW_HOME as installed, with our config
+(`flow/config.mk`) and constraints (`flow/constraint.sdc`); nothing of the flow is copied or edited.
+
+| setting | value | why |
+|---|---|---|
+| front end | SYNTH_HDL_FRONTEND = slang | SystemVerilog with a package, read at once |
+| corners | CORNERS = slow fast: ss 100 C 1.60 V, ff -40 C 1.95 V | the kit's Liberty corners nearest the PLL's ss and ff; the flow repairs and reports both |
+| hold margin | HOLD_SLACK_MARGIN = 0.05 ns | the flow repairs one corner at a time with the other's latency |
+| floorplan | CORE_UTILIZATION 40, PLACE_DENSITY 0.60 | a small block: room for hold buffers and routing |
+
+### Constraints
+| constraint | value | reason |
+|---|---|---|
+| ref | 20 ns | the 50 MHz reference after refbuf |
+| fcnt | 7.27 ns | ck / 8 from the divider, ck up to 1.1 GHz |
+| uncertainty | 0.25 ns each | refbuf's and the divider's jitter are ps; the rest is skew before the clock tree |
+| derate | early 0.95, late 1.05 | the specification's 5% at both corners; the flow's own repairs and reports carry it |
+| Gray counts, fcnt to ref | max delay 7.27 ns, min 0, clock latency ignored | one bit changes an edge: the bus is held to one fcnt period of skew rather than cut |
+| ref_tog, ref to fcnt | false path to u_fcnt.u_tog | one bit, two-flop synchroniser in the fcnt domain |
+| lost_f, fcnt to ref | false path to the ref clock | it reaches only asynchronous set and clear pins (return synchroniser, lock flag, pump hold, sticky bit), which act with no ref edge (R1) |
+| lost_f to ref_lost | false path | a status level the converter reads at its own pace |
+| enable | false path | asynchronous assertion into both reset synchronisers; their release is synchronous |
+| standby, win, late | false path | levels from the analog blocks, asynchronous to ref, through the two-flop synchroniser u_in |
+| register port | input 6 ns, rdata output 6 ns | from and to the converter's own ref-domain logic: a third of the period |
+| pins to the analog blocks | output 15 ns | settled within 5 ns of the ref edge: div_rst and pfd_rst fall on a ref edge and must be low well before the next; band, code, sel, force and M are levels the analog side settles over SETTLE_CYC |
+| loads, drive | 20 fF on every output, buf_2 on every input | the analog blocks' gates and about 100 um of wire |
+
+### The flow bench (`benches/flow.sh`, rows flow_setup, flow_hold, flow_drc, flow_lvs, logic_netlist)
+- Runs the flow and its DRC (`make drc`: the platform's KLayout deck) into build/flow, once for a given
+  rtl/ and flow/ (a digest in build/flow/built-from; a lock serialises it). CI starts that build beside
+  the benches (`benches/flow.sh build`, two threads), since sign-off reaches the flow's rows last.
+- Timing (`flow/report.tcl`, openroad): 6_final.odb with both Liberty corners, the flow's 6_final.sdc
+  (the derate kept: the bench fails without it), propagated clocks and the flow's 6_final.spef at both
+  corners; worst setup and hold slack of each corner from `sta::worst_slack`, so only constrained paths
+  count.
+- LVS (`flow/lvs.tcl`): openroad writes the netlist again from 6_final.odb with its supply pins (the bench
+  checks its cells are 6_final.v's, plus fill and tap cells); Magic extracts devices and connectivity
+  from 6_final.gds with the kit's rc (`extract unique`, so an open stays an open); netgen compares them
+  with the kit's setup. lvs_errors sums device, net, unmatched-net, unmatched-device, pin and property
+  mismatches over every cell compared, and a zero needs "Circuits match uniquely".
+- The logic bench on 6_final.v (The bench, above): netlist_failures.
+- A missing report, an unparsed number or a tool that fails makes the bench exit non-zero with no figure.
+
+Last run (`signoff sim signoff/pll.toml flow` on the RTL of commit 99833ec, the flow built by
+`FLOW_CORES=6 bash benches/flow.sh build` in 448 s and its DRC in 76 s, nothing else running):
+
+| figure | slow (ss 100 C 1.60 V) | fast (ff -40 C 1.95 V) | row |
+|---|---|---|---|
+| worst setup slack | 0.734 ns | 2.897 ns | flow_setup 0.734 ns |
+| worst hold slack | 0.558 ns | 0.045 ns | flow_hold 0.045 ns |
+
+- Setup at slow: the fcnt domain's 10-bit binary count (0.73 ns at 7.27 ns), then the ref domain's
+  pins to the analog blocks (1.00 ns: PUMP_OVR through the code's multiplexer against the 15 ns output
+  delay); the Gray buses keep 6.05 ns of their 7.27 ns.
+  Hold at fast: the fcnt counters' bin to gray flops, held to the flow's 0.05 ns margin (with 0.25 ns of
+  uncertainty inside it).
+- DRC: 0 items. LVS: "Circuits match uniquely", 2815 devices and 3224 nets each side.
+- Area: 29 427 um2 of cells, 46% of the core (the flow's final report); 2751 generic cells in Yosys.
+- netlist_failures 0: 56 cases of 56 on the netlist (netlist_matches_rtl: 0 of 93 591 ref cycles
+  differ), the rule agreement passed; 85 s.
+- The bench took 86 s after the flow (timing 4 s, LVS 31 s, the netlist beside them 85 s).
+- The planted fault `tests/faults/flow_setup_long_path.patch` (three 16 x 16 multiplies in series into a
+  register read on rdata) gave setup_slack_ns = -21.768 (slow) in a copy, with hold 0.047, DRC 0, LVS 0
+  and 59 093 um2; its flow took 964 s on 4 threads.
 
 ## Not covered, or left open
 - Standby entered during REALIGN (one cycle) is not a bench case; it takes the same priority path as

@@ -591,3 +591,20 @@ figures and the verdicts), which does not name the row that failed. What the run
 took 23.9 to 27.3 of its 30 minutes in run 19 and 29.0 to 30.0 in run 22, the nearest of any bench to its
 time-out (model 22.3 of 30, loop 57.0 of 90); a time-out there fails every osc row at that corner. Taken as
 the cause (docs/failures.md L17), not shown.
+
+## 24. The logic's flow (issue 14): design runs
+
+On this machine, one run at a time unless said; the flow is the stock OpenROAD flow for sky130hd with
+flow/config.mk and flow/constraint.sdc (docs/logic.md, The flow).
+
+| run | what | wall | result |
+|---|---|---|---|
+| first trial, RTL of 20eee65 | flow to floorplan, 2 threads, beside the loop sweep | stopped at 40 min | floorplan's repair_timing at -8.1 ns at slow (failures, Logic) |
+| OpenSTA on that trial's synthesised netlist | ss 100 C 1.60 V, the first SDC | seconds | the path: 31.7 ns from the count's synchroniser to u_cal.band |
+| RTL of 5b3b110 (window end registered) | whole flow, 4 threads | about 5 min | setup worst 0.40 ns after global route, 0.60 ns final |
+| RTL of 99833ec | whole flow, 2 threads, beside a helper's flow | about 16 min | 6_final.v for the netlist bench |
+| `bash benches/logic.sh netlist` on that 6_final.v | Icarus, cell models, RTL beside it | 103 s | netlist_failures = 0, 0 of 93 591 ref cycles differ |
+| benches/flow.sh in a copy of 99833ec (helper) | flow, DRC, timing, LVS, 4 threads, nothing beside | 743 s (flow 610, DRC 84, timing 5, LVS 44) | setup 0.734, hold 0.045, DRC 0, LVS 0, 29 427 um2 |
+| the same with tests/faults/flow_setup_long_path.patch (helper) | 4 threads, load about 1 | 1125 s (flow 964) | setup -21.768, hold 0.047, DRC 0, LVS 0, 59 093 um2 |
+| `FLOW_CORES=6 bash benches/flow.sh build`, RTL of 99833ec | flow and DRC into build/flow | 448 + 76 s | built-from a898881ac8f06287 |
+| `signoff sim signoff/pll.toml flow` | the bench, the flow reused | 86 s | the five rows met: 0.734 ns, 0.045 ns, 0, 0, 0 |
