@@ -12,14 +12,15 @@
 # tool or parse failure exits non-zero.
 #   bash benches/flow.sh build   the flow and its DRC only (CI starts it before sign-off, beside the
 #                                benches); the bench then finds them built from the same sources
-#   FLOW_CORES  the flow's threads (default half the cores; CI's early build takes 2, beside the benches)
+#   FLOW_CORES  the flow's threads (default all the cores; CI's early build takes 2, beside the benches)
 #   FLOW_WORK   the flow's WORK_HOME (default build/flow)
 # The flow and its DRC run under a lock (WORK_HOME's .lock), and WORK_HOME/built-from holds a digest of
 # rtl/*.sv and flow/*; a flow built from other sources, or left unfinished, is removed and run again.
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${FLOW_WORK:-$root/build/flow}
-cores=${FLOW_CORES:-$(( $(nproc) / 2 ))}
+# the machine's cores (sign-off sets OMP_NUM_THREADS=1, which plain nproc reports)
+cores=${FLOW_CORES:-$(nproc --all)}
 export TMPDIR=/tmp
 status=0
 fail() { echo "# $*" >&2; status=1; }

@@ -28,10 +28,11 @@ lines = [f"Figures of `{run}`, read from its `spec/values.csv` by `tools/results
          "`model` is the phase-domain model fitted at the corner from the transistor block benches; "
          "`schematic` is a transistor simulation of the schematics as drawn (diffusion and wire loads)"
          + (f", with the drawn {', '.join(drawn)} as its capacitance-only extraction (`{TRANSISTOR}`)"
-            if drawn else ", not extracted") + "; `RTL` is the logic bench.",
+            if drawn else ", not extracted") + "; `RTL` is the logic bench; `flow` is the logic through the "
+         "OpenROAD flow (routed timing, DRC, LVS, and the logic bench on the routed netlist).",
          "", "| row | where | figure | unit | limit | | source |", "|---|---|---|---|---|---|---|"]
 SOURCE = {"model": "model", "loop": TRANSISTOR, "osc": TRANSISTOR, "duty": TRANSISTOR,
-          "standby": TRANSISTOR, "logic": "RTL", "flow": "flow"}
+          "standby": TRANSISTOR, "logic": "RTL", "flow": "flow: routed netlist and layout"}
 
 
 # the loop bench's two forms (benches/loop.py): each run's log says which form made its figures

@@ -574,6 +574,15 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
   and 45 min (about twice their longest CI time; CI's wall time stays the budget), and tools/ci-test prints
   the failed items that are not on signoff/pending last, beside the verdicts, so that CI's tail names them.
 
+- L18. CI's run of commit db0c0a8 took 97.0 min (docs/runs.md run 25), 13.5 more than run 19: the flow's
+  setup fault, the last run to end, built its flow in 1843 s beside the model faults. Its patched logic is
+  7305 Yosys cells against the design's 2751 (three 16 x 16 multiplies), and its flow alone took 964 to
+  1226 s on 4 threads (runs 24 and 26). Found on the way: benches/flow.sh gave the flow half of `nproc`,
+  which under sign-off reports 1 (sign-off sets OMP_NUM_THREADS=1), so NUM_CORES was 0, which OpenROAD
+  takes as every core (`openroad -threads 0` reports 8 threads); now `nproc --all`, the same 8. Not mended:
+  the fault's cost; next, a long path of fewer cells, checked to stay unrepaired and to keep the flow's
+  repair_timing short.
+
 ## Logic: rtl/, tb/
 
 - Flops with an asynchronous set and reset refused by Yosys. The return synchroniser and the sticky

@@ -247,6 +247,9 @@ Last run (`signoff sim signoff/pll.toml flow` on the RTL of commit 99833ec, the 
 - The planted fault `tests/faults/flow_setup_long_path.patch` (three 16 x 16 multiplies in series into a
   register read on rdata) gave setup_slack_ns = -21.768 (slow) in a copy, with hold 0.047, DRC 0, LVS 0
   and 59 093 um2; its flow took 964 s on 4 threads.
+- CI's run of commit db0c0a8 (docs/runs.md run 25) printed the same five figures, the flow built by CI's
+  early build on two threads beside the benches (3205 s, DRC 235 s), and caught the setup fault
+  (setup_slack_ns = -21.768).
 
 ## Not covered, or left open
 - Standby entered during REALIGN (one cycle) is not a bench case; it takes the same priority path as

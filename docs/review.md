@@ -41,7 +41,7 @@ a case for each.
 | id | finding, in short | test or run that shows it | status |
 |---|---|---|---|
 | C1 | `make run` stopped at once: SIGNOFF_MDIV arrives as `10.0` | the README's two commands on a clean clone | fixed (`benches/loop.py` reads the value as a number); what the two commands printed is in the closing note of issue 6 |
-| C2 | CI took 105 min with 4 of 22 rows | `.ci/run`'s wall time on a clean clone; each bench's time (docs/runs.md) | open after issue 13's three attempts: 98.8 min on a clean clone of ec4f142 (run 17), 90.2 min and failed at three jobs a core (run 18, the model bench past its 30 minutes), 83.5 min on a clean clone of 0284b4c (run 19: spec check 68.0, faults 15.2): under the issue's 100, over its 60 (signoff/pending d10-ci-budget, with what is left); earlier history in docs/runs.md runs 8 to 12 |
+| C2 | CI took 105 min with 4 of 22 rows | `.ci/run`'s wall time on a clean clone; each bench's time (docs/runs.md) | open after issue 13's three attempts: 98.8 min on a clean clone of ec4f142 (run 17), 90.2 min and failed at three jobs a core (run 18, the model bench past its 30 minutes), 83.5 min on a clean clone of 0284b4c (run 19: spec check 68.0, faults 15.2): under the issue's 100, over its 60 (signoff/pending d10-ci-budget, with what is left); with the logic's flow and its setup fault (issue 14), 97.0 min on a clean clone of db0c0a8 (run 25; the setup fault's flow the last to end, failures L18); earlier history in docs/runs.md runs 8 to 12 |
 | C3 | ss settles +72 ps off | the loop bench at ss (`lock_phase_mean_ps` beside `lock_error_ps`); the pfd + cp charge against phase error at every corner (`make pfdcp CORNER=X`) | cause: cp's up dump switch twice the output switch (the shared cascode node stepped 28 mV on each UP pulse); fixed with equal switches: the charge curve's zero crossing -1.5, +4.1, +1.8, -5.5, -9.4 ps at tt, ss, ff, sf, fs (arm low; -3.6 to +1.9 ps armed at tt, ss, ff, -9.6 and -12.3 at sf, fs) (docs/notes/pfd.md); CI's sign-off run of 711a23f: ss, M = 10 45.1 ps (mean -35.6 ps) against 101.0 before; this session's (3959609): lock_ps 2.5 to 52.0 ps at every corner and M (the mean phase -33.9 to +41.8 ps; ss, M = 10 11.0 ps) |
 | C4 | the loop run at sf, M = 11 stopped at its start | the loop bench at sf, M = 9, 10, 11 | VDD, en and the logic's high levels ramp from 0 in 5 ns, the filter held at its start meanwhile (docs/failures.md L9); the loop then did not pull in at sf: cp's PMOS bit gate lines, passed to pref by a PMOS alone, stayed 0.15 to 0.27 V over pref from power-up and the up units were nearly off (L10); each PMOS line now passes through a transmission gate. CI's sign-off run of this session (clean clone of 3959609): sf, M = 9, 10, 11 lock, 6.0, 13.3 and 1.0 ppm, 20.1, 36.3 and 42.7 ps; the phase-step comparison 2.7 to 4.5% there |
 | C5 | duty 51.9% at sf before mismatch | the duty bench: vco + clkbuf + 150 fF, 30 samples, every corner, 0.9 and 1.1 GHz | done: first buffer (a NAND with en, then a larger second stage) and clkbuf balanced together on the real ck edges; without mismatch 49.29 to 50.74% at the five corners (design runs, docs/notes/clkbuf.md); CI's sign-off run, 30 samples at 0.9 and 1.1 GHz at every corner: 48.42 to 52.12%, met |

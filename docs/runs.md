@@ -608,3 +608,42 @@ flow/config.mk and flow/constraint.sdc (docs/logic.md, The flow).
 | the same with tests/faults/flow_setup_long_path.patch (helper) | 4 threads, load about 1 | 1125 s (flow 964) | setup -21.768, hold 0.047, DRC 0, LVS 0, 59 093 um2 |
 | `FLOW_CORES=6 bash benches/flow.sh build`, RTL of 99833ec | flow and DRC into build/flow | 448 + 76 s | built-from a898881ac8f06287 |
 | `signoff sim signoff/pll.toml flow` | the bench, the flow reused | 86 s | the five rows met: 0.734 ns, 0.045 ns, 0, 0, 0 |
+
+## 25. CI's sign-off run of commit db0c0a8 (issue 14: the logic's flow)
+
+`bash .ci/run` (CI=true, empty HOME) on a clean clone of commit db0c0a8 with the shared folder beside it,
+started 23:41 on this session's 8-core machine with nothing else running: `ci wall time: 5817 s` (97.0
+min), verdict `open, every failure is on signoff/pending`, exit 0. pll: SIGNOFF OPEN, spec 3791 s (63.2
+min, 25 of 26 passed; model_freq_step open, the same figures as run 19), faults 2014 s (6 of 6 caught; the
+flow's setup fault read setup_slack_ns = -21.768). The ring's sign-off: SIGNOFF PASS. The flow's early
+build (`FLOW_CORES=2 bash benches/flow.sh build`, beside the benches): flow 3205 s, DRC 235 s; the flow
+bench then found it built and took 3.3 min (setup 0.734 ns, hold 0.045 ns, DRC 0, LVS 0, netlist 0
+failing cases: the figures of run 24). From tools/bench-times.py:
+| bench | runs | shortest (min) | longest (min) | first start (min) | last end (min) |
+|---|---|---|---|---|---|
+| osc | 5 | 25.6 | 30.4 | 0.1 | 30.5 |
+| model | 5 | 14.3 | 19.6 | 0.1 | 19.7 |
+| loop | 15 | 34.1 | 49.2 | 0.1 | 63.2 |
+| duty | 150 | 0.4 | 1.0 | 30.5 | 58.3 |
+| logic | 1 | 2.9 | 2.9 | 57.8 | 60.7 |
+| flow | 1 | 3.3 | 3.3 | 57.9 | 61.2 |
+| standby | 5 | 1.1 | 1.6 | 58.0 | 59.8 |
+| faults | 32 | 0.0 | 33.5 | 63.2 | 96.7 |
+- The osc bench took up to 30.4 min: past the 30-minute time-out it had until commit e7a37b8 (60 now), as
+  the refused run 23 most likely met (docs/failures.md L17).
+- The faults ended with the flow's setup fault, 33.5 min: its flow ran 1843 s (NUM_CORES = 0, all 8
+  threads to OpenROAD; docs/failures.md L18) beside the model faults, which ended about 81 min in.
+- Model rows: cold_start 10.54 to 12.38 us (0.28 us more than run 19 at every point: the two cycles a
+  window of the logic's timing fix, 14 cycles at 20 ns); every other model and loop figure as run 19's.
+
+## 26. The flow's setup fault alone, as sign-off runs it
+
+`OMP_NUM_THREADS=1 bash benches/flow.sh` (sign-off's setting) in a copy of commit db0c0a8's tree with
+tests/faults/flow_setup_long_path.patch applied and the flow's threads at half of `nproc --all` (4),
+nothing else running: flow 1226 s, DRC 158 s, timing 6 s, the netlist bench 99 s; setup_slack_ns =
+-21.768 (fast 3.078), hold_slack_ns = 0.047, drc_errors = 0, lvs_errors = 0, 59 093 um2. netlist_failures
+= 1: netlist_matches_rtl finds one ref cycle, at 0.110 us, where the patched netlist's rdata differs from
+the patched RTL's, just after the register reset's release (not traced: the fault's row is
+flow_setup). `openroad -threads 0` reports 8 threads,
+so CI's run 25 gave that fault's flow all eight (docs/failures.md L18); the bench now asks for
+`nproc --all` explicitly.
