@@ -301,7 +301,9 @@ that line.
 
 Other targets: `make loop CORNER=ss MDIV=11`, `make model CORNER=ss`, `make osc CORNER=ff`, `make duty
 CORNER=sf`, `make standby CORNER=fs` (benches at one corner through `signoff sim`), `make logic` and `make
-synth` (the logic bench and the Yosys check), `make model-dev`, `make pfdcp` and `make noise-dev` (design
+synth` (the logic bench and the Yosys check), `make flow` (the logic through the stock OpenROAD flow:
+routed slack at slow and fast, DRC, LVS and the logic bench on the routed netlist; about 10 min on 8
+cores), `make model-dev`, `make pfdcp` and `make noise-dev` (design
 runs of the model's block benches), `make behav-loop` (the loop on the twins), `make pump-stop` (the D7 deck), `make div pfd
 cp bias clkbuf CORNER=..` (block design decks through `tools/dev-sim`), `make loop-dev FORM=two`
 (the loop bench outside sign-off, in a chosen form), `make loop-sweep` (the whole transistor loop at all
