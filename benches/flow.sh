@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# The logic's flow bench: runs the stock OpenROAD flow on rtl/ (flow/config.mk) into a clean build/flow,
-# then the flow's KLayout DRC, times the routed design at both Liberty corners (flow/report.tcl), runs
+# The logic's flow bench: runs the stock OpenROAD flow on rtl/ (flow/config.mk) into build/flow, then
+# the flow's KLayout DRC, times the routed design at both Liberty corners (flow/report.tcl), runs
 # LVS (flow/lvs.tcl: Magic extraction of the GDS, Netgen against the flow's netlist) and the logic bench
 # on the flow's netlist (benches/logic.sh netlist), and prints exactly five figure lines:
 #   setup_slack_ns = X     worst setup slack over the slow and fast corners
@@ -15,7 +15,9 @@
 #   FLOW_CORES  the flow's threads (default all the cores; CI's early build takes 2, beside the benches)
 #   FLOW_WORK   the flow's WORK_HOME (default build/flow)
 # The flow and its DRC run under a lock (WORK_HOME's .lock), and WORK_HOME/built-from holds a digest of
-# rtl/*.sv and flow/*; a flow built from other sources, or left unfinished, is removed and run again.
+# what they read (rtl/*.sv, flow/config.mk, flow/constraint.sdc); a flow built from other sources, or left
+# unfinished, is removed and run again. The bench's own scripts (flow/report.tcl, flow/lvs.tcl) run on it
+# every time.
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${FLOW_WORK:-$root/build/flow}
@@ -47,7 +49,7 @@ out=$work/bench
 orfs=(make -C "$FLOW_HOME" WORK_HOME="$work" DESIGN_CONFIG="$cfg" NUM_CORES="$cores")
 
 # --- the flow, then its DRC: built once from these sources, under the lock ---
-digest=$(cat "$root"/rtl/*.sv "$root"/flow/config.mk "$root"/flow/constraint.sdc "$root"/flow/*.tcl | sha256sum | cut -c1-16)
+digest=$(cat "$root"/rtl/*.sv "$root"/flow/config.mk "$root"/flow/constraint.sdc | sha256sum | cut -c1-16)
 mkdir -p "$(dirname "$work")"
 exec 9> "$work.lock"
 t0=$(date +%s)

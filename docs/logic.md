@@ -212,8 +212,9 @@ We run `rtl/` through the stock OpenROAD flow for sky130hd in $FLOW_HOME as inst
 
 ### The flow bench (`benches/flow.sh`, rows flow_setup, flow_hold, flow_drc, flow_lvs, logic_netlist)
 - Runs the flow and its DRC (`make drc`: the platform's KLayout deck) into build/flow, once for a given
-  rtl/ and flow/ (a digest in build/flow/built-from; a lock serialises it). CI starts that build beside
-  the benches (`benches/flow.sh build`, two threads), since sign-off reaches the flow's rows last.
+  rtl/, flow/config.mk and flow/constraint.sdc (a digest in build/flow/built-from; a lock serialises
+  it). CI starts that build beside the benches (`benches/flow.sh build`, two threads), since sign-off
+  reaches the flow's rows last.
 - Timing (`flow/report.tcl`, openroad): 6_final.odb with both Liberty corners, the flow's 6_final.sdc
   (the derate kept: the bench fails without it), propagated clocks and the flow's 6_final.spef at both
   corners; worst setup and hold slack of each corner from `sta::worst_slack`, so only constrained paths

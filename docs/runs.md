@@ -647,3 +647,10 @@ the patched RTL's, just after the register reset's release (not traced: the faul
 flow_setup). `openroad -threads 0` reports 8 threads,
 so CI's run 25 gave that fault's flow all eight (docs/failures.md L18); the bench now asks for
 `nproc --all` explicitly.
+
+## 27. The flow bench through sign-off after the review of the change
+
+`signoff sim signoff/pll.toml flow` on commit f31facf's tree with the flow's digest limited to what the
+flow reads (rtl/*.sv, flow/config.mk, flow/constraint.sdc), so the bench built the flow itself, nothing else
+running: flow 508 s on 8 threads (`nproc --all` under sign-off's OMP_NUM_THREADS=1), DRC 91 s, 12.3 min in
+all; setup 0.734 ns, hold 0.045 ns, DRC 0, LVS 0, netlist_failures 0: run 25's figures.
