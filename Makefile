@@ -25,9 +25,9 @@
 #                   through the osc bench at the five corners (DRIFT_JOBS at once), then the movement table
 #                   against the extraction's osc runs of `make test` (tools/movement.py)
 #   make loop-sweep the loop bench's whole transistor run at all 15 points (M = 9, 10, 11 at five corners), its
-#                   table written into docs/runs.md with the commit (tools/loop-sweep.sh, SWEEP_JOBS at once)
+#                   table written into doc/runs.md with the commit (tools/loop-sweep.sh, SWEEP_JOBS at once)
 #   make crossings  each block's shortest design deck at the crossings of the specification's ranges
-#                   (tools/crossings.sh), its table into docs/runs.md
+#                   (tools/crossings.sh), its table into doc/runs.md
 #   make flow       the logic through the stock OpenROAD flow (flow/), then its timing at slow and fast, DRC,
 #                   LVS and the logic bench on its netlist (benches/flow.sh, through signoff sim)
 #   make layout     the ring's layout (layout/vco.tcl, Magic in batch): rewrites build/gds/vco.gds; the targets

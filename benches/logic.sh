@@ -126,7 +126,7 @@ for tool in verilator iverilog vvp python3; do
 done
 # The two simulators run at once (each in its own folder); their lines are printed in a fixed order after
 # both have ended. Verilator compiles its C++ with one job a core: under sign-off the planted logic faults
-# run this bench after the spec check, beside the model fault only (docs/runs.md, CI's budget).
+# run this bench after the spec check, beside the model fault only (doc/runs.md, CI's budget).
 jobs=$(nproc 2>/dev/null || echo 2)
 pids=""
 for sim in verilator icarus; do

@@ -66,7 +66,7 @@ TWIN_EDGE = 70.0      # fdiv = tanh(TWIN_EDGE sin): about 100 ps edges at 50 MHz
 
 # One whole-transistor run a corner: tt at M = 10 (the power row); elsewhere the M whose lock point lies
 # nearest an end of the control window, from the model bench's calibration on the extracted ring
-# (design runs of issue 13, docs/runs.md): ss M = 9, 0.971 V (0.239 V under the top); ff M = 9, 0.681 V
+# (design runs of issue 13, doc/runs.md): ss M = 9, 0.971 V (0.239 V under the top); ff M = 9, 0.681 V
 # (0.181 V over the bottom); sf M = 9, 0.778 V (0.278 V over the bottom); fs M = 10, 1.008 V (0.382 V
 # under the top).
 WHOLE_M = {"tt": 10, "ss": 9, "ff": 9, "sf": 9, "fs": 10}
@@ -95,7 +95,7 @@ def reference_pwl(vdd, rises, t_end):
 
 
 def lock_detector(vdd):
-    """The logic's lock detector (docs/logic.md, Lock): win high LOCK_CYC cycles raises arm, win low
+    """The logic's lock detector (doc/logic.md, Lock): win high LOCK_CYC cycles raises arm, win low
     UNLOCK_CYC cycles drops it; clr = not arm. Two timers on 1 pF and an RS state on 1 pF; behavioural
     sources only, on no circuit node."""
     h = f"{vdd / 2:.4g}"
@@ -595,7 +595,7 @@ def main_loop(argv):
 
 def raise_priority():
     """A whole run is CI's longest (about 35 minutes alone, against about 10 for a two-run point): it runs at
-    nice -5, so the shorter runs fill the other cores around it (docs/runs.md, run 17). The figures do not
+    nice -5, so the shorter runs fill the other cores around it (doc/runs.md, run 17). The figures do not
     depend on it; without the right to it (not root) the run goes on at its priority and says so."""
     try:
         os.nice(-5)

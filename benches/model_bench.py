@@ -62,7 +62,7 @@ C_ROUTE_VCTRL = 10e-15   # the vctrl route at the level above (top/pll.spice, Cw
 GAP_S = 20e-6            # reference loss of the relock row
 RETURN_PHASES = 8
 # Block benches run at once after the ring (run_at_once): four, so that the five corners' model benches share
-# the eight cores when the planted model fault reruns them after the spec check (docs/runs.md, CI's budget)
+# the eight cores when the planted model fault reruns them after the spec check (doc/runs.md, CI's budget)
 # the corners of the specification's jitter rows (figure model.jitter_ps): the noise benches (about half
 # of a model run's CPU) run only there
 JITTER_CORNERS = sorted({c for row in tomllib.loads((ROOT / "signoff" / "pll.limits.toml").read_text())["spec"]

@@ -290,7 +290,7 @@ def ring_isf(run_dir, head, netlist_text, vdd, band, vctrl, f_est, kicks=32, spa
 
 
 # ---------------------------------------------------------------- design run
-# PFD reset overlap (UP and DN both on at zero phase error) by corner: the pfd notes (docs/notes/pfd.md,
+# PFD reset overlap (UP and DN both on at zero phase error) by corner: the pfd notes (doc/notes/pfd.md,
 # results table, "UP / DN width at zero offset", mean of the two), from benches/pfd_dev.sp.
 PFD_T_ON = {"tt": 215.5e-12, "ss": 301.5e-12, "ff": 145e-12, "sf": 177e-12, "fs": 235.5e-12}
 CELLS = ["refbuf", "pfd", "cp", "lpf", "vtoi", "bias", "vco", "clkbuf", "div2", "div23"]

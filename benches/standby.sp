@@ -3,7 +3,7 @@ standby: the whole PLL with en low, total supply current and the level of clk_ou
 * top: divider pll
 * The plan (architecture), Budgets, standby current; the design review, finding C7. The whole PLL
 * (top/pll.spice) on one supply VDD, clk_out into the converter's 150 fF. The logic inputs are sources on
-* their own supply, at the levels the logic leaves in standby (docs/logic.md, Sequencer: the analog blocks
+* their own supply, at the levels the logic leaves in standby (doc/logic.md, Sequencer: the analog blocks
 * powered down, band and pump codes kept):
 *   en = 0 (bias, vtoi, vco off; clkbuf parked), band = 6 and code = 32 (kept codes, mid-range),
 *   hold = 1 (pump held), force = 0 / forceb = 1 (filter not forced), sel = 00, M = 10 (p = 010),
@@ -17,7 +17,7 @@ standby: the whole PLL with en low, total supply current and the level of clk_ou
 * and the two cases' currents (standby_stopped_ua, standby_running_ua).
 * Under sign-off the cells come from the netlist; the two levels above are read by the .include lines
 * below (relative to this folder). With tools/dev-sim, which includes them from the top: lines above,
-* the run folder's parent needs a link top -> the project's top/ (docs/notes/clkbuf.md, Standby).
+* the run folder's parent needs a link top -> the project's top/ (doc/notes/clkbuf.md, Standby).
 .include ../top/divider.spice
 .include ../top/pll.spice
 .options klu

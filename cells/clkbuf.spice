@@ -34,7 +34,7 @@ XRf s1 ac VSS sky130_fd_pr__res_high_po w=0.35 l=60
 
 * I1: 1.2 / 3.9 um, its PMOS in series with the park header. Gate about 8 fF, so the load on ck stays under
 * 15 fF. Drives only I2 (fanout about 1.5), so it is a fast stage and its own imbalance is small. Its P/N
-* sets the chain's duty offset (the self-bias does not cancel it: docs/failures.md, clkbuf 6), about 1.2
+* sets the chain's duty offset (the self-bias does not cancel it: doc/failures.md, clkbuf 6), about 1.2
 * points a um of PMOS: 3.12 um with the header put the pin 1.3 to 1.8 points low, 4.2 um about 0.35 high
 * (mean of 30 mismatch samples 50.1 to 51.2% at sf, fs, ss, tt), 3.9 um centres it.
 XN1 s1 ac VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98

@@ -4,7 +4,7 @@
 # writes build/gds/vco.gds; the device cells and vco.mag go to build/layout/. Devices come from the kit's
 # generators (sky130::*_draw with the matching _defaults); placement and wiring are this script's own
 # coordinates (um). Any Tcl error ends Magic with exit status 1. Floorplan, shielding and matching:
-# docs/notes/vco_layout.md.
+# doc/notes/vco_layout.md.
 #
 # Floorplan (bottom up): VSS rail and the lower bank's band tracks; the nbias channel (VSS, nbias, VSS on
 # m2 under a VSS m3 cover); the NMOS row (ns, ni of each stage, the lower bank beside them); the ring

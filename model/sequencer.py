@@ -1,5 +1,5 @@
 """The sequencer twin: the logic's calibration and lock sequence, in reference cycles (the plan
-(architecture), Logic; docs/logic.md).
+(architecture), Logic; doc/logic.md).
 
 Every window, timeout and threshold comes from the RTL's package, rtl/pll_pkg.sv (lines
 `localparam int NAME = VALUE;`); a name missing there is an error. The band and the trim's D are
@@ -21,7 +21,7 @@ Sequence from enable, in reference cycles of 1 / FREF_HZ:
     lock flag  `win` (|phase error| under 300 ps) high at LOCK_CYC consecutive divided edges, then
                SYNC_STAGES cycles through win's synchroniser
 WIN_GAP_CYC is the band change to a window's start (the counts' synchroniser and one cycle). These are the
-logic's own counts (docs/logic.md, Cycle counts: 50, 218, 179 and 20 at tt); the model bench prints the
+logic's own counts (doc/logic.md, Cycle counts: 50, 218, 179 and 20 at tt); the model bench prints the
 twin's, to be held to the logic bench's. Warm start (standby exit with valid codes): start, SETTLE_CYC at
 vmid, close, acquire, lock flag. Relock: the late guard holds the pump; div_rst and pfd_rst are released on
 the 6th or 7th returning edge (release_cycles), then acquire and lock flag.
@@ -49,7 +49,7 @@ PKG = ROOT / "rtl" / "pll_pkg.sv"
 NAMES = ("FREF_HZ START_CYC SETTLE_CYC W_COARSE W_FINE K_TRIM CODE_MIN CODE_MAX MARGIN_PCT MAX_BAND_STEPS "
          "LOCK_CYC UNLOCK_CYC LOCK_TIMEOUT_CYC LOSS_FCNT RETURN_SYNC REALIGN_CYC WIN_GAP_CYC "
          "SYNC_STAGES").split()
-TRIM_DIVIDE_CYC = 7     # the RTL's trim quotient (6 cycles) and the code's load (1): docs/logic.md, Cycle counts
+TRIM_DIVIDE_CYC = 7     # the RTL's trim quotient (6 cycles) and the code's load (1): doc/logic.md, Cycle counts
 WINDOW_END_CYC = 2      # each window's end: its registered count, then its registered decision (rtl/pll_cal.sv)
 RELEASE_STEP = 1 / 16   # ring periods between the first-edge points of a release (about 60 ps)
 

@@ -26,7 +26,7 @@
 // window of W cycles ends W + 1 cycles after its start, and its decision flags are registered at that
 // end (P_WIN) and acted on one cycle later (P_DEC): two cycles a window more than the count itself, so
 // that no path from the synchronisers to the band's flops is longer than one reference period at the
-// kit's slow corner (docs/logic.md, The flow).
+// kit's slow corner (doc/logic.md, The flow).
 module pll_cal
   import pll_pkg::*;
 (

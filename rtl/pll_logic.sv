@@ -1,4 +1,4 @@
-// pll_logic: the logic of misty-lock (the plan (architecture), Logic; docs/logic.md), top level.
+// pll_logic: the logic of misty-lock (the plan (architecture), Logic; doc/logic.md), top level.
 // Two clock domains: ref (sequencer, search, trim, lock detection, registers) and fcnt (Gray counters
 // on both edges, the reference-loss monitor). Every crossing goes through pll_sync, pll_rst_sync or
 // pll_return_sync. Port names follow the pins of top/pll.spice, except where SystemVerilog reserves

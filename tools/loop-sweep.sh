@@ -1,7 +1,7 @@
 #!/bin/bash
 # make loop-sweep: the loop bench's whole transistor run at M = 9, 10, 11 at five corners (MISTY_LOOP_FORM=whole:
 # benches/loop.py runs the whole deck at every point), through signoff sim on the drawn ring's extraction;
-# then the 15-row table, with the commit, into docs/runs.md (tools/loop-sweep-table.py).
+# then the 15-row table, with the commit, into doc/runs.md (tools/loop-sweep-table.py).
 set -eu
 cd "$(dirname "$0")/.."
 out=build/loop-sweep

@@ -4,7 +4,7 @@
     python3 tools/plot_jitter.py --corner tt
 
 reads build/model/noise_CORNER/jitter.json (written by `python3 benches/noise.py --corner CORNER`) and
-writes docs/img/jitter_CORNER.png: L(f) = S_phi / 2 of each source at the output, 10 kHz to 25 MHz, with
+writes doc/img/jitter_CORNER.png: L(f) = S_phi / 2 of each source at the output, 10 kHz to 25 MHz, with
 each source's integrated jitter in the legend. The plot names the run that made it.
 """
 import argparse
@@ -48,7 +48,7 @@ def main():
     ax.legend(fontsize=7, loc="upper right", title="jitter 10 kHz to 25 MHz, rms", title_fontsize=7)
     fig.text(0.01, 0.01, f"run: {d['command']} (dev header, cells/); plot: tools/plot_jitter.py", fontsize=6)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
-    out = ROOT / "docs" / "img" / f"jitter_{a.corner}.png"
+    out = ROOT / "doc" / "img" / f"jitter_{a.corner}.png"
     fig.savefig(out)
     print(f"wrote {out}")
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Make the small PNG plots of docs/img from design runs (generated files; this script is their generator).
+"""Make the small PNG plots of doc/img from design runs (generated files; this script is their generator).
 
   lock_tt_m10.png   the transistor loop's lock transient at tt, M = 10: frequency per reference cycle, phase
                     error of the divided edge against the reference, and vctrl; from the loop bench's
@@ -24,7 +24,7 @@ import numpy as np  # noqa: E402
 import os
 here = Path(__file__).resolve().parent.parent
 root = Path(os.environ.get("ROOT", here))
-out = here / "docs" / "img"
+out = here / "doc" / "img"
 out.mkdir(parents=True, exist_ok=True)
 missing = []
 

@@ -204,4 +204,4 @@ More detail on some rows:
   - leakage with the clocks stopped (the pfd has no enable);
   - refbuf duty with an asymmetric source or a source that does not swing rail to rail.
 
-Design failures of this block are in docs/failures.md.
+Design failures of this block are in doc/failures.md.

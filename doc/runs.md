@@ -56,7 +56,7 @@ eight simulations sharing the eight cores:
 | 11 | 7, 11 | 57 | 101 | -65 | -72.9 | 5.15 | 1949 |
 
 The phase error decays from about -2.8 ns with a 0.6 us time constant, the filter zero's R2 C2, and is
-still about 45 ps off at 3 us: the `lock_ps` row misses at every M. Cause and fix: docs/failures.md,
+still about 45 ps off at 3 us: the `lock_ps` row misses at every M. Cause and fix: doc/failures.md,
 "Loop and benches" and "Oscillator: vco and vtoi".
 
 ## 4. The pump stops when the reference does (the design review, D7)
@@ -119,11 +119,11 @@ machine loaded by seven other simulations (load 8 to 10): 2296 s wall in all.
 
 The loop settles within 0.2 us of an 8 mV start, so the run was cut to 2.0 us with the step at 1.55 us
 (the lock window 1.05 to 1.55 us). The static +35 ps is the offset of C3 at tt (cp's unequal up switches,
-fixed in this issue: docs/notes/pfd.md). In the same run the first comparison after the release left vctrl
+fixed in this issue: doc/notes/pfd.md). In the same run the first comparison after the release left vctrl
 16 mV under its start at the next divided edge, against 7.5 mV in the model started from the same state
 (the pump's bias still settling 60 ns after power-up): the model comparison starts 4 divided edges after
 the release, from the transistor run's filter state there (benches/loop.py, compare_with_model;
-docs/failures.md L7).
+doc/failures.md L7).
 
 ## 8. CI's sign-off run of this issue: each bench's time, and CI's budget (the review of the first cut, C2)
 
@@ -212,7 +212,7 @@ Design runs of this issue, on the machine shared with two helpers (times are wal
 | duty, extracted | `signoff sim -j 2 ... duty --samples 30` | about 5 min at -j 2, 8 min at -j 1 | F18's attempts, fs and sf |
 | model, extracted | `signoff sim signoff/pll.toml model --corner sf` | about 5.5 min | loop_bw 2.17 to 2.33 MHz, peaking at most 1.06 dB, jitter 7.8 to 9.0 ps, code 22 at M = 9 |
 
-The band plan's steps (docs/notes/vco.md, third cut; docs/failures.md F15 to F17): the 36-unit cut met the
+The band plan's steps (doc/notes/vco.md, third cut; doc/failures.md F15 to F17): the 36-unit cut met the
 plan's schematic targets (ss band 0 at VDD - 0.5 V 1.316 GHz, ff band 15 at 0.5 V 0.795 GHz, worst overlap
 40.4% at sf); its extraction ran at 0.847 of it at tt's fmax and reached 1.121 GHz at ss (`signoff sim
 signoff/pll.toml osc --corner ss` on a scratch copy with the layout key); 44 starving units, extracted: tt
@@ -227,7 +227,7 @@ started 05:21:51 on this session's 8-core machine. There, `make test` ran the dr
 (DRC 24 s, LVS 6 s, pex 5 s, spec 1636 s, its LVS fault caught in 16 s). Of this run, read from its folders:
 | bench | runs | time of one run | note |
 |---|---|---|---|
-| osc (pll) | 5 | 25.5 to 27.7 min | 10.6 min in run 10; the extraction (about 27% slower alone, docs/notes/vco_layout.md) and the ring's own three osc runs beside them |
+| osc (pll) | 5 | 25.5 to 27.7 min | 10.6 min in run 10; the extraction (about 27% slower alone, doc/notes/vco_layout.md) and the ring's own three osc runs beside them |
 | model | 5 | 10.1 to 11.6 min | 286 to 334 s in run 10 |
 | loop, first wave | 8 | 45.6 to 56.7 min | 28 to 43 min in run 10; tt, M = 10: 105130 time points against 105322, 2731 s of analysis against 2091 |
 | loop, second wave | 7 | about 45 to 56 min (from their progress) | started 06:25 to 06:42 |
@@ -429,7 +429,7 @@ bench's final rule, against the deck's own static phase, which the next commit p
 | sf M = 11 | two | 15.1 | 49.9 | -56.6 | 9.5 | 27.7 | 22, 10 of 10 |
 | fs M = 9 | two | 23.4 | 20.9 | -78.4 | 12.7 | 12.7 | 18, 7 of 7 |
 The ten cycles' fitted gain was 81 to 93 uA a ps of error (Icp about 50 uA), and the deck's static phase
--5 to -14 ps; the settling runs' static phase was 12 to 72 ps (the twin's edges: docs/notes/loop.md).
+-5 to -14 ps; the settling runs' static phase was 12 to 72 ps (the twin's edges: doc/notes/loop.md).
 Model rows (M = 9, 10, 11 at each corner): loop_bw 1.96 to 2.35 MHz, peaking at most 1.57 dB, cold start
 10.30 to 12.10 us, relock 1.56 to 1.90 us, pump match at most 2.53%, jitter 5.92 to 6.51 ps at tt and ss
 (4.1 to 9.0 ps at the others, where the next commit no longer runs the noise benches), warm start 2.84 to
@@ -515,7 +515,7 @@ over 54 min on 8 cores even packed without loss.
 
 Design runs (`benches/loop.py loop --form two`, build/dev, the extracted ring) of a trial twin whose fdiv comes
 through a copy of the first div23 cell's mo inverter (2 um / 1 um, about 2 fF of the cell's own gate load),
-driven by the phase twin as bn (docs/failures.md L16; the trial is kept on the branch twin-divider-stage,
+driven by the phase twin as bn (doc/failures.md L16; the trial is kept on the branch twin-divider-stage,
 not on main). ss and sf at M = 10 ran beside CI's run of section 19 at nice 19, ss and sf at M = 11 beside
 the loop sweep (section 21). Against the same points in CI's run of section 19 (the twin as on main) and the
 whole transistor runs of the loop sweep:
@@ -590,12 +590,12 @@ the faults check passed. The part of its output that CI keeps is the tail (the l
 figures and the verdicts), which does not name the row that failed. What the runs here show: the osc bench
 took 23.9 to 27.3 of its 30 minutes in run 19 and 29.0 to 30.0 in run 22, the nearest of any bench to its
 time-out (model 22.3 of 30, loop 57.0 of 90); a time-out there fails every osc row at that corner. Taken as
-the cause (docs/failures.md L17), not shown.
+the cause (doc/failures.md L17), not shown.
 
 ## 24. The logic's flow (issue 14): design runs
 
 On this machine, one run at a time unless said; the flow is the stock OpenROAD flow for sky130hd with
-flow/config.mk and flow/constraint.sdc (docs/logic.md, The flow).
+flow/config.mk and flow/constraint.sdc (doc/logic.md, The flow).
 
 | run | what | wall | result |
 |---|---|---|---|
@@ -630,9 +630,9 @@ failing cases: the figures of run 24). From tools/bench-times.py:
 | standby | 5 | 1.1 | 1.6 | 58.0 | 59.8 |
 | faults | 32 | 0.0 | 33.5 | 63.2 | 96.7 |
 - The osc bench took up to 30.4 min: past the 30-minute time-out it had until commit e7a37b8 (60 now), as
-  the refused run 23 most likely met (docs/failures.md L17).
+  the refused run 23 most likely met (doc/failures.md L17).
 - The faults ended with the flow's setup fault, 33.5 min: its flow ran 1843 s (NUM_CORES = 0, all 8
-  threads to OpenROAD; docs/failures.md L18) beside the model faults, which ended about 81 min in.
+  threads to OpenROAD; doc/failures.md L18) beside the model faults, which ended about 81 min in.
 - Model rows: cold_start 10.54 to 12.38 us (0.28 us more than run 19 at every point: the two cycles a
   window of the logic's timing fix, 14 cycles at 20 ns); every other model and loop figure as run 19's.
 
@@ -645,7 +645,7 @@ nothing else running: flow 1226 s, DRC 158 s, timing 6 s, the netlist bench 99 s
 = 1: netlist_matches_rtl finds one ref cycle, at 0.110 us, where the patched netlist's rdata differs from
 the patched RTL's, just after the register reset's release (not traced: the fault's row is
 flow_setup). `openroad -threads 0` reports 8 threads,
-so CI's run 25 gave that fault's flow all eight (docs/failures.md L18); the bench now asks for
+so CI's run 25 gave that fault's flow all eight (doc/failures.md L18); the bench now asks for
 `nproc --all` explicitly.
 
 ## 27. The flow bench through sign-off after the review of the change

@@ -120,7 +120,7 @@ the runs named are design runs (`tools/dev-sim`, `benches/loop.py`) at the corne
   (`signoff sim signoff/pll.toml osc --corner ss` with the vco's layout key, on a scratch copy), 1.9% over
   band_high's 1.1 GHz: the same thin margin as the second cut (C8). Cause: the extraction put 49 to 53 fF
   of wiring on each ring node against the 12 fF estimate (the ring channel's VSS shield tracks, the banks'
-  metal 4 bars, the inverters' gates contacted at both ends; docs/notes/vco_layout.md), and 35 fF on each
+  metal 4 bars, the inverters' gates contacted at both ends; doc/notes/vco_layout.md), and 35 fF on each
   starving drain against 3 fF; the extracted ring ran at 0.85 of the schematic at band 0's top (tt 0.847,
   ss 0.852). Fix, the band plan re-budgeted from the measured movement: 44 starving units (PMOS 220 um,
   NMOS 82.5 um): extracted, ss band 0 at the top 1.260 GHz, ff band 15 at 0.5 V 0.845 GHz (limit 0.9), sf
@@ -422,12 +422,12 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
 ## Loop and benches
 
 - L1. The whole transistor loop, started 30 mV off its lock point, was still 101 to 105 ps off the
-  reference after 3 us at tt (M = 9, 10, 11; docs/runs.md, run 3). Cause: the first-cut oscillator's
+  reference after 3 us at tt (M = 9, 10, 11; doc/runs.md, run 3). Cause: the first-cut oscillator's
   Kv/f of about 0.75 /V, 3.75 times the plan's budget, made the trim pick code 11 (22 uA); the phase
   error's tail has an area of C2 x 30 mV / Icp and decays with the filter zero's time constant R2 C2 =
   0.6 us, so a small pump current leaves a large, slow tail (and the 30 mV start is 3.75 times the
   frequency step the plan assumed). Fix: a V-to-I with less gain, so the trim picks codes near 30
-  (docs/failures.md, Oscillator).
+  (doc/failures.md, Oscillator).
 - L2. Loop bench: on a 2 us run the figures came out as the bench's "no lock" values although the loop
   had locked. Cause: the 1 us window was chosen by time and had to hold 51 divided edges; with the first
   edge 60 ns after the start it held 50. Fix: the window is the last 50 whole reference cycles (51
@@ -438,7 +438,7 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
   105 ns a point, frequency timed over 20 periods after 60 ns.
 - L4. Pump-stop deck (D7): the pump gave no current at all. Cause: the pfd's late flop has no power-on
   reset and came up set, so the pump was held from the start. Fix: clr high for the first 30 ns, as the
-  logic will hold it while the PLL is disabled (docs/logic.md).
+  logic will hold it while the PLL is disabled (doc/logic.md).
 - L5. Loop bench speed: 0.3 us of the whole transistor loop took 232 s (580 MOSFETs, about 4 Newton
   iterations a step, 15 ms a step with three runs sharing the machine), so 6 us at 15 runs would not fit
   CI's time. Fix: device bypass (27% faster on the same time points) and 3 us simulated, which is still
@@ -450,7 +450,7 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
   levels ramp from 0 in 5 ns, as the osc bench does; the run at sf, M = 11 is in CI's sign-off run.
 
 - L7. Model comparison of the frequency step read 117% at tt, M = 10 (this issue's loop bench on the first-cut
-  cells, docs/runs.md run 7). Cause: the first PFD comparison after the divider's release (fdiv 547 ps
+  cells, doc/runs.md run 7). Cause: the first PFD comparison after the divider's release (fdiv 547 ps
   early) left vctrl 16 mV under its start at the next divided edge in the transistor run (21 mV at its
   lowest) and 7.5 mV under it in the model, which integrates the measured charge curve: 60 ns after power-up the pump's bias lines are still settling, so the first pulse
   is not the settled pump's. Fix: the comparison starts at the fourth divided edge after the release, from
@@ -518,7 +518,7 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
 - L12. The frequency-step comparison's stimulus (the design review of the drawn ring, E1). Until issue 13 the
   loop bench's "frequency step" was vctrl started 8 mV over its lock point with the reference at 50 MHz
   throughout, and its three attempts (L7, L11) kept that stimulus: the loop answered the start's phase error
-  (the divider's first edge up to 1.9 ck periods early, docs/notes/divider.md) and, at sf, the pump's bias
+  (the divider's first edge up to 1.9 ck periods early, doc/notes/divider.md) and, at sf, the pump's bias
   still coming up, so the row read 5 to 123% and meant nothing at any corner (CI's runs of 3959609 and
   29d42e5). Fix: the bench starts at the predicted lock point with the pump's and bias's nodes held at
   their operating point until the release (119 nodes, from a .op of bias + cp at the code); after the lock
@@ -528,7 +528,7 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
   divided by that output step.
 - L13. The frequency-step comparison on the true step, first attempt: over 20% in the settling runs at ss
   (M = 10, 11: 34.9, 28.7%) and sf (24.8, 27.7%), 11.5 to 17.3% in the other settling runs, and 4.5 to
-  9.4% on the whole transistor runs (tt M = 10, ss M = 9); docs/runs.md runs 14 and 16. Which is wrong:
+  9.4% on the whole transistor runs (tt M = 10, ss M = 9); doc/runs.md runs 14 and 16. Which is wrong:
   the settling run's twin, not the loop, and the model only in part. The whole deck (the divider's own
   edges) sits at a static phase of -5 to -14 ps (fitted in the ten cycles) and agrees with the model within
   10%; the settling runs (the twin's fdiv, tanh edges of about 100 ps) sit at 12 to 72 ps, and the twin's
@@ -548,7 +548,7 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
   fade at 30 to 36 ns). Fix: the ignored line is taken out (the decks are otherwise the same, compared line
   by line), so the figures of those runs stand; the deck's docstring says how the filter starts.
 
-- L15. CI's sign-off at three jobs a core (commit 562e8e2, the project's CI, docs/runs.md run 18): the model
+- L15. CI's sign-off at three jobs a core (commit 562e8e2, the project's CI, doc/runs.md run 18): the model
   bench at tt had not finished after its 30 minutes, so two model rows had no figure at tt and the two
   model-bench faults could catch nothing; CI failed at 90.2 min. Cause: sign-off's -j counts commands, and
   each model or loop command runs its block benches up to four at a time, so 24 commands put up to about 60
@@ -557,7 +557,7 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
 
 - L16. The frequency-step comparison on the true step, attempt 2: the settling run's twin given the divider's
   output stage (fdiv through a copy of the first div23 cell's mo inverter, driven by the phase twin), since
-  the twin's ideal 70 to 80 ps edge was what L13 found moving the pfd's static phase. Result (docs/runs.md
+  the twin's ideal 70 to 80 ps edge was what L13 found moving the pfd's static phase. Result (doc/runs.md
   run 20): at ss the settling run's static phase came 16 to 18 ps nearer the whole run's, its lock figures
   nearer the whole run's (ss, M = 10: 49.0 ppm and 61.7 ps against 95.8 and 89.6) and the frequency step
   19.2 and 23.5% (was 34.9 and 28.7); at sf the static phase went 62 and 63 ps down, past the whole run's, and the
@@ -568,13 +568,13 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
   which can run first from the predicted lock point), not against the divider's edge alone.
 
 - L17. The project's CI on commit e67d050 failed at 79.4 min with the spec check failed off the pending list
-  (docs/runs.md run 23); the tail that CI keeps does not name the row. Likeliest cause: the osc bench's
+  (doc/runs.md run 23); the tail that CI keeps does not name the row. Likeliest cause: the osc bench's
   30-minute time-out, which the bench reached in run 22 (29.0 to 30.0 min) and nearly in run 19 (27.3): a
   figure that fails on the machine's load, not the design. Fix: the osc and model benches' time-outs at 60
   and 45 min (about twice their longest CI time; CI's wall time stays the budget), and tools/ci-test prints
   the failed items that are not on signoff/pending last, beside the verdicts, so that CI's tail names them.
 
-- L18. CI's run of commit db0c0a8 took 97.0 min (docs/runs.md run 25), 13.5 more than run 19: the flow's
+- L18. CI's run of commit db0c0a8 took 97.0 min (doc/runs.md run 25), 13.5 more than run 19: the flow's
   setup fault, the last run to end, built its flow in 1843 s beside the model faults. Its patched logic is
   7305 Yosys cells against the design's 2751 (three 16 x 16 multiplies), and its flow alone took 964 to
   1226 s on 4 threads (runs 24 and 26). Found on the way: benches/flow.sh gave the flow half of `nproc`,
@@ -633,7 +633,7 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
   window's count and per-cycle totals registered every cycle, the decision flags registered at the
   window's end and acted on one cycle later (two cycles a window, 14 cycles a cold start at tt, the
   twin's WINDOW_END_CYC), and the margin check as 100 (target - c_lo) >= MARGIN_PCT D (shorter sums, the
-  same integers). The routed design meets 0.73 ns at slow (The flow, docs/logic.md).
+  same integers). The routed design meets 0.73 ns at slow (The flow, doc/logic.md).
 - A calibration that cannot succeed looped for ever: with no band reaching the target, pll_cal ended
   with valid low, the sequencer closed the loop, the lock timeout ran out and a new full calibration
   started, every 17 us or so. Fix: a full calibration whose target is out of reach (band 0 too slow at
@@ -716,7 +716,7 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
   (search 211, trim 174, close 21) against the logic bench's 453 (208, 175, 20). Cause: the twin put
   WIN_GAP_CYC before the first coarse window (the RTL sets the first band while the level settles), left
   out the trim's quotient and code load (7 cycles) and added REALIGN_CYC to the close. Fix: the twin's
-  formulas follow docs/logic.md's cycle counts; 453 at tt, ss and fs.
+  formulas follow doc/logic.md's cycle counts; 453 at tt, ss and fs.
 - Code rounded half to even. The twin's code_of used Python's round(); the RTL (and rule.py since the
   logic's change) rounds half up in integers. Fix: floor((2 K_TRIM N + D) / (2 D)). No run so far had
   K_TRIM N / D at an exact half, so no printed code changed.
@@ -731,7 +731,7 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
   the spread at each M (blocks.divider_release, 16 release points); cold start, warm start and relock run
   the first edge every 1/16 ring period over it, both release edges for the relock, and report the worst:
   at tt cold start 10.54 / 11.08 / 10.56 us (was 10.46 / 10.88 / 10.44), relock 1.58 / 1.58 / 1.56 us (was
-  1.50), warm start 2.88 / 3.42 / 2.90 us (its stretch row missed at M = 10 by more); docs/notes/model.md.
+  1.50), warm start 2.88 / 3.42 / 2.90 us (its stretch row missed at M = 10 by more); doc/notes/model.md.
 
 ## Layout: vco (layout/vco.tcl)
 

@@ -13,13 +13,13 @@ inverted. Sizing rule: an input edge reaches `out` through the odd stages (I1, I
 and through the even stages (I2, I4) on the other; at a skewed corner each stage's rise/fall imbalance is a
 roughly fixed share of its delay, so they cancel when the odd stages' delays add up to the even stages'
 (I1, I3, I5 fast; I2, I4 slow). The self-bias makes the duty independent of ck's DC level; it does not
-cancel a threshold offset (docs/failures.md, clkbuf 6).
+cancel a threshold offset (doc/failures.md, clkbuf 6).
 
 Park and standby (finding C7). `en` low:
 - vco: the ring stops with n1 held at VDD (the ring's own pull-up); the first buffer's first stage is a
   NAND with `en` (series footer, small parallel pull-up), so nb goes high and **ck parks low**. ck low,
   not high, because the divider's TSPC prescaler draws about 58 uA at tt with ck held high and 0.1 uA with
-  ck held low (docs/failures.md, clkbuf 8).
+  ck held low (doc/failures.md, clkbuf 8).
 - clkbuf: I1 is a NOR with `enb` (series PMOS header, small NMOS pull-down on s1); s1 low, so I2..I5
   settle to `out` low. Rf takes `ac` to s1 = 0 V with no current, so no stage has both devices on. `ac`
   parks at VSS to match ck parked low: Cc holds no charge, and the first rising ck edge at restart lifts
@@ -82,7 +82,7 @@ All 300 values are in 48.42 to 52.12% (limit 47 to 53): the row is met at every 
 the upper limit (ss, 0.9 GHz) and 1.42 from the lower (ff, 1.1 GHz). The pin's sigma is about 0.55 to
 0.75 of ck's: the self-biased chain passes part of ck's error (see below).
 
-Where the mismatch comes from (sf, 8 seeds of a copy of the deck with MC_MM_SWITCH=1, docs/failures.md,
+Where the mismatch comes from (sf, 8 seeds of a copy of the deck with MC_MM_SWITCH=1, doc/failures.md,
 clkbuf 11): ck's sigma is about 1.5% with the first stage as drawn and about 1.05% with it four times wider;
 the same seeds stay the extremes. About 1% of ck's sigma at sf is the ring's N/P current balance, which the
 vtoi mirror diodes set (5 mV on pbias moves ck's duty 0.6 points at sf); the rest is the first stage. The
@@ -135,7 +135,7 @@ parent needs a link `top` to the project's `top/` (e.g. `ln -s ../../top build/c
 - ff: all of it is the divider: with ck parked low, the prescaler div2 draws 79 uA and the two fcnt div2s
   17 and 29 uA (a scratch deck of the divider alone at ff, operating point): each TSPC stage keeps one
   dynamic node in either clock level, and at ff it sits near mid-rail. Open for the divider
-  (docs/failures.md, clkbuf 12).
+  (doc/failures.md, clkbuf 12).
 - Per block at fs, reference stopped (operating point of a copy of `top/pll.spice` with one ammeter a
   block, with the first park cut of this issue: vco second stage 14.4 / 6 um, clkbuf I1 4.2 um): vtoi 5.1,
   clkbuf 2.2, pfd 2.0, divider 1.9, cp 1.5, bias 0.8, vco 0.6, refbuf 0.2 uA (leakage at 125 C).
@@ -156,4 +156,4 @@ parent needs a link `top` to the project's `top/` (e.g. `ln -s ../../top build/c
   twice as wide) adds to the first buffer's share.
 - The standby current's budget at ff is not met (divider). ss and sf have no budget in the plan.
 
-Design failures of this block: docs/failures.md (clkbuf), with notes 8 to 12 from this issue.
+Design failures of this block: doc/failures.md (clkbuf), with notes 8 to 12 from this issue.

@@ -123,7 +123,7 @@ Reading the tables:
 - **Standby current, cp alone, iref = 0** (bias en low; scratch op deck; cp on its own supply; code 63, out at
   VDD / 2): 0.15 uA at fs (125 C, 1.89 V) with hold high, 0.43 uA with hold low; 0.26 nA at ff (0.64 nA
   with hold low). It was 2.43 uA at fs before.
-- **PMOS gate lines through transmission gates (the loop at sf; docs/failures.md L10).** Each PMOS bit's
+- **PMOS gate lines through transmission gates (the loop at sf; doc/failures.md L10).** Each PMOS bit's
   gate line was passed to pref by a PMOS alone. pref is 0.78 V at sf, and a PMOS whose body is at VDD
   cannot bring a line that low: from power-up the on bits' lines stayed at 0.94 to 1.06 V, the up units
   were nearly off, and the loop did not pull in at sf. The operating point finds the other solution (lines
@@ -158,4 +158,4 @@ static-current and leakage figures of the previous section.
   draws 0.79 uA at fs with en low (scratch op deck; the bias cell is not this issue's work here). A bench that
   prints the whole PLL's standby current is not built here.
 
-Design failures of this block are in docs/failures.md.
+Design failures of this block are in doc/failures.md.

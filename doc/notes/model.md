@@ -90,7 +90,7 @@ Not modelled yet: the PFD's own noise, the divider, the output buffer (clkbuf), 
 ## Results (design runs)
 
 `python3 benches/noise.py --corner CORNER --mdiv 10` (dev header), then `python3 tools/plot_jitter.py --corner
-CORNER` (docs/img/jitter_tt.png, docs/img/jitter_ss.png). The loop's figures use the filter as measured at the
+CORNER` (doc/img/jitter_tt.png, doc/img/jitter_ss.png). The loop's figures use the filter as measured at the
 corner and C3 with vtoi's measured input. Two cuts of vtoi: k = 1 (cells/ as they stood at 16:00 UTC for tt
 and 16:05 UTC for ss) and k = 4 (vtoi scaled by 4 and the filter's C3 device shrunk to keep C3's total:
 cells/vtoi.spice, cells/lpf.spice as they stood at 22:02 UTC for both corners; these runs also made the two
@@ -207,7 +207,7 @@ constants where rule.py and the package differ (`rule_rtl_differences`). Cycles,
 | close | SETTLE_CYC at vmid; then the loop acquires from every capacitor at vmid |
 | lock flag | win high at LOCK_CYC consecutive divided edges + SYNC_STAGES |
 
-With one trim round these are the logic's own counts (docs/logic.md, Cycle counts): 50, 208, 175 and 20,
+With one trim round these are the logic's own counts (doc/logic.md, Cycle counts): 50, 208, 175 and 20,
 453 cycles (9.06 us) before the loop closes; the model bench prints the twin's counts for each M and
 corner. Cold start: those cycles, then acquisition from vmid. Warm start: START_CYC, SETTLE_CYC at vmid,
 acquisition, lock flag. The acquisition from vmid is the same run at both (times from the close), so the
@@ -221,7 +221,7 @@ div_rst, which resets only the three 2/3 cells: the prescaler must run while div
 (ck / 8) comes from it and the logic counts fcnt in calibration with div_rst high (rtl/pll_seq.sv: rst_pd
 is high in every state but ACQ and LOCK; rtl/pll_cal.sv counts fcnt's Gray counts). So the first fdiv edge
 follows the first pq edge the chain counts after the release: 2M - 2 + s + d to 2M + s + d ck periods
-after it (s the release's setup time, d the delay; docs/notes/divider.md, First edge after the release),
+after it (s the release's setup time, d the delay; doc/notes/divider.md, First edge after the release),
 where the model had assumed N to N + 1 ring periods: up to 1.7 ring periods late instead of early. The
 model bench measures the span at the corner and each M (`blocks.divider_release`) and the twin runs each
 release at first edges every 1/16 ring period over it (`RELEASE_STEP`), the ring's phase at the release

@@ -2,7 +2,7 @@
 
 Script `layout/vco.tcl` (Magic in batch, `make layout`), cell `vco` of `cells/vco.spice`, configuration
 `signoff/vco.toml` (kind analog). The GDS (`build/gds/vco.gds`) is built, never committed. Picture:
-`docs/img/vco_layout.png`, drawn from that GDS by `tools/plot_layout.py`.
+`doc/img/vco_layout.png`, drawn from that GDS by `tools/plot_layout.py`.
 
 ## How it is built
 
@@ -108,7 +108,7 @@ be about 30 ps, a large share of a stage's delay.
     make layout                                          # build/gds/vco.gds, log build/layout.log
     signoff run signoff/vco.toml --only drc,lvs,pex      # reports in build/signoff/vco/
     signoff extract signoff/vco.toml vco                 # build/extracted/vco.spice
-    $PYTHON_EXE tools/plot_layout.py                     # docs/img/vco_layout.png
+    $PYTHON_EXE tools/plot_layout.py                     # doc/img/vco_layout.png
 
 ## Oscillator bench at tt: schematic against the extracted ring
 
@@ -138,5 +138,5 @@ capacitance to a node in every band, a larger share of band 0's node (all switch
 so the fastest band moves most and the overlap between adjacent bands grows. Wall times with the machine
 shared. Not run: the other corners. band_high (fmax at least 1.1 GHz on the extracted ring at tt, ss and
 ff, signoff/vco.toml) is judged by `signoff run signoff/vco.toml`; with the schematic's ss fmax of 1.316
-GHz (docs/notes/vco.md) the tt ratio would put the extracted ss fmax near 1.11 GHz: an estimate, not a
+GHz (doc/notes/vco.md) the tt ratio would put the extracted ss fmax near 1.11 GHz: an estimate, not a
 run.

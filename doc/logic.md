@@ -1,7 +1,7 @@
 # The logic (`rtl/`, SystemVerilog, sky130_fd_sc_hd)
 
 The plan (architecture), Logic, as built, with the rules the second review's cases R1 to R4 added (the
-review table, docs/review.md). Synthesisable SystemVerilog, one module a file; every window, timeout and
+review table, doc/design_review.rst). Synthesisable SystemVerilog, one module a file; every window, timeout and
 threshold is a `localparam int` of `rtl/pll_pkg.sv` (one a line, plain integers: the model's sequencer
 twin parses them). Figures below come from `bash benches/logic.sh` (Verilator 5.046 and Icarus 13; the
 behavioural ring runs on the oscillator bench's tt table) and `bash benches/logic.sh synth` (Yosys 0.69,
@@ -82,7 +82,7 @@ every calibration the bench runs):
   cycles of successive approximation find it.
 - Missing reference edges short of a confirmed loss: a missing edge makes one logic cycle two reference
   periods long while fcnt counts on; one missing edge in the vhi window moved the code from 25 to 23 at
-  M = 10 before this check (docs/failures.md). Each cycle's count (N / 4 half-counts, 4.5 to 5.5 at the
+  M = 10 before this check (doc/failures.md). Each cycle's count (N / 4 half-counts, 4.5 to 5.5 at the
   target) is compared with the smaller of the two cycles' before it (dref); a cycle counting 2 dref - 1
   or more held a missing edge, and the window it falls in is counted again (at most MISS_RETRY = 3 times,
   then its count is used). The check is off while dref < MISS_DREF_MIN = 4 (ring under 0.8 GHz). A loss
@@ -248,7 +248,7 @@ Last run (`signoff sim signoff/pll.toml flow` on the RTL of commit 99833ec, the 
 - The planted fault `tests/faults/flow_setup_long_path.patch` (three 16 x 16 multiplies in series into a
   register read on rdata) gave setup_slack_ns = -21.768 (slow) in a copy, with hold 0.047, DRC 0, LVS 0
   and 59 093 um2; its flow took 964 s on 4 threads.
-- CI's run of commit db0c0a8 (docs/runs.md run 25) printed the same five figures, the flow built by CI's
+- CI's run of commit db0c0a8 (doc/runs.md run 25) printed the same five figures, the flow built by CI's
   early build on two threads beside the benches (3205 s, DRC 235 s), and caught the setup fault
   (setup_slack_ns = -21.768).
 

@@ -161,15 +161,15 @@ reset while fi is high).
 
 ## Standby hold (en)
 
-The problem: in standby the ring parks ck low (docs/notes/clkbuf.md, Standby), and each div2's qb, the
+The problem: in standby the ring parks ck low (doc/notes/clkbuf.md, Standby), and each div2's qb, the
 register's stage-3 output, floats while ck is low (MP4 off with d3 precharged, MN5 off). At ff (-40 C,
 1.89 V) it leaked to mid-rail (prescaler qb 0.89 V, pq 0.77 V; the fcnt div2s' d3 and qb part-way too), so
 stage 1 and the output inverter conducted: 126 uA with the reference stopped, 133 uA with it running
-(docs/failures.md, clkbuf 12).
+(doc/failures.md, clkbuf 12).
 
 The fix: one PMOS a div2, MPH (0.42/0.15 um, the kit's minimum width, the least drain on qb), from VDD to
 qb with its gate on en, the PLL's enable, which is low exactly when the ring is stopped (the logic's OFF and
-STBY states; docs/logic.md, Sequencer). With en low and ck low: qb = VDD (MPH; MN5 is off, so nothing
+STBY states; doc/logic.md, Sequencer). With en low and ck low: qb = VDD (MPH; MN5 is off, so nothing
 fights it), g3 = 0 (MN1), d3 = VDD (MP3), q = 0. So the next div2's ck (pq, c4) and the first div23's fi
 park low as well, and every gate node of the divider is driven to a rail: the div23 cells, with fi low and
 rst high, hold a, bn, ga, gb low (the reset devices) and da, db high (precharge), fo low and mo high. en
@@ -206,7 +206,7 @@ k = 4); with it (the same deck, tools/dev-sim, the hold in): tt 7.09, ss 7.81, s
 the reference stopped), ff 7.59 uA. The fs rise, 15.1 uA, is the scaled V-to-I's leakage at 125 C: the tree
 with the 4x V-to-I and without the hold reads the same 35.77 uA at fs (and 132.9 uA at ff). The sf figure before the hold depends on where the floating nodes drift (16.7 uA
 in the buffer's notes, 25.7 uA here). What remains: with the reference stopped, leakage only (0.003 to 0.5
-uA, and 13.0 uA at fs, 125 C, spread over the blocks: docs/notes/clkbuf.md, Standby); with it running, about
+uA, and 13.0 uA at fs, 125 C, spread over the blocks: doc/notes/clkbuf.md, Standby); with it running, about
 6.9 to 7.7 uA more, the 50 MHz reference switching the reference buffer and the pfd's input path. The
 divider's own nodes in standby at ff (a copy of the deck printing them at 39 ns): every div2 qb 1.89 V,
 g3 and q below 1 uV, d3 1.89 V; every div23 a, bn, ga, gb below 0.1 uV, da, db 1.89 V.
@@ -246,7 +246,7 @@ fcnt (ck / 8) comes from it and the logic counts fcnt in calibration with div_rs
 rst_pd, high in every state but ACQ and LOCK). So where the release falls against pq sets which pq edge
 the chain counts first, and the first fdiv edge comes 2M - 2 + s + d to 2M + s + d ck periods after the
 release. The deck measures it, and the model takes it from the same measurement at the corner
-(docs/notes/model.md, Sequencer twin).
+(doc/notes/model.md, Sequencer twin).
 
 - Deck: ideal ck at each M's target (0.9, 1.0, 1.1 GHz for M = 9, 10, 11), en high; one transient per M,
   rst high 4 ck periods and released 17 times, each (2M + 6 + 1/8) ck periods after the one before: 16
@@ -286,7 +286,7 @@ the deck (a script in build/helperB/blk calling it for every corner and M): all 
 ck periods of the deck's; 16 to 28 s a call on the shared machine (one transient of about 160 ck periods).
 
 Not done: releases closer to the setup edge than the 1/8 ck step (a partial level there is not
-characterised; the model's span covers the step: docs/notes/model.md); the logic flop's delay from the
+characterised; the model's span covers the step: doc/notes/model.md); the logic flop's delay from the
 reference edge to div_rst's fall, which adds to the first edge in the loop.
 
-Design failures of this block are in docs/failures.md.
+Design failures of this block are in doc/failures.md.
