@@ -1,27 +1,12 @@
-# vco layout: the three-stage current-starved ring, its MIM band banks, switches and first buffer
-# (cells/vco.spice, subcircuit vco). Magic in batch, from the project's root:
-#   make layout   (magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/vco.tcl)
-# writes build/gds/vco.gds; the device cells and vco.mag go to build/layout/. Devices come from the kit's
-# generators (sky130::*_draw with the matching _defaults); placement and wiring are this script's own
-# coordinates (um). Any Tcl error ends Magic with exit status 1. Floorplan, shielding and matching:
-# doc/notes/vco_layout.md.
-#
-# Floorplan (bottom up): VSS rail and the lower bank's band tracks; the nbias channel (VSS, nbias, VSS on
-# m2 under a VSS m3 cover); the NMOS row (ns, ni of each stage, the lower bank beside them); the ring
-# channel (n1, n2, n3 on m2 between VSS tracks, across all stages); the PMOS row (ps, pi, the upper bank
-# beside them); the pbias channel (VDD, pbias) and the VDD rail; the upper bank's band tracks and an upper
-# VSS rail. The first buffer is a column of its own left of stage 1, on n1.
-# Layers: m1 in devices, gate bars and the band lanes; m2 horizontal (tracks, straps, stubs); m3 vertical
-# (lanes, trunks) and the MIM bottom plates; m4 the MIM top plates and the banks' bars.
+# vco layout: ring, MIM band banks, switches and first buffer
 
-# ---------------------------------------------------------------- sizes (cells/vco.spice)
-# ring stage, the same for the three stages (cells/vco.spice, the band plan's third cut); fingers: as few as
-# keep a finger short enough
+# ---------------------------------------------------------------- sizes
+# ring stage, fingers
 set ps_w 220;   set ps_l 0.35; set ps_nf 4   ;# XMps*: PMOS starving (pfet_01v8_lvt), bias: gates contacted on one end
 set pi_w 30;    set pi_l 0.35; set pi_nf 2   ;# XMpi*: inverter PMOS (pfet_01v8_lvt), gates contacted on both ends
 set ni_w 16;    set ni_l 0.3;  set ni_nf 1   ;# XMni*: inverter NMOS (nfet_01v8_lvt), gate contacted on both ends
 set ns_w 82.5;  set ns_l 0.3;  set ns_nf 2   ;# XMns*: NMOS starving (nfet_01v8_lvt), bias: gates contacted on one end
-# band bank per ring node: bit b has cap_units($b) MIM units of mim_w x mim_l and a switch sw_w($b)
+# band bank per ring node
 set mim_w 2.52; set mim_l 2.52
 set cap_units {1 2 4 8}
 set cap_cols {1 1 1 1}                       ;# columns of units per bit (a bit is nx columns x units/nx rows)
@@ -41,7 +26,7 @@ proc R {layer x0 y0 x1 y1} {
     box values [g5 $x0]um [g5 $y0]um [g5 $x1]um [g5 $y1]um
     paint $layer
 }
-# vias with their metal pads (via1 0.26, via2 0.28, via3 0.32 in Magic's contact sizes)
+# vias with their metal pads
 proc V1 {x y} {
     R m1 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
     R m2 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
@@ -57,15 +42,12 @@ proc V3 {x y} {
     R m4 [expr {$x-0.24}] [expr {$y-0.24}] [expr {$x+0.24}] [expr {$y+0.24}]
     R via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
 }
-# horizontal m2 line of width 0.32 (tracks 0.4), vertical m3 line of width 0.4
+# m2 and m3 lines
 proc H2 {x0 x1 y {wd 0.32}} { set h [expr {$wd/2.0}]; R m2 $x0 [expr {$y-$h}] $x1 [expr {$y+$h}] }
 proc V3L {x y0 y1 {wd 0.4}} { set h [expr {$wd/2.0}]; R m3 [expr {$x-$h}] $y0 [expr {$x+$h}] $y1 }
 proc V4L {x y0 y1 {wd 0.6}} { set h [expr {$wd/2.0}]; R m4 [expr {$x-$h}] $y0 [expr {$x+$h}] $y1 }
 
-# A MOSFET from the kit's generator, in its own cell (one per size; w is the finger width), placed by
-# its tap ring: xa "c" puts the device centre at x, "l" the ring's left side; ya "c", "bot" or "top" the
-# same for y. The generator's tap ring is pushed out (set_x/y_to_guard) to leave room for the gate vias;
-# rm names the ring sides (l r t b) that get m1. gs: gate contacts at top, bot or both.
+# MOSFET cell from the kit's generator
 proc devcell {kind w l nf gs rm} {
     array set gen {n nfet_01v8 nl nfet_01v8_lvt p pfet_01v8 pl pfet_01v8_lvt}
     set g $gen($kind)
@@ -79,7 +61,7 @@ proc devcell {kind w l nf gs rm} {
         load $cell -silent
         box values 0 0 0 0
         sky130::sky130_fd_pr__${g}_draw $p
-        # the device's own centre: the generator shifts it off the origin when one gate side has no contacts
+        # device centre
         box values -200um -200um 200um 200um
         select clear
         select area ndiff,ndiffc,nfet,nfetlvt,pdiff,pdiffc,pfet,pfetlvt
@@ -113,16 +95,16 @@ proc dev {name kind w l nf gs rm xa x ya y} {
     set D($name,rx1) [expr {$cx + [lindex $fb 2]}]; set D($name,ry1) [expr {$cy + [lindex $fb 3]}]
     set D($name,g2p) [expr {[string index $kind 0] eq "p" ? 0.32 : 0.275}]
 }
-# finger pitch, strip (source/drain contact column) and gate positions
+# finger, strip and gate positions
 proc pitch {n} { global D; set l $D($n,l); if {$D($n,nf) > 1 && $l < 0.185} {set l 0.185}; return [expr {$l + 0.29}] }
 proc sx {n i} { global D; return [g5 [expr {$D($n,cx) + ($i - $D($n,nf)/2.0) * [pitch $n]}]] }
 proc gx {n j} { global D; return [g5 [expr {$D($n,cx) + ($j + 0.5 - $D($n,nf)/2.0) * [pitch $n]}]] }
 proc stop {n} { global D; return [expr {$D($n,cy) + $D($n,w)/2.0}] }
 proc sbot {n} { global D; return [expr {$D($n,cy) - $D($n,w)/2.0}] }
-# strip i at fraction f of its height (0 bottom, 1 top), clear of the strip ends by the via pad
+# strip height at fraction f
 proc sy {n f} { global D; set w $D($n,w); set a 0.16; set h [expr {$w - 2*$a}]
     return [g5 [expr {[sbot $n] + $a + $f*$h}]] }
-# gate bar over the generator's poly contacts on side s (top/bot), widened outward for a via; returns the via centre
+# gate bar, returns its via centre
 proc gbar {n s {xext ""}} {
     global D
     set sg [expr {$s eq "top" ? 1 : -1}]
@@ -133,7 +115,7 @@ proc gbar {n s {xext ""}} {
     if {$sg > 0} {R m1 $x0 $yin $x1 $yout} else {R m1 $x0 $yout $x1 $yin}
     return [g5 [expr {$yin + $sg*0.16}]]
 }
-# m1 from strip i to the ring side (l or r) at height y: ties a source to the device's own tap ring
+# source tie to the tap ring
 proc tie {n i side y} {
     global D
     set x [sx $n $i]
@@ -144,7 +126,7 @@ proc tie {n i side y} {
 
 # ---------------------------------------------------------------- the cell
 if {[catch {
-# work in build/layout (fresh each run), write build/gds/vco.gds
+# run folder and output
 set root [file dirname [file dirname [file normalize [info script]]]]
 file mkdir $root/build/layout $root/build/gds
 cd $root/build/layout
@@ -153,21 +135,21 @@ cellname rename (UNNAMED) vco_scratch
 load vco -silent
 snap internal
 
-# finger widths (the generator's w is one finger's)
+# finger widths
 set ps_wf [expr {$ps_w / double($ps_nf)}]; set pi_wf [expr {$pi_w / double($pi_nf)}]
 set ni_wf [expr {$ni_w / double($ni_nf)}]; set ns_wf [expr {$ns_w / double($ns_nf)}]
 
-# ---- MIM cells, one per bit (kit generator: ny units in a column, top plates and bottom plates joined on m4)
+# ---- MIM cells, one per bit
 set fh [expr {$mim_l + 0.4}]           ;# a unit's bottom plate height
 set mdy [expr {$fh + 1.2}]             ;# unit pitch in a column
-# one unit, to learn where the generator puts a cap's centre from its origin
+# one unit, as a probe
 load mim_probe -silent
 box values 0 0 0 0
 sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $mim_w l $mim_l]]
 set fb [cellname property mim_probe FIXED_BBOX]
 select top cell
 set bb [box values]
-# cap centre from the unit's left side, and the unit's width
+# cap centre and unit width
 set ccl [expr {([lindex $fb 0] + [lindex $fb 2]) * 0.0025 - [lindex $bb 0] * 0.005}]
 set pw [expr {([lindex $bb 2] - [lindex $bb 0]) * 0.005}]
 load vco -silent
@@ -185,7 +167,7 @@ foreach b {0 1 2 3} {
     set bb [box values]
     set MC($b,cell) $cell; set MC($b,n) $ny; set MC($b,nx) $nx
     set MC($b,x0) [expr {[lindex $bb 0] * 0.005}]; set MC($b,x1) [expr {[lindex $bb 2] * 0.005}]
-    # cap centre x of column 0 from the origin, and the column pitch
+    # column 0 centre and pitch
     set MC($b,ccx) [expr {$MC($b,x0) + $ccl}]
     set MC($b,dx) [expr {$nx > 1 ? ($MC($b,x1) - $MC($b,x0) - $pw) / ($nx - 1) : 0}]
     set MC($b,y0) [expr {[lindex $bb 1] * 0.005}]; set MC($b,y1) [expr {[lindex $bb 3] * 0.005}]
@@ -216,9 +198,7 @@ set y_bandhi {}                         ;# the upper bank's band tracks (m2), ov
 foreach b $bank_hi { lappend y_bandhi [expr {$y_vddr + 1.4 + 0.8 * [llength $y_bandhi]}] }
 set y_vsst [expr {[lindex [concat $y_vddr $y_bandhi] end] + 1.4}]  ;# upper VSS rail (m2, 1.2 wide)
 set y_top [expr {$y_vsst + 0.8}]
-# the two banks: each bit top-aligned under (lower bank) or bottom-aligned over (upper bank) an m4 bar
-# that runs along the ring channel and meets the stage's output lane there; each bit's switch on the far
-# side of its plates (the static band gates take the long way to their tracks)
+# bank placement and switch rows
 set y_tbar(lo) [expr {$y_nrt - 0.4}]    ;# m4 bars joining the banks' top plates (0.8 wide)
 set y_tbar(hi) [expr {$y_pb + 0.4}]
 set swh {}
@@ -246,7 +226,7 @@ foreach b {0 1 2 3} {
     set MC($b,ptop) [expr {$MC($b,pbot) + $MC($b,h)}]
 }
 
-# ---- buffer column (x from 0): lanes ck, nb, n1, en (m3); PMOS top-aligned, NMOS bottom-aligned
+# ---- buffer column
 set x_trb 0.6                           ;# buffer column's VSS (low) and VDD (high) trunks
 set x_ck 1.6
 set y_bt [expr {$y_pb + 16.0}]          ;# buffer PMOS ring tops
@@ -262,7 +242,7 @@ dev b1n n $b1n_w $buf_l 1 top lr c $x_n1 bot $y_bb
 dev b1e n $b1e_w $buf_l 1 top lr c $x_en bot $y_bb
 set X1 [expr {$D(pu,rx1) + 1.4}]        ;# stage 1 column's left side
 
-# buffer NMOS: b2n (ck | VSS), b1n (nb | xb), b1e (xb | VSS); gates on the top
+# buffer NMOS
 tie b2n 1 r [sy b2n 0.5]; tie b1e 1 r [sy b1e 0.5]
 set y1 [sy b2n 0.5]; V1 [sx b2n 0] $y1; H2 $x_ck [sx b2n 0] $y1; V2 $x_ck $y1                ;# ck
 set y1 [sy b1n 0.0]; V1 [sx b1n 0] $y1; H2 $x_nb [sx b1n 0] $y1; V2 $x_nb $y1                ;# nb
@@ -275,7 +255,7 @@ H2 $x_trb $D(b1e,rx1) $y_bs; V2 $x_trb $y_bs
 foreach n {b2n b1n b1e} { V1 $D($n,rx0) $y_bs; V1 $D($n,rx1) $y_bs }
 V3L $x_trb [expr {$y_vssr - 0.6}] [expr {$y_bs + 0.2}] 0.8                                    ;# buffer VSS trunk
 V2 $x_trb $y_vssr
-# buffer PMOS: b2p (ck | VDD), b1q (nb | VDD), b1p (nb | VDD), pu (n1 | VDD); gates at the bottom
+# buffer PMOS
 foreach n {b2p b1q b1p pu} { tie $n 1 r [sy $n 0.5] }
 set y_a [sy b1q 0.5]
 V1 [sx b1q 0] $y_a; H2 $x_nb [sx b1q 0] $y_a; V2 $x_nb $y_a                                  ;# nb (b1q)
@@ -300,7 +280,7 @@ V3L $x_n1 [expr {[gbar b1n top] + 0.35}] [expr {$y_a + 0.2}]                    
 V2 $x_n1 $y_trk(1)
 V3L $x_en 0 [expr {$D(pu,gv2) + 0.2}]                                                          ;# en, from the bottom side
 
-# ---- stage columns: [trunks | ns ni (NMOS row), ps pi (PMOS row) | lanes n_kin, n_k | bank and switches]
+# ---- stage columns
 set bank_dx 1.6                         ;# bank's left plate edge from the output lane
 set gapb 1.5                            ;# between bit columns' plates
 proc stage {k X} {
@@ -309,15 +289,15 @@ proc stage {k X} {
         sw_w sw_l sw_nf bank_dx gapb fh mdy LX mim_w
     set kin [expr {$k == 1 ? 3 : $k - 1}]
     set xt [expr {$X + 0.6}]            ;# VSS trunk (below the channel) and VDD trunk (above), m3
-    # -- NMOS row: ns (VSS | sn | VSS), gates at the bottom to nbias; ni (sn | n_k), gate on top
+    # -- NMOS row
     dev ns$k nl $ns_wf $ns_l $ns_nf bot lr l [expr {$X + 1.3}] bot $y_nrb
     dev ni$k nl $ni_wf $ni_l $ni_nf both lr l [expr {$D(ns$k,rx1) + 0.5}] top $y_nrt
     set ns ns$k; set ni ni$k
-    # -- PMOS row: ps (VDD | sp | VDD | sp | VDD), gates on top to pbias; pi (sp | n_k | sp), gates at the bottom
+    # -- PMOS row
     dev ps$k pl $ps_wf $ps_l $ps_nf top lr l [expr {$X + 1.3}] bot $y_pb
     dev pi$k pl $pi_wf $pi_l $pi_nf both lr l [expr {$D(ps$k,rx1) + 0.5}] bot $y_pb
     set ps ps$k; set pi pi$k
-    # lanes (m3): the input n_kin nearer the devices, the output n_k outside it, where the bank's bar lands
+    # stage lanes (m3)
     set xb [g5 [expr {max($D($ni,rx1), $D($pi,rx1)) + 0.8}]]; set xa [g5 [expr {$xb + 2.0}]]
     set LX($k,a) $xa; set LX($k,b) $xb
     tie $ns 0 l $D($ns,cy); tie $ns 2 r $D($ns,cy)
@@ -327,7 +307,7 @@ proc stage {k X} {
     set yv [expr {$D($ni,ry0) + 0.25}]; H2 $xt $D($ni,rx1) $yv; V2 $xt $yv                      ;# VSS strap
     V1 $D($ns,rx0) $yv; V1 $D($ns,rx1) $yv; V1 $D($ni,rx0) $yv; V1 $D($ni,rx1) $yv
     set yd [sy $ni 0.8]; V1 [sx $ni 1] $yd; H2 [sx $ni 1] $xa $yd; V2 $xa $yd
-    # the inverters' gates are contacted on both ends (short poly runs on the ring's input), both to the lane
+    # inverter gates, both ends
     set gy [gbar $ni top]; V1 [gx $ni 0] $gy; H2 [gx $ni 0] $xb $gy; V2 $xb $gy
     set gy [gbar $ni bot]; V1 [gx $ni 0] $gy; H2 [gx $ni 0] $xb $gy; V2 $xb $gy
     set ya0 $yd; set yb0 $gy
@@ -357,17 +337,17 @@ proc stage {k X} {
             set ox [expr {$xl - $MC($b,x0)}]
             box values [g5 $ox]um [g5 $MC($b,oy)]um [g5 $ox]um [g5 $MC($b,oy)]um
             getcell $MC($b,cell) child 0 0 parent [g5 $ox]um [g5 $MC($b,oy)]um
-            # the unit next to the bar, its top plates to the bar
+            # top plates to the bar
             set un [expr {$MC($b,oy) - $sg * ($MC($b,n) - 1) / 2.0 * $mdy}]
             for {set i 0} {$i < $MC($b,nx)} {incr i} {
                 set cc [g5 [expr {$ox + $MC($b,ccx) + $i * $MC($b,dx)}]]
                 if {$hi} { V4L $cc [expr {$yt - 0.4}] $un 0.8 } else { V4L $cc $un [expr {$yt + 0.4}] 0.8 }
                 if {$cc + 0.4 > $tb1} {set tb1 [expr {$cc + 0.4}]}
             }
-            # the far plates' edge (towards the switch)
+            # far plates' edge
             set pf [expr {$hi ? $MC($b,ptop) : $MC($b,pbot)}]
             if {$MC($b,nx) > 1} {
-                # the array's columns share no bottom plate: join their bottom-plate spines (m4) beyond the plates
+                # join the columns' bottom plates
                 if {$MC($b,n) < 2} { error "bit $b: a multi-column bit needs two rows or more" }
                 set se [expr {$pf - $sg * $fh / 2.0 + $sg * $mdy / 2.0}]          ;# spines' far ends
                 set bs0 [expr {$ox + $MC($b,ccx) + $mim_w / 2.0 + 1.4}]
@@ -378,25 +358,23 @@ proc stage {k X} {
                     R m4 [expr {$x - 0.26}] [expr {$se + $sg * 0.9}] [expr {$x + 0.26}] [expr {$se - $sg * 0.5}]
                 }
             }
-            # bottom plate to the switch: an m3 lead on the plate's right edge (1.34 um from the MIM)
+            # bottom-plate lead (m3)
             set y_lead $MC($b,lead)
             set xp1 [expr {$ox + $MC($b,x1)}]; set cl [g5 [expr {$xp1 - 0.2}]]
             R m3 [expr {$xp1 - 0.4}] [expr {$y_lead - $sg * 0.2}] $xp1 [expr {$pf - $sg * 0.3}]
             V2 $cl $y_lead
-            # switch: drain strip over/under the lead, source tied to its ring, gate towards its band track
+            # switch
             set n s$k$b
             set gs [expr {$hi ? "top" : "bot"}]
             set nf [lindex $sw_nf $b]
             if {$nf == 1} {
-                # one finger: drain strip 0 under the lead, source strip 1 tied to the ring's right side
+                # one finger
                 dev $n n [expr {[lindex $sw_w $b] / double($nf)}] $sw_l 1 $gs lr c [expr {$cl + 0.22}] bot $MC($b,swr)
                 tie $n 1 r [sy $n 0.5]
                 set yd [sy $n 0.5]; V1 [sx $n 0] $yd
                 set gy [gbar $n $gs]; V1 [gx $n 0] $gy; set gys [list $gy]; set xv [gx $n 0]
             } elseif {$nf == 2} {
-                # two fingers (the generator alternates their poly contacts top and bottom at L 0.15): drain
-                # strip 1 under the lead, sources 0 and 2 tied to the ring; gate bars on both sides, their vias
-                # right of the last strip
+                # two fingers
                 dev $n n [expr {[lindex $sw_w $b] / double($nf)}] $sw_l 2 both lr c $cl bot $MC($b,swr)
                 tie $n 0 l [sy $n 0.5]; tie $n 2 r [sy $n 0.5]
                 set yd [sy $n 0.5]; V1 [sx $n 1] $yd
@@ -407,8 +385,7 @@ proc stage {k X} {
             } else { error "bit $b: switches of 1 or 2 fingers only" }
             R m2 [expr {$cl-0.16}] $yd [expr {$cl+0.16}] $y_lead
             set xg [g5 [expr {$D($n,rx1) + 0.6}]]
-            # gate lane in m1 (m3 beside the taller bits would come within 1.34 um of their MIM); it passes
-            # under the nbias channel (lower bank) or the pbias channel and VDD rail (upper bank)
+            # gate lane in m1, clear of the MIM
             foreach g $gys { H2 $xv $xg $g; V1 $xg $g }
             set gy0 [tcl::mathfunc::min {*}$gys]; set gy1 [tcl::mathfunc::max {*}$gys]
             R m1 [expr {$xg - 0.16}] [expr {$gy0 - 0.16}] [expr {$xg + 0.16}] [expr {$gy1 + 0.16}]
@@ -418,14 +395,14 @@ proc stage {k X} {
                 set yb [lindex $y_bandhi [lsearch $bank_hi $b]]
                 R m1 [expr {$xg - 0.16}] [expr {$gy - 0.16}] [expr {$xg + 0.16}] [expr {$yb + 0.16}]
                 V1 $xg $yb
-                # its tap ring: m1 from the ring's left side up to the upper VSS rail
+                # tap ring to the upper VSS rail
                 R m1 [expr {$D($n,rx0) - 0.16}] [expr {$D($n,ry1) - 0.5}] [expr {$D($n,rx0) + 0.16}] [expr {$y_vsst + 0.16}]
                 V1 $D($n,rx0) $y_vsst
             } else {
                 set yb [lindex $y_band [lsearch $bank_lo $b]]
                 R m1 [expr {$xg - 0.16}] [expr {$yb - 0.16}] [expr {$xg + 0.16}] [expr {$gy + 0.16}]
                 V1 $xg $yb
-                # its tap ring: m1 from the ring's left side down to the nbias channel's upper VSS track
+                # tap ring to the nbias channel's VSS
                 R m1 [expr {$D($n,rx0) - 0.16}] [expr {$y_nb2 - 0.16}] [expr {$D($n,rx0) + 0.16}] [expr {$D($n,ry0) + 0.5}]
                 V1 $D($n,rx0) $y_nb2
             }
@@ -436,14 +413,14 @@ proc stage {k X} {
         R m4 [expr {$xa - 0.4}] [expr {$yt - 0.4}] $tb1 [expr {$yt + 0.4}]
         V3 $xa $yt                                                   ;# the bank's bar onto the output lane
     }
-    # the PMOS devices' n-well (the upper bank's switches stand in the substrate beside it)
+    # PMOS n-well
     R nwell [expr {$X + 0.2}] [expr {$y_pb - 0.6}] [expr {$xb - 0.3}] [expr {$y_prt + 0.6}]
     # -- trunks
     V3L $xt [expr {$y_vssr - 0.6}] [expr {$y_ch(6) + 0.2}] 0.8
     foreach y [list $y_vssr $y_nb0 $y_nb2 $y_ch(0) $y_ch(2) $y_ch(4) $y_ch(6)] { V2 $xt $y }
     V3L $xt [expr {$D($pi,ry1) - 0.45}] [expr {$y_vddr + 0.6}] 0.8
     foreach y [list $y_pp0 $y_vddr] { V2 $xt $y }
-    # the nbias channel's VSS cover (m3) over this column
+    # nbias channel's VSS cover
     set xe [expr {max($xe, $xgmax + 1.0)}]
     R m3 $X [expr {$y_nb0 - 0.3}] $xe [expr {$y_nb2 + 0.3}]
     return [expr {$xe - $X}]
@@ -458,21 +435,20 @@ set XR [g5 [expr {$X + 0.4}]]           ;# right side
 # ---- tracks and rails (m2)
 H2 0 $XR $y_vssr 1.2
 foreach y [concat $y_band $y_bandhi] { H2 $X1 $XR $y 0.4 }
-# the upper VSS rail, joined to the lower one by an m3 strap down the right side
+# upper VSS rail and its strap
 H2 $X1 [expr {$XR + 1.6}] $y_vsst 1.2
 H2 0 [expr {$XR + 1.6}] $y_vssr 1.2
 V3L [expr {$XR + 1.0}] [expr {$y_vssr - 0.6}] [expr {$y_vsst + 0.6}] 0.8
 V2 [expr {$XR + 1.0}] $y_vssr; V2 [expr {$XR + 1.0}] $y_vsst
 foreach y [list $y_nb0 $y_nbias $y_nb2] { H2 $X1 $XR $y 0.4 }
-# the ring channel: every track runs from the buffer's n1 lane to the last stage's lanes, so n1, n2 and n3
-# have the same length and the same neighbours (VSS on both sides)
+# ring channel, equal tracks
 for {set i 0} {$i < 7} {incr i} { H2 [expr {$x_n1 - 0.6}] [expr {$LX(3,a) + 0.6}] $y_ch($i) 0.3 }
 foreach y [list $y_pp0 $y_pbias] { H2 $X1 $XR $y 0.4 }
 H2 0 $XR $y_vddr 1.2
-# one n-well over the PMOS rows
+# n-well over the buffer's PMOS
 R nwell 0.2 [expr {$D(b2p,ry0) - 0.6}] [expr {$X1 + 0.4}] [expr {$y_bt + 0.6}]   ;# the buffer's, joined to stage 1's
 
-# ---- ports, on metal in this cell
+# ---- ports
 proc port {name layer x y} { box values [g5 $x]um [g5 $y]um [g5 $x]um [g5 $y]um; label $name c $layer }
 port VSS m2 [expr {$XR - 0.5}] $y_vssr
 port VDD m2 [expr {$XR - 0.5}] $y_vddr
@@ -487,7 +463,7 @@ select top cell
 set bb [box values]
 puts "vco: [format %.3f [expr {([lindex $bb 2] - [lindex $bb 0]) * 0.005}]] x [format %.3f [expr {([lindex $bb 3] - [lindex $bb 1]) * 0.005}]] um"
 save vco
-# Magic's own DRC, listed in the log for the work; sign-off runs the kit's decks on the GDS
+# Magic's DRC, for the log
 drc check
 drc catchup
 foreach {why boxes} [drc listall why] {

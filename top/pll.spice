@@ -1,22 +1,18 @@
-* pll: the whole loop, a level above the leaf cells (included by decks, never listed as a cell).
-* The plan (architecture), Loop: refbuf -> pfd -> cp -> lpf -> vtoi -> vco -> clkbuf, and the divider
-* (div2 prescaler, three div23, two div2 for fcnt) from the ring's buffered clock ck back to the pfd.
-* Logic inputs (from the logic, or from a bench standing in for it): en, band[3:0], code[5:0], hold,
-* force/forceb, sel[1:0], p2 p1 p0 (M = 8 + 4 p2 + 2 p1 + p0), div_rst, pfd_rst, arm, clr.
-* Observed outputs: clk_out (to the converter), ref, fdiv, fcnt, win, late, vctrl.
-* Wire loads: 10 fF on every net between blocks (floorplan estimate of the plan); clk_out's load is the
-* converter's 150 fF, placed by the bench.
+* pll: the whole loop, a level above the leaf cells
 .subckt pll ref_in clk_out en band3 band2 band1 band0 code5 code4 code3 code2 code1 code0
 + hold force forceb sel1 sel0 p2 p1 p0 div_rst pfd_rst arm clr ref fdiv fcnt win late vctrl VDD VSS
+* forward path
 Xrefbuf ref_in ref VDD VSS refbuf
 Xpfd ref fdiv pfd_rst arm clr up upb dn dnb win late VDD VSS pfd
 Xcp up upb dn dnb hold late code5 code4 code3 code2 code1 code0 iref cpo VDD VSS cp
 Xlpf cpo vctrl vforce force forceb VDD VSS lpf
 Xbias en sel1 sel0 iref vforce VDD VSS bias
 Xvtoi vctrl en nbias pbias VDD VSS vtoi
+* oscillator, output and divider
 Xvco nbias pbias band3 band2 band1 band0 en ck VDD VSS vco
 Xclkbuf ck en clk_out VDD VSS clkbuf
 Xdiv ck p2 p1 p0 div_rst en fdiv fcnt VDD VSS divider
+* wire loads, 10 fF a route
 Cw_ref ref VSS 10f
 Cw_up up VSS 10f
 Cw_upb upb VSS 10f

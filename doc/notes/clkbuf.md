@@ -1,40 +1,74 @@
-# clkbuf: design notes
+# clkbuf: output clock buffer
 
-The converter's sampling-clock driver: `cells/clkbuf.spice`, ports `in en out VDD VSS` (the plan
-(architecture), Blocks, clkbuf: "in en out"). Its duty is set together with the ring's first buffer (the
-last devices of `cells/vco.spice`, n1 -> nb -> ck), so both are described here.
+We drive the converter's sampling clock with `cells/clkbuf.spice`: ck, the ring's buffered clock, is
+AC-coupled into a self-biased inverter and four more inversions drive the 150 fF pin. Its duty is set
+together with the ring's first buffer (the last devices of `cells/vco.spice`, n1 -> nb -> ck), so both are
+described here.
 
-## Design
+## Ports
 
-Signal path (the plan's clkbuf row and finding D9 of the design review): `in` AC-coupled by a 7 x 7 um
-cap_mim_m3_1 (102 fF at tt) to I1, self-biased by a 0.35 x 60 um res_high_po (61 kOhm at tt) from its
-output to its input, then four more inversions I2..I5 (P/N 2.6; I1 3.25). Five inversions: `out` is `ck`
-inverted. Sizing rule: an input edge reaches `out` through the odd stages (I1, I3, I5) on one device type
-and through the even stages (I2, I4) on the other; at a skewed corner each stage's rise/fall imbalance is a
-roughly fixed share of its delay, so they cancel when the odd stages' delays add up to the even stages'
-(I1, I3, I5 fast; I2, I4 slow). The self-bias makes the duty independent of ck's DC level; it does not
-cancel a threshold offset (doc/failures.md, clkbuf 6).
+| port | direction | what it is | levels |
+|---|---|---|---|
+| in | in | the ring's buffered clock ck | rail to rail, 0.9 to 1.1 GHz; parked low in standby |
+| en | in | high: run; low: park, out low, no current | logic, 0 / VDD |
+| out | out | the converter's sampling clock, ck inverted | rail to rail into 150 fF (at the level above) |
+| VDD, VSS | supply | | 1.8 V |
 
-Park and standby (finding C7). `en` low:
-- vco: the ring stops with n1 held at VDD (the ring's own pull-up); the first buffer's first stage is a
-  NAND with `en` (series footer, small parallel pull-up), so nb goes high and **ck parks low**. ck low,
-  not high, because the divider's TSPC prescaler draws about 58 uA at tt with ck held high and 0.1 uA with
-  ck held low (doc/failures.md, clkbuf 8).
+## Structure
+
+- AC coupling: Cc, a 7 x 7 um cap_mim_m3_1, about 102 fF at tt (89 to 117 fF over the cap corners), ten
+  times I1's input: ac swings 1.79 V at tt with edges as steep as ck's. The load on ck is about I1's gate
+  (9.5 fF measured, bottom plate included); the bottom plate is taken to face the driven side.
+- Self-bias: Rf, a 0.35 x 60 um res_high_po, about 61 kOhm at tt (52 to 71 kOhm), from I1's output to its
+  input. ac relaxes with Rf (Cc + 10 fF) = 6.8 ns (about 23 MHz; droop 0.12 V over a half period at tt);
+  small-signal, I1's gain divides Rf (Miller) and the corner is 0.2 GHz. The narrowest width for the
+  shortest resistor: a longer Rf loads s1 enough to upset the delay balance (Failures, clkbuf 5).
+- Five inversions, all at L 0.15 (speed, not flicker, in this open-loop chain):
+
+| stage | NMOS / PMOS um | fanout | role |
+|---|---|---|---|
+| I1 | 1.2 / 3.9, with a 7.8 um park header | about 1.5 | fast; a NOR with enb; its P/N sets the duty offset |
+| I2 | 1.5 / 3.9 | 3 | slow (even) |
+| I3 | 4.5 / 11.7 | 1 | fast (odd) |
+| I4 | 4.5 / 11.7 | 3.3 | slow (even) |
+| I5 | 15 / 39 | about 2 into 150 fF | driver: 20-80% edges 28 to 50 ps; 10 to 12 fingers when drawn |
+
+- Sizing rule: an input edge reaches `out` through the odd stages on one device type and through the even
+  stages on the other; at a skewed corner each stage's rise/fall imbalance is a roughly fixed share of its
+  delay, so the imbalances cancel when the odd stages' delays add up to the even stages'.
+- I2 to I5 are 1.5 times the smallest sizes that met the corners: mismatch sets their width (duty sigma
+  0.32% -> 0.25% at ss for 0.2 mW; Failures, clkbuf 4).
+- I1's PMOS sets the chain's duty offset, about 1.2 points a um (the self-bias does not cancel it:
+  Failures, clkbuf 6): 3.9 um centres it (Failures, clkbuf 9).
+- Diffusion: one finger per device in the schematic (ad = as = W x 0.29 um, pd = ps = 2 (W + 0.29) um).
+- Wire loads (floorplan estimate): 2 fF on ac, s1, s4 and on `in` (Cc's bottom plate), 1 fF on the others.
+
+## Park and standby (design review, C7)
+
+With `en` low:
+- vco: the ring stops with n1 held at VDD; the first buffer's first stage is a NAND with `en` (series
+  footer, small pull-up), so nb goes high and **ck parks low**. Low, not high, because the divider's TSPC
+  prescaler draws about 58 uA at tt with ck held high and 0.1 uA with ck held low (Failures, clkbuf 8).
 - clkbuf: I1 is a NOR with `enb` (series PMOS header, small NMOS pull-down on s1); s1 low, so I2..I5
   settle to `out` low. Rf takes `ac` to s1 = 0 V with no current, so no stage has both devices on. `ac`
   parks at VSS to match ck parked low: Cc holds no charge, and the first rising ck edge at restart lifts
   `ac` to about VDD, inside the rails (ck parked high with `ac` at VSS would kick `ac` to about -1.6 V).
-- bias, vtoi: their own `en` (unchanged here); cp belongs to its own helper.
 
-Duty (finding C5). n1's edges are slow (about 300 ps), so the first buffer's first stage reads them at a
-trip point that moves with the corner's N/P skew; with the first cut's buffer ck spanned 47.6 to 49.8% and
-the pin 50.6 to 51.6% at sf and fs. Two changes balance the chain on the real ck edges:
-- the first stage's P/N lowered (1.8 um over 1.04 um with a 3.12 um footer; 2.84 um of gate on n1 as
-  before, so the ring's tuning is unchanged: band 0 at VDD/2, sf, 1.354 GHz before and 1.356 GHz after);
-- the second stage twice the first cut's width (9.6 / 4 um): its gate slows nb, and nb's slower edges move
-  ck's edges the other way at a skewed corner, cancelling much of the first stage's skew (4.8 um left sf
-  1.7 points under fs in ck's duty; 14.4 um put it 1.4 points over).
-- clkbuf's I1 PMOS 3.9 um with a 7.8 um park header sets the chain's offset (about 1.2 points a um).
+## Duty (design review, C5)
+
+n1's edges are slow (about 300 ps), so the first buffer's first stage reads them at a trip point that
+moves with the corner's N/P skew; with the first cut's buffer ck spanned 47.6 to 49.8% and the pin 50.6 to
+51.6% at sf and fs (Failures, clkbuf 10). We balance the chain on the real ck edges:
+- the first stage's P/N lowered (PMOS over a 1.04 um NMOS with a 3.12 um footer) with its gate on n1 kept
+  (2.84 um then), so the ring's tuning is unchanged (band 0 at VDD/2, sf: 1.354 GHz before, 1.356 after);
+- a larger second stage: its gate slows nb, and nb's slower edges move ck's edges the other way at a
+  skewed corner, cancelling much of the first stage's skew;
+- clkbuf's I1 PMOS 3.9 um with a 7.8 um park header sets the chain's offset.
+
+The sizes now (first stage PMOS 1.7 um, second stage 8.4 / 3.2 um) were set on the extracted third-cut
+ring (Failures, F18). The duty and standby tables below predate them: the second cut's ring, first stage
+PMOS 1.8 um, second stage 9.6 / 4 um (4.8 um left sf 1.7 points under fs in ck's duty, 14.4 um put it
+1.4 points over).
 
 ## Duty bench (`benches/duty.sp`, the sign-off row `duty`)
 
@@ -82,7 +116,7 @@ All 300 values are in 48.42 to 52.12% (limit 47 to 53): the row is met at every 
 the upper limit (ss, 0.9 GHz) and 1.42 from the lower (ff, 1.1 GHz). The pin's sigma is about 0.55 to
 0.75 of ck's: the self-biased chain passes part of ck's error (see below).
 
-Where the mismatch comes from (sf, 8 seeds of a copy of the deck with MC_MM_SWITCH=1, doc/failures.md,
+Where the mismatch comes from (sf, 8 seeds of a copy of the deck with MC_MM_SWITCH=1, Failures,
 clkbuf 11): ck's sigma is about 1.5% with the first stage as drawn and about 1.05% with it four times wider;
 the same seeds stay the extremes. About 1% of ck's sigma at sf is the ring's N/P current balance, which the
 vtoi mirror diodes set (5 mV on pbias moves ck's duty 0.6 points at sf); the rest is the first stage. The
@@ -134,10 +168,10 @@ parent needs a link `top` to the project's `top/` (e.g. `ln -s ../../top build/c
 - The running reference adds about 7 uA (refbuf and the pfd's input path toggling at 50 MHz).
 - ff: all of it is the divider: with ck parked low, the prescaler div2 draws 79 uA and the two fcnt div2s
   17 and 29 uA (a scratch deck of the divider alone at ff, operating point): each TSPC stage keeps one
-  dynamic node in either clock level, and at ff it sits near mid-rail. Open for the divider
-  (doc/failures.md, clkbuf 12).
+  dynamic node in either clock level, and at ff it sits near mid-rail. Since fixed by the divider's
+  standby hold (the divider note, Standby hold; Failures, clkbuf 12).
 - Per block at fs, reference stopped (operating point of a copy of `top/pll.spice` with one ammeter a
-  block, with the first park cut of this issue: vco second stage 14.4 / 6 um, clkbuf I1 4.2 um): vtoi 5.1,
+  block, with the first park cut: vco second stage 14.4 / 6 um, clkbuf I1 4.2 um): vtoi 5.1,
   clkbuf 2.2, pfd 2.0, divider 1.9, cp 1.5, bias 0.8, vco 0.6, refbuf 0.2 uA (leakage at 125 C).
 
 ## Run times (one run alone, this machine shared with other work, load about 5)
@@ -149,11 +183,11 @@ parent needs a link `top` to the project's `top/` (e.g. `ln -s ../../top build/c
 
 ## What was not done
 
-- No PNG plot; no layout (the buffer is not drawn in this task).
-- The duty bench at 1.0 GHz (the plan's Benches row names 0.9, 1.0 and 1.1 GHz; the issue and this task
-  0.9 and 1.1). Figures barely move between them.
+- No PNG plot; no layout (the buffer is not drawn).
+- The duty bench at 1.0 GHz (the plan's Benches row names 0.9, 1.0 and 1.1 GHz; we ran 0.9 and 1.1). Figures barely move between them.
 - Jitter of the buffer (1 ps in the plan's budget) was not simulated; nb's slower edge (the second stage
   twice as wide) adds to the first buffer's share.
-- The standby current's budget at ff is not met (divider). ss and sf have no budget in the plan.
+- The standby current at ff was over its budget here (divider); the divider's hold fixed it (the divider
+  note). ss and sf have no budget in the plan.
 
-Design failures of this block: doc/failures.md (clkbuf), with notes 8 to 12 from this issue.
+Design failures of this block: Failures, clkbuf 1 to 12, and F18.

@@ -1,50 +1,85 @@
-# Divider: design notes
+# divider: the feedback divider
 
-Cells `cells/div2.spice`, `cells/div23.spice`, the level above `top/divider.spice`, the bench
-`benches/div_dev.sp` (run with `tools/dev-sim CORNER benches/div_dev.sp`).
+We divide the ring's clock by 2M (M = 9, 10, 11) with a true-single-phase-clock (TSPC) divide-by-two
+prescaler and a chain of three 2/3 cells (Vaucher), and make the counting clock (ck / 8) with two more
+divide-by-two cells. Cells `cells/div2.spice` and `cells/div23.spice`; the level above
+`top/divider.spice` instantiates them with the wire loads of the nets between them (it is not a leaf and
+is never listed among the cells). Bench: `benches/div_dev.sp`, run with `tools/dev-sim CORNER
+benches/div_dev.sp`.
 
-## What is built
+## Ports
 
-Ports as built (then VDD VSS):
+divider (`divider ck p2 p1 p0 rst en fdiv fcnt VDD VSS`):
 
-- `div2`: `ck en q`. TSPC divide-by-two after the thesis "Frequency generation for mm-Wave and satellite
-  applications" (P. Lucchi), section 3.2.2: three inversions (MP2-MP1-MN1 onto g3, MP3-MN3-MN2 onto d3,
-  MP4-MN4-MN5 onto qb), qb fed back to the input, one inverter qb -> q. The evaluate stack MN3-MN2
-  (1.5/1.5 um) is twice MN4-MN5 (0.75/0.75 um), the section's rule against the output glitch.
-  Standby hold: one PMOS (MPH, 0.42/0.15 um) from VDD to qb with its gate on en, the PLL's enable; see
-  "Standby hold" below.
-- `div23`: `fi mi p rst fo mo`. Two positive-edge TSPC registers on fi (the thesis's three-stage
-  register), a = fo's state, b = mo's state, the next-state logic merged into each register's first
-  stage: `a+ = NOT(a OR (p AND b))`, `b+ = mi AND a` (the function of the static cell it replaced, the
-  design review, finding C2). b samples mi at the fi edge where a falls, the middle of mi's window, one
-  fi period after mi moved, so the chain has a whole fi period of timing slack at every cell; b is high
-  for one fi period per chain cycle and, with p = 1, holds a low one more fi cycle (divide by 3). Three
-  cells give M = 8 + 4 p2 + 2 p1 + p0, as in the 2/3 chain of "A 17.5-to-20.94GHz and 35-to-41.88GHz
-  PLL in 65nm CMOS for Wireless HD Applications" (ISSCC 2010, paper 13.5).
+| port | direction | what it is | levels |
+|---|---|---|---|
+| ck | in | the ring's clock | rail to rail, up to 1.1 GHz; parked low in standby |
+| p2, p1, p0 | in | modulus: M = 8 + 4 p2 + 2 p1 + p0 (9, 10, 11 are 001, 010, 011) | static logic |
+| rst | in | high: resets the 2/3 chain (asynchronous); fdiv is high while rst is high | logic |
+| en | in | the PLL's enable; low: the three div2 hold their dynamic node (standby) | logic |
+| fdiv | out | ck / 2M, high one pq period (two ck periods); its rising edge goes to the PFD | rail to rail |
+| fcnt | out | ck / 8, the calibration's counting clock | rail to rail |
+| VDD, VSS | supply | | 1.8 V |
+
+div2 (`div2 ck en q VDD VSS`): ck in (positive edge), en in (low: standby hold), q out (ck / 2, buffered).
+
+div23 (`div23 fi mi p rst fo mo VDD VSS`):
+
+| port | direction | what it is |
+|---|---|---|
+| fi | in | input clock (pq, or the previous cell's fo) |
+| mi | in | modulus in, from the next cell (tied high in the last cell) |
+| p | in | programming bit: with p = 1 the cell divides by 3 once a chain cycle |
+| rst | in | high: reset to the state just after an output edge |
+| fo | out | divided clock to the next cell: a pulse as wide as fi's high half |
+| mo | out | modulus out, to the previous cell; the first cell's mo is fdiv |
+
+## Structure
+
+- divider: ck -> div2 prescaler -> pq (ck / 2) -> three div23: d0 (p0, the fastest, at up to 0.55 GHz),
+  d1 (p1), d2 (p2, mi tied high); fdiv = d0's mo. pq -> div2 -> c4 -> div2 -> fcnt. 10 fF on every net
+  between cells (1 fF on d2's unused fo). en reaches the three div2 only; rst the three div23 only, so
+  the prescaler (and fcnt) keeps running through rst.
+- div2: the three-inversion positive-edge register of the thesis "Frequency generation for mm-Wave and
+  satellite applications" (P. Lucchi), section 3.2.2, figure 3.8, with qb fed back to its input:
+  - stage 1 (ck low: samples qb, inverted, onto g3): MP2, MP1 (ck), MN1;
+  - stage 2 (ck low: precharges d3; ck high: evaluates g3): MP3 (ck), MN3, MN2 (ck);
+  - stage 3 (ck high: inverts d3 onto qb; ck low: qb floats and holds): MP4, MN4, MN5 (ck);
+  - output inverter qb -> q (3 / 1.5 um): q rises on every other rising edge of ck.
+  - Glitch (section 3.2.2): with d3 precharged and g3 high, qb starts to discharge through MN4-MN5 at the
+    ck edge before d3 falls; the evaluate stack MN3-MN2 (1.5/1.5 um) is twice MN4-MN5 (0.75/0.75 um), so
+    d3 falls first. Aimed at >= 1.5 GHz at ss.
+  - Standby hold: MPH (0.42/0.15 um) from VDD to qb, gate on en ("Standby hold" below).
+- div23: two positive-edge TSPC registers on fi, a = fo's state, b = mo's state, with the next-state logic
+  merged into each register's first stage:
+  - `a+ = NOT(a OR (p AND b))`: toggles (fi / 2), held low one more fi cycle when p AND b (fi / 3);
+  - `b+ = mi AND a`: b samples mi at the fi edge where a falls, the middle of mi's window, one fi period
+    after mi moved, so every cell has a whole fi period of timing slack; b is high one fi period.
+  - A chain of n cells divides by 2^n + sum(p_i 2^i), as in the 2/3 chain of "A 17.5-to-20.94GHz and
+    35-to-41.88GHz PLL in 65nm CMOS for Wireless HD Applications" (ISSCC 2010, paper 13.5).
   - Register A: stage 1 `ga = NOT(a OR (p AND mo))` (pull-up of four PMOS in series: a, p|mo, the reset
     cut, fi next to ga), stage 2 `da` (precharged while fi is low), stage 3 `a`, which floats while fi
     is low. Register B: stage 1 `gb = NOT(mi AND a)`, stage 2 `db`, stage 3 `bn = NOT b`. The two
-    evaluate stacks share their fi foot (3 um).
-  - `fo = NOT(da)` (2/1 um inverter): high while fi is high in the period where a has just risen, a
-    pulse as wide as fi's high half whose rising edge is a's. Only rising edges clock the next cell, so
-    the chain counts as before; the later cells evaluate in fi's high half and hold for the rest of
-    their period. `mo = NOT(bn)` (2/1 um inverter), static; it is also b in A's first stage.
-  - Glitch (section 3.2.2): only bn can glitch (held high while db is precharged and gb high); B's
-    evaluate stack (1.5 um, foot 3 um) is twice its stage-3 stack (0.75/0.75 um). fdiv's highest level
-    while low (run 1) is 0.019 V or less at every corner run.
-  - Reset: rst pulls a and bn low directly (the later cells' fi stops in reset, a = 0), pulls ga and gb
-    low and cuts both stage-1 pull-ups (one PMOS each, below the logic devices so that a release puts no
-    charge onto a: failure 10), so the first cell, whose fi runs on, evaluates nothing in reset and no
-    device fights the reset.
-  - 33 MOSFETs against the static cell's 66: two registers of 9, 6 for the merged logic, 4 in the two
-    output inverters, 6 for reset, less the one shared foot. The design review's "about 25" matches the
-    registers with their logic (24 here); the outputs must be static to drive the 10 fF routes, the PFD and the
-    next cell's clock, and the reset must work with fi stopped and with fi running.
-- `divider`: `ck p2 p1 p0 rst en fdiv fcnt` (en goes to the three div2 only). div2 prescaler ck -> pq; div23 cells d0 (p0), d1 (p1),
-  d2 (p2, mi tied to VDD); fdiv = d0's mo; fcnt = pq -> div2 -> div2. 10 fF on every net between cells
-  (1 fF on d2's unused fo).
+    evaluate stacks share their fi foot (MNF, 3 um): a d3 node whose g3 is low is cut off from it, and g3
+    cannot rise while fi is high.
+  - `fo = NOT(da)` (2/1 um inverter): high while fi is high in the period where a has just risen. Only
+    rising edges clock the next cell, so the chain counts as with a full-duty fo; the later cells
+    evaluate in fi's high half and hold for the rest of their period. `mo = NOT(bn)` (2/1 um), static;
+    it is also b in A's first stage.
+  - Glitch: only bn can glitch (held high while db is precharged and gb high); B's evaluate stack (1.5 um,
+    foot 3 um) is twice its stage-3 stack (0.75/0.75 um). A cannot: with a = 1, ga is low. fdiv's highest
+    level while low (run 1) is 0.019 V or less at every corner run.
+  - Reset: rst pulls a (MNA7) and bn (MNB6) low directly, the state just after an output edge (a = 0,
+    b = 1); it also pulls ga and gb low and cuts both stage-1 pull-ups (MNA9, MNB8, MPRA, MPRB; the cuts
+    sit below the logic devices so that a release puts no charge onto a: Failures, divider 10). So no
+    evaluation happens in reset: in the first cell, whose fi runs on, da and db stay precharged and no
+    device fights the reset, and a release while fi is high changes nothing until the next rising edge.
+    A release within a few tens of ps before a fi rising edge leaves ga or gb part-way up at that edge.
+  - 33 MOSFETs (the static cell it replaced: 66; design review, C2): two registers of 9, 6 for the merged
+    logic, 4 in the output inverters, 6 for reset, less the shared foot. All at the kit's 0.15 um length.
+    The outputs are static to drive the 10 fF routes, the PFD and the next cell's clock.
 
-Interface facts for the PFD and the logic:
+## Operation: what the PFD and the logic see
 
 - fdiv is high for one pq period (two ck periods) once every 2M ck periods; its rising edge is the one
   to use.
@@ -60,8 +95,9 @@ Interface facts for the PFD and the logic:
   less (ss, sf), 100 ps or less (tt, fs, ff), the next one is the first (releases between those 50 ps steps
   were not run). Over a uniform release phase the first fdiv edge comes 2M - 2 + s + d to
   2M + s + d ck periods after the release (s the setup time, d the pq-to-fdiv delay: about 0.3 ck
-  periods together at tt, 1.1 GHz): one pq period (two ck periods) of spread, as before.
-- fo is now a pulse (fi's high half), not a square wave; only the chain uses it (d2's fo is a stub).
+  periods together at tt, 1.1 GHz): one pq period (two ck periods) of spread (measured: "First edge
+  after the release" below).
+- fo is a pulse (fi's high half), not a square wave; only the chain uses it (d2's fo is a stub).
 
 ## Measured (benches/div_dev.sp, `tools/dev-sim CORNER benches/div_dev.sp`)
 
@@ -131,7 +167,7 @@ Hold and release (run 1 at 0.9 GHz, runs 5 and 6):
 | fs | 1.890 / 0.142 | 22.0009 | 0.950 / 0.761 | counts at 150 ps, not at 100 ps |
 | ff | 1.890 / 0.006 | 22.0001 | 1.890 / 0.008 | counts at 150 ps, not at 100 ps |
 
-Against the brief: the ratio is 2M for M = 9, 10, 11 at 0.9, 1.1 and 1.4 GHz at every corner run, the
+Against the requirements: the ratio is 2M for M = 9, 10, 11 at 0.9, 1.1 and 1.4 GHz at every corner run, the
 first period from the reset state included, and fdiv's first edge comes M pq edges after the release in
 either half of pq. Margin: the divider divides correctly up to 3.4 GHz at ss and sf (3.1 times the
 highest ring frequency; at ss the prescaler's own fmax, 3.4 GHz, is the same), 4.3 GHz at tt, 4.5 GHz at
@@ -161,15 +197,15 @@ reset while fi is high).
 
 ## Standby hold (en)
 
-The problem: in standby the ring parks ck low (doc/notes/clkbuf.md, Standby), and each div2's qb, the
+The problem: in standby the ring parks ck low (the clkbuf note, Park and standby), and each div2's qb, the
 register's stage-3 output, floats while ck is low (MP4 off with d3 precharged, MN5 off). At ff (-40 C,
 1.89 V) it leaked to mid-rail (prescaler qb 0.89 V, pq 0.77 V; the fcnt div2s' d3 and qb part-way too), so
 stage 1 and the output inverter conducted: 126 uA with the reference stopped, 133 uA with it running
-(doc/failures.md, clkbuf 12).
+(Failures, clkbuf 12).
 
 The fix: one PMOS a div2, MPH (0.42/0.15 um, the kit's minimum width, the least drain on qb), from VDD to
 qb with its gate on en, the PLL's enable, which is low exactly when the ring is stopped (the logic's OFF and
-STBY states; doc/logic.md, Sequencer). With en low and ck low: qb = VDD (MPH; MN5 is off, so nothing
+STBY states; the logic note, Sequencer). With en low and ck low: qb = VDD (MPH; MN5 is off, so nothing
 fights it), g3 = 0 (MN1), d3 = VDD (MP3), q = 0. So the next div2's ck (pq, c4) and the first div23's fi
 park low as well, and every gate node of the divider is driven to a rail: the div23 cells, with fi low and
 rst high, hold a, bn, ga, gb low (the reset devices) and da, db high (precharge), fo low and mo high. en
@@ -206,7 +242,7 @@ k = 4); with it (the same deck, tools/dev-sim, the hold in): tt 7.09, ss 7.81, s
 the reference stopped), ff 7.59 uA. The fs rise, 15.1 uA, is the scaled V-to-I's leakage at 125 C: the tree
 with the 4x V-to-I and without the hold reads the same 35.77 uA at fs (and 132.9 uA at ff). The sf figure before the hold depends on where the floating nodes drift (16.7 uA
 in the buffer's notes, 25.7 uA here). What remains: with the reference stopped, leakage only (0.003 to 0.5
-uA, and 13.0 uA at fs, 125 C, spread over the blocks: doc/notes/clkbuf.md, Standby); with it running, about
+uA, and 13.0 uA at fs, 125 C, spread over the blocks: the clkbuf note, Standby bench); with it running, about
 6.9 to 7.7 uA more, the 50 MHz reference switching the reference buffer and the pfd's input path. The
 divider's own nodes in standby at ff (a copy of the deck printing them at 39 ns): every div2 qb 1.89 V,
 g3 and q below 1 uV, d3 1.89 V; every div23 a, bn, ga, gb below 0.1 uV, da, db 1.89 V.
@@ -246,7 +282,7 @@ fcnt (ck / 8) comes from it and the logic counts fcnt in calibration with div_rs
 rst_pd, high in every state but ACQ and LOCK). So where the release falls against pq sets which pq edge
 the chain counts first, and the first fdiv edge comes 2M - 2 + s + d to 2M + s + d ck periods after the
 release. The deck measures it, and the model takes it from the same measurement at the corner
-(doc/notes/model.md, Sequencer twin).
+(the model note, Sequencer twin).
 
 - Deck: ideal ck at each M's target (0.9, 1.0, 1.1 GHz for M = 9, 10, 11), en high; one transient per M,
   rst high 4 ck periods and released 17 times, each (2M + 6 + 1/8) ck periods after the one before: 16
@@ -255,7 +291,7 @@ release. The deck measures it, and the model takes it from the same measurement 
   directly; then the ratio (2nd to 3rd edge after the last release) and the steady ck-to-fdiv delay.
   51 steps a ck period (at exactly 50, with KLU, a 1 GHz run stopped on a too small time step), trap, KLU.
 - Run: `tools/dev-sim CORNER benches/div_release.sp` at each corner (build/helperB/div_CORNER/run.log),
-  cells/ and top/divider.spice as they stood at 10:37 UTC; 140 to 184 s a corner on the shared machine.
+  cells/ and top/divider.spice as they stood then; 140 to 184 s a corner on the shared machine.
 
 | corner | first edge, ck periods (min..max over 16 points) M = 9 | M = 10 | M = 11 | repeat - point 0 | ratio | delay ck->fdiv (ps) M = 9/10/11 |
 |---|---|---|---|---|---|---|
@@ -286,7 +322,7 @@ the deck (a script in build/helperB/blk calling it for every corner and M): all 
 ck periods of the deck's; 16 to 28 s a call on the shared machine (one transient of about 160 ck periods).
 
 Not done: releases closer to the setup edge than the 1/8 ck step (a partial level there is not
-characterised; the model's span covers the step: doc/notes/model.md); the logic flop's delay from the
+characterised; the model's span covers the step: the model note); the logic flop's delay from the
 reference edge to div_rst's fall, which adds to the first edge in the loop.
 
-Design failures of this block are in doc/failures.md.
+Design failures of this block: Failures, divider 1 to 11.

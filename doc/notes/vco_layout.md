@@ -1,8 +1,12 @@
-# Oscillator layout notes: vco
+# vco layout: the drawn ring
 
-Script `layout/vco.tcl` (Magic in batch, `make layout`), cell `vco` of `cells/vco.spice`, configuration
-`signoff/vco.toml` (kind analog). The GDS (`build/gds/vco.gds`) is built, never committed. Picture:
-`doc/img/vco_layout.png`, drawn from that GDS by `tools/plot_layout.py`.
+We draw the ring, its band banks, switches and first buffer (cell `vco` of `cells/vco.spice`) with
+`layout/vco.tcl`, Magic in batch from the project's root (`make layout`, that is `magic -dnull -noconsole
+-rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/vco.tcl`). It writes build/gds/vco.gds,
+with the device cells and vco.mag in build/layout/; the GDS is built, never committed. Any Tcl error ends
+Magic with exit status 1. Its sign-off configuration is `signoff/vco.toml` (kind analog). Picture:
+`doc/img/vco_layout.png`, drawn from that GDS by `tools/plot_layout.py`. Ports and devices: the
+oscillator note.
 
 ## How it is built
 
@@ -17,8 +21,11 @@ Script `layout/vco.tcl` (Magic in batch, `make layout`), cell `vco` of `cells/vc
   contacted on both ends, which costs wire on the input lane but no device; the starving devices' gates
   carry DC and are contacted on one end. The script stops with exit status 1 if a bank no longer fits
   beside its row (then give the bit more columns, `cap_cols`, or move it to the other bank).
-- Wiring: m2 runs horizontally (tracks, straps, stubs), m3 vertically (lanes, trunks), m1 carries the
-  band gates' lanes (static) and the ties; m3 and m4 are the MIM plates, m4 also the banks' bars.
+- Layers: m1 in the devices, gate bars, band gates' lanes (static) and ties; m2 horizontal (tracks,
+  straps, stubs); m3 vertical (lanes, trunks) and the MIM bottom plates; m4 the MIM top plates and the
+  banks' bars.
+- Placement and wiring are the script's own coordinates (um); a MOSFET is placed by its tap ring or its
+  device centre.
 
 ## Floorplan
 
@@ -79,7 +86,7 @@ block. The sources of the starving devices and switches are tied to their own ri
 
 From `signoff extract signoff/vco.toml vco` (build/extracted/vco.spice, Magic, capacitance only as
 parasitics = "c" asks) and `signoff run signoff/vco.toml --only drc,lvs,pex`'s report.json, on the final
-sizes (44 starving units, XMb1p 1.7 um, XMb2p 8.4 um; the tree of this issue's sign-off run):
+sizes (44 starving units, XMb1p 1.7 um, XMb2p 8.4 um; the sign-off run on those sizes):
 - cell 96.3 x 127.0 um, vco.area_um2 = 12230 (the 36-unit version was 96.3 x 109.5 um, 10545 um2: the
   starving devices' fingers are longer);
 - devices: 46 MOSFETs (fingers as drawn: XMps 4, XMpi 2, XMns 2, XMni 1 in each stage, the 12 switches,
@@ -98,7 +105,7 @@ sizes (44 starving units, XMb1p 1.7 um, XMb2p 8.4 um; the tree of this issue's s
 n2 and n3 agree within 0.1 fF; n1 carries the buffer's lane and XMpu besides. About 15.7 fF of each
 node's wiring is the MIM arrays' own fringe between their m4 top plates and m3 bottom plates (about 1 fF a
 2.52 um unit), which the extraction reports beside the kit's MIM devices. The schematic's wire-load
-estimate was 12 fF a node (cells/vco.spice before this layout). The extraction is capacitance only: the
+estimate was 12 fF a node (the schematic before this layout). The extraction is capacitance only: the
 gates' poly resistance is not in it. With the inverters' 15 and 16 um fingers contacted on both ends it is
 about 8 to 9 ps of RC a device by estimate (48 ohm a square, not simulated); contacted on one end it would
 be about 30 ps, a large share of a stage's delay.
@@ -112,20 +119,12 @@ be about 30 ps, a large share of a stage's delay.
 
 ## Oscillator bench at tt: schematic against the extracted ring
 
-Design runs, one at a time, `tools/dev-sim tt benches/osc.sp RUNDIR` (16 bands x 7 control voltages),
-with DEV_CELLDIR a folder holding cells/vtoi.spice and either the schematic with its wire loads or
-build/extracted/vco.spice. On the second cut's sizes (MIM unit 2 x 2 um, two fixed units a node in the
-schematic, none drawn), the layout's earlier versions:
+Design runs, one at a time, `tools/dev-sim tt benches/osc.sp RUNDIR` (16 bands x 7 control voltages), with
+DEV_CELLDIR a folder holding cells/vtoi.spice and either the schematic with its wire loads or
+build/extracted/vco.spice; wall times with the machine shared.
 
-| netlist | fmin GHz | fmax GHz | worst adjacent overlap % | wall time |
-|---|---|---|---|---|
-| schematic with its wire loads (12 fF a ring node) | 0.6226 | 1.5460 | 73.4 | 8 min 21 s |
-| extracted, first floorplan (banks under the NMOS row, 44 fF a node) | 0.5920 | 1.4542 | 73.7 | 11 min 24 s |
-| extracted, banks beside the rows (39 to 43 fF a node) | 0.6053 | 1.5074 | 72.9 | 11 min 25 s |
-
-On the band plan's third cut (the sizes drawn now; the schematic is cells/vco.spice as it stood before
-this layout, with its wire loads, 12 fF a ring node; the extraction is build/extracted/vco.spice of this
-layout):
+On the band plan's third cut (the sizes drawn now, with 36 starving units; the schematic with its wire
+loads, 12 fF a ring node; the extraction of this layout):
 
 | netlist | fmin GHz | fmax GHz | worst adjacent overlap % | largest step at mid-window % | Kv/f min..max /V | wall time |
 |---|---|---|---|---|---|---|
@@ -133,10 +132,18 @@ layout):
 | extracted | 0.5113 | 1.4926 | 69.3 | 7.60 | 0.281..0.395 | 8 min 36 s |
 | extracted / schematic | 0.897 | 0.847 | | | | |
 
-The movement at tt: fmax -15.3%, fmin -10.3%, no failed points. The wiring adds about the same
-capacitance to a node in every band, a larger share of band 0's node (all switches off) than of band 15's,
-so the fastest band moves most and the overlap between adjacent bands grows. Wall times with the machine
-shared. Not run: the other corners. band_high (fmax at least 1.1 GHz on the extracted ring at tt, ss and
-ff, signoff/vco.toml) is judged by `signoff run signoff/vco.toml`; with the schematic's ss fmax of 1.316
-GHz (doc/notes/vco.md) the tt ratio would put the extracted ss fmax near 1.11 GHz: an estimate, not a
-run.
+- The movement at tt: fmax -15.3%, fmin -10.3%, no failed points.
+- The wiring adds about the same capacitance to a node in every band, a larger share of band 0's node
+  (all switches off) than of band 15's, so the fastest band moves most and adjacent bands overlap more.
+- Not run: the other corners. band_high on the extracted ring at tt, ss and ff is judged by `signoff run
+  signoff/vco.toml`. From the schematic's ss fmax of 1.316 GHz the tt ratio put the extracted ss fmax near
+  1.11 GHz (an estimate; the measured 1.121 GHz led to 44 starving units: Failures, F17).
+
+On the second cut's sizes (MIM unit 2 x 2 um, two fixed units a node in the schematic, none drawn), the
+layout's earlier versions (Failures, V8):
+
+| netlist | fmin GHz | fmax GHz | worst adjacent overlap % | wall time |
+|---|---|---|---|---|
+| schematic with its wire loads (12 fF a ring node) | 0.6226 | 1.5460 | 73.4 | 8 min 21 s |
+| extracted, first floorplan (banks under the NMOS row, 44 fF a node) | 0.5920 | 1.4542 | 73.7 | 11 min 24 s |
+| extracted, banks beside the rows (39 to 43 fF a node) | 0.6053 | 1.5074 | 72.9 | 11 min 25 s |
