@@ -1,26 +1,4 @@
-"""The ring's impulse sensitivity function (ISF) and its phase noise (Hajimiri and Lee's relation).
-
-A charge q injected on a ring node at phase x (rad, from the node's rising VDD/2 crossing) shifts the
-oscillator's phase for good by
-
-    dphi = Gamma(x) q / qmax      (rad; positive = advance)
-
-This model keeps Gamma(x) / qmax as one measured quantity, g(x) = dphi / q in rad/C, so no node swing or
-capacitance is assumed. With a noise current on the node of one-sided PSD S_i(f) (A^2/Hz), cyclostationary
-because the stage's PMOS stack conducts in one part of the cycle and its NMOS stack in the other
-(alpha_p(x), alpha_n(x) in {0, 1}), each side sees the effective ISF g_side(x) = g(x) alpha_side(x), and the
-free-running oscillator's one-sided phase PSD at offset f is, per node and side,
-
-    S_phi(f) = [ g_dc^2 S_i(f) + (g_rms^2 - g_dc^2) S_i,white ] / (2 pi f)^2
-
-    g_dc  = mean over x of g_side(x)        (turns the node's low-frequency, flicker, noise into phase)
-    g_rms = rms over x of g_side(x)         (turns the white noise near every harmonic into phase)
-
-(g_rms^2 = g_dc^2 + sum over harmonics of c_n^2 / 2, so the white floor is not counted twice). With
-Gamma normalised by qmax this is L(df) = Gamma_rms^2 (i_n^2 / df) / (2 qmax^2 dw^2) for white noise and the
-Gamma_dc form for flicker (Hajimiri and Lee, "A general theory of phase noise in electrical oscillators",
-IEEE JSSC 1998); L = S_phi / 2. The three stages are alike: the total is three times one node's.
-"""
+"""Ring impulse sensitivity function (ISF) and its phase noise."""
 import numpy as np
 
 
@@ -33,12 +11,7 @@ def rising_crossings(t, v, level):
 
 
 def kicks_to_isf(t0, n1_0, n3_0, t1, n1_1, vdd, t_first, every, kicks, q, guard=10e-12):
-    """The phase shift of each kick from a run without kicks (t0, n1_0, n3_0) and one with (t1, n1_1).
-
-    Kick k is centred at t_first + k every. Its shift is the change, across the kick, of the delay between
-    the two runs' rising crossings of n1: taken at the last crossing before kick k and at the last one
-    before kick k + 1 (spacing periods later, when the amplitude has settled).
-    Returns dict(phase (rad), dphi (rad, advance positive), g (rad/C), q, period, pmos_on (bool))."""
+    """dict(phase, dphi, g, q, period, pmos_on, pmos_window) of the kicks (rad, rad/C, s)."""
     c0 = rising_crossings(t0, n1_0, vdd / 2)
     c1 = rising_crossings(t1, n1_1, vdd / 2)
     if len(c0) < 4 or abs(len(c0) - len(c1)) > 1:
@@ -47,6 +20,7 @@ def kicks_to_isf(t0, n1_0, n3_0, t1, n1_1, vdd, t_first, every, kicks, q, guard=
     c0, c1 = c0[:m], c1[:m]
     if np.max(np.abs(c1 - c0)) > 0.25 * np.median(np.diff(c0)):
         raise ValueError("isf: the runs drifted apart by more than a quarter period (kick too large)")
+    # delay change across each kick
     d = c1 - c0
     phase, dphi, pmos_on, per = [], [], [], []
     for k in range(kicks):
@@ -63,8 +37,7 @@ def kicks_to_isf(t0, n1_0, n3_0, t1, n1_1, vdd, t_first, every, kicks, q, guard=
     phase = np.mod(np.array(phase), 2 * np.pi)
     order = np.argsort(phase)
     dphi = np.array(dphi)[order]
-    # stage 1's PMOS stack conducts while its input n3 is low: from n3's falling to its rising VDD/2
-    # crossing, as phases after n1's rising crossing (averaged over the settled part of the run)
+    # PMOS window: n3 low
     tf = rising_crossings(t0, -n3_0, -vdd / 2)
     tr = rising_crossings(t0, n3_0, vdd / 2)
     t_lo = t_first - guard
@@ -75,7 +48,7 @@ def kicks_to_isf(t0, n1_0, n3_0, t1, n1_1, vdd, t_first, every, kicks, q, guard=
 
 
 def _phase_after(c, events):
-    """Mean phase (rad) of events after the last rising crossing c before each (circular mean)."""
+    """Circular mean phase (rad) of events after crossings c."""
     ph = []
     for te in events:
         i = np.searchsorted(c, te) - 1
@@ -87,19 +60,17 @@ def _phase_after(c, events):
 
 
 def _phase_mean(phase, y):
-    """Mean over one period of y(phase), y sampled at sorted phases: periodic trapezoid."""
+    """Mean of y(phase) over one period (periodic trapezoid)."""
     x = np.append(phase, phase[0] + 2 * np.pi)
     yy = np.append(y, y[0])
     return float(np.trapezoid(yy, x) / (2 * np.pi))
 
 
 def isf_figures(isf, points=4096):
-    """g (= Gamma / qmax, rad/C): rms and dc over the period, and per conducting side. With the PMOS
-    conduction window measured (pmos_window: n3's falling and rising crossing phases), g is interpolated
-    (periodic, linear) on a fine grid and split at the window's exact edges; otherwise per kick. kicks: the
-    kicks simulated; grid: the points the figures are taken on."""
+    """dict of g = Gamma / qmax (rad/C): rms and dc, whole and per side."""
     g, ph = isf["g"], isf["phase"]
     kicks = len(g)
+    # fine periodic grid, split at window
     if "pmos_window" in isf:
         x = np.linspace(0, 2 * np.pi, points, endpoint=False)
         g = np.interp(x, ph, g, period=2 * np.pi)
@@ -107,6 +78,7 @@ def isf_figures(isf, points=4096):
         ap = ((x - a) % (2 * np.pi) < (b - a) % (2 * np.pi)).astype(float)
         ph = x
     else:
+        # per kick
         ap = isf["pmos_on"].astype(float)
     an = 1.0 - ap
     return dict(gamma_rms=np.sqrt(_phase_mean(ph, g ** 2)), gamma_dc=_phase_mean(ph, g),
@@ -116,10 +88,10 @@ def isf_figures(isf, points=4096):
 
 
 def ring_phase_psd(f, isf, s_p, s_n, s_p_white, s_n_white, stages=3):
-    """Free-running ring phase PSD (rad^2/Hz, one-sided) at offsets f from the ISF and each side's
-    node noise current: s_p(f), s_n(f) (A^2/Hz at the offset, flicker included), s_*_white the floor."""
+    """Free-running ring phase PSD at offsets f (rad^2/Hz, one-sided)."""
     fig = isf_figures(isf)
     w2 = (2 * np.pi * np.asarray(f)) ** 2
+    # dc: flicker; rms - dc: white
     tot = 0.0
     for side, s, sw in (("p", s_p, s_p_white), ("n", s_n, s_n_white)):
         gdc, grms = fig[f"gamma_dc_{side}"], fig[f"gamma_rms_{side}"]

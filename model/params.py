@@ -1,31 +1,4 @@
-"""The fitted parameter set of the loop at one corner and one M (the plan (architecture), Model).
-
-Every number here comes from a block bench at the corner (benches/model_bench.py fills it): nothing is
-a budget. Conventions: voltages in V, currents in A (positive = into the filter's cpo node), times in s,
-frequencies in Hz, the ring's frequency is the output frequency (N = 2 M ring periods a reference cycle).
-
-    n, fref, vdd          division ratio N = 2 M, reference (Hz), supply (V)
-    band, code            the band and the pump code the logic's rule chose from the measured counts
-    v_curve, f_curve      the chosen band's tuning curve f(vctrl), measured points (V, Hz), sorted by V
-    v_lock, kv            the predicted lock point (f(v_lock) = N fref) and the slope df/dv there (Hz/V)
-    i_up, i_dn            pump up and down current at the lock point (A, both positive)
-    v_win, i_up_win,
-    i_dn_win, i_leak_win  the same, and the held pump's leakage plus the force switches' (A, signed, into
-                          the filter), over the control window 0.5 V to VDD - 0.5 V
-    i_leak                the hold leakage at the lock point (A, signed: positive charges the filter)
-    q_phase, q_charge     the pfd + cp charge per reference cycle against phase error (s, C; positive phase
-                          = reference leads, UP wider), measured at the lock point and code
-    q_offset_s, q_gain    the phase where that charge crosses zero (s) and its slope near zero (C/s = A)
-    t_guard               how long the pump runs after a missing reference edge before the late guard
-                          stops it (s); the guard charge is i_dn x t_guard
-    r2, r3, c1, c2, c3    the filter's devices measured alone at the corner (Ohm, F)
-    vlo, vmid, vhi        the bias ladder's forced levels (V): 0.30, 0.50, 0.70 VDD
-    release               the divider's first edge after div_rst falls, measured at the corner and M
-                          (benches/blocks.py, divider_release): dict(first_ck_min, first_ck_max (ck periods
-                          from the release to the first fdiv rising edge, over release points spread over
-                          one prescaler period), delay_s (steady ck to fdiv delay), f_ck (the clock, Hz));
-                          None where not measured (the start and the relock then refuse to run)
-"""
+"""Loop parameters fitted at one corner and M."""
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -33,37 +6,48 @@ import numpy as np
 
 @dataclass
 class LoopParams:
+    # corner, N = 2 M, fref, VDD
     corner: str
     n: int
     fref: float
     vdd: float
+    # logic's band and pump code
     band: int
     code: int
+    # band's tuning curve, sorted by V
     v_curve: np.ndarray
     f_curve: np.ndarray
+    # lock point, slope there
     v_lock: float
     kv: float
+    # pump at the lock point
     i_up: float
     i_dn: float
     i_leak: float
+    # pump over the control window
     v_win: np.ndarray
     i_up_win: np.ndarray
     i_dn_win: np.ndarray
     i_leak_win: np.ndarray
+    # pfd + cp charge curve
     q_phase: np.ndarray
     q_charge: np.ndarray
     q_offset_s: float
     q_gain: float
+    # late guard's stop time
     t_guard: float
+    # filter devices at the corner
     r2: float
     r3: float
     c1: float
     c2: float
     c3: float
+    # bias ladder levels
     vlo: float
     vmid: float
     vhi: float
     extra: dict = field(default_factory=dict)
+    # divider's first edge after release
     release: dict = None
 
     @property
@@ -72,7 +56,7 @@ class LoopParams:
 
     @property
     def icp(self):
-        """The pump current the loop gain sees: the mean of up and down at the lock point."""
+        """Mean of up and down current at the lock point (A)."""
         return 0.5 * (self.i_up + self.i_dn)
 
     @property
@@ -80,11 +64,11 @@ class LoopParams:
         return dict(r2=self.r2, r3=self.r3, c1=self.c1, c2=self.c2, c3=self.c3)
 
     def f_of_v(self, v):
-        """Ring (output) frequency at vctrl v: the measured curve, linear between points and straight on
-        beyond its ends with the end segments' slopes (the loop leaves the measured span only briefly)."""
+        """Ring frequency at vctrl v (Hz)."""
         vc, fc = self.v_curve, self.f_curve
         v = np.asarray(v, dtype=float)
         f = np.interp(v, vc, fc)
+        # end slopes beyond the span
         lo_slope = (fc[1] - fc[0]) / (vc[1] - vc[0])
         hi_slope = (fc[-1] - fc[-2]) / (vc[-1] - vc[-2])
         f = np.where(v < vc[0], fc[0] + (v - vc[0]) * lo_slope, f)
@@ -92,14 +76,14 @@ class LoopParams:
         return np.maximum(f, 1e6)
 
     def pump(self, v):
-        """(i_up, i_dn, i_leak) at the pump output voltage v, from the window measurement (held at its ends)."""
+        """(i_up, i_dn, i_leak) at pump output voltage v (A)."""
         return (float(np.interp(v, self.v_win, self.i_up_win)), float(np.interp(v, self.v_win, self.i_dn_win)),
                 float(np.interp(v, self.v_win, self.i_leak_win)))
 
     def charge(self, phase_s):
-        """Net pump charge of one comparison at phase error phase_s (C): the measured curve inside its span,
-        and beyond it the end value plus Icp times the extra width (UP or DN alone runs there)."""
+        """Net pump charge of one comparison at phase error phase_s (C)."""
         x, q = self.q_phase, self.q_charge
+        # UP or DN alone beyond the span
         if phase_s > x[-1]:
             return float(q[-1] + self.i_up * (phase_s - x[-1]))
         if phase_s < x[0]:
@@ -107,23 +91,20 @@ class LoopParams:
         return float(np.interp(phase_s, x, q))
 
 
-TAPS = (0.30, 0.50, 0.70)      # the bias ladder's forced levels as shares of VDD (the plan (architecture), Blocks)
-C_VTOI_NOTE = 147e-15          # vtoi's gate on vctrl when not measured (scaled vtoi, k = 4: cells/lpf.spice, C3)
-C_ROUTE_VCTRL = 10e-15         # the vctrl route at the level above (top/pll.spice, Cw_vctrl)
+TAPS = (0.30, 0.50, 0.70)      # ladder levels, shares of VDD
+C_VTOI_NOTE = 147e-15          # vtoi's gate, k = 4, if unmeasured
+C_ROUTE_VCTRL = 10e-15         # vctrl route (top/pll.spice, Cw_vctrl)
 
 
 def from_loop_bench(n, fref, vdd, band, code, v_curve, f_curve, kv, v_lock, i_up, i_dn, i_leak, filter,
                     v0=None, c_in=None, corner="", **unused):
-    """LoopParams from what the loop bench measures (benches/loop.py: the band's curve over the window, Kv
-    and the pump's up, down and held current at the lock point, the filter's devices), for its comparison
-    rows. What the loop bench does not measure is taken as follows, and said here: the pump current is the
-    lock point's over the whole window; the charge per comparison is the ideal one (Icp times the pulse
-    width, no offset: the correction q_c is zero); vtoi's gate is C_VTOI_NOTE unless c_in is given; the late
-    guard's time is not known (simulate refuses a reference gap with these parameters). v0 is the caller's."""
+    """LoopParams from the loop bench's measurements."""
     v_curve = np.asarray(v_curve, dtype=float)
     f_curve = np.asarray(f_curve, dtype=float)
     order = np.argsort(v_curve)
+    # lock-point pump over the window
     v_win = np.array([0.0, vdd])
+    # ideal charge, no offset
     span = 300e-12
     c3 = filter["XC3"] + (C_VTOI_NOTE if c_in is None else c_in) + C_ROUTE_VCTRL
     return LoopParams(corner=corner, n=int(n), fref=float(fref), vdd=float(vdd), band=int(band), code=int(code),

@@ -1,37 +1,4 @@
-"""The sequencer twin: the logic's calibration and lock sequence, in reference cycles (the plan
-(architecture), Logic; doc/logic.md).
-
-Every window, timeout and threshold comes from the RTL's package, rtl/pll_pkg.sv (lines
-`localparam int NAME = VALUE;`); a name missing there is an error. The band and the trim's D are
-benches/rule.py's calibrate, the loop bench's rule, applied to counts made from the measured ring
-frequencies (the RTL is made to agree with it; the logic bench holds the two to each other); the pump code
-is the RTL's, from K_TRIM in the package (code_of), and rule.py's own code is printed beside it.
-
-Sequence from enable, in reference cycles of 1 / FREF_HZ:
-    start      START_CYC                          bias and ring start
-    search     SETTLE_CYC + W_COARSE + 2 (WIN_GAP_CYC + W_COARSE) + (WIN_GAP_CYC + W_FINE) for each new
-               W_FINE window (the last bit, the neighbour check: a window already counted is not counted
-               again), and WINDOW_END_CYC for each window; vctrl forced to vmid, the first band set while
-               the level settles
-    trim       2 (SETTLE_CYC + W_FINE + WINDOW_END_CYC) for each trim round (vlo, then vhi;
-               MAX_BAND_STEPS more rounds at most, one band further each), and TRIM_DIVIDE_CYC for the
-               quotient K_TRIM N / D
-    close      SETTLE_CYC at vmid; the force is released on the reference edge that ends it
-    acquire    the time-domain model from vctrl = vmid on every capacitor
-    lock flag  `win` (|phase error| under 300 ps) high at LOCK_CYC consecutive divided edges, then
-               SYNC_STAGES cycles through win's synchroniser
-WIN_GAP_CYC is the band change to a window's start (the counts' synchroniser and one cycle). These are the
-logic's own counts (doc/logic.md, Cycle counts: 50, 218, 179 and 20 at tt); the model bench prints the
-twin's, to be held to the logic bench's. Warm start (standby exit with valid codes): start, SETTLE_CYC at
-vmid, close, acquire, lock flag. Relock: the late guard holds the pump; div_rst and pfd_rst are released on
-the 6th or 7th returning edge (release_cycles), then acquire and lock flag.
-
-At every release (close, relock) the first divided edge comes where the divider puts it: the prescaler is
-not reset by div_rst, so it comes 2M - 2 + s + d to 2M + s + d ck periods after the release, over the
-prescaler's and the ring's phase at the release (measured at the corner: LoopParams.release). Each
-release is run at points over that span every RELEASE_STEP ring periods, ends included, and the worst is
-reported.
-"""
+"""Sequencer twin: the logic's calibration and lock sequence in reference cycles."""
 import contextlib
 import multiprocessing
 import re
@@ -49,9 +16,9 @@ PKG = ROOT / "rtl" / "pll_pkg.sv"
 NAMES = ("FREF_HZ START_CYC SETTLE_CYC W_COARSE W_FINE K_TRIM CODE_MIN CODE_MAX MARGIN_PCT MAX_BAND_STEPS "
          "LOCK_CYC UNLOCK_CYC LOCK_TIMEOUT_CYC LOSS_FCNT RETURN_SYNC REALIGN_CYC WIN_GAP_CYC "
          "SYNC_STAGES").split()
-TRIM_DIVIDE_CYC = 7     # the RTL's trim quotient (6 cycles) and the code's load (1): doc/logic.md, Cycle counts
-WINDOW_END_CYC = 2      # each window's end: its registered count, then its registered decision (rtl/pll_cal.sv)
-RELEASE_STEP = 1 / 16   # ring periods between the first-edge points of a release (about 60 ps)
+TRIM_DIVIDE_CYC = 7     # trim quotient 6, code load 1
+WINDOW_END_CYC = 2      # registered count, then decision
+RELEASE_STEP = 1 / 16   # ring periods, about 60 ps
 
 
 class PackageError(Exception):
@@ -59,7 +26,7 @@ class PackageError(Exception):
 
 
 def read_pkg(path=PKG):
-    """{NAME: int} from `localparam int NAME = VALUE;` lines; every name of NAMES must be there."""
+    """{NAME: int} of NAMES from the package's localparam lines."""
     path = Path(path)
     if not path.exists():
         raise PackageError(f"{path} not found: the twin takes every window and threshold from it")
@@ -73,7 +40,7 @@ def read_pkg(path=PKG):
 
 
 def rule_differences(pkg):
-    """Names where benches/rule.py and the RTL's package disagree: [(name, rule value, package value)]."""
+    """[(name, rule value, package value)] where rule.py and the package differ."""
     pairs = [("FREF_HZ", rule.FREF), ("W_COARSE", rule.W_COARSE), ("W_FINE", rule.W_FINE),
              ("K_TRIM", rule.K_TRIM), ("CODE_MIN", rule.CODE_MIN), ("CODE_MAX", rule.CODE_MAX),
              ("MARGIN_PCT", rule.MARGIN_PCT if hasattr(rule, "MARGIN_PCT") else round(rule.MARGIN * 100)),
@@ -83,8 +50,7 @@ def rule_differences(pkg):
 
 @contextlib.contextmanager
 def count_phase(phase):
-    """Counts floor(f W / (4 fref) + phase): where the window's edges fall against the counted clock
-    (design runs of the D4 sweep; 0 is rule.count itself)."""
+    """rule.count as floor(f W / (4 fref) + phase) inside the block."""
     plain = rule.count
     rule.count = lambda f, w: int(np.floor(f * w / (4 * rule.FREF) + phase))
     try:
@@ -94,9 +60,7 @@ def count_phase(phase):
 
 
 def calibrate(pkg, n, f_mid, f_trim, phase=0.0):
-    """The rule's band and code on counts from f_mid(band) (Hz at vmid) and f_trim(band) -> (f at vlo, f at
-    vhi), and the cycles the logic spends: dict(band, code, d, log, cycles=dict(start, search, trim, close),
-    windows=dict(coarse, fine, trim_rounds))."""
+    """The rule's calibration with the logic's cycles: dict(band, code, d, log, cycles, windows, trim_bands)."""
     mid_calls, trim_calls = [], []
 
     def fm(b):
@@ -109,8 +73,9 @@ def calibrate(pkg, n, f_mid, f_trim, phase=0.0):
 
     with count_phase(phase):
         cal = rule.calibrate(n, fm, ft)
-    coarse = mid_calls[:3]                  # the first three bits at W_COARSE
-    fine = set(mid_calls[3:])               # the last bit and the neighbour check at W_FINE
+    coarse = mid_calls[:3]                  # first three bits, W_COARSE
+    fine = set(mid_calls[3:])               # last bit, neighbour; W_FINE once
+    # logic's cycles
     cyc = dict(start=pkg["START_CYC"],
                search=pkg["SETTLE_CYC"] + len(coarse) * pkg["W_COARSE"] + (len(coarse) - 1) * pkg["WIN_GAP_CYC"]
                + len(fine) * (pkg["W_FINE"] + pkg["WIN_GAP_CYC"]) + (len(coarse) + len(fine)) * WINDOW_END_CYC,
@@ -121,19 +86,14 @@ def calibrate(pkg, n, f_mid, f_trim, phase=0.0):
 
 
 def code_of(pkg, n, d):
-    """The RTL's trim: K_TRIM N / D rounded half up in integers, floor((2 K_TRIM N + D) / (2 D)), clamped to
-    CODE_MIN..CODE_MAX (rule.py computes the same)."""
+    """Pump code: K_TRIM N / D rounded half up, clamped."""
     if d <= 0:
         return pkg["CODE_MAX"]
     return int(min(pkg["CODE_MAX"], max(pkg["CODE_MIN"], (2 * pkg["K_TRIM"] * n + d) // (2 * d))))
 
 
 def release_span(p):
-    """The first divided edge after a release, ck periods from it: the span one prescaler period (two ck
-    periods) wide that the measured points bound. The edge follows the first pq edge the chain counts, so
-    over the release's phase it takes every value of a span exactly two ck periods wide; the points
-    (LoopParams.release: first_ck_min, first_ck_max) leave where in it the release's setup edge lies
-    unresolved by one point's step, so the span is [max - 2, min + 2] (2.12 ck periods at 16 points)."""
+    """(lo, hi) ck periods from a release to the first divided edge: [max - 2, min + 2]."""
     if p.release is None:
         raise ValueError("the divider's first edge after a release is not measured (LoopParams.release)")
     lo, hi = float(p.release["first_ck_min"]), float(p.release["first_ck_max"])
@@ -143,27 +103,21 @@ def release_span(p):
 
 
 def release_points(p, step=RELEASE_STEP):
-    """release_span every `step` (ring periods), both ends included."""
+    """Points over release_span every `step`, ends included."""
     lo, hi = release_span(p)
     n = int(np.ceil((hi - lo) / step - 1e-9))
     return np.linspace(lo, hi, n + 1)
 
 
 def release_cycles(pkg):
-    """Reference cycles from the first returning edge to the release of div_rst and pfd_rst (rtl/pll_seq.sv,
-    rtl/pll_return_sync.sv, rtl/pll_fcnt_dom.sv). The monitor sees the first returning edge through its
-    toggle's synchroniser (SYNC_STAGES fcnt edges) and clears lost_f one fcnt edge later: 2 to 3 fcnt
-    periods (15 to 27 ns for 0.9 to 1.1 GHz), before or after the second returning edge, whichever the
-    fcnt phase gives. lost_r falls on the RETURN_SYNC-th ref edge after that, the sequencer leaves LOST on
-    the next edge and leaves REALIGN, releasing div_rst, REALIGN_CYC edges later: the release is
-    1 + RETURN_SYNC + REALIGN_CYC cycles after the first returning edge (its 6th edge at the package's
-    counts), or one cycle more (the 7th)."""
+    """(c, c + 1) reference cycles from the first returning edge to the release."""
+    # lost_f, RETURN_SYNC, LOST, REALIGN_CYC
     c = 1 + pkg["RETURN_SYNC"] + pkg["REALIGN_CYC"]
     return (c, c + 1)
 
 
 def _done(res, p, pkg, t_from, t_ref0):
-    """(settle, flag, done) of a run after t_from, each from t_ref0 (None where not reached)."""
+    """(settle, flag, done) after t_from, from t_ref0 (None: not reached)."""
     from . import timedomain as td
     ts = td.settle_time(res, p.f_target, t_from)
     tf = td.lock_flag_time(res, t_from, pkg["LOCK_CYC"], pkg["SYNC_STAGES"], p.fref)
@@ -176,7 +130,7 @@ def _worst(rows):
 
 
 def _at_once(fn, args, jobs):
-    """[fn(*a) for a in args], in `jobs` processes when jobs > 1 (the results do not depend on it)."""
+    """[fn(*a) for a in args], in `jobs` processes."""
     if jobs <= 1 or len(args) < 2:
         return [fn(*a) for a in args]
     ctx = multiprocessing.get_context("fork")
@@ -190,7 +144,7 @@ def _acquire_point(p, pkg, t_close, v_start, x, t_run):
     f0 = float(p.f_of_v(v_start))
     d, f_ck = float(p.release["delay_s"]), float(p.release["f_ck"])
     t0 = t_close + tref
-    # the first divided edge x ck periods after the release: the delay d in seconds, the rest in ring periods
+    # first edge: delay d, then ring periods
     phase0 = t_close + d + (x - d * f_ck) / f0 - t0
     res = td.simulate(p, t0 + t_run, v_start, t0=t0, phase0_s=phase0)
     settle, flag, done = _done(res, p, pkg, t0, t_close)
@@ -198,25 +152,19 @@ def _acquire_point(p, pkg, t_close, v_start, x, t_run):
 
 
 def acquire(p, pkg, t_close, v_start, step=RELEASE_STEP, t_run=12e-6, jobs=1):
-    """The loop closed at t_close (a reference edge, where div_rst falls) from every capacitor at v_start:
-    the first divided edge comes x ck periods later for each x of release_points (the delay d in seconds,
-    the rest in the ring's periods at v_start), the PFD compares it with the reference edge at
-    t_close + 1 / fref. For each x: the settle time (100 ppm, 100 ps, staying), the lock flag's time and
-    their later one, all from t_close. Returns the worst, with `points` (how many x) and `rows`; jobs > 1
-    runs the points in that many processes."""
+    """Worst acquisition from t_close over the release points, with `points` and `rows`."""
     xs = release_points(p, step)
     rows = _at_once(_acquire_point, [(p, pkg, t_close, v_start, float(x), t_run) for x in xs], jobs)
     return dict(_worst(rows), points=len(rows), rows=rows)
 
 
 def cold_start(p, pkg, cal, acq=None):
-    """Enable to the later of settled (100 ppm, 100 ps) and the lock flag (s); None if not reached in the run,
-    or if the lock timeout would restart the calibration first. acq: acquire(p, pkg, 0, p.vmid) if already
-    run (the acquisition from vmid is the same at the cold and the warm start, times from the close)."""
+    """dict(total, t_close, acquire): enable to settled and flagged (s; None: not reached)."""
     tref = 1 / p.fref
     c = cal["cycles"]
     t_close = (c["start"] + c["search"] + c["trim"] + c["close"]) * tref
     acq = acquire(p, pkg, t_close, p.vmid) if acq is None else acq
+    # lock timeout restarts calibration
     timeout = pkg["LOCK_TIMEOUT_CYC"] * tref
     total = None
     if acq["done"] is not None and (acq["flag"] is None or acq["flag"] <= timeout):
@@ -225,8 +173,7 @@ def cold_start(p, pkg, cal, acq=None):
 
 
 def warm_start(p, pkg, acq=None):
-    """Standby exit with valid codes: START_CYC, SETTLE_CYC at vmid, close, acquire, lock flag (s); acq as
-    cold_start's."""
+    """dict(total, t_close, acquire) of a standby exit with valid codes (s)."""
     tref = 1 / p.fref
     t_close = (pkg["START_CYC"] + pkg["SETTLE_CYC"]) * tref
     acq = acquire(p, pkg, t_close, p.vmid) if acq is None else acq
@@ -242,34 +189,24 @@ def _release_point(p, pkg, rel, x, t_after):
     return dict(first_ck=float(x), settle=settle, flag=flag, done=done)
 
 
-STATE_TOL_V = 1e-7      # filter states at two releases this close run on alike (30 Hz of ring at most)
+STATE_TOL_V = 1e-7      # alike states: 30 Hz of ring
 
 
 def relock(p, pkg, gap_s=20e-6, phases=8, t_lock=2e-6, t_after=6e-6, step=RELEASE_STEP, jobs=1):
-    """Locked at the lock point, then gap_s without reference; the returning edges at each of `phases` return
-    phases spread over one reference cycle; the release on the returning edge of each release_cycles count;
-    after it the first divided edge at each x of release_points (ring periods: the ring is within 0.1% of
-    the target there), and t_after run from the release. From the first returning edge to the later of
-    settled and the lock flag (s): the worst over all, each return phase's worst (rows), with the droop
-    over the gap.
-
-    Shared runs: the run up to the first return is made once and branched there for each phase and count
-    (timedomain.to_releases). After a release the loop depends on its state there alone: the filter (the
-    pump was held, so only the leakage moved it between the releases), the PFD empty, the reference edges
-    every 1 / fref from the release. Releases whose filter states agree within STATE_TOL_V share one set of
-    continuations (timedomain.after_release, one for each x, jobs processes at once), timed from each
-    release; a release that differs more gets its own."""
+    """dict(worst, rows, points, continuations, state_spread_v) of the relock over return phases."""
     from . import timedomain as td
     tref = 1 / p.fref
     xs = release_points(p, step)
+    # return phases x release edges
     cases = [(k, t_lock + gap_s + k * tref / phases, cyc) for k in range(phases) for cyc in release_cycles(pkg)]
     t_end = max(c[1] for c in cases) + (max(release_cycles(pkg)) + 1) * tref + t_after
     rels = td.to_releases(p, p.v_lock, t_lock, [(t_to, cyc) for _, t_to, cyc in cases], t_end)
-    runs = []          # (filter state at the release, continuation rows timed from the release)
+    runs = []          # (state at release, rows)
     spread = 0.0
     worst = {}
     for (k, t_to, cyc), rel in zip(cases, rels):
         xr = rel["loop"].x
+        # alike states share continuations
         known = [r for st, r in runs if np.max(np.abs(st - xr)) < STATE_TOL_V]
         if known:
             cont = known[0]
@@ -277,6 +214,7 @@ def relock(p, pkg, gap_s=20e-6, phases=8, t_lock=2e-6, t_after=6e-6, step=RELEAS
         else:
             cont = _at_once(_release_point, [(p, pkg, rel, float(x), t_after) for x in xs], jobs)
             runs.append((xr.copy(), cont))
+        # droop over the gap
         lp = rel["loop"]
         tdv, vdv = np.array(lp.t_div), np.array(lp.v_div)
         before, during = vdv[tdv < t_lock], vdv[(tdv >= t_lock) & (tdv < t_to)]

@@ -1,34 +1,4 @@
-"""Event-driven time-domain model of the loop (the plan (architecture), Model: time domain).
-
-The loop as events and exact pieces between them:
-
-    PFD        tri-state: a reference edge sets UP, a divided edge sets DN, both set -> reset to neither.
-               A second edge of the same input while its flag is set changes nothing (cycle slip).
-    pump       i = +i_up while UP, -i_dn while DN (measured at the pump output voltage v1 over the control
-               window); at each reset a charge impulse q_c(d) = Q(d) - i d is added to C1, where Q(d) is
-               the measured pfd + cp charge per comparison at phase error d = t_div - t_ref (positive: the
-               reference leads) and i d the ideal part already delivered; q_c holds the reset overlap, the
-               up/down mismatch during it and the pfd's offset. Outside the measured span q_c keeps its end
-               value, so Q(d) continues with slope i_up or i_dn.
-    leakage    the held pump's and the force switches' measured leakage i_leak(v1) flows into the filter
-               at all times (hold_droop=False leaves it out).
-    filter     x = [v1 (cpo), v2 (nz), v3 (vctrl)], dx/dt = A x + B i with i constant between events,
-               advanced exactly (model/lpf.py, FilterStepper: modal form of the matrix exponential).
-    ring       phase theta in ring cycles, d theta / dt = f(v3(t)) from the band's measured f(v); between
-               events v3(t) is evaluated in closed form on a grid of at most H = 0.25 ns and theta is its
-               trapezoidal integral (the error is second order in H / 3.6 ns, the fastest filter pole).
-    divider    a divided edge each time theta passes a multiple of N; frequency is taken per reference
-               cycle, N ring periods between divided edges, never per period (the design review, D8).
-    late guard during a reference gap: when DN has been high for t_guard (measured: the time from a divided
-               edge with no reference edge to the pump's stop) the pump is held until the logic realigns;
-               the guard charge is i_dn t_guard.
-    realign    after the gap the logic holds div_rst and pfd_rst and releases them on the reference edge
-               realign_cyc cycles after the first returning edge (the logic's count: model/sequencer.py,
-               release_cycles): the PFD starts empty and the first divided edge comes release_ring ring
-               periods after the release (the divider's measured first edge: the prescaler is not reset,
-               so it comes 2M - 2 + s + d to 2M + s + d ring periods later, benches/blocks.py,
-               divider_release).
-"""
+"""Event-driven time-domain model of the loop."""
 import copy
 import math
 
@@ -36,11 +6,11 @@ import numpy as np
 
 from . import lpf
 
-H_GRID = 0.25e-9        # largest interval of the ring-phase quadrature (s)
+H_GRID = 0.25e-9        # ring-phase grid; fastest pole 3.6 ns
 
 
 class Loop:
-    """The loop's state and its event engine. Use simulate() unless a sequence needs the state itself."""
+    """The loop's state and event engine."""
 
     def __init__(self, p, x0, t, hold_droop=True):
         self.p = p
@@ -48,18 +18,18 @@ class Loop:
         self.x = np.array(x0, dtype=float)
         self.t = float(t)
         self.theta = 0.0            # ring phase, cycles
-        self.theta_next = None      # ring phase of the next divided edge (None: a forced edge is pending)
-        self.t_forced = None        # time of a forced divided edge (start, realignment)
+        self.theta_next = None      # next divided edge (None: forced)
+        self.t_forced = None        # forced divided edge (start)
         self.state = 0              # +1 UP, -1 DN, 0 neither
-        self.t_set = None           # when the present UP or DN was set
-        self.held = False           # late guard latched or pfd held: no pump current
-        self.guard_at = None        # time when the late guard stops a DN pulse (during a gap)
+        self.t_set = None           # when UP or DN was set
+        self.held = False           # guard latched or pfd held
+        self.guard_at = None        # late guard's stop time
         self.leak_scale = 1.0 if hold_droop is True else 0.0
         self.leak_fixed = None if isinstance(hold_droop, bool) else float(hold_droop)
         self.t_div, self.v_div = [], []
-        self.release_ring = None    # ring periods from a release to the first divided edge (None: N to N + 1)
+        self.release_ring = None    # ring periods to first edge
 
-    # ------------------------------------------------------------------ pieces
+    # pieces
     def current(self):
         v1 = self.x[0]
         i_up, i_dn, i_leak = self.p.pump(v1)
@@ -69,8 +39,7 @@ class Loop:
         return leak + (i_up if self.state > 0 else -i_dn)
 
     def _trajectory(self, i, taus):
-        """Filter states at offsets taus (array) from now, constant current i: x(tau) = V [exp(lam tau) z0
-        + phi(lam, tau) Bm i] (the same modal form as lpf.FilterStepper.step)."""
+        """Filter states at offsets taus from now, constant current i."""
         fs = self.fs
         z0 = fs.vinv @ self.x
         lt = np.outer(taus, fs.lam)
@@ -82,12 +51,12 @@ class Loop:
         return z @ fs.v.T
 
     def advance(self, t_stop):
-        """Integrate to t_stop at the present current; stop early at a divided edge. Returns the time of the
-        divided edge if one came (the state is then at that edge), else None."""
+        """Time of a divided edge before t_stop, else None; the state advanced to it."""
         t_span = t_stop - self.t
         if t_span <= 0:
             return None
         i = self.current()
+        # forced edge pending
         if self.t_forced is not None:
             if self.t_forced <= t_stop:
                 self.x = self.fs.step(self.x, i, self.t_forced - self.t)
@@ -98,11 +67,13 @@ class Loop:
             self.x = self.fs.step(self.x, i, t_span)
             self.t = t_stop
             return None
+        # ring phase: trapezoid on the grid
         n_pts = max(2, int(math.ceil(t_span / H_GRID)) + 1)
         taus = np.linspace(0.0, t_span, n_pts)
         xs = self._trajectory(i, taus)
         f = self.p.f_of_v(xs[:, 2])
         theta = self.theta + np.concatenate(([0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(taus))))
+        # divided edge inside
         if theta[-1] >= self.theta_next:
             k = int(np.searchsorted(theta, self.theta_next))
             frac = (self.theta_next - theta[k - 1]) / (theta[k] - theta[k - 1])
@@ -118,9 +89,10 @@ class Loop:
         return None
 
     def _reset(self, t_ref, t_div):
-        """Both flags set: reset, and add the charge correction of this comparison to C1."""
+        """Reset; the comparison's charge correction onto C1."""
         d = t_div - t_ref
         i_up, i_dn, _ = self.p.pump(self.x[0])
+        # q_c = Q(d) - i d
         ideal = i_up * d if d > 0 else i_dn * d
         q = self.p.charge(d) - ideal
         self.x = self.x + np.array([q / self.p.c1, 0.0, 0.0])
@@ -148,32 +120,29 @@ class Loop:
             self._reset(self.t_set, t)
 
     def realign(self, t):
-        """div_rst and pfd_rst released at t: the PFD empty, the guard cleared, and the first divided edge
-        release_ring ring periods later (without it: N ring cycles from the ring's next rising edge, the
-        old assumption, which the divider does not meet)."""
+        """div_rst and pfd_rst released at t."""
         self.held = False
         self.state, self.t_set, self.guard_at = 0, None, None
         self.t_forced = None
+        # measured first edge, else N
         if self.release_ring is None:
             self.theta_next = math.ceil(self.theta) + self.p.n
         else:
             self.theta_next = self.theta + float(self.release_ring)
 
     def branch(self):
-        """A copy that runs on alone (the parameters and the filter stepper shared)."""
+        """A copy that runs on alone (parameters shared)."""
         b = copy.copy(self)
         b.x = self.x.copy()
         b.t_div, b.v_div = list(self.t_div), list(self.v_div)
         return b
 
     def run(self, ref_edges, t_end, gap=None, realign_at=None, arm=(None, None)):
-        """Process reference edges (sorted array) and divided edges up to t_end. gap = (t_from, t_to) and
-        realign_at (the release after the gap) as simulate's; arm = (t_on, t_off): the late guard is armed
-        for divided edges in [t_on, t_off) (None: never)."""
+        """Process reference and divided edges up to t_end."""
         refs = [r for r in ref_edges if r >= self.t and r <= t_end]
         k = 0
         while True:
-            candidates = [t_end, self.t + 1.5 / self.p.fref]     # a bounded quadrature grid
+            candidates = [t_end, self.t + 1.5 / self.p.fref]     # bounded quadrature grid
             if k < len(refs):
                 candidates.append(refs[k])
             if self.guard_at is not None:
@@ -193,11 +162,11 @@ class Loop:
                 self.realign(self.t)
                 realign_at = -1.0
                 if k < len(refs) and refs[k] <= self.t:
-                    k += 1          # the reference edge of the release is not compared
+                    k += 1          # release edge not compared
                 continue
             if k < len(refs) and self.t >= refs[k]:
                 if gap is not None and realign_at is not None and realign_at > 0 and refs[k] >= gap[1]:
-                    # returned edges before the release: pfd_rst and div_rst are held by the logic
+                    # returned edges: pfd held
                     self.held, self.state, self.t_set, self.guard_at = True, 0, None, None
                 else:
                     self.ref_edge(refs[k])
@@ -208,15 +177,11 @@ class Loop:
 
 
 def reference_edges(fref, t0, t_end, ref_steps=(), ref_gap=None, period_steps=()):
-    """Reference edge times: t0 + k / fref; each (time_s, frac) of period_steps shortens every reference
-    period that starts at or after time_s by that fraction (a frequency step of fref frac / (1 - frac));
-    each (time_s, step_s) of ref_steps delays every edge at or after time_s by step_s (they add up); with
-    ref_gap = (t_from, t_to) the edges in [t_from, t_to) are missing and the returning edges are
-    t_to + k / fref (the caller sets the return phase by t_to)."""
+    """Reference edge times (s) with steps and a gap."""
     tref = 1.0 / fref
     nom = t0 + tref * np.arange(0, int(math.ceil((t_end - t0) * fref)) + 2)
     for ts, frac in sorted(period_steps):
-        # periods starting at or after ts: tref (1 - frac) from the first edge at or after ts
+        # shorter periods from ts
         k0 = int(np.searchsorted(nom, ts))
         if k0 < len(nom):
             n_more = int(math.ceil((t_end - nom[k0]) / (tref * (1 - frac)))) + 2
@@ -235,42 +200,7 @@ def reference_edges(fref, t0, t_end, ref_steps=(), ref_gap=None, period_steps=()
 
 def simulate(p, t_end, v0, t0=0.0, phase0_s=0.0, ref_steps=(), ref_gap=None, hold_droop=True,
              realign_cyc=4, x0=None, arm_from=None, period_steps=(), release_ring=None):
-    """Run the loop from a given start and return its divided-edge series.
-
-      p           model.params.LoopParams of the corner and M
-      t_end       end of the run (s, absolute time)
-      v0          the start: every filter capacitor (C1, C2, C3) at v0 volts (x0 = [v1, v2, v3] overrides)
-      t0          time of the first reference edge; later edges every 1 / fref
-      phase0_s    the first divided edge comes at t0 + phase0_s (negative: before the reference edge); the
-                  PFD compares the two; the run starts at min(t0, t0 + phase0_s) with the PFD empty
-      ref_steps   [(time_s, step_s)]: every reference edge at or after time_s is delayed by step_s
-      period_steps [(time_s, frac)]: every reference period from the first edge at or after time_s is
-                  shorter by frac (a reference frequency step of about frac fref)
-      ref_gap     (t_from, t_to): no reference edges in [t_from, t_to); the returning edges are t_to + k / fref.
-                  A divided edge in the gap finds no reference: DN runs for the measured guard time, then
-                  the late guard holds the pump, and the filter droops with the measured leakage; the logic
-                  releases div_rst and pfd_rst on the reference edge at t_to + realign_cyc / fref.
-      hold_droop  True: the measured leakage flows into the filter at all times; False: none; a number: that
-                  current (A) instead
-      realign_cyc reference cycles from the first returning edge to the release (the logic's count:
-                  model/sequencer.py, release_cycles)
-      release_ring ring periods from the release to the first divided edge after it (the divider's measured
-                  first edge); None: N ring cycles from the ring's next rising edge (the old assumption). A
-                  sequence: the run is made once up to the release and branched there, one continuation a
-                  value, and simulate returns a list of results, one a value
-      x0          [v1, v2, v3] start voltages of C1, C2, C3 instead of v0 on all three
-      arm_from    the logic's `arm` (the late guard enabled) rises at this time (s) and stays up until a
-                  realignment drops it; default: with ref_gap, armed from the start (the loop was locked
-                  before the loss); without, never armed
-
-    Returns dict(
-      t_div   array of divided edge times (s), the forced first one included
-      err_s   each divided edge minus the nearest reference edge (s); positive: the divided edge is late
-      f_cyc   N / (t_div[k + 1] - t_div[k]) (Hz): the output frequency over each reference cycle; nan across
-              a realignment
-      vctrl   vctrl (V) at each divided edge
-      ref     the reference edge times used (s))
-    """
+    """dict(t_div, err_s, f_cyc, vctrl, ref) of a run; a list for a sequence of release_ring."""
     if ref_gap is not None and not np.isfinite(p.t_guard):
         raise ValueError("simulate: a reference gap needs the measured late-guard time (p.t_guard)")
     start = min(t0, t0 + phase0_s)
@@ -280,27 +210,23 @@ def simulate(p, t_end, v0, t0=0.0, phase0_s=0.0, ref_steps=(), ref_gap=None, hol
     refs = reference_edges(p.fref, t0, t_end, ref_steps, ref_gap, period_steps)
     realign_at = None
     if ref_gap is not None:
-        # the release is a reference edge: the returning edge realign_cyc cycles after the first one
+        # release on a reference edge
         realign_at = ref_gap[1] + realign_cyc / p.fref
         realign_at = float(refs[np.argmin(np.abs(refs - realign_at))])
+    # guard armed while locked
     if arm_from is None and ref_gap is not None:
         arm_from = start
     if realign_at is None or release_ring is None or np.ndim(release_ring) == 0:
         loop.release_ring = release_ring
         loop.run(refs, t_end, gap=ref_gap, realign_at=realign_at, arm=(arm_from, realign_at))
         return _series(p, loop, refs, realign_at)
-    # branched at the release: the run up to it once, then one continuation for each first edge
+    # branched at the release
     loop.run(refs, realign_at, gap=ref_gap, realign_at=realign_at, arm=(arm_from, realign_at))
     return [after_release(loop, refs, realign_at, x, t_end) for x in release_ring]
 
 
 def to_releases(p, v0, t_from, returns, t_end, hold_droop=True):
-    """A loop locked from t = 0 (the first reference and divided edges together, every capacitor at v0, the
-    late guard armed) loses the reference at t_from; for each (t_to, realign_cyc) of returns the reference
-    comes back at t_to (edges t_to + k / fref up to t_end) and div_rst and pfd_rst are released realign_cyc
-    cycles later, as simulate(p, t_end, v0, ref_gap=(t_from, t_to), realign_cyc=realign_cyc) does. The run
-    up to the earliest t_to is made once and branched there. Returns, for each, dict(loop (stopped at the
-    release, the realignment made), refs, realign_at) for after_release."""
+    """[dict(loop, refs, realign_at)] at each release, the run up to the first return shared."""
     if not np.isfinite(p.t_guard):
         raise ValueError("to_releases: a reference gap needs the measured late-guard time (p.t_guard)")
     t_first = min(t for t, _ in returns)
@@ -319,9 +245,7 @@ def to_releases(p, v0, t_from, returns, t_end, hold_droop=True):
 
 
 def after_release(loop, refs, realign_at, x, t_end):
-    """From a loop stopped at its release (realign_at, the realignment made): the first divided edge x ring
-    periods after it, then every N; run on the reference edges after the release up to t_end. Returns
-    simulate's result; the loop itself is left as it was."""
+    """simulate's dict after a release, the first divided edge x ring periods on."""
     b = loop.branch()
     b.theta_next = b.theta + float(x)
     b.run(refs[refs > loop.t], t_end)
@@ -329,7 +253,7 @@ def after_release(loop, refs, realign_at, x, t_end):
 
 
 def _series(p, loop, refs, realign_at):
-    """simulate's result from a loop that has run."""
+    """simulate's dict from a loop that has run."""
     td = np.array(loop.t_div)
     vd = np.array(loop.v_div)
     err = nearest_error(td, refs)
@@ -350,9 +274,7 @@ def nearest_error(td, refs):
 
 
 def settle_time(res, f_target, t_from, ppm=100.0, ps=100.0):
-    """The first divided edge after t_from from which every later one is within ps of its reference edge and
-    every later reference cycle within ppm of f_target; None if the run does not end settled (the last
-    microsecond of the run must be settled for the answer to count)."""
+    """Time of the first divided edge from which the run stays settled (None: not settled)."""
     td, err, fc = res["t_div"], res["err_s"], res["f_cyc"]
     sel = td >= t_from
     if sel.sum() < 3:
@@ -369,8 +291,7 @@ def settle_time(res, f_target, t_from, ppm=100.0, ps=100.0):
 
 
 def lock_flag_time(res, t_from, lock_cyc, sync_cyc, fref, win_s=300e-12):
-    """When the lock flag rises: |phase error| under win_s (the pfd's win) at lock_cyc consecutive divided
-    edges after t_from, then sync_cyc reference cycles through the synchroniser. None if it never does."""
+    """Time the lock flag rises (None: never)."""
     td, err = res["t_div"], res["err_s"]
     run = 0
     for t, e in zip(td, err):

@@ -1,7 +1,4 @@
-"""Checks of the phase-domain model (model/): the filter's forms agree, and the loop meets the plan's nominal.
-
-Run: python3 -m pytest tests/test_model.py
-"""
+"""Checks of the phase-domain model (model/)."""
 import itertools
 import sys
 from pathlib import Path
@@ -11,13 +8,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import freq, lpf  # noqa: E402
 
-# the plan (architecture), Budgets: loop gain; the design review, finding D1
+# nominal filter and loop gain
 NOMINAL = dict(r2=12e3, r3=18e3, c1=2e-12, c2=50e-12, c3=0.2e-12)
 G_NOMINAL = 800.0     # Icp Kv / N, A Hz/V
 
 
 def test_z_forms_agree():
-    """Z from the admittances, from the polynomial and from the state space C (sI - A)^-1 B agree."""
+    # admittances, polynomial, C (sI - A)^-1 B
     a, b, c = lpf.state_space(**NOMINAL)
     num, den = lpf.z_coefficients(**NOMINAL)
     for f in (1e3, 1e5, 2e6, 5e7, 1e9):
@@ -30,7 +27,7 @@ def test_z_forms_agree():
 
 
 def test_z_low_and_high_frequency_limits():
-    """Below the zero Z is 1 / (s Ctotal); the zero sits at 1 / (2 pi R2 C2)."""
+    # 1 / (s Ctot); fz = 1 / (2 pi R2 C2)
     f = 10.0
     z = lpf.z_of_f(f, **NOMINAL)
     ctot = NOMINAL["c1"] + NOMINAL["c2"] + NOMINAL["c3"]
@@ -41,7 +38,7 @@ def test_z_low_and_high_frequency_limits():
 
 
 def test_exact_step_agrees_and_conserves_charge():
-    """The expm step and the eigen-decomposition step agree, and the stored charge grows by exactly i t."""
+    # expm against modal; charge grows i t
     st = lpf.FilterStepper(**NOMINAL)
     x = np.array([0.90, 0.85, 0.95])
     for t in (1e-12, 1e-10, 2e-9, 20e-9, 1e-6):
@@ -53,7 +50,7 @@ def test_exact_step_agrees_and_conserves_charge():
 
 
 def test_exact_step_splits():
-    """Two steps of t/2 give one step of t (the step has no integration error)."""
+    # two half steps, one step
     x = np.array([1.0, 0.8, 0.9])
     x_one = lpf.step(x, 50e-6, 3e-9, **NOMINAL)
     x_two = lpf.step(lpf.step(x, 50e-6, 1.5e-9, **NOMINAL), 50e-6, 1.5e-9, **NOMINAL)
@@ -61,7 +58,7 @@ def test_exact_step_splits():
 
 
 def test_step_settles_to_dc_response():
-    """With no current the three nodes share their charge: all settle to Q / Ctotal."""
+    # all settle to Q / Ctot
     st = lpf.FilterStepper(**NOMINAL)
     x = np.array([1.2, 0.7, 0.9])
     x_end = st.step(x, 0.0, 20e-6)
@@ -70,7 +67,7 @@ def test_step_settles_to_dc_response():
 
 
 def test_plan_nominal_loop():
-    """The plan's nominal: about 2.2 MHz, 1.2 dB, 65 deg at g = 800 A Hz/V."""
+    # 2.2 MHz, 1.2 dB, 65 deg
     d = freq.closed_loop_g(G_NOMINAL, **NOMINAL)
     assert abs(d["bw_hz"] - 2.2e6) < 0.05e6
     assert abs(d["peaking_db"] - 1.2) < 0.05
@@ -79,7 +76,7 @@ def test_plan_nominal_loop():
 
 
 def test_plan_spread():
-    """R +-12.5% (Icp tracking 1/R), C +-11%, trim x0.8 to x1.25: 1.76 to 2.86 MHz, <= 1.64 dB, >= 61 deg."""
+    # R +-12.5%, C +-11%, trim x0.8 to x1.25
     res = []
     for kr, kc, kt in itertools.product((0.875, 1.0, 1.125), (0.89, 1.0, 1.11), (0.8, 1.0, 1.25)):
         vals = dict(r2=12e3 * kr, r3=18e3 * kr, c1=2e-12 * kc, c2=50e-12 * kc, c3=0.2e-12 * kc)
@@ -91,19 +88,19 @@ def test_plan_spread():
 
 
 def test_separate_gain_terms():
-    """closed_loop(icp, kv, n, ...) depends on Icp Kv / N alone."""
+    # Icp Kv / N alone
     a = freq.closed_loop(60e-6, 280e6, 21, **NOMINAL)
     b = freq.closed_loop_g(60e-6 * 280e6 / 21, **NOMINAL)
     assert abs(a["bw_hz"] - b["bw_hz"]) < 1e-6 * b["bw_hz"]
     assert abs(a["pm_deg"] - b["pm_deg"]) < 1e-9
 
 
-# ---------------------------------------------------------------- noise and ISF
+# noise and ISF
 from model import isf, noise  # noqa: E402
 
 
 def test_resistor_noise_low_frequency_divider():
-    """Below every pole the capacitors divide a resistor's noise: R2 -> C2 / Ctot, R3 -> (C1 + C2) / Ctot."""
+    # R2: C2 / Ctot; R3: (C1 + C2) / Ctot
     h = noise.resistor_to_vctrl([1.0], **NOMINAL)
     ctot = NOMINAL["c1"] + NOMINAL["c2"] + NOMINAL["c3"]
     assert abs(np.sqrt(h["r2"][0]) - NOMINAL["c2"] / ctot) < 1e-6
@@ -111,7 +108,7 @@ def test_resistor_noise_low_frequency_divider():
 
 
 def test_isf_figures_of_a_sine():
-    """g(x) = a sin(x) + b: rms sqrt(a^2 / 2 + b^2), dc b."""
+    # rms sqrt(a^2 / 2 + b^2), dc b
     ph = np.linspace(0, 2 * np.pi, 64, endpoint=False)
     a, b = 4e12, 5e11
     data = dict(phase=ph, g=a * np.sin(ph) + b, period=1e-9, pmos_on=np.cos(ph) > 0)
@@ -122,8 +119,7 @@ def test_isf_figures_of_a_sine():
 
 
 def test_reference_jitter_passes_inside_the_band():
-    """White reference timing jitter sigma at fref seen through N |T|^2: with a loop far wider than the
-    band the output carries the reference's jitter limited to the band's share of fref / 2."""
+    # reference jitter within the band
     loop = dict(icp=1.0, kv=1e12, n=20, fref=50e6, temp_c=27.0, **NOMINAL)   # huge gain: |T| = 1
     f = np.logspace(3, 10, 71)
     tiny = np.full(len(f), 1e-60)
@@ -134,7 +130,7 @@ def test_reference_jitter_passes_inside_the_band():
 
 
 def test_isf_window_split():
-    """With the PMOS window given, the two sides' mean squares add to the whole period's."""
+    # sides' mean squares add up
     ph = np.linspace(0, 2 * np.pi, 32, endpoint=False)
     data = dict(phase=ph, g=3e12 * np.sin(ph) + 2e11, period=1e-9, pmos_on=ph > np.pi,
                 pmos_window=(5.3, 2.1))
@@ -143,13 +139,13 @@ def test_isf_window_split():
     assert abs(fig["gamma_dc_p"] + fig["gamma_dc_n"] - fig["gamma_dc"]) < 1e-6 * 3e12
 
 
-# ---------------------------------------------------------------- the divider's first edge after a release
+# first divided edge after a release
 from model import sequencer, timedomain  # noqa: E402
 from model.params import LoopParams  # noqa: E402
 
 
 def _loop_params(n=20, release=(18.30, 20.17)):
-    """A small made-up loop at N = 20 (the plan's nominal filter, 50 uA, 335 MHz/V, locked at 0.84 V)."""
+    """LoopParams of a made-up loop: N = 20, nominal filter, 50 uA, 335 MHz/V."""
     v = np.linspace(0.5, 1.3, 5)
     vw = np.linspace(0.5, 1.3, 9)
     i = 50e-6
@@ -163,14 +159,12 @@ def _loop_params(n=20, release=(18.30, 20.17)):
 
 
 def test_release_cycles_follow_the_package():
-    """div_rst falls on the 6th or the 7th returning edge at the package's counts (RETURN_SYNC 3,
-    REALIGN_CYC 1), as the logic bench's return cases show."""
+    # 6th or 7th returning edge
     assert sequencer.release_cycles(sequencer.read_pkg()) == (5, 6)
 
 
 def test_release_span_and_points():
-    """The span is one prescaler period (2 ck periods) that the points bound; the points cover it, ends included,
-    no further apart than the step."""
+    # one prescaler period, ends included
     p = _loop_params()
     lo, hi = sequencer.release_span(p)
     assert abs(lo - (20.17 - 2)) < 1e-12 and abs(hi - (18.30 + 2)) < 1e-12
@@ -179,8 +173,7 @@ def test_release_span_and_points():
 
 
 def test_first_edge_after_a_release():
-    """After a reference gap the first divided edge comes release_ring ring periods after the release; the
-    run branched at the release gives what a whole run gives."""
+    # branched run equals whole run
     p = _loop_params()
     tref = 1 / p.fref
     gap = (0.2e-6, 0.6e-6)
@@ -194,7 +187,7 @@ def test_first_edge_after_a_release():
         first = res["t_div"][res["t_div"] > t_rel][0]
         f = float(p.f_of_v(res["vctrl"][res["t_div"] < t_rel][-1]))
         assert abs((first - t_rel) * f - x) < 0.01
-    # the relock's shared runs: branched at the first return, then at the release
+    # relock's shared runs
     rel = timedomain.to_releases(p, p.v_lock, gap[0], [(gap[1] - 0.3 * tref, 5), (gap[1], 6)], t_end)[1]
     assert rel["realign_at"] == branched[0]["ref"][np.argmin(np.abs(branched[0]["ref"] - t_rel))]
     res = timedomain.after_release(rel["loop"], rel["refs"], rel["realign_at"], xs[0], t_end)

@@ -1,15 +1,11 @@
 #!/usr/bin/env python3
-"""Each bench's run times in a sign-off folder, from its logs: a run's command line is written when it
-starts (LOG.cmd) and its log when it ends, so the two files' times bound the run.
-
-Usage: tools/bench-times.py [build/signoff/pll]   (prints a table: bench, runs, shortest, longest, the
-first start and the last end, in minutes from the first start of any run in the folder)
-"""
+"""Each bench's run times in a sign-off folder: bench-times.py [FOLDER]."""
 import sys
 from pathlib import Path
 
 folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/pll")
 runs = {}
+# command file at start, log at end
 for cmd in folder.glob("**/*.log.cmd"):
     log = cmd.with_suffix("")
     if not log.exists():

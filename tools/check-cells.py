@@ -1,17 +1,5 @@
 #!/usr/bin/env python3
-"""The project's own check of its schematics (the design review, finding D2; the plan, Blocks).
-
-For every leaf cell in cells/ and every level above in top/:
-  - the file holds one subcircuit named as the file, with VDD and VSS as its last two ports (leaf cells);
-  - every MOSFET is one of the kit's 1.8 V devices, carries ad, as, pd and ps, and has a comment with the
-    reason for its size (on its line, or on the comment lines right above it);
-  - every other device is the kit's res_high_po or cap_mim_m3_1, or a floorplan parasitic named Cw_* (wire
-    load) or Cbp_* (a MIM bottom plate);
-  - every internal net (not a port, not a supply) carries a wire load Cw_<net>;
-  - a drawn cell (one with a layout key among signoff/pll.toml's [[cell]] entries) carries no wire load and
-    no other ideal element: its extraction carries the real wire loads, and LVS refuses ideal elements.
-Prints one line per problem and a closing 'N passed, N failed' line over the files; exits non-zero on any.
-"""
+"""Checks cells/ and top/: ports, kit devices, size reasons, wire loads."""
 import re
 import sys
 import tomllib
@@ -25,9 +13,7 @@ LEAVES = ["refbuf", "pfd", "cp", "lpf", "vtoi", "bias", "vco", "clkbuf", "div2",
 
 
 def logical_lines(text):
-    """Join '+' continuation lines. Each device line gets the comments that apply to it: those of the
-    comment block above it (which covers a group of devices up to the next blank line), and a comment
-    right below it that starts with '^'."""
+    """[line, comments] per logical line: the block above, '^' lines below."""
     out, comments = [], []
     for raw in text.splitlines():
         line = raw.rstrip()
@@ -48,7 +34,7 @@ def logical_lines(text):
 
 
 def drawn_cells():
-    """Cells with a layout key in the PLL's sign-off configuration (the blocks that are drawn)."""
+    """Names of cells with a layout key in signoff/pll.toml."""
     conf = tomllib.loads((root / "signoff" / "pll.toml").read_text())
     return {c["name"] for c in conf.get("cell", []) if c.get("layout")}
 
@@ -60,14 +46,14 @@ def check(path, leaf, drawn=False):
     mains = [l for l in subs if l.split()[1] == path.stem]
     if len(mains) != 1:
         return [f"{path}: no subcircuit named as the file"]
-    # subcircuits nested inside the cell (its own parts) are checked with it, their nets as its own
+    # nested parts checked with it
     head = mains[0].split()
     name, ports = head[1], [p for p in head[2:] if "=" not in p]
     if name != path.stem:
         problems.append(f"{path}: subcircuit {name} is not named as its file")
     if ports[-2:] != ["VDD", "VSS"]:
         problems.append(f"{path}: the last two ports are {ports[-2:]}, not VDD VSS")
-    local = {l.split()[1] for l in subs}           # the cell's own nested parts
+    local = {l.split()[1] for l in subs}           # nested parts
     scopes = {}                                    # subcircuit -> (ports, nets, loads)
     stack = []
     for line, comments in lines:
@@ -86,6 +72,7 @@ def check(path, leaf, drawn=False):
         if low.startswith(".") or not stack:
             continue
         _, nets, loads = scopes[stack[-1]]
+        # kit FETs, kit passives, calls
         kind = words[0][0].upper()
         reason = tail.strip() or any(c.strip("*^ ").strip() for c in comments)
         if kind == "X":
@@ -107,7 +94,7 @@ def check(path, leaf, drawn=False):
             elif model:
                 problems.append(f"{path}: {words[0]} uses {model}, not a device of the plan")
             else:
-                # a subcircuit call: its nets are the words before the subcircuit name
+                # subcircuit call
                 plain = [w for w in words[1:] if "=" not in w]
                 callee = plain[-1]
                 if leaf and callee not in local:
@@ -117,9 +104,10 @@ def check(path, leaf, drawn=False):
         elif kind == "C" and drawn:
             problems.append(f"{path}: {words[0]} is an ideal element in a drawn cell (its extraction carries the wire loads)")
         elif kind == "C" and words[0].lower().startswith(("cw_", "cbp_")):
-            loads.add(words[1])     # wire load, or a MIM bottom plate's parasitic (floorplan estimates)
+            loads.add(words[1])     # wire or bottom-plate load
         else:
             problems.append(f"{path}: {words[0]} is an ideal element that is not a wire load (Cw_*)")
+    # every internal net loaded
     for sub, (sports, nets, loads) in scopes.items():
         for n in nets:
             if n not in sports and n not in ("VDD", "VSS", "0") and n not in loads and not drawn:

@@ -1,37 +1,5 @@
 #!/usr/bin/env python3
-"""The crossings (issue 13): each block's shortest design deck once, outside CI, at the crossings of the
-specification's ranges, against the same deck at the nearest signed corner (the one of the same process).
-
-    python3 tools/crossings.py           every deck at the four crossings and at ss and ff (2 runs at once),
-                                         then the table (build/crossings/table.md, printed)
-    python3 tools/crossings.py --table   the table again from the run folders (no simulation)
-
-Needs build/dev/header_ss.spice and header_ff.spice (`make dev-headers`) and build/gds/vco.gds (`make
-layout`). Crossing headers are those two with .temp, vdd and the res and cap includes changed:
-  ss_cold     ss, -40 C, 1.71 V, res and cap high  (slow and cold)
-  ff_hot_lv   ff, 125 C, 1.71 V, res and cap low   (fast and hot at low supply)
-  ss_rc_low   ss, 125 C, 1.71 V, res and cap low   (passives against transistors)
-  ff_rc_high  ff, -40 C, 1.89 V, res and cap high  (passives against transistors)
-Runs `signoff extract signoff/vco.toml vco` first, as `make drift` does. Everything goes to build/crossings/:
-cells/ (the leaf cells as run, vco from the extraction), decks/ (the decks as run; osc's copied when its
-runs start, last), CORNER_DECK/ (tools/dev-sim's top.sp and run.log), manifest.txt (md5 of every file
-run), times.txt, table.md. A run that fails or a figure that is missing or not a number is a miss in the
-table, never a pass, and the exit status is 2; a block that misses a check at a crossing gives 1.
-
-The checks (the works column; "note:" marks a plan budget missed, not a failure):
-  div     every ratio 2M within 0.02 ck periods (0.9, 1.1, 1.4 GHz, M = 9 to 11, first period included), the
-          first edge after M pq edges in both halves of pq, fcnt 8, fdiv low under 0.1 VDD, 22 at 0.1 GHz
-          with the held levels on their sides of VDD/2, divider fmax 1.5 GHz or more
-  pfd     no rise in reset, the leading side's pulse wider by half the offset or more, no double pulse,
-          win high within +-100 ps; late not before the stop, not in clr, not with arm low, set after clr
-  refbuf  duty 45 to 55%, trip points inside 0.1 to 0.9 VDD with hysteresis, delays under 1 ns
-  cp      pump_match 5% or less (codes 16 to 63), hold leakage under 26 nA (10 mV in 20 us on 52 pF),
-          every code's current at least half its 2 uA units
-  bias    vforce within 5 mV 0.4 us after each step
-  stop    pump off within 2 ns of the missing edge (the design review, D7)
-  clkbuf  swing 0.95 VDD or more, settled, duty 47 to 53% on ideal edges
-  osc     every point oscillates, band_low, band_high, band_overlap; note: Kv/f under 0.20 /V
-"""
+"""Each block's design deck at the crossings against ss and ff: crossings.py [--table]."""
 import hashlib
 import math
 import os
@@ -46,9 +14,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "crossings"
 DEV = ROOT / "build" / "dev"
-JOBS = 2  # ngspice processes at once (the machine is shared)
+JOBS = 2  # ngspice runs at once, shared machine
 
-# name: (base corner, temp C, vdd V, res, cap, what it crosses)
+# name: (base, temp C, vdd V, res, cap, what)
 CROSSINGS = {
     "ss_cold": ("ss", -40, 1.71, "high", "high", "slow and cold"),
     "ff_hot_lv": ("ff", 125, 1.71, "low", "low", "fast and hot at low supply"),
@@ -56,7 +24,7 @@ CROSSINGS = {
     "ff_rc_high": ("ff", -40, 1.89, "high", "high", "ff, res and cap high"),
 }
 BASES = ("ss", "ff")
-# deck name: path; the osc deck runs last, on its own copy taken then
+# deck: path; osc last, copied then
 DECKS = {
     "div": "benches/div_dev.sp",
     "cp": "benches/cp_dev.sp",
@@ -83,7 +51,7 @@ def corners():
 
 
 def write_headers():
-    """build/dev/header_<crossing>.spice from its base header: .temp, vdd and the res/cap includes."""
+    """Writes build/dev/header_<crossing>.spice from its base header."""
     for name, (base, temp, vdd, res, cap, _) in CROSSINGS.items():
         src = DEV / f"header_{base}.spice"
         if not src.is_file():
@@ -159,7 +127,7 @@ def run_all():
     jobs = [(c, d) for d in DECKS if d != "osc" for c in corners()]
     with ThreadPoolExecutor(JOBS) as ex:
         rc = list(ex.map(lambda j: run_one(*j), jobs))
-    # the osc deck last, on the deck as it stands now
+    # osc deck last
     shutil.copy(ROOT / DECKS["osc"], OUT / "decks" / "osc.sp")
     with open(OUT / "manifest.txt", "a") as f:
         f.write(f"{md5(OUT / 'decks' / 'osc.sp')}  decks/osc.sp (copied {time.strftime('%H:%M:%S')})\n")
@@ -168,7 +136,7 @@ def run_all():
     return all(r == 0 for r in rc)
 
 
-# ------------------------------------------------------------------ reading the runs
+# reading the runs
 def figures(corner, deck):
     log = OUT / f"{corner}_{deck}" / "run.log"
     if not log.is_file():
@@ -188,6 +156,7 @@ def get(fig, key):
     return v
 
 
+# ratio 2M, first edge, fcnt, glitch, hold, fmax
 def div_check(f):
     vdd, bad = f["_vdd"], []
     for fm in (1100, 900, 1400):
@@ -222,20 +191,21 @@ def div_check(f):
     return figs, bad
 
 
+# reset, widths, double pulse, win, late
 def pfd_check(f):
     vdd, bad = f["_vdd"], []
     if max(get(f, "rst_up_max_v"), get(f, "rst_dn_max_v")) > 0.1 * vdd:
         bad.append("up/dn rise in reset")
-    # the deck's offsets in order; each pair's next cycle has the next offset (the last is followed by 0)
+    # offsets in deck order
     offs = (("0", 0), ("p100", 100), ("m100", -100), ("p250", 250), ("m250", -250), ("p400", 400),
             ("m400", -400), ("p200", 200), ("m200", -200), ("p300", 300), ("m300", -300),
             ("p350", 350), ("m350", -350))
     for i, (s, off) in enumerate(offs):
         nxt_off = offs[i + 1][1] if i + 1 < len(offs) else 0
         wu, wd = get(f, f"up_width_ps_{s}"), get(f, f"dn_width_ps_{s}")
-        if off and (wu - wd) * off < 0.5 * off * off:   # the wide side at least half the offset wider
+        if off and (wu - wd) * off < 0.5 * off * off:   # wider by half the offset
             bad.append(f"widths at {off:+d} ps {wu:.0f}/{wd:.0f}")
-        # no double pulse: up's next rise one ref period on, dn's moved by the change of offset
+        # no double pulse
         for k, want in (("up", 20), ("dn", 20 + (nxt_off - off) / 1000)):
             nxt = get(f, f"{k}_next_rise_ns_{s}")
             if abs(nxt - want) > 0.05:
@@ -260,6 +230,7 @@ def pfd_check(f):
     return figs, bad
 
 
+# duty, trips, delays
 def refbuf_check(f):
     vdd, bad = f["_vdd"], []
     duty = get(f, "refbuf_duty_pct")
@@ -277,6 +248,7 @@ def refbuf_check(f):
     return figs, bad
 
 
+# pump match, hold leakage, code currents
 def cp_check(f):
     bad = []
     mm = get(f, "cp_mismatch_pct")
@@ -297,6 +269,7 @@ def cp_check(f):
     return figs, bad
 
 
+# vforce settled within 5 mV
 def bias_check(f):
     bad = []
     for k in ("vforce_residual_lo_mv", "vforce_residual_hi_mv"):
@@ -310,6 +283,7 @@ def bias_check(f):
     return figs, bad
 
 
+# pump off within 2 ns
 def stop_check(f):
     bad = []
     t = get(f, "pump_off_ns")
@@ -320,6 +294,7 @@ def stop_check(f):
     return figs, bad
 
 
+# swing, settled, duty
 def clkbuf_check(f):
     vdd, bad = f["_vdd"], []
     for c in ("f10", "f11", "f10d48", "f10d52", "f11d48", "f11d52"):
@@ -338,6 +313,7 @@ def clkbuf_check(f):
     return figs, bad
 
 
+# oscillates, band limits, overlap; Kv/f note
 def osc_check(f):
     bad = []
     if get(f, "osc_failed_points") != 0:
@@ -348,7 +324,7 @@ def osc_check(f):
         bad.append(f"band_high: fmax {get(f, 'fmax_ghz'):.3f} GHz < 1.1")
     if get(f, "overlap_pct") < 20:
         bad.append(f"band_overlap {get(f, 'overlap_pct'):.1f}% < 20")
-    if get(f, "kv_over_f_min_per_v") < 0.20:   # a budget of the plan, not a row: a note
+    if get(f, "kv_over_f_min_per_v") < 0.20:   # a budget, not a row
         bad.append(f"note: Kv/f {get(f, 'kv_over_f_min_per_v'):.3f} /V under the plan's 0.20 /V")
     figs = [("fmin / fmax", (get(f, "fmin_ghz"), get(f, "fmax_ghz")), "GHz", 3),
             ("worst overlap", get(f, "overlap_pct"), "%", 1),

@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Write build/dev/header_CORNER.spice for design runs outside sign-off (tools/dev-sim, benches/loop.py).
-
-Each header loads the kit's combined models for the corner of signoff/pll.limits.toml (process, res, cap),
-with .temp and .param vdd, as sign-off's own header does. Sign-off never reads these files: its runs take
-$SIGNOFF_HEADER.
-"""
+"""Writes build/dev/header_CORNER.spice for design runs."""
 import os
 import tomllib
 from pathlib import Path
@@ -16,6 +11,7 @@ out = root / "build" / "dev"
 out.mkdir(parents=True, exist_ok=True)
 rc_name = {"typ": "typical", "high": "high", "low": "low"}
 par_name = {"typ": "nom", "high": "high", "low": "low"}
+# kit's combined models, as sign-off's header
 for c in limits["corner"]:
     res, cap = c.get("res", "typ"), c.get("cap", "typ")
     cont = kit / "continuous"

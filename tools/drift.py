@@ -1,32 +1,5 @@
 #!/usr/bin/env python3
-"""Lock-point drift of the ring with temperature after band calibration (the second review, R2).
-
-    python3 tools/drift.py RUNROOT
-
-RUNROOT holds one osc bench run (benches/osc.sp) per process/supply and temperature extreme, in folders
-osc_CORNER_m40 and osc_CORNER_125 (CORNER = tt ss ff sf fs), each with the run's log (run.log) and deck
-(top.sp), as `tools/dev-sim CORNER_m40 benches/osc.sp RUNROOT/osc_CORNER_m40` writes them.
-
-From each log it reads the tuning curves f_b<band>_v<k>_ghz (16 bands, k = 0..6 at vctrl = 0.5, 0.3 VDD,
-0.4 VDD, 0.5 VDD, 0.6 VDD, 0.7 VDD, VDD - 0.5 V; VDD from the deck's `.param vdd`). For each corner and
-M = 9, 10, 11 (target M x 100 MHz) and both directions (calibrated at -40 C then run at 125 C, and the
-reverse):
-  - the band the search picks at the calibration temperature: the band whose frequency at 0.5 VDD is
-    nearest the target;
-  - the lock vctrl in that band at the calibration temperature and at the other extreme (piecewise-linear
-    inverse of the band's 7 points; outside the band's span it is extrapolated from the end segment and
-    marked);
-  - the movement in mV and whether the lock point at the other extreme stays in the window
-    0.5 V .. VDD - 0.5 V;
-  - the headroom: mV from the calibrated lock point to the window's edge in the direction it moves, and
-    the temperature change that uses it up if vctrl moves linearly with temperature between the two
-    extremes (165 C): the change after calibration beyond which the loop runs out of window and must
-    recalibrate (a straight-line estimate from two temperatures, no more).
-Prints one table row per case, then the worst movement, the smallest allowed temperature change and the
-number of cases that leave the window.
-Exits non-zero if a log or deck is missing, a frequency is missing, zero or not a number, or the deck's
-failed-point count is not zero: a run that did not complete is never read as a result.
-"""
+"""Lock-point drift with temperature after calibration: drift.py RUNROOT."""
 import math
 import re
 import sys
@@ -76,7 +49,7 @@ def read_run(folder):
 
 
 def lock_vctrl(vc, fr, target):
-    """vctrl where the band's piecewise-linear curve crosses target; (v, inside the band's span)."""
+    """(vctrl at target, inside the band's span) from the piecewise-linear curve."""
     if not all(fr[i + 1] > fr[i] for i in range(len(fr) - 1)):
         fail("a tuning curve is not rising with vctrl")
     if target < fr[0]:
@@ -109,6 +82,7 @@ def main():
             for (t1, t2) in ((-40, 125), (125, -40)):
                 vdd, vc, cal = runs[c, t1]
                 _, vc2, hot = runs[c, t2]
+                # band by search at calibration
                 band = min(range(NBANDS), key=lambda b: abs(cal[b][3] - target))
                 v1, in1 = lock_vctrl(vc, cal[band], target)
                 v2, in2 = lock_vctrl(vc2, hot[band], target)
@@ -118,6 +92,7 @@ def main():
                 if not inside:
                     outside += 1
                 v1s = f"{v1:.3f}" + ("" if in1 else " (extrapolated)")
+                # headroom; change linear in temperature
                 head = 1000 * ((vdd - 0.5 - v1) if mv > 0 else (v1 - 0.5))
                 span_c = abs(t2 - t1)
                 allowed = math.inf if mv == 0 else max(head, 0.0) / abs(mv) * span_c

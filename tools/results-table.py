@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Write the README's results table from a sign-off run (generated text; this script is its generator).
-
-Usage: tools/results-table.py VALUES_CSV "RUN"   (RUN names the run that made the figures)
-Reads the row,where,value,unit,netlist lines of build/signoff/pll/spec/values.csv and the limits of
-signoff/pll.limits.toml, and replaces the text between the README's two 'results' markers with one line a
-row and corner: figure, limit, met or not. Rows with no figure are listed as not measured.
-"""
+"""README results table from a sign-off run: results-table.py VALUES_CSV "RUN"."""
 import csv
 import sys
 import tomllib
@@ -15,12 +9,11 @@ root = Path(__file__).resolve().parent.parent
 values, run = Path(sys.argv[1]), sys.argv[2]
 limits = tomllib.loads((root / "signoff" / "pll.limits.toml").read_text())
 specs = {s["name"]: s for s in limits["spec"]}
-# the project's own rows (signoff/pll.toml: the standby budget of the plan), marked as such
+# project rows, marked
 project = tomllib.loads((root / "signoff" / "pll.toml").read_text()).get("spec", [])
 specs.update({s["name"]: dict(s, project=True) for s in project})
 rows = list(csv.DictReader(values.open()))
-# drawn blocks: a layout key among signoff/pll.toml's [[cell]] entries; every bench that holds one simulates
-# its extraction (the transistor benches osc, duty, standby and loop all hold vco)
+# drawn blocks, extracted in benches
 drawn = sorted(c["name"] for c in tomllib.loads((root / "signoff" / "pll.toml").read_text()).get("cell", [])
                if c.get("layout"))
 TRANSISTOR = "schematic" + (f", {' '.join(drawn)} extracted" if drawn else "")
@@ -35,7 +28,7 @@ SOURCE = {"model": "model", "loop": TRANSISTOR, "osc": TRANSISTOR, "duty": TRANS
           "standby": TRANSISTOR, "logic": "RTL", "flow": "flow: routed netlist and layout"}
 
 
-# the loop bench's two forms (benches/loop.py): each run's log says which form made its figures
+# loop bench's form per run
 LOOP_FORM = {}
 for log in (values.parent / "loop").glob("*/command.log"):
     for line in log.read_text().splitlines():
@@ -44,8 +37,7 @@ for log in (values.parent / "loop").glob("*/command.log"):
 
 
 def loop_source(spec, where):
-    """The run that made a loop row's figure at one point: the whole transistor run, or (two-run form)
-    the settling run with the ring and divider twin, or the ten reference cycles on transistors."""
+    """Source text of a loop row's figure at one point."""
     form = LOOP_FORM.get(where.replace(" ", "_").replace("=", "_"), None)
     fig = spec.get("figure", "")
     if form is None:
@@ -74,8 +66,7 @@ def judged(spec, v):
 
 
 seen = set()
-# one line per row and corner (and M): a corner's several values (the model rows' M = 9, 10, 11, in that
-# order; the duty bench's 30 mismatch samples at two frequencies) are shown as their range and count
+# one line a row and corner; several values as a range
 groups = {}
 for r in rows:
     where = r["where"].split(" sample ")[0]
@@ -96,7 +87,7 @@ for (row, where), rs in groups.items():
         tag = (f"missed {missed} of {len(vals)}" if missed else "met") + stretch
     lines.append(f"| {row} | {where} | {fig} | {rs[0]['unit']} | {lim} | {tag} | {source(spec, where)} |")
     seen.add(row)
-# rows that values.csv leaves out because one of their runs gave no figure: each run's own lines
+# failed loop runs' rows
 loop_logs = sorted((values.parent / "loop").glob("*/command.log"))
 for log in loop_logs:
     where = log.parent.name.replace("_mdiv_", " mdiv=")

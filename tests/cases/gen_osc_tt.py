@@ -1,16 +1,10 @@
 #!/usr/bin/env python3
-"""Writes tests/cases/osc_tt.svh, the tt tuning table of the logic bench's behavioural ring.
-
-Input: the log of the oscillator bench at tt, `signoff sim signoff/pll.toml osc --corner tt`, whose run
-log (build/signoff/pll.sim.osc/spec/osc/tt/run.log) holds lines `f_b<band>_v<k>_ghz = <value>` for the
-16 bands and the 7 control voltages 0.5 V, 0.3, 0.4, 0.5, 0.6, 0.7 VDD and VDD - 0.5 V (VDD = 1.8 V).
-Usage: python3 tests/cases/gen_osc_tt.py RUN_LOG > tests/cases/osc_tt.svh
-"""
+"""tt tuning table from the osc bench's log: gen_osc_tt.py RUN_LOG > osc_tt.svh."""
 import re
 import sys
 
 VDD = 1.8
-VCTRL = (0.5, 0.3 * VDD, 0.4 * VDD, 0.5 * VDD, 0.6 * VDD, 0.7 * VDD, VDD - 0.5)
+VCTRL = (0.5, 0.3 * VDD, 0.4 * VDD, 0.5 * VDD, 0.6 * VDD, 0.7 * VDD, VDD - 0.5)   # osc bench's points
 
 
 def main(path):

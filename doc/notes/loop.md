@@ -52,12 +52,12 @@ The ten cycles:
 ## Noticed
 
 - The settling run's static phase is 12 to 72 ps (twin edges, 100 ps), the whole deck's -5 to -14 ps
-  (fitted in the ten cycles); with 400 ps twin edges the settling run sat 47 ps lower (doc/runs.md,
+  (fitted in the ten cycles); with 400 ps twin edges the settling run sat 47 ps lower (Runs,
   run 14). Not traced: the pfd's response to the twin's edge. It moves lock_ps in the settling runs.
-  The whole runs of the loop sweep sit at -19 to 31 ps (mean error over the ten reference cycles before the phase step; doc/runs.md,
+  The whole runs of the loop sweep sit at -19 to 31 ps (mean error over the ten reference cycles before the phase step; Runs,
   run 21) and meet every loop row at all 15 points, the four points where the settling run misses the
   frequency-step comparison included (6.9 to 8.0% there). A twin with the divider's own output inverter
-  brought the static phase nearer at ss and past it at sf, and was not kept (doc/failures.md L16).
+  brought the static phase nearer at ss and past it at sf, and was not kept (Failures, L16).
 - The lock window starts 1 us after the release; the start's slow tail (the filter's zero, R2 C2 about
-  0.66 us) is still in it at ss (doc/runs.md, CI's run of issue 13). The whole run at ss, M = 10 reads 26.9 ppm and
-  28.7 ps where the settling run reads 95.8 and 89.6 (doc/runs.md, runs 19 and 21): the thin margin is the twin's.
+  0.66 us) is still in it at ss (Runs, run 17). The whole run at ss, M = 10 reads 26.9 ppm and
+  28.7 ps where the settling run reads 95.8 and 89.6 (Runs, runs 19 and 21): the thin margin is the twin's.

@@ -1,43 +1,98 @@
 # Model notes: the phase-domain model
 
-The model (`model/`, NumPy and SciPy) follows the plan (architecture), Model. Its frequency-domain and
-noise parts are `model/lpf.py`, `model/freq.py`, `model/noise.py`, `model/isf.py` with the noise benches in
-`benches/noise.py`; the time-domain model, the sequencer twin and the model bench are described in their
-own sections. Checks: `python3 -m pytest tests/test_model.py`.
+We model the loop in `model/` (NumPy and SciPy), fitted at each corner and M from transistor block
+benches: nothing in it is a budget. It computes:
+- the linear loop: G(s), H(s), bandwidth, peaking, phase margin (`lpf.py`, `freq.py`);
+- the output phase noise by source and the jitter from 10 kHz to 25 MHz (`isf.py`, `noise.py`);
+- the loop in time, event by event: lock, phase and frequency steps, relock (`timedomain.py`);
+- the logic's calibration and lock sequence in reference cycles: cold start, warm start, relock
+  (`sequencer.py`).
+
+The model bench (`benches/model_bench.py`, below) measures the blocks and prints the model's rows; the loop
+bench compares its own transistor run with `simulate`. Checks: `python3 -m pytest -q tests/test_model.py`
+(15 tests: the filter's three forms, exact steps, the nominal loop and its spread, noise and ISF
+identities, the release span and branched runs).
+
+## Inputs from the benches (`model/params.py`, LoopParams)
+
+Units: V, A (positive into cpo), s, Hz; the ring runs at the output frequency (N = 2 M ring periods a
+reference cycle).
+
+| field | what | from |
+|---|---|---|
+| n, fref, vdd | N = 2 M, reference, supply | the corner and M |
+| band, code | the band and pump code the logic's rule picks from the counts | ring points, `sequencer.calibrate` |
+| v_curve, f_curve | the band's tuning curve f(vctrl), sorted by V | `blocks.osc_points` |
+| v_lock, kv | lock point (f(v_lock) = N fref) and df/dv there | the band at the lock point +-25 mV |
+| i_up, i_dn, i_leak | pump up, down and hold leakage at the lock point | `benches/leak.py` |
+| v_win, i_up_win, i_dn_win, i_leak_win | the same over 0.5 V to VDD - 0.5 V, with the force switches' leakage | `benches/leak.py` |
+| q_phase, q_charge, q_offset_s, q_gain | pfd + cp charge per comparison against phase error (positive: the reference leads), its zero and slope | `benches/pfdcp.py` |
+| t_guard | from a missing reference edge to the pump's stop; guard charge i_dn t_guard | `benches/leak.py` |
+| r2, r3, c1, c2, c3 | the filter's devices alone; C3 plus vtoi's gate and the 10 fF route | `blocks.filter_values` |
+| vlo, vmid, vhi | the bias ladder's forced levels, 0.30, 0.50, 0.70 VDD | |
+| release | the divider's first edge after div_rst: first_ck_min, first_ck_max (ck periods), delay_s, f_ck; None where not measured (start and relock then refuse) | `blocks.divider_release` |
+
+- f(v) is linear between points and continues with the end slopes; the pump current is held at the
+  window's ends; beyond the charge curve's span UP or DN alone adds i_up or i_dn times the extra width.
+- `from_loop_bench` builds LoopParams from the loop bench's own measurements: the lock point's pump
+  current over the whole window, the ideal charge (no offset), vtoi's gate 147 fF (k = 4) unless
+  measured, and no guard time (a reference gap is refused).
 
 ## Loop filter (`model/lpf.py`)
 
-The passive third-order filter of the plan (architecture), Blocks, and the design review, finding D1:
-C1 at cpo, R2 + C2 from cpo to ground, R3 from cpo to vctrl, C3 at vctrl (vtoi's gate and the vctrl route
-included). The whole filter, C3 loading C1:
+Passive third order (Design review, D1): C1 at cpo, R2 + C2 from cpo to ground, R3 from cpo to vctrl, C3 at
+vctrl (vtoi's gate and the vctrl route included). The pump current i flows into cpo. The whole filter, C3
+loading C1:
 
     Y1(s) = s C1 + s C2 / (1 + s R2 C2) + s C3 / (1 + s R3 C3),   Vctrl / V1 = 1 / (1 + s R3 C3)
     Z(s)  = (1 + s R2 C2) / (s (a0 + a1 s + a2 s^2)),  a0 = C1 + C2 + C3,
             a1 = R2 C2 (C1 + C3) + R3 C3 (C1 + C2),  a2 = R2 R3 C1 C2 C3
 
-State space on the three capacitor voltages (Kirchhoff's current law at cpo, nz, vctrl), input the pump
-current, output vctrl. Between PFD events the current is constant, so the step is exact:
-x(t + T) = exp(A T) x + [integral of exp(A s) ds] B i, from the matrix exponential of [[A, B], [0, 0]] T
-(`discretize`, `step`), or from the eigen-decomposition of A (`FilterStepper`: an RC network has real
-eigenvalues, one of them 0, the integrator), which the time-domain model uses for many interval lengths.
-The tests check Z three ways (admittances, polynomial, C (sI - A)^-1 B), the two steps against each other,
-charge conservation (the stored charge grows by exactly i T), and that two half steps make one step.
+State space on the capacitor voltages x = [v1 (cpo), v2 (nz), v3 (vctrl)]:
+
+    C1 dv1/dt = i - (v1 - v2) / R2 - (v1 - v3) / R3
+    C2 dv2/dt = (v1 - v2) / R2
+    C3 dv3/dt = (v1 - v3) / R3
+
+Between PFD events i is constant, so the step is exact:
+
+    x(t + T) = exp(A T) x(t) + [integral_0^T exp(A s) ds] B i
+
+- `discretize`, `step`: the matrix exponential of [[A, B], [0, 0]] T (Van Loan), exact although A is
+  singular (one eigenvalue is 0: the filter integrates).
+- `FilterStepper`: the modal form, A = V diag(lam) V^-1 with real lam <= 0 (an RC network):
+  x(t + T) = V [exp(lam T) (V^-1 x) + phi(lam, T) (V^-1 B) i], phi = (exp(lam T) - 1) / lam, and T at
+  lam = 0. The time-domain model uses it for many interval lengths.
+- Tests: Z three ways (admittances, polynomial, C (sI - A)^-1 B), the two steps against each other, the
+  stored charge growing by exactly i T, two half steps making one step.
 
 ## Loop gain, bandwidth, peaking, phase margin (`model/freq.py`)
 
-Phase in cycles, Kv in Hz/V, Icp in A per cycle of phase error: G(s) = Icp Kv Z(s) / (N s), H = N G / (1 + G).
-`closed_loop(icp, kv, n, r2, r3, c1, c2, c3)` returns bw_hz (the -3 dB frequency of |H / N|), peaking_db
-(max 20 log10 |H / N|, 0 if it never exceeds 1), pm_deg (180 + arg G at |G| = 1) and fc_hz. With the plan's
-nominal (g = Icp Kv / N = 800 A Hz/V, R2 12 kOhm, C1 2 pF, C2 50 pF, R3 18 kOhm, C3 0.2 pF) it gives
-2.21 MHz, 1.19 dB, 64.8 deg; over R +-12.5% (Icp tracking 1/R), C +-11%, trim x0.8 to x1.25:
-1.75 to 2.85 MHz, at most 1.64 dB, at least 61.2 deg (`tests/test_model.py`, the plan's 1.76 to 2.86 MHz,
-<= 1.64 dB, >= 61 deg).
+Phase in cycles, Kv in Hz/V, Icp in A per cycle of phase error (the same G follows in radians):
+
+    G(s) = Icp Kv Z(s) / (N s)      open loop
+    H(s) = N G / (1 + G)            reference phase to output phase
+    E(s) = 1 / (1 + G)              oscillator phase to output phase (high pass)
+
+`closed_loop(icp, kv, n, r2, r3, c1, c2, c3)` returns:
+
+| figure | definition |
+|---|---|
+| bw_hz | the highest f where \|H / N\| crosses 1 / sqrt(2) |
+| peaking_db | max 20 log10 \|H / N\| (0 if it never exceeds 1) |
+| fc_hz | \|G(j 2 pi fc)\| = 1 |
+| pm_deg | 180 + arg G(j 2 pi fc) |
+
+The loop gain g = Icp Kv / N sets them all for a given filter. At the nominal filter (R2 12 kOhm, C1 2 pF,
+C2 50 pF, R3 18 kOhm, C3 0.2 pF) and g = 800 A Hz/V the tests give 2.21 MHz, 1.19 dB, 64.8 deg; over
+R +-12.5% (Icp tracking 1/R), C +-11% and trim x0.8 to x1.25, 1.75 to 2.85 MHz, at most 1.64 dB, at least
+61.2 deg (`tests/test_model.py`).
 
 ## Noise sources (`benches/noise.py`)
 
 Each function writes one deck and runs ngspice once (blocks.ngspice); .noise runs on the default solver
-(the known traps: KLU breaks .noise). All at the loop's lock point (band, pump code and vctrl found by the
-logic's rule, as the loop bench does).
+(KLU breaks .noise). All at the loop's lock point (band, pump code and vctrl from the logic's rule, as the
+loop bench finds them).
 
 - `ring_sources`: vtoi at vctrl with three copies of a ring stage's conducting half (starving device and
   its inverter device, on, drain at VDD/2) on pbias and nbias, and one more pair whose gates come from
@@ -58,43 +113,51 @@ logic's rule, as the loop bench does).
   breakpoints, then on), from power-up with 60 ns to settle (the period is settled to 0.02% by 45 ns at
   tt), trap, 200 steps a ring cycle, KLU. The change of the delay between the two runs' rising n1
   crossings across each kick is its phase shift. At tt: 1 fC and 2 fC kicks, 20 or 32 kicks, and 2 or 3
-  periods between kicks give Gamma_rms / qmax within 0.5%. The conducting side is split at n3's measured
-  VDD/2 crossings on a fine periodic interpolation of g; splitting per kick instead moved the per-side
-  dc terms by up to 25% between kick sets (one kick's share at the window's edge), the fine split by 2 to
-  4%.
+  periods between kicks give Gamma_rms / qmax within 0.5%. We split the conducting side at n3's measured
+  VDD/2 crossings on a fine periodic interpolation of g: the per-side dc terms then move 2 to 4% between
+  kick sets (25% when split per kick).
 
 ## Ring phase noise (`model/isf.py`)
 
-g(x) = dphi / q = Gamma(x) / qmax (rad/C), measured, so no node capacitance or swing is assumed. Each side's
-noise acts only while it conducts (alpha_p = 1 while n3, stage 1's input, is under VDD/2), so per side
-g_side = g alpha_side and, per node (Hajimiri and Lee, "A general theory of phase noise in electrical
-oscillators", IEEE JSSC 1998; L = S_phi / 2):
+A charge q injected on a ring node at phase x (rad from the node's rising VDD/2 crossing) shifts the
+phase for good by dphi = Gamma(x) q / qmax. We keep g(x) = dphi / q = Gamma(x) / qmax (rad/C) as one
+measured quantity, so no node capacitance or swing is assumed. Each side's noise acts only while it
+conducts (alpha_p = 1 while n3, stage 1's input, is under VDD/2), so per side g_side = g alpha_side and,
+per node (Hajimiri and Lee, "A general theory of phase noise in electrical oscillators", IEEE JSSC 1998):
 
     S_phi(f) = sum over sides [ g_dc^2 S_i(f) + (g_rms^2 - g_dc^2) S_i,white ] / (2 pi f)^2,  x 3 stages
+    g_dc = mean of g_side over x,  g_rms = rms of g_side over x,  L = S_phi / 2
 
-with S_i(f) the side's current noise at the offset (flicker included) and S_i,white its value at the ring
-frequency. The per-side dc terms are what turn the starving devices' flicker into phase.
+- S_i(f): the side's current noise at the offset (flicker included); S_i,white: its value at the ring
+  frequency.
+- g_dc turns the node's slow (flicker) noise into phase; g_rms^2 - g_dc^2 (the harmonics) the white noise,
+  which is so not counted twice.
 
 ## Phase noise at the output and jitter (`model/noise.py`)
 
-    ring             S_ring |1 / (1 + G)|^2
-    vtoi, filter R   (Kv / f)^2 S_v |1 / (1 + G)|^2, S_v at vctrl (filter resistors: 4 k T R at the corner's
-                     temperature and their measured values, through the filter with the pump open)
-    pump + bias      (2 pi / Icp)^2 S_cp N^2 |G / (1 + G)|^2, S_cp = d^2 S_i(f) + (d - d^2) S_i,white with
-                     d = t_on fref (the PFD's overlap from the pfd notes; white taken at 100 MHz)
-    reference buffer (2 pi fref sigma_t)^2 (2 / fref) N^2 |G / (1 + G)|^2 up to fref / 2
+Output phase in radians at f_out = N fref, one-sided PSDs (rad^2/Hz):
 
-`jitter_by_source(loop, src)` integrates each from 10 kHz to 25 MHz: sigma = sqrt(integral) / (2 pi f_out).
-Not modelled yet: the PFD's own noise, the divider, the output buffer (clkbuf), supply noise.
+| source | output PSD | notes |
+|---|---|---|
+| ring | S_ring \|E\|^2 | free-running S_ring from the ISF |
+| vtoi | (Kv / f)^2 S_v \|E\|^2 | S_v at vctrl |
+| filter R2, R3 | (Kv / f)^2 \|Hr\|^2 4 k T R \|E\|^2 | Hr: series noise voltage to vctrl, pump open; R measured, the corner's temperature |
+| pump + bias | (2 pi / Icp)^2 S_cp N^2 \|T\|^2 | S_cp = d^2 S_i(f) + (d - d^2) S_i,white, d = t_on fref (the PFD's overlap; white at 100 MHz) |
+| reference buffer | (2 pi fref sigma_t)^2 (2 / fref) N^2 \|T\|^2 | white, up to fref / 2 |
+
+With T = G / (1 + G) and E = 1 / (1 + G); Kv / f is the oscillator integrating frequency into phase.
+`jitter_by_source(loop, src)` integrates each from 10 kHz to 25 MHz, sigma = sqrt(integral) / (2 pi f_out),
+and the total is their rss. Not modelled yet: the PFD's own noise, the divider, the output buffer
+(clkbuf), supply noise.
 
 ## Results (design runs)
 
-`python3 benches/noise.py --corner CORNER --mdiv 10` (dev header), then `python3 tools/plot_jitter.py --corner
-CORNER` (doc/img/jitter_tt.png, doc/img/jitter_ss.png). The loop's figures use the filter as measured at the
-corner and C3 with vtoi's measured input. Two cuts of vtoi: k = 1 (cells/ as they stood at 16:00 UTC for tt
-and 16:05 UTC for ss) and k = 4 (vtoi scaled by 4 and the filter's C3 device shrunk to keep C3's total:
-cells/vtoi.spice, cells/lpf.spice as they stood at 22:02 UTC for both corners; these runs also made the two
-plots).
+`python3 benches/noise.py --corner CORNER --mdiv 10` (dev header), then `python3 tools/plot_jitter.py
+--corner CORNER` (doc/img/jitter_tt.png, doc/img/jitter_ss.png). The filter is as measured at the corner,
+C3 with vtoi's measured input. Two cuts of vtoi:
+- k = 4, the design: vtoi scaled by 4, the filter's C3 device shrunk to keep C3's total (cells/vtoi.spice,
+  cells/lpf.spice as they stood at 22:02 UTC, both corners; these runs made the two plots);
+- k = 1, the first cut (cells/ as they stood at 16:00 UTC for tt, 16:05 UTC for ss).
 
 | figure | tt, k = 1 | tt, k = 4 | ss, k = 1 | ss, k = 4 |
 |---|---|---|---|---|
@@ -115,21 +178,20 @@ plots).
 | jitter: reference buffer | 0.12 ps | 0.12 ps | 0.07 ps | 0.07 ps |
 | total (rss of the above) | **11.92 ps** | **6.55 ps** | **10.83 ps** | **6.38 ps** |
 
-The plan's budget (architecture, Budgets: jitter) is ring 6, V to I 4, pump + pfd + refbuf 4, filter R 2,
-divider 1.5, buffer 1 ps (8.9 ps rss). At k = 1 the V-to-I was about three times its budget and set the
-total, 0.08 ps under the 12 ps limit at tt before the divider, the buffer and the PFD were added, and over
-the 10 ps stretch. A per-device breakdown of the ring_sources deck at tt, k = 1 (ngspice's noise
-contributions at 1 MHz): vtoi's PMOS diode XMPd 49%, its NMOS diode XMNd 24%, its PMOS copy XMPm 22%, the
-resistors R1 and Rf 4% together; at k = 4 the shares stay (the same deck of the k = 4 run at tt, 1 MHz: XMPd
-49%, XMNd 24%, XMPm 22%, Rf 2%, R1 2%, the knee device 1%). The low-gain V-to-I (most of the current from the floor branch, 21 uA/V of
-signal a unit) refers the mirrors' noise current through a small transconductance, and the ring copied the
-diodes' noise with a gain of 32. At k = 4 every device of vtoi is four units (the same node voltages, four
-times the current, a gain of 8 from the diodes to the ring), so vtoi's noise power at vctrl falls 4 x and
-its jitter halves: 5.74 ps at tt and 5.02 ps at ss, still over its 4 ps budget, and the totals are 6.55 and
-6.38 ps, under the 10 ps stretch with room for the divider's and the buffer's budgets (about 6.8 ps at tt
-with them). C3's total stays at tt; at ss it is 7% lower than at k = 1, since vtoi's gate (146 fF) does not
-follow the cap corner as the MIM it replaced did (the loop's bandwidth and peaking move by 0.5% at most).
-The model bench's figures for M = 9, 10 and 11 at both cuts: the failures notes, Oscillator F14.
+- The budget (the plan (architecture), Budgets: jitter) is ring 6, V to I 4, pump + pfd + refbuf 4,
+  filter R 2, divider 1.5, buffer 1 ps (8.9 ps rss).
+- At k = 4 vtoi gives 5.74 ps at tt and 5.02 ps at ss, still over its 4 ps budget; the totals, 6.55 and
+  6.38 ps, are under the 10 ps stretch with room for the divider's and the buffer's budgets (about 6.8 ps
+  at tt with them).
+- vtoi's noise by device (ngspice's contributions at 1 MHz, ring_sources deck, tt): XMPd 49%, XMNd 24%,
+  XMPm 22%, Rf 2%, R1 2%, the knee device 1% at k = 4; the same shares at k = 1 (R1 and Rf 4%).
+- Why k = 4 helps: the low-gain V-to-I (most current from the floor branch, 21 uA/V of signal a unit)
+  refers its mirrors' noise through a small transconductance. At k = 4 every device is four units (the
+  same node voltages, four times the current, a gain of 8 from the diodes to the ring against 32), so
+  vtoi's noise power at vctrl falls 4 x and its jitter halves. At k = 1 it set the total (Failures,
+  Oscillator F14).
+- C3's total stays at tt; at ss it is 7% lower than at k = 1, since vtoi's gate (146 fF) does not follow
+  the cap corner as the MIM it replaced did (bandwidth and peaking move by 0.5% at most).
 
 Wall time at tt (machine shared, load about 8 to 10): ring_sources 0.5 s, pump_noise 3.2 s,
 refbuf_jitter 1.4 s, ring_isf 47 s (two 127 ns transients); the lock-point search of the design run
@@ -137,8 +199,7 @@ refbuf_jitter 1.4 s, ring_isf 47 s (two 127 ns transients); the lock-point searc
 
 ## Time domain (`model/timedomain.py`)
 
-An event-driven model of the loop, fitted at the corner (model/params.py, LoopParams: every number from a
-block bench of the model bench).
+We run the loop as events with exact pieces between them, on the LoopParams of the corner and M.
 
 - PFD: tri-state. A reference edge sets UP, a divided edge sets DN, both set reset to neither; a second edge
   of an input whose flag is still set changes nothing (cycle slip).
@@ -150,18 +211,18 @@ block bench of the model bench).
 - Leakage: the held pump's plus the force switches' measured current flows into the filter at all times.
 - Filter: x = [v(cpo), v(nz), v(vctrl)], dx/dt = A x + B i with the current constant between events, stepped
   exactly (model/lpf.py, FilterStepper); between events vctrl(t) is evaluated in the same closed form on a
-  grid of at most 0.25 ns for the ring's phase.
+  grid of at most 0.25 ns (H_GRID) for the ring's phase, a trapezoid whose error is second order in
+  H / 3.6 ns, the fastest filter pole; each interval ends within 1.5 reference cycles.
 - Ring: phase in cycles, d theta / dt = f(vctrl) from the chosen band's measured points (linear between
   them, continued with the end slopes); the ring runs at the output frequency.
 - Divider: a divided edge each time theta passes a multiple of N. Frequency is taken per reference cycle,
-  N periods between divided edges (the design review, D8).
+  N periods between divided edges (Design review, D8).
 - Late guard: with `arm` up, a divided edge that finds no reference edge lets DN run for the measured guard
   time, then the pump is held until the logic realigns.
 - Realignment after a reference gap: div_rst and pfd_rst released on the reference edge realign_cyc cycles
   after the first returning edge (the logic's count, below: 5 or 6); the PFD starts empty and the first
   divided edge comes release_ring ring periods after the release (the divider's measured first edge,
-  below). Without release_ring the old rule stands (N ring cycles from the ring's next rising edge: 0 to 1
-  ring period late, which the divider does not do).
+  below). Without release_ring the first edge comes N ring cycles from the ring's next rising edge.
 
 The loop bench's interface (the comparison rows take the model's response from it):
 
@@ -175,6 +236,8 @@ The loop bench's interface (the comparison rows take the model's response from i
   t0 + phase0_s (negative: before the reference edge) and the PFD compares the two; the run starts at the
   earlier of the two with the PFD empty.
 - ref_steps: [(time_s, step_s)]; every reference edge at or after time_s is delayed by step_s (they add up).
+- period_steps: [(time_s, frac)]; every reference period from the first edge at or after time_s is
+  shorter by frac (a frequency step of about frac fref).
 - ref_gap = (t_from, t_to): no reference edges in [t_from, t_to); the returning edges are t_to + k / fref.
   The late guard is armed from the start (the loop was locked) until the realignment, realign_cyc cycles
   after t_to. arm_from sets when `arm` rises otherwise (default: never, without a gap).
@@ -202,13 +265,13 @@ constants where rule.py and the package differ (`rule_rtl_differences`). Cycles,
 | phase | cycles |
 |---|---|
 | start | START_CYC |
-| search | SETTLE_CYC + W_COARSE + 2 (WIN_GAP_CYC + W_COARSE) + (WIN_GAP_CYC + W_FINE) for each new fine window (the last bit and one neighbour) |
-| trim | 2 (SETTLE_CYC + W_FINE) for each trim round, + 7 (the RTL's quotient and code load) |
+| search | SETTLE_CYC + W_COARSE + 2 (WIN_GAP_CYC + W_COARSE) + (WIN_GAP_CYC + W_FINE) for each new fine window (the last bit and one neighbour), + 2 for each window's end |
+| trim | 2 (SETTLE_CYC + W_FINE + 2) for each trim round, + 7 (the RTL's quotient and code load) |
 | close | SETTLE_CYC at vmid; then the loop acquires from every capacitor at vmid |
 | lock flag | win high at LOCK_CYC consecutive divided edges + SYNC_STAGES |
 
-With one trim round these are the logic's own counts (doc/logic.md, Cycle counts): 50, 208, 175 and 20,
-453 cycles (9.06 us) before the loop closes; the model bench prints the twin's counts for each M and
+With one trim round these are the logic's own counts (Logic, Cycle counts): 50, 218, 179 and 20,
+467 cycles (9.34 us) before the loop closes; the model bench prints the twin's counts for each M and
 corner. Cold start: those cycles, then acquisition from vmid. Warm start: START_CYC, SETTLE_CYC at vmid,
 acquisition, lock flag. The acquisition from vmid is the same run at both (times from the close), so the
 bench runs it once for each M. Relock: locked at the lock point, 20 us without reference, the returning
@@ -221,8 +284,7 @@ div_rst, which resets only the three 2/3 cells: the prescaler must run while div
 (ck / 8) comes from it and the logic counts fcnt in calibration with div_rst high (rtl/pll_seq.sv: rst_pd
 is high in every state but ACQ and LOCK; rtl/pll_cal.sv counts fcnt's Gray counts). So the first fdiv edge
 follows the first pq edge the chain counts after the release: 2M - 2 + s + d to 2M + s + d ck periods
-after it (s the release's setup time, d the delay; doc/notes/divider.md, First edge after the release),
-where the model had assumed N to N + 1 ring periods: up to 1.7 ring periods late instead of early. The
+after it (s the release's setup time, d the delay; Divider notes, First edge after the release). The
 model bench measures the span at the corner and each M (`blocks.divider_release`) and the twin runs each
 release at first edges every 1/16 ring period over it (`RELEASE_STEP`), the ring's phase at the release
 and the prescaler's together, and reports the worst. The span it runs is the one prescaler period (two ck
@@ -240,7 +302,7 @@ releasing div_rst, REALIGN_CYC edges later. The release is on the 6th returning 
 first) or the 7th (6 cycles). A scratch copy of the logic bench (tb/tb_pll_logic.sv run under Icarus, the
 20 us loss at its 8 return phases and M = 9, 10, 11, with a monitor of lost_f and div_rst) showed both:
 lost_f fell 16.5 to 25.7 ns after the first returning edge, and div_rst on the 6th returning edge when that
-was under 20 ns, else on the 7th. The twin had released 4 cycles after the first returning edge (the 5th).
+was under 20 ns, else on the 7th.
 
 ## The model bench (`benches/model_bench.py`)
 
@@ -267,7 +329,7 @@ $SIGNOFF_CORNER as the loop bench does). Design runs: `python3 benches/model_ben
 Then for each M it prints (judged: bw_mhz peaking_db cold_start_us relock_us cp_mismatch_pct jitter_ps
 warm_start_us; the rest informative): band, code (the RTL's K_TRIM) and the rule's own code, D, lock
 vctrl, Kv, up and down current, bw, peaking and phase margin after the trim and at trim x0.8 and x1.25
-(`bw_mhz_trim_lo/_hi`, `peaking_db_trim_lo/_hi`: the design review, D1), pump mismatch (worst
+(`bw_mhz_trim_lo/_hi`, `peaking_db_trim_lo/_hi`: Design review, D1), pump mismatch (worst
 |Iup - Idn| / mean over the window at that M's code), C3 as the model takes it (`c3_pf_mM`: the device,
 `lpf_xc3_device_pf`, plus vtoi's gate at the lock vctrl, `c3_vtoi_gate_pf_mM`, plus the 10 fF route), the
 divider's release span (`div_first_ck_min_mM`, `div_first_ck_max_mM`, `div_delay_ps_mM`), the twin's
@@ -331,47 +393,42 @@ At ff and sf (`python3 benches/model_bench.py --corner ff` and `--corner sf`, 16
 | warm_start_us | 4.020 | 3.640 | 3.220 | 4.360 | 3.300 | 3.900 |
 | jitter_ps | 15.732 | 11.995 | 10.745 | 16.575 | 14.583 | 13.435 |
 
-At ff, M = 9 and 10 both take band 15, the slowest; M = 9's target (288 half-counts) lies under band 15's
-trim margin (286..376, D = 90), no slower band exists, and the loop locks at 0.583 V, 83 mV over the
-window's bottom (C8's margin): bandwidth 1.76 MHz, and 1.44 MHz with the trim at x0.8 (not a row; the
-design review D1's spread). The jitter row is held at tt and ss only; at ff and sf the total is 10.7 to
-16.6 ps.
+- At ff, M = 9 and 10 both take band 15, the slowest; M = 9's target (288 half-counts) lies under band 15's
+  trim margin (286..376, D = 90), no slower band exists, and the loop locks at 0.583 V, 83 mV over the
+  window's bottom (C8's margin): bandwidth 1.76 MHz, and 1.44 MHz with the trim at x0.8 (not a row; the
+  Design review, D1's spread). The jitter row is held at tt and ss only; at ff and sf the total is 10.7 to
+  16.6 ps.
+- The guard stops the pump 1.49 ns (tt), 2.63 ns (ss) and 1.44 ns (fs) after the missing edge (47, 102 and
+  66 fC at M = 10's code); the pfd's offset is +4.7 ps at tt, -4.7 ps at ss, -2.4 ps at fs, its reset
+  overlap 200, 300 and 208 ps (the cells changed between runs: the guard was 1.94 ns at tt at 16:22).
+- Against the limits: bandwidth (1.5 to 3.5 MHz), peaking (under 2 dB), cold start (15 us), relock (3 us)
+  and pump match (5%) are met at all five corners and every M (ff and sf in the table below); with the trim
+  off by x0.8 and x1.25 too, except ff, M = 9 at x0.8 (1.44 MHz).
+- Jitter: 12.20 ps at ss, M = 9, misses the 12 ps limit (and every tt and ss figure the 10 ps stretch);
+  the V-to-I sets it (Results above; Failures, Oscillator F14). Warm start (stretch, 3 us)
+  is met only at fs, M = 9 (of the five corners): START_CYC (1 us) and SETTLE_CYC (0.4 us) leave 1.6 us for acquisition from vmid
+  and the 64-cycle lock count (1.28 us + 2).
+- At ss, M = 11 the rule keeps band 0 with the target above its trim margin (the trim counts 301..357
+  against 352 with D = 56), and the lock point is 1.126 V, 84 mV under the window's top: the coverage
+  margin of Design review, C8.
+- Relock is set by the lock count: the flag rises 64 + 2 cycles (1.32 us) after the phase error falls under
+  300 ps, which the realigned loop reaches within a few cycles of the release. The droop over 20 us is
+  mostly the guard's charge (DN for the measured stop time);
+  the leakage (held pump and force switches) is under 1 pA at tt and about 20 pA at ss and fs.
+- Wall time of the bench at one corner (the machine shared, load 7 to 9): 500 s at tt, 527 s at ss,
+  485 s at fs (`sim_wall_s`; the tt run with `--d4` took 537 s before the sweep and 878 s with it). Its
+  parts at tt: ring 181 s (6 decks), pump and guard 62 s, charge curve 45 s, noise 185 s (the three ISF
+  transients most of it), model 27 s (relock: 8 phases x 3 M of a 28 us event run). Alone the machine
+  runs a deck about 2.2 to 2.5 times faster, which would put the bench near 4 minutes: an
+  estimate, not a run alone.
 
-The guard stops the pump 1.49 ns (tt), 2.63 ns (ss) and 1.44 ns (fs) after the missing edge (47, 102 and
-66 fC at M = 10's code); the pfd's offset is +4.7 ps at tt, -4.7 ps at ss, -2.4 ps at fs, its reset
-overlap 200, 300 and 208 ps (the cells changed between runs: the guard was 1.94 ns at tt at 16:22).
-
-Against the limits: bandwidth (1.5 to 3.5 MHz), peaking (under 2 dB), cold start (15 us), relock (3 us)
-and pump match (5%) are met at all five corners and every M (ff and sf in the table below); with the trim
-off by x0.8 and x1.25 too, except ff, M = 9 at x0.8 (1.44 MHz).
-Jitter: 12.20 ps at ss, M = 9, misses the 12 ps limit (and every tt and ss figure the 10 ps stretch);
-the V-to-I sets it (the frequency-domain section above, and vtoi's finding). Warm start (stretch, 3 us)
-is met only at fs, M = 9 (of the five corners): START_CYC (1 us) and SETTLE_CYC (0.4 us) leave 1.6 us for acquisition from vmid
-and the 64-cycle lock count (1.28 us + 2).
-
-At ss, M = 11 the rule keeps band 0 with the target above its trim margin (the trim counts 301..357
-against 352 with D = 56), and the lock point is 1.126 V, 84 mV under the window's top: the coverage
-margin of the design review, C8.
-
-Relock is set by the lock count: the flag rises 64 + 2 cycles (1.32 us) after the phase error falls under
-300 ps, which the realigned loop reaches within a few cycles of the release. The droop over 20 us is
-mostly the guard's charge (DN for the measured stop time);
-the leakage (held pump and force switches) is under 1 pA at tt and about 20 pA at ss and fs.
-
-Wall time of the bench at one corner (the machine shared, load 7 to 9): 500 s at tt, 527 s at ss,
-485 s at fs (`sim_wall_s`; the tt run with `--d4` took 537 s before the sweep and 878 s with it). Its
-parts at tt: ring 181 s (6 decks), pump and guard 62 s, charge curve 45 s, noise 185 s (the three ISF
-transients most of it), model 27 s (relock: 8 phases x 3 M of a 28 us event run). Alone the machine
-runs a deck about 2.2 to 2.5 times faster (the known traps), which would put the bench near 4 minutes: an
-estimate, not a run alone.
-
-### The first edge after a release (issue 13, E2): before and after, tt
+### The first edge after a release (Design review, E2): before and after, tt
 
 `MODEL_BLOCK_JOBS=2 MODEL_RING_JOBS=2 signoff sim signoff/pll.toml model --corner tt -j 1 --out DIR`, on a
 copy of the tree (build/gds/vco.gds from an earlier `make layout`: the drawn ring's extraction; the other
 cells schematics), before the change (started 10:25 UTC) and after it (started 10:51 UTC); two ngspice processes at a time
-instead of the bench's four and three (this helper's share of the machine), with other agents' runs beside
-them (load 8 to 10). Before: the first edge N to N + 1 ring periods after the release (four ring phases),
+instead of the bench's four and three (a share of the shared machine), with other runs beside them
+(load 8 to 10). Before: the first edge N to N + 1 ring periods after the release (four ring phases),
 the relock released on the 5th returning edge (8 return phases). After: the measured span, every 1/16
 ring period (35 first edges), the relock released on the 6th or 7th returning edge, 8 return phases.
 
@@ -389,7 +446,7 @@ ring period (35 first edges), the relock released on the 6th or 7th returning ed
 | whole bench (sim_wall_s; real) | 296.5 s (5 min 3 s) | 337.2 s (5 min 45 s) |
 
 - Every start and relock ends 60 to 200 ns later: the first edge comes up to 1.86 ck periods before N
-  ck periods after the release (the old rule: 0 to 1 period after), and the relock's release is one or
+  ck periods after the release (before: 0 to 1 period after), and the relock's release is one or
   two cycles later (the 6th or 7th returning edge, the 7th always the worse, by 20 ns). warm_start at M = 10 misses its 3 us stretch by more (3.42 us); the others keep their margins.
 - The worst lies at the span's early end at every M: the widened span ([max - 2, min + 2]) is the one that
   sets it, 0.12 ck periods beyond the earliest point measured.
