@@ -1,27 +1,27 @@
 bias_dev: bias cell: iref at the corner, vforce into 52 pF stepped vmid -> vlo -> vhi, residual 0.4 us after each step
 * cells: bias cp
-* The bias sources iref through ammeter Vir into a pump (code 0, both currents dumped, out held at VDD / 2).
-* vforce drives 52 pF of cap_mim_m3_1 (161 x 161 um, so the load follows the corner's cap like the filter's
-* C1 + C2 when forced). sel = 00 (vmid) to 2 us, 01 (vlo) from 2 us, 10 (vhi) from 3 us; 100 ps edges.
-* Residual = vforce 0.4 us after a step minus vforce 0.95 us after it (settled value); the static error of each
-* level against its ideal fraction of VDD is printed too. The operating point first is taken with en low (the
-* source's dc value): supply current when off. en goes low again at 4.2 us in the transient.
 Vd VDD 0 {vdd}
+* en low at dc: off current
 Ven en 0 dc 0 PWL(0 {vdd} 4.2u {vdd} 4.2001u 0)
+* sel: 00, 01 at 2 us, 10 at 3 us
 Vs1 sel1 0 PWL(0 0 3u 0 3.0001u {vdd})
 Vs0 sel0 0 PWL(0 0 2u 0 2.0001u {vdd} 3u {vdd} 3.0001u 0)
 Xb en sel1 sel0 irefb vforce VDD 0 bias
 Vir irefb iref 0
+* 52 pF, the filter's C1 + C2
 XCf vforce 0 sky130_fd_pr__cap_mim_m3_1 w=161 l=161
+* pump as iref's load, code 0
 Xc 0 hi 0 hi 0 0 0 0 0 0 0 0 iref out VDD 0 cp
 Vhi hi 0 {vdd}
 Vo out 0 {vdd/2}
 .option method=trap
 .control
+* supply current when off
 op
 let ioffna = -i(vd)*1e9
 echo "off_current_na = $&ioffna"
 tran 1n 4.6u 0 1n
+* residual at 0.4 us, settled at 0.95 us
 meas tran vmid_end find v(vforce) at=1.95u
 meas tran vlo_04 find v(vforce) at=2.4u
 meas tran vlo_end find v(vforce) at=2.95u
@@ -30,6 +30,7 @@ meas tran vhi_end find v(vforce) at=3.95u
 meas tran vdd_v find v(vdd) at=1u
 meas tran iref_a avg i(vir) from=1.8u to=1.95u
 meas tran ion avg i(vd) from=1.8u to=1.95u
+* residual and static error
 let rlo = abs(vlo_04 - vlo_end)*1e3
 let rhi = abs(vhi_04 - vhi_end)*1e3
 let elo = (vlo_end - 0.3*vdd_v)*1e3

@@ -1,14 +1,3 @@
-"""Block benches shared by the model bench and the loop bench (one script, benches/loop.py).
-
-Each function writes one plain ngspice deck into its own folder, runs it on one thread and returns what the
-deck printed. A deck that fails raises SimulationFailed, and the bench exits non-zero.
-  ngspice         run a deck, check its log for errors
-  deck_head       title + the corner's header + the netlist (+ levels above from top/)
-  osc_points      vtoi + vco with the loop's ck load: frequency at (band, vctrl) points
-  OscSession      the same circuit kept loaded (ngspice pipe mode): only the points a search visits
-  pump_current    bias + cp at a code: up, down and held current into a node at a given voltage
-  filter_values   each res_high_po and cap_mim_m3_1 of the lpf cell, measured alone at the corner
-"""
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -67,7 +56,7 @@ def osc_body(vdd):
             "Xbuf ck en clk_out VDD 0 clkbuf", "Cload clk_out 0 150f",
             "Xpre ck en q VDD 0 div2",
             "Cw_ck ck 0 10f", "Cw_nb nbias 0 10f", "Cw_pb pbias 0 10f", "Cw_q q 0 10f",
-            # no device bypass: it runs the ring fast (the review of the first cut, C10)
+            # no bypass: it runs the ring fast
             ".option method=trap bypass=0"]
 
 
@@ -77,7 +66,7 @@ def osc_point_commands(k, band, vc, vdd, step=OSC_STEP):
     lines = [f"alter vb{i} dc = {vdd if b[f'band{i}'] else 0}" for i in range(4)]
     lines += [f"alter vc dc = {vc:.5f}",
               f"tran {step:.4g} 105n 0 {step:.4g} uic",
-              # 60 ns for the bias lines to settle from power-up (the ring's notes: 45 ns at sf)
+              # 60 ns: bias lines settle (45 at sf)
               "meas tran ta when v(ck)={0} rise=1 td=60n".format(vdd / 2),
               "meas tran tb when v(ck)={0} rise=21 td=60n".format(vdd / 2),
               "let f = 20/(tb-ta)",
@@ -102,10 +91,7 @@ def osc_points(run_dir, head, vdd, points):
 
 
 class OscSession:
-    """The osc_points circuit loaded once into ngspice's pipe mode, so that a search (the logic's band
-    search and trim) measures only the points it visits and pays the models' reading once. Each point is
-    still its own transient from power-up, as in osc_points; points are remembered, never measured twice.
-    Everything ngspice prints goes to RUN_DIR/osc_session.log; any error raises SimulationFailed."""
+    """osc_points' circuit kept loaded (pipe mode): only the points a search visits."""
 
     def __init__(self, run_dir, head, vdd):
         run_dir.mkdir(parents=True, exist_ok=True)
@@ -155,10 +141,7 @@ class OscSession:
 
 
 class OscPool:
-    """K OscSessions at once, each in its own folder (RUN_DIR/s0, s1, ...) with the models read once each.
-    freqs(points) spreads a list of points over the sessions and measures them at the same time (one thread
-    a session, each ngspice on one thread). Each point is its own transient from power-up, so a point gives
-    the same frequency in any session: the pool only shortens the wall time."""
+    """K OscSessions at once, in RUN_DIR/s0, s1, ..."""
 
     def __init__(self, run_dir, head, vdd, k):
         with ThreadPoolExecutor(max_workers=k) as pool:
@@ -262,22 +245,7 @@ def filter_values(run_dir, header, netlist_text):
 
 # ---------------------------------------------------------------- 4. divider release
 def divider_release(run_dir, head, vdd, mdiv, f_ck, points=16):
-    """The divider's first fdiv rising edge after div_rst falls, over the prescaler's phase at the release.
-
-    head must define the divider (deck_head with tops=("divider",)). The divider at M = mdiv on an ideal ck
-    at f_ck (50 ps edges), en high; rst pulses high for 4 ck periods and falls points + 1 times, each
-    release (8 + 2 / points) ck periods after the one before, so the releases step by 2 / points ck
-    periods through one pq period (the prescaler, which rst does not reset, runs on); after the last, at
-    the first one's phase, rst stays low. Each release's first edge is taken from fdiv's fall, which comes
-    on the first pq rising edge the chain counts (its reset state is the state just after an fdiv edge):
-    fdiv rises M - 1 pq periods after that edge, plus the pq-to-fdiv delay measured after the last release,
-    where the first edge is also measured directly (the two must agree within 0.01 ck periods;
-    benches/div_release.sp measures every point directly). One transient of about 8.1 points + 2 M + 12
-    ck periods, 51 steps a ck period, trap, KLU.
-    Returns dict(first_ck (ck periods from the release, rst at 50%, to the first fdiv rising edge, 50%, one
-    a point; the ck-to-fdiv delay included), first_ck_min, first_ck_max (over the points), delay_s (a ck
-    rising edge to fdiv's rising edge, 50% each, on the first edge after the last release), direct_ck (that
-    first edge measured directly))."""
+    """First fdiv edge after div_rst falls, over the prescaler's phase."""
     import math
     per = 1.0 / f_ck
     cyc = (8 + 2.0 / points) * per         # even ck periods plus the step: the pq phase moves 2 / points
@@ -285,7 +253,7 @@ def divider_release(run_dir, head, vdd, mdiv, f_ck, points=16):
     mb = mdiv - 8
     lev = {"p0": mb & 1, "p1": (mb >> 1) & 1, "p2": (mb >> 2) & 1}
     t_stop = 13e-12 + nrel * cyc + (2 * mdiv + 4) * per
-    step = per / 51                        # 50 steps a cycle or more; at per / 50 a 1 GHz run stopped (timestep)
+    step = per / 51                        # 51 a cycle: 50 stalls at 1 GHz
     body = [f"Vdd vdd 0 {vdd}",
             f"Vck ck 0 pulse(0 {vdd} 0.2n 50p 50p {0.5 * per - 50e-12:.6g} {per:.6g})",
             # rst from 13 ps: clear of the ck source's breakpoints (coinciding ones stop a run)

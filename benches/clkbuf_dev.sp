@@ -1,22 +1,8 @@
 clkbuf_dev: output buffer clkbuf into 150 fF, ideal input with 60 ps edges at 1.0 and 1.1 GHz
 * cells: clkbuf
-* Six copies of clkbuf, each with its own supply (power is per copy), en tied to that supply (running),
-* and its own 150 fF load:
-*   f10: 1.0 GHz, input duty 50%
-*   f11: 1.1 GHz, input duty 50%
-*   f10d48: 1.0 GHz, input duty 48%
-*   f10d52: 1.0 GHz, input duty 52%
-*   f11d48: 1.1 GHz, input duty 48%
-*   f11d52: 1.1 GHz, input duty 52%
-* Input duty is the high time at VDD/2 over the period: pulse width = D x T - 60 ps.
-* The chain inverts (five inversions): output duty = 100 - input duty for an ideal buffer.
-* The coupling node settles with Rf x Cc (about 7 ns); figures come from the cycle ending about 2 periods
-* before 60 ns; settle_ps (change of the output edge over the last cycle) shows it has settled.
-* Steps: 200 a cycle of the faster (1.1 GHz) clock, trap: edge times to well under 1 ps.
-* Figures: duty_pct (output), duty_in_pct (input, a check), delay_rise_in_ps (input rise to output fall),
-* delay_fall_in_ps, rise_ps and fall_ps (20-80%), power_mw (supply, 150 fF included), swing_v,
-* cin_ff (charge ck delivers on its rising edge / VDD), p_idle_mw (input held low: I1 self-biased).
 
+* six copies, own supply and load
+* high time D x T: width D x T - 60 ps
 .param tedge=60p
 Vvr vr 0 {vdd}
 .param per_f10=1.000000e-09
@@ -51,6 +37,7 @@ Xbuf_f11d52 in_f11d52 vdd_f11d52 out_f11d52 vdd_f11d52 0 clkbuf
 Cload_f11d52 out_f11d52 0 150f
 
 .option method=trap
+* 200 a cycle at 1.1 GHz
 .tran 4.545p 60n 0 4.545p
 .control
 run
@@ -58,7 +45,7 @@ let vv = v(vr)[0]
 let vh = 0.5*vv
 let v2 = 0.2*vv
 let v8 = 0.8*vv
-* f10: input rise number 57 (about 57.00 ns)
+* f10: input rise 57, 57.00 ns
 meas tran tir_f10 when v(in_f10)=$&vh rise=57
 meas tran tir0_f10 when v(in_f10)=$&vh rise=56
 meas tran tif_f10 when v(in_f10)=$&vh fall=1 td=tir_f10
@@ -74,6 +61,7 @@ meas tran ia_f10 avg i(Vdd_f10) from=tir0_f10 to=tir_f10
 meas tran vmax_f10 max v(out_f10) from=tir0_f10 to=tir_f10
 meas tran vmin_f10 min v(out_f10) from=tir0_f10 to=tir_f10
 meas tran qin_f10 integ i(Vin_f10) from={tir_f10-40p} to={tir_f10+60p}
+* input charge, idle power
 let cin_ff = -1e15*qin_f10/vv
 let p_idle_mw = -1e3*i(Vdd_f10)[0]*vv
 let per = tir_f10 - tir0_f10
@@ -97,7 +85,7 @@ echo "swing_v_f10 = $&swing_v_f10"
 echo "settle_ps_f10 = $&settle_ps_f10"
 echo "cin_ff = $&cin_ff"
 echo "p_idle_mw = $&p_idle_mw"
-* f11: input rise number 62 (about 56.45 ns)
+* f11: input rise 62, 56.45 ns
 meas tran tir_f11 when v(in_f11)=$&vh rise=62
 meas tran tir0_f11 when v(in_f11)=$&vh rise=61
 meas tran tif_f11 when v(in_f11)=$&vh fall=1 td=tir_f11
@@ -131,7 +119,7 @@ echo "fall_ps_f11 = $&fall_ps_f11"
 echo "power_mw_f11 = $&power_mw_f11"
 echo "swing_v_f11 = $&swing_v_f11"
 echo "settle_ps_f11 = $&settle_ps_f11"
-* f10d48: input rise number 57 (about 57.00 ns)
+* f10d48: input rise 57, 57.00 ns
 meas tran tir_f10d48 when v(in_f10d48)=$&vh rise=57
 meas tran tir0_f10d48 when v(in_f10d48)=$&vh rise=56
 meas tran tif_f10d48 when v(in_f10d48)=$&vh fall=1 td=tir_f10d48
@@ -165,7 +153,7 @@ echo "fall_ps_f10d48 = $&fall_ps_f10d48"
 echo "power_mw_f10d48 = $&power_mw_f10d48"
 echo "swing_v_f10d48 = $&swing_v_f10d48"
 echo "settle_ps_f10d48 = $&settle_ps_f10d48"
-* f10d52: input rise number 57 (about 57.00 ns)
+* f10d52: input rise 57, 57.00 ns
 meas tran tir_f10d52 when v(in_f10d52)=$&vh rise=57
 meas tran tir0_f10d52 when v(in_f10d52)=$&vh rise=56
 meas tran tif_f10d52 when v(in_f10d52)=$&vh fall=1 td=tir_f10d52
@@ -199,7 +187,7 @@ echo "fall_ps_f10d52 = $&fall_ps_f10d52"
 echo "power_mw_f10d52 = $&power_mw_f10d52"
 echo "swing_v_f10d52 = $&swing_v_f10d52"
 echo "settle_ps_f10d52 = $&settle_ps_f10d52"
-* f11d48: input rise number 62 (about 56.45 ns)
+* f11d48: input rise 62, 56.45 ns
 meas tran tir_f11d48 when v(in_f11d48)=$&vh rise=62
 meas tran tir0_f11d48 when v(in_f11d48)=$&vh rise=61
 meas tran tif_f11d48 when v(in_f11d48)=$&vh fall=1 td=tir_f11d48
@@ -233,7 +221,7 @@ echo "fall_ps_f11d48 = $&fall_ps_f11d48"
 echo "power_mw_f11d48 = $&power_mw_f11d48"
 echo "swing_v_f11d48 = $&swing_v_f11d48"
 echo "settle_ps_f11d48 = $&settle_ps_f11d48"
-* f11d52: input rise number 62 (about 56.45 ns)
+* f11d52: input rise 62, 56.45 ns
 meas tran tir_f11d52 when v(in_f11d52)=$&vh rise=62
 meas tran tir0_f11d52 when v(in_f11d52)=$&vh rise=61
 meas tran tif_f11d52 when v(in_f11d52)=$&vh fall=1 td=tir_f11d52

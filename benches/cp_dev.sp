@@ -1,23 +1,15 @@
 cp_dev: charge pump with its bias: Iup, Idn and mismatch over out = 0.5 V to VDD - 0.5 V, hold leakage, late stop, power
 * cells: bias cp
-* One bias + cp pair per case, all outs forced together by Bo (out = 0.5 + vsw x (VDD - 1), vsw swept 0 to 1,
-* so the sweep spans the control window 0.5 V to VDD - 0.5 V at the corner's supply). Each case's pump current
-* is read by its own ammeter Vm_<case> (positive = into that pump's out, i.e. sunk by the pump).
-* Up cases hold up high (the whole Icp is sourced), dn cases hold dn high. Codes 8, 16, 23, 32, 40, 63: the
-* specification's pump_match covers 16 to 63 and the plan locks at 23 to 40. Mismatch at each point is
-* (Iup - Idn) / mean(Iup, Idn); the worst over the window is printed per code, and over codes 16 to 63 as
-* cp_mismatch_pct.  Leakage cases: code 63 with hold (or late) high and up (or dn) high.
-* The power case (its own supply Vdp): code 32, up and dn low (both currents dumped, as when locked), out
-* at VDD / 2 (vsw = 0.5), vforce at vmid into 1 pF.
-* Late stop (finding D7): case tl (code 32, up high) gets late from Vlt, rising at 2 ns with a 50 ps edge,
-* out at VDD / 2: late_stop_ns is the time from late crossing 0.9 V to the pump current falling under 10%.
 Vd VDD 0 {vdd}
 Vdp VDDP 0 {vdd}
 Vsw vsw 0 0.5
+* outs forced over the window
 Bo outf 0 V = 0.5 + v(vsw)*({vdd} - 1)
 Vhi hi 0 {vdd}
+* late rises at 2 ns
 Vlt lt 0 PWL(0 0 2n 0 2.05n {vdd})
 
+* up and dn cases a code
 Xb_up8 hi 0 0 ir_up8 vf_up8 VDD 0 bias
 Cf_up8 vf_up8 0 1p
 Xc_up8 hi 0 0 hi 0 0 0 0 hi 0 0 0 ir_up8 o_up8 VDD 0 cp
@@ -66,6 +58,7 @@ Xb_dn63 hi 0 0 ir_dn63 vf_dn63 VDD 0 bias
 Cf_dn63 vf_dn63 0 1p
 Xc_dn63 0 hi hi 0 0 0 hi hi hi hi hi hi ir_dn63 o_dn63 VDD 0 cp
 Vm_dn63 outf o_dn63 0
+* leakage: hold up, hold dn, late up
 Xb_hup hi 0 0 ir_hup vf_hup VDD 0 bias
 Cf_hup vf_hup 0 1p
 Xc_hup hi 0 0 hi hi 0 hi hi hi hi hi hi ir_hup o_hup VDD 0 cp
@@ -78,29 +71,33 @@ Xb_lup hi 0 0 ir_lup vf_lup VDD 0 bias
 Cf_lup vf_lup 0 1p
 Xc_lup hi 0 0 hi 0 hi hi hi hi hi hi hi ir_lup o_lup VDD 0 cp
 Vm_lup outf o_lup 0
+* late stop: code 32, up
 Xb_tl hi 0 0 ir_tl vf_tl VDD 0 bias
 Cf_tl vf_tl 0 1p
 Xc_tl hi 0 0 hi 0 lt hi 0 0 0 0 0 ir_tl o_tl VDD 0 cp
 Vm_tl outf o_tl 0
-* power case
+* power case: code 32, both dumped
 Xb_pw VDDP 0 0 ir_pw vf_pw VDDP 0 bias
 Cf_pw vf_pw 0 1p
 Xc_pw 0 VDDP 0 VDDP 0 0 VDDP 0 0 0 0 0 ir_pw o_pw VDDP 0 cp
 Vm_pw outf o_pw 0
+* iref: a bias into a code-0 pump
 Vir ir_ref ir_m 0
-* iref reading: one more bias into a code-0 pump through ammeter Vir
 Xb_ir hi 0 0 ir_ref vf_ir VDD 0 bias
 Cf_ir vf_ir 0 1p
 Xc_ir 0 hi 0 hi 0 0 0 0 0 0 0 0 ir_m o_ir VDD 0 cp
 Vm_ir outf o_ir 0
 .option method=trap klu
 .control
+* iref and power
 op
 let irefua = i(vir)*1e6
 echo "iref_ua = $&irefua"
 let pw = -v(vddp)*i(vdp)*1e3
 echo "power_c32_mw = $&pw"
+* currents and mismatch a code
 dc vsw 0 1 0.04
+* worst over codes 16 to 63
 let worst = 0
 let iup = -i(vm_up8)
 let idn = i(vm_dn8)
@@ -220,12 +217,14 @@ if mmax > worst
   let worst = mmax
 end
 echo "cp_mismatch_pct = $&worst"
+* leakage
 let lk = vecmax(abs(i(vm_hup)))*1e12
 echo "hold_leak_up_pa = $&lk"
 let lk = vecmax(abs(i(vm_hdn)))*1e12
 echo "hold_leak_dn_pa = $&lk"
 let lk = vecmax(abs(i(vm_lup)))*1e12
 echo "late_leak_up_pa = $&lk"
+* late stop: under 10% of 64 uA
 tran 5p 6n 0 5p
 meas tran tlate when v(lt)=0.9 rise=1
 meas tran tstop when i(vm_tl)=-6.4u rise=1

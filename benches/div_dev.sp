@@ -1,45 +1,8 @@
 misty-lock divider development bench: division ratio, first edge after reset, delay, power, margins, hold
 * cells: div2 div23
 * top: divider
-* The divider (top/divider.spice) driven by an ideal clock with 50 ps edges. M = 8 + 4 p2 + 2 p1 + p0 is
-* set by the parameter mdev (the netlist's start value) and, in the control block, by altering the p
-* sources. rst is high from the start and falls (50%) at trel, placed in the middle of a half period of
-* the prescaler's output pq: trel = (6th ck rising edge, 50%) + dp + 0.5 ck period, with dp the ck-to-pq
-* delay (0.15 ns assumed for the first run, then the value measured in it), so the release is half a ck
-* period clear of the pq edges whichever phase the prescaler started in (it has no reset).
-* Run 1, ck at 1.1, 0.9 and 1.4 GHz, M = 9, 10, 11: fdiv rising edges after trel (6 at 1.1 GHz, 4 at the
-* others); ck periods between successive ones (ratio_fF_mM: mean from the 2nd period on, expected 2M;
-* ratio_min/max over those; ratio_first the first, from the reset state), ck periods from trel to the
-* first fdiv rising edge, and the pq rising edges from trel up to the one that clocks it (rst_to_fdiv_pq,
-* expected M: the reset state is the state just after an fdiv edge); pq's level at trel (1 = high); the
-* delay from the ck rising edge to pq's and to fdiv's rising edge; fcnt's period in ck periods; fdiv's
-* highest level while it is low (fdiv_low_max, a glitch check).
-* Hold (in run 1 at 0.9 GHz, M = 11, and run 5): the last cell's register outputs (a, bn in x1.xd2) float
-* while its fi (fo1) is low, the longest at the lowest clock; they are sampled 20 ps before each rising
-* edge of fo1 reaches 10% of VDD (the end of a low phase, before the edge couples in): hold_hi_min is
-* the lowest sample of those that hold a high level, hold_lo_max the highest of those that hold a low
-* level (vdd/2 splits them).
-* Run 1b, ck at 1.1 GHz, M = 9, 10, 11: the release one ck period later, in the other half of pq: pq
-* edges and ck periods from it to the first fdiv edge, and the first period.
-* Run 2, M = 10, ck at 1.0 GHz: supply power of the whole divider with fcnt over three fdiv periods, and
-* the ck input's switched capacitance (charge the ideal ck source moves, both edges, over 2 VDD a
-* cycle), whose C VDD^2 f the ring's buffer pays in the loop (ck_drive_uw).
-* Run 3: prescaler fmax: ck stepped up from 1.1 GHz by 0.4 GHz to the first failure, then by 0.1 GHz from
-* the last pass; the prescaler "divides" while pq has exactly one rising edge per two ck periods over 20
-* ck periods and swings past 10% and 90% of VDD; fmax_presc_ghz is the last pass.
-* Run 4: the whole divider's fmax for M = 9, 10, 11: ck stepped up from 1.4 GHz by 0.4 GHz to the first
-* failure, then by 0.1 GHz from the last pass; a pass is: the first three periods (the first from the
-* reset state) each within 0.02 ck periods of 2M; fmax_div_mM_ghz is the last pass. Each step also
-* prints the pq edges from trel to the first fdiv edge (M when the release, half a ck period before a pq
-* edge, is still early enough for that edge; M + 1 when it comes too late for it).
-* Run 5: hold at a slow clock, ck at 0.1 GHz, M = 11 (the last cell's fi low for about 100 ns): ratio and
-* the hold samples as in run 1.
-* Run 6: the release's setup time, ck at 1.1 GHz, M = 10: rst released (50%) 500 to 0 ps before a pq
-* rising edge (five pq periods after the first one after run 1b's last release; the prescaler starts
-* alike in every run at one clock), and the first fdiv rising edge measured from that pq edge in ck periods:
-* 2(M - 1) plus the pq-to-fdiv delay when that edge counts, 2M plus it when the next one is the first.
-* A failed measure prints -1 (the figure is then a failure, never a pass).
 .param fck = 1.1e9
+* M = 8 + 4 p2 + 2 p1 + p0
 .param mdev = 10
 .param mb = {mdev - 8}
 .param p0v = {mb - 2*floor(mb/2)}
@@ -51,21 +14,21 @@ Vrst rst 0 pulse({vdd} 0 5.291n 50p 50p 1 2)
 Vp0 p0 0 {p0v*vdd}
 Vp1 p1 0 {p1v*vdd}
 Vp2 p2 0 {p2v*vdd}
-* en tied high (running): the div2 cells' standby hold (MPH) is off, as in the loop
+* en high: standby hold off
 X1 ck p2 p1 p0 rst vdd fdiv fcnt vdd 0 divider
-* between-block loads of the divider's outputs (the PFD's and the logic's side)
+* loads: the PFD and the logic
 Cl_fdiv fdiv 0 10f
 Cl_fcnt fcnt 0 10f
 .option method=trap
 .control
 set noaskquit
-* Vectors belong to the plot of the analysis that made them: what a later run needs is recomputed
-* after it or kept in a shell variable (set). The clock and the release are changed with alter.
+* vectors die with their plot
+* clock and release set by alter
 op
 let vd = v(vdd)
 set vds = $&vd
 set dps = 0.15e-9
-* ---------------- run 1: ratio, first edge after reset and delay at 1.1, 0.9 and 1.4 GHz, M = 9, 10, 11
+* run 1: ratio, first edge, delays
 foreach fm 1100 900 1400
 foreach mm 9 10 11
 let f = $fm*1e6
@@ -79,6 +42,7 @@ alter vp2 dc = $&v2
 let pw = 0.5/f - 50e-12
 let per = 1/f
 alter @vck[pulse] = [ 0 $vds 0.2e-9 50e-12 50e-12 $&pw $&per ]
+* release mid pq half period
 let trel = 0.225e-9 + 5/f + $dps + 0.5/f
 let trd = trel - 25e-12
 alter @vrst[pulse] = [ $vds 0 $&trd 50e-12 50e-12 1 2 ]
@@ -88,6 +52,7 @@ if $fm = 1100
   let nedg = 6
 end
 set nes = $&nedg
+* 50 steps a ck period
 let tstep = 1/f/50
 let tstop = trel + (2*$mm*nedg + 6)/f
 tran $&tstep $&tstop 0 $&tstep
@@ -97,6 +62,7 @@ let nedg = $nes
 let vd = v(vdd)[0]
 let vh = 0.5*vd
 let m = floor(v(p0)[0]/vd + 2*v(p1)[0]/vd + 4*v(p2)[0]/vd + 8.5)
+* fdiv edges after the release
 let tf = vector(nedg)
 let k = 1
 while k <= nedg
@@ -105,6 +71,7 @@ while k <= nedg
   let tf[k-1] = tx
   let k = k + 1
 end
+* ratio from the 2nd period on
 let rat = vector(nedg - 1)
 let k = 0
 while k < nedg - 1
@@ -132,12 +99,12 @@ if tf[nedg - 1] < 0
   let ratio_max = -1
   let ratio_first = -1
 end
-* ck periods from the release to the first fdiv rising edge
+* ck periods to the first fdiv edge
 let rst_to_fdiv_ck = (tf[0] - trel)*f
 if tf[0] < 0
   let rst_to_fdiv_ck = -1
 end
-* pq rising edges from the release up to the one that clocks the first fdiv rising edge
+* pq edges to the clocking one
 let npq = 0
 let tx = 0
 while tx < tf[0]
@@ -157,7 +124,7 @@ end
 let pqr = -1
 meas tran pqr find v(x1.pq) at=$&trel
 let pq_high_at_rst = floor(pqr/vd + 0.5)
-* the pq rising edge that clocks the first cell: the last one before fdiv's second rising edge
+* pq edge clocking the first cell
 let tpq = -1
 let k = 1
 let tx = 0
@@ -171,7 +138,7 @@ while tx < tf[1]
     break
   end
 end
-* ck rising edges (50%) are at 0.225 ns + n/f; the last one before that pq edge
+* ck edges (50%) at 0.225 ns + n/f
 let tck = 0.225e-9 + floor((tpq - 0.225e-9)*f)/f
 let delay_presc_ps = (tpq - tck)*1e12
 let delay_fdiv_ps = (tf[1] - tck)*1e12
@@ -186,8 +153,7 @@ if delay_presc_ps > 0
   let dpn = delay_presc_ps*1e-12
   set dps = $&dpn
 end
-* fdiv's highest level while low, between its 2nd fall and 2nd rise (0.2 ns clear of both edges): a
-* glitch of the first cell's bn (section 3.2.2) would show here
+* fdiv glitch while low
 let tlo1 = -1
 let tlo2 = -1
 let fdiv_low_max = -1
@@ -201,7 +167,7 @@ end
 if tlo1 < 0
   let fdiv_low_max = -1
 end
-* fcnt: ck periods per fcnt period, over 4 fcnt periods
+* fcnt period in ck periods
 let t1 = -1
 let t2 = -1
 meas tran t1 when v(fcnt)=$&vh rise=3
@@ -225,7 +191,7 @@ echo "delay_presc_ps_f{$fm}_m{$mm} = $&delay_presc_ps"
 echo "delay_fdiv_ps_f{$fm}_m{$mm} = $&delay_fdiv_ps"
 echo "fcnt_ratio_f{$fm}_m{$mm} = $&fcnt_ratio"
 echo "fdiv_low_max_f{$fm}_m{$mm} = $&fdiv_low_max"
-* hold of the last cell's floating outputs, at the lowest clock of run 1
+* hold at run 1's lowest clock
 if $fm = 900
   if $mm = 11
     let vl = 0.1*vd
@@ -279,8 +245,7 @@ if $fm = 900
 end
 end
 end
-* ---------------- run 1b: the release one ck period later (the other half of pq), 1.1 GHz, M = 9, 10, 11:
-* pq edges from the release to the first fdiv edge (expected M whichever half of pq rst falls in)
+* run 1b: release one ck later
 foreach mm 9 10 11
 let f = 1.1e9
 let mb = $mm - 8
@@ -344,7 +309,7 @@ echo "rst_to_fdiv_ck_late_rst_m{$mm} = $&rst_to_fdiv_ck"
 echo "rst_to_fdiv_pq_late_rst_m{$mm} = $&npq"
 echo "pq_high_at_late_rst_m{$mm} = $&pq_high_at_rst"
 end
-* ---------------- run 2: power at 1.0 GHz, M = 10, over three fdiv periods
+* run 2: power at 1.0 GHz, M = 10
 let v1 = $vds
 alter vp0 dc = 0
 alter vp1 dc = $&v1
@@ -388,8 +353,7 @@ end
 echo "power_uw = $&power_uw"
 echo "ck_cin_ff = $&ck_cin_ff"
 echo "ck_drive_uw = $&ck_drive_uw"
-* ---------------- run 3: prescaler fmax: 0.4 GHz steps from 1.1 GHz to the first failure, then 0.1 GHz
-* steps from the last pass; fmax_presc_ghz is the last pass (the divider is taken to fail above it)
+* run 3: prescaler fmax
 set fpass = -1
 set fnow = 1.1e9
 set fstep = 0.4e9
@@ -449,7 +413,7 @@ while f < 8.05e9
 end
 let fmax_presc_ghz = $fpass/1e9
 echo "fmax_presc_ghz = $&fmax_presc_ghz"
-* ---------------- run 4: the divider's fmax for M = 9, 10, 11 (from rst release to three periods)
+* run 4: divider fmax, M = 9, 10, 11
 foreach mm 9 10 11
 let mb = $mm - 8
 let v0 = (mb - 2*floor(mb/2))*$vds
@@ -533,7 +497,7 @@ end
 let fmax_div = $fpass/1e9
 echo "fmax_div_m{$mm}_ghz = $&fmax_div"
 end
-* ---------------- run 5: hold at 0.1 GHz, M = 11
+* run 5: hold at 0.1 GHz, M = 11
 let v1 = $vds
 alter vp0 dc = $&v1
 alter vp1 dc = $&v1
@@ -611,7 +575,7 @@ echo "ratio_f100_m11 = $&ratio_slow"
 echo "hold_samples_f100_m11 = $&nfo"
 echo "hold_hi_min_f100_m11 = $&hi_min"
 echo "hold_lo_max_f100_m11 = $&lo_max"
-* ---------------- run 6: the release's setup time before a pq rising edge, 1.1 GHz, M = 10
+* run 6: release setup time
 let v1 = $vds
 alter vp0 dc = 0
 alter vp1 dc = $&v1

@@ -1,23 +1,5 @@
 duty: ring + first buffer + clkbuf into the converter's 150 fF, duty cycle at the pin at 1.1 and 0.9 GHz
 * cells: vtoi vco clkbuf div2
-* The sign-off duty bench (the plan (architecture), Benches; the design review, finding C5). vtoi + vco +
-* clkbuf into 150 fF; ck loaded as in the loop: the prescaler (div2) with 10 fF on its output, 10 fF of wire
-* on ck and on each bias line. Untrimmed: band and control voltage are found here, in two transients:
-*   A (search): VDD and en ramp from 0 in 2 ns; band 0 at vctrl = VDD/2 (frequency timed over 6 periods from
-*     28 ns), band 8 from 36 ns (timed from 40 ns), then vctrl = 0.6 VDD from 49 ns (timed from 53 ns);
-*     4 periods each.
-*     Band: 1/f is taken as linear in the band code (the bank adds capacitance in equal units), so the code
-*     for a target ft is round((1/ft - 1/f0)/d), d = (1/f8 - 1/f0)/8. Control: vctrl = VDD/2 +
-*     ln(ft/fb)/(Kv/f), Kv/f from the vctrl step, fb the predicted frequency of that band at VDD/2, held
-*     inside the window 0.5 V to VDD - 0.5 V.
-*   B (measure): VDD and en ramp from 0 again; the 1.1 GHz point until 56 ns, duty timed over the 10 whole
-*     periods of clk_out after 44 ns (the coupling node of clkbuf settles with about 7 ns); then the 0.9 GHz
-*     point (band switched, vctrl ramped in 1 ns at 56 ns), timed over 8 periods after 66 ns.
-* Duty: the high time of clk_out at VDD/2 summed over whole periods, over their length. Printed once for
-* each frequency as duty_pct (each value is judged); informative: band, vctrl, ck frequency, the duty of ck
-* (ring and first buffer) and clkbuf's supply power at each point.
-* Steps: trap, 18 ps (50 a cycle at 1.1 GHz), KLU, no device bypass. Mismatch comes from the corner's
-* header (sign-off's samples); a run keeps its mismatch across the two transients.
 .option method=trap
 .options klu
 .param b3a=0 b2a=0 b1a=0 b0a=0 b3b=1 b2b=0 b1b=0 b0b=0 tsw=36n vca=0.9 vcb=1.08 tvc=49n
@@ -25,7 +7,8 @@ Vr vr 0 {vdd}
 Vdd VDD 0 PWL(0 0 2n {vdd})
 Vddo VDDO 0 PWL(0 0 2n {vdd})
 Ven en 0 PWL(0 0 2n {vdd})
-* band bits: code a, then code b from tsw; vctrl: vca, then vcb ramped in 1 ns from tvc
+* band a, then b from tsw
+* vctrl vca, then vcb from tvc
 Vb3 band3 0 PWL(0 {b3a*vdd} {tsw} {b3a*vdd} {tsw+50p} {b3b*vdd})
 Vb2 band2 0 PWL(0 {b2a*vdd} {tsw} {b2a*vdd} {tsw+50p} {b2b*vdd})
 Vb1 band1 0 PWL(0 {b1a*vdd} {tsw} {b1a*vdd} {tsw+50p} {b1b*vdd})
@@ -33,9 +16,10 @@ Vb0 band0 0 PWL(0 {b0a*vdd} {tsw} {b0a*vdd} {tsw+50p} {b0b*vdd})
 Vc vctrl 0 PWL(0 {vca} {tvc} {vca} {tvc+1n} {vcb})
 Xvtoi vctrl en nbias pbias VDD 0 vtoi
 Xvco nbias pbias band3 band2 band1 band0 en ck VDD 0 vco
-* clkbuf on its own supply (same ramp), so its power is read alone
+* clkbuf on its own supply
 Xbuf ck en clk_out VDDO 0 clkbuf
 Cload clk_out 0 150f
+* prescaler and wire loads
 Xpre ck en q VDD 0 div2
 Cw_q q 0 10f
 Cw_ck ck 0 10f
@@ -49,12 +33,12 @@ setplot const
 let vv = $vvs
 let vh = 0.5*vv
 set vhs = "$&vh"
-* r: f0, f8, f8h, then for each target: band, vctrl, then measured freq, duty, ck duty, power
+* results vector r
 let r = 0*vector(20)
 let tg = vector(2)
 let tg[0] = 1.1e9
 let tg[1] = 0.9e9
-* ---------------- A: search ----------------
+* A: search band and vctrl
 alterparam b3a = 0
 alterparam b3b = 1
 alterparam tsw = 36n
@@ -63,6 +47,7 @@ let vcs = 0.6*vv
 alterparam vcb = $&vcs
 alterparam tvc = 49n
 reset
+* 18 ps: 50 a cycle at 1.1 GHz
 tran 18.18p 64n 0 18.18p
 meas tran ta0 when v(ck)=$vhs rise=1 td=28n
 meas tran ta6 when v(ck)=$vhs rise=5 td=28n
@@ -76,6 +61,7 @@ let r[2] = 4/(tc6 - tc0)
 let f0 = r[0]
 let f8 = r[1]
 let f8h = r[2]
+* band: 1/f linear in code
 let dinv = (1/f8 - 1/f0)/8
 let kvf = ln(f8h/f8)/(0.1*vv)
 echo "search_f_band0_ghz = $&f0"
@@ -93,6 +79,7 @@ while j < 2
     let bc = 15
   end
   let fb = 1/(1/f0 + bc*dinv)
+* vctrl from Kv/f, in the window
   let vcj = vh + ln(ft/fb)/kvf
   if vcj < 0.5
     let vcj = 0.5
@@ -104,7 +91,7 @@ while j < 2
   let r[4 + 2*j] = vcj
   let j = j + 1
 end
-* ---------------- B: measure ----------------
+* B: measure at both targets
 let q = r[3]
 let bt0 = q - 2*floor(q/2)
 let q = floor(q/2)
@@ -137,6 +124,7 @@ reset
 tran 18.18p 80n 0 18.18p
 let j = 0
 while j < 2
+* tds after clkbuf's coupling settles
   if j = 0
     set tds = 44n
     let np = 10
@@ -147,7 +135,7 @@ while j < 2
     set tag = f0p9
   end
   set nps = "$&np"
-* clk_out: rising edges 1 .. np+1 after tds, each followed by its falling edge
+* clk_out high time, whole periods
   meas tran to0 when v(clk_out)=$vhs rise=1 td=$tds
   let tos = to0
   let shi = 0
@@ -164,7 +152,7 @@ while j < 2
   set kks = "$&kk"
   meas tran toe when v(clk_out)=$vhs rise=$kks td=$tds
   let duty = 100*shi/(toe - to0)
-* ck: the same over the same number of periods
+* ck duty, same periods
   let shc = 0
   let k = 1
   while k <= np

@@ -1,9 +1,3 @@
-"""Edge times and the loop's figures from an ngspice raw file.
-
-Frequency is taken per reference cycle (N output periods between divided edges), never per period, so the
-reference spur's FM is not read as error (the design review, finding D8). The spur comes from the output's
-edge times over whole reference cycles: the phase modulation at fref, as a sideband, 20 log10(beta / 2).
-"""
 import numpy as np
 
 
@@ -68,10 +62,7 @@ def per_cycle(data, vdd, n, fref):
 
 
 def out_per_cycle(data, vdd, td, n):
-    """The output's frequency over each reference cycle: N periods of clk_out from its first rising edge at or
-    after each divided edge (nan where the run ends first). Unlike n / diff(td) it holds none of the
-    divider's own edge-delay changes (at odd M the divided edges alternate by a few ps from cycle to cycle),
-    only the ring's frequency averaged over the cycle."""
+    """Output frequency per reference cycle: N periods of clk_out (nan past the end)."""
     to = rising(data["time"], get(data, "clk_out"), vdd / 2)
     f = np.full(max(len(td) - 1, 0), np.nan)
     for i in range(len(td) - 1):
@@ -82,9 +73,7 @@ def out_per_cycle(data, vdd, td, n):
 
 
 def loop_figures(data, vdd, n, fref, t_from, t_to):
-    """The loop rows' figures over the whole reference cycles whose divided edges lie in [t_from, t_to]:
-    frequency per reference cycle (finding D8), the largest and the mean phase error, the spur, the
-    supply power; and the settling (informative)."""
+    """The loop rows' figures over whole reference cycles in [t_from, t_to]."""
     t = data["time"]
     f_target = n * fref
     td, f_cyc, err = per_cycle(data, vdd, n, fref)
@@ -93,31 +82,30 @@ def loop_figures(data, vdd, n, fref, t_from, t_to):
     tw = td[sel]
     k_cyc = int(round((t_to - t_from) * fref))
     if len(tw) < k_cyc:
-        # too few divided edges in the window (no lock, no oscillation): the figures miss by construction
+        # too few edges: every figure misses
         fig.update(lock_error_ppm=1e6, lock_error_ps=1e4, ref_spur_dbc=0.0, cycles_in_window=max(len(tw) - 1, 0))
     else:
         f_mean = n * (len(tw) - 1) / (tw[-1] - tw[0])
         fig["lock_error_ppm"] = abs(f_mean / f_target - 1) * 1e6
         fig["lock_error_ps"] = float(np.max(np.abs(err[sel]))) * 1e12
-        # the static phase offset, beside the largest error (the review of the first cut, C3)
+        # static phase offset
         fig["lock_phase_mean_ps"] = float(np.mean(err[sel])) * 1e12
-        # spur: output rising edges over the same whole reference cycles
+        # spur: output edges, same cycles
         to = rising(t, get(data, "clk_out"), vdd / 2)
         to = to[(to >= tw[0]) & (to < tw[-1])]
         fig["ref_spur_dbc"] = spur_dbc(to, fref)
-        # the spur's FM seen per period against per cycle (finding D8)
+        # FM per period, for comparison
         if len(to) > 2:
             f_per = 1 / np.diff(to)
             fig["fm_per_period_ppm"] = float(np.max(np.abs(f_per / f_mean - 1))) * 1e6
         fig["cycles_in_window"] = len(tw) - 1
-        # supply power over the same whole cycles
+        # supply power, same cycles
         i = get(data, "i(vdd)")
         k = (t >= tw[0]) & (t <= tw[-1])
         fig["power_mw"] = float(-np.trapezoid(i[k], t[k]) / (t[k][-1] - t[k][0]) * vdd * 1e3)
         fig["vctrl_window_v"] = float(np.mean(get(data, "vctrl")[k]))
-    # settling (informative): the divided edge after which the phase error stays under 100 ps, before
-    # the window's end. Per-cycle frequency is left out here: one time step of edge jitter (20 ps) over a
-    # 20 ns cycle is already 1000 ppm
+    # settling: error under 100 ps
+    # not frequency: 20 ps of jitter is 1000 ppm
     before = td <= t_to
     if before.sum():
         idx = np.nonzero(np.abs(err[before]) > 100e-12)[0]

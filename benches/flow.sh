@@ -1,38 +1,22 @@
 #!/usr/bin/env bash
-# The logic's flow bench: runs the stock OpenROAD flow on rtl/ (flow/config.mk) into build/flow, then
-# the flow's KLayout DRC, times the routed design at both Liberty corners (flow/report.tcl), runs
-# LVS (flow/lvs.tcl: Magic extraction of the GDS, Netgen against the flow's netlist) and the logic bench
-# on the flow's netlist (benches/logic.sh netlist), and prints exactly five figure lines:
-#   setup_slack_ns = X     worst setup slack over the slow and fast corners
-#   hold_slack_ns = X      worst hold slack over both corners
-#   drc_errors = N         items in the flow's KLayout report (6_drc.lyrdb)
-#   lvs_errors = N         Netgen's device, net, pin and property mismatches over every cell compared
-#   netlist_failures = N   the logic bench's failing cases on 6_final.v under Icarus
-# Every other line starts with '#'. A figure is printed only where its report was read in full; a flow,
-# tool or parse failure exits non-zero.
-#   bash benches/flow.sh build   the flow and its DRC only (CI starts it before sign-off, beside the
-#                                benches); the bench then finds them built from the same sources
-#   FLOW_CORES  the flow's threads (default all the cores; CI's early build takes 2, beside the benches)
-#   FLOW_WORK   the flow's WORK_HOME (default build/flow)
-# The flow and its DRC run under a lock (WORK_HOME's .lock), and WORK_HOME/built-from holds a digest of
-# what they read (rtl/*.sv, flow/config.mk, flow/constraint.sdc); a flow built from other sources, or left
-# unfinished, is removed and run again. The bench's own scripts (flow/report.tcl, flow/lvs.tcl) run on it
-# every time.
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
+# settings: FLOW_WORK, FLOW_CORES
 work=${FLOW_WORK:-$root/build/flow}
-# the machine's cores (sign-off sets OMP_NUM_THREADS=1, which plain nproc reports)
+# all cores: nproc obeys OMP_NUM_THREADS
 cores=${FLOW_CORES:-$(nproc --all)}
 export TMPDIR=/tmp
 status=0
 fail() { echo "# $*" >&2; status=1; }
 stamp() { echo "# $1: $(( $(date +%s) - t0 )) s wall"; }
 
+# tools
 for tool in make openroad klayout magic netgen python3; do
   command -v $tool > /dev/null || { echo "# $tool not found" >&2; exit 1; }
 done
 [ -n "${FLOW_HOME:-}" ] && [ -n "${PDK_ROOT:-}" ] || { echo "# FLOW_HOME or PDK_ROOT unset" >&2; exit 1; }
 
+# the flow's configuration
 cfg=$root/flow/config.mk
 cfgvar() { printf 'cfgvar:\n\t@echo $(%s)\n' "$1" | make --no-print-directory -f "$cfg" -f - cfgvar; }
 top=$(cfgvar DESIGN_NAME)
@@ -48,7 +32,7 @@ log=$work/logs/sky130hd/$nick/base
 out=$work/bench
 orfs=(make -C "$FLOW_HOME" WORK_HOME="$work" DESIGN_CONFIG="$cfg" NUM_CORES="$cores")
 
-# --- the flow, then its DRC: built once from these sources, under the lock ---
+# flow and DRC, built once
 digest=$(cat "$root"/rtl/*.sv "$root"/flow/config.mk "$root"/flow/constraint.sdc | sha256sum | cut -c1-16)
 mkdir -p "$(dirname "$work")"
 exec 9> "$work.lock"
@@ -76,13 +60,14 @@ else
   echo "$digest" > "$work/built-from"
 fi
 flock -u 9
+# build: the flow and DRC only
 [ "${1:-}" = build ] && exit 0
 
-# --- the logic bench on the flow's netlist, beside timing and LVS ---
+# logic bench on the netlist
 LOGIC_BUILD=$out/logic bash "$root/benches/logic.sh" netlist "$res/6_final.v" > "$out/netlist.out" 2> "$out/netlist.err" &
 netpid=$!
 
-# --- timing: the flow's slow and fast Liberty, its SDC and SPEF ---
+# timing, slow and fast
 t0=$(date +%s)
 sdc=$res/6_final.sdc
 spef=$res/6_final.spef
@@ -115,7 +100,7 @@ area=$(grep -E '^Design area [0-9.]+ um\^2 [0-9.]+% utilization\.$' "$log/6_repo
 [ -n "$area" ] && echo "# cell area (the flow's final report): ${area#Design area }" \
   || fail "no 'Design area' line in $log/6_report.log"
 
-# --- DRC: the items of the flow's KLayout report ---
+# DRC items
 drc=$rep/6_drc.lyrdb
 drc_fig=""
 if [ -f "$drc" ] && grep -q '</report-database>' "$drc" && grep -q '<category>' "$drc" \
@@ -126,7 +111,7 @@ else
   fail "DRC report $drc missing or unparsed"
 fi
 
-# --- LVS: Magic extraction of 6_final.gds, Netgen against the flow's netlist with its supplies ---
+# LVS: Magic, then Netgen
 t0=$(date +%s)
 lvs=$out/lvs
 mkdir -p "$lvs"
@@ -134,7 +119,7 @@ export LVS_TOP=$top LVS_ODB=$res/6_final.odb LVS_GDS=$res/6_final.gds LVS_NETLIS
   LVS_CELLS=$lib/spice/sky130_fd_sc_hd.spice LVS_SETUP=$PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl \
   MAGIC_EXT_USE_GDS=1
 lvs_fig=""
-# the powered netlist holds 6_final.v's instances, plus fill and tap cells only
+# powered netlist: plus fill and taps
 inst() { grep -oE '^ sky130_fd_sc_hd__[a-z0-9_]+ [^ ]+ ' "$1" | grep -vE '__(fill|tapvpwrvgnd)_' | sort; }
 if ! (cd "$lvs" && timeout 600 openroad -exit -no_splash -threads 1 "$root/flow/lvs.tcl") > "$lvs/openroad.log" 2>&1; then
   fail "LVS: the powered netlist was not written (log $lvs/openroad.log)"
@@ -147,7 +132,7 @@ elif ! (cd "$lvs" && timeout 1800 netgen -batch source "$root/flow/lvs.tcl" < /d
     || [ ! -f "$lvs/comp.json" ] || ! grep -q "^Final result:" "$lvs/comp.out"; then
   fail "LVS: Netgen failed (log $lvs/netgen.log)"
 else
-  # every compared cell: device counts by class, nets, unmatched nets and devices, pins, properties
+# mismatches over every cell
   n=$(python3 - "$lvs/comp.json" <<'EOF'
 import json, sys
 n = 0
@@ -178,6 +163,7 @@ EOF
 fi
 stamp "lvs"
 
+# logic bench's figure
 net_fig=""
 if wait $netpid; then
   cat "$out/netlist.out" | grep '^#'
@@ -188,6 +174,7 @@ else
   fail "the logic bench on the netlist could not build or finish (logs $out/netlist.out, $out/netlist.err)"
 fi
 
+# figures
 [ -n "$setup_fig" ] && echo "setup_slack_ns = $setup_fig"
 [ -n "$hold_fig" ] && echo "hold_slack_ns = $hold_fig"
 [ -n "$drc_fig" ] && echo "drc_errors = $drc_fig"

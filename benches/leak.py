@@ -1,46 +1,26 @@
-"""Pump and hold measurements of the model bench, in two decks (the plan (architecture), Model; the design
-review, C9 and D7):
-
-    pump_window(run_dir, head, vdd, codes, volts) -> dict
-      up[code][k], dn[code][k]   pump up and down current (A, both positive) with the output held at volts[k]
-      off[code][k]               the held pump's current into the filter (A, signed; hold high)
-      sw[k]                      the lpf force switches' off current into the filter with every capacitor
-                                 node at volts[k] and vforce at vmid (A, signed; force low)
-      cg[k]                      vtoi's input capacitance at vctrl = volts[k] (F), from a 1 MHz AC run
-
-    guard_stop(run_dir, head, vdd, v_guard, code_guard) -> (t_guard, q_guard)
-      t_guard                    the time from a divided edge with no reference edge to the pump's stop
-                                 (last passage of |i| through 10% of Icp), arm high, code code_guard, the
-                                 output held at v_guard (s)
-      q_guard                    the charge the guard let through (C, negative: DN)
-
-pump_window: bias + cp + lpf + vtoi at operating points (.op per voltage and code, alter between them).
-guard_stop, a deck of its own: pfd + cp + bias in one transient (5 ps steps, as benches/pump_stop.sp): ref and fdiv at 50 MHz in
-phase, one comparison at 2 ns, then the divided edge at 22 ns finds no reference edge; clr high for 1 ns.
-A deck that fails raises blocks.SimulationFailed.
-"""
 import re
 
 from blocks import SimulationFailed, ngspice, bits
 
 
 def pump_window(run_dir, head, vdd, codes, volts):
+    """Pump currents, hold and switch leakage, vtoi's Cg."""
     codes = list(codes)
     volts = [float(v) for v in volts]
     lev = {"en": 1, "sel1": 0, "sel0": 1, "hold": 0, "late": 0, "force": 0, "forceb": 1,
            **bits(codes[0], 6, "code")}
     src = "".join(f"V{k} {k} 0 {vdd if v else 0}\n" for k, v in lev.items())
     body = [f"Vdd VDD 0 {vdd}", src.rstrip("\n"),
-            # bias + cp: the pump at a code, its output held by Vout
+            # bias + cp, output held
             "Xbias en sel1 sel0 iref vforce VDD 0 bias",
             "Xcp up upb dn dnb hold late code5 code4 code3 code2 code1 code0 iref out VDD 0 cp",
             "Cw_iref iref 0 10f", "Cw_vf vforce 0 10f",
             "Vout out 0 0.9",
             f"Vup up 0 {vdd}", "Vupb upb 0 0", "Vdn dn 0 0", f"Vdnb dnb 0 {vdd}",
-            # lpf with force low: its three nodes held (nz through R2 by cpo), vforce from the bias buffer
+            # lpf, force low: its nodes held
             "Xlpf c1n vct vforce force forceb VDD 0 lpf",
             "Vc1 c1n 0 0.9", "Vc3 vct 0 0.9",
-            # vtoi alone: its input capacitance
+            # vtoi: input capacitance
             "Xvtoi vg en nbias pbias VDD 0 vtoi",
             "Vg vg 0 dc 0.9 ac 1",
             ".control"]
@@ -81,9 +61,10 @@ def pump_window(run_dir, head, vdd, codes, volts):
 
 
 def guard_stop(run_dir, head, vdd, v_guard, code_guard):
+    """Guard stop time (s) and charge let through (C)."""
     glev = {"en": 1, "arm": 1, **{f"g{i}": (code_guard >> i) & 1 for i in range(6)}}
     gbody = [f"Vdd VDD 0 {vdd}", "".join(f"V{k} {k} 0 {vdd if v else 0}\n" for k, v in glev.items()).rstrip("\n"),
-             # guard: pfd + cp + bias, the reference stopped after its edge at 2 ns
+             # guard: ref stops after 2 ns
              "Vrefp refp 0 pulse(0 {0} 2n 100p 100p 9.9n 20n)".format(vdd),
              "Bref gref 0 V = v(refp) * (time < 12e-9 ? 1 : 0)",
              "Vfd gfdiv 0 pulse(0 {0} 2n 100p 100p 9.9n 20n)".format(vdd),

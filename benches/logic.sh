@@ -1,19 +1,7 @@
 #!/usr/bin/env bash
-# The logic command bench: builds the logic bench (tb/tb_pll_logic.sv on rtl/) under Verilator and
-# under Icarus from a clean build folder, runs each, runs the rule-agreement check (tb/rule_check.py:
-# benches/rule.py on each simulator's own window counts), and prints exactly two figure lines:
-#   verilator_failures = N
-#   icarus_failures = N
-# N is the failing cases of the bench plus the rule-agreement case. Every other line starts with '#'
-# (the case lines, prefixed by the simulator). Exits non-zero if a simulator cannot build or run, or
-# if a run does not reach its closing line: a crash is never a zero.
-#   bash benches/logic.sh            both simulators
-#   bash benches/logic.sh synth      the Yosys check only: read_slang, synth, no latch or multiple driver
-#   bash benches/logic.sh netlist V  the bench on the flow's netlist V (module pll_logic) with the kit's cell
-#                                    models under Icarus, the RTL beside it for the probes: netlist_failures = N
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
-# the run folder: LOGIC_BUILD, else sign-off's run folder, else build/logic/bench
+# run folder
 out=${LOGIC_BUILD:-${SIGNOFF_DIR:+$SIGNOFF_DIR/logic}}
 out=${out:-$root/build/logic/bench}
 export TMPDIR=/tmp
@@ -23,6 +11,7 @@ for m in $RTL; do SRC="$SRC $root/rtl/$m.sv"; done
 TB="$root/tb/tb_pll_logic.sv"
 status=0
 
+# synth: the Yosys check
 synth() {
   local d="$out/yosys"
   mkdir -p "$d"
@@ -31,8 +20,7 @@ synth() {
     echo "# yosys: synthesis failed (log $d/synth.log)" >&2
     return 1
   fi
-  # an inferred latch, a net with more than one driver, or any Yosys warning fails the check (ABC's own
-  # notes, prefixed "ABC:", are not Yosys warnings); slang must report 0 warnings
+# latches, drivers, warnings fail
   local bad
   bad=$(grep -Ei "^warning|latch inferred|_DLATCH|dlatch|multiple conflicting drivers|driven by multiple" "$d/synth.log" \
         | grep -v "Executing PROC_DLATCH" || true)
@@ -46,7 +34,7 @@ synth() {
   return 0
 }
 
-# run_sim NAME: build and run under one simulator; prints NAME_failures = N, or returns non-zero
+# run_sim NAME: one simulator
 run_sim() {
   local sim=$1 d="$out/$1" log fails rule
   mkdir -p "$d"
@@ -60,7 +48,7 @@ run_sim() {
     fi
     (cd "$d" && timeout 900 ./obj/Vtb_pll_logic) > "$log" 2>&1
   elif [ "$sim" = netlist ]; then
-    # the netlist's module renamed, so that the RTL's pll_logic runs beside it; zero-delay cell models
+# netlist renamed: the RTL runs beside it
     local cells="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog"
     if ! sed -E 's/^module pll_logic ?\(/module pll_logic_gate (/' "$NETLIST" > "$d/netlist.v" || \
        ! grep -q "^module pll_logic_gate (" "$d/netlist.v"; then
@@ -106,10 +94,12 @@ run_sim() {
 
 rm -rf "$out"
 mkdir -p "$out"
+# synth only
 if [ "${1:-}" = synth ]; then
   synth || exit 1
   exit 0
 fi
+# the flow's netlist only
 if [ "${1:-}" = netlist ]; then
   NETLIST=${2:-}
   [ -s "$NETLIST" ] || { echo "# netlist: no netlist file '$NETLIST'" >&2; exit 1; }
@@ -124,9 +114,8 @@ fi
 for tool in verilator iverilog vvp python3; do
   command -v $tool > /dev/null || { echo "# $tool not found" >&2; exit 1; }
 done
-# The two simulators run at once (each in its own folder); their lines are printed in a fixed order after
-# both have ended. Verilator compiles its C++ with one job a core: under sign-off the planted logic faults
-# run this bench after the spec check, beside the model fault only (doc/runs.md, CI's budget).
+# both simulators at once
+# Verilator: one job a core
 jobs=$(nproc 2>/dev/null || echo 2)
 pids=""
 for sim in verilator icarus; do

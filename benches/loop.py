@@ -1,24 +1,5 @@
 #!/usr/bin/env python3
-"""The model bench and the loop bench: one script, two benches.
-
-    python3 benches/loop.py model   the model bench (benches/model_bench.py)
-    python3 benches/loop.py loop    the loop bench, below
-
-Under sign-off it reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST and works in $SIGNOFF_DIR. At every (corner, M)
-the loop bench first measures the blocks as the model bench does (ring where the logic's rule looks, pump,
-filter, charge) and takes band and code by the logic's rule. Then one of two forms (a whole run's deck
-starts once the ring has given band, code and lock point, beside the other block benches):
-
-  whole       one run of the whole transistor deck (WHOLE_M: one M a corner)
-  two-run     the other (corner, M) points: a settling run (pfd, cp, lpf, vtoi, bias and refbuf on
-              transistors, the ring and divider one fitted phase twin) and ten reference cycles of the whole
-              transistor deck started in lock (count, sign of the correction, spur)
-
-Both forms run the same stimulus: VDD and en ramped (C4), the pump's and filter's nodes held at their
-operating point until the release, the lock window, a reference phase step, then a reference frequency
-step. The model runs the same steps from the run's own state. Every figure names its run.
-Outside sign-off: `benches/loop.py loop --corner tt --mdiv 10 [--form whole|two]`.
-"""
+"""The model bench and the loop bench: one script, two benches."""
 import argparse
 import dataclasses
 import os
@@ -44,7 +25,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CELLS, VDD_BY_CORNER, FREF = model_bench.CELLS, model_bench.VDD_OF, model_bench.FREF
 # stimulus
 T_SIM = 2.2e-6        # whole and settling runs
-T_RAMP = 5e-9         # VDD, en, logic levels ramp (C4)
+T_RAMP = 5e-9         # VDD, en, logic levels ramp
 T_REF0 = 20e-9        # first reference rising edge
 T_REL = 40.1e-9       # div_rst and pfd_rst fall 100 ps after a reference edge
 T_HOLD0, T_HOLD1 = 30e-9, 36e-9   # operating-point hold fades out
@@ -54,7 +35,7 @@ T_FSTEP = 1.79e-6     # reference frequency step: the first edge after it (1.800
 F_STEP = 0.002        # reference period 0.2% shorter: the reference leads
 T_WIN = 0.5e-6        # lock window before the phase step
 LOCK_CYC, UNLOCK_CYC = 64, 4   # the logic's lock and loss counts
-STEP_C10 = 5e-12      # the ring's reference step (C10)
+STEP_C10 = 5e-12      # the ring's reference step
 K_START = 4           # phase comparison: from this divided edge after release
 # ten reference cycles on transistors
 TEN_CYC = 10
@@ -64,11 +45,8 @@ TEN_MIN_PS = 5.0      # errors nearer the static phase are not judged for sign
 TWIN_STEP = 0.2e-9    # largest step of the settling run
 TWIN_EDGE = 70.0      # fdiv = tanh(TWIN_EDGE sin): about 100 ps edges at 50 MHz
 
-# One whole-transistor run a corner: tt at M = 10 (the power row); elsewhere the M whose lock point lies
-# nearest an end of the control window, from the model bench's calibration on the extracted ring
-# (design runs of issue 13, doc/runs.md): ss M = 9, 0.971 V (0.239 V under the top); ff M = 9, 0.681 V
-# (0.181 V over the bottom); sf M = 9, 0.778 V (0.278 V over the bottom); fs M = 10, 1.008 V (0.382 V
-# under the top).
+# whole run's M: tt the power row,
+# else lock nearest a window end
 WHOLE_M = {"tt": 10, "ss": 9, "ff": 9, "sf": 9, "fs": 10}
 
 
@@ -77,8 +55,7 @@ def pwl(points):
 
 
 def ref_edges_whole(t_end):
-    """Rising reference edges of the whole and settling runs: the phase step, then the frequency step (one
-    generator with the model: model/timedomain.py, reference_edges)."""
+    """Rising reference edges: the phase step, then the frequency step."""
     return timedomain.reference_edges(FREF, T_REF0, t_end, ref_steps=[(T_STEP, T_PHASE)],
                                       period_steps=[(T_FSTEP, F_STEP)])
 
@@ -95,9 +72,7 @@ def reference_pwl(vdd, rises, t_end):
 
 
 def lock_detector(vdd):
-    """The logic's lock detector (doc/logic.md, Lock): win high LOCK_CYC cycles raises arm, win low
-    UNLOCK_CYC cycles drops it; clr = not arm. Two timers on 1 pF and an RS state on 1 pF; behavioural
-    sources only, on no circuit node."""
+    """The logic's lock detector: arm after LOCK_CYC cycles of win, clr = not arm."""
     h = f"{vdd / 2:.4g}"
     win = f"0.5*(1+tanh((v(win)-{h})/0.05))"
     return [
@@ -116,8 +91,7 @@ def lock_detector(vdd):
 
 
 def operating_point(run_dir, head, vdd, code, v0):
-    """Node voltages of bias + cp at the code, pump idle, output at v0 (.op): the loop deck holds these
-    nodes there until the release, as the product's start wait lets them settle (E1)."""
+    """Node voltages of bias + cp at the code, pump idle, output at v0 (.op)."""
     body = [f"Vdd VDD 0 {vdd}",
             sources({"en": 1, "sel1": 0, "sel0": 0, "hold": 0, "late": 0, "up": 0, "upb": 1, "dn": 0,
                      "dnb": 1, **bits(code, 6, "code")}, vdd),
@@ -135,16 +109,14 @@ def operating_point(run_dir, head, vdd, code, v0):
 
 
 def hold_sources(nodes, prefix="xpll.", name="op"):
-    """10 mS to each node's start value, fading out from T_HOLD0 to T_HOLD1: the bench's own hold, no
-    circuit of the PLL, drawing nothing from VDD."""
+    """10 mS to each node's start value, fading out from T_HOLD0 to T_HOLD1."""
     hold = f"1e-2*max(0, min(1, ({T_HOLD1:.4g} - time)/{T_HOLD1 - T_HOLD0:.4g}))"
     return [f"Bh{name}{k} {prefix}{node} 0 i = (v({prefix}{node}) - {v:.5f})*{hold}"
             for k, (node, v) in enumerate(sorted(nodes.items()))]
 
 
 def logic_sources(vdd, mdiv, band, code, t_rel, t_pfd=None):
-    """The logic's levels on their own sources (the loop's power excludes them), high ones ramped;
-    div_rst falls at t_rel, pfd_rst at t_pfd (default with div_rst; None: held)."""
+    """The logic's levels on their own sources, high ones ramped."""
     p = mdiv - 8
     lev = {"en": 1, "hold": 0, "force": 0, "forceb": 1, "sel1": 0, "sel0": 0,
            "p2": (p >> 2) & 1, "p1": (p >> 1) & 1, "p0": p & 1, **bits(band, 4, "band"), **bits(code, 6, "code")}
@@ -165,19 +137,17 @@ PLL_PORTS = ("ref_in clk_out en band3 band2 band1 band0 code5 code4 code3 code2 
 
 
 def loop_deck(vdd, mdiv, band, code, x0, op_nodes, rises, t_end, t_rel, t_pfd, top, saves=(), tmax=None):
-    """One loop deck: the logic's sources, the reference, the PLL (top: pll or the twin), the lock
-    detector, the holds of the filter (x0: cpo, nz, vctrl) and of the pump's operating point. Every node
-    starts at 0 V (uic); the holds bring the filter to x0 within about 5 ns (C2 on 10 mS), during the ramp."""
+    """One loop deck: logic, reference, PLL, lock detector and holds."""
     n = 2 * mdiv
     step = 1 / (n * FREF) / 50
     body = logic_sources(vdd, mdiv, band, code, t_rel, t_pfd if t_pfd is not None else t_rel)
     body += [f"Vsrc src 0 pwl({reference_pwl(vdd, rises, t_end)})", "Rsrc src ref_in 50",
              f"Xpll {PLL_PORTS} {top}", "Cload clk_out 0 150f"]
     body += lock_detector(vdd)
-    # filter held at x0 through the ramp (L9), pump and bias at their operating point
+    # holds: filter at x0, pump at op
     filt = dict(zip(FILTER_NODES, x0))
     body += hold_sources(filt, "", "filt") + hold_sources(op_nodes)
-    # no device bypass (C10); KLU on the transient
+    # no device bypass; KLU on the transient
     body += [".option method=trap bypass=0 klu",
              ".save v(clk_out) v(fdiv) v(ref) v(vctrl) i(vdd) v(arm) v(late) v(win) v(xpll.cpo) v(xpll.xlpf.nz)"
              + "".join(f" {x}" for x in saves),
@@ -186,12 +156,7 @@ def loop_deck(vdd, mdiv, band, code, x0, op_nodes, rises, t_end, t_rel, t_pfd, t
 
 
 def twin_subckt(p, mdiv, f_scale, t_first, t_fedge):
-    """pll with vco, clkbuf and divider replaced by one phase twin (E3), from top/pll.spice. The twin
-    integrates the ring's phase against the reference's nominal phase (so its node stays near zero):
-    d ph / dt = f(vctrl) - N dU/dt, U the nominal reference cycle count (its slope steps at t_fedge by
-    1 / (1 - F_STEP)); fdiv = tanh of sin 2 pi (U + ph / N + phi0), gated until just before t_first.
-    f(vctrl) is the band's measured curve (p.v_curve, p.f_curve: linear between points, straight beyond),
-    scaled by f_scale (the ring at the deck's step). held at ph = 0 while div_rst is high."""
+    """pll with vco, clkbuf and divider replaced by one phase twin."""
     n = 2 * mdiv
     text = (ROOT / "top" / "pll.spice").read_text()
     lines = [ln for ln in text.splitlines() if not re.match(r"(?i)^x(vco|clkbuf|div)\s", ln)]
@@ -218,8 +183,7 @@ def twin_subckt(p, mdiv, f_scale, t_first, t_fedge):
 
 
 def setup(a):
-    """Header, netlist, run folder and VDD, under sign-off or for a design run (the drawn ring's extraction
-    from build/extracted/vco.spice where it exists, as sign-off simulates it; --schematic for the drawing)."""
+    """Header, netlist, run folder and VDD, under sign-off or for a design run."""
     if "SIGNOFF_HEADER" in os.environ:
         if a.form or a.dir or a.schematic:
             sys.exit("loop: --form, --dir and --schematic are for design work only, never under sign-off")
@@ -253,8 +217,7 @@ def filter_at(data, t):
 
 
 def before_pulse(t_div, err):
-    """A time just before the comparison of the divided edge at t_div (its reference edge at t_div - err):
-    the filter's state there holds none of that comparison's pump pulse, which the model then adds."""
+    """A time just before the comparison of the divided edge at t_div."""
     return min(t_div, t_div - err) - 0.2e-9
 
 
@@ -264,15 +227,7 @@ def first_fstep_edge(rises):
 
 
 def compare_with_model(data, vdd, p, f_out, step_ratio, t_fedge):
-    """The model (model/timedomain.py) from the run's own state, against the run:
-      phase step: from the K_START-th divided edge after the release (the start-up before it is the
-                  bench's), the phase error's response against its mean over the 10 cycles before the
-                  step, compared up to the frequency step, as a share of T_PHASE;
-      frequency step: from the last divided edge at least half a cycle before the first shortened
-                  reference period, the output frequency over each reference cycle (f_out: clk_out's N
-                  periods in a whole run, N / the divided period in a settling run), its largest
-                  difference over the rest of the run as a share of the output's step N fref F / (1 - F).
-    step_ratio scales the model's ring to the deck's own time step (C10)."""
+    """The model from the run's own state, against the run."""
     n = p.n
     td, f_cyc, err = edges.per_cycle(data, vdd, n, FREF)
     p = dataclasses.replace(p, f_curve=np.asarray(p.f_curve) * step_ratio)
@@ -307,9 +262,7 @@ def compare_with_model(data, vdd, p, f_out, step_ratio, t_fedge):
         return out
     k1 = int(cand[-1])
     x1 = filter_at(data, before_pulse(td[k1], err[k1]))
-    # the model starts at its own static phase plus the run's departure from the run's static phase (the two
-    # static phases differ by the charge curve's offset, measured with ideal edges; the phase-step
-    # comparison takes each response from its own mean in the same way)
+    # model from its own static phase
     shift = out.get("model_phase_offset_ps", 0.0) * 1e-12 - out.get("run_phase_offset_ps", 0.0) * 1e-12
     out["model_fstep_phase_shift_ps"] = shift * 1e12
     res = timedomain.simulate(p, t_end=float(data["time"][-1]), v0=x1[2], x0=x1, t0=float(td[k1] - err[k1]),
@@ -324,16 +277,14 @@ def compare_with_model(data, vdd, p, f_out, step_ratio, t_fedge):
     else:
         m_at = np.interp(td[1:][sel], mt[1:][msel], mf[msel])
         out["freq_step_error_pct"] = float(np.max(np.abs(f_out[sel] - m_at)) / f_step * 100)
-        # the response's size: the run's largest frequency change over the step, against the step
+        # response size against the step
         f_pre = float(np.mean(f_out[max(k1 - 5, 0):k1])) if k1 >= 1 else float("nan")
         out["freq_step_peak_pct"] = float(np.max(np.abs(f_out[sel] - f_pre)) / f_step * 100)
     return out
 
 
 def whole_deck(a, header, netlist, run_dir, vdd, band, code, v_lock):
-    """The whole transistor deck at this (corner, M): lock window, phase step, frequency step. It needs only
-    the band, code and lock point of the ring's measurement, so it runs beside the other block benches
-    (start_whole). Returns the number of held nodes and the deck's own wall time."""
+    """The whole transistor deck at this (corner, M): held nodes and wall time."""
     t = time.time()
     rises = ref_edges_whole(T_SIM)
     op = operating_point(run_dir / "op", deck_head("op", header, netlist), vdd, code, v_lock)
@@ -344,9 +295,7 @@ def whole_deck(a, header, netlist, run_dir, vdd, band, code, v_lock):
 
 
 def start_whole(a, header, netlist, run_dir, vdd, n, started):
-    """after_ring for model_bench.measure: start the whole deck on its own thread as soon as the ring has
-    given band, code and lock point (the pump, filter and charge benches and the ring's step points then
-    run beside it); started['deck'] is its future."""
+    """after_ring for model_bench.measure: the whole deck on its own thread."""
     def go(cals, lock, pkg):
         L = lock[n]
         code = model_bench.sequencer.code_of(pkg, n, cals[n]["d"])
@@ -369,13 +318,12 @@ def whole_figures(run_dir, vdd, p, step, deck):
 
 
 def run_settling(a, header, netlist, run_dir, vdd, p, step, spread):
-    """The settling run: pfd, cp, lpf, vtoi, bias, refbuf on transistors; the ring and divider the twin,
-    fitted at the corner (the band's measured curve at the deck's step, the divider's first edge)."""
+    """The settling run: the ring and divider as the fitted twin."""
     n = p.n
     rises = ref_edges_whole(T_SIM)
     t_fedge = first_fstep_edge(rises)
     f0 = float(p.f_of_v(p.v_lock)) * step["ratio"]
-    # first divided edge after the release: the middle of the measured spread (its ck-to-fdiv delay included)
+    # first divided edge: mid-spread
     t_first = T_REL + 0.5 * (spread["first_ck_min"] + spread["first_ck_max"]) / f0
     op = operating_point(run_dir / "op", deck_head("op", header, netlist), vdd, p.code, p.v_lock)
     twin = twin_subckt(p, a.mdiv, step["ratio"], t_first, t_fedge)
@@ -390,10 +338,7 @@ def run_settling(a, header, netlist, run_dir, vdd, p, step, spread):
 
 
 def run_ten(a, header, netlist, run_dir, vdd, p, op, x0):
-    """Ten reference cycles of the whole transistor deck started in lock: the filter at x0 (the settling
-    run's, in lock before the phase step), the pump at its operating point, the reference placed so that
-    the first compared divided edge comes TEN_PHASE late. A first short run with the pfd held finds the
-    first divided edge after the release (the same deck, the reference held low)."""
+    """Ten reference cycles of the whole transistor deck started in lock."""
     n = p.n
     head = deck_head("misty-lock loop, ten cycles", header, netlist, ("divider", "pll"))
     t_pre = T_REL + 1.3 / FREF
@@ -420,9 +365,7 @@ def run_ten(a, header, netlist, run_dir, vdd, p, op, x0):
 
 
 def ten_figures(data, vdd, n, caps, t_ref1, d_ref):
-    """The ten cycles' figures: ck periods in each cycle, the pump's net charge of each comparison (the
-    filter's charge between the mid-cycles around it, caps = C1, C2, C3) against the error, its fitted
-    gain and static phase, the corrections of the right sign, the spur."""
+    """The ten cycles' figures: periods, charge against error, gain, sign, spur."""
     t = data["time"]
     c1, c2, c3 = caps
     td, _, err = edges.per_cycle(data, vdd, n, FREF)
@@ -436,7 +379,7 @@ def ten_figures(data, vdd, n, caps, t_ref1, d_ref):
     xs = np.array([filter_at(data, m) for m in mids])
     q = (np.diff(xs[:, 0]) * c1 + np.diff(xs[:, 1]) * c2 + np.diff(xs[:, 2]) * c3)
     k_n = min(len(q), len(err))
-    # the pump's charge against the error, q = g (err - e0): g > 0, and e0 the deck's own static phase
+    # q = g (err - e0), g > 0
     g, b = np.polyfit(err[:k_n], q[:k_n], 1) if k_n >= 3 else (float("nan"), 0.0)
     e0 = -b / g if g != 0 else float("nan")
     dev = err[:k_n] - e0
@@ -459,7 +402,7 @@ def main_loop(argv):
     ap = argparse.ArgumentParser(prog="loop.py loop", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    # signoff passes a row's `at` value as a number, possibly with a decimal point ("10.0"): C1
+    # mdiv may come as "10.0"
     ap.add_argument("--mdiv", type=lambda s: int(round(float(s))), default=os.environ.get("SIGNOFF_MDIV", "10"))
     ap.add_argument("--form", choices=("whole", "two"), default=None, help="dev only: the run's form")
     ap.add_argument("--dir", default=None, help="dev only: run folder")
@@ -477,12 +420,11 @@ def main_loop(argv):
         form = a.form or form_of(a.corner, mdiv)
         if form == "whole":
             raise_priority()
-        # the blocks as the model bench measures them, for this M (no noise); a whole run's deck starts as
-        # soon as the ring is measured, beside the other blocks
+        # the blocks, as the model bench's
         p, meas = model_bench.loop_params(a.corner, header, netlist, run_dir / "blocks", vdd, mdiv,
                                           after_ring=(start_whole(a, header, netlist, run_dir, vdd, n, started)
                                                       if form == "whole" else None))
-        # C10: the ring at the lock point at the deck's own step, at the osc step, and at 5 ps (whole)
+        # ring at deck step, osc step, 5 ps
         osc = OscSession(run_dir / "osc", head, vdd)
         step = {"bench": osc.freq(p.band, p.v_lock, 1 / f_target / 50), "osc": osc.freq(p.band, p.v_lock)}
         if form == "whole":
@@ -529,7 +471,7 @@ def main_loop(argv):
     late = edges.get(data, "late")
     armed = np.nonzero(arm > vdd / 2)[0]
     t_arm = float(t[armed[0]]) if len(armed) else float("nan")
-    # C6: once armed (and clr released, 5 ns after arm), late must stay low through the phase step
+    # armed: late stays low
     late_after = late[(t > t_arm + 5e-9)] if len(armed) else np.array([])
     fig = edges.loop_figures(data, vdd, n, FREF, T_STEP - T_WIN, T_STEP)
     cal = meas["cals"][n]
@@ -580,7 +522,7 @@ def main_loop(argv):
     if "vctrl_window_v" in fig:
         print(f"vctrl_window_minus_pred_mv = {(fig['vctrl_window_v'] - p.v_lock) * 1e3:.2f}")
     for k, v in cmp.items():
-        # a comparison that could not be made prints no figure (its row then misses) and says why
+        # no comparison: no figure, a reason
         if k.startswith("_"):
             print(f"# no model comparison: {v}")
         else:
@@ -594,9 +536,7 @@ def main_loop(argv):
 
 
 def raise_priority():
-    """A whole run is CI's longest (about 35 minutes alone, against about 10 for a two-run point): it runs at
-    nice -5, so the shorter runs fill the other cores around it (doc/runs.md, run 17). The figures do not
-    depend on it; without the right to it (not root) the run goes on at its priority and says so."""
+    """A whole run at nice -5; the figures do not depend on it."""
     try:
         os.nice(-5)
         print("# whole run at nice -5")

@@ -1,35 +1,5 @@
 #!/usr/bin/env python3
-"""The model bench: the blocks measured on the transistors at one corner, the phase-domain model fitted from
-them, and the specification's model rows for M = 9, 10 and 11 (the plan (architecture), Model and Benches).
-
-Under sign-off it is the command bench `model` (benches/loop.py model calls main()), with every block in
-`cell`; it reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD and $SIGNOFF_CORNER as the
-loop bench does. Outside sign-off: `python3 benches/model_bench.py --corner tt` takes
-build/dev/header_CORNER.spice and cells/ (design runs; `--d4` adds the design review's D4 sweep).
-
-Measured at the corner, on the transistors (benches/blocks.py, benches/leak.py, benches/pfdcp.py,
-benches/noise.py):
-  1. the ring (vtoi + vco with the loop's ck load) at the bands the logic's rule visits for each M, at the
-     forced levels vlo, vmid, vhi (counts for band search and gain trim), and at v_lock -+ 25 mV of each
-     M's predicted lock point (Kv there);
-  2. pump up, down and held current and the force switches' leakage over the control window 0.5 V to
-     VDD - 0.5 V at each M's code; the late guard's stop time (one deck);
-  3. the pfd + cp charge against phase error at M = 10's code and lock point;
-  4. the filter's devices alone, and vtoi's input capacitance (part of C3);
-  5. noise: vtoi and the ring's stacks (.noise), the pump (.noise), refbuf's edge jitter, the ring's ISF;
-  6. the divider's first edge after div_rst falls, over the prescaler's phase at the release, at each M's
-     target clock (blocks.divider_release): where the start and the relock put the first divided edge.
-The model (model/): the rule's band and D from the measured counts, the code from the RTL's K_TRIM, then
-bandwidth, peaking and phase margin (model/freq.py), cold start, relock and warm start (the sequencer twin
-over the event-driven time-domain model: each release at first edges every 1/16 ring period over the
-measured span, the worst reported), pump match over the window, and jitter by source (model/noise.py).
-
-Printed figures, once for each M (signoff judges every printed value of a row's name): bw_mhz peaking_db
-cold_start_us relock_us cp_mismatch_pct jitter_ps warm_start_us; and, not judged, pm_deg,
-bw_mhz_trim_lo/_hi, peaking_db_trim_lo/_hi (trim x0.8 and x1.25, the design review D1), jitter_<source>_ps,
-the leakage the relock used (C9), the twin's cycle counts, C3 as the model takes it with its parts, and the
-divider's release span. A simulation that fails exits non-zero.
-"""
+"""The model bench: the blocks measured on the transistors, the model fitted, its rows for M = 9, 10, 11."""
 import argparse
 import tomllib
 import os
@@ -57,18 +27,16 @@ VDD_OF = {"tt": 1.8, "ss": 1.71, "ff": 1.89, "sf": 1.71, "fs": 1.89}
 MDIVS = (9, 10, 11)
 FREF = 50e6
 DV_KV = 0.025            # Kv from points v_lock -+ 25 mV
-PHASES_PS = (-120, -40, 0, 40, 120)   # the charge curve's points (beyond them Q grows with i_up or i_dn)
-C_ROUTE_VCTRL = 10e-15   # the vctrl route at the level above (top/pll.spice, Cw_vctrl)
+PHASES_PS = (-120, -40, 0, 40, 120)   # charge curve points
+C_ROUTE_VCTRL = 10e-15   # vctrl route (top/pll.spice, Cw_vctrl)
 GAP_S = 20e-6            # reference loss of the relock row
 RETURN_PHASES = 8
-# Block benches run at once after the ring (run_at_once): four, so that the five corners' model benches share
-# the eight cores when the planted model fault reruns them after the spec check (doc/runs.md, CI's budget)
-# the corners of the specification's jitter rows (figure model.jitter_ps): the noise benches (about half
-# of a model run's CPU) run only there
+# jitter rows' corners: noise benches run there
 JITTER_CORNERS = sorted({c for row in tomllib.loads((ROOT / "signoff" / "pll.limits.toml").read_text())["spec"]
                          if row.get("figure") == "model.jitter_ps" for c in row.get("corners", VDD_OF)})
+# four: five corners share eight cores
 BLOCK_JOBS = int(os.environ.get("MODEL_BLOCK_JOBS", "4"))
-# ring points of one round of the rule measured at once (blocks.OscPool): as many as a round usually holds
+# ring points a round, at once
 RING_JOBS = int(os.environ.get("MODEL_RING_JOBS", "3"))
 
 
@@ -77,10 +45,7 @@ class _Need(Exception):
 
 
 def ring_by_rule(osc, vdd, ns, pkg, phase=0.0):
-    """The rule's calibration for every N in ns, with the ring measured only where the rule looks: each
-    round measures every point that some N's calibration needs next, at once in the ring's ngspice sessions
-    (osc, a blocks.OscPool: the models are read once a session). Returns (cals, cache, rounds) with cache
-    {(band, v): f}."""
+    """The rule's calibration for every N, measuring the ring only where the rule looks."""
     levels = [round(t * vdd, 5) for t in rule.TAPS]
     v_lo, v_mid, v_hi = levels
     cache = {}
@@ -125,8 +90,7 @@ def band_curve(cache, band):
 
 
 def predict_lock(v, f, f_target):
-    """v where the measured curve (sorted by v) meets f_target: a quadratic through the points nearest it
-    (the curve bends little), clipped to a margin outside the measured span."""
+    """v where the measured curve meets f_target (quadratic, clipped)."""
     k = np.argsort(np.abs(f - f_target))[:3]
     c = np.polyfit(v[k], f[k] - f_target, min(2, len(k) - 1))
     roots = np.roots(c)
@@ -137,8 +101,7 @@ def predict_lock(v, f, f_target):
 
 
 def run_at_once(tasks, wall):
-    """Run each task (a function that runs its own ngspice deck in its own folder) in a pool of BLOCK_JOBS
-    threads; return {name: result}; record each task's wall time in wall; re-raise the first failure."""
+    """Run each task in a pool of BLOCK_JOBS threads; return {name: result}."""
     def timed(name, fn):
         t = time.time()
         r = fn()
@@ -151,10 +114,7 @@ def run_at_once(tasks, wall):
 
 def measure(corner, header, netlist, run_dir, vdd, mdivs=MDIVS, with_noise=True, with_guard=True,
             with_release=True, after_ring=None):
-    """Every block measurement of the bench for the given M; returns a dict of what the model takes.
-    The charge curve is taken at the middle M's code and lock point (M = 10 for the bench).
-    after_ring(cals, lock, pkg), if given, is called once the ring is measured (band, code and lock point
-    known) and before the other block benches: the loop bench starts its whole transistor deck there."""
+    """Every block measurement of the bench for the given M: what the model takes."""
     netlist_text = Path(netlist).read_text()
     head = deck_head("misty-lock model bench", header, netlist)
     pkg = sequencer.read_pkg()
@@ -162,11 +122,11 @@ def measure(corner, header, netlist, run_dir, vdd, mdivs=MDIVS, with_noise=True,
     n_ref = ns[len(ns) // 2]
     wall = {}
     t = time.time()
-    # one M's rounds hold at most two points (trim at vlo and vhi, Kv at -+ DV_KV)
+    # at most two points a round
     osc = OscPool(run_dir / "ring", head, vdd, min(RING_JOBS, 2 * len(ns)))
     try:
         cals, cache, rounds = ring_by_rule(osc, vdd, ns, pkg)
-        # Kv at each M's predicted lock point: v_lock -+ DV_KV
+        # Kv at each predicted lock point
         pred = {}
         kv_pts = []
         for n in ns:
@@ -189,8 +149,7 @@ def measure(corner, header, netlist, run_dir, vdd, mdivs=MDIVS, with_noise=True,
         v_lock = float(np.interp(n * FREF, f, v)) if np.all(np.diff(f) > 0) else pred[n]
         lock[n] = dict(band=b, v_curve=v, f_curve=f, v_lock=v_lock, kv=kv,
                        in_span=bool(f.min() <= n * FREF <= f.max()))
-    # The block benches after the ring are independent of each other: they run at once, each its own ngspice
-    # process on one thread in its own folder (BLOCK_JOBS at a time), and a failure of any raises.
+    # block benches after the ring, at once
     if after_ring is not None:
         after_ring(cals, lock, pkg)
     codes = sorted({sequencer.code_of(pkg, n, cals[n]["d"]) for n in ns})
@@ -198,15 +157,15 @@ def measure(corner, header, netlist, run_dir, vdd, mdivs=MDIVS, with_noise=True,
     code_ref = sequencer.code_of(pkg, n_ref, cals[n_ref]["d"])
     v_ref = lock[n_ref]["v_lock"]
     tasks = {
-        # pump, leakage, vtoi's input capacitance over the window at each M's code
+        # pump, leakage, vtoi's Cg
         "pump": lambda: leak.pump_window(run_dir / "pump", head, vdd, codes, v_win),
         "filter": lambda: filter_values(run_dir / "filter", header, netlist_text),
-        # pfd + cp charge against phase at the middle M's code and lock point
+        # pfd + cp charge curve
         "charge": lambda: pfdcp.charge_sweep(run_dir / "charge", head, vdd, code_ref, v_ref,
                                              [p * 1e-12 for p in PHASES_PS]),
     }
     if with_guard:
-        # the late guard's stop (relock's guard charge)
+        # late guard's stop
         tasks["guard"] = lambda: leak.guard_stop(run_dir / "guard", head, vdd, v_ref, code_ref)
     for n in (ns if with_noise else []):
         L = lock[n]
@@ -220,7 +179,7 @@ def measure(corner, header, netlist, run_dir, vdd, mdivs=MDIVS, with_noise=True,
     if with_noise:
         tasks["refbuf"] = lambda: noise_bench.refbuf_jitter(run_dir / "refbuf", head, vdd)
     if with_release:
-        # the divider's first edge after div_rst falls, at each M's target clock
+        # divider's first edge
         head_div = deck_head("misty-lock model bench: divider release", header, netlist, ("divider",))
         for n in ns:
             tasks[f"divider_{n}"] = (lambda n=n: divider_release(run_dir / f"divider_{n}", head_div, vdd, n // 2,
@@ -240,8 +199,7 @@ def measure(corner, header, netlist, run_dir, vdd, mdivs=MDIVS, with_noise=True,
 
 
 def loop_params(corner, header, netlist, run_dir, vdd, mdiv, after_ring=None):
-    """The fitted LoopParams of one M without the noise benches, the guard and the divider's release: for
-    the loop bench's comparison rows (model.timedomain.simulate with the loop run's stimulus)."""
+    """The fitted LoopParams of one M for the loop bench's comparison rows."""
     meas = measure(corner, header, netlist, run_dir, vdd, mdivs=(mdiv,), with_noise=False, with_guard=False,
                    with_release=False, after_ring=after_ring)
     return params_for(corner, vdd, 2 * mdiv, meas), meas
@@ -257,7 +215,7 @@ def params_for(corner, vdd, n, meas):
     i_up = float(np.interp(L["v_lock"], v_win, up))
     i_dn = float(np.interp(L["v_lock"], v_win, dn))
     c_in = float(np.interp(L["v_lock"], v_win, pw["cg"]))
-    # the charge curve at the middle M's code, scaled to this M's pump current (its phase offset kept)
+    # charge curve scaled to this M's pump
     v_ref = meas["lock"][meas.get("n_ref", 20)]["v_lock"]
     c_ref = meas["code_ref"]
     i_ref = 0.5 * (np.interp(v_ref, v_win, pw["up"][c_ref]) + np.interp(v_ref, v_win, pw["dn"][c_ref]))
@@ -295,7 +253,7 @@ def report(corner, vdd, meas, out=print, step=sequencer.RELEASE_STEP):
         out(f"lpf_{k.lower()}_kohm = {fv[k] / 1e3:.4f}")
     for k in ("XC1", "XC2"):
         out(f"lpf_{k.lower()}_pf = {fv[k] * 1e12:.4f}")
-    # the C3 device alone; the C3 the model takes (with vtoi's gate and the route) is printed for each M
+    # C3: the device, then the model's
     out(f"lpf_xc3_device_pf = {fv['XC3'] * 1e12:.4f}")
     out(f"guard_stop_ns = {meas['pw']['t_guard'] * 1e9:.3f}")
     out(f"guard_charge_fc = {meas['pw']['q_guard'] * 1e15:.2f}")
@@ -336,13 +294,13 @@ def report(corner, vdd, meas, out=print, step=sequencer.RELEASE_STEP):
         out(f"bw_mhz_trim_hi = {hi['bw_hz'] / 1e6:.4f}")
         out(f"peaking_db_trim_lo = {lo['peaking_db']:.4f}")
         out(f"peaking_db_trim_hi = {hi['peaking_db']:.4f}")
-        # pump match over the window at this M's code
+        # pump match over the window
         up, dn = p.i_up_win, p.i_dn_win
         mism = np.abs(up - dn) / (0.5 * (up + dn)) * 100
         k = int(np.argmax(mism))
         out(f"cp_mismatch_pct = {mism[k]:.3f}")
         out(f"# worst pump mismatch at {p.v_win[k]:.3f} V: up {up[k] * 1e6:.3f} uA, dn {dn[k] * 1e6:.3f} uA")
-        # the divider's first edge after a release (the start's close and the relock)
+        # first edge after a release
         rel = p.release
         span_lo, span_hi = sequencer.release_span(p)
         out(f"div_first_ck_min_m{m} = {rel['first_ck_min']:.4f}")
@@ -351,7 +309,7 @@ def report(corner, vdd, meas, out=print, step=sequencer.RELEASE_STEP):
         out(f"# divider at M = {m}, {rel['f_ck'] / 1e9:.2f} GHz: first fdiv edge {rel['first_ck_min']:.4f} to "
             f"{rel['first_ck_max']:.4f} ck periods after div_rst falls over {len(rel['first_ck'])} release "
             f"points; the model's span {span_lo:.4f} to {span_hi:.4f}, every {step:.4g} ring periods")
-        # cold start: the twin's windows, then acquisition (the same from vmid at the cold and the warm start)
+        # cold start: windows, then acquisition
         c = cal["cycles"]
         out(f"# twin cycles M = {m}: start {c['start']}, search {c['search']}, trim {c['trim']}, close {c['close']} "
             f"({cal['windows']['coarse']} coarse and {cal['windows']['fine']} fine search windows, "
@@ -387,7 +345,7 @@ def report(corner, vdd, meas, out=print, step=sequencer.RELEASE_STEP):
         # warm start
         ws = sequencer.warm_start(p, pkg, acq=acq)
         out(f"warm_start_us = {ws['total'] * 1e6:.3f}" if ws["total"] is not None else "warm_start_us = 99")
-        # jitter by source at this M's lock point (only where a row judges it)
+        # jitter by source, where judged
         if n not in meas["nz"]:
             out(f"# jitter M = {m}: not measured at {corner}: the specification's jitter rows are at "
                 f"{', '.join(JITTER_CORNERS)} only")
@@ -405,10 +363,7 @@ def report(corner, vdd, meas, out=print, step=sequencer.RELEASE_STEP):
 
 
 def d4_sweep(corner, run_dir, head, vdd, meas, out=print):
-    """The design review's D4: the twin over count phase and the target's place between bands. Every band
-    at vlo, vmid and vhi is measured (a design run, not in CI); the target's place moves by scaling the
-    ring's frequencies by s (as a process shift would) over one band step; each count phase of 8. Printed:
-    histograms of bandwidth, peaking and lock vctrl over all cases and M."""
+    """The twin over count phase and the target's place between bands (design run)."""
     pkg = meas["pkg"]
     levels = [round(t * vdd, 5) for t in rule.TAPS]
     pts = [(b, v) for b in range(16) for v in levels]

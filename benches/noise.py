@@ -1,24 +1,5 @@
 #!/usr/bin/env python3
-"""Noise benches of the phase-domain model: block noise (.noise) and the ring's impulse sensitivity function.
-
-Each measuring function writes one plain ngspice deck into its own folder, runs it once on one thread
-(blocks.ngspice) and returns what the deck printed; any failure raises blocks.SimulationFailed.
-  ring_sources   .noise of vtoi (referred to vctrl) and of the ring's starving stacks (their own current
-                 noise, PMOS and NMOS side) at the lock point; vtoi's input capacitance
-  pump_noise     .noise of bias + cp with UP and DN both on (the PFD's reset overlap) at the lock point:
-                 output current noise
-  refbuf_jitter  the reference buffer's timing jitter per edge: .noise 5 mV under its rising trip,
-                 referred to the input, over the bandwidth its delay sets, divided by the input slope
-  ring_isf       charge kicks on ring node n1 at spread phases of one transient of vtoi + vco, against the
-                 same transient without kicks: the phase shift per kick gives the ISF
-.noise always runs on the default solver (the known traps: KLU breaks .noise); the ISF transient uses
-trap, 200 steps a ring cycle, and KLU.
-
-Outside sign-off (design work): `python3 benches/noise.py --corner tt [--mdiv 10]` takes the header from
-build/dev/header_CORNER.spice and the cells from cells/, finds band, lock point and pump code as the loop
-bench does (the logic's rule), runs every bench above and the filter bench, prints the loop figures and the
-jitter by source, and writes build/model/noise_CORNER/jitter.json for tools/plot_jitter.py.
-"""
+"""Noise benches of the phase-domain model: block noise (.noise) and the ring's impulse sensitivity function."""
 import argparse
 import json
 import re
@@ -34,9 +15,9 @@ from blocks import (SimulationFailed, ngspice, deck_head, osc_points, pump_curre
                     filter_values, bits, sources, osc_body)
 
 ROOT = Path(__file__).resolve().parent.parent
-F_START, F_STOP = 1e3, 10e9       # .noise span: flicker below the band, the white floor near the ring's f
+F_START, F_STOP = 1e3, 10e9       # flicker below, white floor near f
 PTS_DEC = 10
-F_CHECK = 100e6                   # sources must be resolved up to here (the jitter band ends at 25 MHz)
+F_CHECK = 100e6                   # resolved to here: band ends at 25 MHz
 
 
 def _read_wrdata(path, ncols):
@@ -67,8 +48,7 @@ def header_temp(header_text):
 
 # ---------------------------------------------------------------- vtoi and the ring's starving stacks
 def _ring_device(name, mult):
-    """Model and size words of one ring device of stage 1 in the schematic (cells/vco.spice), so the stack
-    copies below follow the cell as drawn, with its own m times mult; a missing line fails the bench."""
+    """Model and size words of one stage-1 ring device in cells/vco.spice."""
     text = (ROOT / "cells" / "vco.spice").read_text()
     m = re.search(rf"^{name}\s+\S+\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__\S+(?:\s+\w+=\S+)+)\s*$", text, re.M)
     if not m:
@@ -94,16 +74,7 @@ def stack_n(k, g, mult):
 
 
 def ring_sources(run_dir, head, vdd, vctrl):
-    """vtoi's noise referred to vctrl and the ring's own starving-stack current noise, at vctrl.
-
-    Stacks are copies of one ring stage's conducting half (starving device + its inverter device, on),
-    drain held at VDD/2. Stacks 'a' (three, as the ring's three stages load pbias and nbias) take their
-    gates from vtoi; stacks 'b' take theirs from ideal sources set to vtoi's own op voltages, so 'b' carries
-    only the stacks' own noise. The output of 'a' is (Ip + In) / 3 of one stage; its noise less the stacks'
-    own share ((S_p + S_n) / 3) is vtoi's, and dividing by the gain from vctrl refers it to vctrl.
-    Returns dict(f, s_vtoi_v2 (V^2/Hz at vctrl), s_p_a2, s_n_a2 (A^2/Hz of one stage's PMOS and NMOS
-    stack), i_p, i_n (A, one stage's stack current at VDD/2), gain_a_per_v, c_in (vtoi's input, F),
-    pbias, nbias)."""
+    """vtoi's noise referred to vctrl and the ring's starving-stack current noise, at vctrl."""
     body = [f"Vdd VDD 0 {vdd}", f"Ven en 0 {vdd}", f"Vc vctrl 0 dc {vctrl:.5f} ac 1",
             "Xvtoi vctrl en nbias pbias VDD 0 vtoi",
             "Cw_nb nbias 0 10f", "Cw_pb pbias 0 10f", f"Vmid mid 0 {vdd / 2}",
@@ -140,9 +111,7 @@ def ring_sources(run_dir, head, vdd, vctrl):
     gain2 = on_a ** 2 / in_a ** 2
     s_p, s_n = on_p ** 2, on_n ** 2
     s_vtoi_out = on_a ** 2 - (s_p + s_n) / 3
-    # Above about 1 GHz pbias's capacitance has filtered vtoi's noise below the stacks' own, and the
-    # difference loses its meaning (the stacks' noise also couples back through their gates): vtoi's share
-    # is kept at least 1e-3 of the stacks' own there. Inside the jitter band it must be clearly positive.
+    # vtoi's share: resolved in band, floored above
     band = f <= F_CHECK
     if np.any(s_vtoi_out[band] <= 0.1 * on_a[band] ** 2):
         raise SimulationFailed("ring_sources: vtoi's share is not resolved below 100 MHz")
@@ -176,22 +145,13 @@ def pump_noise(run_dir, head, vdd, code, vout):
 
 # ---------------------------------------------------------------- reference buffer
 def refbuf_jitter(run_dir, head, vdd, c_load=30e-15, t_ramp=250e-12, delta=0.005):
-    """Timing jitter per rising edge of refbuf (s rms), driven as in the loop (50 Ohm, 250 ps ramps).
-
-    A dc sweep upward gives the static rising trip (the Schmitt stage's output s at VDD/2); a transient
-    gives the input's slope where it passes the trip and the delay from there to out at VDD/2. .noise with
-    the input held delta under the trip (the rising branch, held by .nodeset: out low, s high) gives the
-    noise referred to the input through the Schmitt node s (out sits at its rail there, with no gain),
-    50 Ohm included; integrated from F_START to 1 / (2 delay) (the bandwidth over which the stage sums
-    noise during its edge) and divided by the input slope it gives the jitter. An estimate: it grows as
-    delta grows (0.33 ps at 5 mV, 0.52 ps at 20 mV, tt). Returns dict(sigma_t, v_trip, slope_in, delay,
-    f, s_in_v2, v_rms)."""
+    """Timing jitter per rising edge of refbuf (s rms), driven as in the loop."""
     tran = [f"Vdd VDD 0 {vdd}",
             f"Vsrc src 0 dc 0 ac 1 pulse(0 {vdd} 1n {t_ramp:.4g} {t_ramp:.4g} 9.75n 20n)",
             "Rsrc src in 50", "Xrb in out VDD 0 refbuf", f"Cl out 0 {c_load:.4g}",
             f".nodeset v(out)=0 v(xrb.s)={vdd}",   # the op inside the hysteresis: the rising branch
             ".option method=trap", ".control",
-            # static trip on the rising sweep (a dc sweep starts each point from the last: hysteresis kept)
+            # rising trip: dc sweep keeps hysteresis
             f"dc vsrc 0 {vdd} 1m",
             f"meas dc vtrip when v(xrb.s)={vdd / 2} fall=1",
             "set vtr = $&vtrip",
@@ -237,11 +197,7 @@ def vco_with_nodes(netlist_text):
 
 def ring_isf(run_dir, head, netlist_text, vdd, band, vctrl, f_est, kicks=32, spacing=2, q=2e-15,
              t_settle=60e-9):
-    """Phase shift per charge kick on n1 at `kicks` phases spread over one period (one kick every
-    `spacing` + 1/kicks periods), from two transients of the same deck: kicks off (amplitude 0, same
-    breakpoints) and on. Returns dict(phase (rad, from n1's rising VDD/2 crossing), dphi (rad, advance),
-    q (C), period (s), pmos_on (bool: n3 below VDD/2 at the kick, stage 1's PMOS stack conducts)).
-    The ring starts from power-up (uic) and settles for t_settle (60 ns, as the oscillator bench) first."""
+    """Phase shift per charge kick on n1 at `kicks` phases spread over one period."""
     period = 1 / f_est
     step = period / 200
     every = (spacing + 1 / kicks) * period
@@ -250,8 +206,7 @@ def ring_isf(run_dir, head, netlist_text, vdd, band, vctrl, f_est, kicks=32, spa
     t_edge, t_flat = 4e-12, 4e-12
     amp = q / (t_edge + t_flat)                    # trapezoid: charge = amp (tr/2 + pw + tf/2)
     b = bits(band, 4, "band")
-    # the loop's own ck load, as the oscillator bench builds it (blocks.osc_body), with the band and
-    # control set here and the vco taken as vco_isf (its ring nodes as ports)
+    # the loop's ck load (blocks.osc_body), vco as vco_isf
     body = []
     for line in osc_body(vdd):
         w = line.split()
@@ -290,8 +245,7 @@ def ring_isf(run_dir, head, netlist_text, vdd, band, vctrl, f_est, kicks=32, spa
 
 
 # ---------------------------------------------------------------- design run
-# PFD reset overlap (UP and DN both on at zero phase error) by corner: the pfd notes (doc/notes/pfd.md,
-# results table, "UP / DN width at zero offset", mean of the two), from benches/pfd_dev.sp.
+# PFD reset overlap by corner (pfd notes, results)
 PFD_T_ON = {"tt": 215.5e-12, "ss": 301.5e-12, "ff": 145e-12, "sf": 177e-12, "fs": 235.5e-12}
 CELLS = ["refbuf", "pfd", "cp", "lpf", "vtoi", "bias", "vco", "clkbuf", "div2", "div23"]
 FREF = 50e6
@@ -373,7 +327,7 @@ def main():
     icp = 0.5 * (i_up + i_dn)
     loop = dict(icp=icp, kv=lp["kv"], n=n, fref=FREF, temp_c=temp_c,
                 r2=fv["XR2"], r3=fv["XR3"], c1=fv["XC1"], c2=fv["XC2"],
-                c3=fv["XC3"] + rs["c_in"] + 10e-15)          # + vtoi's gate + the 10 fF vctrl route (top/pll)
+                c3=fv["XC3"] + rs["c_in"] + 10e-15)          # + vtoi's gate + 10 fF route
     cl = freq.closed_loop(loop["icp"], loop["kv"], n, loop["r2"], loop["r3"], loop["c1"], loop["c2"], loop["c3"])
     from model import isf as isfm
     gam = isfm.isf_figures(ri)

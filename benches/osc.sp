@@ -1,20 +1,11 @@
 osc: vtoi + vco tuning curves, 16 bands x 7 control voltages over the window 0.5 V to VDD - 0.5 V
 * cells: vtoi vco
-* One transient a band from power-up (VDD and en ramp from 0 in 2 ns: the ring must start by itself),
-* in which vctrl climbs the seven points as a staircase. Point 0 settles 45 ns from power-up (the bias
-* lines at sf, cold and floor current only, need about 40); each later point starts with a 1 ns ramp of
-* vctrl and settles 25 ns (the bias lines' time constant is about 3 ns on the extracted ring: the
-* oscillator notes, one power-up a band). Each point times 3 periods of ck at VDD/2 and averages the
-* supplies over 13 ns; then the next step starts. Step 10 ps: 50 a cycle up to 2 GHz.
-* Prints f_b<band>_v<k>_ghz for vctrl = 0.5, 0.3 VDD, 0.4 VDD, 0.5 VDD, 0.6 VDD, 0.7 VDD, VDD - 0.5
-* (k = 0..6), the ring's supply power p_b<band>_v<k>_mw (vco: ring and first buffer) and vtoi's
-* p_vtoi_v<k>_mw, then the summary figures: fmin, fmax, worst adjacent overlap (share of the wider
-* band's span), largest band step at mid-window, Kv/f extremes over the window (segment slope over
-* its upper frequency), and Kv flatness from 0.3 to 0.7 VDD (largest segment slope against the chord).
 .option method=trap klu
-* KLU: at ss the same printed figures as Sparse, 6% faster (the run record, oscillator benches)
+* KLU: same figures, 6% faster
 .param b0=0 b1=0 b2=0 b3=0
-* staircase: point k timed over tw from t0 + k*(ts + tw) (t0 and tw are the control block's 45 and 13 ns)
+* staircase: settle, then window
+* t0 45 ns: bias lines need 40 at sf
+* ts 25 ns: bias time constant 3 ns
 .param t0=45n tw=13n ts=25n tr=1n p={ts+tw}
 .param v0=0.5 v1={0.3*vdd} v2={0.4*vdd} v3={0.5*vdd} v4={0.6*vdd} v5={0.7*vdd} v6={vdd-0.5}
 Vdd VDD 0 PWL(0 0 2n {vdd})
@@ -28,12 +19,11 @@ Vb1 band1 0 {b1*vdd}
 Vb2 band2 0 {b2*vdd}
 Vb3 band3 0 {b3*vdd}
 Vh vh 0 {vdd/2}
-* the settle time, read by the control block
+* settle time, for the control block
 Vts tset 0 {ts}
 Xb vctrl en nbias pbias VDDB 0 vtoi
 Xo nbias pbias band3 band2 band1 band0 en ck VDD 0 vco
-* level above: ck drives the divider's TSPC input and clkbuf's AC-coupled input plus 10 fF of wire;
-* 10 fF of wire on each bias line between the blocks
+* level above: divider, clkbuf, wires
 Cl ck 0 25f
 Cwn nbias 0 10f
 Cwp pbias 0 10f
@@ -43,10 +33,10 @@ let vhalf = v(vh)
 set vhs = "$&vhalf"
 let tsetv = v(tset)
 set tss = "$&tsetv"
-* results live in the const plot, which every transient's plot can see
+* results in const: every plot sees it
 setplot const
 let vddv = 2*$vhs
-* point k's window: t0 + k*(ts + tw) to 13 ns later, t0 = 45 ns, tw = 13 ns
+* point k's window
 let tsv = $tss
 let tend = 45e-9 + 7*13e-9 + 6*tsv
 let vcs = vector(7)
@@ -61,7 +51,9 @@ let fr = 0*vector(112)
 let pr = 0*vector(112)
 let pv = 0*vector(112)
 let k = 0
+* one power-up a band
 while k < 16
+* band bits of k
   let q = k
   let bt0 = q - 2*floor(q/2)
   let q = floor(q/2)
@@ -77,12 +69,13 @@ while k < 16
   reset
 * reset drops the save list
   save v(ck) vdd#branch vddb#branch
+* 10 ps: 50 a cycle to 2 GHz
   tran 10p $&tend 0 10p
   let j = 0
   while j < 7
     let ta = 45e-9 + j*(tsv + 13e-9)
     let tz = ta + 13e-9
-* a measure that fails keeps its old value: -1 marks it
+* a failed measure keeps its value
     let tp = -1
     meas tran tp trig v(ck) val=$vhs td=$&ta rise=1 targ v(ck) val=$vhs td=$&ta rise=4
     meas tran iring avg i(vdd) from=$&ta to=$&tz
@@ -107,7 +100,7 @@ while k < 16
   end
   let k = k + 1
 end
-* summary: coverage, overlap of adjacent bands (share of the wider span), steps, Kv/f, power
+* summary figures
 let fmin = fr[15*7]
 let fmax = fr[6]
 let ovl = 1000
@@ -124,7 +117,7 @@ while k < 16
     let fa = fr[k*7+j]
     let fb = fr[k*7+j+1]
     let dv = vcs[j+1] - vcs[j]
-* at 1.71 V the first segment (0.5 V to 0.3 VDD) is 13 mV: too short to time, left out
+* under 50 mV: too short to time
     if dv > 0.05
       let kvf = (fb - fa)/dv/fb
       if kvf < kvfmin
@@ -136,7 +129,7 @@ while k < 16
     end
     let j = j + 1
   end
-* Kv flatness from 0.3 to 0.7 VDD: the four segments between k = 1 and k = 5, against their mean
+* Kv flatness, 0.3 to 0.7 VDD
   let kv1 = (fr[k*7+2] - fr[k*7+1])/(vcs[2] - vcs[1])
   let kv2 = (fr[k*7+3] - fr[k*7+2])/(vcs[3] - vcs[2])
   let kv3 = (fr[k*7+4] - fr[k*7+3])/(vcs[4] - vcs[3])
@@ -165,7 +158,7 @@ while k < 16
   end
   let k = k + 1
 end
-* a point that did not oscillate or could not be timed stays 0: it fails every summary figure
+* an untimed point fails every figure
 let nfail = 0
 let q = 0
 while q < 112

@@ -1,18 +1,7 @@
 pfd_dev: pfd and refbuf development bench (misty-lock)
 * cells: pfd refbuf
-* Copy A: ideal 50 MHz ref (50 ps edges); fdiv offset per pair of cycles by 0, +100, -100, +250,
-* -250, +400, -400, then +-200, +-300, +-350 ps for the window edge (offset = t_fdiv - t_ref:
-* positive means ref leads, so UP is the wide pulse), then 0 again. Each offset runs two cycles and is measured in the second.
-* rst and clr hold both copies reset until 30 ns (released while ref is high; the logic holds
-* clr high while disabled, as late powers up in either state).
-* arm is high on A throughout: no DN in the offset cycles may set late. The reference stops after
-* 625 ns (missing edge at 645 ns, fdiv goes on); clr is high from 670 to 690 ns, across the fdiv
-* edge of 685 ns; after clr falls the still-high DN sets late again at the 705 ns edge.
-* Copy B: ref from refbuf, which is driven through 50 ohm with 200 ps edges (10 fF at its pin and
-* at its output) by the same stopping reference; arm low on B, so late must never set.
-* A second refbuf, on its own supply, on a slow triangle gives its trip points.
-* Loads: 20 fF on up, upb, dn, dnb (pump switch gates and route), 10 fF on win and late.
 
+* loads: pump gates and route
 .subckt ld up upb dn dnb win late
 Cup up 0 20f
 Cupb upb 0 20f
@@ -25,11 +14,14 @@ Clate late 0 10f
 Vdda vdda 0 {vdd}
 Vddb vddb 0 {vdd}
 Vddr vddr 0 {vdd}
+* ref stops after 625 ns
 Vg gate 0 PWL(0 1 639.9n 1 640n 0)
 Vrefi refi 0 PULSE(0 {vdd} 5n 50p 50p 9.95n 20n)
 Bref ref 0 V = v(refi)*v(gate)
+* reset to 30 ns; clr 670 to 690 ns
 Vrst rst 0 PWL(0 {vdd} 30n {vdd} 30.05n 0)
 Vclr clr 0 PWL(0 {vdd} 30n {vdd} 30.05n 0 670n 0 670.05n {vdd} 690n {vdd} 690.05n 0)
+* fdiv offsets, two cycles each
 Vfd fdv 0 PWL(0 0
 + 5.000n 0 5.050n {vdd} 14.950n {vdd} 15.000n 0
 + 25.000n 0 25.050n {vdd} 34.950n {vdd} 35.000n 0
@@ -69,20 +61,23 @@ Vfd fdv 0 PWL(0 0
 + 705.000n 0 705.050n {vdd} 714.950n {vdd} 715.000n 0
 + )
 
+* copy A: ideal ref, arm high
 XA ref fdv rst vdda clr up upb dn dnb win late vdda 0 pfd
 XLA up upb dn dnb win late ld
 
+* copy B: ref through refbuf
 Vsrci srci 0 PULSE(0 {vdd} 5n 200p 200p 9.8n 20n)
 Bsrc src 0 V = v(srci)*v(gate)
 Rsrc src rin 50
 Cpin rin 0 10f
 Xrb rin rbo vddr 0 refbuf
 Cwo rbo 0 10f
-* refbuf hysteresis: a second copy on a slow triangle (0 to vdd in 300 ns and back)
+* refbuf trip points: slow triangle
 Vtri tri 0 PWL(0 0 300n {vdd} 600n 0)
 Vddt vddt 0 {vdd}
 Xrb2 tri rbo2 vddt 0 refbuf
 Cwo2 rbo2 0 10f
+* copy B: arm low
 XB rbo fdv rst 0 clr upn upbn dnn dnbn winn laten vddb 0 pfd
 XLB upn upbn dnn dnbn winn laten ld
 
@@ -93,12 +88,12 @@ XLB upn upbn dnn dnbn winn laten ld
 run
 let h = v(vdda)[0]/2
 let vdd = v(vdda)[0]
-* reset held by rst (0 to 30 ns; edges at 5 and 25 ns)
+* reset held by rst
 meas tran uprst max v(up) from=1n to=30n
 meas tran dnrst max v(dn) from=1n to=30n
 echo "rst_up_max_v = $&uprst"
 echo "rst_dn_max_v = $&dnrst"
-* offsets: name, start of the measured cycle (td), win sample times (this pair, the one before)
+* offsets: td, win sample times
 compose tdv values 84n 124n 163n 204n 244n 284n 323n 364n 403n 444n 483n 524n 563n
 compose twv values 103n 143n 183n 223n 263n 303n 343n 383n 423n 463n 503n 543n 583n
 let i = 0
@@ -126,7 +121,7 @@ foreach s 0 p100 m100 p250 m250 p400 m400 p200 m200 p300 m300 p350 m350
   echo "win_v_first_cycle_$s = $&wv1"
   let i = i + 1
 end
-* complementary pairs at zero offset (true crossing minus complement crossing, at vdd/2)
+* complementary pair skew, zero offset
 meas tran tur when v(up)=$&h rise=1 td=84n
 meas tran tubf when v(upb)=$&h fall=1 td=84n
 meas tran tuf when v(up)=$&h fall=1 td=84n
@@ -145,7 +140,7 @@ echo "skew_up_fall_ps = $&sk2"
 echo "skew_dn_rise_ps = $&sk3"
 echo "skew_dn_fall_ps = $&sk4"
 echo "skew_up_vs_dn_rise_ps = $&sk5"
-* reset path at zero offset: later flop output (qu, qd) to the reset rr
+* reset path, zero offset
 meas tran tck when v(ref)=$&h rise=1 td=84n
 meas tran tqu when v(xa.qu)=$&h rise=1 td=84n
 meas tran tqd when v(xa.qd)=$&h rise=1 td=84n
@@ -158,7 +153,7 @@ let rpd = (trr-tq)*1e12
 let c2q = (tqu-tck)*1e12
 echo "reset_path_ps = $&rpd"
 echo "ref_to_qu_ps = $&c2q"
-* guard margin in the -400 ps cycle (fdiv leads, DN 400 ps longer): ld must fall before fl rises
+* guard margin, -400 ps cycle
 meas tran tldf when v(xa.ld)=$&h fall=1 td=324n
 meas tran tflr when v(xa.fl)=$&h rise=1 td=324n
 meas tran tfm4 when v(fdv)=$&h rise=1 td=324n
@@ -166,14 +161,14 @@ let gslack = (tflr-tldf)*1e12
 let gdel = (tflr-tfm4)*1e12
 echo "late_guard_slack_m400_ps = $&gslack"
 echo "fdiv_to_guard_clock_ps = $&gdel"
-* 300 ps lines: input edge to the window flop clocks (zero-offset cycle)
+* 300 ps lines to window flops
 meas tran trd when v(xa.rd)=$&h rise=1 td=84n
 meas tran tfd when v(xa.fd)=$&h rise=1 td=84n
 let wrd = (trd-tck)*1e12
 let wfd = (tfd-tck)*1e12
 echo "ref_to_window_clock_ps = $&wrd"
 echo "fdiv_to_window_clock_ps = $&wfd"
-* late guard on A: missing ref edge at 645 ns (fdiv edge at 645 ns)
+* late guard on A
 meas tran lbefore max v(late) from=31n to=644n
 meas tran tf when v(fdv)=$&h rise=1 td=644n
 meas tran tl when v(late)=$&h rise=1 td=644n
@@ -188,10 +183,10 @@ echo "dn_held_without_ref_v = $&dnheld"
 echo "late_in_clr_v = $&lclr"
 echo "late_in_clr_after_fdiv_v = $&lclr2"
 echo "late_after_clr_release_v = $&lagain"
-* B: arm low, same stop: late never sets
+* B: late never sets
 meas tran lnarm max v(laten) from=31n to=710n
 echo "late_arm_low_max_v = $&lnarm"
-* refbuf: delay and duty in the cycle of 85 ns
+* refbuf delay and duty
 meas tran rbr trig v(rin) val=$&h rise=1 td=84n targ v(rbo) val=$&h rise=1 td=84n
 meas tran rbf trig v(rin) val=$&h fall=1 td=84n targ v(rbo) val=$&h fall=1 td=84n
 meas tran rbh trig v(rbo) val=$&h rise=1 td=84n targ v(rbo) val=$&h fall=1 td=84n
@@ -201,7 +196,7 @@ let duty = rbh/20n*100
 echo "refbuf_delay_rise_ps = $&rbr_ps"
 echo "refbuf_delay_fall_ps = $&rbf_ps"
 echo "refbuf_duty_pct = $&duty"
-* refbuf trip points on the triangle
+* refbuf trip points
 meas tran ttu when v(rbo2)=$&h rise=1
 meas tran ttd when v(rbo2)=$&h fall=1
 meas tran vtu find v(tri) at=$&ttu
@@ -210,7 +205,7 @@ let hyst = (vtu-vtd)*1e3
 echo "refbuf_trip_rise_v = $&vtu"
 echo "refbuf_trip_fall_v = $&vtd"
 echo "refbuf_hysteresis_mv = $&hyst"
-* supply power over three zero-offset cycles (44 to 104 ns): pfd A and refbuf
+* supply power, zero offset
 meas tran ip avg i(vdda) from=44n to=104n
 meas tran ir avg i(vddr) from=44n to=104n
 let p_pfd = -ip*vdd*1e6

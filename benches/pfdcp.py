@@ -1,42 +1,5 @@
 #!/usr/bin/env python3
-"""pfd + cp: the charge the pump delivers per reference cycle against the phase error.
-
-The plan (architecture), Blocks, pfd and cp; the design review, finding C3 (the model's gain and offset).
-
-    charge_curve(run_dir, head, vdd, code, vout, phases_s, arm=0, clr=1) -> [(phase_s, charge_C), ...]
-
-  run_dir   a folder of its own (created); the deck, its log and .spiceinit go there
-  head      blocks.deck_head(title, header, netlist): the corner's models and the cells (pfd, cp, bias)
-  vdd       the corner's supply (V)
-  code      the pump code, 0..63 (Icp = code x 2 uA)
-  vout      the voltage the pump output is held at (the lock point), by a source that reads the current
-  phases_s  phase errors (s); positive = ref leads fdiv, so UP is the wider pulse
-  charge_C  the charge into the output over that phase error's reference cycle; positive = net UP charge
-
-One deck, one transient: ideal ref and fdiv edges of 50 ps into the pfd (no refbuf) at 50 MHz, a settling
-cycle, then one reference cycle per phase error in rising order, with bias (en high, sel 00) and cp at the
-code, arm and clr levels as given (default: arm low, clr high, the guard off). Logic levels come from
-blocks.bits / blocks.sources as in the loop bench. Time steps: 10 ps at most from 0.1 ns before the earlier
-edge of each cycle to 1.6 ns after the later (a grid of breakpoints), 100 ps at most elsewhere (only hold
-leakage flows there); at ss this agrees with a 5 ps run to 0.005 fC (0.1 ps of phase at 42 uA). A run that
-fails raises blocks.SimulationFailed.
-
-    charge_sweep(...)  the same run, each point a dict: phase_s, charge_C, up_ps and dn_ps (widths of up and
-                       dn at VDD/2 in its cycle), late_v (late at the end of its cycle); the point nearest
-                       zero also has memory_C: its charge when repeated after the last cycle, minus its own
-    figures(points, icp_A)  offset_ps (phase where the charge crosses zero), gain_c_per_s (slope of a line
-                       through the points within +-50 ps), gain_rel (that slope over icp_A), reset_ps (the
-                       narrower of up and dn at the point nearest zero phase)
-
-    guard_threshold(run_dir, head, vdd, code, vout, leads_s) -> (lead_s or None, points)
-                       the late guard: arm high, clr low (after 4 ns high), one cycle per fdiv lead in the
-                       given rising order; the smallest lead after whose cycle late is high
-
-Outside sign-off: `benches/pfdcp.py --corner ss [--code 26] [--vout 0.9]` reads build/dev/header_CORNER.spice
-and cells/, sweeps +-300 ps in 21 points, prints the curve and the figures (pfdcp_offset_ps, pfdcp_gain_ua,
-pfdcp_reset_ps, ...); `--guard` prints pfdcp_guard_lead_ps from fdiv leads of 300 to 800 ps in 25 ps steps.
-It exits non-zero when a simulation fails or a point is missing.
-"""
+"""pfd + cp: the charge the pump delivers per reference cycle against the phase error."""
 import argparse
 import re
 import sys
@@ -49,19 +12,17 @@ from blocks import SimulationFailed, ngspice, deck_head, bits, sources  # noqa: 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["pfd", "cp", "bias"]
 FREF = 50e6
-T_REF = 6e-9           # the first reference edge (rst released at 4 ns); later ones every 20 ns
-T_EDGE = 50e-12        # ideal edges into the pfd, as the pfd bench's
-W_PRE, W_POST = 5e-9, 15e-9  # the charge window: the whole cycle around its reference edge
-FINE = 10e-12                # time step where the edges are (the fine grid) ...
-W_FINE_PRE, W_FINE_POST = 0.1e-9, 1.6e-9   # ... from 0.1 ns before the earlier edge to 1.6 ns after the later
-STEP = 100e-12               # the largest step elsewhere, where only hold leakage flows          # largest time step: 2000 a cycle; the edges are refined by the truncation control
+T_REF = 6e-9           # first ref edge; rst ends at 4 ns
+T_EDGE = 50e-12        # ideal edges, as the pfd bench's
+W_PRE, W_POST = 5e-9, 15e-9  # charge window: the whole cycle
+FINE = 10e-12                # step on the fine grid
+W_FINE_PRE, W_FINE_POST = 0.1e-9, 1.6e-9   # fine grid around the edges
+STEP = 100e-12               # largest step: only leakage flows
 VDD_OF = {"tt": 1.8, "ss": 1.71, "ff": 1.89, "sf": 1.71, "fs": 1.89}
 
 
 def charge_sweep(run_dir, head, vdd, code, vout, phases_s, arm=0, clr=1, in_order=False):
-    """One transient: a settling cycle, then one reference cycle per phase error (in rising order, or as given
-    with in_order), then the point nearest zero again (the memory check: its charge after the last cycle
-    against its own in the sweep)."""
+    """One transient: a cycle per phase error, then the memory check."""
     per = 1 / FREF
     order = list(range(len(phases_s))) if in_order else sorted(range(len(phases_s)), key=lambda k: phases_s[k])
     seq = [phases_s[order[0]]] + [phases_s[k] for k in order]
@@ -70,28 +31,25 @@ def charge_sweep(run_dir, head, vdd, code, vout, phases_s, arm=0, clr=1, in_orde
     n_cyc = len(seq)
     t_end = T_REF + (n_cyc - 1) * per + W_POST
     lev = {"en": 1, "sel1": 0, "sel0": 0, "hold": 0, "arm": arm, **bits(code, 6, "code")}
-    # fdiv: its own rising edge per cycle at the reference edge + the phase error, 50 ps edges, 50% duty
+    # fdiv: ref edge + phase error
     pwl = ["0 0"]
     for c, ph in enumerate(seq):
         tr = T_REF + c * per + ph
         tf = tr + per / 2
         pwl.append(f"{tr:.6g} 0 {tr + T_EDGE:.6g} {vdd} {tf:.6g} {vdd} {tf + T_EDGE:.6g} 0")
-    # fine time points where the pulses, the reset and the pump's switching are: a 5 ps grid from 0.5 ns
-    # before each reference edge to 3 ns after it (a breakpoint source on its own node); elsewhere only hold
-    # leakage flows and the largest step applies
+    # fine grid: breakpoints on a node of their own
     grid = []
     for c, ph in enumerate(seq):
         t0 = T_REF + c * per + min(0.0, ph) - W_FINE_PRE
         m = int(round((W_FINE_PRE + W_FINE_POST + abs(ph)) / FINE))
-        # no grid point within 1 ps of a source corner: two breakpoints a rounding apart stop ngspice
-        # ("timestep too small", met in a scratch deck with PWL corners at such a distance)
+        # none within 1 ps of a corner: stops ngspice
         corners = [T_REF + c * per + d + x for d in (0.0, ph) for x in (0.0, T_EDGE)]
         grid += [f"{t0 + j * FINE:.7g} {j % 2}" for j in range(m + 1)
                  if min(abs(t0 + j * FINE - y) for y in corners) > 1e-12]
     body = [f"Vdd VDD 0 {vdd}", sources(lev, vdd).rstrip("\n"),
-            # rst holds both flops reset for the first 4 ns (the operating point leaves them in either state)
+            # rst: flops reset for 4 ns
             f"Vrst rst 0 pwl(0 {vdd} 4n {vdd} 4.05n 0)",
-            # clr high with rst (late has no power-on reset: the logic holds clr high while disabled), then as given
+            # clr high with rst: late has no reset
             f"Vclr clr 0 pwl(0 {vdd} 4n {vdd} 4.05n {vdd if clr else 0})",
             f"Vref ref 0 pulse(0 {vdd} {T_REF:.6g} {T_EDGE:.4g} {T_EDGE:.4g} {per / 2 - T_EDGE:.6g} {per:.6g})",
             "Vfdiv fdiv 0 pwl(" + "\n+ ".join(pwl) + ")",
@@ -100,7 +58,7 @@ def charge_sweep(run_dir, head, vdd, code, vout, phases_s, arm=0, clr=1, in_orde
             "Xbias en sel1 sel0 iref vforce VDD 0 bias",
             "Xcp up upb dn dnb hold late code5 code4 code3 code2 code1 code0 iref out VDD 0 cp",
             f"Vout out 0 {vout:.4f}",
-            # wire at the level above (top/pll.spice): 10 fF on each pfd output and on iref and vforce
+            # wire loads of the level above
             "Cw_up up 0 10f", "Cw_upb upb 0 10f", "Cw_dn dn 0 10f", "Cw_dnb dnb 0 10f",
             "Cw_late late 0 10f", "Cw_win win 0 10f", "Cw_iref iref 0 10f", "Cw_vf vforce 0 10f",
             ".options method=trap klu",
@@ -134,13 +92,12 @@ def charge_sweep(run_dir, head, vdd, code, vout, phases_s, arm=0, clr=1, in_orde
 
 
 def charge_curve(run_dir, head, vdd, code, vout, phases_s, arm=0, clr=1):
-    """[(phase_s, charge_C)] per phase error: the pump's charge into vout over that phase error's reference cycle."""
+    """[(phase_s, charge_C)]: the pump's charge per phase error's cycle."""
     return [(p["phase_s"], p["charge_C"]) for p in charge_sweep(run_dir, head, vdd, code, vout, phases_s, arm, clr)]
 
 
 def guard_threshold(run_dir, head, vdd, code, vout, leads_s):
-    """The late guard against fdiv leading: arm high, clr low, one cycle per lead in the given (rising) order.
-    Returns (the smallest lead at which late is set at the end of its cycle or None, the sweep's points)."""
+    """Smallest fdiv lead that sets late (or None), and the sweep's points."""
     pts = charge_sweep(run_dir, head, vdd, code, vout, [-x for x in leads_s], arm=1, clr=0, in_order=True)
     for x, p in zip(leads_s, pts):
         if p["late_v"] > vdd / 2:
@@ -149,7 +106,7 @@ def guard_threshold(run_dir, head, vdd, code, vout, leads_s):
 
 
 def figures(points, icp_A=None):
-    """offset_ps, gain_c_per_s (slope within +-50 ps), gain_rel (slope / icp_A), reset_ps, from charge_sweep."""
+    """offset_ps, gain_c_per_s, gain_rel and reset_ps from charge_sweep."""
     pts = sorted(points, key=lambda p: p["phase_s"])
     x = [p["phase_s"] for p in pts]
     q = [p["charge_C"] for p in pts]

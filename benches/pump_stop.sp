@@ -1,20 +1,13 @@
 misty-lock: pfd + cp with the reference stopped, pump current off within 2 ns (the design review, D7)
 * cells: pfd cp bias
-* The loop locked: ref and fdiv at 50 MHz in phase, arm high, clr low, pump code 32 (64 uA), the pump's
-* output held at 0.9 V by a source that reads its current. The reference's last edge is at 60 ns (two locked
-* cycles after clr falls at 30 ns; the run starts from its operating point, so nothing else needs settling); at
-* the divided edge of 80 ns no reference edge comes, DN stays high, and the late guard (fdiv delayed about 1.2 ns
-* samples DN while no reference edge has come) sets late, which the pump ORs with hold inside the cell.
-* Printed: the time from that divided edge to the pump current's last passage through 10% of its peak
-* (pump_off_ns), the largest current from 2 ns after the edge to the end (i_after_2ns_ua), and the charge
-* the guard lets through (guard_charge_fc).
 Vdd VDD 0 {vdd}
 Vhi hi 0 {vdd}
 Vlo lo 0 0
+* ref's last edge at 60 ns
 Vrefp refp 0 pulse(0 {vdd} 20n 100p 100p 9.9n 20n)
 Bref ref 0 V = v(refp) * (time < 70e-9 ? 1 : 0)
 Vfdiv fdiv 0 pulse(0 {vdd} 20n 100p 100p 9.9n 20n)
-* clr high for the first 30 ns, as the logic holds it while disabled (late has no power-on reset)
+* clr high to 30 ns: late has no reset
 Vclr clr 0 pwl(0 {vdd} 30n {vdd} 30.1n 0)
 * pfd: ref fdiv rst arm clr up upb dn dnb win late
 Xpfd ref fdiv lo hi clr up upb dn dnb win late VDD 0 pfd
@@ -22,7 +15,9 @@ Xpfd ref fdiv lo hi clr up upb dn dnb win late VDD 0 pfd
 Xbias hi lo lo iref vforce VDD 0 bias
 * cp: up upb dn dnb hold late code5..code0 iref out
 Xcp up upb dn dnb lo late hi lo lo lo lo lo iref out VDD 0 cp
+* out held, current read
 Vout out 0 0.9
+* wire loads
 Cw_up up 0 10f
 Cw_upb upb 0 10f
 Cw_dn dn 0 10f
@@ -33,6 +28,7 @@ Cw_iref iref 0 10f
 .tran 5p 140n 0 5p
 .control
 run
+* off time, current after 2 ns, charge
 let ia = abs(i(vout))
 meas tran ipk max ia from=80n to=90n
 let thr = 0.1 * ipk

@@ -1,27 +1,12 @@
-* bias: V-to-I reference and forced-level buffer of misty-lock (the plan (architecture), Blocks, bias).
-* Ports: en (high = on; low: every branch off, leakage only, vforce floats), sel1 sel0 (forced level: 00 and 11 ->
-*        vmid = 0.50 VDD, 01 -> vlo = 0.30 VDD, 10 -> vhi = 0.70 VDD), iref (20 uA at tt SOURCED out of
-*        this pin into the pump's diode-connected reference), vforce (the selected tap, buffered, to the
-*        loop filter's force switches: about 52 pF when forced), VDD, VSS.
-* Structure:
-*   - Ladder of 10 equal res_high_po units from VDD to an NMOS footer (en): taps t3, t5, t7 at 0.30,
-*     0.50, 0.70 VDD.
-*   - Iu = Vx / RI: an OTA sets the gate of the PMOS MP so that RI's top sits at Vx = t3 = 0.30 VDD
-*     (RI is res_high_po, the filter R2's type and width, so Icp x R2 tracks the resistor corner and
-*     Iu ~ VDD / R); PO, on MP's gate, sources the 1:1 copy out of iref.
-*   - A resistor-fed diode (about 10 uA, corner-dependent, en-gated) biases the two OTAs' tails.
-*   - vforce buffer: unity-gain OTA with complementary input pairs (the taps span 0.51 to 1.32 V over
-*     the supply range, more than either pair covers alone) and a current-mirror output of gain B = 6:
-*     quiescent 7 x 20 uA, up to 120 uA out with one pair on and 240 uA with both, so the 52 pF slews
-*     0.4 VDD in about 0.2 us and the load itself is the dominant pole (finding D5).
+* bias: V-to-I reference and forced-level buffer
 .subckt bias en sel1 sel0 iref vforce VDD VSS
 
-* ---------------- enable ----------------
+* enable
 XIen enb en VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable inverter, static: minimum
 XIep enb en VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the NMOS for a mid-rail trip
 
-* ---------------- ladder: 10 x 18 kOhm, 10 uA at 1.8 V ----------------
-XL10 VDD l9 VSS sky130_fd_pr__res_high_po w=0.69 l=38.2 $ unit: w = 0.69 um as R2 (matching), 38.2 um gives 18 kOhm at tt; 10 units draw 10 uA (18 uW)
+* tap ladder
+XL10 VDD l9 VSS sky130_fd_pr__res_high_po w=0.69 l=38.2 $ unit: 18 kOhm at tt, width as the filter's R2
 XL9 l9 l8 VSS sky130_fd_pr__res_high_po w=0.69 l=38.2 $ unit
 XL8 l8 t7 VSS sky130_fd_pr__res_high_po w=0.69 l=38.2 $ unit; t7 = 0.70 VDD below three units
 XL7 t7 l6 VSS sky130_fd_pr__res_high_po w=0.69 l=38.2 $ unit
@@ -33,31 +18,28 @@ XL2 l2 l1 VSS sky130_fd_pr__res_high_po w=0.69 l=38.2 $ unit
 XL1 l1 lb VSS sky130_fd_pr__res_high_po w=0.69 l=38.2 $ unit
 XLf lb en VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ladder footer: Ron about 150 Ohm, 1.5 mV at 10 uA (under 0.1% of a tap)
 
-* ---------------- OTA bias: about 10 uA from a resistor-fed diode ----------------
+* OTA bias
 XBh rbt enb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ header switch: 10 uA with a few mV drop
 XRB rbt nb VSS sky130_fd_pr__res_high_po w=0.35 l=105 $ (VDD - 0.75 V) / 110 kOhm = 9.5 uA at tt; minimum width keeps it short
-XNb nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias diode: W/L 2 at 10 uA (Vov about 0.2 V); L = 2 um for the tails' output resistance
+XNb nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 2 at 10 uA (Vov about 0.2 V); L 2 for the tails' output resistance
 XNbo nb enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds nb at VSS when off: minimum
 XNpb pb nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the diode: 10 uA into the PMOS bias diode
-XPb pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PMOS bias diode: lvt, W/L 5 at 10 uA (Vov about 0.25 V) so the tails keep headroom; as the PMOS tails
+XPb pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt, W/L 5 at 10 uA (Vov about 0.25 V): tail headroom
 XPbo pb en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds pb at VDD when off: minimum
 
-* ---------------- V to I: Iu = t3 / RI ----------------
-* MP sources Iu into RI; the OTA sets MP's gate so that RI's top (vs) equals t3; PO, equal to MP and on the
-* same gate, sources the copy out of iref (drains at 0.54 V and about 0.75 V: 1 to 2% from channel-length
-* modulation at L = 2 um, trimmed away with the pump code).
+* V to I, Iu = t3 / RI
 XVt vts pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ OTA tail: one copy of the PMOS bias, 10 uA
-XV1 vk vs vts VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ + input (vs: g rises with vs, and MP then lowers vs); a PMOS pair for the low 0.3 VDD level; lvt, L = 1 um for offset
+XV1 vk vs vts VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ + input (vs); PMOS lvt pair for 0.3 VDD; L 1 for offset
 XV2 g t3 vts VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ - input (t3 = 0.30 VDD), equal to XV1
 XV3 vk vk VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load diode at 5 uA; long for offset
 XV4 g vk VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, equal to XV3; its drain is the OTA output
 XVg g en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds MP and PO off (gate at VDD) when en is low: minimum
-XCg g VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF: the OTA output's dominant pole, the loop's unity gain near 60 MHz, far below the vs pole (27 kOhm, a few fF)
-XMP vs g VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ Iu source: standard PMOS, W/L 16 (Vsg about 1.1 V at 20 uA) puts g near 0.4 to 0.8 V, inside the OTA's output range at every corner and close to the load diode's voltage, so the OTA's systematic offset stays small
-XRI vs VSS VSS sky130_fd_pr__res_high_po w=0.69 l=55.8 $ RI = 0.54 V / 20 uA = 27 kOhm at tt (w 0.69 as R2, 471 Ohm/um; l trimmed on bias_dev at tt for 20.0 uA)
+XCg g VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF: dominant pole, unity gain near 60 MHz
+XMP vs g VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ W/L 16: g at 0.4 to 0.8 V, inside the OTA's output range
+XRI vs VSS VSS sky130_fd_pr__res_high_po w=0.69 l=55.8 $ 27 kOhm: 20.0 uA at tt; width as the filter's R2
 XPO iref g VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 1:1 copy of MP out of iref; L = 2 um for output resistance
 
-* ---------------- tap select: 01 -> t3, 10 -> t7, 00 and 11 -> t5 ----------------
+* tap select
 XS0n s0b sel0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static select logic: minimum devices throughout
 XS0p s0b sel0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the NMOS
 XS1n s1b sel1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -77,14 +59,14 @@ XMi1 smid slo VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XMi2 smid shi VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
 XMi3 xmi slo VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NOR series PMOS
 XMi4 smid shi xmi VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NOR series PMOS
-* complements for the transmission gates' PMOS
+* select complements
 XCl1 slob slo VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ inverter, minimum
 XCl2 slob slo VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the NMOS
 XCh1 shib shi VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ inverter, minimum
 XCh2 shib shi VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the NMOS
 XCm1 smidb smid VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ inverter, minimum
 XCm2 smidb smid VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the NMOS
-* transmission gates into vsel (they drive only the buffer's gates: minimum width, about 10 kOhm)
+* tap transmission gates
 XTl1 t3 slo vsel VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate-only load: minimum
 XTl2 t3 slob vsel VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ PMOS half for the upper taps
 XTm1 t5 smid vsel VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XTl1
@@ -92,37 +74,35 @@ XTm2 t5 smidb vsel VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 XTh1 t7 shi vsel VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XTl1
 XTh2 t7 shib vsel VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XTl2
 
-* ---------------- vforce buffer: unity gain, vforce follows vsel ----------------
-* NMOS pair (works for vsel above about 0.7 V), tail 20 uA.
+* vforce buffer, NMOS pair
 XFnt fsn nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ NMOS tail: 2 copies of the bias diode, 20 uA
 XFn1 fa1 vsel fsn VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ + input; lvt in weak inversion (gm about 0.3 mS at 10 uA)
 XFn2 fa2 vforce fsn VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ - input (unity feedback), equal to XFn1
-XFa1 fa1 fa1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode load at 10 uA; lvt keeps the pair's drains high for 0.70 VDD; L = 2 um so the x6 copies match (static error of vforce)
+XFa1 fa1 fa1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode load at 10 uA; lvt for 0.70 VDD; L 2 so the x6 copies match
 XFa2 fa2 fa2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode load, equal to XFa1
 XFpx fnx fa2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 copy of the - side, to be turned into a sink
 XFnx fnx fnx VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode for that copy
-* PMOS pair (works for vsel below about 1.2 V), tail 20 uA.
+* vforce buffer, PMOS pair
 XFpt fsp pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 $ PMOS tail: 2 copies of the PMOS bias, 20 uA
 XFp1 fb1 vsel fsp VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ + input; lvt, W/L 32 (weak inversion) so it works up to 0.7 VDD at sf
 XFp2 fb2 vforce fsp VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ - input, equal to XFp1
-XFb1 fb1 fb1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode load at 10 uA; lvt keeps the pair's drains low for 0.30 VDD; L = 2 um as the PMOS diodes
+XFb1 fb1 fb1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode load at 10 uA; lvt for 0.30 VDD; L 2 as the PMOS diodes
 XFb2 fb2 fb2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode load, equal to XFb1
 XFny fpy fb2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy of the - side, to be turned into a source
 XFpy fpy fpy VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode for that copy
-* Output: B = 6.
+* vforce buffer, output B = 6
 XFo1 vforce fa1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=6 $ source, 6 x the + side of the NMOS pair
 XFo2 vforce fpy VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=6 $ source, 6 x the - side of the PMOS pair
 XFo3 vforce fnx VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6 $ sink, 6 x the - side of the NMOS pair
 XFo4 vforce fb1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6 $ sink, 6 x the + side of the PMOS pair
 
-* Off state: lvt mirror gates left floating settle where leakage balances (0.3 V on the NMOS diodes at fs,
-* 125 C) and the x6 copies then conduct microamperes; these four hold every mirror gate at its rail.
+* off-state gate clamps
 XFq1 fa1 en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off: fa1 to VDD, minimum
 XFq2 fpy en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off: fpy to VDD, minimum
 XFq3 fnx enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off: fnx to VSS, minimum
 XFq4 fb1 enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off: fb1 to VSS, minimum
 
-* ---------------- wire loads (floorplan: about 80 x 60 um, ladder along one edge; 1 fF a fanout) ----------------
+* wire loads
 Cw_enb enb VSS 8f $ fanout 7 across the cell
 Cw_l9 l9 VSS 1f $ ladder joint
 Cw_l8 l8 VSS 1f $ ladder joint

@@ -1,35 +1,7 @@
-* pfd: tri-state phase-frequency detector of misty-lock, with lock window and late guard.
-* Ports: ref (reference, from refbuf), fdiv (divided clock), rst (high: both flops held reset,
-* pfd_rst from the logic), arm (high: the late guard may set), clr (high: clears late),
-* up/upb and dn/dnb (complementary pairs to the current-steering pump, about 20 fF each),
-* win (level: high when the ref and fdiv rising edges are within about 300 ps, to the logic),
-* late (high: no reference edge within about 1.2 ns of an fdiv edge, with arm high; stays until clr), VDD, VSS.
-* Structure (the plan (architecture), Blocks, pfd; the design review, findings D6 and D7):
-*  - two static transmission-gate flops with D = VDD on the rising edges of ref and fdiv, reset
-*    by rr = (qu AND qd) OR rst through two NAND gates (about 210 ps at tt from the later flop
-*    output to rr, against the dead zone); the release waits for nq delayed by two inverters, so the
-*    reset pulse always outlasts the reset of the flops' masters;
-*  - each output split into a true path (two inverters) and a complement path (an always-on
-*    transmission gate and one inverter) whose outputs are tied by a weak cross-coupled pair, so
-*    each pair crosses near mid-supply at the same time;
-*  - win: ref delayed 300 ps samples fdiv, fdiv delayed 300 ps samples ref; win = AND of both;
-*  - late guard: fdiv delayed about 1.2 ns clocks a flop whose D = late OR (arm AND qd AND NOT(qu AND qd)),
-*    i.e. DN high and no reference edge yet; clr resets it; late powers up in either state, so the logic
-*    holds clr high while disabled.
-* The 300 ps delays are res_high_po x cap_mim_m3_1 stages between inverters; they spread about 1.8x
-* from fs/ff to ss/sf (R and C move together with the corner). The guard's 1.2 ns uses res_high_po into
-* MOS gate capacitors, which spreads about 1.3x. The per-corner figures are in the notes (pfd).
-* win and late are levels for the logic; win is the AND of two flops, so it can glitch for one
-* flop delay when the two update at different edges: the logic synchronises it.
-
+* pfd: tri-state phase-frequency detector with lock window and late guard
 .subckt pfd ref fdiv rst arm clr up upb dn dnb win late VDD VSS
 
-* ---------------------------------------------------------------------------------------------
-* pfd_dffr: static rising-edge D flop with asynchronous active-high reset (r, and its complement
-* rb). Master (transparent while ck is low): a -> b = NAND(a, rb); slave (transparent while ck is
-* high): b -> c -> q = NOR(c, r). Reset forces the master to hold 0 (b = 1), so a reset released
-* while ck is still high keeps q low until the next rising edge. Static: holds any time.
-* c (the slave node, = not q once settled) is brought out for the late guard's fast output.
+* static reset flop
 .subckt pfd_dffr d ck r rb q qb c VDD VSS
 XMckp ckb ck VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ local clock inverter, min logic P (2x N for mobility)
 XMckn ckb ck VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min N; four TG gates load ckb
@@ -61,39 +33,36 @@ Cw_fa fa VSS 1f $ fanout 1 (TG2)
 Cw_c c VSS 1f $ fanout 1 (NOR)
 Cw_m2 m2 VSS 1f $ stack node
 .ends pfd_dffr
-* ---------------------------------------------------------------------------------------------
 
-* --- rst: its complement for the reset gate ---
+* rst complement
 XMrsp rstb rst VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ min logic P; rst is a slow logic level
 XMrsn rstb rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min N
 
-* --- the two phase flops, D = VDD ---
+* phase flops
 XFu VDD ref rr rrb qu qub cu VDD VSS pfd_dffr
 XFd VDD fdiv rr rrb qd qdb cd VDD VSS pfd_dffr
 
-* --- reset path: nq = NAND(qu, qd); rr = NAND3(nq, nqd, rstb) = (qu AND qd) OR rst, set by the
-* falling nq (two gates and the rr load: the 150 to 250 ps delay) and released only when nqd, nq
-* delayed by two inverters, has risen too: the reset pulse outlasts the masters' reset (rrb) ---
+* reset path
 XMnqpu nq qu VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND pull-up, min logic P (nq rises at the end of the reset: not critical)
 XMnqpd nq qd VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND pull-up, min logic P
-XMnqnu nq qu m3 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ NAND stack 3x min: with the reset NAND sets the 150 to 250 ps reset delay; 3x as nq also drives the guard NAND3
+XMnqnu nq qu m3 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ NAND stack 3x min: reset delay with nq's guard load
 XMnqnd m3 qd VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ NAND stack 3x min
 XMe1p ne1 nq VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ release delay, first inverter, min logic P
 XMe1n ne1 nq VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min N
 XMe2p nqd ne1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ release delay, second inverter; L 2x min for about 60 ps more
 XMe2n nqd ne1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 2x min
-XMrrp1 rr nq VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ reset NAND3 pull-up (the reset edge), 2x logic P: rr loads two NOR gates and the rrb inverter
-XMrrp3 rr nqd VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND3 pull-up from the delayed nq, min logic P (nqd falls after nq: never the first)
+XMrrp1 rr nq VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ reset NAND3 pull-up, the reset edge: 2x logic P for two NORs and rrb
+XMrrp3 rr nqd VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND3 pull-up on nqd, never the first edge: min logic P
 XMrrp2 rr rstb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND3 pull-up from rst, a slow level: min logic P
 XMrrn1 rr nq m4 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND3 stack 2x min (rr falls when the flops are already low)
 XMrrn3 m4 nqd m8 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND3 stack 2x min
 XMrrn2 m8 rstb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND3 stack 2x min
-XMrbp rrb rr VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ complement for the master NANDs; 2x so the masters are reset well inside the rr pulse
+XMrbp rrb rr VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ rrb for the master NANDs: 2x, masters reset inside the rr pulse
 XMrbn rrb rr VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x min N, pairs with Mrbp
-XMbalp qbal qu VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ load balance on qu: the same gate load as the late guard's NAND3 puts on qd, so qu and qd rise and fall together
+XMbalp qbal qu VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ load balance on qu: as the guard NAND3 on qd
 XMbaln qbal qu VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ load balance N, as Mgn1
 
-* --- up/upb: true path qu -> u1 -> up; complement path qu -> TG -> u2 -> upb ---
+* up/upb drivers
 XMu1p u1 qu VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pre-driver, min logic P
 XMu1n u1 qu VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pre-driver, min N
 XMutn u2 VDD qu VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always-on TG: matches the pre-driver's delay in the complement path
@@ -102,12 +71,12 @@ XMuop up u1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd
 XMuon up u1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ output driver N, half the P
 XMubp upb u2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ complement driver, equal to the true one
 XMubn upb u2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ complement driver N
-XMuxp1 up upb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak cross-coupled pair, L 2x min: pulls the crossing together, too weak to fight the drivers
+XMuxp1 up upb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak cross-coupled pair, L 2x min: aligns the crossing
 XMuxn1 up upb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak cross-coupled pair N
 XMuxp2 upb up VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak cross-coupled pair P
 XMuxn2 upb up VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak cross-coupled pair N
 
-* --- dn/dnb: the same from qd ---
+* dn/dnb drivers
 XMv1p v1 qd VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pre-driver, min logic P
 XMv1n v1 qd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pre-driver, min N
 XMvtn v2 VDD qd VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always-on TG, matches the pre-driver's delay
@@ -121,26 +90,26 @@ XMdxn1 dn dnb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 p
 XMdxp2 dnb dn VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak cross-coupled pair
 XMdxn2 dnb dn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak cross-coupled pair
 
-* --- input inverters shared by the delay lines (one min gate on each input) ---
+* delay line drivers
 XMrip ri ref VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the 300 ps RC line: 2x so the line, not the gate, sets the delay
 XMrin ri ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x min N
 XMfip fi fdiv VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the 300 ps line: equal to Mrip so both 300 ps lines match
 XMfin fi fdiv VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x min N
-XMgip gi fdiv VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ own driver of the 1.5 ns line, so fi carries only the 300 ps line like ri
+XMgip gi fdiv VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ own driver of the guard line: fi loaded as ri
 XMgin gi fdiv VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x min N
 
-* --- ref delayed 300 ps: ri -> Rw -> rw1 (MIM) -> rd (rising with ref, two inversions) ---
-XRwr ri rw1 VSS sky130_fd_pr__res_high_po w=0.35 l=32 $ about 30 kOhm: with Cwr 0.69 RC about 270 ps; less the flop set-up, a window edge near 300 ps at tt (corners in the notes)
+* ref delayed 300 ps
+XRwr ri rw1 VSS sky130_fd_pr__res_high_po w=0.35 l=32 $ about 30 kOhm: with Cwr, 0.69 RC about 270 ps; window edge near 300 ps at tt
 XCwr rw1 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ minimum MIM, 9 fF
 XMrdp rd rw1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ receiver of the RC edge and clock driver of the window flop, min logic P
 XMrdn rd rw1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min N
-* --- fdiv delayed 300 ps: the same line from fi -> Rwf -> fw1 -> fd ---
+* fdiv delayed 300 ps
 XRwf fi fw1 VSS sky130_fd_pr__res_high_po w=0.35 l=32 $ equal to Rwr: both window sides match
 XCwf fw1 VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ equal to Cwr
 XMfdp fd fw1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ receiver and clock driver of the window flop, min logic P
 XMfdn fd fw1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min N
 
-* --- window flops and win = AND(wa, wb) ---
+* window flops, win
 XFwa fdiv rd VSS VDD wa wab cwa VDD VSS pfd_dffr
 XFwb ref fd VSS VDD wb wbb cwb VDD VSS pfd_dffr
 XMwnpa wn wa VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND pull-up, min logic P
@@ -150,13 +119,13 @@ XMwnnb m5 wb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 XMwip win wn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ win driver: a slow level into a synchroniser, min logic P is enough
 XMwin win wn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min N
 
-* --- fdiv delayed about 1.2 ns: gi -> Rl1 -> fl1 (MOS gates) -> fl2 -> Rl2 -> fl3 (MOS gates) -> fl4 -> fl (rising with fdiv) ---
-XRl1 gi fl1 VSS sky130_fd_pr__res_high_po w=0.35 l=5.6 $ about 6 kOhm into about 60 fF of MOS gate: fdiv to the guard clock 1.25 ns at ss; MOS gate capacitance spreads a few % over the corners, so the RC spreads 1.3x (1.9x on MIM); the length sets the stop at ss against the guard threshold at fs (notes)
-XCl1n VSS fl1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate capacitor to VSS, about 30 fF in inversion: thin oxide spreads a few % over the corners
-XCl1p VDD fl1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate capacitor to VDD, about 30 fF: covers the upper half of the swing, where the NMOS one is depleted
+* guard clock delay line
+XRl1 gi fl1 VSS sky130_fd_pr__res_high_po w=0.35 l=5.6 $ about 6 kOhm into 60 fF of MOS gate: guard clock 1.25 ns at ss, within the 2 ns stop
+XCl1n VSS fl1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate capacitor to VSS, about 30 fF: thin oxide, a few % over corners
+XCl1p VDD fl1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate capacitor to VDD, about 30 fF: upper half of the swing
 XMfl2p fl2 fl1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the second RC stage: 2x so the gate adds little
 XMfl2n fl2 fl1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x min N
-XRl2 fl2 fl3 VSS sky130_fd_pr__res_high_po w=0.35 l=5.6 $ second stage equal to the first: a falling and a rising RC edge, so a skewed trip point cancels
+XRl2 fl2 fl3 VSS sky130_fd_pr__res_high_po w=0.35 l=5.6 $ equal to Rl1: a skewed trip point cancels
 XCl2n VSS fl3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to XCl1n
 XCl2p VDD fl3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to XCl1p
 XMfl4p fl4 fl3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ receiver, min logic P
@@ -164,15 +133,10 @@ XMfl4n fl4 fl3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XMflp fl fl4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clock driver of the late flop, min logic P
 XMfln fl fl4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min N
 
-* --- late guard: ld = late OR (arm AND qd AND nq) = NAND(gx, lqb) with gx = NAND3(arm, qd, nq), sampled on fl;
-* clr resets. qd AND nq (nq = NAND(qu, qd)) = DN high while no reference edge has set qu: the guard reads whether
-* the reference edge came, not whether the reset ended, so the reset path (150 to 300 ps) and DN's fall are out
-* of its timing. The critical edge, nq falling, reaches ld through one parallel PMOS (gx rises) and one NMOS
-* stack (ld falls). At the reset qu and qd fall together (balanced loads) and nq rises a NAND delay after the
-* first, so qd AND nq can only glitch at the reset's end, after the guard's own threshold. ---
+* late guard
 XMgp1 gx arm VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND3 P on arm, a slow level: min logic P
 XMgp2 gx qd VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND3 P on qd, min logic P (load balanced by Mbalp on qu)
-XMgp3 gx nq VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND3 P on nq: the critical edge (gx rises when the reference edge has come), min logic P
+XMgp3 gx nq VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND3 P on nq, the critical edge: min logic P
 XMgn1 gx qd m7 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ NAND3 N stack, 3x min for the three-stack
 XMgn2 m7 nq m9 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ NAND3 N stack
 XMgn3 m9 arm VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ NAND3 N stack, arm (a level) at the rail end
@@ -183,10 +147,10 @@ XMln2 m6 lqb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 XMclp clrb clr VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clr complement, min logic P
 XMcln clrb clr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min N
 XFl ld fl clr clrb lq lqb lc VDD VSS pfd_dffr
-XMlop late lc VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ late = not c, straight from the slave node (two gates fewer than from q): about 20 fF to the pump and logic, 2x logic P
+XMlop late lc VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ late from the slave node, about 20 fF: 2x logic P
 XMlon late lqb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x min N
 
-* --- wire loads (floorplan: a 40 x 25 um cell; 1 fF per fanout on local nets) ---
+* wire loads
 Cw_rstb rstb VSS 1f $ fanout 1
 Cw_qu qu VSS 5f $ fanout 4 (reset NAND, pre-driver, TG, balance load) + keeper
 Cw_qub qub VSS 1f $ flop keeper only

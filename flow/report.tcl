@@ -1,11 +1,5 @@
-# misty-lock: worst setup and hold slack of the routed logic at both Liberty corners (openroad).
-# Read by benches/flow.sh: openroad -exit -no_splash flow/report.tcl, with
-#   FLOW_ODB   the flow's 6_final.odb      FLOW_SDC  its 6_final.sdc (derate, propagated clocks)
-#   FLOW_SPEF  its 6_final.spef, or empty: then global-route estimates from the platform's RC
-#   SLOW_LIB_FILES FAST_LIB_FILES  the flow's, from flow/config.mk   FLOW_PATHS  worst paths written here
-# Prints "flow_report: KEY = VALUE" lines; any error exits non-zero (openroad -exit stops on it).
 read_db $::env(FLOW_ODB)
-# corners as the flow's read_liberty.tcl defines them
+# corners as the flow defines them
 define_corners slow fast
 foreach corner {slow fast} {
   foreach f $::env([string toupper $corner]_LIB_FILES) {
@@ -16,7 +10,7 @@ read_sdc $::env(FLOW_SDC)
 set_propagated_clock [all_clocks]
 
 if { $::env(FLOW_SPEF) ne "" } {
-  # one RCX extraction, the same wires at both corners
+  # one extraction, both corners
   read_spef -corner slow $::env(FLOW_SPEF)
   read_spef -corner fast $::env(FLOW_SPEF)
   puts "flow_report: parasitics = spef $::env(FLOW_SPEF)"
@@ -27,7 +21,7 @@ if { $::env(FLOW_SPEF) ne "" } {
 }
 report_parasitic_annotation
 
-# worst slack over constrained paths only (false paths and unconstrained endpoints have none)
+# worst slack, constrained paths only
 foreach corner {slow fast} {
   foreach {key mm} {setup -max hold -min} {
     set s [sta::worst_slack -corner $corner $mm]
