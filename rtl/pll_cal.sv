@@ -1,54 +1,26 @@
-// pll_cal: band search and gain trim (the plan (architecture), Logic: Counting, Band search, Gain
-// trim; the rule is the one of benches/rule.py, which the loop bench applies).
-// Counts: the ref domain samples both Gray counts of the fcnt domain through synchronisers; a window
-// of W reference cycles counts the fcnt edges of both polarities, in half-counts of fcnt (ck/4), and
-// the target is N W / 4. The sample at a window's start and at its end pass through the same
-// synchroniser, so its latency cancels.
-// Search: vctrl forced to vmid; four bits from band 0 (fastest), W_COARSE for bits 3..1 and W_FINE for
-// bit 0; a trial band is kept when its count is at or above the target. Then one neighbour check at
-// W_FINE: of band and band + 1 the one counting closer to the target is kept (band + 1 only when
-// strictly closer); the count of the bit-0 trial is reused, so one more window is counted.
-// Trim: vlo then vhi, W_FINE each; D = c_hi - c_lo; pass when D > 0 and
-// c_lo + MARGIN_PCT% D <= target <= c_hi - MARGIN_PCT% D (integers, no rounding); otherwise the band
-// steps one (slower if the target lies below, faster if above) and is trimmed again, at most
-// MAX_BAND_STEPS times, after which the last trimmed band is kept with valid low.
-// Code = round half up (K_TRIM N / D) = floor((2 K N + D) / (2 D)), clamped to CODE_MIN..CODE_MAX;
-// CODE_MAX when D <= 0. The quotient is found over 6 cycles by successive approximation.
-// Missing reference edges short of a confirmed loss: a missing edge makes one logic cycle two
-// reference periods long while fcnt counts on (one edge in the vhi window moves the code by about
-// 8%). Each cycle's count (about 2 N fref / (8 fref) = N / 4 half-counts, 4.5 to 5.5) is compared with
-// the smaller of the two before it, dref: a cycle counting 2 dref - 1 or more held a missing edge, and
-// the window it falls in is counted again (at most MISS_RETRY times, then its count is used). The
-// per-cycle counts are the very differences that make up the window's count, so the check covers
-// the window exactly. It is off while dref < MISS_DREF_MIN (ring under 0.8 GHz). A confirmed loss
-// aborts the calibration instead (pll_seq, R3).
-// Timing: the window's count and the per-cycle totals are registered each cycle (cnt_r, tot_r), so a
-// window of W cycles ends W + 1 cycles after its start, and its decision flags are registered at that
-// end (P_WIN) and acted on one cycle later (P_DEC): two cycles a window more than the count itself, so
-// that no path from the synchronisers to the band's flops is longer than one reference period at the
-// kit's slow corner (doc/logic.md, The flow).
+// Band search and pump-code trim.
 module pll_cal
   import pll_pkg::*;
 (
   input  logic             clk,          // ref
   input  logic             rst_n,
-  input  logic             start,        // begin a calibration (restarts one in progress)
-  input  logic             trim_only,    // with start: no search, trim band_in, no band steps
+  input  logic             start,        // begin, or restart
+  input  logic             trim_only,    // trim band_in only
   input  logic [3:0]       band_in,
-  input  logic             abort,        // stop; band and code keep their values
+  input  logic             abort,        // stop, codes kept
   input  logic [4:0]       n,            // N = 2 M
   input  logic [CNT_W-1:0] gray_p,       // fcnt domain, asynchronous
   input  logic [CNT_W-1:0] gray_n,
-  output logic [3:0]       band,         // band in use (the trial band while searching)
+  output logic [3:0]       band,         // in use, or on trial
   output logic [5:0]       code,         // trimmed pump code
   output logic [1:0]       sel,          // forced level: 0 vlo, 1 vmid, 2 vhi
   output logic             busy,
-  output logic             done,         // one cycle: calibration finished, band and code final
-  output logic             valid,        // at done: the margin check passed
-  output logic             oor,          // at done: the target is out of reach (no band reaches it)
-  // window report, registered with win_stb (read by the logic bench; nothing in the design uses it)
-  output logic             win_stb,      // one cycle at each window's end
-  output logic [CNT_W:0]   win_cnt,      // the window's count, half-counts of fcnt
+  output logic             done,         // one cycle, codes final
+  output logic             valid,        // margin check passed
+  output logic             oor,          // target out of reach
+  // window report, bench only
+  output logic             win_stb,      // window's end
+  output logic [CNT_W:0]   win_cnt,      // half-counts of fcnt
   output logic [1:0]       win_sel,      // level of the window
   output logic [3:0]       win_band,     // band of the window
   output logic             win_fine      // W_FINE (1) or W_COARSE (0)
@@ -62,16 +34,16 @@ module pll_cal
   logic [6:0]       tmr;
   logic [3:0]       acc;        // search result so far
   logic             b0_kept;    // the bit-0 trial was kept
-  logic [CNT_W:0]   c_last;     // count of the bit-0 trial (W_FINE)
+  logic [CNT_W:0]   c_last;     // bit-0 trial's count
   logic [CNT_W:0]   c_lo;
   logic [1:0]       steps;
   logic             t_only;
-  logic [CNT_W-1:0] sp, sn;     // binary counts at the window's start
+  logic [CNT_W-1:0] sp, sn;     // counts at window start
   logic [CNT_W-1:0] gp_s, gn_s, bp, bn;
-  logic [CNT_W:0]   cnt, cnt_r;      // the window's count so far, and registered
-  logic [CNT_W:0]   cnt_q;           // the ended window's count, held for its decision
-  logic             first;           // first cycle of a window: longc still judges the cycle before it
-  logic [CNT_W-1:0] tot, tot_r, tot_d, dlt;   // both counts, registered, a cycle before, one cycle's count
+  logic [CNT_W:0]   cnt, cnt_r;      // window count, registered
+  logic [CNT_W:0]   cnt_q;           // held for its decision
+  logic             first;           // longc judges the cycle before
+  logic [CNT_W-1:0] tot, tot_r, tot_d, dlt;   // sum, registered, delayed, delta
   logic [5:0]       dcy, d1, d2, dref;
   logic             longc, bad;
   logic [1:0]       retry;
@@ -96,19 +68,19 @@ module pll_cal
   assign bn  = g2b(gn_s);
   assign cnt = {1'b0, bp - sp} + {1'b0, bn - sn};
 
-  // --- missing reference edges: a cycle that counts twice what the cycles before it did ---
+  // --- missing reference edges ---
   assign tot   = bp + bn;
   assign dlt   = tot_r - tot_d;
   assign dcy   = (dlt > CNT_W'(63)) ? 6'd63 : dlt[5:0];
   assign dref  = (d1 < d2) ? d1 : d2;
   assign longc = (dref >= 6'(MISS_DREF_MIN)) && ({1'b0, dcy} >= {dref, 1'b0} - 7'd1);
 
-  // --- decision flags, on the registered count at a window's end ---
+  // --- decision flags ---
   logic             fine;
   logic [CNT_W:0]   tgt;        // N W / 4
   logic             ge_tgt, ge_r;
   logic [3:0]       acc_nx;
-  logic [CNT_W:0]   c0, c1;     // neighbour check: counts of acc and acc + 1
+  logic [CNT_W:0]   c0, c1;     // counts of acc, acc + 1
   logic [CNT_W:0]   e0, e1;
   logic             e1_lt, e1_lt_r;
   logic signed [12:0] d_nx, d_r;
@@ -126,16 +98,16 @@ module pll_cal
   assign e1    = (c1 >= tgt) ? c1 - tgt : tgt - c1;
   assign e1_lt = (e1 < e0);
 
-  // c_lo + m D <= target <= c_hi - m D, m = MARGIN_PCT / 100, as 100 (target - c_lo) >= MARGIN_PCT D and
-  // 100 (c_hi - target) >= MARGIN_PCT D: the same integers, with shorter sums
+  // margin check, integers
   assign d_nx     = $signed({2'b0, cnt_r}) - $signed({2'b0, c_lo});
   assign md       = 21'(MARGIN_PCT * d_nx);
   assign x_m      = 100 * ($signed({10'b0, tgt}) - $signed({10'b0, c_lo}));
   assign y_m      = 100 * ($signed({10'b0, cnt_r}) - $signed({10'b0, tgt}));
   assign pass     = (d_nx > 0) && (x_m >= md) && (y_m >= md);
-  assign too_fast = (d_nx > 0) && (x_m < md);     // even vlo counts above the target: go slower
-  assign too_slow = (d_nx > 0) && (y_m < md);     // even vhi counts below the target: go faster
+  assign too_fast = (d_nx > 0) && (x_m < md);     // vlo above target: slower
+  assign too_slow = (d_nx > 0) && (y_m < md);     // vhi below target: faster
 
+  // quotient, one bit a cycle
   logic [18:0] trial_prod;
   logic [5:0]  q_try;
   assign q_try      = q | (6'd1 << bit_i);
@@ -147,6 +119,7 @@ module pll_cal
 
   assign busy     = (phase != P_IDLE);
 
+  // --- sequence ---
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       stage   <= S_B3;
@@ -237,7 +210,7 @@ module pll_cal
             if (longc && !first) bad <= 1'b1;
             if (tmr != '0) tmr <= tmr - 1'b1;
             else if ((bad || longc) && retry != 2'(MISS_RETRY)) begin
-              retry <= retry + 2'd1;                // a reference edge went missing: count again
+              retry <= retry + 2'd1;                // missing edge: count again
               phase <= P_WAIT;
               tmr   <= 7'(WIN_GAP_CYC - 1);
             end else begin
@@ -274,7 +247,7 @@ module pll_cal
                   stage <= S_LO;
                   sel   <= VLO;
                   begin phase <= P_WAIT; tmr <= 7'(SETTLE_CYC - 1); end
-                end else begin                    // count the neighbour not yet counted
+                end else begin                    // count the other neighbour
                   band  <= ge_r ? acc_nx + 4'd1 : acc_nx;
                   stage <= S_NB;
                   begin phase <= P_WAIT; tmr <= 7'(WIN_GAP_CYC - 1); end
@@ -303,8 +276,7 @@ module pll_cal
                   begin phase <= P_WAIT; tmr <= 7'(SETTLE_CYC - 1); end
                 end else begin
                   valid <= pass_r;
-                  // out of reach: even the fastest band at vhi counts below the target, or the
-                  // slowest at vlo above it (a full calibration; a trim-only one keeps its band)
+                  // out of reach: no band can lock
                   oor   <= !t_only && ((slow_r && band == 4'd0) || (fast_r && band == 4'd15));
                   sel   <= VMID;
                   phase <= P_DIV;

@@ -1,18 +1,13 @@
-// pll_fcnt_dom: the fcnt clock domain (fcnt = ck/8 from the divider). Two Gray counters, one on each
-// edge of fcnt, so that their sum resolves ck/4 (the design review, D4); and the reference-loss
-// monitor: the ref domain toggles ref_tog on every reference edge, the toggle is synchronised here,
-// and LOSS_FCNT fcnt cycles with no toggle seen confirm a loss (lost_f). The first toggle seen again
-// clears lost_f. The monitor needs no reference edge to act: lost_f clears the lock flag and sets the
-// pump hold asynchronously in the ref domain (the second review, R1).
+// The fcnt domain: two Gray counters and the reference-loss monitor.
 module pll_fcnt_dom
   import pll_pkg::*;
 (
   input  logic             fcnt,
-  input  logic             enable,     // asynchronous, active high: low resets the domain
-  input  logic             ref_tog,    // from the ref domain: toggles on every reference edge
-  output logic [CNT_W-1:0] gray_p,     // count of rising fcnt edges, Gray coded
-  output logic [CNT_W-1:0] gray_n,     // count of falling fcnt edges, Gray coded
-  output logic             lost_f      // confirmed reference loss (a flop output: no glitch)
+  input  logic             enable,     // low resets the domain
+  input  logic             ref_tog,    // toggles each ref edge
+  output logic [CNT_W-1:0] gray_p,     // rising edges, Gray
+  output logic [CNT_W-1:0] gray_n,     // falling edges, Gray
+  output logic             lost_f      // confirmed loss, a flop
 );
   logic rst_n;
   logic tog_s, tog_d, seen;
@@ -20,12 +15,14 @@ module pll_fcnt_dom
 
   pll_rst_sync u_rst (.clk(fcnt), .arst_n(enable), .rst_n(rst_n));
 
+  // counters on both edges: ck / 4
   pll_gray_cnt #(.NEG(1'b0)) u_cnt_p (.clk(fcnt), .rst_n(rst_n), .gray(gray_p));
   pll_gray_cnt #(.NEG(1'b1)) u_cnt_n (.clk(fcnt), .rst_n(rst_n), .gray(gray_n));
 
+  // loss monitor
   pll_sync u_tog (.clk(fcnt), .rst_n(rst_n), .d(ref_tog), .q(tog_s));
 
-  assign seen = tog_s ^ tog_d;   // one reference edge seen this fcnt cycle
+  assign seen = tog_s ^ tog_d;   // a ref edge seen
 
   always_ff @(posedge fcnt or negedge rst_n) begin
     if (!rst_n) begin

@@ -1,18 +1,17 @@
-// pll_gray_cnt: a free-running Gray counter on one edge of clk (NEG = 1: the falling edge). The
-// registered Gray output changes one bit an edge, so the ref domain can sample it through a plain
-// synchroniser and read either the old or the new count, never a mix.
+// Free-running Gray counter on one edge of clk.
 module pll_gray_cnt #(
   parameter int WIDTH = pll_pkg::CNT_W,
-  parameter bit NEG = 1'b0
+  parameter bit NEG = 1'b0          // 1: falling edge
 ) (
   input  logic             clk,
   input  logic             rst_n,
-  output logic [WIDTH-1:0] gray
+  output logic [WIDTH-1:0] gray     // registered: one bit an edge
 );
   logic [WIDTH-1:0] bin, bin_nx;
 
   assign bin_nx = bin + 1'b1;
 
+  // one counter, on either edge
   generate
     if (NEG) begin : g_neg
       always_ff @(negedge clk or negedge rst_n) begin

@@ -1,31 +1,27 @@
-// pll_logic: the logic of misty-lock (the plan (architecture), Logic; doc/logic.md), top level.
-// Two clock domains: ref (sequencer, search, trim, lock detection, registers) and fcnt (Gray counters
-// on both edges, the reference-loss monitor). Every crossing goes through pll_sync, pll_rst_sync or
-// pll_return_sync. Port names follow the pins of top/pll.spice, except where SystemVerilog reserves
-// the word: ref_clk is `ref`, frc is `force`, frcb is `forceb`.
+// Top level of the PLL logic.
 module pll_logic
   import pll_pkg::*;
 (
-  input  logic        ref_clk,    // reference, 50 MHz (pin ref)
+  input  logic        ref_clk,    // pin ref, 50 MHz
   input  logic        fcnt,       // ck / 8 from the divider
-  input  logic        win,        // pfd lock window: high while the edges lie within 300 ps
+  input  logic        win,        // pfd: edges within 300 ps
   input  logic        late,       // pfd late guard
-  input  logic        enable,     // low: everything off and cleared (asynchronous)
-  input  logic        standby,    // high: analog off, band and code kept
-  // register port (ref domain)
-  input  logic        rst_n,      // power-on reset of the register block, active low
+  input  logic        enable,     // low: all off, cleared
+  input  logic        standby,    // analog off, codes kept
+  // register port
+  input  logic        rst_n,      // register power-on reset
   input  logic        reg_we,
   input  logic [1:0]  reg_addr,
   input  logic [15:0] reg_wdata,
   output logic [15:0] reg_rdata,
-  // to the analog blocks (top/pll.spice)
+  // to the analog blocks
   output logic        en,
   output logic [3:0]  band,
   output logic [5:0]  code,
   output logic        hold,
   output logic        frc,        // pin force
   output logic        frcb,       // pin forceb
-  output logic [1:0]  sel,        // 0 vlo 0.30 VDD, 1 vmid 0.50 VDD, 2 vhi 0.70 VDD
+  output logic [1:0]  sel,        // 0 vlo, 1 vmid, 2 vhi
   output logic        p2,
   output logic        p1,
   output logic        p0,         // M = 8 + 4 p2 + 2 p1 + p0
@@ -35,7 +31,7 @@ module pll_logic
   output logic        clr,
   // status pins
   output logic        lock,
-  output logic        ref_lost    // confirmed reference loss, straight from the fcnt monitor (R1)
+  output logic        ref_lost    // the monitor's flop
 );
   logic             rst_r_n;
   logic             ref_tog;
@@ -55,7 +51,7 @@ module pll_logic
   logic [1:0]       win_sel;
   logic [3:0]       win_band;
 
-  // --- ref domain reset and the reference toggle for the monitor ---
+  // --- ref reset and ref toggle ---
   pll_rst_sync u_rst (.clk(ref_clk), .arst_n(enable), .rst_n(rst_r_n));
 
   always_ff @(posedge ref_clk or negedge rst_r_n) begin
@@ -84,7 +80,7 @@ module pll_logic
     .wr_m(wr_m), .wr_band(wr_band), .sticky_clr(sticky_clr)
   );
 
-  // M reaches the divider one cycle after the write, when arm has already dropped (D6)
+  // M a cycle after arm drops
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) m_app <= 3'd2;
     else        m_app <= msel;
@@ -101,7 +97,8 @@ module pll_logic
     .win_stb(win_stb), .win_cnt(win_cnt), .win_sel(win_sel), .win_band(win_band), .win_fine(win_fine)
   );
 
-  // --- sequencer, lock detection (a CTRL write's own BAND_OVR decides the calibration it starts) ---
+  // --- sequencer, lock detection ---
+  // band_ovr: a CTRL write's own bit
   pll_seq u_seq (
     .clk(ref_clk), .rst_n(rst_r_n), .lost_f(lost_f), .lost_r(lost_r),
     .standby_s(standby_s), .win_s(win_s), .late_s(late_s),

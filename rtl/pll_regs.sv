@@ -1,16 +1,4 @@
-// pll_regs: the register block, a synchronous write/read port in the ref domain.
-//   addr 0 CTRL   rw  [2:0] MSEL = M - 8 (p2 p1 p0; reset 2: M = 10), [3] BAND_OVR (every calibration
-//                     trims the BAND register's band, no search), [4] PUMP_OVR (the pump takes the PUMP
-//                     register's code). Any write of CTRL is a write of M: search and trim restart.
-//   addr 1 BAND   rw  [3:0] band to trim; a write restarts the trim on it (no search, no band step).
-//                 r   [7:4] band in use
-//   addr 2 PUMP   rw  [5:0] pump code override (used while PUMP_OVR).
-//                 r   [13:8] trimmed code (read-back)
-//   addr 3 STATUS r   [0] locked, [1] ref_lost, [2] cal_done, [3] codes_valid, [4] sticky loss of lock,
-//                     [5] target out of reach, [11:8] sequencer state;  w  [4] write 1 to clear the sticky bit
-// Read data is registered: rdata holds the register at the address presented at the previous edge.
-// Writes while a reference loss is seen (lost_r) are not taken. The register block has its own reset
-// (rst_n, power-on), so M and the overrides survive enable low.
+// Register block on the ref clock.
 module pll_regs (
   input  logic        clk,           // ref
   input  logic        rst_n,         // power-on reset, asynchronous, active low
@@ -38,12 +26,14 @@ module pll_regs (
 );
   localparam logic [1:0] A_CTRL = 2'd0, A_BAND = 2'd1, A_PUMP = 2'd2, A_STATUS = 2'd3;
 
+  // write strobes, none during a loss
   logic take;
   assign take       = we && !lost_r;
   assign wr_m       = take && (addr == A_CTRL);
   assign wr_band    = take && (addr == A_BAND);
   assign sticky_clr = take && (addr == A_STATUS) && wdata[4];
 
+  // registers
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       msel     <= 3'd2;
@@ -62,6 +52,7 @@ module pll_regs (
     end
   end
 
+  // read data, registered
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) rdata <= '0;
     else begin

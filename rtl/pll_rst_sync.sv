@@ -1,6 +1,4 @@
-// pll_rst_sync: asynchronous assertion, synchronous release. rst_n falls with arst_n at once (no clock
-// needed) and rises STAGES clk edges after arst_n rises, so every flop of the domain leaves reset on
-// one edge. Used for `enable` into both clock domains.
+// Reset synchroniser: asynchronous assertion, synchronous release.
 module pll_rst_sync #(
   parameter int STAGES = pll_pkg::SYNC_STAGES
 ) (

@@ -1,34 +1,18 @@
-// pll_seq: the start-up sequencer, lock and loss-of-lock detection, the late-guard handling (the
-// design review, D6), the lock timeout (the second review, R2), the restart of calibration after a
-// reference loss during it (R3) and the codes-valid bit (R4). Clock: ref.
-//
-//   OFF --> START (bias and ring start, START_CYC; vctrl forced to vmid)
-//             |-- codes valid after standby --> CLOSE
-//             '-- otherwise --> CAL (pll_cal: search and trim) --> CLOSE (vmid, SETTLE_CYC)
-//   CLOSE --> ACQ (loop closed; LOCK_CYC cycles of win high) --> LOCK (arm high, clr low)
-//   LOCK --UNLOCK_CYC cycles of win low--> ACQ;  LOCK --late not confirmed as a loss--> REALIGN --> ACQ
-//   ACQ --LOCK_TIMEOUT_CYC cycles without lock--> CAL (full calibration)
-//   CAL --target out of reach--> NOREACH (pump held, filter forced, lock low) until a write, standby,
-//   enable low or a reference loss
-//   any --confirmed loss seen (lost_r)--> LOST --edges back--> REALIGN (closed-loop states) or CAL (R3)
-//   any --standby--> STBY (analog off, band and code kept) --exit--> START
-//   enable low: OFF at once, everything cleared (asynchronous reset).
-// Every output is a flop, decoded from the next state, so no pin glitches. The lock flag (and arm)
-// is cleared and the pump hold set by lost_f asynchronously, with no ref edge needed (R1).
+// Start-up sequencer, lock detection and loss handling.
 module pll_seq
   import pll_pkg::*;
 (
   input  logic       clk,            // ref
   input  logic       rst_n,          // enable, synchronised release
-  input  logic       lost_f,         // confirmed reference loss, fcnt domain (asynchronous here)
-  input  logic       lost_r,         // the same, seen in the ref domain until RETURN_SYNC after return
+  input  logic       lost_f,         // confirmed loss, asynchronous
+  input  logic       lost_r,         // the loss, ref domain
   input  logic       standby_s,      // synchronised inputs
   input  logic       win_s,
   input  logic       late_s,
-  input  logic       wr_m,           // register writes (none are taken during a loss)
+  input  logic       wr_m,           // register writes
   input  logic       wr_band,
-  input  logic       band_ovr,       // CTRL: band from the BAND register, no search
-  input  logic       sticky_clr,     // STATUS write of 1 to the sticky bit
+  input  logic       band_ovr,       // trim BAND's band only
+  input  logic       sticky_clr,     // STATUS bit 4 written 1
   input  logic       cal_done,
   input  logic       cal_valid,
   input  logic       cal_oor,
@@ -37,15 +21,15 @@ module pll_seq
   output logic       cal_abort,
   output logic       en,             // analog blocks on
   output logic       hold,           // pump off
-  output logic       frc,            // filter forced to the bias tap (force)
-  output logic       frcb,           // its complement (forceb)
+  output logic       frc,            // pin force
+  output logic       frcb,           // pin forceb
   output logic       rst_pd,         // div_rst and pfd_rst
   output logic       clr,            // clears the pfd's late guard
-  output logic       lock,           // lock flag; arm is this flag
+  output logic       lock,           // lock flag, also arm
   output logic       codes_valid,
   output logic       cal_done_st,
-  output logic       sticky_lol,     // sticky loss of lock (and of the reference)
-  output logic       no_reach,       // calibration ended with the target out of reach
+  output logic       sticky_lol,     // sticky loss of lock
+  output logic       no_reach,       // target out of reach
   output logic [3:0] state_o
 );
   typedef enum logic [3:0] {
@@ -54,10 +38,10 @@ module pll_seq
   } st_t;
 
   st_t        state, state_d;
-  logic [8:0] tmr, tmr_d;                 // START_CYC, SETTLE_CYC, LOCK_TIMEOUT_CYC, REALIGN_CYC
+  logic [8:0] tmr, tmr_d;                 // up to LOCK_TIMEOUT_CYC
   logic [6:0] lcnt, lcnt_d;               // consecutive win high
   logic [2:0] ucnt, ucnt_d;               // consecutive win low
-  logic       warm, warm_d;               // START leads to CLOSE: codes valid at standby exit
+  logic       warm, warm_d;               // warm start, no calibration
   logic       res_closed, res_closed_d;   // loss seen in a closed-loop state
   logic       res_start, res_start_d;     // loss seen during START
   logic       tpend, tpend_d;             // BAND written during START: trim only
@@ -68,6 +52,7 @@ module pll_seq
   assign no_reach  = (state == NOREACH);
   assign closed_st = (state == CLOSE) || (state == ACQ) || (state == LOCK) || (state == REALIGN);
 
+  // --- next state ---
   always_comb begin
     state_d       = state;
     tmr_d         = (tmr != '0) ? tmr - 1'b1 : '0;
@@ -83,7 +68,7 @@ module pll_seq
     cal_start     = 1'b0;
     cal_trim_only = band_ovr;
     cal_abort     = 1'b0;
-    if (wr_m || wr_band) cv_d = 1'b0;    // R4: any write of M or BAND makes the codes stale
+    if (wr_m || wr_band) cv_d = 1'b0;    // a write: codes stale
     if (state == OFF) begin
       if (standby_s) state_d = STBY;
       else           state_d = START;
@@ -99,10 +84,10 @@ module pll_seq
       res_start_d  = (state == START);
       lol_set      = (state == LOCK);
     end else if ((wr_m || wr_band) && state != STBY && state != LOST) begin
-      if (state == START) begin           // the ring is still starting: calibrate when it has
+      if (state == START) begin           // ring still starting
         warm_d  = 1'b0;
         tpend_d = wr_m ? 1'b0 : 1'b1;
-      end else begin                      // M: search and trim; BAND: trim only; arm drops now
+      end else begin                      // M: search; BAND: trim only
         state_d       = CAL;
         cal_start     = 1'b1;
         cal_trim_only = band_ovr || !wr_m;
@@ -140,7 +125,7 @@ module pll_seq
           if (win_s && lcnt == 7'(LOCK_CYC - 1)) begin
             state_d = LOCK;
             ucnt_d  = '0;
-          end else if (tmr == '0) begin   // R2: not locked in time: full calibration
+          end else if (tmr == '0) begin   // lock timeout: recalibrate
             state_d   = CAL;
             cal_start = 1'b1;
             cd_d      = 1'b0;
@@ -149,7 +134,7 @@ module pll_seq
         end
         LOCK: begin
           ucnt_d = win_s ? '0 : ucnt + 1'b1;
-          if (late_s) begin               // D6: a late the monitor did not confirm: realign
+          if (late_s) begin               // unconfirmed late: realign
             state_d = REALIGN;
             tmr_d   = 9'(REALIGN_CYC - 1);
             lol_set = 1'b1;
@@ -165,14 +150,14 @@ module pll_seq
           tmr_d   = 9'(LOCK_TIMEOUT_CYC - 1);
           lcnt_d  = '0;
         end
-        LOST: if (!lost_r) begin          // edges back, RETURN_SYNC cycles seen
+        LOST: if (!lost_r) begin          // edges back
           if (res_closed) begin
             state_d = REALIGN;
             tmr_d   = 9'(REALIGN_CYC - 1);
           end else if (res_start) begin
             state_d = START;
             tmr_d   = 9'(START_CYC - 1);
-          end else begin                  // R3: the search restarts; no window of the loss is used
+          end else begin                  // search again
             state_d   = CAL;
             cal_start = 1'b1;
             cd_d      = 1'b0;
@@ -182,7 +167,7 @@ module pll_seq
         STBY: if (!standby_s) begin
           state_d = START;
           tmr_d   = 9'(START_CYC - 1);
-          warm_d  = cv_d;                 // R4: skip search and trim only with valid codes
+          warm_d  = cv_d;                 // warm only if codes valid
         end
         default: ;
       endcase
@@ -226,7 +211,7 @@ module pll_seq
     end
   end
 
-  // --- lock flag: cleared asynchronously by a confirmed loss (R1) ---
+  // --- lock flag, cleared by a loss ---
   logic lock_arst_n;
   assign lock_arst_n = rst_n & ~lost_f;
   always_ff @(posedge clk or negedge lock_arst_n) begin
@@ -234,7 +219,7 @@ module pll_seq
     else              lock <= (state_d == LOCK);
   end
 
-  // --- pump hold: set asynchronously by a confirmed loss ---
+  // --- pump hold, set by a loss ---
   logic hold_aset;
   assign hold_aset = ~rst_n | lost_f;
   always_ff @(posedge clk or posedge hold_aset) begin
@@ -242,8 +227,8 @@ module pll_seq
     else           hold <= (state_d != ACQ) && (state_d != LOCK);
   end
 
-  // --- sticky loss of lock: set by a loss of lock and asynchronously by a confirmed loss ---
-  // one asynchronous input only (lost_f); enable low clears it on the next ref edge
+  // --- sticky loss of lock ---
+  // lost_f the only asynchronous input
   always_ff @(posedge clk or posedge lost_f) begin
     if (lost_f)       sticky_lol <= 1'b1;
     else if (!rst_n)  sticky_lol <= 1'b0;

@@ -1,9 +1,8 @@
-// pll_sync: a multi-flop synchroniser of a level (or of a Gray count, whose bits change one at a time)
-// into the clock domain of clk. RST_VAL is the value held while rst_n is low.
+// Multi-flop synchroniser of a level or a Gray count.
 module pll_sync #(
   parameter int WIDTH = 1,
-  parameter int STAGES = pll_pkg::SYNC_STAGES,   // two flops: metastability settles within one clk period
-  parameter logic [WIDTH-1:0] RST_VAL = '0
+  parameter int STAGES = pll_pkg::SYNC_STAGES,   // settles within one period
+  parameter logic [WIDTH-1:0] RST_VAL = '0      // held in reset
 ) (
   input  logic             clk,
   input  logic             rst_n,

@@ -1,15 +1,5 @@
 #!/usr/bin/env python3
-"""The rule-agreement case of the logic bench: benches/rule.py on the RTL's own counts.
-
-Reads cal_log.txt, written by tb/tb_pll_logic.sv: for each calibration the windows the RTL counted
-(`win band sel W count`, sel 0 vlo, 1 vmid, 2 vhi) and its choice (`end N band code valid`). For every
-complete full calibration (search and trim, not aborted), rule.calibrate() runs with its count()
-answered from those windows, in order: it must ask for the same windows in the same order (the one
-repeated count, of the neighbour check, is the bit-0 trial's), and choose the same band, code and
-validity. Prints one line (PASS or MISS) and `rule_failures = N`; exits non-zero if the log is missing
-or holds no calibration.
-Usage: python3 tb/rule_check.py cal_log.txt
-"""
+"""Rule agreement: benches/rule.py on the RTL's own window counts."""
 import os
 import sys
 
@@ -33,7 +23,7 @@ def check(block, n, band, code, valid):
             seen[b, lev, ww] = c
             return c
         if (key[0], key[1], w) in seen and key[1] == "mid" and w == rule.W_FINE:
-            return seen[key[0], key[1], w]      # the neighbour check's repeated count
+            return seen[key[0], key[1], w]      # neighbour check's repeat
         raise Mismatch(f"rule asks for band {key[0]} {key[1]} W={w}, RTL counted {wins[:1]}")
 
     saved = rule.count

@@ -1,19 +1,4 @@
-// tb_pll_logic: the logic bench of misty-lock. Runs under Verilator (--binary --timing) and Icarus
-// (-g2012). A behavioural loop stands in for the analog blocks:
-//  - ring: ck frequency by band and control voltage from the tt tuning table of the oscillator bench
-//    (tests/cases/osc_tt.svh, generated), flat beyond the table's ends; fcnt = ck / 8 toggles every
-//    4 ck periods while en is high. Knobs: fscale (a drift of the whole ring), kv_lo and kv_hi (gain
-//    below and above vmid as a share of the table's: a bent tuning curve), ring_phase (count phase at
-//    start, a share of a half period of fcnt).
-//  - vctrl: forced: first order to the selected tap (tau 60 ns); closed loop (not hold, not force,
-//    no late): first order to the band's lock point (tau 0.2 us), the divided-edge phase error too;
-//    held: droops 0.25 mV/us.
-//  - pfd: win high on a reference edge when the loop is closed, not in reset, the frequency error is
-//    under 0.05% and the phase error under 0.3 ns; a missing reference edge with arm high sets late
-//    1.5 ns after it, until clr. div_rst's release puts the phase error within one ring period.
-// It prints one line per case (PASS or MISS), the failures, and 'N passed, N failed'. The window
-// counts and choices of every calibration go to cal_log.txt, which tb/rule_check.py runs through
-// benches/rule.py (the rule-agreement case).
+// Logic bench: the RTL in a behavioural loop.
 `timescale 1ns / 1ps
 module tb_pll_logic;
   import pll_pkg::*;
@@ -21,7 +6,7 @@ module tb_pll_logic;
 
   // ---------------- DUT ----------------
   logic        ref_clk = 1'b0, fcnt = 1'b0, win = 1'b0, late = 1'b0;
-  logic        enable, rst_n;              // X until 1 ns, then low: power-up, a falling edge for the resets
+  logic        enable, rst_n;              // X, then low: a reset edge
   logic        standby = 1'b0, reg_we = 1'b0;
   logic [1:0]  reg_addr = 2'd0;
   logic [15:0] reg_wdata = 16'd0;
@@ -32,8 +17,7 @@ module tb_pll_logic;
   wire  [1:0]  sel;
 
 `ifdef GATE
-  // the synthesised netlist drives the loop; the RTL beside it, on the same inputs, gives the probes,
-  // and every output of the two is compared at each ref edge's middle (case netlist_matches_rtl)
+  // netlist drives, RTL probes
   `define PROBE rtl
   pll_logic_gate dut (
 `else
@@ -78,7 +62,7 @@ module tb_pll_logic;
   end
 `endif
 
-  // sequencer states and calibration stages (pll_seq, pll_cal)
+  // states and stages
   localparam int S_OFF = 0, S_START = 1, S_CAL = 2, S_CLOSE = 3, S_ACQ = 4, S_LOCK = 5,
                  S_REALIGN = 6, S_LOST = 7, S_STBY = 8;
   localparam int C_B3 = 0, C_NB = 4, C_LO = 5, C_HI = 6;
@@ -89,7 +73,7 @@ module tb_pll_logic;
 
   // ---------------- behavioural loop ----------------
   localparam real TREF = 20.0;        // ns
-  localparam real TAU_F = 60.0;       // forced level (bias buffer on the filter)
+  localparam real TAU_F = 60.0;       // forced level
   localparam real TAU_L = 200.0;      // closed loop
   localparam real DROOP = 0.25e-3;    // V/us on hold
   localparam real FTOL = 5.0e-4;      // win: frequency error
@@ -99,7 +83,7 @@ module tb_pll_logic;
   bit  ref_on = 1'b1, win_block = 1'b0, ref_missing = 1'b0;
   int  skip_n = 0;
   real t_last_ref = 0.0;
-  int unsigned rnd = 32'd12345;       // fixed seed, the same sequence in both simulators
+  int unsigned rnd = 32'd12345;       // fixed seed
 
   function automatic real urand();
     rnd = rnd * 32'd1103515245 + 32'd12345;
@@ -129,7 +113,7 @@ module tb_pll_logic;
     return 2.0 * mdiv() * 0.05;
   endfunction
 
-  function automatic real vlock(int b);         // the band's lock point; a rail if out of reach
+  function automatic real vlock(int b);         // lock point, or a rail
     real lo, hi, mid;
     if (ftarget() < fr(b, 0.5)) return 0.3;
     if (ftarget() > fr(b, 1.3)) return 1.5;
@@ -155,7 +139,7 @@ module tb_pll_logic;
     return (x < 0.0) ? -x : x;
   endfunction
 
-  task automatic loop_tick();                   // once a reference period, 1 ns after the edge
+  task automatic loop_tick();                   // 1 ns after each ref edge
     real vs;
     if (clr) late = 1'b0;
     if (en) begin
@@ -173,7 +157,7 @@ module tb_pll_logic;
           absr(ferr()) < FTOL && absr(ph) < PTOL;
   endtask
 
-  // reference: 50 MHz; ref_on low stops it, skip_n drops single edges, ret_shift moves its phase
+  // reference, 50 MHz
   always begin
     ref_missing = !(ref_on && skip_n == 0);
     if (!ref_missing) begin
@@ -198,7 +182,7 @@ module tb_pll_logic;
   always @(posedge clr) late = 1'b0;
   always @(negedge div_rst) ph = urand() / fr(band, vctrl);
 
-  // ring: fcnt toggles every 4 ck periods while en is high
+  // ring: fcnt = ck / 8
   always begin
     if (!en) begin
       @(posedge en);
@@ -215,7 +199,7 @@ module tb_pll_logic;
   bit  search_seen = 1'b0, trim_only_seen = 1'b0;
   int  cal_starts = 0;
   int  n_timeout = 0;
-  int  n_recount = 0;                 // windows counted again for a missing reference edge
+  int  n_recount = 0;                 // windows counted again
 
   always @(posedge ref_clk) begin
     if (`PROBE.u_seq.cal_start) begin
@@ -313,7 +297,7 @@ module tb_pll_logic;
     end
   endtask
 
-  // a locked loop holds its lock for hold_ns
+  // lock held for hold_ns
   task automatic stays_locked(input real hold_ns, output bit ok);
     real t0;
     t0 = $realtime;
@@ -324,7 +308,7 @@ module tb_pll_logic;
     end
   endtask
 
-  // enable low, fresh ring and reference, M written, enable high
+  // fresh start at M
   task automatic fresh(input int m, input real scale, input real phase, input real kvlo);
     enable = 1'b0;
     standby = 1'b0;
@@ -361,7 +345,7 @@ module tb_pll_logic;
     ok = ok && lock;
   endtask
 
-  // the code the trim aims at, from the ring's true frequencies: K N / D with D exact
+  // trim's aim: K N / D, exact
   function automatic real code_ideal(int b);
     real d;
     d = (fr(b, 0.70 * OSC_VDD) - fr(b, 0.30 * OSC_VDD)) * 1.0e9 * W_FINE / (4.0 * FREF_HZ);
@@ -392,7 +376,7 @@ module tb_pll_logic;
     end
   endtask
 
-  // D4: search and trim over count phase and the target's place between bands
+  // search and trim, phase and place
   task automatic case_d4(input int m);
     bit ok, all_ok;
     real vs, ratio, worst_ratio, t;
@@ -434,10 +418,7 @@ module tb_pll_logic;
                      npts, nvalid, bmin, bmax, nsteps, worst_ratio, nrec, bad));
   endtask
 
-  // The ring scale that puts a band's frequency at vmid (the table's 0.5 VDD point) at M = 10's target
-  // times (1 + rel): with rel > 0 the slowest band still over the target, with rel < 0 the fastest band
-  // under it. The D4 cases below build their geometry from the tuning table this way, so they keep
-  // testing the same place against a band whatever the ring's table.
+  // ring scale: nearest band at vmid, target x (1 + rel)
   function automatic real d4_scale(input real rel);
     real tgt, best;
     int b;
@@ -450,11 +431,8 @@ module tb_pll_logic;
     return tgt * (1.0 + rel) / best;
   endfunction
 
-  // D4: the band-step fallback, on a bent tuning curve (gain below or above vmid cut to a fifth), so
-  // that the band the search finds fails the trim's margin check; dir +1: a step to a slower band is
-  // expected, -1: to a faster one, 0: the target lies at the margin's edge (a step or none). The scale
-  // comes from d4_scale: the search's band 2% over the target (slower), 1% under it (faster), 0.04% under
-  // it (at the margin), as the first tuning table placed them.
+  // band-step fallback, bent tuning curve
+  // dir +1 slower, -1 faster, 0 at the margin
   task automatic case_d4_fallback(input real scale, input real kvlo, input real kvhi, input int dir);
     bit ok, step_ok;
     real vs;
@@ -538,7 +516,7 @@ module tb_pll_logic;
     @(negedge ref_clk);
     ref_on = 1'b0;
     #20000;
-    ret_shift = 2.5 * k;                // the return phase: k/8 of a reference period
+    ret_shift = 2.5 * k;                // return phase, k/8 period
     ref_on = 1'b1;
     wait_lock(20000.0, ok2, t);
     #2000;
@@ -547,7 +525,7 @@ module tb_pll_logic;
                      2.5 * k, t / 1000.0, band == b0, cal_starts == 0));
   endtask
 
-  // R1: lock flag on a stopped reference
+  // lock flag, reference stopped
   task automatic case_r1(input bit for_good);
     bit ok, ok2, rose_in_loss, lost_pin;
     real t_fall, t_ret, t, tmax;
@@ -587,7 +565,7 @@ module tb_pll_logic;
     end
   endtask
 
-  // R2: drift out of the band's reach while locked; and a loop that cannot lock after calibration
+  // drift while locked; no lock
   task automatic case_r2_drift();
     bit ok, ok2;
     real t;
@@ -595,7 +573,7 @@ module tb_pll_logic;
     lock_at(10, ok);
     b0 = band;
     n_timeout = 0;
-    fscale = 1.2;                       // the ring drifts 20% fast: the band cannot reach 1.0 GHz
+    fscale = 1.2;                       // 20% fast: out of the band
     t = 0.0;
     while (lock && t < 2000.0) begin
       #10;
@@ -622,7 +600,7 @@ module tb_pll_logic;
                                                       n_timeout, t / 1000.0));
   endtask
 
-  // R3: 12 missing reference edges in the vhi window at M = 10
+  // 12 missing edges, vhi window
   task automatic case_r3();
     bit ok, ok2;
     real t;
@@ -637,10 +615,8 @@ module tb_pll_logic;
                      search_seen, band, code, ref_band10, ref_code10));
   endtask
 
-  // missing edges short of a confirmed loss inside a calibration window: the calibration must not end
-  // on a count the gap lengthened: its code within 1 of the one the trim aims at for the band it chose
-  // (the count's phase alone moves it by less: 0.66 at most over the D4 grid), and that band's lock
-  // point inside 0.3..0.7 VDD (a restart, as for R3, is allowed)
+  // missing edges in a window
+  // code within 1 of its aim: phase alone moves it 0.66
   task automatic case_gap_in_window(input int stg, input int nmiss);
     bit ok, ok2, lost_seen;
     real t, vs;
@@ -667,7 +643,7 @@ module tb_pll_logic;
                      lost_seen, search_seen, n_recount, band, code, code_ideal(band), ref_band10, ref_code10, vs, ok2));
   endtask
 
-  // R4: stale codes at standby exit
+  // stale codes at standby exit
   task automatic case_r4_write_m();
     bit ok, ok2;
     real t;
@@ -696,7 +672,7 @@ module tb_pll_logic;
            $sformatf("exit after standby in the trim: full calibration %0d, locked in %0.2f us", search_seen, t / 1000.0));
   endtask
 
-  // reach a sequencer state (or a calibration stage) from a fresh start at M = 10
+  // reach a state from a fresh start
   task automatic reach(input int which, output bit ok);
     ok = 1'b1;
     case (which)
@@ -752,7 +728,7 @@ module tb_pll_logic;
     end
     if (which == 7) begin
       #1000;
-      ref_on = 1'b1;                    // edges return with standby already high
+      ref_on = 1'b1;                    // edges back in standby
     end
     #3000;
     off_ok = !en && hold && !lock && (which == 0 || st == S_STBY);
@@ -843,7 +819,7 @@ module tb_pll_logic;
     real t;
     logic [15:0] r0, r1, r2, r3;
     string det;
-    // with enable low: the register block keeps working on ref
+    // registers with enable low
     enable = 1'b0;
     #200;
     reg_write(2'd0, 16'h001A);
@@ -856,7 +832,7 @@ module tb_pll_logic;
     all_ok = (r0 == 16'h001A) && (r1 == 16'h0005) && (r2 == 16'h002A) && (r3 == 16'h0000);
     det = $sformatf("off: CTRL 0x%0h BAND 0x%0h PUMP 0x%0h STATUS 0x%0h", r0, r1, r2, r3);
     report("reg_rw_while_off", all_ok, det);
-    // band and pump override: BAND 5 trimmed only, PUMP 0x2A on the pump
+    // band and pump override
     @(negedge ref_clk);
     search_seen = 1'b0;
     enable = 1'b1;
@@ -880,7 +856,7 @@ module tb_pll_logic;
            r3[11:8] == S_LOCK,
            $sformatf("CTRL 0x2 written: search ran %0d; CTRL 0x%0h, BAND 0x%0h (in use %0d), PUMP 0x%0h (trimmed %0d), STATUS 0x%0h",
                      search_seen, r0, r1, band, r2, code, r3));
-    // sticky loss of lock after a reference loss, write 1 to clear; a write during the return is not taken
+    // sticky bit, write during a loss
     @(negedge ref_clk);
     ref_on = 1'b0;
     #1000;
@@ -902,8 +878,7 @@ module tb_pll_logic;
   endtask
 
   // ---------------- reset: no unknown output ----------------
-  // from the first ref edge with both resets low (50 ns) to the bench's end; Verilator has no X,
-  // so the case judges in Icarus only
+  // judged in Icarus: Verilator has no X
   int n_unknown_reset = 0, n_unknown_after = 0;
   real t_first_unknown = 0.0;
   always @(negedge ref_clk) begin
@@ -922,10 +897,8 @@ module tb_pll_logic;
   endtask
 
   // ---------------- a calibration that can't succeed ----------------
-  // the ring 10% too slow for the fastest band at the window's top, or 10% too fast for the slowest
-  // at its bottom (x0.53 and x1.81 at M = 10 on the tt table): no band reaches the target; the search ends, STATUS says so
-  // (bit 5, state 9), the pump stays held, the filter forced and the lock flag low, and no further
-  // calibration starts (60 us: over six lock timeouts' time); judged on the pins and the register port
+  // ring 10% beyond band 0 or band 15
+  // 60 us: over six lock timeouts
   task automatic case_out_of_reach(input bit slow, input string name);
     bit ok, held;
     real scale;
@@ -947,7 +920,7 @@ module tb_pll_logic;
         ok = 1'b1;
         if (!frc || frcb) held = 1'b0;
       end else if (ok) begin
-        polls_after++;                    // left the ended state: something started again
+        polls_after++;                    // left the ended state
       end
     end
     report(name, ok && held && polls_after == 0,
