@@ -1,0 +1,593 @@
+# Benches
+
+We keep each bench's stimulus, loads and printed figures here, one section a file; the decks and scripts carry only labels.
+## benches/behav_loop.sp (the loop on the behavioural twins)
+- Run: `make behav-loop` (tools/dev-sim with DEV_CELLDIR=behav), tt, M = 10.
+- Band 6 and code 32 are what the loop bench's rule picked on the twin oscillator (`benches/loop.py --twins all`).
+- vctrl starts 30 mV above the twin's lock point of 0.930 V.
+- Frequency over 50 reference cycles (1 us) near the end: N = 20 periods between divided edges; phase error is
+  the first divided edge after 4.95 us against the first reference edge after it (edges come at whole
+  multiples of 20 ns, so both fall in the same cycle).
+
+## benches/bias_dev.sp (bias cell)
+- The bias sources iref through ammeter Vir into a pump (code 0, both currents dumped, out held at VDD / 2).
+- vforce drives 52 pF of cap_mim_m3_1 (161 x 161 um), so the load follows the corner's capacitance like the
+  filter's C1 + C2 when forced.
+- sel = 00 (vmid) to 2 us, 01 (vlo) from 2 us, 10 (vhi) from 3 us; 100 ps edges.
+- Residual = vforce 0.4 us after a step minus vforce 0.95 us after it (settled value); the static error of
+  each level against its ideal fraction of VDD is printed too.
+- The operating point is taken first with en low (the source's dc value): the supply current when off. en
+  goes low again at 4.2 us in the transient.
+
+## benches/osc_fmax.sp (the ring's top frequency)
+- The fastest band (0) at the top of the control window (VDD - 0.5 V), the point the coverage row band_high
+  reads.
+- One transient from power-up (VDD and en ramp from 0 in 2 ns: the ring must start by itself), 45 ns to
+  settle, then 3 periods of ck timed at VDD/2.
+- Load, step and timing as the tuning-curve deck's (benches/osc.sp) point f_b0_v6_ghz, whose power-up point
+  this is. Step 10 ps: 50 a cycle up to 2 GHz.
+- Load: ck drives the divider's TSPC input and clkbuf's AC-coupled input plus 10 fF of wire; 10 fF of wire
+  on each bias line between the blocks.
+
+## benches/pump_stop.sp (pump off with the reference stopped)
+- The loop locked: ref and fdiv at 50 MHz in phase, arm high, clr low, pump code 32 (64 uA), the pump's
+  output held at 0.9 V by a source that reads its current.
+- The reference's last edge is at 60 ns (two locked cycles after clr falls at 30 ns; the run starts from its
+  operating point, so nothing else needs settling). At the divided edge of 80 ns no reference edge comes, DN
+  stays high, and the late guard (fdiv delayed about 1.2 ns samples DN while no reference edge has come) sets
+  late, which the pump ORs with hold inside the cell.
+- clr is high for the first 30 ns, as the logic holds it while disabled (late has no power-on reset).
+- Printed: pump_off_ns (from that divided edge to the pump current's last passage through 10% of its peak),
+  i_after_2ns_ua (the largest current from 2 ns after the edge to the end), guard_charge_fc (the charge the
+  guard lets through), icp_peak_ua.
+
+## benches/standby.sp (standby current)
+- The whole PLL (top/pll.spice) on one supply VDD, clk_out into the converter's 150 fF. The logic inputs are
+  sources on their own supply, at the levels the logic leaves in standby (Logic, Sequencer: the analog
+  blocks powered down, band and pump codes kept): en = 0 (bias, vtoi, vco off; clkbuf parked), band = 6 and
+  code = 32 (kept codes, mid-range), hold = 1 (pump held), force = 0 / forceb = 1 (filter not forced),
+  sel = 00, M = 10 (p = 010), div_rst = 1, pfd_rst = 1, arm = 0, clr = 1.
+- Two cases in one transient (an operating point alone does not converge at sf: floating dynamic nodes of
+  the divider and the held filter), the worst printed as the figure: reference stopped (ref_in low), supply
+  current averaged from 20 to 40 ns; reference running (ref_in 50 MHz from 40 ns, 200 ps edges, as the 50 ohm
+  pin), averaged over the next two reference periods, 40 to 80 ns.
+- Prints standby_ua (the larger of the two, uA), clk_out_v (the highest level of clk_out over the run, V),
+  and the two cases' currents (standby_stopped_ua, standby_running_ua).
+- Under sign-off the cells come from the netlist; the two levels above are read by the .include lines
+  (relative to the benches folder). With tools/dev-sim, which includes them from the `* top:` lines, the
+  run folder's parent needs a link top -> the project's top/ (Clock buffer notes, Standby).
+
+## benches/vco_floorplan_loads.spice (floorplan wire loads of the ring)
+- The third cut's estimate, before the ring was drawn, kept for the movement comparison only: `make
+  movement` inserts them into a copy of cells/vco.spice (before .ends) and runs the osc bench on that copy,
+  the schematic as drawn, against the extraction's runs. The drawn cell carries none (its extraction holds
+  the real ones).
+- Ring node 12 fF: route between stages about 4 fF, the metal4 strap over the bank's 15 top plates (2.52 um
+  units, no fixed units) about 5 fF, gate stubs of the next stage and the buffer about 3 fF.
+- Switch nets: 0.5 fF of route and drain strap, plus each unit's metal3 bottom plate to substrate, about
+  0.56 fF a unit (plate 2.8 x 2.8 um, 0.14 um of metal3 around the MIM: 7.8 um2 x 12.4 aF/um2 + 11.2 um x
+  41 aF/um from the kit's Magic tech file), so 1.06, 1.62, 2.74, 4.98 fF for 1, 2, 4, 8 units.
+- nb 2 fF: the second stage's 13.6 um of gate in three fingers and their route; xb 1 fF: between the first
+  stage's NMOS and its footer, abutted.
+
+## benches/osc.sp (tuning curves)
+- One transient a band from power-up (VDD and en ramp from 0 in 2 ns: the ring must start by itself), in
+  which vctrl climbs the seven points as a staircase.
+- Point 0 settles 45 ns from power-up (the bias lines at sf, cold and floor current only, need about 40);
+  each later point starts with a 1 ns ramp of vctrl and settles 25 ns (the bias lines' time constant is
+  about 3 ns on the extracted ring: the oscillator notes, one power-up a band). Each point times 3 periods
+  of ck at VDD/2 and averages the supplies over 13 ns; then the next step starts. Step 10 ps: 50 a cycle up
+  to 2 GHz.
+- Prints f_b<band>_v<k>_ghz for vctrl = 0.5, 0.3 VDD, 0.4 VDD, 0.5 VDD, 0.6 VDD, 0.7 VDD, VDD - 0.5
+  (k = 0..6), the ring's supply power p_b<band>_v<k>_mw (vco: ring and first buffer) and vtoi's
+  p_vtoi_v<k>_mw, then the summary figures: fmin, fmax, worst adjacent overlap (share of the wider band's
+  span), largest band step at mid-window, Kv/f extremes over the window (segment slope over its upper
+  frequency), and Kv flatness from 0.3 to 0.7 VDD (largest segment slope against the chord).
+- KLU: at ss the same printed figures as Sparse, 6% faster (Runs, oscillator benches).
+- At 1.71 V the first segment (0.5 V to 0.3 VDD) is 13 mV: too short to time, so Kv/f leaves out segments
+  under 50 mV.
+- A point that did not oscillate or could not be timed stays 0 and fails every summary figure.
+
+## benches/duty.sp (duty cycle at the pin)
+- The sign-off duty bench. vtoi + vco + clkbuf into 150 fF; ck loaded as in the loop: the prescaler (div2)
+  with 10 fF on its output, 10 fF of wire on ck and on each bias line.
+- Untrimmed: band and control voltage are found here, in two transients.
+- A (search): VDD and en ramp from 0 in 2 ns; band 0 at vctrl = VDD/2 (timed from 28 ns), band 8 from 36 ns
+  (timed from 40 ns), then vctrl = 0.6 VDD from 49 ns (timed from 53 ns); 4 periods each.
+  - Band: 1/f is taken as linear in the band code (the bank adds capacitance in equal units), so the code
+    for a target ft is round((1/ft - 1/f0)/d), d = (1/f8 - 1/f0)/8.
+  - Control: vctrl = VDD/2 + ln(ft/fb)/(Kv/f), Kv/f from the vctrl step, fb the predicted frequency of that
+    band at VDD/2, held inside the window 0.5 V to VDD - 0.5 V.
+- B (measure): VDD and en ramp from 0 again; the 1.1 GHz point until 56 ns, duty timed over the 10 whole
+  periods of clk_out after 44 ns (the coupling node of clkbuf settles with about 7 ns); then the 0.9 GHz
+  point (band switched, vctrl ramped in 1 ns at 56 ns), timed over 8 periods after 66 ns.
+- Duty: the high time of clk_out at VDD/2 summed over whole periods, over their length. Printed once for
+  each frequency as duty_pct (each value is judged); informative: band, vctrl, ck frequency, the duty of ck
+  (ring and first buffer) and clkbuf's supply power at each point.
+- Steps: trap, 18 ps (50 a cycle at 1.1 GHz), KLU, no device bypass. Mismatch comes from the corner's header
+  (sign-off's samples); a run keeps its mismatch across the two transients.
+- clkbuf is on its own supply (same ramp), so its power is read alone.
+
+## benches/clkbuf_dev.sp (output buffer)
+- Six copies of clkbuf, each with its own supply (power is per copy), en tied to that supply (running), and
+  its own 150 fF load: f10 (1.0 GHz, input duty 50%), f11 (1.1 GHz, 50%), f10d48, f10d52, f11d48, f11d52
+  (1.0 or 1.1 GHz at 48% or 52%).
+- Input duty is the high time at VDD/2 over the period: pulse width = D x T - 60 ps.
+- The chain inverts (five inversions): output duty = 100 - input duty for an ideal buffer.
+- The coupling node settles with Rf x Cc (about 7 ns); figures come from the cycle ending about 2 periods
+  before 60 ns; settle_ps (change of the output edge over the last cycle) shows it has settled.
+- Steps: 200 a cycle of the faster (1.1 GHz) clock, trap: edge times to well under 1 ps.
+- Figures: duty_pct (output), duty_in_pct (input, a check), delay_rise_in_ps (input rise to output fall),
+  delay_fall_in_ps, rise_ps and fall_ps (20-80%), power_mw (supply, 150 fF included), swing_v, cin_ff
+  (charge ck delivers on its rising edge / VDD), p_idle_mw (input held low: I1 self-biased).
+
+## benches/cp_dev.sp (charge pump with its bias)
+- One bias + cp pair per case, all outs forced together by Bo (out = 0.5 + vsw x (VDD - 1), vsw swept 0 to
+  1, so the sweep spans the control window 0.5 V to VDD - 0.5 V at the corner's supply). Each case's pump
+  current is read by its own ammeter Vm_<case> (positive = into that pump's out, i.e. sunk by the pump).
+- Up cases hold up high (the whole Icp is sourced), dn cases hold dn high. Codes 8, 16, 23, 32, 40, 63: the
+  pump_match row covers 16 to 63, and the loop locks at 23 to 40.
+- Mismatch at each point is (Iup - Idn) / mean(Iup, Idn); the worst over the window is printed per code,
+  and over codes 16 to 63 as cp_mismatch_pct.
+- Leakage cases: code 63 with hold (or late) high and up (or dn) high.
+- The power case (its own supply Vdp): code 32, up and dn low (both currents dumped, as when locked), out at
+  VDD / 2 (vsw = 0.5), vforce at vmid into 1 pF.
+- Late stop: case tl (code 32, up high) gets late from Vlt, rising at 2 ns with a 50 ps edge, out at VDD / 2:
+  late_stop_ns is the time from late crossing 0.9 V to the pump current falling under 10% (a fixed 6.4 uA,
+  10% of the nominal 64 uA).
+- iref: one more bias into a code-0 pump through ammeter Vir.
+
+## benches/div_dev.sp (divider)
+- The divider (top/divider.spice) driven by an ideal clock with 50 ps edges. M = 8 + 4 p2 + 2 p1 + p0 is set
+  by the parameter mdev (the netlist's start value) and, in the control block, by altering the p sources.
+- rst is high from the start and falls (50%) at trel, placed in the middle of a half period of the
+  prescaler's output pq: trel = (6th ck rising edge, 50%) + dp + 0.5 ck period, with dp the ck-to-pq delay
+  (0.15 ns assumed for the first run, then the value measured in it), so the release is half a ck period
+  clear of the pq edges whichever phase the prescaler started in (it has no reset).
+- en is tied high (running): the div2 cells' standby hold (MPH) is off, as in the loop. 10 fF on fdiv and
+  fcnt: the PFD's and the logic's side.
+- Vectors belong to the plot of the analysis that made them: what a later run needs is recomputed after it
+  or kept in a shell variable (set). The clock and the release are changed with alter.
+- A failed measure prints -1 (the figure is then a failure, never a pass).
+
+| Run | Conditions | What it measures |
+|---|---|---|
+| 1 | ck 1.1, 0.9, 1.4 GHz; M = 9, 10, 11 | fdiv rising edges after trel (6 at 1.1 GHz, 4 at the others); ck periods between successive ones (ratio_fF_mM: mean from the 2nd period on, expected 2M; ratio_min/max over those; ratio_first the first, from the reset state); ck periods from trel to the first fdiv rising edge; pq rising edges from trel up to the one that clocks it (rst_to_fdiv_pq, expected M: the reset state is the state just after an fdiv edge); pq's level at trel (1 = high); the delay from the ck rising edge to pq's and to fdiv's rising edge; fcnt's period in ck periods; fdiv's highest level while it is low, between its 2nd fall and 2nd rise, 0.2 ns clear of both edges (fdiv_low_max, a glitch check of the first cell's bn) |
+| 1 (0.9 GHz, M = 11) and 5 | hold | the last cell's register outputs (a, bn in x1.xd2) float while its fi (fo1) is low, the longest at the lowest clock; they are sampled 20 ps before each rising edge of fo1 reaches 10% of VDD (the end of a low phase, before the edge couples in): hold_hi_min is the lowest sample of those that hold a high level, hold_lo_max the highest of those that hold a low level (vdd/2 splits them) |
+| 1b | ck 1.1 GHz; M = 9, 10, 11 | the release one ck period later, in the other half of pq: pq edges and ck periods from it to the first fdiv edge (expected M whichever half rst falls in), and the first period |
+| 2 | ck 1.0 GHz; M = 10 | supply power of the whole divider with fcnt over three fdiv periods, and the ck input's switched capacitance (charge the ideal ck source moves, both edges, over 2 VDD a cycle), whose C VDD^2 f the ring's buffer pays in the loop (ck_drive_uw) |
+| 3 | prescaler fmax | ck stepped up from 1.1 GHz by 0.4 GHz to the first failure, then by 0.1 GHz from the last pass; the prescaler "divides" while pq has exactly one rising edge per two ck periods over 20 ck periods and swings past 10% and 90% of VDD; fmax_presc_ghz is the last pass (the divider is taken to fail above it) |
+| 4 | divider fmax, M = 9, 10, 11 | ck stepped up from 1.4 GHz by 0.4 GHz to the first failure, then by 0.1 GHz from the last pass; a pass is the first three periods (the first from the reset state) each within 0.02 ck periods of 2M; fmax_div_mM_ghz is the last pass. Each step also prints the pq edges from trel to the first fdiv edge (M when the release, half a ck period before a pq edge, is still early enough for that edge; M + 1 when it comes too late for it) |
+| 5 | ck 0.1 GHz, M = 11 (the last cell's fi low for about 100 ns) | ratio and the hold samples as in run 1 |
+| 6 | ck 1.1 GHz, M = 10 | the release's setup time: rst released (50%) 500 to 0 ps before a pq rising edge (five pq periods after the first one after run 1b's last release; the prescaler starts alike in every run at one clock), and the first fdiv rising edge measured from that pq edge in ck periods: 2(M - 1) plus the pq-to-fdiv delay when that edge counts, 2M plus it when the next one is the first |
+
+## benches/div_release.sp (first divided edge after the release)
+- The divider (top/divider.spice) clocked by an ideal ck (50 ps edges) at each M's target, 0.9, 1.0 and
+  1.1 GHz for M = 9, 10, 11 (M set by altering the p sources). rst (div_rst) resets only the three 2/3 cells;
+  the prescaler (div2 on ck) runs on, so where the release falls against its output pq sets the first
+  divided edge. en is tied high, as in the loop while div_rst is high.
+- One transient per M: rst pulses high for 4 ck periods (two pq periods, the reset is direct) from 13 ps and
+  falls NPT + 1 times, the first 4 ck periods + 88 ps after 0; the releases are (2M + 6 + 2 / NPT) ck periods
+  apart, so each falls 2 / NPT ck periods later in the pq period (two ck periods) than the one before: NPT
+  points spread over one prescaler period, and a last release at the first one's phase (repeat: the same
+  first edge) after which rst stays low. rst is low for 2M + 2 ck periods after each release: one fdiv edge.
+- Printed for each M: first_ck_mM_kK, ck periods from the release (rst at 50%) to the first fdiv rising edge
+  (50%), for each point K; their min and max; first_ck_repeat_mM (the last release, at point 0's phase);
+  ratio_mM, ck periods between the 2nd and 3rd fdiv rising edges after the last release (expected 2M);
+  delay_ps_mM, the steady delay from a ck rising edge (50%) to fdiv's rising edge (50%), on the 3rd edge
+  after the last release. A failed measure prints -1.
+- The same release schedule as benches/blocks.py, divider_release, whose releases are 8 + 2 / NPT ck periods
+  apart (the pq phase at each point is the same): there the first edge is taken from fdiv's fall, here it is
+  measured directly at every point.
+- Run: `tools/dev-sim CORNER benches/div_release.sp` (one transient of about 420 to 490 ck periods per M,
+  trap, KLU, 51 steps a ck period; at exactly 50 a 1 GHz run stopped on a too small time step: Divider
+  notes).
+
+## benches/pfd_dev.sp (pfd and refbuf)
+- Copy A: ideal 50 MHz ref (50 ps edges); fdiv offset per pair of cycles by 0, +100, -100, +250, -250, +400,
+  -400, then +-200, +-300, +-350 ps for the window edge (offset = t_fdiv - t_ref: positive means ref leads,
+  so UP is the wide pulse), then 0 again. Each offset runs two cycles and is measured in the second.
+- rst and clr hold both copies reset until 30 ns (released while ref is high; the logic holds clr high while
+  disabled, as late powers up in either state).
+- arm is high on A throughout: no DN in the offset cycles may set late. The reference stops after 625 ns
+  (missing edge at 645 ns, fdiv goes on); clr is high from 670 to 690 ns, across the fdiv edge of 685 ns;
+  after clr falls the still-high DN sets late again at the 705 ns edge.
+- Copy B: ref from refbuf, which is driven through 50 ohm with 200 ps edges (10 fF at its pin and at its
+  output) by the same stopping reference; arm low on B, so late must never set.
+- A second refbuf, on its own supply, on a slow triangle (0 to VDD in 300 ns and back) gives its trip points.
+- Loads: 20 fF on up, upb, dn, dnb (pump switch gates and route), 10 fF on win and late.
+- Measures: reset held by rst (0 to 30 ns); complementary pairs at zero offset (true crossing minus
+  complement crossing, at VDD/2); reset path at zero offset (later flop output qu, qd to the reset rr); guard
+  margin in the -400 ps cycle (fdiv leads, DN 400 ps longer: ld must fall before fl rises); the 300 ps lines
+  (input edge to the window flop clocks, zero-offset cycle); refbuf delay and duty in the cycle of 85 ns;
+  supply power over three zero-offset cycles (44 to 104 ns), pfd A and refbuf.
+
+## benches/flow.sh (the logic's flow bench)
+- Runs the stock OpenROAD flow on rtl/ (flow/config.mk) into build/flow, then the flow's KLayout DRC, times
+  the routed design at both Liberty corners (flow/report.tcl), runs LVS (flow/lvs.tcl: Magic extraction of
+  the GDS, Netgen against the flow's netlist) and the logic bench on the flow's netlist
+  (`benches/logic.sh netlist`).
+- Prints exactly five figure lines; every other line starts with '#'. A figure is printed only where its
+  report was read in full; a flow, tool or parse failure exits non-zero.
+
+| Figure | Meaning |
+|---|---|
+| setup_slack_ns | worst setup slack over the slow and fast corners |
+| hold_slack_ns | worst hold slack over both corners |
+| drc_errors | items in the flow's KLayout report (6_drc.lyrdb) |
+| lvs_errors | Netgen's device, net, pin and property mismatches over every cell compared |
+| netlist_failures | the logic bench's failing cases on 6_final.v under Icarus |
+
+| Use | Effect |
+|---|---|
+| `bash benches/flow.sh build` | the flow and its DRC only (CI starts it before sign-off, beside the benches); the bench then finds them built from the same sources |
+| FLOW_CORES | the flow's threads (default all the cores, `nproc --all`: sign-off sets OMP_NUM_THREADS=1, which plain nproc reports; CI's early build takes 2, beside the benches) |
+| FLOW_WORK | the flow's WORK_HOME (default build/flow) |
+
+- The flow and its DRC run under a lock (WORK_HOME's .lock), and WORK_HOME/built-from holds a digest of what
+  they read (rtl/*.sv, flow/config.mk, flow/constraint.sdc); a flow built from other sources, or left
+  unfinished, is removed and run again. The bench's own scripts (flow/report.tcl, flow/lvs.tcl) run on it
+  every time.
+
+## benches/logic.sh (the logic command bench)
+- Builds the logic bench (tb/tb_pll_logic.sv on rtl/) under Verilator and under Icarus from a clean build
+  folder, runs each, runs the rule-agreement check (tb/rule_check.py: benches/rule.py on each simulator's own
+  window counts), and prints exactly two figure lines, verilator_failures = N and icarus_failures = N.
+- N is the failing cases of the bench plus the rule-agreement case. Every other line starts with '#' (the case
+  lines, prefixed by the simulator). Exits non-zero if a simulator cannot build or run, or if a run does not
+  reach its closing line: a crash is never a zero.
+- The run folder: LOGIC_BUILD, else sign-off's run folder, else build/logic/bench.
+- The Yosys check fails on an inferred latch, a net with more than one driver, or any Yosys warning (ABC's
+  own notes, prefixed "ABC:", are not Yosys warnings); slang must report 0 warnings.
+- On the netlist, the netlist's module is renamed so that the RTL's pll_logic runs beside it (for the
+  probes); zero-delay cell models.
+- The two simulators run at once (each in its own folder); their lines are printed in a fixed order after
+  both have ended. Under sign-off the planted logic faults run this bench after the spec check, beside the
+  model fault only (Runs, CI's budget).
+
+| Use | Effect |
+|---|---|
+| `bash benches/logic.sh` | both simulators |
+| `bash benches/logic.sh synth` | the Yosys check only: read_slang, synth, no latch or multiple driver |
+| `bash benches/logic.sh netlist V` | the bench on the flow's netlist V (module pll_logic) with the kit's cell models under Icarus, the RTL beside it for the probes: netlist_failures = N |
+
+## benches/rule.py (the logic's calibration rule)
+- The loop bench picks band and pump code with exactly this rule, on counts made from the measured ring
+  frequencies, so that the RTL later replaces this file and nothing else in the bench.
+- Counts are in half-counts of fcnt = ck/8 taken on both edges (ck/4 resolution): a window of W reference
+  cycles at ring frequency f gives floor(f W / (4 fref)) half-counts; the target is N W / 4.
+- code = round(K N / D): K sets g = Icp Kv / N = 800 A Hz/V with Iu = 2 uA at 1.8 V: Kv = D 4 fref / (W 0.4
+  VDD), Icp = code Iu, Iu = 2 uA x VDD / 1.8 V, so K = 800 x 0.4 x W x 1.8 V / (4 fref 2 uA) = 92.16,
+  independent of VDD (Iu ~ VDD / R).
+- The rule is the RTL's (rtl/pll_cal.sv), decision for decision: integer comparisons only (a float 0.1 x D
+  misjudges the margin's boundary: 0.1 x 30 > 3), round half up, and no band step after the last retrim. The
+  logic bench's rule-agreement case runs this function on the RTL's own counts.
+- Neighbour check at W = 64: keep whichever of band and band + 1 counts closer to the target.
+
+## benches/leak.py (pump and hold measurements of the model bench, two decks)
+| Function | Returns |
+|---|---|
+| pump_window(run_dir, head, vdd, codes, volts) | up[code][k], dn[code][k]: pump up and down current (A, both positive) with the output held at volts[k]; off[code][k]: the held pump's current into the filter (A, signed; hold high); sw[k]: the lpf force switches' off current into the filter with every capacitor node at volts[k] and vforce at vmid (A, signed; force low); cg[k]: vtoi's input capacitance at vctrl = volts[k] (F), from a 1 MHz AC run |
+| guard_stop(run_dir, head, vdd, v_guard, code_guard) | t_guard: the time from a divided edge with no reference edge to the pump's stop (last passage of abs(i) through 10% of Icp), arm high, code code_guard, the output held at v_guard (s); q_guard: the charge the guard let through (C, negative: DN) |
+
+- pump_window: bias + cp + lpf + vtoi at operating points (.op per voltage and code, alter between them);
+  the lpf with force low has its three nodes held (nz through R2 by cpo), vforce from the bias buffer.
+- guard_stop, a deck of its own: pfd + cp + bias in one transient (5 ps steps, as benches/pump_stop.sp): ref
+  and fdiv at 50 MHz in phase, one comparison at 2 ns, then the divided edge at 22 ns finds no reference
+  edge; clr high for 1 ns.
+- A deck that fails raises blocks.SimulationFailed.
+
+## benches/edges.py (edge times and the loop's figures from an ngspice raw file)
+- Frequency is taken per reference cycle (N output periods between divided edges), never per period, so the
+  reference spur's FM is not read as error. fm_per_period_ppm shows the per-period view beside it.
+- The spur comes from the output's edge times over whole reference cycles: the phase modulation at fref, as a
+  sideband, 20 log10(beta / 2).
+- out_per_cycle: N periods of clk_out from its first rising edge at or after each divided edge (nan where the
+  run ends first). Unlike n / diff(td) it holds none of the divider's own edge-delay changes (at odd M the
+  divided edges alternate by a few ps from cycle to cycle), only the ring's frequency averaged over the cycle.
+- loop_figures: over the whole reference cycles whose divided edges lie in [t_from, t_to]: frequency per
+  reference cycle, the largest and the mean phase error (the static phase offset), the spur, the supply
+  power; and the settling (informative). Too few divided edges in the window (no lock, no oscillation): the
+  figures miss by construction.
+- Settling (informative): the divided edge after which the phase error stays under 100 ps, before the
+  window's end. Per-cycle frequency is left out of it: one time step of edge jitter (20 ps) over a 20 ns
+  cycle is already 1000 ppm.
+
+## benches/pfdcp.py (pfd + cp: charge per reference cycle against the phase error)
+| Function | Arguments and returns |
+|---|---|
+| charge_curve(run_dir, head, vdd, code, vout, phases_s, arm=0, clr=1) | [(phase_s, charge_C), ...] |
+| charge_sweep(...) | the same run, each point a dict: phase_s, charge_C, up_ps and dn_ps (widths of up and dn at VDD/2 in its cycle), late_v (late at the end of its cycle); the point nearest zero also has memory_C: its charge when repeated after the last cycle, minus its own |
+| figures(points, icp_A) | offset_ps (phase where the charge crosses zero), gain_c_per_s (slope of a line through the points within +-50 ps), gain_rel (that slope over icp_A), reset_ps (the narrower of up and dn at the point nearest zero phase) |
+| guard_threshold(run_dir, head, vdd, code, vout, leads_s) | (lead_s or None, points): the late guard: arm high, clr low (after 4 ns high), one cycle per fdiv lead in the given rising order; the smallest lead after whose cycle late is high |
+
+| Argument | Meaning |
+|---|---|
+| run_dir | a folder of its own (created); the deck, its log and .spiceinit go there |
+| head | blocks.deck_head(title, header, netlist): the corner's models and the cells (pfd, cp, bias) |
+| vdd | the corner's supply (V) |
+| code | the pump code, 0..63 (Icp = code x 2 uA) |
+| vout | the voltage the pump output is held at (the lock point), by a source that reads the current |
+| phases_s | phase errors (s); positive = ref leads fdiv, so UP is the wider pulse |
+| charge_C | the charge into the output over that phase error's reference cycle; positive = net UP charge |
+
+- One deck, one transient: ideal ref and fdiv edges of 50 ps into the pfd (no refbuf) at 50 MHz, a settling
+  cycle, then one reference cycle per phase error in rising order (or as given with in_order), then the point
+  nearest zero again (the memory check), with bias (en high, sel 00) and cp at the code, arm and clr levels as
+  given (default: arm low, clr high, the guard off). Logic levels come from blocks.bits / blocks.sources as in
+  the loop bench.
+- Time steps: 10 ps at most from 0.1 ns before the earlier edge of each cycle to 1.6 ns after the later (a
+  grid of breakpoints on a node of its own), 100 ps at most elsewhere (only hold leakage flows there); at ss
+  this agrees with a 5 ps run to 0.005 fC (0.1 ps of phase at 42 uA). No grid point lies within 1 ps of a
+  source corner: two breakpoints a rounding apart stop ngspice ("timestep too small", met in a scratch deck
+  with PWL corners at such a distance). A run that fails raises blocks.SimulationFailed.
+- rst holds both flops reset for the first 4 ns (the operating point leaves them in either state); clr is high
+  with rst (late has no power-on reset: the logic holds clr high while disabled), then as given. 10 fF of wire
+  at the level above on each pfd output and on iref and vforce.
+- Outside sign-off: `benches/pfdcp.py --corner ss [--code 26] [--vout 0.9]` reads
+  build/dev/header_CORNER.spice and cells/, sweeps +-300 ps in 21 points, prints the curve and the figures
+  (pfdcp_offset_ps, pfdcp_gain_ua, pfdcp_reset_ps, ...); `--guard` prints pfdcp_guard_lead_ps from fdiv leads
+  of 300 to 800 ps in 25 ps steps. It exits non-zero when a simulation fails or a point is missing.
+
+## benches/blocks.py (block benches shared by the model bench and the loop bench)
+- Each function writes one plain ngspice deck into its own folder, runs it on one thread and returns what the
+  deck printed. A deck that fails raises SimulationFailed, and the bench exits non-zero.
+
+| Function | What it does |
+|---|---|
+| ngspice | run a deck, check its log for errors |
+| deck_head | title + the corner's header + the netlist (+ levels above from top/) |
+| osc_points | vtoi + vco with the loop's ck load: frequency at (band, vctrl) points |
+| OscSession | the same circuit kept loaded (ngspice pipe mode): only the points a search visits |
+| OscPool | K OscSessions at once |
+| pump_current | bias + cp at a code: up, down and held current into a node at a given voltage |
+| filter_values | each res_high_po and cap_mim_m3_1 of the lpf cell, measured alone at the corner |
+| divider_release | the first fdiv rising edge after div_rst falls, over the prescaler's phase |
+
+- OscSession: the osc_points circuit loaded once into ngspice's pipe mode, so that a search (the logic's band
+  search and trim) measures only the points it visits and pays the models' reading once. Each point is still
+  its own transient from power-up, as in osc_points; points are remembered, never measured twice. Everything
+  ngspice prints goes to RUN_DIR/osc_session.log; any error raises SimulationFailed.
+- OscPool: K OscSessions at once, each in its own folder (RUN_DIR/s0, s1, ...) with the models read once
+  each. freqs(points) spreads a list of points over the sessions and measures them at the same time (one
+  thread a session, each ngspice on one thread). Each point is its own transient from power-up, so a point
+  gives the same frequency in any session: the pool only shortens the wall time.
+- Oscillator points: no device bypass (it runs the ring fast); 60 ns for the bias lines to settle from
+  power-up (the ring's notes: 45 ns at sf), then 20 periods timed.
+- divider_release: head must define the divider (deck_head with tops=("divider",)). The divider at M = mdiv
+  on an ideal ck at f_ck (50 ps edges), en high; rst pulses high for 4 ck periods and falls points + 1 times,
+  each release (8 + 2 / points) ck periods after the one before, so the releases step by 2 / points ck
+  periods through one pq period (the prescaler, which rst does not reset, runs on); after the last, at the
+  first one's phase, rst stays low. Each release's first edge is taken from fdiv's fall, which comes on the
+  first pq rising edge the chain counts (its reset state is the state just after an fdiv edge): fdiv rises
+  M - 1 pq periods after that edge, plus the pq-to-fdiv delay measured after the last release, where the
+  first edge is also measured directly (the two must agree within 0.01 ck periods; benches/div_release.sp
+  measures every point directly). One transient of about 8.1 points + 2 M + 12 ck periods, 51 steps a ck
+  period (at per / 50 a 1 GHz run stopped on the time step), trap, KLU. Returns dict(first_ck (ck periods
+  from the release, rst at 50%, to the first fdiv rising edge, 50%, one a point; the ck-to-fdiv delay
+  included), first_ck_min, first_ck_max (over the points), delay_s (a ck rising edge to fdiv's rising edge,
+  50% each, on the first edge after the last release), direct_ck (that first edge measured directly)).
+
+## benches/noise.py (noise benches of the phase-domain model)
+- Each measuring function writes one plain ngspice deck into its own folder, runs it once on one thread
+  (blocks.ngspice) and returns what the deck printed; any failure raises blocks.SimulationFailed.
+
+| Function | What it measures |
+|---|---|
+| ring_sources | .noise of vtoi (referred to vctrl) and of the ring's starving stacks (their own current noise, PMOS and NMOS side) at the lock point; vtoi's input capacitance |
+| pump_noise | .noise of bias + cp with UP and DN both on (the PFD's reset overlap) at the lock point: output current noise |
+| refbuf_jitter | the reference buffer's timing jitter per edge: .noise 5 mV under its rising trip, referred to the input, over the bandwidth its delay sets, divided by the input slope |
+| ring_isf | charge kicks on ring node n1 at spread phases of one transient of vtoi + vco, against the same transient without kicks: the phase shift per kick gives the ISF |
+
+- .noise always runs on the default solver (KLU breaks .noise); the ISF transient uses trap, 200 steps a ring
+  cycle, and KLU. The .noise span runs from 1 kHz (flicker below the band) to 10 GHz (the white floor near
+  the ring's frequency); sources must be resolved up to 100 MHz (the jitter band ends at 25 MHz).
+- Ring stack copies follow stage 1 of the schematic (cells/vco.spice) as drawn, with its own m times mult; a
+  missing line fails the bench.
+- ring_sources: stacks are copies of one ring stage's conducting half (starving device + its inverter device,
+  on), drain held at VDD/2. Stacks 'a' (three, as the ring's three stages load pbias and nbias) take their
+  gates from vtoi; stacks 'b' take theirs from ideal sources set to vtoi's own op voltages, so 'b' carries
+  only the stacks' own noise. The output of 'a' is (Ip + In) / 3 of one stage; its noise less the stacks' own
+  share ((S_p + S_n) / 3) is vtoi's, and dividing by the gain from vctrl refers it to vctrl. Returns dict(f,
+  s_vtoi_v2 (V^2/Hz at vctrl), s_p_a2, s_n_a2 (A^2/Hz of one stage's PMOS and NMOS stack), i_p, i_n (A, one
+  stage's stack current at VDD/2), gain_a_per_v, c_in (vtoi's input, F), pbias, nbias).
+- Above about 1 GHz pbias's capacitance has filtered vtoi's noise below the stacks' own, and the difference
+  loses its meaning (the stacks' noise also couples back through their gates): vtoi's share is kept at least
+  1e-3 of the stacks' own there. Inside the jitter band it must be clearly positive (over 0.1 of the total).
+- refbuf_jitter, driven as in the loop (50 Ohm, 250 ps ramps): a dc sweep upward gives the static rising trip
+  (the Schmitt stage's output s at VDD/2; a dc sweep starts each point from the last, so hysteresis is kept);
+  a transient gives the input's slope where it passes the trip and the delay from there to out at VDD/2.
+  .noise with the input held delta under the trip (the rising branch, held by .nodeset: out low, s high) gives
+  the noise referred to the input through the Schmitt node s (out sits at its rail there, with no gain),
+  50 Ohm included; integrated from F_START to 1 / (2 delay) (the bandwidth over which the stage sums noise
+  during its edge) and divided by the input slope it gives the jitter. An estimate: it grows as delta grows
+  (0.33 ps at 5 mV, 0.52 ps at 20 mV, tt). Returns dict(sigma_t, v_trip, slope_in, delay, f, s_in_v2, v_rms).
+- ring_isf: one kick every `spacing` + 1/kicks periods, from two transients of the same deck: kicks off
+  (amplitude 0, same breakpoints) and on. Returns dict(phase (rad, from n1's rising VDD/2 crossing), dphi
+  (rad, advance), q (C), period (s), pmos_on (bool: n3 below VDD/2 at the kick, stage 1's PMOS stack
+  conducts)). The ring starts from power-up (uic) and settles for t_settle (60 ns, as the oscillator bench)
+  first. The ck load is the loop's own, as the oscillator bench builds it (blocks.osc_body), with the band and
+  control set here and the vco taken as vco_isf (its ring nodes as ports).
+- PFD_T_ON, the PFD reset overlap (UP and DN both on at zero phase error) by corner, comes from the PFD
+  notes' results table ("UP / DN width at zero offset", mean of the two), from benches/pfd_dev.sp.
+- C3 of the model takes vtoi's gate and the 10 fF vctrl route (top/pll) beside the filter's C3.
+- Outside sign-off (design work): `python3 benches/noise.py --corner tt [--mdiv 10]` takes the header from
+  build/dev/header_CORNER.spice and the cells from cells/, finds band, lock point and pump code as the loop
+  bench does (the logic's rule), runs every bench above and the filter bench, prints the loop figures and the
+  jitter by source, and writes build/model/noise_CORNER/jitter.json for tools/plot_jitter.py.
+
+## benches/loop.py (the model bench and the loop bench: one script, two benches)
+| Command | Bench |
+|---|---|
+| `python3 benches/loop.py model` | the model bench (benches/model_bench.py) |
+| `python3 benches/loop.py loop` | the loop bench |
+| `benches/loop.py loop --corner tt --mdiv 10 [--form whole\|two]` | the loop bench outside sign-off |
+
+- Under sign-off it reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST and works in $SIGNOFF_DIR. At every (corner, M)
+  the loop bench first measures the blocks as the model bench does (ring where the logic's rule looks, pump,
+  filter, charge) and takes band and code by the logic's rule. Then one of two forms (a whole run's deck
+  starts once the ring has given band, code and lock point, beside the other block benches):
+  - whole: one run of the whole transistor deck (WHOLE_M: one M a corner);
+  - two-run: the other (corner, M) points: a settling run (pfd, cp, lpf, vtoi, bias and refbuf on
+    transistors, the ring and divider one fitted phase twin) and ten reference cycles of the whole
+    transistor deck started in lock (count, sign of the correction, spur).
+- Both forms run the same stimulus: VDD and en ramped, the pump's and filter's nodes held at their operating
+  point until the release, the lock window, a reference phase step, then a reference frequency step. The
+  model runs the same steps from the run's own state. Every figure names its run.
+- WHOLE_M, one whole-transistor run a corner: tt at M = 10 (the power row); elsewhere the M whose lock point
+  lies nearest an end of the control window, from the model bench's calibration on the extracted ring:
+  ss M = 9, 0.971 V (0.239 V under the top); ff M = 9, 0.681 V (0.181 V over the bottom); sf M = 9, 0.778 V
+  (0.278 V over the bottom); fs M = 10, 1.008 V (0.382 V under the top).
+- Reference edges: one generator with the model (model/timedomain.py, reference_edges). 50 MHz through
+  50 ohm, 200 ps edges (250 ps ramps), duty 50%.
+- Lock detector (Logic, Lock): win high LOCK_CYC cycles raises arm, win low UNLOCK_CYC cycles drops it;
+  clr = not arm. Two timers on 1 pF and an RS state on 1 pF; behavioural sources only, on no circuit node.
+- Operating point: node voltages of bias + cp at the code, pump idle, output at v0 (.op); the loop deck holds
+  these nodes there until the release, as the product's start wait lets them settle. Holds: 10 mS to each
+  node's start value, fading out from T_HOLD0 to T_HOLD1: the bench's own, no circuit of the PLL, drawing
+  nothing from VDD.
+- Logic sources: the logic's levels on their own sources (the loop's power excludes them), high ones ramped;
+  div_rst falls at t_rel, pfd_rst at t_pfd (default with div_rst; None: held).
+- Loop deck: the logic's sources, the reference, the PLL (top: pll or the twin), the lock detector, the holds
+  of the filter (x0: cpo, nz, vctrl) and of the pump's operating point. Every node starts at 0 V (uic); the
+  holds bring the filter to x0 within about 5 ns (C2 on 10 mS), during the ramp. No device bypass; KLU.
+- Twin: pll with vco, clkbuf and divider replaced by one phase twin, from top/pll.spice. The twin integrates
+  the ring's phase against the reference's nominal phase (so its node stays near zero): d ph / dt = f(vctrl)
+  - N dU/dt, U the nominal reference cycle count (its slope steps at t_fedge by 1 / (1 - F_STEP)); fdiv =
+  tanh of sin 2 pi (U + ph / N + phi0), gated until just before t_first. f(vctrl) is the band's measured
+  curve (p.v_curve, p.f_curve: linear between points, straight beyond), scaled by f_scale (the ring at the
+  deck's step); held at ph = 0 while div_rst is high.
+- setup: the drawn ring's extraction from build/extracted/vco.spice where it exists, as sign-off simulates
+  it; --schematic for the drawing. form_of: 'whole' at WHOLE_M, else 'two'; MISTY_LOOP_FORM=whole makes
+  every point whole (make loop-sweep).
+- before_pulse: the filter's state there holds none of that comparison's pump pulse, which the model then
+  adds (its reference edge at t_div - err).
+- Model comparison (model/timedomain.py), from the run's own state:
+  - phase step: from the K_START-th divided edge after the release (the start-up before it is the bench's),
+    the phase error's response against its mean over the 10 cycles before the step, compared up to the
+    frequency step, as a share of T_PHASE;
+  - frequency step: from the last divided edge at least half a cycle before the first shortened reference
+    period, the output frequency over each reference cycle (f_out: clk_out's N periods in a whole run,
+    N / the divided period in a settling run), its largest difference over the rest of the run as a share
+    of the output's step N fref F / (1 - F);
+  - step_ratio scales the model's ring to the deck's own time step;
+  - the model starts at its own static phase plus the run's departure from the run's static phase (the two
+    static phases differ by the charge curve's offset, measured with ideal edges; the phase-step comparison
+    takes each response from its own mean in the same way).
+- whole_deck needs only the band, code and lock point of the ring's measurement, so it runs beside the other
+  block benches (start_whole: started['deck'] is its future); it returns the number of held nodes and the
+  deck's own wall time.
+- Settling run: fitted at the corner (the band's measured curve at the deck's step, the divider's first edge);
+  the first divided edge after the release is the middle of the measured spread (its ck-to-fdiv delay
+  included).
+- Ten cycles: the filter at x0 (the settling run's, in lock before the phase step), the pump at its operating
+  point, the reference placed so that the first compared divided edge comes TEN_PHASE late. A first short
+  run with the pfd held finds the first divided edge after the release (the same deck, the reference held
+  low). Figures: ck periods in each cycle, the pump's net charge of each comparison (the filter's charge
+  between the mid-cycles around it, caps = C1, C2, C3) against the error, q = g (err - e0) with g > 0 and e0
+  the deck's own static phase, the corrections of the right sign, the spur.
+- mdiv: sign-off passes a row's `at` value as a number, possibly with a decimal point ("10.0").
+- Once armed (and clr released, 5 ns after arm), late must stay low through the phase step.
+- A comparison that could not be made prints no figure (its row then misses) and says why.
+- A whole run is CI's longest (about 35 minutes alone, against about 10 for a two-run point): it runs at
+  nice -5, so the shorter runs fill the other cores around it (Runs, run 17). The figures do not depend on
+  it; without the right to it (not root) the run goes on at its priority and says so.
+
+## benches/model_bench.py (the model bench)
+- The blocks measured on the transistors at one corner, the phase-domain model fitted from them, and the
+  model rows for M = 9, 10 and 11.
+- Under sign-off it is the command bench `model` (benches/loop.py model calls main()), with every block in
+  `cell`; it reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD and $SIGNOFF_CORNER as the
+  loop bench does. Outside sign-off: `python3 benches/model_bench.py --corner tt` takes
+  build/dev/header_CORNER.spice and cells/ (design runs; `--d4` adds the D4 sweep).
+- Measured at the corner, on the transistors (benches/blocks.py, leak.py, pfdcp.py, noise.py):
+  1. the ring (vtoi + vco with the loop's ck load) at the bands the logic's rule visits for each M, at the
+     forced levels vlo, vmid, vhi (counts for band search and gain trim), and at v_lock -+ 25 mV of each M's
+     predicted lock point (Kv there);
+  2. pump up, down and held current and the force switches' leakage over the control window 0.5 V to
+     VDD - 0.5 V at each M's code; the late guard's stop time (one deck);
+  3. the pfd + cp charge against phase error at M = 10's code and lock point (points -120 to 120 ps; beyond
+     them Q grows with i_up or i_dn);
+  4. the filter's devices alone, and vtoi's input capacitance (part of C3);
+  5. noise: vtoi and the ring's stacks (.noise), the pump (.noise), refbuf's edge jitter, the ring's ISF;
+  6. the divider's first edge after div_rst falls, over the prescaler's phase at the release, at each M's
+     target clock (blocks.divider_release): where the start and the relock put the first divided edge.
+- The model (model/): the rule's band and D from the measured counts, the code from the RTL's K_TRIM, then
+  bandwidth, peaking and phase margin (model/freq.py), cold start, relock and warm start (the sequencer twin
+  over the event-driven time-domain model: each release at first edges every 1/16 ring period over the
+  measured span, the worst reported), pump match over the window, and jitter by source (model/noise.py).
+- Printed figures, once for each M (signoff judges every printed value of a row's name): bw_mhz peaking_db
+  cold_start_us relock_us cp_mismatch_pct jitter_ps warm_start_us; and, not judged, pm_deg,
+  bw_mhz_trim_lo/_hi, peaking_db_trim_lo/_hi (trim x0.8 and x1.25), jitter_<source>_ps, the leakage the
+  relock used, the twin's cycle counts, C3 as the model takes it with its parts, and the divider's release
+  span. A simulation that fails exits non-zero.
+- Ring by rule: each round measures every point that some N's calibration needs next, at once in the ring's
+  ngspice sessions (osc, a blocks.OscPool: the models are read once a session). Returns (cals, cache, rounds)
+  with cache {(band, v): f}. One M's rounds hold at most two points (trim at vlo and vhi, Kv at -+ DV_KV).
+- predict_lock: a quadratic through the points nearest f_target (the curve bends little), clipped to a margin
+  outside the measured span.
+- The block benches after the ring are independent of each other: they run at once, each its own ngspice
+  process on one thread in its own folder (BLOCK_JOBS at a time, four, so that the five corners' model
+  benches share the eight cores when the planted model fault reruns them after the spec check: Runs, CI's
+  budget), and a failure of any raises. Ring points: RING_JOBS at once (blocks.OscPool), as many as a round
+  usually holds.
+- The noise benches (about half of a model run's CPU) run only at the corners of the jitter rows (figure
+  model.jitter_ps).
+- measure: the charge curve is taken at the middle M's code and lock point (M = 10 for the bench), and scaled
+  to each M's pump current (its phase offset kept). after_ring(cals, lock, pkg), if given, is called once the
+  ring is measured (band, code and lock point known) and before the other block benches: the loop bench
+  starts its whole transistor deck there.
+- loop_params: without the noise benches, the guard and the divider's release, for the loop bench's
+  comparison rows (model.timedomain.simulate with the loop run's stimulus).
+- Cold start: the twin's windows, then acquisition (the same from vmid at the cold and the warm start).
+- D4 sweep: every band at vlo, vmid and vhi is measured (a design run, not in CI); the target's place moves by
+  scaling the ring's frequencies by s (as a process shift would) over one band step; each count phase of 8.
+  Printed: histograms of bandwidth, peaking and lock vctrl over all cases and M.
+
+## flow/config.mk, flow/constraint.sdc, flow/lvs.tcl, flow/report.tcl (the logic's flow)
+- config.mk: the logic (rtl/) through the stock OpenROAD flow for sky130hd, as installed in $FLOW_HOME. Read by
+  the flow's Makefile: `make -C $FLOW_HOME WORK_HOME=... DESIGN_CONFIG=flow/config.mk` (benches/flow.sh; the
+  old header named a flow/run.sh that does not exist). SystemVerilog with a package: the flow's slang front end
+  reads every file at once. Both Liberty corners of the kit in every timing step (signoff's closing notes):
+  slow 1.60 V 100 C and fast 1.95 V -40 C, the kit's corners nearest the PLL's ss (1.71 V, 125 C) and ff
+  (1.89 V, -40 C). A small block: a few hundred flops and their logic.
+- constraint.sdc, the reasons in full:
+
+| Constraint | Reason |
+|---|---|
+| ref 20 ns | the 50 MHz reference after refbuf |
+| fcnt 7.27 ns | ck / 8 from the divider, ck up to 1.1 GHz |
+| uncertainty 0.25 ns | refbuf's and the divider's jitter are ps; the rest is skew before the clock tree |
+| derate 0.95 / 1.05 | the 5% derate, both corners |
+| fcnt to ref, max/min delay 7.27 / 0 | Gray counts: one bit changes an edge, so the bus is held to one fcnt period of skew rather than cut, and the ref flop's metastability settles in the synchroniser's second stage |
+| ref to fcnt, false path | the reference toggle: one bit, two-flop synchroniser in the fcnt domain |
+| lost_f to ref, false path | the confirmed loss: only asynchronous set and clear pins in the ref domain (return synchroniser, lock flag, pump hold, sticky bit), which act with no ref edge by design |
+| lost_f to ref_lost, false path | a level the converter reads at its own pace |
+| enable, false path | asynchronous assertion into both domains' reset synchronisers; their release is synchronous |
+| standby, win, late, false path | levels from the analog blocks, asynchronous to ref, through a two-flop synchroniser (u_in) |
+| register port, 6 ns in and out | from the converter's own ref-domain logic, a third of the period |
+| analog outputs, 15 ns | settled within 5 ns of the ref edge: div_rst and pfd_rst fall on a ref edge and must be low well before the next one, where the pfd's first comparison and the divider's first count start; band, code, sel, force and M are levels that the analog side settles over SETTLE_CYC cycles |
+| set_load 0.02, buf_2 drive | the analog blocks' gates and about 100 um of wire each |
+
+- lvs.tcl: LVS of the logic's routed GDS against the flow's netlist, run by benches/flow.sh in its LVS folder
+  by three tools in turn, each taking its part:
+  - `openroad -exit -no_splash flow/lvs.tcl`: LVS_NETLIST, the flow's netlist written again from its
+    6_final.odb (LVS_ODB), with the supply pins and the physical cells (fill, tap) that 6_final.v leaves out;
+    the bench checks that its other cells are 6_final.v's;
+  - `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc flow/lvs.tcl`:
+    LVS_TOP.spice, the devices and connectivity of LVS_GDS (no parasitics; `extract unique` keeps same-named
+    labels on unconnected pieces apart, so an open shows up as a mismatch);
+  - `netgen -batch source flow/lvs.tcl`: comp.out and comp.json, that against LVS_NETLIST over the cells'
+    SPICE (LVS_CELLS), with the kit's setup (LVS_SETUP).
+  - Fill and tap cells have no devices: Magic writes no instance of them, and Netgen drops their empty
+    subcircuits on the schematic side (the kit's setup ignores them with MAGIC_EXT_USE_GDS=1, which the bench
+    sets). The wells still reach the rails only through the taps, so a missing tap is a mismatch. Decap cells
+    have devices and would be compared like any other cell (this flow places none).
+- report.tcl: worst setup and hold slack of the routed logic at both Liberty corners (openroad), read by
+  benches/flow.sh as `openroad -exit -no_splash flow/report.tcl` with FLOW_ODB (the flow's 6_final.odb),
+  FLOW_SDC (its 6_final.sdc: derate, propagated clocks), FLOW_SPEF (its 6_final.spef, or empty: then
+  global-route estimates from the platform's RC), SLOW_LIB_FILES and FAST_LIB_FILES (the flow's, from
+  flow/config.mk) and FLOW_PATHS (worst paths written there). It prints "flow_report: KEY = VALUE" lines; any
+  error exits non-zero (openroad -exit stops on it). Corners as the flow's read_liberty.tcl defines them; one
+  RCX extraction, the same wires at both corners; worst slack over constrained paths only (false paths and
+  unconstrained endpoints have none).
