@@ -1,7 +1,23 @@
 # Design failures
 
-One short note per design failure met on the way: what failed, its cause, its fix. Grouped by block;
-the runs named are design runs (`tools/dev-sim`, `benches/loop.py`) at the corner given.
+We keep one note per design failure met on the way: what failed, its cause, its fix, or why it stays
+open. Entries keep their first wording; a later fix is a new entry or a line added under the old one.
+
+Sections go by block; entries are named by section and number, as other documents cite them:
+
+| section | entries | cited as |
+|---|---|---|
+| Oscillator: vco and vtoi | F1 to F19 | "Failures, F14" |
+| Divider: div2, div23 | 1 to 11 (8 to 11: div23 on TSPC registers) | "Failures, divider 8" |
+| Phase detector and reference buffer: pfd, refbuf | 1 to 12 | "Failures, pfd 7" |
+| Charge pump and bias: cp, bias | 1 to 9, then issue 6's 1 to 9 | "Failures, cp 5", "Failures, cp issue 6 item 3" |
+| Output buffer: clkbuf | 1 to 12 | "Failures, clkbuf 6" |
+| Loop and benches | L1 to L19 | "Failures, L10" |
+| Logic: rtl/, tb/; the two Model sections | unnumbered bullets | "Failures, Logic", "Failures, Model" |
+| Layout: vco | V1 to V10 | "Failures, V10" |
+
+The runs named are design runs (`tools/dev-sim`, `benches/loop.py`) at the corner given, unless an
+entry names CI's run; "Runs, run N" is that run's entry in the record of runs.
 
 ## Oscillator: vco and vtoi
 
@@ -55,6 +71,8 @@ the runs named are design runs (`tools/dev-sim`, `benches/loop.py`) at the corne
   until ff band 15 at 0.5 V met 0.88 GHz (0.876, Rf 41 kOhm) and the knee kept, weak, to widen the window at the
   top (ss band 0 at VDD - 0.5 V 1.12 GHz, over the spec's 1.1, under the plan's 1.30). Open: the plan's
   schematic margins at ss need the band plan re-budgeted (see the notes, Unmet).
+  - The knee's size: at W/L 0.14 (0.42/3) it raised Kv/f to about 0.37 /V; with no knee the ss band 0
+    top fell under 1.1 GHz. Fix: the knee at W/L 0.07 (0.42/6).
 - F10. A faster ring did not help coverage: inverter NMOS L 0.3 -> 0.15 with three fixed MIM units a node
   (scratch) raised ss band 0 at the top to 1.40 GHz but ff band 15 at 0.5 V to 1.19 GHz: the ratio of the
   two, which the plan's margins need at 1.48 (1.30 / 0.88) or more, fell from 1.22 to 1.18, since at cap low the extra MIM weighs
@@ -70,36 +88,44 @@ the runs named are design runs (`tools/dev-sim`, `benches/loop.py`) at the corne
   the sf ring is less limited by its inverters, so f follows 1/C (steps) more closely, and the knee's
   share of the slope grows at the cold corner. Not fixed: one more fixed MIM unit a node would cost the
   ss top, which has 1.8% left over the spec's 1.1 GHz. Open, with F7 and F9.
-- F14. The V-to-I's noise set the jitter (the model notes, Results): at k = 1 vtoi gave 11.59 of the 11.99
-  ps total at tt and 11.44 of 12.20 ps at ss (M = 9; `signoff sim signoff/pll.toml model --corner tt|ss`),
-  over the 12 ps limit at ss and three times the plan's 4 ps. Cause: the ring's starving devices are 32 x
-  the diodes' unit, so they copy the noise current of the diodes and the PMOS copy (95% of vtoi's noise at 1
-  MHz, tt) with a gain of 32 on top of the 36 uA signal. Fix: vtoi scaled by k = 4 (every device of the
-  three branches, both diodes, the copy and the series enable switches m = 4 of its unit, each resistor m =
-  4 units): every node voltage and the ring's current stay, the gain from the diodes to the ring falls to 8
-  and the relative noise power 4 x. Same benches after: vtoi 5.78 ps at tt and 5.69 ps at ss (M = 9), totals
-  6.53 and 7.08 ps (all M: 6.47 to 6.56 tt, 5.64 to 7.08 ss); loop bandwidth within 0.5%, peaking within
-  0.01 dB, phase margin within 0.3 deg of before, cold start the same, relock the same or 0.02 us shorter.
-  After, at the other corners (the k = 1 cut was not run there with the present cells): jitter 5.72 to 8.24
-  ps at ff, 7.40 to 8.98 ps at sf (vtoi 7.97 ps at M = 9), 4.49 to 4.55 ps at fs, and loop_bw, peaking,
-  cold_start, relock and pump_match met there. The osc bench at the five corners: band edges within 0.15%
-  and Kv/f at mid-window within 0.6% (ss band 0 top 1.12125 -> 1.12135 GHz; ff band 15 at 0.5 V 0.87564 ->
-  0.87614 GHz). The duty bench at sf, 30 samples: the pin's sigma 0.70 -> 0.53 points at 1.1 GHz and 0.73 ->
-  0.60 at 0.9 GHz, ck's 1.40 -> 1.03 and 1.29 -> 0.97; all values 48.48 to 50.97 -> 48.15 to 51.31% (limit
-  47 to 53), the pin's mean at 1.1 GHz 0.21 points lower although ck's rose 0.13 (the bench's search now
-  reads Kv/f 0.39 /V after its vctrl step, 0.31 before, most likely as the bias lines settle faster, and
-  picks other control voltages; not analysed further). Costs: vtoi's supply 0.128 -> 0.513 mW at 0.9 V, tt
-  (+0.39 mW); its gate on vctrl 37 -> 147 fF (ac, 1 MHz, 0.9 V, tt), so the filter's C3 device shrank from
-  8.7 to 4.65 um square to keep C3's total at 0.204 pF at tt (0.209 pF at ss against 0.225: the MOS gate
-  does not follow the cap corner). Standby (`signoff sim signoff/pll.toml standby --corner X`): +18 nA at
-  tt, the same at ff, 20.67 -> 35.66 uA at fs (limit 50): the PMOS copy XMPm, off with its gate and source
-  at VDD and its drain on the clamped nbias, passes about 5 uA a unit at fs, 125 C (a design deck of vtoi
-  alone: 20.1 uA of its 22.0 uA off current at k = 4). An NMOS switch on en in series with its drain cut
-  that to 5 nA in the same deck but left the copy 0.3 to 0.6% short at W = 10 um x 4 (the ring's NMOS side,
-  and the ss top with it, would move): not done. k stops near 5 here: vtoi's gate (37 fF a unit) and the 10
-  fF route must stay under C3's 0.204 pF. Units (m), not W x 4: one 20 um diode would fall in another model
-  bin than the 5 um unit and move the 32:1 ratio the tuning was set on. The nbias clamp XMpd, the same SPICE
-  name as the PMOS diode XMPd, is now XMnc.
+- F14. The V-to-I's noise set the jitter (the model notes, Results).
+  - What failed: at k = 1 vtoi gave 11.59 of the 11.99 ps total at tt and 11.44 of 12.20 ps at ss (M = 9;
+    `signoff sim signoff/pll.toml model --corner tt|ss`), over the 12 ps limit at ss and three times the
+    plan's 4 ps.
+  - Cause: the ring's starving devices are 32 x the diodes' unit, so they copy the noise current of the
+    diodes and the PMOS copy (95% of vtoi's noise at 1 MHz, tt) with a gain of 32 on top of the 36 uA
+    signal.
+  - Fix: vtoi scaled by k = 4 (every device of the three branches, both diodes, the copy and the series
+    enable switches m = 4 of its unit, each resistor m = 4 units): every node voltage and the ring's
+    current stay, the gain from the diodes to the ring falls to 8 and the relative noise power 4 x.
+  - Same benches after: vtoi 5.78 ps at tt and 5.69 ps at ss (M = 9), totals 6.53 and 7.08 ps (all M:
+    6.47 to 6.56 tt, 5.64 to 7.08 ss); loop bandwidth within 0.5%, peaking within 0.01 dB, phase margin
+    within 0.3 deg of before, cold start the same, relock the same or 0.02 us shorter.
+  - After, at the other corners (the k = 1 cut was not run there with the present cells): jitter 5.72 to
+    8.24 ps at ff, 7.40 to 8.98 ps at sf (vtoi 7.97 ps at M = 9), 4.49 to 4.55 ps at fs, and loop_bw,
+    peaking, cold_start, relock and pump_match met there.
+  - The osc bench at the five corners: band edges within 0.15% and Kv/f at mid-window within 0.6% (ss band
+    0 top 1.12125 -> 1.12135 GHz; ff band 15 at 0.5 V 0.87564 -> 0.87614 GHz).
+  - The duty bench at sf, 30 samples: the pin's sigma 0.70 -> 0.53 points at 1.1 GHz and 0.73 -> 0.60 at
+    0.9 GHz, ck's 1.40 -> 1.03 and 1.29 -> 0.97; all values 48.48 to 50.97 -> 48.15 to 51.31% (limit 47 to
+    53). The pin's mean at 1.1 GHz 0.21 points lower although ck's rose 0.13 (the bench's search now reads
+    Kv/f 0.39 /V after its vctrl step, 0.31 before, most likely as the bias lines settle faster, and picks
+    other control voltages; not analysed further).
+  - Costs: vtoi's supply 0.128 -> 0.513 mW at 0.9 V, tt (+0.39 mW); its gate on vctrl 37 -> 147 fF (ac,
+    1 MHz, 0.9 V, tt), so the filter's C3 device shrank from 8.7 to 4.65 um square to keep C3's total at
+    0.204 pF at tt (0.209 pF at ss against 0.225: the MOS gate does not follow the cap corner).
+  - Standby (`signoff sim signoff/pll.toml standby --corner X`): +18 nA at tt, the same at ff, 20.67 ->
+    35.66 uA at fs (limit 50). The PMOS copy XMPm, off with its gate and source at VDD and its drain on the
+    clamped nbias, passes about 5 uA a unit at fs, 125 C (a design deck of vtoi alone: 20.1 uA of its
+    22.0 uA off current at k = 4). An NMOS switch on en in series with its drain cut that to 5 nA in the
+    same deck but left the copy 0.3 to 0.6% short at W = 10 um x 4 (the ring's NMOS side, and the ss top
+    with it, would move): not done.
+  - Limits: k stops near 5 here: vtoi's gate (37 fF a unit) and the 10 fF route must stay under C3's
+    0.204 pF. Units (m), not W x 4: one 20 um diode would fall in another model bin than the 5 um unit and
+    move the 32:1 ratio the tuning was set on.
+  - The nbias clamp XMpd, the same SPICE name as the PMOS diode XMPd, is now XMnc.
+  - At k = 4 the nbias clamp XMnc, not scaled, holds nbias at about 55 mV at fs, 125 C against the copy's
+    off current (14 mV at k = 1), with the ring's PMOS side off. Accepted.
 - F15. Third cut (the design review, finding C8), a larger bank unit alone: no fixed MIM units, the bank's
   unit 2.4 to 2.5 um square, inverter NMOS 10 um, 32 to 35 starving units (a scratch deck of bands 0, 1, 2,
   7, 8 and 15 at 0.5 V, 0.5 VDD and VDD - 0.5 V, at ss, ff and sf) reached ss band 0 at VDD - 0.5 V 1.24 to
@@ -120,28 +146,45 @@ the runs named are design runs (`tools/dev-sim`, `benches/loop.py`) at the corne
   (`signoff sim signoff/pll.toml osc --corner ss` with the vco's layout key, on a scratch copy), 1.9% over
   band_high's 1.1 GHz: the same thin margin as the second cut (C8). Cause: the extraction put 49 to 53 fF
   of wiring on each ring node against the 12 fF estimate (the ring channel's VSS shield tracks, the banks'
-  metal 4 bars, the inverters' gates contacted at both ends; doc/notes/vco_layout.md), and 35 fF on each
+  metal 4 bars, the inverters' gates contacted at both ends; Notes, vco_layout), and 35 fF on each
   starving drain against 3 fF; the extracted ring ran at 0.85 of the schematic at band 0's top (tt 0.847,
   ss 0.852). Fix, the band plan re-budgeted from the measured movement: 44 starving units (PMOS 220 um,
   NMOS 82.5 um): extracted, ss band 0 at the top 1.260 GHz, ff band 15 at 0.5 V 0.845 GHz (limit 0.9), sf
   overlap 50.1% (the same bench at ss and ff on a scratch copy, at tt, sf and fs on this tree). The ring's
   share of power grows by about a fifth.
-- F18. Duty after the third cut: with the 16 um inverter NMOS and the extracted ring, the duty bench
-  (`signoff sim signoff/pll.toml duty --samples 30`, with the vco's layout key) gave 50.79 to 53.17% at fs,
-  2 of 60 values over the 53% limit (the second cut's schematic: 48.16 to 52.13% over the five corners).
-  Cause: the first buffer was balanced on the second cut's n1 edges (C5); the wider inverter NMOS and the
-  extraction's load change them, and fs moved up. Attempts, each at fs and sf with 30 samples (first stage
-  PMOS XMb1p / second stage PMOS XMb2p, um): 2.0 / 9.6 and 2.2 / 9.6 raised the duty (fs up to 53.86 and
-  54.45%: a wider first-stage PMOS raises the trip point of nb, but ck's high time grew; the direction was
-  guessed wrong); 1.6 / 9.6 and 1.5 / 9.6 lowered fs and sf alike (sf 46.97 and 45.84% at the bottom); 1.6
-  and 1.7 / 12 lowered sf more than fs (sf down to 45.11%); 1.6 / 7.2 put fs at 53.36%. 1.7 / 8.4 gave fs
-  50.85 to 52.91%, sf 48.65 to 51.50% (1.6 / 8.4 and 1.65 / 8.4 left sf at 47.66 and 47.54%), then tt 50.34
-  to 52.56%, ff 49.58 to 52.32% and ss 50.65 to 53.08% (one value over): the duty sat high at every corner
-  but sf. The second stage's NMOS XMb2n moves all corners alike: 4.8 um (from 4) raised ss to 51.40 to
-  54.26% and sf to 49.10 to 52.32%; 3.2 um lowered ss to 49.23 to 51.93% and sf to 47.51 to 50.65%. Fix:
-  XMb1p 1.7, XMb2p 8.4, XMb2n 3.2 um; tt, ff and fs were not run on this last size before CI's sign-off
-  run, which runs the row at the five corners (its figures: README). The ring's N/P mismatch sets about 1%
-  of sigma (the clkbuf notes). (1.5 um for XMb1p did not pass the layout's DRC as drawn; not pursued.)
+- F18. Duty after the third cut.
+  - What failed: with the 16 um inverter NMOS and the extracted ring, the duty bench (`signoff sim
+    signoff/pll.toml duty --samples 30`, with the vco's layout key) gave 50.79 to 53.17% at fs, 2 of 60
+    values over the 53% limit (the second cut's schematic: 48.16 to 52.13% over the five corners).
+  - Cause: the first buffer was balanced on the second cut's n1 edges (C5); the wider inverter NMOS and
+    the extraction's load change them, and fs moved up.
+  - Attempts, each at fs and sf with 30 samples (first stage PMOS XMb1p / second stage PMOS XMb2p, um):
+
+| XMb1p / XMb2p (um) | result |
+|---|---|
+| 2.0 / 9.6 and 2.2 / 9.6 | raised the duty (fs up to 53.86 and 54.45%): a wider first-stage PMOS raises the trip point of nb, but ck's high time grew; the direction was guessed wrong |
+| 1.6 / 9.6 and 1.5 / 9.6 | lowered fs and sf alike (sf 46.97 and 45.84% at the bottom) |
+| 1.6 and 1.7 / 12 | lowered sf more than fs (sf down to 45.11%) |
+| 1.6 / 7.2 | fs at 53.36% |
+| 1.7 / 8.4 | fs 50.85 to 52.91%, sf 48.65 to 51.50%; then tt 50.34 to 52.56%, ff 49.58 to 52.32% and ss 50.65 to 53.08% (one value over): the duty sat high at every corner but sf |
+| 1.6 / 8.4 and 1.65 / 8.4 | sf at 47.66 and 47.54% |
+
+  - The second stage's NMOS XMb2n moves all corners alike: 4.8 um (from 4) raised ss to 51.40 to 54.26%
+    and sf to 49.10 to 52.32%; 3.2 um lowered ss to 49.23 to 51.93% and sf to 47.51 to 50.65%.
+  - Fix: XMb1p 1.7, XMb2p 8.4, XMb2n 3.2 um; tt, ff and fs were not run on this last size before CI's
+    sign-off run, which runs the row at the five corners (its figures: README).
+  - The ring's N/P mismatch sets about 1% of sigma (the clkbuf notes). (1.5 um for XMb1p did not pass the
+    layout's DRC as drawn; not pursued.)
+  - XMb1p at 1.8 um (the second cut's size): with the third cut's ring and its extraction, n1's edges put
+    fs 0.2 points over the duty limit. Cause: the buffer was balanced on the second cut's n1 edges. Fix:
+    1.7 um, as above.
+  - XMb2p at 12 um on the extracted third-cut ring lowered sf's duty 1.9 points and fs's 1.1. Cause: a
+    wider second stage slows nb and shifts the skew cancellation toward sf. Fix: 8.4 um (9.6 um on the
+    second cut's schematic).
+- F19. Comments out of date in cells/vtoi.spice: they said the ring's starving devices were 32 x the
+  diode unit and copied the diodes' noise with a gain of 32 / 4 = 8; since the third cut's 44 units (F17)
+  they are 44 x the unit, a gain of 11 at k = 4. Cause: comments not updated with the cuts. Fix: the
+  comments and the notes give the present figures.
 
 ## Divider: div2, div23
 
@@ -255,6 +298,9 @@ Div23 on TSPC registers (issue 6; the review of the first cut, C2):
     measured width is 0.45 V at tt (0.35 to 0.60 V over the corners).
     - Fix: the comment now gives the measured figures. With 200 ps edges the wide hysteresis costs
       only delay (199 ps rise at tt), and the duty stays at 50.0 to 50.2%.
+12. **Guard comment out of date.** cells/pfd.spice called the guard line "the 1.5 ns line" after it
+    became about 1.2 ns. Cause: the comment not updated with the cut. Fix: the comment and the notes give
+    the present figure.
 
 ## Charge pump and bias: cp, bias
 
@@ -309,6 +355,10 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
      -0.6 ps at ss (same command, 7 points). The off XSuo now sits twice as far below su in hold, so the
      hold leakage at fs, code 63, rose from 11 pA to 77 pA (op sweep over the window), still far under
      the 26 nA budget.
+   - Before the fix (first cut): the charge curve's slope was 40 uA on the UP side against 47 uA on the
+     DN side (`benches/pfdcp.py --corner ss --code 26`, 21 points); the reset pulse (300 ps at ss), the
+     UP/DN width difference (5 ps) and the pump's static up and down currents at the lock point (under 1%
+     apart) were ruled out as causes. The first cut's loops settled +38 ps off at tt and +72 ps at ss.
 2. Charge-curve bench too slow. The first deck ran three cycles per phase point at a 10 ps maximum
    step: 17 s a point, 6 minutes for 21 points. A 50 ps maximum step ran in 6 s a point but moved the
    charge by up to 1.5 fC.
@@ -326,6 +376,12 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
      deck of single devices at the five corners). The stop path in cp has 4x NMOS in the NOR and a 4x
      pb inverter (0.28 ns from late to pump off at ss). With fix 4, `make pump-stop` gave 1.49, 1.88,
      1.20, 1.68 and 1.44 ns at tt, ss, ff, sf and fs.
+   - Stop path sizes before the fix: NOR(hold, late) pull-downs 0.42 um and the pb inverter 0.84 / 1.68 um
+     (0.49 ns from late to the pump current through 10% at ss); after: 1.68 um pull-downs and a 1.68 /
+     3.36 um pb inverter (about 0.28 ns at ss, `make pump-stop`).
+   - The deck (benches/pump_stop.sp) stopped the reference after the 180 ns edge; it now stops it after
+     the 60 ns edge, starting from its operating point with two locked cycles after clr falls (same event,
+     same 5 ps step).
 4. Guard set on a 400 ps fdiv lead at fs (C6). The guard sampled DN itself, so its threshold was
    G - (reference to flop + reset path + DN's fall + gate + set-up). That is 520 to 890 ps of logic that
    spreads 1.7x between ff and ss, and the stop limit leaves G no room for it at ss.
@@ -359,6 +415,11 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
    - Fix: ref as a PWL, and fdiv's corners moved 1.3 ps off the 25 ps grid (leads unchanged). The run then
      went through at every corner. As a precaution, `benches/pfdcp.py` leaves out any point of its
      breakpoint grid that falls within 1 ps of a source corner.
+8. DN wider than UP at zero phase: 5 ps at ss before the guard's NAND3 loaded qd, 9 to 18 ps after
+   (pfdcp at the five corners). Cause: the guard's NAND3 on qd. Not fixed (the offsets stay -12.3 to
+   +4.1 ps).
+9. Hold-leakage budget 1000 times too small (C9). The cp notes once gave it as 25 pA; 10 mV over 20 us on
+   52 pF is 26 nA. Cause: not recorded. Fix: the notes and the review table give 26 nA.
 
 ## Output buffer: clkbuf
 
@@ -382,11 +443,11 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
    Test (tt, scratch copies of the cell): changing I1's PMOS from 3.12 to 4.5 um (or 2.0 um) moved the duty
    by +1.16 (-1.76) points AC-coupled and +1.17 (-1.81) points with `in` wired straight to I1: the same. An
    offset dV at I1 moves the duty by about dV / (s T / 2 + VDD), s the slope at `ac`; the steep edge at `ac`
-   is what keeps it small. What the AC coupling does give is independence of ck's DC level. For the lead:
-   the review table should not count on the self-bias for threshold rejection.
+   is what keeps it small. What the AC coupling does give is independence of ck's DC level. So the review
+   table does not count on the self-bias for threshold rejection.
 7. With `in` stopped, I1 settles at its trip point and every stage sits mid-rail: 0.33 mW at tt, 2.47 mW at
    ff, and `out` undefined. Cause: self-bias with no enable. Open: the plan's port list has no enable; a
-   park switch (e.g. an `en` that pulls `ac` low and cuts I1) would fix it and is for the lead to decide.
+   park switch (e.g. an `en` that pulls `ac` low and cuts I1) would fix it (done: the buffer has an en port now, entry 8 below).
 
 8. Park of the first try (I1 and I2 as NANDs with en, ac parked at VDD, ck held high by the ring): the whole
    PLL drew 58 uA in standby at tt (benches/standby.sp). Cause: not the buffer; the divider's TSPC
@@ -394,6 +455,9 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
    19 uA at tt with ck high, 0.03 uA with ck low). Fix: the ring's first buffer parks ck LOW (nb = NAND(n1,
    en)), and clkbuf parks ac at VSS to match (I1 = NOR(ac, not en)), so the first rising ck edge at restart
    takes ac to about VDD and never outside the rails.
+   - Before it (the ring's first buffer, first cut): two inverters (0.84/2 um, then 2/4.8 um), P/N 2.4 in
+     the second stage, ck parked high with en low. Cause: no park on en and an unbalanced duty (C5, C7).
+     Fix: nb = NAND(n1, en), then a larger second stage (10), ck parked low.
 9. The park header in series with I1's PMOS (twice its width, I1 kept at 1.2 / 3.12 um) moved the pin's
    duty by -1.3 to -1.8 points at every corner (duty bench, five corners). Cause: I1's P/N sets the
    chain's offset (note 6: the self-bias does not cancel it), and the header weakens the pull-up. Fix: I1's
@@ -411,9 +475,11 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
     both: about 1% sigma of ck's duty comes from the ring's N/P current balance (the vtoi mirror diodes,
     1.875 x 0.3 and 5 x 0.35 um; 5 mV on pbias moves ck's duty 0.6 points at sf), not from the buffers.
     Not fixed here: the first stage cannot grow without slowing the ring (C8's thin coverage margin), and
-    vtoi is not this helper's cell. With the final cells the row is met at all five corners (30 samples:
-    48.42 to 52.12%), but sf's pin sigma is 0.7% against 0.45 to 0.55% elsewhere; the lead decides whether
-    vtoi's diodes grow (the ring's duty budget).
+    vtoi was left as it is. With the final cells the row is met at all five corners (30 samples:
+    48.42 to 52.12%), but sf's pin sigma is 0.7% against 0.45 to 0.55% elsewhere; growing vtoi's diodes
+    would cut it (the ring's duty budget), not done.
+    - The 2.84 um of gate on n1 held while XMb1p was 1.8 um; with 1.7 um (F18) it is 2.74 um. The cell's
+      comment said 2.84 um; it now gives 2.74 um (no code change).
 12. Standby at ff: 126 to 133 uA, all of it in the divider (the prescaler div2 79 uA, the fcnt div2s 17 and
     29 uA with ck parked low; 0.1 uA at tt). Cause: the TSPC div2 keeps a dynamic node in either clock
     level, and at ff the operating point puts it near mid-rail, so its next stage conducts. Not the
@@ -422,12 +488,12 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
 ## Loop and benches
 
 - L1. The whole transistor loop, started 30 mV off its lock point, was still 101 to 105 ps off the
-  reference after 3 us at tt (M = 9, 10, 11; doc/runs.md, run 3). Cause: the first-cut oscillator's
+  reference after 3 us at tt (M = 9, 10, 11; Runs, run 3). Cause: the first-cut oscillator's
   Kv/f of about 0.75 /V, 3.75 times the plan's budget, made the trim pick code 11 (22 uA); the phase
   error's tail has an area of C2 x 30 mV / Icp and decays with the filter zero's time constant R2 C2 =
   0.6 us, so a small pump current leaves a large, slow tail (and the 30 mV start is 3.75 times the
   frequency step the plan assumed). Fix: a V-to-I with less gain, so the trim picks codes near 30
-  (doc/failures.md, Oscillator).
+  (Oscillator, F8).
 - L2. Loop bench: on a 2 us run the figures came out as the bench's "no lock" values although the loop
   had locked. Cause: the 1 us window was chosen by time and had to hold 51 divided edges; with the first
   edge 60 ns after the start it held 50. Fix: the window is the last 50 whole reference cycles (51
@@ -438,7 +504,7 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
   105 ns a point, frequency timed over 20 periods after 60 ns.
 - L4. Pump-stop deck (D7): the pump gave no current at all. Cause: the pfd's late flop has no power-on
   reset and came up set, so the pump was held from the start. Fix: clr high for the first 30 ns, as the
-  logic will hold it while the PLL is disabled (doc/logic.md).
+  logic will hold it while the PLL is disabled (Logic: Lock and reference loss).
 - L5. Loop bench speed: 0.3 us of the whole transistor loop took 232 s (580 MOSFETs, about 4 Newton
   iterations a step, 15 ms a step with three runs sharing the machine), so 6 us at 15 runs would not fit
   CI's time. Fix: device bypass (27% faster on the same time points) and 3 us simulated, which is still
@@ -450,7 +516,7 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
   levels ramp from 0 in 5 ns, as the osc bench does; the run at sf, M = 11 is in CI's sign-off run.
 
 - L7. Model comparison of the frequency step read 117% at tt, M = 10 (this issue's loop bench on the first-cut
-  cells, doc/runs.md run 7). Cause: the first PFD comparison after the divider's release (fdiv 547 ps
+  cells, Runs, run 7). Cause: the first PFD comparison after the divider's release (fdiv 547 ps
   early) left vctrl 16 mV under its start at the next divided edge in the transistor run (21 mV at its
   lowest) and 7.5 mV under it in the model, which integrates the measured charge curve: 60 ns after power-up the pump's bias lines are still settling, so the first pulse
   is not the settled pump's. Fix: the comparison starts at the fourth divided edge after the release, from
@@ -471,35 +537,40 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
   36 ns, before the divider's release at 40 ns (a 60 ns check at ss, M = 11: all three nodes within
   0.3 mV of the start at 36 ns).
 
-- L10. Loop bench at sf, M = 9, 10, 11 (CI's sign-off run of this issue): the loop does not pull in (at
-  M = 10 fdiv 1.78 ns late at 1.0 us and drifting later, vctrl flat at 0.874 V, 1.8 mV under the predicted
-  lock point; `win` never high). Seen: during each UP pulse, with the reference leading, cpo falls (0.8742
-  to 0.8728 V) instead of rising, so the pump gives no net UP charge; the static pump deck of the same run
-  measured 42.2 uA up and 42.6 uA down at sf. A 220 ns copy of that run's deck with the pump's inner nodes
-  saved (scratch, sf, M = 10) shows why: the dump node that cp's unity-gain buffer should hold at vctrl
-  sits far under it (sd 0.16 V at 40 ns, 0.53 V at 120 ns, 0.73 V at 200 ns against cpo 0.87 V), and the
-  up side's shared source node su at 0.82 V, so each UP pulse first recharges su from cpo. The previous
-  cut's cells pulled in at sf, M = 9 and 10. First guess (attempt 1): the dump buffer, through this issue's
-  header on its PMOS side. Wrong: sd is the DN side's node, a switch drop under dump, not dump itself.
-  Cause (attempt 2, a transient of bias + cp alone at sf from power-up, out held at 0.874 V, code 25, up and
-  dn pulsed as in the loop): the PMOS bits' gate lines. Each was passed to pref by a PMOS alone; pref is
-  0.78 V at sf (fast PMOS, -40 C) and a PMOS with its body at VDD cannot pull a line below about 0.94 to
-  1.06 V there, so the lines of the bits that were on sat 0.15 to 0.27 V over pref, the up units nearly off,
-  su 10 mV over dump and the up current a tenth of its value; the buffer then held dump 44 mV under out at
-  full output. The operating point (the pump bench's .op) finds the other solution, the lines at pref, which
-  hid it; a transient of the same circuit started from that operating point stays there. Fix: each PMOS
-  line's pass is a transmission gate (an NMOS added beside the PMOS, gate on the code bit); the same
-  transient then holds dump within 4 mV of out at every corner (out = 0.9 V, code 25, at 400 ns: tt 0.3,
-  ss 0.5, ff 0.2, sf 2.9, fs 3.8 mV). The NMOS lines need
-  no change (gn equal to iref within 0.5 mV at every corner in the same runs). A pump without gate-line
-  switching on the PMOS side (the supply switches alone turning bits off, 18 MOSFETs fewer) was tried too: it
-  works, but loads pref with every unit's gate, and pref then took 300 ns from power-up at sf. Loop bench at
-  sf, M = 10 with the fix (design run on a copy of the tree, `benches/loop.py loop --corner sf --mdiv 10`,
-  1570 s): locks, 20.5 ppm, 33.5 ps (mean -25.5 ps), spur -73.3 dBc, arm at 1.485 us, late never set, phase
-  step comparison 7.7%. Still seen there: vctrl falls 47 mV in the first 60 ns after the release, because
-  the pump's PMOS side is not biased yet (the cell stays asleep until about 55 ns at sf, while iref comes up,
-  and pref then slews 0.9 V on about 7 pF with 20 uA, 150 ns more); the product's start wait (50 reference
-  cycles) covers it, the bench's release at 40 ns does not (the frequency-step comparison at sf, L11).
+- L10. Loop bench at sf, M = 9, 10, 11 (CI's sign-off run of this issue): the loop does not pull in.
+  - What failed: at M = 10 fdiv 1.78 ns late at 1.0 us and drifting later, vctrl flat at 0.874 V, 1.8 mV
+    under the predicted lock point; `win` never high.
+  - Seen: during each UP pulse, with the reference leading, cpo falls (0.8742 to 0.8728 V) instead of
+    rising, so the pump gives no net UP charge; the static pump deck of the same run measured 42.2 uA up
+    and 42.6 uA down at sf. A 220 ns copy of that run's deck with the pump's inner nodes saved (scratch,
+    sf, M = 10) shows why: the dump node that cp's unity-gain buffer should hold at vctrl sits far under it
+    (sd 0.16 V at 40 ns, 0.53 V at 120 ns, 0.73 V at 200 ns against cpo 0.87 V), and the up side's shared
+    source node su at 0.82 V, so each UP pulse first recharges su from cpo. The previous cut's cells pulled
+    in at sf, M = 9 and 10.
+  - First guess (attempt 1): the dump buffer, through this issue's header on its PMOS side. Wrong: sd is
+    the DN side's node, a switch drop under dump, not dump itself.
+  - Cause (attempt 2, a transient of bias + cp alone at sf from power-up, out held at 0.874 V, code 25, up
+    and dn pulsed as in the loop): the PMOS bits' gate lines. Each was passed to pref by a PMOS alone; pref
+    is 0.78 V at sf (fast PMOS, -40 C) and a PMOS with its body at VDD cannot pull a line below about 0.94
+    to 1.06 V there, so the lines of the bits that were on sat 0.15 to 0.27 V over pref, the up units
+    nearly off, su 10 mV over dump and the up current a tenth of its value; the buffer then held dump
+    44 mV under out at full output. The operating point (the pump bench's .op) finds the other solution,
+    the lines at pref, which hid it; a transient of the same circuit started from that operating point
+    stays there.
+  - Fix: each PMOS line's pass is a transmission gate (an NMOS added beside the PMOS, gate on the code
+    bit); the same transient then holds dump within 4 mV of out at every corner (out = 0.9 V, code 25, at
+    400 ns: tt 0.3, ss 0.5, ff 0.2, sf 2.9, fs 3.8 mV). The NMOS lines need no change (gn equal to iref
+    within 0.5 mV at every corner in the same runs).
+  - Tried too: a pump without gate-line switching on the PMOS side (the supply switches alone turning bits
+    off, 18 MOSFETs fewer). It works, but loads pref with every unit's gate, and pref then took 300 ns from
+    power-up at sf.
+  - Loop bench at sf, M = 10 with the fix (design run on a copy of the tree, `benches/loop.py loop --corner
+    sf --mdiv 10`, 1570 s): locks, 20.5 ppm, 33.5 ps (mean -25.5 ps), spur -73.3 dBc, arm at 1.485 us,
+    late never set, phase step comparison 7.7%.
+  - Still seen there: vctrl falls 47 mV in the first 60 ns after the release, because the pump's PMOS side
+    is not biased yet (the cell stays asleep until about 55 ns at sf, while iref comes up, and pref then
+    slews 0.9 V on about 7 pF with 20 uA, 150 ns more); the product's start wait (50 reference cycles)
+    covers it, the bench's release at 40 ns does not (the frequency-step comparison at sf, L11).
 - L11. Model comparison of the frequency step over 20% at tt, M = 11 (29.1%), ss (20.8, 26.1, 67.0%) and sf
   (CI's sign-off run of this issue), attempt 3 (after L7's two). Offline, with the model fitted again on the
   same corner's cells and the CI run's raw files of ss and tt, M = 11 (design check, not a bench): the
@@ -518,7 +589,7 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
 - L12. The frequency-step comparison's stimulus (the design review of the drawn ring, E1). Until issue 13 the
   loop bench's "frequency step" was vctrl started 8 mV over its lock point with the reference at 50 MHz
   throughout, and its three attempts (L7, L11) kept that stimulus: the loop answered the start's phase error
-  (the divider's first edge up to 1.9 ck periods early, doc/notes/divider.md) and, at sf, the pump's bias
+  (the divider's first edge up to 1.9 ck periods early, Notes, divider: First edge after the release) and, at sf, the pump's bias
   still coming up, so the row read 5 to 123% and meant nothing at any corner (CI's runs of 3959609 and
   29d42e5). Fix: the bench starts at the predicted lock point with the pump's and bias's nodes held at
   their operating point until the release (119 nodes, from a .op of bias + cp at the code); after the lock
@@ -528,7 +599,7 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
   divided by that output step.
 - L13. The frequency-step comparison on the true step, first attempt: over 20% in the settling runs at ss
   (M = 10, 11: 34.9, 28.7%) and sf (24.8, 27.7%), 11.5 to 17.3% in the other settling runs, and 4.5 to
-  9.4% on the whole transistor runs (tt M = 10, ss M = 9); doc/runs.md runs 14 and 16. Which is wrong:
+  9.4% on the whole transistor runs (tt M = 10, ss M = 9); Runs, runs 14 and 16. Which is wrong:
   the settling run's twin, not the loop, and the model only in part. The whole deck (the divider's own
   edges) sits at a static phase of -5 to -14 ps (fitted in the ten cycles) and agrees with the model within
   10%; the settling runs (the twin's fdiv, tanh edges of about 100 ps) sit at 12 to 72 ps, and the twin's
@@ -548,7 +619,7 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
   fade at 30 to 36 ns). Fix: the ignored line is taken out (the decks are otherwise the same, compared line
   by line), so the figures of those runs stand; the deck's docstring says how the filter starts.
 
-- L15. CI's sign-off at three jobs a core (commit 562e8e2, the project's CI, doc/runs.md run 18): the model
+- L15. CI's sign-off at three jobs a core (commit 562e8e2, the project's CI, Runs, run 18): the model
   bench at tt had not finished after its 30 minutes, so two model rows had no figure at tt and the two
   model-bench faults could catch nothing; CI failed at 90.2 min. Cause: sign-off's -j counts commands, and
   each model or loop command runs its block benches up to four at a time, so 24 commands put up to about 60
@@ -557,7 +628,7 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
 
 - L16. The frequency-step comparison on the true step, attempt 2: the settling run's twin given the divider's
   output stage (fdiv through a copy of the first div23 cell's mo inverter, driven by the phase twin), since
-  the twin's ideal 70 to 80 ps edge was what L13 found moving the pfd's static phase. Result (doc/runs.md
+  the twin's ideal 70 to 80 ps edge was what L13 found moving the pfd's static phase. Result (Runs,
   run 20): at ss the settling run's static phase came 16 to 18 ps nearer the whole run's, its lock figures
   nearer the whole run's (ss, M = 10: 49.0 ppm and 61.7 ps against 95.8 and 89.6) and the frequency step
   19.2 and 23.5% (was 34.9 and 28.7); at sf the static phase went 62 and 63 ps down, past the whole run's, and the
@@ -568,13 +639,13 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
   which can run first from the predicted lock point), not against the divider's edge alone.
 
 - L17. The project's CI on commit e67d050 failed at 79.4 min with the spec check failed off the pending list
-  (doc/runs.md run 23); the tail that CI keeps does not name the row. Likeliest cause: the osc bench's
+  (Runs, run 23); the tail that CI keeps does not name the row. Likeliest cause: the osc bench's
   30-minute time-out, which the bench reached in run 22 (29.0 to 30.0 min) and nearly in run 19 (27.3): a
   figure that fails on the machine's load, not the design. Fix: the osc and model benches' time-outs at 60
   and 45 min (about twice their longest CI time; CI's wall time stays the budget), and tools/ci-test prints
   the failed items that are not on signoff/pending last, beside the verdicts, so that CI's tail names them.
 
-- L18. CI's run of commit db0c0a8 took 97.0 min (doc/runs.md run 25), 13.5 more than run 19: the flow's
+- L18. CI's run of commit db0c0a8 took 97.0 min (Runs, run 25), 13.5 more than run 19: the flow's
   setup fault, the last run to end, built its flow in 1843 s beside the model faults. Its patched logic is
   7305 Yosys cells against the design's 2751 (three 16 x 16 multiplies), and its flow alone took 964 to
   1226 s on 4 threads (runs 24 and 26). Found on the way: benches/flow.sh gave the flow half of `nproc`,
@@ -582,6 +653,12 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
   takes as every core (`openroad -threads 0` reports 8 threads); now `nproc --all`, the same 8. Not mended:
   the fault's cost; next, a long path of fewer cells, checked to stay unrepaired and to keep the flow's
   repair_timing short.
+
+- L19. CI's sign-off at one job a core (Runs, runs 16 and 17): the five whole transistor loop runs (about
+  35 min alone, CI's longest) waited behind shorter runs, the last starting about an hour in. Cause:
+  sign-off starts runs in the order of the locked rows (osc 5, model 5, then the loop; the whole run at fs
+  is the 24th). Fix: `tools/ci-test` runs `signoff run -j` at two jobs a core; the last whole run starts
+  about 15 min in. (Three jobs a core: L15.)
 
 ## Logic: rtl/, tb/
 
@@ -604,6 +681,7 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
   last retrim stepped the band once more (three steps, the last band never trimmed). Fix: rule.py and the
   RTL both use integers (100 c_lo + 10 D <= 100 t), round half up (floor((2 K N + D) / (2 D))) and keep the
   last trimmed band; the bench's rule-agreement case runs rule.py on every calibration's own counts.
+  rule.py kept `calibrate(n, f_mid, f_trim)`, `TAPS` and `W_FINE` as they were, and now returns `valid`.
 - Missing reference edges short of a confirmed loss corrupted the trim. One missing edge in the vhi
   window at M = 10 gave code 23 against 25 without it (the trim aims at 24.4): the window lasted one
   reference period longer while fcnt counted on. A first fix flagged a gap of MISS_FCNT = 3 fcnt cycles
@@ -633,7 +711,7 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
   window's count and per-cycle totals registered every cycle, the decision flags registered at the
   window's end and acted on one cycle later (two cycles a window, 14 cycles a cold start at tt, the
   twin's WINDOW_END_CYC), and the margin check as 100 (target - c_lo) >= MARGIN_PCT D (shorter sums, the
-  same integers). The routed design meets 0.73 ns at slow (The flow, doc/logic.md).
+  same integers). The routed design meets 0.73 ns at slow (Logic: The flow).
 - A calibration that cannot succeed looped for ever: with no band reaching the target, pll_cal ended
   with valid low, the sequencer closed the loop, the lock timeout ran out and a new full calibration
   started, every 17 us or so. Fix: a full calibration whose target is out of reach (band 0 too slow at
@@ -716,7 +794,7 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
   (search 211, trim 174, close 21) against the logic bench's 453 (208, 175, 20). Cause: the twin put
   WIN_GAP_CYC before the first coarse window (the RTL sets the first band while the level settles), left
   out the trim's quotient and code load (7 cycles) and added REALIGN_CYC to the close. Fix: the twin's
-  formulas follow doc/logic.md's cycle counts; 453 at tt, ss and fs.
+  formulas follow the cycle counts of Logic: Cycle counts; 453 at tt, ss and fs.
 - Code rounded half to even. The twin's code_of used Python's round(); the RTL (and rule.py since the
   logic's change) rounds half up in integers. Fix: floor((2 K_TRIM N + D) / (2 D)). No run so far had
   K_TRIM N / D at an exact half, so no printed code changed.
@@ -731,7 +809,7 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
   the spread at each M (blocks.divider_release, 16 release points); cold start, warm start and relock run
   the first edge every 1/16 ring period over it, both release edges for the relock, and report the worst:
   at tt cold start 10.54 / 11.08 / 10.56 us (was 10.46 / 10.88 / 10.44), relock 1.58 / 1.58 / 1.56 us (was
-  1.50), warm start 2.88 / 3.42 / 2.90 us (its stretch row missed at M = 10 by more); doc/notes/model.md.
+  1.50), warm start 2.88 / 3.42 / 2.90 us (its stretch row missed at M = 10 by more); Notes, model: The first edge after a release.
 
 ## Layout: vco (layout/vco.tcl)
 

@@ -1,9 +1,13 @@
-# Record of design runs
+# Runs
 
-Runs made while building the first cut, in the order they were made, each with its command and what it
-printed. They are design runs, outside sign-off (its own figures are in `build/signoff/pll/spec/values.csv`
-after `make test`, and the README's results table names which is which). Raw files and logs stay in
-`build/`, which is not committed.
+We record design runs and CI's sign-off runs:
+- Entries are numbered in the order they were written and cited as "Runs, run 25"; a later run never
+  rewrites an earlier entry.
+- Each entry gives the command, the commit or cells, the corner, what ran beside it, the wall time and
+  what the run printed.
+- Design runs are outside sign-off. Sign-off's own figures are in `build/signoff/pll/spec/values.csv`
+  after `make test`; the README's Results table names the run it comes from.
+- Raw files and logs stay in `build/`, which is not committed.
 
 ## 1. The loop on the behavioural twins (issue step 2)
 
@@ -56,8 +60,8 @@ eight simulations sharing the eight cores:
 | 11 | 7, 11 | 57 | 101 | -65 | -72.9 | 5.15 | 1949 |
 
 The phase error decays from about -2.8 ns with a 0.6 us time constant, the filter zero's R2 C2, and is
-still about 45 ps off at 3 us: the `lock_ps` row misses at every M. Cause and fix: doc/failures.md,
-"Loop and benches" and "Oscillator: vco and vtoi".
+still about 45 ps off at 3 us: the `lock_ps` row misses at every M. Cause and fix: Failures, L1
+(Loop and benches) and F8 (Oscillator: vco and vtoi).
 
 ## 4. The pump stops when the reference does (the design review, D7)
 
@@ -79,6 +83,15 @@ every corner and M, 3 us, eight simulations sharing the eight cores). At tt:
 At M = 10 the bench measured Kv = 336 MHz/V at the predicted lock point of 0.840 V (the loop ended at
 0.829 V), g = Icp Kv / N = 842 A Hz/V, and the filter at the corner: R2 11.99 kOhm, R3 17.95 kOhm, C1
 2.00 pF, C2 50.0 pF, C3 0.157 pF of MIM. The other corners' figures are in the README's results table.
+
+Frequency per reference cycle against per period (the design review, D8), tt, M = 10, this run:
+- per reference cycle (N periods between divided edges, what `lock_error_ppm` reads): 32.8 ppm over the
+  last 1 us;
+- per period: largest deviation 2755 ppm, against 2 x 10^(-63.4/20) x fref = 34 kHz (34 ppm) for the
+  spur's FM;
+- at 50 time steps a cycle the edge times' interpolation (about 1 ps against a 1 ns period) is most of
+  the per-period spread, so the per-period figure is no measure of the spur and would fail `lock_ppm` on
+  a locked loop, which is the finding.
 
 ## 6. Runs at once: where signoff's `-j` peaks (the review of the first cut, C2)
 
@@ -117,13 +130,14 @@ machine loaded by seven other simulations (load 8 to 10): 2296 s wall in all.
 | spur, power | -80.8 dBc, 4.73 mW |
 | settled under 100 ps | 0.18 us |
 
-The loop settles within 0.2 us of an 8 mV start, so the run was cut to 2.0 us with the step at 1.55 us
-(the lock window 1.05 to 1.55 us). The static +35 ps is the offset of C3 at tt (cp's unequal up switches,
-fixed in this issue: doc/notes/pfd.md). In the same run the first comparison after the release left vctrl
-16 mV under its start at the next divided edge, against 7.5 mV in the model started from the same state
-(the pump's bias still settling 60 ns after power-up): the model comparison starts 4 divided edges after
-the release, from the transistor run's filter state there (benches/loop.py, compare_with_model;
-doc/failures.md L7).
+- The loop settles within 0.2 us of an 8 mV start, so the run was cut to 2.0 us with the step at 1.55 us
+  (the lock window 1.05 to 1.55 us).
+- The static +35 ps is the offset of C3 at tt (cp's unequal up switches, fixed in this issue: Notes, pfd:
+  Charge against phase error).
+- The first comparison after the release left vctrl 16 mV under its start at the next divided edge,
+  against 7.5 mV in the model started from the same state (the pump's bias still settling 60 ns after
+  power-up). So the model comparison starts 4 divided edges after the release, from the transistor run's
+  filter state there (benches/loop.py, compare_with_model; Failures, L7).
 
 ## 8. CI's sign-off run of this issue: each bench's time, and CI's budget (the review of the first cut, C2)
 
@@ -143,16 +157,21 @@ command benches; eight runs sharing the eight cores unless said):
 | logic | 1 (no corners) | about 2 min | Verilator's C++ build (60 to 85 s) and Icarus (40 s) |
 | faults | logic x 2, model_trim_half (5 model runs), pump_up_strong (5 model runs) | one fault after another | a model-bench fault about 8.5 min |
 
-The loop bench sets the budget: 15 runs of about 33 minutes on 8 cores make two waves, about 70 minutes,
-with the osc and model benches (about 8 minutes) before them and the duty, standby and logic benches in
-the second wave's free core. The spec check took 79.4 minutes and the faults 23 more (1380 s: 4 of 4
-caught), 102.6 minutes from the start of `.ci/run` to its end (the ninth job included). Without the pump
-fault (built, caught in that run, and left out of the list: signoff/pending) the faults take about 14.5
-minutes, so CI is about 94 minutes on this machine, over the plan's 90 (pending d10-ci-budget). That run's
-verdict was SIGNOFF FAIL, for one row only: ref_spur stood on signoff/pending and was met everywhere (a
-pending row under which nothing fails fails the run); the row is removed, and every other failure of that
-run is on signoff/pending. What would take it under: a faster model bench (the fault reruns it at
-five corners), and a loop deck with fewer MOSFETs (cp and bias are 184 of its 501).
+- The loop bench sets the budget: 15 runs of about 33 minutes on 8 cores make two waves, about 70
+  minutes, with the osc and model benches (about 8 minutes) before them and the duty, standby and logic
+  benches in the second wave's free core.
+- The spec check took 79.4 minutes and the faults 23 more (1380 s: 4 of 4 caught), 102.6 minutes from the
+  start of `.ci/run` to its end (the ninth job included).
+- Without the pump fault (built, caught in that run, and left out of the list: signoff/pending) the
+  faults take about 14.5 minutes, so CI is about 94 minutes on this machine, over the plan's 90 (pending
+  d10-ci-budget).
+- Verdict SIGNOFF FAIL, for one row only: ref_spur stood on signoff/pending and was met everywhere (a
+  pending row under which nothing fails fails the run); the row is removed, and every other failure of
+  that run is on signoff/pending.
+- What would take it under: a faster model bench (the fault reruns it at five corners), and a loop deck
+  with fewer MOSFETs (cp and bias are 184 of its 501).
+- The static phase at ss (the review of the first cut, C3), after cp's equal up switches: ss, M = 10
+  lock_error_ps 45.1 ps (mean -35.6 ps), against 101.0 ps before the fix.
 
 CI of the submission that followed (stop of commit 481631e, run by CI itself, not here): passed in 5868 s
 (97.8 min) with three faults listed, as its record reports; the per-bench times of that run were not
@@ -185,6 +204,7 @@ shared folder beside it, started 23:21 (2026-12-20) on this session's 8-core mac
 (97.3 min), verdict `open, every failure is on signoff/pending`, exit 0. Spec check 5205 s (86.8 min), faults
 624 s (10.4 min; 3 of 3 caught, against 14.5 min for the same three in run 8; the three started together
 at 00:48: the two logic faults ended at 00:50, the trim fault at 00:58). Times in that run:
+
 | bench | runs | time of one run | note |
 |---|---|---|---|
 | osc | 5 | about 10.6 min (tt: 23:21 to 23:32) | in the first wave with the five model benches and their threads |
@@ -193,31 +213,48 @@ at 00:48: the two logic faults ended at 00:50, the trim fault at 00:58). Times i
 | duty | 150 | about 15 s | |
 | standby | 5 | about 36 s | |
 | logic | 1 | Verilator 115 s, Icarus 49 s, at once | under the second wave's load |
-The loop decks ran 10 to 20% longer than in run 8. The cells' changes of this session do not explain it:
-the first 300 ns of the tt, M = 10 deck of each run (run 8's deck and this run's, taken from the two runs'
-folders and cut to 300 ns), run side by side on an otherwise idle machine, took 292 s (run 8's cells) and
-286 s (this session's). What the block benches' threads cost the loop decks beside them in the first wave
-was not measured. So CI stays over the plan's 90 minutes after three attempts, by 7.3 minutes, inside the
-issue's 100 (pending `d10-ci-budget`).
+
+- The loop decks ran 10 to 20% longer than in run 8. The cells' changes of this session do not explain
+  it: the first 300 ns of the tt, M = 10 deck of each run (run 8's deck and this run's, taken from the two
+  runs' folders and cut to 300 ns), run side by side on an otherwise idle machine, took 292 s (run 8's
+  cells) and 286 s (this session's).
+- What the block benches' threads cost the loop decks beside them in the first wave was not measured.
+- So CI stays over the plan's 90 minutes after three attempts, by 7.3 minutes, inside the issue's 100
+  (pending `d10-ci-budget`).
+
+Figures of this run that the review table cited, moved here from it (the rows' figures also stand in the
+README's results of commit 939dcbc):
+
+| finding | figure |
+|---|---|
+| D1 | loop_bw 1.76 to 2.40 MHz, peaking at most 1.69 dB at every corner and M; C3's device reduced so that C3 with the four-times V-to-I's gate stays 0.204 pF at tt (Failures, F14) |
+| C3 | lock_ps 2.5 to 52.0 ps at every corner and M (mean phase -33.9 to +41.8 ps); ss, M = 10 11.0 ps |
+| C4 | sf, M = 9, 10, 11 lock: 6.0, 13.3 and 1.0 ppm, 20.1, 36.3 and 42.7 ps; phase-step comparison 2.7 to 4.5% |
+| C6 | in all 15 loop runs arm rose at 1.30 to 1.46 us, before the 1.55 us phase step, and `late` never set after it (sf included) |
+| C7 | standby (whole PLL): 6.98 uA at tt, 7.49 uA at ff, 35.7 uA at fs (the four-times V-to-I leaks more at 125 C), all met; clk_out at most 0.1 mV at every corner |
+| C10 | the ring at the loop's step -0.085 to -0.141% against 5 ps at the 15 lock points (within 0.15%); vctrl in the lock window 1.2 to 3.3 mV over the prediction |
 
 ## 11. The drawn ring (issue 7): layout, extraction and the band plan re-budgeted
 
 Design runs of this issue, on the machine shared with two helpers (times are wall times under that load):
+
 | run | command | time | note |
 |---|---|---|---|
 | layout | `make layout` (Magic in batch) | about 3 s | writes build/gds/vco.gds |
 | drc, lvs, pex | `signoff run signoff/vco.toml --only drc,lvs,pex` | about 25 s | vco.area_um2 12230, vco.wiring_fF 759.6 on the final sizes |
-| osc, schematic with floorplan loads | `tools/dev-sim CORNER benches/osc.sp` | 5 to 9 min | the band helper's third-cut runs (36 starving units) |
+| osc, schematic with floorplan loads | `tools/dev-sim CORNER benches/osc.sp` | 5 to 9 min | the third cut's runs (36 starving units) |
 | osc, extracted | `signoff sim signoff/pll.toml osc --corner X` with the vco's layout key | 8.7 to 10 min | 112 transients a corner; the extraction adds 91 devices' worth of wiring capacitors |
 | duty, extracted | `signoff sim -j 2 ... duty --samples 30` | about 5 min at -j 2, 8 min at -j 1 | F18's attempts, fs and sf |
 | model, extracted | `signoff sim signoff/pll.toml model --corner sf` | about 5.5 min | loop_bw 2.17 to 2.33 MHz, peaking at most 1.06 dB, jitter 7.8 to 9.0 ps, code 22 at M = 9 |
 
-The band plan's steps (doc/notes/vco.md, third cut; doc/failures.md F15 to F17): the 36-unit cut met the
-plan's schematic targets (ss band 0 at VDD - 0.5 V 1.316 GHz, ff band 15 at 0.5 V 0.795 GHz, worst overlap
-40.4% at sf); its extraction ran at 0.847 of it at tt's fmax and reached 1.121 GHz at ss (`signoff sim
-signoff/pll.toml osc --corner ss` on a scratch copy with the layout key); 44 starving units, extracted: tt
-1.693 / 0.607 GHz (fmax / fmin), ss 1.260 / 0.447, ff 2.257 / 0.845, sf 1.606 / 0.451 (overlap 50.1%), fs
-1.616 / 0.746 (the ss and ff runs on a scratch copy with the same cells before the buffer's F18 change).
+The band plan's steps (Notes, vco: Third cut; Failures, F15 to F17):
+- The 36-unit cut met the plan's schematic targets: ss band 0 at VDD - 0.5 V 1.316 GHz, ff band 15 at
+  0.5 V 0.795 GHz, worst overlap 40.4% at sf.
+- Its extraction ran at 0.847 of it at tt's fmax and reached 1.121 GHz at ss (`signoff sim
+  signoff/pll.toml osc --corner ss` on a scratch copy with the layout key).
+- 44 starving units, extracted: tt 1.693 / 0.607 GHz (fmax / fmin), ss 1.260 / 0.447, ff 2.257 / 0.845,
+  sf 1.606 / 0.451 (overlap 50.1%), fs 1.616 / 0.746 (the ss and ff runs on a scratch copy with the same
+  cells before the buffer's F18 change).
 
 ## 12. CI's sign-off run of commit 29d42e5 (the drawn ring in every bench): over CI's time
 
@@ -225,21 +262,29 @@ signoff/pll.toml osc --corner ss` on a scratch copy with the layout key); 44 sta
 started 05:21:51 on this session's 8-core machine. There, `make test` ran the drawn ring's sign-off
 (`signoff run -j 3 signoff/vco.toml`) beside the PLL's (`-j 8`). The ring's sign-off ended SIGNOFF PASS
 (DRC 24 s, LVS 6 s, pex 5 s, spec 1636 s, its LVS fault caught in 16 s). Of this run, read from its folders:
+
 | bench | runs | time of one run | note |
 |---|---|---|---|
-| osc (pll) | 5 | 25.5 to 27.7 min | 10.6 min in run 10; the extraction (about 27% slower alone, doc/notes/vco_layout.md) and the ring's own three osc runs beside them |
+| osc (pll) | 5 | 25.5 to 27.7 min | 10.6 min in run 10; the extraction (about 27% slower alone, Notes, vco_layout: Oscillator bench at tt) and the ring's own three osc runs beside them |
 | model | 5 | 10.1 to 11.6 min | 286 to 334 s in run 10 |
 | loop, first wave | 8 | 45.6 to 56.7 min | 28 to 43 min in run 10; tt, M = 10: 105130 time points against 105322, 2731 s of analysis against 2091 |
 | loop, second wave | 7 | about 45 to 56 min (from their progress) | started 06:25 to 06:42 |
-Two osc runs of the drift study (`make drift`, fs at -40 and 125 C) ran beside the second wave from 06:32
-to about 06:50 at normal priority (before that at nice 19). The loop decks' time points are those of run
-10 to 0.2%, so the decks cost more a point: the first wave ran beside eight osc runs for its first 16 to 28
-minutes, and the extraction adds 15 MOSFETs (46 against 31) and its wiring capacitors to the ring. How much
-of the 31% at tt, M = 10 is the extraction and how much the load was not measured. The PLL's spec check
-ended after 7387 s (123.1 min; 20 of 25 items passed, the five others on signoff/pending), at 07:25; its
-faults were still running at this writing, so the whole run takes over 125 min, over CI's 120. The README's test command now runs
-the ring's sign-off first, alone (about 10 min: three osc runs at once), then the PLL's; that order was
-not run.
+
+- Two osc runs of the drift study (`make drift`, fs at -40 and 125 C) ran beside the second wave from
+  06:32 to about 06:50 at normal priority (before that at nice 19).
+- The loop decks' time points are those of run 10 to 0.2%, so the decks cost more a point: the first wave
+  ran beside eight osc runs for its first 16 to 28 minutes, and the extraction adds 15 MOSFETs (46 against
+  31) and its wiring capacitors to the ring. How much of the 31% at tt, M = 10 is the extraction and how
+  much the load was not measured.
+- The PLL's spec check ended after 7387 s (123.1 min; 20 of 25 items passed, the five others on
+  signoff/pending), at 07:25; its faults were still running at this writing, so the whole run takes over
+  125 min, over CI's 120.
+- The README's test command now runs the ring's sign-off first, alone (about 10 min: three osc runs at
+  once), then the PLL's; that order was not run.
+- The drawn ring against the plan's budgets (the design review, D2 and D3; this run's osc bench on the
+  extraction and the README's movement table): the extracted ring runs at 0.80 to 0.91 of the schematic
+  with floorplan loads; worst overlap 50.1% (sf); largest step at mid-window 10.4% (sf); Kv/f over the
+  window at 1.71 V at least 0.209 /V (ss; fs at 1.89 V 0.160); Kv/f at the lock points 0.225 to 0.378 /V.
 
 ## 13. Oscillator benches, one power-up a band (issue 13)
 
@@ -249,6 +294,7 @@ the drawn ring's own sign-off (`signoff/vco.toml`, bench osc) runs `benches/osc_
 VDD - 0.5 V alone. Design runs on the extracted ring (the GDS `make layout` wrote at 10:22, vtoi's
 schematic), on the machine shared with three other helpers (load average 4 to 9); "paired" runs started
 together, side by side:
+
 | run | command | before | after | beside it |
 |---|---|---|---|---|
 | osc (pll), tt | `signoff sim -j 1 --out build/helperA/{old,new}_tt signoff/pll.toml osc --corner tt` | 494 s | 311 s | the same bench at ss (mine), other helpers' runs |
@@ -256,6 +302,7 @@ together, side by side:
 | osc (pll), ff | the same, `--corner ff` | 519 s (1) | 363 s | the old deck at ff (1) |
 | osc, tt, paired (1) | old and new deck at once | 521 s CPU, 529 s wall, 1.2 GB | 320 s CPU, 324 s wall, 57 MB | each other |
 | vco sign-off, whole | `signoff run -j 2 signoff/vco.toml` | spec 1636 s in run 12 (three long osc runs beside the PLL's sign-off; not rerun alone) | 28 s (DRC 12 s, LVS 5 s, pex 5 s, spec 19 s, fault 8 s), SIGNOFF PASS | other helpers' runs |
+
 (1) A scratch runner in build/helperA (tools/dev-sim's deck assembly plus ngspice's `hsa` compatibility
 mode, which signoff's runs select); on the same deck it printed the same figures as `signoff sim`, all
 231 of them, at tt and ss. KLU against Sparse on the new deck at ss (the runner, side by side): 278
@@ -263,6 +310,7 @@ against 297 s CPU, the same 231 figures. The new deck takes 30 to 40% less time 
 about 1/20 of the memory (the old deck kept 112 plots of every node).
 
 Figures, new deck against the old, each from `signoff sim` at the corner (ff: old deck by the runner):
+
 | figure | tt old / new | ss old / new | ff old / new |
 |---|---|---|---|
 | fmin_ghz | 0.607288 / 0.607288 | 0.447426 / 0.447426 | 0.84482 / 0.84482 |
@@ -271,6 +319,7 @@ Figures, new deck against the old, each from `signoff sim` at the corner (ff: ol
 | f_b*_v* (112) | -83 to +34 ppm, 40 equal | -26 to +19 ppm, 29 equal | -189 to +239 ppm, 25 equal |
 | p_b*_mw (112) | -0.50 to +0.52%, 16 equal | -0.62 to +0.50%, 16 equal | -0.39 to +0.26%, 2 equal |
 | p_vtoi_v*_mw (7) | -189 to +102 ppm | -136 to +541 ppm | -3 to +159 ppm |
+
 Point 0 of each band (power-up, 45 ns) is the old transient: equal to the last digit at tt and ss; at ff
 within 8 ppm, power within 30 ppm (KLU against the old deck's Sparse; at ss the two printed the same
 figures). The other points differ by the timing's own spread (3 periods at 10 ps steps; the same point
@@ -288,6 +337,7 @@ build/lead (not committed).
 
 Lock points that choose the whole run's M (the logic's rule on the extracted ring, `model_bench.ring_by_rule`
 and `predict_lock`, two ring sessions a corner; 59 to 137 s a corner):
+
 | corner | M = 9 | M = 10 | M = 11 | window | whole run |
 |---|---|---|---|---|---|
 | tt | band 9, 0.898 V | band 7, 0.923 V | band 5, 0.891 V | 0.5 to 1.30 V | M = 10 (the power row) |
@@ -298,6 +348,7 @@ and `predict_lock`, two ring sessions a corner; 59 to 137 s a corner):
 
 Runs of the bench (the stimulus of the final bench: 2.2 us, phase step at 1.55 us, the reference period 0.2%
 shorter from the edge at 1.8002 us; the model comparisons as in the final bench unless said):
+
 | run | command | wall time | figures |
 |---|---|---|---|
 | whole, tt, M = 10 | `benches/loop.py loop --corner tt --mdiv 10 --form whole` | 2105 s: blocks 168 s, deck 1938 s | 48.5 ppm, 28.7 ps, spur -61.5 dBc, 5.94 mW, phase step 4.8%, frequency step 7.2% (model started from the transistor's state at the divided edge, before the two mends below), arm 1.424 us, late never set |
@@ -402,6 +453,7 @@ with other work on the machine throughout: `make run` on a fresh clone (one loop
 crossings (two runs at once, to 12:13), two design loop runs (12:22 on). Load average 9 to 17. Stopped at
 12:57, before its faults, to start CI's run on the next commit; its figures below are each run's own lines.
 Times, from each run's command and log files (`tools/bench-times.py`):
+
 | bench | runs | time of one run | started |
 |---|---|---|---|
 | osc | 5 | 14.2 to 16.6 min (311 s alone at tt, run 13) | at 0 |
@@ -410,11 +462,13 @@ Times, from each run's command and log files (`tools/bench-times.py`):
 | loop, whole | ss M = 9 ended | about 75 min | 15 min |
 | loop, whole | tt M = 10, ff M = 9, sf M = 9 | over 76, 69 and 48 min (stopped) | 14, 20, 42 min |
 | loop, whole | fs M = 10 | started about 58 min in (the 14th loop run in sign-off's order) | |
+
 With one job a core, sign-off starts its runs in the order of the locked rows, so the last whole run
 started an hour in; CI's run (next section) takes two jobs a core.
 
 Figures (each run's own lines; the ten cycles' sign judged again offline on the same raw files with the
 bench's final rule, against the deck's own static phase, which the next commit prints):
+
 | point | form | lock ppm | lock ps | spur dBc | phase step % | freq step % | ten cycles |
 |---|---|---|---|---|---|---|---|
 | tt M = 9 | two | 41.5 | 53.0 | -66.4 | 15.8 | 12.6 | 18 ck periods each cycle, 10 of 10 right |
@@ -428,8 +482,9 @@ bench's final rule, against the deck's own static phase, which the next commit p
 | sf M = 10 | two | 5.7 | 50.0 | -56.6 | 9.2 | 24.8 | 20, 10 of 10 |
 | sf M = 11 | two | 15.1 | 49.9 | -56.6 | 9.5 | 27.7 | 22, 10 of 10 |
 | fs M = 9 | two | 23.4 | 20.9 | -78.4 | 12.7 | 12.7 | 18, 7 of 7 |
+
 The ten cycles' fitted gain was 81 to 93 uA a ps of error (Icp about 50 uA), and the deck's static phase
--5 to -14 ps; the settling runs' static phase was 12 to 72 ps (the twin's edges: doc/notes/loop.md).
+-5 to -14 ps; the settling runs' static phase was 12 to 72 ps (the twin's edges: Notes, loop: Noticed).
 Model rows (M = 9, 10, 11 at each corner): loop_bw 1.96 to 2.35 MHz, peaking at most 1.57 dB, cold start
 10.30 to 12.10 us, relock 1.56 to 1.90 us, pump match at most 2.53%, jitter 5.92 to 6.51 ps at tt and ss
 (4.1 to 9.0 ps at the others, where the next commit no longer runs the noise benches), warm start 2.84 to
@@ -446,6 +501,7 @@ reniced to -5 by hand (the next commits do it from their start, and run at -j 24
 short runs had ended).
 The spec check took 4911 s (81.9 min); the faults 997 s (16.6 min, 5 of 5 caught: the two logic faults, the
 trim fault, pump_up_strong, clkbuf_header_on_en).
+
 | bench | runs | time of one run | first start, last end (min) |
 |---|---|---|---|
 | osc | 5 | 12.6 to 14.0 min (read at 14 min; 5 min alone, run 13) | 0, 14 |
@@ -455,8 +511,10 @@ trim fault, pump_up_strong, clkbuf_header_on_en).
 | duty | 150 | 0.6 to 1.3 min | about 25, 62.1 |
 | standby | 5 | 1.9 to 2.4 min | 61.1, 64.0 |
 | logic | 1 | 4.2 min | 61.0, 65.3 |
+
 From 62 min only the five whole runs ran (load 4 to 5, three cores idle): the spec check's end is the
 last whole run's. The whole runs' figures (the two-run points' are those of run 16, to the digit):
+
 | point | lock ppm | lock ps | spur dBc | power mW | phase step % | freq step % | arm us |
 |---|---|---|---|---|---|---|---|
 | tt M = 10 | 48.5 | 28.7 | -61.5 | 5.94 | 4.8 | 9.4 | 1.424 |
@@ -464,6 +522,7 @@ last whole run's. The whole runs' figures (the two-run points' are those of run 
 | ff M = 9 | 30.5 | 42.9 | -65.3 | 7.00 | 6.2 | 16.6 | 1.384 |
 | sf M = 9 | 19.6 | 18.6 | -67.5 | 4.17 | 5.2 | 5.0 | 1.384 |
 | fs M = 10 | 42.1 | 14.1 | -65.7 | 7.75 | 5.2 | 7.3 | 1.424 |
+
 `late` never set after arm. fs M = 11 (two-run): 20.5 ppm, 18.2 ps, spur -69.3 dBc, phase step 11.9%,
 frequency step 15.1%, ten cycles 7 of 7 right.
 
@@ -491,6 +550,7 @@ frequency step (settling runs at ss and sf, M = 10, section 20) at nice 19 from 
 little CPU until the loop's tail (about 62 min in, three cores idle) and ended at about CI's end.
 The spec check took 4077 s (68.0 min, 20 of 25 passed; the five others on signoff/pending), the faults
 916 s (15.2 min, 5 of 5 caught). From tools/bench-times.py:
+
 | bench | runs | shortest (min) | longest (min) | first start (min) | last end (min) |
 |---|---|---|---|---|---|
 | osc | 5 | 23.9 | 27.3 | 0.1 | 27.3 |
@@ -500,25 +560,37 @@ The spec check took 4077 s (68.0 min, 20 of 25 passed; the five others on signof
 | logic | 1 | 3.1 | 3.1 | 59.1 | 62.1 |
 | standby | 5 | 1.1 | 1.6 | 59.1 | 61.3 |
 | faults | 29 | 0.0 | 15.2 | 68.0 | 83.2 |
-The whole runs (each run's own wall lines): the blocks and the ring's step points done after 181 to 267 s,
-with the deck already running beside them since the ring's measurement; the deck 2222 to 2883 s (run
-17: blocks 507 to 763 s, then the deck 2877 to 3945 s), the run 2307 to 2990 s. The two-run points took
-2248 to 2828 s (blocks 523 to 729, settling 649 to 916, ten cycles 925 to 1299). Every figure equals run 17's
-to the last printed digit (the runs are deterministic; the change moved only when the deck starts).
-Attempts at CI's budget of 60 min (signoff/pending d10-ci-budget): 1, run 17, 98.8 min; 2, run 18, failed
-at 90.2 min; 3, this run, 83.5 min. What is left is CPU, not order: about 430 core-minutes of runs alone, estimated from the
-times alone of runs 13 and 14 (the five whole decks about 37 min each, the ten two-run points about 10, the five model runs about 5 and
-ten more for the two model-bench faults, the osc bench 5 a corner, the duty bench's 150 runs about 0.25 each),
-over 54 min on 8 cores even packed without loss.
+
+- The whole runs (each run's own wall lines): the blocks and the ring's step points done after 181 to
+  267 s, with the deck already running beside them since the ring's measurement; the deck 2222 to 2883 s
+  (run 17: blocks 507 to 763 s, then the deck 2877 to 3945 s), the run 2307 to 2990 s.
+- The two-run points took 2248 to 2828 s (blocks 523 to 729, settling 649 to 916, ten cycles 925 to
+  1299).
+- Every figure equals run 17's to the last printed digit (the runs are deterministic; the change moved
+  only when the deck starts).
+
+Attempts at CI's budget of 60 min (signoff/pending d10-ci-budget):
+
+| attempt | run | CI's wall time |
+|---|---|---|
+| 1 | run 17 | 98.8 min |
+| 2 | run 18 | failed at 90.2 min |
+| 3 | this run | 83.5 min |
+
+What is left is CPU, not order: about 430 core-minutes of runs alone, over 54 min on 8 cores even packed
+without loss. Estimated from the times alone of runs 13 and 14: the five whole decks about 37 min each,
+the ten two-run points about 10, the five model runs about 5 and ten more for the two model-bench faults,
+the osc bench 5 a corner, the duty bench's 150 runs about 0.25 each.
 
 ## 20. The settling run's twin with the divider's output stage (attempt 2 at the frequency-step comparison)
 
 Design runs (`benches/loop.py loop --form two`, build/dev, the extracted ring) of a trial twin whose fdiv comes
 through a copy of the first div23 cell's mo inverter (2 um / 1 um, about 2 fF of the cell's own gate load),
-driven by the phase twin as bn (doc/failures.md L16; the trial is kept on the branch twin-divider-stage,
+driven by the phase twin as bn (Failures, L16; the trial is kept on the branch twin-divider-stage,
 not on main). ss and sf at M = 10 ran beside CI's run of section 19 at nice 19, ss and sf at M = 11 beside
 the loop sweep (section 21). Against the same points in CI's run of section 19 (the twin as on main) and the
 whole transistor runs of the loop sweep:
+
 | point | run | lock ppm | lock ps | phase step % | freq step % | static phase ps (run / model) |
 |---|---|---|---|---|---|---|
 | ss M = 10 | settling, twin on main | 95.8 | 89.6 | 8.7 | 34.9 | 54.2 / 33.4 |
@@ -533,14 +605,19 @@ whole transistor runs of the loop sweep:
 | sf M = 11 | settling, twin on main | 15.1 | 49.9 | 9.5 | 27.7 | 45.4 / 5.5 |
 | sf M = 11 | settling, trial twin | 25.7 | 25.0 | 30.3 | 52.7 | -18.0 / 4.5 |
 | sf M = 11 | whole (sweep) | 16.2 | 13.4 | 3.9 | 8.0 | -11.0 / -0.1 |
-The static phase is the mean phase error over the ten cycles before the phase step (`run_phase_offset_ps`,
-`model_phase_offset_ps`). The trial's fdiv rose in 150 to 157 ps (20 to 80%; ss and sf, M = 10), the whole deck's in 112 to 144 ps
-(the ten-cycle runs of CI's run 17 at ss and sf, M = 10 and tt, M = 11), the twin on main's in 68 to 80 ps. The ten-cycle runs were unchanged (ss: static phase -4.6 and -12.4 ps;
-sf: -26.4 and -26.5 ps). Design run times: 2979 to 4683 s each, sharing the machine.
-Read: at both corners the whole transistor run meets both comparison rows with a wide margin; the settling
-runs miss them. The trial moved the settling run's static phase towards the whole run's at ss (by 16 and
-18 ps, still 18 ps over it) and past it at sf (by 62 and 63 ps, to 14 and 7 ps under it), and the sf comparisons got worse:
-the twin's static phase is not the whole of what the frequency-step comparison follows there. Not kept.
+
+- The static phase is the mean phase error over the ten cycles before the phase step
+  (`run_phase_offset_ps`, `model_phase_offset_ps`).
+- fdiv's rise (20 to 80%): the trial's 150 to 157 ps (ss and sf, M = 10); the whole deck's 112 to 144 ps
+  (the ten-cycle runs of CI's run 17 at ss and sf, M = 10 and tt, M = 11); the twin on main's 68 to 80 ps.
+- The ten-cycle runs were unchanged (ss: static phase -4.6 and -12.4 ps; sf: -26.4 and -26.5 ps).
+- Design run times: 2979 to 4683 s each, sharing the machine.
+
+Read: at both corners the whole transistor run meets both comparison rows with a wide margin; the
+settling runs miss them. The trial moved the settling run's static phase towards the whole run's at ss
+(by 16 and 18 ps, still 18 ps over it) and past it at sf (by 62 and 63 ps, to 14 and 7 ps under it), and
+the sf comparisons got worse: the twin's static phase is not the whole of what the frequency-step
+comparison follows there. Not kept.
 
 ## 21. The loop sweep (`make loop-sweep`, issue 13's final cells)
 
@@ -590,19 +667,19 @@ the faults check passed. The part of its output that CI keeps is the tail (the l
 figures and the verdicts), which does not name the row that failed. What the runs here show: the osc bench
 took 23.9 to 27.3 of its 30 minutes in run 19 and 29.0 to 30.0 in run 22, the nearest of any bench to its
 time-out (model 22.3 of 30, loop 57.0 of 90); a time-out there fails every osc row at that corner. Taken as
-the cause (doc/failures.md L17), not shown.
+the cause (Failures, L17), not shown.
 
 ## 24. The logic's flow (issue 14): design runs
 
 On this machine, one run at a time unless said; the flow is the stock OpenROAD flow for sky130hd with
-flow/config.mk and flow/constraint.sdc (doc/logic.md, The flow).
+flow/config.mk and flow/constraint.sdc (Logic: The flow).
 
 | run | what | wall | result |
 |---|---|---|---|
-| first trial, RTL of 20eee65 | flow to floorplan, 2 threads, beside the loop sweep | stopped at 40 min | floorplan's repair_timing at -8.1 ns at slow (failures, Logic) |
+| first trial, RTL of 20eee65 | flow to floorplan, 2 threads, beside the loop sweep | stopped at 40 min | floorplan's repair_timing at -8.1 ns at slow (Failures, Logic) |
 | OpenSTA on that trial's synthesised netlist | ss 100 C 1.60 V, the first SDC | seconds | the path: 31.7 ns from the count's synchroniser to u_cal.band |
 | RTL of 5b3b110 (window end registered) | whole flow, 4 threads | about 5 min | setup worst 0.40 ns after global route, 0.60 ns final |
-| RTL of 99833ec | whole flow, 2 threads, beside a helper's flow | about 16 min | 6_final.v for the netlist bench |
+| RTL of 99833ec | whole flow, 2 threads, beside another flow run | about 16 min | 6_final.v for the netlist bench |
 | `bash benches/logic.sh netlist` on that 6_final.v | Icarus, cell models, RTL beside it | 103 s | netlist_failures = 0, 0 of 93 591 ref cycles differ |
 | benches/flow.sh in a copy of 99833ec (helper) | flow, DRC, timing, LVS, 4 threads, nothing beside | 743 s (flow 610, DRC 84, timing 5, LVS 44) | setup 0.734, hold 0.045, DRC 0, LVS 0, 29 427 um2 |
 | the same with tests/faults/flow_setup_long_path.patch (helper) | 4 threads, load about 1 | 1125 s (flow 964) | setup -21.768, hold 0.047, DRC 0, LVS 0, 59 093 um2 |
@@ -619,6 +696,7 @@ flow's setup fault read setup_slack_ns = -21.768). The ring's sign-off: SIGNOFF 
 build (`FLOW_CORES=2 bash benches/flow.sh build`, beside the benches): flow 3205 s, DRC 235 s; the flow
 bench then found it built and took 3.3 min (setup 0.734 ns, hold 0.045 ns, DRC 0, LVS 0, netlist 0
 failing cases: the figures of run 24). From tools/bench-times.py:
+
 | bench | runs | shortest (min) | longest (min) | first start (min) | last end (min) |
 |---|---|---|---|---|---|
 | osc | 5 | 25.6 | 30.4 | 0.1 | 30.5 |
@@ -629,10 +707,11 @@ failing cases: the figures of run 24). From tools/bench-times.py:
 | flow | 1 | 3.3 | 3.3 | 57.9 | 61.2 |
 | standby | 5 | 1.1 | 1.6 | 58.0 | 59.8 |
 | faults | 32 | 0.0 | 33.5 | 63.2 | 96.7 |
+
 - The osc bench took up to 30.4 min: past the 30-minute time-out it had until commit e7a37b8 (60 now), as
-  the refused run 23 most likely met (doc/failures.md L17).
+  the refused run 23 most likely met (Failures, L17).
 - The faults ended with the flow's setup fault, 33.5 min: its flow ran 1843 s (NUM_CORES = 0, all 8
-  threads to OpenROAD; doc/failures.md L18) beside the model faults, which ended about 81 min in.
+  threads to OpenROAD; Failures, L18) beside the model faults, which ended about 81 min in.
 - Model rows: cold_start 10.54 to 12.38 us (0.28 us more than run 19 at every point: the two cycles a
   window of the logic's timing fix, 14 cycles at 20 ns); every other model and loop figure as run 19's.
 
@@ -645,7 +724,7 @@ nothing else running: flow 1226 s, DRC 158 s, timing 6 s, the netlist bench 99 s
 = 1: netlist_matches_rtl finds one ref cycle, at 0.110 us, where the patched netlist's rdata differs from
 the patched RTL's, just after the register reset's release (not traced: the fault's row is
 flow_setup). `openroad -threads 0` reports 8 threads,
-so CI's run 25 gave that fault's flow all eight (doc/failures.md L18); the bench now asks for
+so CI's run 25 gave that fault's flow all eight (Failures, L18); the bench now asks for
 `nproc --all` explicitly.
 
 ## 27. The flow bench through sign-off after the review of the change
@@ -654,3 +733,19 @@ so CI's run 25 gave that fault's flow all eight (doc/failures.md L18); the bench
 flow reads (rtl/*.sv, flow/config.mk, flow/constraint.sdc), so the bench built the flow itself, nothing else
 running: flow 508 s on 8 threads (`nproc --all` under sign-off's OMP_NUM_THREADS=1), DRC 91 s, 12.3 min in
 all; setup 0.734 ns, hold 0.045 ns, DRC 0, LVS 0, netlist_failures 0: run 25's figures.
+
+## 28. The logic bench's review cases (figures moved from the review table)
+
+`bash benches/logic.sh` (Verilator and Icarus), the cases the reviews asked for. The review table carried
+these figures without naming the run's commit; we keep them here as it gave them. CI's run 25 passes the
+same cases (logic_verilator and logic_icarus: 0 failures).
+
+| finding | cases | figures |
+|---|---|---|
+| D4 | 99 calibrations over ring x0.95 to x1.05 and three count phases; band-step fallback | all valid; code within 0.971 to 1.027 of its aim; band steps to a slower and to a faster band |
+| D4, model | the sequencer twin's sweep over count phase and the target's place (`make model-dev MODEL_ARGS=--d4`, tt) | 312 cases: bandwidth 2.13 to 2.31 MHz, peaking 1.16 to 1.22 dB, lock vctrl 0.81 to 0.98 V (Notes, model: D4 sweep); other corners not run |
+| D6 | M 10 -> 9, one and two missing edges, a 20 us loss at 8 return phases | every case ends locked under both simulators |
+| D7 | cold starts | the lock flag rises from `win` |
+| R1 | r1_reference_stopped_20us, r1_reference_stopped_for_good | the flag falls 83 to 87 ns after the last edge and rises 1.67 us after the return; the planted fault logic_lock_flag_not_cleared makes both miss |
+| R3 | r3_gap_in_vhi_window; gap_* | the search restarts; final band 6, code 25, as without the gap; windows with one or two missing edges short of a confirmed loss are counted again |
+| R4 | r4_write_m_in_standby, r4_standby_during_trim | a full calibration runs in both |
