@@ -1,4 +1,4 @@
-misty-lock: the loop closed on the behavioural twins, tt, M = 10
+behav_loop: the loop closed on the behavioural twins, tt, M = 10
 * cells: refbuf pfd cp lpf vtoi bias vco clkbuf div2 div23
 * top: divider pll
 Vdd VDD 0 {vdd}

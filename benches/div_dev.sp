@@ -1,4 +1,4 @@
-misty-lock divider development bench: division ratio, first edge after reset, delay, power, margins, hold
+div_dev: divider: division ratio, first edge after reset, delay, power, margins, hold
 * cells: div2 div23
 * top: divider
 .param fck = 1.1e9

@@ -1,4 +1,4 @@
-misty-lock divider release bench: the first divided edge after div_rst falls, over the prescaler's phase
+div_release: divider: the first divided edge after div_rst falls, over the prescaler's phase
 * cells: div2 div23
 * top: divider
 .param fck = 1.0e9

@@ -1,4 +1,4 @@
-pfd_dev: pfd and refbuf development bench (misty-lock)
+pfd_dev: pfd and refbuf
 * cells: pfd refbuf
 
 * loads: pump gates and route

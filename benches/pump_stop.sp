@@ -1,4 +1,4 @@
-misty-lock: pfd + cp with the reference stopped, pump current off within 2 ns (the design review, D7)
+pump_stop: pfd + cp with the reference stopped, pump current off within 2 ns
 * cells: pfd cp bias
 Vdd VDD 0 {vdd}
 Vhi hi 0 {vdd}

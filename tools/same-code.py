@@ -2,7 +2,7 @@
 """Shows that a comment-only change leaves the code the same: each file in the tree against git REV.
 
 usage: tools/same-code.py REV [PATH ...]   (default: cells top rtl benches model layout tools flow)
-SPICE loses '*' lines and '$' or ';' tails; SystemVerilog loses // and /* */ comments; Python is
+SPICE loses '*' lines and '$' or ';' tails (a deck, .sp or .cir, also its title line); SystemVerilog loses // and /* */ comments; Python is
 compared as its syntax tree without docstrings; Tcl, shell and make lose their '#' comment lines.
 Prints one line per changed file and a closing count; exits non-zero on any change.
 """
@@ -55,7 +55,9 @@ def hashed(text):
 
 def norm(path, text):
     suf = path.suffix
-    if suf in (".spice", ".sp", ".cir"):
+    if suf in (".sp", ".cir"):
+        return spice(text.split("\n", 1)[-1])
+    if suf == ".spice":
         return spice(text)
     if suf in (".sv", ".svh", ".v"):
         return sv(text)
