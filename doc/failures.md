@@ -723,6 +723,18 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
   the same RTL: 11 s; one 16 x 16 multiply: 8 s with the flow's adder map against 1 s without). Fix:
   three 16 x 16 multiplies in series, each taking the upper half of the one before, into a register
   read on rdata: setup_slack_ns -21.8 ns at slow.
+- The flow's setup fault, second cut: the three multiplies (7305 cells) cost CI about 31 min (L18).
+  Cheaper long paths tried on copies (the flow to floorplan, 4 threads):
+  - a 96-stage ripple carry from two 96-bit operands: floorplan slack +1.18 ns. ABC, run by the flow
+    with the clock period as its delay target, restructured the chain;
+  - 32 lookups in series in a 16 x 4-bit table: -47.4 ns, but 6068 cells;
+  - 24 lookups in an 8 x 3-bit table: the whole flow in 797 s on 4 threads, its global and detailed
+    routing 10.4 min;
+  - 160 NAND stages with each stage's wire kept (`(* keep *)`): optimised away, since a kept wire does
+    not stop ABC computing the end from the inputs.
+  Fix: 320 instances of the kit's NAND2 in series (synthesis keeps instances as they are): -43.5 ns at
+  floorplan, setup_slack_ns -20.012 in the whole bench, flow 776 s on 4 threads beside other runs (Runs,
+  run 29).
 
 ## Model: frequency domain and noise (benches/noise.py, model/noise.py, model/isf.py)
 

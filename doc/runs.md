@@ -749,3 +749,33 @@ same cases (logic_verilator and logic_icarus: 0 failures).
 | R1 | r1_reference_stopped_20us, r1_reference_stopped_for_good | the flag falls 83 to 87 ns after the last edge and rises 1.67 us after the return; the planted fault logic_lock_flag_not_cleared makes both miss |
 | R3 | r3_gap_in_vhi_window; gap_* | the search restarts; final band 6, code 25, as without the gap; windows with one or two missing edges short of a confirmed loss are counted again |
 | R4 | r4_write_m_in_standby, r4_standby_during_trim | a full calibration runs in both |
+
+## 29. The flow's setup fault, cheaper cuts (issue 14)
+
+Each on a `git archive` copy of main with the cut applied to rtl/pll_regs.sv, the stock flow through
+`make ... floorplan` (4 threads) or the whole bench (`OMP_NUM_THREADS=1 FLOW_CORES=4 bash
+benches/flow.sh`), with other runs beside them (load 4 to 6).
+
+| cut | run | cells (flow's synth) | result | wall |
+|---|---|---|---|---|
+| 96-stage ripple carry | whole bench, stopped at global route | 3173 | floorplan worst slack +1.18 ns: ABC restructured it | - |
+| 32 lookups, 16 x 4-bit table | to floorplan | 6068 | -47.4 ns | yosys 46 s |
+| 20 lookups, 8 x 3-bit | to floorplan, 2 threads | 3066 | -10.43 ns | yosys 19 s |
+| 14 lookups, 16 x 4-bit | to floorplan | 3894 | -7.61 ns | yosys 23 s |
+| 24 lookups, 8 x 3-bit | flow only | - | - | 797 s (global route 197 s, detailed 429 s) |
+| 160 NAND stages, wires kept | to floorplan | 2685 | +1.18 ns: optimised away | - |
+| 160 kit NAND2 instances | to floorplan | 2634 | -6.89 ns | - |
+| 320 kit NAND2 instances (kept: tests/faults/flow_setup_long_path.patch) | whole bench | - | setup_slack_ns = -20.012 (fast 3.097), hold 0.039, DRC 0, LVS 0 (3018 devices), netlist_failures = 1 (reg_rw_while_off: BAND reads 0x8005, the planted bit 15) | flow 776 s, DRC 86 s, LVS 33 s, netlist 96 s |
+
+## 30. The house style: comment-only, shown on the code and one bench at tt
+
+- `python3 tools/same-code.py 01ce17d` over cells, top, rtl, benches, model, layout, tools and flow after
+  the style commits: every file the same but the datasheet's plot scripts (code changes of the datasheet,
+  committed apart) and the deck titles (not read by ngspice).
+- `python3 tools/check-cells.py`: 12 passed, 0 failed.
+- `signoff sim signoff/pll.toml standby --corner tt`, on a copy of commit 01ce17d (before) and on main
+  after the cells' and benches' style commits: the same to the digit (standby_ua 6.9754, stopped 0.045028,
+  clk_out 1.9654e-07 V; rows 6.97538 uA, 1.96542e-07 V).
+- The logic bench (`bash benches/logic.sh`) on the RTL before and after: the same output but wall times
+  (55 of 55 cases under Verilator and Icarus, 157 calibrations in rule agreement).
+- The model's tests (`pytest tests/test_model.py`): 15 passed before and after.
