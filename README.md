@@ -1,22 +1,16 @@
 # misty-lock
 
-misty-lock is a 0.9 to 1.1 GHz integer-N charge-pump PLL on SKY130 at 1.8 V, the sampling-clock IP of a
-mixed-signal chip's data converter that restarts often, so fast lock and relock set its design. A 50 MHz
-reference, a divider of N = 2M (M = 9, 10, 11), a tri-state PFD with a late guard, a cascoded
-current-steering pump with a 6-bit code, a passive third-order filter, a V-to-I bias, a three-stage
-current-starved ring banded by a 4-bit MIM bank, and an inverter-chain output buffer into the
-converter's 150 fF. Every analog block is transistors on the schematic as drawn (diffusion and wire
-loads), and the ring with its first buffer (cell vco) is drawn (`layout/vco.tcl`, Magic from the kit's
-device generators): every bench that holds it simulates its capacitance-only extraction; the logic that calibrates and supervises the loop is synthesisable SystemVerilog (`rtl/`), checked
-in Verilator and Icarus and by Yosys, and routed through the stock OpenROAD flow for sky130hd (`flow/`:
-slack at the slow and fast corners with a 5% derate, DRC, LVS by Magic and Netgen, and the logic bench on
-the routed netlist); a phase-domain model (`model/`), fitted at every corner from
-transistor block benches, gives bandwidth, peaking, cold start, relock, pump match and jitter; the
-transistor loop runs at every corner and M: in CI as the whole transistor deck at one M a corner and, at
-the other ten points, as the specification's two runs (a settling run with the ring and divider as one
-fitted phase twin, and ten reference cycles of the whole transistor deck started in lock); `make
-loop-sweep` runs all fifteen on the whole deck. The datasheet comes next; `signoff/pending` says what
-is open and why.
+misty-lock is a 0.9 to 1.1 GHz integer-N charge-pump PLL on SKY130 at 1.8 V: the sampling-clock IP of a
+mixed-signal chip's data converter. The converter restarts often, so fast lock and relock set the design.
+
+- 50 MHz reference; N = 2M with M = 9, 10, 11 (900, 1000, 1100 MHz); loop bandwidth about 2.3 MHz.
+- Analog blocks in transistors on the kit's devices: reference buffer, tri-state PFD with a late guard,
+  cascoded current-steering pump with a 6-bit code, passive third-order filter, V-to-I bias, three-stage
+  current-starved ring with a 4-bit MIM band bank (drawn: cell vco), TSPC prescaler and 2/3 cells,
+  inverter-chain buffer into the converter's 150 fF.
+- Logic in SystemVerilog: start-up sequencer, band search, pump-gain trim, lock and loss detection with
+  pump hold, standby retention, registers. Routed through the stock OpenROAD flow for sky130hd.
+- A phase-domain model in NumPy and SciPy, fitted at every corner from transistor block benches.
 
 ## Block diagram
 
@@ -30,35 +24,18 @@ is open and why.
    (enable, standby, registers in; lock, ref_lost, status out; clocks ref and fcnt)
 ```
 
-Cells (one leaf a file, transistors on the kit's devices, the reason for each size beside it):
-`cells/refbuf.spice`, `pfd`, `cp`, `lpf`, `vtoi`, `bias`, `vco`, `clkbuf`, `div2`, `div23`. The levels
-above, `top/divider.spice` and `top/pll.spice`, are included by decks. Behavioural twins with the same
-ports are in `behav/`. The logic is `rtl/` (one module a file, parameters in `rtl/pll_pkg.sv`, described in
-`doc/logic.md`) with its bench in `tb/`; the model is `model/` (its notes: `doc/notes/model.md`). Design
-notes per block are in `doc/notes/`, design failures in `doc/failures.md`, the review table in
-`doc/design_review.rst`, design runs and each bench's time in `doc/runs.md`.
-
 ## Results
 
-Each figure names its corner and the run that made it. The table is CI's sign-off run (`bash .ci/run` on
-a clean clone, which calls `make test`, which runs `signoff run signoff/pll.toml`); `where` is the corner
-and, for the loop rows, M; `source` says whether the figure comes from the model (fitted at the corner
-from transistor block benches) or from a transistor simulation of the schematics as drawn with the drawn
-ring's extraction in place of its schematic.
-The model rows print one figure for each M = 9, 10, 11 at each corner. Design runs are recorded in
-`doc/runs.md`; block figures are in `doc/notes/`.
+We take every figure from CI's sign-off run (`bash .ci/run` on a clean clone: `make test`, which runs
+`signoff run signoff/pll.toml`). `where` is the corner and, for the loop rows, M. `source` says where a
+figure comes from: the model fitted at the corner, a transistor simulation of the schematics with the
+drawn ring's extraction, the RTL, or the routed logic. The loop rows also name their run: whole
+transistor run, settling run (ring and divider a fitted twin) or ten transistor cycles. What is open is
+in `signoff/pending`, each row with its reason. The datasheet, [doc/datasheet.md](doc/datasheet.md),
+holds every row with its margin, the jitter budget, the area, pins and registers.
 
 ![Lock transient, tt, M = 10](doc/img/lock_tt_m10.png) ![Tuning curves, tt](doc/img/tuning_tt.png)
-![Jitter by source, tt](doc/img/jitter_tt.png) ![The drawn ring, cell vco](doc/img/vco_layout.png)
-
-The table below is from CI's sign-off run on a clean clone of commit db0c0a8 (issue 14; `ci wall time:
-5817 s`): its spec check ended OPEN after 3791 s (25 of 26 items passed; model_freq_step is on
-signoff/pending), its faults caught 6 of 6; the ring's own sign-off: SIGNOFF PASS (doc/runs.md, run 25).
-The loop rows name their run: the whole transistor run at one M a corner, or at the other ten points the
-settling run (ring and divider a fitted twin) and the ten transistor cycles (the spur). `make loop-sweep`
-ran the whole transistor loop at all 15 points on the same cells: every loop row met, model_freq_step
-included (5.0 to 16.6%; doc/runs.md, run 21). The lock
-transient and the tuning curves above are from the clean-clone run of commit 29d42e5 (the old stimulus).
+![Phase noise by source, tt](doc/img/jitter_tt.png) ![The drawn ring, cell vco](doc/img/vco_layout.png)
 
 <!-- results: generated by tools/results-table.py -->
 Figures of `signoff run signoff/pll.toml (make test in .ci/run, clean clone of commit db0c0a8, 2026-12-22)`, read from its `spec/values.csv` by `tools/results-table.py`. Source: `model` is the phase-domain model fitted at the corner from the transistor block benches; `schematic` is a transistor simulation of the schematics as drawn (diffusion and wire loads), with the drawn vco as its capacitance-only extraction (`schematic, vco extracted`); `RTL` is the logic bench; `flow` is the logic through the OpenROAD flow (routed timing, DRC, LVS, and the logic bench on the routed netlist).
@@ -226,89 +203,66 @@ Figures of `signoff run signoff/pll.toml (make test in .ci/run, clean clone of c
 | logic_netlist | tt | 0 |  | max 0 | met | flow: routed netlist and layout (project row) |
 <!-- end of results -->
 
-## The drawn ring: extraction's movement and drift
+## Set-up
 
-The ring and its first buffer (cell vco) are drawn by `layout/vco.tcl` (Magic, the kit's device
-generators; 96.3 x 127.0 um, 12230 um2; doc/notes/vco_layout.md) and pass DRC, LVS and extraction in
-`signoff run signoff/vco.toml`, which also judges `band_high` on the extracted ring at tt, ss and ff. Every
-bench of `signoff/pll.toml` that holds vco simulates its extraction.
+On a fresh machine (Debian, the machine's ngspice, the kit in $PDK_ROOT, the flow in $FLOW_HOME and
+`signoff` on the path), two commands do all the set-up and the work; each installs what it needs (SciPy,
+matplotlib, pytest):
 
-**Movement, schematic to extracted layout** (generated by `tools/movement.py`). `schematic, floorplan
-loads`: the final cells with the floorplan wire-load estimate the band plan was designed with
-(`make movement`'s runs: `tools/dev-sim CORNER benches/osc.sp` on cells/vco.spice plus
-benches/vco_floorplan_loads.spice, commit 29d42e5); `extracted`: the osc bench of CI's sign-off run of
-commit 29d42e5 (`signoff run signoff/pll.toml`, clean clone). fmin is band 15 at 0.5 V, fmax band 0 at
-VDD - 0.5 V; Kv/f at the lock point of each M in the band the logic's search picks; the ring's power (vco
-supply: ring and first buffer) at M = 10's lock point.
-
-| corner | view | fmin GHz | fmax GHz | worst overlap % | Kv/f at M = 9, 10, 11 (band, /V) | ring mW at M = 10 | extracted / schematic frequency: mean (min..max) |
-|---|---|---|---|---|---|---|---|
-| tt | schematic, floorplan loads | 0.679 | 1.991 | 59.2 | 0.344 (b12), 0.333 (b9), 0.319 (b8) | 2.96 |  |
-| tt | extracted | 0.607 | 1.693 | 66.0 | 0.341 (b9), 0.336 (b7), 0.318 (b5) | 3.08 | 0.872 (0.828..0.901) |
-| ss | schematic, floorplan loads | 0.494 | 1.474 | 47.0 | 0.275 (b6), 0.265 (b4), 0.247 (b3) | 2.24 |  |
-| ss | extracted | 0.447 | 1.260 | 56.6 | 0.276 (b4), 0.268 (b2), 0.247 (b1) | 2.26 | 0.881 (0.835..0.911) |
-| ff | schematic, floorplan loads | 0.954 | 2.655 | 69.6 | - (b15), 0.346 (b15), 0.359 (b15) | 3.80 |  |
-| ff | extracted | 0.845 | 2.258 | 73.8 | 0.349 (b15), 0.378 (b15), 0.353 (b12) | 4.26 | 0.867 (0.829..0.892) |
-| sf | schematic, floorplan loads | 0.504 | 1.938 | 36.5 | 0.389 (b8), 0.344 (b6), 0.356 (b5) | 2.05 |  |
-| sf | extracted | 0.451 | 1.606 | 50.1 | 0.372 (b5), 0.347 (b4), 0.360 (b3) | 2.12 | 0.862 (0.801..0.902) |
-| fs | schematic, floorplan loads | 0.833 | 1.857 | 69.3 | 0.254 (b15), 0.230 (b13), 0.237 (b10) | 4.10 |  |
-| fs | extracted | 0.746 | 1.616 | 70.7 | 0.234 (b13), 0.229 (b10), 0.225 (b7) | 4.18 | 0.883 (0.859..0.900) |
-
-The extraction slows the ring by 9 to 20% (0.80 to 0.91 of the schematic over the 112 points of each
-corner), most in band 0, whose node has the least switched capacitance beside the wiring: the ring nodes
-carry 49 to 53 fF of wiring against the 12 fF estimated. The band plan was re-budgeted from this movement
-(the design review of the first cut, C8): the schematic targets (band 0 at the top >= 1.30 GHz at ss and
-sf, band 15 at the bottom <= 0.80 GHz at ff and fs, overlap >= 40%) were met by the third cut with 36
-starving units, whose extraction then left only 1.121 GHz at ss; with 44 units the extracted ring reaches
-1.260 GHz at ss (14.6% over band_high's 1.1 GHz) and 0.845 GHz at ff (6.1% under band_low's 0.9 GHz), and
-its worst overlap is 50.1% (sf). On the schematic with floorplan loads those 44 units no longer meet the
-schematic targets (ff band 15 at 0.954 GHz, sf overlap 36.5%): the plan is now budgeted on the extraction.
-Tuning curves of the extracted ring: `doc/img/tuning_tt.png`; the layout: `doc/img/vco_layout.png`.
-
-**Drift with temperature after calibration** (the second review, R2; `make drift`: the osc bench on the
-extracted ring, commit 29d42e5, at -40 and 125 C at each corner's process and supply, read by
-`tools/drift.py`). For each M the band that the search picks at one temperature extreme, then the lock
-point in that band at the other extreme: vctrl moves by 74 to 494 mV over the 165 C. 24 of 30 cases stay
-inside the window; 6 leave it, all at M = 10 or 11 when the ring is calibrated cold and heated (tt, ff, fs)
-or calibrated hot and cooled (ss, M = 11). Worst: +494 mV (fs, M = 11, band 10, calibrated at -40 C, run at
-125 C). Read as a straight line between the two temperatures, the PLL can **heat or cool by at least 136 C
-after calibration** (that same case) before its lock point leaves the window and the lock timeout has to
-recalibrate it; at ss and sf, 164 C and more. The table is in doc/notes/vco.md.
-
-## Set-up and use
-
-On a fresh machine (Debian, with the machine's ngspice, the kit in $PDK_ROOT and `signoff` on the path),
-two commands do all the set-up and the work; each installs what it needs (SciPy, matplotlib, pytest):
-
-    make run     # the main job: the whole transistor loop at tt, M = 10, printing its figures
-    make test    # the tests: the schematic check, the model's tests, the logic's synthesis check, the
-                 # ring's layout (make layout), then signoff run signoff/vco.toml (the drawn ring: DRC,
-                 # LVS, extraction and band_high on its extraction) and signoff run signoff/pll.toml
-                 # (every bench at every corner); prints signoff/pending
+    make run     # the main job: the whole transistor loop at tt, M = 10, with its figures
+    make test    # the tests, CI's job: every bench at every corner through signoff, then signoff/pending
 
 `signoff` is a tool this project needs: it is the project's sign-off. `signoff run signoff/pll.toml`
 judges every row of the specification's limits (`signoff/pll.limits.toml`, an equal copy of the locked
-file), and `signoff run signoff/vco.toml` the drawn ring against its own locked limits
-(`signoff/vco.limits.toml`). Each run's last line is its verdict: only **SIGNOFF PASS** is signed off.
-`make test` passes when both verdicts are SIGNOFF PASS or SIGNOFF OPEN (every failure is on
-`signoff/pending`, with its reason) and fails otherwise; CI (`.ci/run`) installs what it uses and calls
-`make test`.
+file) and `signoff run signoff/vco.toml` the drawn ring against its own locked limits. Each run's last
+line is its verdict, and only **SIGNOFF PASS** is signed off. `make test` passes when both verdicts are
+SIGNOFF PASS or SIGNOFF OPEN (every failure on `signoff/pending`, with its reason) and fails otherwise.
+CI (`.ci/run`) installs what it uses and calls `make test`; it takes about 80 to 100 minutes on 8 cores.
 
-`make run` takes about 35 minutes alone (the block benches about 3, the 2.2 us transistor deck about 32; doc/runs.md, run 14).
-Its last line, "Not a sign-off", says that it ran one bench at one corner; every figure it printed is in
-`build/signoff/pll.sim.loop/spec/loop/tt_mdiv_10.0/command.log`, and the rows it judged are listed above
-that line.
+## The main command
 
-Other targets: `make loop CORNER=ss MDIV=11`, `make model CORNER=ss`, `make osc CORNER=ff`, `make duty
-CORNER=sf`, `make standby CORNER=fs` (benches at one corner through `signoff sim`), `make logic` and `make
-synth` (the logic bench and the Yosys check), `make flow` (the logic through the stock OpenROAD flow:
-routed slack at slow and fast, DRC, LVS and the logic bench on the routed netlist; about 10 min on 8
-cores), `make model-dev`, `make pfdcp` and `make noise-dev` (design
-runs of the model's block benches), `make behav-loop` (the loop on the twins), `make pump-stop` (the D7 deck), `make div pfd
-cp bias clkbuf CORNER=..` (block design decks through `tools/dev-sim`), `make loop-dev FORM=two`
-(the loop bench outside sign-off, in a chosen form), `make loop-sweep` (the whole transistor loop at all
-fifteen points, its table into doc/runs.md), `make crossings` (each block's shortest deck at the
-crossings of the specification's ranges, its table into doc/runs.md), `make plots` (the PNGs in `doc/img`, from design runs), `make layout`
-(the ring's GDS, build/gds/vco.gds, never committed), `make drift` (the extracted ring's drift with
-temperature after calibration, the second review's R2) and `make movement` (the ring's schematic with its
-floorplan wire loads against the extraction: the movement table).
+`make run` builds the drawn ring's GDS (`make layout`, a few seconds), then runs the loop bench at tt,
+M = 10 through `signoff sim`: the block benches at the corner (about 3 minutes), then the whole
+transistor loop, 2.2 us from the predicted lock point with a phase step and a reference frequency step
+(about 30 minutes). On a fresh clone of commit 41dc2bd, with an empty home and other runs on the machine,
+it took 1858 s and printed (Runs, run 31):
+
+| row | figure | limit |
+|---|---|---|
+| lock_ppm | 48.49 ppm | 100 |
+| lock_ps | 28.67 ps | 100 |
+| ref_spur | -61.52 dBc | -32 (stretch -35) |
+| power | 5.941 mW | 14 |
+| model_phase_step | 4.78% | 20 |
+| model_freq_step | 9.45% | 20 |
+
+Its last line, "Not a sign-off", says that it ran one bench at one corner. Every figure it printed,
+about 60 lines, is in `build/signoff/pll.sim.loop/spec/loop/tt_mdiv_10.0/command.log`, and the rows it
+judged are in `build/signoff/pll.sim.loop/spec/table.md`. Other benches and corners: the targets below.
+
+## Documents
+
+| document | what it holds |
+|---|---|
+| [doc/datasheet.md](doc/datasheet.md) | every row with corner, M, margin and source; performance; jitter budget; area; pins, registers, start-up (generated by `tools/datasheet.py` from a sign-off run) |
+| [doc/design_review.rst](doc/design_review.rst) | the review table: each finding, its severity, its fix and the run that covers it |
+| [doc/logic.md](doc/logic.md) | the logic: ports, registers, states, timing, its bench and its flow |
+| [doc/notes/](doc/notes/) | one note a block: ports, structure, sizes and measured figures |
+| [doc/benches.md](doc/benches.md) | each bench's stimulus, loads and printed figures |
+| [doc/runs.md](doc/runs.md) | design runs and CI runs, with each bench's time |
+| [doc/failures.md](doc/failures.md) | each design failure: what failed, its cause, its fix |
+
+## Other targets
+
+| target | what it runs |
+|---|---|
+| `make loop CORNER=ss MDIV=11`, `make model`, `make osc`, `make duty`, `make standby` (with `CORNER=`) | one sign-off bench at one corner through `signoff sim` |
+| `make logic`, `make synth` | the logic bench (Verilator and Icarus), the Yosys check |
+| `make flow` | the logic through the stock OpenROAD flow: slack at slow and fast, DRC, LVS, the bench on the routed netlist (about 10 min on 8 cores) |
+| `make layout` | the drawn ring's GDS, build/gds/vco.gds (never committed) |
+| `make loop-sweep` | the whole transistor loop at all 15 points; its table into the runs |
+| `make crossings` | each block's shortest deck at the crossings of the specification's ranges |
+| `make drift`, `make movement` | the extracted ring's drift with temperature; schematic against extraction |
+| `make model-dev`, `make pfdcp`, `make noise-dev` | design runs of the model's block benches |
+| `make div pfd cp bias clkbuf CORNER=..`, `make pump-stop`, `make behav-loop`, `make loop-dev FORM=two` | design decks through `tools/dev-sim`, the loop on its twins, the loop bench outside sign-off |
+| `make plots` | the PNGs in doc/img from design runs |

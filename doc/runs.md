@@ -779,3 +779,14 @@ benches/flow.sh`), with other runs beside them (load 4 to 6).
 - The logic bench (`bash benches/logic.sh`) on the RTL before and after: the same output but wall times
   (55 of 55 cases under Verilator and Icarus, 157 calibrations in rule agreement).
 - The model's tests (`pytest tests/test_model.py`): 15 passed before and after.
+
+## 31. The README's main command on a fresh clone
+
+`git clone` of main at commit 41dc2bd into an empty folder, then `make run` with an empty home
+(`env -i PATH PDK_ROOT FLOW_HOME PYTHON_EXE HOME=<empty folder>`), with the loop design runs of the
+frequency-step attempt beside it (load about 4): exit 0 after 1858 s. It installed SciPy, matplotlib and
+pytest (pip), drew the ring (`make layout`), and ran `signoff sim signoff/pll.toml loop --corner tt --at
+mdiv=10`: the whole transistor run (loop_form_whole = 1, band 7, code 25), lock_ppm 48.49, lock_ps 28.67,
+ref_spur -61.52 dBc, power 5.941 mW, model_phase_step 4.78%, model_freq_step 9.45%, every row met. Its
+last line: "Not a sign-off. Schematic of refbuf, pfd, cp, lpf, vtoi and 4 more; runs in
+build/signoff/pll.sim.loop/spec".
