@@ -43,6 +43,8 @@ TEN_PHASE = 100e-12   # fdiv starts 100 ps late
 TEN_MIN_PS = 5.0      # errors nearer the static phase are not judged for sign
 # twin
 TWIN_STEP = 0.2e-9    # largest step of the settling run
+TWIN_GRID = 50e-12    # step near each reference edge: pump charge resolved
+TWIN_SPAN = (-0.2e-9, 1.2e-9)   # from each edge: refbuf, fdiv, pump pulse
 TWIN_EDGE = 70.0      # fdiv = tanh(TWIN_EDGE sin): about 100 ps edges at 50 MHz
 
 # whole run's M: tt the power row,
@@ -180,6 +182,13 @@ def twin_subckt(p, mdiv, f_scale, t_first, t_fedge):
     ]
     i = next(k for k, ln in enumerate(lines) if ln.lower().startswith(".ends"))
     return "\n".join(lines[:i] + twin + lines[i:]) + "\n"
+
+
+def edge_grid(rises, t_end):
+    """Time points every TWIN_GRID near each reference edge, on a source of their own."""
+    pts = [t for r in rises for t in r + np.arange(TWIN_SPAN[0], TWIN_SPAN[1] + TWIN_GRID / 2, TWIN_GRID)]
+    pts = [(t, k % 2) for k, t in enumerate(t for t in pts if 0 < t < t_end)]
+    return f"Vtw_grid tw_grid 0 pwl(0 0 {pwl(pts)})\nRtw_grid tw_grid 0 1e6\n"
 
 
 def setup(a):
@@ -329,7 +338,9 @@ def run_settling(a, header, netlist, run_dir, vdd, p, step, spread):
     twin = twin_subckt(p, a.mdiv, step["ratio"], t_first, t_fedge)
     deck = loop_deck(vdd, a.mdiv, p.band, p.code, [p.v_lock] * 3, op, rises, T_SIM, T_REL, T_REL, "pll_twin",
                      tmax=TWIN_STEP, saves=("v(xpll.tw_ph)",))
-    ngspice(run_dir, "settle", deck_head("misty-lock loop, settling (twin)", header, netlist) + twin + deck,
+    # time grid at the edges
+    grid = edge_grid(rises, T_SIM)
+    ngspice(run_dir, "settle", deck_head("misty-lock loop, settling (twin)", header, netlist) + twin + grid + deck,
             raw=True)
     data = edges.read_raw(run_dir / "settle.raw")
     td, f_cyc, _ = edges.per_cycle(data, vdd, n, FREF)

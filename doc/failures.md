@@ -660,6 +660,17 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
   is the 24th). Fix: `tools/ci-test` runs `signoff run -j` at two jobs a core; the last whole run starts
   about 15 min in. (Three jobs a core: L15.)
 
+- L20. The frequency-step comparison on the true step, attempt 3 (the row on signoff/pending after L13
+  and L16). The settling runs' misses (ss and sf, M = 10 and 11: 24.8 to 34.9%) came from the settling
+  run's 0.2 ns largest time step, not from its static phase: the pump's charge per cycle was resolved by
+  a few points and jumped by about 15% from cycle to cycle. A fixed fdiv delay in the twin moved nothing
+  (the loop re-locks to the same pfd timing); a 50 ps step everywhere gave 8.9% at ss, M = 10 with the
+  static phase farther off; 70 and 100 ps steps 25.7 and 23.3%; a 20 ps step stopped on "Timestep too
+  small". Fix: a 50 ps time grid from 0.2 ns before to 1.2 ns after each reference edge (a PWL source of
+  its own in the settling deck; 1.55 times the settling run's analysis time): all ten two-run points 4.3
+  to 8.6%, the phase step 2.6 to 4.8% (was 8.7 to 15.8%); a grid twice as fine moved it at most 1.9%
+  (Runs, run 32).
+
 ## Logic: rtl/, tb/
 
 - Flops with an asynchronous set and reset refused by Yosys. The return synchroniser and the sticky

@@ -790,3 +790,30 @@ mdiv=10`: the whole transistor run (loop_form_whole = 1, band 7, code 25), lock_
 ref_spur -61.52 dBc, power 5.941 mW, model_phase_step 4.78%, model_freq_step 9.45%, every row met. Its
 last line: "Not a sign-off. Schematic of refbuf, pfd, cp, lpf, vtoi and 4 more; runs in
 build/signoff/pll.sim.loop/spec".
+
+## 32. The settling run with a time grid at the reference edges (attempt 3 at the frequency step)
+
+`MODEL_BLOCK_JOBS=1 MODEL_RING_JOBS=1 python3 benches/loop.py loop --corner C --mdiv M --form two --dir
+build/freqstep/g_CM` (the loop bench's two-run form outside sign-off, the extracted ring) at the ten two-run
+points, four at a time, with `make run` on a fresh clone beside them. benches/loop.py with the 50 ps grid
+from -0.2 to +1.2 ns around each reference edge in the settling deck (commit after ff3c390). Static phase in
+ps: settling run / model / ten cycles. Wall in s: blocks / settling / ten cycles / total. "was": Runs, run 25.
+
+| point | lock ppm | lock ps | phase step % | freq step % (was) | spur dBc | static phase | wall |
+|---|---|---|---|---|---|---|---|
+| ss 10 | 41.0 | 73.1 | 2.6 | 7.3 (34.9) | -60.2 | 56.5 / 33.4 / -5.0 | 140/194/226/578 |
+| ss 11 | 34.2 | 61.0 | 2.8 | 5.9 (28.7) | -58.8 | 47.6 / 24.1 / -12.6 | 139/223/234/616 |
+| sf 10 | 22.1 | 31.6 | 2.9 | 4.4 (24.8) | -57.0 | 23.0 / 6.5 / -27.9 | 149/201/248/618 |
+| sf 11 | 21.1 | 30.4 | 2.9 | 4.3 (27.7) | -57.0 | 21.9 / 5.6 / -27.0 | 162/211/246/649 |
+| tt 9 | 33.7 | 40.9 | 2.8 | 6.5 (12.6) | -69.3 | 27.6 / 13.1 / -14.1 | 150/196/185/547 |
+| tt 11 | 27.3 | 36.5 | 2.8 | 6.6 (15.2) | -63.0 | 26.0 / 11.1 / -11.0 | 155/239/211/628 |
+| ff 10 | 26.3 | 19.9 | 4.2 | 8.1 (11.5) | -65.9 | 10.8 / 4.2 / -11.8 | 162/230/220/636 |
+| ff 11 | 24.3 | 21.0 | 4.4 | 8.6 (17.3) | -65.5 | 12.3 / 6.3 / -8.7 | 166/225/225/643 |
+| fs 9 | 41.9 | 25.5 | 4.7 | 6.0 (12.7) | -78.9 | 9.8 / 1.1 / -21.5 | 99/139/161/414 |
+| fs 11 | 32.3 | 22.7 | 4.8 | 6.3 (15.1) | -69.6 | 10.9 / 1.8 / -17.5 | 103/137/182/438 |
+
+- Every ten-cycle check passed (2M ck periods each cycle, corrections of the right sign).
+- Trials at ss, M = 10 against the whole deck's own run there (Runs, run 21): 0.2 ns step 39%, 100 ps
+  23.3%, 70 ps 25.7%, 50 ps everywhere 8.9%, 20 ps stopped ("Timestep too small"); the 25 ps grid over
+  -0.3 to +1.5 ns moved the response at most 1.9% (ss and sf, M = 10). The settling deck: 27 650 time
+  points against 14 324, analysis 130 s against 83 s side by side.

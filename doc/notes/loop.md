@@ -37,7 +37,9 @@ The twin (`twin_subckt`):
 - fdiv = tanh(70 sin 2 pi (U + ph / N + phi0)): about 100 ps edges, 50% duty;
 - the first divided edge after the release lands in the middle of the divider's measured spread
   (blocks.divider_release);
-- largest step 0.2 ns: about 13 000 points for 2.2 us, against about 110 000 on the whole deck.
+- time step: at most 0.2 ns, and a 50 ps grid from 0.2 ns before to 1.2 ns after each reference edge
+  (a PWL source of its own, `edge_grid`), so the pump's charge of each cycle is resolved: about 27 650
+  points for 2.2 us, against about 110 000 on the whole deck.
 
 The ten cycles:
 - the filter starts at the settling run's state half a cycle before the last comparison ahead of the
@@ -51,13 +53,11 @@ The ten cycles:
 
 ## Noticed
 
-- The settling run's static phase is 12 to 72 ps (twin edges, 100 ps), the whole deck's -5 to -14 ps
-  (fitted in the ten cycles); with 400 ps twin edges the settling run sat 47 ps lower (Runs,
-  run 14). Not traced: the pfd's response to the twin's edge. It moves lock_ps in the settling runs.
-  The whole runs of the loop sweep sit at -19 to 31 ps (mean error over the ten reference cycles before the phase step; Runs,
-  run 21) and meet every loop row at all 15 points, the four points where the settling run misses the
-  frequency-step comparison included (6.9 to 8.0% there). A twin with the divider's own output inverter
-  brought the static phase nearer at ss and past it at sf, and was not kept (Failures, L16).
+- The settling run's static phase is 10 to 57 ps (twin edges, 100 ps), the whole deck's -5 to -28 ps
+  (fitted in the ten cycles). It does not decide the step comparisons. With the 0.2 ns step alone the
+  pump's charge per cycle jumped by about 15% from cycle to cycle, and the frequency step missed at ss and
+  sf (24.8 to 34.9%); with the edge grid all ten two-run points give 4.3 to 8.6% (design runs, Runs,
+  run 32; Failures, L20). A grid twice as fine moved the response by at most 1.9%.
 - The lock window starts 1 us after the release; the start's slow tail (the filter's zero, R2 C2 about
   0.66 us) is still in it at ss (Runs, run 17). The whole run at ss, M = 10 reads 26.9 ppm and
   28.7 ps where the settling run reads 95.8 and 89.6 (Runs, runs 19 and 21): the thin margin is the twin's.
