@@ -5,8 +5,8 @@ We keep one row per finding of four reviews: the design review of the plan (D1 t
 review's cases (R1 to R4), the review of the first cut (C1 to C10) and the review of the drawn ring (E1
 to E5). Severity is *high* when the loop fails a binding row or does not lock, *medium* for a row's margin
 or a figure's meaning, *low* for process, time or documentation. The status names the run or entry that
-shows it ("Runs, run 25", "Failures, L10", "Notes, vco"); an open row names its line on signoff/pending.
-The final figures are CI's sign-off run of commit db0c0a8 (Runs, run 25; README, Results).
+shows it ("Runs, run 33", "Failures, L10", "Notes, vco"); an open row names its line on signoff/pending.
+The final figures are CI's sign-off run of commit b59ef7f (Runs, run 33; README, Results), SIGNOFF PASS.
 
 The design review (D1 to D10)
 -----------------------------
@@ -27,7 +27,7 @@ The design review (D1 to D10)
      - filter amended: C1 2 pF, C2 50 pF, R2 12 kOhm, R3 18 kOhm, C3 0.2 pF
      - model bench: loop_bw and peaking at every corner and M, and at trim x0.8 and x1.25;
        tests/test_model.py
-     - done, Runs, run 25
+     - done, Runs, run 33
    * - D2
      - token wire loads run fast; the drawn ring may run at 0.45 to 0.8 of the schematic
      - high
@@ -59,7 +59,7 @@ The design review (D1 to D10)
      - high
      - a late seen in lock with no confirmed loss realigns (Logic: Lock and reference loss)
      - logic bench D6 cases; model relock at fs
-     - done, Runs, run 25
+     - done, Runs, run 33
    * - D7
      - no path from the 300 ps window and the late guard to where they act
      - high
@@ -77,13 +77,13 @@ The design review (D1 to D10)
      - high
      - buffers balanced on the real ck edges (C5)
      - duty bench, 30 samples, 0.9 and 1.1 GHz, every corner
-     - done, Runs, run 25
+     - done, Runs, run 33
    * - D10
      - transistor-loop runs could push CI past its limit
      - low
      - see C2 and E3
      - ``.ci/run`` wall time; each bench's time (tools/bench-times.py)
-     - open: d10-ci-budget (83.5 min, Runs, run 19)
+     - open: d10-ci-budget (80.8 min, Runs, run 33)
 
 The second review (R1 to R4)
 ----------------------------
@@ -107,7 +107,7 @@ logic_verilator and logic_icarus) has a case for each.
      - a confirmed loss clears the flag at once; it rises only after a new 64-cycle count; ``ref_lost``
        pin
      - r1_reference_stopped_20us, r1_reference_stopped_for_good; fault logic_lock_flag_not_cleared
-     - done, Runs, run 25
+     - done, Runs, run 33
    * - R2
      - drift after calibration pushes vctrl out of the window, and nothing recalibrates
      - high
@@ -125,7 +125,7 @@ logic_verilator and logic_icarus) has a case for each.
      - high
      - a codes-valid bit; standby exit skips calibration only when it is set
      - r4_write_m_in_standby, r4_standby_during_trim
-     - done, Runs, run 25
+     - done, Runs, run 33
 
 The review of the first cut (C1 to C10)
 ---------------------------------------
@@ -151,25 +151,25 @@ The review of the first cut (C1 to C10)
      - low
      - three attempts: two-run loop form, one osc power-up a band, two jobs a core, decks started early
      - ``.ci/run`` wall time on a clean clone; each bench's time
-     - open: d10-ci-budget (83.5 min, Runs, run 19)
+     - open: d10-ci-budget (80.8 min, Runs, run 33)
    * - C3
      - ss settles +72 ps off
      - high
      - cp's up dump switch made equal to the output switch
      - loop bench at ss; ``make pfdcp CORNER=X``
-     - done, Runs, run 25; Failures, cp issue 6 item 1
+     - done, Runs, run 33; Failures, cp issue 6 item 1
    * - C4
      - the loop at sf, M = 11 stopped at its start, then did not pull in at sf
      - high
      - supply ramp with the filter held (L9); cp's PMOS gate lines through transmission gates (L10)
      - loop bench at sf, M = 9, 10, 11
-     - done, Runs, run 25; Failures, L9, L10
+     - done, Runs, run 33; Failures, L9, L10
    * - C5
      - duty 51.9% at sf before mismatch
      - medium
      - first buffer and clkbuf balanced together on the real ck edges
      - duty bench, 30 samples, every corner, 0.9 and 1.1 GHz
-     - done, Runs, run 25
+     - done, Runs, run 33
    * - C6
      - the late guard never armed in the loop bench; it set at fs on a 400 ps lead
      - high
@@ -181,7 +181,7 @@ The review of the first cut (C1 to C10)
      - high
      - clkbuf and the ring's first buffer park low; cp sleeps; each div2 holds its dynamic node
      - standby bench: standby_current_tt, standby_current_leaky, standby_clk_out
-     - done, Runs, run 25
+     - done, Runs, run 33
    * - C8
      - coverage leaves little for extraction and drift
      - medium
@@ -220,7 +220,7 @@ The review of the drawn ring (E1 to E5)
      - medium
      - reference period 0.2% shorter from 1.8002 us, in lock; model from the run's state (L12)
      - freq_step_error_pct at every corner and M; ``make loop-sweep``
-     - open: model_freq_step (four settling runs; Runs, run 21)
+     - done, Runs, run 33: 4.3 to 16.6% at every corner and M; Failures, L20
    * - E2
      - the divider's first edge after release comes up to 1.9 ck periods early; the model had it late
      - medium
@@ -232,16 +232,16 @@ The review of the drawn ring (E1 to E5)
      - low
      - whole loop at one M a corner, two-run form at the others; shorter osc and model benches
      - ``.ci/run`` wall time; ``make loop-sweep``
-     - open: d10-ci-budget (83.5 min, Runs, run 19)
+     - open: d10-ci-budget (80.8 min, Runs, run 33)
    * - E4
      - no circuit fault was listed
      - low
      - pump_up_strong and clkbuf_header_on_en listed beside the logic, trim and layout faults
      - the faults of signoff/pll.toml
-     - done, Runs, run 25
+     - done, Runs, run 33
    * - E5
      - ``make run`` and every ring target stopped on a fresh clone: no build/gds/vco.gds
      - low
      - build/gds/vco.gds a file target and a prerequisite
      - the README's two commands on a fresh clone
-     - done, Failures, V10; Runs, run 16
+     - done, Failures, V10; Runs, runs 16 and 31

@@ -817,3 +817,44 @@ ps: settling run / model / ten cycles. Wall in s: blocks / settling / ten cycles
   23.3%, 70 ps 25.7%, 50 ps everywhere 8.9%, 20 ps stopped ("Timestep too small"); the 25 ps grid over
   -0.3 to +1.5 ns moved the response at most 1.9% (ss and sf, M = 10). The settling deck: 27 650 time
   points against 14 324, analysis 130 s against 83 s side by side.
+
+## 33. CI's sign-off run of commit b59ef7f (issues 13 to 15: the house style, the datasheet, the cheaper setup fault, the settling run's edge grid)
+
+`bash .ci/run` (CI=true, empty HOME) on a clean clone of commit b59ef7f with the shared folder beside it,
+started 05:17 on this session's 8-core machine with nothing else running: `ci wall time: 4846 s` (80.8
+min), exit 0, `ci-test: signed off`.
+
+- pll: **SIGNOFF PASS**. Spec 26 of 26 in 3497 s (58.3 min), model_freq_step met at every corner and M
+  (4.26 to 16.6%: the settling runs 4.26 to 8.59, the whole runs 5.02 to 16.6). Faults 6 of 6 caught in
+  1330 s (22.2 min):
+
+| fault | caught by | figure | time |
+|---|---|---|---|
+| clkbuf_header_on_en | standby_current_tt | 158.894 uA (at most 10) | within the faults phase |
+| logic_lock_flag_not_cleared (Verilator, Icarus) | logic_verilator, logic_icarus | 2 and 2 failing cases | 3.1, 2.9 min |
+| model_trim_half | loop_bw | 1.0651 to 1.2371 MHz, 15 of 15 outside | 18.0 min (5 model runs) |
+| pump_up_strong | pump_match | 6.975 to 9.406%, 14 of 14 outside | 18.0 min (5 model runs) |
+| flow_setup_long_path (320 NAND2) | flow_setup | -20.012 ns | 22.1 min (flow 1124 s on 8 threads, DRC 89 s) |
+
+- vco: **SIGNOFF PASS** (DRC, LVS, extraction, band_high, the via fault).
+- The flow's early build beside the benches (2 threads): flow 2808 s, DRC 220 s; the flow bench then
+  took 2.8 min: setup 0.734 ns, hold 0.045 ns, DRC 0, LVS 0, netlist 0 failing cases (run 25's figures).
+- The datasheet, written by CI from this run: 154 row lines met, 5 missed, all five the stretch row
+  warm_start (2.84 to 4.44 us against 3 us); no line without a figure.
+- From tools/bench-times.py:
+
+| bench | runs | shortest (min) | longest (min) | first start (min) | last end (min) |
+|---|---|---|---|---|---|
+| osc | 5 | 20.3 | 22.7 | 0.1 | 22.7 |
+| model | 5 | 10.6 | 14.3 | 0.1 | 14.3 |
+| loop | 15 | 34.1 | 48.3 | 0.1 | 58.3 |
+| duty | 150 | 0.4 | 1.0 | 22.7 | 54.6 |
+| logic | 1 | 2.4 | 2.4 | 54.2 | 56.7 |
+| flow | 1 | 2.8 | 2.8 | 54.2 | 57.1 |
+| standby | 5 | 1.1 | 1.4 | 54.3 | 55.9 |
+| faults | 32 | 0.0 | 22.1 | 58.3 | 80.4 |
+
+- Against run 25 (97.0 min): the faults phase 22.2 min (was 33.5: the setup fault's flow on 320 cells
+  more than the design, not 4554), the spec check 58.3 min (was 63.2; the osc and model benches ended 7.8
+  and 5.4 min sooner than in run 25 on the same decks, not traced). CI's budget of 60 min stays out of reach (signoff/pending
+  d10-ci-budget): the loop bench's runs end at 58.3 min.
