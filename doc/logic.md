@@ -359,12 +359,13 @@ Last run (`signoff sim signoff/pll.toml flow` on the RTL of commit 99833ec, the 
 - netlist_failures 0: 56 cases of 56 on the netlist (netlist_matches_rtl: 0 of 93 591 ref cycles
   differ), the rule agreement passed; 85 s.
 - The bench took 86 s after the flow (timing 4 s, LVS 31 s, the netlist beside them 85 s).
-- The planted fault `tests/faults/flow_setup_long_path.patch` (three 16 x 16 multiplies in series into a
-  register read on rdata) gave setup_slack_ns = -21.768 (slow) in a copy, with hold 0.047, DRC 0, LVS 0
-  and 59 093 um2; its flow took 964 s on 4 threads.
-- CI's run of commit db0c0a8 (Runs, run 25) printed the same five figures, the flow built by CI's early
-  build on two threads beside the benches (3205 s, DRC 235 s), and caught the setup fault
-  (setup_slack_ns = -21.768).
+- The planted fault `tests/faults/flow_setup_long_path.patch`: 320 instances of the kit's NAND2 in
+  series between two registers (synthesis keeps instances, so the path stays 320 gates deep). In a copy:
+  setup_slack_ns = -20.012 (slow), hold 0.039, DRC 0, LVS 0; its flow took 776 s on 4 threads (Runs,
+  run 29). The first cut, three 16 x 16 multiplies (-21.768 ns), cost CI 31 min (Failures, L18).
+- CI's run of commit b59ef7f (Runs, run 33) printed the same five figures, the flow built by CI's early
+  build on two threads beside the benches (2808 s, DRC 220 s), and caught the setup fault
+  (setup_slack_ns = -20.012) in 22.1 min.
 
 ## Not covered, or left open
 - Standby entered during REALIGN (one cycle) is not a bench case; it takes the same priority path as
