@@ -47,8 +47,7 @@ TWIN_GRID = 50e-12    # step near each reference edge: pump charge resolved
 TWIN_SPAN = (-0.2e-9, 1.2e-9)   # from each edge: refbuf, fdiv, pump pulse
 TWIN_EDGE = 70.0      # fdiv = tanh(TWIN_EDGE sin): about 100 ps edges at 50 MHz
 
-# whole run's M: tt the power row,
-# else lock nearest a window end
+# whole run's M: tt for power, else lock nearest a window end
 WHOLE_M = {"tt": 10, "ss": 9, "ff": 9, "sf": 9, "fs": 10}
 
 

@@ -2,6 +2,7 @@
 """Write doc/datasheet.md and its plots from a sign-off run: datasheet.py SIGNOFF_DIR "RUN"."""
 import csv
 import hashlib
+import importlib.util
 import json
 import os
 import re
@@ -18,6 +19,11 @@ HERE = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE / "benches"))
 sys.path.insert(0, str(HERE / "tools"))
+
+# the README table's source labels (tools/results-table.py)
+_spec = importlib.util.spec_from_file_location("results_table", HERE / "tools" / "results-table.py")
+results_table = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(results_table)
 
 MDIVS = (9, 10, 11)
 FREF = 50e6
@@ -68,6 +74,14 @@ LOGIC_PINS = [("enable", "in", "enable; low resets both domains and clears the c
 
 def die(msg):
     sys.exit(f"datasheet: {msg}")
+
+
+def found(pattern, text, what, flags=re.M):
+    """The pattern's match in text, or exit naming what is missing."""
+    m = re.search(pattern, text, flags)
+    if not m:
+        die(f"no {what}")
+    return m
 
 
 def need(path, what=""):
@@ -179,18 +193,11 @@ def main():
                for c in corners}
     flow_log = need(spec_dir / "flow" / "tt" / "command.log", "flow bench log").read_text()
 
-    T = "schematic, vco extracted"
-    SRC = {"model": "model", "osc": T, "duty": T,
-           "standby": T, "logic": "RTL", "flow": "routed netlist and layout"}
+    T = results_table.transistor_label(drawn)
+    SRC = results_table.sources(T)
 
     def loop_source(fig, c, m):
-        if forms[c, m] == "whole":
-            s = f"whole run, {T}"
-        elif fig == "ref_spur_dbc":
-            s = f"ten-cycle run, {T}"
-        else:
-            s = "settling run, ring and divider a twin"
-        return s + (", against the model" if fig.endswith("step_error_pct") else "")
+        return results_table.loop_source(forms[c, m], fig, T)
 
     def last_line(text):
         lines = [x for x in text.strip().splitlines() if x.strip()]
@@ -339,10 +346,10 @@ def main():
     w("")
     w("Sources: `model` is the phase-domain model fitted at the corner from transistor block benches; "
       f"`{T}` is a transistor simulation of the schematics as drawn, with the drawn vco as its "
-      "capacitance-only extraction. The loop rows name their run, as its log says: `whole run` is the whole "
+      "capacitance-only extraction. The loop rows name their run, as its log says: `whole transistor run` is the whole "
       "transistor deck; at the other points two runs, a `settling run` (pfd, cp, lpf, "
       "vtoi, bias and refbuf on transistors, the ring and divider one fitted phase twin) and a `ten-cycle "
-      "run` of the whole transistor deck started in lock (the spur). `RTL` is the logic bench; the flow rows "
+      "transistor run` of the whole transistor deck started in lock (the spur). `RTL` is the logic bench; the flow rows "
       "are the routed logic.")
     w("")
     w("| row | corner | M | figure | unit | limit | margin | | source |")
@@ -445,11 +452,10 @@ def main():
     w("|---|---|---|---|---|---|---|---|---|")
     ttext = models["tt"][2]
     for m in MDIVS:
-        a = re.search(rf"^# twin cycles M = {m}: start (\d+), search (\d+), trim (\d+), close (\d+)", ttext, re.M)
-        b = re.search(rf"^# cold start M = {m}: closed at ([\d.]+) us; from there settled ([\d.]+) us, "
-                      rf"lock flag ([\d.]+) us", ttext, re.M)
-        if not (a and b):
-            die(f"model log at tt: no twin cycles or cold start line for M = {m}")
+        a = found(rf"^# twin cycles M = {m}: start (\d+), search (\d+), trim (\d+), close (\d+)", ttext,
+                  f"twin cycles line for M = {m} in the model log at tt")
+        b = found(rf"^# cold start M = {m}: closed at ([\d.]+) us; from there settled ([\d.]+) us, "
+                  rf"lock flag ([\d.]+) us", ttext, f"cold start line for M = {m} in the model log at tt")
         w(f"| {m} | {a.group(1)} | {a.group(2)} | {a.group(3)} | {a.group(4)} | {b.group(1)} us | {b.group(2)} us | "
           f"{b.group(3)} us | {ptt[m]['cold_start_us']:.2f} us |")
     w("")
@@ -565,9 +571,8 @@ def main():
     w("- Standby keeps band and pump code. With the codes valid, exit is warm: start, close and acquire, no "
       f"search or trim ({trio(ptt, 'warm_start_us')} us at tt, M = 9, 10, 11, model); otherwise a full "
       "calibration.")
-    rl = re.search(r"^# relock M = 10: per return phase, the worst of its releases \(us\): ([\d. ]+)$", ttext, re.M)
-    if not rl:
-        die("model log at tt: no relock per return phase line for M = 10")
+    rl = found(r"^# relock M = 10: per return phase, the worst of its releases \(us\): ([\d. ]+)$", ttext,
+               "relock per return phase line for M = 10 in the model log at tt")
     w(f"- Relock after a 20 us loss of reference, codes and vctrl held: {rl.group(1).strip().replace(' ', ', ')} us "
       f"for the eight return phases at tt, M = 10 (model); the held filter droops {ptt[10]['relock_droop_mv']:.2f} mV "
       "over the 20 us. The logic confirms a loss after 8 fcnt cycles without a reference edge, drops the lock "
@@ -581,15 +586,12 @@ def main():
     vco_area = vco_rep["figures"].get("vco.area_um2")
     if vco_area is None:
         die("vco report: no figure vco.area_um2")
-    m = re.search(r"cell area \(the flow's final report\): (\d+) um\^2 (\d+)% utilization", flow_log)
-    if not m:
-        die("flow bench log: no cell area line")
+    m = found(r"cell area \(the flow's final report\): (\d+) um\^2 (\d+)% utilization", flow_log,
+              "cell area line in the flow bench log")
     logic_area, util = float(m.group(1)), m.group(2)
     dd = need(flow_dir / "results" / "sky130hd" / "misty_logic" / "base" / "6_final.def").read_text()
-    dm = re.search(r"DIEAREA \( (\d+) (\d+) \) \( (\d+) (\d+) \)", dd)
-    um = re.search(r"UNITS DISTANCE MICRONS (\d+)", dd)
-    if not (dm and um):
-        die("flow DEF: no DIEAREA or UNITS line")
+    dm = found(r"DIEAREA \( (\d+) (\d+) \) \( (\d+) (\d+) \)", dd, "DIEAREA line in the flow's DEF")
+    um = found(r"UNITS DISTANCE MICRONS (\d+)", dd, "UNITS line in the flow's DEF")
     s_ = float(um.group(1))
     die_w, die_h = (int(dm.group(3)) - int(dm.group(1))) / s_, (int(dm.group(4)) - int(dm.group(2))) / s_
     est = block_areas(sd)
@@ -619,9 +621,7 @@ def main():
     w("## Pins")
     w("")
     top = need(HERE / "top" / "pll.spice").read_text()
-    sm = re.search(r"^\.subckt\s+pll\s+(.*?)\n(?!\+)", top, re.M | re.S)
-    if not sm:
-        die("top/pll.spice: no .subckt pll line")
+    sm = found(r"^\.subckt\s+pll\s+(.*?)\n(?!\+)", top, ".subckt pll line in top/pll.spice", re.M | re.S)
     ports = sm.group(1).replace("\n+", " ").split()
     named = [p for k in PINS for p in k.split()]
     if sorted(ports) != sorted(named):
@@ -643,9 +643,7 @@ def main():
     w("## Registers")
     w("")
     lg = need(HERE / "doc" / "logic.md").read_text()
-    rm = re.search(r"^## Registers[^\n]*\n(.*?)(?=^## )", lg, re.M | re.S)
-    if not rm:
-        die("doc/logic.md: no Registers section")
+    rm = found(r"^## Registers[^\n]*\n(.*?)(?=^## )", lg, "Registers section in doc/logic.md", re.M | re.S)
     table = [x for x in rm.group(1).splitlines() if x.startswith("|")]
     if len(table) < 3:
         die("doc/logic.md, Registers: no table")
@@ -730,9 +728,7 @@ def replay_noise(spec_dir, sd, corner, m, model, vdd, run):
     glob, per, text = model
     p = per[m]
     n = 2 * m
-    tm = re.search(r"^# model bench: corner \w+, VDD [\d.]+ V, T ([-\d.]+) C", text, re.M)
-    if not tm:
-        die(f"model log at {corner}: no header line")
+    tm = found(r"^# model bench: corner \w+, VDD [\d.]+ V, T ([-\d.]+) C", text, f"header line in the model log at {corner}")
     src_root = need(spec_dir / "model" / corner / "model_bench", "the model bench's folder")
     srcmap = {}
 

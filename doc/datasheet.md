@@ -250,7 +250,7 @@ Each row of the locked limits and the project's own rows, at each of its corners
 
 Corners: tt: tt, 1.8 V, 27 C; ss: ss, 1.71 V, 125 C, R and C high; ff: ff, 1.89 V, -40 C, R and C low; sf: sf, 1.71 V, -40 C, R and C high; fs: fs, 1.89 V, 125 C, R and C low.
 
-Sources: `model` is the phase-domain model fitted at the corner from transistor block benches; `schematic, vco extracted` is a transistor simulation of the schematics as drawn, with the drawn vco as its capacitance-only extraction. The loop rows name their run, as its log says: `whole run` is the whole transistor deck; at the other points two runs, a `settling run` (pfd, cp, lpf, vtoi, bias and refbuf on transistors, the ring and divider one fitted phase twin) and a `ten-cycle run` of the whole transistor deck started in lock (the spur). `RTL` is the logic bench; the flow rows are the routed logic.
+Sources: `model` is the phase-domain model fitted at the corner from transistor block benches; `schematic, vco extracted` is a transistor simulation of the schematics as drawn, with the drawn vco as its capacitance-only extraction. The loop rows name their run, as its log says: `whole transistor run` is the whole transistor deck; at the other points two runs, a `settling run` (pfd, cp, lpf, vtoi, bias and refbuf on transistors, the ring and divider one fitted phase twin) and a `ten-cycle transistor run` of the whole transistor deck started in lock (the spur). `RTL` is the logic bench; the flow rows are the routed logic.
 
 | row | corner | M | figure | unit | limit | margin | | source |
 |---|---|---|---|---|---|---|---|---|
@@ -302,97 +302,97 @@ Sources: `model` is the phase-domain model fitted at the corner from transistor 
 | warm_start | ff | 9, 10, 11 | 3.98, 3.42, 2.86 | us | at most 3 | -0.98 | missed (stretch) | model |
 | warm_start | sf | 9, 10, 11 | 4.22, 2.86, 2.84 | us | at most 3 | -1.22 | missed (stretch) | model |
 | warm_start | fs | 9, 10, 11 | 3.48, 3.52, 2.84 | us | at most 3 | -0.52 | missed (stretch) | model |
-| lock_ppm | tt | 9 | 33.7 | ppm | at most 100 | 66.3 | met | settling run, ring and divider a twin |
-| lock_ppm | tt | 10 | 48.49 | ppm | at most 100 | 51.5 | met | whole run, schematic, vco extracted |
-| lock_ppm | tt | 11 | 27.31 | ppm | at most 100 | 72.7 | met | settling run, ring and divider a twin |
-| lock_ppm | ss | 9 | 30.51 | ppm | at most 100 | 69.5 | met | whole run, schematic, vco extracted |
-| lock_ppm | ss | 10 | 40.99 | ppm | at most 100 | 59 | met | settling run, ring and divider a twin |
-| lock_ppm | ss | 11 | 34.19 | ppm | at most 100 | 65.8 | met | settling run, ring and divider a twin |
-| lock_ppm | ff | 9 | 30.5 | ppm | at most 100 | 69.5 | met | whole run, schematic, vco extracted |
-| lock_ppm | ff | 10 | 26.32 | ppm | at most 100 | 73.7 | met | settling run, ring and divider a twin |
-| lock_ppm | ff | 11 | 24.29 | ppm | at most 100 | 75.7 | met | settling run, ring and divider a twin |
-| lock_ppm | sf | 9 | 19.57 | ppm | at most 100 | 80.4 | met | whole run, schematic, vco extracted |
-| lock_ppm | sf | 10 | 22.07 | ppm | at most 100 | 77.9 | met | settling run, ring and divider a twin |
-| lock_ppm | sf | 11 | 21.12 | ppm | at most 100 | 78.9 | met | settling run, ring and divider a twin |
-| lock_ppm | fs | 9 | 41.85 | ppm | at most 100 | 58.1 | met | settling run, ring and divider a twin |
-| lock_ppm | fs | 10 | 42.11 | ppm | at most 100 | 57.9 | met | whole run, schematic, vco extracted |
-| lock_ppm | fs | 11 | 32.25 | ppm | at most 100 | 67.7 | met | settling run, ring and divider a twin |
-| lock_ps | tt | 9 | 40.93 | ps | at most 100 | 59.1 | met | settling run, ring and divider a twin |
-| lock_ps | tt | 10 | 28.67 | ps | at most 100 | 71.3 | met | whole run, schematic, vco extracted |
-| lock_ps | tt | 11 | 36.51 | ps | at most 100 | 63.5 | met | settling run, ring and divider a twin |
-| lock_ps | ss | 9 | 15.53 | ps | at most 100 | 84.5 | met | whole run, schematic, vco extracted |
-| lock_ps | ss | 10 | 73.12 | ps | at most 100 | 26.9 | met | settling run, ring and divider a twin |
-| lock_ps | ss | 11 | 61 | ps | at most 100 | 39 | met | settling run, ring and divider a twin |
-| lock_ps | ff | 9 | 42.94 | ps | at most 100 | 57.1 | met | whole run, schematic, vco extracted |
-| lock_ps | ff | 10 | 19.86 | ps | at most 100 | 80.1 | met | settling run, ring and divider a twin |
-| lock_ps | ff | 11 | 20.98 | ps | at most 100 | 79 | met | settling run, ring and divider a twin |
-| lock_ps | sf | 9 | 18.55 | ps | at most 100 | 81.4 | met | whole run, schematic, vco extracted |
-| lock_ps | sf | 10 | 31.61 | ps | at most 100 | 68.4 | met | settling run, ring and divider a twin |
-| lock_ps | sf | 11 | 30.4 | ps | at most 100 | 69.6 | met | settling run, ring and divider a twin |
-| lock_ps | fs | 9 | 25.53 | ps | at most 100 | 74.5 | met | settling run, ring and divider a twin |
-| lock_ps | fs | 10 | 14.11 | ps | at most 100 | 85.9 | met | whole run, schematic, vco extracted |
-| lock_ps | fs | 11 | 22.7 | ps | at most 100 | 77.3 | met | settling run, ring and divider a twin |
-| ref_spur | tt | 9 | -69.35 | dBc | at most -32 | 37.3 | met | ten-cycle run, schematic, vco extracted |
-| ref_spur | tt | 10 | -61.52 | dBc | at most -32 | 29.5 | met | whole run, schematic, vco extracted |
-| ref_spur | tt | 11 | -62.98 | dBc | at most -32 | 31 | met | ten-cycle run, schematic, vco extracted |
-| ref_spur | ss | 9 | -69.67 | dBc | at most -32 | 37.7 | met | whole run, schematic, vco extracted |
-| ref_spur | ss | 10 | -60.2 | dBc | at most -32 | 28.2 | met | ten-cycle run, schematic, vco extracted |
-| ref_spur | ss | 11 | -58.82 | dBc | at most -32 | 26.8 | met | ten-cycle run, schematic, vco extracted |
-| ref_spur | ff | 9 | -65.34 | dBc | at most -32 | 33.3 | met | whole run, schematic, vco extracted |
-| ref_spur | ff | 10 | -65.87 | dBc | at most -32 | 33.9 | met | ten-cycle run, schematic, vco extracted |
-| ref_spur | ff | 11 | -65.51 | dBc | at most -32 | 33.5 | met | ten-cycle run, schematic, vco extracted |
-| ref_spur | sf | 9 | -67.48 | dBc | at most -32 | 35.5 | met | whole run, schematic, vco extracted |
-| ref_spur | sf | 10 | -57.03 | dBc | at most -32 | 25 | met | ten-cycle run, schematic, vco extracted |
-| ref_spur | sf | 11 | -56.97 | dBc | at most -32 | 25 | met | ten-cycle run, schematic, vco extracted |
-| ref_spur | fs | 9 | -78.94 | dBc | at most -32 | 46.9 | met | ten-cycle run, schematic, vco extracted |
-| ref_spur | fs | 10 | -65.69 | dBc | at most -32 | 33.7 | met | whole run, schematic, vco extracted |
-| ref_spur | fs | 11 | -69.64 | dBc | at most -32 | 37.6 | met | ten-cycle run, schematic, vco extracted |
-| ref_spur_stretch | tt | 9 | -69.35 | dBc | at most -35 | 34.3 | met (stretch) | ten-cycle run, schematic, vco extracted |
-| ref_spur_stretch | tt | 10 | -61.52 | dBc | at most -35 | 26.5 | met (stretch) | whole run, schematic, vco extracted |
-| ref_spur_stretch | tt | 11 | -62.98 | dBc | at most -35 | 28 | met (stretch) | ten-cycle run, schematic, vco extracted |
-| ref_spur_stretch | ss | 9 | -69.67 | dBc | at most -35 | 34.7 | met (stretch) | whole run, schematic, vco extracted |
-| ref_spur_stretch | ss | 10 | -60.2 | dBc | at most -35 | 25.2 | met (stretch) | ten-cycle run, schematic, vco extracted |
-| ref_spur_stretch | ss | 11 | -58.82 | dBc | at most -35 | 23.8 | met (stretch) | ten-cycle run, schematic, vco extracted |
-| ref_spur_stretch | ff | 9 | -65.34 | dBc | at most -35 | 30.3 | met (stretch) | whole run, schematic, vco extracted |
-| ref_spur_stretch | ff | 10 | -65.87 | dBc | at most -35 | 30.9 | met (stretch) | ten-cycle run, schematic, vco extracted |
-| ref_spur_stretch | ff | 11 | -65.51 | dBc | at most -35 | 30.5 | met (stretch) | ten-cycle run, schematic, vco extracted |
-| ref_spur_stretch | sf | 9 | -67.48 | dBc | at most -35 | 32.5 | met (stretch) | whole run, schematic, vco extracted |
-| ref_spur_stretch | sf | 10 | -57.03 | dBc | at most -35 | 22 | met (stretch) | ten-cycle run, schematic, vco extracted |
-| ref_spur_stretch | sf | 11 | -56.97 | dBc | at most -35 | 22 | met (stretch) | ten-cycle run, schematic, vco extracted |
-| ref_spur_stretch | fs | 9 | -78.94 | dBc | at most -35 | 43.9 | met (stretch) | ten-cycle run, schematic, vco extracted |
-| ref_spur_stretch | fs | 10 | -65.69 | dBc | at most -35 | 30.7 | met (stretch) | whole run, schematic, vco extracted |
-| ref_spur_stretch | fs | 11 | -69.64 | dBc | at most -35 | 34.6 | met (stretch) | ten-cycle run, schematic, vco extracted |
-| power | tt | 10 | 5.941 | mW | at most 14 | 8.06 | met | whole run, schematic, vco extracted |
-| model_phase_step | tt | 9 | 2.825 | % | at most 20 | 17.2 | met | settling run, ring and divider a twin, against the model |
-| model_phase_step | tt | 10 | 4.78 | % | at most 20 | 15.2 | met | whole run, schematic, vco extracted, against the model |
-| model_phase_step | tt | 11 | 2.842 | % | at most 20 | 17.2 | met | settling run, ring and divider a twin, against the model |
-| model_phase_step | ss | 9 | 4.464 | % | at most 20 | 15.5 | met | whole run, schematic, vco extracted, against the model |
-| model_phase_step | ss | 10 | 2.572 | % | at most 20 | 17.4 | met | settling run, ring and divider a twin, against the model |
-| model_phase_step | ss | 11 | 2.796 | % | at most 20 | 17.2 | met | settling run, ring and divider a twin, against the model |
-| model_phase_step | ff | 9 | 6.172 | % | at most 20 | 13.8 | met | whole run, schematic, vco extracted, against the model |
-| model_phase_step | ff | 10 | 4.221 | % | at most 20 | 15.8 | met | settling run, ring and divider a twin, against the model |
-| model_phase_step | ff | 11 | 4.422 | % | at most 20 | 15.6 | met | settling run, ring and divider a twin, against the model |
-| model_phase_step | sf | 9 | 5.212 | % | at most 20 | 14.8 | met | whole run, schematic, vco extracted, against the model |
-| model_phase_step | sf | 10 | 2.935 | % | at most 20 | 17.1 | met | settling run, ring and divider a twin, against the model |
-| model_phase_step | sf | 11 | 2.862 | % | at most 20 | 17.1 | met | settling run, ring and divider a twin, against the model |
-| model_phase_step | fs | 9 | 4.689 | % | at most 20 | 15.3 | met | settling run, ring and divider a twin, against the model |
-| model_phase_step | fs | 10 | 5.151 | % | at most 20 | 14.8 | met | whole run, schematic, vco extracted, against the model |
-| model_phase_step | fs | 11 | 4.801 | % | at most 20 | 15.2 | met | settling run, ring and divider a twin, against the model |
-| model_freq_step | tt | 9 | 6.51 | % | at most 20 | 13.5 | met | settling run, ring and divider a twin, against the model |
-| model_freq_step | tt | 10 | 9.446 | % | at most 20 | 10.6 | met | whole run, schematic, vco extracted, against the model |
-| model_freq_step | tt | 11 | 6.572 | % | at most 20 | 13.4 | met | settling run, ring and divider a twin, against the model |
-| model_freq_step | ss | 9 | 8.067 | % | at most 20 | 11.9 | met | whole run, schematic, vco extracted, against the model |
-| model_freq_step | ss | 10 | 7.283 | % | at most 20 | 12.7 | met | settling run, ring and divider a twin, against the model |
-| model_freq_step | ss | 11 | 5.871 | % | at most 20 | 14.1 | met | settling run, ring and divider a twin, against the model |
-| model_freq_step | ff | 9 | 16.6 | % | at most 20 | 3.4 | met | whole run, schematic, vco extracted, against the model |
-| model_freq_step | ff | 10 | 8.121 | % | at most 20 | 11.9 | met | settling run, ring and divider a twin, against the model |
-| model_freq_step | ff | 11 | 8.591 | % | at most 20 | 11.4 | met | settling run, ring and divider a twin, against the model |
-| model_freq_step | sf | 9 | 5.024 | % | at most 20 | 15 | met | whole run, schematic, vco extracted, against the model |
-| model_freq_step | sf | 10 | 4.382 | % | at most 20 | 15.6 | met | settling run, ring and divider a twin, against the model |
-| model_freq_step | sf | 11 | 4.257 | % | at most 20 | 15.7 | met | settling run, ring and divider a twin, against the model |
-| model_freq_step | fs | 9 | 6.021 | % | at most 20 | 14 | met | settling run, ring and divider a twin, against the model |
-| model_freq_step | fs | 10 | 7.253 | % | at most 20 | 12.7 | met | whole run, schematic, vco extracted, against the model |
-| model_freq_step | fs | 11 | 6.325 | % | at most 20 | 13.7 | met | settling run, ring and divider a twin, against the model |
+| lock_ppm | tt | 9 | 33.7 | ppm | at most 100 | 66.3 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ppm | tt | 10 | 48.49 | ppm | at most 100 | 51.5 | met | whole transistor run, schematic, vco extracted |
+| lock_ppm | tt | 11 | 27.31 | ppm | at most 100 | 72.7 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ppm | ss | 9 | 30.51 | ppm | at most 100 | 69.5 | met | whole transistor run, schematic, vco extracted |
+| lock_ppm | ss | 10 | 40.99 | ppm | at most 100 | 59 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ppm | ss | 11 | 34.19 | ppm | at most 100 | 65.8 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ppm | ff | 9 | 30.5 | ppm | at most 100 | 69.5 | met | whole transistor run, schematic, vco extracted |
+| lock_ppm | ff | 10 | 26.32 | ppm | at most 100 | 73.7 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ppm | ff | 11 | 24.29 | ppm | at most 100 | 75.7 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ppm | sf | 9 | 19.57 | ppm | at most 100 | 80.4 | met | whole transistor run, schematic, vco extracted |
+| lock_ppm | sf | 10 | 22.07 | ppm | at most 100 | 77.9 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ppm | sf | 11 | 21.12 | ppm | at most 100 | 78.9 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ppm | fs | 9 | 41.85 | ppm | at most 100 | 58.1 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ppm | fs | 10 | 42.11 | ppm | at most 100 | 57.9 | met | whole transistor run, schematic, vco extracted |
+| lock_ppm | fs | 11 | 32.25 | ppm | at most 100 | 67.7 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ps | tt | 9 | 40.93 | ps | at most 100 | 59.1 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ps | tt | 10 | 28.67 | ps | at most 100 | 71.3 | met | whole transistor run, schematic, vco extracted |
+| lock_ps | tt | 11 | 36.51 | ps | at most 100 | 63.5 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ps | ss | 9 | 15.53 | ps | at most 100 | 84.5 | met | whole transistor run, schematic, vco extracted |
+| lock_ps | ss | 10 | 73.12 | ps | at most 100 | 26.9 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ps | ss | 11 | 61 | ps | at most 100 | 39 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ps | ff | 9 | 42.94 | ps | at most 100 | 57.1 | met | whole transistor run, schematic, vco extracted |
+| lock_ps | ff | 10 | 19.86 | ps | at most 100 | 80.1 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ps | ff | 11 | 20.98 | ps | at most 100 | 79 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ps | sf | 9 | 18.55 | ps | at most 100 | 81.4 | met | whole transistor run, schematic, vco extracted |
+| lock_ps | sf | 10 | 31.61 | ps | at most 100 | 68.4 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ps | sf | 11 | 30.4 | ps | at most 100 | 69.6 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ps | fs | 9 | 25.53 | ps | at most 100 | 74.5 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ps | fs | 10 | 14.11 | ps | at most 100 | 85.9 | met | whole transistor run, schematic, vco extracted |
+| lock_ps | fs | 11 | 22.7 | ps | at most 100 | 77.3 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| ref_spur | tt | 9 | -69.35 | dBc | at most -32 | 37.3 | met | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur | tt | 10 | -61.52 | dBc | at most -32 | 29.5 | met | whole transistor run, schematic, vco extracted |
+| ref_spur | tt | 11 | -62.98 | dBc | at most -32 | 31 | met | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur | ss | 9 | -69.67 | dBc | at most -32 | 37.7 | met | whole transistor run, schematic, vco extracted |
+| ref_spur | ss | 10 | -60.2 | dBc | at most -32 | 28.2 | met | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur | ss | 11 | -58.82 | dBc | at most -32 | 26.8 | met | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur | ff | 9 | -65.34 | dBc | at most -32 | 33.3 | met | whole transistor run, schematic, vco extracted |
+| ref_spur | ff | 10 | -65.87 | dBc | at most -32 | 33.9 | met | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur | ff | 11 | -65.51 | dBc | at most -32 | 33.5 | met | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur | sf | 9 | -67.48 | dBc | at most -32 | 35.5 | met | whole transistor run, schematic, vco extracted |
+| ref_spur | sf | 10 | -57.03 | dBc | at most -32 | 25 | met | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur | sf | 11 | -56.97 | dBc | at most -32 | 25 | met | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur | fs | 9 | -78.94 | dBc | at most -32 | 46.9 | met | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur | fs | 10 | -65.69 | dBc | at most -32 | 33.7 | met | whole transistor run, schematic, vco extracted |
+| ref_spur | fs | 11 | -69.64 | dBc | at most -32 | 37.6 | met | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur_stretch | tt | 9 | -69.35 | dBc | at most -35 | 34.3 | met (stretch) | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur_stretch | tt | 10 | -61.52 | dBc | at most -35 | 26.5 | met (stretch) | whole transistor run, schematic, vco extracted |
+| ref_spur_stretch | tt | 11 | -62.98 | dBc | at most -35 | 28 | met (stretch) | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur_stretch | ss | 9 | -69.67 | dBc | at most -35 | 34.7 | met (stretch) | whole transistor run, schematic, vco extracted |
+| ref_spur_stretch | ss | 10 | -60.2 | dBc | at most -35 | 25.2 | met (stretch) | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur_stretch | ss | 11 | -58.82 | dBc | at most -35 | 23.8 | met (stretch) | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur_stretch | ff | 9 | -65.34 | dBc | at most -35 | 30.3 | met (stretch) | whole transistor run, schematic, vco extracted |
+| ref_spur_stretch | ff | 10 | -65.87 | dBc | at most -35 | 30.9 | met (stretch) | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur_stretch | ff | 11 | -65.51 | dBc | at most -35 | 30.5 | met (stretch) | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur_stretch | sf | 9 | -67.48 | dBc | at most -35 | 32.5 | met (stretch) | whole transistor run, schematic, vco extracted |
+| ref_spur_stretch | sf | 10 | -57.03 | dBc | at most -35 | 22 | met (stretch) | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur_stretch | sf | 11 | -56.97 | dBc | at most -35 | 22 | met (stretch) | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur_stretch | fs | 9 | -78.94 | dBc | at most -35 | 43.9 | met (stretch) | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur_stretch | fs | 10 | -65.69 | dBc | at most -35 | 30.7 | met (stretch) | whole transistor run, schematic, vco extracted |
+| ref_spur_stretch | fs | 11 | -69.64 | dBc | at most -35 | 34.6 | met (stretch) | ten-cycle transistor run, schematic, vco extracted |
+| power | tt | 10 | 5.941 | mW | at most 14 | 8.06 | met | whole transistor run, schematic, vco extracted |
+| model_phase_step | tt | 9 | 2.825 | % | at most 20 | 17.2 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_phase_step | tt | 10 | 4.78 | % | at most 20 | 15.2 | met | whole transistor run, schematic, vco extracted against model |
+| model_phase_step | tt | 11 | 2.842 | % | at most 20 | 17.2 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_phase_step | ss | 9 | 4.464 | % | at most 20 | 15.5 | met | whole transistor run, schematic, vco extracted against model |
+| model_phase_step | ss | 10 | 2.572 | % | at most 20 | 17.4 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_phase_step | ss | 11 | 2.796 | % | at most 20 | 17.2 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_phase_step | ff | 9 | 6.172 | % | at most 20 | 13.8 | met | whole transistor run, schematic, vco extracted against model |
+| model_phase_step | ff | 10 | 4.221 | % | at most 20 | 15.8 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_phase_step | ff | 11 | 4.422 | % | at most 20 | 15.6 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_phase_step | sf | 9 | 5.212 | % | at most 20 | 14.8 | met | whole transistor run, schematic, vco extracted against model |
+| model_phase_step | sf | 10 | 2.935 | % | at most 20 | 17.1 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_phase_step | sf | 11 | 2.862 | % | at most 20 | 17.1 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_phase_step | fs | 9 | 4.689 | % | at most 20 | 15.3 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_phase_step | fs | 10 | 5.151 | % | at most 20 | 14.8 | met | whole transistor run, schematic, vco extracted against model |
+| model_phase_step | fs | 11 | 4.801 | % | at most 20 | 15.2 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_freq_step | tt | 9 | 6.51 | % | at most 20 | 13.5 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_freq_step | tt | 10 | 9.446 | % | at most 20 | 10.6 | met | whole transistor run, schematic, vco extracted against model |
+| model_freq_step | tt | 11 | 6.572 | % | at most 20 | 13.4 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_freq_step | ss | 9 | 8.067 | % | at most 20 | 11.9 | met | whole transistor run, schematic, vco extracted against model |
+| model_freq_step | ss | 10 | 7.283 | % | at most 20 | 12.7 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_freq_step | ss | 11 | 5.871 | % | at most 20 | 14.1 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_freq_step | ff | 9 | 16.6 | % | at most 20 | 3.4 | met | whole transistor run, schematic, vco extracted against model |
+| model_freq_step | ff | 10 | 8.121 | % | at most 20 | 11.9 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_freq_step | ff | 11 | 8.591 | % | at most 20 | 11.4 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_freq_step | sf | 9 | 5.024 | % | at most 20 | 15 | met | whole transistor run, schematic, vco extracted against model |
+| model_freq_step | sf | 10 | 4.382 | % | at most 20 | 15.6 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_freq_step | sf | 11 | 4.257 | % | at most 20 | 15.7 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_freq_step | fs | 9 | 6.021 | % | at most 20 | 14 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_freq_step | fs | 10 | 7.253 | % | at most 20 | 12.7 | met | whole transistor run, schematic, vco extracted against model |
+| model_freq_step | fs | 11 | 6.325 | % | at most 20 | 13.7 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
 | duty | tt | 9, 11 | 49.19 to 51.26 (60 values: 30 samples x 2) | % | at least 47 and at most 53 | 1.74 | met | schematic, vco extracted |
 | duty | ss | 9, 11 | 49.23 to 51.93 (60 values: 30 samples x 2) | % | at least 47 and at most 53 | 1.07 | met | schematic, vco extracted |
 | duty | ff | 9, 11 | 48.1 to 50.39 (60 values: 30 samples x 2) | % | at least 47 and at most 53 | 1.1 | met | schematic, vco extracted |
@@ -400,10 +400,10 @@ Sources: `model` is the phase-domain model fitted at the corner from transistor 
 | duty | fs | 9, 11 | 49.67 to 51.4 (60 values: 30 samples x 2) | % | at least 47 and at most 53 | 1.6 | met | schematic, vco extracted |
 | logic_verilator | tt |  | 0 |  | at most 0 | 0 | met | RTL |
 | logic_icarus | tt |  | 0 |  | at most 0 | 0 | met | RTL |
-| flow_setup | tt |  | 0.734 | ns | at least 0 | 0.734 | met | routed netlist and layout |
-| flow_hold | tt |  | 0.045 | ns | at least 0 | 0.045 | met | routed netlist and layout |
-| flow_drc | tt |  | 0 |  | at most 0 | 0 | met | routed netlist and layout |
-| flow_lvs | tt |  | 0 |  | at most 0 | 0 | met | routed netlist and layout |
+| flow_setup | tt |  | 0.734 | ns | at least 0 | 0.734 | met | flow: routed netlist and layout |
+| flow_hold | tt |  | 0.045 | ns | at least 0 | 0.045 | met | flow: routed netlist and layout |
+| flow_drc | tt |  | 0 |  | at most 0 | 0 | met | flow: routed netlist and layout |
+| flow_lvs | tt |  | 0 |  | at most 0 | 0 | met | flow: routed netlist and layout |
 | standby_current_tt | tt |  | 6.975 | uA | at most 10 | 3.02 | met | schematic, vco extracted (project row) |
 | standby_current_leaky | ff |  | 7.495 | uA | at most 50 | 42.5 | met | schematic, vco extracted (project row) |
 | standby_current_leaky | fs |  | 35.62 | uA | at most 50 | 14.4 | met | schematic, vco extracted (project row) |
@@ -412,7 +412,7 @@ Sources: `model` is the phase-domain model fitted at the corner from transistor 
 | standby_clk_out | ff |  | 2.803e-08 | V | at least -0.1 and at most 0.1 | 0.1 | met | schematic, vco extracted (project row) |
 | standby_clk_out | sf |  | 1.603e-10 | V | at least -0.1 and at most 0.1 | 0.1 | met | schematic, vco extracted (project row) |
 | standby_clk_out | fs |  | 9.691e-05 | V | at least -0.1 and at most 0.1 | 0.0999 | met | schematic, vco extracted (project row) |
-| logic_netlist | tt |  | 0 |  | at most 0 | 0 | met | routed netlist and layout (project row) |
+| logic_netlist | tt |  | 0 |  | at most 0 | 0 | met | flow: routed netlist and layout (project row) |
 
 The drawn vco's own sign-off (DRC, LVS, capacitance extraction, and its row on the extracted cell):
 
