@@ -217,8 +217,8 @@ judges every row of the specification's limits (`signoff/pll.limits.toml`, an eq
 file) and `signoff run signoff/vco.toml` the drawn ring against its own locked limits. Each run's last
 line is its verdict, and only **SIGNOFF PASS** is signed off. `make test` passes when both verdicts are
 SIGNOFF PASS or SIGNOFF OPEN (every failure on `signoff/pending`, with its reason) and fails otherwise.
-CI (`.ci/run`) installs what it uses and calls `make test`; its last run took 80.8 minutes on 8 cores
-and ended SIGNOFF PASS for both (Runs, run 33).
+CI (`.ci/run`) installs what it uses and calls `make test`; it took 80.8 and 91.1 minutes on 8 cores in its
+last two runs, both SIGNOFF PASS (Runs, runs 33 and 34).
 
 ## The main command
 

@@ -858,3 +858,24 @@ min), exit 0, `ci-test: signed off`.
   more than the design, not 4554), the spec check 58.3 min (was 63.2; the osc and model benches ended 7.8
   and 5.4 min sooner than in run 25 on the same decks, not traced). CI's budget of 60 min stays out of reach (signoff/pending
   d10-ci-budget): the loop bench's runs end at 58.3 min.
+
+## 34. CI's sign-off run of commit 62b93c5 (after the review of the change: the datasheet's generator only)
+
+`bash .ci/run` (CI=true, empty HOME) on a clean clone of commit 62b93c5, started 06:43 with nothing else
+running: `ci wall time: 5465 s` (91.1 min), exit 0, `ci-test: signed off`. pll: SIGNOFF PASS, spec 26 of
+26 in 4093 s (68.2 min), faults 6 of 6 in 1351 s; vco: SIGNOFF PASS; the datasheet written by CI: 154 lines
+met, 5 missed (the stretch row warm_start). The benches are those of run 33; each ran longer on this
+hour: osc 27.7 to 32.9 min (20.3 to 22.7 in run 33), model 13.6 to 19.1 (10.6 to 14.3), loop 37.3 to 57.9,
+ending 68.2 (58.3); the flow's early build 3417 s (2808). Not traced: the same decks on the same machine
+spread by 10 min between two runs an hour apart.
+
+| bench | runs | shortest (min) | longest (min) | first start (min) | last end (min) |
+|---|---|---|---|---|---|
+| osc | 5 | 27.7 | 32.9 | 0.1 | 32.9 |
+| model | 5 | 13.6 | 19.1 | 0.1 | 19.2 |
+| loop | 15 | 37.3 | 57.9 | 0.1 | 68.2 |
+| duty | 150 | 0.5 | 1.1 | 32.9 | 63.5 |
+| logic | 1 | 2.8 | 2.8 | 63.0 | 65.8 |
+| flow | 1 | 3.2 | 3.2 | 63.1 | 66.3 |
+| standby | 5 | 1.0 | 1.5 | 63.2 | 65.0 |
+| faults | 32 | 0.0 | 22.5 | 68.3 | 90.7 |
