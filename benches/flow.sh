@@ -3,8 +3,9 @@ set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 # settings: FLOW_WORK, FLOW_CORES
 work=${FLOW_WORK:-$root/build/flow}
-# all cores: nproc obeys OMP_NUM_THREADS
-cores=${FLOW_CORES:-$(nproc --all)}
+# two threads unless told (CI's early build and the setup fault's copy): routing on two threads took 8
+# to 9% more CPU than on one, in half the wall time (The logic, The flow's CPU)
+cores=${FLOW_CORES:-2}
 export TMPDIR=/tmp
 status=0
 fail() { echo "# $*" >&2; status=1; }
@@ -33,7 +34,7 @@ out=$work/bench
 orfs=(make -C "$FLOW_HOME" WORK_HOME="$work" DESIGN_CONFIG="$cfg" NUM_CORES="$cores")
 
 # flow and DRC, built once
-digest=$(cat "$root"/rtl/*.sv "$root"/flow/config.mk "$root"/flow/constraint.sdc | sha256sum | cut -c1-16)
+digest=$(cat "$root"/rtl/*.sv "$root"/flow/config.mk "$root"/flow/constraint.sdc "$root"/flow/place_ref.tcl | sha256sum | cut -c1-16)
 mkdir -p "$(dirname "$work")"
 exec 9> "$work.lock"
 t0=$(date +%s)
@@ -91,6 +92,9 @@ if [ -n "$ss" ] && [ -n "$sf" ] && [ -n "$hs" ] && [ -n "$hf" ] && grep -q "^flo
   echo "# Liberty: slow $(basename -a $slow_libs | paste -sd' '), fast $(basename -a $fast_libs | paste -sd' ')"
   echo "# parasitics: $(sed -n 's/^flow_report: parasitics = //p' "$out/timing.log")"
   echo "# setup slack: slow $ss ns, fast $sf ns; hold slack: slow $hs ns, fast $hf ns (paths: $out/paths.rpt)"
+  # each clock named, with its period (fcnt: ck / 8 at the ring's top, design review G2)
+  grep -E "^flow_report: (clock|max delay)" "$out/timing.log" | sed 's/^flow_report: /# /'
+  grep -q "^flow_report: clock fcnt period" "$out/timing.log" || fail "the timing report names no clock fcnt"
   setup_fig=$(awk -v a="$ss" -v b="$sf" 'BEGIN { printf "%.3f", (a < b ? a : b) }')
   hold_fig=$(awk -v a="$hs" -v b="$hf" 'BEGIN { printf "%.3f", (a < b ? a : b) }')
 else
@@ -99,6 +103,22 @@ fi
 area=$(grep -E '^Design area [0-9.]+ um\^2 [0-9.]+% utilization\.$' "$log/6_report.log" 2>/dev/null | tail -1)
 [ -n "$area" ] && echo "# cell area (the flow's final report): ${area#Design area }" \
   || fail "no 'Design area' line in $log/6_report.log"
+
+# the logic's power at tt (benches/logic_power.py, flow/power.tcl): locked at M = 10 (ck 1.0 GHz, fcnt
+# 125 MHz), and standby; the standby bench adds it to the analog current at every corner
+lock_fig="" stby_fig=""
+tt_lib=$lib/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+for mode in locked standby; do
+  if python3 "$root/benches/logic_power.py" --mode $mode --lib "$tt_lib" --vdd 1.80 --fcnt-ns 8.0 --res "$res" \
+      --out "$out/power" > "$out/power_$mode.out" 2>&1; then
+    grep '^#' "$out/power_$mode.out"
+    v=$(sed -n "s/^logic_power: total_w \([^ ]*\) .* current_ua \([^ ]*\) .*$/\1 \2/p" "$out/power_$mode.out")
+    [ $mode = locked ] && lock_fig=$(awk -v w="${v% *}" 'BEGIN { if (w + 0 > 0) printf "%.4f", w * 1e3 }')
+    [ $mode = standby ] && stby_fig=$(awk -v u="${v#* }" 'BEGIN { if (u + 0 > 0) printf "%.4f", u }')
+  fi
+  [ $mode = locked ] && [ -z "$lock_fig" ] && fail "the logic's locked power failed or is unparsed (log $out/power_$mode.out)"
+  [ $mode = standby ] && [ -z "$stby_fig" ] && fail "the logic's standby power failed or is unparsed (log $out/power_$mode.out)"
+done
 
 # DRC items
 drc=$rep/6_drc.lyrdb
@@ -180,4 +200,6 @@ fi
 [ -n "$drc_fig" ] && echo "drc_errors = $drc_fig"
 [ -n "$lvs_fig" ] && echo "lvs_errors = $lvs_fig"
 [ -n "$net_fig" ] && echo "netlist_failures = $net_fig"
+[ -n "$lock_fig" ] && echo "logic_locked_mw = $lock_fig"
+[ -n "$stby_fig" ] && echo "logic_standby_ua = $stby_fig"
 exit $status

@@ -5,17 +5,20 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 out=${LOGIC_BUILD:-${SIGNOFF_DIR:+$SIGNOFF_DIR/logic}}
 out=${out:-$root/build/logic/bench}
 export TMPDIR=/tmp
-RTL="pll_pkg pll_sync pll_rst_sync pll_return_sync pll_gray_cnt pll_fcnt_dom pll_cal pll_seq pll_regs pll_logic"
+RTL="pll_pkg pll_sync pll_rst_sync pll_return_sync pll_gray_cnt pll_fcnt_dom pll_clk_gate pll_cal pll_seq pll_regs pll_logic"
 SRC=""
 for m in $RTL; do SRC="$SRC $root/rtl/$m.sv"; done
 TB="$root/tb/tb_pll_logic.sv"
+# the kit cells the RTL instantiates: behavioural models on the RTL, the kit's own on the netlist
+CELLS="$root/tb/cells.sv"
+LIB=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 status=0
 
 # synth: the Yosys check
 synth() {
   local d="$out/yosys"
   mkdir -p "$d"
-  if ! timeout 600 yosys -p "read_slang $SRC --top pll_logic; synth -top pll_logic; check -assert; stat" \
+  if ! timeout 600 yosys -p "read_liberty -lib $LIB; read_slang $SRC --top pll_logic; synth -top pll_logic; check -assert; stat" \
       > "$d/synth.log" 2>&1; then
     echo "# yosys: synthesis failed (log $d/synth.log)" >&2
     return 1
@@ -42,7 +45,7 @@ run_sim() {
   if [ "$sim" = verilator ]; then
     if ! (cd "$d" && timeout 900 verilator --binary --timing -j "$jobs" -Wno-fatal -Wno-TIMESCALEMOD -Wno-WIDTHEXPAND \
           -Wno-WIDTHTRUNC -Wno-ZERODLY -I"$root/rtl" -I"$root/tests/cases" --top-module tb_pll_logic \
-          -Mdir obj $SRC "$TB") > "$d/build.log" 2>&1; then
+          -Mdir obj $SRC "$CELLS" "$TB") > "$d/build.log" 2>&1; then
       echo "# verilator: build failed (log $d/build.log)" >&2
       return 1
     fi
@@ -63,7 +66,7 @@ run_sim() {
     fi
     (cd "$d" && timeout 2700 vvp -n tb.vvp) > "$log" 2>&1
   else
-    if ! (cd "$d" && timeout 900 iverilog -g2012 -I"$root/tests/cases" -s tb_pll_logic -o tb.vvp $SRC "$TB") \
+    if ! (cd "$d" && timeout 900 iverilog -g2012 -I"$root/tests/cases" -s tb_pll_logic -o tb.vvp $SRC "$CELLS" "$TB") \
           > "$d/build.log" 2>&1; then
       echo "# icarus: build failed (log $d/build.log)" >&2
       return 1

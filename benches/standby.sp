@@ -48,7 +48,7 @@ let irunu = -1e6*irun
 let iw = max(istopu, irunu)
 echo "standby_stopped_ua = $&istopu"
 echo "standby_running_ua = $&irunu"
-echo "standby_ua = $&iw"
+echo "standby_analog_ua = $&iw"
 echo "clk_out_v = $&vout"
 .endc
 .end

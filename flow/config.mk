@@ -8,7 +8,7 @@ export PLATFORM        = sky130hd
 # slang: the package, all files at once
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(addprefix $(MISTY_ROOT)/rtl/,pll_pkg.sv pll_sync.sv pll_rst_sync.sv pll_return_sync.sv \
-                         pll_gray_cnt.sv pll_fcnt_dom.sv pll_cal.sv pll_seq.sv pll_regs.sv pll_logic.sv)
+                         pll_gray_cnt.sv pll_fcnt_dom.sv pll_clk_gate.sv pll_cal.sv pll_seq.sv pll_regs.sv pll_logic.sv)
 export SDC_FILE      = $(MISTY_FLOW)/constraint.sdc
 
 # both Liberty corners, every timing step
@@ -21,3 +21,14 @@ export HOLD_SLACK_MARGIN = 0.05
 # a small block: a few hundred flops
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
+
+# CPU (the flow's cost, misty-lock issue 19): the global route step finds every pin's access points and
+# stores them; the detailed router takes them from there rather than finding them again (about 120 s of
+# CPU). Its other arguments are the flow's own defaults.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+
+# the always-on part of the reference clock at the pin (flow/place_ref.tcl; Design review, G3); the clock
+# trees are built from the gate's output and fcnt, so the pin's net to the gate and the first standby
+# flop has no buffer (the flow's other CTS arguments as they are)
+export PRE_GLOBAL_PLACE_SKIP_IO_TCL = $(MISTY_FLOW)/place_ref.tcl
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets {gclk fcnt}

@@ -3,8 +3,9 @@ current_design pll_logic
 # clocks
 # ref: 50 MHz after refbuf
 create_clock -name ref -period 20.0 [get_ports ref_clk]
-# fcnt: ck / 8, ck to 1.1 GHz
-create_clock -name fcnt -period 7.27 [get_ports fcnt]
+# fcnt: ck / 8 at the fastest ring the logic can command: band 0 at the top of the control, 2.26 GHz at ff
+# (Design review, G2)
+create_clock -name fcnt -period 3.54 [get_ports fcnt]
 # uncertainty: skew before the tree
 set_clock_uncertainty 0.25 [get_clocks ref]
 set_clock_uncertainty 0.25 [get_clocks fcnt]
@@ -15,7 +16,7 @@ set_timing_derate -late 1.05
 
 # crossings, one by one
 # fcnt to ref, Gray: one period of skew
-set_max_delay 7.27 -ignore_clock_latency -from [get_clocks fcnt] -to [get_cells {u_cal.u_sp.s* u_cal.u_sn.s*}]
+set_max_delay 3.54 -ignore_clock_latency -from [get_clocks fcnt] -to [get_cells {u_cal.u_sp.s* u_cal.u_sn.s*}]
 set_min_delay 0.0 -ignore_clock_latency -from [get_clocks fcnt] -to [get_cells {u_cal.u_sp.s* u_cal.u_sn.s*}]
 # ref to fcnt toggle: two-flop synchroniser
 set_false_path -from [get_clocks ref] -to [get_cells {u_fcnt.u_tog.s*}]

@@ -29,6 +29,25 @@ foreach corner {slow fast} {
   }
 }
 
+# each clock by name: its period and worst setup slack; the Gray buses' max delay (group "path delay")
+foreach clk [all_clocks] {
+  set name [get_name $clk]
+  set line [format "flow_report: clock %s period %.3f ns, setup slack" $name [get_property $clk period]]
+  foreach corner {slow fast} {
+    set paths [find_timing_paths -path_group [list $name] -scenes $corner -path_delay max -group_path_count 1 -sort_by_slack]
+    if { [llength $paths] == 0 } { error "no constrained path in clock $name's group" }
+    append line [format " %s %.4f" $corner [get_property [lindex $paths 0] slack]]
+  }
+  puts $line
+}
+set line "flow_report: max delay (Gray buses), slack"
+foreach corner {slow fast} {
+  set paths [find_timing_paths -path_group [list "path delay"] -scenes $corner -path_delay max -group_path_count 1 -sort_by_slack]
+  if { [llength $paths] == 0 } { error "no path in the max-delay group" }
+  append line [format " %s %.4f" $corner [get_property [lindex $paths 0] slack]]
+}
+puts $line
+
 # the worst paths, for reading
 report_checks -path_delay max -scenes slow -group_path_count 3 -format full_clock > $::env(FLOW_PATHS)
 report_checks -path_delay min -scenes fast -group_path_count 3 -format full_clock >> $::env(FLOW_PATHS)

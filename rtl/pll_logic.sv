@@ -34,6 +34,7 @@ module pll_logic
   output logic        ref_lost    // the monitor's flop
 );
   logic             rst_r_n;
+  logic             gclk;       // ref, gated in standby
   logic             ref_tog;
   logic [CNT_W-1:0] gray_p, gray_n;
   logic             lost_f, lost_r;
@@ -51,10 +52,17 @@ module pll_logic
   logic [1:0]       win_sel;
   logic [3:0]       win_band;
 
-  // --- ref reset and ref toggle ---
-  pll_rst_sync u_rst (.clk(ref_clk), .arst_n(enable), .rst_n(rst_r_n));
+  // --- ref clock gate: stopped in standby (Design review, G3) ---
+  // state 8: STBY
+  pll_clk_gate u_gate (
+    .ref_clk(ref_clk), .rst_n(rst_r_n), .standby(standby), .stby_st(state == 4'd8), .reg_we(reg_we),
+    .reg_addr(reg_addr), .gclk(gclk), .standby_s(standby_s)
+  );
 
-  always_ff @(posedge ref_clk or negedge rst_r_n) begin
+  // --- ref reset and ref toggle ---
+  pll_rst_sync u_rst (.clk(gclk), .arst_n(enable), .rst_n(rst_r_n));
+
+  always_ff @(posedge gclk or negedge rst_r_n) begin
     if (!rst_r_n) ref_tog <= 1'b0;
     else          ref_tog <= ~ref_tog;
   end
@@ -66,14 +74,14 @@ module pll_logic
   );
 
   // --- into the ref domain ---
-  pll_sync #(.WIDTH(3), .RST_VAL(3'b000)) u_in (
-    .clk(ref_clk), .rst_n(rst_r_n), .d({standby, win, late}), .q({standby_s, win_s, late_s})
+  pll_sync #(.WIDTH(2), .RST_VAL(2'b00)) u_in (
+    .clk(gclk), .rst_n(rst_r_n), .d({win, late}), .q({win_s, late_s})
   );
-  pll_return_sync u_ret (.clk(ref_clk), .rst_n(rst_r_n), .lost_f(lost_f), .lost_r(lost_r));
+  pll_return_sync u_ret (.clk(gclk), .rst_n(rst_r_n), .lost_f(lost_f), .lost_r(lost_r));
 
   // --- registers ---
   pll_regs u_regs (
-    .clk(ref_clk), .rst_n(rst_n), .we(reg_we), .addr(reg_addr), .wdata(reg_wdata), .rdata(reg_rdata),
+    .clk(gclk), .rst_n(rst_n), .we(reg_we), .addr(reg_addr), .wdata(reg_wdata), .rdata(reg_rdata),
     .lost_r(lost_r), .lock(lock), .cal_done_st(cal_done_st), .codes_valid(codes_valid),
     .sticky_lol(sticky_lol), .no_reach(no_reach), .state(state), .band_now(band_cal), .code_trim(code_cal),
     .msel(msel), .band_ovr(band_ovr), .pump_ovr(pump_ovr), .band_reg(band_reg), .pump_reg(pump_reg),
@@ -81,14 +89,14 @@ module pll_logic
   );
 
   // M a cycle after arm drops
-  always_ff @(posedge ref_clk or negedge rst_n) begin
+  always_ff @(posedge gclk or negedge rst_n) begin
     if (!rst_n) m_app <= 3'd2;
     else        m_app <= msel;
   end
 
   // --- search and trim ---
   pll_cal u_cal (
-    .clk(ref_clk), .rst_n(rst_r_n), .start(cal_start), .trim_only(cal_trim_only),
+    .clk(gclk), .rst_n(rst_r_n), .start(cal_start), .trim_only(cal_trim_only),
     .band_in(wr_band ? reg_wdata[3:0] : band_reg), .abort(cal_abort),
     .n({1'b0, 4'd8 + {1'b0, m_app}} << 1),
     .gray_p(gray_p), .gray_n(gray_n),
@@ -100,7 +108,7 @@ module pll_logic
   // --- sequencer, lock detection ---
   // band_ovr: a CTRL write's own bit
   pll_seq u_seq (
-    .clk(ref_clk), .rst_n(rst_r_n), .lost_f(lost_f), .lost_r(lost_r),
+    .clk(gclk), .rst_n(rst_r_n), .lost_f(lost_f), .lost_r(lost_r),
     .standby_s(standby_s), .win_s(win_s), .late_s(late_s),
     .wr_m(wr_m), .wr_band(wr_band), .band_ovr(wr_m ? reg_wdata[3] : band_ovr), .sticky_clr(sticky_clr),
     .cal_done(cal_done), .cal_valid(cal_valid), .cal_oor(cal_oor),

@@ -16,6 +16,12 @@ module tb_pll_logic;
   wire  [5:0]  code;
   wire  [1:0]  sel;
 
+  // the standby pin 0.3 ns after the bench sets it: the bench's changes fall on the reference's edges
+  // (10 ns steps), and an asynchronous level changed at the instant a flop samples it is a race that the
+  // RTL and the netlist (no delays) may resolve on different edges
+  wire         standby_pin;
+  assign #0.3 standby_pin = standby;
+
 `ifdef GATE
   // netlist drives, RTL probes
   `define PROBE rtl
@@ -24,7 +30,7 @@ module tb_pll_logic;
   `define PROBE dut
   pll_logic dut (
 `endif
-    .ref_clk(ref_clk), .fcnt(fcnt), .win(win), .late(late), .enable(enable), .standby(standby),
+    .ref_clk(ref_clk), .fcnt(fcnt), .win(win), .late(late), .enable(enable), .standby(standby_pin),
     .rst_n(rst_n), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
     .en(en), .band(band), .code(code), .hold(hold), .frc(frc), .frcb(frcb), .sel(sel),
     .p2(p2), .p1(p1), .p0(p0), .div_rst(div_rst), .pfd_rst(pfd_rst), .arm(arm), .clr(clr),
@@ -40,7 +46,7 @@ module tb_pll_logic;
   wire  [5:0]  r_code;
   wire  [1:0]  r_sel;
   pll_logic rtl (
-    .ref_clk(ref_clk), .fcnt(fcnt), .win(win), .late(late), .enable(enable), .standby(standby),
+    .ref_clk(ref_clk), .fcnt(fcnt), .win(win), .late(late), .enable(enable), .standby(standby_pin),
     .rst_n(rst_n), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(r_rdata),
     .en(r_en), .band(r_band), .code(r_code), .hold(r_hold), .frc(r_frc), .frcb(r_frcb), .sel(r_sel),
     .p2(r_p2), .p1(r_p1), .p0(r_p0), .div_rst(r_div_rst), .pfd_rst(r_pfd_rst), .arm(r_arm), .clr(r_clr),
@@ -70,6 +76,11 @@ module tb_pll_logic;
   wire [3:0] st    = `PROBE.u_seq.state;
   wire [2:0] stage = `PROBE.u_cal.stage;
   wire [2:0] cph   = `PROBE.u_cal.phase;
+  localparam int P_DEC = 4;
+
+  // edges of the gated ref clock (standby gating; Design review, G3)
+  int n_gclk = 0;
+  always @(posedge `PROBE.u_gate.gclk) n_gclk++;
 
   // ---------------- behavioural loop ----------------
   localparam real TREF = 20.0;        // ns
@@ -201,21 +212,25 @@ module tb_pll_logic;
   int  n_timeout = 0;
   int  n_recount = 0;                 // windows counted again
 
+  // a window's report (win_stb) and the end (done) belong to the calibration decided at the edge before;
+  // a start or abort sampled at this edge takes effect at it: print them after (Design review, G4)
+  int  n_start_on_win = 0;            // starts at the edge after a window's decision
   always @(posedge ref_clk) begin
+    if (`PROBE.u_cal.win_stb)
+      $fdisplay(fd, "win %0d %0d %0d %0d", `PROBE.u_cal.win_band, `PROBE.u_cal.win_sel,
+                `PROBE.u_cal.win_fine ? W_FINE : W_COARSE, `PROBE.u_cal.win_cnt);
+    if (`PROBE.u_cal.done)
+      $fdisplay(fd, "end %0d %0d %0d %0d", `PROBE.u_cal.n, `PROBE.u_cal.band, `PROBE.u_cal.code, `PROBE.u_cal.valid);
     if (`PROBE.u_seq.cal_start) begin
       $fdisplay(fd, "start %0d", `PROBE.u_seq.cal_trim_only);
       cal_starts++;
+      if (`PROBE.u_cal.win_stb) n_start_on_win++;
       if (`PROBE.u_seq.cal_trim_only) trim_only_seen = 1'b1;
       else search_seen = 1'b1;
       if (st == S_ACQ) n_timeout++;
     end else if (`PROBE.u_seq.cal_abort && `PROBE.u_cal.busy) $fdisplay(fd, "abort");
     if (cph == P_WIN && `PROBE.u_cal.tmr == 0 && !`PROBE.u_seq.cal_start && !`PROBE.u_seq.cal_abort &&
         (`PROBE.u_cal.bad || `PROBE.u_cal.longc) && `PROBE.u_cal.retry != MISS_RETRY) n_recount++;
-    if (`PROBE.u_cal.win_stb)
-      $fdisplay(fd, "win %0d %0d %0d %0d", `PROBE.u_cal.win_band, `PROBE.u_cal.win_sel,
-                `PROBE.u_cal.win_fine ? W_FINE : W_COARSE, `PROBE.u_cal.win_cnt);
-    if (`PROBE.u_cal.done)
-      $fdisplay(fd, "end %0d %0d %0d %0d", `PROBE.u_cal.n, `PROBE.u_cal.band, `PROBE.u_cal.code, `PROBE.u_cal.valid);
     if (counting) begin
       case (st)
         S_START: cyc_start++;
@@ -425,8 +440,8 @@ module tb_pll_logic;
     tgt = 1.0;
     best = -1.0;
     for (b = 0; b < 16; b++) begin
-      if (rel > 0.0 && osc_f[b][3] >= tgt && (best < 0.0 || osc_f[b][3] < best)) best = osc_f[b][3];
-      if (rel <= 0.0 && osc_f[b][3] < tgt && (best < 0.0 || osc_f[b][3] > best)) best = osc_f[b][3];
+      if (rel > 0.0 && osc_f[b][OSC_MID] >= tgt && (best < 0.0 || osc_f[b][OSC_MID] < best)) best = osc_f[b][OSC_MID];
+      if (rel <= 0.0 && osc_f[b][OSC_MID] < tgt && (best < 0.0 || osc_f[b][OSC_MID] > best)) best = osc_f[b][OSC_MID];
     end
     return tgt * (1.0 + rel) / best;
   endfunction
@@ -928,6 +943,107 @@ module tb_pll_logic;
                      scale, ok, t_end / 1000.0, r3, band, held, polls_after, cal_starts));
   endtask
 
+  // ---------------- G4: a write one cycle after a window's decision ----------------
+  // The write's edge is the one at which the window's report (win_stb) is out: the report belongs to the
+  // calibration the write ends, so the rule check must not see it in the next one.
+  task automatic case_g4_write_after_decision();
+    bit ok, ok2;
+    real t, t0;
+    int n0;
+    fresh(10, 1.0, 0.0, 1.0);
+    ok = 1'b0;
+    t0 = $realtime;
+    while (!ok && $realtime - t0 < 20000.0) begin
+      @(negedge ref_clk);
+      if (st == S_CAL && cph == P_DEC) ok = 1'b1;   // the decision is taken at the next edge
+    end
+    n0 = n_start_on_win;
+    search_seen = 1'b0;
+    reg_write(2'd0, 16'd3);            // M = 11, we high in the cycle after the decision
+    wait_lock(30000.0, ok2, t);
+    report("g4_write_m_one_cycle_after_decision",
+           ok && ok2 && n_start_on_win - n0 == 1 && search_seen && mdiv() == 11 && `PROBE.codes_valid,
+           $sformatf("M 10 -> 11 written at the edge after the bit-3 window's decision: starts at that edge %0d, search ran %0d, locked at M=%0d %0.2f us later, codes_valid %0d (the rule check reads this log)",
+                     n_start_on_win - n0, search_seen, mdiv(), t / 1000.0, `PROBE.codes_valid));
+  endtask
+
+  // ---------------- G3: the ref clock stopped in standby ----------------
+  // from the edge that enters STBY: one more gated edge, then none until the exit
+  task automatic enter_standby(output bit ok, output int n_entry);
+    standby = 1'b1;
+    ok = 1'b0;
+    repeat (100) begin                // mid-cycle: the first one after the entry edge
+      @(negedge ref_clk);
+      if (st == S_STBY) begin
+        ok = 1'b1;
+        break;
+      end
+    end
+    n_entry = n_gclk;
+  endtask
+
+  task automatic case_stby_clock_stopped();
+    bit ok, ok1, ok2, outs_ok;
+    real t;
+    int n_entry, n_after, n_read, n_ref;
+    logic [15:0] r3;
+    lock_at(10, ok);
+    reg_addr = 2'd0;
+    enter_standby(ok1, n_entry);
+    n_ref = 0;
+    repeat (150) begin                // 3 us
+      @(posedge ref_clk);
+      n_ref++;
+    end
+    n_after = n_gclk - n_entry;
+    outs_ok = !en && hold && !lock && !arm && st == S_STBY;
+    n_read = n_gclk;
+    reg_read(2'd3, r3);              // a new address: the clock runs two edges
+    #2000;
+    n_read = n_gclk - n_read;
+    search_seen = 1'b0;
+    standby = 1'b0;
+    wait_lock(30000.0, ok2, t);
+    report("stby_clock_stopped",
+           ok && ok1 && n_after == 1 && n_ref == 150 && outs_ok && n_read == 2 && r3[11:8] == S_STBY && !r3[0] &&
+           r3[3] && ok2 && !search_seen,
+           $sformatf("locked, then standby: gated edges in the 3 us after the entry edge %0d (of %0d ref edges; 1 expected: the edge that registers STBY), en low, hold high, lock low %0d; STATUS read in standby 0x%0h with %0d gated edges; exit warm, locked %0.2f us later",
+                     n_after, n_ref, outs_ok, r3, n_read, t / 1000.0));
+  endtask
+
+  task automatic case_stby_write_and_read();
+    bit ok, ok1, ok2;
+    real t;
+    int n_entry, n_wr, n_idle;
+    logic [15:0] r0, r2, r3;
+    lock_at(10, ok);
+    reg_addr = 2'd0;
+    enter_standby(ok1, n_entry);
+    #1000;
+    n_wr = n_gclk;
+    reg_write(2'd0, 16'd3);           // M = 11 in standby
+    #1000;
+    n_wr = n_gclk - n_wr;
+    reg_read(2'd0, r0);
+    reg_write(2'd2, 16'h0015);        // PUMP, no restart
+    reg_read(2'd2, r2);
+    reg_read(2'd3, r3);
+    @(negedge ref_clk);               // the new address's second edge
+    n_idle = n_gclk;
+    #2000;
+    n_idle = n_gclk - n_idle;
+    ok1 = ok1 && mdiv() == 11 && !en && st == S_STBY;
+    search_seen = 1'b0;
+    standby = 1'b0;
+    wait_lock(30000.0, ok2, t);
+    report("stby_write_and_read",
+           ok && ok1 && n_wr == 2 && r0 == 16'h0003 && r2[5:0] == 6'h15 && r3[11:8] == S_STBY && !r3[3] &&
+           n_idle == 0 && ok2 && search_seen && mdiv() == 11 && `PROBE.codes_valid,
+           $sformatf("in standby: CTRL write (M = 11) took %0d gated edges, M pins %0d; CTRL 0x%0h, PUMP 0x%0h, STATUS 0x%0h (codes_valid cleared) read back; then %0d edges in 2 us; exit: full calibration %0d, locked at M=%0d in %0.2f us",
+                     n_wr, mdiv(), r0, r2, r3, n_idle, search_seen, mdiv(), t / 1000.0));
+    reg_write(2'd2, 16'h0000);
+  endtask
+
   // ---------------- run ----------------
   initial begin
     fd = $fopen("cal_log.txt", "w");
@@ -961,6 +1077,9 @@ module tb_pll_logic;
     case_write_m_locked();
     case_write_band_locked();
     case_registers();
+    case_g4_write_after_decision();
+    case_stby_clock_stopped();
+    case_stby_write_and_read();
     case_out_of_reach(1'b1, "cal_out_of_reach_slow_ring");
     case_out_of_reach(1'b0, "cal_out_of_reach_fast_ring");
     case_reset_known();

@@ -3,7 +3,7 @@
 The logic starts the PLL, calibrates its band and pump code, detects lock and handles a lost or faulty
 reference. It is the plan (architecture), Logic, as built, with the rules that the second review's cases
 R1 to R4 added (Review table). Synthesisable SystemVerilog, one module a file, two clock domains: `ref`
-(50 MHz) and `fcnt` (ck / 8).
+(50 MHz, gated in standby) and `fcnt` (ck / 8).
 
 ## Blocks
 | file | block |
@@ -13,10 +13,11 @@ R1 to R4 added (Review table). Synthesisable SystemVerilog, one module a file, t
 | `rtl/pll_seq.sv` | start-up sequencer, lock and loss-of-lock detection, late-guard handling, lock timeout, codes-valid bit |
 | `rtl/pll_cal.sv` | counting, band search and gain trim (the rule of `benches/rule.py`) |
 | `rtl/pll_fcnt_dom.sv` | the fcnt domain: two Gray counters and the reference-loss monitor |
+| `rtl/pll_clk_gate.sv` | the ref clock's gate for standby: the kit's clock-gate cell and the one flop that sees the exit (Clock domains, Standby) |
 | `rtl/pll_regs.sv` | the register block |
-| `rtl/pll_gray_cnt.sv` | free-running Gray counter on one edge (NEG = 1: falling) |
+| `rtl/pll_gray_cnt.sv` | free-running Gray counter on one edge (NEG = 1: falling), no carry chain: each bit's toggle condition registered a count ahead |
 | `rtl/pll_sync.sv` | SYNC_STAGES-flop synchroniser of a level or a Gray count |
-| `rtl/pll_rst_sync.sv` | reset synchroniser: asynchronous assertion, release SYNC_STAGES edges after `enable` rises |
+| `rtl/pll_rst_sync.sv` | reset synchroniser: asynchronous assertion, release SYNC_STAGES edges after `enable` rises (NEG = 1: falling edges) |
 | `rtl/pll_return_sync.sv` | loss-return synchroniser: `lost_f` into the ref domain as `lost_r` |
 
 `rtl/pll_pkg.sv` holds one `localparam int NAME = VALUE;` a line with a plain integer: the model's
@@ -139,14 +140,59 @@ Figures: the logic bench's cold-start cases (The bench, Results).
   reference-loss monitor.
 - `enable` resets both domains asynchronously and is released through a two-flop reset synchroniser in
   each.
-- `standby`, `win` and `late` enter the ref domain through two-flop synchronisers; both Gray counts
-  through two-flop synchronisers. A registered Gray count changes one bit an edge, so a sample is the old
+- `win` and `late` enter the ref domain through two-flop synchronisers, `standby` through `u_gate.s1` on
+  ref's falling edge and a second stage on `gclk` (Standby, below); both Gray counts through two-flop
+  synchronisers. A registered Gray count changes one bit an edge, so a sample is the old
   or the new count, never a mix.
 - The ref domain toggles `ref_tog` on every edge; the monitor synchronises it into fcnt.
 - The monitor's confirmed loss `lost_f` (a flop) acts in the ref domain without a ref edge: it clears the
   lock flag (and `arm`) and sets `hold` and the sticky bit asynchronously, and sets the three stages of
   the return synchroniser. Each of those flops has `lost_f` as its only asynchronous input; enable low
   clears them on the next ref edge.
+
+### The fcnt counters at the ring's top
+fcnt is constrained at the fastest ring the logic can command, 2.26 GHz at ff (band 0 at the top of the
+control: 3.54 ns; Design review, G2), and timed with the slow Liberty. A binary increment maps to a ripple
+of the kit's half adders (the flow's adder map), 3.7 ns at slow. Each counter instead keeps, beside its
+count, the condition "bits below i all 1" for the next count, registered (from the present count: bit 0
+low and bits i-1..1 high); an edge's only logic is each flop's enable, and the AND tree has the whole
+period. Gray bit i toggles when bit i does and bit i+1 does not. The falling-edge counter has its own reset
+synchroniser on the falling edge (from the rising one its release had half a period). The count is the
+same, edge for edge (the bench's lines are those of the ripple counter).
+
+### Standby: the ref clock gated (`pll_clk_gate`)
+In standby the ring is off and its counting divider held by `en`, so fcnt stops by itself; the ref domain
+would clock its 320 flops at 50 MHz (about 0.4 mA, 40 times the standby budget; Design review, G3). The
+kit's integrated clock gate (`sky130_fd_sc_hd__dlclkp_1`, its latch open while ref is low) drives every
+ref-domain flop but one from `gclk`:
+
+| what | clocked in standby | why |
+|---|---|---|
+| `u_gate.s1`, the standby synchroniser's first stage | yes, ref's falling edge | it sees standby fall; on the falling edge it has half a period to settle before the second stage and the gate's latch take it, and it never changes at an edge the gated flops see (so the netlist, simulated without delays, takes it as the RTL does) |
+| the clock gate's latch and AND | yes | the gate itself |
+| everything else: the second stage, sequencer, calibration, registers, read data, M pins, reset synchroniser, `ref_tog` | no | gated: `gclk` stops after two quiet cycles in STBY |
+| the fcnt domain | no | fcnt stops (ring off) |
+
+- The gate is open (`cg_en`) unless the sequencer is in STBY, both synchroniser stages see standby high,
+  there is no write and the read address is unchanged, for two cycles running: the edge after the one
+  that enters STBY registers the STBY state in the read data and the M pins, then `gclk` stops (bench case
+  stby_clock_stopped: one gated edge after the entry, none in the next 3 us of 150 ref edges).
+- Exit: standby falls, `s1` takes it on a falling edge, the gate opens, the second stage takes it at the
+  next rising edge and the sequencer leaves STBY at the one after: half a cycle to a cycle sooner than
+  with two rising-edge stages, by the phase of the change (the bench changes standby 0.3 ns after a
+  falling edge, where both take the same cycles: warm exit 3.30 us to the lock flag, as before).
+- A register write in standby opens the gate for its own edge and the next: the write is taken as at any
+  time (M, the overrides, BAND and PUMP written; a write of M or BAND clears codes-valid, so the exit is
+  a full calibration), the M pins follow a cycle later, the read data catches up; then the gate closes.
+  A read in standby presents a new address, which opens the gate for two edges: the read data is the
+  addressed register, registered as always (bench case stby_write_and_read: 2 gated edges for a CTRL
+  write, the new M on the pins, CTRL, PUMP and STATUS read back, STATUS with state 8 and codes-valid clear,
+  no edge in the next 2 us, then a full calibration at the new M).
+- Enable low resets the sequencer to OFF, which opens the gate: with enable low the ref domain is clocked
+  (in reset) as before; standby is the low-power state.
+- Not gated: nothing clocks in standby but `s1` and the gate. In the flow, the clock trees are built from
+  the gate's output and fcnt only, so ref's pin net has no buffer, and the pin, the gate and `s1` are
+  placed together at the top edge (`flow/place_ref.tcl`).
 
 ## Counting, band search, gain trim (`pll_cal`)
 The rule is `benches/rule.py`'s, decision for decision; the bench's rule-agreement case checks it on
@@ -233,11 +279,20 @@ behavioural loop in place of the analog blocks:
   it, until clr; div_rst's release puts the phase error within one ring period;
 - reference: 50 MHz, with knobs to stop it, drop single edges and shift its phase on return; the
   random sequence has a fixed seed, the same in both simulators;
-- enable and rst_n go from X to low at 1 ns, as at power-up, so both resets see a falling edge.
+- enable and rst_n go from X to low at 1 ns, as at power-up, so both resets see a falling edge;
+- standby reaches the pin 0.3 ns after the bench sets it: the bench's changes fall on reference edges,
+  and a level changed at the instant a flop samples it is a race the RTL and the zero-delay netlist may
+  resolve on different edges;
+- the kit's clock gate, which the RTL instantiates, is a behavioural model on the RTL (`tb/cells.sv`:
+  a latch open while the clock is low, and an AND); the netlist run takes the kit's own model.
 
 It prints one line per case (PASS or MISS), the failures and 'N passed, N failed'. Every calibration's
 windows go to `cal_log.txt`, lines `start T` (T = 1: trim only), `win band sel W count`, `abort` and
-`end N band code valid`. `tb/rule_check.py` runs `rule.calibrate()` on each complete full calibration
+`end N band code valid`. At each ref edge the window's line and the end come first, then a start or
+abort: a window reported at an edge (win_stb) was decided at the edge before, so it belongs to the
+calibration a start at this edge ends (Design review, G4; with the start first, a write one cycle after
+a window's decision gave the old window to the new calibration and the rule check a false
+disagreement). `tb/rule_check.py` runs `rule.calibrate()` on each complete full calibration
 with its counts answered from that log, in order: the rule must ask for the same windows and choose the
 same band, code and validity (the rule-agreement case, `rule_failures = N`).
 
@@ -262,10 +317,13 @@ non-zero. `bash benches/logic.sh synth` is the Yosys check: `read_slang`, `synth
 | write_m_while_locked, write_band_while_locked | writes of M and BAND while locked |
 | reg_rw_while_off, reg_band_and_pump_override, reg_readback_locked, reg_sticky_and_write_during_loss | every register's read and write, the overrides, the sticky bit, a write at the first edge after a loss |
 | cal_out_of_reach_slow_ring, _fast_ring | ring 10% too slow for band 0 at the window's top (x0.53) or 10% too fast for band 15 at its bottom (x1.81): NOREACH, pump held and lock low for 60 us (over six lock timeouts), no calibration again; judged on the pins and STATUS only |
+| g4_write_m_one_cycle_after_decision | M written so that its restart lands at the edge after the bit-3 window's decision, the window's report out at that same edge (G4): the restart at that edge, a full calibration, lock at the new M; the rule agreement reads the log (with the start printed first, it disagreed on this calibration) |
+| stby_clock_stopped | locked, then standby: one edge of the gated clock after the edge that enters STBY, none in the next 3 us (150 ref edges); en low, hold high, lock low; a STATUS read in standby (two gated edges, state 8); warm exit (G3) |
+| stby_write_and_read | in standby: a CTRL write (M = 11) takes two gated edges and reaches the M pins; CTRL, PUMP (written in standby) and STATUS (codes-valid cleared) read back; no gated edge in the next 2 us; exit with a full calibration at M = 11 (G3) |
 | reset_no_unknown_output | no unknown output from the first ref edge in reset to the end (Icarus only: Verilator has no X) |
 | rule_agreement | `tb/rule_check.py` on every full calibration |
 
-That is 56 cases with the rule agreement, 57 on the netlist.
+That is 59 cases with the rule agreement, 60 on the netlist.
 
 On the flow's netlist (`bash benches/logic.sh netlist V`, run by the flow bench) the same bench runs
 under Icarus on the routed netlist with the kit's cell models (`primitives.v`, `sky130_fd_sc_hd.v`,
@@ -280,12 +338,22 @@ the register reset, so the probes stand for the netlist only while it passes.
 |---|---|---|---|
 | `LOGIC_BUILD=build/style_rtl_base bash benches/logic.sh` on a `git archive` copy of commit 76e567c | 55 passed, 0 failed, 34 s wall | 55 passed, 0 failed, 44 s wall | passed: 157 full calibrations (N = 18, 20, 22; bands 0, 4 to 11, 15; two with a band step), 2 trim-only not compared |
 | `LOGIC_BUILD=build/style_rtl bash benches/logic.sh` on 76e567c with the house style's comment-only edits to `rtl/` and `tb/` | the same lines, 37 s wall | the same lines, 45 s wall | the same |
+| `OMP_NUM_THREADS=2 bash benches/logic.sh` on this change (G2, G3, G4; Runs, run NN) | 58 passed, 0 failed, 33 s wall | 58 passed, 0 failed, 35 s wall | passed: 161 full calibrations (N = 18, 20, 22; bands 0, 4 to 11, 15; two with a band step), 2 trim-only not compared |
 
 The two runs printed the same lines but for their wall times. Figures of both: d4_search_trim worst code/aim 0.966 (M = 9) to 1.030 (M = 10), all 99 valid,
 no window counted again; band steps: slower 6 -> 7 (lock point 0.996 V), faster 7 -> 6 (0.774 V), at
 the margin none (0.901 V); out of reach ended at 9.04 us (slow ring) and 7.64 us (fast ring); warm
 standby exit 3.30 us; R1 flag fell 84.0 and 88.0 ns after the last edge. Other helpers' jobs shared the
 machine's eight cores.
+
+This change's run printed the 55 cases' lines of the runs above unchanged (the counters count edge for
+edge as before, the standby exits take as many cycles), and the three new cases
+(g4_write_m_one_cycle_after_decision, stby_clock_stopped, stby_write_and_read); Verilator and Icarus
+printed the same lines. The rule check on a log written with
+the old order (start before the window's line) reported the false disagreement of G4 on the new case's
+calibration (N = 22: "rule asks for band 4 mid W=16, RTL counted (8, 'mid', 16, 76)"). The lock-flag fault
+still makes both R1 cases miss under both simulators (`verilator_failures = 2`, `icarus_failures = 2`).
+The bench took 93 s of CPU (82 s on commit 9148eaf, 55 cases, the same hour).
 
 Earlier runs: on commit 99833ec's RTL both simulators gave 55 passed, 0 failed, rule agreement passed
 (`verilator_failures = 0`, about 60 s; `icarus_failures = 0`, about 40 s). The planted fault
@@ -294,6 +362,8 @@ Earlier runs: on commit 99833ec's RTL both simulators gave 55 passed, 0 failed, 
 
 Synthesis (`bash benches/logic.sh synth` on 76e567c with the comment-only edits, 3 s): no warning,
 latch or multiple driver; 2751 generic Yosys cells before any mapping to sky130_fd_sc_hd (the flow maps and times it: The flow).
+On this change: the same check, with the kit's Liberty read first (`read_liberty -lib`, so the clock-gate
+cell the RTL instantiates is a known black box): no warning, latch or multiple driver; 2797 cells.
 
 ## The flow (`flow/`, `benches/flow.sh`)
 We run `rtl/` through the stock OpenROAD flow for sky130hd in $FLOW_HOME as installed, with our config
@@ -305,29 +375,33 @@ We run `rtl/` through the stock OpenROAD flow for sky130hd in $FLOW_HOME as inst
 | corners | CORNERS = slow fast: ss 100 C 1.60 V, ff -40 C 1.95 V | the kit's Liberty corners nearest the PLL's ss and ff; the flow repairs and reports both |
 | hold margin | HOLD_SLACK_MARGIN = 0.05 ns | the flow repairs one corner at a time with the other's latency |
 | floorplan | CORE_UTILIZATION 40, PLACE_DENSITY 0.60 | a small block: room for hold buffers and routing |
+| always-on clock | PRE_GLOBAL_PLACE_SKIP_IO_TCL = flow/place_ref.tcl | before global placement: the ref_clk pin at the middle of the top edge, the clock gate and `u_gate.s1` fixed (FIRM) in the top row under it (Standby, above); the cells keep their footprint when resized (the platform's MATCH_CELL_FOOTPRINT) |
+| clock trees | CTS_ARGS = the flow's two (-sink_clustering_enable -repair_clock_nets) and -clk_nets {gclk fcnt} | trees from the gate's output and from fcnt only: left to itself, CTS buffered ref's pin net (the gate and one flop) with 11 clkbuf_16, delay buffers matching the gated tree's latency, 113 uW at tt in standby (Failures, Logic) |
+| detailed route | DETAILED_ROUTE_ARGS = the flow's own (-droute_end_iter 64 -verbose 1 -drc_report_iter_step 5) and -no_pin_access | the global route step has found and stored every pin's access points; the router takes them rather than finding them again (CPU, below) |
 
 ### Constraints
 | constraint | value | reason |
 |---|---|---|
 | ref | 20 ns | the 50 MHz reference after refbuf |
-| fcnt | 7.27 ns | ck / 8 from the divider, ck up to 1.1 GHz |
+| fcnt | 3.54 ns | ck / 8 at the fastest ring the logic can command: band 0 at the top of the control, 2.26 GHz at ff (the ring's note; Design review, G2). The flow times it with both Liberty corners, the slow one included |
 | uncertainty | 0.25 ns each | refbuf's and the divider's jitter are ps; the rest is skew before the clock tree |
 | derate | early 0.95, late 1.05 | the specification's 5% at both corners; the flow's own repairs and reports carry it |
-| Gray counts, fcnt to ref | max delay 7.27 ns, min 0, clock latency ignored | one bit changes an edge: the bus is held to one fcnt period of skew rather than cut |
+| Gray counts, fcnt to ref | max delay 3.54 ns, min 0, clock latency ignored | one bit changes an edge: the bus is held to one fcnt period of skew rather than cut |
 | ref_tog, ref to fcnt | false path to u_fcnt.u_tog | one bit, two-flop synchroniser in the fcnt domain |
 | lost_f, fcnt to ref | false path to the ref clock | it reaches only asynchronous set and clear pins (return synchroniser, lock flag, pump hold, sticky bit), which act with no ref edge (R1) |
 | lost_f to ref_lost | false path | a status level the converter reads at its own pace |
 | enable | false path | asynchronous assertion into both reset synchronisers; their release is synchronous |
-| standby, win, late | false path | levels from the analog blocks, asynchronous to ref, through the two-flop synchroniser u_in |
+| standby, win, late | false path | levels from the analog blocks, asynchronous to ref: win and late through the two-flop synchroniser u_in, standby through u_gate.s1 (falling edge) and its second stage |
 | register port | input 6 ns, rdata output 6 ns | from and to the converter's own ref-domain logic: a third of the period |
 | pins to the analog blocks | output 15 ns | settled within 5 ns of the ref edge: div_rst and pfd_rst fall on a ref edge and must be low well before the next; band, code, sel, force and M are levels the analog side settles over SETTLE_CYC |
 | loads, drive | 20 fF on every output, buf_2 on every input | the analog blocks' gates and about 100 um of wire |
 
 ### The flow bench (`benches/flow.sh`, rows flow_setup, flow_hold, flow_drc, flow_lvs, logic_netlist)
 - Runs the flow and its DRC (`make drc`: the platform's KLayout deck) into build/flow, once for a given
-  rtl/, flow/config.mk and flow/constraint.sdc (a digest in build/flow/built-from; a lock serialises
-  it). CI starts that build beside the benches (`benches/flow.sh build`, two threads), since sign-off
-  reaches the flow's rows last. The digest covers the files' comments too, so a comment-only change to
+  rtl/, flow/config.mk, flow/constraint.sdc and flow/place_ref.tcl (a digest in build/flow/built-from; a
+  lock serialises it), on two threads unless FLOW_CORES says otherwise. CI starts that build beside the
+  benches (`benches/flow.sh build`), since sign-off reaches the flow's rows last; the standby bench's post
+  script runs the same build command and waits on the lock or returns at once. The digest covers the files' comments too, so a comment-only change to
   `rtl/` rebuilds the flow.
 - Timing (`flow/report.tcl`, openroad): 6_final.odb with both Liberty corners, the flow's 6_final.sdc
   (the derate kept: the bench fails without it), propagated clocks and the flow's 6_final.spef at both
@@ -341,31 +415,109 @@ We run `rtl/` through the stock OpenROAD flow for sky130hd in $FLOW_HOME as inst
 - The logic bench on 6_final.v (The bench, above): netlist_failures.
 - A missing report, an unparsed number or a tool that fails makes the bench exit non-zero with no figure.
 
-Last run (`signoff sim signoff/pll.toml flow` on the RTL of commit 99833ec, the flow built by
-`FLOW_CORES=6 bash benches/flow.sh build` in 448 s and its DRC in 76 s, nothing else running):
+- The logic's power (`benches/logic_power.py`, `flow/power.tcl`; Power, below): logic_locked_mw and
+  logic_standby_ua at tt.
+- The timing report names each clock with its period and worst setup slack, and the Gray buses' max
+  delay; the bench fails if no clock fcnt is named.
+
+Last run (this change, the flow built by `bash benches/flow.sh` on two threads, then `signoff sim
+signoff/pll.toml flow`; Runs, run NN; other agents' runs shared the machine):
 
 | figure | slow (ss 100 C 1.60 V) | fast (ff -40 C 1.95 V) | row |
 |---|---|---|---|
-| worst setup slack | 0.734 ns | 2.897 ns | flow_setup 0.734 ns |
-| worst hold slack | 0.558 ns | 0.045 ns | flow_hold 0.045 ns |
+| worst setup slack | 0.175 ns | 1.181 ns | flow_setup 0.175 ns |
+| clock ref (20 ns) | 0.527 ns | 3.264 ns | |
+| clock fcnt (3.54 ns) | 0.175 ns | 2.343 ns | |
+| Gray buses (max delay 3.54 ns) | 2.446 ns | 3.217 ns | |
+| worst hold slack | 0.454 ns | 0.046 ns | flow_hold 0.046 ns |
 
-- Setup at slow: the fcnt domain's 10-bit binary count (0.73 ns at 7.27 ns), then the ref domain's
-  pins to the analog blocks (1.00 ns: PUMP_OVR through the code's multiplexer against the 15 ns output
-  delay); the Gray buses keep 6.05 ns of their 7.27 ns.
-- Hold at fast: the fcnt counters' bin to gray flops, held to the flow's 0.05 ns margin (with 0.25 ns of
-  uncertainty inside it).
-- DRC: 0 items. LVS: "Circuits match uniquely", 2815 devices and 3224 nets each side.
-- Area: 29 427 um2 of cells, 46% of the core (the flow's final report); 2751 generic cells in Yosys.
-- netlist_failures 0: 56 cases of 56 on the netlist (netlist_matches_rtl: 0 of 93 591 ref cycles
-  differ), the rule agreement passed; 85 s.
-- The bench took 86 s after the flow (timing 4 s, LVS 31 s, the netlist beside them 85 s).
-- The planted fault `tests/faults/flow_setup_long_path.patch`: 320 instances of the kit's NAND2 in
-  series between two registers (synthesis keeps instances, so the path stays 320 gates deep). In a copy:
-  setup_slack_ns = -20.012 (slow), hold 0.039, DRC 0, LVS 0; its flow took 776 s on 4 threads (Runs,
-  run 29). The first cut, three 16 x 16 multiplies (-21.768 ns), cost CI 31 min (Failures, L18).
-- CI's run of commit b59ef7f (Runs, run 33) printed the same five figures, the flow built by CI's early
-  build on two threads beside the benches (2808 s, DRC 220 s), and caught the setup fault
-  (setup_slack_ns = -20.012) in 22.1 min.
+- Setup at slow: fcnt's look-ahead, the AND of bits 1 to 8 into the registered all-ones of bit 9, five
+  cells in a row (ABC maps for the 20 ns of ref, the flow's first clock), 0.18 ns to spare at 3.54 ns; at
+  fast the worst is the falling-edge counter's reset release from the rising-edge synchroniser (half a
+  period). The counter as a ripple of the kit's half adders missed by 0.69 ns (Failures, Logic).
+- DRC: 0 items. LVS: "Circuits match uniquely", 2740 devices and 3112 nets each side.
+- Area: 29 770 um2 of cells, 47% of the core; 2797 generic cells in Yosys (`benches/logic.sh synth`).
+- netlist_failures 0: 59 cases of 59 on the netlist (netlist_matches_rtl: 0 differ), the rule agreement
+  passed; 54 s.
+- The planted fault `tests/faults/flow_setup_long_path.patch` (unchanged: 320 kit NAND2 in series into
+  rdata bit 15), applied to a copy of this tree in build/: setup_slack_ns = -20.485 (slow, clock ref),
+  hold 0.044, DRC 0, LVS 0; its bench 411 s wall, 629 s of CPU on two threads.
+- Earlier: on commit 99833ec's RTL with fcnt at 7.27 ns: setup 0.734 ns (the binary count), hold
+  0.045 ns, 2815 devices; CI's run of b59ef7f (Runs, run 33): the same, the fault -20.012 ns.
+
+### Power (`flow/power.tcl`, `benches/logic_power.py`)
+OpenROAD's report_power on the routed design: 6_final.odb with the flow's 6_final.spef and 6_final.sdc
+(loads and drives), one Liberty, and the activity of one mode, set with set_power_activity:
+
+| | standby | locked (M = 10) |
+|---|---|---|
+| clocks | ref 50 MHz; fcnt none (the ring off, its counting divider held) | ref 50 MHz, fcnt 125 MHz (ck 1.0 GHz / 8) |
+| clock gate | enable low (duty 0): gclk and its tree static | enable high: gclk at 50 MHz |
+| inputs | static: standby, enable, rst_n high, the rest low | static: win, enable, rst_n high, late and the register port low |
+| flops | static (duty 0.5) | fcnt's counters at their rates (binary bit i f / 2^i, Gray bit i f / 2^(i+1), top bit f / 2^9); the ref domain's samples of the Gray counts at those rates, at most one a ref cycle; the reference toggle every cycle; the count path's registers (window count, sum, its delay) half their bits a cycle; every other flop static (LOCK holds its state) |
+
+report_power propagates these through the logic. It leaves out the clock pins' own nets (driven from
+outside, by refbuf and the divider), so their C V^2 f is added from their routed capacitance. Currents are
+power over the Liberty's supply.
+
+| figure | tt (tt 25 C 1.80 V) | how |
+|---|---|---|
+| logic_locked_mw | 3.33 mW | cells 3.318 mW (internal 2.224, switching 1.094), pins' nets 7.2 uW (ref_clk 7.6 fF, fcnt 14.7 fF) |
+| logic_standby_ua | 2.54 uA | cells 3.349 uW (the gate and `u_gate.s1`: 3.335 internal, 13.7 nW leakage), ref_clk's net 7.6 fF at 50 MHz 1.226 uW |
+
+In locked mode the estimate is vectorless past the named flops: report_power spreads the count path's
+toggles through its adders, and the gate-level glitches are not simulated. The count path samples the
+Gray counts every ref cycle, locked or not.
+
+The standby bench's post script (`benches/standby_logic.sh`) builds the flow if needed (`benches/flow.sh
+build`), runs the standby report at the Liberty nearest the bench's corner, and prints logic_standby_ua
+and standby_ua = the deck's analog current (reference running) plus the logic's, or the stopped
+reference's plus the logic's leakage, whichever is larger:
+
+| PLL corner | Liberty | why | analog uA | logic uA | standby_ua | row |
+|---|---|---|---|---|---|---|
+| tt 1.80 V 27 C | tt_025C_1v80 | the corner | 6.98 | 2.54 | 9.52 | at most 10: met |
+| ff 1.89 V -40 C | ff_n40C_1v95 | ff at -40 C, 1.95 V the nearest supply | 7.04 | 2.74 | 9.78 | at most 50: met |
+| fs 1.89 V 125 C | ff_100C_1v95 | no fs Liberty: fast n devices like fs's (its p devices faster), the hottest the kit has (100 C) | 36.21 | 20.76 (leakage 18.0) | 56.97 | at most 50: missed |
+| ss 1.71 V 125 C | ss_100C_1v60 | ss at the hottest the kit has, 1.60 V the nearest supply at 100 C | 7.69 | 13.77 (leakage 11.6) | 21.46 | no row |
+| sf 1.71 V -40 C | ss_n40C_1v76 | no sf Liberty: ss at -40 C, 1.76 V the nearest supply | 6.88 | 2.42 | 9.30 | no row |
+
+At 100 C the logic's leakage dominates: 35.0 uW from ff_100C_1v95 (13.5 uW of it the 385 flops),
+against 4.1 uW from tt_100C_1v80; the fs row is missed with the logic included (not eased: Not covered, below).
+
+### The flow's CPU (misty-lock issue 19)
+Each stage's wall and CPU time (user + system) from the flow's logs, two threads, before (commit 9148eaf's
+RTL and settings, nothing else of ours running) and after (this change, other agents' runs beside it):
+
+| stage | before: wall s | before: CPU s | after: wall s | after: CPU s |
+|---|---|---|---|---|
+| synthesis | 8 | 7 | 7 | 7 |
+| floorplan | 6 | 6 | 5 | 6 |
+| placement | 20 | 27 | 16 | 21 |
+| CTS | 7 | 9 | 6 | 7 |
+| global route (its pin access about 60 s wall, 120 s CPU) | 72 | 139 | 64 | 124 |
+| detailed route | 190 | 353 | 121 | 215 |
+| fill, final report | 12 | 14 | 11 | 12 |
+| DRC (KLayout) | 36 | 44 | 29 | 36 |
+| flow and DRC | 351 | 600 | 258 | 428 |
+| the whole flow bench (`/usr/bin/time bash benches/flow.sh`: the build, timing, power, LVS, the netlist bench) | 413 | 681 | 332 | 521 |
+| the setup fault's copy, the whole bench | 428 | 719 | 411 | 629 |
+
+- The saving is the detailed router's second search for pin access points (about 120 s of CPU a
+  flow): the global route step finds and stores them, and `-no_pin_access` (DETAILED_ROUTE_ARGS, the
+  flow's other arguments kept) reuses them; the routing itself is the same (1136, 574, 344, 20, 2, 0
+  violations by iteration on commit 9148eaf's placement both ways).
+- Threads: routing on one thread took 8 to 9% less CPU than on two (global route 128 against 139 s,
+  detailed route 326 against 353 s) in twice the wall time; the bench now defaults to two threads
+  (FLOW_CORES; before, every core), so the setup fault's copy runs on two as CI's early build does.
+- Tried, kept out: utilisation 55% (from 40) and placement density 0.50 (from 0.60) changed the flow's
+  CPU by -1% and -3% (389 and 381 s against 392 s without DRC), within a run's spread. Left as the
+  platform has them (not copied or edited): the KLayout deck's threads(4) (DRC 36 s of CPU in 29 s) and
+  the final report's IR-drop step (not timed alone); the global route step's own pin access takes no
+  argument from the configuration (run alone on one thread it took 149 s, with -min_access_points 1 46 s;
+  not tried in a flow).
+- Not cut: slow and fast timing, DRC, LVS (Magic and Netgen), the netlist bench, the repairs and
+  iterations (the router stops at 0 violations, after 5 to 7 iterations here).
 
 ## Not covered, or left open
 - Standby entered during REALIGN (one cycle) is not a bench case; it takes the same priority path as
@@ -376,3 +528,20 @@ Last run (`signoff sim signoff/pll.toml flow` on the RTL of commit 99833ec, the 
 - The missing-edge check is off below 0.8 GHz (MISS_DREF_MIN): a gap in a window of a band that slow
   goes unseen unless the monitor confirms it.
 - The acquire time and every analog figure here come from the behavioural loop, not from transistors.
+- Standby at fs, the logic included: 56.97 uA against the row's 50 (analog 36.21, logic 20.76, of it
+  18.0 uA leakage from ff_100C_1v95, the nearest Liberty the kit has; tt_100C_1v80 would give about
+  5 uA). The kit has no fs Liberty and none above 100 C, so the true figure is not bracketed: the n devices
+  leak as ff's, the p devices less, at 125 C more. The row is reported missed, not eased. Ways down: fewer
+  cells (the 385 flops leak 38% of it), the analog side's 36 uA (the V-to-I leaks at 125 C).
+- The locked power (3.33 mW at tt) is a vectorless estimate past the named flops; the count path keeps
+  sampling the Gray counts every ref cycle while locked (its adders are most of the combinational part);
+  gating it outside calibration was not tried.
+- Removal and recovery of the reset synchronisers' release are tight by structure (0.04 to 0.3 ns at
+  fast with 0.25 ns of uncertainty): the flow does not repair them, the buffer trees on the reset nets
+  give the margin. The falling-edge counter's own synchroniser on the falling edge failed removal at
+  fast (-0.089 ns, Failures, Logic), so it takes the rising-edge release (recovery over half a period).
+- The netlist bench simulates without delays: a flop on the ungated clock feeding a gated one would take
+  its new value through the zero-delay clock tree, which is why `u_gate.s1` samples on the falling edge.
+  Timing of the real tree is the flow's (hold 0.046 ns at fast).
+- `doc/benches.md` still describes the standby bench's printed figures as before (standby_ua from the
+  deck).
