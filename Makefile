@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG = signoff/pll.toml
 GDS = build/gds/vco.gds
 
-.PHONY: flow loop-sweep crossings layout drift movement model model-dev duty standby pfdcp test-model noise-dev logic synth setup run test loop behav-loop loop-dev pump-stop osc div pfd cp bias clkbuf dev-headers plots clean
+.PHONY: bias-force flow loop-sweep crossings layout drift movement model model-dev duty standby pfdcp test-model noise-dev logic synth setup run test loop behav-loop loop-dev pump-stop osc div pfd cp bias clkbuf dev-headers plots clean
 
 # Python packages
 setup:
@@ -81,6 +81,10 @@ duty: $(GDS)
 # standby bench
 standby: $(GDS)
 	signoff sim $(CONFIG) standby --corner $(CORNER)
+
+# the bias's forced level with the filter's switches (G1)
+bias-force: $(GDS)
+	signoff sim $(CONFIG) bias_force --corner $(CORNER)
 
 # charge against phase error (PFDCP_ARGS=--guard)
 pfdcp: dev-headers

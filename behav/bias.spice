@@ -1,6 +1,7 @@
 * bias twin: iref sources 20 uA x VDD / 1.8 V (Iu ~ VDD / R); vforce is the selected ladder tap
-* (sel 00 and 11: 0.5 VDD, 01: 0.3 VDD, 10: 0.7 VDD) through 50 Ohm. en low: all off.
-.subckt bias en sel1 sel0 iref vforce VDD VSS
+* (sel 00 and 11: 0.5 VDD, 01: 0.3 VDD, 10: 0.7 VDD) through 50 Ohm. en low: all off. force: the cell's
+* buffer drives the tap while high and parks vforce on it while low, so the twin holds the tap either way.
+.subckt bias en force sel1 sel0 iref vforce VDD VSS
 .param lv = 0.5
 Biref VDD iref I = 20u * v(VDD,VSS) / 1.8 * 0.5 * (1 + tanh((v(en,VSS) - 0.9) / 0.05))
 Rclamp iref VSS 1e9

@@ -6,7 +6,7 @@ Ven en 0 dc 0 PWL(0 {vdd} 4.2u {vdd} 4.2001u 0)
 * sel: 00, 01 at 2 us, 10 at 3 us
 Vs1 sel1 0 PWL(0 0 3u 0 3.0001u {vdd})
 Vs0 sel0 0 PWL(0 0 2u 0 2.0001u {vdd} 3u {vdd} 3.0001u 0)
-Xb en sel1 sel0 irefb vforce VDD 0 bias
+Xb en en sel1 sel0 irefb vforce VDD 0 bias
 Vir irefb iref 0
 * 52 pF, the filter's C1 + C2
 XCf vforce 0 sky130_fd_pr__cap_mim_m3_1 w=161 l=161

@@ -10,80 +10,80 @@ Vhi hi 0 {vdd}
 Vlt lt 0 PWL(0 0 2n 0 2.05n {vdd})
 
 * up and dn cases a code
-Xb_up8 hi 0 0 ir_up8 vf_up8 VDD 0 bias
+Xb_up8 hi 0 0 0 ir_up8 vf_up8 VDD 0 bias
 Cf_up8 vf_up8 0 1p
 Xc_up8 hi 0 0 hi 0 0 0 0 hi 0 0 0 ir_up8 o_up8 VDD 0 cp
 Vm_up8 outf o_up8 0
-Xb_dn8 hi 0 0 ir_dn8 vf_dn8 VDD 0 bias
+Xb_dn8 hi 0 0 0 ir_dn8 vf_dn8 VDD 0 bias
 Cf_dn8 vf_dn8 0 1p
 Xc_dn8 0 hi hi 0 0 0 0 0 hi 0 0 0 ir_dn8 o_dn8 VDD 0 cp
 Vm_dn8 outf o_dn8 0
-Xb_up16 hi 0 0 ir_up16 vf_up16 VDD 0 bias
+Xb_up16 hi 0 0 0 ir_up16 vf_up16 VDD 0 bias
 Cf_up16 vf_up16 0 1p
 Xc_up16 hi 0 0 hi 0 0 0 hi 0 0 0 0 ir_up16 o_up16 VDD 0 cp
 Vm_up16 outf o_up16 0
-Xb_dn16 hi 0 0 ir_dn16 vf_dn16 VDD 0 bias
+Xb_dn16 hi 0 0 0 ir_dn16 vf_dn16 VDD 0 bias
 Cf_dn16 vf_dn16 0 1p
 Xc_dn16 0 hi hi 0 0 0 0 hi 0 0 0 0 ir_dn16 o_dn16 VDD 0 cp
 Vm_dn16 outf o_dn16 0
-Xb_up23 hi 0 0 ir_up23 vf_up23 VDD 0 bias
+Xb_up23 hi 0 0 0 ir_up23 vf_up23 VDD 0 bias
 Cf_up23 vf_up23 0 1p
 Xc_up23 hi 0 0 hi 0 0 0 hi 0 hi hi hi ir_up23 o_up23 VDD 0 cp
 Vm_up23 outf o_up23 0
-Xb_dn23 hi 0 0 ir_dn23 vf_dn23 VDD 0 bias
+Xb_dn23 hi 0 0 0 ir_dn23 vf_dn23 VDD 0 bias
 Cf_dn23 vf_dn23 0 1p
 Xc_dn23 0 hi hi 0 0 0 0 hi 0 hi hi hi ir_dn23 o_dn23 VDD 0 cp
 Vm_dn23 outf o_dn23 0
-Xb_up32 hi 0 0 ir_up32 vf_up32 VDD 0 bias
+Xb_up32 hi 0 0 0 ir_up32 vf_up32 VDD 0 bias
 Cf_up32 vf_up32 0 1p
 Xc_up32 hi 0 0 hi 0 0 hi 0 0 0 0 0 ir_up32 o_up32 VDD 0 cp
 Vm_up32 outf o_up32 0
-Xb_dn32 hi 0 0 ir_dn32 vf_dn32 VDD 0 bias
+Xb_dn32 hi 0 0 0 ir_dn32 vf_dn32 VDD 0 bias
 Cf_dn32 vf_dn32 0 1p
 Xc_dn32 0 hi hi 0 0 0 hi 0 0 0 0 0 ir_dn32 o_dn32 VDD 0 cp
 Vm_dn32 outf o_dn32 0
-Xb_up40 hi 0 0 ir_up40 vf_up40 VDD 0 bias
+Xb_up40 hi 0 0 0 ir_up40 vf_up40 VDD 0 bias
 Cf_up40 vf_up40 0 1p
 Xc_up40 hi 0 0 hi 0 0 hi 0 hi 0 0 0 ir_up40 o_up40 VDD 0 cp
 Vm_up40 outf o_up40 0
-Xb_dn40 hi 0 0 ir_dn40 vf_dn40 VDD 0 bias
+Xb_dn40 hi 0 0 0 ir_dn40 vf_dn40 VDD 0 bias
 Cf_dn40 vf_dn40 0 1p
 Xc_dn40 0 hi hi 0 0 0 hi 0 hi 0 0 0 ir_dn40 o_dn40 VDD 0 cp
 Vm_dn40 outf o_dn40 0
-Xb_up63 hi 0 0 ir_up63 vf_up63 VDD 0 bias
+Xb_up63 hi 0 0 0 ir_up63 vf_up63 VDD 0 bias
 Cf_up63 vf_up63 0 1p
 Xc_up63 hi 0 0 hi 0 0 hi hi hi hi hi hi ir_up63 o_up63 VDD 0 cp
 Vm_up63 outf o_up63 0
-Xb_dn63 hi 0 0 ir_dn63 vf_dn63 VDD 0 bias
+Xb_dn63 hi 0 0 0 ir_dn63 vf_dn63 VDD 0 bias
 Cf_dn63 vf_dn63 0 1p
 Xc_dn63 0 hi hi 0 0 0 hi hi hi hi hi hi ir_dn63 o_dn63 VDD 0 cp
 Vm_dn63 outf o_dn63 0
 * leakage: hold up, hold dn, late up
-Xb_hup hi 0 0 ir_hup vf_hup VDD 0 bias
+Xb_hup hi 0 0 0 ir_hup vf_hup VDD 0 bias
 Cf_hup vf_hup 0 1p
 Xc_hup hi 0 0 hi hi 0 hi hi hi hi hi hi ir_hup o_hup VDD 0 cp
 Vm_hup outf o_hup 0
-Xb_hdn hi 0 0 ir_hdn vf_hdn VDD 0 bias
+Xb_hdn hi 0 0 0 ir_hdn vf_hdn VDD 0 bias
 Cf_hdn vf_hdn 0 1p
 Xc_hdn 0 hi hi 0 hi 0 hi hi hi hi hi hi ir_hdn o_hdn VDD 0 cp
 Vm_hdn outf o_hdn 0
-Xb_lup hi 0 0 ir_lup vf_lup VDD 0 bias
+Xb_lup hi 0 0 0 ir_lup vf_lup VDD 0 bias
 Cf_lup vf_lup 0 1p
 Xc_lup hi 0 0 hi 0 hi hi hi hi hi hi hi ir_lup o_lup VDD 0 cp
 Vm_lup outf o_lup 0
 * late stop: code 32, up
-Xb_tl hi 0 0 ir_tl vf_tl VDD 0 bias
+Xb_tl hi 0 0 0 ir_tl vf_tl VDD 0 bias
 Cf_tl vf_tl 0 1p
 Xc_tl hi 0 0 hi 0 lt hi 0 0 0 0 0 ir_tl o_tl VDD 0 cp
 Vm_tl outf o_tl 0
 * power case: code 32, both dumped
-Xb_pw VDDP 0 0 ir_pw vf_pw VDDP 0 bias
+Xb_pw VDDP 0 0 0 ir_pw vf_pw VDDP 0 bias
 Cf_pw vf_pw 0 1p
 Xc_pw 0 VDDP 0 VDDP 0 0 VDDP 0 0 0 0 0 ir_pw o_pw VDDP 0 cp
 Vm_pw outf o_pw 0
 * iref: a bias into a code-0 pump
 Vir ir_ref ir_m 0
-Xb_ir hi 0 0 ir_ref vf_ir VDD 0 bias
+Xb_ir hi 0 0 0 ir_ref vf_ir VDD 0 bias
 Cf_ir vf_ir 0 1p
 Xc_ir 0 hi 0 hi 0 0 0 0 0 0 0 0 ir_m o_ir VDD 0 cp
 Vm_ir outf o_ir 0

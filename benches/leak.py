@@ -12,7 +12,7 @@ def pump_window(run_dir, head, vdd, codes, volts):
     src = "".join(f"V{k} {k} 0 {vdd if v else 0}\n" for k, v in lev.items())
     body = [f"Vdd VDD 0 {vdd}", src.rstrip("\n"),
             # bias + cp, output held
-            "Xbias en sel1 sel0 iref vforce VDD 0 bias",
+            "Xbias en force sel1 sel0 iref vforce VDD 0 bias",
             "Xcp up upb dn dnb hold late code5 code4 code3 code2 code1 code0 iref out VDD 0 cp",
             "Cw_iref iref 0 10f", "Cw_vf vforce 0 10f",
             "Vout out 0 0.9",
@@ -70,7 +70,7 @@ def guard_stop(run_dir, head, vdd, v_guard, code_guard):
              "Vfd gfdiv 0 pulse(0 {0} 2n 100p 100p 9.9n 20n)".format(vdd),
              "Vclr gclr 0 pwl(0 {0} 1n {0} 1.1n 0)".format(vdd),
              "Xgpfd gref gfdiv 0 arm gclr gup gupb gdn gdnb gwin glate VDD 0 pfd",
-             "Xgbias en 0 0 giref gvforce VDD 0 bias",
+             "Xgbias en 0 0 0 giref gvforce VDD 0 bias",
              "Xgcp gup gupb gdn gdnb 0 glate g5 g4 g3 g2 g1 g0 giref gout VDD 0 cp",
              f"Vgout gout 0 {v_guard:.4f}",
              "Cw_gup gup 0 10f", "Cw_gupb gupb 0 10f", "Cw_gdn gdn 0 10f", "Cw_gdnb gdnb 0 10f",

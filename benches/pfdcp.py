@@ -55,7 +55,7 @@ def charge_sweep(run_dir, head, vdd, code, vout, phases_s, arm=0, clr=1, in_orde
             "Vfdiv fdiv 0 pwl(" + "\n+ ".join(pwl) + ")",
             "Vgrid grid 0 pwl(0 0\n+ " + "\n+ ".join(grid) + ")", "Rgrid grid 0 1meg",
             "Xpfd ref fdiv rst arm clr up upb dn dnb win late VDD 0 pfd",
-            "Xbias en sel1 sel0 iref vforce VDD 0 bias",
+            "Xbias en 0 sel1 sel0 iref vforce VDD 0 bias",
             "Xcp up upb dn dnb hold late code5 code4 code3 code2 code1 code0 iref out VDD 0 cp",
             f"Vout out 0 {vout:.4f}",
             # wire loads of the level above

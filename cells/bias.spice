@@ -1,5 +1,5 @@
 * bias: V-to-I reference and forced-level buffer
-.subckt bias en sel1 sel0 iref vforce VDD VSS
+.subckt bias en force sel1 sel0 iref vforce VDD VSS
 
 * enable
 XIen enb en VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable inverter, static: minimum
@@ -74,36 +74,59 @@ XTm2 t5 smidb vsel VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 XTh1 t7 shi vsel VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XTl1
 XTh2 t7 shib vsel VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XTl2
 
-* vforce buffer, NMOS pair
-XFnt fsn nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ NMOS tail: 2 copies of the bias diode, 20 uA
-XFn1 fa1 vsel fsn VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ + input; lvt in weak inversion (gm about 0.3 mS at 10 uA)
-XFn2 fa2 vforce fsn VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ - input (unity feedback), equal to XFn1
-XFa1 fa1 fa1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode load at 10 uA; lvt for 0.70 VDD; L 2 so the x6 copies match
-XFa2 fa2 fa2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode load, equal to XFa1
-XFpx fnx fa2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 copy of the - side, to be turned into a sink
-XFnx fnx fnx VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode for that copy
-* vforce buffer, PMOS pair
-XFpt fsp pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 $ PMOS tail: 2 copies of the PMOS bias, 20 uA
-XFp1 fb1 vsel fsp VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ + input; lvt, W/L 32 (weak inversion) so it works up to 0.7 VDD at sf
-XFp2 fb2 vforce fsp VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ - input, equal to XFp1
-XFb1 fb1 fb1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode load at 10 uA; lvt for 0.30 VDD; L 2 as the PMOS diodes
-XFb2 fb2 fb2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode load, equal to XFb1
-XFny fpy fb2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy of the - side, to be turned into a source
-XFpy fpy fpy VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode for that copy
-* vforce buffer, output B = 6
-XFo1 vforce fa1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=6 $ source, 6 x the + side of the NMOS pair
-XFo2 vforce fpy VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=6 $ source, 6 x the - side of the PMOS pair
-XFo3 vforce fnx VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6 $ sink, 6 x the - side of the NMOS pair
-XFo4 vforce fb1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6 $ sink, 6 x the + side of the PMOS pair
+* vforce buffer enable: on only while forcing (fen = en AND force). With force low (every locked state) a
+* header and a footer cut the whole buffer (its only compensation is the 52 pF it forces; on the 25 fF
+* left with the switches open it ran a limit cycle: Design review, G1) and vforce is parked on the tap.
+XFe1 fx force fe1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND(en, force), series NMOS, 2x min for the stack; L 0.5 against off leakage (a static level, as the pump's code inverters)
+XFe2 fe1 en VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND series NMOS, as XFe1
+XFe3 fx force VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND parallel PMOS, as the NMOS stack for a mid-rail trip; L 0.5 against off leakage
+XFe4 fx en VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND parallel PMOS, as XFe3
+XFe5 fen fx VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fen: footer (about 70 fF), clamp, park and inverter gates in about 1 ns; L 0.5 against off leakage
+XFe6 fen fx VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x the NMOS for a mid-rail trip
+XFe7 fenb fen VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fenb: header (about 0.14 pF), clamp and park gates in about 1 ns; L 0.5 against off leakage
+XFe8 fenb fen VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2x the NMOS for a mid-rail trip
+XFh vbp fenb VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=2 $ buffer header, W 80: about 10 mV at the buffer's 0.45 mA quiescent; standard Vt, so the cut buffer leaks nA, not the x18 lvt banks' uA
+XFf vbn fen VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ buffer footer, W 40: about 5 mV at 0.45 mA; standard Vt, as the header
+* vforce parked on the selected tap while the buffer is off: the force switches' off leakage stays small
+XPk1 vforce fenb vsel VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ park gate: its load is the switches' leakage and under 1 pF, against the tap's 45 kOhm: minimum
+XPk2 vforce fen vsel VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ PMOS half, 2x the NMOS
 
-* off-state gate clamps
-XFq1 fa1 en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off: fa1 to VDD, minimum
-XFq2 fpy en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off: fpy to VDD, minimum
-XFq3 fnx enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off: fnx to VSS, minimum
-XFq4 fb1 enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off: fb1 to VSS, minimum
+* vforce buffer, NMOS pair (on vbp and vbn, the cut rails; 3 units of each device: the slew and gain to force
+* 52 pF through the filter's switches in 0.4 us at ss and sf)
+XFnt fsn nb vbn VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6 $ NMOS tail: 6 copies of the bias diode, 60 uA
+XFn1 fa1 vsel fsn VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3 $ + input; lvt in weak inversion (gm about 0.9 mS at 30 uA)
+XFn2 fa2 vforce fsn VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3 $ - input (unity feedback), equal to XFn1
+XFa1 fa1 fa1 vbp VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3 $ diode load at 30 uA; lvt for 0.70 VDD; L 2 so the x6 copies match
+XFa2 fa2 fa2 vbp VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3 $ diode load, equal to XFa1
+XFpx fnx fa2 vbp VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3 $ 1:1 copy of the - side, to be turned into a sink
+XFnx fnx fnx vbn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 $ diode for that copy
+* vforce buffer, PMOS pair
+XFpt fsp pb vbp VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6 $ PMOS tail: 6 copies of the PMOS bias, 60 uA
+XFp1 fb1 vsel fsp VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=3 $ + input; lvt, W/L 32 a unit (weak inversion) so it works up to 0.7 VDD at sf
+XFp2 fb2 vforce fsp VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=3 $ - input, equal to XFp1
+XFb1 fb1 fb1 vbn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 $ diode load at 30 uA; lvt for 0.30 VDD; L 2 as the PMOS diodes
+XFb2 fb2 fb2 vbn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 $ diode load, equal to XFb1
+XFny fpy fb2 vbn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 $ 1:1 copy of the - side, to be turned into a source
+XFpy fpy fpy vbp VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3 $ diode for that copy
+* vforce buffer, output B = 6
+XFo1 vforce fa1 vbp VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=18 $ source, 6 x the + side of the NMOS pair: up to 360 uA
+XFo2 vforce fpy vbp VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=18 $ source, 6 x the - side of the PMOS pair
+XFo3 vforce fnx vbn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=18 $ sink, 6 x the - side of the NMOS pair
+XFo4 vforce fb1 vbn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=18 $ sink, 6 x the + side of the PMOS pair
+
+* vforce damping: an R-C on vforce; it takes the ring off the output when the filter's switches open with
+* the buffer still on (force falling) and through the switches' kOhms while forcing
+XCs vforce vsn sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62 $ 2 pF: several times the 0.8 pF of vforce's own node
+XRs vsn VSS VSS sky130_fd_pr__res_high_po w=0.69 l=2.03 $ 1 kOhm: about 1/(2 pi f C) at the 100 to 150 MHz of the ring
+
+* off-state gate clamps (buffer off): the output banks' gates to the rails beyond their cut sources
+XFq1 fa1 fen VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off: fa1 (about 3 pF of the x21 gates) to VDD in about 3 ns, so the bank stops at force low
+XFq2 fpy fen VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off: fpy to VDD, as XFq1
+XFq3 fnx fenb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off: fnx (about 1.5 pF) to VSS in about 2 ns
+XFq4 fb1 fenb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off: fb1 to VSS, as XFq3
 
 * wire loads
-Cw_enb enb VSS 8f $ fanout 7 across the cell
+Cw_enb enb VSS 3f $ fanout 2 (header, nb hold)
 Cw_l9 l9 VSS 1f $ ladder joint
 Cw_l8 l8 VSS 1f $ ladder joint
 Cw_l6 l6 VSS 1f $ ladder joint
@@ -132,13 +155,20 @@ Cw_xmi xmi VSS 1f $ local
 Cw_slob slob VSS 1f $ fanout 1
 Cw_shib shib VSS 1f $ fanout 1
 Cw_smidb smidb VSS 1f $ fanout 1
-Cw_vsel vsel VSS 5f $ three gates' drains and two buffer inputs
-Cw_fsn fsn VSS 1f $ local
-Cw_fsp fsp VSS 1f $ local
-Cw_fa1 fa1 VSS 2f $ fanout 2 (diode, output bank)
-Cw_fa2 fa2 VSS 2f $ fanout 2
-Cw_fnx fnx VSS 2f $ fanout 2
-Cw_fb1 fb1 VSS 2f $ fanout 2
-Cw_fb2 fb2 VSS 2f $ fanout 2
-Cw_fpy fpy VSS 2f $ fanout 2
+Cw_vsel vsel VSS 6f $ three gates' drains, two buffer inputs and the park gate
+Cw_fsn fsn VSS 2f $ local, three units
+Cw_fsp fsp VSS 2f $ local, three units
+Cw_fa1 fa1 VSS 4f $ fanout 2 (diode, output bank), across the x18 bank
+Cw_fa2 fa2 VSS 4f $ fanout 2, across the x18 bank
+Cw_fnx fnx VSS 4f $ fanout 2, across the x18 bank
+Cw_fb1 fb1 VSS 4f $ fanout 2, across the x18 bank
+Cw_fb2 fb2 VSS 4f $ fanout 2, across the x18 bank
+Cw_fpy fpy VSS 4f $ fanout 2, across the x18 bank
+Cw_fe1 fe1 VSS 1f $ local
+Cw_fenb fenb VSS 8f $ fanout 4 (header along its 80 um, park, two clamps)
+Cw_fen fen VSS 8f $ fanout 5 (footer along its 40 um, park, two clamps, inverter)
+Cw_fx fx VSS 1f $ local
+Cw_vbp vbp VSS 10f $ the buffer's PMOS rail, a route across it
+Cw_vbn vbn VSS 10f $ the buffer's NMOS rail, a route across it
+Cw_vsn vsn VSS 1f $ local
 .ends bias

@@ -23,8 +23,10 @@ XMe2 nfe en VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 * mirrors
 XMPd pbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
 * ^ PMOS diode: unit 1/44 of the ring's PMOS starving device, same L
-XMPm nbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
+XMPm nm pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
 * ^ 1:1 copy into the NMOS diode, as XMPd
+XMsw nm en nbias VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4
+* ^ standby cut: en low lets the lvt copy's drain float up (it leaked 20 uA at fs); 32 um: 0.4% off its 170 uA
 XMNd nbias nbias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.3 ad=0.5438 as=0.5438 pd=4.33 ps=4.33 m=4 mult=4
 * ^ NMOS diode: unit 1/44 of the ring's NMOS starving device, same L
 
@@ -39,6 +41,7 @@ XMin2 enb en VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * ^ en inverter, minimum logic size
 
 * wire loads
+Cw_nm nm VSS 2f
 Cw_ns ns VSS 4f
 Cw_ne ne VSS 4f
 Cw_nk nk VSS 4f

@@ -6,7 +6,7 @@ Xrefbuf ref_in ref VDD VSS refbuf
 Xpfd ref fdiv pfd_rst arm clr up upb dn dnb win late VDD VSS pfd
 Xcp up upb dn dnb hold late code5 code4 code3 code2 code1 code0 iref cpo VDD VSS cp
 Xlpf cpo vctrl vforce force forceb VDD VSS lpf
-Xbias en sel1 sel0 iref vforce VDD VSS bias
+Xbias en force sel1 sel0 iref vforce VDD VSS bias
 Xvtoi vctrl en nbias pbias VDD VSS vtoi
 * oscillator, output and divider
 Xvco nbias pbias band3 band2 band1 band0 en ck VDD VSS vco

@@ -102,7 +102,9 @@ specification's ranges only (Runs, run 15).
   about 0.6% below it at sf; the rest of the worst value is the up current's slope over the window (the
   PMOS cascodes' output resistance near out = VDD - 0.5 V).
 - Power at tt: 0.83 mW for bias + pump at code 32, inside the 1.0 mW budget (counted at tt only). At ff
-  and fs it is 1.06 to 1.09 mW, because Iu ~ VDD / R is higher there.
+  and fs it is 1.06 to 1.09 mW, because Iu ~ VDD / R is higher there. Since the bias takes force (issue 19: its
+  vforce buffer off whenever force is low, every locked state) cp_dev's power_c32_mw reads 0.520 mW at tt
+  (Notes, bias).
 
 ### The current cells
 

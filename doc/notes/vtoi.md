@@ -29,7 +29,7 @@ I(vctrl) and the ring's gain stay low: Kv/f about 0.3 /V.
 - **Mirrors.** The three branches sum in the PMOS diode XMPd (pbias); the 1:1 copy XMPm feeds the NMOS
   diode XMNd (nbias).
 - **Enable.** en low opens the series switches of all three branches (XMe1 under R1 and R2, XMe2 under
-  Rf); XMpu clamps pbias to VDD and XMnc clamps nbias to VSS.
+  Rf) and XMsw in the copy's drain; XMpu clamps pbias to VDD and XMnc clamps nbias to VSS.
 - **Scale k = 4.** Every device of the three branches, both diodes, the copy and the series switches is
   m = 4 of the unit (each resistor m = 4 units, a quarter of its value), so every node voltage and the
   ring's current stay as at k = 1 while vtoi's own current is 4 x. The ring then copies the diodes' noise
@@ -51,6 +51,7 @@ I(vctrl) and the ring's gain stay low: Kv/f about 0.3 /V.
 | Rf | res_high_po 0.69/86, 41 kOhm (10 kOhm in all) | floor about 112 uA at tt, most of the current; no lower, so ff's band 15 at 0.5 V stays at the bottom of the range |
 | XMe1, XMe2 | nfet 4/0.15, 2/0.15 | Ron about 0.1 kOhm a unit (25 Ohm in all): under 1% of R1 or R2; small against Rf |
 | XMPd, XMPm | pfet lvt 5/0.35 | the ring's 5 um unit, same type and L; strong inversion |
+| XMsw | nfet 8/0.15 | standby cut of the copy; 32 um in all: a few mV, the copy 0.4% short at tt |
 | XMNd | nfet lvt 1.875/0.3 | the ring's NMOS unit, same type and L |
 | XMpu, XMnc | 0.5/0.15, not scaled | clamps only; with en low the branches are cut |
 | en inverter | 0.84 / 0.42 | minimum logic |
@@ -73,8 +74,17 @@ signoff/pll.toml osc --corner C`). At k = 4:
 
 ## Standby
 
-With en low, XMPm (gate and source at VDD, drain on the clamped nbias) passes about 5 uA a unit at fs,
-125 C: about 20 uA of the standby current there. XMnc then holds nbias at about 55 mV. An NMOS switch on en
-in series with XMPm's drain would cut it but leaves the copy short (Failures, F14); not done.
+Until issue 19, with en low XMPm (gate and source at VDD, drain on the clamped nbias) passed about 5 uA a
+unit at fs, 125 C: 20.08 uA of the 36.2 uA the analog blocks drew in standby there (a design run of the
+standby deck with each block's supply on its own source: pfd 2.1, clkbuf 2.2, divider 2.0, bias 1.4 uA,
+the rest under 0.4 uA each). With the logic's standby current (20.8 uA from the ff 100 C Liberty) the
+standby row at fs read 56.97 uA against 50 (Failures, F20).
+
+XMsw (nfet 8/0.15 a unit, m = 4, gate on en) now sits between XMPm's drain (nm) and nbias. With en low it
+opens, nm floats up to VDD and the copy's Vds collapses: vtoi draws 5 nA at fs with en low (op with vctrl
+held at 0.9 V; 20.08 uA before), and the standby bench at fs reads 16.11 uA analog, 36.87 uA with the
+logic. Running, its Vds of a few mV leaves the copy 0.41% short at tt (nbias current 170.21 against
+170.90 uA at vctrl 0.9 V), 0.26% at sf; the ring's fmin and fmax at tt moved 0.6073 to 0.6059 and 1.6930
+to 1.6904 GHz (Runs, run NN, vtoi).
 
 Design failures of this block: Failures, Oscillator (F2, F8, F9, F11, F14).
