@@ -10,21 +10,66 @@ class SimulationFailed(Exception):
     pass
 
 
+def spice_init():
+    """The start-up lines of every run: sign-off's own under sign-off, else one thread and the kit's (spinit)."""
+    import os
+    signoff = os.environ.get("SPICE_USERINIT_DIR")
+    if signoff:
+        path = Path(signoff) / ".spiceinit"
+        if not path.is_file():
+            raise SimulationFailed(f"sign-off's start-up file {path} is missing")
+        return path.read_text()
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "ngspice" / "spinit"
+    if not kit.is_file():
+        raise SimulationFailed(f"the kit's start-up file {kit} is missing")
+    return "set num_threads=1\n" + "".join(ln + "\n" for ln in kit.read_text().splitlines()
+                                          if ln.strip() and not ln.startswith("*"))
+
+
+def compat_mode(log):
+    """The compatibility mode a run's log shows: 'hsa' when set, else a SimulationFailed (one mode in every bench)."""
+    if "No compatibility mode selected" in log:
+        raise SimulationFailed("ngspice ran without the kit's compatibility mode (ngbehavior=hsa)")
+    return "hsa"
+
+
+# CPU seconds (user + system) of each ngspice run of this process, by run name
+CPU = {}
+
+
+def _reap(pid, name):
+    """Wait for one ngspice run; book its CPU time under its name; return its exit code."""
+    import os
+    _, status, usage = os.wait4(pid, 0)
+    CPU[name] = CPU.get(name, 0.0) + usage.ru_utime + usage.ru_stime
+    return os.waitstatus_to_exitcode(status)
+
+
+def cpu_lines():
+    """'# cpu NAME: S s' lines for the bench's log, the largest first, and the total."""
+    rows = sorted(CPU.items(), key=lambda kv: -kv[1])
+    return [f"# ngspice cpu {k}: {v:.1f} s" for k, v in rows] + [f"# ngspice cpu, all runs: {sum(CPU.values()):.1f} s"]
+
+
 def ngspice(run_dir, name, deck, raw=False):
     """Run one deck in its own folder on one thread; return the log text. Raises on any ngspice error."""
     run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / ".spiceinit").write_text("set num_threads=1\n")
+    (run_dir / ".spiceinit").write_text(spice_init())
     (run_dir / f"{name}.sp").write_text(deck)
-    argv = ["ngspice", "-b"] + (["-r", f"{name}.raw"] if raw else []) + [f"{name}.sp"]
-    proc = subprocess.run(argv, cwd=run_dir, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                          stdin=subprocess.DEVNULL, text=True)
-    log = proc.stdout
+    # stdout line-buffered: ngspice's notes on stderr land between lines, never inside one
+    argv = ["stdbuf", "-oL", "ngspice", "-b"] + (["-r", f"{name}.raw"] if raw else []) + [f"{name}.sp"]
+    proc = subprocess.Popen(argv, cwd=run_dir, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                            stdin=subprocess.DEVNULL, text=True)
+    log = proc.stdout.read()
+    proc.stdout.close()
+    proc.returncode = _reap(proc.pid, name)
     (run_dir / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines()
            if re.search(r"\berror\b|simulation interrupted|singular matrix|timestep too small", line, re.I)
            and "warning" not in line.lower()]
     if proc.returncode != 0 or bad:
         raise SimulationFailed(f"{name}: ngspice exit {proc.returncode}; " + "; ".join(bad[:3]))
+    compat_mode(log)
     return log
 
 
@@ -60,19 +105,37 @@ def osc_body(vdd):
             ".option method=trap bypass=0"]
 
 
+# a point: power-up (uic), OSC_SETTLE for the bias lines and the band bank's floating plates, then every
+# rising edge of ck within OSC_SPAN timed (11 periods at the slowest band, 0.45 GHz at sf; 40 at 1.6 GHz).
+# From 30 ns every point tried (bands 0, 8, 15 at tt, ss, sf, fs) is within 1e-5 of its frequency read
+# from 60 ns (Runs, run 35).
+OSC_SETTLE = 30e-9
+OSC_SPAN = 26e-9
+
+
 def osc_point_commands(k, band, vc, vdd, step=OSC_STEP):
-    """ngspice commands for one point: its own transient from power-up, 20 periods timed after 60 ns."""
+    """ngspice commands for one point: its own transient from power-up, the edges within OSC_SPAN timed."""
     b = bits(band, 4, "band")
+    h = vdd / 2
     lines = [f"alter vb{i} dc = {vdd if b[f'band{i}'] else 0}" for i in range(4)]
     lines += [f"alter vc dc = {vc:.5f}",
-              f"tran {step:.4g} 105n 0 {step:.4g} uic",
-              # 60 ns: bias lines settle (45 at sf)
-              "meas tran ta when v(ck)={0} rise=1 td=60n".format(vdd / 2),
-              "meas tran tb when v(ck)={0} rise=21 td=60n".format(vdd / 2),
-              "let f = 20/(tb-ta)",
-              f"echo \"osc_point {k} {band} {vc:.5f} $&f\"",
+              f"tran {step:.4g} {OSC_SETTLE + OSC_SPAN:.4g} 0 {step:.4g} uic",
+              f"meas tran ta when v(ck)={h} rise=1 td={OSC_SETTLE:.4g}",
+              f"meas tran t2 when v(ck)={h} rise=2 td={OSC_SETTLE:.4g}",
+              f"meas tran tb when v(ck)={h} rise=last td={OSC_SETTLE:.4g}",
+              # whole periods between the first and the last edge
+              "let nper = floor((tb-ta)/(t2-ta) + 0.5)",
+              "let f = nper/(tb-ta)",
+              f"echo \"osc_point {k} {band} {vc:.5f} $&f $&nper\"",
               "destroy all"]
     return lines
+
+
+def _osc_f(f, nper):
+    """A point's frequency, from at least 10 whole periods."""
+    if float(nper) < 10:
+        raise SimulationFailed(f"osc: {nper} periods within the counting span: the ring did not run")
+    return float(f)
 
 
 def osc_points(run_dir, head, vdd, points):
@@ -83,8 +146,8 @@ def osc_points(run_dir, head, vdd, points):
     body += [".endc", ".end"]
     log = ngspice(run_dir, "osc", head + "\n".join(body) + "\n")
     found = {}
-    for m in re.finditer(r"^osc_point (\d+) (\d+) (\S+) (\S+)", log, re.M):
-        found[int(m.group(1))] = float(m.group(4))
+    for m in re.finditer(r"^osc_point (\d+) (\d+) (\S+) (\S+) (\S+)", log, re.M):
+        found[int(m.group(1))] = _osc_f(m.group(4), m.group(5))
     if len(found) != len(points):
         raise SimulationFailed(f"osc: {len(points) - len(found)} of {len(points)} points gave no frequency")
     return [found[k] for k in range(len(points))]
@@ -95,13 +158,13 @@ class OscSession:
 
     def __init__(self, run_dir, head, vdd):
         run_dir.mkdir(parents=True, exist_ok=True)
-        (run_dir / ".spiceinit").write_text("set num_threads=1\n")
+        (run_dir / ".spiceinit").write_text(spice_init())
         (run_dir / "osc_session.sp").write_text(head + "\n".join(osc_body(vdd) + [".end"]) + "\n")
         self.vdd, self.k, self.known = vdd, 0, {}
         self.log = open(run_dir / "osc_session.log", "w")
-        self.proc = subprocess.Popen(["ngspice", "-p", "osc_session.sp"], cwd=run_dir, text=True, bufsize=1,
+        self.proc = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", "osc_session.sp"], cwd=run_dir, text=True, bufsize=1,
                                      stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        self._run([], "loaded")
+        compat_mode(self._run([], "loaded"))
 
     def _run(self, lines, marker):
         self.proc.stdin.write("\n".join(lines + [f"echo {marker}"]) + "\n")
@@ -126,17 +189,21 @@ class OscSession:
         if key not in self.known:
             self.k += 1
             text = self._run(osc_point_commands(self.k, band, vc, self.vdd, step), f"point_done_{self.k}")
-            m = re.search(rf"^osc_point {self.k} \S+ \S+ (\S+)", text, re.M)
+            m = re.search(rf"^osc_point {self.k} \S+ \S+ (\S+) (\S+)", text, re.M)
             if not m:
                 raise SimulationFailed(f"osc session: band {band} at {vc:.4f} V gave no frequency")
-            self.known[key] = float(m.group(1))
+            self.known[key] = _osc_f(m.group(1), m.group(2))
         return self.known[key]
 
     def close(self):
-        if self.proc.poll() is None:
-            self.proc.stdin.write("quit\n")
-            self.proc.stdin.flush()
-            self.proc.wait(timeout=60)
+        if self.proc.returncode is None:
+            try:
+                self.proc.stdin.write("quit\n")
+                self.proc.stdin.close()
+            except BrokenPipeError:
+                pass
+            self.proc.stdout.read()
+            self.proc.returncode = _reap(self.proc.pid, "osc_session")
         self.log.close()
 
 
@@ -179,7 +246,7 @@ class OscPool:
 def pump_current(run_dir, head, vdd, code, vout):
     lev = bits(code, 6, "code")
     body = [f"Vdd VDD 0 {vdd}", sources({"en": 1, "sel1": 0, "sel0": 0, "hold": 0, "late": 0, **lev}, vdd),
-            "Xbias en sel1 sel0 iref vforce VDD 0 bias",
+            "Xbias en 0 sel1 sel0 iref vforce VDD 0 bias",
             "Xcp up upb dn dnb hold late code5 code4 code3 code2 code1 code0 iref out VDD 0 cp",
             "Cw_iref iref 0 10f", "Cw_vf vforce 0 10f",
             f"Vout out 0 {vout:.4f}",

@@ -2,18 +2,26 @@ duty: ring + first buffer + clkbuf into the converter's 150 fF, duty cycle at th
 * cells: vtoi vco clkbuf div2
 .option method=trap
 .options klu
-.param b3a=0 b2a=0 b1a=0 b0a=0 b3b=1 b2b=0 b1b=0 b0b=0 tsw=36n vca=0.9 vcb=1.08 tvc=49n
+* One transient: power-up, three readings of ck (2 periods each), a stop where band and vctrl are
+* found for both targets, then the two measured points (Benches, duty). Settles measured at ss and tt:
+* tr0: band 0 at VDD/2 timed from 14 ns after power-up (within 0.3% of its settled value)
+* tb8: band 8 (bit 3 on); tr8: timed 5 ns later (within 0.1%)
+* tvc: vctrl to 0.6 VDD in 1 ns; trh: timed 8 ns later (within 0.15%: Kv/f within 3%)
+* tstop: the search ends; each reading's window ends before the next change (checked)
+* sp1: 1.1 GHz point to its window: clkbuf's coupling node (Rf Cc 7 to 9 ns); duty within 0.01 pt of 40 ns
+* sp2: 0.9 GHz point to its window, as the bench had
+.param tr0=14n tb8=17n tr8=22n tvc=26.5n trh=34.5n tstop=39n sp1=20n sp2=10n
 Vr vr 0 {vdd}
 Vdd VDD 0 PWL(0 0 2n {vdd})
 Vddo VDDO 0 PWL(0 0 2n {vdd})
 Ven en 0 PWL(0 0 2n {vdd})
-* band a, then b from tsw
-* vctrl vca, then vcb from tvc
-Vb3 band3 0 PWL(0 {b3a*vdd} {tsw} {b3a*vdd} {tsw+50p} {b3b*vdd})
-Vb2 band2 0 PWL(0 {b2a*vdd} {tsw} {b2a*vdd} {tsw+50p} {b2b*vdd})
-Vb1 band1 0 PWL(0 {b1a*vdd} {tsw} {b1a*vdd} {tsw+50p} {b1b*vdd})
-Vb0 band0 0 PWL(0 {b0a*vdd} {tsw} {b0a*vdd} {tsw+50p} {b0b*vdd})
-Vc vctrl 0 PWL(0 {vca} {tvc} {vca} {tvc+1n} {vcb})
+* band 0 at power-up, band 8 from tb8; the measured points written at tstop
+Vb3 band3 0 PWL(0 0 {tb8} 0 {tb8+50p} {vdd})
+Vb2 band2 0 PWL(0 0)
+Vb1 band1 0 PWL(0 0)
+Vb0 band0 0 PWL(0 0)
+* vctrl VDD/2, then 0.6 VDD from tvc
+Vc vctrl 0 PWL(0 {vdd/2} {tvc} {vdd/2} {tvc+1n} {0.6*vdd})
 Xvtoi vctrl en nbias pbias VDD 0 vtoi
 Xvco nbias pbias band3 band2 band1 band0 en ck VDD 0 vco
 * clkbuf on its own supply
@@ -25,10 +33,35 @@ Cw_q q 0 10f
 Cw_ck ck 0 10f
 Cw_nb nbias 0 10f
 Cw_pb pbias 0 10f
+* the schedule, read by the control section
+Vt1 t1 0 {tr0}
+Vt2 t2 0 {tb8}
+Vt3 t3 0 {tr8}
+Vt4 t4 0 {tvc}
+Vt5 t5 0 {trh}
+Vt6 t6 0 {tstop}
+Vt7 t7 0 {sp1}
+Vt8 t8 0 {sp2}
 .control
 op
 let vvo = v(vr)
 set vvs = "$&vvo"
+let x = v(t1)
+set tr0 = "$&x"
+let x = v(t2)
+set tb8 = "$&x"
+let x = v(t3)
+set tr8 = "$&x"
+let x = v(t4)
+set tvc = "$&x"
+let x = v(t5)
+set trh = "$&x"
+let x = v(t6)
+set tstop = "$&x"
+let x = v(t7)
+set sp1 = "$&x"
+let x = v(t8)
+set sp2 = "$&x"
 setplot const
 let vv = $vvs
 let vh = 0.5*vv
@@ -38,33 +71,38 @@ let r = 0*vector(20)
 let tg = vector(2)
 let tg[0] = 1.1e9
 let tg[1] = 0.9e9
-* A: search band and vctrl
-alterparam b3a = 0
-alterparam b3b = 1
-alterparam tsw = 36n
-alterparam vca = $&vh
-let vcs = 0.6*vv
-alterparam vcb = $&vcs
-alterparam tvc = 49n
-reset
 * 18 ps: 50 a cycle at 1.1 GHz
-tran 18.18p 64n 0 18.18p
-meas tran ta0 when v(ck)=$vhs rise=1 td=28n
-meas tran ta6 when v(ck)=$vhs rise=5 td=28n
-meas tran tb0 when v(ck)=$vhs rise=1 td=40n
-meas tran tb6 when v(ck)=$vhs rise=5 td=40n
-meas tran tc0 when v(ck)=$vhs rise=1 td=53n
-meas tran tc6 when v(ck)=$vhs rise=5 td=53n
-let r[0] = 4/(ta6 - ta0)
-let r[1] = 4/(tb6 - tb0)
-let r[2] = 4/(tc6 - tc0)
+stop when time > $tstop
+tran 18.18p 200n 0 18.18p
+* the readings, 2 periods each
+meas tran pa trig v(ck) val=$vhs rise=1 td=$tr0 targ v(ck) val=$vhs rise=3 td=$tr0
+meas tran pb trig v(ck) val=$vhs rise=1 td=$tr8 targ v(ck) val=$vhs rise=3 td=$tr8
+meas tran pc trig v(ck) val=$vhs rise=1 td=$trh targ v(ck) val=$vhs rise=3 td=$trh
+let r[0] = 2/pa
+let r[1] = 2/pb
+let r[2] = 2/pc
+* each reading ends before the next change, or every figure fails
+meas tran ea when v(ck)=$vhs rise=3 td=$tr0
+meas tran eb when v(ck)=$vhs rise=3 td=$tr8
+meas tran ec when v(ck)=$vhs rise=3 td=$trh
+let nover = 0
+if ea > $tb8
+  let nover = nover + 1
+end
+if eb > $tvc
+  let nover = nover + 1
+end
+if ec > $tstop
+  let nover = nover + 1
+end
 let f0 = r[0]
 let f8 = r[1]
 let f8h = r[2]
 * band: 1/f linear in code
 let dinv = (1/f8 - 1/f0)/8
 let kvf = ln(f8h/f8)/(0.1*vv)
-echo "search_f_band0_ghz = $&f0"
+let x = f0/1e9
+echo "search_f_band0_ghz = $&x"
 let x = f8/1e9
 echo "search_f_band8_ghz = $&x"
 echo "search_kv_over_f_per_v = $&kvf"
@@ -91,49 +129,101 @@ while j < 2
   let r[4 + 2*j] = vcj
   let j = j + 1
 end
-* B: measure at both targets
+* the points from the stop: 1.1 GHz at ts1, 0.9 GHz at ts2
+let ts1 = $tstop
+let ta1 = ts1 + $sp1
+let ts2 = ta1 + 12e-9
+let ta2 = ts2 + $sp2
+let tend = ta2 + 12e-9
+let b8 = vv
 let q = r[3]
-let bt0 = q - 2*floor(q/2)
+let a0 = q - 2*floor(q/2)
 let q = floor(q/2)
-let bt1 = q - 2*floor(q/2)
+let a1 = q - 2*floor(q/2)
 let q = floor(q/2)
-let bt2 = q - 2*floor(q/2)
-let bt3 = floor(q/2)
-alterparam b0a = $&bt0
-alterparam b1a = $&bt1
-alterparam b2a = $&bt2
-alterparam b3a = $&bt3
+let a2 = q - 2*floor(q/2)
+let a3 = floor(q/2)
 let q = r[5]
-let bt0 = q - 2*floor(q/2)
+let c0 = q - 2*floor(q/2)
 let q = floor(q/2)
-let bt1 = q - 2*floor(q/2)
+let c1 = q - 2*floor(q/2)
 let q = floor(q/2)
-let bt2 = q - 2*floor(q/2)
-let bt3 = floor(q/2)
-alterparam b0b = $&bt0
-alterparam b1b = $&bt1
-alterparam b2b = $&bt2
-alterparam b3b = $&bt3
-let x = r[4]
-alterparam vca = $&x
-let x = r[6]
-alterparam vcb = $&x
-alterparam tsw = 56n
-alterparam tvc = 56n
-reset
-tran 18.18p 80n 0 18.18p
+let c2 = q - 2*floor(q/2)
+let c3 = floor(q/2)
+let tb8v = $tb8
+let tvcv = $tvc
+* band bits: 50 ps edges
+let w3 = vector(14)
+let w2 = vector(10)
+let w1 = vector(10)
+let w0 = vector(10)
+let w3[2] = tb8v
+let w3[4] = tb8v + 50e-12
+let w3[5] = vv
+let w3[6] = ts1
+let w3[7] = vv
+let w3[8] = ts1 + 50e-12
+let w3[9] = a3*vv
+let w3[10] = ts2
+let w3[11] = a3*vv
+let w2[2] = ts1
+let w1[2] = ts1
+let w0[2] = ts1
+let w2[4] = ts1 + 50e-12
+let w1[4] = ts1 + 50e-12
+let w0[4] = ts1 + 50e-12
+let w2[5] = a2*vv
+let w1[5] = a1*vv
+let w0[5] = a0*vv
+let w2[6] = ts2
+let w1[6] = ts2
+let w0[6] = ts2
+let w2[7] = a2*vv
+let w1[7] = a1*vv
+let w0[7] = a0*vv
+let w2[8] = ts2 + 50e-12
+let w1[8] = ts2 + 50e-12
+let w0[8] = ts2 + 50e-12
+let w2[9] = c2*vv
+let w1[9] = c1*vv
+let w0[9] = c0*vv
+let w3[12] = ts2 + 50e-12
+let w3[13] = c3*vv
+* vctrl: 1 ns ramps
+let wc = vector(14)
+let wc[1] = vh
+let wc[2] = tvcv
+let wc[3] = vh
+let wc[4] = tvcv + 1e-9
+let wc[5] = 0.6*vv
+let wc[6] = ts1
+let wc[7] = 0.6*vv
+let wc[8] = ts1 + 1e-9
+let wc[9] = r[4]
+let wc[10] = ts2
+let wc[11] = r[4]
+let wc[12] = ts2 + 1e-9
+let wc[13] = r[6]
+alter @vb3[pwl] = w3
+alter @vb2[pwl] = w2
+alter @vb1[pwl] = w1
+alter @vb0[pwl] = w0
+alter @vc[pwl] = wc
+delete all
+stop when time > $&tend
+resume
 let j = 0
 while j < 2
-* tds after clkbuf's coupling settles
   if j = 0
-    set tds = 44n
+    let tdv = ta1
     let np = 10
     set tag = f1p1
   else
-    set tds = 66n
+    let tdv = ta2
     let np = 8
     set tag = f0p9
   end
+  set tds = "$&tdv"
   set nps = "$&np"
 * clk_out high time, whole periods
   meas tran to0 when v(clk_out)=$vhs rise=1 td=$tds
@@ -152,6 +242,18 @@ while j < 2
   set kks = "$&kk"
   meas tran toe when v(clk_out)=$vhs rise=$kks td=$tds
   let duty = 100*shi/(toe - to0)
+* a window that ends after the next change fails the figure
+  if j = 0
+    let tnext = ts2
+  else
+    let tnext = tend
+  end
+  if toe > tnext
+    let nover = nover + 1
+  end
+  if nover > 0
+    let duty = 0
+  end
 * ck duty, same periods
   let shc = 0
   let k = 1
@@ -179,5 +281,6 @@ while j < 2
   echo "duty_pct = $&duty"
   let j = j + 1
 end
+echo windows_overrun = $&nover
 .endc
 .end

@@ -47,8 +47,8 @@ TWIN_GRID = 50e-12    # step near each reference edge: pump charge resolved
 TWIN_SPAN = (-0.2e-9, 1.2e-9)   # from each edge: refbuf, fdiv, pump pulse
 TWIN_EDGE = 70.0      # fdiv = tanh(TWIN_EDGE sin): about 100 ps edges at 50 MHz
 
-# whole run's M: tt for power, else lock nearest a window end
-WHOLE_M = {"tt": 10, "ss": 9, "ff": 9, "sf": 9, "fs": 10}
+# the one whole run in CI: tt, M = 10 (the power row, the main job, the steps on a transistor ring and divider)
+WHOLE_AT = ("tt", 10)
 
 
 def pwl(points):
@@ -96,7 +96,7 @@ def operating_point(run_dir, head, vdd, code, v0):
     body = [f"Vdd VDD 0 {vdd}",
             sources({"en": 1, "sel1": 0, "sel0": 0, "hold": 0, "late": 0, "up": 0, "upb": 1, "dn": 0,
                      "dnb": 1, **bits(code, 6, "code")}, vdd),
-            "Xbias en sel1 sel0 iref vforce VDD 0 bias",
+            "Xbias en 0 sel1 sel0 iref vforce VDD 0 bias",
             "Xcp up upb dn dnb hold late code5 code4 code3 code2 code1 code0 iref cpo VDD 0 cp",
             f"Vo cpo 0 {v0:.5f}", "Cw_vf vforce 0 10f", "Rw_vf vforce 0 1e9",
             ".control", "op", "print all", ".endc", ".end"]
@@ -212,12 +212,10 @@ def setup(a):
 
 
 def form_of(corner, mdiv):
-    """'whole' at WHOLE_M, else 'two'; MISTY_LOOP_FORM=whole makes every point whole (make loop-sweep)."""
+    """'whole' at WHOLE_AT, else 'two'; MISTY_LOOP_FORM=whole makes every point whole (make loop-sweep)."""
     if os.environ.get("MISTY_LOOP_FORM", "") == "whole":
         return "whole"
-    if corner not in WHOLE_M or WHOLE_M[corner] is None:
-        raise SimulationFailed(f"no whole-run M chosen for corner {corner}")
-    return "whole" if WHOLE_M[corner] == mdiv else "two"
+    return "whole" if (corner, mdiv) == WHOLE_AT else "two"
 
 
 def filter_at(data, t):
@@ -542,6 +540,7 @@ def main_loop(argv):
     for k, v in wall.items():
         print(f"wall_{k}_s = {v:.1f}")
     print(f"sim_wall_s = {time.time() - t_start:.1f}")
+    print("\n".join(blocks.cpu_lines()))
     edges.write_trace(run_dir / "loop_trace.csv", data, vdd, n, FREF)
 
 

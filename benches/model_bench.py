@@ -16,6 +16,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT))
 import rule  # noqa: E402
 from blocks import SimulationFailed, deck_head, OscPool, osc_points, filter_values, divider_release  # noqa: E402
+import blocks  # noqa: E402
 import leak  # noqa: E402
 import pfdcp  # noqa: E402
 import noise as noise_bench  # noqa: E402
@@ -460,6 +461,7 @@ def main():
         print(f"wall_{k}_s = {v:.1f}")
     print(f"wall_model_s = {time.time() - t_model:.1f}")
     print(f"sim_wall_s = {time.time() - t_start:.1f}")
+    print("\n".join(blocks.cpu_lines()))
     if a.d4:
         try:
             d4_sweep(corner, run_dir, meas["head"], vdd, meas)

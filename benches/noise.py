@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from blocks import (SimulationFailed, ngspice, deck_head, osc_points, pump_current,  # noqa: E402
-                    filter_values, bits, sources, osc_body)
+                    filter_values, bits, sources, osc_body, OSC_SETTLE)
 
 ROOT = Path(__file__).resolve().parent.parent
 F_START, F_STOP = 1e3, 10e9       # flicker below, white floor near f
@@ -127,7 +127,7 @@ def pump_noise(run_dir, head, vdd, code, vout):
     """Output current noise of bias + cp with UP and DN both on, out held at vout: dict(f, s_i_a2, i_net)."""
     lev = bits(code, 6, "code")
     body = [f"Vdd VDD 0 {vdd}", sources({"en": 1, "sel1": 0, "sel0": 0, "hold": 0, "late": 0, **lev}, vdd),
-            "Xbias en sel1 sel0 iref vforce VDD 0 bias",
+            "Xbias en 0 sel1 sel0 iref vforce VDD 0 bias",
             "Xcp up upb dn dnb hold late code5 code4 code3 code2 code1 code0 iref out VDD 0 cp",
             "Cw_iref iref 0 10f", "Cw_vf vforce 0 10f",
             f"Vout out 0 dc {vout:.4f} ac 1",
@@ -196,7 +196,7 @@ def vco_with_nodes(netlist_text):
 
 
 def ring_isf(run_dir, head, netlist_text, vdd, band, vctrl, f_est, kicks=32, spacing=2, q=2e-15,
-             t_settle=60e-9):
+             t_settle=OSC_SETTLE):
     """Phase shift per charge kick on n1 at `kicks` phases spread over one period."""
     period = 1 / f_est
     step = period / 200

@@ -330,8 +330,16 @@ def osc_check(f):
             ("worst overlap", get(f, "overlap_pct"), "%", 1),
             ("largest band step", get(f, "step_max_pct"), "%", 1),
             ("Kv/f min / max", (get(f, "kv_over_f_min_per_v"), get(f, "kv_over_f_max_per_v")), "/V", 3),
-            ("ring power, band 0 at 0.5 VDD", get(f, "p_b0_v3_mw"), "mW", 2)]
+            ("ring power, band 0 at 0.5 VDD", get(f, f"p_b0_v{mid_point(f)}_mw"), "mW", 2)]
     return figs, bad
+
+
+def mid_point(f):
+    """k of the osc bench's point at VDD / 2 (its vctrl_v<k>_v lines)."""
+    ks = [int(m.group(1)) for m in (re.fullmatch(r"vctrl_v(\d+)_v", n) for n in f) if m]
+    if not ks:
+        raise Missing("vctrl_v<k>_v")
+    return min(ks, key=lambda k: abs(f[f"vctrl_v{k}_v"] - f["_vdd"] / 2))
 
 
 BLOCKS = [("div2, div23", "div", div_check), ("pfd", "pfd", pfd_check), ("refbuf", "pfd", refbuf_check),

@@ -191,7 +191,17 @@ def main():
     oscs = {c: need(spec_dir / "osc" / c / "run.log", "osc bench log").read_text() for c in corners}
     standby = {c: read_kv(need(spec_dir / "standby" / c / "run.log", "standby bench log").read_text())
                for c in corners}
+    # the standby bench's post script: the logic's standby current and the whole PLL's (Design review, G3)
+    for c in corners:
+        post = read_kv(need(spec_dir / "standby" / c / "post.log", "standby bench post log").read_text())
+        for key in ("logic_standby_ua", "standby_ua"):
+            if key not in post:
+                die(f"standby post log at {c}: no {key}")
+        standby[c].update(post)
     flow_log = need(spec_dir / "flow" / "tt" / "command.log", "flow bench log").read_text()
+    logic_mw = read_kv(flow_log).get("logic_locked_mw")
+    if logic_mw is None:
+        die("flow bench log: no logic_locked_mw")
 
     T = results_table.transistor_label(drawn)
     SRC = results_table.sources(T)
@@ -327,8 +337,10 @@ def main():
       f"{max(ptt[m]['jitter_ps'] for m in MDIVS):.2f} ps | 12 ps (10 stretch) |")
     sp = [vals[("ref_spur", f"tt mdiv={m}")][0] for m in MDIVS]
     w(f"| reference spur, worst M | {max(sp):.1f} dBc | -32 dBc (-35 stretch) |")
-    w(f"| power, M = 10, buffer and 150 fF included | {vals[('power', 'tt mdiv=10')][0]:.2f} mW | 14 mW |")
-    w(f"| standby current | {standby['tt']['standby_ua']:.2f} uA | 10 uA (project row) |")
+    p_loop = vals[('power', 'tt mdiv=10')][0]
+    w(f"| power, M = 10, buffer and 150 fF included | {p_loop + logic_mw:.2f} mW: {p_loop:.2f} transistor loop, "
+      f"{logic_mw:.2f} logic | 14 mW |")
+    w(f"| standby current, logic included | {standby['tt']['standby_ua']:.2f} uA | 10 uA (project row) |")
     w("")
 
     # ---------------------------------------------------------------- rows
@@ -397,18 +409,22 @@ def main():
           f"{k['kv_over_f_min_per_v']:.3f} | {k['kv_over_f_max_per_v']:.3f} |")
     w("")
     fb = {}
-    for m in re.finditer(r"^f_b(\d+)_v(\d)_ghz\s*=\s*(\S+)", oscs["tt"], re.M):
+    for m in re.finditer(r"^f_b(\d+)_v(\d+)_ghz\s*=\s*(\S+)", oscs["tt"], re.M):
         fb[int(m.group(1)), int(m.group(2))] = float(m.group(3))
-    if len(fb) != 16 * 7:
-        die(f"osc log at tt: {len(fb)} tuning points, 112 expected")
-    vk = [0.5, 0.54, 0.72, 0.9, 1.08, 1.26, 1.3]
-    w("Tuning at tt, by band (GHz at the control voltage; Kv over 0.72 to 1.08 V):")
+    # each point's control voltage, from the bench's vctrl_v<k>_v lines
+    vk = [float(v) for _, v in sorted((int(k), v) for k, v in
+                                      re.findall(r"^vctrl_v(\d+)_v\s*=\s*(\S+)", oscs["tt"], re.M))]
+    if len(vk) < 3 or len(fb) != 16 * len(vk):
+        die(f"osc log at tt: {len(fb)} tuning points at {len(vk)} control voltages, 16 for each expected")
+    # the middle point and its neighbours
+    km = min(range(1, len(vk) - 1), key=lambda k: abs(vk[k] - (vk[0] + vk[-1]) / 2))
+    w(f"Tuning at tt, by band (GHz at the control voltage; Kv over {vk[km - 1]:.2f} to {vk[km + 1]:.2f} V):")
     w("")
-    w("| band | 0.5 V | 0.9 V | 1.3 V | Kv MHz/V |")
+    w(f"| band | {vk[0]:.2g} V | {vk[km]:.2g} V | {vk[-1]:.2g} V | Kv MHz/V |")
     w("|---|---|---|---|---|")
     for b in range(16):
-        kv = (fb[b, 4] - fb[b, 2]) / (vk[4] - vk[2]) * 1e3
-        w(f"| {b} | {fb[b, 0]:.3f} | {fb[b, 3]:.3f} | {fb[b, 6]:.3f} | {kv:.0f} |")
+        kv = (fb[b, km + 1] - fb[b, km - 1]) / (vk[km + 1] - vk[km - 1]) * 1e3
+        w(f"| {b} | {fb[b, 0]:.3f} | {fb[b, km]:.3f} | {fb[b, len(vk) - 1]:.3f} | {kv:.0f} |")
     w("")
     w("Operating points after calibration at tt (model bench: the logic's band search and gain trim on the "
       "extracted ring):")
@@ -541,8 +557,8 @@ def main():
     w("")
     kl = read_kv(loops["tt", 10])
     band, vl = int(ptt[10]["band"]), ptt[10]["vctrl_lock_v"]
-    pv = [ktt["tt"].get(f"p_b{band}_v{k}_mw") for k in range(7)]
-    pb = [ktt["tt"].get(f"p_vtoi_v{k}_mw") for k in range(7)]
+    pv = [ktt["tt"].get(f"p_b{band}_v{k}_mw") for k in range(len(vk))]
+    pb = [ktt["tt"].get(f"p_vtoi_v{k}_mw") for k in range(len(vk))]
     if None in pv or None in pb:
         die("osc log at tt: no p_b<band>_v<k>_mw or p_vtoi_v<k>_mw lines")
     p_vco, p_vtoi = float(np.interp(vl, vk, pv)), float(np.interp(vl, vk, pb))
@@ -553,20 +569,29 @@ def main():
     w(f"| vco (ring and first buffer) | {p_vco:.2f} | osc bench, band {band} at the lock vctrl {vl:.3f} V (interpolated) |")
     w(f"| vtoi | {p_vtoi:.2f} | osc bench, same point |")
     w(f"| the rest: clkbuf, divider, cp, bias, pfd, refbuf | {ptot - p_vco - p_vtoi:.2f} | difference; not measured by block |")
-    w("| logic | not measured | the loop bench drives the logic's outputs from sources |")
+    w(f"| logic, locked at M = 10 | {logic_mw:.2f} | flow bench: report_power on the routed logic at tt, ref 50 MHz "
+      "and fcnt 125 MHz, inputs static, fcnt's counters and the ref domain's count path at their counting "
+      "rates, every other flop static (The logic, Power); the loop bench drives the logic's outputs from "
+      "sources |")
+    w(f"| whole PLL with the logic | {ptot + logic_mw:.2f} | sum of the two |")
     w("")
     w("### Standby")
     w("")
-    w("The whole PLL with en low, codes kept, pump held, clk_out into 150 fF (standby bench):")
+    w("The whole PLL with en low, codes kept, pump held, clk_out into 150 fF (standby bench): the analog "
+      "blocks' current from the deck, the reference stopped and running; the logic's from report_power on "
+      "the routed logic at the Liberty nearest the corner, standby activity (the reference clocking the "
+      "clock gate and one flop, everything else static; The logic, Standby):")
     w("")
-    w("| corner | reference stopped uA | reference running uA | clk_out highest V |")
-    w("|---|---|---|---|")
+    w("| corner | analog, reference stopped uA | analog, reference running uA | logic, reference running uA "
+      "| whole PLL uA | clk_out highest V |")
+    w("|---|---|---|---|---|---|")
     for c in corners:
         s = standby[c]
         for key in ("standby_stopped_ua", "standby_running_ua", "clk_out_v"):
             if key not in s:
                 die(f"standby log at {c}: no {key}")
-        w(f"| {c} | {s['standby_stopped_ua']:.3f} | {s['standby_running_ua']:.2f} | {s['clk_out_v']:.2g} |")
+        w(f"| {c} | {s['standby_stopped_ua']:.3f} | {s['standby_running_ua']:.2f} | {s['logic_standby_ua']:.2f} "
+          f"| {s['standby_ua']:.2f} | {s['clk_out_v']:.2g} |")
     w("")
     w("- Standby keeps band and pump code. With the codes valid, exit is warm: start, close and acquire, no "
       f"search or trim ({trio(ptt, 'warm_start_us')} us at tt, M = 9, 10, 11, model); otherwise a full "

@@ -9,7 +9,7 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPS = (("m40", -40), ("125", 125))
 MDIVS = (9, 10, 11)
 FREF_GHZ = 0.1
-NBANDS, NV = 16, 7
+NBANDS = 16
 
 
 def fail(msg):
@@ -29,8 +29,12 @@ def read_run(folder):
     nf = re.search(r"^osc_failed_points\s*=\s*(\S+)", text, re.M)
     if not nf or float(nf.group(1)) != 0:
         fail(f"{log}: osc_failed_points missing or not zero")
+    # the control voltages, as the bench prints them
+    vc = [float(v) for _, v in sorted((int(k), v) for k, v in re.findall(r"^vctrl_v(\d+)_v\s*=\s*(\S+)", text, re.M))]
+    if len(vc) < 3:
+        fail(f"{log}: vctrl_v<k>_v lines missing")
     f = {}
-    for b, k, v in re.findall(r"^f_b(\d+)_v(\d)_ghz\s*=\s*(\S+)", text, re.M):
+    for b, k, v in re.findall(r"^f_b(\d+)_v(\d+)_ghz\s*=\s*(\S+)", text, re.M):
         try:
             f[int(b), int(k)] = float(v)
         except ValueError:
@@ -38,13 +42,12 @@ def read_run(folder):
     curves = []
     for b in range(NBANDS):
         row = []
-        for k in range(NV):
+        for k in range(len(vc)):
             v = f.get((b, k))
             if v is None or not math.isfinite(v) or v <= 0:
                 fail(f"{log}: f_b{b}_v{k}_ghz missing or not positive")
             row.append(v)
         curves.append(row)
-    vc = [0.5, 0.3 * vdd, 0.4 * vdd, 0.5 * vdd, 0.6 * vdd, 0.7 * vdd, vdd - 0.5]
     return vdd, vc, curves
 
 
@@ -83,7 +86,8 @@ def main():
                 vdd, vc, cal = runs[c, t1]
                 _, vc2, hot = runs[c, t2]
                 # band by search at calibration
-                band = min(range(NBANDS), key=lambda b: abs(cal[b][3] - target))
+                km = min(range(len(vc)), key=lambda k: abs(vc[k] - vdd / 2))
+                band = min(range(NBANDS), key=lambda b: abs(cal[b][km] - target))
                 v1, in1 = lock_vctrl(vc, cal[band], target)
                 v2, in2 = lock_vctrl(vc2, hot[band], target)
                 mv = 1000 * (v2 - v1)

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 CORNERS = {"tt": 1.8, "ss": 1.71, "ff": 1.89, "sf": 1.71, "fs": 1.89}
-NB, NV = 16, 7
+NB = 16
 
 
 def read(path, vdd):
@@ -16,23 +16,29 @@ def read(path, vdd):
         val[m.group(1)] = float(m.group(2))
     if val.get("osc_failed_points", 1) != 0:
         sys.exit(f"movement: {path}: osc_failed_points missing or not zero")
-    need = [f"f_b{b}_v{k}_ghz" for b in range(NB) for k in range(NV)]
-    need += [f"p_b{b}_v{k}_mw" for b in range(NB) for k in range(NV)]
+    # the control voltages, as the bench prints them
+    nv = len([n for n in val if re.fullmatch(r"vctrl_v\d+_v", n)])
+    vk = [val.get(f"vctrl_v{k}_v") for k in range(nv)]
+    if nv < 3 or None in vk:
+        sys.exit(f"movement: {path}: vctrl_v<k>_v lines missing")
+    need = [f"f_b{b}_v{k}_ghz" for b in range(NB) for k in range(nv)]
+    need += [f"p_b{b}_v{k}_mw" for b in range(NB) for k in range(nv)]
     need += ["fmin_ghz", "fmax_ghz", "overlap_pct"]
     miss = [n for n in need if n not in val]
     if miss:
         sys.exit(f"movement: {path}: {len(miss)} lines missing, first {miss[0]}")
-    vk = [0.5, 0.3 * vdd, 0.4 * vdd, 0.5 * vdd, 0.6 * vdd, 0.7 * vdd, vdd - 0.5]
-    f = [[val[f"f_b{b}_v{k}_ghz"] for k in range(NV)] for b in range(NB)]
-    p = [[val[f"p_b{b}_v{k}_mw"] for k in range(NV)] for b in range(NB)]
+    f = [[val[f"f_b{b}_v{k}_ghz"] for k in range(nv)] for b in range(NB)]
+    p = [[val[f"p_b{b}_v{k}_mw"] for k in range(nv)] for b in range(NB)]
     return val, vk, f, p
 
 
 def lock_point(vk, f, p, target):
     """(band, vctrl, Kv/f, ring power) at target (None: out of reach)."""
-    band = min(range(NB), key=lambda b: abs(f[b][3] - target))
+    # the band nearest at mid-window, as the calibration picks it
+    km = min(range(len(vk)), key=lambda k: abs(vk[k] - (vk[0] + vk[-1]) / 2))
+    band = min(range(NB), key=lambda b: abs(f[b][km] - target))
     fb = f[band]
-    for k in range(NV - 1):
+    for k in range(len(vk) - 1):
         if fb[k] <= target <= fb[k + 1]:
             x = (target - fb[k]) / (fb[k + 1] - fb[k])
             v = vk[k] + x * (vk[k + 1] - vk[k])
@@ -58,7 +64,9 @@ def main():
         for tmpl in (a.schematic, a.extracted):
             views.append(read(tmpl.format(corner=c), vdd))
         # extracted over schematic, 112 points
-        ratios = [views[1][2][b][k] / views[0][2][b][k] for b in range(NB) for k in range(NV)]
+        if views[0][1] != views[1][1]:
+            sys.exit(f"movement: {c}: the two logs' control voltages differ")
+        ratios = [views[1][2][b][k] / views[0][2][b][k] for b in range(NB) for k in range(len(views[0][1]))]
         for i, (val, vk, f, p) in enumerate(views):
             kvs = []
             pw10 = None

@@ -52,20 +52,23 @@ else:
 # extracted tuning curves, tt
 osc = first(root / "build/signoff/pll/spec/osc/tt/run.log", root / "build/signoff/pll.sim.osc/spec/osc/tt/run.log")
 orun = "signoff run" if "pll/spec" in str(osc) else "signoff sim osc"
-vdd = 1.8
-vk = [0.5, 0.3 * vdd, 0.4 * vdd, 0.5 * vdd, 0.6 * vdd, 0.7 * vdd, vdd - 0.5]
 rows = []
 if osc.exists():
-    for m in re.finditer(r"^f_b(\d+)_v(\d)_ghz\s*=\s*(\S+)", osc.read_text(), re.M):
+    otext = osc.read_text()
+    # the bench prints each point's control voltage: vctrl_v<k>_v = V
+    vk = {int(m.group(1)): float(m.group(2)) for m in re.finditer(r"^vctrl_v(\d+)_v\s*=\s*(\S+)", otext, re.M)}
+    for m in re.finditer(r"^f_b(\d+)_v(\d+)_ghz\s*=\s*(\S+)", otext, re.M):
+        if int(m.group(2)) not in vk:
+            sys.exit(f"plots: {osc}: no vctrl_v{m.group(2)}_v line")
         rows.append((int(m.group(1)), vk[int(m.group(2))], float(m.group(3)) * 1e9))
 if rows:
     fig, ax = plt.subplots(figsize=(6, 4))
     for b in sorted(set(r[0] for r in rows)):
         pts = sorted((r[1], r[2]) for r in rows if r[0] == b)
-        ax.plot([p[0] for p in pts], [p[1] / 1e9 for p in pts], lw=0.8, color=plt.cm.viridis(b / 15),
+        ax.plot([p[0] for p in pts], [p[1] / 1e9 for p in pts], lw=0.8, marker=".", ms=3, color=plt.cm.viridis(b / 15),
                 label=f"{b}" if b % 3 == 0 else None)
     ax.axhspan(0.9, 1.1, color="0.9")
-    ax.set_xlim(min(vk), max(vk))
+    ax.set_xlim(min(vk.values()), max(vk.values()))
     ax.set_xlabel("vctrl (V)")
     ax.set_ylabel("frequency (GHz)")
     ax.legend(title="band", fontsize=7)

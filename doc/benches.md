@@ -51,8 +51,15 @@ We keep each bench's stimulus, loads and printed figures here, one section a fil
   the divider and the held filter), the worst printed as the figure: reference stopped (ref_in low), supply
   current averaged from 20 to 40 ns; reference running (ref_in 50 MHz from 40 ns, 200 ps edges, as the 50 ohm
   pin), averaged over the next two reference periods, 40 to 80 ns.
-- Prints standby_ua (the larger of the two, uA), clk_out_v (the highest level of clk_out over the run, V),
-  and the two cases' currents (standby_stopped_ua, standby_running_ua).
+- The deck prints standby_analog_ua (the larger of the two, uA), clk_out_v (the highest level of clk_out
+  over the run, V), and the two cases' currents (standby_stopped_ua, standby_running_ua).
+- Its post script, benches/standby_logic.sh (Design review, G3), adds the logic: `benches/flow.sh build`
+  (the routed logic, built once per source digest), then OpenROAD's report_power on the routed design and
+  its SPEF in standby activity (flow/power.tcl through benches/logic_power.py: only the clock gate and the
+  one flop before it see ref_clk; the Liberty nearest the corner, named in the output: tt_025C_1v80 at tt,
+  ff_n40C_1v95 at ff, ff_100C_1v95 at fs, ss_100C_1v60 at ss, ss_n40C_1v76 at sf). It prints
+  logic_standby_ua and standby_ua, the whole PLL: the larger of stopped and running, each analog + logic.
+  It exits non-zero with no figure when the deck's figures, the flow or the report are missing.
 - Under sign-off the cells come from the netlist; the two levels above are read by the .include lines
   (relative to the benches folder). With tools/dev-sim, which includes them from the `* top:` lines, the
   run folder's parent needs a link top -> the project's top/ (Clock buffer notes, Standby).
@@ -71,42 +78,78 @@ We keep each bench's stimulus, loads and printed figures here, one section a fil
   stage's NMOS and its footer, abutted.
 
 ## benches/osc.sp (tuning curves)
-- One transient a band from power-up (VDD and en ramp from 0 in 2 ns: the ring must start by itself), in
-  which vctrl climbs the seven points as a staircase.
-- Point 0 settles 45 ns from power-up (the bias lines at sf, cold and floor current only, need about 40);
-  each later point starts with a 1 ns ramp of vctrl and settles 25 ns (the bias lines' time constant is
-  about 3 ns on the extracted ring: the oscillator notes, one power-up a band). Each point times 3 periods
-  of ck at VDD/2 and averages the supplies over 13 ns; then the next step starts. Step 10 ps: 50 a cycle up
-  to 2 GHz.
-- Prints f_b<band>_v<k>_ghz for vctrl = 0.5, 0.3 VDD, 0.4 VDD, 0.5 VDD, 0.6 VDD, 0.7 VDD, VDD - 0.5
-  (k = 0..6), the ring's supply power p_b<band>_v<k>_mw (vco: ring and first buffer) and vtoi's
-  p_vtoi_v<k>_mw, then the summary figures: fmin, fmax, worst adjacent overlap (share of the wider band's
-  span), largest band step at mid-window, Kv/f extremes over the window (segment slope over its upper
-  frequency), and Kv flatness from 0.3 to 0.7 VDD (largest segment slope against the chord).
-- KLU: at ss the same printed figures as Sparse, 6% faster (Runs, oscillator benches).
-- At 1.71 V the first segment (0.5 V to 0.3 VDD) is 13 mV: too short to time, so Kv/f leaves out segments
-  under 50 mV.
-- A point that did not oscillate or could not be timed stays 0 and fails every summary figure.
+- vtoi + vco, ck loaded with 25 fF, 10 fF on each bias line. Seven points a band: vctrl = 0.5 V, 0.3 VDD,
+  0.4 VDD, 0.5 VDD, 0.6 VDD, 0.7 VDD, VDD - 0.5 V (k = 0..6), 112 points in six transients.
+- The band bank's off units keep the charge they held when their switches opened (their bottom plates
+  float): a band switched in a running ring reads up to 0.6% lower than after a power-up, drifting over
+  microseconds, and depends on the phase at the switch (Failures, L21). So the bands go in six chains
+  along which bits are only turned on (0 1 3 7 15, 2 6 14, 4 5 13, 8 9 11, 10, 12: the 4-bit codes in
+  symmetric chains), one power-up a chain (VDD and en ramp from 0 in 2 ns: the ring must start by itself):
+  every band is measured in the state a power-up into it gives, as the bench had with one power-up a band.
+- In a chain, vctrl climbs the seven points in one band and comes down in the next; a band change (bits on
+  in 100 ps) happens at the window's end the last band finished on. Settles, each measured at every corner
+  as the worst departure from the same point after 40 ns, over all 80 points (scratch runs of the bench
+  with 40 ns settles): 25 ns from power-up (40 ppm at ss), 10 ns after a band change (143 ppm at ss), 14 ns
+  after a 1 ns control step (202 ppm at fs). Then a 7 ns window: the whole periods of ck after its first
+  rise at VDD/2 (2 at 0.45 GHz, 10 at 1.7 GHz), timed as one interval (a time `meas` keeps has 7 digits:
+  1 ps at 1 us; Failures, L22), and the supplies averaged over the same periods. Step 10 ps: 50 a cycle
+  up to 2 GHz; trap, KLU, no device bypass.
+- Prints vctrl_v<k>_v (each point's control voltage: parsers read the list from the log),
+  f_b<band>_v<k>_ghz, the ring's supply power p_b<band>_v<k>_mw (vco: ring and first buffer) and vtoi's
+  p_vtoi_v<k>_mw (band 0), then the summary figures: fmin (band 15 at 0.5 V), fmax (band 0 at VDD - 0.5 V),
+  worst adjacent overlap (share of the wider band's span), largest band step at 0.5 VDD, Kv/f extremes
+  (each segment's slope over its upper frequency), Kv flatness kv_flat_dev_pct (largest segment slope
+  against the chord of the whole window), osc_failed_points and osc_not_rising_steps.
+- Why seven points: the rows need each band's ends; the points inside show each curve rising, and keep
+  what reads them: the trim's levels 0.3 and 0.7 VDD, where the logic counts (the logic bench's tuning
+  table, tests/cases/osc_tt.svh, interpolates between the bench's points: with five points, 0.7 VDD fell
+  between 0.6 VDD and the window's top and the case d4_band_step_faster found no band step; with seven it
+  passes), the step at 0.5 VDD, the datasheet's Kv over 0.4 to 0.6 VDD and its power at the lock vctrl.
+  The V-to-I's output current rises with vctrl in every branch (lvt input, knee, floor) and the starved
+  ring's frequency with its current: every segment at every corner rose with Kv/f at least 0.16 /V
+  (datasheet, fs). A five-point form (0.3 and 0.7 VDD left out) took 72 s at tt; seven take 89 s.
+- A point that did not oscillate or could not be timed within its window stays 0, and a curve that does
+  not rise at every step counts in osc_not_rising_steps; either fails every summary figure.
+- The five-point form against the seven-point bench with one power-up a band (same vctrl): the 80 points
+  within 72 ppm at tt and 25 ppm at sf; fmin, fmax, overlap and step unchanged to the datasheet's digits at every corner; the
+  supply powers within 0.3% (tt) and 0.65% (sf), now averaged over whole periods; Kv/f and Kv flatness move
+  with their segments (Runs, run NN). CPU alone at tt: 72 s (was 161 s); the seven-point form 89 s (Runs, run NN, CPU table).
 
 ## benches/duty.sp (duty cycle at the pin)
 - The sign-off duty bench. vtoi + vco + clkbuf into 150 fF; ck loaded as in the loop: the prescaler (div2)
   with 10 fF on its output, 10 fF of wire on ck and on each bias line.
-- Untrimmed: band and control voltage are found here, in two transients.
-- A (search): VDD and en ramp from 0 in 2 ns; band 0 at vctrl = VDD/2 (timed from 28 ns), band 8 from 36 ns
-  (timed from 40 ns), then vctrl = 0.6 VDD from 49 ns (timed from 53 ns); 4 periods each.
+- Untrimmed: band and control voltage are found in the same transient that measures, with no search of
+  transients: one power-up, three readings, a stop, both points written, resume.
+- Readings (2 periods of ck each, timed as one interval): band 0 at vctrl = VDD/2 from 14 ns after the
+  power-up (VDD, VDDO and en ramp from 0 in 2 ns); band 8 (bit 3 on) at 17 ns, timed from 22 ns; vctrl to
+  0.6 VDD in 1 ns at 26.5 ns, timed from 34.5 ns. Settles measured on the osc bench's scratch runs (ss is the
+  slowest): within 0.3%, 0.08% and 0.15% of their settled values; adjacent bands stand 5.4 to 10.4%
+  apart. Each reading's last edge must come before the next change (checked: windows_overrun, which fails
+  the duty figures).
   - Band: 1/f is taken as linear in the band code (the bank adds capacitance in equal units), so the code
     for a target ft is round((1/ft - 1/f0)/d), d = (1/f8 - 1/f0)/8.
   - Control: vctrl = VDD/2 + ln(ft/fb)/(Kv/f), Kv/f from the vctrl step, fb the predicted frequency of that
     band at VDD/2, held inside the window 0.5 V to VDD - 0.5 V.
-- B (measure): VDD and en ramp from 0 again; the 1.1 GHz point until 56 ns, duty timed over the 10 whole
-  periods of clk_out after 44 ns (the coupling node of clkbuf settles with about 7 ns); then the 0.9 GHz
-  point (band switched, vctrl ramped in 1 ns at 56 ns), timed over 8 periods after 66 ns.
+- The transient stops at 39 ns; the band bits (50 ps edges) and vctrl (1 ns ramp) go to the 1.1 GHz point
+  there and resume. Its duty is timed over the 10 whole periods of clk_out from 20 ns later: clkbuf's
+  coupling node settles with Rf Cc of 7 to 9 ns, and the duty read after 20 ns is within 0.008 points of one
+  read after 40 ns at tt sample 1, 0.002 at sf sample 2 (after 10 ns: 0.056 at tt). 12 ns after that
+  window starts, the 0.9 GHz point (band switched, vctrl ramped in 1 ns), timed over 8 periods from 10 ns
+  later, as the bench had. The transient ends 12 ns after that window starts.
 - Duty: the high time of clk_out at VDD/2 summed over whole periods, over their length. Printed once for
   each frequency as duty_pct (each value is judged); informative: band, vctrl, ck frequency, the duty of ck
-  (ring and first buffer) and clkbuf's supply power at each point.
+  (ring and first buffer), clkbuf's supply power at each point, and the readings (search_f_band0_ghz,
+  search_f_band8_ghz, now in GHz; search_kv_over_f_per_v).
+- The 1.1 GHz point is now reached by a band change from band 8 rather than from power-up: where bits turn
+  off, the bank's floating units run the ring slower (osc bench, above): 0.28% at tt and 0.37% at sf
+  sample 1, same band and vctrl within 0.5 mV. The frequency stays within 1.5% of its target in every run
+  at the five corners, 3 samples each (the two-transient bench: 1.8%), and every band chosen is the same.
 - Steps: trap, 18 ps (50 a cycle at 1.1 GHz), KLU, no device bypass. Mismatch comes from the corner's header
-  (sign-off's samples); a run keeps its mismatch across the two transients.
+  (sign-off's samples).
 - clkbuf is on its own supply (same ramp), so its power is read alone.
+- Against the two-transient bench (Runs, run NN): duty within 0.033 points at tt sample 1 and 0.030 at sf
+  sample 1, within 0.084 over 3 samples at each corner. CPU alone at tt: 3.5 s a sample (was 6.1 s in the
+  same hour; 5.4 s in an earlier one).
 
 ## benches/clkbuf_dev.sp (output buffer)
 - Six copies of clkbuf, each with its own supply (power is per copy), en tied to that supply (running), and
@@ -335,7 +378,7 @@ We keep each bench's stimulus, loads and printed figures here, one section a fil
 
 | Function | What it does |
 |---|---|
-| ngspice | run a deck, check its log for errors |
+| ngspice | run a deck, check its log for errors and for the kit's compatibility mode, book its CPU time |
 | deck_head | title + the corner's header + the netlist (+ levels above from top/) |
 | osc_points | vtoi + vco with the loop's ck load: frequency at (band, vctrl) points |
 | OscSession | the same circuit kept loaded (ngspice pipe mode): only the points a search visits |
@@ -352,8 +395,18 @@ We keep each bench's stimulus, loads and printed figures here, one section a fil
   each. freqs(points) spreads a list of points over the sessions and measures them at the same time (one
   thread a session, each ngspice on one thread). Each point is its own transient from power-up, so a point
   gives the same frequency in any session: the pool only shortens the wall time.
-- Oscillator points: no device bypass (it runs the ring fast); 60 ns for the bias lines to settle from
-  power-up (the ring's notes: 45 ns at sf), then 20 periods timed.
+- Oscillator points: no device bypass (it runs the ring fast); OSC_SETTLE = 30 ns for the bias lines and
+  the band bank's floating plates to settle from power-up, then every rising edge of ck within OSC_SPAN =
+  26 ns timed (whole periods between the first and the last; at least 10, else the point fails). Against the
+  earlier 60 ns and 20 periods the points agree within 34 ppm at tt, ss and sf (Runs, run 35), and the
+  slowest points (sf, band 15 at 0.5 V, 0.45 GHz), which did not fit 20 periods in the earlier 105 ns, are
+  measured.
+- Start-up file: every run folder gets a .spiceinit: under sign-off the one sign-off writes (its
+  SPICE_USERINIT_DIR, which a run folder's own file would replace), outside it one thread and the kit's
+  spinit lines; either way the kit's compatibility mode `ngbehavior=hsa`, as in the decks sign-off runs
+  itself (Design review, G5). A log that says "No compatibility mode selected" fails the run.
+- CPU: each ngspice run's user + system time is booked under its name (os.wait4); the model and loop
+  benches print the table at their end as "# ngspice cpu NAME: S s" comment lines.
 - divider_release: head must define the divider (deck_head with tops=("divider",)). The divider at M = mdiv
   on an ideal ck at f_ck (50 ps edges), en high; rst pulses high for 4 ck periods and falls points + 1 times,
   each release (8 + 2 / points) ck periods after the one before, so the releases step by 2 / points ck
@@ -405,7 +458,7 @@ We keep each bench's stimulus, loads and printed figures here, one section a fil
 - ring_isf: one kick every `spacing` + 1/kicks periods, from two transients of the same deck: kicks off
   (amplitude 0, same breakpoints) and on. Returns dict(phase (rad, from n1's rising VDD/2 crossing), dphi
   (rad, advance), q (C), period (s), pmos_on (bool: n3 below VDD/2 at the kick, stage 1's PMOS stack
-  conducts)). The ring starts from power-up (uic) and settles for t_settle (60 ns, as the oscillator bench)
+  conducts)). The ring starts from power-up (uic) and settles for t_settle (OSC_SETTLE, 30 ns, as the ring's points)
   first. The ck load is the loop's own, as the oscillator bench builds it (blocks.osc_body), with the band and
   control set here and the vco taken as vco_isf (its ring nodes as ports).
 - PFD_T_ON, the PFD reset overlap (UP and DN both on at zero phase error) by corner, comes from the PFD
@@ -427,17 +480,16 @@ We keep each bench's stimulus, loads and printed figures here, one section a fil
   the loop bench first measures the blocks as the model bench does (ring where the logic's rule looks, pump,
   filter, charge) and takes band and code by the logic's rule. Then one of two forms (a whole run's deck
   starts once the ring has given band, code and lock point, beside the other block benches):
-  - whole: one run of the whole transistor deck (WHOLE_M: one M a corner);
+  - whole: one run of the whole transistor deck (WHOLE_AT: tt, M = 10 in CI; every point under `make loop-sweep`);
   - two-run: the other (corner, M) points: a settling run (pfd, cp, lpf, vtoi, bias and refbuf on
     transistors, the ring and divider one fitted phase twin) and ten reference cycles of the whole
     transistor deck started in lock (count, sign of the correction, spur).
 - Both forms run the same stimulus: VDD and en ramped, the pump's and filter's nodes held at their operating
   point until the release, the lock window, a reference phase step, then a reference frequency step. The
   model runs the same steps from the run's own state. Every figure names its run.
-- WHOLE_M, one whole-transistor run a corner: tt at M = 10 (the power row); elsewhere the M whose lock point
-  lies nearest an end of the control window, from the model bench's calibration on the extracted ring:
-  ss M = 9, 0.971 V (0.239 V under the top); ff M = 9, 0.681 V (0.181 V over the bottom); sf M = 9, 0.778 V
-  (0.278 V over the bottom); fs M = 10, 1.008 V (0.382 V under the top).
+- WHOLE_AT, the one whole-transistor run in CI: tt at M = 10 (the power row, the README's main job, and the
+  one point where the steps meet a transistor ring and divider: Design review, P5). The other fourteen
+  (corner, M) points take the two-run form; `make loop-sweep` runs all fifteen whole (MISTY_LOOP_FORM=whole).
 - Reference edges: one generator with the model (model/timedomain.py, reference_edges). 50 MHz through
   50 ohm, 200 ps edges (250 ps ramps), duty 50%.
 - Lock detector (Logic, Lock): win high LOCK_CYC cycles raises arm, win low UNLOCK_CYC cycles drops it;
@@ -458,7 +510,7 @@ We keep each bench's stimulus, loads and printed figures here, one section a fil
   curve (p.v_curve, p.f_curve: linear between points, straight beyond), scaled by f_scale (the ring at the
   deck's step); held at ph = 0 while div_rst is high.
 - setup: the drawn ring's extraction from build/extracted/vco.spice where it exists, as sign-off simulates
-  it; --schematic for the drawing. form_of: 'whole' at WHOLE_M, else 'two'; MISTY_LOOP_FORM=whole makes
+  it; --schematic for the drawing. form_of: 'whole' at WHOLE_AT, else 'two'; MISTY_LOOP_FORM=whole makes
   every point whole (make loop-sweep).
 - before_pulse: the filter's state there holds none of that comparison's pump pulse, which the model then
   adds (its reference edge at t_div - err).

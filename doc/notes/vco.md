@@ -47,10 +47,14 @@ wire loads: every bench simulates its extraction, which holds the real ones.
 ## The osc bench
 
 `benches/osc.sp` (sign-off bench osc of the PLL): vtoi + vco, ck loaded with 25 fF, 10 fF on each bias
-line. Bands 0 to 15, each at vctrl = 0.5 V, 0.3, 0.4, 0.5, 0.6, 0.7 VDD and VDD - 0.5 V.
-- One transient a band from power-up (VDD and en ramp from 0 in 2 ns): point 0 timed at 45 to 58 ns, then
-  vctrl steps (1 ns ramps) to each next point, which settles 25 ns and is timed over 13 ns (3 periods of ck
-  at VDD/2; supply power of vco and vtoi averaged). 286 ns a band.
+line. Bands 0 to 15, each at vctrl = 0.5 V, 0.3, 0.4, 0.5, 0.6, 0.7 VDD and VDD - 0.5 V (the window's
+two ends, the trim's levels and three inside points; Benches, osc).
+- Six transients, one power-up each, each a chain of bands along which band bits only turn on (0 1 3 7 15,
+  2 6 14, 4 5 13, 8 9 11, 10, 12): an off unit's bottom plate floats and keeps the charge it held when its
+  switch opened, so a band entered by turning a bit off reads low (up to 0.6%, drifting over microseconds;
+  Failures, L21); a bit turning on grounds its plate. Settles of 25 ns from power-up, 10 ns after a band
+  change and 14 ns after a control step, then whole periods timed as one interval (Failures, L22).
+- Before issue 19: one transient a band, 286 ns a band (the section below).
 - Trap, 10 ps steps (50 a cycle up to 2 GHz), no bypass, KLU.
 - A point that does not oscillate counts in `osc_failed_points` and fails every summary figure.
 - Summary: fmin_ghz (band 15 at 0.5 V), fmax_ghz (band 0 at VDD - 0.5 V), overlap_pct (worst adjacent
@@ -229,12 +233,13 @@ Worst over the 18 points of |f(s) / f(45 ns) - 1|:
   from 20 ns on at every corner.
 - Power-up: one power-up at fixed vctrl (bands 0 and 15, 0.5 V and VDD - 0.5 V, ss, hsa) timed from 30 to
   250 ns stays within 19 ppm of each run's median from 30 ns on, no trend: 45 ns to point 0 is enough.
-- `tools/dev-sim` runs ngspice without the `hsa` compatibility mode that signoff's runs select ("Note:
+- Until the repair of Design review G5, `tools/dev-sim` ran ngspice without the `hsa` compatibility mode that signoff's runs select ("Note:
   Compatibility modes selected: hs a" in their logs); on the extracted ring at ss it gave frequencies 170
   to 430 ppm lower (band 0 at VDD - 0.5 V 1.26024 against 1.26045 GHz; band 15 at 0.5 V 0.447234 against
   0.447426). The tt, sf and fs rows above are dev-sim runs; ss and ff ran with `hsa` (dev-sim's deck and
   `set ngbehavior=hsa`). Design runs by dev-sim (drift, movement's schematic rows) may carry an offset of
-  that size; it was measured here only on the extracted ring at ss.
+  that size; it was measured here only on the extracted ring at ss. Since G5's repair tools/dev-sim and
+  the model and loop benches write the kit's start-up lines, so every bench runs in the one mode.
 
 ## Earlier cuts (schematic)
 

@@ -119,7 +119,7 @@ be about 30 ps, a large share of a stage's delay.
 
 ## Oscillator bench at tt: schematic against the extracted ring
 
-Design runs, one at a time, `tools/dev-sim tt benches/osc.sp RUNDIR` (16 bands x 7 control voltages), with
+Design runs, one at a time, `tools/dev-sim tt benches/osc.sp RUNDIR` (the osc bench of then: 16 bands x 7 control voltages), with
 DEV_CELLDIR a folder holding cells/vtoi.spice and either the schematic with its wire loads or
 build/extracted/vco.spice; wall times with the machine shared.
 
