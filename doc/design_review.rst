@@ -1,9 +1,9 @@
 Design review table
 ===================
 
-We keep one row per finding of four reviews: the design review of the plan (D1 to D10), the second
-review's cases (R1 to R4), the review of the first cut (C1 to C10) and the review of the drawn ring (E1
-to E5). Severity is *high* when the loop fails a binding row or does not lock, *medium* for a row's margin
+We keep one row per finding of five reviews: the design review of the plan (D1 to D10), the second
+review's cases (R1 to R4), the review of the first cut (C1 to C10), the review of the drawn ring (E1
+to E5) and the review with the specification built (G1 to G5, P1 to P5). Severity is *high* when the loop fails a binding row or does not lock, *medium* for a row's margin
 or a figure's meaning, *low* for process, time or documentation. The status names the run or entry that
 shows it ("Runs, run 33", "Failures, L10", "Notes, vco"); an open row names its line on signoff/pending.
 The final figures are CI's sign-off run of commit b59ef7f (Runs, run 33; README, Results), SIGNOFF PASS.
@@ -245,3 +245,96 @@ The review of the drawn ring (E1 to E5)
      - build/gds/vco.gds a file target and a prerequisite
      - the README's two commands on a fresh clone
      - done, Failures, V10; Runs, runs 16 and 31
+
+The review with the specification built (G1 to G5, P1 to P5)
+-------------------------------------------------------------
+
+G1 to G5 are repaired in issue 19; P1 to P4 concern the drawn divider and the second output, which later
+issues build (signoff/pending: divider-drawn, pll:spec:phase_b, pll:spec:duty_b); P5 is CI's cost.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 27 24 16
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+     - status
+   * - G1
+     - with force low the bias's vforce buffer ran a 113.6 MHz limit cycle (1.08 to 1.25 V peak-to-peak
+       on the bench below at every corner); the whole loop run never showed it, since it starts the
+       buffer at its operating point
+     - medium
+     - bias takes force: the buffer off (header and footer) and vforce parked on the tap whenever force
+       is low, the buffer x3 with 2 pF and 1 kOhm on vforce; the filter's force switches lvt and wider,
+       so C2 settles in 0.4 us at sf
+     - benches/bias_force.sp at every corner: rows vforce_pp_force_low, force_settle, vctrl_settle
+     - done, Runs, runs NN (bias) and NN (lpf); Notes, bias and lpf
+   * - G2
+     - fcnt was constrained at 7.27 ns, but the ring the logic can command reaches 2.26 GHz at ff
+       (3.54 ns); at 3.54 ns the counter's half-adder chain missed by 0.69 ns at the slow Liberty
+     - medium
+     - fcnt and the Gray buses' max delay at 3.54 ns; each counter bit toggles through its flop's enable
+       from a registered look-ahead (no adder); the flow's report names each clock
+     - the flow rows: setup at both Liberty corners, clock fcnt named
+     - done, Runs, run NN (logic); Logic, The flow
+   * - G3
+     - the logic kept about 320 flops clocking on ref_clk in standby, left out of the standby row
+     - medium
+     - the kit's clock gate (dlclkp) on ref_clk, one falling-edge flop before it stays clocked; the
+       logic's standby and locked power from OpenROAD's report_power on the routed design with the
+       activity stated; the standby row counts the logic; vtoi's copy cut in standby (Failures, F20)
+     - the standby bench's post script (standby_ua = analog + logic) at every corner; the flow bench's
+       logic_locked_mw and logic_standby_ua; logic cases stby_clock_stopped, stby_write_and_read
+     - done, Runs, runs NN (logic) and NN (CI)
+   * - G4
+     - the logic bench printed a window's line after the next calibration's start line, so a write one
+       cycle after a decision gave the rule check a false disagreement
+     - low
+     - the window and end lines printed first
+     - logic case g4_write_m_one_cycle_after_decision with the rule check
+     - done, Runs, run NN (logic)
+   * - G5
+     - the model and loop benches' own .spiceinit replaced sign-off's: no ``ngbehavior=hsa`` there, while
+       the osc, duty and standby decks had it
+     - medium
+     - every run folder gets sign-off's start-up file (the kit's spinit lines outside sign-off); a log
+       without the mode fails the run; ngspice under ``stdbuf -oL``
+     - the loop at tt, M = 10 in both modes, the figures that moved
+     - done, Runs, run NN (G5); Failures, L23 and L24
+   * - P1
+     - the second output's corrector as first planned sensed what its actuator cannot change
+     - high
+     - sense the latch of clk_out's and clk_out_b's rises against half the supply (the plan's section)
+     - the duty bench's phase_b and duty_b under 30 samples at every corner
+     - open: the second output's issue (pll:spec:phase_b, pll:spec:duty_b)
+   * - P2
+     - a lightly starved stage cannot move an edge by the 60 ps the duty spread needs
+     - medium
+     - an actuator of at least 60 ps both ways, its settled position printed
+     - the duty bench at sf and fs, 0.9 GHz
+     - open: the second output's issue
+   * - P3
+     - OUT_B_EN beside M would restart calibration; no ready bit; the corrector's park and references
+     - medium
+     - OUT_B_EN in its own register, OUT_B_READY after a fixed count, the actuator parked mid-range,
+       references off in standby
+     - logic cases; duty bench with the corrector off and on; standby bench
+     - open: the second output's issue
+   * - P4
+     - the first divider row asked 2.6 GHz at every corner
+     - medium
+     - one row a corner, 1.3 times that corner's extracted band_high (locked: signoff/divider.limits.toml)
+     - ``signoff run signoff/divider.toml``
+     - open: the drawn divider's issue (divider-drawn); the locked limits are copied
+   * - P5
+     - CI spent about 358 CPU minutes alone (about 500 under its own load)
+     - low
+     - the whole loop run at tt, M = 10 only, the two-run form at the other fourteen points; the ring's
+       points from power-up with 30 ns to settle and a 26 ns window; the osc bench in six chained
+       transients; the duty bench's operating point without a search; the flow's detailed route
+       without a second pin access; signoff's -j by measured throughput
+     - ``.ci/run`` prints ``ci cpu time``; the CPU table in the runs log
+     - see d10-ci-budget on signoff/pending and Runs, run NN (CI)

@@ -7,12 +7,12 @@ Sections go by block; entries are named by section and number, as other document
 
 | section | entries | cited as |
 |---|---|---|
-| Oscillator: vco and vtoi | F1 to F19 | "Failures, F14" |
+| Oscillator: vco and vtoi | F1 to F20 | "Failures, F14" |
 | Divider: div2, div23 | 1 to 11 (8 to 11: div23 on TSPC registers) | "Failures, divider 8" |
 | Phase detector and reference buffer: pfd, refbuf | 1 to 12 | "Failures, pfd 7" |
-| Charge pump and bias: cp, bias | 1 to 9, then issue 6's 1 to 9 | "Failures, cp 5", "Failures, cp issue 6 item 3" |
+| Charge pump and bias: cp, bias | 1 to 9, then issue 6's 1 to 9, issue 19's 1 to 5 | "Failures, cp 5", "Failures, cp issue 6 item 3" |
 | Output buffer: clkbuf | 1 to 12 | "Failures, clkbuf 6" |
-| Loop and benches | L1 to L19 | "Failures, L10" |
+| Loop and benches | L1 to L25 | "Failures, L10" |
 | Logic: rtl/, tb/; the two Model sections | unnumbered bullets | "Failures, Logic", "Failures, Model" |
 | Layout: vco | V1 to V10 | "Failures, V10" |
 
@@ -185,6 +185,12 @@ entry names CI's run; "Runs, run N" is that run's entry in the record of runs.
   diode unit and copied the diodes' noise with a gain of 32 / 4 = 8; since the third cut's 44 units (F17)
   they are 44 x the unit, a gain of 11 at k = 4. Cause: comments not updated with the cuts. Fix: the
   comments and the notes give the present figures.
+
+- F20. The standby row at fs failed once the logic's current was counted (issue 19, Design review G3):
+  56.97 uA against 50 (analog 36.2, logic 20.8 from the ff 100 C Liberty). Cause: vtoi's lvt copy XMPm,
+  gate and source at VDD and drain on the clamped nbias, leaked 20.08 uA at fs, 125 C. Fix: XMsw, an NMOS
+  on en in series with the copy's drain: vtoi 5 nA with en low, the row 36.87 uA at fs and 9.49 uA at tt
+  (Notes, vtoi: Standby).
 
 ## Divider: div2, div23
 
@@ -420,6 +426,48 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
    +4.1 ps).
 9. Hold-leakage budget 1000 times too small (C9). The cp notes once gave it as 25 pA; 10 mV over 20 us on
    52 pF is 26 nA. Cause: not recorded. Fix: the notes and the review table give 26 nA.
+
+Issue 19 (the review with the specification built, G1; `benches/bias_force.sp`, design runs unless named):
+
+1. **Limit cycle of the vforce buffer with force low.** With the filter's force switches open, the
+   buffer ran a limit cycle: 0.159 to 0.876 V at 113.6 MHz in the review's bias + lpf + cp deck, 1.1 V
+   peak-to-peak at about 112 MHz at every corner in bias_force (Runs, run NN, bias).
+   - Cause: its only compensation was the 52 pF it forces; with the switches open about 25 fF (0.8 pF
+     with the output banks' drains) is left, so its unity gain lies far above the mirror poles. The whole
+     loop run never showed it: it starts the buffer at its operating point, an unstable equilibrium that a
+     noiseless simulator can hold.
+   - Fix: the buffer on only while force is high (the cell takes force). With force low a header and a
+     footer cut its rails, clamps hold its output banks' gates at the rails, and vforce is parked on the
+     selected tap. No oscillation remains: at most 1.8 mV peak-to-peak 150 ns after a 10 fC kick.
+2. **Forcing missed with the real switches, both cells.** vforce was 14 mV (ss) and 25 mV (sf) from its
+   level 0.4 us after force rose, on the old cell as on the first off-state cell (bias_dev's plain 52 pF
+   had shown 2.3 mV at most).
+   - Cause: the filter's switches put kOhms between vforce and C2, and the buffer's 20 uA tails gave too
+     little slew and gain.
+   - Fix, in part: three units of every buffer device, so 60 uA tails and x18 banks: ss 1.8 mV.
+   - Open: at sf the switches themselves are the limit (about 9 kOhm near 1.0 to 1.2 V): 8.8 mV on vforce
+     and 65 mV on vctrl. With lvt NMOS halves and 4x PMOS halves in a scratch filter: 1.0 and 1.8 mV. The
+     filter is not this task's file (Notes, bias).
+3. **The buffer's cut lvt banks leaked into the ladder.** With gate clamps alone (no header), vforce sat
+   28 mV above its tap at fs with force low and t3 moved 1.9%, so iref in lock would differ from the trim.
+   - Fix: standard-Vt header and footer on the buffer's rails: 0.19% at fs.
+4. **Force falling kicked iref.** The switches open with the buffer still on (the limit cycle's
+   condition) for a few ns: vforce swung 0.3 V, and through the park and the ladder iref dipped 18% at sf.
+   Slow rail cuts after the clamps made it worse (the floating NMOS rail rose to 0.9 V); clamps on the
+   force pins directly gave 3 to 9%.
+   - Fix: 2 pF and 1 kOhm from vforce to VSS: 2.1 to 2.9% for about 50 ns when force falls at vmid (the
+     logic's CLOSE), 5 to 8% at vlo, whose tap is the V to I's own input (only when the loop does not close
+     next).
+5. **The filter's force switches did not settle the filter at sf (item 2's open part; lpf).** 0.4 us after
+   force rose, vforce was 8.76 mV and vctrl 65.3 mV from the forced level at sf (vhi), vctrl 5.34 mV at ss
+   (bias_force, the standard-Vt switches).
+   - Cause: at sf (-40 C, 1.71 V) the standard NMOS half is off at 0.7 VDD and neither standard half
+     conducts well near 0.6 VDD (about 3.1 kOhm for the 8 um PMOS at vhi, tens of kOhm below it), so C2's
+     50 pF lagged; vctrl, behind R3 and a 0.84 um PMOS of about 29 kOhm at vhi, kept a large share of nz's
+     residual while vforce itself stood near its level.
+   - Fix: lvt halves on all three switches, the PMOS at L 0.35: nz 4 / 12 um, cpo 1 / 3 um, vctrl
+     0.42 / 1 um. sf 0.41 mV on vforce and 0.33 mV on vctrl, every corner under 0.41 mV; hold droop of the
+     switches at most 0.13 mV over 20 us at fs (Notes, lpf).
 
 ## Output buffer: clkbuf
 
@@ -671,6 +719,44 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
   to 8.6%, the phase step 2.6 to 4.8% (was 8.7 to 15.8%); a grid twice as fine moved it at most 1.9%
   (Runs, run 32).
 
+- L21. The osc bench in one transient (issue 19: one power-up, band and control stepped): bands entered
+  from another band read low against one power-up a band. Band 15 to band 0 in a running ring (tt,
+  VDD - 0.5 V): 1.6826 GHz 10 ns after the switch, 1.6865 after 1.4 us and still rising, against 1.6930
+  from power-up (-0.6% and -0.4%); with the ring's own supply dropped, the bank cleared (all bits on) and
+  raised again at each band change, bands 1 to 14 still read up to 0.26% low after 40 ns settles.
+  Cause: an off unit's bottom plate floats between its MIM and its open switch, and keeps the charge it
+  held when the switch opened; a power-up from 0 V leaves none, a switch opening in a running ring leaves
+  the node's level at that instant, and the plate then swings below ground until the switch's channel
+  clamps it (s1x from -0.6 V; then a slow creep over microseconds). With no supply the ring's nodes stay
+  at a few hundred mV (n2 0.25 V), so clearing the bank there still left charge; the restart also kicked
+  pbias to 2.44 V. Fix: the bands in six chains along which bits only turn on (bits turning on ground
+  their plates: no memory), one power-up a chain: the 80 points within 72 ppm of one power-up a band at
+  tt, 25 at sf (Runs, run NN). Open for the ring: in the PLL the calibration switches bands in a running
+  ring, so the locked ring sits up to about 0.6% below the osc bench's curve on bands with bits switched
+  off, phase-dependent and drifting; the duty bench's 1.1 GHz point, now entered from band 8, reads
+  0.28% (tt) and 0.37% (sf) below the old bench's at the same band and vctrl (within 0.5 mV).
+- L22. The first chained osc deck read settled points up to 174 ppm off the same waveform timed offline.
+  Cause: `meas ... when` keeps the time it finds to 7 digits (1 ps at 1 us), and the deck timed the
+  periods as the difference of two such times. Fix: the periods timed as one trig/targ interval (7 digits
+  of the interval): within 10 ppm of the offline timing.
+
+- L23. The model and loop benches ran ngspice without the kit's compatibility mode (Design review, G5).
+  Cause: blocks.ngspice and OscSession wrote their own .spiceinit (one thread only) in each run folder, and
+  ngspice reads a folder's own file before sign-off's (SPICE_USERINIT_DIR); tools/dev-sim did the same.
+  Fix: every run folder gets sign-off's start-up file under sign-off, the kit's spinit lines outside it; a
+  log that says "No compatibility mode selected" fails the run. Its figures: Runs, run NN (G5).
+- L24. With the kit's mode the model bench stopped at tt on a pump current read as "5Note:". Cause: the
+  pump operating points now start with gmin stepping, whose notes go to stderr unbuffered while ngspice's
+  stdout to a pipe is block-buffered, so a note landed inside a printed line. Fix: ngspice under
+  `stdbuf -oL` (line-buffered stdout), as sign-off runs it.
+
+- L25. The osc bench in five points a band (0.3 and 0.7 VDD left out, issue 19) broke the logic bench's
+  case d4_band_step_faster in both simulators (no band step found). Cause: the logic bench's behavioural
+  ring interpolates the tt tuning table, tests/cases/osc_tt.svh, generated from the osc bench; without a
+  point at 0.7 VDD, where the trim counts, the bent curve of the case lost its knee between 0.6 VDD and the
+  window's top. Fix: the osc bench keeps the trim's levels (seven points a band, 89 against 72 CPU s at
+  tt), the generator reads the points from the log and names the mid point (OSC_MID), and the case passes.
+
 ## Logic: rtl/, tb/
 
 - Flops with an asynchronous set and reset refused by Yosys. The return synchroniser and the sticky
@@ -746,6 +832,40 @@ Issue 6 (the review of the first cut, C3, C6, C7, C9; the design review, D7):
   Fix: 320 instances of the kit's NAND2 in series (synthesis keeps instances as they are): -43.5 ns at
   floorplan, setup_slack_ns -20.012 in the whole bench, flow 776 s on 4 threads beside other runs (Runs,
   run 29).
+- fcnt at the ring's top (Design review, G2): constrained at 3.54 ns (2.26 GHz at ff), the 10-bit
+  counters missed by 0.69 ns at slow. Cause: the flow's adder map turns any increment into a ripple of
+  the kit's half adders (extract_fa finds them from the logic, however the RTL writes it): eight in a row,
+  3.7 ns. A tree of ANDs written out was mapped to the same chain; without the adder map ABC met it
+  (+0.20 ns) but the whole design grew 25% in cells and its detailed route took 485 s of CPU (from 215).
+  Fix: each bit toggles through its flop's enable, and the all-ones condition of the bits below it is
+  registered a count ahead (no adder to extract): +0.175 ns at slow, the same count edge for edge.
+- The falling-edge counter's reset, first cut for G2: its own synchroniser on the falling edge (from the
+  rising one the release has half a period) failed the removal check at fast, -0.089 ns: release and
+  capture on the same edge with 0.25 ns of uncertainty, one buf_2 on the net, and the flow repairs no
+  removal. Fix: back to the rising-edge release (recovery over half a period, met at slow; removal
+  against the falling edge before).
+- Standby clock gate, first layout (G3): 113 uW at tt in standby (63 uA, the budget 10). Cause: CTS
+  built ref's pin net, which feeds only the gate and one flop, as a tree of 11 clkbuf_16 (delay
+  buffers to match the gated tree's latency, a separate tree for the lone flop), about 10 uW each. Fix:
+  CTS builds trees from the gate's output and fcnt only (-clk_nets {gclk fcnt}), and the pin, the gate
+  and the flop are placed together at the top edge (flow/place_ref.tcl): 3.35 uW of cells and 7.6 fF of
+  pin net, 2.54 uA.
+- flow/place_ref.tcl, first cut: the gate and the flop placed by their origin in a flipped row sat a
+  row low, their supply pins on no rail; the flow's final report stopped on it (PSM-0069, VDD
+  connectivity). Fix: placed by their lower-left corner. A dont-touch on them, tried first, stopped the
+  placer's repair (no buffer before a dont-touch pin); the platform's MATCH_CELL_FOOTPRINT keeps a
+  resize in place instead.
+- Standby synchroniser's first stage on the rising edge (G3): the netlist bench's netlist_matches_rtl
+  missed 24 of 96 729 cycles, the netlist entering STBY a cycle early. Cause: simulated without delays,
+  the flop on the ungated clock changes before the gated clock reaches the second stage through the gate
+  and the tree's buffers, which then takes the new value. Fix: the first stage on the falling edge (the
+  real tree's timing is the flow's). Then the RTL entered a cycle early on 104 cycles: the bench set
+  standby at the very instants of ref's falling edges. Fix in the bench: standby reaches the pin 0.3 ns
+  after the bench sets it.
+- G4: the logic bench printed a calibration's start before the window reported at the same edge; a
+  write of M one cycle after a window's decision gave the old window to the new calibration, and the
+  rule check disagreed (N = 22: "rule asks for band 4 mid W=16, RTL counted (8, 'mid', 16, 76)"). Fix:
+  the window's line and the end first (bench case g4_write_m_one_cycle_after_decision).
 
 ## Model: frequency domain and noise (benches/noise.py, model/noise.py, model/isf.py)
 
