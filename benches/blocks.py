@@ -108,7 +108,7 @@ def osc_body(vdd):
 # a point: power-up (uic), OSC_SETTLE for the bias lines and the band bank's floating plates, then every
 # rising edge of ck within OSC_SPAN timed (11 periods at the slowest band, 0.45 GHz at sf; 40 at 1.6 GHz).
 # From 30 ns every point tried (bands 0, 8, 15 at tt, ss, sf, fs) is within 1e-5 of its frequency read
-# from 60 ns (Runs, run 35).
+# from 60 ns (Runs, run 38).
 OSC_SETTLE = 30e-9
 OSC_SPAN = 26e-9
 

@@ -6,7 +6,8 @@ review's cases (R1 to R4), the review of the first cut (C1 to C10), the review o
 to E5) and the review with the specification built (G1 to G5, P1 to P5). Severity is *high* when the loop fails a binding row or does not lock, *medium* for a row's margin
 or a figure's meaning, *low* for process, time or documentation. The status names the run or entry that
 shows it ("Runs, run 33", "Failures, L10", "Notes, vco"); an open row names its line on signoff/pending.
-The final figures are CI's sign-off run of commit b59ef7f (Runs, run 33; README, Results), SIGNOFF PASS.
+The final figures are CI's sign-off run of commit eddb5f5 (Runs, run 44; README, Results): SIGNOFF OPEN,
+every failure on signoff/pending (the second output's rows, copied with the locked limits, not built).
 
 The design review (D1 to D10)
 -----------------------------
@@ -83,7 +84,7 @@ The design review (D1 to D10)
      - low
      - see C2 and E3
      - ``.ci/run`` wall time; each bench's time (tools/bench-times.py)
-     - open: d10-ci-budget (80.8 min, Runs, run 33)
+     - done, Runs, run 44: 25.6 min on 8 cores, 185 CPU minutes (the table of run 43: 180.5 alone)
 
 The second review (R1 to R4)
 ----------------------------
@@ -151,7 +152,7 @@ The review of the first cut (C1 to C10)
      - low
      - three attempts: two-run loop form, one osc power-up a band, two jobs a core, decks started early
      - ``.ci/run`` wall time on a clean clone; each bench's time
-     - open: d10-ci-budget (80.8 min, Runs, run 33)
+     - done, Runs, run 44: 25.6 min on 8 cores, 185 CPU minutes (the table of run 43: 180.5 alone)
    * - C3
      - ss settles +72 ps off
      - high
@@ -232,7 +233,7 @@ The review of the drawn ring (E1 to E5)
      - low
      - whole loop at one M a corner, two-run form at the others; shorter osc and model benches
      - ``.ci/run`` wall time; ``make loop-sweep``
-     - open: d10-ci-budget (80.8 min, Runs, run 33)
+     - done, Runs, run 44: 25.6 min on 8 cores, 185 CPU minutes (the table of run 43: 180.5 alone)
    * - E4
      - no circuit fault was listed
      - low
@@ -271,7 +272,7 @@ issues build (signoff/pending: divider-drawn, pll:spec:phase_b, pll:spec:duty_b)
        is low, the buffer x3 with 2 pF and 1 kOhm on vforce; the filter's force switches lvt and wider,
        so C2 settles in 0.4 us at sf
      - benches/bias_force.sp at every corner: rows vforce_pp_force_low, force_settle, vctrl_settle
-     - done, Runs, runs NN (bias) and NN (lpf); Notes, bias and lpf
+     - done, Runs, runs 36 and 40; Notes, bias and lpf
    * - G2
      - fcnt was constrained at 7.27 ns, but the ring the logic can command reaches 2.26 GHz at ff
        (3.54 ns); at 3.54 ns the counter's half-adder chain missed by 0.69 ns at the slow Liberty
@@ -279,7 +280,7 @@ issues build (signoff/pending: divider-drawn, pll:spec:phase_b, pll:spec:duty_b)
      - fcnt and the Gray buses' max delay at 3.54 ns; each counter bit toggles through its flop's enable
        from a registered look-ahead (no adder); the flow's report names each clock
      - the flow rows: setup at both Liberty corners, clock fcnt named
-     - done, Runs, run NN (logic); Logic, The flow
+     - done, Runs, run 41; Logic, The flow
    * - G3
      - the logic kept about 320 flops clocking on ref_clk in standby, left out of the standby row
      - medium
@@ -288,14 +289,14 @@ issues build (signoff/pending: divider-drawn, pll:spec:phase_b, pll:spec:duty_b)
        activity stated; the standby row counts the logic; vtoi's copy cut in standby (Failures, F20)
      - the standby bench's post script (standby_ua = analog + logic) at every corner; the flow bench's
        logic_locked_mw and logic_standby_ua; logic cases stby_clock_stopped, stby_write_and_read
-     - done, Runs, runs NN (logic) and NN (CI)
+     - done, Runs, runs 41, 42 and 44
    * - G4
      - the logic bench printed a window's line after the next calibration's start line, so a write one
        cycle after a decision gave the rule check a false disagreement
      - low
      - the window and end lines printed first
      - logic case g4_write_m_one_cycle_after_decision with the rule check
-     - done, Runs, run NN (logic)
+     - done, Runs, run 41
    * - G5
      - the model and loop benches' own .spiceinit replaced sign-off's: no ``ngbehavior=hsa`` there, while
        the osc, duty and standby decks had it
@@ -303,7 +304,7 @@ issues build (signoff/pending: divider-drawn, pll:spec:phase_b, pll:spec:duty_b)
      - every run folder gets sign-off's start-up file (the kit's spinit lines outside sign-off); a log
        without the mode fails the run; ngspice under ``stdbuf -oL``
      - the loop at tt, M = 10 in both modes, the figures that moved
-     - done, Runs, run NN (G5); Failures, L23 and L24
+     - done, Runs, run 37; Failures, L23 and L24
    * - P1
      - the second output's corrector as first planned sensed what its actuator cannot change
      - high
@@ -337,4 +338,4 @@ issues build (signoff/pending: divider-drawn, pll:spec:phase_b, pll:spec:duty_b)
        transients; the duty bench's operating point without a search; the flow's detailed route
        without a second pin access; signoff's -j by measured throughput
      - ``.ci/run`` prints ``ci cpu time``; the CPU table in the runs log
-     - see d10-ci-budget on signoff/pending and Runs, run NN (CI)
+     - done, Runs, runs 43 and 44: 180.5 CPU minutes alone, CI 25.6 min and 185.3 CPU minutes

@@ -21,7 +21,8 @@ def transistor_label(drawn):
 def sources(transistor):
     """Source text of each bench's figures."""
     return {"model": "model", "loop": transistor, "osc": transistor, "duty": transistor,
-            "standby": transistor, "logic": "RTL", "flow": "flow: routed netlist and layout"}
+            "standby": f"{transistor}, with the routed logic's power report", "bias_force": "schematic",
+            "logic": "RTL", "flow": "flow: routed netlist and layout"}
 
 
 def loop_source(form, fig, transistor):

@@ -113,7 +113,7 @@ We keep each bench's stimulus, loads and printed figures here, one section a fil
 - The five-point form against the seven-point bench with one power-up a band (same vctrl): the 80 points
   within 72 ppm at tt and 25 ppm at sf; fmin, fmax, overlap and step unchanged to the datasheet's digits at every corner; the
   supply powers within 0.3% (tt) and 0.65% (sf), now averaged over whole periods; Kv/f and Kv flatness move
-  with their segments (Runs, run NN). CPU alone at tt: 72 s (was 161 s); the seven-point form 89 s (Runs, run NN, CPU table).
+  with their segments (Runs, run 35). CPU alone at tt: 72 s (was 161 s); the seven-point form 89 s (Runs, run 43).
 
 ## benches/duty.sp (duty cycle at the pin)
 - The sign-off duty bench. vtoi + vco + clkbuf into 150 fF; ck loaded as in the loop: the prescaler (div2)
@@ -147,7 +147,7 @@ We keep each bench's stimulus, loads and printed figures here, one section a fil
 - Steps: trap, 18 ps (50 a cycle at 1.1 GHz), KLU, no device bypass. Mismatch comes from the corner's header
   (sign-off's samples).
 - clkbuf is on its own supply (same ramp), so its power is read alone.
-- Against the two-transient bench (Runs, run NN): duty within 0.033 points at tt sample 1 and 0.030 at sf
+- Against the two-transient bench (Runs, run 35): duty within 0.033 points at tt sample 1 and 0.030 at sf
   sample 1, within 0.084 over 3 samples at each corner. CPU alone at tt: 3.5 s a sample (was 6.1 s in the
   same hour; 5.4 s in an earlier one).
 
@@ -398,7 +398,7 @@ We keep each bench's stimulus, loads and printed figures here, one section a fil
 - Oscillator points: no device bypass (it runs the ring fast); OSC_SETTLE = 30 ns for the bias lines and
   the band bank's floating plates to settle from power-up, then every rising edge of ck within OSC_SPAN =
   26 ns timed (whole periods between the first and the last; at least 10, else the point fails). Against the
-  earlier 60 ns and 20 periods the points agree within 34 ppm at tt, ss and sf (Runs, run 35), and the
+  earlier 60 ns and 20 periods the points agree within 34 ppm at tt, ss and sf (Runs, run 38), and the
   slowest points (sf, band 15 at 0.5 V, 0.45 GHz), which did not fit 20 periods in the earlier 105 ns, are
   measured.
 - Start-up file: every run folder gets a .spiceinit: under sign-off the one sign-off writes (its

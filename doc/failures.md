@@ -431,7 +431,7 @@ Issue 19 (the review with the specification built, G1; `benches/bias_force.sp`, 
 
 1. **Limit cycle of the vforce buffer with force low.** With the filter's force switches open, the
    buffer ran a limit cycle: 0.159 to 0.876 V at 113.6 MHz in the review's bias + lpf + cp deck, 1.1 V
-   peak-to-peak at about 112 MHz at every corner in bias_force (Runs, run NN, bias).
+   peak-to-peak at about 112 MHz at every corner in bias_force (Runs, run 36).
    - Cause: its only compensation was the 52 pF it forces; with the switches open about 25 fF (0.8 pF
      with the output banks' drains) is left, so its unity gain lies far above the mirror poles. The whole
      loop run never showed it: it starts the buffer at its operating point, an unstable equilibrium that a
@@ -731,7 +731,7 @@ Issue 19 (the review with the specification built, G1; `benches/bias_force.sp`, 
   at a few hundred mV (n2 0.25 V), so clearing the bank there still left charge; the restart also kicked
   pbias to 2.44 V. Fix: the bands in six chains along which bits only turn on (bits turning on ground
   their plates: no memory), one power-up a chain: the 80 points within 72 ppm of one power-up a band at
-  tt, 25 at sf (Runs, run NN). Open for the ring: in the PLL the calibration switches bands in a running
+  tt, 25 at sf (Runs, run 35). Open for the ring: in the PLL the calibration switches bands in a running
   ring, so the locked ring sits up to about 0.6% below the osc bench's curve on bands with bits switched
   off, phase-dependent and drifting; the duty bench's 1.1 GHz point, now entered from band 8, reads
   0.28% (tt) and 0.37% (sf) below the old bench's at the same band and vctrl (within 0.5 mV).
@@ -744,7 +744,7 @@ Issue 19 (the review with the specification built, G1; `benches/bias_force.sp`, 
   Cause: blocks.ngspice and OscSession wrote their own .spiceinit (one thread only) in each run folder, and
   ngspice reads a folder's own file before sign-off's (SPICE_USERINIT_DIR); tools/dev-sim did the same.
   Fix: every run folder gets sign-off's start-up file under sign-off, the kit's spinit lines outside it; a
-  log that says "No compatibility mode selected" fails the run. Its figures: Runs, run NN (G5).
+  log that says "No compatibility mode selected" fails the run. Its figures: Runs, run 37.
 - L24. With the kit's mode the model bench stopped at tt on a pump current read as "5Note:". Cause: the
   pump operating points now start with gmin stepping, whose notes go to stderr unbuffered while ngspice's
   stdout to a pipe is block-buffered, so a note landed inside a printed line. Fix: ngspice under

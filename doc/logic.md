@@ -338,7 +338,7 @@ the register reset, so the probes stand for the netlist only while it passes.
 |---|---|---|---|
 | `LOGIC_BUILD=build/style_rtl_base bash benches/logic.sh` on a `git archive` copy of commit 76e567c | 55 passed, 0 failed, 34 s wall | 55 passed, 0 failed, 44 s wall | passed: 157 full calibrations (N = 18, 20, 22; bands 0, 4 to 11, 15; two with a band step), 2 trim-only not compared |
 | `LOGIC_BUILD=build/style_rtl bash benches/logic.sh` on 76e567c with the house style's comment-only edits to `rtl/` and `tb/` | the same lines, 37 s wall | the same lines, 45 s wall | the same |
-| `OMP_NUM_THREADS=2 bash benches/logic.sh` on this change (G2, G3, G4; Runs, run NN) | 58 passed, 0 failed, 33 s wall | 58 passed, 0 failed, 35 s wall | passed: 161 full calibrations (N = 18, 20, 22; bands 0, 4 to 11, 15; two with a band step), 2 trim-only not compared |
+| `OMP_NUM_THREADS=2 bash benches/logic.sh` on this change (G2, G3, G4; Runs, run 41) | 58 passed, 0 failed, 33 s wall | 58 passed, 0 failed, 35 s wall | passed: 161 full calibrations (N = 18, 20, 22; bands 0, 4 to 11, 15; two with a band step), 2 trim-only not compared |
 
 The two runs printed the same lines but for their wall times. Figures of both: d4_search_trim worst code/aim 0.966 (M = 9) to 1.030 (M = 10), all 99 valid,
 no window counted again; band steps: slower 6 -> 7 (lock point 0.996 V), faster 7 -> 6 (0.774 V), at
@@ -421,7 +421,7 @@ We run `rtl/` through the stock OpenROAD flow for sky130hd in $FLOW_HOME as inst
   delay; the bench fails if no clock fcnt is named.
 
 Last run (this change, the flow built by `bash benches/flow.sh` on two threads, then `signoff sim
-signoff/pll.toml flow`; Runs, run NN; other agents' runs shared the machine):
+signoff/pll.toml flow`; Runs, run 41; other agents' runs shared the machine):
 
 | figure | slow (ss 100 C 1.60 V) | fast (ff -40 C 1.95 V) | row |
 |---|---|---|---|

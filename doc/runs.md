@@ -879,3 +879,323 @@ spread by 10 min between two runs an hour apart.
 | flow | 1 | 3.2 | 3.2 | 63.1 | 66.3 |
 | standby | 5 | 1.0 | 1.5 | 63.2 | 65.0 |
 | faults | 32 | 0.0 | 22.5 | 68.3 | 90.7 |
+
+## 35. The osc and duty benches' CPU cost (issue 19, part P5)
+
+Design runs, this session's 8-core machine shared with other sessions' runs. `signoff sim` of the new
+decks through `signoff/pll.toml`, of the old ones (`git show HEAD:benches/osc.sp`, `HEAD:benches/duty.sp`)
+as benches osc_old and duty_old of a scratch configuration that includes it; ngspice on one thread. CPU
+is user + system from `/usr/bin/time` around the command, with no other run of this session going.
+
+| bench, tt | old deck | new deck |
+|---|---|---|
+| osc: `signoff sim ... --corner tt -j 1` | 161.0 + 1.1 s | 72.0 + 0.8 s (75.1 + 0.8 s on a second run) |
+| duty: `signoff sim ... --corner tt --samples 2 -j 1` | 16.0 + 0.5 s | 11.3 + 0.5 s |
+| duty: one sample's ngspice run alone (tt sample 1) | 6.1 + 0.1 s (5.4 s an hour earlier) | 3.5 + 0.1 s |
+
+The duty command's remaining seconds are sign-off's own (the ring's extraction), once per command. The
+new duty run through `signoff/pll.toml` exits 1: the rows phase_b and duty_b (the second output, not
+built) find no lines; its duty row is met.
+
+osc (16 bands x 5 points in six transients, one power-up a chain of bands whose bits only turn on;
+Benches, osc; Failures, L21 and L22), at all five corners, two runs at a time:
+
+| corner | fmin GHz | fmax GHz | overlap % | step % | Kv/f min / max /V | Kv flat % | failed, not rising |
+|---|---|---|---|---|---|---|---|
+| tt | 0.6073 | 1.6930 | 66.05 | 7.395 | 0.236 / 0.361 | 10.8 | 0, 0 |
+| ss | 0.4474 | 1.2604 | 56.60 | 8.157 | 0.208 / 0.336 | 5.1 | 0, 0 |
+| ff | 0.8448 | 2.2580 | 73.78 | 6.609 | 0.251 / 0.361 | 13.7 | 0, 0 |
+| sf | 0.4509 | 1.6063 | 50.10 | 10.36 | 0.228 / 0.443 | 19.8 | 0, 0 |
+| fs | 0.7461 | 1.6163 | 70.70 | 5.444 | 0.167 / 0.251 | 7.5 | 0, 0 |
+
+- Against the datasheet (CI's run of 62b93c5): fmin, fmax, overlap and the step equal to its digits at
+  every corner. Kv/f min and max change with the segments (0.3 and 0.7 VDD are gone): tt 0.239 to 0.236,
+  ss 0.209 to 0.208, ff 0.246 to 0.251, sf 0.230 to 0.228, fs 0.160 to 0.167 (min); fs 0.256 to 0.251
+  (max), the rest unchanged to three digits. Kv flatness is now over the whole window's chord (tt 9.80 to
+  10.83, sf 19.29 to 19.85).
+- Against the old deck run here at tt and sf, at the same control voltages: the 80 tuning points within
+  -51 to +72 ppm (tt) and -15 to +25 ppm (sf); fmin, fmax within 1.2e-5 and 1.2e-4 GHz; overlap within
+  0.025 points; the ring's power within -0.30 to +0.33% (tt) and -0.65 to +0.25% (sf), vtoi's within
+  0.023%: power is now averaged over whole periods, not 13 ns.
+- Settles: a scratch copy of the deck with 40 ns after every change (ck written out and timed offline) at
+  all five corners; worst departure over the 80 points at the settles chosen: 25 ns from power-up 40 ppm
+  (ss), 10 ns after a band change 143 ppm (ss), 14 ns after a control step 202 ppm (fs); sf is the fastest
+  to settle (11 ppm at 16 ns after a step), ss and fs the slowest.
+- Not run: a band change in a running ring as the bench's form (Failures, L21: up to 0.6% low); the 3-point
+  form (about 44 s at tt by the time points, estimated, not run).
+
+duty (one transient: power-up, three readings, stop, both points; Benches, duty), at the five corners with
+`--samples 3` (15 runs) against the old deck on the same samples:
+
+| corner | old duty % | new duty % | old frequency off target | new frequency off target |
+|---|---|---|---|---|
+| tt | 50.029 to 50.967 | 49.996 to 50.958 | -0.36 to +0.04% | -0.33 to -0.22% |
+| ss | 50.056 to 51.408 | 50.053 to 51.431 | +0.36 to +1.83% | -0.06 to +1.51% |
+| ff | 49.138 to 50.130 | 49.145 to 50.068 | -1.48 to -0.31% | -0.99 to -0.33% |
+| sf | 48.651 to 50.130 | 48.681 to 50.137 | +0.40 to +1.80% | +0.16 to +1.40% |
+| fs | 50.389 to 51.130 | 50.389 to 51.140 | -0.80 to +0.08% | -0.81 to -0.18% |
+
+- Same band in all 30 points. Duty, new minus old: tt sample 1 -0.033 (1.1 GHz) and -0.004 (0.9 GHz), sf
+  sample 1 +0.030 and +0.027; worst of the 30 -0.084 (ff sample 1, 0.9 GHz). At tt sample 1: vctrl
+  0.8898 / 0.8929 V (old 0.8894 / 0.8929), ck duty 48.649 / 48.368% (48.637 / 48.366), clkbuf 1.254 /
+  1.024 mW (1.258 / 1.024), Kv/f read 0.330 /V (0.318: the old reading came 4 ns after the step). At sf
+  sample 1: vctrl 0.8887 / 0.7854 V (0.8886 / 0.7847), ck duty 50.503 / 48.971% (50.537 / 48.975), clkbuf
+  1.111 / 0.907 mW (1.108 / 0.908).
+- The 1.1 GHz point is now entered from band 8, so the bank's floating units run it 0.28% (tt) and 0.37%
+  (sf) slower than the old deck's power-up into it at the same band and vctrl (Failures, L21).
+- Settle before the 1.1 GHz window: tt sample 1 read 50.046, 49.998, 49.990% after 10, 20, 40 ns (the
+  deck's first schedule), sf sample 2 49.174 and 49.172% after 20 and 40 ns: 20 ns chosen.
+
+## 36. bias: the vforce buffer off and parked with force low (Design review, G1; issue 19)
+
+Design and sign-off runs on the working tree with the new `cells/bias.spice` (force port) and the new
+bench `benches/bias_force.sp` (bias, lpf, cp at code 25, vtoi; schematic). Not run: the loop and model
+benches, and every other bench on the new cell.
+- `signoff sim signoff/pll.toml bias_force --corner C`, C = tt, ss, ff, sf, fs, one at a time: the rows
+  vforce_pp_force_low met at all five (0.75, 0.63, 0.82, 1.19, 1.83 mV, at most 5), force_settle met at
+  tt, ss, ff, fs (0.79, 1.77, 0.023, 0.024 mV) and missed at sf (8.76 mV, at most 5: the filter's force
+  switches, Notes, bias). CPU 8.8, 8.7, 12.2, 8.8, 8.0 s a corner (user + sys). Every figure: Notes, bias.
+- Before: the same deck against the previous cell (`git show HEAD:cells/bias.spice`, an unused force port
+  added, in a scratch cell folder; `tools/dev-sim C benches/bias_force.sp`): vforce_pp 1119, 1149, 1127,
+  1081, 1249 mV (the limit cycle, about 112 MHz), force_settle 3.9, 14.2, 0.42, 24.5, 0.43 mV.
+- `tools/dev-sim tt benches/bias_dev.sp` (force tied to en): iref 19.98 uA, residuals 0.0002 and 0.003 mV,
+  static errors +0.39 / +4.07 / -2.85 mV, en low 2.55 nA, bias + code-0 pump 1.21 mW; CPU 5.1 s (5.4 before).
+- `tools/dev-sim tt benches/pump_stop.sp`: pump off 1.485 ns, 0.106 uA after 2 ns, guard charge 60.2 fC,
+  peak 119.0 uA (before: 1.485 ns, 0.105 uA, 60.3 fC, 119.1 uA); CPU 70.3 s (72.2 before).
+- `tools/dev-sim tt benches/cp_dev.sp` (force low on its 18 bias instances): every figure as before but
+  power_c32_mw 0.520 (0.828 before, the buffer now off); CPU 508 s (449 before: the x3 buffer's devices).
+
+## 37. One compatibility mode in every bench (Design review, G5; issue 19)
+
+`signoff sim signoff/pll.toml loop --corner tt --at mdiv=10` (the whole transistor run, the README's main
+job) on two copies of commit 9148eaf's cells, one after the other, this session's 8-core machine with two
+other sessions' design runs beside it (load 1 to 3): the benches as committed (their run folders' own
+.spiceinit, "No compatibility mode selected" in the model-bench and loop logs), and the benches with
+blocks.spice_init (sign-off's start-up file, `ngbehavior=hsa`, in every run folder). The ring's extraction
+from `signoff sim`.
+
+| figure | without the kit's mode | with it (G5 repaired) |
+|---|---|---|
+| lock_error_ppm | 48.4902 | 47.2018 |
+| lock_error_ps | 28.6737 | 27.8002 |
+| ref_spur_dbc | -61.5249 | -62.7676 |
+| power_mw | 5.9411 | 5.93515 |
+| phase_step_error_pct | 4.78005 | 4.76837 |
+| freq_step_error_pct | 9.44582 | 8.26951 |
+| CPU, user + system | 819.5 + 5.8 s | 823.8 + 3.1 s |
+| wall | 770.8 s | 775.7 s |
+
+- Without the mode the run gives the README's figures of CI's run 33 to every digit; with it every row
+  stays met, the largest moves are the frequency step's comparison (-1.2 points) and the spur (-1.2 dB).
+- The mode costs nothing on this deck (824 against 825 CPU s); the review's 1.5 times came from another
+  load. The whole run's 1208 CPU s of the review is 825 s here alone.
+- In the kit's mode the pump benches' operating points start with ngspice's gmin stepping, whose notes on
+  stderr cut printed lines in two (a pump current read as "5Note:"): blocks.ngspice now runs ngspice under
+  `stdbuf -oL`, as sign-off does (Failures, L24).
+
+## 38. The ring's points from power-up: 30 ns to settle, the edges of 26 ns timed (issue 19, P5)
+
+Scratch decks in build/lead/osct (not committed) through blocks.ngspice, the corner's dev header and the
+ring's extraction; vtoi + vco with the loop's ck load (blocks.osc_body).
+- One power-up (uic) a point, timed over 20 periods from 10 to 1000 ns (tt, band 0 at 0.5 V): 1.37892 GHz
+  from 10 ns, 1.38005 from 30, 60, 150, 300 and 600 ns, 1.37998 from 1000 ns. The same point started from
+  its operating point with a 20 fC kick: 1.36609 at 10 ns creeping to 1.37090 at 1000 ns: the band bank's
+  off units keep their plates where the operating point left them (Failures, L21), so the points stay
+  power-ups.
+- From power-up at sf (band 0 at 1.21 V; band 15 at 0.5 V; band 8 at 0.9 V), ss (band 0 at 1.21 V), tt and
+  fs (band 15 at 0.5 V, band 8 at 0.9 V): every reading from 30 ns is within 1e-5 of the 60 ns reading;
+  from 20 ns within 6e-5 (sf, band 0). Hence OSC_SETTLE = 30 ns.
+- The new point (every rising edge within 26 ns after 30 ns timed, at least 10 periods) against the old
+  (20 periods after 60 ns, to 105 ns), seven points each: tt within -34 to +27 ppm, sf within -29 to +34
+  ppm; the old point could not read sf's band 15 at 0.5 V (0.45 GHz: 21 edges do not fit before 105 ns).
+  CPU at sf for the seven points: 19.2 s against 33.1 s.
+- The model bench at tt (`signoff sim signoff/pll.toml model --corner tt`, G5 repaired, load 2 to 4):
+  275.1 CPU s with the old points, 248.8 s with the new ring points and the ISF's settle at 30 ns (the ring
+  search 97.3 to 60.4 s; isf 75.4 to 69.1 s, the other block benches 7 to 30% slower under the load);
+  figures: bw 2.3202 / 2.3348 / 2.3435 MHz became 2.3244 / 2.3261 / 2.3491, jitter 6.496 / 6.247 / 6.110
+  ps became 6.500 / 6.240 / 6.113 ps, cold start, relock, bands and codes unchanged.
+
+## 39. Runs at once: signoff's -j (issue 19, P5)
+
+build/lead/jtest/run.sh K (scratch, not committed): K copies at once of the whole loop deck cut to 60 ns
+(tt, M = 10, KLU, no bypass, the kit's mode; 26.0 s alone), each in its own folder on one thread; two other
+sessions' runs beside it (load about 1.5 before the test).
+
+| copies at once | wall of the batch (s) | CPU of a copy (s) | copies per alone-time |
+|---|---|---|---|
+| 1 | 26.1 | 26.0 | 1.00 |
+| 4 | 34.9 | 33.7 | 2.98 |
+| 8 | 45.6 | 36.1 | 4.56 |
+| 16 | 99.6 | 43.8 | 4.18 |
+
+Eight at once give the most runs a minute; sixteen (two a core, as CI ran since run 17) give fewer and
+each copy's CPU time grows by 1.7 against alone. CI's sign-off now runs `-j $(nproc)`.
+
+## 40. lpf: lvt force switches settle the filter in 0.4 us at every corner (Design review, G1 follow-up; issue 19)
+
+Design and sign-off runs on the working tree with the new force switches in `cells/lpf.spice` (lvt halves:
+nz 4 / 12 um, cpo 1 / 3 um, vctrl 0.42 / 1 um, PMOS at L 0.35; the filter's R and C unchanged) and the new
+project row vctrl_settle (bias_force.vctrl_settle_mv, at most 5 mV, every corner). Not run: the loop and
+model benches, and every other bench that holds the lpf.
+- `signoff sim signoff/pll.toml bias_force --corner C -j 1`, C = tt, ss, ff, sf, fs, two at a time (fs
+  alone): every row met. vforce_pp_force_low 0.75, 0.63, 0.82, 1.42, 2.02 mV; force_settle 0.012, 0.29,
+  0.019, 0.41, 0.0095 mV; vctrl_settle 0.012, 0.36, 0.0009, 0.33, 0.0011 mV (at most 5 each). Before,
+  the same command on the standard-Vt switches: force_settle 0.79, 1.77, 0.023, 8.76, 0.024 mV (sf
+  missed); vctrl_settle_mv (printed, no row) 2.92, 5.34, 0.045, 65.3, 0.012 mV. Other figures, after
+  (before): vforce_park_err_mv 2.54, 2.30, 2.09, -2.56, 4.34 (2.46, 1.40, 2.10, -2.22, 4.07);
+  vforce_ring_forcing_mv 0.006, 0.010, 0.004, 0.010, 0.011 (0.016, 0.038, 0.005, 0.157, 0.019);
+  iref_force_fall_pct 6.27, 4.89, 7.58, 7.88, 3.03 (6.48, 4.95, 7.46, 7.94, 2.95); iref_ua and the bias
+  power within 2% of before; switch_leak_na 0.0024, 0.044, 0.0027, 0.0021, 0.204 (0.0024, 0.029, 0.0028,
+  0.0021, 0.030); hold_droop_switch_mv 0.0009, 0.015, 0.0012, 0.0007, 0.088 (0.0009, 0.010, 0.0012,
+  0.0007, 0.013). Every figure: Notes, lpf.
+- CPU of one bias_force run at sf (user + sys): 8.7 s alone after; 9.7 s before and 13.3 s after with
+  another run beside it. `tools/dev-sim sf benches/bias_force.sp` alone: 8.0 s before, 8.5 s after.
+- benches/leak.py's pump_window ("sw", scratch script build/lpf/sw_leak.py, not committed, dev headers) at
+  the lock point: fs, code 31, 0.905 V: -41.5 pA (+27.1 before); tt, code 25, 0.839 V: 0.36 pA (0.36).
+  Over the window at fs the worst is -292 pA at 1.39 V (23 to 30 pA before).
+- The switches' capacitance with force low (scratch AC deck, tt and fs): cpo 1.86 to 2.04 fF, nz 7.3 to
+  8.0 fF, vctrl 0.71 to 0.76 fF (before 1.67 to 1.75, 6.5 to 6.8, 0.74 to 0.78 fF).
+- `tools/dev-sim tt benches/pump_stop.sp` (no lpf in that deck): pump off 1.485 ns, 0.106 uA after 2 ns,
+  guard charge 60.2 fC, peak 119.0 uA, as before; CPU 75.0 s (74.1 before, the two run side by side).
+- `python3 tools/check-cells.py`: 12 passed, 0 failed.
+
+## 41. The logic: fcnt at the ring's top, the ref clock gated in standby, the window's line first, the flow's CPU (Design review, G2, G3, G4; issue 19)
+
+On this session's 8-core machine, other agents' runs beside ours (at most two of our cores at a time).
+"Before" is commit 9148eaf's rtl/, flow/, benches/, tb/ and tests/ (`git archive` into build/), run the same
+hour. The logic, Clock domains (the fcnt counters, Standby), The flow's CPU and Power hold the detail.
+
+- `OMP_NUM_THREADS=2 bash benches/logic.sh`: verilator_failures = 0, icarus_failures = 0, 58 cases passed
+  in each simulator and the rule agreement (161 full calibrations); the same lines in both. CPU 92.8 s
+  (82.1 s before, 55 cases). `bash benches/logic.sh synth`: no warning, latch or multiple driver, 2797 cells.
+- The rule check on a log written with the old print order: rule_failures = 1 on the new case's
+  calibration (G4's false disagreement); with the new order, 0.
+- `tests/faults/logic_lock_flag_not_cleared.patch` on a copy: verilator_failures = 2, icarus_failures = 2
+  (both R1 cases).
+- `bash benches/flow.sh` on two threads (build, then the bench), then `signoff sim signoff/pll.toml flow`:
+  setup_slack_ns 0.175 (slow; clock fcnt at 3.540 ns 0.175, clock ref 0.527, the Gray buses' max delay
+  2.446), hold_slack_ns 0.046 (fast), drc_errors 0, lvs_errors 0 (2740 devices, 3112 nets), netlist_failures
+  0 (59 cases and netlist_matches_rtl), logic_locked_mw 3.3251, logic_standby_ua 2.5416 (tt). The whole
+  bench 332 s wall, 521 s CPU (before: 413 s, 681 s; flow and DRC 258 s and 428 s against 351 s and 600 s);
+  `signoff sim` on the built flow 55 s wall, 76 s CPU.
+- `tests/faults/flow_setup_long_path.patch` on a `cp -a` copy of this tree in build/: setup_slack_ns
+  -20.485 (slow, clock ref), hold 0.044, DRC 0, LVS 0, the lone miss of the netlist bench the fault's own
+  rdata bit; 411 s wall, 629 s CPU on two threads (before: -20.012 ns, 428 s, 719 s).
+- `signoff sim signoff/pll.toml standby --corner C` (the deck, then benches/standby_logic.sh on the built
+  flow): standby_ua = analog (reference running) + logic:
+
+| corner | Liberty | standby_analog_ua | logic_standby_ua | standby_ua | row |
+|---|---|---|---|---|---|
+| tt | tt_025C_1v80 | 6.976 | 2.542 | 9.518 | standby_current_tt (at most 10): met |
+| ff | ff_n40C_1v95 | 7.036 | 2.743 | 9.779 | standby_current_leaky (at most 50): met |
+| fs | ff_100C_1v95 | 36.213 | 20.761 | 56.974 | standby_current_leaky (at most 50): missed |
+| ss | ss_100C_1v60 | 7.694 | 13.768 | 21.462 | (standby_clk_out only) |
+| sf | ss_n40C_1v76 | 6.880 | 2.420 | 9.300 | (standby_clk_out only) |
+
+  clk_out at most 0.1 mV at every corner. CPU at tt 14.6 s, of it the post 2.0 s (the deck alone before).
+- `tests/faults/clkbuf_header_on_en.patch` on a copy with the built flow: standby_ua 161.44 uA at tt
+  (standby_current_tt missed, the fault caught; analog 158.89).
+- After comment-only edits to rtl/ and flow/ (which the build's digest covers), the flow built again
+  (`bash benches/flow.sh build`: 306 s wall, 493 s CPU; flow and DRC by the logs 283 s and 469 s, other
+  runs beside it) and `signoff sim signoff/pll.toml flow` printed the same figures to the digit, standby at
+  tt the same 9.5176 uA.
+- The logic bench's 55 earlier cases printed the lines of commit 9148eaf's run unchanged.
+- Not run: the datasheet generator (it reads a whole sign-off run's folder); CI; the model bench (the
+  windows and timeouts of rtl/pll_pkg.sv did not change).
+
+## 42. vtoi's copy cut in standby; the osc bench back to seven points a band (issue 19)
+
+Design and `signoff sim` runs on the working tree after runs 36, 40 and 41, the machine shared with CI's
+rehearsal only where said.
+- The standby bench with each block's supply on its own source (a scratch copy of top/pll.spice through
+  `tools/dev-sim fs`, the ring's schematic), reference stopped: pfd 2.13, clkbuf 2.16, divider 2.00, bias
+  1.43, vco 0.39, refbuf 0.22, cp 0.14 uA, lpf 0.03 nA, and vtoi 20.08 uA; 28.55 uA in all, 36.22 uA with
+  the reference running. An op of vtoi alone with en low and vctrl at 0.9 V (fs): XMPm, the lvt copy, 20.08
+  uA at Vds 1.83 V into the clamped nbias. With XMsw (nfet 8/0.15, m = 4) in the copy's drain: 5 nA at fs;
+  with en high the nbias current 170.21 against 170.90 uA at tt (-0.41%), 145.89 against 146.28 uA at sf;
+  XMsw at 2/0.15 and 4/0.15 gave -2.0% and -0.9% (not kept). Failures, F20; Notes, vtoi.
+- `signoff sim signoff/pll.toml standby --corner fs`: standby_analog_ua 16.11, logic_standby_ua 20.76,
+  standby_ua 36.87 uA (at most 50; 56.97 before the cut, run 41); at tt 6.95 + 2.54 = 9.49 uA (at most 10).
+- `signoff sim signoff/pll.toml osc --corner tt` in five points a band on the new vtoi: fmin 0.605892,
+  fmax 1.69036 GHz, overlap 65.97% (0.6073, 1.6930, 66.05% before the cut); the logic bench on the tuning
+  table generated from it: d4_band_step_faster missed in both simulators (Failures, L25). With seven points
+  a band (0.3 and 0.7 VDD back): fmin 0.605898, fmax 1.69037 GHz, overlap 65.97%, osc_failed_points 0, not
+  rising 0, 89.8 CPU s; tests/cases/osc_tt.svh generated from it (OSC_NV 7, OSC_MID 3) and `bash
+  benches/logic.sh`: 0 failures in Verilator and Icarus.
+
+## 43. Each bench's CPU alone, and CI's sum (issue 19, P5)
+
+`/usr/bin/time` around `signoff sim signoff/pll.toml BENCH --corner tt` (user + system of it and every
+child), one at a time on commit d126377's benches and cells, nothing else of this session running (the
+flow's figures: run 41, the same way; the ring's sign-off: `signoff run -j 3 signoff/vco.toml`). The
+count is how many times CI runs the bench (`make test`): the spec check's corners, M points and samples,
+then each fault's rerun of its row at its row's corners (Sign-off's faults).
+
+| bench | CPU alone at one corner | runs in CI | CPU in CI (min) |
+|---|---|---|---|
+| loop, whole run (tt, M = 10) | 831.9 s | 1 | 13.9 |
+| loop, two-run point (tt, M = 9) | 275.3 s | 14 | 64.2 |
+| model (tt, a jitter corner: the upper of the corners) | 232.9 s | 5, and 10 for the faults model_trim_half and pump_up_strong | 58.2 |
+| osc (tt) | 89.8 s | 5 | 7.5 |
+| duty (tt, 2 samples: 12.6 s; one sample's run 3.6 s, the rest the ring's extraction once) | 3.6 s a sample | 150 samples, 5 extractions | 9.5 |
+| standby with the logic's post script (tt) | 14.2 s | 5, and 1 for clkbuf_header_on_en | 1.4 |
+| bias_force (tt) | 13.2 s | 5 | 1.1 |
+| logic bench, Verilator and Icarus | 93 s | 1, and 2 for the lock-flag faults | 4.7 |
+| the logic's flow: early build and DRC, then the flow bench (timing, LVS, power, netlist bench) | 521 s | 1 | 8.7 |
+| the flow's setup fault (320 NAND2), a whole flow in a copy | 629 s | 1 | 10.5 |
+| the drawn ring's sign-off (DRC, LVS, extraction, band_high, its via fault) | 40.7 s | 1 | 0.7 |
+| ci-test's checks: schematics, the model's tests, synthesis, layout (timed with CI's rehearsal running) | 5.7 s | 1 | 0.1 |
+| sum, without the datasheet's generator (not timed alone) | | | 180.5 |
+
+- Against the budget of 240 CPU minutes: 180.5 alone. Under CI's own load each run costs more CPU (run 39:
+  eight runs at once, 1.39 times alone), so CI's printed `ci cpu time` is expected near 1.3 times the sum.
+- Where the two-run point goes (CPU s, its own print): settling run 98.8, ten cycles 84.2 and their
+  first run 20.6, the ring where the rule looks 28.5, charge sweep 18.7, divider release 10.0, pump and
+  leakage 8.9, the model's Python the rest. The model bench at tt: ISF 62.9, the ring 54.9, divider
+  release 28.5, pump and leakage 19.4, charge 16.3, guard 13.4, noise benches 4.5, Python about 30.
+
+## 44. CI on a clean clone of commit eddb5f5 (issue 19)
+
+`HOME=/tmp/ci-home-empty CI=true bash .ci/run` on a clean clone of commit eddb5f5 with the shared folder
+beside it, started 23:01 on this session's 8-core machine with nothing else running: `ci wall time: 1537
+s` (25.6 min), `ci cpu time: 11118 s (user 10953 s, system 165 s)` (185.3 min), exit 0, "ci-test: open,
+every failure is on signoff/pending (not signed off)".
+
+- pll: **SIGNOFF OPEN**: spec 29 of 31 items in 1056 s (17.6 min); the two open are the second output's
+  rows phase_b and duty_b, copied with the locked limits and not built (signoff/pending); lock passed;
+  faults 6 of 6 caught in 469 s:
+
+| fault | caught by | figure |
+|---|---|---|
+| clkbuf_header_on_en | standby_current_tt | 161.41 uA (at most 10) |
+| logic_lock_flag_not_cleared (Icarus, Verilator) | logic_icarus, logic_verilator | 2 and 2 failing cases |
+| model_trim_half | loop_bw | 1.0685 to 1.2373 MHz, 15 of 15 outside |
+| pump_up_strong | pump_match | 6.699 to 9.373%, 15 of 15 outside |
+| flow_setup_long_path (320 NAND2) | flow_setup | -20.485 ns |
+
+- vco: **SIGNOFF PASS** (DRC, LVS, extraction, band_high, its via fault).
+- The logic's early build beside the benches (2 threads): flow 491 s, DRC 51 s wall; the flow bench:
+  setup 0.175 ns, hold 0.046 ns, DRC 0, LVS 0, netlist 0 failing cases.
+- Every row of the specification built is met at every corner and M; the figures are in the README's
+  results and the datasheet, both generated from this run (the datasheet's generator: 169 row lines met,
+  5 missed, all five the stretch row warm_start, 15 with no figure, the second output's rows). Among them:
+  power 5.628 mW (the transistor loop; with the logic's 3.33 mW from its power report, 8.95 mW), standby
+  9.494 uA at tt, 9.775 at ff, 36.87 at fs (logic included), spur -56.6 to -77.2 dBc, the frequency step's
+  comparison 4.26 to 8.64%, the phase step's 2.71 to 5.36%, bias_force's rows 0.0009 to 2.0 mV.
+- From tools/bench-times.py:
+
+| bench | runs | shortest (min) | longest (min) | first start (min) | last end (min) |
+|---|---|---|---|---|---|
+| osc | 5 | 2.9 | 3.4 | 0.0 | 3.4 |
+| model | 5 | 2.2 | 2.9 | 0.0 | 5.0 |
+| loop | 15 | 4.4 | 14.6 | 2.9 | 17.5 |
+| duty | 150 | 0.1 | 0.1 | 14.6 | 16.6 |
+| logic | 1 | 0.9 | 0.9 | 16.5 | 17.4 |
+| flow | 1 | 1.1 | 1.1 | 16.5 | 17.6 |
+| standby | 10 | 0.0 | 0.3 | 16.5 | 17.0 |
+| bias_force | 5 | 0.1 | 0.3 | 16.8 | 17.1 |
+| faults | 33 | 0.0 | 7.8 | 17.6 | 25.4 |
+
+- Against the budgets: 25.6 min of wall on 8 cores (at most 45, the aim 30), 185.3 CPU minutes under its
+  own load (at most 240; the table of run 43 sums to 180.5 alone). Against run 33 (80.8 min, the last
+  landing's figures 68.8 min): one whole loop run instead of five, and one job a core instead of two.

@@ -111,9 +111,9 @@ cells bias_dev ran at ss and ff and at four crossings of the specification's ran
 - Standby: the en-low row is the first cut's bias with its pump. The bias cell alone draws 0.79 uA at fs
   with en low (scratch op deck on the current cells); the pump's standby is in Notes, cp.
 - The bias + cp power at code 32 is in Notes, cp: 0.83 mW at tt before the force port; cp_dev now holds
-  force low, so 0.52 mW at tt with the buffer off (Runs, run NN, bias); its other figures did not move.
+  force low, so 0.52 mW at tt with the buffer off (Runs, run 36); its other figures did not move.
 - The table above is the cell before the force port (Design review, G1). bias_dev now ties force to en
-  (the buffer on whenever enabled). On the current cell at tt only (Runs, run NN, bias): iref 19.98 uA,
+  (the buffer on whenever enabled). On the current cell at tt only (Runs, run 36): iref 19.98 uA,
   residuals 0.0002 and 0.003 mV, static errors +0.4 / +4.1 / -2.9 mV, en low 2.55 nA (was 2.44), bias +
   code-0 pump 1.21 mW while forcing (was 0.71: the x3 buffer).
 
@@ -134,7 +134,7 @@ the level it forced; sel is vmid before the first rise, as the logic leaves it i
 - Switch leakage: a second lpf with force low, its nodes held at 0.5 V and VDD - 0.5 V, vforce at the
   parked level; hold droop = that leakage x 20 us over C1 + C2 (an .ac at 1 kHz).
 
-Signoff sim at the five corners (Runs, run NN, bias), each 8.0 to 12.2 s of CPU:
+Signoff sim at the five corners (Runs, run 36), each 8.0 to 12.2 s of CPU:
 
 | figure (bias_force) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
@@ -152,7 +152,7 @@ Signoff sim at the five corners (Runs, run NN, bias), each 8.0 to 12.2 s of CPU:
 | hold droop over 20 us from it, mV | 0.0009 | 0.010 | 0.0012 | 0.0007 | 0.013 |
 
 The same bench on the cell before the change (`git show HEAD:cells/bias.spice` in a scratch copy, an unused
-force port added; `tools/dev-sim`, Runs, run NN, bias): vforce_pp 1081 to 1249 mV at the five corners (the
+force port added; `tools/dev-sim`, Runs, run 36): vforce_pp 1081 to 1249 mV at the five corners (the
 limit cycle, set off by the first kick and running through every force-low spell), park error -22 to +44
 mV (the cycle's mean), force_settle 3.9 / 14.2 / 0.42 / 24.5 / 0.43 mV and vctrl 7.1 / 16.1 / 0.50 / 111 /
 0.46 mV (tt, ss, ff, sf, fs), bias power 0.45 mW at tt both forcing and with force low.
@@ -174,7 +174,7 @@ mV (the cycle's mean), force_settle 3.9 / 14.2 / 0.42 / 24.5 / 0.43 mV and vctrl
   open (Notes, lpf). The cell before the change missed this row too (24.5 mV at sf, 14.2 at ss).
   The filter's change is now made (lvt switches, the PMOS halves wider: Notes, lpf): with it force_settle is
   0.012 / 0.29 / 0.019 / 0.41 / 0.0095 mV and vctrl 0.012 / 0.36 / 0.0009 / 0.33 / 0.0011 mV (tt, ss, ff,
-  sf, fs), every row of the bench met (Runs, run NN, lpf); the table above is the bias cell on the old
+  sf, fs), every row of the bench met (Runs, run 40); the table above is the bias cell on the old
   switches.
 - Force falling at vlo or vhi happens only when the loop does not close next (an aborted calibration,
   standby, a lost reference); the logic closes the loop from vmid (CLOSE), where the excursion is 2.1 to

@@ -64,7 +64,7 @@ settling: while vforce slews, each switch's source is on vforce's side at the ta
 - Force switches' off current, standard-Vt switches: 24 to 30 pA at fs (Design review, C9). With the held
   pump, under 1 pA at tt and about 20 pA at ss and fs as the model bench uses it (Notes, model: The model
   bench, Results). The hold budget is 26 nA (Notes, cp: Hold leakage).
-- Force settling with the lvt switches (Runs, run NN, lpf; `signoff sim signoff/pll.toml bias_force
+- Force settling with the lvt switches (Runs, run 40; `signoff sim signoff/pll.toml bias_force
   --corner C`), 0.4 us after force rises from the buffer's off state, worst tap, against the static forced
   level (rows force_settle and vctrl_settle, at most 5 mV):
 

@@ -111,7 +111,7 @@ loop bench finds them).
   nodes brought out as ports; 32 charge kicks of 2 fC on n1, one every 2 + 1/32 periods, so they fall at
   phases spread over the period; two transients in one deck (kicks at amplitude 0 with the same
   breakpoints, then on), from power-up with 30 ns to settle (blocks.OSC_SETTLE: the ring's frequency is within
-  1e-5 of its 60 ns value by 30 ns at tt, ss, sf and fs; Runs, run 35), trap, 200 steps a ring cycle, KLU. The change of the delay between the two runs' rising n1
+  1e-5 of its 60 ns value by 30 ns at tt, ss, sf and fs; Runs, run 38), trap, 200 steps a ring cycle, KLU. The change of the delay between the two runs' rising n1
   crossings across each kick is its phase shift. At tt: 1 fC and 2 fC kicks, 20 or 32 kicks, and 2 or 3
   periods between kicks give Gamma_rms / qmax within 0.5%. We split the conducting side at n3's measured
   VDD/2 crossings on a fine periodic interpolation of g: the per-side dc terms then move 2 to 4% between

@@ -85,6 +85,6 @@ opens, nm floats up to VDD and the copy's Vds collapses: vtoi draws 5 nA at fs w
 held at 0.9 V; 20.08 uA before), and the standby bench at fs reads 16.11 uA analog, 36.87 uA with the
 logic. Running, its Vds of a few mV leaves the copy 0.41% short at tt (nbias current 170.21 against
 170.90 uA at vctrl 0.9 V), 0.26% at sf; the ring's fmin and fmax at tt moved 0.6073 to 0.6059 and 1.6930
-to 1.6904 GHz (Runs, run NN, vtoi).
+to 1.6904 GHz (Runs, run 42).
 
 Design failures of this block: Failures, Oscillator (F2, F8, F9, F11, F14).
