@@ -90,97 +90,97 @@ Figures of `signoff run signoff/pll.toml (make test in .ci/run, clean clone of c
 | warm_start | ff | M = 9, 10, 11: 3.98, 3.46, 2.84 (3 values) | us | max 3 | missed 2 of 3 (stretch) | model |
 | warm_start | sf | M = 9, 10, 11: 4.14, 3.1, 3.22 (3 values) | us | max 3 | missed 3 of 3 (stretch) | model |
 | warm_start | fs | M = 9, 10, 11: 3.52, 3.54, 3.12 (3 values) | us | max 3 | missed 3 of 3 (stretch) | model |
-| lock_ppm | tt mdiv=9 | 32.3 | ppm | max 100 | met | schematic, vco extracted (run form not found) |
-| lock_ppm | tt mdiv=10 | 49.2 | ppm | max 100 | met | schematic, vco extracted (run form not found) |
-| lock_ppm | tt mdiv=11 | 25.31 | ppm | max 100 | met | schematic, vco extracted (run form not found) |
-| lock_ppm | ss mdiv=9 | 46.53 | ppm | max 100 | met | schematic, vco extracted (run form not found) |
-| lock_ppm | ss mdiv=10 | 40.78 | ppm | max 100 | met | schematic, vco extracted (run form not found) |
-| lock_ppm | ss mdiv=11 | 35.29 | ppm | max 100 | met | schematic, vco extracted (run form not found) |
-| lock_ppm | ff mdiv=9 | 25.42 | ppm | max 100 | met | schematic, vco extracted (run form not found) |
-| lock_ppm | ff mdiv=10 | 25.67 | ppm | max 100 | met | schematic, vco extracted (run form not found) |
-| lock_ppm | ff mdiv=11 | 23.12 | ppm | max 100 | met | schematic, vco extracted (run form not found) |
-| lock_ppm | sf mdiv=9 | 18.64 | ppm | max 100 | met | schematic, vco extracted (run form not found) |
-| lock_ppm | sf mdiv=10 | 21.99 | ppm | max 100 | met | schematic, vco extracted (run form not found) |
-| lock_ppm | sf mdiv=11 | 21.29 | ppm | max 100 | met | schematic, vco extracted (run form not found) |
-| lock_ppm | fs mdiv=9 | 42.44 | ppm | max 100 | met | schematic, vco extracted (run form not found) |
-| lock_ppm | fs mdiv=10 | 39.32 | ppm | max 100 | met | schematic, vco extracted (run form not found) |
-| lock_ppm | fs mdiv=11 | 32.34 | ppm | max 100 | met | schematic, vco extracted (run form not found) |
-| lock_ps | tt mdiv=9 | 40.77 | ps | max 100 | met | schematic, vco extracted (run form not found) |
-| lock_ps | tt mdiv=10 | 28.34 | ps | max 100 | met | schematic, vco extracted (run form not found) |
-| lock_ps | tt mdiv=11 | 35.93 | ps | max 100 | met | schematic, vco extracted (run form not found) |
-| lock_ps | ss mdiv=9 | 67.51 | ps | max 100 | met | schematic, vco extracted (run form not found) |
-| lock_ps | ss mdiv=10 | 72.32 | ps | max 100 | met | schematic, vco extracted (run form not found) |
-| lock_ps | ss mdiv=11 | 61.44 | ps | max 100 | met | schematic, vco extracted (run form not found) |
-| lock_ps | ff mdiv=9 | 57.92 | ps | max 100 | met | schematic, vco extracted (run form not found) |
-| lock_ps | ff mdiv=10 | 19.29 | ps | max 100 | met | schematic, vco extracted (run form not found) |
-| lock_ps | ff mdiv=11 | 20.49 | ps | max 100 | met | schematic, vco extracted (run form not found) |
-| lock_ps | sf mdiv=9 | 36.52 | ps | max 100 | met | schematic, vco extracted (run form not found) |
-| lock_ps | sf mdiv=10 | 31.13 | ps | max 100 | met | schematic, vco extracted (run form not found) |
-| lock_ps | sf mdiv=11 | 30.37 | ps | max 100 | met | schematic, vco extracted (run form not found) |
-| lock_ps | fs mdiv=9 | 25.53 | ps | max 100 | met | schematic, vco extracted (run form not found) |
-| lock_ps | fs mdiv=10 | 22.38 | ps | max 100 | met | schematic, vco extracted (run form not found) |
-| lock_ps | fs mdiv=11 | 22.32 | ps | max 100 | met | schematic, vco extracted (run form not found) |
-| ref_spur | tt mdiv=9 | -70.29 | dBc | max -32 | met | schematic, vco extracted (run form not found) |
-| ref_spur | tt mdiv=10 | -62.53 | dBc | max -32 | met | schematic, vco extracted (run form not found) |
-| ref_spur | tt mdiv=11 | -65.69 | dBc | max -32 | met | schematic, vco extracted (run form not found) |
-| ref_spur | ss mdiv=9 | -62.21 | dBc | max -32 | met | schematic, vco extracted (run form not found) |
-| ref_spur | ss mdiv=10 | -58.05 | dBc | max -32 | met | schematic, vco extracted (run form not found) |
-| ref_spur | ss mdiv=11 | -56.62 | dBc | max -32 | met | schematic, vco extracted (run form not found) |
-| ref_spur | ff mdiv=9 | -77.16 | dBc | max -32 | met | schematic, vco extracted (run form not found) |
-| ref_spur | ff mdiv=10 | -65.23 | dBc | max -32 | met | schematic, vco extracted (run form not found) |
-| ref_spur | ff mdiv=11 | -62.54 | dBc | max -32 | met | schematic, vco extracted (run form not found) |
-| ref_spur | sf mdiv=9 | -65.29 | dBc | max -32 | met | schematic, vco extracted (run form not found) |
-| ref_spur | sf mdiv=10 | -60.14 | dBc | max -32 | met | schematic, vco extracted (run form not found) |
-| ref_spur | sf mdiv=11 | -60.62 | dBc | max -32 | met | schematic, vco extracted (run form not found) |
-| ref_spur | fs mdiv=9 | -68.7 | dBc | max -32 | met | schematic, vco extracted (run form not found) |
-| ref_spur | fs mdiv=10 | -68.85 | dBc | max -32 | met | schematic, vco extracted (run form not found) |
-| ref_spur | fs mdiv=11 | -67.44 | dBc | max -32 | met | schematic, vco extracted (run form not found) |
-| ref_spur_stretch | tt mdiv=9 | -70.29 | dBc | max -35 | met (stretch) | schematic, vco extracted (run form not found) |
-| ref_spur_stretch | tt mdiv=10 | -62.53 | dBc | max -35 | met (stretch) | schematic, vco extracted (run form not found) |
-| ref_spur_stretch | tt mdiv=11 | -65.69 | dBc | max -35 | met (stretch) | schematic, vco extracted (run form not found) |
-| ref_spur_stretch | ss mdiv=9 | -62.21 | dBc | max -35 | met (stretch) | schematic, vco extracted (run form not found) |
-| ref_spur_stretch | ss mdiv=10 | -58.05 | dBc | max -35 | met (stretch) | schematic, vco extracted (run form not found) |
-| ref_spur_stretch | ss mdiv=11 | -56.62 | dBc | max -35 | met (stretch) | schematic, vco extracted (run form not found) |
-| ref_spur_stretch | ff mdiv=9 | -77.16 | dBc | max -35 | met (stretch) | schematic, vco extracted (run form not found) |
-| ref_spur_stretch | ff mdiv=10 | -65.23 | dBc | max -35 | met (stretch) | schematic, vco extracted (run form not found) |
-| ref_spur_stretch | ff mdiv=11 | -62.54 | dBc | max -35 | met (stretch) | schematic, vco extracted (run form not found) |
-| ref_spur_stretch | sf mdiv=9 | -65.29 | dBc | max -35 | met (stretch) | schematic, vco extracted (run form not found) |
-| ref_spur_stretch | sf mdiv=10 | -60.14 | dBc | max -35 | met (stretch) | schematic, vco extracted (run form not found) |
-| ref_spur_stretch | sf mdiv=11 | -60.62 | dBc | max -35 | met (stretch) | schematic, vco extracted (run form not found) |
-| ref_spur_stretch | fs mdiv=9 | -68.7 | dBc | max -35 | met (stretch) | schematic, vco extracted (run form not found) |
-| ref_spur_stretch | fs mdiv=10 | -68.85 | dBc | max -35 | met (stretch) | schematic, vco extracted (run form not found) |
-| ref_spur_stretch | fs mdiv=11 | -67.44 | dBc | max -35 | met (stretch) | schematic, vco extracted (run form not found) |
-| power | tt mdiv=10 | 5.628 | mW | max 14 | met | schematic, vco extracted (run form not found) |
-| model_phase_step | tt mdiv=9 | 3.072 | % | max 20 | met | schematic, vco extracted (run form not found) |
-| model_phase_step | tt mdiv=10 | 5.362 | % | max 20 | met | schematic, vco extracted (run form not found) |
-| model_phase_step | tt mdiv=11 | 3.259 | % | max 20 | met | schematic, vco extracted (run form not found) |
-| model_phase_step | ss mdiv=9 | 3.571 | % | max 20 | met | schematic, vco extracted (run form not found) |
-| model_phase_step | ss mdiv=10 | 2.707 | % | max 20 | met | schematic, vco extracted (run form not found) |
-| model_phase_step | ss mdiv=11 | 2.988 | % | max 20 | met | schematic, vco extracted (run form not found) |
-| model_phase_step | ff mdiv=9 | 4.765 | % | max 20 | met | schematic, vco extracted (run form not found) |
-| model_phase_step | ff mdiv=10 | 3.9 | % | max 20 | met | schematic, vco extracted (run form not found) |
-| model_phase_step | ff mdiv=11 | 4.308 | % | max 20 | met | schematic, vco extracted (run form not found) |
-| model_phase_step | sf mdiv=9 | 4.063 | % | max 20 | met | schematic, vco extracted (run form not found) |
-| model_phase_step | sf mdiv=10 | 3.03 | % | max 20 | met | schematic, vco extracted (run form not found) |
-| model_phase_step | sf mdiv=11 | 2.857 | % | max 20 | met | schematic, vco extracted (run form not found) |
-| model_phase_step | fs mdiv=9 | 4.475 | % | max 20 | met | schematic, vco extracted (run form not found) |
-| model_phase_step | fs mdiv=10 | 4.283 | % | max 20 | met | schematic, vco extracted (run form not found) |
-| model_phase_step | fs mdiv=11 | 4.365 | % | max 20 | met | schematic, vco extracted (run form not found) |
-| model_freq_step | tt mdiv=9 | 6.565 | % | max 20 | met | schematic, vco extracted (run form not found) |
-| model_freq_step | tt mdiv=10 | 7.465 | % | max 20 | met | schematic, vco extracted (run form not found) |
-| model_freq_step | tt mdiv=11 | 6.445 | % | max 20 | met | schematic, vco extracted (run form not found) |
-| model_freq_step | ss mdiv=9 | 5.732 | % | max 20 | met | schematic, vco extracted (run form not found) |
-| model_freq_step | ss mdiv=10 | 7.301 | % | max 20 | met | schematic, vco extracted (run form not found) |
-| model_freq_step | ss mdiv=11 | 6.385 | % | max 20 | met | schematic, vco extracted (run form not found) |
-| model_freq_step | ff mdiv=9 | 5.058 | % | max 20 | met | schematic, vco extracted (run form not found) |
-| model_freq_step | ff mdiv=10 | 7.558 | % | max 20 | met | schematic, vco extracted (run form not found) |
-| model_freq_step | ff mdiv=11 | 8.642 | % | max 20 | met | schematic, vco extracted (run form not found) |
-| model_freq_step | sf mdiv=9 | 5.201 | % | max 20 | met | schematic, vco extracted (run form not found) |
-| model_freq_step | sf mdiv=10 | 4.42 | % | max 20 | met | schematic, vco extracted (run form not found) |
-| model_freq_step | sf mdiv=11 | 4.258 | % | max 20 | met | schematic, vco extracted (run form not found) |
-| model_freq_step | fs mdiv=9 | 5.83 | % | max 20 | met | schematic, vco extracted (run form not found) |
-| model_freq_step | fs mdiv=10 | 6.102 | % | max 20 | met | schematic, vco extracted (run form not found) |
-| model_freq_step | fs mdiv=11 | 6.472 | % | max 20 | met | schematic, vco extracted (run form not found) |
+| lock_ppm | tt mdiv=9 | 32.3 | ppm | max 100 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ppm | tt mdiv=10 | 49.2 | ppm | max 100 | met | whole transistor run, schematic, vco extracted |
+| lock_ppm | tt mdiv=11 | 25.31 | ppm | max 100 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ppm | ss mdiv=9 | 46.53 | ppm | max 100 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ppm | ss mdiv=10 | 40.78 | ppm | max 100 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ppm | ss mdiv=11 | 35.29 | ppm | max 100 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ppm | ff mdiv=9 | 25.42 | ppm | max 100 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ppm | ff mdiv=10 | 25.67 | ppm | max 100 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ppm | ff mdiv=11 | 23.12 | ppm | max 100 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ppm | sf mdiv=9 | 18.64 | ppm | max 100 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ppm | sf mdiv=10 | 21.99 | ppm | max 100 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ppm | sf mdiv=11 | 21.29 | ppm | max 100 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ppm | fs mdiv=9 | 42.44 | ppm | max 100 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ppm | fs mdiv=10 | 39.32 | ppm | max 100 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ppm | fs mdiv=11 | 32.34 | ppm | max 100 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ps | tt mdiv=9 | 40.77 | ps | max 100 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ps | tt mdiv=10 | 28.34 | ps | max 100 | met | whole transistor run, schematic, vco extracted |
+| lock_ps | tt mdiv=11 | 35.93 | ps | max 100 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ps | ss mdiv=9 | 67.51 | ps | max 100 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ps | ss mdiv=10 | 72.32 | ps | max 100 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ps | ss mdiv=11 | 61.44 | ps | max 100 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ps | ff mdiv=9 | 57.92 | ps | max 100 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ps | ff mdiv=10 | 19.29 | ps | max 100 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ps | ff mdiv=11 | 20.49 | ps | max 100 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ps | sf mdiv=9 | 36.52 | ps | max 100 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ps | sf mdiv=10 | 31.13 | ps | max 100 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ps | sf mdiv=11 | 30.37 | ps | max 100 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ps | fs mdiv=9 | 25.53 | ps | max 100 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ps | fs mdiv=10 | 22.38 | ps | max 100 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| lock_ps | fs mdiv=11 | 22.32 | ps | max 100 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin |
+| ref_spur | tt mdiv=9 | -70.29 | dBc | max -32 | met | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur | tt mdiv=10 | -62.53 | dBc | max -32 | met | whole transistor run, schematic, vco extracted |
+| ref_spur | tt mdiv=11 | -65.69 | dBc | max -32 | met | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur | ss mdiv=9 | -62.21 | dBc | max -32 | met | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur | ss mdiv=10 | -58.05 | dBc | max -32 | met | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur | ss mdiv=11 | -56.62 | dBc | max -32 | met | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur | ff mdiv=9 | -77.16 | dBc | max -32 | met | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur | ff mdiv=10 | -65.23 | dBc | max -32 | met | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur | ff mdiv=11 | -62.54 | dBc | max -32 | met | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur | sf mdiv=9 | -65.29 | dBc | max -32 | met | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur | sf mdiv=10 | -60.14 | dBc | max -32 | met | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur | sf mdiv=11 | -60.62 | dBc | max -32 | met | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur | fs mdiv=9 | -68.7 | dBc | max -32 | met | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur | fs mdiv=10 | -68.85 | dBc | max -32 | met | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur | fs mdiv=11 | -67.44 | dBc | max -32 | met | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur_stretch | tt mdiv=9 | -70.29 | dBc | max -35 | met (stretch) | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur_stretch | tt mdiv=10 | -62.53 | dBc | max -35 | met (stretch) | whole transistor run, schematic, vco extracted |
+| ref_spur_stretch | tt mdiv=11 | -65.69 | dBc | max -35 | met (stretch) | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur_stretch | ss mdiv=9 | -62.21 | dBc | max -35 | met (stretch) | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur_stretch | ss mdiv=10 | -58.05 | dBc | max -35 | met (stretch) | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur_stretch | ss mdiv=11 | -56.62 | dBc | max -35 | met (stretch) | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur_stretch | ff mdiv=9 | -77.16 | dBc | max -35 | met (stretch) | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur_stretch | ff mdiv=10 | -65.23 | dBc | max -35 | met (stretch) | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur_stretch | ff mdiv=11 | -62.54 | dBc | max -35 | met (stretch) | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur_stretch | sf mdiv=9 | -65.29 | dBc | max -35 | met (stretch) | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur_stretch | sf mdiv=10 | -60.14 | dBc | max -35 | met (stretch) | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur_stretch | sf mdiv=11 | -60.62 | dBc | max -35 | met (stretch) | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur_stretch | fs mdiv=9 | -68.7 | dBc | max -35 | met (stretch) | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur_stretch | fs mdiv=10 | -68.85 | dBc | max -35 | met (stretch) | ten-cycle transistor run, schematic, vco extracted |
+| ref_spur_stretch | fs mdiv=11 | -67.44 | dBc | max -35 | met (stretch) | ten-cycle transistor run, schematic, vco extracted |
+| power | tt mdiv=10 | 5.628 | mW | max 14 | met | whole transistor run, schematic, vco extracted |
+| model_phase_step | tt mdiv=9 | 3.072 | % | max 20 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_phase_step | tt mdiv=10 | 5.362 | % | max 20 | met | whole transistor run, schematic, vco extracted against model |
+| model_phase_step | tt mdiv=11 | 3.259 | % | max 20 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_phase_step | ss mdiv=9 | 3.571 | % | max 20 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_phase_step | ss mdiv=10 | 2.707 | % | max 20 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_phase_step | ss mdiv=11 | 2.988 | % | max 20 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_phase_step | ff mdiv=9 | 4.765 | % | max 20 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_phase_step | ff mdiv=10 | 3.9 | % | max 20 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_phase_step | ff mdiv=11 | 4.308 | % | max 20 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_phase_step | sf mdiv=9 | 4.063 | % | max 20 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_phase_step | sf mdiv=10 | 3.03 | % | max 20 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_phase_step | sf mdiv=11 | 2.857 | % | max 20 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_phase_step | fs mdiv=9 | 4.475 | % | max 20 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_phase_step | fs mdiv=10 | 4.283 | % | max 20 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_phase_step | fs mdiv=11 | 4.365 | % | max 20 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_freq_step | tt mdiv=9 | 6.565 | % | max 20 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_freq_step | tt mdiv=10 | 7.465 | % | max 20 | met | whole transistor run, schematic, vco extracted against model |
+| model_freq_step | tt mdiv=11 | 6.445 | % | max 20 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_freq_step | ss mdiv=9 | 5.732 | % | max 20 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_freq_step | ss mdiv=10 | 7.301 | % | max 20 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_freq_step | ss mdiv=11 | 6.385 | % | max 20 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_freq_step | ff mdiv=9 | 5.058 | % | max 20 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_freq_step | ff mdiv=10 | 7.558 | % | max 20 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_freq_step | ff mdiv=11 | 8.642 | % | max 20 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_freq_step | sf mdiv=9 | 5.201 | % | max 20 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_freq_step | sf mdiv=10 | 4.42 | % | max 20 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_freq_step | sf mdiv=11 | 4.258 | % | max 20 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_freq_step | fs mdiv=9 | 5.83 | % | max 20 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_freq_step | fs mdiv=10 | 6.102 | % | max 20 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
+| model_freq_step | fs mdiv=11 | 6.472 | % | max 20 | met | settling run: pfd, cp, lpf, vtoi, bias, refbuf schematic; ring and divider a fitted twin against model |
 | duty | tt | 49.25 to 51.44 (60 values) | % | min 47 and max 53 | met | schematic, vco extracted |
 | duty | ss | 49.67 to 52.13 (60 values) | % | min 47 and max 53 | met | schematic, vco extracted |
 | duty | ff | 48.25 to 50.66 (60 values) | % | min 47 and max 53 | met | schematic, vco extracted |
@@ -234,25 +234,31 @@ judges every row of the specification's limits (`signoff/pll.limits.toml`, an eq
 file) and `signoff run signoff/vco.toml` the drawn ring against its own locked limits. Each run's last
 line is its verdict, and only **SIGNOFF PASS** is signed off. `make test` passes when both verdicts are
 SIGNOFF PASS or SIGNOFF OPEN (every failure on `signoff/pending`, with its reason) and fails otherwise.
-CI (`.ci/run`) installs what it uses and calls `make test`; it took 80.8 and 91.1 minutes on 8 cores in its
-last two runs, both SIGNOFF PASS (Runs, runs 33 and 34).
+CI (`.ci/run`) installs what it uses, calls `make test` and prints its wall time and its CPU time (user +
+system of every child). On a clean clone of commit eddb5f5 it took 25.6 minutes on 8 cores and 185.3 CPU
+minutes (Runs, run 44; each bench's CPU alone, 180.5 minutes in all: Runs, run 43); its verdict was
+SIGNOFF OPEN only for the second output's rows, copied with the locked limits and not built yet
+(`signoff/pending`), with the drawn ring's own sign-off SIGNOFF PASS. Which run made each row's figure
+(the whole transistor run at tt, M = 10; the settling run and the ten-cycle run at the other fourteen
+points; the model; the routed logic) is in the results above and in the datasheet.
 
 ## The main command
 
 `make run` builds the drawn ring's GDS (`make layout`, a few seconds), then runs the loop bench at tt,
-M = 10 through `signoff sim`: the block benches at the corner (about 3 minutes), then the whole
+M = 10 through `signoff sim`: the block benches at the corner (about 1 minute), then the whole
 transistor loop, 2.2 us from the predicted lock point with a phase step and a reference frequency step
-(about 30 minutes). On a fresh clone of commit 41dc2bd, with an empty home and other runs on the machine,
-it took 1858 s and printed (Runs, run 31):
+(about 13 minutes alone, 832 CPU seconds: Runs, run 43). On a fresh clone of commit e842cad, with an empty
+home and the loop sweep running beside it on seven cores, it took 917 s and printed (Runs, run 46), the
+same figures to the digit as CI's run 44:
 
 | row | figure | limit |
 |---|---|---|
-| lock_ppm | 48.49 ppm | 100 |
-| lock_ps | 28.67 ps | 100 |
-| ref_spur | -61.52 dBc | -32 (stretch -35) |
-| power | 5.941 mW | 14 |
-| model_phase_step | 4.78% | 20 |
-| model_freq_step | 9.45% | 20 |
+| lock_ppm | 49.20 ppm | 100 |
+| lock_ps | 28.34 ps | 100 |
+| ref_spur | -62.53 dBc | -32 (stretch -35) |
+| power | 5.628 mW | 14 |
+| model_phase_step | 5.36% | 20 |
+| model_freq_step | 7.47% | 20 |
 
 Its last line, "Not a sign-off", says that it ran one bench at one corner. Every figure it printed,
 about 60 lines, is in `build/signoff/pll.sim.loop/spec/loop/tt_mdiv_10.0/command.log`, and the rows it
