@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG = signoff/pll.toml
 GDS = build/gds/vco.gds
 
-.PHONY: bias-force flow loop-sweep crossings layout drift movement model model-dev duty standby pfdcp test-model noise-dev logic synth setup run test loop behav-loop loop-dev pump-stop osc div pfd cp bias clkbuf dev-headers plots clean
+.PHONY: vtoi-cut bias-force flow loop-sweep crossings layout drift movement gain gain-dev model model-dev duty standby pfdcp test-model noise-dev logic synth setup run test loop behav-loop loop-dev pump-stop osc div pfd cp bias clkbuf dev-headers plots clean
 
 # Python packages
 setup:
@@ -66,6 +66,14 @@ bias: dev-headers
 clkbuf: dev-headers
 	tools/dev-sim $(CORNER) benches/clkbuf_dev.sp
 
+# gain bench: loop_bw, peaking, pump_match
+gain: $(GDS)
+	signoff sim $(CONFIG) gain --corner $(CORNER)
+
+# gain bench outside sign-off (GAIN_ARGS=--vdd 1.71 --temp -40)
+gain-dev: dev-headers
+	$(PYTHON) benches/gain.py --corner $(CORNER) $(GAIN_ARGS)
+
 # model bench
 model: $(GDS)
 	signoff sim $(CONFIG) model --corner $(CORNER)
@@ -85,6 +93,17 @@ standby: $(GDS)
 # the bias's forced level with the filter's switches (G1)
 bias-force: $(GDS)
 	signoff sim $(CONFIG) bias_force --corner $(CORNER)
+
+# V-to-I's standby cut against an uncut copy (K2); AT_TEMP, AT_VDD: off the corner's point, as signoff's --at
+AT_TEMP ?=
+AT_VDD ?=
+VTOI_POINT = $(CORNER)$(if $(AT_TEMP),_t$(AT_TEMP))$(if $(AT_VDD),_v$(AT_VDD))
+vtoi-cut: dev-headers
+	$(if $(AT_TEMP)$(AT_VDD),sed -e '' $(if $(AT_TEMP),-e 's/^\.temp .*/.temp $(AT_TEMP)/') $(if $(AT_VDD),-e 's/^\.param vdd=.*/.param vdd=$(AT_VDD)/') \
+	  build/dev/header_$(CORNER).spice > build/dev/header_$(VTOI_POINT).spice)
+	tools/dev-sim $(VTOI_POINT) benches/vtoi_cut.sp
+	@for f in cut_err_max_pct cut_drop_max_mv standby_copy_na standby_vtoi_na; do \
+	  grep -q "^$$f = " build/dev/vtoi_cut_$(VTOI_POINT)/run.log || { echo "vtoi-cut: no $$f in the run's log"; exit 1; }; done
 
 # charge against phase error (PFDCP_ARGS=--guard)
 pfdcp: dev-headers

@@ -2,9 +2,12 @@
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 # settings: FLOW_WORK, FLOW_CORES
-work=${FLOW_WORK:-$root/build/flow}
-# two threads unless told (CI's early build and the setup fault's copy): routing on two threads took 8
-# to 9% more CPU than on one, in half the wall time (The logic, The flow's CPU)
+# the flow's own folder: inside the bench's run folder under sign-off, built anew every run (no cache, no
+# build shared with another bench: shared design review, K4)
+work=${FLOW_WORK:-${SIGNOFF_DIR:+$SIGNOFF_DIR/flow}}
+work=${work:-$root/build/flow}
+# two threads unless told: routing on two threads took 8 to 9% more CPU than on one, in half the wall time
+# (The logic, The flow's CPU)
 cores=${FLOW_CORES:-2}
 export TMPDIR=/tmp
 status=0
@@ -33,36 +36,22 @@ log=$work/logs/sky130hd/$nick/base
 out=$work/bench
 orfs=(make -C "$FLOW_HOME" WORK_HOME="$work" DESIGN_CONFIG="$cfg" NUM_CORES="$cores")
 
-# flow and DRC, built once
-digest=$(cat "$root"/rtl/*.sv "$root"/flow/config.mk "$root"/flow/constraint.sdc "$root"/flow/place_ref.tcl | sha256sum | cut -c1-16)
-mkdir -p "$(dirname "$work")"
-exec 9> "$work.lock"
+# flow and DRC, built in this run's folder
+rm -rf "$work"
+mkdir -p "$out"
 t0=$(date +%s)
-flock 9
-[ $(( $(date +%s) - t0 )) -gt 0 ] && stamp "waited for the flow's lock"
-if [ -f "$work/built-from" ] && [ "$(cat "$work/built-from")" = "$digest" ]; then
-  echo "# the flow and its DRC in $work are built from these sources (digest $digest): not run again"
-else
-  rm -rf "$work"
-  mkdir -p "$out"
-  t0=$(date +%s)
-  if ! timeout 7200 "${orfs[@]}" > "$out/flow.log" 2>&1; then
-    tail -5 "$out/flow.log" | sed 's/^/#   /' >&2
-    echo "# the flow failed (log $out/flow.log); no figure" >&2
-    exit 1
-  fi
-  stamp "flow ($cores threads)"
-  t0=$(date +%s)
-  if ! timeout 3600 "${orfs[@]}" drc > "$out/drc.log" 2>&1; then
-    echo "# the flow's make drc failed (log $out/drc.log); no figure" >&2
-    exit 1
-  fi
-  stamp "drc"
-  echo "$digest" > "$work/built-from"
+if ! timeout 7200 "${orfs[@]}" > "$out/flow.log" 2>&1; then
+  tail -5 "$out/flow.log" | sed 's/^/#   /' >&2
+  echo "# the flow failed (log $out/flow.log); no figure" >&2
+  exit 1
 fi
-flock -u 9
-# build: the flow and DRC only
-[ "${1:-}" = build ] && exit 0
+stamp "flow ($cores threads)"
+t0=$(date +%s)
+if ! timeout 3600 "${orfs[@]}" drc > "$out/drc.log" 2>&1; then
+  echo "# the flow's make drc failed (log $out/drc.log); no figure" >&2
+  exit 1
+fi
+stamp "drc"
 
 # logic bench on the netlist
 LOGIC_BUILD=$out/logic bash "$root/benches/logic.sh" netlist "$res/6_final.v" > "$out/netlist.out" 2> "$out/netlist.err" &
@@ -105,7 +94,7 @@ area=$(grep -E '^Design area [0-9.]+ um\^2 [0-9.]+% utilization\.$' "$log/6_repo
   || fail "no 'Design area' line in $log/6_report.log"
 
 # the logic's power at tt (benches/logic_power.py, flow/power.tcl): locked at M = 10 (ck 1.0 GHz, fcnt
-# 125 MHz), and standby; the standby bench adds it to the analog current at every corner
+# 125 MHz), and standby at tt from the Liberty (the standby bench takes its own from the transistors)
 lock_fig="" stby_fig=""
 tt_lib=$lib/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 for mode in locked standby; do

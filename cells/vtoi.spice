@@ -26,15 +26,16 @@ XMPd pbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 
 XMPm nm pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
 * ^ 1:1 copy into the NMOS diode, as XMPd
 XMsw nm en nbias VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4
-* ^ standby cut: en low lets the lvt copy's drain float up (it leaked 20 uA at fs); 32 um: 0.4% off its 170 uA
-XMNd nbias nbias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.3 ad=0.5438 as=0.5438 pd=4.33 ps=4.33 m=4 mult=4
+* ^ standby cut in the diode's gate connection: no DC current, so the copy is exact at every corner
+* ^ 32 um as before: nbias follows a vctrl step with no overshoot into 2 pF at tt and at the slow NMOS, cold
+XMNd nm nbias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.875 l=0.3 ad=0.5438 as=0.5438 pd=4.33 ps=4.33 m=4 mult=4
 * ^ NMOS diode: unit 1/44 of the ring's NMOS starving device, same L
 
 * enable
 XMpu pbias en VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * ^ off clamp only: minimum useful size
 XMnc nbias enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* ^ off clamp only, as XMpu
+* ^ off clamp, Vgs = VDD: the diode and the ring's NMOS off; the copy and the diode, both off, in series
 XMip enb en VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * ^ en inverter, minimum logic size
 XMin2 enb en VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

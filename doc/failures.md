@@ -130,10 +130,10 @@ entry names CI's run; "Runs, run N" is that run's entry in the record of runs.
   unit 2.4 to 2.5 um square, inverter NMOS 10 um, 32 to 35 starving units (a scratch deck of bands 0, 1, 2,
   7, 8 and 15 at 0.5 V, 0.5 VDD and VDD - 0.5 V, at ss, ff and sf) reached ss band 0 at VDD - 0.5 V 1.24 to
   1.29 GHz and ff band 15 at 0.5 V 0.76 to 0.79 GHz, but the worst overlap at sf fell to 21 to 28% (bands 0
-  and 1; target 40). Cause: at sf (slow NMOS, fast PMOS, cap high, -40 C) band 0 ran 1.46 to 1.79 GHz with a
+  and 1; target 40). Cause: at sf (the kit's sf is fast NMOS, slow PMOS; this entry first read the letters the other way, shared design review, K2; cap high, -40 C) band 0 ran 1.46 to 1.79 GHz with a
   span of only 16 to 17% while the step from band 0 to band 1 was 12.8 to 13.4%, close to the unit's full
-  share of the node; a wider inverter NMOS widened that span, so the slow NMOS edge is the likely limit (not
-  analysed further). Fix: inverter NMOS 10 -> 16 um: the same scratch deck gave 41.7% at sf with ss band 0
+  share of the node; a wider inverter NMOS widened that span, so the inverter's NMOS edge is the likely limit
+  (not analysed further). Fix: inverter NMOS 10 -> 16 um: the same scratch deck gave 41.7% at sf with ss band 0
   at the top and ff band 15 at the bottom almost unchanged (1.293 -> 1.298 GHz, 0.787 -> 0.786 GHz).
 - F16. Third cut, other ways that did not pay (same scratch deck): both inverters 33% wider (40/13.3 um)
   slowed ss band 0 at the top from 1.293 to 1.165 GHz (gate load); the PMOS alone wider (40/10 um) slowed
@@ -191,6 +191,16 @@ entry names CI's run; "Runs, run N" is that run's entry in the record of runs.
   gate and source at VDD and drain on the clamped nbias, leaked 20.08 uA at fs, 125 C. Fix: XMsw, an NMOS
   on en in series with the copy's drain: vtoi 5 nA with en low, the row 36.87 uA at fs and 9.49 uA at tt
   (Notes, vtoi: Standby).
+- F21. vtoi's standby cut starved the copy into nbias at the slow NMOS, cold and low supply (shared design
+  review, K2): at the kit's fs, -40 C, 1.71 V the copy was 6.19% short at vctrl 0.5 V and 22.54% at 1.21 V
+  against an uncut copy, and 1.05% at ss, 0.89% at fs (`make vtoi-cut`, Runs, run 47), so the ring's NMOS
+  half ran weaker than its PMOS half near the window's top. Cause: F20's XMsw carried the copy's current
+  with its source on nbias, near 0.8 V, its gate at VDD and its body on VSS: VDD - nbias less a threshold
+  raised by the body effect left it near threshold there (480 mV across it). Tried: a PMOS at the copy's
+  source (degenerates the copy: 320 um still 1.1 to 1.2% short; leaks microamps hot), XMsw 128 um with its
+  body on its source (0.36% short, a deep n-well). Fix: XMsw moved into the NMOS diode's gate connection,
+  where it carries no DC current: the copy within 0.001% of an uncut copy at every point, vtoi 5.6 nA with
+  en low at fs and 10.9 nA at ff, 125 C, 1.89 V (Notes, vtoi: Standby).
 
 ## Divider: div2, div23
 
@@ -599,7 +609,7 @@ Issue 19 (the review with the specification built, G1; `benches/bias_force.sp`, 
     the DN side's node, a switch drop under dump, not dump itself.
   - Cause (attempt 2, a transient of bias + cp alone at sf from power-up, out held at 0.874 V, code 25, up
     and dn pulsed as in the loop): the PMOS bits' gate lines. Each was passed to pref by a PMOS alone; pref
-    is 0.78 V at sf (fast PMOS, -40 C) and a PMOS with its body at VDD cannot pull a line below about 0.94
+    is 0.78 V at sf (slow PMOS in the kit's letters, -40 C) and a PMOS with its body at VDD cannot pull a line below about 0.94
     to 1.06 V there, so the lines of the bits that were on sat 0.15 to 0.27 V over pref, the up units
     nearly off, su 10 mV over dump and the up current a tenth of its value; the buffer then held dump
     44 mV under out at full output. The operating point (the pump bench's .op) finds the other solution,

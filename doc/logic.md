@@ -397,12 +397,10 @@ We run `rtl/` through the stock OpenROAD flow for sky130hd in $FLOW_HOME as inst
 | loads, drive | 20 fF on every output, buf_2 on every input | the analog blocks' gates and about 100 um of wire |
 
 ### The flow bench (`benches/flow.sh`, rows flow_setup, flow_hold, flow_drc, flow_lvs, logic_netlist)
-- Runs the flow and its DRC (`make drc`: the platform's KLayout deck) into build/flow, once for a given
-  rtl/, flow/config.mk, flow/constraint.sdc and flow/place_ref.tcl (a digest in build/flow/built-from; a
-  lock serialises it), on two threads unless FLOW_CORES says otherwise. CI starts that build beside the
-  benches (`benches/flow.sh build`), since sign-off reaches the flow's rows last; the standby bench's post
-  script runs the same build command and waits on the lock or returns at once. The digest covers the files' comments too, so a comment-only change to
-  `rtl/` rebuilds the flow.
+- Runs the flow and its DRC (`make drc`: the platform's KLayout deck) anew in every run, in its own run
+  folder (`$SIGNOFF_DIR/flow` under sign-off, build/flow outside it), on two threads unless FLOW_CORES says
+  otherwise. No digest, no lock and no early build: no other bench reads this build (shared design review,
+  K4), and the standby bench takes the logic's standby current from its own synthesis.
 - Timing (`flow/report.tcl`, openroad): 6_final.odb with both Liberty corners, the flow's 6_final.sdc
   (the derate kept: the bench fails without it), propagated clocks and the flow's 6_final.spef at both
   corners; worst setup and hold slack of each corner from `sta::worst_slack`, so only constrained paths
@@ -509,7 +507,7 @@ RTL and settings, nothing else of ours running) and after (this change, other ag
   violations by iteration on commit 9148eaf's placement both ways).
 - Threads: routing on one thread took 8 to 9% less CPU than on two (global route 128 against 139 s,
   detailed route 326 against 353 s) in twice the wall time; the bench now defaults to two threads
-  (FLOW_CORES; before, every core), so the setup fault's copy runs on two as CI's early build does.
+  (FLOW_CORES; before, every core), in the flow bench and in the setup fault's copy alike.
 - Tried, kept out: utilisation 55% (from 40) and placement density 0.50 (from 0.60) changed the flow's
   CPU by -1% and -3% (389 and 381 s against 392 s without DRC), within a run's spread. Left as the
   platform has them (not copied or edited): the KLayout deck's threads(4) (DRC 36 s of CPU in 29 s) and

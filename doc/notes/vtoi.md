@@ -13,7 +13,7 @@ I(vctrl) and the ring's gain stay low: Kv/f about 0.3 /V.
 | port | direction | what it is | levels |
 |---|---|---|---|
 | vctrl | in | control voltage, from the filter's last node; a high-impedance gate input (about 147 fF) | 0.5 V to VDD - 0.5 V |
-| en | in | high: on | static level |
+| en | in | high: on; about 85 fF (tt) | static level |
 | nbias | out | gate bias of the ring's NMOS starving devices | en low: VSS |
 | pbias | out | gate bias of the ring's PMOS starving devices | Vsg about 0.8 to 1.1 V; en low: VDD |
 | VDD, VSS | supply | 1.8 V and ground | |
@@ -29,7 +29,10 @@ I(vctrl) and the ring's gain stay low: Kv/f about 0.3 /V.
 - **Mirrors.** The three branches sum in the PMOS diode XMPd (pbias); the 1:1 copy XMPm feeds the NMOS
   diode XMNd (nbias).
 - **Enable.** en low opens the series switches of all three branches (XMe1 under R1 and R2, XMe2 under
-  Rf) and XMsw in the copy's drain; XMpu clamps pbias to VDD and XMnc clamps nbias to VSS.
+  Rf) and XMsw in the NMOS diode's gate connection (between the copy's drain nm, which is XMNd's drain, and
+  nbias, XMNd's gate); XMpu clamps pbias to VDD and XMnc nbias to VSS, each with the full supply as its
+  gate-source voltage. With en low the copy (gate at VDD) and the diode (gate at VSS) are two off devices
+  in series; with en high XMsw carries no DC current, so it cannot starve the copy at any corner.
 - **Scale k = 4.** Every device of the three branches, both diodes, the copy and the series switches is
   m = 4 of the unit (each resistor m = 4 units, a quarter of its value), so every node voltage and the
   ring's current stay as at k = 1 while vtoi's own current is 4 x. The ring then copies the diodes' noise
@@ -51,9 +54,9 @@ I(vctrl) and the ring's gain stay low: Kv/f about 0.3 /V.
 | Rf | res_high_po 0.69/86, 41 kOhm (10 kOhm in all) | floor about 112 uA at tt, most of the current; no lower, so ff's band 15 at 0.5 V stays at the bottom of the range |
 | XMe1, XMe2 | nfet 4/0.15, 2/0.15 | Ron about 0.1 kOhm a unit (25 Ohm in all): under 1% of R1 or R2; small against Rf |
 | XMPd, XMPm | pfet lvt 5/0.35 | the ring's 5 um unit, same type and L; strong inversion |
-| XMsw | nfet 8/0.15 | standby cut of the copy; 32 um in all: a few mV, the copy 0.4% short at tt |
+| XMsw | nfet 8/0.15 | standby cut in XMNd's gate connection, no DC current; 32 um as before: nbias follows a vctrl step with no overshoot into 2 pF at tt and at fs, -40 C, 1.71 V |
 | XMNd | nfet lvt 1.875/0.3 | the ring's NMOS unit, same type and L |
-| XMpu, XMnc | 0.5/0.15, not scaled | clamps only; with en low the branches are cut |
+| XMpu, XMnc | 0.5/0.15, not scaled | clamps, gate-source voltage the full supply; with en low the branches are cut and no current flows |
 | en inverter | 0.84 / 0.42 | minimum logic |
 
 The ring's starving devices are 44 units of these diodes (PMOS 220 um, NMOS 82.5 um; Notes, vco), so with
@@ -80,11 +83,50 @@ standby deck with each block's supply on its own source: pfd 2.1, clkbuf 2.2, di
 the rest under 0.4 uA each). With the logic's standby current (20.8 uA from the ff 100 C Liberty) the
 standby row at fs read 56.97 uA against 50 (Failures, F20).
 
-XMsw (nfet 8/0.15 a unit, m = 4, gate on en) now sits between XMPm's drain (nm) and nbias. With en low it
-opens, nm floats up to VDD and the copy's Vds collapses: vtoi draws 5 nA at fs with en low (op with vctrl
-held at 0.9 V; 20.08 uA before), and the standby bench at fs reads 16.11 uA analog, 36.87 uA with the
-logic. Running, its Vds of a few mV leaves the copy 0.41% short at tt (nbias current 170.21 against
+XMsw (nfet 8/0.15 a unit, m = 4, gate on en) then sat between XMPm's drain (nm) and nbias. With en low it
+opens, nm floats up to VDD and the copy's Vds collapses: vtoi drew 5 nA at fs with en low (op with vctrl
+held at 0.9 V; 20.08 uA before), and the standby bench at fs read 16.11 uA analog, 36.87 uA with the
+logic. Running, its Vds of a few mV left the copy 0.41% short at tt (nbias current 170.21 against
 170.90 uA at vctrl 0.9 V), 0.26% at sf; the ring's fmin and fmax at tt moved 0.6073 to 0.6059 and 1.6930
 to 1.6904 GHz (Runs, run 42).
 
-Design failures of this block: Failures, Oscillator (F2, F8, F9, F11, F14).
+That cut starved the copy where the NMOS is slow and cold (shared design review, K2): its source sat on
+nbias, near 0.8 V, so with its gate at VDD it had VDD - nbias less a threshold raised by the body effect.
+At the kit's fs (slow NMOS), -40 C, 1.71 V it dropped up to 480 mV, and the copy into nbias was 6.19% short
+at vctrl 0.5 V and 22.54% at 1.21 V against an uncut copy (`make vtoi-cut` on the cell of commit c163109;
+the review gives 2.2, 6.6 and 14.1% at 0.5, 0.9 and 1.21 V from its own run, whose reference it does not
+state). It was also 1.05% short at ss and 0.89% at fs (Failures, F21).
+
+XMsw, the same 32 um device, now sits in the NMOS diode's gate connection: the copy XMPm drives XMNd's
+drain (nm) directly, and XMsw joins nm to XMNd's gate and the ring's NMOS gates (nbias). With en high it
+carries only gate current, so it cannot starve the copy at any corner or supply, and the copy matches an
+uncut copy to under 0.001%. With en low XMsw opens, XMnc (gate on enb: the full supply) clamps nbias to
+VSS, which turns off the diode and the ring's NMOS starving devices, and XMpu holds the copy's gate at VDD:
+the copy and the diode are two off devices in series, so the lvt copy's 20 uA of issue 19 stays cut.
+Other cuts were tried first (Runs, run 47): a switch at the copy's PMOS source with the full supply as its
+gate-source voltage degenerates the copy (320 um still 1.1 to 1.2% short at ss and fs, -40 C, 1.71 V) and
+a PMOS that wide leaks microamps at 125 C; a cut under the NMOS diode's source moves nbias against the
+ring's devices, whose sources are on VSS; in the copy's drain an lvt NMOS leaks 1.2 uA at ff, 125 C, and a
+regular NMOS with its body on its source needs a deep n-well and was still 0.36% short at fs, -40 C, 1.71 V.
+
+`make vtoi-cut CORNER=C [AT_TEMP=T AT_VDD=V]` (`benches/vtoi_cut.sp`: the copy's current into nbias
+against the same copy into the same diode with no switch, gate on the cell's pbias, 13 points from 0.5 V
+to VDD - 0.5 V; then en low at vctrl 0.9 V), Runs, run 47:
+
+| point | largest difference | copy at 0.5 V and VDD - 0.5 V | copy, en low | vtoi, en low |
+|---|---|---|---|---|
+| tt (1.8 V, 27 C) | 0.00005% | 128.5, 195.2 uA | 0.02 nA | 0.08 nA |
+| ss (1.71 V, 125 C) | 0.0007% | 102.6, 148.7 uA | 1.47 nA | 5.94 nA |
+| ff (1.89 V, -40 C) | 0.000004% | 170.3, 267.6 uA | 0.02 nA | 0.06 nA |
+| sf (1.71 V, -40 C) | 0.000006% | 94.8, 147.6 uA | 0.0001 nA | 0.05 nA |
+| fs (1.89 V, 125 C) | 0.0004% | 172.6, 251.5 uA | 1.05 nA | 5.63 nA |
+| fs, -40 C, 1.71 V | 0.0005% | 121.5, 185.4 uA | 0.01 nA | 0.05 nA |
+| ff, 125 C, 1.89 V | 0.0004% | 189.1, 271.0 uA | 2.45 nA | 10.86 nA |
+
+Before (the cell of commit c163109, the same bench): 0.737% at tt, 1.047% at ss, 0.410% at ff, 0.596% at
+sf, 0.891% at fs, 22.54% at fs, -40 C, 1.71 V, 0.577% at ff, 125 C; vtoi with en low 5.25 nA at fs and
+9.38 nA at ff, 125 C, 1.89 V. A vctrl step from 0.5 to 1.2 V and back with 2 pF on nbias and on pbias
+(a design deck) moves nbias with no overshoot at tt and at fs, -40 C, 1.71 V, as with the old cell.
+The ring's figures on the new cell are in Runs, run 48 and later (the osc bench).
+
+Design failures of this block: Failures, Oscillator (F2, F8, F9, F11, F14, F20, F21).
