@@ -3,6 +3,7 @@
 import argparse
 import tomllib
 import os
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -113,16 +114,13 @@ def run_at_once(tasks, wall):
         return {name: f.result() for name, f in futs.items()}
 
 
-def measure(corner, header, netlist, run_dir, vdd, mdivs=MDIVS, with_noise=True, with_guard=True,
-            with_release=True, after_ring=None):
-    """Every block measurement of the bench for the given M: what the model takes."""
-    netlist_text = Path(netlist).read_text()
-    head = deck_head("misty-lock model bench", header, netlist)
-    pkg = sequencer.read_pkg()
-    ns = [2 * m for m in mdivs]
-    n_ref = ns[len(ns) // 2]
-    wall = {}
-    t = time.time()
+def window(vdd):
+    """The control window's points: 0.5 V to VDD - 0.5 V, nine."""
+    return np.linspace(0.5, vdd - 0.5, 9)
+
+
+def measure_ring(run_dir, head, vdd, ns, pkg):
+    """The ring where the rule looks for each N, then Kv at each predicted lock point: (cals, cache, rounds, lock)."""
     # at most two points a round
     osc = OscPool(run_dir / "ring", head, vdd, min(RING_JOBS, 2 * len(ns)))
     try:
@@ -140,7 +138,6 @@ def measure(corner, header, netlist, run_dir, vdd, mdivs=MDIVS, with_noise=True,
             cache[pt] = f
     finally:
         osc.close()
-    wall["ring"] = time.time() - t
     lock = {}
     for n in ns:
         b = cals[n]["band"]
@@ -150,21 +147,41 @@ def measure(corner, header, netlist, run_dir, vdd, mdivs=MDIVS, with_noise=True,
         v_lock = float(np.interp(n * FREF, f, v)) if np.all(np.diff(f) > 0) else pred[n]
         lock[n] = dict(band=b, v_curve=v, f_curve=f, v_lock=v_lock, kv=kv,
                        in_span=bool(f.min() <= n * FREF <= f.max()))
+    return cals, cache, rounds, lock
+
+
+def gain_tasks(run_dir, head, header, netlist_text, vdd, codes, v_win):
+    """The block benches after the ring that the frequency domain takes: the pump over the window, the filter."""
+    return {
+        # pump, leakage, vtoi's Cg
+        "pump": lambda: leak.pump_window(run_dir / "pump", head, vdd, codes, v_win),
+        "filter": lambda: filter_values(run_dir / "filter", header, netlist_text),
+    }
+
+
+def measure(corner, header, netlist, run_dir, vdd, mdivs=MDIVS, with_noise=True, with_guard=True,
+            with_release=True, after_ring=None):
+    """Every block measurement of the bench for the given M: what the model takes."""
+    netlist_text = Path(netlist).read_text()
+    head = deck_head("misty-lock model bench", header, netlist)
+    pkg = sequencer.read_pkg()
+    ns = [2 * m for m in mdivs]
+    n_ref = ns[len(ns) // 2]
+    wall = {}
+    t = time.time()
+    cals, cache, rounds, lock = measure_ring(run_dir, head, vdd, ns, pkg)
+    wall["ring"] = time.time() - t
     # block benches after the ring, at once
     if after_ring is not None:
         after_ring(cals, lock, pkg)
     codes = sorted({sequencer.code_of(pkg, n, cals[n]["d"]) for n in ns})
-    v_win = np.linspace(0.5, vdd - 0.5, 9)
+    v_win = window(vdd)
     code_ref = sequencer.code_of(pkg, n_ref, cals[n_ref]["d"])
     v_ref = lock[n_ref]["v_lock"]
-    tasks = {
-        # pump, leakage, vtoi's Cg
-        "pump": lambda: leak.pump_window(run_dir / "pump", head, vdd, codes, v_win),
-        "filter": lambda: filter_values(run_dir / "filter", header, netlist_text),
-        # pfd + cp charge curve
-        "charge": lambda: pfdcp.charge_sweep(run_dir / "charge", head, vdd, code_ref, v_ref,
-                                             [p * 1e-12 for p in PHASES_PS]),
-    }
+    tasks = gain_tasks(run_dir, head, header, netlist_text, vdd, codes, v_win)
+    # pfd + cp charge curve
+    tasks["charge"] = lambda: pfdcp.charge_sweep(run_dir / "charge", head, vdd, code_ref, v_ref,
+                                                 [p * 1e-12 for p in PHASES_PS])
     if with_guard:
         # late guard's stop
         tasks["guard"] = lambda: leak.guard_stop(run_dir / "guard", head, vdd, v_ref, code_ref)
@@ -206,16 +223,27 @@ def loop_params(corner, header, netlist, run_dir, vdd, mdiv, after_ring=None):
     return params_for(corner, vdd, 2 * mdiv, meas), meas
 
 
-def params_for(corner, vdd, n, meas):
-    """The fitted LoopParams of one M from the measurements."""
+def gain_point(n, meas):
+    """One N's band, code, lock point, Kv, pump and filter (C3 as the model takes it) from the measurements."""
     pkg, cal, L, pw, fv = meas["pkg"], meas["cals"][n], meas["lock"][n], meas["pw"], meas["fv"]
     code = sequencer.code_of(pkg, n, cal["d"])
     v_win = meas["v_win"]
     up, dn = np.array(pw["up"][code]), np.array(pw["dn"][code])
-    leak_w = np.array(pw["off"][code]) + np.array(pw["sw"])
     i_up = float(np.interp(L["v_lock"], v_win, up))
     i_dn = float(np.interp(L["v_lock"], v_win, dn))
     c_in = float(np.interp(L["v_lock"], v_win, pw["cg"]))
+    return dict(band=L["band"], code=code, v_lock=L["v_lock"], kv=L["kv"], i_up=i_up, i_dn=i_dn,
+                icp=0.5 * (i_up + i_dn), v_win=v_win, i_up_win=up, i_dn_win=dn, c_in=c_in,
+                filter=dict(r2=fv["XR2"], r3=fv["XR3"], c1=fv["XC1"], c2=fv["XC2"],
+                            c3=fv["XC3"] + c_in + C_ROUTE_VCTRL))
+
+
+def params_for(corner, vdd, n, meas):
+    """The fitted LoopParams of one M from the measurements."""
+    g = gain_point(n, meas)
+    L, pw = meas["lock"][n], meas["pw"]
+    v_win, up, dn, i_up, i_dn = g["v_win"], g["i_up_win"], g["i_dn_win"], g["i_up"], g["i_dn"]
+    leak_w = np.array(pw["off"][g["code"]]) + np.array(pw["sw"])
     # charge curve scaled to this M's pump
     v_ref = meas["lock"][meas.get("n_ref", 20)]["v_lock"]
     c_ref = meas["code_ref"]
@@ -227,24 +255,19 @@ def params_for(corner, vdd, n, meas):
     off = fig["offset_ps"] * 1e-12 if fig["offset_ps"] is not None else float("nan")
     gain = fig["gain_c_per_s"] * scale if fig["gain_c_per_s"] is not None else float("nan")
     vl, vm, vh = (t * vdd for t in rule.TAPS)
-    return LoopParams(corner=corner, n=n, fref=FREF, vdd=vdd, band=L["band"], code=code,
-                      v_curve=L["v_curve"], f_curve=L["f_curve"], v_lock=L["v_lock"], kv=L["kv"],
+    return LoopParams(corner=corner, n=n, fref=FREF, vdd=vdd, band=g["band"], code=g["code"],
+                      v_curve=L["v_curve"], f_curve=L["f_curve"], v_lock=g["v_lock"], kv=g["kv"],
                       i_up=i_up, i_dn=i_dn, i_leak=float(np.interp(L["v_lock"], v_win, leak_w)),
                       v_win=v_win, i_up_win=up, i_dn_win=dn, i_leak_win=leak_w,
                       q_phase=qx, q_charge=qy, q_offset_s=off, q_gain=gain, t_guard=pw["t_guard"],
-                      r2=fv["XR2"], r3=fv["XR3"], c1=fv["XC1"], c2=fv["XC2"],
-                      c3=fv["XC3"] + c_in + C_ROUTE_VCTRL, vlo=vl, vmid=vm, vhi=vh,
-                      extra=dict(c_in=c_in, reset_ps=fig["reset_ps"]), release=meas.get("release", {}).get(n))
+                      **g["filter"], vlo=vl, vmid=vm, vhi=vh,
+                      extra=dict(c_in=g["c_in"], reset_ps=fig["reset_ps"]), release=meas.get("release", {}).get(n))
 
 
-def us(x):
-    return f"{x * 1e6:.3f}" if x is not None else "nan"
-
-
-def report(corner, vdd, meas, out=print, step=sequencer.RELEASE_STEP):
-    pkg = meas["pkg"]
-    out(f"# model bench: corner {corner}, VDD {vdd} V, T {meas['temp_c']} C")
-    diffs = sequencer.rule_differences(pkg)
+def head_lines(bench, corner, vdd, meas, out=print):
+    """The lines before the M: the corner, the rule against the RTL, the ring's rounds, the filter's devices."""
+    out(f"# {bench} bench: corner {corner}, VDD {vdd} V, T {meas['temp_c']} C")
+    diffs = sequencer.rule_differences(meas["pkg"])
     out(f"rule_rtl_differences = {len(diffs)}")
     for name, rv, pv in diffs:
         out(f"# benches/rule.py and rtl/pll_pkg.sv differ: {name} {rv} against {pv}; the model's code uses the RTL's")
@@ -256,6 +279,55 @@ def report(corner, vdd, meas, out=print, step=sequencer.RELEASE_STEP):
         out(f"lpf_{k.lower()}_pf = {fv[k] * 1e12:.4f}")
     # C3: the device, then the model's
     out(f"lpf_xc3_device_pf = {fv['XC3'] * 1e12:.4f}")
+
+
+def gain_lines(m, meas, out=print):
+    """One M's frequency domain: band, code, lock point, Kv, pump, C3, bandwidth, peaking, pump match."""
+    n = 2 * m
+    g = gain_point(n, meas)
+    cal, L, fv = meas["cals"][n], meas["lock"][n], meas["fv"]
+    out(f"# M = {m}, N = {n}, target {n * FREF / 1e9:.3f} GHz: {cal['log']}")
+    if not L["in_span"]:
+        out(f"# band {g['band']}'s measured points do not reach the target; the lock point is extrapolated")
+    out(f"band_m{m} = {g['band']}")
+    out(f"code_m{m} = {g['code']}")
+    out(f"rule_code_m{m} = {cal['code']}")
+    out(f"trim_d_halfcounts_m{m} = {cal['d']}")
+    out(f"vctrl_lock_v_m{m} = {g['v_lock']:.4f}")
+    out(f"kv_mhz_per_v_m{m} = {g['kv'] / 1e6:.2f}")
+    out(f"icp_up_ua_m{m} = {g['i_up'] * 1e6:.3f}")
+    out(f"icp_dn_ua_m{m} = {g['i_dn'] * 1e6:.3f}")
+    out(f"# C3 at M = {m}: device {fv['XC3'] * 1e12:.4f} + vtoi's gate at the lock vctrl "
+        f"{g['c_in'] * 1e12:.4f} + vctrl route {C_ROUTE_VCTRL * 1e12:.4f} pF")
+    out(f"c3_pf_m{m} = {g['filter']['c3'] * 1e12:.4f}")
+    out(f"c3_vtoi_gate_pf_m{m} = {g['c_in'] * 1e12:.4f}")
+    icp, kv, fvals = g["icp"], g["kv"], g["filter"]
+    cl = freq.closed_loop(icp, kv, n, **fvals)
+    lo = freq.closed_loop(0.8 * icp, kv, n, **fvals)
+    hi = freq.closed_loop(1.25 * icp, kv, n, **fvals)
+    out(f"bw_mhz = {cl['bw_hz'] / 1e6:.4f}")
+    out(f"peaking_db = {cl['peaking_db']:.4f}")
+    out(f"pm_deg = {cl['pm_deg']:.2f}")
+    out(f"loop_gain_a_hz_per_v_m{m} = {icp * kv / n:.1f}")
+    out(f"bw_mhz_trim_lo = {lo['bw_hz'] / 1e6:.4f}")
+    out(f"bw_mhz_trim_hi = {hi['bw_hz'] / 1e6:.4f}")
+    out(f"peaking_db_trim_lo = {lo['peaking_db']:.4f}")
+    out(f"peaking_db_trim_hi = {hi['peaking_db']:.4f}")
+    # pump match over the window
+    up, dn = g["i_up_win"], g["i_dn_win"]
+    mism = np.abs(up - dn) / (0.5 * (up + dn)) * 100
+    k = int(np.argmax(mism))
+    out(f"cp_mismatch_pct = {mism[k]:.3f}")
+    out(f"# worst pump mismatch at {g['v_win'][k]:.3f} V: up {up[k] * 1e6:.3f} uA, dn {dn[k] * 1e6:.3f} uA")
+
+
+def us(x):
+    return f"{x * 1e6:.3f}" if x is not None else "nan"
+
+
+def report(corner, vdd, meas, out=print, step=sequencer.RELEASE_STEP):
+    pkg = meas["pkg"]
+    head_lines("model", corner, vdd, meas, out)
     out(f"guard_stop_ns = {meas['pw']['t_guard'] * 1e9:.3f}")
     out(f"guard_charge_fc = {meas['pw']['q_guard'] * 1e15:.2f}")
     fig = pfdcp.figures(meas["sweep"])
@@ -267,40 +339,7 @@ def report(corner, vdd, meas, out=print, step=sequencer.RELEASE_STEP):
         n = 2 * m
         p = params_for(corner, vdd, n, meas)
         cal = meas["cals"][n]
-        L = meas["lock"][n]
-        out(f"# M = {m}, N = {n}, target {n * FREF / 1e9:.3f} GHz: {cal['log']}")
-        if not L["in_span"]:
-            out(f"# band {p.band}'s measured points do not reach the target; the lock point is extrapolated")
-        out(f"band_m{m} = {p.band}")
-        out(f"code_m{m} = {p.code}")
-        out(f"rule_code_m{m} = {cal['code']}")
-        out(f"trim_d_halfcounts_m{m} = {cal['d']}")
-        out(f"vctrl_lock_v_m{m} = {p.v_lock:.4f}")
-        out(f"kv_mhz_per_v_m{m} = {p.kv / 1e6:.2f}")
-        out(f"icp_up_ua_m{m} = {p.i_up * 1e6:.3f}")
-        out(f"icp_dn_ua_m{m} = {p.i_dn * 1e6:.3f}")
-        out(f"# C3 at M = {m}: device {fv['XC3'] * 1e12:.4f} + vtoi's gate at the lock vctrl "
-            f"{p.extra['c_in'] * 1e12:.4f} + vctrl route {C_ROUTE_VCTRL * 1e12:.4f} pF")
-        out(f"c3_pf_m{m} = {p.c3 * 1e12:.4f}")
-        out(f"c3_vtoi_gate_pf_m{m} = {p.extra['c_in'] * 1e12:.4f}")
-        fvals = p.filter_values
-        cl = freq.closed_loop(p.icp, p.kv, n, **fvals)
-        lo = freq.closed_loop(0.8 * p.icp, p.kv, n, **fvals)
-        hi = freq.closed_loop(1.25 * p.icp, p.kv, n, **fvals)
-        out(f"bw_mhz = {cl['bw_hz'] / 1e6:.4f}")
-        out(f"peaking_db = {cl['peaking_db']:.4f}")
-        out(f"pm_deg = {cl['pm_deg']:.2f}")
-        out(f"loop_gain_a_hz_per_v_m{m} = {p.icp * p.kv / n:.1f}")
-        out(f"bw_mhz_trim_lo = {lo['bw_hz'] / 1e6:.4f}")
-        out(f"bw_mhz_trim_hi = {hi['bw_hz'] / 1e6:.4f}")
-        out(f"peaking_db_trim_lo = {lo['peaking_db']:.4f}")
-        out(f"peaking_db_trim_hi = {hi['peaking_db']:.4f}")
-        # pump match over the window
-        up, dn = p.i_up_win, p.i_dn_win
-        mism = np.abs(up - dn) / (0.5 * (up + dn)) * 100
-        k = int(np.argmax(mism))
-        out(f"cp_mismatch_pct = {mism[k]:.3f}")
-        out(f"# worst pump mismatch at {p.v_win[k]:.3f} V: up {up[k] * 1e6:.3f} uA, dn {dn[k] * 1e6:.3f} uA")
+        gain_lines(m, meas, out)
         # first edge after a release
         rel = p.release
         span_lo, span_hi = sequencer.release_span(p)
@@ -354,7 +393,7 @@ def report(corner, vdd, meas, out=print, step=sequencer.RELEASE_STEP):
         nzm = meas["nz"][n]
         t_on = p.extra["reset_ps"] * 1e-12
         src = noise.block_sources(nzm["rs"], nzm["pn"], rb, nzm["ri"], t_on, FREF)
-        loop = dict(icp=p.icp, kv=p.kv, n=n, fref=FREF, temp_c=meas["temp_c"], **fvals)
+        loop = dict(icp=p.icp, kv=p.kv, n=n, fref=FREF, temp_c=meas["temp_c"], **p.filter_values)
         jit = noise.jitter_by_source(loop, src)
         for name, v in jit.items():
             if name != "total":
@@ -418,6 +457,47 @@ def d4_sweep(corner, run_dir, head, vdd, meas, out=print):
     return arr
 
 
+def setup(bench, corner, dev_flags="", dev_dir=None, vdd=None, temp=None):
+    """(corner, header, netlist, run_dir, vdd): sign-off's run, else a design run on build/dev's header and cells/."""
+    if "SIGNOFF_HEADER" in os.environ:
+        if dev_flags:
+            sys.exit(f"{bench}: {dev_flags} are for design work only, never under sign-off")
+        run_dir = Path(os.environ["SIGNOFF_DIR"]) / f"{bench}_bench"
+        run_dir.mkdir(parents=True, exist_ok=True)
+        return (os.environ.get("SIGNOFF_CORNER", corner), Path(os.environ["SIGNOFF_HEADER"]),
+                Path(os.environ["SIGNOFF_NETLIST"]), run_dir, float(os.environ["SIGNOFF_VDD"]))
+    header = ROOT / "build" / "dev" / f"header_{corner}.spice"
+    if not header.exists():
+        sys.exit(f"{bench}: no {header} (make dev-headers)")
+    run_dir = Path(dev_dir).resolve() if dev_dir else ROOT / "build" / bench / f"bench_{corner}"
+    run_dir.mkdir(parents=True, exist_ok=True)
+    netlist = run_dir / "cells.spice"
+    netlist.write_text("".join((ROOT / "cells" / f"{c}.spice").read_text() for c in CELLS))
+    # another supply or temperature at the corner's process, res and cap
+    if vdd is not None or temp is not None:
+        text = header.read_text()
+        if temp is not None:
+            text = re.sub(r"^\.temp .*$", f".temp {temp:g}", text, flags=re.M)
+        if vdd is not None:
+            text = re.sub(r"^\.param vdd=.*$", f".param vdd={vdd:g}", text, flags=re.M)
+        header = run_dir / "header.spice"
+        header.write_text(text)
+    print(f"# dev run: corner {corner}, header {header}, cells/")
+    return corner, header, netlist, run_dir, VDD_OF[corner] if vdd is None else vdd
+
+
+def or_exit(bench, fn):
+    """fn()'s result; a failed simulation or a name missing from the RTL's package exits non-zero."""
+    try:
+        return fn()
+    except SimulationFailed as error:
+        print(f"{bench}: simulation failed: {error}", file=sys.stderr)
+        sys.exit(1)
+    except sequencer.PackageError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -427,34 +507,10 @@ def main():
                     help="dev only: ring periods between the first-edge points of a release (default 1/16)")
     a, _ = ap.parse_known_args()
     t_start = time.time()
-    if "SIGNOFF_HEADER" in os.environ:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        run_dir = Path(os.environ["SIGNOFF_DIR"]) / "model_bench"
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        corner = os.environ.get("SIGNOFF_CORNER", a.corner)
-        if a.d4 or a.dir or a.release_step:
-            sys.exit("model: --d4, --dir and --release-step are for design work only, never under sign-off")
-    else:
-        corner = a.corner
-        header = ROOT / "build" / "dev" / f"header_{corner}.spice"
-        if not header.exists():
-            sys.exit(f"model: no {header} (make dev-headers)")
-        vdd = VDD_OF[corner]
-        run_dir = Path(a.dir).resolve() if a.dir else ROOT / "build" / "model" / f"bench_{corner}"
-        run_dir.mkdir(parents=True, exist_ok=True)
-        netlist = run_dir / "cells.spice"
-        netlist.write_text("".join((ROOT / "cells" / f"{c}.spice").read_text() for c in CELLS))
-        print(f"# dev run: corner {corner}, header {header}, cells/")
-    run_dir.mkdir(parents=True, exist_ok=True)
-    try:
-        meas = measure(corner, header, netlist, run_dir, vdd, with_noise=corner in JITTER_CORNERS)
-    except SimulationFailed as error:
-        print(f"model: simulation failed: {error}", file=sys.stderr)
-        sys.exit(1)
-    except sequencer.PackageError as error:
-        print(f"model: {error}", file=sys.stderr)
-        sys.exit(1)
+    dev = "--d4, --dir and --release-step" if (a.d4 or a.dir or a.release_step) else ""
+    corner, header, netlist, run_dir, vdd = setup("model", a.corner, dev, a.dir)
+    meas = or_exit("model", lambda: measure(corner, header, netlist, run_dir, vdd,
+                                            with_noise=corner in JITTER_CORNERS))
     t_model = time.time()
     report(corner, vdd, meas, step=a.release_step or sequencer.RELEASE_STEP)
     for k, v in meas["wall"].items():

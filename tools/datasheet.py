@@ -116,6 +116,12 @@ def model_log(path):
     return glob, per, text
 
 
+def where_of(spec, corner):
+    """A row's place in values.csv at one corner: the corner, then its `at` settings but mdiv (one value each)."""
+    at = [(k, v[0] if isinstance(v, list) else v) for k, v in spec.get("at", {}).items() if k != "mdiv"]
+    return " ".join([corner] + [f"{k}={v}" for k, v in at])
+
+
 def fmt(v, d=4):
     return f"{v:.{d}g}"
 
@@ -178,7 +184,20 @@ def main():
         vals.setdefault((r["row"], r["where"]), []).append(float(r["value"]))
 
     # bench logs
-    models = {c: model_log(spec_dir / "model" / c / "command.log") for c in corners}
+    logs = {}
+
+    def bench_log(bench, where):
+        """The model or gain bench's log at one place (the corner, then a row's `at` settings): model_log's."""
+        if (bench, where) not in logs:
+            folder = where.replace(" ", "_").replace("=", "_")
+            logs[bench, where] = model_log(spec_dir / bench / folder / "command.log")
+        return logs[bench, where]
+
+    models = {c: bench_log("model", c) for c in corners}
+    # the gain bench's places: the five corners and each point a gain row's `at` names
+    gain_at = list(dict.fromkeys(where_of(s, c) for s in specs if s["figure"].startswith("gain.")
+                                 for c in s.get("corners", corners)))
+    gains = {where: bench_log("gain", where) for where in gain_at}
     loops, forms = {}, {}
     for c in corners:
         for m in MDIVS:
@@ -251,19 +270,20 @@ def main():
         rc = spec.get("corners", corners)
         src = SRC.get(bench, "?") + (" (project row)" if spec.get("project") else "")
         for c in rc:
-            if bench == "model":
-                _, per, text = models[c]
+            if bench in ("model", "gain"):
+                where = where_of(spec, c)
+                _, per, text = bench_log(bench, where)
                 got = [per.get(m, {}).get(key) for m in MDIVS]
                 if any(g is None for g in got):
                     why = re.search(rf"^# jitter M = \d+: (not measured[^\n]*)", text, re.M)
                     if not why:
-                        die(f"model log at {c}: no {key} for every M, and no reason printed")
-                    line(spec, c, "9, 10, 11", why.group(1), [], src)
+                        die(f"{bench} log at {where}: no {key} for every M, and no reason printed")
+                    line(spec, where, "9, 10, 11", why.group(1), [], src)
                     continue
-                csvv = vals.get((spec["name"], c))
+                csvv = vals.get((spec["name"], where))
                 if csvv is None or set(csvv) != set(got):
-                    die(f"{spec['name']} at {c}: values.csv {csvv} differs from the model log {got}")
-                line(spec, c, "9, 10, 11", ", ".join(fmt(g) for g in got), got, src)
+                    die(f"{spec['name']} at {where}: values.csv {csvv} differs from the {bench} log {got}")
+                line(spec, where, "9, 10, 11", ", ".join(fmt(g) for g in got), got, src)
             elif bench == "loop":
                 at = spec.get("at", {}).get("mdiv", MDIVS)
                 for m in (at if isinstance(at, list) else [at]):
@@ -329,8 +349,9 @@ def main():
     w("|---|---|---|")
     w(f"| output range (extracted ring, all bands) | {ktt['tt']['fmin_ghz']:.3f} to {ktt['tt']['fmax_ghz']:.3f} GHz "
       "| covers 0.9 to 1.1 GHz |")
-    w(f"| loop bandwidth, M = 9 to 11 | {min(ptt[m]['bw_mhz'] for m in MDIVS):.2f} to "
-      f"{max(ptt[m]['bw_mhz'] for m in MDIVS):.2f} MHz | 1.5 to 3.5 MHz |")
+    gtt = gains["tt"][1]
+    w(f"| loop bandwidth, M = 9 to 11 | {min(gtt[m]['bw_mhz'] for m in MDIVS):.2f} to "
+      f"{max(gtt[m]['bw_mhz'] for m in MDIVS):.2f} MHz | 1.5 to 3.5 MHz |")
     w(f"| cold start, worst M | {max(ptt[m]['cold_start_us'] for m in MDIVS):.2f} us | 15 us |")
     w(f"| relock after 20 us loss, worst M | {max(ptt[m]['relock_us'] for m in MDIVS):.2f} us | 3 us |")
     w(f"| integrated jitter 10 kHz to 25 MHz (estimate), worst M | "
@@ -441,13 +462,16 @@ def main():
 
     w("### Loop bandwidth and peaking (model, after pump trim)")
     w("")
+    w("From the gain bench (the model's frequency domain alone) at each corner and at each point that its rows name.")
+    w("")
     w("| corner | bandwidth MHz (M = 9, 10, 11) | peaking dB | least phase margin deg | "
-      "bandwidth at trim x0.8 / x1.25, MHz |")
-    w("|---|---|---|---|---|")
-    for c in corners:
-        per = models[c][1]
-        w(f"| {c} | {trio(per, 'bw_mhz')} | {trio(per, 'peaking_db')} | {min(per[m]['pm_deg'] for m in MDIVS):.1f} | "
-          f"{min(per[m]['bw_mhz_trim_lo'] for m in MDIVS):.2f} / {max(per[m]['bw_mhz_trim_hi'] for m in MDIVS):.2f} |")
+      "bandwidth at trim x0.8 / x1.25, MHz | pump mismatch % |")
+    w("|---|---|---|---|---|---|")
+    for where in gain_at:
+        per = gains[where][1]
+        w(f"| {where} | {trio(per, 'bw_mhz')} | {trio(per, 'peaking_db')} | {min(per[m]['pm_deg'] for m in MDIVS):.1f} | "
+          f"{min(per[m]['bw_mhz_trim_lo'] for m in MDIVS):.2f} / {max(per[m]['bw_mhz_trim_hi'] for m in MDIVS):.2f} | "
+          f"{trio(per, 'cp_mismatch_pct', 3)} |")
     w("")
 
     w("### Cold start and relock (model)")

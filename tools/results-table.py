@@ -20,7 +20,7 @@ def transistor_label(drawn):
 
 def sources(transistor):
     """Source text of each bench's figures."""
-    return {"model": "model", "loop": transistor, "osc": transistor, "duty": transistor,
+    return {"model": "model", "gain": "model", "loop": transistor, "osc": transistor, "duty": transistor,
             "standby": f"{transistor}, with the routed logic's power report", "bias_force": "schematic",
             "logic": "RTL", "flow": "flow: routed netlist and layout"}
 
@@ -92,7 +92,7 @@ def main():
         if len(vals) == 1:
             fig, tag = f"{vals[0]:.4g}", tags[0]
         else:
-            label = "M = 9, 10, 11: " if len(vals) == 3 and spec.get("figure", "").startswith("model.") else ""
+            label = "M = 9, 10, 11: " if len(vals) == 3 and spec.get("figure", "").startswith(("model.", "gain.")) else ""
             shown = ", ".join(f"{v:.4g}" for v in vals) if len(vals) <= 3 else f"{min(vals):.4g} to {max(vals):.4g}"
             fig = f"{label}{shown} ({len(vals)} values)"
             stretch = " (stretch)" if spec.get("stretch") else ""

@@ -246,7 +246,7 @@ We keep each bench's stimulus, loads and printed figures here, one section a fil
   supply power over three zero-offset cycles (44 to 104 ns), pfd A and refbuf.
 
 ## benches/flow.sh (the logic's flow bench)
-- Runs the stock OpenROAD flow on rtl/ (flow/config.mk) into build/flow, then the flow's KLayout DRC, times
+- Runs the stock OpenROAD flow on rtl/ (flow/config.mk) anew in its own run folder every run, then the flow's KLayout DRC, times
   the routed design at both Liberty corners (flow/report.tcl), runs LVS (flow/lvs.tcl: Magic extraction of
   the GDS, Netgen against the flow's netlist) and the logic bench on the flow's netlist
   (`benches/logic.sh netlist`).
@@ -263,14 +263,11 @@ We keep each bench's stimulus, loads and printed figures here, one section a fil
 
 | Use | Effect |
 |---|---|
-| `bash benches/flow.sh build` | the flow and its DRC only (CI starts it before sign-off, beside the benches); the bench then finds them built from the same sources |
-| FLOW_CORES | the flow's threads (default all the cores, `nproc --all`: sign-off sets OMP_NUM_THREADS=1, which plain nproc reports; CI's early build takes 2, beside the benches) |
-| FLOW_WORK | the flow's WORK_HOME (default build/flow) |
+| FLOW_CORES | the flow's threads (default 2) |
+| FLOW_WORK | the flow's WORK_HOME (default `$SIGNOFF_DIR/flow` under sign-off, build/flow outside it) |
 
-- The flow and its DRC run under a lock (WORK_HOME's .lock), and WORK_HOME/built-from holds a digest of what
-  they read (rtl/*.sv, flow/config.mk, flow/constraint.sdc); a flow built from other sources, or left
-  unfinished, is removed and run again. The bench's own scripts (flow/report.tcl, flow/lvs.tcl) run on it
-  every time.
+- The flow and its DRC are built in every run, in the run's own folder: no digest, no lock, no early build
+  in CI, and no other bench reads the build (shared design review, K4).
 
 ## benches/logic.sh (the logic command bench)
 - Builds the logic bench (tb/tb_pll_logic.sv on rtl/) under Verilator and under Icarus from a clean build
@@ -307,7 +304,7 @@ We keep each bench's stimulus, loads and printed figures here, one section a fil
   logic bench's rule-agreement case runs this function on the RTL's own counts.
 - Neighbour check at W = 64: keep whichever of band and band + 1 counts closer to the target.
 
-## benches/leak.py (pump and hold measurements of the model bench, two decks)
+## benches/leak.py (pump and hold measurements of the model and gain benches, two decks)
 | Function | Returns |
 |---|---|
 | pump_window(run_dir, head, vdd, codes, volts) | up[code][k], dn[code][k]: pump up and down current (A, both positive) with the output held at volts[k]; off[code][k]: the held pump's current into the filter (A, signed; hold high); sw[k]: the lpf force switches' off current into the filter with every capacitor node at volts[k] and vforce at vmid (A, signed; force low); cg[k]: vtoi's input capacitance at vctrl = volts[k] (F), from a 1 MHz AC run |
@@ -372,7 +369,7 @@ We keep each bench's stimulus, loads and printed figures here, one section a fil
   (pfdcp_offset_ps, pfdcp_gain_ua, pfdcp_reset_ps, ...); `--guard` prints pfdcp_guard_lead_ps from fdiv leads
   of 300 to 800 ps in 25 ps steps. It exits non-zero when a simulation fails or a point is missing.
 
-## benches/blocks.py (block benches shared by the model bench and the loop bench)
+## benches/blocks.py (block benches shared by the model, gain and loop benches)
 - Each function writes one plain ngspice deck into its own folder, runs it on one thread and returns what the
   deck printed. A deck that fails raises SimulationFailed, and the bench exits non-zero.
 
@@ -568,11 +565,13 @@ We keep each bench's stimulus, loads and printed figures here, one section a fil
   bandwidth, peaking and phase margin (model/freq.py), cold start, relock and warm start (the sequencer twin
   over the event-driven time-domain model: each release at first edges every 1/16 ring period over the
   measured span, the worst reported), pump match over the window, and jitter by source (model/noise.py).
-- Printed figures, once for each M (signoff judges every printed value of a row's name): bw_mhz peaking_db
-  cold_start_us relock_us cp_mismatch_pct jitter_ps warm_start_us; and, not judged, pm_deg,
-  bw_mhz_trim_lo/_hi, peaking_db_trim_lo/_hi (trim x0.8 and x1.25), jitter_<source>_ps, the leakage the
-  relock used, the twin's cycle counts, C3 as the model takes it with its parts, and the divider's release
-  span. A simulation that fails exits non-zero.
+- Printed figures, once for each M (signoff judges every printed value of a row's name): cold_start_us
+  relock_us jitter_ps warm_start_us; and, not judged, the frequency domain's lines as the gain bench prints
+  them (model_bench.gain_lines: bw_mhz, peaking_db and cp_mismatch_pct, whose rows read the gain bench
+  since the shared design review's Q1, pm_deg, bw_mhz_trim_lo/_hi, peaking_db_trim_lo/_hi at trim x0.8 and
+  x1.25, band, code, lock point, Kv, pump, C3 as the model takes it with its parts), jitter_<source>_ps,
+  the leakage the relock used, the twin's cycle counts and the divider's release span. The datasheet's
+  model tables and its noise replay read them here. A simulation that fails exits non-zero.
 - Ring by rule: each round measures every point that some N's calibration needs next, at once in the ring's
   ngspice sessions (osc, a blocks.OscPool: the models are read once a session). Returns (cals, cache, rounds)
   with cache {(band, v): f}. One M's rounds hold at most two points (trim at vlo and vhi, Kv at -+ DV_KV).
@@ -585,6 +584,11 @@ We keep each bench's stimulus, loads and printed figures here, one section a fil
   usually holds.
 - The noise benches (about half of a model run's CPU) run only at the corners of the jitter rows (figure
   model.jitter_ps).
+- measure is built of the pieces that the gain bench calls too: measure_ring (the ring by the rule, then Kv
+  at each predicted lock point), gain_tasks (the pump over the window, the filter), window (its nine points);
+  params_for takes gain_point (one N's band, code, lock point, Kv, pump and filter), and the report prints
+  head_lines and gain_lines, the gain bench's own lines. setup and or_exit (sign-off's environment or a
+  design run; a failed simulation exits non-zero) serve both benches.
 - measure: the charge curve is taken at the middle M's code and lock point (M = 10 for the bench), and scaled
   to each M's pump current (its phase offset kept). after_ring(cals, lock, pkg), if given, is called once the
   ring is measured (band, code and lock point known) and before the other block benches: the loop bench
@@ -595,6 +599,42 @@ We keep each bench's stimulus, loads and printed figures here, one section a fil
 - D4 sweep: every band at vlo, vmid and vhi is measured (a design run, not in CI); the target's place moves by
   scaling the ring's frequencies by s (as a process shift would) over one band step; each count phase of 8.
   Printed: histograms of bandwidth, peaking and lock vctrl over all cases and M.
+
+## benches/gain.py (the gain bench)
+- The model's frequency domain alone (shared design review, Q1): the rows loop_bw, peaking and pump_match
+  (figures gain.bw_mhz, gain.peaking_db, gain.cp_mismatch_pct) at the five corners, and their `_fs_cold`
+  rows at fs, -40 C, 1.71 V. The two planted faults on them (model_trim_half, pump_up_strong) rerun this
+  bench at the row's corners, not the model bench.
+- Under sign-off: the command bench `gain` (`python3 benches/gain.py`), every block in `cell`, once per
+  corner and row point; it reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_VDD and $SIGNOFF_CORNER and
+  works in $SIGNOFF_DIR/gain_bench. `make gain CORNER=C` is `signoff sim` at C, which also runs the
+  `_fs_cold` rows' -40 C and 1.71 V at C (sign-off runs each row's `at` at the corners it is given).
+  Outside sign-off: `make gain-dev CORNER=C` (build/dev/header_C.spice and cells/, so the ring's schematic,
+  not its extraction); `GAIN_ARGS="--vdd 1.71 --temp -40"` copies the header with that supply and
+  temperature into the run folder (`--dir`; default build/gain/bench_C).
+- Measured, with the model bench's own functions on the same points (benches/model_bench.py):
+  1. measure_ring: the ring (vtoi + vco with the loop's ck load) where the logic's rule looks for M = 9, 10
+     and 11 (ring_by_rule, RING_JOBS sessions), then each M's band at its predicted lock point -+ 25 mV
+     (Kv there, the lock vctrl);
+  2. then at once (gain_tasks, BLOCK_JOBS): bias + cp over the window 0.5 V to VDD - 0.5 V (9 points) at
+     the codes the rule picks (the RTL's K_TRIM): up and down current, and vtoi's input capacitance, part
+     of C3 (leak.pump_window, the model bench's deck, which also reads the held pump's and the force
+     switches' leakage at the same points); the filter's devices alone (blocks.filter_values).
+- Left out, since none of its figures takes them: the pfd + cp charge sweep, the late guard, the noise
+  benches and the ISF, the divider's release, and the time-domain model.
+- Printed (model_bench.head_lines and gain_lines, the lines that the model bench prints): the corner,
+  rule_rtl_differences, ring_rounds, the filter's devices; for each M the rule's log, band_mM, code_mM,
+  rule_code_mM, trim_d_halfcounts_mM, vctrl_lock_v_mM, kv_mhz_per_v_mM, icp_up_ua_mM, icp_dn_ua_mM, C3 and
+  its parts, then bw_mhz and peaking_db after the trim (model/freq.py on Icp = mean of up and down at the
+  lock point, Kv, N and the filter), pm_deg, the loop gain, bandwidth and peaking at trim x0.8 and x1.25,
+  and cp_mismatch_pct (the worst abs(Iup - Idn) / mean over the window at that M's code, with its place).
+  Judged: bw_mhz, peaking_db and cp_mismatch_pct, once for each M. Then each part's wall time and the
+  ngspice CPU table. A failed simulation, or a name missing from rtl/pll_pkg.sv, exits non-zero.
+- Against the model bench on the same cells (commit c163109's) every printed figure of these lines is the
+  same at the five corners, and bw_mhz, peaking_db and cp_mismatch_pct are CI's run 44 to the digits its
+  results table keeps (Runs, run 49). CPU at tt: 74.0 s (49 s wall) with CI's job counts confined to
+  two cores, 81.8 s with two ring sessions beside other sessions' runs (Runs, run 49); the model bench
+  took 232.9 s (Runs, run 43).
 
 ## flow/config.mk, flow/constraint.sdc, flow/lvs.tcl, flow/report.tcl (the logic's flow)
 - config.mk: the logic (rtl/) through the stock OpenROAD flow for sky130hd, as installed in $FLOW_HOME. Read by

@@ -8,8 +8,10 @@ benches: nothing in it is a budget. It computes:
 - the logic's calibration and lock sequence in reference cycles: cold start, warm start, relock
   (`sequencer.py`).
 
-The model bench (`benches/model_bench.py`, below) measures the blocks and prints the model's rows; the loop
-bench compares its own transistor run with `simulate`. Checks: `python3 -m pytest -q tests/test_model.py`
+The gain bench (`benches/gain.py`, below) measures what the frequency domain takes and prints its rows
+(loop_bw, peaking, pump_match); the model bench (`benches/model_bench.py`, below) measures the blocks and
+prints the other model rows (cold start, relock, jitter, warm start); the loop bench compares its own
+transistor run with `simulate`. Checks: `python3 -m pytest -q tests/test_model.py`
 (15 tests: the filter's three forms, exact steps, the nominal loop and its spread, noise and ISF
 identities, the release span and branched runs).
 
@@ -326,8 +328,8 @@ $SIGNOFF_CORNER as the loop bench does). Design runs: `python3 benches/model_ben
 - noise at each M's lock point (`benches/noise.py`: ring_sources, pump_noise, ring_isf; refbuf_jitter once),
   with the PFD's overlap taken from the charge sweep's reset width.
 
-Then for each M it prints (judged: bw_mhz peaking_db cold_start_us relock_us cp_mismatch_pct jitter_ps
-warm_start_us; the rest informative): band, code (the RTL's K_TRIM) and the rule's own code, D, lock
+Then for each M it prints (judged: cold_start_us relock_us jitter_ps warm_start_us; the rest informative,
+among them bw_mhz, peaking_db and cp_mismatch_pct, which the gain bench prints for their rows): band, code (the RTL's K_TRIM) and the rule's own code, D, lock
 vctrl, Kv, up and down current, bw, peaking and phase margin after the trim and at trim x0.8 and x1.25
 (`bw_mhz_trim_lo/_hi`, `peaking_db_trim_lo/_hi`: Design review, D1), pump mismatch (worst
 |Iup - Idn| / mean over the window at that M's code), C3 as the model takes it (`c3_pf_mM`: the device,
@@ -343,6 +345,36 @@ not depend on it. `--release-step` (design runs only) sets the span's step.
 For the loop bench's comparison rows, `model_bench.loop_params(corner, header, netlist, run_dir, vdd,
 mdiv)` measures one M without the noise benches, the guard and the divider's release, and returns
 (LoopParams, measurements) for `simulate`.
+
+## The gain bench (`benches/gain.py`)
+
+The rows loop_bw, peaking and pump_match (and their `_fs_cold` rows at fs, -40 C, 1.71 V) read the gain
+bench, the model's frequency domain alone (shared design review, Q1), so that their two planted faults
+rerun a short bench. A command bench with every block in `cell`, `python3 benches/gain.py` under sign-off;
+design runs `make gain-dev CORNER=C`. It calls the model bench's own pieces on the same points:
+`measure_ring` (the ring where the rule looks for M = 9, 10, 11, then Kv at each predicted lock point),
+`gain_tasks` (bias + cp over the window at the rule's codes with vtoi's gate; the filter's devices), then
+for each M `gain_point` and `gain_lines`: band, code, lock vctrl, Kv, up and down current, C3, then
+`freq.closed_loop` after the trim (bw_mhz, peaking_db, pm_deg, and at trim x0.8 and x1.25) and the pump
+match over the window (cp_mismatch_pct). No charge sweep, guard, noise, ISF, release or time domain: none
+of these figures takes them. The model bench prints the same lines from the same functions (the
+datasheet's model tables read them there).
+
+Commit d388de2's cells, the drawn ring's extraction, one `signoff sim` run a point (Runs, run 51):
+
+| where | band, code at M = 9, 10, 11 | bw_mhz | peaking_db | cp_mismatch_pct |
+|---|---|---|---|---|
+| tt | 9, 24; 7, 25; 5, 26 | 2.3272, 2.3282, 2.3491 | 1.1561, 1.1557, 1.1495 | 1.424, 1.414, 1.405 |
+| ss | 4, 31; 2, 32; 1, 35 | 2.2925, 2.3275, 2.3399 | 0.9820, 0.9741, 0.9708 | 1.681, 1.674, 1.655 |
+| ff | 15, 19; 15, 21; 12, 22 | 1.9594, 2.2652, 2.3226 | 1.5668, 1.4199, 1.3968 | 1.454, 1.433, 1.422 |
+| sf | 5, 22; 4, 24; 3, 25 | 2.1774, 2.3353, 2.2938 | 1.0551, 1.0123, 1.0229 | 1.923, 1.932, 1.937 |
+| fs | 13, 33; 10, 33; 7, 34 | 2.3107, 2.2686, 2.3270 | 1.3391, 1.3550, 1.3332 | 2.531, 2.531, 2.527 |
+| fs, -40 C, 1.71 V | 11, 21; 8, 21; 6, 22 | 2.3683, 2.2821, 2.3452 | 1.3953, 1.4299, 1.4043 | 1.233, 1.233, 1.224 |
+
+On commit c163109's cells (before vtoi's cut moved: shared design review K2) the gain bench and the model
+bench printed the same figures, every line of the frequency domain at the five corners, and these three
+were CI's run 44 to the digits its results table keeps (Runs, run 49); at fs, -40 C, 1.71 V there
+they read 2.2954, 2.3075, 2.3379 MHz, 1.4243, 1.4197, 1.4075 dB and 1.205, 1.196, 1.188%.
 
 ### Results (design runs, dev headers, cells/ as they stood between 16:22 and 16:52 UTC)
 
