@@ -1,6 +1,6 @@
 # The logic's power from the routed design (flow/power.tcl): 6_final.odb with its SPEF, one Liberty, the
 # flow's constraints for loads and drives, and the activity of one mode stated below; run by
-# benches/standby_logic.sh (standby, every PLL corner) and benches/flow.sh (locked, tt).
+# benches/flow.sh (locked and standby, tt).
 # Inputs: POWER_ODB, POWER_SDC, POWER_SPEF, POWER_LIB, POWER_VDD (the Liberty's supply, V),
 # POWER_MODE (standby or locked), POWER_FCNT_NS (locked: fcnt's period), POWER_REPORT (report file).
 set mode $::env(POWER_MODE)

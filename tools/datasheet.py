@@ -122,6 +122,11 @@ def where_of(spec, corner):
     return " ".join([corner] + [f"{k}={v}" for k, v in at])
 
 
+def folder_of(where):
+    """A run's folder under spec/BENCH for a place in values.csv."""
+    return where.replace(" ", "_").replace("=", "_")
+
+
 def fmt(v, d=4):
     return f"{v:.{d}g}"
 
@@ -162,7 +167,8 @@ def main():
     sd, run = Path(sys.argv[1]).resolve(), sys.argv[2]
     spec_dir = need(sd / "pll" / "spec", "the PLL's spec check")
     ckout = sd.parent.parent
-    flow_dir = need(sd.parent / "flow", "the flow's build")
+    # the flow bench builds in its own run folder (benches/flow.sh: $SIGNOFF_DIR/flow)
+    flow_dir = need(spec_dir / "flow" / "tt" / "flow", "the flow bench's build")
     limits = tomllib.loads(need(ckout / "signoff" / "pll.limits.toml").read_text())
     proj = tomllib.loads(need(ckout / "signoff" / "pll.toml").read_text())
     vco_limits = tomllib.loads(need(ckout / "signoff" / "vco.limits.toml").read_text())
@@ -189,8 +195,7 @@ def main():
     def bench_log(bench, where):
         """The model or gain bench's log at one place (the corner, then a row's `at` settings): model_log's."""
         if (bench, where) not in logs:
-            folder = where.replace(" ", "_").replace("=", "_")
-            logs[bench, where] = model_log(spec_dir / bench / folder / "command.log")
+            logs[bench, where] = model_log(spec_dir / bench / folder_of(where) / "command.log")
         return logs[bench, where]
 
     models = {c: bench_log("model", c) for c in corners}
@@ -208,12 +213,16 @@ def main():
                 die(f"{p}: no loop_form_whole line")
             forms[c, m] = "whole" if kv["loop_form_whole"] == 1 else "two"
     oscs = {c: need(spec_dir / "osc" / c / "run.log", "osc bench log").read_text() for c in corners}
-    standby = {c: read_kv(need(spec_dir / "standby" / c / "run.log", "standby bench log").read_text())
-               for c in corners}
-    # the standby bench's post script: the logic's standby current and the whole PLL's (Design review, G3)
-    for c in corners:
-        post = read_kv(need(spec_dir / "standby" / c / "post.log", "standby bench post log").read_text())
-        for key in ("logic_standby_ua", "standby_ua"):
+    # the standby bench at the corners and at each point a standby row's `at` names
+    stby_at = list(dict.fromkeys([*corners, *(where_of(s_, c) for s_ in specs if s_["figure"].startswith("standby.")
+                                              for c in s_.get("corners", corners))]))
+    standby = {c: read_kv(need(spec_dir / "standby" / folder_of(c) / "run.log", "standby bench log").read_text())
+               for c in stby_at}
+    # the standby bench's post script: the logic's standby current on the kit's transistors, its leakage and
+    # clocked parts, and the whole PLL's (shared design review, K3 and Q2)
+    for c in stby_at:
+        post = read_kv(need(spec_dir / "standby" / folder_of(c) / "post.log", "standby bench post log").read_text())
+        for key in ("logic_leak_ua", "logic_clocked_ua", "logic_standby_ua", "standby_ua"):
             if key not in post:
                 die(f"standby post log at {c}: no {key}")
         standby[c].update(post)
@@ -294,21 +303,23 @@ def main():
                     else:
                         line(spec, c, str(m), fmt(v[0]), v, s)
             elif bench == "duty":
-                v = [x for (n, where), xs in vals.items() if n == spec["name"] and where.startswith(f"{c} sample")
+                where = where_of(spec, c)
+                v = [x for (n, w_), xs in vals.items() if n == spec["name"] and w_.startswith(f"{where} sample")
                      for x in xs]
                 if not v:
-                    log = spec_dir / "duty" / f"{c}_sample_1" / "run.log"
-                    line(spec, c, "9, 11", f"none ({last_line(need(log).read_text())})", [], src)
+                    log = spec_dir / "duty" / f"{folder_of(where)}_sample_1" / "run.log"
+                    line(spec, where, "9, 11", f"none ({last_line(need(log).read_text())})", [], src)
                 else:
-                    line(spec, c, "9, 11", f"{fmt(min(v))} to {fmt(max(v))} ({len(v)} values: 30 samples x 2)",
+                    line(spec, where, "9, 11", f"{fmt(min(v))} to {fmt(max(v))} ({len(v)} values: 30 samples x 2)",
                          v, src)
             else:
-                v = vals.get((spec["name"], c))
+                where = where_of(spec, c)
+                v = vals.get((spec["name"], where))
                 if v is None:
-                    log = spec_dir / bench / c / ("run.log" if bench in ("osc", "standby") else "command.log")
-                    line(spec, c, "", f"none ({last_line(need(log).read_text())})", [], src)
+                    log = spec_dir / bench / folder_of(where) / ("run.log" if bench in ("osc", "standby") else "command.log")
+                    line(spec, where, "", f"none ({last_line(need(log).read_text())})", [], src)
                 else:
-                    line(spec, c, "", ", ".join(fmt(x) for x in v), v, src)
+                    line(spec, where, "", ", ".join(fmt(x) for x in v), v, src)
 
     # the drawn vco's own sign-off
     vco_vals = {}
@@ -375,7 +386,12 @@ def main():
     w("")
     corner_txt = "; ".join(f"{c}: {cinfo[c]['process']}, {cinfo[c]['vdd']} V, {cinfo[c]['temp']} C"
                            + (f", R and C {cinfo[c]['res']}" if 'res' in cinfo[c] else "") for c in corners)
-    w(f"Corners: {corner_txt}.")
+    w(f"Corners: {corner_txt}. The kit's letters name the NMOS second: its sf is the fast NMOS and slow PMOS, "
+      "its fs the slow NMOS and fast PMOS.")
+    points = sorted({where_of(s_, c) for s_ in specs for c in s_.get("corners", corners)
+                     if any(k != "mdiv" for k in s_.get("at", {}))})
+    if points:
+        w(f"Points off the corners, through a row's `at` (the corner's process, R and C): {'; '.join(points)}.")
     w("")
     w("Sources: `model` is the phase-domain model fitted at the corner from transistor block benches; "
       f"`{T}` is a transistor simulation of the schematics as drawn, with the drawn vco as its "
@@ -602,20 +618,22 @@ def main():
     w("### Standby")
     w("")
     w("The whole PLL with en low, codes kept, pump held, clk_out into 150 fF (standby bench): the analog "
-      "blocks' current from the deck, the reference stopped and running; the logic's from report_power on "
-      "the routed logic at the Liberty nearest the corner, standby activity (the reference clocking the "
-      "clock gate and one flop, everything else static; The logic, Standby):")
+      "blocks' current from the deck, the reference stopped and running; the logic's from its own synthesis on "
+      "the kit's transistor cell netlists at the run's corner, temperature and supply (the bench's post): its "
+      "leakage by an .op of each cell state that a gate-level run of standby entry leaves, its clocked part (the "
+      "free-running flop, the clock gate and ref_clk's route, driven by refbuf) by a transient (The logic, "
+      "Standby current on the transistors). The whole PLL is the larger of reference stopped and running:")
     w("")
-    w("| corner | analog, reference stopped uA | analog, reference running uA | logic, reference running uA "
-      "| whole PLL uA | clk_out highest V |")
-    w("|---|---|---|---|---|---|")
-    for c in corners:
+    w("| corner | analog, reference stopped uA | analog, reference running uA | logic leakage uA "
+      "| logic clocked uA | whole PLL uA | clk_out highest V |")
+    w("|---|---|---|---|---|---|---|")
+    for c in stby_at:
         s = standby[c]
         for key in ("standby_stopped_ua", "standby_running_ua", "clk_out_v"):
             if key not in s:
                 die(f"standby log at {c}: no {key}")
-        w(f"| {c} | {s['standby_stopped_ua']:.3f} | {s['standby_running_ua']:.2f} | {s['logic_standby_ua']:.2f} "
-          f"| {s['standby_ua']:.2f} | {s['clk_out_v']:.2g} |")
+        w(f"| {c} | {s['standby_stopped_ua']:.3f} | {s['standby_running_ua']:.2f} | {s['logic_leak_ua']:.3f} "
+          f"| {s['logic_clocked_ua']:.2f} | {s['standby_ua']:.2f} | {s['clk_out_v']:.2g} |")
     w("")
     w("- Standby keeps band and pump code. With the codes valid, exit is warm: start, close and acquire, no "
       f"search or trim ({trio(ptt, 'warm_start_us')} us at tt, M = 9, 10, 11, model); otherwise a full "

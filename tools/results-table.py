@@ -21,7 +21,7 @@ def transistor_label(drawn):
 def sources(transistor):
     """Source text of each bench's figures."""
     return {"model": "model", "gain": "model", "loop": transistor, "osc": transistor, "duty": transistor,
-            "standby": f"{transistor}, with the routed logic's power report", "bias_force": "schematic",
+            "standby": f"{transistor}, with the logic on the kit's transistors", "bias_force": "schematic",
             "logic": "RTL", "flow": "flow: routed netlist and layout"}
 
 

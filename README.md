@@ -280,13 +280,14 @@ judged are in `build/signoff/pll.sim.loop/spec/table.md`. Other benches and corn
 
 | target | what it runs |
 |---|---|
-| `make loop CORNER=ss MDIV=11`, `make model`, `make osc`, `make duty`, `make standby`, `make bias-force` (with `CORNER=`) | one sign-off bench at one corner through `signoff sim` |
+| `make loop CORNER=ss MDIV=11`, `make gain`, `make model`, `make osc`, `make duty`, `make standby`, `make bias-force` (with `CORNER=`) | one sign-off bench at one corner through `signoff sim` (a row's `at` point, such as fs at -40 C and 1.71 V, runs at the corner given too) |
 | `make logic`, `make synth` | the logic bench (Verilator and Icarus), the Yosys check |
 | `make flow` | the logic through the stock OpenROAD flow: slack at slow and fast, DRC, LVS, the bench on the routed netlist (about 10 min on 8 cores) |
 | `make layout` | the drawn ring's GDS, build/gds/vco.gds (never committed) |
 | `make loop-sweep` | the whole transistor loop at all 15 points; its table into the runs |
 | `make crossings` | each block's shortest deck at the crossings of the specification's ranges |
 | `make drift`, `make movement` | the extracted ring's drift with temperature; schematic against extraction |
-| `make model-dev`, `make pfdcp`, `make noise-dev` | design runs of the model's block benches |
+| `make model-dev`, `make gain-dev`, `make pfdcp`, `make noise-dev` | design runs of the model's block benches |
+| `make vtoi-cut CORNER=fs AT_TEMP=-40 AT_VDD=1.71` | the V-to-I's copy into nbias against an uncut copy over the window, and its standby current |
 | `make div pfd cp bias clkbuf CORNER=..`, `make pump-stop`, `make behav-loop`, `make loop-dev FORM=two` | design decks through `tools/dev-sim`, the loop on its twins, the loop bench outside sign-off |
 | `make plots` | the PNGs in doc/img from design runs |

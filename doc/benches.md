@@ -53,16 +53,51 @@ We keep each bench's stimulus, loads and printed figures here, one section a fil
   pin), averaged over the next two reference periods, 40 to 80 ns.
 - The deck prints standby_analog_ua (the larger of the two, uA), clk_out_v (the highest level of clk_out
   over the run, V), and the two cases' currents (standby_stopped_ua, standby_running_ua).
-- Its post script, benches/standby_logic.sh (Design review, G3), adds the logic: `benches/flow.sh build`
-  (the routed logic, built once per source digest), then OpenROAD's report_power on the routed design and
-  its SPEF in standby activity (flow/power.tcl through benches/logic_power.py: only the clock gate and the
-  one flop before it see ref_clk; the Liberty nearest the corner, named in the output: tt_025C_1v80 at tt,
-  ff_n40C_1v95 at ff, ff_100C_1v95 at fs, ss_100C_1v60 at ss, ss_n40C_1v76 at sf). It prints
-  logic_standby_ua and standby_ua, the whole PLL: the larger of stopped and running, each analog + logic.
-  It exits non-zero with no figure when the deck's figures, the flow or the report are missing.
+- Its post script, benches/standby_logic.py (next section), adds the logic's current, built in the same run
+  folder, and prints standby_ua.
 - Under sign-off the cells come from the netlist; the two levels above are read by the .include lines
   (relative to the benches folder). With tools/dev-sim, which includes them from the `* top:` lines, the
   run folder's parent needs a link top -> the project's top/ (Clock buffer notes, Standby).
+
+## benches/standby_logic.py, benches/standby_entry.sv (the standby bench's post: the logic on transistors)
+- Runs after each run of standby.sp, from the project's root, all in `$SIGNOFF_DIR/logic` (shared design
+  review, K3, Q2, K4): it reads no other bench's build. `--netlist FILE` takes a gate netlist in place of
+  its own synthesis (the routed 6_final.v for the comparison in The logic, Standby current on the
+  transistors).
+- Models, temperature and supply: the run's own header (the lines of run.sp before `.include cells.spice`,
+  since sign-off writes no $SIGNOFF_HEADER file for a deck's post), checked against $SIGNOFF_TEMP and
+  $SIGNOFF_VDD. refbuf comes from the run's cells.spice.
+- Synthesis: Yosys, the RTL files of flow/config.mk through read_slang, `synth -flatten`, dfflibmap and abc
+  onto sky130_fd_sc_hd (tt Liberty for the cells' functions; the flow's dont-use probe and lpflow cells
+  left out), conb_1 ties, buf_1 on port-to-port nets; Verilog and JSON of one netlist.
+- Standby entry (Icarus, the kit's functional cell models, no delays): the logic bench's testbench up to its
+  run block (the line `// ---------------- run ----------------`), then standby_entry.sv: reset, lock at
+  M = 10, standby, 3 us in STBY, the reference low 5 ns after a falling edge; a generated include prints
+  each cell's input levels and each flop's Q. It must print PASS for standby_entry (STBY, en low, hold high,
+  lock low) and netlist_matches_rtl, and no level may be x or z.
+- Leakage: one instance of each cell state (type, input levels, Q), each on its own supply source, its
+  inputs on ideal rails, .op; the sum by count is logic_leak_ua. Flops: each state is first taken through
+  the flop's own pins in a 10 ns transient (D at the state, one capturing clock edge, then every pin to its
+  standby level), and every inner node's level there is a .nodeset for the .op; the flops' .op is a deck of
+  its own (one cell's hard start in a shared deck brings gmin stepping, which lost five of ten states at fs),
+  and each flop's Q must come out at its state (within 10% of VDD) or the script fails. The other cells go
+  in decks of at most 100 states (the kit's combined models take about 6 MB an instance).
+- Clocked part: the cells on ref_clk (and on through combinational cells, none here: the falling-edge flop
+  `u_gate.s1` and the clock gate), inputs at their standby levels, flops loaded as above and held as .ic,
+  in an 85 ns transient: the reference stopped to 25 ns, then 50 MHz. ref_clk is driven by refbuf from
+  ref_in (200 ps edges, as the deck's), with 10 fF of the pll's route plus 1.39 fF of the logic's own
+  (ref_clk's wire and coupling in the routed SPEF); a second refbuf drives the 10 fF alone. The clocked
+  part is the cells' supply averaged over 45 to 85 ns minus over 15 to 25 ns, plus the first refbuf's
+  supply minus the second's over the same windows (the logic's pins and route). Every output of a flop or
+  the gate must stay within 10% of VDD while the reference runs.
+- Printed: standby_analog_ua (the deck's, again), logic_leak_ua, logic_clocked_ua, logic_standby_ua (their
+  sum) and standby_ua, the whole PLL: the larger of the reference stopped (analog stopped + leakage) and
+  running (analog running + leakage + clocked); `#` lines with the cell counts, the states, the four
+  leakiest cell types and the clocked part's split. It exits non-zero with no figure when a file, a tool,
+  a state or a number is missing or unparsed.
+- Files in `$SIGNOFF_DIR/logic`: synth.log, netlist.v/.json, tb_standby.sv, standby_states.txt,
+  load/hold/leak*/clocked .sp and .log, leak_states.txt (each state, its count and current),
+  leak_by_cell.txt (by cell type).
 
 ## benches/vco_floorplan_loads.spice (floorplan wire loads of the ring)
 - The third cut's estimate, before the ring was drawn, kept for the movement comparison only: `make

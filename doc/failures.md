@@ -766,6 +766,29 @@ Issue 19 (the review with the specification built, G1; `benches/bias_force.sp`, 
   point at 0.7 VDD, where the trim counts, the bent curve of the case lost its knee between 0.6 VDD and the
   window's top. Fix: the osc bench keeps the trim's levels (seven points a band, 89 against 72 CPU s at
   tt), the generator reads the points from the log and names the mid point (OSC_MID), and the case passes.
+- L26. Standby bench, the logic on the transistors (issue 24): The logic's whole netlist (2454 cells) in one ngspice .op on sign-off's combined models
+  grew to 16 GB and ran 11 min before it was stopped. Cause: the combined models take about 6 MB and
+  30 ms an instance (100 cells 0.27 GB, 400 cells 1.9 GB). Fix: one instance of each cell state (291),
+  each on its own supply, summed by count; decks of at most 100 states (0.6 GB).
+- L27. Standby bench, the logic on the transistors (issue 24): The clock's falling-edge flop (dfrtn_1, Q = 1) came out at Q = 0 in the clocked transient
+  at tt with nodesets on Q and the two nodes behind it. Cause: with its clock low its slave is open and
+  its master holds the state; the nodesets set only the slave. Fix: each flop state taken through the
+  flop's own pins in a short transient (D, one capturing edge, then its standby levels) and every inner
+  node set from there.
+- L28. Standby bench, the logic on the transistors (issue 24): At fs, 125 C, five of ten flop states were lost in the .op of all the cell states together,
+  every inner node set. Cause: another cell's hard start sent the whole .op into gmin stepping, which
+  drops the nodesets. Fix: the flops in a deck of their own (no gmin stepping there at any corner run);
+  each flop's Q still checked against its state.
+- L29. Standby bench, the logic on the transistors (issue 24): Tried, not kept: the flops' nodes held as .ic and the supply read 1 to 2 ns into a
+  transient. dfrtp_1 with Q = 1 read 1.51 nA against the .op's 36 pA at tt (and up to 1.7 times at fs).
+  Cause: the released stack nodes still settle at leakage rates, so the transient reads their charging.
+  Fix: the .op (L28); .ic stays only for the clocked transient, where its stopped window subtracts.
+- L30. Standby bench, the logic on the transistors (issue 24): The post failed on the routed netlist: ngspice's echo took the instance name
+  `u_gate.s1$_DFF_NN0_` for a variable. Fix: outputs printed by index.
+- L31. Standby bench, the logic on the transistors (issue 24): the post first read the file named by
+  $SIGNOFF_HEADER, which sign-off writes for a command bench (signoff help spec), not for a deck's post.
+  Fix: the post takes the header from the run's own run.sp (the lines before `.include cells.spice`) and
+  checks its .temp and .param vdd against $SIGNOFF_TEMP and $SIGNOFF_VDD.
 
 ## Logic: rtl/, tb/
 

@@ -467,21 +467,63 @@ In locked mode the estimate is vectorless past the named flops: report_power spr
 toggles through its adders, and the gate-level glitches are not simulated. The count path samples the
 Gray counts every ref cycle, locked or not.
 
-The standby bench's post script (`benches/standby_logic.sh`) builds the flow if needed (`benches/flow.sh
-build`), runs the standby report at the Liberty nearest the bench's corner, and prints logic_standby_ua
-and standby_ua = the deck's analog current (reference running) plus the logic's, or the stopped
-reference's plus the logic's leakage, whichever is larger:
+The standby bench does not read this report (shared design review, K3, Q2, K4): it takes the logic's
+standby current from the kit's transistors in its own run (next section). report_power's standby figure
+stays the flow bench's, at tt.
 
-| PLL corner | Liberty | why | analog uA | logic uA | standby_ua | row |
-|---|---|---|---|---|---|---|
-| tt 1.80 V 27 C | tt_025C_1v80 | the corner | 6.98 | 2.54 | 9.52 | at most 10: met |
-| ff 1.89 V -40 C | ff_n40C_1v95 | ff at -40 C, 1.95 V the nearest supply | 7.04 | 2.74 | 9.78 | at most 50: met |
-| fs 1.89 V 125 C | ff_100C_1v95 | no fs Liberty: fast n devices like fs's (its p devices faster), the hottest the kit has (100 C) | 36.21 | 20.76 (leakage 18.0) | 56.97 | at most 50: missed |
-| ss 1.71 V 125 C | ss_100C_1v60 | ss at the hottest the kit has, 1.60 V the nearest supply at 100 C | 7.69 | 13.77 (leakage 11.6) | 21.46 | no row |
-| sf 1.71 V -40 C | ss_n40C_1v76 | no sf Liberty: ss at -40 C, 1.76 V the nearest supply | 6.88 | 2.42 | 9.30 | no row |
+### Standby current on the transistors (`benches/standby_logic.py`)
+The standby bench's post script synthesises the RTL itself (Yosys onto sky130_fd_sc_hd), enters standby on
+that netlist under Icarus (reset, lock at M = 10, standby), and simulates each cell state it leaves on the
+kit's transistor cell netlists at the run's corner, temperature and supply, with the same combined models
+as the deck (Benches, benches/standby_logic.py):
+- leakage (logic_leak_ua): an .op of one instance of each cell state, summed by count; each flop's state is
+  taken through its own pins in a short transient and set on every inner node (.nodeset), and its output is
+  checked. Left to itself the .op picks other states: at ff, 125 C, 1.89 V four of the ten flop states
+  flip (dfrtp_1 with Q = 1 falls to 0, as the review found) and the flops read 0.944 uA for 0.829;
+- clocked part (logic_clocked_ua): a transient of the cells on ref_clk, `u_gate.s1` (dfrtn_1) and the clock
+  gate (dlclkp_1), the reference stopped then at 50 MHz, ref_clk driven by refbuf with the logic's route
+  (1.39 fF of wire and coupling in the routed SPEF, Runs, run 53): the cells' extra supply
+  plus refbuf's extra supply for the logic's pins and route. It runs at the corner's temperature, so it
+  holds at 125 C as at 27 C; the Liberty stops at 100 C;
+- standby_ua: the larger of reference stopped (analog + leakage) and running (analog + leakage + clocked).
 
-At 100 C the logic's leakage dominates: 35.0 uW from ff_100C_1v95 (13.5 uW of it the 385 flops),
-against 4.1 uW from tt_100C_1v80; the fs row is missed with the logic included (not eased: Not covered, below).
+Before: commit c163109's post (report_power at the Liberty nearest the corner, read from a routed build);
+after: this post on commit a6abd9e's cells (no change in cells/ against it); uA (Runs, runs 54 and 55):
+
+| point | analog stopped / running (after) | before: logic (Liberty) | before: standby_ua | after: leakage | after: clocked | after: standby_ua | row |
+|---|---|---|---|---|---|---|---|
+| tt, 1.80 V, 27 C | 0.022 / 6.95 | 2.54 (tt_025C_1v80) | 9.49 | 0.028 | 1.29 | 8.27 | at most 10: met |
+| ff, 1.89 V, -40 C | 0.005 / 7.03 | 2.74 (ff_n40C_1v95) | 9.78 | 0.035 | 1.37 | 8.44 | |
+| ff, 1.89 V, 125 C | 18.38 / 26.55 | 2.74 (ff_n40C_1v95: the post took the corner's Liberty whatever its temperature) | 29.29 | 2.42 | 1.47 | 30.44 | at most 50: met |
+| fs, 1.89 V, 125 C | 8.45 / 16.11 | 20.76 (ff_100C_1v95) | 36.87 | 1.60 | 1.42 | 19.13 | at most 50: met |
+| ss, 1.71 V, 125 C | 0.43 / 7.34 | 13.77 (ss_100C_1v60) | 21.11 | 0.050 | 1.22 | 8.61 | |
+| sf, 1.71 V, -40 C | 0.006 / 6.88 | 2.42 (ss_n40C_1v76) | 9.30 | 0.023 | 1.18 | 8.08 | |
+
+- The clocked part at tt: 0.81 uA in the two cells, 0.48 uA for ref_clk's pins and route from refbuf
+  (report_power gave 1.85 and 0.68 from the Liberty). The leakiest cells at ff, 125 C: the 345 dfrtp_1,
+  0.73 uA; xnor2_1, 0.36 uA; nand2_1, 0.18 uA.
+- The Liberty ff_100C_1v95 leaks far more than the kit's transistors at its own corner: at ff, 100 C,
+  1.95 V, inv_1 with A high 7.47 nA in the Liberty against 0.80 nA with the kit's ngspice .lib and 0.19 nA
+  with the combined models that sign-off reads; nand2_1 with both inputs high 8.12, 1.60 and 0.38 nA. The
+  two model sets differ too where hot: a pfet_01v8_hvt 0.42 / 0.15 um off at ff, 125 C, 1.8 V leaks
+  1.67 nA in the .lib and 0.166 nA in the combined models (nfet_01v8 0.114 and 0.066; at tt, 27 C they
+  agree). So the logic is not near 60 uA at ff, 125 C (the review's estimate from ff_100C_1v95): with the
+  .lib its leakage is 9.00 uA (the same cell states), the analog blocks 35.20 uA running and the clocked
+  part 1.52 uA, so standby_ua would be 45.7 uA against the row's 50 (Runs, run 58; the bench reads the
+  combined models, as every bench does).
+- The routed design (6_final.v of a flow build on commit c163109's RTL, Runs, run 53) leaks more than the
+  bench's own synthesis: 0.0351 against 0.0281 uA at tt, 3.48 against 2.42 uA at ff, 125 C, 1.89 V
+  (`--netlist`, the same states; Runs, run 57). Its 2740 cells are the flow's synthesis (2514 cells in
+  1_2_yosys.v, 14 resized, 81 buffers removed) and 307 cells the flow adds. Share of the routed design's
+  leakage at ff, 125 C (tt in brackets): the flow's synthesis 72.5% (84.3%), clock tree buffers (45, most
+  clkbuf_16) 17.8% (7.7%), the tree's dummy loads (37) 2.8% (2.0%), hold buffers (108) 2.2% (3.1%),
+  placement repair buffers (58) 2.0% (1.3%), output buffers (39) 2.0% (1.2%), input buffers (14) 0.7%
+  (0.4%). The fill (5558) and tap (846) cells have no devices in the kit's cell netlists; the routed
+  design has no decap cells. On the routed design at ff, 125 C standby_ua is 31.50 uA, and with the .lib
+  its leakage is 12.41 uA (49.1 uA with the .lib's analog and clocked figures above, not one run).
+- Cost (Runs, run 55): the deck 7.3 to 8.0 s of CPU, the post 15.5 to 20.7 s (Yosys 3.5 s, Icarus 1 s,
+  the flops' load and .op 3.5 s, the other cells' decks 8 s, the clocked transient 3.5 s), 0.61 GB at most
+  (the leakage decks).
 
 ### The flow's CPU (misty-lock issue 19)
 Each stage's wall and CPU time (user + system) from the flow's logs, two threads, before (commit 9148eaf's
@@ -526,11 +568,10 @@ RTL and settings, nothing else of ours running) and after (this change, other ag
 - The missing-edge check is off below 0.8 GHz (MISS_DREF_MIN): a gap in a window of a band that slow
   goes unseen unless the monitor confirms it.
 - The acquire time and every analog figure here come from the behavioural loop, not from transistors.
-- Standby at fs, the logic included: 56.97 uA against the row's 50 (analog 36.21, logic 20.76, of it
-  18.0 uA leakage from ff_100C_1v95, the nearest Liberty the kit has; tt_100C_1v80 would give about
-  5 uA). The kit has no fs Liberty and none above 100 C, so the true figure is not bracketed: the n devices
-  leak as ff's, the p devices less, at 125 C more. The row is reported missed, not eased. Ways down: fewer
-  cells (the 385 flops leak 38% of it), the analog side's 36 uA (the V-to-I leaks at 125 C).
+- The standby bench's leakage is its own synthesis's, not the routed design's: the routed design leaks 25% more at tt
+  and 44% more at ff, 125 C (clock tree buffers most; Standby current on the transistors). Its figures come from the
+  combined models that every bench reads; the kit's ngspice .lib leaks 3.7 times more in the logic at ff,
+  125 C, which would bring the leaky row near its limit (49.1 uA with the routed design).
 - The locked power (3.33 mW at tt) is a vectorless estimate past the named flops; the count path keeps
   sampling the Gray counts every ref cycle while locked (its adders are most of the combinational part);
   gating it outside calibration was not tried.
@@ -541,5 +582,3 @@ RTL and settings, nothing else of ours running) and after (this change, other ag
 - The netlist bench simulates without delays: a flop on the ungated clock feeding a gated one would take
   its new value through the zero-delay clock tree, which is why `u_gate.s1` samples on the falling edge.
   Timing of the real tree is the flow's (hold 0.046 ns at fast).
-- `doc/benches.md` still describes the standby bench's printed figures as before (standby_ua from the
-  deck).
