@@ -1,9 +1,10 @@
 Design review table
 ===================
 
-We keep one row per finding of five reviews: the design review of the plan (D1 to D10), the second
+We keep one row per finding of six reviews: the design review of the plan (D1 to D10), the second
 review's cases (R1 to R4), the review of the first cut (C1 to C10), the review of the drawn ring (E1
-to E5) and the review with the specification built (G1 to G5, P1 to P5). Severity is *high* when the loop fails a binding row or does not lock, *medium* for a row's margin
+to E5), the review with the specification built (G1 to G5, P1 to P5) and the review with the repairs
+landed (K1 to K6, and the plan's review of them, Q1 to Q5). Severity is *high* when the loop fails a binding row or does not lock, *medium* for a row's margin
 or a figure's meaning, *low* for process, time or documentation. The status names the run or entry that
 shows it ("Runs, run 33", "Failures, L10", "Notes, vco"); an open row names its line on signoff/pending.
 The final figures are CI's sign-off run of commit eddb5f5 (Runs, run 44; README, Results): SIGNOFF OPEN,
@@ -339,3 +340,106 @@ issues build (signoff/pending: divider-drawn, pll:spec:phase_b, pll:spec:duty_b)
        without a second pin access; signoff's -j by measured throughput
      - ``.ci/run`` prints ``ci cpu time``; the CPU table in the runs log
      - done, Runs, runs 43 and 44: 180.5 CPU minutes alone, CI 25.6 min and 185.3 CPU minutes
+
+The review with the repairs landed (K1 to K6, Q1 to Q5)
+-------------------------------------------------------
+
+Issue 24 takes K2, K3, K4, Q1, Q2 and Q5; K1, K5, Q3 and Q4 are the next issue's (the logic on the
+transistors), K6 waits for the ring's next layout change. Each open row has its line on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 27 24 16
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+     - status
+   * - K1
+     - the RTL's sel (0 vlo, 1 vmid, 2 vhi) and the bias cell's decoding (00 and 11 vmid, 01 vlo,
+       10 vhi) disagree; the transistor benches drive 00 for vmid; lock parks vforce on the V-to-I's
+       reference tap
+     - high
+     - one encoding in the RTL, the cell, every bench and the pin table; parking never on the V-to-I's
+       tap; the RTL in d_cosim on the transistor cells (pin check, cold start), planted faults
+     - locked rows pins_rtl, force_level_rtl, cold_start_rtl; bias_force's iref excursion
+     - open: the next issue (review-k1-sel-encoding; pll:spec:pins_rtl, force_level_rtl, cold_start_rtl)
+   * - K2
+     - the kit's letters name the NMOS second, so no corner had the slow NMOS cold at low supply; there
+       vtoi's standby cut (source on nbias) starved the copy into nbias (22.5% short at 1.21 V on this
+       project's bench)
+     - high
+     - the five corners' comments state the kit's letters; the rows that NMOS headroom sets run at fs,
+       -40 C, 1.71 V and the hold at ff, 125 C, 1.89 V; vtoi's cut moved into the NMOS diode's gate
+       connection, where it carries no DC current (Failures, F21)
+     - ``make vtoi-cut`` at every corner and at both points (the copy within 0.001% of an uncut copy);
+       the ``_fs_cold`` rows and relock_leaky in sign-off
+     - STATUS_K2
+   * - K3
+     - the standby row's logic share came from the Liberty nearest the corner, which stops at 100 C;
+       the leakiest point (ff, 125 C) was never judged
+     - high
+     - standby_current_leaky at ff and fs, 125 C, 1.89 V; the logic's leakage from an .op of its gate
+       netlist on the kit's transistor models with the flops at the states that a gate-level run of
+       standby entry leaves, its clocked part apart
+     - the standby bench at every corner and at ff, 125 C, with the logic's two parts printed
+     - STATUS_K3
+   * - K4
+     - the flow bench built once per source digest into a shared folder, CI built it early, and the
+       standby bench read that build or waited on its lock
+     - medium
+     - every bench builds what it reads in its own run folder, every time: no digest, no lock, no early
+       build; the standby bench synthesises the logic itself
+     - the flow bench's log shows its own build in its run folder; the standby bench's post reads only
+       its own folder
+     - STATUS_K4
+   * - K5
+     - the logic draws 3.33 mW locked against its 0.5 mW budget (the fcnt counters run while locked)
+     - medium
+     - stop the calibration's counters outside calibration and gate pll_cal's ref-domain flops (Q4)
+     - the flow's locked power; the logic bench's loss cases
+     - open: the next issue (review-k5-logic-locked-power)
+   * - K6
+     - the band bank's off plates keep their charge, so a band entered from another runs up to 0.6% slow
+     - low
+     - bias each off plate, at the ring's next layout change
+     - the osc bench entering each band from another
+     - open: the ring's next layout change (review-k6-band-bank-off-plates)
+   * - Q1
+     - CI at 185.3 CPU minutes left 14.7 under 200 before this review's additions; the two model faults
+       reran the whole model bench ten times
+     - low
+     - the gain bench (the model's frequency domain alone) for loop_bw, peaking and pump_match, so their
+       faults rerun a short bench; each new bench's CPU alone in the runs log's table
+     - the runs log's CPU table; CI's ``ci cpu time``
+     - STATUS_Q1
+   * - Q2
+     - an .op of the logic misses its clocked standby current (99.7% at tt) and picks the flops'
+       states itself
+     - medium
+     - leakage from the transistor models with the flops' states from a gate-level run as initial
+       conditions, plus the clocked part apart
+     - the standby bench's logic_leak_ua and logic_clocked_ua at every corner and at ff, 125 C
+     - STATUS_Q2
+   * - Q3
+     - a cold start at M = 10 cannot see a bit-order fault on code or M
+     - medium
+     - a pin check with values that tell each bus's bits apart; the cold start at M = 11; planted faults
+     - pins_rtl with both faults caught
+     - open: the next issue (pll:spec:pins_rtl, cosim-planted-faults)
+   * - Q4
+     - stopping the fcnt counters leaves 320 ref-domain flops clocked while locked (about 0.74 mW)
+     - medium
+     - a second kit clock gate on pll_cal outside calibration
+     - the flow's locked power with the activity stated
+     - open: the next issue (review-k5-logic-locked-power)
+   * - Q5
+     - moving fs to -40 C, 1.71 V would drop the hot skewed corner, which binds (lowest Kv/f, worst lock
+       error, latest lock flag)
+     - medium
+     - the five corners kept as the specification lists them; the slow NMOS cold and the fast-and-hot
+       leakage carried as points off the corners through the rows' ``at``
+     - every row at the five corners; the rows at the two points
+     - STATUS_Q5

@@ -274,11 +274,19 @@ def main():
         row_lines.append(f"| {spec['name']} | {c} | {mtxt} | {figtxt} | {spec.get('unit', '')} | {limit_text(spec)} | "
                          f"{fmt(mg, 3)} | {res} | {src} |")
 
+    benches = {b_["name"] for b_ in proj.get("bench", [])}
     for spec in specs:
         bench, key = spec["figure"].split(".", 1)
         rc = spec.get("corners", corners)
         src = SRC.get(bench, "?") + (" (project row)" if spec.get("project") else "")
         for c in rc:
+            if bench not in benches:
+                # a row whose bench is not built yet: on signoff/pending, never a figure
+                key_ = f"pll:spec:{spec['name']}"
+                if key_ not in pending:
+                    die(f"row {spec['name']}: no bench {bench} in signoff/pll.toml and no line {key_} on signoff/pending")
+                line(spec, where_of(spec, c), "", f"not built yet (signoff/pending: {pending[key_][:60]})", [], src)
+                continue
             if bench in ("model", "gain"):
                 where = where_of(spec, c)
                 _, per, text = bench_log(bench, where)
