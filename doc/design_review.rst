@@ -7,8 +7,9 @@ to E5), the review with the specification built (G1 to G5, P1 to P5) and the rev
 landed (K1 to K6, and the plan's review of them, Q1 to Q5). Severity is *high* when the loop fails a binding row or does not lock, *medium* for a row's margin
 or a figure's meaning, *low* for process, time or documentation. The status names the run or entry that
 shows it ("Runs, run 33", "Failures, L10", "Notes, vco"); an open row names its line on signoff/pending.
-The final figures are CI's sign-off run of commit eddb5f5 (Runs, run 44; README, Results): SIGNOFF OPEN,
-every failure on signoff/pending (the second output's rows, copied with the locked limits, not built).
+The final figures are CI's sign-off run of commit a846051 (Runs, run 61; README, Results): SIGNOFF OPEN,
+every failure on signoff/pending (the second output's rows and the cosim bench's rows, copied with the
+locked limits, not built).
 
 The design review (D1 to D10)
 -----------------------------
@@ -376,7 +377,7 @@ transistors), K6 waits for the ring's next layout change. Each open row has its 
        connection, where it carries no DC current (Failures, F21)
      - ``make vtoi-cut`` at every corner and at both points (the copy within 0.001% of an uncut copy);
        the ``_fs_cold`` rows and relock_leaky in sign-off
-     - STATUS_K2
+     - done, Runs, runs 47, 48 and 60: band_high_fs_cold 1.709 GHz, duty_fs_cold 49.86 to 52.54%, loop_bw_fs_cold 2.28 to 2.37 MHz, relock_leaky 1.58 us; the loop sweep, run 52
    * - K3
      - the standby row's logic share came from the Liberty nearest the corner, which stops at 100 C;
        the leakiest point (ff, 125 C) was never judged
@@ -385,7 +386,7 @@ transistors), K6 waits for the ring's next layout change. Each open row has its 
        netlist on the kit's transistor models with the flops at the states that a gate-level run of
        standby entry leaves, its clocked part apart
      - the standby bench at every corner and at ff, 125 C, with the logic's two parts printed
-     - STATUS_K3
+     - done, Runs, runs 55 and 60: 30.44 uA at ff and 19.13 at fs, 125 C, 1.89 V (at most 50); with the kit's ngspice .lib in place of the combined models that sign-off reads, about 45.7 uA (run 58, not one run)
    * - K4
      - the flow bench built once per source digest into a shared folder, CI built it early, and the
        standby bench read that build or waited on its lock
@@ -394,7 +395,7 @@ transistors), K6 waits for the ring's next layout change. Each open row has its 
        build; the standby bench synthesises the logic itself
      - the flow bench's log shows its own build in its run folder; the standby bench's post reads only
        its own folder
-     - STATUS_K4
+     - done, Runs, runs 55 and 60; Logic, The flow bench
    * - K5
      - the logic draws 3.33 mW locked against its 0.5 mW budget (the fcnt counters run while locked)
      - medium
@@ -414,7 +415,7 @@ transistors), K6 waits for the ring's next layout change. Each open row has its 
      - the gain bench (the model's frequency domain alone) for loop_bw, peaking and pump_match, so their
        faults rerun a short bench; each new bench's CPU alone in the runs log's table
      - the runs log's CPU table; CI's ``ci cpu time``
-     - STATUS_Q1
+     - done, Runs, runs 59 to 61: 169.6 CPU minutes alone; CI 33.1 min and 193.3 CPU minutes
    * - Q2
      - an .op of the logic misses its clocked standby current (99.7% at tt) and picks the flops'
        states itself
@@ -422,7 +423,7 @@ transistors), K6 waits for the ring's next layout change. Each open row has its 
      - leakage from the transistor models with the flops' states from a gate-level run as initial
        conditions, plus the clocked part apart
      - the standby bench's logic_leak_ua and logic_clocked_ua at every corner and at ff, 125 C
-     - STATUS_Q2
+     - done, Runs, runs 55 to 58; Logic, Standby current on the transistors
    * - Q3
      - a cold start at M = 10 cannot see a bit-order fault on code or M
      - medium
@@ -442,4 +443,4 @@ transistors), K6 waits for the ring's next layout change. Each open row has its 
      - the five corners kept as the specification lists them; the slow NMOS cold and the fast-and-hot
        leakage carried as points off the corners through the rows' ``at``
      - every row at the five corners; the rows at the two points
-     - STATUS_Q5
+     - done, Runs, run 60 (every row at the five corners and at both points)

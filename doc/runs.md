@@ -1234,3 +1234,435 @@ sweep of run 45 on seven cores: exit 0 after 917 s. It printed lock 49.1981 ppm 
 -62.5283 dBc, 5.62795 mW, phase step 5.36225%, frequency step 7.46544%: CI's figures of run 44 to every
 digit. Its last line: "Not a sign-off. Schematic of refbuf, pfd, cp, lpf, vtoi and 4 more; runs in
 build/signoff/pll.sim.loop/spec".
+
+## 47. vtoi's standby cut against an uncut copy (shared design review, K2; issue 24)
+
+Design runs of `benches/vtoi_cut.sp` (`make vtoi-cut CORNER=C [AT_TEMP=T AT_VDD=V]`: the copy's current into
+nbias against the same copy device into the same lvt diode with no switch, its gate on the cell's own
+pbias, 13 points from vctrl 0.5 V to VDD - 0.5 V; then en low at vctrl 0.9 V), one ngspice run at a time,
+0.3 to 0.9 CPU s each, with other runs of this session on the machine.
+
+- Before: the cell of commit c163109 (XMsw, nfet 8/0.15, m = 4, in the copy's drain, body on VSS), the
+  same bench and headers. Largest difference: tt 0.737%, ss 1.047%, ff 0.410%, sf 0.596%, fs 0.891%,
+  fs at -40 C and 1.71 V 22.54% (6.19% at 0.5 V; 480 mV across XMsw), ff at 125 C and 1.89 V 0.577%;
+  vtoi with en low 5.25 nA at fs, 9.38 nA at ff, 125 C, 1.89 V. The review's K2 figures (2.2, 6.6 and
+  14.1% at 0.5, 0.9 and 1.21 V) are from its own run, whose reference it does not state; this bench's
+  reference is an uncut copy into the same diode.
+- Tried (scratch decks, the window to one step under VDD - 0.5 V, 12 points; not kept):
+  - a pfet_01v8 switch at the copy's PMOS source (the full supply as its gate-source voltage), 5/0.15
+    units, m = 8, 16, 32, 64: largest difference 10.9, 5.8, 3.0, 0.41% at sf; 8.0, 4.2, 2.1, 1.1% at ss;
+    8.7, 4.6, 2.4, 1.2% at fs, -40 C, 1.71 V; off at Vgs = 0, Vds = 1.89 V, 125 C a pfet_01v8 1/0.15
+    leaks 103 nA (fs) and 175 nA (ff), so a switch that wide leaks microamps in standby;
+  - XMsw in the copy's drain, 8/0.15 with m = 4, 16, 64, at fs, -40 C, 1.71 V: body on VSS 20.9, 4.4,
+    0.52%; body on its source (own p-well in a deep n-well) 1.5, 0.33, 0.08%; lvt with its body on VSS
+    1.5, 0.34, 0.08%, but the lvt one at m = 16 passes 1215 nA at ff, 125 C with en low. The body-tied one
+    at m = 16 met every point (0.36% at most at fs, -40 C, 1.71 V; vtoi 7.27 nA at fs and 12.28 nA at ff,
+    125 C with en low), at the cost of a deep n-well and 227 fF on en (85.5 fF before).
+  - the ring's osc bench at tt on that body-tied variant (`signoff sim signoff/pll.toml osc --corner tt`,
+    98.9 s wall, 193.4 s CPU beside other runs): fmin 0.605934, fmax 1.69193 GHz, overlap 65.99% (old
+    cut: 0.605898, 1.69037 GHz, 65.97%, run 42).
+- Kept: XMsw, the same 8/0.15, m = 4, in the NMOS diode's gate connection (the copy's drain nm is XMNd's
+  drain; XMsw joins it to nbias, XMNd's and the ring's NMOS gates), where it carries no DC current; with
+  en low XMnc (gate on enb) clamps nbias to VSS and the copy and the diode are two off devices in series.
+
+| point | largest difference | copy at 0.5 V, VDD - 0.5 V (uA) | copy, en low | vtoi, en low |
+|---|---|---|---|---|
+| tt | 0.00005% | 128.5, 195.2 | 0.02 nA | 0.08 nA |
+| ss | 0.0007% | 102.6, 148.7 | 1.47 nA | 5.94 nA |
+| ff | 0.000004% | 170.3, 267.6 | 0.02 nA | 0.06 nA |
+| sf | 0.000006% | 94.8, 147.6 | 0.0001 nA | 0.05 nA |
+| fs | 0.0004% | 172.6, 251.5 | 1.05 nA | 5.63 nA |
+| fs, -40 C, 1.71 V | 0.0005% | 121.5, 185.4 | 0.01 nA | 0.05 nA |
+| ff, 125 C, 1.89 V | 0.0004% | 189.1, 271.0 | 2.45 nA | 10.86 nA |
+
+- A vctrl step 0.5 to 1.2 V and back with 2 pF on nbias and on pbias (a scratch deck, tt and fs at -40 C,
+  1.71 V): nbias moves with no overshoot on the new cell, as on the old one and on the body-tied variant.
+- `python3 tools/check-cells.py`: 12 passed, 0 failed.
+
+## 48. The rows at the two points off the corners, before and after vtoi's new cut (issue 24)
+
+`signoff sim signoff/pll.toml BENCH --corner fs --at temp=-40 --at vdd=1.71` (osc, duty with `--samples
+30`) and `... model --corner ff --at temp=125 --at vdd=1.89` (relock_leaky; and the model bench at fs,
+-40 C, 1.71 V for the bandwidth, peaking and pump match before the gain bench existed), on the drawn ring's
+extraction. Before: a clean clone of commit c163109 with the locked limits copied, the cells unchanged;
+after: commit d388de2's cells (vtoi's new cut). Other runs of this session shared the machine (MODEL_BLOCK_JOBS
+and MODEL_RING_JOBS 2 for the model runs).
+
+| row (point) | before | after |
+|---|---|---|
+| band_high_fs_cold (fs, -40 C, 1.71 V) | 1.62454 GHz | 1.70947 GHz |
+| band_overlap_fs_cold | 69.69% | 74.32% |
+| band_low there (not a row at this point) | 0.656 GHz | 0.667 GHz |
+| duty_fs_cold (30 samples, 2 frequencies) | 49.145 to 51.691% | 49.863 to 52.540% |
+| loop_bw_fs_cold, M = 9, 10, 11 (the model bench before; the gain bench after, run 51) | 2.2954, 2.3075, 2.3379 MHz | 2.3683, 2.2821, 2.3452 MHz |
+| peaking_fs_cold | 1.4243, 1.4197, 1.4075 dB | 1.3953, 1.4299, 1.4043 dB |
+| pump_match_fs_cold | 1.205, 1.196, 1.188% | 1.233, 1.233, 1.224% |
+| relock_leaky (ff, 125 C, 1.89 V), M = 9, 10, 11 | 1.580, 1.580, 1.560 us | 1.580, 1.580, 1.560 us |
+
+- CPU (user + system): osc 99.5 s before and 86.7 s after; duty 30 samples
+  133.7 s before, 135.6 s after; model at ff, 125 C (no noise benches: jitter is judged at tt and ss) 150.5 s
+  before, 174.0 s after (beside the loop sweep on five cores).
+- The ring's NMOS half now gets its full current at the slow NMOS, cold: band_high at fs, -40 C, 1.71 V
+  rises 5.2%, and the duty's worst sample there moves 0.85 points up (margin 0.46 points to 53%).
+
+## 49. The gain bench against CI's run 44 and the model bench, on commit c163109's cells (issue 24, Design review Q1)
+
+Where: build/h3-gain/base, a copy of a clean clone of c163109 (the lock's limits copied in)
+with this change's benches/gain.py and benches/model_bench.py, signoff/pll.toml = build/h3-gain/pll.toml
+(the gain stanza now in signoff/pll.toml), build/gds/vco.gds from `make layout` there. Cells: c163109's (`git diff --stat
+cells/` against c163109: empty); the ring is the drawn vco's capacitance-only extraction in every run.
+
+Command, at each corner's own point (pinned with --at so that sign-off does not also run the `_fs_cold`
+rows' point at the corner):
+`MODEL_RING_JOBS=2 MODEL_BLOCK_JOBS=2 /usr/bin/time signoff sim -j 1 --out build/signoff/gain_C
+signoff/pll.toml gain --corner C --at temp=T --at vdd=V`, and the same with `model` for the model bench.
+
+| point | gain CPU s (user + sys) | gain wall s | model bench CPU s | model wall s |
+|---|---|---|---|---|
+| tt, 27 C, 1.8 V | 81.8 | 57.0 | 228.9 | 120.8 |
+| ss, 125 C, 1.71 V | 82.2 | 64.0 | 212.9 | 115.6 |
+| ff, -40 C, 1.89 V | 109.1 | 86.1 | 180.9 | 101.2 |
+| sf, -40 C, 1.71 V | 69.8 | 48.0 | 156.7 | 86.5 |
+| fs, 125 C, 1.89 V | 76.7 | 51.4 | 155.9 | 87.2 |
+| fs, -40 C, 1.71 V | 84.4 | 57.2 | run 48 (the model bench, 169.3 s) | |
+
+- CPU of one gain run at tt with CI's job counts (MODEL_RING_JOBS and MODEL_BLOCK_JOBS unset: 3 ring
+  sessions, 4 block jobs) held to two cores: `taskset -c 6,7 /usr/bin/time signoff sim -j 1 --out
+  build/signoff/gain_tt_ci_jobs signoff/pll.toml gain --corner tt --at temp=27 --at vdd=1.8`:
+  user 72.84 s + system 1.12 s = **74.0 s CPU, 49.3 s wall** (load average 1.5 to 1.9); its own table:
+  ngspice 71.0 s (ring sessions 52.8, pump deck 18.1, filter 0.2), wall ring 28.3 s, pump 18.1 s.
+  Same figures as the two-session run to every printed digit (64 of 64).
+- Figures (gain bench) and run 44's (README results, 4 significant digits; the model bench):
+
+| corner | bw_mhz M = 9, 10, 11 | run 44 | peaking_db | run 44 | cp_mismatch_pct | run 44 |
+|---|---|---|---|---|---|---|
+| tt | 2.3232, 2.3231, 2.3447 | 2.323, 2.323, 2.345 | 1.1573, 1.1572, 1.1508 | 1.157, 1.157, 1.151 | 1.424, 1.414, 1.405 | 1.424, 1.414, 1.405 |
+| ss | 2.2801, 2.3973, 2.3270 | 2.28, 2.397, 2.327 | 0.9850, 0.9580, 0.9738 | 0.985, 0.958, 0.9738 | 1.681, 1.668, 1.655 | 1.681, 1.668, 1.655 |
+| ff | 1.9611, 2.2627, 2.3226 | 1.961, 2.263, 2.323 | 1.5659, 1.4209, 1.3969 | 1.566, 1.421, 1.397 | 1.454, 1.433, 1.422 | 1.454, 1.433, 1.422 |
+| sf | 2.1780, 2.3347, 2.2910 | 2.178, 2.335, 2.291 | 1.0549, 1.0124, 1.0236 | 1.055, 1.012, 1.024 | 1.923, 1.932, 1.937 | 1.923, 1.932, 1.937 |
+| fs | 2.2303, 2.2598, 2.3326 | 2.23, 2.26, 2.333 | 1.3701, 1.3584, 1.3312 | 1.37, 1.358, 1.331 | 2.534, 2.531, 2.527 | 2.534, 2.531, 2.527 |
+| fs, -40 C, 1.71 V | 2.2954, 2.3075, 2.3379 | (no run-44 figure) | 1.4243, 1.4197, 1.4075 | | 1.205, 1.196, 1.188 | |
+
+- All 45 figures at the five corners equal run 44's to every digit the README keeps (cp_mismatch_pct and
+  ss peaking M = 11 in full; bw_mhz and the others to 4 significant digits, one printed digit short).
+  The datasheet's bandwidth table (2 decimals, least phase margin, trim x0.8 / x1.25) recomputed from
+  these logs by the changed tools/datasheet.py code is run 44's, row for row.
+- Model bench (this change's refactored benches/model_bench.py) at the same five points: every number
+  line that both benches print (the head: rule_rtl_differences, ring_rounds, the filter's five values;
+  for each M: band, code, rule code, D, lock vctrl, Kv, up and down current, C3 and vtoi's gate, bw_mhz,
+  peaking_db, pm_deg, loop gain, trim x0.8 and x1.25, cp_mismatch_pct) is the same to every printed
+  digit: 64 of 64 at each corner (scratch script build/h3-gain/compare.py). Its own rows are run 44's:
+  cold start, relock and warm start equal the datasheet's tables at all five corners (2 decimals),
+  jitter_ps at tt 6.485, 6.224, 6.098 and at ss 6.381, 6.402, 5.900 (run 44's). So the split of
+  measure() and report() left the model bench's figures as they were.
+- fs, -40 C, 1.71 V: the gain bench's 64 figures equal, to every printed digit, the model bench's log
+  at fs, -40 C, 1.71 V (run 48's
+  model bench before the cut's move).
+- signoff sim's exit 1 at ff, sf and fs for the model bench: `--corner` there puts the jitter rows (tt,
+  ss only) at those corners, where the bench does not print jitter_ps, and warm_start (stretch) misses;
+  each command.log ends with its CPU table (the bench itself exited 0).
+
+## 50. The two planted faults, caught by the gain bench (commit d388de2's cells)
+
+Where: build/h3-gain/fault_trim and fault_pump, rsyncs of /work/main at 03:44 UTC (d388de2 plus this
+change, uncommitted: `git diff --stat HEAD -- cells rtl layout` empty), each patched with `patch -p1 <
+tests/faults/model_trim_half.patch` or `pump_up_strong.patch`, signoff/pll.toml = build/h3-gain/pll.toml.
+Command in each: `MODEL_RING_JOBS=2 MODEL_BLOCK_JOBS=2 /usr/bin/time signoff sim -j 1 --out
+build/signoff/gain_tt signoff/pll.toml gain --corner tt --at temp=27 --at vdd=1.8`.
+
+| fault | row | figures (M = 9, 10, 11) | caught | CPU s | wall s |
+|---|---|---|---|---|---|
+| model_trim_half (K_TRIM 46) | loop_bw | 1.1205 to 1.1717 MHz, codes 12, 12, 13 | 3 of 3 under 1.5 | 76.8 | 51.5 |
+| pump_up_strong (UP units 10% wide) | pump_match | 8.351 to 8.371% | 3 of 3 over 5 | 85.1 | 58.9 |
+
+- signoff sim exits 1 in both (a missed row). Under model_trim_half the other rows stay met (peaking
+  1.8305 to 1.8918 dB, pump_match 1.55 to 1.564%); under pump_up_strong loop_bw 2.4175 to 2.4403 MHz,
+  peaking 1.1232 to 1.1296 dB.
+- An earlier pair of the same runs (03:27 UTC) was on an interim cells/vtoi.spice (run 47's body-tied variant)
+  (saved as build/h3-gain/cells_at_fault_copies.diff): 1.1283 to 1.1717 MHz and 8.351 to 8.371%, also
+  3 of 3 each; superseded by the above.
+
+## 51. The gain bench at the five corners and fs, -40 C, 1.71 V on commit d388de2's cells
+
+Where: build/h3-gain/head2, an rsync of /work/main at 03:44 UTC (d388de2 plus this change; `git diff
+--stat HEAD -- cells rtl layout` empty), signoff/pll.toml = build/h3-gain/pll.toml. Command as run 49's.
+Load average 6 to 10 from other sessions throughout.
+
+| point | band, code at M = 9, 10, 11 | bw_mhz | peaking_db | cp_mismatch_pct | CPU s | wall s |
+|---|---|---|---|---|---|---|
+| tt | 9, 24; 7, 25; 5, 26 | 2.3272, 2.3282, 2.3491 | 1.1561, 1.1557, 1.1495 | 1.424, 1.414, 1.405 | 86.5 | 61.4 |
+| ss | 4, 31; 2, 32; 1, 35 | 2.2925, 2.3275, 2.3399 | 0.9820, 0.9741, 0.9708 | 1.681, 1.674, 1.655 | 90.6 | 67.9 |
+| ff | 15, 19; 15, 21; 12, 22 | 1.9594, 2.2652, 2.3226 | 1.5668, 1.4199, 1.3968 | 1.454, 1.433, 1.422 | 120.3 | 98.3 |
+| sf | 5, 22; 4, 24; 3, 25 | 2.1774, 2.3353, 2.2938 | 1.0551, 1.0123, 1.0229 | 1.923, 1.932, 1.937 | 101.9 | 72.8 |
+| fs | 13, 33; 10, 33; 7, 34 | 2.3107, 2.2686, 2.3270 | 1.3391, 1.3550, 1.3332 | 2.531, 2.531, 2.527 | 87.9 | 57.0 |
+| fs, -40 C, 1.71 V | 11, 21; 8, 21; 6, 22 | 2.3683, 2.2821, 2.3452 | 1.3953, 1.4299, 1.4043 | 1.233, 1.233, 1.224 | 89.5 | 60.4 |
+
+- Every value meets loop_bw (1.5 to 3.5 MHz), peaking (2 dB) and pump_match (5%) and their `_fs_cold`
+  rows. Against c163109's cells (run 49) the cut's move in vtoi shifts the lock vctrl by 2 to 5 mV; codes
+  change at ss M = 10 (33 to 32) and fs M = 9 (32 to 33); at fs, -40 C, 1.71 V the bands move one slower
+  and the codes from 24, 25, 26 to 21, 21, 22.
+- Design-mode check: `MODEL_RING_JOBS=2 MODEL_BLOCK_JOBS=2 /usr/bin/time python3 benches/gain.py --corner
+  fs --vdd 1.71 --temp -40 --dir build/h3-gain/dev_fs_cold` in /work/main (d388de2's cells/, so the ring's
+  schematic; build/dev headers): 60.7 s CPU, 42.0 s wall; header copied with `.temp -40` and
+  `.param vdd=1.71`; bw 2.2682, 2.1929, 2.2552 MHz, peaking 1.4357, 1.4686, 1.4414 dB, mismatch 1.243,
+  1.243, 1.233% (the schematic ring: bands 15, 12, 10; not a sign-off figure).
+
+Checks without a simulation (runs 49 to 51):
+- `python3 -m pytest -q tests/test_model.py`: 15 passed (0.91 s).
+- `duplicates --change` in the working tree: no pair from this change (its one row is the standby bench's
+  benches/standby_entry.sv against tb/tb_pll_logic.sv).
+- `signoff validate build/h3-gain/pll.toml`: valid.
+- tools/datasheet.py and tools/results-table.py: compiled; the datasheet's new where_of / gain-table code
+  run by hand on run 49's logs (it gives run 44's table); the whole generator not run (it needs a full
+  sign-off folder).
+- Not run: the loop bench (it calls model_bench.loop_params -> measure, whose pieces are now
+  measure_ring and gain_tasks; same calls, same points).
+
+## 52. The loop sweep on commit d388de2, vtoi's new cut (`make loop-sweep`)
+
+<!-- generated by tools/loop-sweep-table.py -->
+`make loop-sweep` on commit d388de2, 2026-12-23: the whole transistor run at every point (MISTY_LOOP_FORM=whole), `signoff sim` on the drawn ring's extraction, 2816 s of wall time in all; 15 runs found in build/loop-sweep.
+
+| point | band | code | ppm | ps | mean ps | spur dBc | mW | phase step % | freq step % | arm us | late | ring step % | deck s | run s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt M = 10 | 7 | 25 | 47.6 | 28.7 | 16.3 | -61.4 | 5.63 | 4.8 | 8.5 | 1.444 | 0 | -0.103 | 733 | 764 |
+| tt M = 11 | 5 | 26 | 37.8 | 17.7 | 7.9 | -64.2 | 5.76 | 4.9 | 9.1 | 1.404 | 0 | -0.112 | 850 | 879 |
+| tt M = 9 | 9 | 24 | 26.4 | 9.5 | 1.3 | -67.7 | 5.42 | 4.4 | 13.9 | 1.304 | 0 | -0.123 | 701 | 729 |
+| ss M = 10 | 2 | 32 | 27.4 | 28.2 | 20.7 | -68.8 | 4.45 | 4.9 | 6.4 | 1.304 | 0 | -0.112 | 679 | 704 |
+| ss M = 11 | 1 | 35 | 19.9 | 9.8 | 3.3 | -74.8 | 4.66 | 5.4 | 8.0 | 1.305 | 0 | -0.114 | 880 | 903 |
+| ss M = 9 | 4 | 31 | 27.7 | 12.9 | 4.0 | -71.5 | 4.41 | 4.8 | 7.9 | 1.304 | 0 | -0.114 | 630 | 654 |
+| ff M = 10 | 15 | 21 | 22.1 | 10.3 | -4.9 | -76.9 | 7.28 | 5.2 | 10.8 | 1.344 | 0 | -0.122 | 1031 | 1054 |
+| ff M = 11 | 12 | 22 | 40.0 | 19.8 | 7.8 | -62.7 | 7.42 | 6.3 | 12.3 | 1.444 | 0 | -0.114 | 1062 | 1083 |
+| ff M = 9 | 15 | 19 | 25.5 | 42.9 | 33.6 | -64.9 | 6.60 | 5.7 | 14.3 | 1.384 | 0 | -0.121 | 998 | 1017 |
+| sf M = 10 | 4 | 24 | 19.8 | 5.5 | -0.6 | -67.8 | 4.18 | 4.0 | 5.3 | 1.304 | 0 | -0.118 | 987 | 1007 |
+| sf M = 11 | 3 | 25 | 26.3 | 16.1 | 7.6 | -60.7 | 4.32 | 5.3 | 6.0 | 1.404 | 0 | -0.133 | 1005 | 1028 |
+| sf M = 9 | 5 | 22 | 17.9 | 16.2 | 10.5 | -61.9 | 3.95 | 5.5 | 7.4 | 1.404 | 0 | -0.103 | 898 | 914 |
+| fs M = 10 | 10 | 33 | 40.0 | 13.2 | -4.4 | -65.8 | 7.35 | 6.7 | 8.4 | 1.444 | 0 | -0.118 | 909 | 934 |
+| fs M = 11 | 7 | 34 | 44.4 | 13.4 | 1.7 | -62.8 | 7.48 | 7.1 | 7.6 | 1.444 | 0 | -0.095 | 939 | 962 |
+| fs M = 9 | 13 | 33 | 53.6 | 19.0 | 2.3 | -63.1 | 7.15 | 3.7 | 11.3 | 1.704 | 0 | -0.121 | 828 | 851 |
+<!-- end of the generated table -->
+- Every loop row judged in those 15 runs is met (`build/loop-sweep.log`: lock_ppm, lock_ps, ref_spur,
+  model_phase_step, model_freq_step at all 15 points, power at tt, M = 10). Against run 45 (the cut in the
+  copy's drain): lock 17.9 to 53.6 ppm (16.5 to 55.6), 5.5 to 42.9 ps (5.8 to 43.4), spur -60.7 to -76.9
+  dBc (-62.5 to -74.3), phase step 3.7 to 7.1% (3.6 to 7.4), frequency step 5.3 to 14.3% (5.5 to 18.8);
+  codes moved at ss M = 10 (33 to 32) and fs M = 9 (32 to 33), the bands nowhere. Five runs at once, in a
+  clean clone of d388de2, with the gain and standby benches' design runs and one model, duty and osc run
+  at a time beside them (load 6 to 8 on 8 cores).
+
+## 53. The logic through the flow once, for the standby note (issue 24)
+
+`FLOW_WORK=/work/main/build/h2-standby/flow FLOW_CORES=2 /usr/bin/time -v bash benches/flow.sh build` on
+commit c163109's benches/flow.sh, rtl/ and flow/ (the `build` mode, before the flow bench's K4 change),
+other design runs of this session beside it. Printed: `# flow (2 threads): 261 s wall`, `# drc: 34 s wall`;
+295.5 s wall, 473.6 s of CPU (user 453.7, system 19.9), exit 0.
+- 6_final.v: 2740 cells (385 flops); 1_2_yosys.v (the flow's synthesis) 2514; the routed design adds 307
+  (hold buffers 108, placement repair 58, clock tree buffers 45 and dummy loads 37, output buffers 39,
+  input buffers 14, rebuffer 1, 5 others), removes 81 buffers (58 clkbuf_1), resizes 14. The DEF adds
+  fill_8 2496, fill_1 1183, fill_2 1068, fill_4 811 and tapvpwrvgnd_1 846, none with a device in the kit's
+  cell netlists; no decap cell.
+- ref_clk's D_NET in 6_final.spef: 0.00139205 pF (wire and coupling), loads u_gate.s1 (dfrtn_1, CLK_N)
+  and the clock gate (dlclkp_1, CLK) only.
+
+## 54. The standby bench before: commit c163109's post (Liberty, routed build)
+
+`signoff sim signoff/pll.toml standby --corner C` in a clean clone of commit c163109 (cells/ as
+committed there) under build/h2-standby/before, `FLOW_WORK` set to run 53's build (its digest matched, so
+the post did not rebuild), one at a time, other design runs of this session beside. Each 11.4 to 17.2 s wall, 11.9 to
+17.7 s of CPU.
+
+| point | standby_stopped_ua | standby_running_ua | Liberty | logic_standby_ua | standby_ua |
+|---|---|---|---|---|---|
+| tt | 0.021643 | 6.952 | tt_025C_1v80 | 2.5416 | 9.4936 |
+| ss | 0.4306 | 7.3424 | ss_100C_1v60 | 13.768 | 21.111 |
+| ff | 0.0046876 | 7.0326 | ff_n40C_1v95 | 2.7427 | 9.7753 |
+| sf | 0.00357 | 6.8765 | ss_n40C_1v76 | 2.4197 | 9.2961 |
+| fs | 8.448 | 16.113 | ff_100C_1v95 | 20.761 | 36.873 |
+| ff, 125 C, 1.89 V (`--at temp=125 --at vdd=1.89`) | 18.374 | 26.547 | ff_n40C_1v95 (the corner's name only) | 2.7427 | 29.289 |
+
+clk_out_v at most 0.35 mV everywhere.
+
+## 55. The standby bench after: the logic from the kit's transistors
+
+`signoff sim build/h2-standby/pll.toml standby --corner C` (the stanza now in signoff/pll.toml) in scratch copies of the
+working tree (build/h2-standby/t1, t2: the tree without build/, plus `make layout`), HEAD a6abd9e with
+benches/standby_logic.py and benches/standby_entry.sv added; `git diff --stat cells/` empty (cells as
+committed in a6abd9e, vtoi's cut of d388de2 included). Two at a time, other design runs of this session beside. Each
+`signoff sim --corner C` ran C and C at 125 C, 1.89 V (the leaky row's `at`): 26.9 to 44.9 s wall, 50.6
+to 80.7 s of CPU for the two points and the ring's extraction.
+
+| point | standby_stopped_ua | standby_running_ua | logic_leak_ua | logic_clocked_ua | logic_standby_ua | standby_ua | row |
+|---|---|---|---|---|---|---|---|
+| tt | 0.021655 | 6.952 | 0.0281 | 1.2884 | 1.3165 | 8.2685 | standby_current_tt, at most 10: met |
+| ss | 0.43105 | 7.3429 | 0.0496 | 1.2174 | 1.2670 | 8.6099 | |
+| ff | 0.0046961 | 7.0326 | 0.0346 | 1.3704 | 1.4050 | 8.4376 | |
+| sf | 0.0056721 | 6.8794 | 0.0232 | 1.1819 | 1.2052 | 8.0846 | |
+| fs (= fs, 125 C, 1.89 V) | 8.4484 | 16.113 | 1.6009 | 1.4204 | 3.0214 | 19.134 | standby_current_leaky, at most 50: met |
+| ff, 125 C, 1.89 V | 18.375 | 26.548 | 2.422 | 1.4713 | 3.8933 | 30.441 | standby_current_leaky, at most 50: met |
+| tt, 125 C, 1.89 V (no row) | 2.8069 | 10.731 | 0.1972 | 1.4123 | 1.6095 | 12.341 | |
+| ss, 125 C, 1.89 V (no row) | 0.52696 | 8.4057 | 0.0635 | 1.3647 | 1.4282 | 9.8339 | |
+| sf, 125 C, 1.89 V (no row) | 1.0116 | 9.3726 | 0.4569 | 1.4063 | 1.8633 | 11.236 | |
+
+- clk_out_v at most 0.35 mV (ff, 125 C). Printed beside: 2454 cells, 385 flops (151 at 1 after the
+  standby entry), 291 cell states; gate-level run "locked at M = 10 1, STBY 1, en 0, hold 1, lock 0, gated
+  edges after the entry 1", netlist_matches_rtl 0 of 835 differ; at tt the clocked part is 0.8083 uA in
+  the two cells and 0.4801 uA from refbuf for ref_clk's pins and route; leakiest at ff, 125 C: dfrtp_1
+  (345) 0.735, xnor2_1 0.361, nand2_1 0.184, xor2_1 0.140 uA.
+- The last code (the missing-tool message only changed after it) ran again at tt, ff and ff, 125 C: the
+  same figures to the digit. `signoff sim ... --corner ff --at temp=125 --at vdd=1.89` (one point): 36.3 s
+  wall, 37.0 s of CPU (user 33.5, system 3.5), the ring's extraction included.
+- One run alone, outside signoff (`/usr/bin/time`, the run folder's env): the deck 7.50 s (ff) and 7.31 s
+  (ff, 125 C) of CPU; the post 15.45 s (ff) and 19.03 s (ff, 125 C), 0.61 GB at most; at tt the deck
+  8.04 s, the post 20.69 s (before the leakage decks were split in hundreds). Steps at ff, 125 C: Yosys
+  3.5 s, Icarus 1 s, the flops' load and .op 3.5 s, the other cells' decks 8 s, the clocked transient
+  3.5 s.
+- In CI the rows run the bench at tt, ss, ff, sf, fs (standby_clk_out), ff and fs at 125 C, 1.89 V
+  (standby_current_leaky; fs there is the fs corner again), and once at tt for the fault: 8 runs, about
+  4 CPU minutes (was 6 runs at 14.2 s, run 43, plus the flow's early build).
+- Exits non-zero with no figure, checked: a run.log without standby_running_ua, a header whose .param vdd
+  differs from $SIGNOFF_VDD, yosys not on PATH.
+
+## 56. The planted fault clkbuf_header_on_en
+
+`patch -p1 < tests/faults/clkbuf_header_on_en.patch` in a scratch copy (build/h2-standby/t3; hunk at line
+12, offset -27 against the patch's context), then `signoff sim build/h2-standby/pll.toml standby --corner
+tt`: standby_stopped_ua 151.94, standby_running_ua 158.87, logic_leak_ua 0.0281, logic_clocked_ua 1.2884,
+standby_ua 160.19 uA: "row standby_current_tt, missed on the schematic: 160.1865 uA (at most 10) at tt".
+28.4 s wall, 53.7 s of CPU (two points).
+
+## 57. The routed design's standby leakage (issue 24)
+
+`SIGNOFF_DIR=<a copy of run 55's run folder> python3 benches/standby_logic.py --netlist
+build/h2-standby/flow/results/sky130hd/misty_logic/base/6_final.v` (run 53's) at tt and at ff, 125 C,
+1.89 V; the share by what the flow added: build/h2-standby/routed_share.py (a one-off reading the run's
+netlist.json, standby_states.txt and leak_states.txt against 1_2_yosys.v). 15 and 16 s wall each.
+
+| | tt | ff, 125 C, 1.89 V |
+|---|---|---|
+| bench's own synthesis (run 55) | 0.0281 uA | 2.422 uA |
+| routed design, 356 cell states | 0.0351 uA | 3.4772 uA |
+| the flow's synthesis (2419 cells kept) and resized (14) | 84.3% | 72.5% |
+| clock tree buffers (45) | 7.7% | 17.8% |
+| clock tree dummy loads (37) | 2.0% | 2.8% |
+| hold buffers (108) | 3.1% | 2.2% |
+| placement repair buffers (58) | 1.3% | 2.0% |
+| output buffers (39) | 1.2% | 2.0% |
+| input buffers (14) | 0.4% | 0.7% |
+| rebuffer and others (6) | 0.0% | 0.1% |
+
+standby_ua on the routed design: 8.2755 uA at tt, 31.4964 uA at ff, 125 C (the clocked part the same).
+
+## 58. The kit's two model sets and the Liberty at the hot corners (shared design review, K3's premise)
+
+ngspice .op decks in build/h2-standby/proto/xc and build/h2-standby/libcheck: the same netlists with
+sign-off's combined models (libs.tech/combined) and with the kit's ngspice .lib
+(libs.tech/ngspice/sky130.lib.spice, its corner section).
+- Off current, Vds 1.8 V, Vgs 0 (combined / .lib): nfet_01v8 0.42/0.15 at tt 27 C 1.85 / 1.85 pA, tt 125 C
+  11.5 / 11.5 pA, ff 27 C 2.2 / 2.7 pA, ff 125 C 66 / 114 pA; pfet_01v8_hvt 0.42/0.15 at tt 27 C 4.1 / 4.4
+  pA, tt 125 C 12.1 / 24.7 pA, ff 27 C 3.8 / 15.5 pA, ff 125 C 166 / 1673 pA; special_nfet_01v8 0.36/0.15
+  the same in both.
+- Cells at ff, 100 C, 1.95 V (the Liberty ff_100C_1v95's own point; Liberty / .lib / combined): inv_1 A
+  high 7.47 / 0.80 / 0.19 nA, A low 0.36 / 0.14 / 0.040 nA; nand2_1 both high 8.12 / 1.60 / 0.38 nA, both
+  low 0.028 / 0.011 / 0.005 nA. inv_1 at ff, 125 C, 1.89 V: 2.41 (.lib) and 0.84 nA (combined) with A
+  high.
+- The whole logic at ff, 125 C, 1.89 V with the .lib (run 55's cell states and flop nodesets, every flop's Q
+  held): 8.998 uA (combined 2.422; flops 3.734 against 0.829); routed design 12.412 uA (combined 3.477).
+  The standby deck with the .lib at the same point: standby_stopped_ua 24.72, standby_running_ua 35.20;
+  the clocked transient 1.519 uA. Together (not one run): 45.7 uA with the bench's synthesis, 49.1 uA
+  with the routed design, against the row's 50.
+- The .op of the flops left to pick its own states (run 55's hold deck at ff, 125 C without its nodesets):
+  four of ten flop states flip (dfrtn_1 0010 and 0110 to 1, dfrtp_1 0011 and 0111 to 0), the flops read
+  0.9445 uA against 0.8294.
+
+## 59. Each bench's CPU alone, and CI's sum (issue 24, Design review Q1)
+
+The table of run 43 with this issue's benches and points: the gain bench (run 49: 74.0 CPU s at tt with
+CI's job counts on two cores, nothing else of ours on them), the standby bench with the logic on the
+transistors (run 55: the deck 7.3 to 8.0 s and the post 15.5 to 20.7 s alone, 28.7 s at most), the model
+bench at ff, 125 C, 1.89 V for relock_leaky (run 48: 150.5 s, no noise benches there), the osc and duty
+benches at fs, -40 C, 1.71 V (run 48: 86.7 s; 30 samples and the ring's extraction 135.6 s, as at tt),
+the flow bench now with its own build and DRC in every run (run 41's 521 s for the build, timing, power,
+LVS and the netlist bench, the same steps). The other figures are run 43's. The count is how many times
+CI runs the bench: the spec check's corners, points, M and samples, then each fault's rerun of its row at
+the row's corners.
+
+| bench | CPU alone at one point | runs in CI | CPU in CI (min) |
+|---|---|---|---|
+| loop, whole run (tt, M = 10) | 831.9 s | 1 | 13.9 |
+| loop, two-run point (tt, M = 9) | 275.3 s | 14 | 64.2 |
+| model (tt: the jitter corners' noise benches) | 232.9 s | 5 | 19.4 |
+| model at ff, 125 C, 1.89 V (relock_leaky; no noise benches) | 150.5 s | 1 | 2.5 |
+| gain (tt) | 74.0 s | 6 (five corners, fs at -40 C, 1.71 V), and 10 for the faults model_trim_half and pump_up_strong | 19.7 |
+| osc (tt) | 89.8 s | 6 (five corners, fs at -40 C, 1.71 V) | 9.0 |
+| duty (one sample's run 3.6 s; the ring's extraction once a point) | 3.6 s a sample | 180 samples, 6 extractions | 11.3 |
+| standby with the logic on the transistors (the deck and its post) | 28.7 s | 7 (five corners, ff and fs at 125 C, 1.89 V), and 1 for clkbuf_header_on_en | 3.8 |
+| bias_force (tt) | 13.2 s | 5 | 1.1 |
+| logic bench, Verilator and Icarus | 93 s | 1, and 2 for the lock-flag faults | 4.7 |
+| the logic's flow bench: its own build and DRC, timing, LVS, power, netlist bench | 521 s | 1 | 8.7 |
+| the flow's setup fault (320 NAND2), a whole flow bench in a copy | 629 s | 1 | 10.5 |
+| the drawn ring's sign-off (DRC, LVS, extraction, band_high, its via fault) | 40.7 s | 1 | 0.7 |
+| ci-test's checks: schematics, the model's tests, synthesis, layout | 5.7 s | 1 | 0.1 |
+| sum, without the datasheet's generator (not timed alone) | | | 169.6 |
+
+- Against the budget of 200 CPU minutes: 169.6 alone (180.5 in run 43). The model bench's ten fault runs
+  (38.8 min) became ten gain runs (12.3 min); the new points add the model at ff, 125 C (2.5), the osc
+  (1.5) and duty (1.9) at fs, -40 C, 1.71 V, the gain's six spec runs (7.4); the standby bench costs more
+  a run (28.7 against 14.2 s) and no longer needs the flow's early build, which the flow bench now runs
+  itself (its 8.7 min, as counted in run 43).
+
+## 60. CI on a clean clone of commit 255ae04 (issue 24)
+
+`HOME=/tmp/ci-home-empty CI=true bash .ci/run` on a clean clone of commit 255ae04 with the shared folder
+beside it, started 04:42 on this session's 8-core machine with nothing else running: `ci wall time: 2040
+s` (34.0 min), `ci cpu time: 12133 s (user 11944 s, system 188 s)` (202.2 min, over the 200), exit 0,
+"ci-test: open, every failure is on signoff/pending (not signed off)".
+
+- pll: **SIGNOFF OPEN**: spec 36 of 41 items in 1543 s; the five open are on signoff/pending, none met or
+  built yet: phase_b and duty_b (the second output), pins_rtl, force_level_rtl and cold_start_rtl (the
+  cosim bench, the next issue); lock passed; faults 6 of 6 caught in 486 s: clkbuf_header_on_en by
+  standby_current_tt (160.19 uA), the lock-flag faults by logic_icarus and logic_verilator (2 and 2),
+  model_trim_half by loop_bw on the gain bench (1.0682 to 1.2384 MHz, every value outside), pump_up_strong
+  by pump_match on the gain bench (6.699 to 9.369%, every value outside), flow_setup_long_path by
+  flow_setup (-20.485 ns).
+- vco: **SIGNOFF PASS**.
+- The rows at the two points: band_high_fs_cold 1.70947 GHz, band_overlap_fs_cold 74.32%, loop_bw_fs_cold
+  2.2821 to 2.3683 MHz, peaking_fs_cold 1.3953 to 1.4299 dB, pump_match_fs_cold 1.224 to 1.233%,
+  duty_fs_cold 49.863 to 52.540% (60 values), relock_leaky 1.56 to 1.58 us, standby_current_leaky 30.44 uA
+  at ff and 19.13 uA at fs, 125 C, 1.89 V; standby_current_tt 8.27 uA. The run's figures are run 48's,
+  51's and 55's to the digit.
+- The whole loop run at tt, M = 10: 47.60 ppm, 28.68 ps, -61.44 dBc, 5.628 mW, phase step 4.82%, frequency
+  step 8.45% (the loop sweep's tt, M = 10 of run 52); over the fifteen points lock 18.2 to 47.6 ppm, 19.6
+  to 73.7 ps (every two-run point's ten transistor cycles and settling run), spur -74.9 to -56.7 dBc.
+- The datasheet's generator stopped on the cosim rows ("missing .../spec/cosim/tt/command.log"): it now
+  names a row whose bench is not built as pending (commit a846051).
+- From tools/bench-times.py: osc 6 runs, 2.1 to 2.3 min; gain 6, 1.0 to 2.6; model 6, 2.7 to 4.1; loop 15,
+  5.2 to 16.9 (the whole run), last end 22.0 min; duty 180, 0.1 each; flow 1, 6.3 (its own build); standby
+  14 (seven points, the deck and its post), 0.1 to 0.3; faults 33 runs from 25.7 to 33.8 min (the flow's
+  setup fault 8.1).
+- CPU against the table of run 59 (169.6 alone): the ngspice CPU that each command bench prints was, in
+  this run, 317 to 405 s a two-run loop point (about 265 alone, run 43), 1059 s for the whole run (about
+  820 alone), 159 to 244 s a model run, 76 to 135 s a gain run (71 alone at tt, run 49): every run 1.2 to
+  1.35 times its time alone, with eight sign-off jobs at once and each model, gain and loop job running
+  its own pools of up to three ring sessions and four block benches beside them.
+
+## 61. CI on a clean clone of commit a846051, one ngspice a sign-off job (issue 24)
+
+`HOME=/tmp/ci-home-empty CI=true bash .ci/run` on a clean clone of commit a846051 with the shared folder
+beside it, started 05:36 with nothing else running: `ci wall time: 1983 s` (33.1 min), `ci cpu time: 11599
+s (user 11416 s, system 182 s)` (193.3 min, at most 200), exit 0, "ci-test: open, every failure is on
+signoff/pending (not signed off)". The change against run 60: ci-test sets MODEL_BLOCK_JOBS=1 and
+MODEL_RING_JOBS=1 (the model, gain and loop benches run one ngspice at a time, so sign-off's one job a
+core is one run a core) and runs the ring's sign-off at one job beside the PLL's.
+
+- pll: **SIGNOFF OPEN**, as run 60: spec 36 of 41 items in 1522 s, the five open on signoff/pending and
+  not built (phase_b, duty_b, pins_rtl, force_level_rtl, cold_start_rtl); faults 6 of 6 caught in 449 s
+  with run 60's figures. vco: **SIGNOFF PASS**.
+- spec/values.csv is run 60's, row for row and digit for digit (600 values): the benches' pools do not
+  change a figure.
+- The ngspice CPU that the command benches print, summed: loop 5736 s (5991 in run 60), model 1040 s
+  (1184), gain 487 s (560): 472 s less. CI's CPU fell 8.9 min, to 193.3.
+- From tools/bench-times.py: osc 6 runs, 1.5 to 1.8 min; gain 6, 1.2 to 1.9; model 6, 2.7 to 4.4; loop 15,
+  4.9 to 16.3, last end 20.3 min; duty 180, 0.1 each; flow 1, 6.9; standby 14, 0.1 to 0.4; faults 33
+  from 25.4 to 32.8 min (the flow's setup fault 7.5).
+- The README's results and doc/datasheet.md are generated from this run (tools/results-table.py,
+  tools/datasheet.py: 176 row lines met, 5 missed, all five the stretch row warm_start, 18 with no
+  figure, the rows not built).
