@@ -258,18 +258,18 @@ points; the model; the routed logic) is in the results above and in the datashee
 `make run` builds the drawn ring's GDS (`make layout`, a few seconds), then runs the loop bench at tt,
 M = 10 through `signoff sim`: the block benches at the corner (about 1 minute), then the whole
 transistor loop, 2.2 us from the predicted lock point with a phase step and a reference frequency step
-(about 13 minutes alone, 832 CPU seconds: Runs, run 43). On a fresh clone of commit e842cad, with an empty
-home and the loop sweep running beside it on seven cores, it took 917 s and printed (Runs, run 46), the
-same figures to the digit as CI's run 44:
+(about 13 minutes alone, 832 CPU seconds: Runs, run 43). On a fresh clone of commit a846051, with an empty
+home and nothing else running, it took 862 s and 916 CPU s and printed (Runs, run 62), the same figures to
+the digit as CI's run 61:
 
 | row | figure | limit |
 |---|---|---|
-| lock_ppm | 49.20 ppm | 100 |
-| lock_ps | 28.34 ps | 100 |
-| ref_spur | -62.53 dBc | -32 (stretch -35) |
+| lock_ppm | 47.60 ppm | 100 |
+| lock_ps | 28.68 ps | 100 |
+| ref_spur | -61.44 dBc | -32 (stretch -35) |
 | power | 5.628 mW | 14 |
-| model_phase_step | 5.36% | 20 |
-| model_freq_step | 7.47% | 20 |
+| model_phase_step | 4.82% | 20 |
+| model_freq_step | 8.45% | 20 |
 
 Its last line, "Not a sign-off", says that it ran one bench at one corner. Every figure it printed,
 about 60 lines, is in `build/signoff/pll.sim.loop/spec/loop/tt_mdiv_10.0/command.log`, and the rows it

@@ -1666,3 +1666,12 @@ core is one run a core) and runs the ring's sign-off at one job beside the PLL's
 - The README's results and doc/datasheet.md are generated from this run (tools/results-table.py,
   tools/datasheet.py: 176 row lines met, 5 missed, all five the stretch row warm_start, 18 with no
   figure, the rows not built).
+
+## 62. The README's main command on a fresh clone (issue 24)
+
+`make run` on a fresh clone of commit a846051 with an empty HOME and the shared folder beside it, nothing
+else running: exit 0 after 862 s of wall, 916.4 s of CPU (user 912.5, system 3.9). It printed lock 47.5988
+ppm and 28.684 ps, spur -61.4362 dBc, 5.62781 mW, phase step 4.82149%, frequency step 8.45006%: CI's
+figures of run 61 to every digit (before vtoi's new cut, run 46: 49.1981 ppm, 28.3362 ps, -62.5283 dBc,
+5.62795 mW, 5.36225%, 7.46544%). Its last line: "Not a sign-off. Schematic of refbuf, pfd, cp, lpf, vtoi
+and 4 more; runs in build/signoff/pll.sim.loop/spec".
