@@ -1667,6 +1667,30 @@ core is one run a core) and runs the ring's sign-off at one job beside the PLL's
   tools/datasheet.py: 176 row lines met, 5 missed, all five the stretch row warm_start, 18 with no
   figure, the rows not built).
 
+Rows that moved against run 44 (the README's results at commit c163109 against this run's, the five
+corners: vtoi's new cut moved the ring's rows and through them the loop's; the standby rows take the
+logic from the transistors; the range over the row's corners, M and samples):
+
+| row | run 44 | run 61 | unit |
+|---|---|---|---|
+| band_low | 0.4464 to 0.8432 | 0.4471 to 0.844 | GHz |
+| band_high | 1.258 to 2.255 | 1.26 to 2.258 | GHz |
+| band_overlap | 49.95 to 70.68 | 50.06 to 70.71 | % |
+| loop_bw | 1.961 to 2.397 | 1.959 to 2.349 | MHz |
+| peaking | 0.958 to 1.566 | 0.9708 to 1.567 | dB |
+| cold_start | 10.54 to 12.4 | 10.54 to 12.38 | us |
+| pump_match | 1.655 to 2.534 | 1.655 to 2.531 | % |
+| jitter | 5.9 to 6.485 | 5.915 to 6.511 | ps |
+| warm_start | 2.84 to 4.46 | 2.82 to 4.44 | us |
+| lock_ppm | 18.64 to 49.2 | 18.23 to 47.6 | ppm |
+| lock_ps | 19.29 to 72.32 | 19.56 to 73.66 | ps |
+| ref_spur | -77.16 to -56.62 | -74.87 to -56.68 | dBc |
+| model_phase_step | 2.707 to 5.362 | 2.635 to 4.821 | % |
+| model_freq_step | 4.258 to 8.642 | 4.315 to 8.853 | % |
+| duty | 47.69 to 52.13 | 47.72 to 52.17 | % |
+| standby_current_tt | 9.494 to 9.494 | 8.268 to 8.268 | uA |
+| standby_clk_out | 1.603e-10 to 1.603e-10 | 7.486e-07 to 7.486e-07 | V |
+
 ## 62. The README's main command on a fresh clone (issue 24)
 
 `make run` on a fresh clone of commit a846051 with an empty HOME and the shared folder beside it, nothing
