@@ -396,8 +396,11 @@ def main():
                            + (f", R and C {cinfo[c]['res']}" if 'res' in cinfo[c] else "") for c in corners)
     w(f"Corners: {corner_txt}. The kit's letters name the NMOS second: its sf is the fast NMOS and slow PMOS, "
       "its fs the slow NMOS and fast PMOS.")
-    points = sorted({where_of(s_, c) for s_ in specs for c in s_.get("corners", corners)
-                     if any(k != "mdiv" for k in s_.get("at", {}))})
+    def off_corner(s_, c):
+        """A row's `at` moves it off the corner's own temperature or supply."""
+        at = {k: (v[0] if isinstance(v, list) else v) for k, v in s_.get("at", {}).items() if k != "mdiv"}
+        return any(float(v) != float(cinfo[c].get(k, float("nan"))) for k, v in at.items())
+    points = sorted({where_of(s_, c) for s_ in specs for c in s_.get("corners", corners) if off_corner(s_, c)})
     if points:
         w(f"Points off the corners, through a row's `at` (the corner's process, R and C): {'; '.join(points)}.")
     w("")

@@ -255,7 +255,7 @@ Beyond that change the logic's lock timeout recalibrates.
 Each row of the locked limits and the project's own rows, at each of its corners and M: 176 lines met, 5 missed, 18 with no figure. Margin is the distance to the limit in the row's unit (negative: missed), the worst over the line's values. Model rows give M = 9, 10, 11 in that order; duty gives the range of its 30 mismatch samples at 0.9 and 1.1 GHz.
 
 Corners: tt: tt, 1.8 V, 27 C; ss: ss, 1.71 V, 125 C, R and C high; ff: ff, 1.89 V, -40 C, R and C low; sf: sf, 1.71 V, -40 C, R and C high; fs: fs, 1.89 V, 125 C, R and C low. The kit's letters name the NMOS second: its sf is the fast NMOS and slow PMOS, its fs the slow NMOS and fast PMOS.
-Points off the corners, through a row's `at` (the corner's process, R and C): ff temp=125 vdd=1.89; fs temp=-40 vdd=1.71; fs temp=125 vdd=1.89.
+Points off the corners, through a row's `at` (the corner's process, R and C): ff temp=125 vdd=1.89; fs temp=-40 vdd=1.71.
 
 Sources: `model` is the phase-domain model fitted at the corner from transistor block benches; `schematic, vco extracted` is a transistor simulation of the schematics as drawn, with the drawn vco as its capacitance-only extraction. The loop rows name their run, as its log says: `whole transistor run` is the whole transistor deck; at the other points two runs, a `settling run` (pfd, cp, lpf, vtoi, bias and refbuf on transistors, the ring and divider one fitted phase twin) and a `ten-cycle transistor run` of the whole transistor deck started in lock (the spur). `RTL` is the logic bench; the flow rows are the routed logic.
 
