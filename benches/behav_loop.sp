@@ -8,9 +8,9 @@ Vsrc src 0 pulse(0 {vdd} -125p 250p 250p 9.75n 20n)
 Rsrc src ref_in 50
 Vrst div_rst 0 pwl(0 {vdd} 40.1n {vdd} 40.15n 0)
 * band 6, code 32: the rule's pick on the twins
-* pins: en band=0110 code=100000 hold force forceb sel=00 p=010 div_rst pfd_rst arm clr
+* pins: en band=0110 code=100000 hold force forceb sel=01 p=010 div_rst pfd_rst arm clr
 Xpll ref_in clk_out hi lo hi hi lo hi lo lo lo lo lo
-+ lo lo hi lo lo lo hi lo div_rst div_rst lo hi ref fdiv fcnt win late vctrl VDD 0 pll
++ lo lo hi lo hi lo hi lo div_rst div_rst lo hi ref fdiv fcnt win late vctrl VDD 0 pll
 Cload clk_out 0 150f
 * start 30 mV above lock (0.930 V)
 .ic v(vctrl)=0.96 v(xpll.cpo)=0.96 v(xpll.xlpf.nz)=0.96

@@ -3,9 +3,9 @@ bias_dev: bias cell: iref at the corner, vforce into 52 pF stepped vmid -> vlo -
 Vd VDD 0 {vdd}
 * en low at dc: off current
 Ven en 0 dc 0 PWL(0 {vdd} 4.2u {vdd} 4.2001u 0)
-* sel: 00, 01 at 2 us, 10 at 3 us
+* sel (the pin table's encoding): 01 (vmid), 00 (vlo) at 2 us, 10 (vhi) at 3 us
 Vs1 sel1 0 PWL(0 0 3u 0 3.0001u {vdd})
-Vs0 sel0 0 PWL(0 0 2u 0 2.0001u {vdd} 3u {vdd} 3.0001u 0)
+Vs0 sel0 0 PWL(0 {vdd} 2u {vdd} 2.0001u 0)
 Xb en en sel1 sel0 irefb vforce VDD 0 bias
 Vir irefb iref 0
 * 52 pF, the filter's C1 + C2

@@ -94,7 +94,7 @@ def lock_detector(vdd):
 def operating_point(run_dir, head, vdd, code, v0):
     """Node voltages of bias + cp at the code, pump idle, output at v0 (.op)."""
     body = [f"Vdd VDD 0 {vdd}",
-            sources({"en": 1, "sel1": 0, "sel0": 0, "hold": 0, "late": 0, "up": 0, "upb": 1, "dn": 0,
+            sources({"en": 1, "sel1": 0, "sel0": 1, "hold": 0, "late": 0, "up": 0, "upb": 1, "dn": 0,
                      "dnb": 1, **bits(code, 6, "code")}, vdd),
             "Xbias en 0 sel1 sel0 iref vforce VDD 0 bias",
             "Xcp up upb dn dnb hold late code5 code4 code3 code2 code1 code0 iref cpo VDD 0 cp",
@@ -119,7 +119,7 @@ def hold_sources(nodes, prefix="xpll.", name="op"):
 def logic_sources(vdd, mdiv, band, code, t_rel, t_pfd=None):
     """The logic's levels on their own sources, high ones ramped."""
     p = mdiv - 8
-    lev = {"en": 1, "hold": 0, "force": 0, "forceb": 1, "sel1": 0, "sel0": 0,
+    lev = {"en": 1, "hold": 0, "force": 0, "forceb": 1, "sel1": 0, "sel0": 1,
            "p2": (p >> 2) & 1, "p1": (p >> 1) & 1, "p0": p & 1, **bits(band, 4, "band"), **bits(code, 6, "code")}
     ramp = f"pwl(0 0 {T_RAMP:.4g} {vdd})"
     body = [f"Vdd VDD 0 {ramp}"]

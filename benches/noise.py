@@ -126,7 +126,7 @@ def ring_sources(run_dir, head, vdd, vctrl):
 def pump_noise(run_dir, head, vdd, code, vout):
     """Output current noise of bias + cp with UP and DN both on, out held at vout: dict(f, s_i_a2, i_net)."""
     lev = bits(code, 6, "code")
-    body = [f"Vdd VDD 0 {vdd}", sources({"en": 1, "sel1": 0, "sel0": 0, "hold": 0, "late": 0, **lev}, vdd),
+    body = [f"Vdd VDD 0 {vdd}", sources({"en": 1, "sel1": 0, "sel0": 1, "hold": 0, "late": 0, **lev}, vdd),
             "Xbias en 0 sel1 sel0 iref vforce VDD 0 bias",
             "Xcp up upb dn dnb hold late code5 code4 code3 code2 code1 code0 iref out VDD 0 cp",
             "Cw_iref iref 0 10f", "Cw_vf vforce 0 10f",

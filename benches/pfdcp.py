@@ -30,7 +30,7 @@ def charge_sweep(run_dir, head, vdd, code, vout, phases_s, arm=0, clr=1, in_orde
     seq.append(phases_s[k0])
     n_cyc = len(seq)
     t_end = T_REF + (n_cyc - 1) * per + W_POST
-    lev = {"en": 1, "sel1": 0, "sel0": 0, "hold": 0, "arm": arm, **bits(code, 6, "code")}
+    lev = {"en": 1, "sel1": 0, "sel0": 1, "hold": 0, "arm": arm, **bits(code, 6, "code")}
     # fdiv: ref edge + phase error
     pwl = ["0 0"]
     for c, ph in enumerate(seq):

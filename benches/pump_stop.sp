@@ -11,8 +11,8 @@ Vfdiv fdiv 0 pulse(0 {vdd} 20n 100p 100p 9.9n 20n)
 Vclr clr 0 pwl(0 {vdd} 30n {vdd} 30.1n 0)
 * pfd: ref fdiv rst arm clr up upb dn dnb win late
 Xpfd ref fdiv lo hi clr up upb dn dnb win late VDD 0 pfd
-* bias: en force sel1 sel0 iref vforce
-Xbias hi lo lo lo iref vforce VDD 0 bias
+* bias: en force sel1 sel0 iref vforce; sel 01 (vmid), as the logic in lock
+Xbias hi lo lo hi iref vforce VDD 0 bias
 * cp: up upb dn dnb hold late code5..code0 iref out
 Xcp up upb dn dnb lo late hi lo lo lo lo lo iref out VDD 0 cp
 * out held, current read

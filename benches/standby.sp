@@ -10,7 +10,7 @@ Vdd VDD 0 {vdd}
 Vlog VL 0 {vdd}
 * ref stopped to 40 ns, then 50 MHz
 Vref ref_in 0 PULSE(0 {vdd} 40n 200p 200p 9.8n 20n)
-* standby levels: en 0, codes kept
+* standby levels: en 0, codes kept, sel 01 (vmid, as the logic leaves it)
 Ven en 0 0
 Vb3 band3 0 0
 Vb2 band2 VL 0
@@ -26,7 +26,7 @@ Vhold hold VL 0
 Vforce force 0 0
 Vforceb forceb VL 0
 Vsel1 sel1 0 0
-Vsel0 sel0 0 0
+Vsel0 sel0 VL 0
 Vp2 p2 0 0
 Vp1 p1 VL 0
 Vp0 p0 0 0
