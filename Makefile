@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG = signoff/pll.toml
 GDS = build/gds/vco.gds
 
-.PHONY: vtoi-cut bias-force flow loop-sweep crossings layout drift movement gain gain-dev model model-dev duty standby pfdcp test-model noise-dev logic synth setup run test loop behav-loop loop-dev pump-stop osc div pfd cp bias clkbuf dev-headers plots clean
+.PHONY: cosim cosim-dev cosim-whole vtoi-cut bias-force flow loop-sweep crossings layout drift movement gain gain-dev model model-dev duty standby pfdcp test-model noise-dev logic synth setup run test loop behav-loop loop-dev pump-stop osc div pfd cp bias clkbuf dev-headers plots clean
 
 # Python packages
 setup:
@@ -108,6 +108,19 @@ vtoi-cut: dev-headers
 # charge against phase error (PFDCP_ARGS=--guard)
 pfdcp: dev-headers
 	$(PYTHON) benches/pfdcp.py --corner $(CORNER) $(PFDCP_ARGS)
+
+# cosim bench: the RTL in d_cosim on the transistor cells (pin check, cold start at M = 11 on the twin)
+cosim: setup $(GDS)
+	signoff sim $(CONFIG) cosim --corner tt
+
+# cosim bench outside sign-off (COSIM_ARGS=--part pins)
+cosim-dev: setup dev-headers
+	$(PYTHON) benches/cosim.py --corner $(CORNER) $(COSIM_ARGS)
+
+# the cold start once with the ring, clkbuf and dividers on transistors (the drawn ring's extraction), tt
+cosim-whole: setup dev-headers $(GDS)
+	signoff extract signoff/vco.toml vco
+	$(PYTHON) benches/cosim.py --corner tt --part cold --whole --dir build/dev/cosim_whole
 
 # model's own tests
 test-model: setup

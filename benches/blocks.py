@@ -51,8 +51,10 @@ def cpu_lines():
     return [f"# ngspice cpu {k}: {v:.1f} s" for k, v in rows] + [f"# ngspice cpu, all runs: {sum(CPU.values()):.1f} s"]
 
 
-def ngspice(run_dir, name, deck, raw=False):
-    """Run one deck in its own folder on one thread; return the log text. Raises on any ngspice error."""
+def ngspice(run_dir, name, deck, raw=False, stop_ok=False):
+    """Run one deck in its own folder on one thread; return the log text. Raises on any ngspice error.
+    stop_ok: the deck stops its own transient ('stop when'), so ngspice's 'tran simulation interrupted' is
+    its planned end, not an error."""
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / ".spiceinit").write_text(spice_init())
     (run_dir / f"{name}.sp").write_text(deck)
@@ -66,7 +68,8 @@ def ngspice(run_dir, name, deck, raw=False):
     (run_dir / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines()
            if re.search(r"\berror\b|simulation interrupted|singular matrix|timestep too small", line, re.I)
-           and "warning" not in line.lower()]
+           and "warning" not in line.lower()
+           and not (stop_ok and re.fullmatch(r"\s*tran simulation interrupted\s*", line))]
     if proc.returncode != 0 or bad:
         raise SimulationFailed(f"{name}: ngspice exit {proc.returncode}; " + "; ".join(bad[:3]))
     compat_mode(log)

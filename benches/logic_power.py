@@ -42,7 +42,7 @@ def main():
     p_int, p_sw, p_leak, p_cells = (float(x) for x in m.groups())
     p_pins = sum(float(c) * 1e-12 * a.vdd ** 2 * float(f) for _, c, f in pins)
     total = p_cells + p_pins
-    for line in re.findall(r"^flow_power: locked: .*$", text, re.M):
+    for line in re.findall(rf"^flow_power: {a.mode}: .*$", text, re.M):
         print("# " + line[len("flow_power: "):])
     pin_txt = ", ".join(f"{n} {float(c) * 1e3:.1f} fF at {float(f) / 1e6:.1f} MHz" for n, c, f in pins)
     print(f"# logic {a.mode} ({os.path.basename(a.lib)}, {a.vdd} V): cells {p_cells * 1e6:.3f} uW (internal "

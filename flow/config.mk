@@ -28,7 +28,12 @@ export PLACE_DENSITY    = 0.60
 export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
 
 # the always-on part of the reference clock at the pin (flow/place_ref.tcl; Design review, G3); the clock
-# trees are built from the gate's output and fcnt, so the pin's net to the gate and the first standby
-# flop has no buffer (the flow's other CTS arguments as they are)
+# trees are built from the gates' outputs and fcnt, so the pin's net to the gate and the first standby
+# flop has no buffer. The two calibration gates' outputs are named too (shared design review, K5, Q4): the
+# clock tree step builds no tree behind a gate whose net is not listed (236 flops hung off one gate, 7.95 ns
+# late at slow). No insertion delay and no dummy loads, and small buffers: balancing buffers on the free
+# fcnt broke the counters' reset recovery by 1.29 ns and cost about 0.2 mW at 125 MHz (Failures)
 export PRE_GLOBAL_PLACE_SKIP_IO_TCL = $(MISTY_FLOW)/place_ref.tcl
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets {gclk fcnt}
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay -dont_use_dummy_load \
+  -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4} -root_buf sky130_fd_sc_hd__clkbuf_4 \
+  -clk_nets {gclk fcnt u_cal.cclk u_fcnt.cclk}

@@ -20,10 +20,47 @@ if { $mode eq "standby" } {
 set_propagated_clock [all_clocks]
 read_spef $::env(POWER_SPEF)
 
-# the clock gate: one instance of the kit's dlclkp
-set icg [get_cells -filter "ref_name =~ sky130_fd_sc_hd__dlclkp_*" *]
-if { [llength $icg] != 1 } { error "expected one clock gate (sky130_fd_sc_hd__dlclkp_*), found [llength $icg]" }
-set icg_name [get_full_name $icg]
+# the clock gates, three instances of the kit's dlclkp (and any copy clock tree synthesis made of one:
+# clone_N_<name>, same enable): u_gate.u_icg, the ref clock in standby; u_cal.u_icg, pll_cal's flops
+# outside calibration; u_fcnt.u_icg, the fcnt counters outside calibration (shared design review, K5, Q4)
+set gate_names {u_gate.u_icg u_cal.u_icg u_fcnt.u_icg}
+array set gates {}
+foreach g $gate_names { set gates($g) {} }
+foreach icg [get_cells -filter "ref_name =~ sky130_fd_sc_hd__dlclkp_*" *] {
+  set name [get_full_name $icg]
+  regsub {^clone_[0-9]+_} $name {} base
+  if { ![info exists gates($base)] } { error "clock gate $name is none of $gate_names" }
+  lappend gates($base) $name
+}
+foreach g $gate_names {
+  if { [llength $gates($g)] == 0 } { error "no clock gate $g (sky130_fd_sc_hd__dlclkp_*) in the design" }
+}
+# set_gate NAME DUTY: the enable of a gate and of its copies static at DUTY
+proc set_gate { g duty } {
+  upvar gates gates
+  foreach name $gates($g) {
+    set_power_activity -pins [get_pins $name/GATE] -activity 0 -duty $duty
+  }
+}
+
+# the flops each gate stops, by their names in the netlist (synthesis keeps the RTL's register names):
+# pll_cal's but its pins' (band, code, sel: on gclk), and the fcnt counters'
+set n_cal 0
+set n_pins 0
+set n_cnt 0
+foreach reg [all_registers -cells] {
+  if { [string match "sky130_fd_sc_hd__dlclkp_*" [get_property $reg ref_name]] } { continue }
+  set name [get_full_name $reg]
+  if { [regexp {^u_cal\.(band|code|sel)\[} $name] } {
+    incr n_pins
+  } elseif { [regexp {^u_cal\.} $name] } {
+    incr n_cal
+  }
+  if { [regexp {^u_fcnt\.u_cnt_[pn]\.} $name] } { incr n_cnt }
+}
+if { $n_cal == 0 || $n_pins == 0 || $n_cnt == 0 } {
+  error "no flop of pll_cal ($n_cal), of its pins ($n_pins) or of the fcnt counters ($n_cnt) by name"
+}
 
 # activity: every data input static, at its level in the mode (duty = share of time high)
 set_power_activity -input -activity 0 -duty 0
@@ -32,33 +69,42 @@ set_power_activity -input_ports {enable rst_n} -activity 0 -duty 1
 set_power_activity -pins [get_pins -of_objects [all_registers] -filter "direction == output"] -activity 0 -duty 0.5
 if { $mode eq "standby" } {
   set_power_activity -input_ports standby -activity 0 -duty 1
-  # the gate's enable low: the gated clock static (bench case stby_clock_stopped)
-  set_power_activity -pins [get_pins $icg_name/GATE] -activity 0 -duty 0
+  # the standby gate's enable low: the gated clock static (bench case stby_clock_stopped); pll_cal idle and
+  # the counters' request low, behind it or on a stopped fcnt
+  foreach g $gate_names { set_gate $g 0 }
+  puts "flow_power: standby: clock gates [join $gate_names {, }]: enables low (duty 0); every flop static"
 } else {
   set_power_activity -input_ports win -activity 0 -duty 1
-  set_power_activity -pins [get_pins $icg_name/GATE] -activity 0 -duty 1
-  # counting: fcnt's counters count its edges (bit i of the binary count toggles f / 2^i times a second,
-  # Gray bit i f / 2^(i+1), the top Gray bit f / 2^(W-1)); the ref domain's samples of the Gray counts follow
-  # them, at most one change a ref cycle; the reference toggle changes every ref cycle; the count path's
-  # registers (window count, sum, its delay) change every ref cycle on about half their bits
-  set f [expr { 1e9 / $::env(POWER_FCNT_NS) }]
+  # the standby gate open: gclk at 50 MHz; pll_cal idle and the counters stopped while locked: their gates'
+  # enables low (bench cases cnt_restart_*, clocks_only_in_calibration: no edge of either in LOCK)
+  set_gate u_gate.u_icg 1
+  set_gate u_cal.u_icg 0
+  set_gate u_fcnt.u_icg 0
+  puts "flow_power: locked: clock gate u_gate.u_icg: enable high (duty 1), gclk at 50 MHz"
+  puts "flow_power: locked: clock gate u_cal.u_icg: enable low (duty 0), pll_cal's $n_cal flops static"
+  puts "flow_power: locked: pll_cal's $n_pins pin flops (band, code, sel) on gclk, static"
+  puts "flow_power: locked: clock gate u_fcnt.u_icg: enable low (duty 0), the fcnt counters' $n_cnt flops static"
+  # what runs: the reference toggle every ref cycle, and the loss monitor on the free fcnt: the toggle's
+  # two-flop synchroniser and its delay follow it; the gap count restarts at each ref edge seen, 2.5 fcnt
+  # cycles apart at 125 MHz (gap 0 1 2 0 1 0 ...: bit 0 two changes a ref cycle, bit 1 one, bits 2 and 3
+  # and lost_f static); the count request's synchroniser static (low)
   set fref [expr { 1e9 / 20.0 }]
-  # each flop by its name in the netlist (synthesis keeps the RTL's register names): a rate a second
-  set W 10
   array set named {}
   foreach reg [all_registers -cells] {
     set name [get_full_name $reg]
     set d ""
-    if { [regexp {^u_fcnt\.u_cnt_[pn]\.bin\[(\d+)\]} $name -> i] } {
-      set group "binary count"; set d [expr { $f / pow(2, $i) }]
-    } elseif { [regexp {^u_fcnt\.u_cnt_[pn]\.gray\[(\d+)\]} $name -> i] } {
-      set group "Gray count"; set d [expr { $f / pow(2, min($i + 1, $W - 1)) }]
-    } elseif { [regexp {^u_cal\.u_s[pn]\.[sq]\[(\d+)\]} $name -> i] } {
-      set group "Gray samples"; set d [expr { min($f / pow(2, min($i + 1, $W - 1)), $fref) }]
-    } elseif { [regexp {^ref_tog\$} $name] } {
+    if { [regexp {^ref_tog\$} $name] } {
       set group "reference toggle"; set d $fref
-    } elseif { [regexp {^u_cal\.(cnt_r|tot_r|tot_d)\[} $name] } {
-      set group "count path"; set d [expr { $fref / 2 }]
+    } elseif { [regexp {^u_fcnt\.u_tog\.s\[(\d+)\]} $name -> i] && $i % 2 == 0 } {
+      set group "loss monitor (toggle synchroniser, delay)"; set d $fref
+    } elseif { [regexp {^u_fcnt\.(u_tog\.q\[0\]|tog_s\$)} $name] } {
+      set group "loss monitor (toggle synchroniser, delay)"; set d $fref
+    } elseif { [regexp {^u_fcnt\.tog_d\$} $name] } {
+      set group "loss monitor (toggle synchroniser, delay)"; set d $fref
+    } elseif { [regexp {^u_fcnt\.gap\[0\]} $name] } {
+      set group "loss monitor (gap count)"; set d [expr { 2 * $fref }]
+    } elseif { [regexp {^u_fcnt\.gap\[1\]} $name] } {
+      set group "loss monitor (gap count)"; set d $fref
     }
     if { $d ne "" } {
       set_power_activity -pins [get_pins -of_objects $reg -filter "direction == output"] -density [expr { $d * 1e-9 }] -duty 0.5
@@ -66,10 +112,14 @@ if { $mode eq "standby" } {
       incr named($group)
     }
   }
-  foreach group {"binary count" "Gray count" "Gray samples" "reference toggle" "count path"} {
-    if { ![info exists named($group)] } { error "locked activity: no flop of the $group" }
-    puts "flow_power: locked: $group: $named($group) flops"
+  # at least these (the flow may copy a flop to repair its load)
+  foreach {group n} {"reference toggle" 1 "loss monitor (toggle synchroniser, delay)" 3 "loss monitor (gap count)" 2} {
+    if { ![info exists named($group)] || $named($group) < $n } {
+      error "locked activity: [expr { [info exists named($group)] ? $named($group) : 0 }] flops of the $group by name, $n expected"
+    }
+    puts "flow_power: locked: $group: $named($group) flops switching"
   }
+  puts "flow_power: locked: every other flop static (LOCK holds its state)"
 }
 
 # activity as set, then the report

@@ -1,4 +1,4 @@
-// Free-running Gray counter on one edge of clk.
+// Gray counter on one edge of clk (pll_fcnt_dom gates its clock outside calibration: it holds its count).
 module pll_gray_cnt #(
   parameter int WIDTH = pll_pkg::CNT_W,
   parameter bit NEG = 1'b0          // 1: falling edge

@@ -45,6 +45,7 @@ module pll_logic
   logic [5:0]       pump_reg, code_cal;
   logic             wr_m, wr_band, sticky_clr;
   logic             cal_start, cal_trim_only, cal_abort, cal_busy, cal_done, cal_valid, cal_oor;
+  logic             cal_count;  // the calibration's fcnt counters run (a flop of pll_cal)
   logic             rst_pd, codes_valid, cal_done_st, sticky_lol, no_reach;
   logic [3:0]       state;
   logic             win_stb, win_fine;
@@ -67,9 +68,9 @@ module pll_logic
     else          ref_tog <= ~ref_tog;
   end
 
-  // --- fcnt domain ---
+  // --- fcnt domain: the counters clocked only while cal_count (shared design review, K5) ---
   pll_fcnt_dom u_fcnt (
-    .fcnt(fcnt), .enable(enable), .ref_tog(ref_tog),
+    .fcnt(fcnt), .enable(enable), .ref_tog(ref_tog), .count(cal_count),
     .gray_p(gray_p), .gray_n(gray_n), .lost_f(lost_f)
   );
 
@@ -94,13 +95,14 @@ module pll_logic
     else        m_app <= msel;
   end
 
-  // --- search and trim ---
+  // --- search and trim: its flops clocked only around a calibration (shared design review, Q4) ---
   pll_cal u_cal (
     .clk(gclk), .rst_n(rst_r_n), .start(cal_start), .trim_only(cal_trim_only),
     .band_in(wr_band ? reg_wdata[3:0] : band_reg), .abort(cal_abort),
     .n({1'b0, 4'd8 + {1'b0, m_app}} << 1),
     .gray_p(gray_p), .gray_n(gray_n),
-    .band(band_cal), .code(code_cal), .sel(sel), .busy(cal_busy), .done(cal_done), .valid(cal_valid),
+    .band(band_cal), .code(code_cal), .sel(sel), .busy(cal_busy), .count(cal_count), .done(cal_done),
+    .valid(cal_valid),
     .oor(cal_oor),
     .win_stb(win_stb), .win_cnt(win_cnt), .win_sel(win_sel), .win_band(win_band), .win_fine(win_fine)
   );

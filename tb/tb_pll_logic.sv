@@ -82,6 +82,65 @@ module tb_pll_logic;
   int n_gclk = 0;
   always @(posedge `PROBE.u_gate.gclk) n_gclk++;
 
+  // ---------------- the calibration's clocks (shared design review, K5, Q4) ----------------
+  // The fcnt counters' clock (u_fcnt.cclk) and pll_cal's (u_cal.cclk) run only around a calibration; these
+  // monitors run through every case and the case clocks_only_in_calibration judges them at the end.
+  int  n_cclk = 0, n_cal_clk = 0, n_cnt_on = 0;   // edges of the two gated clocks; rises of the request in fcnt
+  int  cnt_tail = 0, worst_tail = 0, n_cnt_idle = 0;   // counter edges since the request fell; past SYNC_STAGES+1
+  int  n_cal_idle = 0;                             // pll_cal edges with no start, busy, done or reset
+  int  n_lock_ref = 0, n_cnt_lock = 0, n_cal_lock = 0;   // ref edges in LOCK; counter and pll_cal edges there
+  int  n_win_checked = 0, n_win_late = 0, n_win_stopped = 0;
+  int  n_sel_idle = 0, n_hold_idle = 0;
+  real t_run = -1.0;                               // first counter edge since the request rose (-1: stopped)
+  real min_lead = 1.0e9;                           // ref cycles from that edge to a window's start sample
+  logic [3:0] band_pre;
+  logic [5:0] code_pre;
+  bit  idle_pre = 1'b0;
+
+  always @(posedge `PROBE.u_fcnt.cclk) begin
+    n_cclk++;
+    if (`PROBE.u_fcnt.rst_n) begin
+      if (t_run < 0.0 && `PROBE.u_fcnt.cnt_s) t_run = $realtime;
+      if (!`PROBE.u_cal.count) begin
+        cnt_tail++;
+        if (cnt_tail > worst_tail) worst_tail = cnt_tail;
+        if (cnt_tail > SYNC_STAGES + 1) n_cnt_idle++;
+      end else cnt_tail = 0;
+      if (st == S_LOCK) n_cnt_lock++;
+    end
+  end
+  always @(posedge `PROBE.u_fcnt.cnt_s) n_cnt_on++;
+  always @(negedge `PROBE.u_fcnt.cnt_s) t_run = -1.0;
+
+  always @(posedge `PROBE.u_cal.cclk) begin
+    n_cal_clk++;
+    if (!(`PROBE.u_seq.cal_start || `PROBE.u_cal.busy || `PROBE.u_cal.done || !`PROBE.rst_r_n)) n_cal_idle++;
+    if (st == S_LOCK && !`PROBE.u_seq.cal_start) n_cal_lock++;
+  end
+
+  // at a window's start sample the counters have run SYNC_STAGES + 1 ref cycles at least (the sample is
+  // the count two ref edges old), and they run on through the window
+  always @(posedge ref_clk) begin
+    real lead;
+    if (st == S_LOCK) n_lock_ref++;
+    if (cph == 1 && `PROBE.u_cal.tmr == 0 && !`PROBE.u_seq.cal_start && !`PROBE.u_seq.cal_abort &&
+        `PROBE.rst_r_n) begin
+      n_win_checked++;
+      lead = (t_run < 0.0) ? -1.0 : ($realtime - t_run) / 20.0;   // ref cycles (TREF, declared below)
+      if (lead < SYNC_STAGES + 1) n_win_late++;
+      if (lead < min_lead) min_lead = lead;
+    end
+    if (cph == P_WIN && t_run < 0.0) n_win_stopped++;
+    // band and code held, sel at vmid, while pll_cal is idle
+    band_pre = band;
+    code_pre = `PROBE.u_cal.code;
+    idle_pre = `PROBE.rst_r_n && !`PROBE.u_cal.busy && !`PROBE.u_seq.cal_start && !`PROBE.u_seq.cal_abort;
+  end
+  always @(negedge ref_clk) begin
+    if (`PROBE.rst_r_n && idle_pre && (band !== band_pre || `PROBE.u_cal.code !== code_pre)) n_hold_idle++;
+    if (`PROBE.rst_r_n && !`PROBE.u_cal.busy && sel !== 2'd1) n_sel_idle++;
+  end
+
   // ---------------- behavioural loop ----------------
   localparam real TREF = 20.0;        // ns
   localparam real TAU_F = 60.0;       // forced level
@@ -1044,6 +1103,133 @@ module tb_pll_logic;
     reg_write(2'd2, 16'h0000);
   endtask
 
+  // ---------------- K5, Q4: the counters stopped outside calibration, started for each one ----------------
+  // locked: no edge of the counters' clock or of pll_cal's for dur
+  task automatic quiet_locked(input real dur, output bit ok, output int n_cnt, output int n_cal);
+    int c0, k0;
+    c0 = n_cclk;
+    k0 = n_cal_clk;
+    stays_locked(dur, ok);
+    n_cnt = n_cclk - c0;
+    n_cal = n_cal_clk - k0;
+  endtask
+
+  // which: 0 M written, 1 BAND written, 2 lock timeout, 3 a loss in the search, 4 standby exit with codes
+  // stale (cold), 5 standby exit with codes valid (warm: no calibration, the counters stay stopped)
+  task automatic case_cnt_restart(input int which);
+    bit ok0, ok1, q0, q1, ok;
+    real t;
+    int b0, r0, s0, c0, w0, bad0, nc0, nk0, nc1, nk1, runs, cals, edges;
+    string nm, det;
+    lock_at(10, ok0);
+    b0 = band;
+    quiet_locked(1000.0, q0, nc0, nk0);
+    r0 = n_cnt_on;
+    s0 = cal_starts;
+    c0 = n_cclk;
+    w0 = n_win_checked;
+    bad0 = n_win_late + n_win_stopped;
+    n_timeout = 0;
+    ok = 1'b1;
+    case (which)
+      0: begin nm = "write_m"; reg_write(2'd0, 16'd1); end              // M = 9
+      1: begin nm = "write_band"; reg_write(2'd1, 16'(b0)); end         // trim only
+      2: begin                                                           // win never rises: ACQ times out
+        nm = "lock_timeout";
+        win_block = 1'b1;
+        t = $realtime;
+        while (n_timeout == 0 && $realtime - t < 20000.0) #20;
+        wait_state(S_CLOSE, 20000.0, ok);
+        ok = ok && n_timeout >= 1;
+        win_block = 1'b0;
+      end
+      3: begin                                                           // 2 us loss in the bit-3 window
+        nm = "loss_in_calibration";
+        reg_write(2'd0, 16'd2);
+        wait_stage(C_B3, 20000.0, ok);
+        @(negedge ref_clk);
+        ref_on = 1'b0;
+        #2000;
+        ok = ok && ref_lost;
+        ref_on = 1'b1;
+      end
+      4: begin                                                           // M written in standby: codes stale
+        nm = "standby_cold_exit";
+        standby = 1'b1;
+        #2000;
+        reg_write(2'd0, 16'd3);
+        standby = 1'b0;
+      end
+      default: begin
+        nm = "standby_warm_exit";
+        standby = 1'b1;
+        #2000;
+        standby = 1'b0;
+      end
+    endcase
+    wait_lock(40000.0, ok1, t);
+    quiet_locked(1000.0, q1, nc1, nk1);
+    runs = n_cnt_on - r0;
+    cals = cal_starts - s0;
+    edges = n_cclk - c0;
+    det = $sformatf("locked, 1 us: counter edges %0d, pll_cal edges %0d; then %s: calibrations %0d, counter starts %0d (edges %0d), windows %0d all with the counters running %0d; locked again %0d (M=%0d), 1 us: counter edges %0d, pll_cal edges %0d",
+                    nc0, nk0, nm, cals, runs, edges, n_win_checked - w0, n_win_late + n_win_stopped == bad0, ok1,
+                    mdiv(), nc1, nk1);
+    if (which == 5)
+      ok = ok && cals == 0 && runs == 0 && edges == 0;
+    else
+      // a loss in the search: stopped by its abort, started again by the new search
+      ok = ok && cals >= ((which == 3) ? 2 : 1) && runs >= ((which == 3) ? 2 : 1) && n_win_checked > w0;
+    report($sformatf("cnt_restart_%s", nm), ok0 && q0 && nc0 == 0 && nk0 == 0 && ok && ok1 && q1 && nc1 == 0 &&
+           nk1 == 0 && n_win_late + n_win_stopped == bad0, det);
+  endtask
+
+  // the reference-loss monitor on the free fcnt while the counters are stopped (R1 with the counters off)
+  task automatic case_loss_monitor_stopped();
+    bit ok, q0, ok2;
+    real t_lost, t_fall, tf, t;
+    int nc0, nk0, c0, r0, edges_loss, runs;
+    lock_at(10, ok);
+    quiet_locked(1000.0, q0, nc0, nk0);
+    c0 = n_cclk;
+    r0 = n_cnt_on;
+    cal_starts = 0;
+    tf = 8.0 / ftarget();                 // fcnt's period, ns
+    @(negedge ref_clk);
+    ref_on = 1'b0;
+    t_lost = -1.0;
+    t_fall = -1.0;
+    while ($realtime - t_last_ref < 1000.0) begin
+      if (ref_lost && t_lost < 0.0) t_lost = $realtime - t_last_ref;
+      if (!lock && t_fall < 0.0) t_fall = $realtime - t_last_ref;
+      #0.5;
+    end
+    edges_loss = n_cclk - c0;
+    ref_on = 1'b1;
+    wait_lock(20000.0, ok2, t);
+    #1000;
+    runs = n_cnt_on - r0;
+    report("loss_monitor_counters_stopped",
+           ok && q0 && nc0 == 0 && t_lost >= 0.0 && t_lost <= (LOSS_FCNT + SYNC_STAGES + 2) * tf &&
+           t_fall >= 0.0 && t_fall <= (LOSS_FCNT + 4) * tf + TREF && edges_loss == 0 && ok2 && lock &&
+           cal_starts == 0 && runs == 0 && n_cclk == c0,
+           $sformatf("locked at M=10, counters stopped (1 us: %0d edges); reference stopped: ref_lost rose %0.1f ns (%0.1f fcnt periods, at most %0d) and the lock flag fell %0.1f ns (at most %0.1f) after the last edge, counter edges meanwhile %0d; back: locked %0.2f us later, no calibration %0d, counter starts %0d, counter edges to 1 us after the lock %0d",
+                     nc0, t_lost, t_lost / tf, LOSS_FCNT + SYNC_STAGES + 2, t_fall, (LOSS_FCNT + 4) * tf + TREF,
+                     edges_loss, t / 1000.0, cal_starts == 0, runs, n_cclk - c0));
+  endtask
+
+  // the whole run: both gated clocks only around calibrations
+  task automatic case_clocks_only_in_calibration();
+    report("clocks_only_in_calibration",
+           n_cnt_idle == 0 && worst_tail <= SYNC_STAGES + 1 && n_cal_idle == 0 && n_cnt_lock == 0 && n_cal_lock == 0 &&
+           n_lock_ref > 0 && n_win_checked > 0 && n_win_late == 0 && n_win_stopped == 0 && n_sel_idle == 0 &&
+           n_hold_idle == 0,
+           $sformatf("whole run: counter edges past the request's fall %0d (at most %0d after it, %0d allowed), pll_cal edges with no start, busy, done or reset %0d; in LOCK (%0d ref edges): counter edges %0d, pll_cal edges %0d; %0d window starts, the counters running %0.1f ref cycles before at least (%0d needed), late %0d, stopped in a window %0d; idle: sel off vmid %0d, band or code moved %0d; counter starts %0d",
+                     n_cnt_idle, worst_tail, SYNC_STAGES + 1, n_cal_idle, n_lock_ref, n_cnt_lock, n_cal_lock,
+                     n_win_checked, min_lead, SYNC_STAGES + 1, n_win_late, n_win_stopped, n_sel_idle, n_hold_idle,
+                     n_cnt_on));
+  endtask
+
   // ---------------- run ----------------
   initial begin
     fd = $fopen("cal_log.txt", "w");
@@ -1080,9 +1266,12 @@ module tb_pll_logic;
     case_g4_write_after_decision();
     case_stby_clock_stopped();
     case_stby_write_and_read();
+    for (int w = 0; w < 6; w++) case_cnt_restart(w);
+    case_loss_monitor_stopped();
     case_out_of_reach(1'b1, "cal_out_of_reach_slow_ring");
     case_out_of_reach(1'b0, "cal_out_of_reach_fast_ring");
     case_reset_known();
+    case_clocks_only_in_calibration();
 `ifdef GATE
     report("netlist_matches_rtl", n_differ == 0 && n_compared > 0,
            $sformatf("ref cycles with an output of the netlist unlike the RTL's: %0d of %0d compared (first at %0.3f us)",

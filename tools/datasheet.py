@@ -51,7 +51,7 @@ PINS = {
     "code5 code4 code3 code2 code1 code0": ("in", "pump current code"),
     "hold": ("in", "pump held (standby, calibration, loss)"),
     "force forceb": ("in", "filter forced to vforce"),
-    "sel1 sel0": ("in", "vforce: 0 vlo 0.30 VDD, 1 vmid 0.50 VDD, 2 vhi 0.70 VDD"),
+    "sel1 sel0": ("in", "vforce: 0 vlo 0.30 VDD, 1 vmid 0.50 VDD, 2 vhi 0.70 VDD, 3 (never driven) vmid"),
     "p2 p1 p0": ("in", "M = 8 + 4 p2 + 2 p1 + p0; N = 2 M"),
     "div_rst pfd_rst": ("in", "divider and pfd reset"),
     "arm clr": ("in", "lock flag to the pfd's late guard; late cleared"),
@@ -621,8 +621,9 @@ def main():
     w(f"| vtoi | {p_vtoi:.2f} | osc bench, same point |")
     w(f"| the rest: clkbuf, divider, cp, bias, pfd, refbuf | {ptot - p_vco - p_vtoi:.2f} | difference; not measured by block |")
     w(f"| logic, locked at M = 10 | {logic_mw:.2f} | flow bench: report_power on the routed logic at tt, ref 50 MHz "
-      "and fcnt 125 MHz, inputs static, fcnt's counters and the ref domain's count path at their counting "
-      "rates, every other flop static (The logic, Power); the loop bench drives the logic's outputs from "
+      "and fcnt 125 MHz, inputs static; the calibration's fcnt counters and pll_cal's flops stopped by their "
+      "clock gates, the reference toggle and the loss monitor switching, every other flop static (The logic, "
+      "Power); project row logic_locked_power, at most 0.5 mW; the loop bench drives the logic's outputs from "
       "sources |")
     w(f"| whole PLL with the logic | {ptot + logic_mw:.2f} | sum of the two |")
     w("")

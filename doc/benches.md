@@ -13,7 +13,7 @@ We keep each bench's stimulus, loads and printed figures here, one section a fil
 - The bias sources iref through ammeter Vir into a pump (code 0, both currents dumped, out held at VDD / 2).
 - vforce drives 52 pF of cap_mim_m3_1 (161 x 161 um), so the load follows the corner's capacitance like the
   filter's C1 + C2 when forced.
-- sel = 00 (vmid) to 2 us, 01 (vlo) from 2 us, 10 (vhi) from 3 us; 100 ps edges.
+- sel = 01 (vmid) to 2 us, 00 (vlo) from 2 us, 10 (vhi) from 3 us (the pin table's encoding); 100 ps edges.
 - Residual = vforce 0.4 us after a step minus vforce 0.95 us after it (settled value); the static error of
   each level against its ideal fraction of VDD is printed too.
 - The operating point is taken first with en low (the source's dc value): the supply current when off. en
@@ -279,6 +279,50 @@ We keep each bench's stimulus, loads and printed figures here, one section a fil
   margin in the -400 ps cycle (fdiv leads, DN 400 ps longer: ld must fall before fl rises); the 300 ps lines
   (input edge to the window flop clocks, zero-offset cycle); refbuf delay and duty in the cycle of 85 ns;
   supply power over three zero-offset cycles (44 to 104 ns), pfd A and refbuf.
+
+## benches/cosim.py, benches/cosim_logic.v (the cosim bench: the RTL on the transistor cells)
+A command bench at tt (`make cosim`; outside sign-off `make cosim-dev`, `COSIM_ARGS=--part pins|cold`).
+- The logic: `pll_logic` and tb/cells.sv (the kit clock gate's model) through ngspice's vlnggen
+  (Verilator) into one shared library in the run folder, loaded by one d_cosim instance with one input
+  vector (27 bits: ref, fcnt, win, late, enable, standby, rst_n and the register port, and the bench's
+  read-field select) and one output vector (30 bits: the 23 pins to the analog cells, the first cycle of
+  each counting window, and six bits of the register read data). benches/cosim_logic.v packs both, MSB
+  first, as the instance lists its nodes. The build is checked: inputs.h and outputs.h must hold exactly
+  din[26:0] and dout[29:0]. Neither vector may pass 31 bits (the shim's bit test, Failures, L32).
+- Bridges: adc_bridge at VDD / 2 with 10 ps delays; d_cosim delay 0.3 ns (a flop's clock to output);
+  dac_bridge edges 50 ps; then each pin through the kit's sky130_fd_sc_hd__buf_2 (its subcircuit from the
+  kit's spice netlist) into a 10 fF route. The d_cosim instance sets ngspice's trtol to 1 unless xtrtol is
+  set: every cosim deck sets it to 7, the trtol of every other bench (Failures, L33).
+- The pin check (pin_errors, pin_checks): one deck of the logic, bias, lpf, a cp with up held on and its
+  output held at 0.9 V, and a vco and a divider as the band and M pins' loads, from reset through the
+  RTL's own sequence, the register port writing M = 9 with both overrides, PUMP 1, BAND 0001, then in
+  ACQ PUMP 32, then M = 11 and BAND 1000, then enable low. Each check compares the cell's answer with what
+  the logic means (by the sequence and the values written): iref with en low (before enable and after it
+  drops) and high; vforce against t5 in START and against t3 and t7 at the start of the trim's two
+  windows; vctrl tied to vforce with force high and free with force low (2 uA into the filter); the pump
+  off under hold (START and the trim after the M write) with up held on; the code read back through the
+  register port against what was written, and the pump's current at the pins' code against a pump at the
+  code read back driven directly (an .op, within 5%); then a second deck (one a window) takes the band
+  and M pins' voltages that the buffers held and runs a ring and a divider on them beside a ring and a
+  divider driven directly at the values meant: the frequency within 0.5%, the ck periods between divided
+  edges equal to 2M. Each failed check is one pin error.
+- The cold start (cold_start_us, force_level_error_mv), run only when the pin check found no error:
+  model_bench.measure at M = 11 (the ring where the rule looks, the pump, the filter, the divider's first
+  edge after a release), then the ring at 0.5 V, 0.30, 0.50, 0.70 VDD and VDD - 0.5 V in every band. The
+  twin (pll_cosim_twin): the pll with vco, clkbuf and divider replaced by one phase integrator whose
+  frequency is each band's measured curve weighted by the band pins, fdiv from the phase since div_rst
+  fell (its first edge at the middle of the divider's measured first-edge spread, then every N, N from the
+  p pins with the divider cell's weights), and fcnt = ck / 8 as a digital oscillator on the twin's
+  frequency (an analog fcnt edge into its wire load set the step at every edge: Failures, L34). From
+  enable low at M = 11 (written before enable, no override) to the lock flag, on refbuf, pfd, cp, lpf, bias
+  and vtoi on transistors, trap, time points every 50 ps near each reference edge and every 0.2 ns from
+  0.5 us before the close that the sequencer twin predicts. Printed: vctrl against the level asked
+  (0.30, 0.50, 0.70 VDD by the sel pins) at each counting window's start, the lock flag and the settled
+  time (100 ppm and 100 ps on every cycle after it, for at least 1 us), the band and code on the pins at
+  the flag against the rule on the same measured ring, and the model's cold start on the same blocks
+  (sequencer.cold_start, the worst first edge over the release).
+- `make cosim-whole`: the cold start with the ring, clkbuf and dividers on transistors (the drawn ring's
+  extraction), once, recorded in the runs log; not in CI.
 
 ## benches/flow.sh (the logic's flow bench)
 - Runs the stock OpenROAD flow on rtl/ (flow/config.mk) anew in its own run folder every run, then the flow's KLayout DRC, times

@@ -11,11 +11,11 @@ R1 to R4 added (Review table). Synthesisable SystemVerilog, one module a file, t
 | `rtl/pll_pkg.sv` | the parameters: every window, timeout and threshold |
 | `rtl/pll_logic.sv` | top level: the two domains, the crossings, the pins |
 | `rtl/pll_seq.sv` | start-up sequencer, lock and loss-of-lock detection, late-guard handling, lock timeout, codes-valid bit |
-| `rtl/pll_cal.sv` | counting, band search and gain trim (the rule of `benches/rule.py`) |
-| `rtl/pll_fcnt_dom.sv` | the fcnt domain: two Gray counters and the reference-loss monitor |
+| `rtl/pll_cal.sv` | counting, band search and gain trim (the rule of `benches/rule.py`); its flops behind a second clock gate outside calibration, but the pins' (band, code, sel) |
+| `rtl/pll_fcnt_dom.sv` | the fcnt domain: two Gray counters behind a third clock gate (clocked only while the calibration counts) and the reference-loss monitor on the free fcnt |
 | `rtl/pll_clk_gate.sv` | the ref clock's gate for standby: the kit's clock-gate cell and the one flop that sees the exit (Clock domains, Standby) |
 | `rtl/pll_regs.sv` | the register block |
-| `rtl/pll_gray_cnt.sv` | free-running Gray counter on one edge (NEG = 1: falling), no carry chain: each bit's toggle condition registered a count ahead |
+| `rtl/pll_gray_cnt.sv` | Gray counter on one edge (NEG = 1: falling), no carry chain: each bit's toggle condition registered a count ahead; it holds its count while its clock is stopped |
 | `rtl/pll_sync.sv` | SYNC_STAGES-flop synchroniser of a level or a Gray count |
 | `rtl/pll_rst_sync.sv` | reset synchroniser: asynchronous assertion, release SYNC_STAGES edges after `enable` rises (NEG = 1: falling edges) |
 | `rtl/pll_return_sync.sv` | loss-return synchroniser: `lost_f` into the ref domain as `lost_r` |
@@ -65,7 +65,7 @@ The outputs are the logic inputs of `top/pll.spice`. SystemVerilog reserves thre
 | code | out | 6 | pump code |
 | hold | out | 1 | pump off |
 | frc (force), frcb (forceb) | out | 1, 1 | filter forced to the bias tap, and its complement |
-| sel | out | 2 | forced level: 0 vlo 0.30 VDD, 1 vmid 0.50 VDD, 2 vhi 0.70 VDD |
+| sel | out | 2 | forced level: 0 vlo 0.30 VDD, 1 vmid 0.50 VDD, 2 vhi 0.70 VDD (the bias cell decodes 3 as vmid; never driven); the cosim bench reads each code at the bias cell (shared design review, K1) |
 | p2 p1 p0 | out | 3 | M = 8 + 4 p2 + 2 p1 + p0 |
 | div_rst, pfd_rst | out | 1, 1 | divider and pfd reset (one flop) |
 | arm | out | 1 | pfd late-guard arm: the lock flag |
@@ -136,7 +136,8 @@ Figures: the logic bench's cold-start cases (The bench, Results).
 
 ## Clock domains and crossings
 - `ref` (50 MHz): sequencer, search, trim, lock detection, registers.
-- `fcnt` (ck / 8): a Gray counter on each edge, so their sum counts ck / 4 (the design review, D4); the
+- `fcnt` (ck / 8): a Gray counter on each edge of the gated `u_fcnt.cclk`, so their sum counts ck / 4 (the
+  design review, D4), clocked only while the calibration counts (Locked, below); the
   reference-loss monitor.
 - `enable` resets both domains asynchronously and is released through a two-flop reset synchroniser in
   each.
@@ -156,9 +157,11 @@ control: 3.54 ns; Design review, G2), and timed with the slow Liberty. A binary 
 of the kit's half adders (the flow's adder map), 3.7 ns at slow. Each counter instead keeps, beside its
 count, the condition "bits below i all 1" for the next count, registered (from the present count: bit 0
 low and bits i-1..1 high); an edge's only logic is each flop's enable, and the AND tree has the whole
-period. Gray bit i toggles when bit i does and bit i+1 does not. The falling-edge counter has its own reset
-synchroniser on the falling edge (from the rising one its release had half a period). The count is the
-same, edge for edge (the bench's lines are those of the ripple counter).
+period. Gray bit i toggles when bit i does and bit i+1 does not. Both counters take the rising-edge reset
+synchroniser's release (the falling-edge counter's recovery has half a period; a synchroniser of its own
+on the falling edge failed removal at fast, Failures, Logic). The count is the same, edge for edge (the
+bench's lines are those of the ripple counter). Their clock is `u_fcnt.cclk`, fcnt through the third clock
+gate (Locked, below): its rising and falling edges are fcnt's, for whole high pulses only.
 
 ### Standby: the ref clock gated (`pll_clk_gate`)
 In standby the ring is off and its counting divider held by `en`, so fcnt stops by itself; the ref domain
@@ -170,7 +173,7 @@ ref-domain flop but one from `gclk`:
 |---|---|---|
 | `u_gate.s1`, the standby synchroniser's first stage | yes, ref's falling edge | it sees standby fall; on the falling edge it has half a period to settle before the second stage and the gate's latch take it, and it never changes at an edge the gated flops see (so the netlist, simulated without delays, takes it as the RTL does) |
 | the clock gate's latch and AND | yes | the gate itself |
-| everything else: the second stage, sequencer, calibration, registers, read data, M pins, reset synchroniser, `ref_tog` | no | gated: `gclk` stops after two quiet cycles in STBY |
+| everything else: the second stage, sequencer, calibration, registers, read data, M pins, reset synchroniser, `ref_tog` | no | gated: `gclk` stops after two quiet cycles in STBY (pll_cal's own gate hangs on `gclk`, so it stops with it) |
 | the fcnt domain | no | fcnt stops (ring off) |
 
 - The gate is open (`cg_en`) unless the sequencer is in STBY, both synchroniser stages see standby high,
@@ -193,6 +196,46 @@ ref-domain flop but one from `gclk`:
 - Not gated: nothing clocks in standby but `s1` and the gate. In the flow, the clock trees are built from
   the gate's output and fcnt only, so ref's pin net has no buffer, and the pin, the gate and `s1` are
   placed together at the top edge (`flow/place_ref.tcl`).
+
+### Locked: the calibration's clocks gated (`pll_cal`, `pll_fcnt_dom`; shared design review, K5, Q4)
+While locked nothing calibrates, yet the counters on fcnt (125 MHz at M = 10), their samples in the ref
+domain and the window's sums ran every cycle: 3.33 mW at tt against the logic's 0.5 mW budget. Two more
+of the kit's integrated clock gates (`sky130_fd_sc_hd__dlclkp_1`) stop them outside calibration:
+
+| gate | clock in, out | enable | stops | stays on |
+|---|---|---|---|---|
+| `u_fcnt.u_icg` | fcnt, `u_fcnt.cclk` | `cnt_s`: pll_cal's `count` flop (high while busy) through the fcnt domain's two-flop synchroniser `u_fcnt.u_tog` (beside `ref_tog`); or the fcnt domain in reset | the two Gray counters (binary count, look-ahead, Gray count: 60 flops in the RTL, 54 after synthesis) | the loss monitor on the free fcnt: reset synchroniser, `u_tog`, `tog_d`, the gap count, `lost_f` (12 flops) |
+| `u_cal.u_icg` | `gclk`, `u_cal.cclk` | `start`, `busy`, `done` (the cycle after the last), or the ref domain in reset | pll_cal's flops but its pins': the sequence, the Gray samples, the count path, the trim (224 flops in the routed netlist; the window report is the bench's and synthesis drops it) | band, code, sel: their registers are on `gclk` (12 flops), so the pins keep every other pin's clock latency |
+
+- The latch of each gate holds its enable while its clock is high, so the gated clock is whole high
+  pulses of its input: clean on both edges, which the falling-edge counter needs. A gated clock's edges
+  are its input's edges (the gates add one cell's delay).
+- Start: `count` rises at the edge that takes the start; the counters' gate opens at most SYNC_STAGES + 1
+  fcnt periods later (75 ns with the ring at 0.32 GHz, the bench's slowest). The first window's start
+  sample comes SETTLE_CYC = 20 ref cycles after the start and reads counts synchronised two ref edges
+  earlier: the counters have run 18.3 ref cycles at least before every window's start sample in the
+  bench (3 needed; bench case clocks_only_in_calibration over 1245 windows). Between windows
+  (WIN_GAP_CYC) and through a retried window the counters run on: `count` stays high while busy.
+- Stop: `count` falls at the edge that ends the calibration (done) or aborts it; the counters take at
+  most SYNC_STAGES more edges (2 in the bench), then hold their counts. A held Gray count synchronises as
+  a moving one does, and no window spans a stop, so there is no false window count; the count path's
+  registers hold stale sums while stopped and are clocked afresh SETTLE_CYC cycles before they are read.
+- pll_cal idle: the sequence holds in P_IDLE, band and code hold, sel is VMID (reset and every way into
+  P_IDLE set it; bench: never off vmid while idle), valid and oor hold. An abort while idle (one at each
+  entry to STBY or LOST) has nothing to change and opens no edge. The register read-back of the trimmed
+  code and the band in use reads the held registers (reg_readback_locked).
+- Reset: both gates are open while their domain is in reset (enable low: fcnt is stopped, and the ref
+  domain was clocked in reset before), so every flop takes its reset value at a clock edge even where no
+  reset edge came: a 2-state simulator that starts with enable low (Verilator, the d_cosim build) left the
+  counters' look-ahead at 0 and counted wrong in the first calibration (Verilator's cold_start_M9: 21
+  windows counted again, no lock, before the gates opened in reset).
+- The loss monitor is unchanged and on the free fcnt: a loss while locked is confirmed 84 ns (10.5 fcnt
+  periods) after the last edge with the counters stopped throughout (loss_monitor_counters_stopped, as
+  r1_reference_stopped_20us). A loss during a calibration leaves `count` high until the first returned
+  edge aborts it; the new search restarts the counters (cnt_restart_loss_in_calibration).
+- Every way into a calibration restarts them: a cold start, a write of M or BAND, a lock timeout, a loss
+  in the search, a standby exit with stale codes; a warm standby exit starts none (bench cases
+  cnt_restart_*).
 
 ## Counting, band search, gain trim (`pll_cal`)
 The rule is `benches/rule.py`'s, decision for decision; the bench's rule-agreement case checks it on
@@ -320,10 +363,13 @@ non-zero. `bash benches/logic.sh synth` is the Yosys check: `read_slang`, `synth
 | g4_write_m_one_cycle_after_decision | M written so that its restart lands at the edge after the bit-3 window's decision, the window's report out at that same edge (G4): the restart at that edge, a full calibration, lock at the new M; the rule agreement reads the log (with the start printed first, it disagreed on this calibration) |
 | stby_clock_stopped | locked, then standby: one edge of the gated clock after the edge that enters STBY, none in the next 3 us (150 ref edges); en low, hold high, lock low; a STATUS read in standby (two gated edges, state 8); warm exit (G3) |
 | stby_write_and_read | in standby: a CTRL write (M = 11) takes two gated edges and reaches the M pins; CTRL, PUMP (written in standby) and STATUS (codes-valid cleared) read back; no gated edge in the next 2 us; exit with a full calibration at M = 11 (G3) |
+| cnt_restart_write_m, _write_band, _lock_timeout, _loss_in_calibration, _standby_cold_exit, _standby_warm_exit | locked: no edge of either gated clock for 1 us; then the event (M or BAND written, win held low to a lock timeout, a 2 us loss in the bit-2 search window, standby with M written in it, standby alone): each calibration starts the counters (a loss in the search: stopped by its abort, started again by the new search; the warm exit: no calibration, no counter edge), every window counted with them running; locked again, no edge of either for 1 us (K5, Q4) |
+| loss_monitor_counters_stopped | locked, the counters stopped: the reference stopped, ref_lost within LOSS_FCNT + SYNC_STAGES + 2 fcnt periods and the lock flag within the R1 bound, no counter edge meanwhile; edges back: relock without calibration, the counters never started (K5) |
 | reset_no_unknown_output | no unknown output from the first ref edge in reset to the end (Icarus only: Verilator has no X) |
+| clocks_only_in_calibration | the whole run: no counter edge more than SYNC_STAGES + 1 after the request falls, no pll_cal edge without start, busy, done or reset, none of either in LOCK; every window's start sample with the counters running SYNC_STAGES + 1 ref cycles at least and no stop inside a window; sel at vmid and band and code held while idle (K5, Q4) |
 | rule_agreement | `tb/rule_check.py` on every full calibration |
 
-That is 59 cases with the rule agreement, 60 on the netlist.
+That is 67 cases with the rule agreement, 68 on the netlist.
 
 On the flow's netlist (`bash benches/logic.sh netlist V`, run by the flow bench) the same bench runs
 under Icarus on the routed netlist with the kit's cell models (`primitives.v`, `sky130_fd_sc_hd.v`,
@@ -339,6 +385,7 @@ the register reset, so the probes stand for the netlist only while it passes.
 | `LOGIC_BUILD=build/style_rtl_base bash benches/logic.sh` on a `git archive` copy of commit 76e567c | 55 passed, 0 failed, 34 s wall | 55 passed, 0 failed, 44 s wall | passed: 157 full calibrations (N = 18, 20, 22; bands 0, 4 to 11, 15; two with a band step), 2 trim-only not compared |
 | `LOGIC_BUILD=build/style_rtl bash benches/logic.sh` on 76e567c with the house style's comment-only edits to `rtl/` and `tb/` | the same lines, 37 s wall | the same lines, 45 s wall | the same |
 | `OMP_NUM_THREADS=2 bash benches/logic.sh` on this change (G2, G3, G4; Runs, run 41) | 58 passed, 0 failed, 33 s wall | 58 passed, 0 failed, 35 s wall | passed: 161 full calibrations (N = 18, 20, 22; bands 0, 4 to 11, 15; two with a band step), 2 trim-only not compared |
+| `taskset -c 0,1 bash benches/logic.sh` on the calibration's clock gates (K5, Q4) | 66 passed, 0 failed, 44 s wall | 66 passed, 0 failed, 38 s wall | passed: 172 full calibrations (N = 18, 20, 22; bands 0, 4 to 11, 15; two with a band step), 3 trim-only not compared |
 
 The two runs printed the same lines but for their wall times. Figures of both: d4_search_trim worst code/aim 0.966 (M = 9) to 1.030 (M = 10), all 99 valid,
 no window counted again; band steps: slower 6 -> 7 (lock point 0.996 V), faster 7 -> 6 (0.774 V), at
@@ -377,6 +424,7 @@ We run `rtl/` through the stock OpenROAD flow for sky130hd in $FLOW_HOME as inst
 | floorplan | CORE_UTILIZATION 40, PLACE_DENSITY 0.60 | a small block: room for hold buffers and routing |
 | always-on clock | PRE_GLOBAL_PLACE_SKIP_IO_TCL = flow/place_ref.tcl | before global placement: the ref_clk pin at the middle of the top edge, the clock gate and `u_gate.s1` fixed (FIRM) in the top row under it (Standby, above); the cells keep their footprint when resized (the platform's MATCH_CELL_FOOTPRINT) |
 | clock trees | CTS_ARGS = the flow's two (-sink_clustering_enable -repair_clock_nets) and -clk_nets {gclk fcnt} | trees from the gate's output and from fcnt only: left to itself, CTS buffered ref's pin net (the gate and one flop) with 11 clkbuf_16, delay buffers matching the gated tree's latency, 113 uW at tt in standby (Failures, Logic) |
+| clock trees, with the calibration's gates (proposed, not yet in flow/config.mk) | CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay -dont_use_dummy_load -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4} -root_buf sky130_fd_sc_hd__clkbuf_4 -clk_nets {gclk fcnt u_cal.cclk u_fcnt.cclk} | this CTS takes a clock gate's CLK as a sink and builds no tree behind it unless its output net is named: with the line above unchanged `u_cal.cclk` (then 236 flops) and `u_fcnt.cclk` (54) had none (the gate's output 7.95 ns at slow, setup -8.44 ns); the macro/register split put 8 clkbuf_16 of latency balancing on the free fcnt, failing the counters' reset recovery by 1.29 ns and costing about 200 uW at 125 MHz: -no_insertion_delay keeps one tree a net; clkbuf_16 trees burn about 25 uW a buffer at 125 MHz, 15 uW at 50 MHz, so the trees use clkbuf_2 and clkbuf_4, with no dummy loads (locked 0.421 mW; with clkbuf_16 trees about 0.55 mW before routing) |
 | detailed route | DETAILED_ROUTE_ARGS = the flow's own (-droute_end_iter 64 -verbose 1 -drc_report_iter_step 5) and -no_pin_access | the global route step has found and stored every pin's access points; the router takes them rather than finding them again (CPU, below) |
 
 ### Constraints
@@ -387,7 +435,7 @@ We run `rtl/` through the stock OpenROAD flow for sky130hd in $FLOW_HOME as inst
 | uncertainty | 0.25 ns each | refbuf's and the divider's jitter are ps; the rest is skew before the clock tree |
 | derate | early 0.95, late 1.05 | the specification's 5% at both corners; the flow's own repairs and reports carry it |
 | Gray counts, fcnt to ref | max delay 3.54 ns, min 0, clock latency ignored | one bit changes an edge: the bus is held to one fcnt period of skew rather than cut |
-| ref_tog, ref to fcnt | false path to u_fcnt.u_tog | one bit, two-flop synchroniser in the fcnt domain |
+| ref_tog, ref to fcnt | false path to u_fcnt.u_tog | two levels (ref_tog and pll_cal's `count`), one two-flop synchroniser in the fcnt domain |
 | lost_f, fcnt to ref | false path to the ref clock | it reaches only asynchronous set and clear pins (return synchroniser, lock flag, pump hold, sticky bit), which act with no ref edge (R1) |
 | lost_f to ref_lost | false path | a status level the converter reads at its own pace |
 | enable | false path | asynchronous assertion into both reset synchronisers; their release is synchronous |
@@ -443,16 +491,33 @@ signoff/pll.toml flow`; Runs, run 41; other agents' runs shared the machine):
 - Earlier: on commit 99833ec's RTL with fcnt at 7.27 ns: setup 0.734 ns (the binary count), hold
   0.045 ns, 2815 devices; CI's run of b59ef7f (Runs, run 33): the same, the fault -20.012 ns.
 
+The calibration's clock gates (K5, Q4): `signoff sim signoff/pll.toml flow` on a copy of this tree with
+the proposed CTS_ARGS (flow settings, above), two threads, 219 s for the flow: setup slack slow 0.132 ns
+(fcnt, the falling-edge counter's look-ahead into all1[9]), fast 1.512 ns; clock ref 0.762 / 3.365 ns (the
+pins' output delay: pll_cal's pin flops on gclk); Gray buses 2.328 / 3.179 ns; hold slack slow 0.623, fast
+0.047 ns (104 hold buffers at CTS); DRC 0; LVS "Circuits match uniquely", 2760 devices and 3138 nets;
+29 383 um2 of cells, 46%; netlist_failures 0 (67 cases, netlist_matches_rtl 0 of 105 449 cycles). The
+same RTL before pll_cal's pins moved to gclk, with flow/config.mk as it stands: setup -8.437 ns (the code
+pins behind an unbuffered `u_cal.cclk`), hold 0.032 ns, the counters' reset recovery -1.29 ns, locked
+0.842 mW.
+
 ### Power (`flow/power.tcl`, `benches/logic_power.py`)
 OpenROAD's report_power on the routed design: 6_final.odb with the flow's 6_final.spef and 6_final.sdc
-(loads and drives), one Liberty, and the activity of one mode, set with set_power_activity:
+(loads and drives), one Liberty, and the activity of one mode, set with set_power_activity. The script
+finds the three clock gates by name (`u_gate.u_icg`, `u_cal.u_icg`, `u_fcnt.u_icg`, and any copy clock
+tree synthesis makes of one), fails if one is missing, and prints what it assumed (the `# locked:` and
+`# standby:` lines of the flow bench):
 
 | | standby | locked (M = 10) |
 |---|---|---|
 | clocks | ref 50 MHz; fcnt none (the ring off, its counting divider held) | ref 50 MHz, fcnt 125 MHz (ck 1.0 GHz / 8) |
-| clock gate | enable low (duty 0): gclk and its tree static | enable high: gclk at 50 MHz |
+| clock gates | all three enables low (duty 0): gclk, `u_cal.cclk`, `u_fcnt.cclk` and their trees static | `u_gate.u_icg` high: gclk at 50 MHz; `u_cal.u_icg` and `u_fcnt.u_icg` low (duty 0): pll_cal idle, the counters stopped (bench: no edge of either in LOCK) |
 | inputs | static: standby, enable, rst_n high, the rest low | static: win, enable, rst_n high, late and the register port low |
-| flops | static (duty 0.5) | fcnt's counters at their rates (binary bit i f / 2^i, Gray bit i f / 2^(i+1), top bit f / 2^9); the ref domain's samples of the Gray counts at those rates, at most one a ref cycle; the reference toggle every cycle; the count path's registers (window count, sum, its delay) half their bits a cycle; every other flop static (LOCK holds its state) |
+| flops | static (duty 0.5) | the reference toggle every ref cycle; the loss monitor on the free fcnt: the toggle's two synchroniser stages and `tog_d` at its rate, the gap count's bit 0 two changes a ref cycle and bit 1 one (it restarts at each ref edge seen, 2.5 fcnt cycles apart), its bits 2, 3 and `lost_f` static; every other flop static (LOCK holds its state; the counters' 54 flops and pll_cal's 224 behind their gates, pll_cal's 12 pin flops on gclk) |
+
+Before this change the locked mode set fcnt's counters at their rates (binary bit i f / 2^i, Gray bit i
+f / 2^(i+1)), the Gray samples at those rates and the count path half its bits a cycle, and left the loss
+monitor's flops static (unstated); it asserted one clock gate.
 
 report_power propagates these through the logic. It leaves out the clock pins' own nets (driven from
 outside, by refbuf and the divider), so their C V^2 f is added from their routed capacitance. Currents are
@@ -460,12 +525,12 @@ power over the Liberty's supply.
 
 | figure | tt (tt 25 C 1.80 V) | how |
 |---|---|---|
-| logic_locked_mw | 3.33 mW | cells 3.318 mW (internal 2.224, switching 1.094), pins' nets 7.2 uW (ref_clk 7.6 fF, fcnt 14.7 fF) |
-| logic_standby_ua | 2.54 uA | cells 3.349 uW (the gate and `u_gate.s1`: 3.335 internal, 13.7 nW leakage), ref_clk's net 7.6 fF at 50 MHz 1.226 uW |
+| logic_locked_mw, before | 3.33 mW | cells 3.318 mW (internal 2.224, switching 1.094), pins' nets 7.2 uW (ref_clk 7.6 fF, fcnt 14.7 fF) |
+| logic_locked_mw, this change (the proposed CTS_ARGS, The flow) | 0.421 mW | cells 0.4167 mW (internal 0.3191, switching 0.0976): flops 267 uW (the 95 on gclk and 12 on the free fcnt still clocked), clock trees 128 uW (the clkbuf_4 trees of gclk and fcnt), logic 22 uW; pins' nets 4.3 uW (ref_clk 7.7 fF, fcnt 7.5 fF) |
+| logic_standby_ua, this change | 2.55 uA | cells 3.348 uW (the gate and `u_gate.s1`: 3.334 internal, 13.6 nW leakage), ref_clk's net 7.7 fF at 50 MHz 1.246 uW (before: 2.54 uA) |
 
-In locked mode the estimate is vectorless past the named flops: report_power spreads the count path's
-toggles through its adders, and the gate-level glitches are not simulated. The count path samples the
-Gray counts every ref cycle, locked or not.
+In locked mode the estimate is vectorless past the named flops. While a calibration runs (11 us of a cold
+start) the counters and pll_cal are clocked as before.
 
 The standby bench does not read this report (shared design review, K3, Q2, K4): it takes the logic's
 standby current from the kit's transistors in its own run (next section). report_power's standby figure
@@ -499,6 +564,11 @@ after: this post on commit a6abd9e's cells (no change in cells/ against it); uA 
 | ss, 1.71 V, 125 C | 0.43 / 7.34 | 13.77 (ss_100C_1v60) | 21.11 | 0.050 | 1.22 | 8.61 | |
 | sf, 1.71 V, -40 C | 0.006 / 6.88 | 2.42 (ss_n40C_1v76) | 9.30 | 0.023 | 1.18 | 8.08 | |
 
+- The calibration's clock gates (K5, Q4), `signoff sim signoff/pll.toml standby --corner tt`, before (commit
+  a2e3067) / after: standby_ua 8.2685 / 8.2679 uA at tt (logic leakage 0.0281 / 0.0277, clocked 1.2884 /
+  1.2884 uA: still the dfrtn_1 and dlclkp_1 on the reference; pll_cal's gate is on gclk, the counters' on
+  fcnt, both static in standby), 12.341 / 12.316 uA at tt, 125 C, 1.89 V; 386 flops in the bench's
+  synthesis, 2434 cells (2454 before).
 - The clocked part at tt: 0.81 uA in the two cells, 0.48 uA for ref_clk's pins and route from refbuf
   (report_power gave 1.85 and 0.68 from the Liberty). The leakiest cells at ff, 125 C: the 345 dfrtp_1,
   0.73 uA; xnor2_1, 0.36 uA; nand2_1, 0.18 uA.
@@ -572,9 +642,20 @@ RTL and settings, nothing else of ours running) and after (this change, other ag
   and 44% more at ff, 125 C (clock tree buffers most; Standby current on the transistors). Its figures come from the
   combined models that every bench reads; the kit's ngspice .lib leaks 3.7 times more in the logic at ff,
   125 C, which would bring the leaky row near its limit (49.1 uA with the routed design).
-- The locked power (3.33 mW at tt) is a vectorless estimate past the named flops; the count path keeps
-  sampling the Gray counts every ref cycle while locked (its adders are most of the combinational part);
-  gating it outside calibration was not tried.
+- The locked power (0.421 mW at tt, was 3.33 mW) is a vectorless estimate past the named flops, and holds
+  only with the proposed CTS_ARGS (The flow; flow/config.mk still has the line before, with which the
+  flow fails setup). What still clocks while locked: 95 flops on gclk (sequencer, registers, read data,
+  synchronisers, pll_cal's 12 pin flops), the loss monitor's 12 on the free fcnt, and both trees.
+- The netlist bench simulates without delays, and pll_cal's flops sit 7 primitive deltas deeper in the
+  clock tree than the other ref flops (the gate and its tree): a path from a gclk flop into pll_cal
+  shorter than that would race in the simulation, not on the chip (timed by the flow). The routed netlist
+  of this change matched the RTL (netlist_matches_rtl 0 of about 105 000 cycles, and the same calibration
+  log as the RTL run). A 1 ps clock-to-output on the kit's flops (`-DUNIT_DELAY=#0.001`) would remove
+  that class of race but moves the bench's ring start by 1 ps with `en`, and then d4_search_trim_M10 and
+  _M11 each count one window again: the missing-edge check compares a cycle of the new band (7
+  half-counts, band 4) with the smaller of two cycles that include the old band's (4, band 8), right
+  after a search step to a faster band (the recount is bounded by MISS_RETRY; the cases allow none). Not
+  changed here.
 - Removal and recovery of the reset synchronisers' release are tight by structure (0.04 to 0.3 ns at
   fast with 0.25 ns of uncertainty): the flow does not repair them, the buffer trees on the reset nets
   give the margin. The falling-edge counter's own synchroniser on the falling edge failed removal at

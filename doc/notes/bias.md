@@ -14,7 +14,7 @@ with `tools/dev-sim CORNER benches/bias_dev.sp`; sign-off bench with the filter:
 |---|---|---|---|
 | en | in | high: on; low: every branch off, leakage only, vforce parked on a tap of the unpowered ladder (about VDD) | static level |
 | force | in | high (and en high): the vforce buffer on; low: buffer off (header and footer cut), vforce parked on the selected tap | the logic's force pin, also the filter's |
-| sel1, sel0 | in | forced level: 00 and 11 -> vmid = 0.50 VDD, 01 -> vlo = 0.30 VDD, 10 -> vhi = 0.70 VDD | static levels |
+| sel1, sel0 | in | forced level, the pin table's encoding: 00 -> vlo = 0.30 VDD, 01 -> vmid = 0.50 VDD, 10 -> vhi = 0.70 VDD, 11 (never driven) -> vmid (shared design review, K1) | static levels |
 | iref | out | Iu sourced into the pump's reference | 20 uA at tt, about 0.75 V |
 | vforce | out | the selected tap, buffered while forcing, parked through about 55 kOhm otherwise | 0.51 to 1.32 V over the supply range; about 52 pF when forcing |
 | VDD, VSS | supply | 1.8 V and ground | |
@@ -23,16 +23,22 @@ with `tools/dev-sim CORNER benches/bias_dev.sp`; sign-off bench with the filter:
 
 - **Tap ladder.** Ten equal res_high_po units (18 kOhm each, 10 uA at 1.8 V) from VDD to an NMOS footer on
   en: taps t3, t5, t7 at 0.30, 0.50, 0.70 VDD.
-- **V to I.** A PMOS-input OTA (lvt pair, since t3 is only 0.51 V at 1.71 V) drives the gate of the
-  standard-Vt PMOS MP, which sources Iu into RI, so RI's top (vs) sits at t3. RI is res_high_po of the filter
+- **V to I.** A PMOS-input OTA (lvt pair, since its input is only 0.51 V at 1.71 V) drives the gate of the
+  standard-Vt PMOS MP, which sources Iu into RI, so RI's top (vs) sits at tv, 0.30 VDD from a divider of
+  its own (ten 36 kOhm units, 5 uA): nothing the force buffer or the park does to the ladder reaches iref
+  (issue 25, below). RI is res_high_po of the filter
   R2's type and width, so Icp x R2 tracks the resistor corner. PO, equal to MP on the same gate, sources the
   1:1 copy out of iref. The two drains sit at 0.54 V and about 0.75 V: 1 to 2% from channel-length
   modulation at L = 2 um, which the pump code trims away. A 1 pF MIM on the OTA output is the loop's
   dominant pole (unity gain near 60 MHz, far below the vs pole).
 - **OTA bias.** A resistor-fed diode, (VDD - 0.75 V) / 110 kOhm = 9.5 uA at tt (corner-dependent, gated by
-  en), and its PMOS copy bias the tails of both OTAs.
-- **Tap select.** Static NOR logic decodes sel1, sel0 into slo, smid, shi (00 and 11 -> t5, 01 -> t3,
-  10 -> t7), which drive three transmission gates into vsel.
+  en), and its PMOS copy bias the V to I's tail; one copy of each feeds a second pair of diodes (nbf, pbf)
+  that biases the vforce buffer's tails alone, so the kick of the buffer's rails being cut when force
+  falls stays off the V to I's bias (issue 25, below).
+- **Tap select.** Static NOR logic decodes sel1, sel0 into slo, smid, shi (00 -> t3, 01 and 11 -> t5,
+  10 -> t7: the pin table's encoding, as the RTL drives it), which drive three transmission gates into
+  vsel. The mid tap's gate, like the park gate, is lvt at W 1 (PMOS 2 / 0.35): vforce parks on t5 from
+  either end of the range when a calibration is aborted.
 - **vforce buffer.** Unity gain with complementary lvt input pairs, since the taps span 0.51 to 1.32 V over
   the supply range and neither pair covers that alone (NMOS pair above about 0.7 V, PMOS pair below about
   1.2 V). Three units of every device of the first cut: 60 uA tails, 30 uA a side, a current-mirror output
@@ -81,7 +87,9 @@ with `tools/dev-sim CORNER benches/bias_dev.sp`; sign-off bench with the filter:
 | header, footer | pfet 80/0.15, nfet 40/0.15 | about 10 and 5 mV at 0.45 mA; standard Vt: the cut buffer leaks nA |
 | enable NAND, inverters | 0.84 to 4 um, L 0.5 | static levels; L 0.5 against off leakage; the header's gate in about 1 ns |
 | output-gate clamps | pfet 4/0.15, nfet 2/0.15 | the x21 gate nodes (about 3 and 1.5 pF) to the rails in about 3 ns |
-| park gate | minimum | its load is the switches' leakage and under 1 pF |
+| park gate, mid tap's gate | lvt 1/0.15, PMOS lvt 2/0.35 | an aborted trim parks vforce from vlo or vhi onto t5, mid-rail, where minimum standard gates were about 90 kOhm at sf, -40 C |
+| V to I divider XD1..XD10 | res_high_po 0.69/76.4, footer nfet 2/0.15 | 36 kOhm units, 5 uA: the V to I's reference apart from the ladder the park draws on |
+| buffer's bias diodes XNbf, XPbf, copies XNpf, XPnf | as XNb, XPb | the buffer's tails off the V to I's bias: its rails' cut kicked pb and moved iref 2.1% |
 | damping | MIM 2 pF, res_high_po 1 kOhm | several times vforce's own 0.8 pF; 1/(2 pi f C) at the 100 to 150 MHz ring |
 | select logic, transmission gates | minimum | static levels; the gates drive only the buffer's inputs (about 10 kOhm) |
 
@@ -207,3 +215,40 @@ bench kicks vforce with 10 fC; the old cell then ran 1.1 V peak-to-peak at about
 - The loop and model benches on the new cell (not run here).
 
 Design failures of this block: Failures, Charge pump and bias.
+
+## One sel encoding, and force falling leaves iref alone (shared design review, K1; misty-lock issue 25)
+
+The RTL drives sel 0 for vlo, 1 for vmid and 2 for vhi, as the pin table says, and leaves 1 whenever it is
+idle and in lock; the cell decoded 00 and 11 as vmid, 01 as vlo and 10 as vhi, and every transistor bench
+drove 00 for vmid. The cell now decodes the pin table's encoding (slo = NOR(sel1, sel0)), and every bench
+that drives sel drives 01 for vmid (loop, noise, blocks, pfdcp, leak, pump_stop, standby, behav_loop,
+bias_dev, bias_force; the behavioural twin decodes the same). The cosim bench's pin check reads vforce
+against the tap the RTL means at each of its three codes (Notes, the cosim bench in the benches' page).
+
+bias_force drives sel with the logic's own codes: at every fall of force sel reads 01 from the same edge,
+as the logic drives them (the close falls on vmid; an abort in a trim window, standby or a lost
+reference, sets vmid on the edge that drops force). So vforce always parks on t5. Each force-low spell
+lasts 1.2 us, so the kick after an abort meets a settled park. Three changes were needed:
+- The V to I read the ladder's t3, which the park draws on: a park onto t5 from vlo pulled t3 through the
+  ladder, and iref dipped 30% (tt) after an abort from vlo. Fix: the V to I's own divider (tv).
+- The buffer's rails, cut when force falls, kicked pb and nb through its x6 tails' gates (pb down 0.1 V
+  for about 15 ns); the V to I's tail, on pb, moved iref 2.1% for about 20 ns at every fall, the close's
+  included. Fix: the buffer's tails on diodes of their own (nbf, pbf).
+- At sf, -40 C, minimum standard transmission gates barely conduct at mid-rail: an abort from vhi left
+  vforce 55 mV above t5 1 us later (vforce_pp 16.1 mV, against 5). Fix: the park gate and the mid tap's
+  gate lvt, W 1 / 2.
+
+`signoff sim signoff/pll.toml bias_force --corner C` on commit 3820ff4 (Runs, run 64):
+
+| figure (bias_force) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| iref's largest excursion in the 200 ns after force falls, % (vlo abort, vhi abort, close at vmid) | 0.0041 | 0.0036 | 0.0049 | 0.0031 | 0.0050 |
+| the same on the cell before (old codes: force falling on vlo, vhi, vmid), % | 6.5 | 5.0 | 7.5 | 7.9 | 3.0 |
+| vforce_pp with force low, mV (row: at most 5) | 0.77 | 1.33 | 0.61 | 1.01 | 1.24 |
+| force_settle, mV (row: at most 5) | 0.0042 | 0.25 | 0.022 | 0.43 | 0.0075 |
+| vctrl_settle, mV (row: at most 5) | 0.0019 | 0.32 | 0.0024 | 0.36 | 0.0037 |
+| bias cell power, forcing / force low, mW | 1.00 / 0.19 | 0.78 / 0.14 | 1.32 / 0.24 | 0.71 / 0.15 | 1.30 / 0.23 |
+
+The second pair of bias diodes and the divider cost 0.045 mW at tt while locked (0.19 mW against 0.15).
+The old cell's row is run 36's table above (its codes: force fell on the level it forced).
+

@@ -17,7 +17,7 @@ file and drops the `xvco`, `xclkbuf` and `xdiv` lines to build its phase twin.
 | code5..code0 | in | the pump's current code (gain trim) | static logic |
 | hold | in | high: the pump is held (no current) | logic |
 | force, forceb | in | high (forceb low): the filter's nodes cpo and nz are switched to vforce | logic |
-| sel1, sel0 | in | vforce level: 0 0.30 VDD, 1 0.50 VDD, 2 0.70 VDD | static logic |
+| sel1, sel0 | in | vforce level: 0 0.30 VDD, 1 0.50 VDD, 2 0.70 VDD, 3 (never driven) 0.50 VDD; one encoding in the RTL, the bias cell and every bench (shared design review, K1) | static logic |
 | p2, p1, p0 | in | modulus M = 8 + 4 p2 + 2 p1 + p0 (9, 10, 11) | static logic |
 | div_rst | in | high: resets the divider's 2/3 chain | logic |
 | pfd_rst | in | high: resets the phase detector | logic |
