@@ -448,8 +448,9 @@ CS_MDIV = 11                      # M = 11 (011): M = 10 (010) reads the same in
 CS_RST, CS_CTRL, CS_ENABLE = 2, 4, 8     # register reset released; CTRL written (M = 11); enable high
 TWIN_GRID = 50e-12                # as the loop bench's settling twin: time points near each reference edge
 TWIN_SPAN = (-0.2e-9, 1.2e-9)
-TWIN_STEP = 0.2e-9                # largest step from the close on (the settling run's)
-CAL_STEP = 1e-9                   # largest step while the pump is held: fcnt's half period is 2.3 ns or more
+CAL_STEP = 1e-9                   # largest step: fcnt is digital, the pump's pulses lie in the edge grid. A
+                                  # breakpoint every 0.2 ns from the close on cost five points each and moved
+                                  # the lock flag by one reference cycle (Runs, run 66; Failures, L36)
 TWIN_EDGE = 70.0                  # fdiv = tanh(TWIN_EDGE sin): about 100 ps edges, as the settling twin's
 REL_TAU = 10e-12                  # the divided phase's origin follows the ring's phase while div_rst is high
 SETTLE_PPM, SETTLE_PS = 100.0, 100.0
@@ -548,12 +549,11 @@ def cold_deck(so, vdd, top, t_end, t_grid):
     t_close = t_grid if top != "pll" else t_end      # the whole deck's step is finer than any grid
     rises = T0 + TREF * np.arange(int(np.ceil((t_close - T0) / TREF)), int((t_end - T0) / TREF) + 1)
     pts = sorted({round(float(t), 13) for r in rises
-                  for t in r + np.arange(TWIN_SPAN[0], TWIN_SPAN[1] + TWIN_GRID / 2, TWIN_GRID)}
-                 | {round(float(t), 13) for t in np.arange(t_close, t_end, TWIN_STEP)})
+                  for t in r + np.arange(TWIN_SPAN[0], TWIN_SPAN[1] + TWIN_GRID / 2, TWIN_GRID)})
     grid = [(t, k % 2) for k, t in enumerate(t for t in pts if 0 < t < t_end)]
-    body += ["* time points: near each reference edge and every TWIN_STEP from the predicted close on",
+    body += ["* time points near each reference edge from the predicted close on (the settling twin's grid)",
              "Vgrid grid 0 pwl(0 0 " + " ".join(f"{a:.7g} {b}" for a, b in grid) + ")", "Rgrid grid 0 1e6"]
-    saves = ["v(ref)", "v(fdiv)", "v(fcnt)", "v(vctrl)", "v(arm)", "v(win)", "v(late)", "v(xpll.vforce)",
+    saves = ["v(tim)", "v(ref)", "v(fdiv)", "v(fcnt)", "v(vctrl)", "v(arm)", "v(win)", "v(late)", "v(xpll.vforce)",
              "v(xpll.cpo)", "v(xpll.xlpf.nz)", "v(force)", "v(hold)", "v(div_rst)", "v(lga_win_start)"]
     saves += [f"v({s})" for s in ("sel1", "sel0", "band3", "band2", "band1", "band0", "code5", "code4", "code3",
                                    "code2", "code1", "code0", "p2", "p1", "p0", "en")]
