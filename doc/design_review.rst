@@ -345,8 +345,8 @@ issues build (signoff/pending: divider-drawn, pll:spec:phase_b, pll:spec:duty_b)
 The review with the repairs landed (K1 to K6, Q1 to Q5)
 -------------------------------------------------------
 
-Issue 24 takes K2, K3, K4, Q1, Q2 and Q5; K1, K5, Q3 and Q4 are the next issue's (the logic on the
-transistors), K6 waits for the ring's next layout change. Each open row has its line on signoff/pending.
+Issue 24 takes K2, K3, K4, Q1, Q2 and Q5; issue 25 (the logic on the transistors) takes K1, K5, Q3 and Q4;
+K6 waits for the ring's next layout change. Each open row has its line on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -363,10 +363,14 @@ transistors), K6 waits for the ring's next layout change. Each open row has its 
        10 vhi) disagree; the transistor benches drive 00 for vmid; lock parks vforce on the V-to-I's
        reference tap
      - high
-     - one encoding in the RTL, the cell, every bench and the pin table; parking never on the V-to-I's
-       tap; the RTL in d_cosim on the transistor cells (pin check, cold start), planted faults
-     - locked rows pins_rtl, force_level_rtl, cold_start_rtl; bias_force's iref excursion
-     - open: the next issue (review-k1-sel-encoding; pll:spec:pins_rtl, force_level_rtl, cold_start_rtl)
+     - the cell decodes the pin table's encoding (3 as vmid) and every bench drives 01 for vmid; the V to
+       I reads a divider of its own and the vforce buffer's tails a bias of their own, so no park and no
+       fall of force reaches iref; the RTL in d_cosim on the transistor cells (benches/cosim.py): a pin
+       check and a cold start at M = 11 on a 16-band twin; two planted faults (Failures, bias, issue 25)
+     - locked rows pins_rtl, force_level_rtl, cold_start_rtl; bias_force's iref_force_fall_pct at every
+       corner with the logic's codes; faults cosim_sel_codes_swapped and cosim_code_bus_reversed
+     - done, Runs, runs 64, 66, 67 and CI_RUN: iref's excursion 0.003 to 0.005% (7.9% before at sf);
+       PINS_FIG
    * - K2
      - the kit's letters name the NMOS second, so no corner had the slow NMOS cold at low supply; there
        vtoi's standby cut (source on nbias) starved the copy into nbias (22.5% short at 1.21 V on this
@@ -399,9 +403,13 @@ transistors), K6 waits for the ring's next layout change. Each open row has its 
    * - K5
      - the logic draws 3.33 mW locked against its 0.5 mW budget (the fcnt counters run while locked)
      - medium
-     - stop the calibration's counters outside calibration and gate pll_cal's ref-domain flops (Q4)
-     - the flow's locked power; the logic bench's loss cases
-     - open: the next issue (review-k5-logic-locked-power)
+     - the calibration's fcnt counters behind a kit clock gate opened only while pll_cal counts, the loss
+       monitor on the free fcnt; pll_cal's flops behind a second gate (Q4); the clock tree step told the
+       gated nets (Failures, Logic, K5)
+     - the flow's locked power (project row logic_locked_power, at most 0.5 mW) with the activity that
+       flow/power.tcl states; the logic bench's loss cases and its eight new cases
+     - done, Runs, runs 65 and CI_RUN: 0.421 mW, setup slack 0.132 ns, loss confirmed 84 ns after the last
+       edge with the counters stopped
    * - K6
      - the band bank's off plates keep their charge, so a band entered from another runs up to 0.6% slow
      - low
@@ -427,15 +435,17 @@ transistors), K6 waits for the ring's next layout change. Each open row has its 
    * - Q3
      - a cold start at M = 10 cannot see a bit-order fault on code or M
      - medium
-     - a pin check with values that tell each bus's bits apart; the cold start at M = 11; planted faults
+     - a pin check with values that tell each bus's bits apart (band 0001 and 1000, code 1 and 32, M 9
+       and 11, each sel, force, hold and en both ways); the cold start at M = 11; two planted faults
      - pins_rtl with both faults caught
-     - open: the next issue (pll:spec:pins_rtl, cosim-planted-faults)
+     - done, Runs, runs 66 and CI_RUN: 18 checks, 0 errors; FAULTS_FIG
    * - Q4
      - stopping the fcnt counters leaves 320 ref-domain flops clocked while locked (about 0.74 mW)
      - medium
-     - a second kit clock gate on pll_cal outside calibration
+     - a second kit clock gate on pll_cal outside calibration (224 flops static while locked; its 12 pin
+       flops on the ungated clock, static)
      - the flow's locked power with the activity stated
-     - open: the next issue (review-k5-logic-locked-power)
+     - done, Runs, runs 65 and CI_RUN: 278 of 386 flops static while locked, 0.421 mW
    * - Q5
      - moving fs to -40 C, 1.71 V would drop the hot skewed corner, which binds (lowest Kv/f, worst lock
        error, latest lock flag)

@@ -22,7 +22,9 @@ def sources(transistor):
     """Source text of each bench's figures."""
     return {"model": "model", "gain": "model", "loop": transistor, "osc": transistor, "duty": transistor,
             "standby": f"{transistor}, with the logic on the kit's transistors", "bias_force": "schematic",
-            "logic": "RTL", "flow": "flow: routed netlist and layout"}
+            "logic": "RTL", "flow": "flow: routed netlist and layout",
+            "cosim": f"RTL in d_cosim on the transistor cells ({transistor}); in the cold start the ring, clkbuf "
+                     "and dividers a twin fitted to them"}
 
 
 def loop_source(form, fig, transistor):

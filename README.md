@@ -9,7 +9,8 @@ mixed-signal chip's data converter. The converter restarts often, so fast lock a
   current-starved ring with a 4-bit MIM band bank (drawn: cell vco), TSPC prescaler and 2/3 cells,
   inverter-chain buffer into the converter's 150 fF.
 - Logic in SystemVerilog: start-up sequencer, band search, pump-gain trim, lock and loss detection with
-  pump hold, standby retention, registers. Routed through the stock OpenROAD flow for sky130hd.
+  pump hold, standby retention, registers. Routed through the stock OpenROAD flow for sky130hd, and run in
+  ngspice's d_cosim (Verilator) on the transistor cells: a pin check and a cold start.
 - A phase-domain model in NumPy and SciPy, fitted at every corner from transistor block benches.
 
 ## Block diagram
@@ -293,6 +294,7 @@ judged are in `build/signoff/pll.sim.loop/spec/table.md`. Other benches and corn
 |---|---|
 | `make loop CORNER=ss MDIV=11`, `make gain`, `make model`, `make osc`, `make duty`, `make standby`, `make bias-force` (with `CORNER=`) | one sign-off bench at one corner through `signoff sim` (a row's `at` point, such as fs at -40 C and 1.71 V, runs at the corner given too) |
 | `make logic`, `make synth` | the logic bench (Verilator and Icarus), the Yosys check |
+| `make cosim`, `make cosim-dev COSIM_ARGS=--part pins`, `make cosim-whole` | the RTL in d_cosim on the transistor cells at tt: the pin check and the cold start at M = 11 on the fitted twin; `cosim-whole` runs the cold start once with the ring, clkbuf and dividers on transistors (about 80 min on one core) |
 | `make flow` | the logic through the stock OpenROAD flow: slack at slow and fast, DRC, LVS, the bench on the routed netlist (about 10 min on 8 cores) |
 | `make layout` | the drawn ring's GDS, build/gds/vco.gds (never committed) |
 | `make loop-sweep` | the whole transistor loop at all 15 points; its table into the runs |

@@ -315,8 +315,9 @@ A command bench at tt (`make cosim`; outside sign-off `make cosim-dev`, `COSIM_A
   p pins with the divider cell's weights), and fcnt = ck / 8 as a digital oscillator on the twin's
   frequency (an analog fcnt edge into its wire load set the step at every edge: Failures, L34). From
   enable low at M = 11 (written before enable, no override) to the lock flag, on refbuf, pfd, cp, lpf, bias
-  and vtoi on transistors, trap, time points every 50 ps near each reference edge and every 0.2 ns from
-  0.5 us before the close that the sequencer twin predicts. Printed: vctrl against the level asked
+  and vtoi on transistors, trap, a largest step of 1 ns, time points every 50 ps near each reference edge
+  from 0.5 us before the close that the sequencer twin predicts (the settling twin's grid), the run
+  stopped 1 us after the lock flag (a timer node and `stop when`). Printed: vctrl against the level asked
   (0.30, 0.50, 0.70 VDD by the sel pins) at each counting window's start, the lock flag and the settled
   time (100 ppm and 100 ps on every cycle after it, for at least 1 us), the band and code on the pins at
   the flag against the rule on the same measured ring, and the model's cold start on the same blocks

@@ -479,6 +479,23 @@ Issue 19 (the review with the specification built, G1; `benches/bias_force.sp`, 
      0.42 / 1 um. sf 0.41 mV on vforce and 0.33 mV on vctrl, every corner under 0.41 mV; hold droop of the
      switches at most 0.13 mV over 20 us at fs (Notes, lpf).
 
+Issue 25 (one sel encoding, shared design review K1; `benches/bias_force.sp` with the logic's codes):
+
+1. **The cell and the RTL disagreed on sel.** The RTL drives 0 vlo, 1 vmid, 2 vhi (the pin table); the cell
+   decoded 00 and 11 as vmid, 01 as vlo, 10 as vhi, and every transistor bench drove 00 for vmid, so no
+   bench saw it. On a chip the search would have counted at 0.30 VDD and lock parked vforce on t3, the V
+   to I's own input (5 to 8% of iref at each fall of force). Fix: the cell decodes the pin table's
+   encoding, every bench drives 01 for vmid, and the cosim bench reads each code at the cell.
+2. **A park on t5 pulled the V to I's t3.** With the logic's codes an abort parks vforce on t5 from vlo or
+   vhi; through the ladder that moved t3 and iref by 30% at tt (abort from vlo). Fix: the V to I reads a
+   divider of its own (tv, 5 uA).
+3. **The buffer's rail cut kicked iref by 2.1%.** When force falls the buffer's header and footer open and
+   its x6 tails' gates kick pb and nb (pb down 0.1 V for about 15 ns); the V to I's tail sits on pb. Fix:
+   the buffer's tails on bias diodes of their own (nbf, pbf): 0.003 to 0.005% at the five corners.
+4. **The park crawled at sf.** After an abort from vhi, vforce stood 55 mV above t5 1 us later at sf,
+   -40 C (vforce_pp 16.1 mV against 5): minimum standard transmission gates barely conduct at mid-rail
+   there. Fix: the park gate and the mid tap's gate lvt, W 1 (PMOS 2 / 0.35): 1.0 mV.
+
 ## Output buffer: clkbuf
 
 1. First cut (three inversions, Cc 5 x 5 um, Rf 100 kOhm, I1 0.5 / 1.5 um, equal fanouts): 220 ps delay
@@ -790,6 +807,33 @@ Issue 19 (the review with the specification built, G1; `benches/bias_force.sp`, 
   Fix: the post takes the header from the run's own run.sp (the lines before `.include cells.spice`) and
   checks its .temp and .param vdd against $SIGNOFF_TEMP and $SIGNOFF_VDD.
 
+- L32. The cosim bench, first build (issue 25): with one 46-bit output vector the d_cosim instance gave
+  wrong bits from bit 32 up (two outputs stuck high, the rest never changed). Cause: the shim that
+  ngspice's vlnggen compiles in tests bit i with (1 << i) on an int. Fix: both vectors under 32 bits (27
+  in, 30 out: the register read data leaves as a six-bit field that an input selects); the bench checks
+  the library's port widths after the build.
+- L33. The cosim bench's decks ran at about 10 ps steps throughout: 45 000 points and 361 s for 0.6 us of
+  the pin check. Cause: with an XSPICE device in the deck ngspice sets trtol to 1, and trap's ringing then
+  set the step. Fix: `set xtrtol=7` in the deck's control block, the trtol of every other bench: 3511
+  points for 1.2 us of the cold start (gear at trtol 1 was 4136).
+- L34. The cold start's twin: fcnt as an analog edge (tanh of the phase's sine) into its 10 fF route cut
+  the step near every edge, about 20 points an edge at 270 MHz (18 000 points in 1.2 us). Fix: fcnt as a
+  digital oscillator on the twin's frequency into the d_cosim instance (7787 points, then 3511 with L33).
+- L35. The pin check with the rings in the deck ran at 7 ps steps from the first band change on (54 000
+  points in 1.5 us, 378 s, against 3279 points and 13 s without the two rings): the stopped rings' band
+  banks. Fix: the ring and the divider answer in a second deck, one a window, their band and M inputs at
+  the voltages the buffered pins held; the first deck keeps a ring and a divider as those pins' loads,
+  with their bias off.
+- L36. The cold start's time points: a breakpoint grid every 0.2 ns from the close on (the settling twin's
+  largest step) cost about five points a breakpoint, 28 000 points a microsecond after the close against
+  9 400 without it; the whole run took 496 s of CPU. Without it the lock flag came one reference cycle
+  earlier (11.26 against 11.28 us after enable, the same deck otherwise). Fix: the edge grid near each
+  reference edge alone from the close on; the run stops 1 us after the lock flag (a timer node and
+  `stop when`), not at a fixed end.
+- L37. The first stop: `stop when v(tim) > 1` read a node that the deck's .save left out, so ngspice
+  printed "no such node" at every step and ran to the fixed end (the whole run lost 13 min before it was
+  seen). Fix: the timer saved.
+
 ## Logic: rtl/, tb/
 
 - Flops with an asynchronous set and reset refused by Yosys. The return synchroniser and the sticky
@@ -899,6 +943,20 @@ Issue 19 (the review with the specification built, G1; `benches/bias_force.sp`, 
   write of M one cycle after a window's decision gave the old window to the new calibration, and the
   rule check disagreed (N = 22: "rule asks for band 4 mid W=16, RTL counted (8, 'mid', 16, 76)"). Fix:
   the window's line and the end first (bench case g4_write_m_one_cycle_after_decision).
+
+- K5 (issue 25), gated clocks without trees: the second and third clock gates (pll_cal, the fcnt
+  counters) through the flow with `-clk_nets {gclk fcnt}`: the clock tree step took each gate's CLK as a
+  sink and built no tree behind it, so 236 flops hung off one dlclkp_1 (7.95 ns at slow) and the code pins
+  failed setup by 8.44 ns; its split also put 8 clkbuf_16 of latency balancing on the free fcnt (the
+  counters' reset recovery -1.29 ns, about 0.2 mW at 125 MHz). Fix: the gated nets named in
+  `-clk_nets`, `-no_insertion_delay`, clkbuf_2 and clkbuf_4 without dummy loads (flow/config.mk).
+- K5, pins behind the calibration's gate: with trees built, the gate and its tree added about 1 ns to
+  band, code and sel, -0.3 to -0.8 ns against the 15 ns output delay. Fix: pll_cal's pin registers on the
+  ungated clock, their next state from one always_comb.
+- K5, Verilator's first calibration: with the counters' clock gated in reset, Verilator (two-state, no
+  reset edge when enable starts low) never reset the counters' look-ahead, and cold_start_M9 miscounted
+  (21 windows counted again, no lock in 30 us; Icarus was right). Fix: both gates open while their domain
+  is in reset (fcnt is stopped then anyway).
 
 ## Model: frequency domain and noise (benches/noise.py, model/noise.py, model/isf.py)
 
