@@ -575,18 +575,26 @@ def cold_figures(data, vdd, t_en):
     n = 2 * CS_MDIV
     t = data["time"]
     td, f_cyc, err = edges.per_cycle(data, vdd, n, FREF)
+    if "v(clk_out)" in data:
+        # the whole run: N periods of clk_out a reference cycle, as the loop bench's; the transistor divider's
+        # edges, read at the run's 18 ps steps, alternate by about 3 ps (+-150 ppm of a 20 ns cycle)
+        f_cyc = edges.out_per_cycle(data, vdd, td, n)
     arm = edges.get(data, "arm")
     up = np.nonzero(arm > vdd / 2)[0]
     t_flag = float(t[up[0]]) if len(up) else None
     # settled: from the first divided edge after which every cycle is within 100 ppm and 100 ps
     t_set = None
-    if len(td) > 3:
-        ok_e = np.abs(err) <= SETTLE_PS * 1e-12
-        ok_f = np.concatenate((np.abs(f_cyc / (n * FREF) - 1) <= SETTLE_PPM * 1e-6, [True]))
+    # judged up to the last cycle with a frequency (clk_out's N periods run past the last divided edge)
+    m = len(f_cyc)
+    while m > 0 and not np.isfinite(f_cyc[m - 1]):
+        m -= 1
+    if m > 3:
+        ok_e = np.abs(err[:m]) <= SETTLE_PS * 1e-12
+        ok_f = np.abs(f_cyc[:m] / (n * FREF) - 1) <= SETTLE_PPM * 1e-6
         ok = ok_e & ok_f
         bad = np.nonzero(~ok)[0]
         k = (bad[-1] + 1) if len(bad) else 0
-        if k < len(td) and td[-1] - td[k] >= 1e-6:
+        if k < m and td[m - 1] - td[k] >= 1e-6:
             t_set = float(td[k])
     # the forced level at each counting window's start
     ws = edges.rising(t, edges.get(data, "lga_win_start"), vdd / 2)
@@ -684,7 +692,23 @@ def main():
     ap.add_argument("--part", choices=("pins", "cold", "both"), default="both", help="design runs only")
     ap.add_argument("--whole", action="store_true", help="design runs only: the cold start all on transistors")
     ap.add_argument("--dir", default=None, help="design runs only: run folder")
+    ap.add_argument("--reread", default=None, help="design runs only: a cold start's cold.raw, read again")
     a = ap.parse_args()
+    if a.reread:
+        if "SIGNOFF_HEADER" in os.environ:
+            sys.exit("cosim: --reread is for design runs only")
+        vdd = {"tt": 1.8, "ss": 1.71, "ff": 1.89, "sf": 1.71, "fs": 1.89}[a.corner]
+        t_en = T0 + CS_ENABLE * TREF
+        fig = cold_figures(edges.read_raw(Path(a.reread)), vdd, t_en)
+        print(f"# {a.reread} read again")
+        for k in ("t_flag", "t_set"):
+            print(f"cold_{'flag' if k == 't_flag' else 'settled'}_us = "
+                  + (f"{(fig[k] - t_en) * 1e6:.3f}" if fig[k] is not None else "none"))
+        if fig["t_flag"] is not None and fig["t_set"] is not None:
+            print(f"cold_start_us = {(max(fig['t_flag'], fig['t_set']) - t_en) * 1e6:.3f}")
+        print(f"force_level_error_mv = {max(abs(r[3]) for r in fig['windows']):.3f}")
+        print(f"cold_band = {fig['band']}\ncold_code = {fig['code']}")
+        return
     t_start = time.time()
     header, netlist, run_dir, vdd = setup(a)
     head = deck_head("misty-lock cosim bench", header, netlist, ("divider",))

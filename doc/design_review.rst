@@ -369,8 +369,9 @@ K6 waits for the ring's next layout change. Each open row has its line on signof
        check and a cold start at M = 11 on a 16-band twin; two planted faults (Failures, bias, issue 25)
      - locked rows pins_rtl, force_level_rtl, cold_start_rtl; bias_force's iref_force_fall_pct at every
        corner with the logic's codes; faults cosim_sel_codes_swapped and cosim_code_bus_reversed
-     - done, Runs, runs 64, 66, 67 and CI_RUN: iref's excursion 0.003 to 0.005% (7.9% before at sf);
-       PINS_FIG
+     - done, Runs, runs 64, 66, 67 and 68: iref's excursion 0.003 to 0.005% (7.9% before at sf);
+       pins_rtl 0 of 18 checks, force_level_rtl 4.06 mV, cold_start_rtl 10.72 us (whole on transistors
+       10.76 us, model 10.82 us)
    * - K2
      - the kit's letters name the NMOS second, so no corner had the slow NMOS cold at low supply; there
        vtoi's standby cut (source on nbias) starved the copy into nbias (22.5% short at 1.21 V on this
@@ -408,7 +409,7 @@ K6 waits for the ring's next layout change. Each open row has its line on signof
        gated nets (Failures, Logic, K5)
      - the flow's locked power (project row logic_locked_power, at most 0.5 mW) with the activity that
        flow/power.tcl states; the logic bench's loss cases and its eight new cases
-     - done, Runs, runs 65 and CI_RUN: 0.421 mW, setup slack 0.132 ns, loss confirmed 84 ns after the last
+     - done, Runs, runs 65 and 67: 0.421 mW, setup slack 0.132 ns, loss confirmed 84 ns after the last
        edge with the counters stopped
    * - K6
      - the band bank's off plates keep their charge, so a band entered from another runs up to 0.6% slow
@@ -438,14 +439,14 @@ K6 waits for the ring's next layout change. Each open row has its line on signof
      - a pin check with values that tell each bus's bits apart (band 0001 and 1000, code 1 and 32, M 9
        and 11, each sel, force, hold and en both ways); the cold start at M = 11; two planted faults
      - pins_rtl with both faults caught
-     - done, Runs, runs 66 and CI_RUN: 18 checks, 0 errors; FAULTS_FIG
+     - done, Runs, runs 66 and 67: 18 checks, 0 errors; both faults caught (2 pin errors each)
    * - Q4
      - stopping the fcnt counters leaves 320 ref-domain flops clocked while locked (about 0.74 mW)
      - medium
      - a second kit clock gate on pll_cal outside calibration (224 flops static while locked; its 12 pin
        flops on the ungated clock, static)
      - the flow's locked power with the activity stated
-     - done, Runs, runs 65 and CI_RUN: 278 of 386 flops static while locked, 0.421 mW
+     - done, Runs, runs 65 and 67: 278 of 386 flops static while locked, 0.421 mW
    * - Q5
      - moving fs to -40 C, 1.71 V would drop the hot skewed corner, which binds (lowest Kv/f, worst lock
        error, latest lock flag)

@@ -527,6 +527,26 @@ def main():
           f"{b.group(3)} us | {ptt[m]['cold_start_us']:.2f} us |")
     w("")
 
+    # the cosim bench: the RTL on the transistor cells at tt
+    ck = read_kv(need(spec_dir / "cosim" / "tt" / "command.log", "the cosim bench's log at tt").read_text())
+    for k in ("pin_checks", "pin_errors", "cold_start_us", "cold_flag_us", "cold_settled_us", "model_cold_start_us",
+              "force_level_error_mv", "cold_band", "cold_code", "rule_band", "rule_code"):
+        if k not in ck:
+            die(f"cosim bench log at tt: no {k}")
+    w("The same cold start with the RTL itself (cosim bench at tt, M = 11: the RTL in d_cosim, each pin through a "
+      "kit buffer, refbuf, pfd, cp, lpf, bias and vtoi on transistors, the ring, clkbuf and dividers a twin "
+      "fitted at the corner over all 16 bands):")
+    w("")
+    w("| figure | RTL on the cells | model |")
+    w("|---|---|---|")
+    w(f"| cold start, enable to settled and flagged | {ck['cold_start_us']:.2f} us (flag {ck['cold_flag_us']:.2f}, "
+      f"settled {ck['cold_settled_us']:.2f}) | {ck['model_cold_start_us']:.2f} us |")
+    w(f"| band and code chosen | {ck['cold_band']:.0f}, {ck['cold_code']:.0f} | {ck['rule_band']:.0f}, "
+      f"{ck['rule_code']:.0f} (the rule on the same measured ring) |")
+    w(f"| vctrl against the forced level at each counting window's start, worst | {ck['force_level_error_mv']:.2f} mV | |")
+    w(f"| pin check: checks, errors | {ck['pin_checks']:.0f}, {ck['pin_errors']:.0f} | |")
+    w("")
+
     w("### Jitter and phase noise by source (model: estimates from .noise and the impulse sensitivity function)")
     w("")
     w("Integrated jitter 10 kHz to 25 MHz, ps rms, at the lock point of each M. These are estimates: each "

@@ -323,7 +323,9 @@ A command bench at tt (`make cosim`; outside sign-off `make cosim-dev`, `COSIM_A
   the flag against the rule on the same measured ring, and the model's cold start on the same blocks
   (sequencer.cold_start, the worst first edge over the release).
 - `make cosim-whole`: the cold start with the ring, clkbuf and dividers on transistors (the drawn ring's
-  extraction), once, recorded in the runs log; not in CI.
+  extraction, the step 1/(50 N fref)), once, recorded in the runs log; not in CI. Its frequency a reference
+  cycle is N periods of clk_out, as the loop bench's. `--reread RAW` prints a saved cold start's figures
+  again (design runs only).
 
 ## benches/flow.sh (the logic's flow bench)
 - Runs the stock OpenROAD flow on rtl/ (flow/config.mk) anew in its own run folder every run, then the flow's KLayout DRC, times

@@ -833,6 +833,10 @@ Issue 25 (one sel encoding, shared design review K1; `benches/bias_force.sp` wit
 - L37. The first stop: `stop when v(tim) > 1` read a node that the deck's .save left out, so ngspice
   printed "no such node" at every step and ran to the fixed end (the whole run lost 13 min before it was
   seen). Fix: the timer saved.
+- L38. `make cosim-whole` (run 68) printed its cold start as not settled: the bench judged 100 ppm on the
+  transistor divider's edges, which at the whole run's 18 ps steps alternate by about 3 ps a cycle (+-150
+  ppm). Fix: the whole run's frequency from N periods of clk_out a reference cycle, as the loop bench's;
+  the same raw file read again gives 10.761 us.
 
 ## Logic: rtl/, tb/
 

@@ -1811,3 +1811,76 @@ on the trees of commits 536bdb1 and 0a9dbdc.
   beside it): the cold deck 303 s, the ring at 3 points a band and where the rule looks 156 s, the pin
   check's deck 46 s and its two ring decks 46 s, the model's blocks (pfd + cp charge, the divider's
   release, the pump) 44 s, the logic's build about 8 s.
+
+## 67. CI on a clean clone of commit a27ad2d (issue 25)
+
+`HOME=/tmp/ci-home-empty69 CI=true bash .ci/run` on a clean clone of commit a27ad2d with the shared folder
+beside it, started 10:02 (the paused `make cosim-whole` of run 68 the only other process, stopped with
+SIGSTOP for the whole run): `ci wall time: 1972 s` (32.9 min), `ci cpu time: 11131 s (user 10951 s, system
+179 s)` (185.5 min, at most 200), exit 0, "ci-test: open, every failure is on signoff/pending (not signed
+off)".
+
+- pll: **SIGNOFF OPEN**: spec 40 of 42 items in 1535 s, the two open on signoff/pending and not built
+  (phase_b, duty_b); faults 8 of 8 caught in 427 s, the two new ones by pins_rtl (2 pin errors each, the
+  cold start then not run). vco: **SIGNOFF PASS**.
+- The new rows: pins_rtl 0 (18 checks), force_level_rtl 4.059 mV, cold_start_rtl 10.721 us (the model
+  beside it 10.820 us; band 5 and code 26 chosen, as the rule on the same ring); logic_locked_power 0.421
+  mW; flow_setup 0.132 ns, flow_hold 0.047 ns.
+- The whole transistor run at tt, M = 10: 47.1219 ppm, 28.2323 ps, -62.056 dBc, 5.67225 mW, phase step
+  4.80348%, frequency step 7.84353% (run 63's tt M = 10 to its printed digits; before the bias cell's
+  change, run 61: 47.60 ppm, 28.68 ps, -61.44 dBc, 5.628 mW). The power is 0.044 mW higher: the bias
+  cell's second pair of diodes and its divider (Runs, run 64).
+- Across the rows: cold_start 10.54 to 12.38 us, relock 1.56 to 1.90 us, relock_leaky 1.56 to 1.58 us,
+  warm_start (stretch) 2.82 to 4.44 us (10 of 15 over 3), loop_bw 1.96 to 2.35 MHz, jitter 5.91 to 6.51
+  ps, lock 18.2 to 47.1 ppm and 19.5 to 73.0 ps, spur -57.1 to -79.0 dBc, duty 47.72 to 52.17% (fs cold
+  49.86 to 52.54%), standby 8.268 uA at tt and 18.95 to 30.28 uA at 125 C, 1.89 V.
+- The ngspice CPU that the command benches print, summed: loop 4964 s (5736 in run 61), model 1088 s
+  (1040), gain 542 s (487), cosim 516 s, its two fault runs 81 and 82 s. From tools/bench-times.py: cosim
+  one run of 8.9 min, from 16.7 to 25.6 min; loop 15 runs, 4.2 to 13.7, last end 18.1; flow 5.6; faults
+  43 runs from 25.6 to 32.7 min.
+- The README's results and doc/datasheet.md are generated from this run (tools/results-table.py, 604
+  figures; tools/datasheet.py: 180 row lines met, 5 missed, all five the stretch row warm_start, 15 with
+  no figure, the second output's rows).
+
+## 68. `make cosim-whole`: the cold start with the ring, clkbuf and dividers on transistors (issue 25)
+
+`make cosim-whole` in a clone at commit 0a9dbdc (the drawn ring's extraction; `benches/cosim.py --corner tt
+--part cold --whole`), started 09:40, stopped with SIGSTOP during run 67's CI and continued after it: the
+cold deck 4341 s of CPU (72 min), 6605 s of wall time; the bench's blocks and ring 188 s more.
+
+| figure | whole run | twin (run 67, sign-off) | model |
+|---|---|---|---|
+| band, code by the RTL (the rule on the same ring: 5, 26) | 5, 26 | 5, 26 | |
+| force_level_error_mv (vlo's window; the vmid windows 0.03 to 0.98 mV) | 3.996 | 4.059 | |
+| lock flag after enable, us | 10.761 | 10.721 | |
+| settled, 100 ppm and 100 ps for 1 us, after enable, us | 9.760 | 10.200 | |
+| cold start, us (row cold_start_rtl, at most 15) | **10.761** | 10.721 | 10.820 |
+
+- The run as it ran printed "not flagged or not settled within the run" and the run's end, 11.761 us: the
+  bench then judged the frequency on the transistor divider's edges, which, read at the run's 18 ps steps,
+  alternate by about 3 ps a cycle (+-150 ppm of a 20 ns cycle; the phase error stayed within -6 to -15 ps).
+  The bench now takes the whole run's frequency from N periods of clk_out a reference cycle, as the loop
+  bench does (Failures, L38); `python3 benches/cosim.py --reread .../cosim_whole/cold/cold.raw` on the same
+  raw file gives the table's whole-run column. The twin's figures do not change (the twin has no clk_out).
+- The whole run's flag comes 2 reference cycles after the twin's; the twin settles later (10.20 against
+  9.76 us) but within the flag. The windows' levels agree within 0.1 mV at vlo and 0.5 mV at vhi.
+
+## 69. Each bench's CPU alone with the cosim bench, and CI's sum (issue 25)
+
+Run 59's table with this issue's bench: the cosim bench at tt (run 66's sign-off run, 613 s of CPU in all
+for the command: user 608 s, system 5 s, with other runs beside it; its ngspice 594 s) and its two fault
+runs (each a copy of the tree: the logic's build about 9 s, the pin check's decks 90 and 96 s of ngspice,
+run 66). The other figures are run 59's; the flow bench with its new clock tree arguments and the bias
+cell's 16 new devices in the loop, model and gain benches were not timed alone again.
+
+| bench | CPU alone at one point | runs in CI | CPU in CI (min) |
+|---|---|---|---|
+| run 59's table, every bench before this issue's | | | 169.6 |
+| cosim (tt: the logic's build, the pin check, the blocks at M = 11, the ring in every band, the cold start) | 613 s | 1 | 10.2 |
+| cosim's two planted faults (the pin check alone, the cold start not run) | about 102 s | 2 | 3.4 |
+| sum | | | 183.2 |
+
+- CI of commit a27ad2d (run 67) measured 185.5 CPU minutes, 1.3% over the sum: under the 200 of the
+  budget by 14.5. The cosim bench's 10.2 minutes are the cold start's deck (303 s: refbuf, pfd, cp, lpf,
+  bias, vtoi and 23 kit buffers for about 11.7 us, 2900 points a microsecond before the close and 9400
+  after it), the ring at 3 points in each of 16 bands (156 s) and the pin check (92 s).
