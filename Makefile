@@ -4,9 +4,10 @@ MDIV ?= 10
 FORM ?=
 PYTHON ?= python3
 CONFIG = signoff/pll.toml
-GDS = build/gds/vco.gds
+LAYOUT_CELLS = vco div2 div23
+GDS = $(LAYOUT_CELLS:%=build/gds/%.gds)
 
-.PHONY: cosim cosim-dev cosim-whole vtoi-cut bias-force flow loop-sweep crossings layout drift movement gain gain-dev model model-dev duty standby pfdcp test-model noise-dev logic synth setup run test loop behav-loop loop-dev pump-stop osc div pfd cp bias clkbuf dev-headers plots clean
+.PHONY: div-noise cosim cosim-dev cosim-whole vtoi-cut bias-force flow loop-sweep crossings layout drift movement gain gain-dev model model-dev duty standby pfdcp test-model noise-dev logic synth setup run test loop behav-loop loop-dev pump-stop osc div pfd cp bias clkbuf dev-headers plots clean
 
 # Python packages
 setup:
@@ -144,21 +145,34 @@ flow:
 	signoff sim $(CONFIG) flow
 
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-# ring's GDS: Magic in a scratch root, moved whole
-$(GDS): layout/vco.tcl $(MAGICRC)
-	rm -rf build/layout-run && mkdir -p build/layout-run/layout build/gds
-	cp layout/vco.tcl build/layout-run/layout/vco.tcl
-	magic -dnull -noconsole -rcfile $(MAGICRC) build/layout-run/layout/vco.tcl </dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
-	@! grep -q "^DRC: " build/layout.log || echo "layout: Magic's own DRC lists errors in build/layout.log"
-	test -s build/layout-run/build/gds/vco.gds
-	rm -rf build/layout && mv build/layout-run/build/layout build/layout
-	mv -f build/layout-run/build/gds/vco.gds $@
-	rm -rf build/layout-run
-	@echo "layout: wrote $@ (log build/layout.log)"
+# drawn cells' GDS: each script run by Magic in a scratch root of its own, its cells moved whole
+build/gds/%.gds: layout/%.tcl layout/draw.tcl $(MAGICRC)
+	rm -rf build/layout-run-$* && mkdir -p build/layout-run-$*/layout build/gds build/layout
+	cp layout/$*.tcl layout/draw.tcl build/layout-run-$*/layout/
+	magic -dnull -noconsole -rcfile $(MAGICRC) build/layout-run-$*/layout/$*.tcl </dev/null > build/layout-$*.log 2>&1 || { tail -20 build/layout-$*.log; exit 1; }
+	@! grep -q "^DRC: " build/layout-$*.log || echo "layout: Magic's own DRC lists errors in build/layout-$*.log"
+	test -s build/layout-run-$*/build/gds/$*.gds
+	rm -rf build/layout/$* && mv build/layout-run-$*/build/layout build/layout/$*
+	mv -f build/layout-run-$*/build/gds/$*.gds $@
+	rm -rf build/layout-run-$*
+	@echo "layout: wrote $@ (log build/layout-$*.log)"
 
-# forced GDS rebuild
+# the divider's own edge noise, measured once on the extracted cells at the five corners (model/divider_noise.json)
+DIV_NOISE_CORNERS = tt ss ff sf fs
+div-noise: dev-headers $(GDS)
+	signoff extract signoff/divider.toml div2 div23
+	rm -rf build/div-noise && mkdir -p build/div-noise/cells
+	cp build/extracted/div2.spice build/extracted/div23.spice build/div-noise/cells/
+	pids=""; for c in $(DIV_NOISE_CORNERS); do \
+	  python3 benches/div_noise.py --corner $$c --header build/dev/header_$$c.spice --cells build/div-noise/cells \
+	    --run build/div-noise/$$c --out build/div-noise/$$c.json > build/div-noise/$$c.log 2>&1 & pids="$$pids $$!"; \
+	done; ok=1; for p in $$pids; do wait $$p || ok=0; done; cat build/div-noise/*.log; test $$ok = 1
+	python3 benches/div_noise.py --merge $(DIV_NOISE_CORNERS:%=build/div-noise/%.json) --cells build/div-noise/cells \
+	  --out model/divider_noise.json
+
+# forced GDS rebuild of every drawn cell
 layout:
-	@$(MAKE) --no-print-directory -W layout/vco.tcl $(GDS)
+	@$(MAKE) --no-print-directory -B $(GDS)
 
 # ring's drift, -40 and 125 C
 DRIFT_JOBS ?= 5

@@ -196,6 +196,11 @@ def measure(corner, header, netlist, run_dir, vdd, mdivs=MDIVS, with_noise=True,
             run_dir / f"isf_{n}", head, netlist_text, vdd, L["band"], L["v_lock"], n * FREF))
     if with_noise:
         tasks["refbuf"] = lambda: noise_bench.refbuf_jitter(run_dir / "refbuf", head, vdd)
+        # the divider's noise, measured once: on this run's div2 and div23, or the bench fails
+        try:
+            noise.divider_noise(os.environ.get("SIGNOFF_PROCESS", corner), netlist_text)
+        except (KeyError, ValueError) as error:
+            raise blocks.SimulationFailed(f"divider noise: {error}")
     if with_release:
         # divider's first edge
         head_div = deck_head("misty-lock model bench: divider release", header, netlist, ("divider",))
@@ -392,7 +397,8 @@ def report(corner, vdd, meas, out=print, step=sequencer.RELEASE_STEP):
             continue
         nzm = meas["nz"][n]
         t_on = p.extra["reset_ps"] * 1e-12
-        src = noise.block_sources(nzm["rs"], nzm["pn"], rb, nzm["ri"], t_on, FREF)
+        src = noise.block_sources(nzm["rs"], nzm["pn"], rb, nzm["ri"], t_on, FREF,
+                                  noise.divider_noise(os.environ.get("SIGNOFF_PROCESS", corner)))
         loop = dict(icp=p.icp, kv=p.kv, n=n, fref=FREF, temp_c=meas["temp_c"], **p.filter_values)
         jit = noise.jitter_by_source(loop, src)
         for name, v in jit.items():

@@ -331,7 +331,7 @@ def main():
     cl = freq.closed_loop(loop["icp"], loop["kv"], n, loop["r2"], loop["r3"], loop["c1"], loop["c2"], loop["c3"])
     from model import isf as isfm
     gam = isfm.isf_figures(ri)
-    src = noise.block_sources(rs, pn, rb, ri, PFD_T_ON[a.corner], FREF)
+    src = noise.block_sources(rs, pn, rb, ri, PFD_T_ON[a.corner], FREF, noise.divider_noise(a.corner))
     jit = noise.jitter_by_source(loop, src)
     psd = noise.phase_noise_by_source(loop, src)
 

@@ -17,11 +17,5 @@ XMPH qb en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 * output buffer
 XMPB q qb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives about 25 fF (div23 fi, next div2's ck, route); strong, so that load moves q's edge little
 XMNB q qb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the PMOS width for a mid-rail trip point
-* wire loads, floorplan estimate
-Cw_s1 s1 VSS 1f $ MP2-MP1 shared diffusion
-Cw_g3 g3 VSS 1f $ one fanout (MN3)
-Cw_s2 s2 VSS 1f $ MN3-MN2 shared diffusion
-Cw_d3 d3 VSS 2f $ fanout 1 (stage 3) plus the precharge drain's route
-Cw_s3 s3 VSS 1f $ MN4-MN5 shared diffusion
-Cw_qb qb VSS 4f $ fanout 2 (stage 1, buffer) plus the feedback route back to stage 1 (2 fF)
+* no wire loads: the cell is drawn (layout/div2.tcl), and its capacitance-only extraction takes their place
 .ends div2

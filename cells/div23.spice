@@ -42,21 +42,5 @@ XMNB6 bn rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * mo inverter
 XMPB6 mo bn VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ first cell: mo is fdiv into the PFD + 10 fF route: sharp rising edge
 XMNB7 mo bn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the PMOS: mid-rail trip
-* wire loads, floorplan estimate
-Cw_na1 na1 VSS 1f $ stage-1 stack node of A
-Cw_na2 na2 VSS 1f $ stage-1 stack node of A
-Cw_na3 na3 VSS 1f $ pull-down stack node of A
-Cw_ga ga VSS 1f $ fanout 1: MNA4
-Cw_da da VSS 2f $ fanout 2: stage 3 of A, the fo inverter
-Cw_a a VSS 2f $ fanout 2: stage 1 of A, stage 1 of B
-Cw_na4 na4 VSS 1f $ stage-3 stack node of A
-Cw_nb1 nb1 VSS 1f $ stage-1 stack node of B
-Cw_nb2 nb2 VSS 1f $ pull-down stack node of B
-Cw_gb gb VSS 1f $ fanout 1: MNB3
-Cw_db db VSS 1f $ fanout 1: stage 3 of B
-Cw_bn bn VSS 1f $ fanout 1: the mo inverter
-Cw_nb3 nb3 VSS 1f $ stage-3 stack node of B
-Cw_s2 s2 VSS 2f $ shared foot: route between the two evaluate stacks
-Cw_nar nar VSS 1f $ stage-1 stack node of A (reset cut)
-Cw_nbr nbr VSS 1f $ stage-1 stack node of B (reset cut)
+* no wire loads: the cell is drawn (layout/div23.tcl), and its capacitance-only extraction takes their place
 .ends div23

@@ -20,120 +20,15 @@ set b1p_w 1.7;  set b1n_w 1.04; set b1e_w 3.12; set b1q_w 0.42   ;# XMb1p XMb1n 
 set b2p_w 8.4;  set b2n_w 3.2                  ;# XMb2p XMb2n
 set buf_l 0.15
 
-# ---------------------------------------------------------------- drawing helpers
-proc g5 {x} { return [expr {round($x / 0.005) * 0.005}] }
-proc R {layer x0 y0 x1 y1} {
-    box values [g5 $x0]um [g5 $y0]um [g5 $x1]um [g5 $y1]um
-    paint $layer
-}
-# vias with their metal pads
-proc V1 {x y} {
-    R m1 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
-    R m2 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
-    R via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-}
-proc V2 {x y} {
-    R m2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
-    R m3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
-    R via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
-}
-proc V3 {x y} {
-    R m3 [expr {$x-0.24}] [expr {$y-0.24}] [expr {$x+0.24}] [expr {$y+0.24}]
-    R m4 [expr {$x-0.24}] [expr {$y-0.24}] [expr {$x+0.24}] [expr {$y+0.24}]
-    R via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
-}
-# m2 and m3 lines
-proc H2 {x0 x1 y {wd 0.32}} { set h [expr {$wd/2.0}]; R m2 $x0 [expr {$y-$h}] $x1 [expr {$y+$h}] }
-proc V3L {x y0 y1 {wd 0.4}} { set h [expr {$wd/2.0}]; R m3 [expr {$x-$h}] $y0 [expr {$x+$h}] $y1 }
-proc V4L {x y0 y1 {wd 0.6}} { set h [expr {$wd/2.0}]; R m4 [expr {$x-$h}] $y0 [expr {$x+$h}] $y1 }
-
-# MOSFET cell from the kit's generator
-proc devcell {kind w l nf gs rm} {
-    array set gen {n nfet_01v8 nl nfet_01v8_lvt p pfet_01v8 pl pfet_01v8_lvt}
-    set g $gen($kind)
-    set cell [string map {. p} "d_${g}_w${w}_l${l}_nf${nf}_${gs}_$rm"]
-    if {[lsearch [cellname list allcells] $cell] < 0} {
-        set topc [expr {$gs ne "bot"}]; set botc [expr {$gs ne "top"}]
-        set p [dict merge [sky130::sky130_fd_pr__${g}_defaults] [list w $w l $l nf $nf topc $topc botc $botc \
-            viagl [expr {[string first l $rm] >= 0 ? 100 : 0}] viagr [expr {[string first r $rm] >= 0 ? 100 : 0}] \
-            viagt [expr {[string first t $rm] >= 0 ? 100 : 0}] viagb [expr {[string first b $rm] >= 0 ? 100 : 0}] \
-            set_x_to_guard 0.75 set_y_to_guard 0.95]]
-        load $cell -silent
-        box values 0 0 0 0
-        sky130::sky130_fd_pr__${g}_draw $p
-        # device centre
-        box values -200um -200um 200um 200um
-        select clear
-        select area ndiff,ndiffc,nfet,nfetlvt,pdiff,pdiffc,pfet,pfetlvt
-        set sb [select bbox]
-        select clear
-        cellname property $cell DEVCENTRE "[expr {([lindex $sb 0] + [lindex $sb 2]) * 0.0025}] [expr {([lindex $sb 1] + [lindex $sb 3]) * 0.0025}]"
-        save $cell
-        load vco -silent
-    }
-    return $cell
-}
-proc ringbox {kind w l nf gs rm} {
-    set fb [cellname property [devcell $kind $w $l $nf $gs $rm] FIXED_BBOX]
-    return [list [expr {[lindex $fb 0]*0.005}] [expr {[lindex $fb 1]*0.005}] [expr {[lindex $fb 2]*0.005}] [expr {[lindex $fb 3]*0.005}]]
-}
-proc dev {name kind w l nf gs rm xa x ya y} {
-    global D
-    set cell [devcell $kind $w $l $nf $gs $rm]
-    set fb [ringbox $kind $w $l $nf $gs $rm]
-    set dc [cellname property $cell DEVCENTRE]
-    set ox [expr {$xa eq "c" ? $x - [lindex $dc 0] : $x - [lindex $fb 0]}]
-    switch $ya { c {set oy [expr {$y - [lindex $dc 1]}]} bot {set oy [expr {$y - [lindex $fb 1]}]} top {set oy [expr {$y - [lindex $fb 3]}]} }
-    set ox [g5 $ox]; set oy [g5 $oy]
-    box values ${ox}um ${oy}um ${ox}um ${oy}um
-    getcell $cell child 0 0 parent ${ox}um ${oy}um
-    set cx [g5 [expr {$ox + [lindex $dc 0]}]]; set cy [g5 [expr {$oy + [lindex $dc 1]}]]
-    set fb [list [expr {[lindex $fb 0] + $ox - $cx}] [expr {[lindex $fb 1] + $oy - $cy}] [expr {[lindex $fb 2] + $ox - $cx}] [expr {[lindex $fb 3] + $oy - $cy}]]
-    set D($name,cx) $cx; set D($name,cy) $cy; set D($name,w) $w; set D($name,l) $l
-    set D($name,nf) $nf; set D($name,kind) $kind
-    set D($name,rx0) [expr {$cx + [lindex $fb 0]}]; set D($name,ry0) [expr {$cy + [lindex $fb 1]}]
-    set D($name,rx1) [expr {$cx + [lindex $fb 2]}]; set D($name,ry1) [expr {$cy + [lindex $fb 3]}]
-    set D($name,g2p) [expr {[string index $kind 0] eq "p" ? 0.32 : 0.275}]
-}
-# finger, strip and gate positions
-proc pitch {n} { global D; set l $D($n,l); if {$D($n,nf) > 1 && $l < 0.185} {set l 0.185}; return [expr {$l + 0.29}] }
-proc sx {n i} { global D; return [g5 [expr {$D($n,cx) + ($i - $D($n,nf)/2.0) * [pitch $n]}]] }
-proc gx {n j} { global D; return [g5 [expr {$D($n,cx) + ($j + 0.5 - $D($n,nf)/2.0) * [pitch $n]}]] }
-proc stop {n} { global D; return [expr {$D($n,cy) + $D($n,w)/2.0}] }
-proc sbot {n} { global D; return [expr {$D($n,cy) - $D($n,w)/2.0}] }
-# strip height at fraction f
-proc sy {n f} { global D; set w $D($n,w); set a 0.16; set h [expr {$w - 2*$a}]
-    return [g5 [expr {[sbot $n] + $a + $f*$h}]] }
-# gate bar, returns its via centre
-proc gbar {n s {xext ""}} {
-    global D
-    set sg [expr {$s eq "top" ? 1 : -1}]
-    set yin [expr {$D($n,cy) + $sg*($D($n,w)/2.0 + $D($n,g2p) - 0.115)}]
-    set yout [expr {$yin + $sg*0.32}]
-    set x0 [expr {[gx $n 0] - 0.165}]; set x1 [expr {[gx $n [expr {$D($n,nf)-1}]] + 0.165}]
-    if {$xext ne ""} { set x1 [expr {max($x1, $xext + 0.16)}] }
-    if {$sg > 0} {R m1 $x0 $yin $x1 $yout} else {R m1 $x0 $yout $x1 $yin}
-    return [g5 [expr {$yin + $sg*0.16}]]
-}
-# source tie to the tap ring
-proc tie {n i side y} {
-    global D
-    set x [sx $n $i]
-    if {$side eq "l"} { R m1 [expr {$D($n,rx0)}] [expr {$y-0.15}] $x [expr {$y+0.15}] } \
-    else { R m1 $x [expr {$y-0.15}] [expr {$D($n,rx1)}] [expr {$y+0.15}] }
-}
-
+# ---------------------------------------------------------------- drawing helpers (layout/draw.tcl)
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+set TOP vco
 
 # ---------------------------------------------------------------- the cell
 if {[catch {
 # run folder and output
 set root [file dirname [file dirname [file normalize [info script]]]]
-file mkdir $root/build/layout $root/build/gds
-cd $root/build/layout
-foreach f [glob -nocomplain *.mag *.ext] { file delete $f }
-cellname rename (UNNAMED) vco_scratch
-load vco -silent
-snap internal
+begin $root
 
 # finger widths
 set ps_wf [expr {$ps_w / double($ps_nf)}]; set pi_wf [expr {$pi_w / double($pi_nf)}]
@@ -449,7 +344,6 @@ H2 0 $XR $y_vddr 1.2
 R nwell 0.2 [expr {$D(b2p,ry0) - 0.6}] [expr {$X1 + 0.4}] [expr {$y_bt + 0.6}]   ;# the buffer's, joined to stage 1's
 
 # ---- ports
-proc port {name layer x y} { box values [g5 $x]um [g5 $y]um [g5 $x]um [g5 $y]um; label $name c $layer }
 port VSS m2 [expr {$XR - 0.5}] $y_vssr
 port VDD m2 [expr {$XR - 0.5}] $y_vddr
 foreach b $bank_lo y $y_band { port band$b m2 [expr {$XR - 0.3}] $y }
@@ -459,17 +353,6 @@ port pbias m2 [expr {$XR - 0.3}] $y_pbias
 port en m3 $x_en 0.3
 port ck m3 $x_ck [expr {$y_top - 0.3}]
 
-select top cell
-set bb [box values]
-puts "vco: [format %.3f [expr {([lindex $bb 2] - [lindex $bb 0]) * 0.005}]] x [format %.3f [expr {([lindex $bb 3] - [lindex $bb 1]) * 0.005}]] um"
-save vco
-# Magic's DRC, for the log
-drc check
-drc catchup
-foreach {why boxes} [drc listall why] {
-    puts "DRC: $why ([llength $boxes])"
-    foreach bx [lrange $boxes 0 5] { puts "   [lmap v $bx {format %.3f [expr {$v*0.005}]}]" }
-}
-gds write $root/build/gds/vco.gds
+finish $root
 } err]} { puts stderr "vco.tcl: $err"; exit 1 }
 quit -noprompt

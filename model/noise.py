@@ -1,11 +1,43 @@
 """Output phase noise by source and integrated jitter, 10 kHz to 25 MHz."""
+import json
+from pathlib import Path
+
 import numpy as np
 
 from . import freq, isf as isfm
 
 K_B = 1.380649e-23            # Boltzmann (J/K)
 F_LO, F_HI = 1e4, 25e6        # jitter band (Hz)
-SOURCES = ("ring", "vtoi", "filter_r2", "filter_r3", "pump", "refbuf")
+SOURCES = ("ring", "vtoi", "filter_r2", "filter_r3", "pump", "refbuf", "divider")
+DIVIDER_NOISE = Path(__file__).resolve().parent / "divider_noise.json"
+
+
+def cell_key(netlist_text, cell):
+    """sha256 of a subcircuit's lines (comments, blank lines and spacing dropped): which netlist it is."""
+    import hashlib
+    import re
+    text = re.sub(r"\n\+", " ", netlist_text)
+    m = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends\b", text, re.M | re.S | re.I)
+    if not m:
+        raise KeyError(f"no subcircuit {cell}")
+    lines = [" ".join(x.split()) for x in m.group(0).splitlines() if x.strip() and not x.lstrip().startswith("*")]
+    return hashlib.sha256("\n".join(lines).encode()).hexdigest()
+
+
+def divider_noise(process, netlist_text=None):
+    """The divider's edge timing noise at the kit corner `process` (model/divider_noise.json, written by
+    `make div-noise` from the extracted cells): dict(sigma_white_s, k_fl_s2). With netlist_text, the file
+    must have been measured on that netlist's div2 and div23, or this raises."""
+    whole = json.loads(DIVIDER_NOISE.read_text())
+    if netlist_text is not None:
+        for cell, key in whole["netlists_sha256"].items():
+            if cell_key(netlist_text, cell) != key:
+                raise ValueError(f"{DIVIDER_NOISE.name} was measured on another {cell} than this run's: "
+                                 "run `make div-noise` on the cells as they are")
+    data = whole["corners"]
+    if process not in data:
+        raise KeyError(f"{DIVIDER_NOISE.name} has no corner {process}")
+    return dict(sigma_white_s=float(data[process]["sigma_white_s"]), k_fl_s2=float(data[process]["k_fl_s2"]))
 
 
 def resistor_to_vctrl(f, r2, r3, c1, c2, c3):
@@ -30,8 +62,9 @@ def _loglog(f_new, f, s):
     return np.exp(np.interp(np.log(f_new), np.log(f), np.log(s)))
 
 
-def block_sources(ring_src, pump, refbuf, isf_data, t_on, fref, f_white_pump=100e6):
-    """dict(f, vtoi_v2, cp_i2, ring_phi_free, ref_sigma_t, duty) from the noise benches."""
+def block_sources(ring_src, pump, refbuf, isf_data, t_on, fref, divider, f_white_pump=100e6):
+    """dict(f, vtoi_v2, cp_i2, ring_phi_free, ref_sigma_t, div_sigma_t, div_k_fl, duty) from the noise
+    benches; divider is divider_noise() of the corner."""
     f = np.asarray(ring_src["f"])
     # ring: white floor at f0
     f0 = 1 / isf_data["period"]
@@ -43,7 +76,8 @@ def block_sources(ring_src, pump, refbuf, isf_data, t_on, fref, f_white_pump=100
     s_i = _loglog(f, pump["f"], pump["s_i_a2"])
     s_iw = float(_loglog(f_white_pump, pump["f"], pump["s_i_a2"]))
     return dict(f=f, vtoi_v2=np.asarray(ring_src["s_vtoi_v2"]), cp_i2=d ** 2 * s_i + (d - d ** 2) * s_iw,
-                ring_phi_free=ring_free, ref_sigma_t=float(refbuf["sigma_t"]), duty=d)
+                ring_phi_free=ring_free, ref_sigma_t=float(refbuf["sigma_t"]),
+                div_sigma_t=divider["sigma_white_s"], div_k_fl=divider["k_fl_s2"], duty=d)
 
 
 def phase_noise_by_source(loop, src, f=None):
@@ -70,6 +104,9 @@ def phase_noise_by_source(loop, src, f=None):
     out["pump"] = (2 * np.pi / loop["icp"]) ** 2 * _loglog(f, fs, src["cp_i2"]) * n2 * t2
     s_ref = (2 * np.pi * loop["fref"] * src["ref_sigma_t"]) ** 2 * 2 / loop["fref"]
     out["refbuf"] = np.where(f <= loop["fref"] / 2, s_ref, 0.0) * n2 * t2
+    # the divider: fdiv's edge timing, white edge to edge plus its flicker (k / f), at the PFD as refbuf's
+    s_div = (2 * np.pi * loop["fref"]) ** 2 * (src["div_sigma_t"] ** 2 * 2 / loop["fref"] + src["div_k_fl"] / f)
+    out["divider"] = np.where(f <= loop["fref"] / 2, s_div, 0.0) * n2 * t2
     out["total"] = sum(out[k] for k in SOURCES)
     return out
 

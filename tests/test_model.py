@@ -123,10 +123,25 @@ def test_reference_jitter_passes_inside_the_band():
     loop = dict(icp=1.0, kv=1e12, n=20, fref=50e6, temp_c=27.0, **NOMINAL)   # huge gain: |T| = 1
     f = np.logspace(3, 10, 71)
     tiny = np.full(len(f), 1e-60)
-    src = dict(f=f, vtoi_v2=tiny, cp_i2=tiny, ring_phi_free=tiny, ref_sigma_t=1e-12)
+    src = dict(f=f, vtoi_v2=tiny, cp_i2=tiny, ring_phi_free=tiny, ref_sigma_t=1e-12, div_sigma_t=0.0, div_k_fl=0.0)
     j = noise.jitter_by_source(loop, src)
     expect = 1.0 * np.sqrt((25e6 - 1e4) / 25e6)
     assert abs(j["refbuf"] - expect) < 0.02 * expect
+
+
+def test_divider_jitter_enters_as_the_reference_does():
+    # fdiv's edge jitter at the PFD: white as refbuf's, and its flicker k / f integrates to k ln(f_hi / f_lo)
+    loop = dict(icp=1.0, kv=1e12, n=20, fref=50e6, temp_c=27.0, **NOMINAL)   # huge gain: |T| = 1
+    f = np.logspace(3, 10, 71)
+    tiny = np.full(len(f), 1e-60)
+    src = dict(f=f, vtoi_v2=tiny, cp_i2=tiny, ring_phi_free=tiny, ref_sigma_t=0.0, div_sigma_t=1e-12, div_k_fl=0.0)
+    j = noise.jitter_by_source(loop, src)
+    expect = 1.0 * np.sqrt((25e6 - 1e4) / 25e6)
+    assert abs(j["divider"] - expect) < 0.02 * expect
+    src.update(div_sigma_t=0.0, div_k_fl=1e-24)
+    j = noise.jitter_by_source(loop, src)
+    expect = 1e12 * np.sqrt(1e-24 * np.log(25e6 / 1e4))
+    assert abs(j["divider"] - expect) < 0.02 * expect
 
 
 def test_isf_window_split():

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draw the vco layout (build/gds/vco.gds) to doc/img/vco_layout.png; run with KLayout's Python."""
+"""Draw a drawn cell's layout (default build/gds/vco.gds) to a PNG (default doc/img/vco_layout.png); run with KLayout's Python."""
 import argparse
 import sys
 

@@ -6,7 +6,8 @@ mixed-signal chip's data converter. The converter restarts often, so fast lock a
 - 50 MHz reference; N = 2M with M = 9, 10, 11 (900, 1000, 1100 MHz); loop bandwidth about 2.3 MHz.
 - Analog blocks in transistors on the kit's devices: reference buffer, tri-state PFD with a late guard,
   cascoded current-steering pump with a 6-bit code, passive third-order filter, V-to-I bias, three-stage
-  current-starved ring with a 4-bit MIM band bank (drawn: cell vco), TSPC prescaler and 2/3 cells,
+  current-starved ring with a 4-bit MIM band bank (drawn: cell vco), TSPC prescaler and 2/3 cells (drawn:
+  cells div2 and div23),
   inverter-chain buffer into the converter's 150 fF.
 - Logic in SystemVerilog: start-up sequencer, band search, pump-gain trim, lock and loss detection with
   pump hold, standby retention, registers. Routed through the stock OpenROAD flow for sky130hd, and run in
@@ -243,9 +244,10 @@ matplotlib, pytest):
 
 `signoff` is a tool this project needs: it is the project's sign-off. `signoff run signoff/pll.toml`
 judges every row of the specification's limits (`signoff/pll.limits.toml`, an equal copy of the locked
-file) and `signoff run signoff/vco.toml` the drawn ring against its own locked limits. Each run's last
-line is its verdict, and only **SIGNOFF PASS** is signed off. `make test` passes when both verdicts are
-SIGNOFF PASS or SIGNOFF OPEN (every failure on `signoff/pending`, with its reason) and fails otherwise.
+file), `signoff run signoff/vco.toml` the drawn ring and `signoff run signoff/divider.toml` the drawn
+divider's two cells, each against its own locked limits. Each run's last line is its verdict, and only
+**SIGNOFF PASS** is signed off. `make test` passes when all three verdicts are SIGNOFF PASS or SIGNOFF OPEN
+(every failure on `signoff/pending`, with its reason) and fails otherwise.
 CI (`.ci/run`) installs what it uses, calls `make test` and prints its wall time and its CPU time (user +
 system of every child). On a clean clone of commit a27ad2d it took 32.9 minutes on 8 cores and 185.5 CPU
 minutes (Runs, run 67; each bench's CPU alone, 183.2 minutes in all: Runs, run 69); its verdict was
@@ -260,7 +262,7 @@ points; the model; the routed logic) is in the results above and in the datashee
 
 ## The main command
 
-`make run` builds the drawn ring's GDS (`make layout`, a few seconds), then runs the loop bench at tt,
+`make run` builds the drawn cells' GDS (the ring's and the divider's, a few seconds), then runs the loop bench at tt,
 M = 10 through `signoff sim`: the block benches at the corner (about 1 minute), then the whole
 transistor loop, 2.2 us from the predicted lock point with a phase step and a reference frequency step
 (about 13 minutes alone, 832 CPU seconds: Runs, run 43). On a fresh clone of commit a846051, with an empty
@@ -300,7 +302,8 @@ judged are in `build/signoff/pll.sim.loop/spec/table.md`. Other benches and corn
 | `make logic`, `make synth` | the logic bench (Verilator and Icarus), the Yosys check |
 | `make cosim`, `make cosim-dev COSIM_ARGS=--part pins`, `make cosim-whole` | the RTL in d_cosim on the transistor cells at tt: the pin check and the cold start at M = 11 on the fitted twin; `cosim-whole` runs the cold start once with the ring, clkbuf and dividers on transistors (about 80 min on one core) |
 | `make flow` | the logic through the stock OpenROAD flow: slack at slow and fast, DRC, LVS, the bench on the routed netlist (about 10 min on 8 cores) |
-| `make layout` | the drawn ring's GDS, build/gds/vco.gds (never committed) |
+| `make layout` | the drawn cells' GDS, build/gds/vco.gds, div2.gds and div23.gds (never committed) |
+| `make div-noise` | the divider's own edge noise on its extraction at the five corners, into the model's generated model/divider_noise.json (about 10 min on 5 cores) |
 | `make loop-sweep` | the whole transistor loop at all 15 points; its table into the runs |
 | `make crossings` | each block's shortest deck at the crossings of the specification's ranges |
 | `make drift`, `make movement` | the extracted ring's drift with temperature; schematic against extraction |

@@ -239,6 +239,41 @@ We keep each bench's stimulus, loads and printed figures here, one section a fil
 | 5 | ck 0.1 GHz, M = 11 (the last cell's fi low for about 100 ns) | ratio and the hold samples as in run 1 |
 | 6 | ck 1.1 GHz, M = 10 | the release's setup time: rst released (50%) 500 to 0 ps before a pq rising edge (five pq periods after the first one after run 1b's last release; the prescaler starts alike in every run at one clock), and the first fdiv rising edge measured from that pq edge in ck periods: 2(M - 1) plus the pq-to-fdiv delay when that edge counts, 2M plus it when the next one is the first |
 
+## benches/div_fmax.sp (the divider bench of signoff/divider.toml: divider_fmax at every corner)
+- The divider alone (top/divider.spice, the extracted div2 and div23 through the configuration's layout keys)
+  with ck from an inverter pair of the ring's first buffer's sizes (cells/vco.spice, XMb1p/XMb1n 1.7/1.04 um
+  and XMb2p/XMb2n 8.4/3.2 um; the park footer left out, en being high), driven by a pulse with a sixth of
+  the period on each edge: ck's edges are the ones the ring's buffer makes, not ideal. 15 fF more on ck
+  (the osc bench's 25 fF less the divider's own gates: clkbuf's input and the route), 10 fF on fdiv and fcnt.
+- Each step: for M = 11, 10 and 9 in turn (the p sources altered), rst high for 3 ck periods and released,
+  then one transient to the first fdiv edge (within 2M + 2 periods) and three divided periods after it, 50
+  steps a ck period (trap, KLU). The step passes when fdiv rises four times after the release and each of
+  the three periods is within 0.5 ck period of 2M ck periods; a step fails at its first failing M.
+- ck is stepped up from 0.5 GHz by 1 GHz to the first failure, then from the last pass by 200 MHz to the
+  next failure, then by 40 MHz: fmax_ghz is the last pass (40 MHz resolution), div_runs the transients run.
+  The state lives in shell variables (vectors die with their plot); `te` (an fdiv edge) fails to measure
+  where the divider stops dividing, so the bench lists it under may_fail and every missing edge is a failure.
+- Run: `signoff run signoff/divider.toml` (CI), or `signoff sim signoff/divider.toml div --corner C`.
+
+## benches/div_noise.py (the divider's own edge noise, measured once: `make div-noise`)
+- fdiv's rising edge at M = 10, ck = 1 GHz (the lock point), the second after the release (steady), driven
+  as in the divider bench; the extracted cells from `signoff extract signoff/divider.toml div2 div23`.
+- The edge's path: ck, the prescaler's qb (falls), its q (pq, rises), the first 2/3 cell's bn (falls) and
+  mo (fdiv). Each of the four nodes gets 0.5 fC kicks (4 ps edges and top) at 29 phases: 24 from 50 ps
+  before ck's edge to 20 ps after fdiv's and 5 earlier (100 to 450 ps before ck's edge, where the node is
+  held); one transient a kick, in one ngspice run, with 1 ps breakpoints over the path's window so that
+  every run has the same steps there; the ISF is the edge's shift per coulomb.
+- Sources at the cycle's bias points: at each kick's time, the devices channel-connected to the node
+  (through sources and drains, to the rails) are copied with their gates, the rails and the node held at
+  the base transient's voltages; `.noise` (default solver) of the current into the node's holding source.
+- Combined: the white part (the spectrum at 1 GHz), independent from edge to edge, gives sigma^2 = sum over
+  nodes of the integral of h^2 S / 2 over the phases; the flicker part (the spectrum less its white floor),
+  slow against the edge, is correlated over the window: S_dt(f) = sum over nodes (integral of h sqrt(S))^2,
+  fitted as k / f from 1 kHz to 1 MHz. Not kicked: the precharged nodes d3 and db, which hold during the
+  edge and reach it only through a gate.
+- `make div-noise` runs the five corners at once and writes model/divider_noise.json (generated: do not
+  edit), which the model's phase noise reads (the model notes, divider); about 10 CPU minutes a corner.
+
 ## benches/div_release.sp (first divided edge after the release)
 - The divider (top/divider.spice) clocked by an ideal ck (50 ps edges) at each M's target, 0.9, 1.0 and
   1.1 GHz for M = 9, 10, 11 (M set by altering the p sources). rst (div_rst) resets only the three 2/3 cells;

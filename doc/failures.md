@@ -15,6 +15,8 @@ Sections go by block; entries are named by section and number, as other document
 | Loop and benches | L1 to L25 | "Failures, L10" |
 | Logic: rtl/, tb/; the two Model sections | unnumbered bullets | "Failures, Logic", "Failures, Model" |
 | Layout: vco | V1 to V10 | "Failures, V10" |
+| Layout: divider | W1 to W8 | "Failures, W3" |
+| Divider's sign-off bench and noise | D1 to D3 | "Failures, D2" |
 
 The runs named are design runs (`tools/dev-sim`, `benches/loop.py`) at the corner given, unless an
 entry names CI's run; "Runs, run N" is that run's entry in the record of runs.
@@ -1087,3 +1089,42 @@ Failures met while drawing the ring (`make layout`, then `signoff run signoff/vc
   GDS before Magic rewrote it, so a sign-off run started in those seconds found none. Fix: build/gds/vco.gds
   is a file target of the Makefile (from layout/vco.tcl and the Magic rc) and a prerequisite of those
   targets; Magic writes it under a scratch root and it is moved into place whole; `make layout` forces it.
+
+## Layout: divider (layout/div2.tcl, layout/div23.tcl)
+
+Failures met while drawing the divider's two cells (`make build/gds/div2.gds`, `make build/gds/div23.gds`,
+then `signoff run` of a configuration of the one cell `--only drc,lvs,pex`, and the divider bench with that
+cell extracted and the other as its schematic).
+- W1. div2, Magic DRC "this layer can't abut or partially overlap between subcells" (12 boxes): two device
+  rings of different heights shared a tap side, and the shorter ring's side contacts covered only part of
+  the taller one's. Fix: rings share a side only at one height; others stand 0.45 um apart, with a few more
+  0.45 um gaps to keep each PMOS over its NMOS where one stub crosses the channel.
+- W2. div2, XMPB drawn as two fingers: at L = 0.15 the kit's generator contacts alternate gates on
+  alternate sides, so the second finger's lone contact failed metal 1's minimum area and the fingers
+  needed a gate link. Fix: one finger of 3 um (a taller ring).
+- W3. div2, LVS 22 nets against 11: no body or source reached VDD or VSS. Cause: rings drawn without side
+  vias carry no metal 1 on their sides, so the rails and ties never met the taps. Fix: rings with metal 1 on
+  the left and right sides (`lr`), as the ring's script draws them.
+- W4. div2, metal 1 and metal 2 spacing between two g3 via pads 0.08 um apart (MP1's drain, MN3's gate).
+  Fix: the stubs moved apart (drain stubs 0.4 um off the strip, column 1's NMOS 0.45 um left).
+- W5. div2, the wiring's cost: on the extraction fmax at ss fell from 3.7 GHz (the cell with no wiring) to
+  2.82 to 2.94 GHz over four channel orders; ck over qb put 0.67 fF between d3 and qb (2.82 GHz). Kept: the
+  tracks qb, ck, g3, d3 from the top, 0.14 um wide (2.94 GHz, 0.46 fF ck to d3).
+
+
+## Divider's sign-off bench and noise (benches/div_fmax.sp, benches/div_noise.py)
+
+- D1. div_fmax, first cut: every measure failed and the run printed no figure. Cause: the steps' state
+  (frequency, last pass) was kept in vectors, which die with their plot at each transient. Fix: shell
+  variables (`set`), as the divider's other decks. Then 10 MHz steps from 0.5 GHz took 90 transients and
+  over 10 minutes at tt without reaching the top (about 5 s a transient); fix: 1 GHz steps to the first
+  failure, then 200 MHz and 40 MHz steps up from the last pass (21 to 39 transients a corner). Then the ff
+  schematic read 4.5 GHz: a 5 GHz stop in the loop, not a failure; fix: the stop at 8 GHz.
+- D2. div_noise, first run (the schematic at tt): the ISF came out in steps of 100 fs. Cause: the kicked
+  edge's time was printed with six digits (42.6469 ns). Fix: the difference from the base edge is computed
+  in the deck and printed. The sources' `.noise` stopped on "input source has no AC value"; fix: a separate
+  AC source as the (unused) input. The kicks on qb and bn shifted the edge as much 50 ps before ck's edge as
+  at it (2.7 fs per 0.5 fC): held nodes keep a kick until they switch; fix: five more phases up to 450 ps
+  before ck's edge (their sources, off devices, are small: they add 1.3% to the white figure at tt).
+- D3. `make div-noise` merged before the corners had run. Cause: `jobs -p` lists nothing in make's
+  non-interactive shell, so nothing was waited for. Fix: each corner's process id kept and waited for.

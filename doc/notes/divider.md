@@ -325,4 +325,103 @@ Not done: releases closer to the setup edge than the 1/8 ck step (a partial leve
 characterised; the model's span covers the step: the model note); the logic flop's delay from the
 reference edge to div_rst's fall, which adds to the first edge in the loop.
 
-Design failures of this block: Failures, divider 1 to 11.
+## Drawn (the drawn divider's issue): layout, extraction, sign-off
+
+The two leaf cells are drawn; the level above (`top/divider.spice`: the prescaler, three 2/3 cells, two
+counting div2, with its estimated routes between them) stays a netlist. Each cell is one Magic Tcl script
+from the kit's device generators with the ring's drawing helpers (`layout/draw.tcl`, shared with
+`layout/vco.tcl`): `layout/div2.tcl`, `layout/div23.tcl`, built by `make layout` with the ring.
+
+Floorplan: in both cells one PMOS row in one n-well under the VDD rail, over one NMOS row above the VSS
+rail, the gates facing a routing channel between the rows; devices one finger each, as sized in the
+schematic, placed along the signal path.
+- div2 (15.71 x 10.57 um, 165.7 um2): each device in its generator's tap ring (rings of one height share
+  their sides, others stand 0.45 um apart), m1 rails; columns (PMOS over NMOS) MP3/MN2 (ck), MP1/MN3, MP2/MN1 (qb),
+  MP4/MN4 (d3 in, qb out), MPH/MN5, MPB/MNB (qb in, q out); channel tracks qb, ck, g3, d3 from the top; the
+  series nodes s1, s2, s3 as m2 hops inside their row. Ports: ck (m2, left), q (m2, right), en (m2, top),
+  VDD and VSS on the rails.
+- div23 (20.10 x 9.74 um, 196.4 um2 by sign-off's bounding box): the devices without tap rings of their
+  own (the generator's guard off), device centres 1 um apart in each row; tap strips with m1 rails
+  outside the rows (VSS below, VDD above). From the left, register A (fo inverter, a, ga's stack), the
+  shared evaluate foot XMNF (two devices of 1.5 um), register B (gb, bn) and the mo inverter. Seven m1 channel tracks (0.14 um, 0.46 um pitch: mo; db and p; fi; rst; a
+  and bn; da, mi and gb; ga), each device strip or gate reaching its track by an m2 pin; the stack nodes
+  bridged in m1 between neighbours; na1 and na2 linked over register A's PMOS. Ports: fo and mo on m2, fi,
+  mi, p and rst on their m1 tracks, VDD and VSS on the rails.
+- DRC (the kit's KLayout deck and Magic's full rules) 0, LVS matched, extraction capacitance only: 30.07 fF
+  of wiring in div2 (13.8 of it VDD to VSS; qb 4.6, d3 3.5, ck 3.4, g3 2.3, q 2.1 fF) and 49.88 fF in div23
+  (`signoff run signoff/divider.toml`, Runs, run 70).
+- The cells lost their estimated wire loads (`Cw_*` in `cells/div2.spice` and `cells/div23.spice`): the
+  extraction takes their place in every bench that holds them, through their layout keys in
+  `signoff/pll.toml`. The routes between the cells stay estimated in `top/divider.spice` (10 fF each).
+- A planted fault, `tests/faults/div2_via_missing.patch`: the via from div2's output buffer's gate stub to
+  the qb track left out; LVS fails on it (signoff/divider.toml's fault).
+
+### The divider bench (`benches/div_fmax.sp`; rows divider_fmax at every corner)
+
+ck from an inverter pair of the ring's first buffer's sizes with the ring's slow edges at its input; ck
+stepped up from 0.5 GHz (1 GHz, then 200 MHz, then 40 MHz steps up from the last pass); a step passes when
+every divided period from the reset state, three after the first edge, is 2M ck periods at M = 11, 10 and 9
+(the bench's page). The limits are 1.3 times each corner's extracted band_high (Design review, P4).
+
+### The extraction against the schematic
+
+Schematic: the cells as they stood before this issue, with their floorplan wire loads; extraction: the drawn
+cells as signed off. fmax from the divider bench (`signoff sim signoff/divider.toml div --corner C
+--schematic` on a checkout of b2c8ea3 with the bench added, and the sign-off run of run 70); delay, power
+and first edge from `benches/div_dev.sp` (ideal ck, 50 ps edges; `DEV_CELLDIR` pointed at each pair of
+netlists; delay from a ck rising edge to fdiv's at 1.1 GHz, M = 10; power of the whole divider with fcnt at
+1.0 GHz, M = 10; first edge in ck periods from the release, 1.1 GHz, M = 10, released in pq's low half;
+ck's switched input capacitance).
+
+| corner | fmax GHz (limit) | delay ck to fdiv ps | power uW | first edge, ck periods | ck input fF |
+|---|---|---|---|---|---|
+| tt | 3.90 to 3.26 (2.2) | 286 to 373 | 262 to 345 | 18.637 to 18.697 | 5.9 to 9.7 |
+| ss | 3.18 to 2.58 (1.65) | 380 to 492 | 245 to 319 | 18.682 to 18.760 | 5.8 to 9.5 |
+| ff | 4.62 to 3.90 (2.95) | 220 to 289 | 283 to 374 | 18.605 to 18.650 | 6.0 to 9.8 |
+| sf | 3.06 to 2.54 (2.1) | 313 to 416 | 224 to 299 | 19.652 to 19.724 | 5.6 to 9.5 |
+| fs | 4.38 to 3.50 (2.1) | 287 to 371 | 313 to 403 | 18.636 to 18.693 | 6.2 to 9.7 |
+
+(sf: the prescaler starts in its other phase there, so the release falls in pq's high half and the first
+edge comes one ck period later, as before: the section above.)
+
+- The wiring costs 16 to 20% of fmax (sf, the fast NMOS with the slow PMOS, cold and low: 2.54 GHz, 21% over
+  its limit, the least margin) and adds 29 to 33% to the delay and 29 to 34% to the power: the floorplan
+  estimate (1 to 4 fF a net) was low against 2 to 5 fF a net drawn, and the generator's tap rings add their
+  own. The first edge after a release comes 0.05 to 0.08 ck period later, the delay's share of it; ck's
+  input capacitance rises from 5.6 to 6.2 fF to 9.5 to 9.8 fF, which the ring's buffer drives in the loop.
+- The divider's power at the lock point (about 0.35 mW at tt) is part of the loop bench's supply power row.
+- div_dev's own fmax (ideal 50 ps edges on ck) reads above the sign-off bench's: the ring's buffer's edges
+  and the ck load of the bench cost the difference.
+
+### First edge after the release (Design review, E2) on the extraction
+
+The model bench's `divider_release` runs on the netlist of the run (now the extraction) at each corner and
+M, and the model takes the spread it measures: FIRST_EDGE_TEXT
+
+### The divider's own noise (`make div-noise`, `benches/div_noise.py`)
+
+Measured once from the extracted cells at the five corners (Runs, run 70): the ISF of fdiv's rising edge
+from charge kicks on the path's four nodes (the prescaler's qb and q, the first 2/3 cell's bn and mo) and
+.noise at the cycle's bias points of the devices on each node (the bench's page). The model adds it as a
+source at the PFD, as refbuf's: white edge-to-edge jitter sigma plus flicker k / f, low-pass filtered by
+the loop with N^2 (`model/divider_noise.json`, generated; the model note, divider).
+
+| corner | ck to fdiv ps | white sigma fs rms an edge | flicker k (s^2) | by node: qb, q, bn, mo (fs) |
+|---|---|---|---|---|
+| tt | 380 | 191 | 2.97e-28 | 97, 87, 113, 82 |
+| ss | 505 | 290 | 7.11e-28 | 168, 114, 182, 99 |
+| ff | 292 | 180 | 1.45e-28 | 61, 106, 76, 109 |
+| sf | 423 | 209 | 3.47e-28 | 95, 108, 114, 100 |
+| fs | 378 | 214 | 3.28e-28 | 114, 94, 127, 87 |
+
+- The white part, 0.19 to 0.29 ps an edge, is of the order of refbuf's per-edge jitter (0.33 ps at tt,
+  0.21 ps at ss: the model note); the flicker part alone, k ln(2500) over the jitter band's 10 kHz to
+  25 MHz at the edge (before the loop's filtering), is 0.05 ps at tt and 0.08 ps at ss. ss, with the
+  longest path (506 ps from ck to fdiv), is the noisiest.
+- The two 2/3 cells after the first and the counting stages are not on the edge's path: their noise only
+  moves when the first cell's mo is enabled, never its edge's time.
+
+In the loop the divider adds JITTER_TEXT against its 1.5 ps budget (the datasheet's jitter budget).
+
+Design failures of this block: Failures, divider 1 to 11; the drawn cells' Failures, W1 to W8, and the
+divider bench's and noise's Failures, D1 to D3.

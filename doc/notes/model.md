@@ -119,6 +119,16 @@ loop bench finds them).
   VDD/2 crossings on a fine periodic interpolation of g: the per-side dc terms then move 2 to 4% between
   kick sets (25% when split per kick).
 
+- The divider (the drawn divider's issue): fdiv's edge timing noise is measured once from the extracted
+  div2 and div23 at the five corners by `make div-noise` (`benches/div_noise.py`: charge kicks on the
+  edge's path nodes for its ISF, .noise of each node's devices at the cycle's bias points; the divider
+  note) into `model/divider_noise.json`, a generated file: per corner the white jitter per edge
+  sigma_white_s and the flicker coefficient k_fl_s2 (S_dt(f) = k / f). `model/noise.py` adds it at the
+  PFD as refbuf's edge jitter: S_phi(f) = (2 pi fref)^2 (2 sigma^2 / fref + k / f) up to fref / 2, times
+  N^2 |T|^2. The model bench reads the row's process corner's figures (also at its points off the corners:
+  the divider's noise was not measured there). It is measured once, not in each run: it does not follow a
+  later change of the cells until `make div-noise` is run again.
+
 ## Ring phase noise (`model/isf.py`)
 
 A charge q injected on a ring node at phase x (rad from the node's rising VDD/2 crossing) shifts the
