@@ -229,7 +229,8 @@ The review of the drawn ring (E1 to E5)
      - medium
      - the model takes the measured spread and the logic's release on the 6th or 7th edge
      - benches/div_release.sp; div_first_ck_min/max_m*
-     - done, Failures, Model (E2)
+     - done, Failures, Model (E2); remeasured on the drawn divider's extraction (Runs, runs 70 and 72: the
+       first edge 0.05 to 0.11 ck period later)
    * - E3
      - CI took 95 to 123 min; the 15 whole loop runs were about 70% of it
      - low
@@ -253,7 +254,8 @@ The review with the specification built (G1 to G5, P1 to P5)
 -------------------------------------------------------------
 
 G1 to G5 are repaired in issue 19; P1 to P4 concern the drawn divider and the second output, which later
-issues build (signoff/pending: divider-drawn, pll:spec:phase_b, pll:spec:duty_b); P5 is CI's cost.
+issues build (P4, the drawn divider, is built; signoff/pending: pll:spec:phase_b, pll:spec:duty_b); P5 is
+CI's cost.
 
 .. list-table::
    :header-rows: 1
@@ -331,7 +333,8 @@ issues build (signoff/pending: divider-drawn, pll:spec:phase_b, pll:spec:duty_b)
      - medium
      - one row a corner, 1.3 times that corner's extracted band_high (locked: signoff/divider.limits.toml)
      - ``signoff run signoff/divider.toml``
-     - open: the drawn divider's issue (divider-drawn); the locked limits are copied
+     - done, Runs, run 70: SIGNOFF PASS; divider_fmax 3.26, 2.58, 3.90, 2.54, 3.50 GHz at tt, ss, ff, sf, fs
+       on the extracted cells (the least margin sf, 21%); the layout fault caught
    * - P5
      - CI spent about 358 CPU minutes alone (about 500 under its own load)
      - low

@@ -179,8 +179,8 @@ def main():
     cinfo = {c["name"]: c for c in limits["corner"]}
     specs = [dict(s) for s in limits["spec"]] + [dict(s, project=True) for s in proj.get("spec", [])]
     drawn = sorted(c["name"] for c in proj.get("cell", []) if c.get("layout"))
-    if drawn != ["vco"]:
-        die(f"drawn blocks {drawn}: the source labels below assume the vco alone")
+    if drawn != ["div2", "div23", "vco"]:
+        die(f"drawn blocks {drawn}: the source labels below assume the vco, div2 and div23")
     pending = {}
     for line in need(ckout / "signoff" / "pending").read_text().splitlines():
         if line.strip() and not line.startswith("#"):
@@ -412,8 +412,8 @@ def main():
         w(f"Points off the corners, through a row's `at` (the corner's process, R and C): {'; '.join(points)}.")
     w("")
     w("Sources: `model` is the phase-domain model fitted at the corner from transistor block benches; "
-      f"`{T}` is a transistor simulation of the schematics as drawn, with the drawn vco as its "
-      "capacitance-only extraction. The loop rows name their run, as its log says: `whole transistor run` is the whole "
+      f"`{T}` is a transistor simulation of the schematics as drawn, with the drawn vco, div2 and div23 as "
+      "their capacitance-only extraction. The loop rows name their run, as its log says: `whole transistor run` is the whole "
       "transistor deck; at the other points two runs, a `settling run` (pfd, cp, lpf, "
       "vtoi, bias and refbuf on transistors, the ring and divider one fitted phase twin) and a `ten-cycle "
       "transistor run` of the whole transistor deck started in lock (the spur). `RTL` is the logic bench; the flow rows "
@@ -897,13 +897,14 @@ def make_plots(sd, ckout, pll_rep):
                        capture_output=True, text=True)
     if r.returncode != 0:
         die(f"tools/plots.py failed: {r.stdout.strip()} {r.stderr.strip()[-300:]}")
-    for cell, width in (("vco", 900), ("div2", 500), ("div23", 700)):
+    for cell, width, text in (("vco", 900, "1.2"), ("div2", 500, "0.5"), ("div23", 700, "0.5")):
         gds = need(ckout / "build" / "gds" / f"{cell}.gds", f"the drawn {cell}")
         want = pll_rep.get("inputs", {}).get(f"build/gds/{cell}.gds")
         if want != hashlib.sha256(gds.read_bytes()).hexdigest():
             die(f"{gds} is not the GDS the run read")
         r = subprocess.run([os.environ.get("PYTHON_EXE", sys.executable), str(HERE / "tools" / "plot_layout.py"),
-                            str(gds), str(HERE / "doc" / "img" / f"{cell}_layout.png"), "--width", str(width)],
+                            str(gds), str(HERE / "doc" / "img" / f"{cell}_layout.png"), "--width", str(width),
+                            "--text-size", text],
                            capture_output=True, text=True)
         if r.returncode != 0:
             die(f"tools/plot_layout.py failed: {r.stdout.strip()} {r.stderr.strip()[-300:]}")

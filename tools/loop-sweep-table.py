@@ -18,7 +18,7 @@ ORDER = {c: i for i, c in enumerate(("tt", "ss", "ff", "sf", "fs"))}
 logs = sorted((out / "spec" / "loop").glob("*/command.log"),
               key=lambda p: (ORDER.get(p.parent.name.split("_")[0], 9), p.parent.name))
 lines = [f"`make loop-sweep` on commit {commit}, {time.strftime('%Y-%m-%d')}: the whole transistor run at every "
-         f"point (MISTY_LOOP_FORM=whole), `signoff sim` on the drawn ring's extraction, {wall} s of wall time "
+         f"point (MISTY_LOOP_FORM=whole), `signoff sim` on the drawn cells' extraction (vco, div2, div23), {wall} s of wall time "
          f"in all; {len(logs)} runs found in {out}.", "",
          "| point | " + " | ".join(c[1] for c in COLS) + " |", "|---" * (len(COLS) + 1) + "|"]
 # one row a run, failed runs too

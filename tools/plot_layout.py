@@ -33,13 +33,14 @@ def main():
     ap.add_argument("png", nargs="?", default="doc/img/vco_layout.png")
     ap.add_argument("--window", nargs=4, type=float, metavar=("X0", "Y0", "X1", "Y1"))
     ap.add_argument("--width", type=int, default=900)
+    ap.add_argument("--text-size", default="1.2", help="port labels' height, um")
     a = ap.parse_args()
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-color", "#000000")
-    view.set_config("default-text-size", "1.2")
+    view.set_config("default-text-size", a.text_size)
     view.set_config("text-font", "1")
     try:
         view.load_layout(a.gds, True)
@@ -69,7 +70,7 @@ def main():
     else:
         # room on the right for the port labels
         bbox = view.active_cellview().layout().top_cell().dbbox().enlarged(1.0, 1.0)
-        bbox = db.DBox(bbox.left, bbox.bottom, bbox.right + 4.0, bbox.top)
+        bbox = db.DBox(bbox.left, bbox.bottom, bbox.right + 4.0 * float(a.text_size) / 1.2, bbox.top)
     height = max(int(a.width * bbox.height() / max(bbox.width(), 1e-9)), 100)
     view.resize(a.width, height)
     view.zoom_box(bbox)

@@ -16,7 +16,7 @@ Sections go by block; entries are named by section and number, as other document
 | Logic: rtl/, tb/; the two Model sections | unnumbered bullets | "Failures, Logic", "Failures, Model" |
 | Layout: vco | V1 to V10 | "Failures, V10" |
 | Layout: divider | W1 to W8 | "Failures, W3" |
-| Divider's sign-off bench and noise | D1 to D3 | "Failures, D2" |
+| Divider's sign-off bench and noise | D1 to D4 | "Failures, D2" |
 
 The runs named are design runs (`tools/dev-sim`, `benches/loop.py`) at the corner given, unless an
 entry names CI's run; "Runs, run N" is that run's entry in the record of runs.
@@ -1111,6 +1111,19 @@ cell extracted and the other as its schematic).
   2.82 to 2.94 GHz over four channel orders; ck over qb put 0.67 fF between d3 and qb (2.82 GHz). Kept: the
   tracks qb, ck, g3, d3 from the top, 0.14 um wide (2.94 GHz, 0.46 fF ck to d3).
 
+- W6. div23, Magic met1.2 and met2.2 at the first channel track: a track via 0.11 um above an NMOS contact
+  via of the same net left a notch between the two pads. Fix: the NMOS contact vias at y = 0.31, the first
+  track at 0.8 um, the PMOS row raised to keep the top track 0.14 um clear of its contact vias.
+- W7. div23, Magic nwell.2a: the bare PMOS cells' own n-wells stuck out below the shared well with gaps
+  under 1.27 um. Fix: the shared well reaches 0.6 um below the PMOS row.
+- W8. div23, the wiring's cost at ss: 3.70 GHz with no wiring, 2.74 GHz drawn with div2 as its schematic
+  (the helper's design runs). A scratch deck at ss, 2.76 GHz, found a stray fdiv edge at M = 9: in the first
+  cell, mi (the second cell's mo) fell late in fi's low half, gb was left at 0.9 V when fi rose through its
+  three PMOS in series, db fell slowly and bn sagged to 0.55 V, which showed on mo (fdiv). The loop fo, fi,
+  db, bn, mo, gb limits the cell. Kept as drawn (v2): its rows are met at every corner. A later version
+  (series devices as fingers of one diffusion, 17.6 x 9.28 um, 42.6 fF of wiring, 2.74 GHz at sf with div2
+  as its schematic against v2's 2.58) came after this issue's runs had been made on v2 and is not adopted
+  (Failures, D4; the divider note, open points).
 
 ## Divider's sign-off bench and noise (benches/div_fmax.sp, benches/div_noise.py)
 
@@ -1128,3 +1141,10 @@ cell extracted and the other as its schematic).
   before ck's edge (their sources, off devices, are small: they add 1.3% to the white figure at tt).
 - D3. `make div-noise` merged before the corners had run. Cause: `jobs -p` lists nothing in make's
   non-interactive shell, so nothing was waited for. Fix: each corner's process id kept and waited for.
+- D4. Runs that read a cell nobody had committed: the helper drawing div23 went on improving it after
+  commit ad56f53 and rebuilt build/gds/div23.gds in the shared checkout, so four runs read its later cell:
+  the divider bench with two and with six divided periods after the first edge (2.62 GHz at sf, 3.34 GHz
+  at tt with two), the bench alone at tt (3.34 GHz), and run 72's cosim bench. Cause: one checkout shared
+  with a helper still at work. Fix: the script restored from the commit (the helper's later version kept
+  aside, not used), and those runs repeated in a clean worktree of ad56f53: 2.54 GHz at sf with two, three
+  and six periods, 3.26 GHz at tt with three, the cosim rows unchanged (run 74).

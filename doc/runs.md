@@ -1884,3 +1884,146 @@ cell's 16 new devices in the loop, model and gain benches were not timed alone a
   budget by 14.5. The cosim bench's 10.2 minutes are the cold start's deck (303 s: refbuf, pfd, cp, lpf,
   bias, vtoi and 23 kit buffers for about 11.7 us, 2900 points a microsecond before the close and 9400
   after it), the ring at 3 points in each of 16 bands (156 s) and the pin check (92 s).
+
+## 70. The drawn divider's sign-off, and the divider before and after its extraction (issue 26)
+
+`signoff run -j 5 signoff/divider.toml` on the tree of commit ad56f53 (the scripts as committed there; the
+run itself came before the scripts' shared start and end moved into layout/draw.tcl, which left the three
+GDS equal layer by layer): **SIGNOFF PASS**, lock, DRC (the kit's KLayout deck and Magic's full rules) 0 on
+both cells, LVS matched, extraction 30.07 fF of wiring in div2 and 49.88 fF in div23, areas 165.66 and
+196.38 um2, the layout fault div2_via_missing caught (LVS); 3.6 min wall, 9.7 CPU min (user 584 s, system
+5 s) with the five corners at once.
+
+| row | limit GHz | extraction (this run) | schematic with its wire loads (before) | transients |
+|---|---|---|---|---|
+| divider_fmax_tt | 2.2 | **3.26** | 3.90 | 37 |
+| divider_fmax_ss | 1.65 | **2.58** | 3.18 | 18 |
+| divider_fmax_ff | 2.95 | **3.90** | 4.62 | 23 |
+| divider_fmax_sf | 2.1 | **2.54** | 3.06 | 17 |
+| divider_fmax_fs | 2.1 | **3.50** | 4.38 | 15 |
+
+- Before: `signoff sim signoff/divider.toml div --corner C --schematic` at each corner on a checkout of
+  b2c8ea3 (the cells with their floorplan wire loads) with this issue's bench and configuration copied in.
+  The first ff run there read 4.5 GHz: the loop's stop at 5 GHz (Failures, D1); rerun with the stop at 8 GHz.
+- `tools/dev-sim C benches/div_dev.sp` with DEV_CELLDIR at the cells before (b2c8ea3's div2 and div23) and
+  at this run's extracted netlists (build/div-before, build/div-after; 5 to 8 CPU min a corner): the
+  table of the divider note's section "The extraction against the schematic". At tt: delay ck to fdiv 286
+  to 373 ps, power 262 to 345 uW, first edge after the release (1.1 GHz, M = 10) 18.637 to 18.697 ck
+  periods, ck's input 5.9 to 9.7 fF; fmax 16 to 20% lower, delay 29 to 33% and power 29 to 34% higher at
+  the five corners.
+- The two helpers' runs while drawing (one cell extracted, the other its schematic, `signoff sim` of a
+  private copy of the configuration): div2 alone extracted 3.58 (tt), 2.94 (ss), 4.22 (ff), 2.74 (sf), 4.02
+  GHz (fs); div23 alone extracted 2.74 GHz at ss.
+
+## 71. The divider's own noise on its extraction (`make div-noise`, issue 26)
+
+`make div-noise` on the working tree that became commit ad56f53 (the measurement as committed; its merge
+step, which now also keeps the netlists' keys, run by hand with the command the Makefile gives), the five
+corners at once: 12.6 min wall, 60.5 CPU min; model/divider_noise.json written from it (generated).
+
+| corner | ck to fdiv ps | white fs rms an edge | flicker k s^2 | qb, q, bn, mo fs |
+|---|---|---|---|---|
+| tt | 380 | 191 | 2.97e-28 | 97, 87, 113, 82 |
+| ss | 506 | 290 | 7.11e-28 | 168, 114, 182, 99 |
+| ff | 292 | 180 | 1.45e-28 | 61, 106, 76, 109 |
+| sf | 423 | 209 | 3.47e-28 | 95, 108, 114, 100 |
+| fs | 378 | 214 | 3.28e-28 | 114, 94, 127, 87 |
+
+- An earlier run of the same bench with the kicks' breakpoint window 450 ps before fdiv's edge failed at ss
+  (the ck edge found was the next one: the path there takes 506 ps) and read the four other corners within
+  1.3% of this table (tt 192.8 fs); the window now starts 0.75 ck period before the edge, and a ck edge not
+  before fdiv's within it fails the bench.
+- The schematic (no wire loads) at tt, first runs of the bench (build/div-noise-test): 160 fs, then 162 fs
+  with the five held-phase kicks; the extraction adds 18% (191 fs).
+- The model at tt (`signoff sim signoff/pll.toml model --corner tt`, pools on): jitter_divider_ps 0.079 at
+  M = 9, 10 and 11 against the total 6.49, 6.26, 6.11 ps; the budget's 1.5 ps.
+
+## 72. The PLL's benches that hold the divider, on its extraction (issue 26)
+
+`signoff sim -j 3 signoff/pll.toml BENCH` for model, standby, duty, gain and cosim, at every corner and
+point of their rows, on the tree of commit ad56f53 (div2 and div23 through their layout keys; CI's job
+counts for the model's pools, MODEL_BLOCK_JOBS=1 MODEL_RING_JOBS=1), beside `make loop-sweep` (run 73).
+Against CI's run of b2c8ea3 (the previous issue's last CI, on a clean clone; not in this record, its figures read from its folder):
+
+| bench, rows | before (schematic with wire loads) | after (extraction) | CPU, this run |
+|---|---|---|---|
+| model: cold_start, us (worst over M) | ss 12.38, sf 12.14, fs 11.46, tt 11.38, ff 11.38 | ss 12.36, sf 12.14, fs 11.46, tt 11.38, ff 11.38 | 1146 s, six points |
+| model: relock, us (worst) | ff 1.90, the others 1.58 | ff 1.88, the others 1.58 | |
+| model: warm_start (stretch), us | 2.82 to 4.44 | 2.82 to 4.42 | |
+| model: jitter, ps (tt; ss) | 6.114 to 6.500; 5.914 to 6.510 | 6.109 to 6.493; 5.922 to 6.511 | |
+| model: first edge at M = 10, ck periods (tt) | 18.298 to 20.179 | 18.383 to 20.266 | |
+| standby: every row | tt 8.2679 uA, ff 125 C 30.277 uA, ... | equal to the last digit but standby_clk_out at sf (1.6e-10 to 2.1e-6 V) | 213 s, seven points |
+| duty (30 samples, 0.9 and 1.1 GHz) | 47.717 to 52.166% | 47.790 to 52.107% | 750 s, 186 runs |
+| gain: loop_bw, MHz | 1.960 to 2.349 | 1.960 to 2.352 | 508 s, six points |
+| gain: peaking, dB; pump_match, % | 0.971 to 1.567; 1.405 to 2.530 | 0.968 to 1.567; 1.405 to 2.530 | |
+| cosim: pins_rtl, force_level_rtl, cold_start_rtl | 0, 4.059 mV, 10.721 us | 0, 4.059 mV, 10.721 us | 752 s (rerun: below) |
+
+- The jitter now holds the divider's source (0.079 ps at tt, 0.118 to 0.119 ps at ss); without it the rows
+  moved by under 0.01 ps. The first edge after a release comes 0.07 to 0.11 ck period later at every
+  corner (the divider note); the cold start and relock move by at most 0.02 us.
+- The duty bench's run exits 1 on phase_b and duty_b, not built (signoff/pending); its duty rows are met.
+- cosim's cold start runs the ring and divider as a twin fitted to them (its first edge from the
+  extraction's spread); its figures did not move at the printed digits. This run's cosim read a later div23
+  that a helper had built in the checkout after the commit (Failures, D4); rerun in a clean worktree of
+  ad56f53 (`signoff sim signoff/pll.toml cosim`, 752 s of CPU): the same three figures.
+
+## 73. The loop sweep on commit ad56f53 (`make loop-sweep`)
+
+<!-- generated by tools/loop-sweep-table.py -->
+`make loop-sweep` on commit ad56f53, 2026-12-23: the whole transistor run at every point (MISTY_LOOP_FORM=whole), `signoff sim` on the drawn ring's extraction, 3034 s of wall time in all; 15 runs found in build/loop-sweep.
+
+| point | band | code | ppm | ps | mean ps | spur dBc | mW | phase step % | freq step % | arm us | late | ring step % | deck s | run s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt M = 10 | 7 | 25 | 31.4 | 13.0 | -6.2 | -66.7 | 5.77 | 3.6 | 7.7 | 1.364 | 0 | -0.100 | 824 | 842 |
+| tt M = 11 | 5 | 26 | 13.9 | 17.6 | -12.0 | -73.0 | 5.90 | 4.4 | 12.0 | 1.304 | 0 | -0.113 | 942 | 964 |
+| tt M = 9 | 9 | 24 | 49.2 | 22.1 | 7.0 | -62.4 | 5.55 | 4.6 | 8.7 | 1.424 | 0 | -0.122 | 778 | 796 |
+| ss M = 10 | 2 | 32 | 42.9 | 37.6 | 25.5 | -64.9 | 4.57 | 5.1 | 9.2 | 1.404 | 0 | -0.112 | 800 | 818 |
+| ss M = 11 | 1 | 35 | 32.2 | 16.2 | 6.3 | -67.1 | 4.79 | 6.2 | 6.1 | 1.364 | 0 | -0.115 | 857 | 877 |
+| ss M = 9 | 4 | 31 | 44.9 | 26.3 | 12.0 | -66.3 | 4.52 | 5.6 | 9.1 | 1.404 | 0 | -0.114 | 717 | 734 |
+| ff M = 10 | 15 | 21 | 32.5 | 9.3 | -1.5 | -65.8 | 7.45 | 5.0 | 13.8 | 1.424 | 0 | -0.120 | 968 | 986 |
+| ff M = 11 | 12 | 22 | 25.6 | 13.0 | -5.2 | -68.4 | 7.59 | 5.1 | 11.7 | 1.384 | 0 | -0.111 | 1016 | 1037 |
+| ff M = 9 | 15 | 19 | 69.1 | 60.7 | 37.6 | -66.0 | 6.75 | 3.5 | 17.2 | 1.884 | 0 | -0.121 | 874 | 892 |
+| sf M = 10 | 4 | 24 | 20.8 | 14.3 | -9.2 | -67.9 | 4.30 | 3.9 | 5.8 | 1.304 | 0 | -0.123 | 1109 | 1126 |
+| sf M = 11 | 3 | 25 | 23.9 | 8.7 | -1.1 | -64.7 | 4.45 | 4.3 | 6.9 | 1.404 | 0 | -0.136 | 1272 | 1289 |
+| sf M = 9 | 5 | 22 | 20.8 | 8.3 | 1.5 | -63.3 | 4.06 | 4.8 | 7.8 | 1.384 | 0 | -0.102 | 760 | 778 |
+| fs M = 10 | 10 | 33 | 38.7 | 21.7 | -12.2 | -65.6 | 7.51 | 5.5 | 8.6 | 1.424 | 0 | -0.119 | 1064 | 1085 |
+| fs M = 11 | 7 | 34 | 43.2 | 16.6 | -6.0 | -63.5 | 7.64 | 7.4 | 8.7 | 1.444 | 0 | -0.094 | 1123 | 1148 |
+| fs M = 9 | 13 | 33 | 47.3 | 16.3 | -5.1 | -64.3 | 7.30 | 4.3 | 12.1 | 1.664 | 0 | -0.120 | 902 | 925 |
+<!-- end of the generated table -->
+
+- The sweep ran in a clone of commit ad56f53, five runs at once (3038 s wall, 14908 s user, 49 s system
+  for the make), beside the design runs of run 72; its generator's line says the drawn ring, which it then
+  named alone: the benches simulated the drawn divider's extraction too (div2's and div23's layout keys).
+- Every loop row is met at all 15 points: lock_ppm 13.9 to 69.1 (at most 100), lock_ps 8.3 to 60.7 (100),
+  ref_spur -73.0 to -62.4 dBc (-32), power 4.06 to 7.64 mW (14), model_phase_step 3.5 to 7.4% and
+  model_freq_step 5.8 to 17.2% (20).
+- Against run 63 (the sweep on 3820ff4, before the divider was drawn), at tt, M = 10: 47.1 to 31.4 ppm,
+  28.2 to 13.0 ps, 5.67 to 5.77 mW (the divider's own power rose 0.08 mW at tt: run 70); power 0.07 to
+  0.11 mW higher at every point. The band and code are the same at every point in both sweeps. The
+  whole runs' decks took 26 to 72% longer (824 against 640 s at tt, M = 10), with eight runs at once here
+  against five there: not a figure of the extraction's cost alone (run 74).
+
+## 74. Each bench's CPU with the drawn divider, and the sum against CI's budget (issue 26)
+
+Run 69's table (183.2 CPU minutes alone) with this issue's changes. The divider bench alone at tt, on a
+clean worktree of commit ad56f53 with only the last three runs of run 73 and a cosim run beside it: 229 s
+of CPU (37 transients: tt is its dearest corner, sf 123 s with 17), fmax 3.26 and 2.54 GHz as in run 70;
+at sf the same bench with two and with six divided periods after the first edge also reads 2.54 GHz. The other figures are this issue's design runs
+(run 72: three at once beside the five of run 73, so each ran slower than alone), set against run 59's
+figures alone for the same benches; the loop bench's two-run points were not timed again.
+
+| bench | CPU now (conditions) | CPU before, alone (run 59) | change in CI (min) |
+|---|---|---|---|
+| the divider's sign-off: DRC, LVS, extraction, divider_fmax at five corners, its via fault (new) | 584 s user, 5 s system in run 70 (five corners at once) | none | +9.8 |
+| model, six points | 1146 s (run 72) | 5 x 232.9 + 150.5 s | -2.8 |
+| gain, six points (and ten fault runs) | 508 s, 85 s a point (run 72) | 74.0 s a point | +2.9 |
+| duty, 186 runs | 750 s (run 72) | 678 s | +1.2 |
+| standby, seven points | 213 s (run 72) | 7 x 28.7 s | +0.2 |
+| cosim | 752 s (the rerun of run 72, beside the divider bench's runs) | 613 s (run 66) | +2.3 |
+| loop, whole run tt M = 10 | 870 s of ngspice (run 73, eight at once) | 831.9 s | not comparable |
+| sum of the changes measured | | | +13.6, so 196.8 against the 200 |
+
+- The divider's sign-off runs beside the PLL's in CI (`-j 1`), so it adds CPU but little wall time.
+- The loop bench's fifteen points (78.1 CPU minutes in run 59's table) now carry the divider's extraction
+  in the whole deck (the whole run at tt, M = 10, and the ten-cycle runs at the other fourteen): their cost
+  was not measured alone; CI's `ci cpu time` gives the sum.

@@ -393,14 +393,31 @@ edge comes one ck period later, as before: the section above.)
 - div_dev's own fmax (ideal 50 ps edges on ck) reads above the sign-off bench's: the ring's buffer's edges
   and the ck load of the bench cost the difference.
 
+### Open points of the drawn cells
+
+- div23's limiting loop (Failures, W8): mi through gb's three series PMOS must settle within fi's low half;
+  a wider XMPB1 (the mi device, 1 um) or a more compact drawing would raise fmax. A second drawing of div23
+  (series devices as fingers of one diffusion, 163.9 um2 against 196.4, 42.6 fF of wiring against 49.9)
+  read 3.54, 2.86, 4.30, 2.74 and 4.18 GHz at tt, ss, ff, sf and fs in the helper's design runs (div2 as its
+  schematic) against v2's 3.34, 2.74, 4.10, 2.58 and 3.82. It came after the loop sweep, the noise and the
+  design runs had been made on the committed cell, so it is not adopted here.
+- div2's rings of different heights stand 0.45 um apart; rings stretched to one height would save about 8%
+  of its width (an estimate from the geometry, not drawn).
+- The level above (top/divider.spice) keeps its estimated routes between the cells (10 fF a net): the
+  divider as a whole is not placed.
+
 ### First edge after the release (Design review, E2) on the extraction
 
 The model bench's `divider_release` runs on the netlist of the run (now the extraction) at each corner and
-M, and the model takes the spread it measures: FIRST_EDGE_TEXT
+M, and the model takes the spread it measures: at M = 10 (ck at 1 GHz) the first
+edge now comes 18.383 to 20.266 ck periods after the release at tt (18.298 to 20.179 before), 18.500 to
+20.385 at ss (18.392 to 20.275), 18.300 to 20.182 at ff, 18.551 to 20.430 at sf and 18.380 to 20.263 at fs:
+0.07 to 0.11 ck period later, the span (1.88 ck periods) unchanged (`signoff sim signoff/pll.toml model`,
+Runs, run 72, against CI's run of b2c8ea3, the previous issue's last). cold_start, relock and warm_start move by at most 0.02 us (run 72).
 
 ### The divider's own noise (`make div-noise`, `benches/div_noise.py`)
 
-Measured once from the extracted cells at the five corners (Runs, run 70): the ISF of fdiv's rising edge
+Measured once from the extracted cells at the five corners (Runs, run 71): the ISF of fdiv's rising edge
 from charge kicks on the path's four nodes (the prescaler's qb and q, the first 2/3 cell's bn and mo) and
 .noise at the cycle's bias points of the devices on each node (the bench's page). The model adds it as a
 source at the PFD, as refbuf's: white edge-to-edge jitter sigma plus flicker k / f, low-pass filtered by
@@ -421,7 +438,8 @@ the loop with N^2 (`model/divider_noise.json`, generated; the model note, divide
 - The two 2/3 cells after the first and the counting stages are not on the edge's path: their noise only
   moves when the first cell's mo is enabled, never its edge's time.
 
-In the loop the divider adds JITTER_TEXT against its 1.5 ps budget (the datasheet's jitter budget).
+In the loop the divider adds 0.079 ps at tt and 0.118 to 0.119 ps at ss (the model bench, run 72; the
+jitter rows are judged at tt and ss) against its 1.5 ps budget (the datasheet's jitter budget).
 
 Design failures of this block: Failures, divider 1 to 11; the drawn cells' Failures, W1 to W8, and the
-divider bench's and noise's Failures, D1 to D3.
+divider bench's and noise's Failures, D1 to D4.
