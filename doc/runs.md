@@ -2027,3 +2027,17 @@ figures alone for the same benches; the loop bench's two-run points were not tim
 - The loop bench's fifteen points (78.1 CPU minutes in run 59's table) now carry the divider's extraction
   in the whole deck (the whole run at tt, M = 10, and the ten-cycle runs at the other fourteen): their cost
   was not measured alone; CI's `ci cpu time` gives the sum.
+
+## 75. CI on a clean clone of commit 11f35f5 (issue 26)
+
+`bash .ci/run` with an empty HOME on a clean clone of 11f35f5: exit 0, **ci wall time 2675 s** (44.6 min),
+**ci cpu time 15423 s** (257 CPU minutes: user 15193 s, system 229 s). pll SIGNOFF OPEN, spec 40 of 42
+(open: phase_b and duty_b, not built, on signoff/pending), faults 8 of 8 caught; vco SIGNOFF PASS; divider
+SIGNOFF PASS (divider_fmax as run 70, its via fault caught). The datasheet (doc/datasheet.md, its plots)
+and the README's results table are generated from this run.
+
+- Over the budget of 200 CPU minutes by 57 (signoff/pending: ci-cpu-budget). Each bench ran longer than in
+  the previous issue's CI, the unchanged ones too: osc 2.3 to 2.7 min a run (1.4 to 1.5 before), gain 1.7
+  to 2.7 (1.0 to 1.6), model 3.9 to 6.4 (2.2 to 3.6), loop 5.6 to 19.1 (3.8 to 11.5), cosim 12.0 (8.7), the
+  faults 44.3 min from the start against 29.9. The divider's own share was estimated at 13.6 minutes (run
+  74); the rest of the rise is not explained by this issue's change and was not measured again.
