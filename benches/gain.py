@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""The gain bench: the model's frequency domain alone, its rows (bandwidth, peaking, pump match) for M = 9, 10, 11."""
+"""The gain bench: the model's frequency domain alone, its rows (bandwidth, peaking, pump match) for M = 9, 10, 11;
+the loop's gain is the pfd and pump's small-signal gain measured at each M's code and lock point."""
 import argparse
 import os
 import sys
@@ -16,8 +17,13 @@ from blocks import deck_head  # noqa: E402
 from model import sequencer  # noqa: E402
 
 
+# the charge curve's points for the slope: the model bench's within +-50 ps
+SS_PHASES_PS = tuple(p for p in model_bench.PHASES_PS if abs(p) <= 50)
+
+
 def measure(header, netlist, run_dir, vdd, mdivs=model_bench.MDIVS):
-    """The ring where the rule looks and Kv there, then the pump over the window and the filter at once."""
+    """The ring where the rule looks and Kv there, then the pump over the window, the filter and the pfd + cp charge
+    near zero phase error at once."""
     head = deck_head("misty-lock gain bench", header, netlist)
     pkg = sequencer.read_pkg()
     ns = [2 * m for m in mdivs]
@@ -29,10 +35,12 @@ def measure(header, netlist, run_dir, vdd, mdivs=model_bench.MDIVS):
     codes = sorted({sequencer.code_of(pkg, n, cals[n]["d"]) for n in ns})
     v_win = model_bench.window(vdd)
     tasks = model_bench.gain_tasks(run_dir, head, header, Path(netlist).read_text(), vdd, codes, v_win)
+    # the pfd and pump's small-signal gain at each M's code and lock point
+    tasks.update(model_bench.charge_tasks(run_dir, head, vdd, pkg, cals, lock, ns, SS_PHASES_PS))
     got = model_bench.run_at_once(tasks, wall)
     return dict(pkg=pkg, cals=cals, cache=cache, rounds=rounds, lock=lock, codes=codes, v_win=v_win,
-                pw=got["pump"], fv=got["filter"], temp_c=noise_bench.header_temp(Path(header).read_text()),
-                wall=wall)
+                pw=got["pump"], fv=got["filter"], sweep={n: got[f"charge_{n}"] for n in ns},
+                temp_c=noise_bench.header_temp(Path(header).read_text()), wall=wall)
 
 
 def main():

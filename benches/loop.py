@@ -41,6 +41,11 @@ K_START = 4           # phase comparison: from this divided edge after release
 TEN_CYC = 10
 TEN_PHASE = 100e-12   # fdiv starts 100 ps late
 TEN_MIN_PS = 5.0      # errors nearer the static phase are not judged for sign
+# closed-loop transfer on the whole transistor deck, started in lock
+XF_TONES = (2.5e6, 3.5e6, 5e6)   # reference phase tones around the specification's 3.5 MHz bandwidth limit
+XF_AMP = 10e-12       # each tone's amplitude (s): 30 ps at most in all, where the charge curve is a line
+XF_SETTLE = 0.4e-6    # from the first comparison: the start's transient left to a slow trend
+XF_WIN = 1.0e-6       # fitted window: 2.5, 3.5 and 5 periods of the tones
 # twin
 TWIN_STEP = 0.2e-9    # largest step of the settling run
 TWIN_GRID = 50e-12    # step near each reference edge: pump charge resolved
@@ -297,7 +302,7 @@ def whole_deck(a, header, netlist, run_dir, vdd, band, code, v_lock):
     deck = loop_deck(vdd, a.mdiv, band, code, [v_lock] * 3, op, rises, T_SIM, T_REL, T_REL, "pll")
     ngspice(run_dir, "loop", deck_head("misty-lock loop, whole", header, netlist, ("divider", "pll")) + deck,
             raw=True)
-    return dict(n_op=len(op), band=band, code=code, v_lock=v_lock, wall=time.time() - t)
+    return dict(n_op=len(op), op=op, band=band, code=code, v_lock=v_lock, wall=time.time() - t)
 
 
 def start_whole(a, header, netlist, run_dir, vdd, n, started):
@@ -345,25 +350,30 @@ def run_settling(a, header, netlist, run_dir, vdd, p, step, spread):
     return data, cmp, op, t_first
 
 
-def run_ten(a, header, netlist, run_dir, vdd, p, op, x0):
-    """Ten reference cycles of the whole transistor deck started in lock."""
-    n = p.n
-    head = deck_head("misty-lock loop, ten cycles", header, netlist, ("divider", "pll"))
+def first_edge(a, head, run_dir, vdd, p, op, x0, what):
+    """A short run of the whole deck started in lock with the pfd held: the first divided edge after the release
+    and refbuf's delay (ref's edge after the source's), so that a run can place its reference against fdiv."""
     t_pre = T_REL + 1.3 / FREF
     rises_pre = T_REF0 + np.arange(0, 3) / FREF
     pre = loop_deck(vdd, a.mdiv, p.band, p.code, x0, op, rises_pre, t_pre, T_REL, 1.0, "pll")
-    ngspice(run_dir / "pre", "ten_pre", head + pre, raw=True)
-    dpre = edges.read_raw(run_dir / "pre" / "ten_pre.raw")
+    ngspice(run_dir / "pre", f"{what}_pre", head + pre, raw=True)
+    dpre = edges.read_raw(run_dir / "pre" / f"{what}_pre.raw")
     tf = edges.rising(dpre["time"], edges.get(dpre, "fdiv"), vdd / 2)
     tf = tf[tf > T_REL]
     tr = edges.rising(dpre["time"], edges.get(dpre, "ref"), vdd / 2)
     if len(tf) == 0 or len(tr) < 2:
-        raise SimulationFailed("ten cycles: no divided or reference edge after the release in the first run")
-    # refbuf's delay: its output's edge after the source's (ref is what the pfd compares)
-    d_ref = float(tr[1] - rises_pre[1])
-    t_ref1 = float(tf[0]) - TEN_PHASE - d_ref
+        raise SimulationFailed(f"{what}: no divided or reference edge after the release in the first run")
+    return float(tf[0]), float(tr[1] - rises_pre[1])
+
+
+def run_ten(a, header, netlist, run_dir, vdd, p, op, x0):
+    """Ten reference cycles of the whole transistor deck started in lock."""
+    n = p.n
+    head = deck_head("misty-lock loop, ten cycles", header, netlist, ("divider", "pll"))
+    t_f1, d_ref = first_edge(a, head, run_dir, vdd, p, op, x0, "ten")
+    t_ref1 = t_f1 - TEN_PHASE - d_ref
     rises = t_ref1 + np.arange(0, TEN_CYC + 2) / FREF
-    t_end = float(tf[0]) + TEN_CYC / FREF + 3e-9
+    t_end = t_f1 + TEN_CYC / FREF + 3e-9
     deck = loop_deck(vdd, a.mdiv, p.band, p.code, x0, op, rises, t_end, T_REL, t_ref1 - 0.5 / FREF, "pll",
                      saves=("v(xpll.ck)",))
     ngspice(run_dir, "ten", head + deck, raw=True)
@@ -404,6 +414,74 @@ def ten_figures(data, vdd, n, caps, t_ref1, d_ref):
     ok = (len(counts) >= TEN_CYC and fig["tencyc_count_min"] == n and fig["tencyc_count_max"] == n
           and g > 0 and len(right) == len(judged) and len(judged) > 0 and abs(dev[-1]) < abs(dev[0]))
     return fig, ok
+
+
+def xfer_phase(t):
+    """The reference's phase modulation at t (s of time shift): the tones from t = 0."""
+    t = np.asarray(t, dtype=float)
+    return sum(XF_AMP * np.sin(2 * np.pi * f * t) for f in XF_TONES)
+
+
+def run_transfer(a, header, netlist, run_dir, vdd, p, op, x0):
+    """The closed-loop transfer of the whole transistor deck in lock: the reference's phase carries the tones,
+    and fdiv's phase against it at each tone is |H|; started in lock from the whole run's filter state."""
+    head = deck_head("misty-lock loop, closed-loop transfer", header, netlist, ("divider", "pll"))
+    t_f1, d_ref = first_edge(a, head, run_dir, vdd, p, op, x0, "xfer")
+    t_ref1 = t_f1 - d_ref
+    t_end = t_ref1 + XF_SETTLE + XF_WIN + 2 / FREF
+    k = np.arange(0, int(np.ceil((t_end - t_ref1) * FREF)) + 1)
+    t_nom = t_ref1 + k / FREF
+    rises = t_nom + xfer_phase(t_nom - t_ref1)
+    deck = loop_deck(vdd, a.mdiv, p.band, p.code, x0, op, rises, t_end, T_REL, t_ref1 - 0.5 / FREF, "pll")
+    ngspice(run_dir, "xfer", head + deck, raw=True)
+    return xfer_figures(edges.read_raw(run_dir / "xfer.raw"), vdd, p, t_ref1 + d_ref)
+
+
+def tone_fit(t, x):
+    """Complex amplitude of x(t) at each tone: least squares with a quadratic trend beside the tones."""
+    tc = (t - t.mean()) / (t.max() - t.min())
+    cols = [np.ones_like(t), tc, tc ** 2]
+    for f in XF_TONES:
+        cols += [np.cos(2 * np.pi * f * t), np.sin(2 * np.pi * f * t)]
+    c, *_ = np.linalg.lstsq(np.column_stack(cols), x, rcond=None)
+    return np.array([c[3 + 2 * i] - 1j * c[4 + 2 * i] for i in range(len(XF_TONES))])
+
+
+def xfer_figures(data, vdd, p, t_first):
+    """|H| at each tone from the pfd's own ref and fdiv edges, and the linear loop fitted to it: the loop gain
+    (Icp Kv) that gives the run's |H|, as a share of the gain bench's (the pfd and pump's small-signal gain), and
+    that loop's bandwidth and peaking."""
+    from scipy.optimize import minimize_scalar
+    from model import freq
+    t = data["time"]
+    tr = edges.rising(t, edges.get(data, "ref"), vdd / 2)
+    td = edges.rising(t, edges.get(data, "fdiv"), vdd / 2)
+    t0 = t_first + XF_SETTLE
+    tr = tr[(tr >= t0 - 0.5 / FREF) & (tr < t0 + XF_WIN - 0.5 / FREF)]
+    if len(tr) < XF_WIN * FREF - 1:
+        raise SimulationFailed(f"transfer: {len(tr)} reference edges in the fitted window")
+    # each reference edge with its divided edge (the nearest)
+    td = np.array([td[np.argmin(np.abs(td - x))] for x in tr])
+    if np.max(np.abs(td - tr)) > 0.25 / FREF:
+        raise SimulationFailed("transfer: a divided edge more than a quarter period from its reference edge")
+    k = np.round((tr - tr[0]) * FREF)
+    tn = tr[0] + k / FREF
+    h = tone_fit(tn, td - tn) / tone_fit(tn, tr - tn)
+    h_db = 20 * np.log10(np.abs(h))
+    fvals = dict(r2=p.r2, r3=p.r3, c1=p.c1, c2=p.c2, c3=p.c3)
+    f = np.array(XF_TONES)
+
+    def misfit(lg):
+        g = np.abs(freq.closed_loop_h(f, 10 ** lg * p.q_gain, p.kv, p.n, **fvals))
+        return float(np.sum((20 * np.log10(g) - h_db) ** 2))
+    res = minimize_scalar(misfit, bounds=(-1.0, 1.0), method="bounded", options={"xatol": 1e-6})
+    scale = 10 ** res.x
+    cl = freq.closed_loop(scale * p.q_gain, p.kv, p.n, **fvals)
+    out = {f"xfer_h_db_{fx / 1e6:g}mhz".replace(".", "p"): v for fx, v in zip(XF_TONES, h_db)}
+    out.update(xfer_gain_over_ss=scale, xfer_gain_over_icp=scale * p.q_gain / p.icp,
+               xfer_fit_rms_db=float(np.sqrt(res.fun / len(f))), xfer_bw_mhz=cl["bw_hz"] / 1e6,
+               xfer_peaking_db=cl["peaking_db"], xfer_edges=len(tr))
+    return out
 
 
 def main_loop(argv):
@@ -450,6 +528,13 @@ def main_loop(argv):
             wall["whole"] = deck["wall"]
             data, cmp = whole_figures(run_dir, vdd, p, step, deck)
             n_op = deck["n_op"]
+            # the closed-loop transfer, started from this run's lock
+            tdw, _, _ = edges.per_cycle(data, vdd, n, FREF)
+            kx = np.nonzero(tdw < T_STEP)[0][-1]
+            t = time.time()
+            xfer = run_transfer(a, header, netlist, run_dir / "xfer", vdd, p, deck["op"],
+                                filter_at(data, tdw[kx] - 0.5 / FREF))
+            wall["xfer"] = time.time() - t
         else:
             spread = blocks.divider_release(run_dir / "divider", head_div(header, netlist), vdd, mdiv,
                                             f_target)
@@ -502,6 +587,7 @@ def main_loop(argv):
     print(f"icp_dn_ua = {p.i_dn*1e6:.3f}")
     print(f"icp_hold_leak_na = {p.i_leak*1e9:.4f}")
     print(f"loop_gain_a_hz_per_v = {p.icp * p.kv / n:.1f}")
+    print(f"pfdcp_gain_ua = {p.q_gain * 1e6:.3f}")
     for name, val in sorted(meas["fv"].items()):
         unit, scale = ("kohm", 1e-3) if name.upper().lstrip("X").startswith("R") else ("pf", 1e12)
         print(f"lpf_{name.lower()}_{unit} = {val*scale:.4f}")
@@ -527,6 +613,13 @@ def main_loop(argv):
             v = 1e6 if k == "lock_error_ppm" else 1e4
         print(f"# {k}: {src} run")
         print(f"{k} = {v:.6g}")
+    if form == "whole":
+        print(f"# closed-loop transfer: the whole transistor deck started in lock, the reference's phase carrying "
+              f"{', '.join(f'{fx / 1e6:g}' for fx in XF_TONES)} MHz tones of {XF_AMP * 1e12:g} ps, fdiv's phase "
+              f"against ref's at the pfd over {XF_WIN * 1e6:g} us after {XF_SETTLE * 1e6:g} us; the linear loop "
+              f"(the gain bench's, with its loop gain scaled) fitted to |H|")
+        for k, v in xfer.items():
+            print(f"{k} = {v:.6g}")
     if "vctrl_window_v" in fig:
         print(f"vctrl_window_minus_pred_mv = {(fig['vctrl_window_v'] - p.v_lock) * 1e3:.2f}")
     for k, v in cmp.items():

@@ -159,6 +159,23 @@ def gain_tasks(run_dir, head, header, netlist_text, vdd, codes, v_win):
     }
 
 
+def charge_tasks(run_dir, head, vdd, pkg, cals, lock, ns, phases_ps):
+    """The pfd + cp charge per comparison against the phase error at each N's code and lock point: the curve
+    the time-domain model integrates and the small-signal gain (its slope within +-50 ps) of the frequency
+    domain."""
+    return {f"charge_{n}": (lambda n=n: pfdcp.charge_sweep(
+        run_dir / f"charge_{n}", head, vdd, sequencer.code_of(pkg, n, cals[n]["d"]), lock[n]["v_lock"],
+        [p * 1e-12 for p in phases_ps])) for n in ns}
+
+
+def small_signal_gain(sweep):
+    """The pfd + cp gain at the lock point (A, = C/s): the charge curve's slope within +-50 ps."""
+    gain = pfdcp.figures(sweep)["gain_c_per_s"]
+    if gain is None or not gain > 0:
+        raise blocks.SimulationFailed("charge curve: no positive slope within +-50 ps of zero phase error")
+    return gain
+
+
 def measure(corner, header, netlist, run_dir, vdd, mdivs=MDIVS, with_noise=True, with_guard=True,
             with_release=True, after_ring=None):
     """Every block measurement of the bench for the given M: what the model takes."""
@@ -179,9 +196,8 @@ def measure(corner, header, netlist, run_dir, vdd, mdivs=MDIVS, with_noise=True,
     code_ref = sequencer.code_of(pkg, n_ref, cals[n_ref]["d"])
     v_ref = lock[n_ref]["v_lock"]
     tasks = gain_tasks(run_dir, head, header, netlist_text, vdd, codes, v_win)
-    # pfd + cp charge curve
-    tasks["charge"] = lambda: pfdcp.charge_sweep(run_dir / "charge", head, vdd, code_ref, v_ref,
-                                                 [p * 1e-12 for p in PHASES_PS])
+    # pfd + cp charge curve at each M's code and lock point
+    tasks.update(charge_tasks(run_dir, head, vdd, pkg, cals, lock, ns, PHASES_PS))
     if with_guard:
         # late guard's stop
         tasks["guard"] = lambda: leak.guard_stop(run_dir / "guard", head, vdd, v_ref, code_ref)
@@ -210,7 +226,7 @@ def measure(corner, header, netlist, run_dir, vdd, mdivs=MDIVS, with_noise=True,
     got = run_at_once(tasks, wall)
     pw = got["pump"]
     pw["t_guard"], pw["q_guard"] = got["guard"] if with_guard else (float("nan"), float("nan"))
-    fv, sweep = got["filter"], got["charge"]
+    fv, sweep = got["filter"], {n: got[f"charge_{n}"] for n in ns}
     nz = {n: dict(rs=got[f"ring_sources_{n}"], pn=got[f"pump_noise_{n}"], ri=got[f"isf_{n}"])
           for n in (ns if with_noise else [])}
     rb = got.get("refbuf")
@@ -238,7 +254,8 @@ def gain_point(n, meas):
     i_dn = float(np.interp(L["v_lock"], v_win, dn))
     c_in = float(np.interp(L["v_lock"], v_win, pw["cg"]))
     return dict(band=L["band"], code=code, v_lock=L["v_lock"], kv=L["kv"], i_up=i_up, i_dn=i_dn,
-                icp=0.5 * (i_up + i_dn), v_win=v_win, i_up_win=up, i_dn_win=dn, c_in=c_in,
+                icp=0.5 * (i_up + i_dn), q_gain=small_signal_gain(meas["sweep"][n]),
+                v_win=v_win, i_up_win=up, i_dn_win=dn, c_in=c_in,
                 filter=dict(r2=fv["XR2"], r3=fv["XR3"], c1=fv["XC1"], c2=fv["XC2"],
                             c3=fv["XC3"] + c_in + C_ROUTE_VCTRL))
 
@@ -249,22 +266,18 @@ def params_for(corner, vdd, n, meas):
     L, pw = meas["lock"][n], meas["pw"]
     v_win, up, dn, i_up, i_dn = g["v_win"], g["i_up_win"], g["i_dn_win"], g["i_up"], g["i_dn"]
     leak_w = np.array(pw["off"][g["code"]]) + np.array(pw["sw"])
-    # charge curve scaled to this M's pump
-    v_ref = meas["lock"][meas.get("n_ref", 20)]["v_lock"]
-    c_ref = meas["code_ref"]
-    i_ref = 0.5 * (np.interp(v_ref, v_win, pw["up"][c_ref]) + np.interp(v_ref, v_win, pw["dn"][c_ref]))
-    scale = 0.5 * (i_up + i_dn) / i_ref
-    qx = np.array([p["phase_s"] for p in meas["sweep"]])
-    qy = np.array([p["charge_C"] for p in meas["sweep"]]) * scale
-    fig = pfdcp.figures(meas["sweep"], i_ref)
+    # this M's charge curve, measured at its code and lock point
+    sweep = meas["sweep"][n]
+    qx = np.array([p["phase_s"] for p in sweep])
+    qy = np.array([p["charge_C"] for p in sweep])
+    fig = pfdcp.figures(sweep)
     off = fig["offset_ps"] * 1e-12 if fig["offset_ps"] is not None else float("nan")
-    gain = fig["gain_c_per_s"] * scale if fig["gain_c_per_s"] is not None else float("nan")
     vl, vm, vh = (t * vdd for t in rule.TAPS)
     return LoopParams(corner=corner, n=n, fref=FREF, vdd=vdd, band=g["band"], code=g["code"],
                       v_curve=L["v_curve"], f_curve=L["f_curve"], v_lock=g["v_lock"], kv=g["kv"],
                       i_up=i_up, i_dn=i_dn, i_leak=float(np.interp(L["v_lock"], v_win, leak_w)),
                       v_win=v_win, i_up_win=up, i_dn_win=dn, i_leak_win=leak_w,
-                      q_phase=qx, q_charge=qy, q_offset_s=off, q_gain=gain, t_guard=pw["t_guard"],
+                      q_phase=qx, q_charge=qy, q_offset_s=off, q_gain=g["q_gain"], t_guard=pw["t_guard"],
                       **g["filter"], vlo=vl, vmid=vm, vhi=vh,
                       extra=dict(c_in=g["c_in"], reset_ps=fig["reset_ps"]), release=meas.get("release", {}).get(n))
 
@@ -306,14 +319,20 @@ def gain_lines(m, meas, out=print):
         f"{g['c_in'] * 1e12:.4f} + vctrl route {C_ROUTE_VCTRL * 1e12:.4f} pF")
     out(f"c3_pf_m{m} = {g['filter']['c3'] * 1e12:.4f}")
     out(f"c3_vtoi_gate_pf_m{m} = {g['c_in'] * 1e12:.4f}")
-    icp, kv, fvals = g["icp"], g["kv"], g["filter"]
+    # the loop's gain: the pfd and pump's small-signal gain at the lock point, not the pump's DC current
+    icp, kv, fvals = g["q_gain"], g["kv"], g["filter"]
+    out(f"pfdcp_gain_ua_m{m} = {icp * 1e6:.3f}")
+    out(f"pfdcp_gain_over_icp_m{m} = {icp / g['icp']:.4f}")
     cl = freq.closed_loop(icp, kv, n, **fvals)
     lo = freq.closed_loop(0.8 * icp, kv, n, **fvals)
     hi = freq.closed_loop(1.25 * icp, kv, n, **fvals)
+    dc = freq.closed_loop(g["icp"], kv, n, **fvals)
     out(f"bw_mhz = {cl['bw_hz'] / 1e6:.4f}")
     out(f"peaking_db = {cl['peaking_db']:.4f}")
     out(f"pm_deg = {cl['pm_deg']:.2f}")
     out(f"loop_gain_a_hz_per_v_m{m} = {icp * kv / n:.1f}")
+    out(f"# M = {m} with the pump's DC current in place of the small-signal gain: {dc['bw_hz'] / 1e6:.4f} MHz, "
+        f"{dc['peaking_db']:.4f} dB")
     out(f"bw_mhz_trim_lo = {lo['bw_hz'] / 1e6:.4f}")
     out(f"bw_mhz_trim_hi = {hi['bw_hz'] / 1e6:.4f}")
     out(f"peaking_db_trim_lo = {lo['peaking_db']:.4f}")
@@ -335,7 +354,8 @@ def report(corner, vdd, meas, out=print, step=sequencer.RELEASE_STEP):
     head_lines("model", corner, vdd, meas, out)
     out(f"guard_stop_ns = {meas['pw']['t_guard'] * 1e9:.3f}")
     out(f"guard_charge_fc = {meas['pw']['q_guard'] * 1e15:.2f}")
-    fig = pfdcp.figures(meas["sweep"])
+    fig = pfdcp.figures(meas["sweep"][meas["n_ref"]])
+    out(f"# pfd + cp at M = {meas['n_ref'] // 2}'s code and lock point")
     out(f"pfdcp_offset_ps = {fig['offset_ps']:.2f}" if fig["offset_ps"] is not None else "# pfdcp: no zero crossing")
     out(f"pfdcp_reset_ps = {fig['reset_ps']:.1f}")
     rb = meas["rb"]
@@ -399,7 +419,8 @@ def report(corner, vdd, meas, out=print, step=sequencer.RELEASE_STEP):
         t_on = p.extra["reset_ps"] * 1e-12
         src = noise.block_sources(nzm["rs"], nzm["pn"], rb, nzm["ri"], t_on, FREF,
                                   noise.divider_noise(os.environ.get("SIGNOFF_PROCESS", corner)))
-        loop = dict(icp=p.icp, kv=p.kv, n=n, fref=FREF, temp_c=meas["temp_c"], **p.filter_values)
+        # the loop's shaping with the pfd and pump's small-signal gain
+        loop = dict(icp=p.q_gain, kv=p.kv, n=n, fref=FREF, temp_c=meas["temp_c"], **p.filter_values)
         jit = noise.jitter_by_source(loop, src)
         for name, v in jit.items():
             if name != "total":

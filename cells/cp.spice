@@ -110,8 +110,8 @@ XEip pb ph VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=
 * up dump drive, NOR(upb, pb)
 XAu1 upe upb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NOR pull-down; 2x min: drives a 4 um switch gate in about 50 ps
 XAu2 upe pb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NOR pull-down, as XAu1
-XAu3 au upb VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ NOR series PMOS: 2 x 2 x the NMOS for a symmetric edge
-XAu4 upe pb au VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ NOR series PMOS, as XAu3
+XAu3 au upb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NOR series PMOS on upb, a quarter of XAu4: the up dump switch turns off after the out switch is on (no break that lifts su), at fs too
+XAu4 upe pb au VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ NOR series PMOS on pb: 2 x 2 x the NMOS
 * up output drive, NAND(up, ph)
 XBu1 bu up VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ NAND series NMOS: 2x the NOR's pull-down, same strength as one 0.84 um device
 XBu2 upbe ph bu VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ NAND series NMOS, as XBu1
@@ -123,8 +123,8 @@ XAd2 dne pb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 XAd3 ad dnb VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as XAu3
 XAd4 dne pb ad VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as XAu4
 * dn dump drive, NAND(dn, ph)
-XBd1 bd dn VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as XBu1
-XBd2 dnbe ph bd VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as XBu2
+XBd1 bd dn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NAND series NMOS on dn, a quarter of XBd2: the dn dump switch turns off after the out switch is on (no break that drops sd)
+XBd2 dnbe ph bd VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ NAND series NMOS on ph, as XBu2
 XBd3 dnbe dn VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as XBu3
 XBd4 dnbe ph VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as XBu4
 

@@ -47,20 +47,18 @@ XMnqpu nq qu VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 XMnqpd nq qd VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND pull-up, min logic P
 XMnqnu nq qu m3 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ NAND stack 3x min: reset delay with nq's guard load
 XMnqnd m3 qd VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ NAND stack 3x min
-XMe1p ne1 nq VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ release delay, first inverter, min logic P
+XMe1p ne1 nq VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ reset delay, first inverter, min logic P: the pump pulses last about 300 ps at tt, long enough for its current to settle
 XMe1n ne1 nq VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min N
-XMe2p nqd ne1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ release delay, second inverter; L 2x min for about 60 ps more
+XMe2p nqd ne1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ reset delay, second inverter; L 2x min for about 60 ps more
 XMe2n nqd ne1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 2x min
-XMrrp1 rr nq VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ reset NAND3 pull-up, the reset edge: 2x logic P for two NORs and rrb
-XMrrp3 rr nqd VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND3 pull-up on nqd, never the first edge: min logic P
-XMrrp2 rr rstb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND3 pull-up from rst, a slow level: min logic P
-XMrrn1 rr nq m4 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND3 stack 2x min (rr falls when the flops are already low)
-XMrrn3 m4 nqd m8 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND3 stack 2x min
-XMrrn2 m8 rstb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND3 stack 2x min
+XMrrp1 rr nqd VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ reset NAND pull-up, the reset edge: 2x logic P for two NORs and rrb
+XMrrp2 rr rstb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND pull-up from rst, a slow level: min logic P
+XMrrn1 rr nqd m4 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND stack 2x min (rr falls when the flops are already low)
+XMrrn2 m4 rstb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND stack 2x min
 XMrbp rrb rr VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ rrb for the master NANDs: 2x, masters reset inside the rr pulse
 XMrbn rrb rr VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x min N, pairs with Mrbp
-XMbalp qbal qu VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ load balance on qu: as the guard NAND3 on qd
-XMbaln qbal qu VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ load balance N, as Mgn1
+XMbalp qbal qu VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ load on qu against the guard NAND3 on qd, sized with the pump: the charge's zero within -16 to +16 ps at the five corners
+XMbaln qbal qu VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min N
 
 * up/upb drivers
 XMu1p u1 qu VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pre-driver, min logic P
@@ -156,10 +154,9 @@ Cw_qu qu VSS 5f $ fanout 4 (reset NAND, pre-driver, TG, balance load) + keeper
 Cw_qub qub VSS 1f $ flop keeper only
 Cw_qd qd VSS 5f $ fanout 4 (reset NAND, pre-driver, TG, AOI) + keeper
 Cw_qdb qdb VSS 1f $ flop keeper only
-Cw_nq nq VSS 3f $ fanout 3 (reset NAND3, delay inverter, guard NAND3)
+Cw_nq nq VSS 2f $ fanout 2 (delay inverter, guard NAND3)
 Cw_ne1 ne1 VSS 1f $ fanout 1
-Cw_nqd nqd VSS 1f $ fanout 1
-Cw_m8 m8 VSS 1f $ stack node
+Cw_nqd nqd VSS 2f $ fanout 2 (reset NAND)
 Cw_m3 m3 VSS 1f $ stack node
 Cw_qbal qbal VSS 1f $ dummy output, local stub
 Cw_rr rr VSS 4f $ fanout 3 (two flops' NOR, rrb inverter), across the cell

@@ -499,16 +499,32 @@ def main():
 
     w("### Loop bandwidth and peaking (model, after pump trim)")
     w("")
-    w("From the gain bench (the model's frequency domain alone) at each corner and at each point that its rows name.")
+    w("From the gain bench (the model's frequency domain alone) at each corner and at each point that its rows name. "
+      "The loop's gain is the pfd and pump's small-signal gain, the slope of their charge per comparison within "
+      "+-50 ps of zero phase error at each M's code and lock point; the last column is that gain over the pump's "
+      "DC current there, the current that the trim sets.")
     w("")
     w("| corner | bandwidth MHz (M = 9, 10, 11) | peaking dB | least phase margin deg | "
-      "bandwidth at trim x0.8 / x1.25, MHz | pump mismatch % |")
-    w("|---|---|---|---|---|---|")
+      "bandwidth at trim x0.8 / x1.25, MHz | pump mismatch % | small-signal gain / DC current |")
+    w("|---|---|---|---|---|---|---|")
     for where in gain_at:
         per = gains[where][1]
         w(f"| {where} | {trio(per, 'bw_mhz')} | {trio(per, 'peaking_db')} | {min(per[m]['pm_deg'] for m in MDIVS):.1f} | "
           f"{min(per[m]['bw_mhz_trim_lo'] for m in MDIVS):.2f} / {max(per[m]['bw_mhz_trim_hi'] for m in MDIVS):.2f} | "
-          f"{trio(per, 'cp_mismatch_pct', 3)} |")
+          f"{trio(per, 'cp_mismatch_pct', 3)} | {trio(per, 'pfdcp_gain_over_icp')} |")
+    w("")
+    xw = {(c, m): read_kv(loops[c, m]) for c in corners for m in MDIVS if forms[c, m] == "whole"}
+    w("On the whole transistor loop (the loop bench's whole run, going on in lock with the reference's phase "
+      "carrying three 10 ps tones; the linear loop above with its gain scaled to fit |H|):")
+    w("")
+    w("| corner, M | abs(H) at 2.5 / 3.5 / 5 MHz, dB | fitted gain / small-signal gain | bandwidth MHz | peaking dB |")
+    w("|---|---|---|---|---|")
+    for (c, m), k in xw.items():
+        if "xfer_bw_mhz" not in k:
+            w(f"| {c}, {m} | no figure ({last_line(loops[c, m])}) | | | |")
+            continue
+        w(f"| {c}, {m} | {k['xfer_h_db_2p5mhz']:.2f} / {k['xfer_h_db_3p5mhz']:.2f} / {k['xfer_h_db_5mhz']:.2f} | "
+          f"{k['xfer_gain_over_ss']:.3f} | {k['xfer_bw_mhz']:.2f} | {k['xfer_peaking_db']:.2f} |")
     w("")
 
     w("### Cold start and relock (model)")
@@ -872,7 +888,7 @@ def replay_noise(spec_dir, sd, corner, m, model, vdd, run):
         except noise_bench.SimulationFailed as error:
             die(f"noise replay at {corner}, M = {m}: {error}")
     src = noise.block_sources(rs, pn, rb, ri, glob["pfdcp_reset_ps"] * 1e-12, FREF, noise.divider_noise(corner))
-    loop = dict(icp=0.5 * (p["icp_up_ua"] + p["icp_dn_ua"]) * 1e-6, kv=p["kv_mhz_per_v"] * 1e6, n=n, fref=FREF,
+    loop = dict(icp=p["pfdcp_gain_ua"] * 1e-6, kv=p["kv_mhz_per_v"] * 1e6, n=n, fref=FREF,
                 temp_c=float(tm.group(1)), r2=glob["lpf_xr2_kohm"] * 1e3, r3=glob["lpf_xr3_kohm"] * 1e3,
                 c1=glob["lpf_xc1_pf"] * 1e-12, c2=glob["lpf_xc2_pf"] * 1e-12, c3=p["c3_pf"] * 1e-12)
     jit = noise.jitter_by_source(loop, src)

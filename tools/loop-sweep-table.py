@@ -12,7 +12,9 @@ COLS = [("band", "band", "{:.0f}"), ("code", "code", "{:.0f}"), ("lock_error_ppm
         ("ref_spur_dbc", "spur dBc", "{:.1f}"), ("power_mw", "mW", "{:.2f}"),
         ("phase_step_error_pct", "phase step %", "{:.1f}"), ("freq_step_error_pct", "freq step %", "{:.1f}"),
         ("arm_rise_us", "arm us", "{:.3f}"), ("late_set_after_arm", "late", "{:.0f}"),
-        ("ring_step_error_pct", "ring step %", "{:.3f}"), ("wall_whole_s", "deck s", "{:.0f}"),
+        ("ring_step_error_pct", "ring step %", "{:.3f}"), ("xfer_h_db_3p5mhz", "H 3.5 MHz dB", "{:.2f}"),
+        ("xfer_bw_mhz", "bw MHz", "{:.2f}"), ("xfer_peaking_db", "peaking dB", "{:.2f}"),
+        ("wall_whole_s", "deck s", "{:.0f}"), ("wall_xfer_s", "transfer s", "{:.0f}"),
         ("sim_wall_s", "run s", "{:.0f}")]
 ORDER = {c: i for i, c in enumerate(("tt", "ss", "ff", "sf", "fs"))}
 logs = sorted((out / "spec" / "loop").glob("*/command.log"),
