@@ -150,8 +150,10 @@ def loop_deck(vdd, mdiv, band, code, x0, op_nodes, rises, t_end, t_rel, t_pfd, t
     body += [f"Vsrc src 0 pwl({reference_pwl(vdd, rises, t_end)})", "Rsrc src ref_in 50",
              f"Xpll {PLL_PORTS} {top}", "Cload clk_out 0 150f"]
     body += lock_detector(vdd)
-    # holds: filter at x0, pump at op
+    # filter: starts at x0 (its holds alone left C2 millivolts short of x0 at the release: Failures, L40) and is
+    # held there; pump: held at its operating point
     filt = dict(zip(FILTER_NODES, x0))
+    body += [".ic " + " ".join(f"v({node})={v:.5f}" for node, v in filt.items())]
     body += hold_sources(filt, "", "filt") + hold_sources(op_nodes)
     # no device bypass; KLU on the transient
     body += [".option method=trap bypass=0 klu",
@@ -294,25 +296,47 @@ def compare_with_model(data, vdd, p, f_out, step_ratio, t_fedge):
     return out
 
 
-def whole_deck(a, header, netlist, run_dir, vdd, band, code, v_lock):
-    """The whole transistor deck at this (corner, M): held nodes and wall time."""
+def ring_steps(run_dir, head, vdd, band, v, f_target):
+    """The ring at the loop deck's time step and at the osc bench's, at (band, v): their ratio scales the
+    model's ring to the deck's and moves the deck's start to the deck ring's lock point."""
+    osc = OscSession(run_dir, head, vdd)
+    try:
+        step = {"bench": osc.freq(band, v, 1 / f_target / 50), "osc": osc.freq(band, v)}
+    finally:
+        osc.close()
+    step["ratio"] = step["bench"] / step["osc"]
+    return step
+
+
+def start_point(v_lock, kv, f_target, ratio):
+    """The deck's filter start: the lock point of the ring as the deck's time step runs it (the osc bench's
+    lock point moved by Kv, so that C2 holds the lock's charge at the release: Failures, L40)."""
+    return v_lock + f_target * (1 / ratio - 1) / kv
+
+
+def whole_deck(a, header, netlist, run_dir, vdd, band, code, v_lock, v0):
+    """The whole transistor deck at this (corner, M), its filter and pump started at v0: held nodes, wall time."""
     t = time.time()
     rises = ref_edges_whole(T_SIM)
-    op = operating_point(run_dir / "op", deck_head("op", header, netlist), vdd, code, v_lock)
-    deck = loop_deck(vdd, a.mdiv, band, code, [v_lock] * 3, op, rises, T_SIM, T_REL, T_REL, "pll")
+    op = operating_point(run_dir / "op", deck_head("op", header, netlist), vdd, code, v0)
+    deck = loop_deck(vdd, a.mdiv, band, code, [v0] * 3, op, rises, T_SIM, T_REL, T_REL, "pll")
     ngspice(run_dir, "loop", deck_head("misty-lock loop, whole", header, netlist, ("divider", "pll")) + deck,
             raw=True)
-    return dict(n_op=len(op), op=op, band=band, code=code, v_lock=v_lock, wall=time.time() - t)
+    return dict(n_op=len(op), op=op, band=band, code=code, v_lock=v_lock, v0=v0, wall=time.time() - t)
 
 
 def start_whole(a, header, netlist, run_dir, vdd, n, started):
-    """after_ring for model_bench.measure: the whole deck on its own thread."""
+    """after_ring for model_bench.measure: the ring's step ratio at the lock point, then the whole deck on its
+    own thread."""
     def go(cals, lock, pkg):
         L = lock[n]
         code = model_bench.sequencer.code_of(pkg, n, cals[n]["d"])
+        head = deck_head("misty-lock loop bench", header, netlist)
+        started["step"] = ring_steps(run_dir / "osc", head, vdd, L["band"], L["v_lock"], n * FREF)
+        v0 = start_point(L["v_lock"], L["kv"], n * FREF, started["step"]["ratio"])
         started["pool"] = ThreadPoolExecutor(max_workers=1)
         started["deck"] = started["pool"].submit(whole_deck, a, header, netlist, run_dir, vdd, L["band"], code,
-                                                 L["v_lock"])
+                                                 L["v_lock"], v0)
     return go
 
 
@@ -336,9 +360,10 @@ def run_settling(a, header, netlist, run_dir, vdd, p, step, spread):
     f0 = float(p.f_of_v(p.v_lock)) * step["ratio"]
     # first divided edge: mid-spread
     t_first = T_REL + 0.5 * (spread["first_ck_min"] + spread["first_ck_max"]) / f0
-    op = operating_point(run_dir / "op", deck_head("op", header, netlist), vdd, p.code, p.v_lock)
+    v0 = start_point(p.v_lock, p.kv, n * FREF, step["ratio"])
+    op = operating_point(run_dir / "op", deck_head("op", header, netlist), vdd, p.code, v0)
     twin = twin_subckt(p, a.mdiv, step["ratio"], t_first, t_fedge)
-    deck = loop_deck(vdd, a.mdiv, p.band, p.code, [p.v_lock] * 3, op, rises, T_SIM, T_REL, T_REL, "pll_twin",
+    deck = loop_deck(vdd, a.mdiv, p.band, p.code, [v0] * 3, op, rises, T_SIM, T_REL, T_REL, "pll_twin",
                      tmax=TWIN_STEP, saves=("v(xpll.tw_ph)",))
     # time grid at the edges
     grid = edge_grid(rises, T_SIM)
@@ -347,7 +372,7 @@ def run_settling(a, header, netlist, run_dir, vdd, p, step, spread):
     data = edges.read_raw(run_dir / "settle.raw")
     td, f_cyc, _ = edges.per_cycle(data, vdd, n, FREF)
     cmp = compare_with_model(data, vdd, p, f_cyc, step["ratio"], t_fedge)
-    return data, cmp, op, t_first
+    return data, cmp, op, v0
 
 
 def first_edge(a, head, run_dir, vdd, p, op, x0, what):
@@ -510,14 +535,17 @@ def main_loop(argv):
         p, meas = model_bench.loop_params(a.corner, header, netlist, run_dir / "blocks", vdd, mdiv,
                                           after_ring=(start_whole(a, header, netlist, run_dir, vdd, n, started)
                                                       if form == "whole" else None))
-        # ring at deck step, osc step, 5 ps
-        osc = OscSession(run_dir / "osc", head, vdd)
-        step = {"bench": osc.freq(p.band, p.v_lock, 1 / f_target / 50), "osc": osc.freq(p.band, p.v_lock)}
+        # ring at deck step and osc step (the whole form's before its deck started), and at 5 ps
         if form == "whole":
+            if "step" not in started:
+                raise SimulationFailed("whole run: the ring's step ratio was not measured before the deck")
+            step = started["step"]
+            osc = OscSession(run_dir / "osc_fine", head, vdd)
             step["fine"] = osc.freq(p.band, p.v_lock, STEP_C10)
-        osc.close()
-        osc = None
-        step["ratio"] = step["bench"] / step["osc"]
+            osc.close()
+            osc = None
+        else:
+            step = ring_steps(run_dir / "osc", head, vdd, p.band, p.v_lock, f_target)
         wall["blocks"] = time.time() - t_start
         if form == "whole":
             if "deck" not in started:
@@ -527,7 +555,7 @@ def main_loop(argv):
             wall["whole_wait"] = time.time() - t
             wall["whole"] = deck["wall"]
             data, cmp = whole_figures(run_dir, vdd, p, step, deck)
-            n_op = deck["n_op"]
+            n_op, v0 = deck["n_op"], deck["v0"]
             # the closed-loop transfer, started from this run's lock
             tdw, _, _ = edges.per_cycle(data, vdd, n, FREF)
             kx = np.nonzero(tdw < T_STEP)[0][-1]
@@ -539,7 +567,7 @@ def main_loop(argv):
             spread = blocks.divider_release(run_dir / "divider", head_div(header, netlist), vdd, mdiv,
                                             f_target)
             t = time.time()
-            data, cmp, op, t_first = run_settling(a, header, netlist, run_dir, vdd, p, step, spread)
+            data, cmp, op, v0 = run_settling(a, header, netlist, run_dir, vdd, p, step, spread)
             n_op = len(op)
             wall["settling"] = time.time() - t
             tdw, _, errw = edges.per_cycle(data, vdd, n, FREF)
@@ -592,7 +620,7 @@ def main_loop(argv):
         unit, scale = ("kohm", 1e-3) if name.upper().lstrip("X").startswith("R") else ("pf", 1e12)
         print(f"lpf_{name.lower()}_{unit} = {val*scale:.4f}")
     print(f"held_nodes = {n_op}")
-    print(f"vctrl_start_v = {p.v_lock:.4f}")
+    print(f"vctrl_start_v = {v0:.4f}")
     print(f"# {src} run: arm, late, the lock window, the phase and frequency steps")
     print(f"arm_rise_us = {t_arm*1e6:.4f}")
     print(f"late_set_after_arm = {int(late_after.size > 0 and late_after.max() > vdd / 2)}")

@@ -21,13 +21,14 @@ STEP = 100e-12               # largest step: only leakage flows
 VDD_OF = {"tt": 1.8, "ss": 1.71, "ff": 1.89, "sf": 1.71, "fs": 1.89}
 
 
-def charge_sweep(run_dir, head, vdd, code, vout, phases_s, arm=0, clr=1, in_order=False):
-    """One transient: a cycle per phase error, then the memory check."""
+def charge_sweep(run_dir, head, vdd, code, vout, phases_s, arm=0, clr=1, in_order=False, memory=False):
+    """One transient: a settling cycle, a cycle per phase error, then (memory) the zero point again."""
     per = 1 / FREF
     order = list(range(len(phases_s))) if in_order else sorted(range(len(phases_s)), key=lambda k: phases_s[k])
     seq = [phases_s[order[0]]] + [phases_s[k] for k in order]
     k0 = min(range(len(phases_s)), key=lambda k: abs(phases_s[k]))
-    seq.append(phases_s[k0])
+    if memory:
+        seq.append(phases_s[k0])
     n_cyc = len(seq)
     t_end = T_REF + (n_cyc - 1) * per + W_POST
     lev = {"en": 1, "sel1": 0, "sel0": 1, "hold": 0, "arm": arm, **bits(code, 6, "code")}
@@ -87,7 +88,8 @@ def charge_sweep(run_dir, head, vdd, code, vout, phases_s, arm=0, clr=1, in_orde
     for j, k in enumerate(order):
         q, upw, dnw, lt = found[j + 1]
         res[k] = {"phase_s": phases_s[k], "charge_C": q, "up_ps": upw, "dn_ps": dnw, "late_v": lt}
-    res[k0]["memory_C"] = found[n_cyc - 1][0] - res[k0]["charge_C"]
+    if memory:
+        res[k0]["memory_C"] = found[n_cyc - 1][0] - res[k0]["charge_C"]
     return res
 
 
@@ -177,7 +179,7 @@ def main():
     n = a.points
     phases = [(-a.span_ps + 2 * a.span_ps * k / (n - 1)) * 1e-12 for k in range(n)]
     try:
-        pts = charge_sweep(run_dir, head, vdd, a.code, vout, phases, a.arm, a.clr)
+        pts = charge_sweep(run_dir, head, vdd, a.code, vout, phases, a.arm, a.clr, memory=True)
     except SimulationFailed as error:
         print(f"pfdcp: simulation failed: {error}", file=sys.stderr)
         sys.exit(1)
