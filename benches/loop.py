@@ -500,6 +500,9 @@ def xfer_figures(data, vdd, p, t_first):
         g = np.abs(freq.closed_loop_h(f, 10 ** lg * p.q_gain, p.kv, p.n, **fvals))
         return float(np.sum((20 * np.log10(g) - h_db) ** 2))
     res = minimize_scalar(misfit, bounds=(-1.0, 1.0), method="bounded", options={"xatol": 1e-6})
+    if abs(res.x) > 0.999:
+        raise SimulationFailed(f"transfer: the fitted loop gain sits at its bound ({10 ** res.x:.3g} times the "
+                               "small-signal gain)")
     scale = 10 ** res.x
     cl = freq.closed_loop(scale * p.q_gain, p.kv, p.n, **fvals)
     out = {f"xfer_h_db_{fx / 1e6:g}mhz".replace(".", "p"): v for fx, v in zip(XF_TONES, h_db)}

@@ -458,3 +458,23 @@ K6 waits for the ring's next layout change. Each open row has its line on signof
        leakage carried as points off the corners through the rows' ``at``
      - every row at the five corners; the rows at the two points
      - done, Runs, run 60 (every row at the five corners and at both points)
+
+Issues filed after the reviews
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 27 24 16
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+     - status
+   * - I34
+     - pfd and pump gain near zero phase 1.6 to 3 times the DC current
+     - high
+     - reset set through its delay: longer pulses
+     - gain rows on measured gain; transistor abs(H)
+     - done, Runs, runs 76 and 77

@@ -3,7 +3,7 @@
 misty-lock is a 0.9 to 1.1 GHz integer-N charge-pump PLL on SKY130 at 1.8 V: the sampling-clock IP of a
 mixed-signal chip's data converter. The converter restarts often, so fast lock and relock set the design.
 
-- 50 MHz reference; N = 2M with M = 9, 10, 11 (900, 1000, 1100 MHz); loop bandwidth about 2.3 MHz.
+- 50 MHz reference; N = 2M with M = 9, 10, 11 (900, 1000, 1100 MHz); loop bandwidth 2.3 to 2.9 MHz.
 - Analog blocks in transistors on the kit's devices: reference buffer, tri-state PFD with a late guard,
   cascoded current-steering pump with a 6-bit code, passive third-order filter, V-to-I bias, three-stage
   current-starved ring with a 4-bit MIM band bank (drawn: cell vco), TSPC prescaler and 2/3 cells (drawn:

@@ -454,7 +454,7 @@ A command bench at tt (`make cosim`; outside sign-off `make cosim-dev`, `COSIM_A
 | Function | Arguments and returns |
 |---|---|
 | charge_curve(run_dir, head, vdd, code, vout, phases_s, arm=0, clr=1) | [(phase_s, charge_C), ...] |
-| charge_sweep(...) | the same run, each point a dict: phase_s, charge_C, up_ps and dn_ps (widths of up and dn at VDD/2 in its cycle), late_v (late at the end of its cycle); the point nearest zero also has memory_C: its charge when repeated after the last cycle, minus its own |
+| charge_sweep(...) | the same run, each point a dict: phase_s, charge_C, up_ps and dn_ps (widths of up and dn at VDD/2 in its cycle), late_v (late at the end of its cycle); with memory=True (the command line's run) the point nearest zero also has memory_C: its charge when repeated after the last cycle, minus its own |
 | figures(points, icp_A) | offset_ps (phase where the charge crosses zero), gain_c_per_s (slope of a line through the points within +-50 ps), gain_rel (that slope over icp_A), reset_ps (the narrower of up and dn at the point nearest zero phase) |
 | guard_threshold(run_dir, head, vdd, code, vout, leads_s) | (lead_s or None, points): the late guard: arm high, clr low (after 4 ns high), one cycle per fdiv lead in the given rising order; the smallest lead after whose cycle late is high |
 
@@ -469,8 +469,8 @@ A command bench at tt (`make cosim`; outside sign-off `make cosim-dev`, `COSIM_A
 | charge_C | the charge into the output over that phase error's reference cycle; positive = net UP charge |
 
 - One deck, one transient: ideal ref and fdiv edges of 50 ps into the pfd (no refbuf) at 50 MHz, a settling
-  cycle, then one reference cycle per phase error in rising order (or as given with in_order), then the point
-  nearest zero again (the memory check), with bias (en high, sel 00) and cp at the code, arm and clr levels as
+  cycle, then one reference cycle per phase error in rising order (or as given with in_order), then (memory)
+  the point nearest zero again (the memory check), with bias (en high, sel 00) and cp at the code, arm and clr levels as
   given (default: arm low, clr high, the guard off). Logic levels come from blocks.bits / blocks.sources as in
   the loop bench.
 - Time steps: 10 ps at most from 0.1 ns before the earlier edge of each cycle to 1.6 ns after the later (a
@@ -594,7 +594,8 @@ A command bench at tt (`make cosim`; outside sign-off `make cosim-dev`, `COSIM_A
   the loop bench first measures the blocks as the model bench does (ring where the logic's rule looks, pump,
   filter, charge) and takes band and code by the logic's rule. Then one of two forms (a whole run's deck
   starts once the ring has given band, code and lock point, beside the other block benches):
-  - whole: one run of the whole transistor deck (WHOLE_AT: tt, M = 10 in CI; every point under `make loop-sweep`);
+  - whole: one run of the whole transistor deck (WHOLE_AT: tt, M = 10 in CI; every point under `make loop-sweep`),
+    then the closed-loop transfer (below);
   - two-run: the other (corner, M) points: a settling run (pfd, cp, lpf, vtoi, bias and refbuf on
     transistors, the ring and divider one fitted phase twin) and ten reference cycles of the whole
     transistor deck started in lock (count, sign of the correction, spur).
@@ -615,8 +616,8 @@ A command bench at tt (`make cosim`; outside sign-off `make cosim-dev`, `COSIM_A
 - Logic sources: the logic's levels on their own sources (the loop's power excludes them), high ones ramped;
   div_rst falls at t_rel, pfd_rst at t_pfd (default with div_rst; None: held).
 - Loop deck: the logic's sources, the reference, the PLL (top: pll or the twin), the lock detector, the holds
-  of the filter (x0: cpo, nz, vctrl) and of the pump's operating point. Every node starts at 0 V (uic); the
-  holds bring the filter to x0 within about 5 ns (C2 on 10 mS), during the ramp. No device bypass; KLU.
+  of the filter (x0: cpo, nz, vctrl) and of the pump's operating point. The filter's nodes start at x0 (.ic),
+  every other node at 0 V (uic); the holds keep the filter at x0 until the release. No device bypass; KLU.
 - Twin: pll with vco, clkbuf and divider replaced by one phase twin, from top/pll.spice. The twin integrates
   the ring's phase against the reference's nominal phase (so its node stays near zero): d ph / dt = f(vctrl)
   - N dU/dt, U the nominal reference cycle count (its slope steps at t_fedge by 1 / (1 - F_STEP)); fdiv =
@@ -646,12 +647,29 @@ A command bench at tt (`make cosim`; outside sign-off `make cosim-dev`, `COSIM_A
 - Settling run: fitted at the corner (the band's measured curve at the deck's step, the divider's first edge);
   the first divided edge after the release is the middle of the measured spread (its ck-to-fdiv delay
   included).
+- Start point (both forms): the filter and the pump's operating point at v0, the lock point of the ring as
+  the deck's time step runs it: the predicted lock vctrl moved by f_target (1 / ratio - 1) / Kv, ratio the
+  ring at the deck's step over the ring at the osc bench's (ring_steps, start_point). The whole form measures
+  the ratio before its deck starts and the 5 ps point after. Started at the osc bench's lock point, C2 lacked
+  about 2 mV of charge at sf, which the loop took from the phase error through the lock window (Failures,
+  L40).
 - Ten cycles: the filter at x0 (the settling run's, in lock before the phase step), the pump at its operating
   point, the reference placed so that the first compared divided edge comes TEN_PHASE late. A first short
   run with the pfd held finds the first divided edge after the release (the same deck, the reference held
   low). Figures: ck periods in each cycle, the pump's net charge of each comparison (the filter's charge
   between the mid-cycles around it, caps = C1, C2, C3) against the error, q = g (err - e0) with g > 0 and e0
   the deck's own static phase, the corrections of the right sign, the spur.
+- Closed-loop transfer (whole form only; misty-lock issue 34): the whole transistor deck started in lock from
+  the whole run's filter state before its phase step (the pump at its operating point, a first short run
+  placing the reference on the first divided edge, as the ten cycles'), the reference's edges shifted by
+  three tones of XF_AMP = 10 ps (2.5, 3.5 and 5 MHz, from its first edge). After XF_SETTLE (0.4 us) the
+  fdiv and ref edges at the pfd over XF_WIN (1 us) are each fitted by least squares with the tones and a
+  quadratic trend (the start's slow tail); |H| at each tone is fdiv's complex amplitude over ref's. The
+  gain bench's linear loop (Kv, N, the filter, C3 as the model takes it) with its loop gain scaled is fitted
+  to the three |H| in dB: xfer_h_db_2p5mhz, _3p5mhz, _5mhz, xfer_gain_over_ss (the scale against the
+  pfd and pump's small-signal gain), xfer_gain_over_icp (against the pump's DC current), xfer_fit_rms_db,
+  and that loop's xfer_bw_mhz and xfer_peaking_db (rows loop_bw_transistor and peaking_transistor at tt,
+  M = 10). The scale is sought from 0.1 to 10; a fit at either end fails the run.
 - mdiv: sign-off passes a row's `at` value as a number, possibly with a decimal point ("10.0").
 - Once armed (and clr released, 5 ns after arm), late must stay low through the phase step.
 - A comparison that could not be made prints no figure (its row then misses) and says why.
@@ -672,14 +690,16 @@ A command bench at tt (`make cosim`; outside sign-off `make cosim-dev`, `COSIM_A
      predicted lock point (Kv there);
   2. pump up, down and held current and the force switches' leakage over the control window 0.5 V to
      VDD - 0.5 V at each M's code; the late guard's stop time (one deck);
-  3. the pfd + cp charge against phase error at M = 10's code and lock point (points -120 to 120 ps; beyond
-     them Q grows with i_up or i_dn);
+  3. the pfd + cp charge against phase error at each M's code and lock point (points -120, -40, 0, 40 and
+     120 ps; beyond them Q grows with i_up or i_dn): the time-domain model's curve, and its slope within
+     +-50 ps (small_signal_gain), the loop's gain in the frequency domain and in the jitter's shaping;
   4. the filter's devices alone, and vtoi's input capacitance (part of C3);
   5. noise: vtoi and the ring's stacks (.noise), the pump (.noise), refbuf's edge jitter, the ring's ISF;
   6. the divider's first edge after div_rst falls, over the prescaler's phase at the release, at each M's
      target clock (blocks.divider_release): where the start and the relock put the first divided edge.
 - The model (model/): the rule's band and D from the measured counts, the code from the RTL's K_TRIM, then
-  bandwidth, peaking and phase margin (model/freq.py), cold start, relock and warm start (the sequencer twin
+  bandwidth, peaking and phase margin (model/freq.py on the pfd and pump's small-signal gain, Kv, N and the
+  filter), cold start, relock and warm start (the sequencer twin
   over the event-driven time-domain model: each release at first edges every 1/16 ring period over the
   measured span, the worst reported), pump match over the window, and jitter by source (model/noise.py).
 - Printed figures, once for each M (signoff judges every printed value of a row's name): cold_start_us
@@ -706,8 +726,8 @@ A command bench at tt (`make cosim`; outside sign-off `make cosim-dev`, `COSIM_A
   params_for takes gain_point (one N's band, code, lock point, Kv, pump and filter), and the report prints
   head_lines and gain_lines, the gain bench's own lines. setup and or_exit (sign-off's environment or a
   design run; a failed simulation exits non-zero) serve both benches.
-- measure: the charge curve is taken at the middle M's code and lock point (M = 10 for the bench), and scaled
-  to each M's pump current (its phase offset kept). after_ring(cals, lock, pkg), if given, is called once the
+- measure: a charge curve at each M's code and lock point (charge_tasks, run with the other block benches).
+  after_ring(cals, lock, pkg), if given, is called once the
   ring is measured (band, code and lock point known) and before the other block benches: the loop bench
   starts its whole transistor deck there.
 - loop_params: without the noise benches, the guard and the divider's release, for the loop bench's
@@ -736,14 +756,18 @@ A command bench at tt (`make cosim`; outside sign-off `make cosim-dev`, `COSIM_A
   2. then at once (gain_tasks, BLOCK_JOBS): bias + cp over the window 0.5 V to VDD - 0.5 V (9 points) at
      the codes the rule picks (the RTL's K_TRIM): up and down current, and vtoi's input capacitance, part
      of C3 (leak.pump_window, the model bench's deck, which also reads the held pump's and the force
-     switches' leakage at the same points); the filter's devices alone (blocks.filter_values).
-- Left out, since none of its figures takes them: the pfd + cp charge sweep, the late guard, the noise
-  benches and the ISF, the divider's release, and the time-domain model.
+     switches' leakage at the same points); the filter's devices alone (blocks.filter_values); the pfd + cp
+     charge at -40, 0 and +40 ps at each M's code and lock point (model_bench.charge_tasks, the model
+     bench's deck), whose slope is the loop's gain.
+- Left out, since none of its figures takes them: the late guard, the noise benches and the ISF, the
+  divider's release, and the time-domain model.
 - Printed (model_bench.head_lines and gain_lines, the lines that the model bench prints): the corner,
   rule_rtl_differences, ring_rounds, the filter's devices; for each M the rule's log, band_mM, code_mM,
   rule_code_mM, trim_d_halfcounts_mM, vctrl_lock_v_mM, kv_mhz_per_v_mM, icp_up_ua_mM, icp_dn_ua_mM, C3 and
-  its parts, then bw_mhz and peaking_db after the trim (model/freq.py on Icp = mean of up and down at the
-  lock point, Kv, N and the filter), pm_deg, the loop gain, bandwidth and peaking at trim x0.8 and x1.25,
+  its parts, pfdcp_gain_ua_mM (the pfd and pump's small-signal gain) and pfdcp_gain_over_icp_mM (against
+  the mean of up and down DC current at the lock point), then bw_mhz and peaking_db after the trim
+  (model/freq.py on that small-signal gain, Kv, N and the filter), pm_deg, the loop gain, bandwidth and
+  peaking at trim x0.8 and x1.25, the bandwidth and peaking with the DC current in its place (a comment),
   and cp_mismatch_pct (the worst abs(Iup - Idn) / mean over the window at that M's code, with its place).
   Judged: bw_mhz, peaking_db and cp_mismatch_pct, once for each M. Then each part's wall time and the
   ngspice CPU table. A failed simulation, or a name missing from rtl/pll_pkg.sv, exits non-zero.

@@ -9,10 +9,10 @@ Sections go by block; entries are named by section and number, as other document
 |---|---|---|
 | Oscillator: vco and vtoi | F1 to F20 | "Failures, F14" |
 | Divider: div2, div23 | 1 to 11 (8 to 11: div23 on TSPC registers) | "Failures, divider 8" |
-| Phase detector and reference buffer: pfd, refbuf | 1 to 12 | "Failures, pfd 7" |
+| Phase detector and reference buffer: pfd, refbuf | 1 to 14 | "Failures, pfd 7" |
 | Charge pump and bias: cp, bias | 1 to 9, then issue 6's 1 to 9, issue 19's 1 to 5 | "Failures, cp 5", "Failures, cp issue 6 item 3" |
 | Output buffer: clkbuf | 1 to 12 | "Failures, clkbuf 6" |
-| Loop and benches | L1 to L25 | "Failures, L10" |
+| Loop and benches | L1 to L40 | "Failures, L10" |
 | Logic: rtl/, tb/; the two Model sections | unnumbered bullets | "Failures, Logic", "Failures, Model" |
 | Layout: vco | V1 to V10 | "Failures, V10" |
 | Layout: divider | W1 to W8 | "Failures, W3" |
@@ -319,6 +319,36 @@ Div23 on TSPC registers (issue 6; the review of the first cut, C2):
 12. **Guard comment out of date.** cells/pfd.spice called the guard line "the 1.5 ns line" after it
     became about 1.2 ns. Cause: the comment not updated with the cut. Fix: the comment and the notes give
     the present figure.
+13. **Loop gain far above the trim's (misty-lock issue 34).** The transistor loop ran at about 3.8 MHz at tt
+    and above 5 MHz with at least 2.2 dB of peaking at sf, where the gain bench gave 1.96 to 2.36 MHz: near
+    zero phase error the pfd and pump gave 1.6 to 3.0 times more charge per unit of phase than the pump's
+    DC current, which the trim sets and the gain bench took (Runs, run 76: the gain bench with the measured
+    slope on the cells before this fix, 3.2 to 6.1 MHz at the five corners, 2.0 to 2.4 dB at sf and at ss,
+    -40 C, 1.71 V).
+    - Cause: the pulses were too short for the pump. At tt the reset gave about 200 ps pulses; the down
+      pump's current took about 100 ps to rise and had not settled when the later pulse ended (its steering
+      node sd dips when the gates cross and recovers through the switch, about 0.5 pF behind 1 to 2 kOhm),
+      so its charge grew 1.5 times faster than its width near 200 ps, and 3 to 4 times near 170 ps. The
+      later flop's output also fell about 10 ps sooner than the earlier one's after the same reset, so the
+      width difference grew 1.28 times as fast as the phase error. The reset NAND's slower set when both
+      inputs rise together (a cusp of about 8 ps at zero) cancels in the charge while the pump is linear.
+    - Fix: rr = NAND(nqd, rstb): the reset is set, as well as released, through the two delay inverters;
+      pulses of about 320 ps at tt (240 at ff, 440 at ss). The slope near zero came to 1.15 to 1.24 times
+      the DC current, but the zero crossing moved to +38 ps at sf and -22 ps at fs: at those corners one
+      side's dump switch turned off before its out switch turned on, and the steering node's dip came back
+      from out during the now longer pulse. Second fix: the dump switches' turn-off devices a quarter of
+      their stack partners (cp's XAu3, XBd1), so each side's out switch is on first, and the pfd's balance
+      inverter on qu at minimum size. Zero crossing -15 to +16 ps; slope near zero 1.09 to 1.23 times the
+      DC current at each M's code and lock point (the gain bench at the five corners and fs, -40 C, 1.71 V;
+      Runs, run 76).
+14. **Tried for item 13 and not kept** (pfdcp at code 26, tt and sf; slope near zero and offset):
+    - the down pump's steering switches lvt (2 um, then 4 um): 89.7 and 98.8 uA at tt, 140 and 161 uA at sf
+      (91 and 131 before): the switch's threshold was not what held its current back;
+    - the steering gates' break edges slowed and the down switch's make edge sped up (cp's NAND and NOR
+      sizes): the down pump alone grew within 2% (tt) and 8% (sf) of its DC current from 150 ps on, but with the pfd the
+      offset went to -28 to -108 ps and the slope stayed at 88 to 148 uA;
+    - four delay inverters (pulses of 363 ps at tt, 497 at ss): 1.14 times at tt, but offsets of +46 ps at sf
+      and -24 ps at fs; two inverters (kept) give +38 and -22 ps.
 
 ## Charge pump and bias: cp, bias
 
@@ -839,6 +869,25 @@ Issue 25 (one sel encoding, shared design review K1; `benches/bias_force.sp` wit
   transistor divider's edges, which at the whole run's 18 ps steps alternate by about 3 ps a cycle (+-150
   ppm). Fix: the whole run's frequency from N periods of clk_out a reference cycle, as the loop bench's;
   the same raw file read again gives 10.761 us.
+- L39. The bandwidth and peaking rows judged a loop that was not the transistors' (misty-lock issue 34). The
+  gain bench linearised the loop with the pump's mean DC current at the lock point, and the model bench's
+  measured slope (q_gain) fed only the time-domain model, whose steps agreed with the transistors; no bench
+  read the transistor loop's closed-loop transfer. Fix: the gain bench and the model bench measure the pfd
+  and pump's charge curve at each M's own code and lock point and take its slope within +-50 ps as the loop's
+  gain (the model's jitter shaping too); the loop bench's whole run goes on in lock with the reference's phase
+  carrying 2.5, 3.5 and 5 MHz tones and fits the linear loop to |H| (rows loop_bw_transistor and
+  peaking_transistor).
+- L40. With the loop at its trimmed gain (issue 34) the two-run point at sf, M = 9 printed lock_ppm and
+  lock_ps as misses: the ten-cycle run's error grew (85 to 97 ps) from a start that was not in lock, and the
+  settling run's error was still falling through the lock window (266 ps at 0.4 us, 77 ps at 1.5 us, 75 ppm).
+  Cause: the loop deck started every node at 0 V and brought the filter to x0 through its holds (10 mS),
+  which left C2 (56 pF at sf, about 5.6 ns on 10 mS) 2 mV short of x0 at the release; the charge that C2
+  then needed came through the phase error, and a loop at its trimmed gain takes it with more error for
+  longer than the loop with 1.6 to 3 times that gain did. First fix: the filter's nodes start at x0 (.ic),
+  the holds keep them there: lock_ps 95.5 ps at sf, M = 9 (met, by little). The rest of the charge: x0 was
+  the osc bench's lock point, and the ring at the deck's time step runs 0.07% slower at sf, so the lock
+  vctrl was 1.95 mV higher (vctrl_window_minus_pred_mv). Second fix: the deck starts at the deck ring's
+  lock point (the osc bench's moved by f_target (1 / ratio - 1) / Kv; benches/loop.py, start_point).
 
 ## Logic: rtl/, tb/
 

@@ -42,8 +42,14 @@ wire loads (no layout). The bias cell has its own note (Notes, bias).
   200 MHz) and holds dump within tens of mV through a full-current pulse.
 - **Enable and switch drive.** ph = NOR(hold, late) and pb = NOT ph are formed in the cell. Then
   up_eff = NOR(upb, pb) (up dump switch), upb_eff = NAND(up, ph) (up output switch), and the same for dn.
-  One gate stands between each pfd output and its switch, so the pairs stay complementary. The stop path
-  (late -> ph -> pb -> switches) has a 4x NOR pull-down and a 4x pb inverter.
+  One gate stands between each pfd output and its switch, so the pairs stay complementary. Within each
+  side the dump switch turns off only after the output switch has turned on: the data-input device of the
+  series stack that turns the dump switch off (XAu3 on upb, XBd1 on dn) is a quarter of its stack partner.
+  A dump switch that turns off first leaves the side's steering node (su, sd: about 0.5 pF of cascode
+  drains) to the unit current, and the node's dip came back from out during the pulse: at sf and fs that
+  moved the pfd + cp charge's zero crossing to +38 and -22 ps (Notes, pfd: Charge against phase error;
+  Failures, pfd 13). The stop path (late -> ph -> pb -> switches) does not pass those devices: it has a 4x
+  NOR pull-down and a 4x pb inverter.
 - **Standby headers.** The cell has no enable port: it reads standby from iref. XKn (two reference units)
   holds slp low while iref flows; with iref = 0 a weak PMOS (XKp) pulls it high. slp, buffered, turns off
   two standard-Vt headers (L 0.5 um): XHs over every PMOS unit and the PMOS reference, XHb over the dump
@@ -66,6 +72,7 @@ wire loads (no layout). The bias cell has its own note (Notes, bias).
 | XSuo, XSud | pfet lvt 12/0.35 | low Vsg at out = 0.5 V; about 50 mV at 64 uA keeps the cascode saturated to VDD - 0.5 V |
 | XSdo, XSdd | nfet 2/0.15 | 126 uA with under 50 mV at out = 0.5 V; small for leakage and injection |
 | NOR(hold, late) NMOS, pb inverter | 1.68 um; 1.68 / 3.36 um | fast stop on late |
+| XAu3, XBd1 (the dump switches' turn-off, on upb and dn) | pfet 0.84, nfet 0.42 um, a quarter of XAu4, XBd2 | the output switch on before the dump switch turns off |
 | XKp | pfet 0.42/8 | well under 1 uA, so XKn wins by 4x or more while running |
 | XCd | MIM 44 x 44 um, 4 pF | the buffer's dominant pole |
 

@@ -9,13 +9,14 @@ specification's two-run form where a corner's transistor runs are long).
 | time | what |
 |---|---|
 | 0 to 5 ns | VDD, en and the logic's high levels ramp from 0 (C4) |
-| 0 to 36 ns | the filter (cpo, nz, vctrl) held at the predicted lock point; the 119 nodes of bias and cp held at their operating point (a .op of bias + cp at the code); both holds fade out from 30 to 36 ns |
+| 0 to 36 ns | the filter (cpo, nz, vctrl) started (.ic) and held at the lock point of the ring as the deck's time step runs it (the osc bench's predicted lock point moved by f_target (1 / ratio - 1) / Kv); the nodes of bias and cp held at their operating point there (a .op of bias + cp at the code); both holds fade out from 30 to 36 ns |
 | 40.1 ns | div_rst and pfd_rst fall, 100 ps after a reference edge |
 | 64 cycles of win | arm rises, clr falls (the logic's lock count, C6) |
 | 1.05 to 1.55 us | lock window: lock_ppm, lock_ps, spur and power |
 | 1.55 us | the reference 200 ps later (phase step; fdiv leads, the late guard's side) |
 | 1.8002 us on | the reference period 0.2% shorter (frequency step; the reference leads) |
 | 2.2 us | end |
+| whole form, then | the closed-loop transfer: the whole deck started in lock from the run's filter state before the phase step, the reference's phase carrying 10 ps tones at 2.5, 3.5 and 5 MHz; abs(H) over 1 us after 0.4 us; the linear loop fitted to it (rows loop_bw_transistor and peaking_transistor at tt, M = 10) |
 
 The model (model/timedomain.py) runs the same steps from the run's own state: from the 4th divided edge
 after the release for the phase step, compared up to the frequency step; from just before the last
@@ -61,3 +62,8 @@ The ten cycles:
 - The lock window starts 1 us after the release; the start's slow tail (the filter's zero, R2 C2 about
   0.66 us) is still in it at ss (Runs, run 17). The whole run at ss, M = 10 reads 26.9 ppm and
   28.7 ps where the settling run reads 95.8 and 89.6 (Runs, runs 19 and 21): the thin margin is the twin's.
+- With the loop at its trimmed gain (issue 34; before it the pfd and pump ran the loop at 1.6 to 3 times
+  that gain) the tail is longer: at sf, M = 9 the settling run's error is 97 ps at 0.8 us and 57 ps at
+  1.5 us after a start 700 ps off (lock_ps 72.2 ps; Runs, run 76). Starting the filter at the osc bench's
+  lock point instead of the deck ring's left C2 about 2 mV short, which printed that point's lock rows as
+  misses (Failures, L40).

@@ -85,6 +85,13 @@ Phase in cycles, Kv in Hz/V, Icp in A per cycle of phase error (the same G follo
 | fc_hz | \|G(j 2 pi fc)\| = 1 |
 | pm_deg | 180 + arg G(j 2 pi fc) |
 
+Icp here is the pfd and pump's small-signal gain: the slope of their charge per comparison within +-50 ps of
+zero phase error, measured at each M's code and lock point (`pfdcp.figures` on the charge curve), not the
+pump's DC current. The two differ: the slope is 1.09 to 1.23 times the DC current (Notes, pfd: Charge against
+phase error); before misty-lock issue 34 it was 1.6 to 3.0 times, and the bandwidth rows, taken on the DC
+current, missed the transistor loop's 3.8 MHz at tt (Failures, L39). The model bench's noise shaping takes
+the same gain.
+
 The loop gain g = Icp Kv / N sets them all for a given filter. At the nominal filter (R2 12 kOhm, C1 2 pF,
 C2 50 pF, R3 18 kOhm, C3 0.2 pF) and g = 800 A Hz/V the tests give 2.21 MHz, 1.19 dB, 64.8 deg; over
 R +-12.5% (Icp tracking 1/R), C +-11% and trim x0.8 to x1.25, 1.75 to 2.85 MHz, at most 1.64 dB, at least
@@ -332,8 +339,9 @@ $SIGNOFF_CORNER as the loop bench does). Design runs: `python3 benches/model_ben
   (`benches/leak.py`, one deck of operating points and one AC point each);
 - the late guard's stop time: pfd + cp + bias, one comparison, then a divided edge with no reference edge
   (`benches/leak.py`, a deck of its own, 5 ps steps);
-- the pfd + cp charge against phase error (`benches/pfdcp.py`) at -120, -40, 0, 40 and 120 ps, at M = 10's
-  code and lock point, scaled to each M's pump current;
+- the pfd + cp charge against phase error (`benches/pfdcp.py`) at -120, -40, 0, 40 and 120 ps, at each M's
+  own code and lock point: the time-domain model's curve, and its slope within +-50 ps, the frequency
+  domain's loop gain;
 - the filter's devices alone (`blocks.filter_values`);
 - noise at each M's lock point (`benches/noise.py`: ring_sources, pump_noise, ring_isf; refbuf_jitter once),
   with the PFD's overlap taken from the charge sweep's reset width.

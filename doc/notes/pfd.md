@@ -3,7 +3,7 @@
 The pfd compares the rising edges of the reference (`ref`, from refbuf) and the divided clock (`fdiv`) and
 drives the charge pump with two complementary pairs. It also gives the logic two levels: `win` (the edges
 are within about 300 ps) and `late` (no reference edge came within about 1.2 ns of a divided edge). Cell:
-`cells/pfd.spice`; 106 MOSFETs, four of them gate capacitors. Design bench: `benches/pfd_dev.sp`, run as
+`cells/pfd.spice`; 104 MOSFETs, four of them gate capacitors. Design bench: `benches/pfd_dev.sp`, run as
 `tools/dev-sim CORNER benches/pfd_dev.sp` (ngspice 45, one thread, about 50 s a corner). The reference
 buffer has its own note (Notes, refbuf).
 
@@ -28,9 +28,13 @@ buffer has its own note (Notes, refbuf).
   fdiv. The flop's master (a -> b = NAND(a, rb)) is transparent while ck is low, its slave (b -> c ->
   q = NOR(c, r)) while ck is high. Reset forces the master to hold 0, so a reset released while ck is
   still high keeps q low until the next rising edge. The flop is static and brings out its slave node c.
-- **Reset path.** nq = NAND(qu, qd) and rr = NAND3(nq, nqd, rstb) = (qu AND qd) OR rst. The falling nq
-  sets rr through two gates (150 to 250 ps with the rr load). rr is released only when nqd, nq delayed by
-  two inverters, has risen too, so the reset pulse always outlasts the masters' reset (rrb).
+- **Reset path.** nq = NAND(qu, qd), nqd = nq delayed by two inverters, and rr = NAND(nqd, rstb) = (qu AND
+  qd, delayed) OR rst. Both of rr's edges pass the delay: rr rises two inverters after nq falls, and falls
+  two inverters after nq rises again, so the reset pulse outlasts the masters' reset (rrb). The pulses that
+  both flops give at zero phase error last 236 ps (ff) to 441 ps (ss), 315 to 322 ps at tt: long enough
+  for the pump's current to settle in the later one, so that the charge per comparison grows nearly in
+  proportion to the phase error (Charge against phase error). This is longer than the plan's 150 to
+  250 ps (Architecture, the blocks' table), which was set against the dead zone alone.
 - **Output pairs.** Each flop output drives a true path (two inverters) and a complement path (an always-on
   transmission gate and one inverter). A weak cross-coupled pair ties each pair, so both cross near
   mid-supply at the same time.
@@ -43,8 +47,10 @@ buffer has its own note (Notes, refbuf).
   came, not whether the reset ended: the reset path and DN's fall are out of its timing. The critical edge
   (nq falling) passes one parallel PMOS and one NMOS stack. clr resets the flop. `late` is driven from the
   slave node, two gates fewer than from q.
-- **Balance.** An inverter on qu (Mbalp/Mbaln) carries the same gate load as the guard's NAND3 on qd, so qu
-  and qd rise and fall together.
+- **Balance.** A minimum inverter on qu (Mbalp/Mbaln) stands against the guard's NAND3 on qd. It carries
+  less gate load than the NAND3, so UP is 6 to 9 ps wider than DN at zero phase: sized with the pump's
+  steering so that the charge's zero crossing stays within -15 to +16 ps at the five corners (Charge against
+  phase error).
 - **Wire loads.** A 40 x 25 um floorplan, 1 fF a fanout on local nets; 4 fF on rr (across the cell).
 
 ## Sizes
@@ -53,9 +59,11 @@ buffer has its own note (Notes, refbuf).
 |---|---|---|
 | logic gates | min N 0.42 um, P 0.84 um (2x for mobility) | slow or lightly loaded nodes |
 | NAND and NOR stacks | 2x (3x for three-stacks) | a stack as strong as one min device |
-| reset NAND stack (Mnqnu, Mnqnd) | 3x min | sets the reset delay with nq's guard load |
-| reset NAND3 pull-up Mrrp1, rrb inverter | 2x | rr loads two NORs and rrb; masters reset inside the rr pulse |
-| release delay, second inverter | L 0.3 | about 60 ps more release delay |
+| reset NAND stack (Mnqnu, Mnqnd) | 3x min | nq loads the delay inverter and the guard's NAND3 |
+| reset NAND pull-up Mrrp1, rrb inverter | 2x | rr loads two NORs and rrb; masters reset inside the rr pulse |
+| reset delay, first inverter | min, L 0.15 | with the second, about 100 ps at tt between nq and rr |
+| reset delay, second inverter | L 0.3 | about 60 ps more delay |
+| balance inverter Mbalp, Mbaln | min, P 0.42 and N 0.42 | less load on qu than the NAND3 on qd: the zero crossing straddles zero over the corners |
 | output drivers | P 1.68, N 0.84 um | about 20 fF with 40 ps edges |
 | cross-coupled pairs | 0.42/0.3 | too weak to fight the drivers |
 | window lines Rwr, Rwf | res_high_po 0.35/32, about 30 kOhm, into a 2 x 2 um MIM (9 fF) | window edge near 300 ps at tt |
@@ -87,58 +95,75 @@ and the pump stops (`hold` OR `late` in cp).
 
 | figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| **offset: zero crossing of the charge (ps)** | -1.5 | +4.1 | +1.8 | -5.5 | -9.4 |
-| offset with arm high and clr low, as when locked (ps; 7 points, +-90 ps) | -3.6 | +1.9 | -0.8 | -9.6 | -12.3 |
-| charge per cycle at zero phase error (fC) | +0.13 | -0.31 | -0.22 | +0.64 | +0.95 |
-| UP / DN width at zero phase error (ps); the narrower is the reset pulse | 200 / 210 | 272 / 284 | 145 / 154 | 189 / 206 | 207 / 217 |
-| slope within +-50 ps (uA, = C/s x 1e-6) | 92 | 71 | 117 | 137 | 108 |
-| slope from 150 to 300 ps, ref leading / fdiv leading (uA) | 57 / 59 | 51 / 48 | 68 / 70 | 48 / 53 | 69 / 67 |
-| charge at +300 / -300 ps (fC) | +21.7 / -19.5 | +18.2 / -16.3 | +25.0 / -24.0 | +19.4 / -19.1 | +26.7 / -21.8 |
-| memory: the zero point again after the +300 ps cycle, minus its own (fC) | -0.021 | -0.014 | +0.024 | -0.005 | -0.034 |
-| wall time of the 21-point run (s, machine shared, load 7 to 9) | 175 | 198 | 156 | 197 | 148 |
+| **offset: zero crossing of the charge (ps)** | +0.5 | -2.6 | +7.6 | +15.6 | -15.3 |
+| offset with arm high and clr low, as when locked (ps; 7 points, +-90 ps) | -2.0 | -5.8 | +5.6 | +13.1 | -18.6 |
+| charge per cycle at zero phase error (fC) | -0.03 | +0.12 | -0.57 | -0.83 | +1.07 |
+| UP / DN width at zero phase error (ps); the narrower is the reset pulse | 322 / 315 | 441 / 432 | 242 / 236 | 331 / 322 | 335 / 329 |
+| narrowest pump pulse over +-300 ps (ps) | 294 | 406 | 219 | 299 | 307 |
+| slope within +-30 ps (uA, = C/s x 1e-6) | 59.5 | 46.6 | 75.7 | 53.7 | 70.9 |
+| slope from 150 to 300 ps, ref leading / fdiv leading (uA) | 52.6 / 54.3 | 43.5 / 43.9 | 64.8 / 65.8 | 44.8 / 48.1 | 64.1 / 61.7 |
+| charge at +300 / -300 ps (fC) | +16.5 / -17.0 | +13.7 / -13.4 | +19.7 / -21.4 | +13.5 / -16.0 | +21.3 / -18.4 |
+| memory: the zero point again after the +300 ps cycle, minus its own (fC) | -0.000 | +0.001 | -0.003 | +0.002 | -0.002 |
+| wall time of the 21-point run (s, ten runs at once) | 78 | 73 | 76 | 75 | 76 |
 
-- The offsets are -9.4 to +4.1 ps with arm low and -12.3 to +1.9 ps with arm high (the guard's NAND3 then
-  switches on qd); fs is the worst. The first cut's +52 ps at ss came from unequal up switches in cp
-  (Failures, Charge pump, issue 6, 1); on the first cut's pfd, equal switches took it to -0.6 ps (7 points).
-- What is left of the offset:
-  - DN is 9 to 18 ps wider than UP at zero phase; on its own that gives a positive offset;
-  - the dump buffer's static offset: dump sits +2.8 mV from out at fs, -2.3 mV at sf and under 0.6 mV
-    elsewhere (op, code 26, out at VDD / 2); with about 0.5 pF on su and sd that is about 1 fC a cycle,
-    the sign of fs's -9.4 ps (arm low).
-  Neither was worked on further.
+Design runs of this issue (Runs, run 76): the 21-point run at each corner, and the 7-point run with arm high.
+
+- **Small-signal gain.** Near zero phase error the charge now grows 1.09 times (tt) to 1.16 times (ff) as
+  fast as from 150 to 300 ps, where it grows at the pump's current. The gain bench measures the slope at
+  each M's own code and lock point (points at -40, 0 and +40 ps): 1.09 to 1.23 times the pump's DC current
+  there at the five corners and at fs, -40 C, 1.71 V (Runs, run 76). Before this cut the same benches gave
+  1.6 to 3.0 times (92 uA at tt, 137 uA at sf near zero, where the slope beyond 150 ps was 57 and 48 uA).
+  - Cause of the excess (Failures, pfd 13): with the reset at about 200 ps the later pulse was too short
+    for the pump and for the pfd's own output path to settle. The down pump's current took about 100 ps to
+    rise and had not settled when it ended (its steering node sd dips and recovers through the switch); the
+    later flop's output fell about 10 ps sooner than the earlier one's after the same reset. Both made the
+    charge grow faster than the phase error near zero. A pump driven alone by 40 ps-edged pulses grows
+    within 5 to 25% of its DC current from 150 ps on.
+  - What is left: the pump's charge per unit of pulse width is still some 5% above its DC current at
+    300 ps pulses (its steering nodes' recovery), and the width difference grows a little faster than the
+    phase error within +-30 ps.
+- **Offset.** With the longer pulses alone the zero crossing went to -22 ps (fs) and +38 ps (sf): at the
+  skewed corners one side's dump switch turned off before its out switch turned on, and its steering node
+  (su or sd, about 0.5 pF) dipped and took the dip back from out during the pulse. The dump switches now
+  turn off later (cp: XAu3 and XBd1 a quarter of their pair's other device), and the balance load on qu is
+  at minimum size, so UP is 6 to 9 ps wider than DN at zero phase: the zero crossing is -15 to +16 ps with
+  arm low and -19 to +13 ps with arm high. In the loop the transistor runs give the locked phase error (the
+  loop bench's lock_ps row).
 - In the loop the pfd sees refbuf's and the divider's edges, not ideal ones, so the loop's mean phase error
-  can differ from these offsets by the two paths' edge-rate difference. Loop benches were not run here.
+  can differ from these offsets by the two paths' edge-rate difference.
 
 ### pfd_dev at tt on the current cells
 
-`tools/dev-sim tt benches/pfd_dev.sp`, 92 s:
-- reset path 207 ps; UP / DN at zero offset 201 / 210 ps;
-- the window flags are as on the first cut (1 up to +-350 ps, 0 at +-400 ps);
+`tools/dev-sim tt benches/pfd_dev.sp` (Runs, run 76):
+- reset path 299 ps; UP / DN at zero offset 333 / 325 ps;
+- the window flags are as before (1 up to +-350 ps, 0 at +-400 ps);
 - late stays 0 while clr is high, sets after clr is released, and never sets with arm low;
-- late comes 1266 ps after a missing reference edge; the guard slack in the -400 ps cycle is 121 ps;
-- power: pfd 77.0 uW, refbuf 6.6 uW.
-Runs, run 15 (the crossings) ran pfd_dev and pump_stop on these cells at ss and ff and at four crossings of
-the specification's ranges; tt is the only other corner run here.
+- late comes 1268 ps after a missing reference edge; the guard slack in the -400 ps cycle is 166 ps;
+- power: pfd 77.8 uW, refbuf 6.6 uW.
+Runs, run 15 (the crossings) ran pfd_dev and pump_stop at ss and ff and at four crossings of the
+specification's ranges on the cells before the longer reset; on the present cell only tt was run here.
 
 ## Late guard and pump stop
 
-The first three rows come from a scratch deck (not committed): the pfd alone with pfd_dev's loads, fdiv
-leading 350 to 750 ps in 25 ps steps with arm high and clr low, then clr, then a missing reference edge; a
-10 ps maximum step. The pump rows are `make pump-stop CORNER=C` (`tools/dev-sim C benches/pump_stop.sp`):
-pfd + bias + cp, code 32, output at 0.9 V, 5 ps step.
+The first three rows come from a scratch deck (not committed) on the cell before the longer reset (Failures,
+pfd 13): the pfd alone with pfd_dev's loads, fdiv leading 350 to 750 ps in 25 ps steps with arm high and clr
+low, then clr, then a missing reference edge; a 10 ps maximum step. The others are on the present cell (Runs,
+run 76): `benches/pfdcp.py --guard`, and the pump rows from `make pump-stop CORNER=C` (`tools/dev-sim C
+benches/pump_stop.sp`): pfd + bias + cp, code 32, output at 0.9 V, 5 ps step.
 
 | figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | fdiv to the guard clock (ps) | 1000 | 1252 | 810 | 1145 | 953 |
 | fdiv to late after a missing reference edge (ps) | 1256 | 1599 | 1009 | 1436 | 1203 |
 | **smallest fdiv lead that sets late (ps)**, 25 ps steps | 525 (500 does not) | 625 (600 does not) | 450 (425 does not) | 575 (550 does not) | 500 (475 does not) |
-| same, with cp and bias (`benches/pfdcp.py --guard`) (ps) | 525 | 625 | 450 | 575 | 500 |
+| same, with cp and bias (`benches/pfdcp.py --guard`) (ps) | 550 | 650 | 475 | 600 | 525 |
 | **pump off after the missing edge, `pump_off_ns` (ns)** | 1.49 | 1.88 | 1.20 | 1.68 | 1.44 |
-| largest pump current from 2 ns on (uA) | 0.11 | 0.52 | 0.19 | 0.22 | 0.26 |
+| largest pump current from 2 ns on (uA) | 0.10 | 0.52 | 0.16 | 0.22 | 0.26 |
 | charge the guard lets through (fC) | 60 | 61 | 60 | 57 | 68 |
 
-- The guard sets only when fdiv leads by 450 ps or more, at every corner: at least 150 ps above the
-  300 ps phase steps of the loop bench.
+- The guard sets only when fdiv leads by 475 ps or more with cp and bias, at every corner: at least 175 ps
+  above the 300 ps phase steps of the loop bench (one 25 ps step later than on the cell before the longer
+  reset, where nq also drove the reset NAND).
 - The stop is under 2 ns at every corner. ss has the least room: the guard clock is at 1.25 ns there, and a
   longer clock would take the stop past 2 ns. Any gate added to the stop path costs that room directly.
 - pump_stop.sp stops the reference after the 60 ns edge, starts from its operating point and has two
@@ -201,18 +226,12 @@ pulse. Pulse widths are measured at VDD/2 on the second cycle of each offset pai
 
 ## Open
 
-- **Reset path 150 to 250 ps:** 285 ps at ss and 159 to 230 ps elsewhere on the first cut; the gate-only
-  path spreads 1.8x from ff to ss. With the 1.5x nq pull-down the narrower pulse at zero phase is 272 ps at
-  ss (`benches/pfdcp.py`); the path itself was not measured again.
-- **Narrowest pump pulse:** the later side's output pulse is 75 to 110 ps at sf and ff, shorter than the
-  zero-offset pulse (172 and 143 ps), because the buffers' rise and fall delays differ at skewed corners.
-  It is not checked against the pump's turn-on time.
-- **Gain near zero phase error is not linear:** the later pulse shortens as the phase error grows from
-  zero (at tt 200 and 210 ps at zero, 169 to 174 ps at +-150 ps), so the charge curve's slope within
-  +-50 ps is 1.4 to 2.7 times its slope from 150 to 300 ps; at sf the charge jumps 4.7 fC between 0 and
-  +30 ps. The likely cause: the reset NAND is slower when both inputs rise together than when one is
-  already high. It matters to the loop's small-signal gain and to the spur; the model takes the curve as
-  measured.
+- **Reset pulse past the plan's 150 to 250 ps:** 236 ps (ff) to 441 ps (ss) at zero phase error. A shorter
+  pulse gives the loop more gain than the trim sets (Failures, pfd 13); a longer one moves the offset at sf
+  and fs further (four inverters, with the pump before its steering change: 363 ps at tt, offset +46 ps at sf).
+- **Small-signal gain 9 to 23% above the pump's DC current** (Charge against phase error). The gain bench
+  takes the measured slope, so the bandwidth rows judge the loop as it is, but the trim's target and the
+  loop's gain differ by that much.
 - **win edge at 300 ps:**
   - the window edge runs from 200..250 ps (fs) to more than 400 ps (ss, sf): win is 0 at +-250 ps at fs,
     and 1 at +-400 ps at ss and sf;
