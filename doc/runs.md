@@ -2134,3 +2134,23 @@ alone), against CI's run 75 (257 CPU minutes, already over the 200 of the budget
 
 - Where it could come back from without dropping a row, corner, M, sample or fault was not worked out in
   this issue; signoff/pending carries ci-cpu-budget with CI's figure (run 79).
+
+## 79. CI on a clean clone of commit 3d19396 (issue 34)
+
+`bash .ci/run` with an empty HOME on a clean clone of 3d19396: exit 0, **ci wall time 2853 s** (47.6 min),
+**ci cpu time 15370 s** (256 CPU minutes: user 15142 s, system 228 s). pll SIGNOFF OPEN, spec 42 of 44 (open:
+phase_b and duty_b, not built, on signoff/pending), faults 8 of 8 caught; vco SIGNOFF PASS; divider SIGNOFF
+PASS. The datasheet (doc/datasheet.md, its plots) and the README's results table are generated from this run.
+
+- The rows of this issue: loop_bw 2.31 to 2.87 MHz and peaking 0.90 to 1.40 dB at the five corners (and
+  2.56 to 2.61 MHz, 1.31 to 1.33 dB at fs, -40 C, 1.71 V), on the pfd and pump's small-signal gain (1.09 to
+  1.23 times the DC current); loop_bw_transistor 2.57 MHz and peaking_transistor 1.09 dB at tt, M = 10
+  (abs(H) -2.77, -5.53, -10.25 dB at 2.5, 3.5 and 5 MHz).
+- The rows the issue keeps: cold start 10.54 to 12.50 us, relock 1.56 to 2.04 us (relock_leaky at most
+  1.88), jitter 5.66 to 6.18 ps, lock_ppm 21.9 to 81.9 ppm, lock_ps 12.1 to 72.2 ps, ref_spur -70.3 to
+  -57.9 dBc, power 5.76 mW, duty 47.79 to 52.11%, standby 8.27 uA at tt, cold_start_rtl 10.72 us, pins_rtl 0,
+  model_phase_step at most 9.1%, model_freq_step at most 6.8%: all met.
+- Over the budget of 200 CPU minutes by 56 (signoff/pending: ci-cpu-budget), a minute under run 75 although
+  run 78 estimates this issue's benches at about 27 minutes more: each bench's time moves with the machine
+  between CI runs. The gain bench took 2.0 to 3.0 min a run (1.7 to 2.7 in run 75), the model bench 3.6 to
+  5.1 (3.9 to 6.4), the loop bench up to 31.2 (19.1).
