@@ -775,7 +775,8 @@ A command bench at tt (`make cosim`; outside sign-off `make cosim-dev`, `COSIM_A
   same at the five corners, and bw_mhz, peaking_db and cp_mismatch_pct are CI's run 44 to the digits its
   results table keeps (Runs, run 49). CPU at tt: 74.0 s (49 s wall) with CI's job counts confined to
   two cores, 81.8 s with two ring sessions beside other sessions' runs (Runs, run 49); the model bench
-  took 232.9 s (Runs, run 43).
+  took 232.9 s (Runs, run 43). Both before the charge decks of misty-lock issue 34, which add about 52 to 67 s
+  of ngspice to a gain run (Runs, runs 76 and 78, several runs at once; not timed alone).
 
 ## flow/config.mk, flow/constraint.sdc, flow/lvs.tcl, flow/report.tcl (the logic's flow)
 - config.mk: the logic (rtl/) through the stock OpenROAD flow for sky130hd, as installed in $FLOW_HOME. Read by
